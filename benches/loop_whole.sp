@@ -1,0 +1,70 @@
+sorqclk whole loop on transistors
+* cells: bias coil vco div_iq cml_div2 cml_to_cmos tspc_div2 pfd charge_pump loop_filter lock_detector vctrl_monitor duty_detector sg13g2_buf_2
+* The loop script sets band, vpreset, tref0, tstop, tmax, refon and holdon ahead of this point.
+
+* SUPPLIES
+vvco vdd_vco 0 {vdd}
+vdiv vdd_div 0 {vdd}
+vana vdd_ana 0 {vdd}
+vdig vdd_dig 0 {vdd}
+
+* REFERENCE: 240 MHz with 50 ps edges through 200 Ohm into a kit buffer
+vrefsrc refs 0 pulse(0 {vdd*refon} {tref0} 50p 50p {0.5/240e6-50p} {1/240e6})
+rrefs refs refd 200
+xrefbuf ref refd vdd_dig 0 sg13g2_buf_2
+
+* CONTROLS: band code, pump code 1, trims at code 16, logic idle
+ven en 0 {vdd}
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vdd*floor(band/4)}
+vicp0 icp0 0 {vdd}
+vicp1 icp1 0 0
+vhold hold 0 {vdd*holdon}
+vclear clear 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vmonclk mon_clk 0 0
+vdetclk det_clk 0 0
+vswap det_swap 0 0
+vti0 trim_i0 0 0
+vti1 trim_i1 0 0
+vti2 trim_i2 0 0
+vti3 trim_i3 0 0
+vti4 trim_i4 0 {vdd}
+vtq0 trim_q0 0 0
+vtq1 trim_q1 0 0
+vtq2 trim_q2 0 0
+vtq3 trim_q3 0 0
+vtq4 trim_q4 0 {vdd}
+
+* CORE
+xcore ref fb vctrl en band0 band1 band2 icp0 icp1 hold clear wide
++ mon_clk vctrl_high vctrl_low det_clk det_swap duty_i duty_q
++ trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4
++ clk_i_p clk_i_n clk_q_p clk_q_n vdd_vco vdd_div vdd_ana vdd_dig 0 sorqclk_core
+
+* LOADS: serializer inputs and logic inputs
+cser_ip clk_i_p 0 60f
+cser_in clk_i_n 0 60f
+cser_qp clk_q_p 0 60f
+cser_qn clk_q_n 0 60f
+cl_fb fb 0 5f
+cl_wide wide 0 5f
+cl_high vctrl_high 0 5f
+cl_low vctrl_low 0 5f
+cl_di duty_i 0 5f
+cl_dq duty_q 0 5f
+
+* START: vctrl and the zero's capacitor preset, tank kicked, PFD idle
+.ic v(vctrl)={vpreset} v(xcore.xlf.vz)={vpreset} v(xcore.tank_p)={vdd+0.15} v(xcore.tank_n)={vdd-0.15}
++ v(xcore.up)=0 v(xcore.dn)=0
+
+.options method=trap
+.tran 1p {tstop} 0 {tmax}
+
+.control
+run
+option numdgt=12
+wrdata loop.txt v(fb) v(ref) v(vctrl) v(xcore.tank_p,xcore.tank_n) i(vvco) i(vdiv) i(vana) i(vdig)
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,1 @@
+"""sorqclk measurement and model package."""

@@ -1,0 +1,133 @@
+"""The loop bench: the whole loop on transistors at the typical corner."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+F_REF = 240e6
+DIVIDE = 32
+F_TARGET = F_REF * DIVIDE
+T_REF = 1 / F_REF
+DECK = spice.ROOT / "benches" / "loop_whole.sp"
+CORE = spice.ROOT / "spice" / "sorqclk_core.spice"
+
+# PRESET: band and vctrl from the VCO tuning bench at tt, corrected by the two short pre-runs below
+PRESET_BAND = 3
+PRESET_VCTRL = 0.60
+PHASE_ERROR = 30e-12  # ref leads fb at the first edge
+SETTLE_CYCLES = 40
+WINDOW_CYCLES = 64
+PRE_RUN = 14e-9
+PRE_STEP_V = 0.02
+MAX_STEP = 1 / F_TARGET / 40
+COLUMNS = ["fb", "ref", "vctrl", "tank", "i_vco", "i_div", "i_ana", "i_dig"]
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LoopError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def run(header, netlist, workdir, name, **params):
+    """One run of the loop deck with the given parameters; returns its columns and CPU time."""
+    lines = [header] + [f".param {key}={value!r}" for key, value in params.items()]
+    deck = spice.assemble(DECK.read_text(), "\n".join(lines) + "\n", netlist)
+    folder = Path(workdir) / name
+    log, cpu = spice.run_ngspice(deck, folder, name, timeout=3 * 3600)
+    t, columns = measure.read_wrdata(folder / "loop.txt", COLUMNS)
+    return t, columns, cpu
+
+
+def pre_run(header, netlist, workdir, name, vpreset, vdd):
+    """Pump held and ref idle: the free-running VCO frequency and the first fb edge."""
+    t, data, cpu = run(header, netlist, workdir, name, band=PRESET_BAND, vpreset=vpreset,
+                       tref0=1e-6, tstop=PRE_RUN, tmax=MAX_STEP, refon=0, holdon=1)
+    start = PRE_RUN / 2
+    frequency = measure.frequency(t, data["tank"], 0.0, start, PRE_RUN)
+    inside = t >= start
+    vctrl = float(np.mean(data["vctrl"][inside]))
+    fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    if len(fb_edges) == 0:
+        raise LoopError(f"{name}: fb has no rising edge in {PRE_RUN * 1e9:.0f} ns")
+    return frequency, vctrl, float(fb_edges[0]), cpu
+
+
+def main():
+    try:
+        env = environment()
+    except LoopError as error:
+        print(error, file=sys.stderr)
+        return 2
+    corner = env["SIGNOFF_CORNER"]
+    if corner != "tt":
+        print(f"note: the whole loop on transistors runs at tt only; nothing is simulated at {corner}")
+        return 0
+
+    vdd = spice.CORNERS[corner]["vdd"]
+    workdir = Path(env["SIGNOFF_DIR"])
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text() + f"\n.include {CORE}\n"
+
+    try:
+        # PRE-RUNS: fit the tuning slope near the preset
+        f_a, v_a, edge_a, cpu_a = pre_run(header, netlist, workdir, "pre_a", PRESET_VCTRL, vdd)
+        f_b, v_b, edge_b, cpu_b = pre_run(header, netlist, workdir, "pre_b", PRESET_VCTRL + PRE_STEP_V, vdd)
+        kvco = (f_b - f_a) / (v_b - v_a)
+        if not kvco > 0:
+            raise LoopError(f"tuning slope {kvco / 1e6:.1f} MHz/V is not positive")
+        vpreset = PRESET_VCTRL + (F_TARGET - f_a) / kvco
+        fb_first = edge_a + (edge_b - edge_a) * (vpreset - PRESET_VCTRL) / PRE_STEP_V
+
+        # MAIN RUN: ref leads the first fb edge by the phase error
+        tref0 = fb_first - PHASE_ERROR
+        tstop = tref0 + (SETTLE_CYCLES + WINDOW_CYCLES + 0.5) * T_REF
+        t, data, cpu = run(header, netlist, workdir, "main", band=PRESET_BAND, vpreset=vpreset,
+                        tref0=tref0, tstop=tstop, tmax=MAX_STEP, refon=1, holdon=0)
+    except (spice.SimulationError, LoopError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    window = (tstop - WINDOW_CYCLES * T_REF, tstop)
+    f_vco = measure.frequency(t, data["tank"], 0.0, *window)
+    f_fb = measure.frequency(t, data["fb"], vdd / 2, *window)
+    ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    errors = measure.phase_error(ref_edges, fb_edges)
+    powers = {name: measure.supply_power(t, data[f"i_{name}"], vdd, *window) * 1e3
+              for name in ("vco", "div", "ana", "dig")}
+    inside = t >= window[0]
+
+    figures = {
+        "whole_frequency_error_ppm": abs(f_vco / F_TARGET - 1) * 1e6,
+        "fb_frequency_error_ppm": abs(f_fb / F_REF - 1) * 1e6,
+        "power_mw": sum(powers.values()),
+        **{f"power_{name}_mw": value for name, value in powers.items()},
+        "initial_phase_error_ps": float(errors[0]) * 1e12,
+        "final_phase_error_ps": float(np.mean(errors[-8:])) * 1e12,
+        "vctrl_preset_v": vpreset,
+        "vctrl_final_v": float(np.mean(data["vctrl"][inside])),
+        "kvco_pre_mhz_per_v": kvco / 1e6,
+        "loop_cpu_s": cpu_a + cpu_b + cpu,
+        "simulated_ns": tstop * 1e9,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    (workdir / "loop_summary.json").write_text(json.dumps(
+        dict(figures, band=PRESET_BAND, window_ns=[w * 1e9 for w in window]), indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
