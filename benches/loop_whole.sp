@@ -55,10 +55,12 @@ cl_di duty_i 0 5f
 cl_dq duty_q 0 5f
 
 * START: vctrl and the zero's capacitor preset, tank kicked, PFD idle
-.ic v(vctrl)={vpreset} v(xcore.xlf.vz)={vpreset} v(xcore.tank_p)={vdd+0.15} v(xcore.tank_n)={vdd-0.15}
-+ v(xcore.up)=0 v(xcore.dn)=0
+.ic v(vctrl)={vpreset} v(xcore.xlf.vz)={vpreset} v(xcore.tank_p)={vdd+0.02} v(xcore.tank_n)={vdd-0.02}
++ v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
++ v(xcore.xpfd.xup.net5)=0 v(xcore.xpfd.xdn.net5)=0
 
-.options method=trap
+* Damped trapezoidal steps: plain trap rings on the tank's start and stalls the step on vctrl.
+.options method=trap xmu=0.3 rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
 
 .control

@@ -26,7 +26,8 @@ def main(argv=None):
     out = Path(args.out) if args.out else spice.ROOT / "build" / "runs" / deck.stem / args.corner
 
     try:
-        log, cpu = spice.run_ngspice(spice.assemble(body, header, netlist), out, deck.stem)
+        models = spice.model_paths(spice.deck_models(body))
+        log, cpu = spice.run_ngspice(spice.assemble(body, header, netlist), out, deck.stem, osdi=models)
     except spice.SimulationError as error:
         print(error, file=sys.stderr)
         return 1

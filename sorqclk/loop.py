@@ -17,14 +17,15 @@ DECK = spice.ROOT / "benches" / "loop_whole.sp"
 CORE = spice.ROOT / "spice" / "sorqclk_core.spice"
 
 # PRESET: band and vctrl from the VCO tuning bench at tt, corrected by the two short pre-runs below
-PRESET_BAND = 3
-PRESET_VCTRL = 0.60
-PHASE_ERROR = 30e-12  # ref leads fb at the first edge
+PRESET_BAND = 4
+PRESET_VCTRL = 0.56
+PHASE_ERROR = 50e-12  # ref leads fb at the first edge
 SETTLE_CYCLES = 40
 WINDOW_CYCLES = 64
-PRE_RUN = 14e-9
+PRE_RUN = 3.5e-9
+VCO_START = 0.5e-9
 PRE_STEP_V = 0.02
-MAX_STEP = 1 / F_TARGET / 40
+MAX_STEP = 1 / F_TARGET / 30
 COLUMNS = ["fb", "ref", "vctrl", "tank", "i_vco", "i_div", "i_ana", "i_dig"]
 
 
@@ -51,17 +52,19 @@ def run(header, netlist, workdir, name, **params):
 
 
 def pre_run(header, netlist, workdir, name, vpreset, vdd):
-    """Pump held and ref idle: the free-running VCO frequency and the first fb edge."""
+    """Ref idle: the VCO frequency before the first fb edge, and that edge's time."""
     t, data, cpu = run(header, netlist, workdir, name, band=PRESET_BAND, vpreset=vpreset,
-                       tref0=1e-6, tstop=PRE_RUN, tmax=MAX_STEP, refon=0, holdon=1)
-    start = PRE_RUN / 2
-    frequency = measure.frequency(t, data["tank"], 0.0, start, PRE_RUN)
-    inside = t >= start
-    vctrl = float(np.mean(data["vctrl"][inside]))
+                       tref0=1e-6, tstop=PRE_RUN, tmax=MAX_STEP, refon=0, holdon=0)
     fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
     if len(fb_edges) == 0:
-        raise LoopError(f"{name}: fb has no rising edge in {PRE_RUN * 1e9:.0f} ns")
-    return frequency, vctrl, float(fb_edges[0]), cpu
+        raise LoopError(f"{name}: fb has no rising edge in {PRE_RUN * 1e9:.1f} ns")
+    # The first fb edge starts the pump, so the tank is timed before it
+    stop = fb_edges[0] - 20e-12
+    if stop - VCO_START < 0.5e-9:
+        raise LoopError(f"{name}: the first fb edge at {fb_edges[0] * 1e9:.2f} ns leaves no time to time the VCO")
+    frequency = measure.frequency(t, data["tank"], 0.0, VCO_START, stop)
+    inside = (t >= VCO_START) & (t <= stop)
+    return frequency, float(np.mean(data["vctrl"][inside])), float(fb_edges[0]), cpu
 
 
 def main():

@@ -63,6 +63,25 @@ def deck_cells(text):
     return []
 
 
+def deck_models(text):
+    """Compiled Verilog-A models named on the deck's '* osdi:' line."""
+    for line in text.splitlines():
+        match = re.match(r"^\*\s*osdi:\s*(.*)$", line)
+        if match:
+            return match.group(1).split()
+    return []
+
+
+def model_paths(names):
+    paths = []
+    for name in names:
+        path = ROOT / "build" / "va" / f"{name}.osdi"
+        if not path.exists():
+            raise SimulationError(f"no compiled model {path}; run make build")
+        paths.append(path)
+    return paths
+
+
 def cell_netlist(cells):
     """Own cells from spice/, kit cells from the kit's standard-cell netlist."""
     lines = []
@@ -83,11 +102,11 @@ def assemble(body, header, netlist):
     return f"{title}\n{header}\n{netlist}\n{rest}"
 
 
-def run_ngspice(deck, workdir, name="bench", timeout=3600):
+def run_ngspice(deck, workdir, name="bench", timeout=3600, osdi=()):
     """Run one deck in batch mode; returns (log text, CPU seconds)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    (workdir / ".spiceinit").write_text(SPICEINIT + "".join(f"osdi '{path}'\n" for path in osdi))
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
     before = os.times()

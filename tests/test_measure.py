@@ -1,0 +1,322 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sorqclk import measure, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+F_VCO = 7.68e9
+PERIOD = 1 / F_VCO
+
+
+def uneven_time(stop, step, seed=7):
+    """Time axis with steps spread over 0.5 .. 1.5 of a nominal step, like a simulator's."""
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, size=int(1.2 * stop / step) + 10)
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return t[t <= stop]
+
+
+def sine(t, f, offset=0.6, amplitude=0.3, phase=0.0):
+    return offset + amplitude * np.sin(2 * math.pi * f * t + phase)
+
+
+def square(t, period, high_fraction, delay=0.0, edge=5e-12, vdd=1.2):
+    """Trapezoid clock that rises through mid-rail at delay + k * period."""
+    phase = np.mod(t - delay + edge / 2, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high_fraction * period) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+# READ_WRDATA
+
+@pytest.mark.parametrize("name", ["paired.txt", "named.txt", "single.txt"])
+def test_wrdata_layouts(name):
+    time, signals = measure.read_wrdata(CASES / name, ["v(out)", "i(vsupply)"])
+    assert list(signals) == ["v(out)", "i(vsupply)"]
+    assert time[:3] == pytest.approx([0, 1e-12, 2e-12])
+    assert signals["v(out)"][:3] == pytest.approx([0.6, 0.65, 0.7])
+    assert signals["i(vsupply)"][:3] == pytest.approx([-1e-3, -1.1e-3, -1.2e-3])
+
+
+@pytest.mark.parametrize("name", [
+    "empty.txt", "short_row.txt", "text_line.txt", "backwards_time.txt", "repeated_time.txt",
+    "nan_value.txt", "scale_mismatch.txt", "truncated.txt", "wrong_header.txt", "absent.txt",
+])
+def test_wrdata_garbled(name):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / name, ["v(out)", "i(vsupply)"])
+
+
+def test_wrdata_wrong_vector_count():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "paired.txt", ["v(out)"])
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "paired.txt", ["v(out)", "i(vsupply)", "v(extra)"])
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "paired.txt", [])
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "paired.txt", "v(out)")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_wrdata_from_ngspice(tmp_path):
+    deck = "\n".join([
+        "wrdata format",
+        "vclock a 0 sin(0.6 0.3 1g)",
+        "rload a b 1k",
+        "cload b 0 0.1p",
+        ".tran 10p 3n",
+        ".control",
+        "run",
+        "wrdata wave.txt v(a) i(vclock)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    spice.run_ngspice(deck, tmp_path, "wrdata")
+    time, signals = measure.read_wrdata(tmp_path / "wave.txt", ["v(a)", "i(vclock)"])
+    assert time[-1] == pytest.approx(3e-9)
+    assert measure.frequency(time, signals["v(a)"], 0.6, 0.5e-9, 3e-9) == pytest.approx(1e9, rel=1e-3)
+
+    # The source feeds the RC load, so it draws power from nowhere: a positive
+    # mean of v * i into its terminal would be a sign error.
+    power = np.trapezoid(signals["v(a)"] * signals["i(vclock)"], time) / time[-1]
+    assert power < 0
+
+
+# CROSSINGS AND FREQUENCY
+
+def test_crossings_interpolate_both_edges():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([1.75, 3.75])
+
+
+def test_crossings_sample_on_level_counted_once():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 0.5, 1.0, 0.5])
+    assert measure.crossings(t, v, 0.5, "rise") == pytest.approx([1.0])
+    assert measure.crossings(t, v, 0.5, "fall") == pytest.approx([3.0])
+
+
+def test_crossings_bad_input():
+    t = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(ValueError):
+        measure.crossings(t, [0.0, 1.0, 0.0], 0.5, "both")
+    with pytest.raises(ValueError):
+        measure.crossings(t, [0.0, math.nan, 0.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings(t, [0.0, 1.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([], [], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings(t, [0.0, 1.0, 0.0], math.nan)
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings(t, None, 0.5)
+
+
+def test_frequency_of_uneven_sine_within_1ppm():
+    t = uneven_time(220 * PERIOD, PERIOD / 50)
+    v = sine(t, F_VCO, phase=0.3)
+    f = measure.frequency(t, v, 0.6, 10 * PERIOD, 215 * PERIOD)
+    assert abs(f / F_VCO - 1) < 1e-6
+
+
+def test_frequency_tells_the_divided_clock_apart():
+    t = uneven_time(100 * PERIOD, PERIOD / 50)
+    f = measure.frequency(t, sine(t, F_VCO / 2), 0.6, 0, t[-1])
+    assert f == pytest.approx(F_VCO / 2, rel=1e-5)
+
+
+def test_frequency_window_only():
+    t = uneven_time(200 * PERIOD, PERIOD / 50)
+    slow = t < 100 * PERIOD
+    v = np.where(slow, sine(t, F_VCO), sine(t, 2 * F_VCO))
+    assert measure.frequency(t, v, 0.6, 5 * PERIOD, 95 * PERIOD) == pytest.approx(F_VCO, rel=1e-5)
+    assert measure.frequency(t, v, 0.6, 105 * PERIOD, 195 * PERIOD) == pytest.approx(2 * F_VCO, rel=1e-5)
+
+
+def test_frequency_needs_two_edges_and_a_window_in_the_data():
+    t = uneven_time(20 * PERIOD, PERIOD / 50)
+    v = sine(t, F_VCO)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.6, 2.1 * PERIOD, 2.9 * PERIOD)
+    with pytest.raises(ValueError):
+        measure.frequency(t, np.full_like(t, 0.6), 0.6, 0, t[-1])
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.6, 0, 40 * PERIOD)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.6, 10 * PERIOD, 5 * PERIOD)
+
+
+def test_frequency_error_ppm_sign_and_size():
+    t = uneven_time(220 * PERIOD, PERIOD / 50)
+    fast = measure.frequency_error_ppm(t, sine(t, F_VCO * (1 + 50e-6)), 0.6, F_VCO, 0, t[-1])
+    slow = measure.frequency_error_ppm(t, sine(t, F_VCO * (1 - 50e-6)), 0.6, F_VCO, 0, t[-1])
+    assert fast == pytest.approx(50, abs=1)
+    assert slow == pytest.approx(-50, abs=1)
+    with pytest.raises(ValueError):
+        measure.frequency_error_ppm(t, sine(t, F_VCO), 0.6, 0, 0, t[-1])
+    with pytest.raises(ValueError):
+        measure.frequency_error_ppm(t, sine(t, F_VCO), 0.6, math.nan, 0, t[-1])
+
+
+# PHASE ERROR
+
+REF_PERIOD = 1 / 240e6
+
+
+def test_phase_error_sign():
+    ref = np.arange(10) * REF_PERIOD + 1e-9
+    assert measure.phase_error(ref, ref + 10e-12) == pytest.approx(np.full(10, 10e-12))
+    assert measure.phase_error(ref, ref - 10e-12) == pytest.approx(np.full(10, -10e-12))
+
+
+def test_phase_error_picks_the_nearest_edge():
+    ref = np.arange(10) * REF_PERIOD + 1e-9
+    fb = np.arange(-2, 14) * REF_PERIOD + 1e-9 + 25e-12
+    assert measure.phase_error(ref, fb) == pytest.approx(np.full(10, 25e-12))
+    early = measure.phase_error(ref, fb - 50e-12)
+    assert early == pytest.approx(np.full(10, -25e-12))
+
+
+def test_phase_error_shows_a_missing_feedback_edge():
+    ref = np.arange(6) * REF_PERIOD
+    fb = np.delete(ref + 5e-12, 3)
+    error = measure.phase_error(ref, fb)
+    assert error[[0, 1, 2, 4, 5]] == pytest.approx(np.full(5, 5e-12))
+    assert abs(error[3]) > 0.9 * REF_PERIOD
+
+
+def test_phase_error_bad_input():
+    ref = np.arange(4) * REF_PERIOD
+    with pytest.raises(ValueError):
+        measure.phase_error([], ref)
+    with pytest.raises(ValueError):
+        measure.phase_error(ref, [])
+    with pytest.raises(ValueError):
+        measure.phase_error(ref, [0.0, math.nan])
+    with pytest.raises(ValueError):
+        measure.phase_error(ref[::-1], ref)
+
+
+# DUTY AND I/Q
+
+def test_duty_value_and_polarity():
+    t = uneven_time(40 * PERIOD, PERIOD / 50)
+    v = square(t, PERIOD, 0.45, delay=0.3 * PERIOD)
+    high = measure.duty(t, v, 0.6, (0, t[-1]))
+    low = measure.duty(t, 1.2 - v, 0.6, (0, t[-1]))
+    assert high == pytest.approx(0.45, abs=2e-3)
+    assert low == pytest.approx(0.55, abs=2e-3)
+
+
+def test_duty_counts_a_glitch_and_rejects_bad_windows():
+    t = np.linspace(0, 4, 401)
+    v = square(t, 1.0, 0.5, delay=0.2, edge=0.02, vdd=1.0)
+    assert measure.duty(t, v, 0.5, (0, 4)) == pytest.approx(0.5, abs=1e-3)
+
+    # One sample pulled low inside the first high phase is low from 0.455 to 0.465.
+    glitch = v.copy()
+    glitch[(t > 0.455) & (t < 0.465)] = 0.0
+    assert measure.duty(t, glitch, 0.5, (0, 4)) == pytest.approx((1.5 - 0.01) / 3, abs=1e-3)
+    with pytest.raises(ValueError):
+        measure.duty(t, v, 0.5, (0.5, 1.1))
+    with pytest.raises(ValueError):
+        measure.duty(t, v, 0.5, None)
+    with pytest.raises(ValueError):
+        measure.duty(t, v, 0.5, (0, 9))
+
+
+def test_iq_spacing_quarter_period_is_zero():
+    divided = 2 * PERIOD
+    edges_i = np.arange(20) * divided + 3e-12
+    error = measure.iq_spacing_error(edges_i, edges_i + divided / 4, divided)
+    assert error == pytest.approx(np.zeros(20), abs=1e-18)
+
+
+def test_iq_spacing_signed_skew():
+    divided = 2 * PERIOD
+    edges_i = np.arange(20) * divided
+    late = measure.iq_spacing_error(edges_i, edges_i + divided / 4 + 5e-12, divided)
+    early = measure.iq_spacing_error(edges_i, edges_i + divided / 4 - 5e-12, divided)
+    assert late == pytest.approx(np.full(20, 5e-12))
+    assert early == pytest.approx(np.full(20, -5e-12))
+
+
+def test_iq_swap_is_caught():
+    divided = 2 * PERIOD
+    edges_i = np.arange(20) * divided + divided / 4
+    error = measure.iq_spacing_error(edges_i, edges_i - divided / 4, divided)
+    assert error.size == 19
+    assert error == pytest.approx(np.full(19, divided / 2))
+    assert abs(measure.worst(error)) > 0.4 * divided
+
+
+def test_iq_spacing_bad_input():
+    edges = np.arange(5) * 1e-10
+    with pytest.raises(ValueError):
+        measure.iq_spacing_error([], edges, 1e-10)
+    with pytest.raises(ValueError):
+        measure.iq_spacing_error(edges, edges - 1.0, 1e-10)
+    with pytest.raises(ValueError):
+        measure.iq_spacing_error(edges, edges, 0)
+    with pytest.raises(ValueError):
+        measure.iq_spacing_error(edges, [0.0, math.nan], 1e-10)
+
+
+# SUPPLY POWER
+
+def test_power_of_a_consuming_block_is_positive():
+    t = uneven_time(10e-9, 10e-12)
+    current = np.full_like(t, -4e-3)
+    assert measure.supply_power(t, current, 1.2, 1e-9, 9e-9) == pytest.approx(4.8e-3, rel=1e-9)
+    assert measure.supply_power(t, -current, 1.2, 1e-9, 9e-9) == pytest.approx(-4.8e-3, rel=1e-9)
+
+
+def test_power_window_is_interpolated():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    current = -np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-3
+    # Mean of a ramp -1 mA/ns over 0.5 .. 2.5 ns is 1.5 mA.
+    assert measure.supply_power(t, current, 1.0, 0.5e-9, 2.5e-9) == pytest.approx(1.5e-3, rel=1e-9)
+
+
+def test_power_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    current = np.full_like(t, -1e-3)
+    with pytest.raises(ValueError):
+        measure.supply_power(t, current, 0, 0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.supply_power(t, current, 1.2, 0, 2e-9)
+    with pytest.raises(ValueError):
+        measure.supply_power(t, current[:-1], 1.2, 0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.supply_power(t, np.where(t > 5e-10, math.nan, current), 1.2, 0, 1e-9)
+
+
+# WORST
+
+@pytest.mark.parametrize("values", [[0.1, -0.5, 0.3], [-0.5, 0.3, 0.1], [0.3, 0.1, -0.5]])
+def test_worst_by_magnitude_keeps_sign(values):
+    assert measure.worst(values) == -0.5
+
+
+@pytest.mark.parametrize("values", [[2.0, 7.0], [7.0, 2.0]])
+def test_worst_with_key(values):
+    assert measure.worst(values, key=lambda value: value) == 7.0
+    assert measure.worst(values, key=lambda value: -value) == 2.0
+
+
+def test_worst_bad_input():
+    for values in ([], None, [1.0, math.nan], {"a": 1.0}, "12", [[1.0], [2.0, 3.0]]):
+        with pytest.raises(ValueError):
+            measure.worst(values)
+    with pytest.raises(ValueError):
+        measure.worst([1.0, 2.0], key=lambda value: math.nan)
