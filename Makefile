@@ -1,4 +1,4 @@
-PYTHON ?= python3
+PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
@@ -10,6 +10,7 @@ all: build
 
 # ENVIRONMENT
 $(VENV)/.stamp: pyproject.toml
+	bash scripts/install_packages.sh
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e .

@@ -65,3 +65,68 @@ Feedback divider
 - A keeper on node a gated by clk, then by b, stalled the divider at ss, 1.14 V, -40 C, because it
   pulled a down at the rising edge before b had discharged. Node a is now held through its own
   inverter.
+
+VCO and coil
+------------
+
+- A 0.2 V ``.ic`` kick on the tank set 134 mA in the coil at t = 0 and stopped the run with "timestep
+  too small". The kick is 30 mV, which starts the tank near full amplitude anyway.
+- The RF model puts about 40 Ohm of gate resistance on every varactor instance, whatever its fingers,
+  so one large instance per section gave only 0.60 V of swing at tt. The sections are split into
+  13 um instances (16 in all).
+- The varactors' charge nodes rang under plain trapezoidal steps and stopped runs at large swing. The
+  VCO benches use damped trapezoidal steps (xmu 0.49).
+- A second transient in one ngspice session starts from the state the first left, which read up to
+  30 MHz off. Every point of ``vco_tuning`` runs ``alterparam`` and ``reset`` first.
+- Reach up at slow was 64 to 72 % of a step with steps of about 130 MHz, because Kvco falls above
+  0.7 V at 1.14 V. The top section moved to L = 0.3 um, the sections are weighted 2/3/3, and the step
+  was cut to about 105 MHz (reach 77 % at slow).
+- The bank's bit weights came out 1 : 2.11 : 4.32. The MIM areas were trimmed to 1 : 2.06 : 4.1.
+- The growing div_iq load pulled the band centres down by about 50 MHz. The fixed tank capacitor was
+  re-trimmed to 13.26 um.
+- div_iq hit a singular matrix at its dummy nodes in the operating point at fast. ``vco_tuning`` sets
+  ``.nodeset`` on them.
+
+First divider and CML dividers
+------------------------------
+
+- The first cml_div2 (500 Ohm loads, 6 um cross pair) decayed to the balanced state, because the latch
+  loop gain was below one with tail-less clocks. Loads went to 1 kOhm, the cross pair to 10 um, and the
+  clock mirror to a lower density.
+- Perfectly symmetric dividers stayed at the metastable point in simulation. The benches start from a
+  0.1 V imbalance set by ``.ic``.
+- div_iq's latch swing was only 0.17 V with 250 Ohm loads. The loads are 445 Ohm and the clock devices
+  mirror the bias diode 26:1.
+- DC-coupled buffer tails sat in triode at slow (0.11 V, 1.66 mA instead of 3 mA). The buffer inputs
+  are coupled through cap_cmim and held at vdd, with a tail ratio of 72.
+- At slow the least input that divided at 8.14 GHz was 390 mV, too close to the 490 mV drive
+  (``div_iq_range``). A wider track pair, more clock current and larger loads brought it to 184 mV.
+- The first dummy load on Q gave +0.59 ps of latch-level I/Q error. It was retuned to 25.65 um.
+- The trim DAC's 16-unit PMOS switch saturated (0.68 V drop), so its current was 15 to 45 % low. It is
+  an NMOS switch driven by a local inverter.
+- The rppd model gave a singular matrix on the first Newton step at nodes reached only through rppd
+  and cap_cmim. The benches and the loop deck set ``rshunt=1e12``.
+
+Phase model and settling run
+----------------------------
+
+- OpenVAF's ``analysis("static")`` is false during a transient's initial operating point, so the
+  integrator node ran away to 5e11 V. The hold at zero is now gated on ``$abstime > 0``.
+- The fb edge is an explicit function of time that the step control does not see, which gave up to
+  22 ppm of error at an 80 ps step. The model bounds the step through every fb edge.
+- ``.meas`` keeps seven digits, so absolute edge times near 1.6 us were quantised to 1 ps and the
+  settling test failed falsely. Every figure is now a trig/targ time difference.
+- Plain trapezoidal steps rang on the stiff clock nodes and kicked vz by about 1 fC. The settling run
+  uses a damped trapezoidal method (xmu 0.45).
+
+Whole loop
+----------
+
+- The first whole-loop runs stopped with "timestep too small" on vctrl at about 75 ps, after a 0.3 V
+  differential kick on the tank, under plain trapezoidal steps. The kick is now 40 mV and the loop deck
+  uses damped trapezoidal steps (xmu 0.3).
+- A pre-run with the pump held was meant to time the free-running VCO, but the hold clamp pulled vctrl
+  to mid-rail within a few ns (its 4 kOhm divider against Cp). The pre-runs now leave the pump free and
+  time the tank before the first fb edge, which is the first event that can start the pump.
+- After the operating point one PFD flip-flop could come up set, and dn then pulled vctrl from 0.6 V
+  to 0.29 V before the first reference edge. The loop deck presets both flip-flops' output latches low.

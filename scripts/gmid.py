@@ -1,5 +1,3 @@
-"""Generate the gm/ID and FO4 delay tables of the lv MOS devices."""
-
 import argparse
 import math
 import sys
@@ -163,7 +161,7 @@ def write_delay():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='Generate the gm/ID and FO4 delay tables of the lv MOS devices.')
     parser.add_argument("--corner", action="append", choices=list(spice.CORNERS),
                         help="corner to generate (repeatable, default all)")
     parser.add_argument("--no-delay", action="store_true",

@@ -1,5 +1,3 @@
-"""Lock transient of the whole transistor loop at tt: vctrl and the PFD phase error."""
-
 import json
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Tuning curves of every band at tt from the vco_tuning bench."""
-
 import sys
 from pathlib import Path
 
@@ -42,7 +40,7 @@ def main(argv):
     axis.axhline(TARGET_GHZ, color="tab:red", lw=0.8, ls="--", label="7.68 GHz")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("VCO tuning at tt, loaded by div_iq")
+    axis.set_title("VCO tuning at tt, loaded by div_iq (schematic, bench vco_tuning)", fontsize=10)
     axis.set_xlim(0.3, 0.85)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))

@@ -1,1 +1,0 @@
-"""sorqclk measurement and model package."""

@@ -1,5 +1,3 @@
-"""Run one block bench at one corner outside signoff."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -8,7 +6,7 @@ from . import spice
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='Run one block bench at one corner outside signoff.')
     parser.add_argument("deck", help="bench deck under benches/")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--out", help="run folder (default build/runs/DECK/CORNER)")

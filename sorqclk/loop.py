@@ -1,5 +1,3 @@
-"""The loop bench: the whole loop on transistors at the typical corner."""
-
 import json
 import os
 import sys
@@ -43,7 +41,7 @@ def environment():
 
 def run(header, netlist, workdir, name, **params):
     """One run of the loop deck with the given parameters; returns its columns and CPU time."""
-    lines = [header] + [f".param {key}={value!r}" for key, value in params.items()]
+    lines = [header] + [f".param {key}={float(value):.12g}" for key, value in params.items()]
     deck = spice.assemble(DECK.read_text(), "\n".join(lines) + "\n", netlist)
     folder = Path(workdir) / name
     log, cpu = spice.run_ngspice(deck, folder, name, timeout=3 * 3600)

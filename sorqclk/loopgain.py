@@ -1,5 +1,3 @@
-"""Continuous-time open-loop gain of the charge-pump loop with its second-order filter."""
-
 import numpy as np
 from scipy.optimize import brentq
 

@@ -1,5 +1,3 @@
-"""Waveform measurements for the block benches and the loop."""
-
 import math
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Build of the Verilog-A phase model of the VCO and dividers."""
-
 import argparse
 import subprocess
 import sys
@@ -25,7 +23,7 @@ def compile_model(source=SOURCE, target=OSDI, force=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='Build of the Verilog-A phase model of the VCO and dividers.')
     parser.add_argument("--force", action="store_true", help="compile even when up to date")
     args = parser.parse_args(argv)
     try:

@@ -1,5 +1,3 @@
-"""Results table of the loop bench, from its summary."""
-
 import json
 import sys
 from pathlib import Path

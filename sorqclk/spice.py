@@ -1,5 +1,3 @@
-"""Deck assembly and ngspice runs for the block benches and the loop."""
-
 import os
 import re
 import subprocess
@@ -54,22 +52,21 @@ def corner_header(corner, seed=1):
     ])
 
 
-def deck_cells(text):
-    """Cells named on the deck's '* cells:' line."""
+def deck_names(text, key):
+    """Names on the deck's '* KEY:' line (cells, osdi)."""
     for line in text.splitlines():
-        match = re.match(r"^\*\s*cells:\s*(.*)$", line)
+        match = re.match(rf"^\*\s*{key}:\s*(.*)$", line)
         if match:
             return match.group(1).split()
     return []
+
+
+def deck_cells(text):
+    return deck_names(text, "cells")
 
 
 def deck_models(text):
-    """Compiled Verilog-A models named on the deck's '* osdi:' line."""
-    for line in text.splitlines():
-        match = re.match(r"^\*\s*osdi:\s*(.*)$", line)
-        if match:
-            return match.group(1).split()
-    return []
+    return deck_names(text, "osdi")
 
 
 def model_paths(names):
