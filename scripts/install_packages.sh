@@ -16,4 +16,4 @@ fi
 for tool in ngspice openvaf signoff; do
   command -v "$tool" >/dev/null || { echo "$tool is not installed on this machine" >&2; exit 1; }
 done
-[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "no ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+[ -d "${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }

@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PDK = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-unset")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
 STDCELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -35,6 +35,8 @@ class SimulationError(RuntimeError):
 
 def corner_header(corner, seed=1):
     """Model section for one corner, in the same form that signoff writes."""
+    if not MODELS.is_dir():
+        raise SimulationError(f"no kit models at {MODELS}; set PDK_ROOT")
     c = CORNERS[corner]
     process = c["process"]
     return "\n".join([
