@@ -14,15 +14,18 @@ T_REF = 1 / F_REF
 DECK = spice.ROOT / "benches" / "loop_whole.sp"
 CORE = spice.ROOT / "spice" / "sorqclk_core.spice"
 
-# PRESET: band and vctrl from the VCO tuning bench at tt, corrected by the two short pre-runs below
+# PRESET
+# A step costs about 20 ms here, so the run starts near lock: vctrl and vz at the lock voltage that
+# an earlier run of this bench settled to (0.5766 V in band 4, from 0.5687 V and 50 ps), and fb
+# a few ps late at the first PFD edge. In lock fb leads ref by about 5 ps.
 PRESET_BAND = 4
-PRESET_VCTRL = 0.56
-PHASE_ERROR = 50e-12  # ref leads fb at the first edge
-SETTLE_CYCLES = 40
+PRESET_VCTRL = 0.5766
+PHASE_ERROR = 2e-12  # fb late at the first PFD edge
+REF_PATH_DELAY = 82e-12  # reference source to PFD, through the bench's kit buffer
+SETTLE_CYCLES = 48
 WINDOW_CYCLES = 64
 PRE_RUN = 3.5e-9
 VCO_START = 0.5e-9
-PRE_STEP_V = 0.02
 MAX_STEP = 1 / F_TARGET / 30
 COLUMNS = ["fb", "ref", "vctrl", "tank", "i_vco", "i_div", "i_ana", "i_dig"]
 
@@ -82,20 +85,15 @@ def main():
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text() + f"\n.include {CORE}\n"
 
     try:
-        # PRE-RUNS: fit the tuning slope near the preset
-        f_a, v_a, edge_a, cpu_a = pre_run(header, netlist, workdir, "pre_a", PRESET_VCTRL, vdd)
-        f_b, v_b, edge_b, cpu_b = pre_run(header, netlist, workdir, "pre_b", PRESET_VCTRL + PRE_STEP_V, vdd)
-        kvco = (f_b - f_a) / (v_b - v_a)
-        if not kvco > 0:
-            raise LoopError(f"tuning slope {kvco / 1e6:.1f} MHz/V is not positive")
-        vpreset = PRESET_VCTRL + (F_TARGET - f_a) / kvco
-        fb_first = edge_a + (edge_b - edge_a) * (vpreset - PRESET_VCTRL) / PRE_STEP_V
+        # PRE-RUN: the first fb edge with ref idle
+        f_free, _, fb_first, cpu_pre = pre_run(header, netlist, workdir, "pre", PRESET_VCTRL, vdd)
+        vpreset = PRESET_VCTRL
 
-        # MAIN RUN: ref leads the first fb edge by the phase error
-        tref0 = fb_first - PHASE_ERROR
+        # MAIN RUN: ref reaches the PFD the phase error ahead of the first fb edge
+        tref0 = fb_first - PHASE_ERROR - REF_PATH_DELAY
         tstop = tref0 + (SETTLE_CYCLES + WINDOW_CYCLES + 0.5) * T_REF
         t, data, cpu = run(header, netlist, workdir, "main", band=PRESET_BAND, vpreset=vpreset,
-                        tref0=tref0, tstop=tstop, tmax=MAX_STEP, refon=1, holdon=0)
+                           tref0=tref0, tstop=tstop, tmax=MAX_STEP, refon=1, holdon=0)
     except (spice.SimulationError, LoopError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -119,8 +117,8 @@ def main():
         "final_phase_error_ps": float(np.mean(errors[-8:])) * 1e12,
         "vctrl_preset_v": vpreset,
         "vctrl_final_v": float(np.mean(data["vctrl"][inside])),
-        "kvco_pre_mhz_per_v": kvco / 1e6,
-        "loop_cpu_s": cpu_a + cpu_b + cpu,
+        "vco_free_ghz": f_free / 1e9,
+        "loop_cpu_s": cpu_pre + cpu,
         "simulated_ns": tstop * 1e9,
     }
     for name, value in figures.items():
