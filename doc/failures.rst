@@ -130,3 +130,14 @@ Whole loop
   time the tank before the first fb edge, which is the first event that can start the pump.
 - After the operating point one PFD flip-flop could come up set, and dn then pulled vctrl from 0.6 V
   to 0.29 V before the first reference edge. The loop deck presets both flip-flops' output latches low.
+- The first complete run (band 4, vctrl preset 0.5687 V from the pre-runs' tuning slope, ref 50 ps
+  ahead at the source, 40 cycles to settle) read 47 ppm over the last 64 reference cycles, against
+  10 ppm. The pre-runs' slope (647 MHz/V, timed over 2 ns of a VCO still settling) set vctrl 8 mV
+  low, and the loop's slow tail (about 31 reference cycles, from the zero) was still drifting by
+  15 ps across the window. It took 3088 CPU seconds for 438 ns. The bench now starts near lock: vctrl
+  and vz at the 0.5766 V that run settled to, and fb 2 ps late at the first PFD edge against about
+  5 ps early in lock, with 48 cycles to settle.
+- From that start the loop bench read 6.2 ppm over the window (signoff run in CI on a clean clone,
+  471 ns simulated, 4505 CPU seconds). The phase error still swings to -19 ps in the first 25 ns,
+  because the divider chain and the pump settle from the operating point, before it settles to about
+  -4.7 ps.

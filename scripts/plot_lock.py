@@ -36,7 +36,7 @@ def main(argv):
     for axis in (top, bottom):
         axis.axvspan(start, stop, color="tab:green", alpha=0.1)
         axis.grid(alpha=0.3)
-    top.set_title(f"Whole loop on transistors, tt, band {summary['band']}: "
+    top.set_title(f"Loop bench, whole loop on transistors, tt, band {summary['band']}: "
                   f"{summary['whole_frequency_error_ppm']:.2g} ppm over the shaded window (schematic)",
                   fontsize=9)
     figure.tight_layout()
