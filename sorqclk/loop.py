@@ -64,8 +64,7 @@ def pre_run(header, netlist, workdir, name, vpreset, vdd):
     if stop - VCO_START < 0.5e-9:
         raise LoopError(f"{name}: the first fb edge at {fb_edges[0] * 1e9:.2f} ns leaves no time to time the VCO")
     frequency = measure.frequency(t, data["tank"], 0.0, VCO_START, stop)
-    inside = (t >= VCO_START) & (t <= stop)
-    return frequency, float(np.mean(data["vctrl"][inside])), float(fb_edges[0]), cpu
+    return frequency, float(fb_edges[0]), cpu
 
 
 def main():
@@ -86,13 +85,12 @@ def main():
 
     try:
         # PRE-RUN: the first fb edge with ref idle
-        f_free, _, fb_first, cpu_pre = pre_run(header, netlist, workdir, "pre", PRESET_VCTRL, vdd)
-        vpreset = PRESET_VCTRL
+        f_free, fb_first, cpu_pre = pre_run(header, netlist, workdir, "pre", PRESET_VCTRL, vdd)
 
         # MAIN RUN: ref reaches the PFD the phase error ahead of the first fb edge
         tref0 = fb_first - PHASE_ERROR - REF_PATH_DELAY
         tstop = tref0 + (SETTLE_CYCLES + WINDOW_CYCLES + 0.5) * T_REF
-        t, data, cpu = run(header, netlist, workdir, "main", band=PRESET_BAND, vpreset=vpreset,
+        t, data, cpu = run(header, netlist, workdir, "main", band=PRESET_BAND, vpreset=PRESET_VCTRL,
                            tref0=tref0, tstop=tstop, tmax=MAX_STEP, refon=1, holdon=0)
     except (spice.SimulationError, LoopError, ValueError) as error:
         print(error, file=sys.stderr)
@@ -115,7 +113,7 @@ def main():
         **{f"power_{name}_mw": value for name, value in powers.items()},
         "initial_phase_error_ps": float(errors[0]) * 1e12,
         "final_phase_error_ps": float(np.mean(errors[-8:])) * 1e12,
-        "vctrl_preset_v": vpreset,
+        "vctrl_preset_v": PRESET_VCTRL,
         "vctrl_final_v": float(np.mean(data["vctrl"][inside])),
         "vco_free_ghz": f_free / 1e9,
         "loop_cpu_s": cpu_pre + cpu,
