@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 OSDI := build/va/vco_divider_phase.osdi
 
-.PHONY: all build loop test pytest signoff tables benches plots clean
+.PHONY: all build loop whole whole-preset test pytest signoff tables benches plots clean
 
 all: build
 
@@ -23,9 +23,18 @@ $(OSDI): va/vco_divider_phase.va
 build: $(VENV)/.stamp $(OSDI)
 
 # MAIN JOB: the whole loop on transistors at tt, then its results table
+whole: build
+	signoff sim signoff/sorqclk.toml whole --corner tt | tee build/whole_tt.txt
+	$(PY) -m sorqclk.report build/signoff/sorqclk.sim.whole/spec/whole/tt
+
+# PRESET OF THE WHOLE LOOP: a long settle of the same deck, made again whenever a block of the loop changes
+whole-preset: build
+	signoff sim signoff/sorqclk.toml whole_settle --corner tt | tee build/whole_settle_tt.txt
+	cp build/signoff/sorqclk.sim.whole_settle/spec/whole_settle/tt/whole_preset.json benches/whole_preset.json
+
+# LOCK AT ONE CORNER: settling run, ten-cycle runs and the model's step response
 loop: build
-	signoff sim signoff/sorqclk.toml loop --corner tt | tee build/loop_tt.txt
-	$(PY) -m sorqclk.report build/signoff/sorqclk.sim.loop/spec/loop/tt
+	signoff sim signoff/sorqclk.toml loop --corner $(CORNER) | tee build/loop_$(CORNER).txt
 
 # TESTS: pytest, then signoff on every configuration
 test: build pytest signoff

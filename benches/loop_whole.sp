@@ -1,6 +1,6 @@
 sorqclk whole loop on transistors
 * cells: bias coil vco div_iq cml_div2 cml_to_cmos tspc_div2 pfd charge_pump loop_filter lock_detector vctrl_monitor duty_detector sg13g2_buf_2
-* The loop script sets band, vpreset, tref0, tstop, tmax, refon and holdon ahead of this point.
+* sorqclk.whole sets band, vpreset, vzpreset, tref0, tstop, tmax, refon and holdon ahead of this point.
 
 * SUPPLIES
 vvco vdd_vco 0 {vdd}
@@ -13,6 +13,12 @@ vrefsrc refs 0 pulse(0 {vdd*refon} {tref0} 50p 50p {0.5/240e6-50p} {1/240e6})
 rrefs refs refd 200
 xrefbuf ref refd vdd_dig 0 sg13g2_buf_2
 
+* LOGIC CLOCK: 120 MHz from the reference's crystal through a kit buffer, as the sequencer clocks the
+* vctrl monitor in lock; rising 2 ns after each second reference edge
+vmonsrc mons 0 pulse(0 {vdd} {tref0+2n} 50p 50p {1/240e6-50p} {1/120e6})
+rmons mons mond 200
+xmonbuf mon_clk mond vdd_dig 0 sg13g2_buf_2
+
 * CONTROLS: band code, pump code 1, trims at code 16, logic idle
 ven en 0 {vdd}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
@@ -22,7 +28,6 @@ vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
 vhold hold 0 {vdd*holdon}
 vclear clear 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-vmonclk mon_clk 0 0
 vdetclk det_clk 0 0
 vswap det_swap 0 0
 vti0 trim_i0 0 0
@@ -55,7 +60,7 @@ cl_di duty_i 0 5f
 cl_dq duty_q 0 5f
 
 * START: vctrl and the zero's capacitor preset, tank kicked, PFD idle
-.ic v(vctrl)={vpreset} v(xcore.xlf.vz)={vpreset} v(xcore.tank_p)={vdd+0.02} v(xcore.tank_n)={vdd-0.02}
+.ic v(vctrl)={vpreset} v(xcore.xlf.vz)={vzpreset} v(xcore.tank_p)={vdd+0.02} v(xcore.tank_n)={vdd-0.02}
 + v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 + v(xcore.xpfd.xup.net5)=0 v(xcore.xpfd.xdn.net5)=0
 
@@ -66,7 +71,7 @@ cl_dq duty_q 0 5f
 .control
 run
 option numdgt=12
-wrdata loop.txt v(fb) v(ref) v(vctrl) v(xcore.tank_p,xcore.tank_n) i(vvco) i(vdiv) i(vana) i(vdig)
-rusage totcputime
+wrdata loop.txt v(fb) v(ref) v(vctrl) v(xcore.xlf.vz) v(xcore.tank_p,xcore.tank_n) i(vvco) i(vdiv) i(vana) i(vdig)
+rusage all
 .endc
 .end

@@ -31,3 +31,28 @@ def crossover(icp, r, cz, cp, kvco_hz_per_v, divide, f_ref=None):
     fc = brentq(excess, 1e3, 1e10, xtol=1e-3)
     phase = np.angle(open_loop(fc, icp, r, cz, cp, kvco_hz_per_v, divide, f_ref), deg=True)
     return fc, 180 + phase
+
+
+def closed_loop_error(icp, r, cz, cp, kvco_hz_per_v, divide):
+    """Phase error over input phase, 1/(1 + G), as numerator and denominator in s (no sampling delay)."""
+    k = icp * kvco_hz_per_v / divide
+    tz = r * cz
+    tp = r * cz * cp / (cz + cp)
+    # G = k (1 + s tz) / (s^2 (cz + cp) (1 + s tp))
+    plant_den = np.array([(cz + cp) * tp, cz + cp, 0.0, 0.0])
+    plant_num = np.array([0.0, 0.0, k * tz, k])
+    return plant_den, plant_den + plant_num
+
+
+def slow_pole_hz(icp, r, cz, cp, kvco_hz_per_v, divide):
+    """Magnitude of the slowest closed-loop pole's real part, in Hz."""
+    _, den = closed_loop_error(icp, r, cz, cp, kvco_hz_per_v, divide)
+    return float(np.min(np.abs(np.roots(den).real)) / (2 * np.pi))
+
+
+def phase_step_error(t, icp, r, cz, cp, kvco_hz_per_v, divide):
+    """Phase error after a unit phase step at t = 0, continuous-time loop."""
+    from scipy import signal
+    num, den = closed_loop_error(icp, r, cz, cp, kvco_hz_per_v, divide)
+    _, error = signal.step((num, den), T=np.asarray(t, dtype=float))
+    return error

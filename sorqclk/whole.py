@@ -1,0 +1,180 @@
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loopgain, measure, spice
+
+F_REF = 240e6
+DIVIDE = 32
+F_TARGET = F_REF * DIVIDE
+T_REF = 1 / F_REF
+DECK = spice.ROOT / "benches" / "loop_whole.sp"
+CORE = spice.ROOT / "spice" / "sorqclk_core.spice"
+PRESET = spice.ROOT / "benches" / "whole_preset.json"
+
+# RUN LENGTH
+# The run starts START_ERROR from the locked phase. SETTLE_CYCLES is sized from the step response
+# of the loop at the plan's constants, whose slowest closed-loop pole is near 1.5 MHz: by then the
+# drift that the start error leaves across the window is under DRIFT_SHARE of the limit.
+START_ERROR = 11e-12
+SETTLE_CYCLES = 56
+WINDOW_CYCLES = 64
+LIMIT_PPM = 10.0
+DRIFT_SHARE = 0.5
+LONG_SETTLE_CYCLES = 150
+PLAN = dict(icp=200e-6, r=8.8e3, cz=19e-12, cp=0.95e-12, kvco_hz_per_v=450e6, divide=DIVIDE)
+
+# TIMING
+REF_PATH_DELAY = 82e-12  # reference source to PFD, through the bench's kit buffer
+PRE_RUN = 3.5e-9
+VCO_START = 0.5e-9
+MAX_STEP = 1 / F_TARGET / 30
+COLUMNS = ["fb", "ref", "vctrl", "vz", "tank", "i_vco", "i_div", "i_ana", "i_dig"]
+
+
+class WholeError(RuntimeError):
+    pass
+
+
+def step_drift_ppm(settle_cycles, start_error=START_ERROR, window_cycles=WINDOW_CYCLES, **constants):
+    """Frequency error that a phase step leaves over the window, from the linear loop (ppm)."""
+    constants = dict(PLAN, **constants)
+    t = np.arange(settle_cycles + window_cycles + 1) * T_REF
+    error = loopgain.phase_step_error(t, **constants)
+    drift = start_error * (error[settle_cycles + window_cycles] - error[settle_cycles])
+    return abs(drift) / (window_cycles * T_REF) * 1e6
+
+
+def environment():
+    names = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise WholeError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def load_preset(path=PRESET):
+    preset = json.loads(Path(path).read_text())
+    for key in ("band", "vctrl", "vz", "locked_phase_error"):
+        if key not in preset:
+            raise WholeError(f"{path}: no {key}")
+    return preset
+
+
+def run(header, netlist, workdir, name, **params):
+    """One run of the whole-loop deck; returns its columns and CPU time."""
+    lines = [header] + [f".param {key}={float(value):.12g}" for key, value in params.items()]
+    deck = spice.assemble(DECK.read_text(), "\n".join(lines) + "\n", netlist)
+    folder = Path(workdir) / name
+    log, cpu = spice.run_ngspice(deck, folder, name, timeout=5 * 3600)
+    t, columns = measure.read_wrdata(folder / "loop.txt", COLUMNS)
+    return t, columns, cpu
+
+
+def first_fb_edge(header, netlist, workdir, preset, vdd):
+    """Ref idle: the first fb edge, which the reference is then placed against."""
+    t, data, cpu = run(header, netlist, workdir, "pre", band=preset["band"], vpreset=preset["vctrl"],
+                       vzpreset=preset["vz"], tref0=1e-6, tstop=PRE_RUN, tmax=MAX_STEP, refon=0, holdon=0)
+    edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    if len(edges) == 0:
+        raise WholeError(f"pre: fb has no rising edge in {PRE_RUN * 1e9:.1f} ns")
+    if edges[0] - VCO_START < 0.5e-9:
+        raise WholeError(f"pre: the first fb edge at {edges[0] * 1e9:.2f} ns leaves no time to time the VCO")
+    free = measure.frequency(t, data["tank"], 0.0, VCO_START, edges[0] - 20e-12)
+    return float(edges[0]), free, cpu
+
+
+def lock_figures(t, data, vdd, preset, cycles):
+    """Figures over the last WINDOW_CYCLES of a run of the given length from the first reference edge."""
+    ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    if len(ref_edges) < cycles:
+        raise WholeError(f"{len(ref_edges)} reference edges where {cycles} were expected")
+    errors = measure.phase_error(ref_edges, fb_edges)
+    window = (ref_edges[cycles - WINDOW_CYCLES - 1], ref_edges[cycles - 1])
+    inside = (t >= window[0]) & (t <= window[1])
+    f_vco = measure.frequency(t, data["tank"], 0.0, *window)
+    powers = {name: measure.supply_power(t, data[f"i_{name}"], vdd, *window) * 1e3
+              for name in ("vco", "div", "ana", "dig")}
+    return {
+        "frequency_error_ppm": abs(f_vco / F_TARGET - 1) * 1e6,
+        "power_mw": sum(powers.values()),
+        **{f"power_{name}_mw": value for name, value in powers.items()},
+        "start_error_ps": (float(errors[0]) - preset["locked_phase_error"]) * 1e12,
+        "initial_phase_error_ps": float(errors[0]) * 1e12,
+        "final_phase_error_ps": float(np.mean(errors[cycles - 16:cycles])) * 1e12,
+        "vctrl_final_v": float(np.mean(data["vctrl"][inside])),
+        "vz_final_v": float(np.mean(data["vz"][inside])),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Whole loop on transistors at tt.")
+    parser.add_argument("--settle", action="store_true",
+                        help=f"long settle of {LONG_SETTLE_CYCLES} reference cycles that makes the preset")
+    args = parser.parse_args(argv)
+    try:
+        env = environment()
+        preset = load_preset()
+    except (WholeError, OSError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 2
+    corner = env["SIGNOFF_CORNER"]
+    if corner != "tt":
+        print(f"the whole loop on transistors runs at tt only, not at {corner}", file=sys.stderr)
+        return 2
+
+    vdd = spice.CORNERS[corner]["vdd"]
+    workdir = Path(env["SIGNOFF_DIR"])
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text() + f"\n.include {CORE}\n"
+    settle = LONG_SETTLE_CYCLES - WINDOW_CYCLES if args.settle else SETTLE_CYCLES
+    cycles = settle + WINDOW_CYCLES + 1
+
+    try:
+        fb_first, f_free, cpu_pre = first_fb_edge(header, netlist, workdir, preset, vdd)
+
+        # MAIN RUN
+        # The reference reaches the PFD so that fb is START_ERROR later than in lock.
+        offset = preset["locked_phase_error"] + START_ERROR
+        tref0 = fb_first - offset - REF_PATH_DELAY
+        tstop = tref0 + REF_PATH_DELAY + (cycles - 0.5) * T_REF
+        t, data, cpu = run(header, netlist, workdir, "main", band=preset["band"], vpreset=preset["vctrl"],
+                           vzpreset=preset["vz"], tref0=tref0, tstop=tstop, tmax=MAX_STEP, refon=1, holdon=0)
+        figures = lock_figures(t, data, vdd, preset, cycles)
+    except (spice.SimulationError, WholeError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    figures.update({
+        "settle_cycles": settle,
+        "vctrl_preset_v": preset["vctrl"],
+        "vco_free_ghz": f_free / 1e9,
+        "cpu_s": cpu_pre + cpu,
+        "simulated_ns": tstop * 1e9,
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    (workdir / "whole_summary.json").write_text(json.dumps(dict(figures, band=preset["band"]), indent=1))
+
+    if args.settle:
+        made = {
+            "generated_by": "make whole-preset (sorqclk.whole --settle)",
+            "run": f"{LONG_SETTLE_CYCLES} reference cycles of benches/loop_whole.sp at tt, "
+                   f"from the preset before it and {START_ERROR * 1e12:.0f} ps",
+            "band": preset["band"],
+            "vctrl": round(figures["vctrl_final_v"], 6),
+            "vz": round(figures["vz_final_v"], 6),
+            "locked_phase_error": round(figures["final_phase_error_ps"] * 1e-12, 15),
+            "frequency_error_ppm": round(figures["frequency_error_ppm"], 3),
+        }
+        (workdir / "whole_preset.json").write_text(json.dumps(made, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
