@@ -49,13 +49,12 @@ signoff: build
 	done
 
 # LONGER WORK, recorded by hand
-tables: $(VENV)/.stamp
-	$(PY) scripts/gmid.py
+tables: build
+	@set -e; for corner in tt slow fast; do signoff sim signoff/sorqclk.toml tables --corner $$corner; done
+	$(PY) scripts/gmid.py --collect
 
-benches: $(VENV)/.stamp
-	@set -e; for deck in benches/*.sp; do \
-	  echo "== $$deck $(CORNER)"; $(PY) -m sorqclk.bench $$deck --corner $(CORNER); \
-	done
+benches: build
+	$(PY) scripts/bench_table.py --corner $(CORNER)
 
 plots: $(VENV)/.stamp
 	$(PY) scripts/plot_tuning.py

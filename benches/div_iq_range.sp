@@ -49,8 +49,9 @@ cnext_n next_n 0 10f
 .control
 let vs = vsupply
 let window = 1.5e-9
-* Full drive is 70 % of the 0.7 V differential peak that the VCO gives at slow.
-let amp_full = 0.49
+* Full drive is 70 % of the least differential peak that the VCO gives at slow (0.53 V in band 0,
+* with the coil's temperature coefficients).
+let amp_full = 0.37
 
 * CASES
 * Range: the listed frequencies at full amplitude, ascending.

@@ -51,8 +51,8 @@ def slow_pole_hz(icp, r, cz, cp, kvco_hz_per_v, divide):
 
 
 def phase_step_error(t, icp, r, cz, cp, kvco_hz_per_v, divide):
-    """Phase error after a unit phase step at t = 0, continuous-time loop."""
+    """Phase error after a unit phase step at t = 0, continuous-time loop, at the times t."""
     from scipy import signal
     num, den = closed_loop_error(icp, r, cz, cp, kvco_hz_per_v, divide)
-    _, error = signal.step((num, den), T=np.asarray(t, dtype=float))
-    return error
+    times, error = signal.step((num, den), T=np.linspace(0.0, float(np.max(t)), 4001))
+    return np.interp(np.asarray(t, dtype=float), times, error)

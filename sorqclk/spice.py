@@ -5,16 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-unset")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech" / "ngspice" / "models"
 OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
-STDCELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-
-# CORNERS
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
-    "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
-    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
-}
 
 SPICEINIT = "\n".join([
     "set num_threads=1",
@@ -33,44 +24,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-def corner_header(corner, seed=1):
-    """Model section for one corner, in the same form that signoff writes."""
-    if not MODELS.is_dir():
-        raise SimulationError(f"no kit models at {MODELS}; set PDK_ROOT")
-    c = CORNERS[corner]
-    process = c["process"]
-    return "\n".join([
-        f"* {corner}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
-        f".lib {MODELS}/cornerDIO.lib dio_{process}",
-        f".option seed={seed}",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
-        "",
-    ])
-
-
-def deck_names(text, key):
-    """Names on the deck's '* KEY:' line (cells, osdi)."""
-    for line in text.splitlines():
-        match = re.match(rf"^\*\s*{key}:\s*(.*)$", line)
-        if match:
-            return match.group(1).split()
-    return []
-
-
-def deck_cells(text):
-    return deck_names(text, "cells")
-
-
-def deck_models(text):
-    return deck_names(text, "osdi")
-
-
 def model_paths(names):
     paths = []
     for name in names:
@@ -79,20 +32,6 @@ def model_paths(names):
             raise SimulationError(f"no compiled model {path}; run make build")
         paths.append(path)
     return paths
-
-
-def cell_netlist(cells):
-    """Own cells from spice/, kit cells from the kit's standard-cell netlist."""
-    lines = []
-    if any(cell.startswith("sg13g2_") for cell in cells):
-        lines.append(f".include {STDCELLS}")
-    for cell in cells:
-        if not cell.startswith("sg13g2_"):
-            path = ROOT / "spice" / f"{cell}.spice"
-            if not path.exists():
-                raise SimulationError(f"no schematic for cell {cell}: {path}")
-            lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
 
 
 def assemble(body, header, netlist):

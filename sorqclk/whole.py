@@ -49,8 +49,15 @@ def step_drift_ppm(settle_cycles, start_error=START_ERROR, window_cycles=WINDOW_
     return abs(drift) / (window_cycles * T_REF) * 1e6
 
 
+def settle_needed(start_error=START_ERROR, horizon=400, **constants):
+    """Fewest settle cycles after which no longer settle leaves more than its share of the limit."""
+    allowed = DRIFT_SHARE * LIMIT_PPM
+    over = [n for n in range(horizon) if step_drift_ppm(n, start_error, **constants) > allowed]
+    return over[-1] + 1 if over else 0
+
+
 def environment():
-    names = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise WholeError("not run by signoff: " + ", ".join(missing) + " unset")
@@ -128,7 +135,7 @@ def main(argv=None):
         print(f"the whole loop on transistors runs at tt only, not at {corner}", file=sys.stderr)
         return 2
 
-    vdd = spice.CORNERS[corner]["vdd"]
+    vdd = float(env["SIGNOFF_VDD"])
     workdir = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text() + f"\n.include {CORE}\n"

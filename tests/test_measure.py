@@ -63,8 +63,9 @@ def test_wrdata_wrong_vector_count():
         measure.read_wrdata(CASES / "paired.txt", "v(out)")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_wrdata_from_ngspice(tmp_path):
+    # A machine without ngspice fails here, because every bench needs it.
+    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = "\n".join([
         "wrdata format",
         "vclock a 0 sin(0.6 0.3 1g)",
