@@ -3,16 +3,17 @@ import sys
 from pathlib import Path
 
 ROWS = [
-    ("whole_frequency_error_ppm", "Frequency error, last 64 reference cycles", "ppm", "at most 10"),
+    ("frequency_error_ppm", "Frequency error, last 64 reference cycles", "ppm", "at most 10"),
     ("power_mw", "Supply power in lock, every analog block", "mW", "at most 50"),
     ("power_vco_mw", "  VCO supply", "mW", ""),
     ("power_div_mw", "  divider supply (div_iq, cml_div2, cml_to_cmos)", "mW", ""),
     ("power_ana_mw", "  analog supply (bias, pump, monitor, duty detectors)", "mW", ""),
     ("power_dig_mw", "  digital supply (PFD, TSPC, lock detector)", "mW", ""),
+    ("start_error_ps", "Start error from the locked phase", "ps", "at least 10"),
     ("initial_phase_error_ps", "Phase error at the first PFD edge", "ps", ""),
-    ("final_phase_error_ps", "Phase error, mean of the last 8 cycles", "ps", ""),
+    ("final_phase_error_ps", "Phase error, mean of the last 16 cycles", "ps", ""),
     ("vctrl_final_v", "vctrl in lock", "V", ""),
-    ("loop_cpu_s", "CPU time of the three runs", "s", "under 1500"),
+    ("cpu_s", "CPU time of the pre-run and the main run", "s", ""),
 ]
 
 
@@ -33,7 +34,7 @@ def main(argv=None):
     path = Path(argv[0])
     if path.is_file():
         path = path.parent
-    summary = json.loads((path / "loop_summary.json").read_text())
+    summary = json.loads((path / "whole_summary.json").read_text())
     print(f"Whole loop on transistors, tt, band {summary['band']} (schematic, run {path})")
     print(table(summary))
     return 0

@@ -16,11 +16,15 @@ xmpc gate_p cas_p ref_p vdd sg13_lv_pmos w=28u l=0.2u ng=2        ; 1/4 of the o
 xmp ref_p gate_p vdd vdd sg13_lv_pmos w=32u l=0.5u ng=2           ; 2 units of 25 uA, gm/ID 12.5, 4x Lmin for match
 
 * DOWN CURRENT
+* Codes give 193.75 / 200 / 206.25 / 212.5 uA. Bands, corners and compliance already spread the loop
+* bandwidth over most of its window, so the codes only trim it; code 1 uses the base and bit 0 alone.
 xmd0 tail_n gate_n vss vss sg13_lv_nmos w=35u l=0.5u ng=7         ; 7 units, 175 uA base
 xmd1 bit0_n gate_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1          ; 1 unit, 25 uA for icp0
-xmd2 bit1_n gate_n vss vss sg13_lv_nmos w=10u l=0.5u ng=2         ; 2 units, 50 uA for icp1
+xmd2 bit1_n gate_n vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1        ; half unit, 12.5 uA for icp1
+xmd3 bit2_n gate_n vss vss sg13_lv_nmos w=3.75u l=0.5u ng=1       ; 0.75 unit, 18.75 uA while icp0 is low
 xsd1 bit0_n icp0 tail_n vss sg13_lv_nmos w=4u l=0.13u ng=1        ; drain-side switch, 10 mV drop at 125 C
-xsd2 bit1_n icp1 tail_n vss sg13_lv_nmos w=8u l=0.13u ng=2        ; drain-side switch, 10 mV drop at 125 C
+xsd2 bit1_n icp1 tail_n vss sg13_lv_nmos w=2u l=0.13u ng=1        ; drain-side switch, half of xsd1
+xsd3 bit2_n icp0_b tail_n vss sg13_lv_nmos w=3u l=0.13u ng=1      ; drain-side switch, 0.75 of xsd1
 xmdc steer_n ibias tail_n vss sg13_lv_nmos w=40u l=0.2u ng=4      ; cascode, gm/ID 16 at 200 uA
 xmdn vctrl dn steer_n vss sg13_lv_nmos w=8u l=0.13u ng=2          ; steering, 60 mV at 250 uA, vctrl 0.35 V, 125 C
 xmdd dummy dnb steer_n vss sg13_lv_nmos w=8u l=0.13u ng=2         ; steering, same as xmdn
@@ -28,9 +32,11 @@ xmdd dummy dnb steer_n vss sg13_lv_nmos w=8u l=0.13u ng=2         ; steering, sa
 * UP CURRENT
 xmu0 tail_p gate_p vdd vdd sg13_lv_pmos w=112u l=0.5u ng=7        ; 7 units, 175 uA base
 xmu1 bit0_p gate_p vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1         ; 1 unit, 25 uA for icp0
-xmu2 bit1_p gate_p vdd vdd sg13_lv_pmos w=32u l=0.5u ng=2         ; 2 units, 50 uA for icp1
+xmu2 bit1_p gate_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1          ; half unit, 12.5 uA for icp1
+xmu3 bit2_p gate_p vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1         ; 0.75 unit, 18.75 uA while icp0 is low
 xsu1 bit0_p icp0_b tail_p vdd sg13_lv_pmos w=8u l=0.13u ng=2      ; drain-side switch, 10 mV drop at 125 C
-xsu2 bit1_p icp1_b tail_p vdd sg13_lv_pmos w=16u l=0.13u ng=4     ; drain-side switch, 10 mV drop at 125 C
+xsu2 bit1_p icp1_b tail_p vdd sg13_lv_pmos w=4u l=0.13u ng=1      ; drain-side switch, half of xsu1
+xsu3 bit2_p icp0 tail_p vdd sg13_lv_pmos w=6u l=0.13u ng=1        ; drain-side switch, 0.75 of xsu1
 xmuc steer_p cas_p tail_p vdd sg13_lv_pmos w=112u l=0.2u ng=8     ; cascode, gm/ID 16 at 200 uA
 xmup vctrl upb steer_p vdd sg13_lv_pmos w=16u l=0.13u ng=4        ; steering, 80 mV at 250 uA, vctrl 0.8 V, 125 C
 xmud dummy up steer_p vdd sg13_lv_pmos w=16u l=0.13u ng=4         ; steering, same as xmup

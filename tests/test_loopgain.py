@@ -33,10 +33,10 @@ def test_sampling_delay_lowers_the_margin():
 
 
 def test_every_pump_code_meets_the_loop_rows_over_the_spread():
-    # codes 175..250 uA, Kvco 350..650 MHz/V, vdd +/-5 % on Icp*R, capacitors +/-20 %
+    # codes 193.75..212.5 uA, Kvco 350..650 MHz/V, vdd +/-5 % on Icp*R, capacitors +/-20 %
     fcs, margins = [], []
     for icp, kvco, supply, cap in itertools.product(
-            [175e-6, 200e-6, 225e-6, 250e-6], [350e6, 650e6], [0.95, 1.05], [0.8, 1.2]):
+            [193.75e-6, 200e-6, 206.25e-6, 212.5e-6], [350e6, 650e6], [0.95, 1.05], [0.8, 1.2]):
         fc, margin = crossover(icp * supply, 8.8e3, 19e-12 * cap, 0.95e-12 * cap, kvco, 32, F_REF)
         fcs.append(fc)
         margins.append(margin)
