@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 OSDI := build/va/vco_divider_phase.osdi
 
-.PHONY: all build loop whole whole-preset test pytest signoff tables benches plots clean
+.PHONY: all build loop whole whole-preset model-record logic test pytest signoff tables benches plots clean
 
 all: build
 
@@ -32,9 +32,18 @@ whole-preset: build
 	signoff sim signoff/sorqclk.toml whole_settle --corner tt | tee build/whole_settle_tt.txt
 	cp build/signoff/sorqclk.sim.whole_settle/spec/whole_settle/tt/whole_preset.json benches/whole_preset.json
 
-# LOCK AT ONE CORNER: settling run, ten-cycle runs and the model's step response
+# LOCK AT EVERY CORNER: settling runs, ten-cycle runs and the model's step responses
 loop: build
-	signoff sim signoff/sorqclk.toml loop --corner $(CORNER) | tee build/loop_$(CORNER).txt
+	signoff sim signoff/sorqclk.toml loop --corner tt,slow,fast -j 3 | tee build/loop.txt
+
+# MODEL PARAMETERS of the logic bench: the model bench at every corner, copied into tests/cases
+model-record: build
+	signoff sim signoff/sorqclk.toml model --corner tt,slow,fast -j 3 | tee build/model.txt
+	$(PY) scripts/record_model.py
+
+# LOGIC: the cocotb bench around the model and the reset test
+logic: build
+	signoff sim signoff/sorqclk.toml logic reset
 
 # TESTS: pytest, then signoff on every configuration
 test: build pytest signoff
@@ -58,7 +67,8 @@ benches: build
 
 plots: $(VENV)/.stamp
 	$(PY) scripts/plot_tuning.py
-	$(PY) scripts/plot_lock.py build/signoff/sorqclk.sim.loop/spec/loop/tt
+	$(PY) scripts/plot_lock.py
+	$(PY) scripts/plot_noise.py
 
 clean:
 	rm -rf build

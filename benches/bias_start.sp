@@ -1,5 +1,5 @@
 Bias start-up from enable and from a supply ramp, output currents into NMOS diodes
-* cells: bias sg13g2_inv_1 sg13g2_buf_1
+* cells: bias sg13g2_inv_1 sg13g2_buf_2
 
 .param ramp=0
 
@@ -9,7 +9,7 @@ Bias start-up from enable and from a supply ramp, output currents into NMOS diod
 * and start-up is counted from the start of the ramp.
 vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 20n {vdd*(1-ramp)} 1.02u {vdd})
 ven en_src 0 pwl(0 {vdd*ramp} 100n {vdd*ramp} 100.1n {vdd} 2u {vdd})
-xen en en_src vdd 0 sg13g2_buf_1
+xen en en_src vdd 0 sg13g2_buf_2
 
 * DEVICE
 xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd 0 bias

@@ -1,96 +1,93 @@
-loop settling with transistor PFD, pump and filter around the VCO and divider phase model
-* cells: pfd charge_pump loop_filter sg13g2_dfrbp_1 sg13g2_nand2_1 sg13g2_inv_1
+loop settling run, transistor bias, PFD, pump and filter around the VCO and divider phase model
+* cells: bias pfd charge_pump loop_filter lock_detector vctrl_monitor tspc_div2 sg13g2_buf_2 sg13g2_dfrbp_1 sg13g2_nand2_1 sg13g2_inv_1 sg13g2_xor2_1 sg13g2_dlygate4sd1_1 sg13g2_a21oi_1 sg13g2_nor2_1
 * osdi: vco_divider_phase
 
+* PARAMETERS
+* sorqclk.loop replaces these with the fit and the start of each corner.
+.param f0=7.68e9
+.param vctrl0=0.6
+.param kvco=450e6
+.param kvco2=0
+.param cvar=0.35p
+.param phase0=-2.82743
+.param tstart=40n
+.param tref0=40.445n
+.param cycles=224
+.param tstop={tref0 + (cycles + 0.5)/240e6}
 
-.param tref={1/240e6} cycles=256
-.param lag=100p
-.param vpreset=0.6
-.csparam tref={tref} cycles={cycles}
+* SUPPLIES
+vana vdd_ana 0 {vdd}
+vdig vdd_dig 0 {vdd}
 
-* SUPPLY AND CONTROLS
-* Pump code 1 (200 uA), hold low.
-vdd vdd 0 {vdd}
-iref vdd ibias 50u
-vcode1 icp1 0 0
-vhold hold 0 0
+* REFERENCE: 240 MHz with 50 ps edges through 200 Ohm into a kit buffer, as in the whole loop
+vrefsrc refs 0 pulse(0 {vdd} {tref0} 50p 50p {0.5/240e6-50p} {1/240e6})
+rrefs refs refd 200
+xrefbuf ref refd vdd_dig 0 sg13g2_buf_2
 
-* REFERENCE
-* The source is a copy of the phase model with kvco = 0, an exact 240 MHz clock whose edges
-* get the same fine time steps as fb. Its falling edge makes ref rise, lag ahead of each
-* rising fb edge at tref/4 + k*tref, where 30 ps is the driver's delay at tt.
-.param dinv=30p
-.model reference vco_divider_phase f0=7.68e9 kvco=0 cvar=0 phase0={6.2831853*(0.25 + (lag + dinv)/tref)}
-nsource vdd ref_in vdd 0 reference
-xdriver ref ref_in vdd 0 sg13g2_inv_1
+* LOGIC CLOCK: 120 MHz through a kit buffer, as the sequencer clocks the vctrl monitor in lock
+vmonsrc mons 0 pulse(0 {vdd} {tref0+2n} 50p 50p {1/240e6-50p} {1/120e6})
+rmons mons mond 200
+xmonbuf mon_clk mond vdd_dig 0 sg13g2_buf_2
+
+* CONTROLS
+* hold is high through the operating point, so vctrl and vz start at the clamp's voltage as
+* band search leaves them. It is released at 1 ns, well before the first edges, because the
+* pump's dummy node falls to about 60 mV under hold and its follower takes about 35 ns to bring
+* it back to vctrl, kicking vctrl down by up to 0.1 V at every pump pulse until then.
+ven en 0 {vdd}
+vicp0 icp0 0 {vdd}
+vicp1 icp1 0 0
+vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vclear clear 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+
+* BIAS
+xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd_ana 0 bias
 
 * LOOP
-xpfd ref fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb vdd icp1 hold vctrl ibias vdd 0 charge_pump
+xpfd ref fb up upb dn dnb vdd_dig 0 pfd
+xcp up upb dn dnb icp0 icp1 hold vctrl ipump vdd_ana 0 charge_pump
 xlf vctrl 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 
-* VCO AND DIVIDERS
-* phase0 starts fb low, a quarter cycle before its first rising edge.
-.model band vco_divider_phase f0=7.68e9 vctrl0=0.6 kvco=500e6 kvco2=0 cvar=0.3p phase0=-1.5707963
-nvco vctrl fb vdd 0 band
-cw_fb fb 0 10f  ; wire estimate, fb to PFD and counter, 100 um
+* DETECTORS
+xlock up dn clear wide vdd_dig 0 lock_detector
+xmon vctrl mon_clk vctrl_high vctrl_low vdd_ana 0 vctrl_monitor
+cl_wide wide 0 5f
+cl_high vctrl_high 0 5f
+cl_low vctrl_low 0 5f
 
-.ic v(vctrl)={vpreset} v(xlf.vz)={vpreset}
+* VCO AND DIVIDERS
+* The phase model stands for the VCO and every divider down to 480 MHz. The last TSPC stage
+* is the circuit itself, so fb reaches the PFD with the edge, drive and load of the whole loop.
+.model band vco_divider_phase f0={f0} vctrl0={vctrl0} kvco={kvco} kvco2={kvco2} cvar={cvar} ratio=16
++ phase0={phase0} tstart={tstart}
+nvco vctrl c480 vdd_dig 0 band
+xtspc c480 fb vdd_dig 0 tspc_div2
+cw_fb fb 0 10f  ; wire estimate, fb to PFD and counter, 100 um
+cl_fb fb 0 5f   ; counter input
+
+* c480 is held low until tstart, and the TSPC stage starts with fb low, so the first rising
+* edge of c480 makes the first rising edge of fb. Every node of the state is set, because a
+* lone fb flips back to the state that the operating point finds.
+.ic v(fb)=0 v(xtspc.q)={vdd} v(xtspc.b)={vdd} v(xtspc.a)=0
+
+* PFD idle at the start, as in the whole loop
+.ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(xpfd.xup.net5)=0 v(xpfd.xdn.net5)=0
 
 * Keep reltol at 1e-4 and xmu at 0.45. At the default reltol the pump's charge per cycle is
 * integrated only to about 1 %, which moves the locked phase error by 4 ps with the step size.
 * Undamped trap (xmu 0.5) rings on the stiff clock nodes and kicks vz by about 1 fC now and
 * then, which shows as 1 ps steps in the phase error long after lock.
 .option method=trap reltol=1e-4 xmu=0.45
-.tran 10p {cycles*tref} 0 80p
+.tran 10p {tstop} 0 80p
 
 .control
 run
-
-* PHASE ERROR AT THE PFD, ONE VALUE A CYCLE
-* Each error is one trig/targ difference, because meas keeps an absolute time to 7 digits only.
-let ref_level = v(ref)/v(vdd)
-let fb_level = v(fb)/v(vdd)
-let count = cycles - 1
-let errors = vector(count)
-let k = 0
-while k < count
-  let index = k + 1
-  meas tran lag trig ref_level val=0.5 rise=$&index targ fb_level val=0.5 rise=$&index > /dev/null
-  let errors[k] = 1e12*lag
-  let k = k + 1
-end
-
-* SETTLING
-* Settled means every later cycle stays within 1 ps of the final phase error.
-let final = errors[count - 1]
-let settled = 0
-let k = 0
-while k < count
-  if abs(errors[k] - final) > 1
-    let settled = k + 1
-  end
-  let k = k + 1
-end
-
-* LAST 64 CYCLES
-* The drift of fb against the exact reference gives its frequency error.
-let first = count - 64
-let drift = 1e-12*(final - errors[first - 1])
-let frequency_error = 1e6*(tref/(tref + drift/64) - 1)
-meas tran window_start when fb_level=0.5 rise=$&first > /dev/null
-meas tran window_end when fb_level=0.5 rise=$&count > /dev/null
-meas tran vctrl_final avg v(vctrl) from=window_start to=window_end > /dev/null
-
-let start = errors[0]
+option numdgt=12
+wrdata settle.txt v(ref) v(fb) v(refs) v(vctrl) v(xlf.vz) v(up) v(c480) v(xcp.dummy)
 let points = length(time)
-echo "phase_error_start_ps = $&start"
-echo "phase_error_final_ps = $&final"
-echo "settle_cycles = $&settled"
-echo "settle_frequency_error_ppm = $&frequency_error"
-echo "vctrl_final = $&vctrl_final"
 echo "time_points = $&points"
+rusage all
 .endc
 
 .end

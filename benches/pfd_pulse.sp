@@ -50,6 +50,8 @@ while index < 4
     meas tran lag_off trig v(upb) val=$&half rise=3 targ v(up) val=$&half fall=3
     let skew_on = 1e12*lag_on
     let skew_off = 1e12*lag_off
+    meas tran ref_to_up trig v(ref) val=$&half rise=3 targ v(up) val=$&half rise=3
+    let delay_ps = 1e12*ref_to_up
     meas tran i_avg avg i(vsupply) from=5n to=17.5n
     let current = -1e6*i_avg
   end
@@ -75,6 +77,7 @@ echo "up_ps_lead200 = $&up_value"
 echo "dn_ps_lead200 = $&dn_value"
 echo "q_to_qn_skew_on_ps = $&skew_on"
 echo "q_to_qn_skew_off_ps = $&skew_off"
+echo "up_delay_ps = $&delay_ps"
 echo "supply_ua_zero = $&current"
 echo "time_points = $&total_points"
 .endc

@@ -58,28 +58,31 @@ let target = 7.68e9
 
 * VCTRL POINTS
 * Points are held in ascending order; 2*vdd/3 meets 0.80 V at tt and is then
-* copied instead of run again.
-let npoint = 7
+* copied instead of run again. The points at 0.30 V and 0.85 V lie outside the
+* compliance range and serve only the slope at its ends.
+let npoint = 9
 let points = vector(npoint)
-let points[0] = 0.35
-let points[1] = vs/3
-let points[2] = 0.45
-let points[3] = vs/2
-let points[4] = 0.70
-let points[5] = 0.80
-let points[6] = 2*vs/3
-let i_low = 0
-let i_third = 1
-let i_45 = 2
-let i_half = 3
-let i_70 = 4
-let i_80 = 5
-let i_two_thirds = 6
-if points[6] < points[5]
-  let points[5] = 2*vs/3
-  let points[6] = 0.80
-  let i_80 = 6
-  let i_two_thirds = 5
+let points[0] = 0.30
+let points[1] = 0.35
+let points[2] = vs/3
+let points[3] = 0.45
+let points[4] = vs/2
+let points[5] = 0.70
+let points[6] = 0.80
+let points[7] = 2*vs/3
+let points[8] = 0.85
+let i_low = 1
+let i_third = 2
+let i_45 = 3
+let i_half = 4
+let i_70 = 5
+let i_80 = 6
+let i_two_thirds = 7
+if points[7] < points[6]
+  let points[6] = 2*vs/3
+  let points[7] = 0.80
+  let i_80 = 7
+  let i_two_thirds = 6
 end
 
 let freq = vector(8*npoint)

@@ -36,7 +36,7 @@ Ports
      - VCO band code, frequency rises with the code
    * - icp0, icp1
      - in
-     - pump current 175 / 200 / 225 / 250 uA for codes 0 to 3
+     - pump current 193.75 / 200 / 206.25 / 212.5 uA for codes 0 to 3
    * - hold
      - in
      - gates the pump and clamps vctrl to mid-rail for band search

@@ -141,3 +141,93 @@ Whole loop
   471 ns simulated, 4505 CPU seconds). The phase error still swings to -19 ps in the first 25 ns,
   because the divider chain and the pump settle from the operating point, before it settles to about
   -4.7 ps.
+
+Failures of the second step
+---------------------------
+
+These came with the logic, the model and the corner runs. Figures name their bench and corner.
+
+Coil and VCO
+~~~~~~~~~~~~
+
+- The coil's resistances had no temperature coefficient, so the tank kept its 27 C Q of 11 at 125 C.
+  The series loss now carries the kit's aluminium coefficient and the substrate resistance the hole
+  mobility's, and Q reads 11.0 / 8.5 / 14.3 at tt / slow / fast (``coil_q``). At slow the swing fell
+  to 0.53 to 0.73 V (``vco_tuning``), so ``div_iq_range`` now drives with 0.37 V, 70 % of the least
+  slow swing. It still divides from 7.0 to 8.4 GHz, with at least 133 mV needed over the VCO span.
+- The VCO gain at 0.80 V came from a one-sided cubic through the tuning points. ``vco_tuning`` now
+  also measures 0.30 and 0.85 V, which lowered the least bandwidth at tt from 2.585 to 2.540 MHz.
+
+Charge pump
+~~~~~~~~~~~
+
+- With codes of 175 to 250 uA, code 0 in band 0 gave 2.32 MHz at slow (0.80 V) and 2.38 MHz with
+  54.1 degrees at fast (0.35 V), below the specification's 2.5 MHz and 55 degrees (``model``). The
+  bands, corners and compliance points already spread the loop over most of its window, so the
+  codes are now 193.75, 200, 206.25 and 212.5 uA. Code 1 still runs on the base and bit 0 alone.
+- Under hold the dummy-node follower loses its tail, and the 2 pF dummy node falls to 60 to 100 mV.
+  After hold the follower needs 30 to 40 ns to bring it back to vctrl, and until then every pump
+  pulse kicks vctrl down by up to 0.11 V. The settling run releases hold 39 ns before the first
+  reference edge. The pump itself is not mended yet (pending ``pump_hold_release``).
+
+Settling run and ten-cycle runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The settling run locked with +41.7 ps of static phase error at tt against about -5 ps in the whole
+  transistor loop. The phase model drove fb with 50 ps edges, where the whole loop's fb comes from a
+  TSPC stage with 180 ps edges into 15 fF and the PFD flop, which fires earlier on a sharp edge. That
+  accounted for 36 ps, the reference path for 3 ps and the bias block, monitor, lock detector and
+  vctrl load for the rest. The phase model now stops at 480 MHz and drives the last TSPC stage, the
+  reference goes through 200 Ohm into a kit buffer, and the bias block, lock detector and clocked
+  monitor are transistors (-3.5 ps at tt, ``loop``).
+- Fitted with ``vco_tuning``'s 2.4 ps steps, the VCO ran 0.5 % faster than in the loop, which steps
+  at up to 4.3 ps. The fit now uses the whole loop's step options.
+- At slow the first fb edge of the whole loop comes at about 6.7 ns, so the ten-cycle pre-run is
+  9 ns long, and the TSPC start state needs every internal node set by ``.ic``.
+
+Model
+~~~~~
+
+- The model integrated the VCO over a pump pulse on vctrl with u at its asymptote (about 1.6 V), so
+  the tuning curve was read far outside its span and clipped, the proportional path lost most of its
+  effect and the model rang. ``model_error_pct`` read 122 / 97 / 184 % at tt / slow / fast
+  (``loop``). The model now integrates f(vctrl(t)) directly.
+- The model held vctrl at the ends of the tuning span by moving charge onto Cz, which stalled lock
+  acquisition from a large phase error in the logic bench. The pump's current past the span is now
+  zero instead.
+- The model bench wrote the duty-trim step as a magnitude, so the logic bench's trim searches ran to
+  a rail. It is signed (negative, about -0.22 % a code at tt).
+- A tank seeded by ``.ic`` started at full swing, so the VCO start-up run read no start-up at all.
+  It is seeded by a 0.1 fC charge kick.
+- Removing drift from the spur run by a straight-line fit alone leaked the 240 MHz tone into the
+  120 MHz one. The harmonics and the drift are fitted together.
+- Each ``signoff sim`` call empties its run folder, so separate calls per corner wiped each other.
+  The corners run in one call or get their own ``--out``.
+
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+- ngspice reads a PULSE width of 0 as the whole run, so the first ISF kicks were short dips in a
+  steady current. The kicks are 1 fs wide.
+- The first kick at 2 ns came before the tank settled. The kicks start at 3 ns, and the estimate
+  fails if they scatter by more than 10 % about their fit.
+- The CML latches' noise at their balanced DC point sits near regeneration and meant nothing. Only
+  noise from half the edge rate upward is counted, which leaves the rings' resonance in, so these
+  terms are pessimistic.
+- The CML-to-CMOS stage's gain of about 1500 turned its flicker noise into 15 ps of edge jitter. Its
+  noise is taken at its input, up to the frequency where its gain falls to one.
+- Treating every VCO device as one coherent flicker source gave 0.88 ps. The tail's noise changes
+  sign over the cycle, so the VCO's flicker term is the measured pushing gain times the tail's
+  low-frequency noise.
+- ``.noise`` did not converge with the supply as its input. A separate input source and itl1=500
+  mend it.
+
+Logic
+~~~~~
+
+- The fb counter counted about 1.5 times too many edges in Icarus, because a default assignment of
+  ``count_clear`` followed by an override in the same clocked block made a zero-width pulse on its
+  asynchronous clear. Each of ``count_clear``, ``count_enable`` and ``det_clk`` now has one
+  assignment a cycle in a block of its own.
+- A 600 ns bias wait let the unsettled hold clamp move the first search count by 0.29 at slow. The
+  wait is 800 ns (0.15 counts).

@@ -1,3 +1,4 @@
+import argparse
 import json
 import sys
 from pathlib import Path
@@ -7,43 +8,54 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from sorqclk import loop, measure  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff" / "sorqclk.sim.loop" / "spec" / "loop"
+OUT = ROOT / "doc" / "img" / "lock_corners.png"
+CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 
-OUT = Path(__file__).resolve().parent.parent / "doc" / "img" / "lock_tt.png"
-VDD = 1.2
+
+def load(folder):
+    path = Path(folder) / "loop_summary.json"
+    summary = json.loads(path.read_text())
+    for key in ("corner", "band", "settle_ps", "model_ps"):
+        if key not in summary:
+            raise ValueError(f"{path}: no {key}")
+    if len(summary["settle_ps"]) != len(summary["model_ps"]):
+        raise ValueError(f"{path}: settling run and model differ in length")
+    return summary
 
 
-def main(argv):
-    if len(argv) != 1:
-        print("usage: plot_lock.py LOOP_RUN_FOLDER", file=sys.stderr)
-        return 2
-    folder = Path(argv[0])
-    summary = json.loads((folder / "loop_summary.json").read_text())
-    t, data = measure.read_wrdata(folder / "main" / "loop.txt", loop.COLUMNS)
-    ref_edges = measure.crossings(t, data["ref"], VDD / 2, "rise")
-    fb_edges = measure.crossings(t, data["fb"], VDD / 2, "rise")
-    errors = measure.phase_error(ref_edges, fb_edges)
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lock transients of the loop bench at the three corners.")
+    parser.add_argument("folders", nargs="*", help=f"run folders (default {RUNS}/CORNER)")
+    parser.add_argument("--out", type=Path, default=OUT)
+    args = parser.parse_args(argv)
+    folders = args.folders or [RUNS / corner for corner in CORNERS]
+    try:
+        summaries = [load(folder) for folder in folders]
+    except (OSError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 1
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100, sharex=True)
-    step = max(1, len(t) // 4000)
-    top.plot(t[::step] * 1e9, data["vctrl"][::step], lw=0.8)
-    top.set_ylabel("vctrl (V)")
-    bottom.plot(ref_edges[:len(errors)] * 1e9, errors * 1e12, ".-", ms=3, lw=0.8)
-    bottom.axhline(0, color="grey", lw=0.5)
-    bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_xlabel("time (ns)")
-    start, stop = summary["window_ns"]
-    for axis in (top, bottom):
-        axis.axvspan(start, stop, color="tab:green", alpha=0.1)
-        axis.grid(alpha=0.3)
-    top.set_title(f"Loop bench, whole loop on transistors, tt, band {summary['band']}: "
-                  f"{summary['whole_frequency_error_ppm']:.2g} ppm over the shaded window (schematic)",
-                  fontsize=9)
+    figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    for summary in summaries:
+        colour = COLOURS.get(summary["corner"], "black")
+        axis.plot(summary["settle_ps"], color=colour, lw=1.0,
+                  label=f"{summary['corner']}, band {summary['band']}")
+        axis.plot(summary["model_ps"], color=colour, lw=1.0, ls="--")
+    axis.axhline(0, color="grey", lw=0.5)
+    axis.set_xlabel("reference cycle")
+    axis.set_ylabel("fb - ref (ps)")
+    axis.set_title("Settling run (solid, transistor pump with phase model) and model (dashed)", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(OUT)
-    print(f"wrote {OUT}")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(args.out)
+    print(f"wrote {args.out}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

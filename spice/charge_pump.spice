@@ -26,7 +26,7 @@ xsd1 bit0_n icp0 tail_n vss sg13_lv_nmos w=4u l=0.13u ng=1        ; drain-side s
 xsd2 bit1_n icp1 tail_n vss sg13_lv_nmos w=2u l=0.13u ng=1        ; drain-side switch, half of xsd1
 xsd3 bit2_n icp0_b tail_n vss sg13_lv_nmos w=3u l=0.13u ng=1      ; drain-side switch, 0.75 of xsd1
 xmdc steer_n ibias tail_n vss sg13_lv_nmos w=40u l=0.2u ng=4      ; cascode, gm/ID 16 at 200 uA
-xmdn vctrl dn steer_n vss sg13_lv_nmos w=8u l=0.13u ng=2          ; steering, 60 mV at 250 uA, vctrl 0.35 V, 125 C
+xmdn vctrl dn steer_n vss sg13_lv_nmos w=8u l=0.13u ng=2          ; steering, under 60 mV at 212.5 uA, vctrl 0.35 V, 125 C
 xmdd dummy dnb steer_n vss sg13_lv_nmos w=8u l=0.13u ng=2         ; steering, same as xmdn
 
 * UP CURRENT
@@ -38,7 +38,7 @@ xsu1 bit0_p icp0_b tail_p vdd sg13_lv_pmos w=8u l=0.13u ng=2      ; drain-side s
 xsu2 bit1_p icp1_b tail_p vdd sg13_lv_pmos w=4u l=0.13u ng=1      ; drain-side switch, half of xsu1
 xsu3 bit2_p icp0 tail_p vdd sg13_lv_pmos w=6u l=0.13u ng=1        ; drain-side switch, 0.75 of xsu1
 xmuc steer_p cas_p tail_p vdd sg13_lv_pmos w=112u l=0.2u ng=8     ; cascode, gm/ID 16 at 200 uA
-xmup vctrl upb steer_p vdd sg13_lv_pmos w=16u l=0.13u ng=4        ; steering, 80 mV at 250 uA, vctrl 0.8 V, 125 C
+xmup vctrl upb steer_p vdd sg13_lv_pmos w=16u l=0.13u ng=4        ; steering, under 80 mV at 212.5 uA, vctrl 0.8 V, 125 C
 xmud dummy up steer_p vdd sg13_lv_pmos w=16u l=0.13u ng=4         ; steering, same as xmup
 
 * CODE INVERTERS

@@ -1,4 +1,4 @@
-// Phase-domain stand-in for the VCO in one band and the divide-by-32 chain to fb.
+// Phase-domain stand-in for the VCO in one band and the dividers after it, down to fb or a divided clock.
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -14,6 +14,7 @@ module vco_divider_phase(vctrl, fb, vdd, vss);
     parameter real kvco2 = 0.0;                 // Hz/V^2
     parameter integer ratio = 32 from [1:inf);
     parameter real phase0 = 0.0;                // rad at t = 0, rising fb edge at zero
+    parameter real tstart = 0.0 from [0:inf);   // output held low before this time
 
     // TERMINALS
     parameter real cvar = 0.3e-12 from [0:inf); // varactor load on vctrl
@@ -44,7 +45,8 @@ module vco_divider_phase(vctrl, fb, vdd, vss);
         // relative tolerance never acts on it.
         cycles = f0/ratio*$abstime + V(slip) + phase0/`M_TWO_PI;
         phase = `M_TWO_PI*cycles;
-        level = 0.5*V(vdd, vss)*(1.0 + tanh(sharp*sin(phase)));
+        // A start inside a low half cycle keeps the release free of a step.
+        level = ($abstime < tstart) ? 0.0 : 0.5*V(vdd, vss)*(1.0 + tanh(sharp*sin(phase)));
         I(fb, vss) <+ (V(fb, vss) - level)/rout;
 
         // EDGE RESOLUTION

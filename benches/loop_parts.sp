@@ -1,0 +1,114 @@
+pump currents with the bias block, hold clamp, loop filter and vctrl loads at one corner
+* cells: bias charge_pump loop_filter vctrl_monitor vco coil sg13g2_inv_1 sg13g2_nand2_1
+
+* PARAMETERS
+* sorqclk.loop sets the band and the control voltage near lock.
+.param band=4
+.param vtune=0.6
+.param code=1
+
+* SUPPLIES AND CONTROLS
+vana vdd_ana 0 {vdd}
+ven en 0 {vdd}
+von on 0 {vdd}
+voff off 0 0
+vicp0 icp0 0 {(code-2*floor(code/2))*vdd}
+vicp1 icp1 0 {floor(code/2)*vdd}
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vdd*floor(band/4)}
+
+* PUMP WITH UP ON, FED BY ITS OWN BIAS BLOCK
+xbias_up en ivco_up idiq_up idiv1_up idiv2_up ic2c_up ipump_up vdd_ana 0 bias
+vup vctrl_up 0 {vtune}
+xup on off off on icp0 icp1 off vctrl_up ipump_up vdd_ana 0 charge_pump
+
+* PUMP WITH DOWN ON
+xbias_dn en ivco_dn idiq_dn idiv1_dn idiv2_dn ic2c_dn ipump_dn vdd_ana 0 bias
+vdn vctrl_dn 0 {vtune}
+xdn off on on off icp0 icp1 off vctrl_dn ipump_dn vdd_ana 0 charge_pump
+
+* PUMP IN HOLD ON THE FILTER
+xbias_hold en ivco_hold idiq_hold idiv1_hold idiv2_hold ic2c_hold ipump_hold vdd_ana 0 bias
+xhold off on off on icp0 icp1 on vctrl_hold ipump_hold vdd_ana 0 charge_pump
+xlf_hold vctrl_hold 0 loop_filter
+
+* FILTER ALONE
+vfilter vctrl_filter 0 dc {vtune} ac 1
+xlf vctrl_filter 0 loop_filter
+
+* VCO ON VCTRL
+* Its varactors at the operating point, without the tank's swing.
+vvco vctrl_vco 0 dc {vtune} ac 1
+xcoil tank_p tank_n vdd_ana coil
+xvco tank_p tank_n vctrl_vco band0 band1 band2 ivco_up vdd_ana 0 vco
+
+* IDLE PUMP, MONITOR AND WIRE ON VCTRL
+xbias_idle en ivco_idle idiq_idle idiv1_idle idiv2_idle ic2c_idle ipump_idle vdd_ana 0 bias
+vrest vctrl_rest 0 dc {vtune} ac 1
+xidle off on off on icp0 icp1 off vctrl_rest ipump_idle vdd_ana 0 charge_pump
+xmon vctrl_rest off high low vdd_ana 0 vctrl_monitor
+cw_vctrl vctrl_rest 0 15f  ; wire estimate, pump to filter and varactors, 150 um
+
+.control
+* CURRENTS FOR EVERY CODE
+let up = vector(4)
+let down = vector(4)
+let index = 0
+while index < 4
+  alterparam code = $&index
+  reset
+  op
+  set result = $curplot
+  setplot const
+  let up[index] = {$result}.i(vup)
+  let down[index] = -{$result}.i(vdn)
+  let index = index + 1
+end
+alterparam code = 1
+reset
+op
+let hold_v = v(vctrl_hold)
+set result = $curplot
+setplot const
+let hold_vctrl_v = {$result}.hold_v
+
+* ADMITTANCES
+* The filter is read at 1 kHz for Cz + Cp and at 1 GHz, where Cz is a short behind R, for R and Cp.
+ac lin 1 1k 1k
+let c_total = imag(-i(vfilter))/(2*pi*1e3)
+set result = $curplot
+setplot const
+let c_filter_total = {$result}.c_total
+ac lin 1 1g 1g
+let g_high = real(-i(vfilter))
+let c_high = imag(-i(vfilter))/(2*pi*1e9)
+set result = $curplot
+setplot const
+let r_ohm = 1/{$result}.g_high
+let cp_drawn = {$result}.c_high
+let cz_f = c_filter_total - cp_drawn
+ac lin 1 10meg 10meg
+let c_vco = imag(-i(vvco))/(2*pi*1e7)
+let c_rest = imag(-i(vrest))/(2*pi*1e7)
+set result = $curplot
+setplot const
+let c_vco_f = {$result}.c_vco
+let c_rest_f = {$result}.c_rest
+
+let index = 0
+while index < 4
+  let value = up[index]
+  echo "iup_code$&index = $&value"
+  let value = down[index]
+  echo "idn_code$&index = $&value"
+  let index = index + 1
+end
+echo "hold_vctrl_v = $&hold_vctrl_v"
+echo "r_ohm = $&r_ohm"
+echo "cz_f = $&cz_f"
+echo "cp_drawn_f = $&cp_drawn"
+echo "c_vco_f = $&c_vco_f"
+echo "c_rest_f = $&c_rest_f"
+.endc
+.end

@@ -1,0 +1,93 @@
+Pump current per code against vctrl with the bias block, hold clamp voltage and vctrl impedance
+* cells: bias charge_pump loop_filter vco coil vctrl_monitor sg13g2_inv_1
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+
+* PUMP UNDER TEST, FED BY THE BIAS BLOCK
+* Unused bias outputs go into NMOS diodes like the block inputs they feed.
+xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd 0 bias
+xd_vco ivco ivco 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_diq idiq idiq 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_div1 idiv1 idiv1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vicp0 icp0 0 {vdd}
+vicp1 icp1 0 0
+vhold hold 0 0
+vset vctrl 0 0.6
+xpump up upb dn dnb icp0 icp1 hold vctrl ipump vdd 0 charge_pump
+
+* VCTRL NODE IN LOCK
+* Second pump with its bias block, idle, with the filter, the VCO in band 4 and
+* the vctrl monitor on the node. A 1 GOhm fixture sets the DC point.
+xbias_l en ivco_l idiq_l idiv1_l idiv2_l ic2c_l ipump_l vdd 0 bias
+xd_diq_l idiq_l idiq_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_div1_l idiv1_l idiv1_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_div2_l idiv2_l idiv2_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_c2c_l ic2c_l ic2c_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+vhold_l hold_l 0 0
+xpump_l 0 vdd 0 vdd icp0 icp1 hold_l vctrl_l ipump_l vdd 0 charge_pump
+xfilter vctrl_l 0 loop_filter
+xcoil tank_p tank_n vdd coil
+xvco tank_p tank_n vctrl_l 0 0 vdd ivco_l vdd 0 vco
+xmon vctrl_l 0 mon_high mon_low vdd 0 vctrl_monitor
+cw_vctrl vctrl_l 0 20f  ; wire estimate, pump to VCO and monitor, 150 um
+rfix vset_l vctrl_l 1g
+vset_l vset_l 0 0.6
+iprobe 0 vctrl_l dc 0 ac 1
+
+.control
+* Vectors that must outlive an analysis are made in the const plot.
+op
+set result = $curplot
+setplot const
+let supply = {$result}.v(vdd)
+* CURRENTS PER CODE AND DIRECTION AGAINST VCTRL
+let code = 0
+while code < 4
+  let bit0 = supply*(code - 2*floor(code/2))
+  let bit1 = supply*floor(code/2)
+  alter vicp0 dc = $&bit0
+  alter vicp1 dc = $&bit1
+  alter vup dc = $&supply
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $&supply
+  dc vset 0.3 0.85 0.025
+  wrdata pump_up{$&code}.txt i(vset)
+  destroy $curplot
+  alter vup dc = 0
+  alter vupb dc = $&supply
+  alter vdn dc = $&supply
+  alter vdnb dc = 0
+  dc vset 0.3 0.85 0.025
+  let sink = -i(vset)
+  wrdata pump_dn{$&code}.txt sink
+  destroy $curplot
+  let code = code + 1
+end
+alter vdn dc = 0
+alter vdnb dc = $&supply
+
+* HOLD CLAMP
+alter vhold_l dc = $&supply
+op
+set result = $curplot
+setplot const
+let hold_vctrl_v = {$result}.v(vctrl_l)
+echo "hold_vctrl_v = $&hold_vctrl_v"
+destroy $result
+alter vhold_l dc = 0
+
+* VCTRL IMPEDANCE IN LOCK
+alter vset_l dc = 0.575
+ac dec 10 100k 1g
+wrdata impedance.txt real(v(vctrl_l)) imag(v(vctrl_l))
+.endc
+.end

@@ -1,0 +1,61 @@
+PFD, pump and filter in lock with the bias block and a clocked vctrl monitor, for the reference spur
+* cells: bias pfd charge_pump loop_filter vco coil vctrl_monitor lock_detector sg13g2_buf_2 sg13g2_inv_1
+* sorqclk.modelbench sets vlock and offset ahead of this point.
+
+* SUPPLIES
+vana vdd 0 {vdd}
+vdig vdd_dig 0 {vdd}
+ven en 0 {vdd}
+vicp0 icp0 0 {vdd}
+vicp1 icp1 0 0
+vhold hold 0 0
+vclear clear 0 0
+
+* REFERENCE AND FB: 240 MHz with 50 ps edges through 200 Ohm into kit buffers
+* fb is offset by the static phase error that balances the pump's up/down mismatch.
+vrefsrc refs 0 pulse(0 {vdd} 1n 50p 50p {0.5/240e6-50p} {1/240e6})
+rrefs refs refd 200
+xrefbuf ref refd vdd_dig 0 sg13g2_buf_2
+vfbsrc fbs 0 pulse(0 {vdd} {1n+offset} 50p 50p {0.5/240e6-50p} {1/240e6})
+rfbs fbs fbd 200
+xfbbuf fb fbd vdd_dig 0 sg13g2_buf_2
+
+* LOGIC CLOCK: 120 MHz through a kit buffer, rising 2 ns after every second reference edge
+vmonsrc mons 0 pulse(0 {vdd} 3n 50p 50p {1/240e6-50p} {1/120e6})
+rmons mons mond 200
+xmonbuf mon_clk mond vdd_dig 0 sg13g2_buf_2
+
+* LOOP
+xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd 0 bias
+xd_diq idiq idiq 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_div1 idiv1 idiv1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xpfd ref fb up upb dn dnb vdd_dig 0 pfd
+xcp up upb dn dnb icp0 icp1 hold vctrl ipump vdd 0 charge_pump
+xlf vctrl 0 loop_filter
+cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
+xlock up dn clear wide vdd_dig 0 lock_detector
+xmon vctrl mon_clk vctrl_high vctrl_low vdd 0 vctrl_monitor
+cl_wide wide 0 5f
+cl_high vctrl_high 0 5f
+cl_low vctrl_low 0 5f
+
+* VARACTOR LOAD
+* The VCO's tail is left off (ibias at ground), so its varactors load vctrl at
+* the tank's DC point without an oscillation that would force picosecond steps.
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 {vdd}
+xcoil tank_p tank_n vdd coil
+xvco tank_p tank_n vctrl band0 band1 band2 0 vdd 0 vco
+
+.ic v(vctrl)={vlock} v(xlf.vz)={vlock}
+
+.option method=trap
+.control
+tran 1p 80n 0 10p
+wrdata spur.txt v(vctrl) v(ref)
+rusage all
+.endc
+.end

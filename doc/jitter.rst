@@ -1,0 +1,182 @@
+Jitter estimate
+===============
+
+The integrated jitter row is judged at the I/Q outputs (3.84 GHz) over 10 kHz to 100 MHz. ngspice has no
+periodic noise analysis and its devices are silent in transient, so the figure is an estimate. It is built
+from ``.noise`` of each block at the bias points of its cycle, from the VCO's impulse sensitivity function
+(ISF) measured with small charge kicks, and from the loop's transfer functions. It is never the jitter of a
+noiseless transient run.
+
+``sorqclk.jitter.estimate`` does the work. The ``model`` bench calls it at every corner with the corner's
+header and cells and with the fitted loop at its lock point (band, pump code 1 and vctrl). It prints
+``jitter_ps`` and one ``jitter_SOURCE_ps`` figure for each source. The spectra by source go to
+``phase_noise.json`` in the bench's ``jitter`` folder, and ``scripts/plot_noise.py`` draws them.
+
+Sources
+-------
+
+Every source is turned into a one-sided timing PSD at the outputs (s²/Hz). Timing is the same at the VCO
+and at I/Q, and the phase at I/Q is half the VCO's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Deck
+     - What is simulated
+     - Path to the outputs
+   * - ``pump``
+     - ``noise_pump``, ``noise_pfd``
+     - Short-circuit noise current at vctrl with the bias block, up and dn held on, and again held off.
+       The two are weighted by the PFD's on-time at zero phase error, measured with the pump as its load.
+     - ``|H|² / (Icp f_ref)²``
+   * - ``filter_r``
+     - ``noise_filter``
+     - Short-circuit noise current of the R and Cz branch at vctrl (the kit's rppd noise)
+     - ``|H|² / (Icp f_ref)²``
+   * - ``vco``
+     - ``isf_vco``, ``noise_vco``
+     - ISF from 20 kicks, device noise at 16 bias points of the cycle, coil noise, pushing by the tail
+     - ``|1 - H|²``
+   * - ``divider_chain``
+     - ``noise_divider``, ``isf_vco``
+     - Edge jitter of div_iq's latch, both cml_div2, cml_to_cmos and both tspc_div2, with slews from the
+       ISF run's divider chain
+     - ``|H|²`` as white timing at fb
+   * - ``buffers``
+     - ``noise_divider``, ``isf_vco``
+     - Edge jitter at the div_iq I output pins
+     - direct
+
+``H`` is the model's closed-loop transfer (fb over reference phase, with its sampling and loop delay) at the
+lock point, so reference-side sources are low-passed and the VCO is high-passed. A pump noise current
+``i`` is a reference timing error ``i / (Icp f_ref)``. The filter resistor is referred to the pump's
+output in the same way, because the R and Cz branch's short-circuit current is exactly the pump current
+that would produce its vctrl noise.
+
+The reference itself is taken as noiseless. Its noise is the chip's budget.
+
+Pump
+~~~~
+
+The pump's current sources steer into the dummy node between pulses, so their noise reaches vctrl only
+while the PFD holds up and dn on (about 400 ps of every 4.17 ns at tt). The pump PSD is
+``d S_on + (1 - d) S_off`` with ``d`` the on-time times ``f_ref``. This holds for noise well below
+``f_ref``, which covers the band where ``H`` passes it. Flicker noise of the mirrors and of the bias
+block's V/R reference dominates below about 1 MHz.
+
+VCO
+~~~
+
+The tank is kicked 20 times in one transient, ten and a twentieth periods apart, with 8 fC triangles of
+3 ps between tank_n and tank_p. The tank, its bias block and the whole divider chain are as in the core,
+at the lock point's band and vctrl. The phase step of each kick is read from the zero crossings before it
+and from 0.55 ns after it, once the amplitude has settled, so it contains the amplitude-to-phase
+conversion of the varactors. A Fourier series of three harmonics is fitted to the steps. Halving the
+kick to 4 fC at tt changed the mean square of the fitted ISF by 0.4 %, so 8 fC is well inside the linear
+range.
+
+``noise_vco`` holds the tank with noiseless 0.1 Ω fixtures at 16 points of the cycle
+(``vdiff = A sin θ``, with ``A`` from the kick run) and takes the short-circuit noise current of the VCO
+with its bias and the div_iq load. The coil is held the same way apart from the VCO. With ``g(θ)`` the
+phase step per kick charge and ``S(θ)`` the noise current PSD at the VCO frequency, in the kick's place,
+the white part is exact for cyclostationary noise:
+
+``S_φ(f) = mean over θ of g(θ)² S(θ), divided by (2πf)²``
+
+Low-frequency noise of the tail is taken through the pushing gain instead, because the sign of each
+device's share is lost in a PSD. A second short run adds 5 µA to the tail reference, and the frequency
+change over the change in VCO supply current gives the pushing gain. The tail's
+low-frequency noise is read at the points where the pair is fully switched. The cross pair's own flicker
+noise is not up-converted in this estimate.
+
+Divider chain and buffers
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every stage's edge jitter is added in power at fb, sampled at 240 MHz, so its PSD is
+``2 σ_fb² / f_ref`` up to 120 MHz.
+
+- CML stages (div_iq's latch, both cml_div2, the I buffer) are taken at their balanced DC point. At that
+  point the cross-coupled pairs sit near their regeneration, so the low-frequency gain is meaningless and
+  the ring's own resonance shows near its free-running frequency. Only the output noise from half the
+  edge rate up to 100 GHz is taken, divided by the measured slew. The resonance stays in, so these terms
+  are pessimistic.
+- cml_to_cmos has a gain of about 1500, so its noise is taken at its input at the DC point where its
+  output crosses VDD/2, up to the frequency where its gain falls to one, against the slew of its CML
+  input. Below 480 MHz its input noise is kept as a spectrum of slow edge drift.
+- A TSPC edge is the output inverter charging its load. The output is held at VDD/2 with the clock high,
+  and the pull-up's current and white noise give ``σ² = S_i τ / (2 I²)`` over the time ``τ`` the edge
+  takes to reach VDD/2 at its measured slew. The dynamic internal nodes have no DC point and are left out.
+
+The buffer term is the whole noise at the I output pins, latch included. It is not shaped by the loop.
+
+Results
+-------
+
+Each row comes from the ``model`` bench on the schematic (junction areas and estimated wire loads), at the
+lock point that the bench chooses with pump code 1. Figures are fs rms over 10 kHz to 100 MHz at I/Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock point
+     - Pump
+     - Filter R
+     - VCO
+     - Divider chain
+     - Buffers
+     - Total
+     - CPU s
+   * - tt
+     - band 4, 0.507 V
+     - 567
+     - 81
+     - 217
+     - 72
+     - 13
+     - 617
+     - 168
+   * - slow
+     - band 5, 0.630 V
+     - 722
+     - 108
+     - 67
+     - 188
+     - 77
+     - 761
+     - 158
+   * - fast
+     - band 2, 0.620 V
+     - 440
+     - 62
+     - 425
+     - 44
+     - 7
+     - 616
+     - 180
+
+The specification allows 1.5 ps (stretch 1.2 ps), so the worst corner (slow) has about 2x margin. The
+pump is the largest term at every corner. At slow it is a little over its 0.7 ps share of the budget, because Icp
+falls to 169 µA while the PFD's on-time grows to 560 ps, and the flicker noise of the pump's mirrors and
+of the bias block below 1 MHz passes the loop unfiltered. The VCO exceeds its 0.3 ps share at fast
+(425 fs). There the pushing gain is 33 MHz/mA (18 at tt, 3 at slow), and the tail's 6 MHz RC filter
+leaves the bias mirror's noise on the tail up to about 10 MHz, above the loop bandwidth. A lower pole
+in that filter would cut this term. The divider chain and buffers are largest at slow, where the CML
+latches sit closest to regeneration and their balanced-point resonance inflates the estimate.
+
+The ISF run takes about 150 of the 160 to 180 CPU seconds. It uses 100 steps a cycle. At 200 steps the
+mean square of the ISF at tt moved by 2 % and the pushing gain by 2.5 %, so the coarser step was kept.
+
+.. image:: img/phase_noise_tt.png
+
+What is left out
+----------------
+
+- The PFD flip-flops' own edge noise. Both flops switch on every cycle and their reset is common, so only
+  their rising edges count. They are not estimated.
+- Up-conversion of the cross pair's flicker noise, and low-frequency delay modulation in the CML stages
+  by their tail current noise.
+- The reference's noise, which is the chip's budget.
+- Correlation between the div_iq latch's noise at I/Q and at fb. The two are added in power, which
+  counts the latch twice.

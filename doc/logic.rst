@@ -1,0 +1,437 @@
+Logic
+=====
+
+The logic starts the PLL, finds its band, declares and watches lock, trims the duty of the I/Q
+buffers and holds the registers. It is synthesisable SystemVerilog in ``rtl/`` with the top
+``sorqclk_logic``. It runs on ``clk``, the chip's 120 MHz clock from the same crystal as the
+reference, so one ``clk`` cycle is two reference cycles. ``rst_n`` is asserted asynchronously and
+released on a ``clk`` edge through two flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``sorqclk_logic.sv``
+     - top: reset release, synchronisers, fb activity flag, monitor clock gate
+   * - ``sorqclk_registers.sv``
+     - APB3 slave and register map
+   * - ``sorqclk_sequencer.sv``
+     - start-up, band search, lock detection and monitoring, duty trim
+   * - ``sorqclk_fb_counter.sv``
+     - fb-domain window counter and activity toggle
+   * - ``sorqclk_sync.sv``
+     - two-flop synchroniser
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk, rst_n
+     - in
+     - 120 MHz clock, active-low reset
+   * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - in
+     - APB3 request
+   * - prdata[31:0], pready, pslverr
+     - out
+     - APB3 response; pready is always high
+   * - fb
+     - in
+     - divided VCO clock, 240 MHz in lock
+   * - wide
+     - in
+     - lock detector flag, latched until ``clear``
+   * - vctrl_high, vctrl_low
+     - in
+     - vctrl monitor comparators, clocked by ``mon_clk``
+   * - duty_i, duty_q
+     - in
+     - duty detector comparators, clocked by ``det_clk``
+   * - en
+     - out
+     - bias enable
+   * - band[2:0], icp[1:0]
+     - out
+     - VCO band and pump current code
+   * - hold
+     - out
+     - gates the pump and clamps vctrl to mid-rail
+   * - clear
+     - out
+     - clears the lock detector
+   * - mon_clk
+     - out
+     - gated copy of ``clk`` for the vctrl monitor, running from lock wait on
+   * - det_clk, det_swap
+     - out
+     - duty detector clock pulse and input swap
+   * - trim_i[4:0], trim_q[4:0]
+     - out
+     - duty-trim codes of the I and Q buffers
+   * - locked
+     - out
+     - the loop is locked
+
+Every output to the analog core comes from a flop, except ``mon_clk``, which is ``clk`` through a
+latch-based gate. All inputs from the analog core pass two flops before the sequencer sees them.
+
+Registers
+---------
+
+Addresses are byte addresses of 32-bit words. An access to any other address, including an
+unaligned one, completes with ``pslverr`` high, reads zero and writes nothing. Unused bits read zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Access
+     - Reset
+     - Description
+   * - 0x00
+     - CTRL
+     - 0 start, 1 mode, 2 soft_reset
+     - rw, rw, w
+     - 1, 0, 0
+     - start runs the sequence and 0 stops it with the core disabled; mode 1 is manual band and
+       trim; writing 1 to soft_reset restarts the sequence
+   * - 0x04
+     - PUMP
+     - 1:0 icp
+     - rw
+     - 1
+     - pump code, 193.75 / 200 / 206.25 / 212.5 uA
+   * - 0x08
+     - BAND
+     - 2:0 band
+     - rw in manual mode
+     - 4
+     - VCO band; in automatic mode it shows the search and the result
+   * - 0x0C
+     - TRIM_I
+     - 4:0 trim
+     - rw in manual mode
+     - 16
+     - I buffer trim; 16 adds no offset
+   * - 0x10
+     - TRIM_Q
+     - 4:0 trim
+     - rw in manual mode
+     - 16
+     - Q buffer trim
+   * - 0x14
+     - STATUS
+     - 2:0 state, 3 locked, 4 search_failed, 5 lock_failed, 6 trim_failed, 7 fb_dead
+     - r
+     - 0
+     - see below
+   * - 0x18
+     - COUNT
+     - 9:0 count
+     - r
+     - 0
+     - fb count of the last search window
+
+Because ``start`` resets to 1, the sequence runs from reset release without a bus access. In
+automatic mode the sequencer owns BAND, TRIM_I and TRIM_Q, and bus writes to them are ignored, so
+a locked loop cannot be disturbed by software. Switching to manual mode keeps the codes found, so
+they can be read, changed and locked on again. PUMP is never changed by the sequencer.
+
+The error flags stay set until the next start, soft reset or change of mode. ``fb_dead`` reads the
+live activity flag, and also stays set after the sequencer has stopped on a lost fb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - Name
+     - en
+     - hold
+     - clear
+     - mon_clk
+     - locked
+   * - 0
+     - IDLE
+     - 0
+     - 1
+     - 1
+     - off
+     - 0
+   * - 1
+     - BIAS
+     - 1
+     - 1
+     - 1
+     - off
+     - 0
+   * - 2
+     - SEARCH
+     - 1
+     - 1
+     - 1
+     - off
+     - 0
+   * - 3
+     - LOCK_WAIT
+     - 1
+     - 0
+     - 1
+     - on
+     - 0
+   * - 4
+     - DETECT
+     - 1
+     - 0
+     - 0
+     - on
+     - 0
+   * - 5
+     - TRIM
+     - 1
+     - 0
+     - 0
+     - on
+     - 1
+   * - 6
+     - LOCKED
+     - 1
+     - 0
+     - 0
+     - on
+     - 1
+   * - 7
+     - FAILED
+     - 1
+     - 1
+     - 0
+     - off
+     - 0
+
+Start-up sequence
+-----------------
+
+Every state leaves after a fixed number of ``clk`` cycles or on an event, so no state can wait
+forever. The times below are for the automatic mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - clk cycles
+     - Time
+     - What happens
+   * - reset release
+     - 3
+     - 25 ns
+     - reset synchroniser and IDLE
+   * - BIAS
+     - 96
+     - 800 ns
+     - en high, vctrl clamped; covers enable to valid fb and the clamp
+   * - SEARCH
+     - 3 or 4 windows of 148
+     - 3.70 or 4.93 us
+     - band search, vctrl clamped
+   * - LOCK_WAIT
+     - 120
+     - 1.0 us
+     - hold released, loop settles, lock detector cleared
+   * - DETECT
+     - 34
+     - 283 ns
+     - 64 reference cycles without a wide pulse and with vctrl inside the window
+   * - TRIM
+     - 10 decisions of 10
+     - 833 ns
+     - duty trim, with ``locked`` already high
+
+From reset release to ``locked`` this is 698 cycles (5.82 us) when three search windows suffice and
+846 cycles (7.05 us) when the fourth is needed, against the 8 us of the specification's cold-start
+row. Each retry of lock detection adds 154 cycles.
+
+The bias wait must cover the slowest corner's time from ``en`` to a valid fb plus about 10 cycles,
+after which the fb activity flag has cleared. It is also the time the hold clamp has to pull vctrl
+from ground to mid-rail, and the clamp is the longer of the two. The model bench (schematic) gives
+these times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - en to valid fb
+     - clamp within 1 %
+   * - tt
+     - 88 ns
+     - 1.13 us
+   * - slow
+     - 93 ns
+     - 1.40 us
+   * - fast
+     - 76 ns
+     - 0.91 us
+
+The 800 ns wait is 4.5 times the slowest fb time with the 10 cycles added. We size it for the clamp,
+so that the unsettled clamp moves the first count by less than a quarter count (0.15 at slow in the
+logic bench). If fb is still dead at the end of BIAS, the sequencer stops in FAILED with
+``fb_dead``.
+
+Band search
+-----------
+
+The band search holds vctrl at mid-rail and counts fb edges in windows of 128 ``clk`` cycles after a
+16-cycle settle, which gives 256 at 7.68 GHz. One count is 0.39 %, about 30 MHz. A window is built
+as follows:
+
+- the counter is cleared from ``clk`` (an asynchronous clear) during the settle;
+- ``count_enable`` rises and falls in ``clk`` and reaches the counter through two fb flops, so both
+  ends of the window move by the same synchroniser delay;
+- the count is read in ``clk`` 4 cycles after ``count_enable`` falls, when the counter has stopped.
+
+Three windows make a binary search for the highest band whose count is at most 256. They try codes
+4, then 4 ± 2, then the odd neighbour, and keep each trial that counts 256 or less. The trials always
+count both bands of the bracketing pair, except when the search ends at code 0, which is never a
+trial, so a fourth window counts band 0. The band is then chosen as follows:
+
+- if the kept band counts at most 256 and the band above counts at least 256, the one nearer 256 is
+  kept (the lower one on a tie);
+- band 0 or band 7 alone is kept when it counts 255 to 257;
+- otherwise no pair brackets 7.68 GHz, ``search_failed`` is set and the sequencer stops in FAILED
+  with hold high, so the loop is left open.
+
+Lock
+----
+
+LOCK_WAIT releases the hold, keeps the lock detector cleared for 1 us while the loop settles, and
+starts ``mon_clk``. DETECT then needs 64 reference cycles (34 ``clk`` cycles, with the synchroniser)
+in which ``wide`` stays low and neither monitor comparator fires. A count alone cannot show lock,
+because a loop railed 5 to 25 MHz short still counts 256 or 257.
+
+A failed attempt goes back to LOCK_WAIT. When vctrl is outside the window, the band first steps one
+code toward it (up for ``vctrl_high``, down for ``vctrl_low``), unless it is at a rail or the mode
+is manual. After 8 failed attempts in a row ``lock_failed`` is set and the sequencer stops in
+FAILED. The count of attempts is cleared when lock is declared.
+
+In TRIM and LOCKED the same conditions are watched. A ``wide`` pulse is a loss of lock and goes
+back to LOCK_WAIT in the same band. vctrl outside the window steps the band toward it and relocks,
+which is how a slow drift of the tank with temperature is followed. A trim that was finished is not
+run again after a relock.
+
+fb activity
+-----------
+
+An fb-domain toggle flips once every 8 fb edges, about every 4 ``clk`` cycles in lock. It is
+synchronised into ``clk``, and ``fb_dead`` rises when it has not changed for 16 ``clk`` cycles. A
+toggle on every fb edge would be a 120 MHz square wave sampled by the 120 MHz ``clk`` from the same
+crystal and would read as dead in lock. After BIAS, ``fb_dead`` in any state stops the sequencer in
+FAILED, within 24 cycles (200 ns) of the last fb edge.
+
+Duty trim
+---------
+
+The trim runs once after the first lock in automatic mode, on I and Q at once, each with its own
+detector. A higher trim code lowers the duty. One decision takes 10 ``clk`` cycles:
+
+#. the trial codes are written at cycle 0;
+#. ``det_clk`` is high for cycle 6, which leaves the detector about 33 ns to settle after the codes
+   change;
+#. the comparator outputs are read at cycle 9, after the synchroniser.
+
+A detector output of 1 means the duty is above its threshold, and with ``det_swap`` high the output
+is inverted before use. Each search is a 5-bit binary search from code 0 that sets bits 4 down to
+0 and keeps a bit while the duty is still above the threshold, so it ends at the highest code with
+the duty above it. The searches run first with ``det_swap`` low, then high. The code kept is
+(straight + swapped + 1) / 2, rounded down, so the comparator's offset, which moves the two
+thresholds in opposite directions, cancels. ``trim_failed`` is set when any of the four searches
+ends at code 0 or 31, and the codes are still applied.
+
+Clock domains
+-------------
+
+Two clocks are used: ``clk`` and ``fb``. The flow must treat these crossings as asynchronous and
+exclude them from timing:
+
+- ``count_clear`` (an asynchronous clear) and ``count_enable`` from ``clk`` into the fb counter;
+- the counter value into ``clk``, read only after the counter has stopped;
+- the fb activity toggle into its synchroniser in ``clk``;
+- ``wide``, ``vctrl_high``, ``vctrl_low``, ``duty_i`` and ``duty_q`` into their synchronisers.
+
+``mon_clk`` is a clock generated from ``clk`` by the gate in the top.
+
+Manual mode and mode changes
+----------------------------
+
+In manual mode (CTRL.mode = 1) the band and trims come from the registers. The sequencer runs BIAS,
+LOCK_WAIT and DETECT, declares lock and keeps monitoring it, but never steps the band or trims.
+
+A change of mode while running restarts the sequence without disabling the core: manual mode goes to
+LOCK_WAIT with the register band, automatic mode searches again. A change during BIAS takes effect
+at its end. A soft reset returns to BIAS and clears the status, keeping the register values.
+Clearing ``start`` goes to IDLE with ``en`` low.
+
+Verification
+------------
+
+The bench ``logic`` (``sorqclk.logicbench``) runs the RTL in Icarus through cocotb around the loop
+model (``sorqclk.model.Loop``) with the parameters recorded from the model bench at tt, slow and fast.
+``sorqclk.plant`` turns the model into the analog core as the logic sees it: fb edges from the model's
+fb period, the lock detector latch from the phase error against ``wide_threshold_s``, the monitor
+through its 50 ns isolation filter against ``window_v``, no fb until ``enable_to_fb_s`` after ``en``,
+the hold clamp as the model settles it, and duty detectors with a chosen comparator offset.
+
+The plant reads ``duty_step_pct`` as the signed change of duty when the trim code rises by one,
+which is negative for the buffers' offset DACs. A positive step makes the trim searches run to a
+rail, and the trim cases fail.
+
+The bench prints one line per case and ``failures``. A failed case stays in the count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Pass when
+   * - cold start at each corner
+     - locked with vctrl inside the window, band within one code of the nearest count, trim within
+       0.5 % of 50 %
+   * - bias wait at each corner
+     - at least 1.5 times enable-to-fb plus 10 cycles; the unsettled clamp moves the first count by
+       less than 0.25
+   * - tank offset from -2.5 to 2.5 % in 0.1 % steps, at each corner
+     - locked with vctrl inside the window, or search_failed with the loop open where no band reaches
+       7.68 GHz inside the window
+   * - tank 10 % fast and 10 % slow
+     - search_failed, hold high, never locked
+   * - target in the middle of band 0 and of band 7
+     - locked in that band
+   * - manual band railed 5, 15 and 25 MHz short and over
+     - never locked, lock_failed set
+   * - tank drift after lock that takes vctrl 0.1 V past either edge of the window
+     - band stepped toward the window, locked again inside it
+   * - fb static low from reset, during search and while locked, and static high while locked
+     - FAILED with fb_dead within 40 cycles (within the bias wait from reset)
+   * - fb locked at eight phases to clk, Tref/8 apart
+     - fb_dead never rises in 1500 cycles of lock
+   * - bands counting 253.1 and 257.4, with normal tuning and with the 257.4 band too flat to reach
+       the window
+     - locked in the 257.4 band, and in the 253.1 band after a step
+   * - duty detector offsets of +1.5 and -1.5 % on I and Q in opposite signs
+     - duty after trim within 0.5 % of 50 %
+   * - duty at code 16 of 56 % on I, and of 44 % on Q
+     - trim_failed set, still locked
+   * - registers
+     - reset values, every code written and read back in manual mode, writes ignored in automatic
+       mode and to read-only registers, pslverr on unmapped and unaligned addresses, start = 0
+       disables the core
+   * - manual mode, change of mode, soft reset in the band search
+     - locked with the register codes; restarted and locked again; restarted in BIAS and locked
+
+The bench ``reset`` (``sorqclk.resetbench``) resets the RTL in Icarus with fb static and with fb
+running, and counts every output bit of the top that is X or Z during reset and in the 200 cycles
+after release.

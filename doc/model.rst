@@ -1,0 +1,236 @@
+Loop model
+==========
+
+The loop model is a sampled charge-pump PLL that advances one reference period at a time. Every
+constant in it is measured on the schematic at the corner being modelled, by the model bench
+(``signoff sim signoff/sorqclk.toml model --corner tt|slow|fast``). The bench writes
+``model_parameters.json`` in its run folder, and ``scripts/record_model.py`` copies the three
+corners into ``tests/cases/model_tt.json``, ``model_slow.json`` and ``model_fast.json``, which the
+logic bench and the tests read.
+
+Running the model
+-----------------
+
+.. code-block:: python
+
+   import json
+   from sorqclk.model import Loop, load
+
+   loop = Loop(load("tests/cases/model_slow.json"), band=4, code=1)
+   vlock = loop.lock_point()
+   response = loop.transient(200, phase_error_s=20e-12, vctrl_v=vlock, vz_v=vlock)
+   bandwidth, margin = loop.crossover(vlock)
+
+``band`` and ``code`` are the register values, and both can be changed between cycles, as can
+``tank_offset`` (a fractional shift of every tuning curve), ``vctrl``, ``vz`` and ``phase_error``.
+``cycle(hold=True)`` models the pump in hold, with vctrl and vz clamped towards ``hold_vctrl_v``.
+
+Equations
+---------
+
+The filter is R in series with Cz, with Cp across both, driven at vctrl by the pump. We write its
+state as the total charge q = Cp·vctrl + Cz·vz and the difference u = vctrl − vz. For a constant
+pump current I over a time h:
+
+- q grows by I·h.
+- u relaxes towards I·τ/Cp with τ = R·Cz·Cp/(Cz + Cp).
+
+These are exact, so the model takes no time step inside a reference period. A period is split
+into four segments of constant current:
+
+#. the loop delay d with no current (PFD and divider delay, measured),
+#. the phase error θ with the up current (θ > 0, fb late) or the down current (θ < 0),
+#. the PFD's reset pulse w with both currents on, which leaves their mismatch,
+#. the rest of the period with no current.
+
+The VCO runs through each segment on its tuning curve, and the cycles it makes in the period are
+integrated by Simpson's rule on f(vctrl(t)), with vctrl(t) = (q + I·t + Cz·u(t))/(Cz + Cp). The
+first ten time constants of u get a rule of their own, because τ can be far shorter than the
+segment. With Φ cycles in the period T, the next fb edge comes
+N·T/Φ after the last one, so
+
+    θ(n+1) = θ(n) + N·T/Φ − T.
+
+A tri-state PFD keeps pumping in one direction beyond a full period of error, so θ is wrapped into
+±T and the on-time is limited to T − d.
+
+The tuning curve of a band is a monotone cubic through the measured points, held at its end values
+outside the measured span. At the ends of that span the pump current that would push vctrl
+further is taken as zero, because the pump has lost its current there, while R and the
+capacitors keep exchanging charge. The pump current is interpolated against vctrl from the pump sweep, separately for
+up and down.
+
+In frequency, the loop gain is
+
+    G(s) = Icp·Kvco·Z(s)/(N·s) · exp(−s·(T/2 + d))
+
+with Kvco in Hz/V, Z the filter impedance and T/2 for the sampling of the PFD. The bandwidth is the
+unity-gain frequency of G, and the phase margin is read there. ``closed_loop`` gives G/(1 + G),
+the transfer from reference phase to fb phase, and ``error_transfer`` gives 1/(1 + G).
+
+Parameters
+----------
+
+The bench measures each parameter at its corner, with the transistor bias block feeding the pump
+and every CML tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Measured by
+   * - ``bands``
+     - VCO tuning bench, every band at 0.30 V to 0.85 V and 1/3, 1/2 and 2/3 of vdd, with div_iq as
+       load. The points outside 0.35 V to 0.80 V give the slope at the ends of compliance
+   * - ``icp_a``, ``icp_compliance``
+     - pump with the bias block, DC sweep of vctrl from 0.30 V to 0.85 V per code and direction;
+       ``icp_a`` is the mean of up and down at 0.575 V
+   * - ``r_ohm``, ``cz_f``, ``cp_f``
+     - AC impedance of vctrl with the filter, the idle pump, the VCO, the vctrl monitor and the wire
+       estimate, fitted from 100 kHz to 300 MHz. ``cp_f`` includes every parasitic on vctrl
+   * - ``loop_delay_s``
+     - PFD delay (reference pin to up) plus the divider delay (tank to fb), each stage timed from
+       its latest input edge in the running chain
+   * - ``pfd_pulse_s``
+     - mean up and down pulse width at zero phase error
+   * - ``hold_vctrl_v``, ``clamp_settle_s``
+     - operating point of the pump in hold, and the time for vctrl and vz to settle within 1% of
+       their start distance from it, from 0.35 V and from 0.80 V
+   * - ``window_v``
+     - vctrl monitor thresholds
+   * - ``wide_threshold_s``
+     - lock detector threshold
+   * - ``enable_to_fb_s``
+     - bias start from enable, VCO growth from a 0.1 fC kick to 0.9 of its swing, and the chain from
+       a running tank to the first fb edge after which every period is within 1%
+   * - ``duty_step_pct``, ``duty_offset_pct``
+     - div_iq range bench, trim step and duty of I and Q at code 16
+
+Start-up is measured as three short runs in series because one run from enable to fb would take
+about 25 CPU minutes at every corner. The VCO run is seeded with a charge of 0.1 fC, about 0.2 mV on
+the tank, which is close to its kT/C noise, so that its growth time stands for a real start.
+
+Bench figures
+-------------
+
+The bench evaluates bandwidth and phase margin for every band and pump code at 0.35 V, 0.575 V
+and 0.80 V, each with the pump current that the bias block gives there. It prints the worst cases
+with the band, code and vctrl where they fall (for example ``bw_min_band``).
+
+The reference spur comes from a transient of the PFD, the pump, the filter, the bias block, the
+lock detector and the vctrl monitor clocked at 120 MHz through a kit buffer. The VCO's varactors load
+vctrl with the tail off. fb is offset by the static phase error that balances the pump mismatch.
+The vctrl tones at 120 MHz and 240 MHz are fitted over the last four periods of 120 MHz, and each
+gives a sideband of Kvco·A/(2·fm) with the largest Kvco of any band at the lock point. The worst of
+the two is ``spur_dbc``.
+
+Jitter is the estimate from .noise and the impulse sensitivity function, and cold start runs the
+sequencer RTL around this model. Both are described with their own benches.
+
+Results
+-------
+
+The figures below come from the model bench at each corner, run with
+``signoff sim signoff/sorqclk.toml model --corner tt,slow,fast -j 1``. The block figures are from the
+schematic, and the loop figures from the model fitted to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Range over 0.35 to 0.80 V (GHz)
+     - 7.225 to 8.184
+     - 6.998 to 8.033
+     - 7.398 to 8.279
+     - covers 7.53 to 7.83
+   * - Least band overlap (%)
+     - 107.5
+     - 96.5
+     - 113.4
+     - at least 20
+   * - Least bandwidth (MHz), band, code, vctrl
+     - 2.540, 0, 0, 0.35 V
+     - 2.320, 0, 0, 0.80 V
+     - 2.375, 0, 0, 0.35 V
+     - at least 2.5
+   * - Greatest bandwidth (MHz), band, code, vctrl
+     - 5.779, 7, 3, 0.575 V
+     - 5.619, 7, 3, 0.575 V
+     - 5.758, 7, 3, 0.575 V
+     - at most 7.5
+   * - Least phase margin (degrees), band, code, vctrl
+     - 56.3, 7, 3, 0.575 V
+     - 55.8, 7, 3, 0.575 V
+     - 54.1, 0, 0, 0.35 V
+     - at least 55
+   * - Reference spur (dBc), 240 MHz tone
+     - -53.1
+     - -50.3
+     - -54.1
+     - at most -45
+   * - Spur from the 120 MHz monitor clock (dBc)
+     - -79.6
+     - -78.5
+     - -74.5
+     -
+   * - Jitter estimate (ps rms)
+     - 0.62
+     - 0.76
+     - 0.62
+     - at most 1.5
+   * - Cold start (us)
+     - 5.82
+     - 5.82
+     - 5.82
+     - at most 8
+   * - Icp per code with the bias block (uA)
+     - 176, 199, 222, 245
+     - 150, 169, 188, 206
+     - 207, 236, 264, 291
+     -
+   * - R, Cz, Cp fitted on vctrl
+     - 8.49 kOhm, 19.2 pF, 1.10 pF
+     - 9.49 kOhm, 21.1 pF, 1.11 pF
+     - 7.57 kOhm, 17.3 pF, 1.05 pF
+     -
+   * - Loop delay, PFD and divider (ps)
+     - 216 + 749
+     - 300 + 915
+     - 155 + 593
+     -
+   * - Enable to valid fb (ns)
+     - 88
+     - 93
+     - 76
+     -
+   * - Bench CPU (s)
+     - 783
+     - 853
+     - 1001
+     - under 1200
+
+Two loop rows are missed. Both misses fall at pump code 0 in the lowest bands, where
+Icp and Kvco are both at their least:
+
+- At slow the bias block gives 150 uA for code 0, and Kvco in band 0 falls to 331 MHz/V at
+  0.80 V, so bands 0 to 2 at 0.80 V sit at 2.32 to 2.49 MHz.
+- At fast Kvco in band 0 is 291 MHz/V at 0.35 V, and the filter's zero sits at 1.22 MHz (R and Cz
+  at their bcs values), so band 0 with code 0 has 2.38 MHz and only 54.1 degrees there.
+
+Closer pump codes cut the spread. Scaling the four codes to 195, 210, 225 and 240 uA in the model,
+with every other figure as measured, gives at least 2.56 MHz and 55.3 degrees over the three
+corners, and at most 5.6 MHz. The alternative is a flatter Kvco across bands, by switching
+varactor with the band code.
+
+Limits of the model
+-------------------
+
+- The VCO and divider are taken as noiseless and delay-free apart from the measured loop delay.
+- The filter's R and capacitors are lumped. Distributed rppd and the varactor bias network are
+  folded into the fit, whose worst error the bench prints.
+- The tuning curve is measured with the tank at its steady swing, and vctrl's small-signal
+  capacitance at the tank's DC point.

@@ -1,0 +1,319 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from .loopgain import filter_impedance
+
+REQUIRED = ("f_ref_hz", "divide", "bands", "icp_a", "r_ohm", "cz_f", "cp_f", "loop_delay_s")
+
+# Hold clamp settling is read as the time to come within 1 % of the clamp voltage.
+SETTLE_FRACTION = 0.01
+
+SIMPSON_INTERVALS = 64
+
+
+# PARAMETER FILE
+
+def _positive(parameters, key):
+    if key not in parameters:
+        raise ValueError(f"model parameters lack {key}")
+    try:
+        value = float(parameters[key])
+    except (TypeError, ValueError):
+        raise ValueError(f"model parameter {key} is not a number: {parameters[key]!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"model parameter {key} must be positive and finite, got {value!r}")
+    return value
+
+
+def _curve(name, values, length=None):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} must be a list of at least two finite numbers")
+    if length is not None and array.size != length:
+        raise ValueError(f"{name} has {array.size} values where {length} were expected")
+    return array
+
+
+def load(path):
+    """Read a model parameter file and check the keys that every loop needs."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such parameter file")
+    try:
+        parameters = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error})") from None
+    if not isinstance(parameters, dict):
+        raise ValueError(f"{path}: not a parameter table")
+    for key in REQUIRED:
+        if key not in parameters:
+            raise ValueError(f"{path}: lacks {key}")
+    return parameters
+
+
+def _simpson(function, start, stop, intervals=SIMPSON_INTERVALS):
+    t = np.linspace(start, stop, intervals + 1)
+    weights = np.ones(intervals + 1)
+    weights[1:-1:2] = 4
+    weights[2:-1:2] = 2
+    return float(np.dot(weights, function(t))) * (stop - start) / (3 * intervals)
+
+
+class TuningCurve:
+    """VCO frequency of one band against vctrl, monotone cubic through the measured points."""
+
+    def __init__(self, vctrl_v, f_hz):
+        vctrl = _curve("vctrl_v", vctrl_v)
+        frequency = _curve("f_hz", f_hz, vctrl.size)
+        if np.any(np.diff(vctrl) <= 0):
+            raise ValueError("vctrl_v must be strictly ascending")
+        if np.any(frequency <= 0):
+            raise ValueError("f_hz must be positive")
+        self.low = float(vctrl[0])
+        self.high = float(vctrl[-1])
+        self.curve = PchipInterpolator(vctrl, frequency, extrapolate=False)
+        self.slope = self.curve.derivative()
+
+    def clip(self, vctrl):
+        return np.clip(vctrl, self.low, self.high)
+
+    def frequency(self, vctrl):
+        return self.curve(self.clip(vctrl))
+
+    def kvco(self, vctrl):
+        return self.slope(self.clip(vctrl))
+
+
+class Loop:
+    """Sampled charge-pump loop, one reference period a step.
+
+    vctrl is the pump node (Cp), vz the voltage on Cz behind R. The phase error is
+    the time of the fb edge minus that of the reference edge, positive when fb is late.
+    """
+
+    def __init__(self, parameters, band, code):
+        if not isinstance(parameters, dict):
+            raise ValueError("model parameters must be a table")
+        self.parameters = parameters
+        self.f_ref = _positive(parameters, "f_ref_hz")
+        self.period = 1 / self.f_ref
+        self.divide = _positive(parameters, "divide")
+        self.r = _positive(parameters, "r_ohm")
+        self.cz = _positive(parameters, "cz_f")
+        self.cp = _positive(parameters, "cp_f")
+        self.delay = float(parameters["loop_delay_s"]) if "loop_delay_s" in parameters else None
+        if self.delay is None or not math.isfinite(self.delay) or not 0 <= self.delay < self.period:
+            raise ValueError(f"loop_delay_s must lie in 0 .. one reference period, got {parameters.get('loop_delay_s')!r}")
+        self.pulse = float(parameters.get("pfd_pulse_s", 0.0))
+
+        # Bands by code
+        if "bands" not in parameters:
+            raise ValueError("model parameters lack bands")
+        self.curves = {}
+        for entry in parameters["bands"]:
+            try:
+                self.curves[int(entry["code"])] = TuningCurve(entry["vctrl_v"], entry["f_hz"])
+            except (KeyError, TypeError) as error:
+                raise ValueError(f"band entry {entry!r} is incomplete") from error
+        if not self.curves:
+            raise ValueError("model parameters hold no band")
+
+        # Pump currents per code
+        if "icp_a" not in parameters:
+            raise ValueError("model parameters lack icp_a")
+        self.icp_mid = _curve("icp_a", parameters["icp_a"], 4)
+        if np.any(self.icp_mid <= 0):
+            raise ValueError("icp_a must be positive")
+        self.compliance = {}
+        for entry in parameters.get("icp_compliance", []):
+            vctrl = _curve("icp_compliance vctrl_v", entry["vctrl_v"])
+            self.compliance[int(entry["code"])] = (
+                vctrl, _curve("up_a", entry["up_a"], vctrl.size), _curve("dn_a", entry["dn_a"], vctrl.size))
+
+        self.band = int(band)
+        self.code = int(code)
+        self.tank_offset = 0.0
+        self.hold_vctrl = parameters.get("hold_vctrl_v")
+        self.clamp_settle = parameters.get("clamp_settle_s")
+        self.vctrl = float(self.hold_vctrl) if self.hold_vctrl is not None else 0.5 * (
+            self.curve.low + self.curve.high)
+        self.vz = self.vctrl
+        self.phase_error = 0.0
+
+    # VCO
+
+    @property
+    def curve(self):
+        if self.band not in self.curves:
+            raise ValueError(f"band {self.band} has no tuning curve")
+        return self.curves[self.band]
+
+    def frequency(self, vctrl):
+        return self.curve.frequency(vctrl) * (1 + self.tank_offset)
+
+    def kvco(self, vctrl):
+        return self.curve.kvco(vctrl) * (1 + self.tank_offset)
+
+    # PUMP
+
+    def pump_currents(self, vctrl):
+        """Up and down currents of the present code at vctrl."""
+        if not 0 <= self.code < 4:
+            raise ValueError(f"pump code {self.code} outside 0..3")
+        if self.code in self.compliance:
+            points, up, down = self.compliance[self.code]
+            return float(np.interp(vctrl, points, up)), float(np.interp(vctrl, points, down))
+        current = float(self.icp_mid[self.code])
+        return current, current
+
+    def icp(self, vctrl):
+        up, down = self.pump_currents(vctrl)
+        return 0.5 * (up + down)
+
+    # TIME DOMAIN
+
+    def _segment(self, q, u, current, duration):
+        """Filter state and VCO cycles after a constant pump current for duration.
+
+        q is the total filter charge and u = vctrl - vz, which relaxes with the
+        filter's pole R Cz Cp / (Cz + Cp). The VCO counts f(vctrl(t)) over the segment.
+        """
+        if duration <= 0:
+            return q, u, 0.0
+        c_total = self.cz + self.cp
+        tau = self.r * self.cz * self.cp / c_total
+        u_final = current * tau / self.cp
+
+        def vctrl_at(t):
+            return (q + current * t + self.cz * (u_final + (u - u_final) * np.exp(-t / tau))) / c_total
+
+        # The relaxation can be far shorter than the segment, so its first ten time
+        # constants get a Simpson rule of their own.
+        edges = sorted({0.0, min(duration, 10 * tau), duration})
+        cycles = sum(_simpson(lambda t: self.frequency(vctrl_at(t)), start, stop)
+                     for start, stop in zip(edges[:-1], edges[1:]))
+        u_end = u_final + (u - u_final) * math.exp(-duration / tau)
+        return q + current * duration, u_end, cycles
+
+    def _wrap(self, error):
+        # A tri-state PFD slips a cycle once the error passes a reference period.
+        while error > self.period:
+            error -= self.period
+        while error < -self.period:
+            error += self.period
+        return error
+
+    def cycle(self, hold=False):
+        """Advance one reference period from the present edge; returns the next edge's state."""
+        error = self.phase_error
+        c_total = self.cz + self.cp
+        q = self.cp * self.vctrl + self.cz * self.vz
+        u = self.vctrl - self.vz
+
+        if hold:
+            if self.hold_vctrl is None or self.clamp_settle is None:
+                raise ValueError("hold needs hold_vctrl_v and clamp_settle_s in the model parameters")
+            up_s = down_s = 0.0
+            decay = math.exp(-self.period * math.log(1 / SETTLE_FRACTION) / float(self.clamp_settle))
+            target = float(self.hold_vctrl)
+            start_v, start_z = self.vctrl, self.vz
+            self.vctrl = target + (start_v - target) * decay
+            self.vz = target + (start_z - target) * decay
+            middle = target + (start_v - target) * math.sqrt(decay)
+            cycles = self.period * float(np.mean(
+                [self.frequency(start_v), 4 * self.frequency(middle), self.frequency(self.vctrl)])) / 2
+        else:
+            up_current, down_current = self.pump_currents(self.vctrl)
+
+            # The pump loses its current past the tuning span, so vctrl stops there.
+            if self.vctrl >= self.curve.high:
+                up_current = 0.0
+            if self.vctrl <= self.curve.low:
+                down_current = 0.0
+            room = self.period - self.delay
+            lead = min(abs(error), room)
+            overlap = min(self.pulse, room - lead)
+            net = up_current if error > 0 else -down_current
+            up_s = self.pulse + (lead if error > 0 else 0.0)
+            down_s = self.pulse + (lead if error < 0 else 0.0)
+
+            cycles = 0.0
+            for current, duration in ((0.0, self.delay), (net, lead),
+                                      (up_current - down_current, overlap),
+                                      (0.0, room - lead - overlap)):
+                q, u, counted = self._segment(q, u, current, duration)
+                cycles += counted
+            self.vctrl = (q + self.cz * u) / c_total
+            self.vz = (q - self.cp * u) / c_total
+
+        fb_period = self.divide * self.period / cycles
+        self.phase_error = self._wrap(error + fb_period - self.period)
+        return dict(phase_error_s=self.phase_error, vctrl_v=self.vctrl, fb_period_s=fb_period,
+                    up_s=up_s, dn_s=down_s)
+
+    def transient(self, cycles, phase_error_s, vctrl_v, vz_v):
+        """Phase error and vctrl at each of `cycles` reference edges, the first being the start."""
+        cycles = int(cycles)
+        if cycles < 1:
+            raise ValueError("a transient needs at least one cycle")
+        self.phase_error = float(phase_error_s)
+        self.vctrl = float(vctrl_v)
+        self.vz = float(vz_v)
+        errors = np.empty(cycles)
+        vctrl = np.empty(cycles)
+        for index in range(cycles):
+            errors[index] = self.phase_error
+            vctrl[index] = self.vctrl
+            if index < cycles - 1:
+                self.cycle()
+        return dict(phase_error_s=errors, vctrl_v=vctrl)
+
+    def lock_point(self):
+        """vctrl at which the present band gives divide times the reference."""
+        target = self.divide * self.f_ref
+        curve = self.curve
+
+        def excess(v):
+            return float(self.frequency(v)) - target
+
+        if excess(curve.low) > 0 or excess(curve.high) < 0:
+            raise ValueError(f"band {self.band} does not reach {target / 1e9:.4f} GHz")
+        return brentq(excess, curve.low, curve.high, xtol=1e-7)
+
+    # FREQUENCY DOMAIN
+
+    def open_loop(self, f, vctrl):
+        """fb over ref phase, loop open; the sampling delay is half a reference period."""
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        gain = (self.icp(vctrl) * float(self.kvco(vctrl))
+                * filter_impedance(s, self.r, self.cz, self.cp) / (self.divide * s))
+        return gain * np.exp(-s * (self.period / 2 + self.delay))
+
+    def crossover(self, vctrl):
+        """Open-loop unity-gain frequency (Hz) and phase margin (degrees)."""
+        if not float(self.kvco(vctrl)) > 0:
+            raise ValueError(f"Kvco is not positive at {vctrl} V in band {self.band}")
+
+        def excess(f):
+            return abs(self.open_loop(f, vctrl)) - 1
+
+        bandwidth = brentq(excess, 1e3, self.f_ref / 2, xtol=1e-3)
+        margin = 180 + float(np.angle(self.open_loop(bandwidth, vctrl), deg=True))
+        if margin > 180:
+            margin -= 360
+        return bandwidth, margin
+
+    def closed_loop(self, f, vctrl):
+        gain = self.open_loop(f, vctrl)
+        return gain / (1 + gain)
+
+    def error_transfer(self, f, vctrl):
+        return 1 / (1 + self.open_loop(f, vctrl))

@@ -1,0 +1,486 @@
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import measure, spice
+from .model import Loop
+
+F_REF = 240e6
+DIVIDE = 32
+F_TARGET = F_REF * DIVIDE
+BENCHES = spice.ROOT / "benches"
+
+# COMPLIANCE POINTS OF THE LOOP ROWS
+COMPLIANCE = (0.35, 0.575, 0.80)
+MIDDLE = 0.575
+
+# DESIGN VALUES, START OF THE FILTER FIT
+FILTER_GUESS = dict(r=8.8e3, cz=19e-12, cp=0.95e-12)
+FIT_BAND = (1e5, 3e8)
+
+VALID_PERIOD = 0.01
+CLAMP_FRACTION = 0.01
+START_FRACTION = 0.9
+SPUR_HARMONICS = 32
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# WAVEFORM MEASUREMENTS
+
+def stage_delay(input_edges, output_edges):
+    """Median delay from the latest input edge (either polarity) to each output edge.
+
+    The stage's own delay must be shorter than half its input period for the
+    latest edge to be the one that fired it.
+    """
+    inputs = np.sort(measure._array("input edges", input_edges, minimum=1))
+    outputs = measure._array("output edges", output_edges, minimum=1)
+    index = np.searchsorted(inputs, outputs, side="right") - 1
+    keep = index >= 0
+    if not np.any(keep):
+        raise ValueError("no output edge follows an input edge")
+    return float(np.median(outputs[keep] - inputs[index[keep]]))
+
+
+def first_valid_edge(edges, period, tolerance=VALID_PERIOD, following=2):
+    """First edge after which every period is within tolerance of period."""
+    edges = measure._increasing("edges", measure._array("edges", edges, minimum=following + 1))
+    if not period > 0:
+        raise ValueError(f"period must be positive, not {period!r}")
+    good = np.abs(np.diff(edges) / period - 1) <= tolerance
+    bad = np.nonzero(~good)[0]
+    first = 0 if bad.size == 0 else int(bad[-1]) + 1
+    if good.size - first < following:
+        raise ValueError(f"only {good.size - first} good periods at the end of the run, needs {following}")
+    return float(edges[first])
+
+
+def growth_time(t, v, fraction=START_FRACTION, final_window=2e-9):
+    """First time |v| reaches fraction of its peak over the last final_window."""
+    t, v = measure._signal(t, v)
+    final = np.max(np.abs(v[t >= t[-1] - final_window]))
+    before = np.max(np.abs(v[(t >= t[-1] - 2 * final_window) & (t < t[-1] - final_window)]))
+    if not final > 0:
+        raise ValueError("the signal has no amplitude at the end of the run")
+    if abs(before / final - 1) > 0.02:
+        raise ValueError(f"the amplitude still moves from {before:.3g} to {final:.3g} at the end of the run")
+    above = np.nonzero(np.abs(v) >= fraction * final)[0]
+    return float(t[above[0]]), float(final)
+
+
+def settle_time(t, v, target, fraction=CLAMP_FRACTION):
+    """Time after which v stays within fraction of its first distance from target."""
+    t, v = measure._signal(t, v)
+    error = np.abs(v - target)
+    limit = fraction * error[0]
+    if not limit > 0:
+        raise ValueError("the signal starts on its target")
+    outside = np.nonzero(error > limit)[0]
+    last = int(outside[-1])
+    if last >= t.size - 2:
+        raise ValueError(f"not settled within {fraction:.0%} by the end of the run")
+    share = (error[last] - limit) / (error[last] - error[last + 1])
+    return float(t[last] + share * (t[last + 1] - t[last]))
+
+
+def tone_amplitudes(t, v, base, harmonics, t_start, t_stop, points=8192):
+    """Amplitudes of base and its harmonics over a window of whole periods.
+
+    Every harmonic is fitted together with a linear drift, because a drift alone
+    would leak into the sine terms.
+    """
+    t, v = measure._signal(t, v)
+    t_start, t_stop = measure._window(t, t_start, t_stop)
+    periods = (t_stop - t_start) * base
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise ValueError(f"window holds {periods:.3f} periods of {base:g} Hz, needs a whole number")
+    grid = t_start + (t_stop - t_start) * np.arange(points) / points
+    phase = 2 * np.pi * base * (grid - t_start)
+    columns = [np.ones(points), (grid - t_start) / (t_stop - t_start)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(k * phase), np.sin(k * phase)]
+    weights, *_ = np.linalg.lstsq(np.column_stack(columns), np.interp(grid, t, v), rcond=None)
+    return np.hypot(weights[2::2], weights[3::2])
+
+
+def spur_dbc(kvco, amplitude, frequency):
+    """Narrow-band FM sideband of a vctrl tone, relative to the carrier."""
+    beta = kvco * amplitude / frequency
+    if not beta > 0:
+        raise ValueError(f"no sideband from Kvco {kvco} and amplitude {amplitude}")
+    return 20 * math.log10(beta / 2)
+
+
+def fit_filter(f, impedance, guess=FILTER_GUESS):
+    """R, Cz and Cp (every capacitance on vctrl) that match a measured impedance."""
+    f = measure._array("frequency", f, minimum=4)
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != f.shape or not np.all(np.isfinite(impedance)):
+        raise ValueError("impedance must be finite and match the frequencies")
+    omega = 2 * np.pi * f
+
+    def model(values):
+        r, cz, cp = np.exp(values)
+        return 1 / (1j * omega * cp + 1j * omega * cz / (1 + 1j * omega * r * cz))
+
+    def residual(values):
+        error = np.log(model(values) / impedance)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([guess["r"], guess["cz"], guess["cp"]])
+    result = least_squares(residual, start)
+    r, cz, cp = np.exp(result.x)
+    worst_error = float(np.max(np.abs(model(result.x) / impedance - 1)))
+    return dict(r_ohm=float(r), cz_f=float(cz), cp_f=float(cp), fit_error=worst_error)
+
+
+# LOOP SWEEP AND WORST CASES
+
+def loop_sweep(parameters, points=COMPLIANCE):
+    """Bandwidth and phase margin for every band, pump code and compliance point."""
+    rows = []
+    for entry in parameters["bands"]:
+        for code in range(len(parameters["icp_a"])):
+            loop = Loop(parameters, band=entry["code"], code=code)
+            for vctrl in points:
+                bandwidth, margin = loop.crossover(vctrl)
+                rows.append(dict(band=int(entry["code"]), code=code, vctrl=vctrl,
+                                 bw_mhz=bandwidth / 1e6, pm_deg=margin))
+    return rows
+
+
+def worst_rows(rows):
+    """The rows with the least and greatest bandwidth and the least phase margin."""
+    rows = list(rows)
+    if not rows:
+        raise ValueError("no loop rows")
+    for row in rows:
+        for key in ("bw_mhz", "pm_deg"):
+            if not math.isfinite(row[key]):
+                raise ValueError(f"row {row} has no finite {key}")
+    return dict(bw_min=min(rows, key=lambda row: row["bw_mhz"]),
+                bw_max=max(rows, key=lambda row: row["bw_mhz"]),
+                pm_min=min(rows, key=lambda row: row["pm_deg"]))
+
+
+def lock_band(parameters, target=F_TARGET, middle=MIDDLE):
+    """Band whose lock point lies nearest the middle of compliance, and that point."""
+    best = None
+    for entry in parameters["bands"]:
+        loop = Loop(parameters, band=entry["code"], code=1)
+        try:
+            vctrl = loop.lock_point()
+        except ValueError:
+            continue
+        if best is None or abs(vctrl - middle) < abs(best[1] - middle):
+            best = (int(entry["code"]), vctrl)
+    if best is None:
+        raise ValueError(f"no band reaches {target / 1e9:.3f} GHz")
+    return best
+
+
+# PARAMETER READERS
+
+def read_tuning(path):
+    """Bands from the tuning bench's table (band, vctrl, GHz, swing)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no tuning table")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines()[1:], start=2):
+        fields = line.split()
+        if len(fields) != 4:
+            raise BenchError(f"{path}:{number}: expected 4 columns: {line!r}")
+        rows.append([float(field) for field in fields])
+    data = np.array(rows)
+    bands = []
+    for band in range(8):
+        chosen = data[data[:, 0] == band]
+        if chosen.shape[0] < 3:
+            raise BenchError(f"{path}: band {band} has {chosen.shape[0]} points")
+        vctrl, index = np.unique(chosen[:, 1], return_index=True)
+        bands.append(dict(code=band, vctrl_v=[round(float(v), 6) for v in vctrl],
+                          f_hz=[float(f) * 1e9 for f in chosen[index, 2]],
+                          swing_v=[float(s) for s in chosen[index, 3]]))
+    return bands
+
+
+def read_pump(folder):
+    """Up and down currents per code against vctrl, from the pump deck's sweeps."""
+    table = []
+    for code in range(4):
+        vctrl, up = measure.read_wrdata(Path(folder) / f"pump_up{code}.txt", ["current"])
+        points, down = measure.read_wrdata(Path(folder) / f"pump_dn{code}.txt", ["current"])
+        if not np.allclose(vctrl, points):
+            raise BenchError(f"pump sweeps of code {code} disagree in vctrl")
+        table.append(dict(code=code, vctrl_v=[round(float(v), 6) for v in vctrl],
+                          up_a=up["current"].tolist(), dn_a=down["current"].tolist()))
+    return table
+
+
+# BENCH STAGES
+
+class Bench:
+    def __init__(self, env):
+        self.corner = env["SIGNOFF_CORNER"]
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.workdir = Path(env["SIGNOFF_DIR"])
+        self.header = Path(env["SIGNOFF_HEADER"]).read_text()
+        self.netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        self.cpu = {}
+        self.figures = {}
+
+    def deck(self, name, prefix=""):
+        """Run one deck from benches/ in its own folder; returns (log, folder)."""
+        text = (BENCHES / f"{name}.sp").read_text()
+        title, _, rest = text.partition("\n")
+        body = f"{title}\n{prefix}{rest}"
+        folder = self.workdir / name
+        log, cpu = spice.run_ngspice(spice.assemble(body, self.header, self.netlist), folder, name,
+                                     timeout=1800)
+        self.cpu[name] = cpu
+        failed = spice.failed_measures(log)
+        if failed:
+            raise BenchError(f"{name}: measures failed: {', '.join(failed)}")
+        return log, folder
+
+    def need(self, values, *names, deck=""):
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise BenchError(f"{deck}: no {', '.join(missing)} in the log")
+        return [values[name] for name in names]
+
+    def vco(self):
+        log, folder = self.deck("vco_tuning")
+        values = spice.figures(log)
+        low, high, overlap, reach = self.need(values, "range_low_ghz", "range_high_ghz", "band_overlap_pct",
+                                              "reach_pct", deck="vco_tuning")
+        self.figures.update(range_low_ghz=low, range_high_ghz=high, band_overlap_pct=overlap, reach_pct=reach)
+        return read_tuning(folder / "tuning.txt")
+
+    def pump(self):
+        log, folder = self.deck("model_pump")
+        hold, = self.need(spice.figures(log), "hold_vctrl_v", deck="model_pump")
+        table = read_pump(folder)
+        icp = []
+        mismatch = 0.0
+        for entry in table:
+            up = np.interp(MIDDLE, entry["vctrl_v"], entry["up_a"])
+            down = np.interp(MIDDLE, entry["vctrl_v"], entry["dn_a"])
+            icp.append(float(0.5 * (up + down)))
+            for point in COMPLIANCE:
+                up = np.interp(point, entry["vctrl_v"], entry["up_a"])
+                down = np.interp(point, entry["vctrl_v"], entry["dn_a"])
+                mismatch = max(mismatch, abs(2 * (up - down) / (up + down)))
+        if min(icp) < 50e-6:
+            raise BenchError(f"pump currents {icp} A: the bias block did not start")
+        f, data = measure.read_wrdata(folder / "impedance.txt", ["re", "im"])
+        inside = (f >= FIT_BAND[0]) & (f <= FIT_BAND[1])
+        fit = fit_filter(f[inside], data["re"][inside] + 1j * data["im"][inside])
+        if fit["fit_error"] > 0.1:
+            raise BenchError(f"vctrl impedance does not fit R, Cz and Cp: worst error {fit['fit_error']:.1%}")
+        for code, current in enumerate(icp):
+            self.figures[f"icp{code}_ua"] = current * 1e6
+        self.figures.update(pump_mismatch_pct=100 * mismatch, hold_vctrl_v=hold, r_kohm=fit["r_ohm"] / 1e3,
+                            cz_pf=fit["cz_f"] * 1e12, cp_pf=fit["cp_f"] * 1e12,
+                            filter_fit_error_pct=100 * fit["fit_error"])
+        return dict(icp_a=icp, icp_compliance=table, hold_vctrl_v=hold, r_ohm=fit["r_ohm"],
+                    cz_f=fit["cz_f"], cp_f=fit["cp_f"], pump_mismatch=mismatch)
+
+    def pfd(self):
+        log, _ = self.deck("pfd_pulse")
+        up, down, delay = self.need(spice.figures(log), "up_ps_zero", "dn_ps_zero", "up_delay_ps", deck="pfd_pulse")
+        self.figures.update(pfd_pulse_ps=0.5 * (up + down), pfd_delay_ps=delay)
+        return 0.5 * (up + down) * 1e-12, delay * 1e-12
+
+    def clamp(self, hold):
+        _, folder = self.deck("model_clamp")
+        t, data = measure.read_wrdata(folder / "clamp.txt", ["low", "low_z", "high", "high_z"])
+        settle = max(settle_time(t, data[name], hold) for name in data)
+        self.figures["clamp_settle_ns"] = settle * 1e9
+        return settle
+
+    def bias_start(self):
+        log, _ = self.deck("bias_start")
+        start, = self.need(spice.figures(log), "start_from_en_ns", deck="bias_start")
+        self.figures["bias_start_ns"] = start
+        return start * 1e-9
+
+    def vco_start(self):
+        _, folder = self.deck("model_vco_start")
+        t, data = measure.read_wrdata(folder / "vco_start.txt", ["vd"])
+        start, swing = growth_time(t, data["vd"])
+        self.figures.update(vco_start_ns=start * 1e9, vco_start_swing_v=swing)
+        return start
+
+    def chain(self):
+        _, folder = self.deck("model_chain")
+        names = ["tank", "d1", "d2", "d3", "c960", "c480", "fb"]
+        t, data = measure.read_wrdata(folder / "chain.txt", names)
+        half = self.vdd / 2
+        edges = {}
+        for name in names:
+            level = half if name in ("c960", "c480", "fb") else 0.0
+            edges[name] = np.sort(np.concatenate([measure.crossings(t, data[name], level, "rise"),
+                                                  measure.crossings(t, data[name], level, "fall")]))
+        fb_rises = measure.crossings(t, data["fb"], half, "rise")
+        tank_rises = measure.crossings(t, data["tank"], 0.0, "rise")
+        f_tank = (tank_rises.size - 1) / (tank_rises[-1] - tank_rises[0])
+        first = first_valid_edge(fb_rises, DIVIDE / f_tank)
+        delay = 0.0
+        for source, target in zip(names[:-1], names[1:]):
+            later = edges[target][edges[target] > first - 4e-9]
+            delay += stage_delay(edges[source], later)
+        self.figures.update(first_valid_fb_ns=first * 1e9, divider_delay_ps=delay * 1e12,
+                            chain_tank_ghz=f_tank / 1e9)
+        return first, delay
+
+    def named(self, deck, *names):
+        log, _ = self.deck(deck)
+        return self.need(spice.figures(log), *names, deck=deck)
+
+    def spur(self, parameters, band, vlock):
+        loop = Loop(parameters, band=band, code=1)
+        up, down = loop.pump_currents(vlock)
+        offset = parameters["pfd_pulse_s"] * (down - up) / up
+        prefix = f".param vlock={vlock:.6f} offset={offset:.6e}\n"
+        _, folder = self.deck("model_spur", prefix)
+        t, data = measure.read_wrdata(folder / "spur.txt", ["vctrl", "ref"])
+        window = (t[-1] - 4 / (F_REF / 2), t[-1])
+        kvco = max(float(Loop(parameters, band=entry["code"], code=1).kvco(vlock)) for entry in parameters["bands"])
+        amplitudes = tone_amplitudes(t, data["vctrl"], F_REF / 2, SPUR_HARMONICS, *window)
+        tones = {}
+        for name, frequency, amplitude in (("240", F_REF, amplitudes[1]), ("120", F_REF / 2, amplitudes[0])):
+            tones[name] = spur_dbc(kvco, amplitude, frequency)
+            self.figures[f"ripple_{name}_uv"] = amplitude * 1e6
+            self.figures[f"spur_{name}_dbc"] = tones[name]
+        self.figures["spur_dbc"] = max(tones.values())
+        self.figures["spur_kvco_mhz_per_v"] = kvco / 1e6
+
+
+def environment():
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def measure_blocks(bench):
+    """Block benches at the corner, into the model's parameter table."""
+    pump = bench.pump()
+    pulse, pfd_delay = bench.pfd()
+    first_fb, divider_delay = bench.chain()
+    clamp = bench.clamp(pump["hold_vctrl_v"])
+    bias = bench.bias_start()
+    vco_start = bench.vco_start()
+    bands = bench.vco()
+    low, high = bench.named("monitor_threshold", "threshold_low_v", "threshold_high_v")
+    wide, = bench.named("lock_detector_pulse", "threshold_ps")
+    duty_i, duty_q, step_i, step_q = bench.named("div_iq_range", "duty_i_pct", "duty_q_pct",
+                                                 "trim_step_i_pct", "trim_step_q_pct")
+    enable_to_fb = bias + vco_start + first_fb
+    bench.figures["enable_to_fb_ns"] = enable_to_fb * 1e9
+    return dict(
+        generated_by="sorqclk.modelbench",
+        run=f"bench model at {bench.corner}, schematic",
+        corner=bench.corner,
+        f_ref_hz=F_REF,
+        divide=DIVIDE,
+        bands=bands,
+        icp_a=pump["icp_a"],
+        icp_compliance=pump["icp_compliance"],
+        r_ohm=pump["r_ohm"],
+        cz_f=pump["cz_f"],
+        cp_f=pump["cp_f"],
+        loop_delay_s=pfd_delay + divider_delay,
+        pfd_pulse_s=pulse,
+        hold_vctrl_v=pump["hold_vctrl_v"],
+        window_v=[low, high],
+        wide_threshold_s=wide * 1e-12,
+        enable_to_fb_s=enable_to_fb,
+        clamp_settle_s=clamp,
+        duty_step_pct=0.5 * (step_i + step_q),
+        duty_offset_pct=[duty_i, duty_q],
+    )
+
+
+def main():
+    try:
+        bench = Bench(environment())
+    except (BenchError, OSError) as error:
+        print(error, file=sys.stderr)
+        return 2
+
+    try:
+        parameters = measure_blocks(bench)
+        path = bench.workdir / "model_parameters.json"
+        path.write_text(json.dumps(parameters, indent=1))
+
+        # LOOP ROWS
+        worst = worst_rows(loop_sweep(parameters))
+        for name, row in worst.items():
+            value = row["pm_deg"] if name == "pm_min" else row["bw_mhz"]
+            unit = "deg" if name == "pm_min" else "mhz"
+            bench.figures[f"{name}_{unit}"] = value
+            bench.figures[f"{name}_band"] = row["band"]
+            bench.figures[f"{name}_code"] = row["code"]
+            bench.figures[f"{name}_vctrl_v"] = row["vctrl"]
+        bench.figures["loop_delay_ps"] = parameters["loop_delay_s"] * 1e12
+
+        # SPUR AND JITTER AT THE LOCK POINT
+        band, vlock = lock_band(parameters)
+        bench.figures.update(lock_band=band, lock_vctrl_v=vlock)
+        bench.spur(parameters, band, vlock)
+        loop = Loop(parameters, band=band, code=1)
+        loop.vctrl = loop.vz = vlock
+        from . import jitter
+        before = os.times()
+        noise = jitter.estimate(bench.header, bench.netlist, bench.workdir / "jitter", bench.vdd, loop)
+        after = os.times()
+        bench.cpu["jitter"] = after.children_user - before.children_user + after.children_system - before.children_system
+        bench.figures["jitter_ps"] = noise["jitter_ps"]
+        for source, value in noise["by_source"].items():
+            bench.figures[f"jitter_{source}_ps"] = value
+
+        # COLD START WITH THE SEQUENCER
+        from . import logicbench
+        before = os.times()
+        start = logicbench.cold_start(str(path), str(bench.workdir / "cold_start"))
+        after = os.times()
+        bench.cpu["cold_start"] = after.children_user - before.children_user + after.children_system - before.children_system
+        locked = bool(start["locked"]) and not start["search_failed"]
+        bench.figures.update(cold_start_locked=int(locked), cold_start_search_failed=int(bool(start["search_failed"])))
+        # A sequencer that never locks has no start-up time, so the row is left without its figure.
+        if locked:
+            if start["cold_start_us"] is None:
+                raise BenchError("the cold start locked but gave no time")
+            bench.figures.update(cold_start_us=start["cold_start_us"], cold_start_band=start["band"])
+        else:
+            print(f"model bench at {bench.corner}: cold start did not lock: {start}", file=sys.stderr)
+    except (RuntimeError, ValueError, KeyError, OSError, ImportError) as error:
+        print(f"model bench at {bench.corner}: {error}", file=sys.stderr)
+        for name, value in bench.figures.items():
+            print(f"{name} = {value:.6g}")
+        return 1
+
+    own = os.times()
+    bench.cpu["python"] = own.user + own.system
+    for name, seconds in bench.cpu.items():
+        bench.figures[f"cpu_{name}_s"] = seconds
+    bench.figures["cpu_s"] = sum(bench.cpu.values())
+    for name, value in bench.figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

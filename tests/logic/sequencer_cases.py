@@ -1,0 +1,560 @@
+import copy
+import json
+import os
+import traceback
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import RisingEdge
+
+import harness
+from harness import (BAND, BIAS, COUNT, CTRL, FAILED, IDLE, LOCKED, PUMP, SEARCH, STATUS, TRIM, TRIM_I, TRIM_Q,
+                     Harness, now_s)
+
+LOCK_LIMIT_CYCLES = 3000      # 25 us, far past the 8 us cold-start limit
+FB_DEAD_LIMIT_CYCLES = 40     # 16 cycles without a flip, synchronisers and the toggle period
+BIAS_MARGIN = 1.5             # bias wait against enable-to-fb plus the activity flag
+CLAMP_COUNT_ERROR = 0.25      # counts, against a quantisation of one count
+SETTLE_CYCLES = 16
+WINDOW_CYCLES = 128
+MEAN_TRIM_ERROR_PCT = 0.5
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.passed = True
+        self.notes = []
+        self.figures = {}
+
+    def check(self, condition, note):
+        if not condition:
+            self.passed = False
+            self.notes.append(note)
+        return condition
+
+
+# COMMON SEQUENCES
+
+async def cold_start(bench, case, limit=LOCK_LIMIT_CYCLES):
+    """Reset release to locked; records the time in microseconds."""
+    await bench.reset()
+    cycles = await bench.wait_for(
+        lambda: int(bench.dut.locked.value) or bench.state() == FAILED, limit)
+    if cycles is None or not int(bench.dut.locked.value):
+        return None
+    return (now_s() - bench.released_s) * 1e6
+
+
+async def settle_trim(bench, limit=400):
+    return await bench.wait_for(lambda: bench.state() != TRIM, limit)
+
+
+def nearest_band(plant):
+    """Band whose count at the hold voltage lies nearest 256, with the counts."""
+    loop = plant.loop
+    saved = loop.band, loop.vctrl
+    counts = []
+    for band in range(8):
+        loop.band = band
+        loop.vctrl = plant.hold_vctrl
+        counts.append(plant.count())
+    loop.band, loop.vctrl = saved
+    return min(range(8), key=lambda band: abs(counts[band] - 256)), counts
+
+
+def lockable(plant):
+    """Whether any band reaches the target with vctrl inside the monitor's window."""
+    loop = plant.loop
+    target = loop.divide * loop.f_ref
+    saved = loop.band
+    reach = []
+    for band in range(8):
+        loop.band = band
+        reach.append(float(loop.frequency(plant.window[0])) <= target <= float(loop.frequency(plant.window[1])))
+    loop.band = saved
+    return any(reach)
+
+
+def with_bands(parameters, mid_counts, slopes):
+    """Linear tuning curves with the given count at the hold voltage and fractional slopes per volt."""
+    changed = copy.deepcopy(parameters)
+    hold = float(parameters["hold_vctrl_v"])
+    target = float(parameters["divide"]) * float(parameters["f_ref_hz"])
+    changed["bands"] = []
+    for code, (count, slope) in enumerate(zip(mid_counts, slopes)):
+        middle = target * count / 256
+        points = [hold - 0.25, hold, hold + 0.25]
+        changed["bands"].append(dict(code=code, vctrl_v=points,
+                                     f_hz=[middle * (1 + slope * (v - hold)) for v in points]))
+    return changed
+
+
+# CASES
+
+async def case_cold_start(dut, parameters, corner):
+    case = Case(f"cold_start_{corner}")
+    bench = Harness(dut, parameters)
+    expected, counts = nearest_band(bench.plant)
+    time_us = await cold_start(bench, case)
+    status = await bench.status()
+    case.figures.update(locked=status["locked"], search_failed=status["search_failed"], band=int(dut.band.value))
+    if case.check(time_us is not None, "never locked"):
+        case.figures[f"cold_start_us_{corner}"] = time_us
+        case.check(bench.in_window(), f"vctrl {bench.plant.loop.vctrl:.3f} V outside the window")
+        band = int(dut.band.value)
+        case.figures[f"cold_start_band_{corner}"] = band
+        case.check(abs(band - expected) <= 1, f"band {band}, nearest by count {expected}")
+        await settle_trim(bench)
+        status = await bench.status()
+        case.check(status["state"] == LOCKED and status["locked"], f"status {status}")
+        case.check(not status["trim_failed"], "trim failed")
+        for channel, name in ((0, "trim_i"), (1, "trim_q")):
+            duty = bench.plant.duty(channel, int(getattr(dut, name).value))
+            case.check(abs(duty - 50) <= MEAN_TRIM_ERROR_PCT, f"{name} leaves {duty:.2f} % duty")
+    bench.stop()
+    return case
+
+
+async def case_bias_wait(dut, parameters, corner):
+    """The bias wait covers enable-to-fb, and the clamp has settled for the first count."""
+    case = Case(f"bias_wait_{corner}")
+    bench = Harness(dut, parameters)
+    plant = bench.plant
+    await bench.reset()
+    await bench.wait_for(lambda: int(dut.en.value), 20)
+    start = now_s()
+    await bench.wait_for(lambda: bench.state() != BIAS, 2000)
+    wait_s = now_s() - start
+
+    # fb_dead clears about 8 fb edges and 3 clk cycles after the first fb edge
+    need_s = plant.enable_to_fb + 10 * harness.CLK_PERIOD_FS * 1e-15
+    margin = wait_s / need_s
+    case.figures[f"bias_wait_ns_{corner}"] = wait_s * 1e9
+    case.figures[f"bias_margin_{corner}"] = margin
+    case.check(margin >= BIAS_MARGIN, f"bias wait {wait_s * 1e9:.0f} ns against {need_s * 1e9:.0f} ns")
+
+    # Mean vctrl over the first count window, against the clamp voltage
+    samples = []
+    while bench.state() == SEARCH and int(dut.sequencer.timer.value) < SETTLE_CYCLES + WINDOW_CYCLES:
+        if int(dut.count_enable.value):
+            samples.append(plant.loop.vctrl)
+        await RisingEdge(dut.clk)
+    if case.check(len(samples) > WINDOW_CYCLES // 2, "first count window not seen"):
+        loop = plant.loop
+        mean = sum(samples) / len(samples)
+        error = 256 * float(loop.frequency(mean) - loop.frequency(plant.hold_vctrl)) / (loop.divide * loop.f_ref)
+        case.figures[f"clamp_count_error_{corner}"] = abs(error)
+        case.check(abs(error) < CLAMP_COUNT_ERROR, f"unsettled clamp moves the first count by {error:.2f}")
+    bench.stop()
+    return case
+
+
+async def case_tank(dut, parameters, offset, name):
+    """Tank offset: lock inside the window, or search_failed with the loop left open."""
+    case = Case(name)
+    bench = Harness(dut, parameters)
+    bench.plant.loop.tank_offset = offset
+    await cold_start(bench, case)
+    status = await bench.status()
+    if status["search_failed"]:
+        case.check(status["state"] == FAILED and int(dut.hold.value) and not status["locked"],
+                   f"search failed but status {status}, hold {int(dut.hold.value)}")
+        case.check(not lockable(bench.plant), "search failed although a band reaches 7.68 GHz inside the window")
+    else:
+        case.check(status["locked"], f"neither locked nor search_failed: {status}")
+        case.check(bench.in_window(), f"vctrl {bench.plant.loop.vctrl:.3f} V outside the window")
+    case.figures["band"] = int(dut.band.value)
+    bench.stop()
+    return case, status
+
+
+async def case_search_fails(dut, parameters, offset, name):
+    case = Case(name)
+    bench = Harness(dut, parameters)
+    bench.plant.loop.tank_offset = offset
+    await bench.reset()
+    cycles = await bench.wait_for(lambda: bench.state() == FAILED, LOCK_LIMIT_CYCLES)
+    case.check(not lockable(bench.plant), "a band still reaches 7.68 GHz, so the case is void")
+    case.check(cycles is not None, "search did not end")
+    await bench.cycles(200)
+    status = await bench.status()
+    case.check(status["search_failed"] and not status["locked"], f"status {status}")
+    case.check(int(dut.hold.value) == 1, "loop not left open")
+    case.check(not int(dut.locked.value), "locked output set")
+    bench.stop()
+    return case
+
+
+async def case_rail_band(dut, parameters, band, name):
+    """Target frequency at the middle of a rail band."""
+    case = Case(name)
+    bench = Harness(dut, parameters)
+    loop = bench.plant.loop
+    loop.band = band
+    middle = float(loop.curve.frequency(bench.plant.hold_vctrl))
+    loop.tank_offset = loop.divide * loop.f_ref / middle - 1
+    time_us = await cold_start(bench, case)
+    case.check(time_us is not None, "never locked")
+    case.check(int(dut.band.value) == band, f"band {int(dut.band.value)}, expected {band}")
+    case.check(bench.in_window(), f"vctrl {loop.vctrl:.3f} V outside the window")
+    bench.stop()
+    return case
+
+
+async def start_manual(bench, band, trim_i=16, trim_q=16):
+    await bench.reset()
+    await bench.write(CTRL, 0b011)
+    await bench.write(BAND, band)
+    await bench.write(TRIM_I, trim_i)
+    await bench.write(TRIM_Q, trim_q)
+
+
+async def case_railed(dut, parameters, offset_hz, name):
+    """Manual band whose rail stops offset_hz short of the target: it must never read locked."""
+    case = Case(name)
+    bench = Harness(dut, parameters)
+    loop = bench.plant.loop
+    band = 4
+    loop.band = band
+    target = loop.divide * loop.f_ref
+    rail_v = bench.plant.rail if offset_hz > 0 else 0.0
+    loop.tank_offset = (target - offset_hz) / float(loop.curve.frequency(rail_v)) - 1
+    await start_manual(bench, band)
+    ever = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
+    case.check(ever is None, f"read locked after {ever} cycles")
+    status = await bench.status()
+    case.check(status["lock_failed"], f"lock_failed not set: {status}")
+    bench.stop()
+    return case
+
+
+async def case_temperature(dut, parameters, direction, name):
+    """Tank drift after lock that takes vctrl 0.1 V past the window: the band steps and the loop relocks."""
+    case = Case(name)
+    bench = Harness(dut, parameters)
+    time_us = await cold_start(bench, case)
+    if not case.check(time_us is not None, "never locked"):
+        bench.stop()
+        return case
+    await settle_trim(bench)
+    start_band = int(dut.band.value)
+    loop = bench.plant.loop
+    edge = bench.plant.window[1] if direction < 0 else bench.plant.window[0]
+    shift = float(loop.kvco(loop.vctrl)) * (abs(edge - loop.vctrl) + 0.1) / float(loop.frequency(loop.vctrl))
+    drift = direction * shift
+    case.figures["drift_pct"] = 100 * drift
+    ramp_cycles = 1800          # 15 us
+    drops = 0
+    was_locked = True
+    for cycle in range(ramp_cycles):
+        bench.plant.loop.tank_offset = drift * (cycle + 1) / ramp_cycles
+        await RisingEdge(dut.clk)
+        locked = int(dut.locked.value)
+        drops += was_locked and not locked
+        was_locked = locked
+    settled = await bench.wait_for(lambda: int(dut.locked.value), 1200)
+    await bench.cycles(240)
+    end_band = int(dut.band.value)
+    case.figures["band_steps"] = end_band - start_band
+    case.check(end_band != start_band, f"band stayed {start_band}")
+    case.check(settled is not None and int(dut.locked.value), "not locked after the ramp")
+    case.check(bench.in_window(), f"vctrl {bench.plant.loop.vctrl:.3f} V outside the window")
+    case.check((end_band - start_band) * drift < 0, f"band stepped the wrong way ({start_band} to {end_band})")
+    bench.stop()
+    return case
+
+
+async def case_fb_static(dut, parameters, when, level, name):
+    case = Case(name)
+    bench = Harness(dut, parameters)
+    if when == "reset":
+        bench.fb_mode = level
+        await bench.reset()
+        stopped = bench.released_s
+    else:
+        await bench.reset()
+        target = SEARCH if when == "search" else LOCKED
+        reached = await bench.wait_for(lambda: bench.state() == target, LOCK_LIMIT_CYCLES)
+        if not case.check(reached is not None, f"never reached state {target}"):
+            bench.stop()
+            return case
+        await bench.cycles(100)
+        bench.fb_mode = level
+        stopped = now_s()
+    limit = FB_DEAD_LIMIT_CYCLES + (400 if when == "reset" else 0)
+    flagged = await bench.wait_for(lambda: bench.state() == FAILED, limit)
+    case.check(flagged is not None, "fb loss not flagged in time")
+    status = await bench.status()
+    case.check(status["fb_dead"] and not status["locked"], f"status {status}")
+    case.check(not int(dut.locked.value), "locked output set")
+    case.figures["flag_ns"] = (now_s() - stopped) * 1e9
+    bench.stop()
+    return case
+
+
+async def case_fb_phase(dut, parameters, step):
+    """Locked at one of eight phases of fb to clk: fb_dead never rises."""
+    case = Case(f"fb_phase_{step}")
+    bench = Harness(dut, parameters)
+    bench.reference_phase_s = step * harness.REFERENCE_S / 8
+    time_us = await cold_start(bench, case)
+    if case.check(time_us is not None, "never locked"):
+        await RisingEdge(dut.fb)
+        case.figures["fb_to_clk_ns"] = (now_s() % (harness.CLK_PERIOD_FS * 1e-15)) * 1e9
+        dead = 0
+        for _ in range(1500):
+            await RisingEdge(dut.clk)
+            dead += int(dut.fb_dead.value)
+        case.check(dead == 0, f"fb_dead high for {dead} cycles in lock")
+        case.check(int(dut.locked.value) == 1, "lost lock")
+    bench.stop()
+    return case
+
+
+async def case_counts(dut, parameters, slopes, expected_band, name):
+    """Bands 3 and 4 count 253.1 and 257.4 at the hold voltage."""
+    case = Case(name)
+    counts = [253.1 - 4.3 * (3 - band) if band <= 3 else 257.4 + 4.3 * (band - 4) for band in range(8)]
+    bench = Harness(dut, with_bands(parameters, counts, slopes))
+    time_us = await cold_start(bench, case, limit=2 * LOCK_LIMIT_CYCLES)
+    count, _ = await bench.read(COUNT)
+    case.figures["last_count"] = count
+    if case.check(time_us is not None, "never locked"):
+        case.check(int(dut.band.value) == expected_band, f"band {int(dut.band.value)}, expected {expected_band}")
+        case.check(bench.in_window(), f"vctrl {bench.plant.loop.vctrl:.3f} V outside the window")
+    bench.stop()
+    return case
+
+
+async def case_duty_offset(dut, parameters, offsets, name):
+    case = Case(name)
+    bench = Harness(dut, parameters)
+    bench.plant.detector_offset_pct = list(offsets)
+    time_us = await cold_start(bench, case)
+    if case.check(time_us is not None, "never locked"):
+        await settle_trim(bench)
+        status = await bench.status()
+        case.check(not status["trim_failed"], "trim failed")
+        for channel, signal in ((0, dut.trim_i), (1, dut.trim_q)):
+            duty = bench.plant.duty(channel, int(signal.value))
+            case.figures[f"duty_{'iq'[channel]}_pct"] = duty
+            case.check(abs(duty - 50) <= MEAN_TRIM_ERROR_PCT, f"duty {duty:.2f} % after trim")
+    bench.stop()
+    return case
+
+
+async def case_trim_rail(dut, parameters, duty_start, name):
+    case = Case(name)
+    changed = copy.deepcopy(parameters)
+    changed["duty_offset_pct"] = list(duty_start)
+    bench = Harness(dut, changed)
+    time_us = await cold_start(bench, case)
+    if case.check(time_us is not None, "never locked"):
+        await settle_trim(bench)
+        status = await bench.status()
+        case.check(status["trim_failed"] == 1, f"trim_failed not set: {status}")
+        case.check(status["locked"] == 1, "lock dropped")
+    bench.stop()
+    return case
+
+
+async def case_registers(dut, parameters):
+    case = Case("registers")
+    bench = Harness(dut, parameters)
+    bench.fb_mode = "low"
+    await bench.reset()
+
+    # Reset values
+    for address, expected in ((CTRL, 1), (PUMP, 1), (BAND, 4), (TRIM_I, 16), (TRIM_Q, 16), (COUNT, 0)):
+        value, error = await bench.read(address)
+        case.check(value == expected and not error, f"reset value {value:#x} at {address:#04x}")
+    case.check(int(dut.icp.value) == 1, "icp output not 1 after reset")
+
+    # Unmapped and unaligned addresses
+    for address in (0x1C, 0x20, 0x40, 0xFC, 0x02, 0x05):
+        value, error = await bench.read(address)
+        case.check(error == 1 and value == 0, f"read of {address:#04x} gave error {error}, data {value:#x}")
+        error, ready = await bench.write(address, 0xFFFFFFFF)
+        case.check(error == 1 and ready == 1, f"write of {address:#04x} gave error {error}")
+    for address in (CTRL, PUMP, BAND, TRIM_I, TRIM_Q, STATUS, COUNT):
+        _, error = await bench.read(address)
+        case.check(error == 0, f"read of {address:#04x} flagged an error")
+
+    # Automatic mode keeps band and trim for the sequencer
+    await bench.write(BAND, 2)
+    value, _ = await bench.read(BAND)
+    case.check(value != 2 or int(dut.band.value) != 2, "BAND written in automatic mode")
+
+    # Manual mode: every code
+    await bench.write(CTRL, 0b011)
+    value, _ = await bench.read(CTRL)
+    case.check(value == 0b011, f"CTRL reads {value:#x}")
+    for code in range(4):
+        await bench.write(PUMP, code | 0xFFFFFFFC)
+        value, _ = await bench.read(PUMP)
+        case.check(value == code and int(dut.icp.value) == code, f"PUMP {code} reads {value}")
+    for code in range(8):
+        await bench.write(BAND, code)
+        value, _ = await bench.read(BAND)
+        case.check(value == code and int(dut.band.value) == code, f"BAND {code} reads {value}")
+    for code in (0, 31, 21, 10):
+        await bench.write(TRIM_I, code)
+        await bench.write(TRIM_Q, 31 - code)
+        value_i, _ = await bench.read(TRIM_I)
+        value_q, _ = await bench.read(TRIM_Q)
+        case.check(value_i == code and int(dut.trim_i.value) == code, f"TRIM_I {code} reads {value_i}")
+        case.check(value_q == 31 - code and int(dut.trim_q.value) == 31 - code, f"TRIM_Q reads {value_q}")
+
+    # Read-only registers
+    before_status, _ = await bench.read(STATUS)
+    await bench.write(STATUS, 0xFF)
+    await bench.write(COUNT, 0x3FF)
+    after_status, _ = await bench.read(STATUS)
+    count, _ = await bench.read(COUNT)
+    case.check(after_status == before_status, "STATUS changed by a write")
+    case.check(count == 0, f"COUNT {count} after a write")
+
+    # Stop: the analog core is disabled
+    await bench.write(CTRL, 0b010)
+    await bench.cycles(3)
+    case.check(int(dut.en.value) == 0 and bench.state() == IDLE, "start = 0 left the core enabled")
+    bench.stop()
+    return case
+
+
+async def case_manual(dut, parameters):
+    case = Case("manual_mode")
+    bench = Harness(dut, parameters)
+    band, _ = nearest_band(bench.plant)
+    await start_manual(bench, band, 12, 20)
+    locked = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
+    case.check(locked is not None, "never locked")
+    await bench.cycles(200)
+    status = await bench.status()
+    case.check(status["state"] == LOCKED, f"status {status}")
+    case.check(int(dut.band.value) == band, "band moved")
+    case.check(int(dut.trim_i.value) == 12 and int(dut.trim_q.value) == 20, "trims moved")
+    case.check(int(dut.det_clk.value) == 0, "duty detectors clocked")
+    bench.stop()
+    return case
+
+
+async def case_mode_change(dut, parameters):
+    case = Case("mode_change")
+    bench = Harness(dut, parameters)
+    if not case.check(await cold_start(bench, case) is not None, "never locked"):
+        bench.stop()
+        return case
+    await settle_trim(bench)
+    found = int(dut.band.value)
+
+    await bench.write(CTRL, 0b011)
+    await bench.write(BAND, found)
+    left = await bench.wait_for(lambda: not int(dut.locked.value), 20)
+    case.check(left is not None, "mode change did not restart lock detection")
+    relocked = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
+    case.check(relocked is not None, "no lock in manual mode")
+
+    await bench.write(CTRL, 0b001)
+    searching = await bench.wait_for(lambda: bench.state() == SEARCH, 20)
+    case.check(searching is not None, "automatic mode did not search again")
+    relocked = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
+    case.check(relocked is not None, "no lock after the return to automatic mode")
+    case.check(int(dut.band.value) == found, f"band {int(dut.band.value)} after the second search, {found} before")
+    bench.stop()
+    return case
+
+
+async def case_soft_reset(dut, parameters):
+    case = Case("soft_reset_in_search")
+    bench = Harness(dut, parameters)
+    await bench.reset()
+    await bench.wait_for(lambda: bench.state() == SEARCH, 400)
+    await bench.cycles(250)
+    await bench.write(CTRL, 0b101)
+    back = await bench.wait_for(lambda: bench.state() == BIAS, 5)
+    case.check(back is not None, "soft reset did not return to the bias wait")
+    value, _ = await bench.read(CTRL)
+    case.check(value == 0b001, f"CTRL reads {value:#x} after a soft reset")
+    locked = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
+    case.check(locked is not None, "no lock after the soft reset")
+    status = await bench.status()
+    case.check(not (status["search_failed"] or status["lock_failed"] or status["fb_dead"]), f"status {status}")
+    bench.stop()
+    return case
+
+
+# DRIVER
+
+def plan(all_parameters, selected):
+    tt = all_parameters.get("tt") or next(iter(all_parameters.values()))
+    cases = []
+    for corner, parameters in all_parameters.items():
+        cases.append((f"cold_start_{corner}", lambda dut, p=parameters, c=corner: case_cold_start(dut, p, c)))
+    if selected == "cold_start":
+        return cases
+    for corner, parameters in all_parameters.items():
+        cases.append((f"bias_wait_{corner}", lambda dut, p=parameters, c=corner: case_bias_wait(dut, p, c)))
+    for corner, parameters in all_parameters.items():
+        for step in range(-25, 26):
+            cases.append((f"tank_{corner}_{step:+d}", lambda dut, p=parameters, c=corner, s=step: case_tank(
+                dut, p, s / 1000, f"tank_{c}_{s / 10:+.1f}pct")))
+    cases += [
+        ("search_fails_fast", lambda dut: case_search_fails(dut, tt, 0.10, "search_fails_fast")),
+        ("search_fails_slow", lambda dut: case_search_fails(dut, tt, -0.10, "search_fails_slow")),
+        ("band_0", lambda dut: case_rail_band(dut, tt, 0, "band_0")),
+        ("band_7", lambda dut: case_rail_band(dut, tt, 7, "band_7")),
+    ]
+    for offset_mhz in (5, 15, 25, -5, -15, -25):
+        cases.append((f"railed_{offset_mhz}", lambda dut, o=offset_mhz: case_railed(
+            dut, tt, o * 1e6, f"railed_{'short' if o > 0 else 'over'}_{abs(o)}mhz")))
+    cases += [
+        ("temperature_up", lambda dut: case_temperature(dut, tt, -1, "temperature_slower_tank")),
+        ("temperature_down", lambda dut: case_temperature(dut, tt, 1, "temperature_faster_tank")),
+    ]
+    for when in ("reset", "search", "locked"):
+        cases.append((f"fb_low_{when}", lambda dut, w=when: case_fb_static(dut, tt, w, "low", f"fb_low_from_{w}")))
+    cases.append(("fb_high_locked", lambda dut: case_fb_static(dut, tt, "locked", "high", "fb_high_from_locked")))
+    for step in range(8):
+        cases.append((f"fb_phase_{step}", lambda dut, s=step: case_fb_phase(dut, tt, s)))
+    cases += [
+        ("counts_nearer", lambda dut: case_counts(dut, tt, [0.06] * 8, 4, "counts_253_257_nearer_band")),
+        ("counts_step", lambda dut: case_counts(dut, tt, [0.06] * 4 + [0.015] + [0.06] * 3, 3,
+                                                 "counts_253_257_band_step")),
+        ("duty_offset_plus", lambda dut: case_duty_offset(dut, tt, (1.5, -1.5), "duty_detector_offset_plus")),
+        ("duty_offset_minus", lambda dut: case_duty_offset(dut, tt, (-1.5, 1.5), "duty_detector_offset_minus")),
+        ("trim_rail_high", lambda dut: case_trim_rail(dut, tt, (56.0, 50.0), "trim_failed_high_rail")),
+        ("trim_rail_low", lambda dut: case_trim_rail(dut, tt, (50.0, 44.0), "trim_failed_low_rail")),
+        ("registers", lambda dut: case_registers(dut, tt)),
+        ("manual", lambda dut: case_manual(dut, tt)),
+        ("mode_change", lambda dut: case_mode_change(dut, tt)),
+        ("soft_reset", lambda dut: case_soft_reset(dut, tt)),
+    ]
+    if selected != "all":
+        wanted = set(selected.split(","))
+        cases = [entry for entry in cases if entry[0] in wanted]
+    return cases
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    paths = json.loads(os.environ["LOGIC_PARAMETERS"])
+    all_parameters = {corner: json.loads(Path(path).read_text()) for corner, path in paths.items()}
+    results_path = Path(os.environ["LOGIC_RESULTS"])
+    results = []
+    await harness.start_clock(dut)
+
+    for name, run in plan(all_parameters, os.environ.get("LOGIC_CASES", "all")):
+        try:
+            outcome = await run(dut)
+            case = outcome[0] if isinstance(outcome, tuple) else outcome
+        except Exception:
+            case = Case(name)
+            case.check(False, traceback.format_exc(limit=3).replace("\n", " | "))
+        harness.stop_all()
+        results.append(dict(case=case.name, passed=case.passed, notes=case.notes, figures=case.figures,
+                            simulated_us=now_s() * 1e6))
+        results_path.write_text(json.dumps(dict(complete=False, cases=results), indent=1))
+
+    results_path.write_text(json.dumps(dict(complete=True, cases=results), indent=1))

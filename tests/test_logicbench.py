@@ -1,0 +1,215 @@
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+from sorqclk import logicbench, plant
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import reset_cases  # noqa: E402
+import sequencer_cases  # noqa: E402
+
+TARGET = 7.68e9
+
+
+def parameters(**changes):
+    """Eight linear bands 1.5 % apart, 4 %/V, crossing 7.68 GHz between codes 3 and 4 at 0.6 V."""
+    bands = []
+    for code in range(8):
+        middle = TARGET * (1 + 0.015 * (code - 3.5))
+        bands.append(dict(code=code, vctrl_v=[0.35, 0.6, 0.85],
+                          f_hz=[middle * (1 + 0.04 * (v - 0.6)) for v in (0.35, 0.6, 0.85)]))
+    table = dict(f_ref_hz=240e6, divide=32, bands=bands, icp_a=[175e-6, 200e-6, 225e-6, 250e-6],
+                 r_ohm=8.8e3, cz_f=19e-12, cp_f=0.95e-12, loop_delay_s=1e-9, hold_vctrl_v=0.6,
+                 window_v=[0.4, 0.8], wide_threshold_s=275e-12, enable_to_fb_s=300e-9,
+                 clamp_settle_s=100e-9, duty_step_pct=-0.2, duty_offset_pct=[51.0, 49.0])
+    table.update(changes)
+    return table
+
+
+def test_count_at_the_hold_voltage():
+    core = plant.Plant(parameters(), band=3)
+    core.loop.vctrl = 0.6
+    assert core.count() == pytest.approx(256 * (1 - 0.0075), rel=1e-9)
+    core.loop.band = 4
+    assert core.count() == pytest.approx(256 * (1 + 0.0075), rel=1e-9)
+
+
+def test_nearest_band_is_picked_from_either_side():
+    assert sequencer_cases.nearest_band(plant.Plant(parameters()))[0] in (3, 4)
+    nearer_low = parameters()
+    nearer_low["bands"][3]["f_hz"] = [f * 1.005 for f in nearer_low["bands"][3]["f_hz"]]
+    assert sequencer_cases.nearest_band(plant.Plant(nearer_low))[0] == 3
+    nearer_high = parameters()
+    nearer_high["bands"][4]["f_hz"] = [f * 0.995 for f in nearer_high["bands"][4]["f_hz"]]
+    assert sequencer_cases.nearest_band(plant.Plant(nearer_high))[0] == 4
+
+
+def test_lockable_needs_a_band_inside_the_window():
+    core = plant.Plant(parameters())
+    assert sequencer_cases.lockable(core)
+    core.loop.tank_offset = 0.10
+    assert not sequencer_cases.lockable(core)
+    core.loop.tank_offset = -0.10
+    assert not sequencer_cases.lockable(core)
+    core.loop.tank_offset = 0.06
+    assert sequencer_cases.lockable(core)
+
+
+def test_synthetic_band_counts():
+    table = sequencer_cases.with_bands(parameters(), [250 + code for code in range(8)], [0.05] * 8)
+    core = plant.Plant(table, band=5)
+    core.loop.vctrl = 0.6
+    assert core.count() == pytest.approx(255, rel=1e-9)
+    core.loop.vctrl = 0.7
+    assert core.count() == pytest.approx(255 * 1.005, rel=1e-9)
+
+
+# LOCK DETECTOR AND MONITOR
+
+def test_monitor_follows_vctrl_with_its_lag():
+    core = plant.Plant(parameters(), band=3)
+    core.sense = 0.6
+    core.loop.vctrl = 0.6
+    assert core.monitor() == (False, False)
+    core.sense = 0.85
+    assert core.monitor() == (True, False)
+    core.sense = 0.35
+    assert core.monitor() == (False, True)
+
+
+def test_wide_latch_sets_on_a_large_error_and_clears():
+    core = plant.Plant(parameters(), band=3)
+    core.loop.vctrl = core.loop.vz = 0.6
+    core.loop.phase_error = 1e-9
+    core.advance(3, 1, hold=False, clear=False)
+    assert core.wide
+    core.advance(3, 1, hold=False, clear=True)
+    assert not core.wide
+    core.advance(3, 1, hold=False, clear=False, fb_running=False)
+    assert core.wide
+
+
+def test_lock_settles_inside_the_window():
+    core = plant.Plant(parameters(), band=4)
+    core.loop.vctrl = core.loop.vz = 0.6
+    for _ in range(600):
+        core.advance(4, 1, hold=False, clear=False)
+    expected = 0.6 - 0.0075 / 0.04 / (1 + 0.0075)
+    assert core.loop.vctrl == pytest.approx(expected, abs=2e-3)
+    assert abs(core.loop.phase_error) < 5e-12
+
+
+# DUTY DETECTORS
+
+def test_duty_and_detector_decisions():
+    core = plant.Plant(parameters())
+    assert core.duty(0, 16) == pytest.approx(51.0)
+    assert core.duty(1, 21) == pytest.approx(48.0)
+    assert core.detector(0, 16, swap=False) is True
+    assert core.detector(0, 16, swap=True) is False
+    assert core.detector(1, 16, swap=False) is False
+    core.detector_offset_pct = [-1.5, 1.5]
+    assert core.detector(0, 16, swap=False) is False
+    assert core.detector(1, 16, swap=False) is True
+    assert core.detector(0, 16, swap=True) is False
+
+
+@pytest.mark.parametrize("value", [[0.2, 0.1], [51.0], "50", [51.0, "x"], [51.0, math.nan]])
+def test_duty_refuses_garbled_offsets(value):
+    core = plant.Plant(parameters(duty_offset_pct=value))
+    with pytest.raises(ValueError):
+        core.duty(0, 16)
+
+
+# PARAMETER FILES
+
+@pytest.mark.parametrize("key", ["window_v", "wide_threshold_s", "enable_to_fb_s", "hold_vctrl_v", "clamp_settle_s"])
+def test_plant_needs_its_keys(key):
+    table = parameters()
+    del table[key]
+    with pytest.raises(ValueError):
+        plant.Plant(table)
+
+
+def test_plant_refuses_a_reversed_window():
+    with pytest.raises(ValueError):
+        plant.Plant(parameters(window_v=[0.8, 0.4]))
+
+
+def test_recorded_parameters_need_every_corner(tmp_path):
+    for corner in ("tt", "slow"):
+        (tmp_path / f"model_{corner}.json").write_text(json.dumps(parameters()))
+    with pytest.raises(logicbench.BenchError, match="fast"):
+        logicbench.recorded_parameters(tmp_path)
+    (tmp_path / "model_fast.json").write_text((CASES / "model_garbled.json").read_text())
+    with pytest.raises(logicbench.BenchError, match="not JSON"):
+        logicbench.recorded_parameters(tmp_path)
+
+
+def result(name, passed, **figures):
+    return dict(case=name, passed=passed, notes=[] if passed else ["missed"], figures=figures)
+
+
+def test_summary_counts_failures_and_keeps_the_worst_margin():
+    slow = result("bias_wait_slow", True, bias_margin_slow=1.8)
+    fast = result("bias_wait_fast", False, bias_margin_fast=4.0)
+    for order in ([slow, fast], [fast, slow]):
+        lines = logicbench.summary(order + [result("registers", False)], 12.34)
+        assert "bias_margin = 1.8" in lines
+        assert lines[-1] == "failures = 2"
+        assert "cpu_s = 12.3" in lines
+        assert "case registers: FAIL (missed)" in lines
+
+
+def test_summary_refuses_a_garbled_result():
+    with pytest.raises(logicbench.BenchError):
+        logicbench.summary([dict(case="registers", passed="yes")], 1.0)
+    with pytest.raises(logicbench.BenchError):
+        logicbench.summary([dict(passed=True)], 1.0)
+
+
+def test_cold_start_needs_a_file(tmp_path):
+    with pytest.raises(logicbench.BenchError):
+        logicbench.cold_start(tmp_path / "missing.json", tmp_path)
+
+
+# RESET TEST
+
+def test_output_ports_of_the_top():
+    ports = reset_cases.output_ports(ROOT / "rtl" / "sorqclk_logic.sv")
+    assert ports[0] == "prdata" and ports[-1] == "locked"
+    assert len(ports) == 14 and "mon_clk" in ports and "fb" not in ports
+
+
+def test_output_ports_refuse_a_file_without_outputs(tmp_path):
+    empty = tmp_path / "top.sv"
+    empty.write_text("module top (input logic clk);\nendmodule\n")
+    with pytest.raises(ValueError):
+        reset_cases.output_ports(empty)
+
+
+def test_unknown_bits_are_counted():
+    class Handle:
+        def __init__(self, value):
+            self.value = value
+    assert reset_cases.unknown_bits(Handle("01xz10ZX")) == 4
+    assert reset_cases.unknown_bits(Handle("0101")) == 0
+
+
+def test_reset_bench_runs(capsys):
+    assert __import__("sorqclk.resetbench", fromlist=["main"]).main() == 0
+    assert "unknown_outputs = 0" in capsys.readouterr().out
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    from sorqclk import resetbench
+    assert resetbench.main() != 0

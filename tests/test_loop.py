@@ -1,0 +1,259 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sorqclk import loop, measure
+
+CASES = Path(__file__).parent / "cases"
+T_VCO = 1 / loop.F_TARGET
+
+
+def vco_edges(count, start=0.0):
+    return start + np.arange(count) * T_VCO
+
+
+# VCO EDGES BETWEEN FB EDGES
+
+def test_counts_thirty_two():
+    tank = vco_edges(32 * 10 + 5)
+    fb = tank[2] + 10e-12 + np.arange(11) * 32 * T_VCO
+    counts = loop.vco_counts(tank, fb)
+    assert counts.tolist() == [32] * 10
+    assert loop.worst_count(counts) == 32
+
+
+def test_counts_tell_31_and_33_apart():
+    tank = vco_edges(200)
+    fb = tank[3] + 10e-12 + np.array([0, 31, 31 + 32, 31 + 32 + 33]) * T_VCO
+    assert loop.vco_counts(tank, fb).tolist() == [31, 32, 33]
+
+
+def test_missing_fb_edge_doubles_the_count():
+    tank = vco_edges(200)
+    fb = tank[1] + 10e-12 + np.array([0, 32, 96]) * T_VCO
+    counts = loop.vco_counts(tank, fb)
+    assert counts.tolist() == [32, 64]
+    assert loop.worst_count(counts) == 64
+
+
+def test_missing_vco_edge_reads_31():
+    tank = np.delete(vco_edges(120), 20)
+    fb = tank[1] + 10e-12 + np.arange(3) * 32 * T_VCO
+    assert loop.vco_counts(tank, fb).tolist() == [31, 32]
+
+
+def test_swapped_fb_edges_fail():
+    tank = vco_edges(200)
+    fb = tank[1] + 10e-12 + np.arange(4) * 32 * T_VCO
+    fb[[1, 2]] = fb[[2, 1]]
+    with pytest.raises(ValueError):
+        loop.vco_counts(tank, fb)
+
+
+def test_fb_edges_outside_the_vco_record_fail():
+    tank = vco_edges(40)
+    with pytest.raises(ValueError):
+        loop.vco_counts(tank, tank[1] + np.arange(3) * 32 * T_VCO)
+
+
+def test_worst_count_in_both_orders():
+    assert loop.worst_count([32, 30, 33]) == 30
+    assert loop.worst_count([33, 32, 30]) == 30
+    assert loop.worst_count([34, 31]) == 34
+    assert loop.worst_count([31, 34]) == 34
+
+
+def test_reference_offsets():
+    tank = vco_edges(100)
+    ref = tank[[10, 40]] + np.array([20e-12, 150e-12])
+    assert loop.reference_offsets(tank, ref) == pytest.approx([20e-12, 150e-12 - T_VCO], abs=1e-15)
+
+
+# FILTER CHARGE AND ITS SIGN
+
+def test_filter_charge_known_answer():
+    t = np.linspace(0, 50e-9, 5001)
+    vz = np.where(t < 20e-9, 0.60, 0.601)
+    vctrl = np.where(t < 20e-9, 0.60, 0.603)
+    charge = loop.filter_charge(t, vctrl, vz, 19e-12, 1e-12, 10e-9, 40e-9, half=0.2e-9)
+    assert charge == pytest.approx(19e-12 * 1e-3 + 1e-12 * 3e-3, rel=1e-6)
+
+
+def test_correction_sign():
+    assert loop.correction(30e-15, 50e-12) == pytest.approx(30e-15)
+    assert loop.correction(-30e-15, -50e-12) == pytest.approx(30e-15)
+    assert loop.correction(30e-15, -50e-12) == pytest.approx(-30e-15)
+    assert loop.correction(-30e-15, 50e-12) == pytest.approx(-30e-15)
+    with pytest.raises(ValueError):
+        loop.correction(30e-15, 0.0)
+
+
+# TEN-CYCLE FIGURES FROM A WAVEFORM FILE
+
+def square(t, period, delay, vdd, edge=30e-12):
+    phase = np.mod(t - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+def ten_cycle_record(path, late, charge_sign):
+    vdd = 1.2
+    t = np.arange(0, 46e-9, 2e-12)
+    tank = np.sin(2 * np.pi * loop.F_TARGET * (t - 1e-12))
+    fb = square(t, loop.T_REF, 2.0e-9, vdd)
+    ref = square(t, loop.T_REF, 2.0e-9 - late, vdd)
+    vz = 0.6 + charge_sign * 1e-3 * np.clip((t - 2e-9) / 40e-9, 0, 1)
+    columns = np.column_stack([t, fb, t, ref, t, vz, t, vz, t, tank] + [t, 0 * t] * 4)
+    np.savetxt(path, columns)
+    return vdd
+
+
+def test_ten_cycle_figures_known_answer(tmp_path):
+    path = tmp_path / "loop.txt"
+    vdd = ten_cycle_record(path, 50e-12, +1)
+    t, data = measure.read_wrdata(path, loop.WHOLE_COLUMNS)
+    figures = loop.ten_cycle_figures(t, data, vdd, 2.0e-9, 1.5e-9, 19e-12, 1e-12)
+    assert figures["counts"].tolist() == [32] * 10
+    assert figures["errors"][0] == pytest.approx(50e-12, abs=0.5e-12)
+    assert figures["correction"] > 15e-15
+
+
+def test_ten_cycle_figures_catch_a_wrong_sign(tmp_path):
+    path = tmp_path / "loop.txt"
+    vdd = ten_cycle_record(path, -50e-12, +1)
+    t, data = measure.read_wrdata(path, loop.WHOLE_COLUMNS)
+    figures = loop.ten_cycle_figures(t, data, vdd, 2.0e-9, 1.5e-9, 19e-12, 1e-12)
+    assert figures["errors"][0] == pytest.approx(-50e-12, abs=0.5e-12)
+    assert figures["correction"] < -15e-15
+
+
+def test_garbled_waveform_file_fails():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "loop_garbled.txt", loop.WHOLE_COLUMNS)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "loop.txt", loop.WHOLE_COLUMNS)
+
+
+# SETTLING AND MODEL COMPARISON
+
+def test_settling_figures_known_answer():
+    cycles = np.arange(224)
+    drift = 2e-15  # s per cycle, fb slower than the reference
+    errors = 100e-12 * np.exp(-cycles / 10) - 5e-12 + drift * cycles
+    figures = loop.settling_figures(errors)
+    assert figures["start"] == pytest.approx(95e-12)
+    assert figures["frequency_error_ppm"] == pytest.approx(drift / loop.T_REF * 1e6, rel=1e-3)
+    assert 40 < figures["settle_cycles"] < 50
+    clean = loop.settling_figures(100e-12 * np.exp(-cycles / 10))
+    assert clean["settle_cycles"] == 47
+    assert clean["frequency_error_ppm"] < 1e-3
+    mirrored = loop.settling_figures(-errors)
+    assert mirrored["frequency_error_ppm"] == pytest.approx(figures["frequency_error_ppm"])
+    assert mirrored["final"] == pytest.approx(-figures["final"])
+
+
+def test_settling_figures_need_a_window():
+    with pytest.raises(loop.LoopError):
+        loop.settling_figures(np.zeros(40))
+
+
+def test_model_error_known_answer():
+    transistor = np.array([100e-12, 40e-12, 25e-12, 0.0])
+    model = np.array([100e-12, 50e-12, 20e-12, 1e-12])
+    assert loop.model_error(model, transistor) == pytest.approx(10.0)
+    assert loop.model_error(transistor, model) == pytest.approx(10.0)
+    assert loop.model_error(model[[0, 2, 1, 3]], transistor[[0, 2, 1, 3]]) == pytest.approx(10.0)
+
+
+def test_model_error_share_of_a_negative_step():
+    transistor = np.array([-120e-12, -60e-12, -10e-12])
+    model = np.array([-120e-12, -30e-12, -10e-12])
+    assert loop.model_error(model, transistor) == pytest.approx(25.0)
+
+
+def test_model_error_rejects_bad_input():
+    with pytest.raises(ValueError):
+        loop.model_error([1e-12, 2e-12], [1e-12])
+    with pytest.raises(ValueError):
+        loop.model_error([0.0, 1e-12], [0.0, 2e-12])
+    with pytest.raises(ValueError):
+        loop.model_error([1e-12, float("nan")], [1e-12, 2e-12])
+
+
+# VCO FIT
+
+def test_parabola_known_answer():
+    def curve(v):
+        return 7.7e9 + 450e6 * (v - 0.6) + 200e6 * (v - 0.6) ** 2
+
+    points = [(v, curve(v)) for v in (0.7, 0.5, 0.6)]
+    f0, kvco, kvco2 = loop.parabola(points)
+    assert (f0, kvco, kvco2) == pytest.approx((7.7e9, 450e6, 200e6), rel=1e-9)
+    offset = loop.parabola_root(f0, kvco, kvco2, loop.F_TARGET)
+    assert curve(0.6 + offset) == pytest.approx(loop.F_TARGET, rel=1e-12)
+    assert -0.05 < offset < -0.04
+
+
+def test_parabola_rejects_uneven_points():
+    with pytest.raises(ValueError):
+        loop.parabola([(0.5, 7.6e9), (0.6, 7.7e9), (0.75, 7.8e9)])
+
+
+def test_bracket_walks_both_ways():
+    def mid_rail(band):
+        return 7.45e9 + 0.1e9 * band
+
+    assert loop.bracket(mid_rail, start=4) == (2, 3)
+    assert loop.bracket(mid_rail, start=0) == (2, 3)
+    assert loop.bracket(lambda band: 7.3e9 + 0.1e9 * band, start=4) == (3, 4)
+    assert loop.bracket(lambda band: 7.0e9 + 0.1e9 * band, start=4) == (6, 7)
+
+
+def test_bracket_fails_outside_the_bands():
+    with pytest.raises(loop.LoopError):
+        loop.bracket(lambda band: 6.0e9 + 0.1e9 * band)
+    with pytest.raises(loop.LoopError):
+        loop.bracket(lambda band: 8.0e9 + 0.1e9 * band)
+
+
+def test_with_params():
+    body = "title\n.param band=4\n.param vtune=0.6\n.tran 1p 1n\n"
+    assert ".param vtune=0.55\n" in loop.with_params(body, {"vtune": 0.55})
+    with pytest.raises(loop.LoopError):
+        loop.with_params(body, {"tstop": 1e-9})
+
+
+def test_chain_delay_known_answer():
+    vdd = 1.2
+    t = np.arange(0, 12e-9, 0.5e-12)
+    f = loop.F_TARGET
+
+    def clock(period, rise):
+        return square(t, period, rise - 15e-12, vdd)
+
+    data = {
+        "tank": np.sin(2 * np.pi * f * t),
+        "d1": np.sin(2 * np.pi * f / 2 * (t - 30e-12)),
+        "d2": np.sin(2 * np.pi * f / 4 * (t - 80e-12)),
+        "d3": np.sin(2 * np.pi * f / 8 * (t - 140e-12)),
+        "c960": clock(8 / f, 340e-12),
+        "c480": clock(16 / f, 460e-12),
+        "fb": clock(32 / f, 650e-12),
+    }
+    delay, stages = loop.chain_delay(t, data, vdd)
+    assert delay == pytest.approx(650e-12, abs=0.2e-12)
+    assert stages["c480"] == pytest.approx(190e-12, abs=0.2e-12)
+    assert stages["tank"] == pytest.approx(30e-12, abs=0.2e-12)
+
+
+def test_chain_delay_needs_an_fb_edge():
+    t = np.arange(0, 2e-9, 1e-12)
+    data = {name: np.sin(2 * np.pi * 1e9 * t) for name in loop.VCO_COLUMNS}
+    data["fb"] = np.zeros_like(t)
+    with pytest.raises(loop.LoopError):
+        loop.chain_delay(t, data, 1.2)

@@ -1,0 +1,291 @@
+import json
+
+import numpy as np
+import pytest
+
+from sorqclk import model
+from sorqclk.model import Loop
+
+F_REF = 240e6
+PERIOD = 1 / F_REF
+
+
+def linear_parameters(icp=200e-6, r=8.8e3, cz=19e-12, cp=1e-15, kvco=500e6, delay=0.0):
+    # A straight tuning curve wide enough that no test leaves it
+    return dict(f_ref_hz=F_REF, divide=32, r_ohm=r, cz_f=cz, cp_f=cp, loop_delay_s=delay,
+                bands=[dict(code=band, vctrl_v=[-1.4, 0.6, 2.6],
+                            f_hz=[7.68e9 - 2 * kvco, 7.68e9, 7.68e9 + 2 * kvco]) for band in range(2)],
+                icp_a=[icp] * 4, hold_vctrl_v=0.6, clamp_settle_s=100e-9)
+
+
+def second_order_error(t, step, icp, r, cz, kvco, divide=32):
+    natural = np.sqrt(icp * kvco / (divide * cz))
+    damping = r * cz * natural / 2
+    damped = natural * np.sqrt(1 - damping ** 2)
+    decay = damping * natural
+    return step * np.exp(-decay * t) * (np.cos(damped * t) - decay / damped * np.sin(damped * t))
+
+
+# TIME DOMAIN
+
+def test_phase_step_follows_the_second_order_loop():
+    # Cp of 1 fF leaves the plain type-II loop: 2.04 MHz natural frequency, damping 0.37
+    loop = Loop(linear_parameters(r=3e3), band=0, code=1)
+    result = loop.transient(400, 20e-12, 0.6, 0.6)
+    t = np.arange(400) * PERIOD
+    expected = second_order_error(t, 20e-12, 200e-6, 3e3, 19e-12, 500e6)
+    assert np.max(np.abs(result["phase_error_s"] - expected)) < 0.04 * 20e-12
+    assert result["phase_error_s"][0] == 20e-12
+    assert result["vctrl_v"].size == 400
+
+
+def test_doubled_pump_current_is_caught():
+    loop = Loop(linear_parameters(icp=400e-6, r=3e3), band=0, code=1)
+    result = loop.transient(400, 20e-12, 0.6, 0.6)
+    t = np.arange(400) * PERIOD
+    expected = second_order_error(t, 20e-12, 200e-6, 3e3, 19e-12, 500e6)
+    assert np.max(np.abs(result["phase_error_s"] - expected)) > 0.15 * 20e-12
+
+
+def test_late_feedback_raises_vctrl_and_shortens_the_fb_period():
+    loop = Loop(linear_parameters(), band=0, code=1)
+    loop.phase_error, loop.vctrl, loop.vz = 30e-12, 0.6, 0.6
+    late = loop.cycle()
+    assert late["vctrl_v"] > 0.6
+    assert late["fb_period_s"] < PERIOD
+    assert late["up_s"] == pytest.approx(30e-12) and late["dn_s"] == 0
+    assert 0 < late["phase_error_s"] < 30e-12
+
+    loop.phase_error, loop.vctrl, loop.vz = -30e-12, 0.6, 0.6
+    early = loop.cycle()
+    assert early["vctrl_v"] < 0.6
+    assert early["fb_period_s"] > PERIOD
+    assert early["dn_s"] == pytest.approx(30e-12) and early["up_s"] == 0
+
+
+def test_pump_charge_lands_on_the_filter():
+    # 200 uA for 30 ps is 6 fC on 19 pF (plus 1 fF), 0.316 mV once R has settled
+    loop = Loop(linear_parameters(), band=0, code=1)
+    loop.phase_error, loop.vctrl, loop.vz = 30e-12, 0.6, 0.6
+    loop.cycle()
+    assert loop.vz - 0.6 == pytest.approx(6e-15 / 19.001e-12, rel=0.01)
+
+
+def test_tank_offset_moves_the_frequency():
+    loop = Loop(linear_parameters(), band=0, code=1)
+    loop.tank_offset = 0.01
+    assert loop.frequency(0.6) == pytest.approx(7.68e9 * 1.01)
+    assert loop.kvco(0.6) == pytest.approx(500e6 * 1.01)
+
+
+def test_hold_relaxes_to_the_clamp_voltage():
+    loop = Loop(linear_parameters(), band=0, code=1)
+    loop.vctrl, loop.vz = 0.9, 0.3
+    cycles = int(round(100e-9 / PERIOD))
+    for _ in range(cycles):
+        result = loop.cycle(hold=True)
+    assert result["up_s"] == 0 and result["dn_s"] == 0
+    assert abs(loop.vctrl - 0.6) == pytest.approx(0.003, rel=0.05)
+    assert abs(loop.vz - 0.6) == pytest.approx(0.003, rel=0.05)
+
+
+def test_free_running_fb_period_follows_the_band():
+    loop = Loop(linear_parameters(), band=1, code=1)
+    loop.vctrl = loop.vz = 0.8
+    assert loop.cycle(hold=False)["fb_period_s"] == pytest.approx(32 / (7.68e9 + 0.2 * 500e6), rel=1e-4)
+
+
+# FREQUENCY DOMAIN
+
+def test_first_plan_constants_give_the_slow_loop():
+    # The constants that were 2 pi short: 0.94 MHz and 41 degrees with half a period of delay
+    loop = Loop(linear_parameters(icp=100e-6, r=2.8e3, cz=60e-12, cp=3e-12), band=0, code=1)
+    bandwidth, margin = loop.crossover(0.6)
+    assert bandwidth == pytest.approx(0.94e6, rel=0.01)
+    assert margin == pytest.approx(41.4, abs=0.5)
+
+
+def test_loop_delay_costs_its_phase_at_crossover():
+    plain = Loop(linear_parameters(cp=0.95e-12), band=0, code=1)
+    delayed = Loop(linear_parameters(cp=0.95e-12, delay=1e-9), band=0, code=1)
+    bandwidth, margin = plain.crossover(0.6)
+    _, margin_delayed = delayed.crossover(0.6)
+    assert margin - margin_delayed == pytest.approx(360 * bandwidth * 1e-9, rel=0.05)
+
+
+def test_closed_loop_and_error_transfer_add_to_one():
+    loop = Loop(linear_parameters(cp=0.95e-12), band=0, code=1)
+    f = np.logspace(4, 8, 9)
+    total = loop.closed_loop(f, 0.6) + loop.error_transfer(f, 0.6)
+    assert np.allclose(total, 1)
+    assert abs(loop.closed_loop(1e4, 0.6)) == pytest.approx(1, abs=1e-3)
+    assert abs(loop.error_transfer(1e8, 0.6)) == pytest.approx(1, abs=0.05)
+
+
+# PARAMETER FILES
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("name", ["model_garbled.json", "model_no_delay.json"])
+def test_garbled_parameter_file_fails(name):
+    from pathlib import Path
+    path = Path(__file__).parent / "cases" / name
+    with pytest.raises(ValueError):
+        Loop(model.load(path), band=0, code=1)
+
+
+@pytest.mark.parametrize("key, value", [("r_ohm", 0), ("cz_f", -1e-12), ("loop_delay_s", 1e-8),
+                                        ("icp_a", [200e-6] * 3), ("divide", "thirty-two")])
+def test_bad_parameter_fails(key, value):
+    parameters = linear_parameters()
+    parameters[key] = value
+    with pytest.raises(ValueError):
+        Loop(parameters, band=0, code=1)
+
+
+def test_descending_tuning_points_fail():
+    parameters = linear_parameters()
+    parameters["bands"][0]["vctrl_v"] = [2.6, 0.6, -1.4]
+    with pytest.raises(ValueError):
+        Loop(parameters, band=0, code=1)
+
+
+def test_band_without_curve_fails():
+    loop = Loop(linear_parameters(), band=5, code=1)
+    with pytest.raises(ValueError):
+        loop.frequency(0.6)
+
+
+# BENCH MEASUREMENTS
+
+from sorqclk import modelbench  # noqa: E402
+
+
+def test_stage_delay_takes_the_latest_input_edge():
+    inputs = np.arange(20) * 65e-12
+    outputs = inputs[1::2] + 30e-12
+    assert modelbench.stage_delay(inputs, outputs) == pytest.approx(30e-12)
+
+
+def test_stage_delay_without_a_preceding_input_fails():
+    with pytest.raises(ValueError):
+        modelbench.stage_delay([5e-9, 6e-9], [1e-9])
+
+
+def test_first_valid_edge_skips_the_start_up_periods():
+    period = 32 / 7.68e9
+    edges = np.concatenate([[0.0, 1.1e-9, 3.0e-9], 3.0e-9 + period * np.arange(1, 5)])
+    assert modelbench.first_valid_edge(edges, period) == pytest.approx(3.0e-9)
+
+
+def test_fb_at_half_the_rate_is_never_valid():
+    period = 32 / 7.68e9
+    with pytest.raises(ValueError):
+        modelbench.first_valid_edge(2 * period * np.arange(6), period)
+
+
+def test_growth_time_of_a_rising_envelope():
+    t = np.linspace(0, 20e-9, 200001)
+    envelope = 0.4 / (1 + np.exp(-(t - 8e-9) / 0.5e-9))
+    start, swing = modelbench.growth_time(t, envelope * np.sin(2 * np.pi * 7.68e9 * t))
+    assert swing == pytest.approx(0.4, rel=0.01)
+    # 0.9 of the final envelope falls 0.5 ns * ln 9 after its middle
+    assert start == pytest.approx(8e-9 + 0.5e-9 * np.log(9), abs=0.1e-9)
+
+
+def test_growth_still_rising_at_the_end_fails():
+    t = np.linspace(0, 20e-9, 200001)
+    envelope = 0.4 / (1 + np.exp(-(t - 18e-9) / 0.5e-9))
+    with pytest.raises(ValueError):
+        modelbench.growth_time(t, envelope * np.sin(2 * np.pi * 7.68e9 * t))
+
+
+def test_settle_time_of_an_exponential_from_both_sides():
+    t = np.linspace(0, 3e-6, 3001)
+    for start in (0.35, 0.80):
+        v = 0.6 + (start - 0.6) * np.exp(-t / 250e-9)
+        assert modelbench.settle_time(t, v, 0.6) == pytest.approx(250e-9 * np.log(100), rel=0.01)
+
+
+def test_unsettled_clamp_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        modelbench.settle_time(t, 0.6 - 0.25 * np.exp(-t / 1e-6), 0.6)
+
+
+def test_tone_amplitude_picks_each_tone():
+    t = np.linspace(0, 40e-9, 40001)
+    v = 0.6 + 1e-3 * t / 40e-9 + 200e-6 * np.sin(2 * np.pi * 240e6 * t) + 50e-6 * np.cos(2 * np.pi * 120e6 * t)
+    window = (40e-9 - 4 / 120e6, 40e-9)
+    tones = modelbench.tone_amplitudes(t, v, 120e6, 8, *window)
+    assert tones[1] == pytest.approx(200e-6, rel=0.01)
+    assert tones[0] == pytest.approx(50e-6, rel=0.01)
+    assert np.all(tones[2:] < 2e-6)
+
+
+def test_tone_window_of_broken_periods_fails():
+    t = np.linspace(0, 40e-9, 4001)
+    with pytest.raises(ValueError):
+        modelbench.tone_amplitudes(t, np.sin(2 * np.pi * 240e6 * t), 240e6, 4, 0, 10e-9)
+
+
+def test_spur_from_narrow_band_fm():
+    # 500 MHz/V and 100 uV at 240 MHz: beta 2.08e-4, sideband -79.6 dBc
+    assert modelbench.spur_dbc(500e6, 100e-6, 240e6) == pytest.approx(-79.64, abs=0.02)
+    assert modelbench.spur_dbc(500e6, 200e-6, 240e6) == pytest.approx(-73.62, abs=0.02)
+
+
+def test_filter_fit_recovers_the_components():
+    f = np.logspace(5, 8.5, 36)
+    s = 2j * np.pi * f
+    r, cz, cp = 8.5e3, 19.2e-12, 1.1e-12
+    impedance = 1 / (s * cp + s * cz / (1 + s * r * cz))
+    fit = modelbench.fit_filter(f, impedance)
+    assert fit["r_ohm"] == pytest.approx(r, rel=1e-3)
+    assert fit["cz_f"] == pytest.approx(cz, rel=1e-3)
+    assert fit["cp_f"] == pytest.approx(cp, rel=1e-3)
+
+
+ROWS = [dict(band=0, code=0, vctrl=0.35, bw_mhz=2.9, pm_deg=61.0),
+        dict(band=7, code=3, vctrl=0.80, bw_mhz=6.8, pm_deg=56.5),
+        dict(band=3, code=1, vctrl=0.575, bw_mhz=4.4, pm_deg=63.0)]
+
+
+@pytest.mark.parametrize("rows", [ROWS, ROWS[::-1]])
+def test_worst_rows_in_both_orders(rows):
+    worst = modelbench.worst_rows(rows)
+    assert (worst["bw_min"]["band"], worst["bw_min"]["code"]) == (0, 0)
+    assert (worst["bw_max"]["band"], worst["bw_max"]["code"]) == (7, 3)
+    assert worst["pm_min"]["pm_deg"] == 56.5
+
+
+def test_worst_rows_refuse_nan_and_empty():
+    with pytest.raises(ValueError):
+        modelbench.worst_rows([])
+    with pytest.raises(ValueError):
+        modelbench.worst_rows([dict(band=0, code=0, vctrl=0.35, bw_mhz=float("nan"), pm_deg=60.0)])
+
+
+def test_sweep_covers_every_band_code_and_point():
+    rows = modelbench.loop_sweep(linear_parameters(cp=0.95e-12))
+    assert len(rows) == 2 * 4 * 3
+    assert {row["vctrl"] for row in rows} == {0.35, 0.575, 0.80}
+
+
+# RECORDED CORNERS
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_recorded_corner_locks_in_some_band(corner):
+    from pathlib import Path
+    parameters = model.load(Path(__file__).parent / "cases" / f"model_{corner}.json")
+    assert parameters["corner"] == corner
+    assert len(parameters["bands"]) == 8
+    band, vlock = modelbench.lock_band(parameters)
+    loop = Loop(parameters, band=band, code=1)
+    assert loop.frequency(vlock) == pytest.approx(7.68e9, rel=1e-6)
+    # The static error that balances the pump mismatch stays; the loop must have settled on it
+    result = loop.transient(300, 10e-12, vlock, vlock)
+    assert np.ptp(result["phase_error_s"][-20:]) < 0.1e-12
