@@ -21,25 +21,27 @@ First review
      - Loop gain 2 pi too low: 100 uA, 2.8 kOhm, 60 pF, 3 pF and 500 MHz/V give 0.94 MHz and 41 degrees.
      - misses bandwidth and phase margin
      - fc = Icp R Kvco / (2 pi N); Icp 200 uA, R 8.8 kOhm, Cz 19 pF, Cp 0.95 pF.
-     - ``tests/test_loopgain.py`` (old constants give 0.94 MHz and 41.4 degrees, new ones 4.18 MHz and
-       62.2 degrees); rows bandwidth_low, bandwidth_high, phase_margin once the model bench lands
+     - ``tests/test_loopgain.py`` and ``tests/test_model.py`` (old constants give 0.94 MHz and 41.4
+       degrees); rows bandwidth_low, bandwidth_high, phase_margin (``model``)
    * - R2
      - Binary band search keeps one bracketing band by a fixed rule and never counts code 0.
      - blocks the loop
      - A fourth window counts the other bracketing band and the band nearer 256 is kept; no bracketing
        pair sets search_failed.
-     - not built yet: the sequencer RTL and its cocotb sweep of the tank offset; row cold_start
+     - the logic bench's sweep of the tank offset over +/-2.5 % in 0.1 % steps at every corner, the
+       failing-search and code 0 and 7 cases (``logic``); row cold_start (5.82 us, ``model``)
    * - R3
      - Lock declared from the count alone; a railed loop reads as locked.
      - blocks the loop
      - Lock detector on up/dn pulse width and a two-comparator vctrl window monitor.
-     - lock_detector and vctrl_monitor benches at tt (``benches/lock_detector_pulse.sp``,
-       ``benches/monitor_threshold.sp``); the cocotb cases wait for the RTL
+     - lock-detector and monitor thresholds at every corner inside ``model``; the logic bench's railed
+       loop 5 to 25 MHz off and temperature ramp after lock (``logic``)
    * - R4
      - fb stops and the fb-clocked counter freezes with it.
      - blocks the loop
      - fb activity detector, counter cleared from the clk domain, a timeout on every wait state.
-     - not built yet: the RTL and its cocotb and Icarus reset cases
+     - the logic bench's fb static from reset, during search and while locked (flagged in 167 to
+       200 ns), and the reset test with fb static and running (``logic``, ``reset``)
    * - R5
      - PMOS varactor wholly in depletion over the compliance range, Kvco 5:1.
      - misses bandwidth and phase margin
@@ -56,7 +58,8 @@ First review
      - The iq bench costs about 150 s a sample against 60 s planned.
      - margin risk (CI time)
      - I and Q trimmed at once, 10 decisions of 30 ns; step cost measured before any long run.
-     - step cost measured on the first decks (README, run table); the iq bench itself is not built yet
+     - step cost measured on the first decks (README, CPU table); the iq bench comes with the drawn
+       div_iq
 
 Second review
 -------------
@@ -79,31 +82,114 @@ the blocks as built, with the shortest run that shows it.
      - blocks the loop
      - Reach of 0.75 step is required inside the monitor's window at every corner. The band step is to
        be defined for vctrl outside the window during lock detection as well.
-     - ``benches/vco_tuning.sp`` prints reach_pct inside the window: 92 % (tt), 77 % (slow), 105 %
-       (fast). The sequencer rule waits for the RTL (pending ``case_band_window``).
+     - ``benches/vco_tuning.sp`` prints reach_pct inside the window: 92 % (tt), 84 % (slow, with the
+       coil's temperature coefficients), 105 % (fast). The logic bench's S1 counts (253.1 and 257.4)
+       and band step for vctrl outside the window (``logic``).
    * - S2
      - A toggle on every fb edge is a 120 MHz square wave sampled by the 120 MHz clk from the same
        crystal, so fb_dead can be raised on a live clock in lock.
      - blocks the loop
      - Flip the toggle once every 8 fb edges and time out after 16 clk cycles; test at several fixed fb
        phases.
-     - not built yet: the RTL (pending ``case_fb_dead_alias``)
+     - the logic bench locks fb at eight fixed phases to clk with no fb_dead (``logic``); the planted
+       fault with the toggle on every fb edge fails 188 of 193 cases
    * - S3
      - The cold-start row can pass with an analog start-up too slow for the sequencer's first count.
      - misses cold start
      - Measure enable-to-valid-fb, clamp settling, lock-detector threshold and monitor thresholds on
        transistors at every corner, and use them in the cold-start model.
-     - lock-detector threshold (275 / 392 / 207 ps) and monitor thresholds (0.336 and 0.669 of vdd)
-       at tt, slow and fast; bias start-up 81 ns at tt. Enable-to-fb and the model wait (pending
-       ``case_analog_startup``).
+     - ``model`` measures enable to valid fb (88 / 93 / 76 ns at tt / slow / fast) and hold-clamp
+       settling (1.13 / 1.40 / 0.91 us) on transistors and feeds them to the cold start; the 800 ns
+       bias wait covers the worst enable-to-fb 4.5 times (``logic``)
    * - S4
      - With pump codes of 100 to 400 uA only code 1 meets the loop rows, and a register reset to 0
        gives 100 uA.
      - misses bandwidth
      - Codes of 175, 200, 225 and 250 uA, the worst over all codes, and PUMP reset to code 1.
-     - ``benches/pump_compliance.sp`` (177 / 202 / 225 / 249 uA up at tt);
-       ``tests/test_loopgain.py`` takes every code over the spread (2.51 to 6.95 MHz, at least
-       56.4 degrees); the register reset waits for the RTL (pending ``case_pump_reset_code``)
+     - the codes are now 193.75 to 212.5 uA (R14); every band, code and compliance point meets the
+       loop rows in ``model``; the logic bench reads the PUMP reset value (``logic``)
+
+Review of the first loop
+------------------------
+
+The first loop locked on transistors at tt. Its netlists, benches and logs were read again and the
+plan was worked through by hand a third time. Each finding below was recomputed, and no limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The settling run and the pump bench fed the pump from an ideal 50 uA source, where the bias
+       block gives 42 / 50 / 59 uA at slow / tt / fast.
+     - loop gain off by up to 18 % at the corners
+     - The transistor bias block feeds the pump in every run that feeds the model or a lock figure.
+     - ``model`` and ``loop`` print Icp per code with the bias block (169 / 199 / 236 uA at code 1)
+   * - R9
+     - The coil's resistances had no temperature coefficient, so the tank kept its Q of 11 at 125 C.
+     - swing and divider margin optimistic at slow
+     - Aluminium coefficient on the series loss, hole mobility on the substrate resistance.
+     - ``coil_q`` (Q 11.0 / 8.5 / 14.3), ``vco_tuning`` at slow (swing 0.53 to 0.73 V, overlap 96 %,
+       reach 84 %), ``div_iq_range`` at slow (divides 7.0 to 8.4 GHz at 0.37 V), VCO start-up in
+       ``model`` (5.2 ns to 0.70 V at slow)
+   * - R10
+     - CI time: the whole loop costs 27 ms a step, and with it inside ``loop`` and the iq rows ahead
+       of it CI passes 120 minutes.
+     - every landing fails CI
+     - The whole loop is bench ``whole``, the locked rows list the longest runs first, every bench is
+       costed at the measured rate, start-up is split into bias, VCO and divider runs.
+     - CPU table in the README: ``loop`` under 21 and ``model`` under 18 CPU minutes a corner;
+       CI's wall time there
+   * - R11
+     - The settling run locked with +42 ps of static phase error against about -5 ps in the whole
+       transistor loop.
+     - model agreement unsound
+     - fb from the real last TSPC stage, the reference through a kit buffer, transistor bias,
+       lock detector and clocked monitor in the settling run (cause in the failure notes).
+     - ``loop`` prints the static phase error at every corner (-3.6 ps at tt, against -5.25 ps in the
+       whole loop's long settle)
+   * - R12
+     - A signed figure that meets a lone max only by being negative fails.
+     - a met row reads as failed
+     - Magnitudes for every max-only figure.
+     - the figures of ``whole``, ``loop`` and ``model``
+   * - R13
+     - The whole-loop run settles for 48 cycles from a preset that any block change makes stale.
+     - lock_typical fails after a block change
+     - Preset from a 150-cycle settle of the same deck (``make whole-preset``, committed in
+       ``benches/whole_preset.json``), made again after every block change; start 11 ps from the
+       locked phase; 56 settling cycles from the slowest pole.
+     - ``whole`` prints its start error; ``tests/test_whole.py`` checks the length against the pole
+   * - R14
+     - Codes, supply and Kvco spread the bandwidth over the whole window: code 0 gave 2.32 MHz at
+       slow and 54.1 degrees at fast.
+     - missed bandwidth_low and phase_margin
+     - Closer pump codes, 193.75 / 200 / 206.25 / 212.5 uA, with code 1 unchanged.
+     - rows bandwidth_low, bandwidth_high and phase_margin over every band, code and compliance point
+       (``model``: 2.52 MHz at slow, 55.2 degrees at fast, both with little margin)
+   * - R15
+     - VCO cycles counted between reference edges flip between 31 and 33 on a correct loop.
+     - a binding row fails on a correct circuit
+     - Count VCO edges between successive fb edges; print the VCO-to-reference offset.
+     - row lock_count at every corner (``loop``), ``tests/test_loop.py``
+   * - R16
+     - div_iq's schematic carries ideal wire loads, which LVS refuses.
+     - blocks the layout
+     - A drawn block loses its wire loads and takes its extraction.
+     - the layout step (pending ``layout_div_iq``)
+   * - R17
+     - The lock runs held the vctrl monitor's clock low, though the sequencer clocks it at 120 MHz in
+       lock.
+     - the runs leave out part of the locked state
+     - The monitor is clocked at 120 MHz through a kit buffer in ``whole``, the settling run and the
+       ten-cycle runs; the spur estimate covers 120 MHz.
+     - ``benches/loop_whole.sp``; row reference_spur (120 MHz tone -74.5 dBc at worst, ``model``)
 
 Open points of the first cut
 ----------------------------
@@ -111,12 +197,14 @@ Open points of the first cut
 These come from the block benches, not from a review, and stand until the blocks are reworked.
 
 - The PFD's pulses at zero phase error are about 384 ps wide at tt (280 to 542 ps over corners), not
-  150 ps, because the kit flip-flop takes about 290 ps from RESET_B to Q. With the pump's mismatch
-  under pulses this gives a static phase error of about 42 ps at tt in the settling run. It bears on
-  the reference spur and the pump noise, which are not estimated yet.
-- The varactor sections' Q is 6 to 12, not over 30. It bears on the VCO's phase noise.
+  150 ps, because the kit flip-flop takes about 290 ps from RESET_B to Q. They gate the pump's noise
+  into the loop, which makes the pump the largest jitter source (0.72 ps of 0.76 ps at slow).
+- The varactor sections' Q is 6 to 12, not over 30. The VCO's share of the jitter is 0.07 to
+  0.42 ps.
 - Kvco spans 343 to 651 MHz/V over bands, compliance and corners, just outside the planned 350 to
   650 MHz/V, and the band step is about 105 MHz, not 130 MHz, so that reach holds at slow.
 - One transistor time step costs 20 to 25 ms for the whole loop (about 430 MOSFETs), about ten times
-  the review's estimate, so the whole-loop run takes far longer than 25 minutes (run table in the
+  the review's estimate, so the whole-loop run takes far longer than 25 minutes (CPU table in the
   README).
+- Under hold the pump's dummy-node follower loses its tail, so each pump pulse after hold kicks vctrl
+  down for 30 to 40 ns (pending ``pump_hold_release``).

@@ -1,6 +1,5 @@
 import json
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -257,18 +256,8 @@ def pushing_phase_noise(offsets, pushing, current_psd):
 
 # DECKS
 
-def set_parameters(body, values):
-    """Replace the deck's own '.param NAME=...' lines; every name must have exactly one."""
-    for name, value in values.items():
-        pattern = re.compile(rf"^\.param {re.escape(name)}=.*$", re.MULTILINE)
-        if len(pattern.findall(body)) != 1:
-            raise ValueError(f"the deck has no single .param line for {name}")
-        body = pattern.sub(f".param {name}={value:.9g}", body)
-    return body
-
-
 def _run(deck, values, header, netlist, workdir, timeout):
-    body = set_parameters((spice.ROOT / "benches" / f"{deck}.sp").read_text(), values)
+    body = spice.set_params((spice.ROOT / "benches" / f"{deck}.sp").read_text(), values)
     folder = Path(workdir) / deck
     log, cpu = spice.run_ngspice(spice.assemble(body, header, netlist), folder, deck, timeout=timeout)
     return folder, log, cpu

@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, phase_model, spice
+from .whole import COLUMNS as WHOLE_COLUMNS, MAX_STEP
 
 F_REF = 240e6
 DIVIDE = 32
@@ -45,8 +45,6 @@ SETTLE_COLUMNS = ["ref", "fb", "refs", "vctrl", "vz", "up", "c480", "dummy"]
 TEN_CYCLES = 10
 TEN_STEP = 50e-12
 PRE_RUN = 9e-9
-MAX_STEP = 1 / F_TARGET / 30
-WHOLE_COLUMNS = ["fb", "ref", "vctrl", "vz", "tank", "i_vco", "i_div", "i_ana", "i_dig"]
 
 
 class LoopError(RuntimeError):
@@ -78,21 +76,11 @@ def environment():
 
 # DECKS
 
-def with_params(body, values):
-    """The deck with each named '.param NAME=...' line set to the given value."""
-    for name, value in values.items():
-        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE)
-        if len(pattern.findall(body)) != 1:
-            raise LoopError(f"the deck has no single .param line for {name}")
-        body = pattern.sub(f".param {name}={float(value):.12g}", body)
-    return body
-
-
 def run_deck(corner, deck, name, values=None, prepend=None, data=None, columns=None, osdi=(), timeout=3600):
     """One ngspice run of a deck under benches/; returns (log, cpu, t, columns)."""
     body = (BENCHES / deck).read_text()
     if values:
-        body = with_params(body, values)
+        body = spice.set_params(body, values)
     header = corner.header
     if prepend:
         header += "".join(f".param {key}={float(value):.12g}\n" for key, value in prepend.items())

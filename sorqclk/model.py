@@ -18,15 +18,23 @@ SIMPSON_INTERVALS = 64
 
 # PARAMETER FILE
 
-def _positive(parameters, key):
+def number(parameters, key):
+    """A finite number from the parameter table."""
     if key not in parameters:
         raise ValueError(f"model parameters lack {key}")
     try:
         value = float(parameters[key])
     except (TypeError, ValueError):
         raise ValueError(f"model parameter {key} is not a number: {parameters[key]!r}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"model parameter {key} must be positive and finite, got {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"model parameter {key} is not finite")
+    return value
+
+
+def _positive(parameters, key):
+    value = number(parameters, key)
+    if value <= 0:
+        raise ValueError(f"model parameter {key} must be positive, got {value!r}")
     return value
 
 

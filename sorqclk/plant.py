@@ -6,18 +6,6 @@ from . import model
 MONITOR_LAG_S = 50e-9
 
 
-def _number(parameters, key):
-    if key not in parameters:
-        raise ValueError(f"model parameters lack {key}")
-    try:
-        value = float(parameters[key])
-    except (TypeError, ValueError):
-        raise ValueError(f"model parameter {key} is not a number: {parameters[key]!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"model parameter {key} is not finite")
-    return value
-
-
 def _pair(parameters, key):
     if key not in parameters:
         raise ValueError(f"model parameters lack {key}")
@@ -40,7 +28,7 @@ class Plant:
     """
 
     def __init__(self, parameters, band=4, code=1):
-        self.hold_vctrl = _number(parameters, "hold_vctrl_v")
+        self.hold_vctrl = model.number(parameters, "hold_vctrl_v")
         if self.hold_vctrl <= 0:
             raise ValueError("hold_vctrl_v must be positive")
         self.parameters = parameters
@@ -48,9 +36,9 @@ class Plant:
         self.window = _pair(parameters, "window_v")
         if not 0 < self.window[0] < self.window[1]:
             raise ValueError(f"window_v must be ascending and positive, got {self.window}")
-        self.threshold = _number(parameters, "wide_threshold_s")
-        self.enable_to_fb = _number(parameters, "enable_to_fb_s")
-        _number(parameters, "clamp_settle_s")
+        self.threshold = model.number(parameters, "wide_threshold_s")
+        self.enable_to_fb = model.number(parameters, "enable_to_fb_s")
+        model.number(parameters, "clamp_settle_s")
         if self.threshold <= 0 or self.enable_to_fb < 0:
             raise ValueError("wide_threshold_s and enable_to_fb_s must be positive")
         self.detector_offset_pct = [0.0, 0.0]
@@ -104,7 +92,7 @@ class Plant:
         the sequencer relies on it being negative, as the buffers' offset DACs are wired.
         """
         start = _pair(self.parameters, "duty_offset_pct")[channel]
-        step = _number(self.parameters, "duty_step_pct")
+        step = model.number(self.parameters, "duty_step_pct")
         if not 25 < start < 75:
             raise ValueError(f"duty_offset_pct is read as the duty at code 16, got {start}")
         return start + step * (int(code) - 16)

@@ -34,6 +34,16 @@ def model_paths(names):
     return paths
 
 
+def set_params(body, values):
+    """The deck with each of its own '.param NAME=...' lines set to the given value."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE)
+        if len(pattern.findall(body)) != 1:
+            raise ValueError(f"the deck has no single .param line for {name}")
+        body = pattern.sub(f".param {name}={float(value):.12g}", body)
+    return body
+
+
 def assemble(body, header, netlist):
     """Title line first, then models and cells, then the bench."""
     title, _, rest = body.partition("\n")

@@ -179,17 +179,6 @@ def test_read_noise_rejects_bad_files(name):
         jitter.read_spectrum(CASES / name)
 
 
-def test_set_parameters():
-    body = "title\n.param band=4\n.param vtune=0.58\nvtune vctrl 0 {vtune}\n"
-    assert ".param vtune=0.61\n" in jitter.set_parameters(body, dict(vtune=0.61))
-    with pytest.raises(ValueError):
-        jitter.set_parameters(body, dict(amplitude=1.0))
-    with pytest.raises(ValueError):
-        jitter.set_parameters(body + ".param band=3\n", dict(band=2))
-
-
-# DECK
-
 def test_filter_deck_gives_the_resistor_thermal_noise(tmp_path):
     # The R and Cz branch is a short at 100 MHz, so its current noise is 4kT/R of the 8.8 kOhm rppd.
     assert shutil.which("ngspice"), "ngspice is needed"

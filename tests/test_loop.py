@@ -221,13 +221,6 @@ def test_bracket_fails_outside_the_bands():
         loop.bracket(lambda band: 8.0e9 + 0.1e9 * band)
 
 
-def test_with_params():
-    body = "title\n.param band=4\n.param vtune=0.6\n.tran 1p 1n\n"
-    assert ".param vtune=0.55\n" in loop.with_params(body, {"vtune": 0.55})
-    with pytest.raises(loop.LoopError):
-        loop.with_params(body, {"tstop": 1e-9})
-
-
 def test_chain_delay_known_answer():
     vdd = 1.2
     t = np.arange(0, 12e-9, 0.5e-12)

@@ -321,3 +321,19 @@ def test_worst_bad_input():
             measure.worst(values)
     with pytest.raises(ValueError):
         measure.worst([1.0, 2.0], key=lambda value: math.nan)
+
+
+# DECK PARAMETERS
+
+def test_set_params_replaces_one_line():
+    body = "title\n.param band=4\n.param vtune=0.6\nvtune vctrl 0 {vtune}\n"
+    assert ".param vtune=0.55\n" in spice.set_params(body, {"vtune": 0.55})
+    assert ".param band=4\n" in spice.set_params(body, {"vtune": 0.55})
+
+
+def test_set_params_refuses_a_missing_or_repeated_name():
+    body = "title\n.param band=4\n.param vtune=0.6\n"
+    with pytest.raises(ValueError):
+        spice.set_params(body, {"tstop": 1e-9})
+    with pytest.raises(ValueError):
+        spice.set_params(body + ".param band=3\n", {"band": 2})

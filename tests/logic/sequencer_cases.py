@@ -218,7 +218,7 @@ async def case_railed(dut, parameters, offset_hz, name):
     band = 4
     loop.band = band
     target = loop.divide * loop.f_ref
-    rail_v = bench.plant.rail if offset_hz > 0 else 0.0
+    rail_v = loop.curve.high if offset_hz > 0 else loop.curve.low
     loop.tank_offset = (target - offset_hz) / float(loop.curve.frequency(rail_v)) - 1
     await start_manual(bench, band)
     ever = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
