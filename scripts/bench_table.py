@@ -1,15 +1,17 @@
 import argparse
 import os
-import re
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sorqclk import spice  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sorqclk.toml"
-LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 
 def block_benches(config=CONFIG):
@@ -18,31 +20,29 @@ def block_benches(config=CONFIG):
     return [bench["name"] for bench in benches if "deck" in bench]
 
 
-def parse(name, corner, stdout):
-    """Figures from the summary line that signoff sim prints for the bench."""
-    for line in stdout.splitlines():
-        match = LINE.match(line.strip())
-        if match and match.group(1) == name and match.group(2) == corner:
-            figures = {}
-            for item in match.group(3).split(", "):
-                key, equals, value = item.partition("=")
-                if not equals:
-                    raise ValueError(f"{name} {corner}: unparsed figure {item!r}")
-                figures[key] = value
-            return figures
-    raise ValueError(f"{name} {corner}: no summary line in the output of signoff sim")
+def figures(name, corner):
+    """Every 'name = value' line of the bench's run log, as signoff sim left it."""
+    log = ROOT / "build" / "signoff" / f"sorqclk.sim.{name}" / "spec" / name / corner / "run.log"
+    if not log.is_file():
+        raise ValueError(f"{name} {corner}: no run log at {log.relative_to(ROOT)}")
+    values = spice.figures(log.read_text())
+    if not values:
+        raise ValueError(f"{name} {corner}: no figures in {log.relative_to(ROOT)}")
+    return {key: f"{value:.6g}" for key, value in values.items()}
 
 
 def run(name, corner):
-    before = os.times()
-    result = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), name, "--corner", corner],
-                            cwd=ROOT, capture_output=True, text=True)
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    # wait4 gives this child's own CPU, with ngspice's under it, so parallel jobs do not mix.
+    process = subprocess.Popen(["signoff", "sim", str(CONFIG.relative_to(ROOT)), name, "--corner", corner],
+                               cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     try:
-        if result.returncode != 0:
-            raise ValueError((result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"])
-        return name, "ran", cpu, parse(name, corner, result.stdout)
+        if process.returncode != 0:
+            raise ValueError(output.strip().splitlines()[-1:] or ["no output"])
+        return name, "ran", cpu, figures(name, corner)
     except ValueError as error:
         return name, f"failed: {str(error)[:120]}", cpu, {}
 
