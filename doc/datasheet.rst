@@ -5,13 +5,225 @@ sorqclk multiplies a 240 MHz reference by 32 to 7.68 GHz and hands 3.84 GHz CML 
 quarter-rate 15.36 Gb/s serializer. It is built on IHP SG13G2 with 1.2 V sg13_lv devices, rppd, rsil
 and cap_cmim, for a 1.2 V supply within 5 % and a junction range of -40 to 125 C.
 
-Every figure below is from the schematic (junction areas from the kit's model, estimated wire loads)
-and names its bench and corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, passives
-wcs) and fast (ff, 1.26 V, -40 C, passives bcs). Nothing is drawn yet, so no figure is from an
-extracted layout and no area is given.
+Every transistor figure below is from the schematic (junction areas from the kit's model, estimated
+wire loads) and names its bench and corner. Loop dynamics, jitter and cold start are from the model
+fitted to the block benches at that corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V,
+125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). Nothing is drawn yet, so no figure
+is from an extracted layout and no area is given.
+
+Performance
+-----------
+
+Each figure comes from ``signoff run signoff/sorqclk.toml`` in CI (the same benches run one at a
+time with ``signoff sim``), at the corner named in its column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - frequency error, last 64 reference cycles (``whole``)
+     - at most 10 ppm
+     - 4.66 ppm
+     - 
+     - 
+     - schematic, whole loop
+   * - supply power in lock (``whole``)
+     - at most 50 mW
+     - 22.4 mW
+     - 
+     - 
+     - schematic, whole loop
+   * - frequency error of the settling run (``loop``)
+     - at most 10 ppm
+     - 4.49 ppm
+     - 0.12 ppm
+     - 0.72 ppm
+     - schematic with the phase model
+   * - static phase error of the settling run (``loop``)
+     - 
+     - -3.6 ps
+     - -6.3 ps
+     - -3.8 ps
+     - schematic with the phase model
+   * - VCO cycles in each of ten reference cycles (``loop``)
+     - 32
+     - 32
+     - 32
+     - 32
+     - schematic
+   * - net filter charge over ten cycles, lesser run (``loop``)
+     - at least 5 fC
+     - 33.9 fC
+     - 54.2 fC
+     - 28.9 fC
+     - schematic
+   * - model against the settling run (``loop``)
+     - at most 20 %
+     - 5.9 %
+     - 5.4 %
+     - 7.9 %
+     - model and schematic
+   * - range over 0.35 to 0.80 V (``model``)
+     - covers 7.53 to 7.83 GHz
+     - 7.225 to 8.184 GHz
+     - 6.998 to 8.033 GHz
+     - 7.398 to 8.279 GHz
+     - schematic
+   * - least band overlap (``model``)
+     - at least 20 %
+     - 107.5 %
+     - 96.5 %
+     - 113.4 %
+     - schematic
+   * - least and greatest bandwidth (``model``)
+     - 2.5 to 7.5 MHz
+     - 2.76 to 5.04 MHz
+     - 2.52 to 4.94 MHz
+     - 2.57 to 5.00 MHz
+     - model
+   * - least phase margin (``model``)
+     - at least 55 degrees
+     - 57.9
+     - 57.7
+     - 55.2
+     - model
+   * - integrated jitter, 10 kHz to 100 MHz at I/Q (``model``)
+     - at most 1.5 ps (stretch 1.2)
+     - 0.62 ps
+     - 0.76 ps
+     - 0.62 ps
+     - model, estimate
+   * - reference spur at 240 MHz (``model``)
+     - at most -45 dBc
+     - -53.2 dBc
+     - -50.4 dBc
+     - -54.2 dBc
+     - schematic with the VCO gain
+   * - spur of the 120 MHz monitor clock (``model``)
+     - 
+     - -79.6 dBc
+     - -78.5 dBc
+     - -74.5 dBc
+     - schematic with the VCO gain
+   * - cold start, reset release to ``locked`` (``model``)
+     - at most 8 us
+     - 5.82 us
+     - 5.82 us
+     - 5.82 us
+     - model and RTL
+
+The least bandwidth falls at pump code 0 in band 0 (0.80 V at slow, 0.35 V at fast), and so does the
+least phase margin at fast, where the crossover comes close to the filter's zero. At tt and slow the
+least margin is at code 3 in band 7. Both rows hold with little margin (0.8 % and 0.2 degrees).
+
+Jitter by source
+----------------
+
+The jitter is estimated from ``.noise`` of every block at the bias points of its cycle and the VCO's
+impulse sensitivity function from 20 charge kicks in one transient, shaped by the model's loop
+transfer functions (``doc/jitter.rst``). ngspice has no periodic noise analysis and its devices are
+silent in transient, so no figure here comes from a noisy transient. The reference is taken as
+noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (ps rms)
+     - tt
+     - slow
+     - fast
+   * - charge pump, gated by the PFD
+     - 0.567
+     - 0.722
+     - 0.440
+   * - filter resistor
+     - 0.081
+     - 0.108
+     - 0.062
+   * - VCO
+     - 0.217
+     - 0.067
+     - 0.425
+   * - divider chain
+     - 0.072
+     - 0.187
+     - 0.044
+   * - output buffers
+     - 0.013
+     - 0.077
+     - 0.007
+   * - total
+     - 0.617
+     - 0.761
+     - 0.616
+
+.. image:: img/phase_noise_tt.png
+
+Registers and start-up
+----------------------
+
+The logic runs on a 120 MHz ``clk`` from the reference's crystal behind an APB3 slave (32-bit data,
+word addresses, PREADY always high, PSLVERR on an unmapped address). ``doc/logic.rst`` gives every
+field, state and timeout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+     - Reset
+   * - 0x00
+     - CTRL
+     - start, mode (0 automatic, 1 manual band and trim), soft reset
+     - start 1
+   * - 0x04
+     - PUMP
+     - icp[1:0]: 193.75 / 200 / 206.25 / 212.5 uA
+     - 1
+   * - 0x08
+     - BAND
+     - band[2:0], written in manual mode, read back after search
+     - 4
+   * - 0x0C, 0x10
+     - TRIM_I, TRIM_Q
+     - trim[4:0]
+     - 16 (no offset)
+   * - 0x14
+     - STATUS
+     - state, locked, search_failed, lock_failed, trim_failed, fb_dead
+     - 0
+   * - 0x18
+     - COUNT
+     - last fb count
+     - 0
+
+From reset release the sequencer waits 800 ns for the bias and the hold clamp, searches the band in
+three or four windows of 148 ``clk`` cycles with vctrl held at mid-rail, releases hold for 1 us,
+declares lock after 64 reference cycles with no wide pulse and vctrl inside the monitor's window,
+and then trims the duty of I and Q with the detectors straight and swapped. ``locked`` rises 5.82 us
+after reset release with three windows, 7.05 us with four. If no pair of bands brackets 7.68 GHz,
+``search_failed`` is set and the loop is left open.
+
+Model
+-----
+
+The chip team runs the loop as ``sorqclk.model.Loop`` with the parameters recorded from the model
+bench at each corner (``tests/cases/model_tt.json``, ``model_slow.json``, ``model_fast.json``).
+``doc/model.rst`` gives its equations and an example.
+
+.. image:: img/lock_corners.png
 
 Ports
 -----
+
+The analog core ``sorqclk_core`` has the ports below. The logic ``sorqclk_logic`` drives its
+controls and reads its flags, and its own ports are in ``doc/logic.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -73,59 +285,54 @@ Blocks
    * - coil (``coil_q``)
      - Q at 7.68 GHz, L
      - 11.0, 0.80 nH
-     - 11.0
-     - 11.0
-   * - vco (``vco_tuning``)
-     - range over 0.35 to 0.80 V, GHz
-     - 7.225 to 8.184
-     - 7.026 to 8.016
-     - 7.417 to 8.333
-   * - vco (``vco_tuning``)
-     - least band overlap, share of a step
-     - 107 %
-     - 85 %
-     - 128 %
-   * - vco (``vco_tuning``)
+     - 8.5
+     - 14.3
+   * - vco (``vco_tuning`` in ``model``)
      - least reach from mid-rail inside 1/3 to 2/3 vdd
      - 92 %
-     - 77 %
-     - 106 %
-   * - vco (``vco_tuning``)
+     - 84 %
+     - 102 %
+   * - vco (``vco_tuning`` in ``model``)
      - Kvco at the compliance ends, MHz/V
      - 380 to 522
-     - 362 to 500
-     - 343 to 616
-   * - vco (``vco_tuning``)
+     - 401 to 541
+     - 323 to 542
+   * - vco (``vco_tuning`` in ``model``)
      - differential peak swing, V
      - 0.85 to 0.99
-     - 0.73 to 0.92
-     - 0.92 to 1.04
+     - 0.53 to 0.73
+     - 1.10 to 1.21
    * - div_iq (``div_iq_range``)
-     - divides 7.0 to 8.4 GHz at 0.49 V diff peak
+     - divides 7.0 to 8.4 GHz at 0.37 V, 70 % of the least slow swing
      - yes
      - yes
      - yes
+   * - div_iq (``div_iq_range``)
+     - least input that divides over 7.24 to 8.14 GHz
+     - 69 mV
+     - 179 mV
+     - 52 mV
    * - div_iq (``div_iq_range``)
      - I/Q spacing error over 7.0 to 8.4 GHz, no mismatch
-     - -0.13 to 0.22 ps
-     - 0.29 to 0.49 ps
-     - -0.32 to -0.01 ps
+     - -0.13 to 0.26 ps
+     - 0.30 to 0.58 ps
+     - -0.36 to 0.02 ps
    * - div_iq (``div_iq_range``)
      - trim step, duty per code
-     - -0.22 %
-     - -0.35 %
-     - -0.19 %
-   * - charge_pump (``pump_compliance``)
-     - up / dn at code 1, uA
-     - 201.5 / 201.3
-     - 199.8 / 200.2
-     - 203.3 / 202.2
-   * - charge_pump (``pump_compliance``)
+     - -0.24 %
+     - -0.38 %
+     - -0.21 %
+   * - charge_pump with its bias block (``model``)
+     - Icp for codes 0 to 3, uA
+     - 193.4 / 199.3 / 204.6 / 210.5
+     - 164.3 / 169.1 / 173.6 / 178.4
+     - 228.5 / 235.6 / 242.1 / 249.2
+   * - charge_pump (``pump_compliance``, ideal 50 uA reference, first cut)
      - compliance (5 %), V
      - 0.22 to 0.98
      - 0.26 to 0.87
      - 0.20 to 1.07
-   * - charge_pump (``pump_compliance``)
+   * - charge_pump (``pump_compliance``, ideal 50 uA reference, first cut)
      - worst up/dn mismatch in 0.35 to 0.80 V
      - 1.7 %
      - 1.9 %
@@ -166,8 +373,10 @@ Notes
   (sg13_hv_svaricap) stops a transient above 50 C, and a thin-oxide PMOS in its well is wholly in
   depletion over the compliance range. The VCO therefore uses sg13_lv_nmos with rfmode=1 as MOS
   varactors, coupled through cap_cmim and biased through rppd in three staggered sections.
-- The coil is a pi model with Q = 11 at 7.68 GHz and no temperature coefficient, so the swing at
-  125 C is optimistic.
+- The coil is a pi model with Q = 11 at 7.68 GHz and 27 C. Its series loss carries the kit's
+  aluminium coefficient (3.53e-3/K) and its substrate resistance the hole mobility's (T^2.2), so Q
+  is 8.5 at 125 C.
 - The reference is taken as noiseless. Its noise is the chip's budget.
-- Jitter, reference spur, loop bandwidth and phase margin, cold start and the I/Q rows under mismatch
-  are not reported yet; the benches and model that make them are not built.
+- Jitter and phase noise are estimates from simulated sensitivities and device noise.
+- The I/Q spacing and duty rows under mismatch, the area and the flow's slack are not reported yet.
+  They come with the drawn div_iq and the flow.

@@ -17,28 +17,54 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-The table holds the figures that the design has today. Each names the run that made it and whether it comes from the model, the schematic or an extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic, with junction areas and estimated wire loads. The loop bench figures come from `signoff run signoff/sorqclk.toml` inside `.ci/run` on a clean clone of commit 36e6202, which ended `SIGNOFF OPEN` with lock_typical and power met. The block bench figures come from `scripts/bench_table.py` and the block benches at each corner. Only lock_typical and power are judged by signoff today; the other figures are from benches that run outside it.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. Nothing is drawn yet, so every transistor figure is from the schematic, with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` inside `.ci/run` on a clean clone of commit 75f68df (CI below), which ended `SIGNOFF OPEN`.
 
-| Figure | Value | Limit | Run | Source |
+| Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| Frequency error, last 64 reference cycles (lock_typical) | 6.20 ppm | at most 10 | loop bench at tt, whole loop on transistors | schematic |
-| Supply power in lock, every analog block (power) | 22.4 mW | at most 50 | loop bench at tt | schematic |
-| VCO / CML dividers / analog / digital supply | 4.82 / 16.59 / 0.86 / 0.14 mW | | loop bench at tt | schematic |
-| Phase error at the first PFD edge, and in lock (fb minus ref) | 2.3 ps, -4.7 ps | | loop bench at tt | schematic |
-| vctrl in lock | 0.5765 V | 0.35 to 0.80 | loop bench at tt | schematic |
-| CPU time of the whole-loop run (471 ns simulated) | 4505 s | under 1500 planned | loop bench at tt | |
-| VCO range over 0.35 to 0.80 V | 7.225 to 8.184 GHz (tt), 7.026 to 8.016 (slow), 7.417 to 8.333 (fast) | covers 7.53 to 7.83 | `vco_tuning` at each corner | schematic |
-| Least band overlap | 107 % (tt), 85 % (slow), 128 % (fast) | at least 20 % | `vco_tuning` | schematic |
-| Settling run, transistor PFD, pump and filter with the phase model | 0.07 ppm (tt), 0.71 (slow), 0.04 (fast) | at most 10 | `loop_behavioural` at each corner, outside signoff | schematic and phase model |
-| Loop bandwidth and phase margin over pump codes and spreads | 2.51 to 6.95 MHz, at least 56.4 degrees | 2.5 to 7.5 MHz, 55 degrees | `tests/test_loopgain.py`, plan constants, not the fitted model | model (hand constants) |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 4.66 ppm (tt) | `whole`, whole loop on transistors from 11 ps off the locked phase | schematic |
+| power: supply power in lock | at most 50 mW | 22.4 mW (tt) | `whole` | schematic |
+| lock_settling: frequency error of the settling run | at most 10 ppm | 4.49 ppm (tt) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
+| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early | schematic |
+| lock_correction: net filter charge over ten cycles | at least 5 fC | 28.9 fC (fast) | `loop`, ten-cycle runs | schematic |
+| model_agreement: model against the settling run | at most 20 % | 7.9 % (fast) | `loop` | model and schematic |
+| range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.398 to 8.033 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic |
+| band_overlap: least overlap of adjacent bands | at least 20 % | 96.5 % (slow) | `model`, transistor VCO bench | schematic |
+| bandwidth_low, bandwidth_high: open-loop unity-gain frequency | 2.5 to 7.5 MHz | 2.52 MHz (slow, band 0, code 0, 0.80 V) to 5.04 MHz (tt, band 7, code 3) | `model` | model |
+| phase_margin | at least 55 degrees | 55.2 degrees (fast, band 0, code 0, 0.35 V) | `model` | model |
+| jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.76 ps (slow), stretch met | `model`, estimate | model |
+| reference_spur | at most -45 dBc | -50.4 dBc (slow) | `model`, PFD and pump transient in lock | schematic with the VCO gain |
+| cold_start: reset release to lock | at most 8 us | 5.82 us (every corner) | `model`, sequencer RTL in Icarus around the model | model and RTL |
+| logic_bench: failed cases | 0 | 0 of 193 | `logic`, cocotb on Icarus around the model | RTL |
+| reset_test: unknown outputs after reset | 0 | 0 | `reset`, Icarus | RTL |
+| iq_spacing, duty (and duty stretch) | 3 ps, 50 +/- 1 % | not built yet (pending) | `iq` comes with the drawn div_iq | |
+| setup_slack, hold_slack, routing | 0 ns, 0 ns, 0 | not built yet (pending) | `flow` | |
 
-The whole-loop run starts near lock: band 4, vctrl and the zero's capacitor at the lock voltage of an earlier run of the same bench, and fb 2.3 ps late at the first PFD edge against 4.7 ps early in lock. A transistor time step of the whole loop (about 430 MOSFETs) costs about 20 ms, so the run takes about 75 CPU minutes, far over the planned 25, and CI takes about 80 minutes.
+The bandwidth and phase-margin rows hold with little margin (0.8 % on the least bandwidth at slow, 0.2 degrees at fast). Bands, corners and compliance points spread the loop over most of its window, so the pump codes were brought close together (193.75 to 212.5 uA) and only trim it. The whole-loop run starts from a preset made by `make whole-preset`, a 150-cycle settle of the same deck with the same step options (1.42 ppm, vctrl 0.5762 V, locked phase -5.25 ps). Its 56 settling cycles are sized from the loop's slowest closed-loop pole (1.52 MHz), so that the 11 ps start leaves at most half the limit of drift across the window (`tests/test_whole.py`).
 
-![lock transient](doc/img/lock_tt.png)
+![lock transients](doc/img/lock_corners.png)
 
 ![tuning curves](doc/img/tuning_tt.png)
 
-Every row of the specification that is not judged as met here is open, and is listed with its reason in `signoff/pending`. The block benches and their figures at tt are in `doc/benches_tt.md`; design failures met on the way are in `doc/failures.rst`, and the review of the plan is in `doc/design_review.rst`.
+![phase noise by source](doc/img/phase_noise_tt.png)
+
+The datasheet (`doc/datasheet.rst`) gives every figure at each corner, the register map and the start-up sequence. The model and how to run it are in `doc/model.rst`, the jitter estimate in `doc/jitter.rst` and the logic in `doc/logic.rst`. What is open stands with its reason in `signoff/pending`. Design failures met on the way are in `doc/failures.rst`, and the reviews of the plan are in `doc/design_review.rst`.
+
+## CPU and CI time
+
+Each bench's CPU time at each corner, from the runs above (`cpu_s` as the bench prints it). signoff runs one bench at one corner on each core.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| `whole` (whole loop on transistors, 505 ns) | 2566 s | | |
+| `loop` (fit, settling run, two ten-cycle runs) | 964 s | 692 s | 1014 s |
+| `model` (block benches, model, jitter, spur, cold start) | 811 s | 737 s | 873 s |
+| `logic` (193 cases) | 124 s | | |
+| `reset` | 3 s | | |
+| fault `circuit_band_bits_swapped` (model bench again) | 758 s | 683 s | 794 s |
+| fault `logic_fb_toggle_every_edge` (logic bench again) | 44 s | | |
+| CI on 8 cores, `bash .ci/run` on a clean clone with an empty HOME | 58 minutes wall (3489 s) | | |
+
+The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the whole-loop run (43 CPU minutes) followed by the model bench of the circuit fault. The runs add up to about 168 CPU minutes with the faults, so a machine with 2 cores would need about as long as CI's 120 minutes or more.
 
 ## Running
 
@@ -46,26 +72,28 @@ Two commands do all the set-up on a fresh machine with the chip tools (ngspice, 
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the Python environment and the phase model, runs the whole loop on transistors at tt through signoff, and prints its results table |
+| `make whole` | builds the Python environment and the phase model, runs the whole loop on transistors at tt through signoff, and prints its results table |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in `signoff/` |
 
-`make benches CORNER=slow` runs every block bench at one corner, `python scripts/bench_table.py --corner tt` writes their table, and `make tables` regenerates the gm/ID and delay tables in `tables/`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`.
+Longer work is in make targets whose results are recorded: `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the chip machines. It judges the figures that the benches print against the specification's table, which is copied unchanged into `signoff/sorqclk.limits.toml`. Only its last line `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`: the rows that are met must hold, and every other row, part and planted fault of the specification stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off tool installed on the chip machines. It judges the figures that the benches print against the specification's table, which is copied unchanged into `signoff/sorqclk.limits.toml`, and plants the faults of `signoff/sorqclk.toml` (a swapped pair of band capacitors, caught by band_overlap, and an fb activity toggle on every edge, caught by the logic bench). Only its last line `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`: the rows that are met must hold, and every other row, part and planted fault of the specification stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, and the top netlist `sorqclk_core` that wires them |
-| `benches/` | block benches and the whole-loop deck, plain ngspice decks |
+| `benches/` | block benches, the decks of the command benches and the whole loop's preset, plain ngspice decks |
 | `va/` | the Verilog-A phase model of VCO and dividers for the settling runs |
-| `sorqclk/` | deck runner, measurements, loop bench script and loop-gain model |
-| `scripts/` | table generator and plot scripts |
+| `rtl/` | sequencer, APB registers and fb counter in SystemVerilog |
+| `sorqclk/` | deck runner, measurements, the loop model and the command benches (`whole`, `loop`, `model`, `logic`, `reset`) |
+| `scripts/` | table generator, model recorder and plot scripts |
 | `tables/` | generated gm/ID and delay tables |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, failure notes, plots |
+| `doc/` | datasheet, model, jitter and logic notes, design review, failure notes, plots |
+| `tests/` | pytest, the cocotb cases in `tests/logic`, recorded inputs in `tests/cases`, planted faults in `tests/faults` |
 
 All the Python packages named by the specification (numpy, scipy, control, cocotb, gdstk, matplotlib) are served and are installed by name into `.venv`.
