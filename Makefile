@@ -4,6 +4,10 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 OSDI := build/va/vco_divider_phase.osdi
 
+# A run piped into tee must still fail the target when signoff fails.
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 .PHONY: all build loop whole whole-preset model-record logic test pytest signoff tables benches plots clean
 
 all: build

@@ -257,9 +257,9 @@ def pushing_phase_noise(offsets, pushing, current_psd):
 # DECKS
 
 def _run(deck, values, header, netlist, workdir, timeout):
-    body = spice.set_params((spice.ROOT / "benches" / f"{deck}.sp").read_text(), values)
     folder = Path(workdir) / deck
-    log, cpu = spice.run_ngspice(spice.assemble(body, header, netlist), folder, deck, timeout=timeout)
+    log, cpu = spice.run_deck(spice.ROOT / "benches" / f"{deck}.sp", header, netlist, folder, values=values,
+                              timeout=timeout)
     return folder, log, cpu
 
 

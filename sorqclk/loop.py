@@ -7,15 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, phase_model, spice
-from .whole import COLUMNS as WHOLE_COLUMNS, MAX_STEP
+from . import measure, phase_model, spice, whole
 
 F_REF = 240e6
 DIVIDE = 32
 F_TARGET = F_REF * DIVIDE
 T_REF = 1 / F_REF
 BENCHES = spice.ROOT / "benches"
-CORE = spice.ROOT / "spice" / "sorqclk_core.spice"
 PUMP_CODE = 1
 
 # VCO FIT
@@ -76,18 +74,11 @@ def environment():
 
 # DECKS
 
-def run_deck(corner, deck, name, values=None, prepend=None, data=None, columns=None, osdi=(), timeout=3600):
+def run_deck(corner, deck, name, values=None, data=None, columns=None, osdi=(), timeout=3600):
     """One ngspice run of a deck under benches/; returns (log, cpu, t, columns)."""
-    body = (BENCHES / deck).read_text()
-    if values:
-        body = spice.set_params(body, values)
-    header = corner.header
-    if prepend:
-        header += "".join(f".param {key}={float(value):.12g}\n" for key, value in prepend.items())
-    netlist = corner.netlist + f"\n.include {CORE}\n" if deck == "loop_whole.sp" else corner.netlist
     folder = corner.workdir / name
-    log, cpu = spice.run_ngspice(spice.assemble(body, header, netlist), folder, name,
-                                 timeout=timeout, osdi=osdi)
+    log, cpu = spice.run_deck(BENCHES / deck, corner.header, corner.netlist, folder, values=values,
+                              timeout=timeout, osdi=osdi)
     if data is None:
         return log, cpu, None, None
     t, values = measure.read_wrdata(folder / data, columns)
@@ -368,16 +359,16 @@ def ten_cycle_figures(t, data, vdd, fb_first, tref0, cz, cp):
 def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, start_error, cz, cp):
     tref0 = fb_first - start_error - ref_path
     tstop = fb_first + TEN_CYCLES * T_REF + 0.25e-9
-    _, cpu, t, data = run_deck(corner, "loop_whole.sp", name, prepend=dict(
-        band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop, tmax=MAX_STEP, refon=1, holdon=0),
-        data="loop.txt", columns=WHOLE_COLUMNS, timeout=4 * 3600)
+    t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
+                             band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
+                             tmax=whole.MAX_STEP, refon=1, holdon=0)
     return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp), cpu=cpu)
 
 
 def first_fb_edge(corner, band, vpreset, vzpreset):
-    _, cpu, t, data = run_deck(corner, "loop_whole.sp", "pre", prepend=dict(
-        band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=1e-6, tstop=PRE_RUN, tmax=MAX_STEP, refon=0, holdon=0),
-        data="loop.txt", columns=WHOLE_COLUMNS, timeout=3600)
+    t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, "pre", timeout=3600,
+                             band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=1e-6, tstop=PRE_RUN,
+                             tmax=whole.MAX_STEP, refon=0, holdon=0)
     edges = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
     if edges.size == 0:
         raise LoopError(f"pre: fb has no rising edge in {PRE_RUN * 1e9:.1f} ns")

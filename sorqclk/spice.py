@@ -44,6 +44,20 @@ def set_params(body, values):
     return body
 
 
+def run_deck(deck, header, netlist, folder, values=None, params=None, timeout=3600, osdi=()):
+    """One run of a deck file in its own folder, named after the folder; returns (log, CPU seconds).
+
+    values set the deck's own .param lines; params are added as .param lines after the header.
+    """
+    body = Path(deck).read_text()
+    if values:
+        body = set_params(body, values)
+    if params:
+        header += "".join(f".param {key}={float(value):.12g}\n" for key, value in params.items())
+    folder = Path(folder)
+    return run_ngspice(assemble(body, header, netlist), folder, folder.name, timeout=timeout, osdi=osdi)
+
+
 def assemble(body, header, netlist):
     """Title line first, then models and cells, then the bench."""
     title, _, rest = body.partition("\n")

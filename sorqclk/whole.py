@@ -72,12 +72,10 @@ def load_preset(path=PRESET):
     return preset
 
 
-def run(header, netlist, workdir, name, **params):
-    """One run of the whole-loop deck; returns its columns and CPU time."""
-    lines = [header] + [f".param {key}={float(value):.12g}" for key, value in params.items()]
-    deck = spice.assemble(DECK.read_text(), "\n".join(lines) + "\n", netlist)
+def run(header, netlist, workdir, name, timeout=5 * 3600, **params):
+    """One run of the whole-loop deck with the core; returns its columns and CPU time."""
     folder = Path(workdir) / name
-    log, cpu = spice.run_ngspice(deck, folder, name, timeout=5 * 3600)
+    _, cpu = spice.run_deck(DECK, header, netlist + f"\n.include {CORE}\n", folder, params=params, timeout=timeout)
     t, columns = measure.read_wrdata(folder / "loop.txt", COLUMNS)
     return t, columns, cpu
 
@@ -138,7 +136,7 @@ def main(argv=None):
     vdd = float(env["SIGNOFF_VDD"])
     workdir = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text() + f"\n.include {CORE}\n"
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     settle = LONG_SETTLE_CYCLES - WINDOW_CYCLES if args.settle else SETTLE_CYCLES
     cycles = settle + WINDOW_CYCLES + 1
 

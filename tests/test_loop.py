@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sorqclk import loop, measure
+from sorqclk import loop, measure, whole
 
 CASES = Path(__file__).parent / "cases"
 T_VCO = 1 / loop.F_TARGET
@@ -113,7 +113,7 @@ def ten_cycle_record(path, late, charge_sign):
 def test_ten_cycle_figures_known_answer(tmp_path):
     path = tmp_path / "loop.txt"
     vdd = ten_cycle_record(path, 50e-12, +1)
-    t, data = measure.read_wrdata(path, loop.WHOLE_COLUMNS)
+    t, data = measure.read_wrdata(path, whole.COLUMNS)
     figures = loop.ten_cycle_figures(t, data, vdd, 2.0e-9, 1.5e-9, 19e-12, 1e-12)
     assert figures["counts"].tolist() == [32] * 10
     assert figures["errors"][0] == pytest.approx(50e-12, abs=0.5e-12)
@@ -123,7 +123,7 @@ def test_ten_cycle_figures_known_answer(tmp_path):
 def test_ten_cycle_figures_catch_a_wrong_sign(tmp_path):
     path = tmp_path / "loop.txt"
     vdd = ten_cycle_record(path, -50e-12, +1)
-    t, data = measure.read_wrdata(path, loop.WHOLE_COLUMNS)
+    t, data = measure.read_wrdata(path, whole.COLUMNS)
     figures = loop.ten_cycle_figures(t, data, vdd, 2.0e-9, 1.5e-9, 19e-12, 1e-12)
     assert figures["errors"][0] == pytest.approx(-50e-12, abs=0.5e-12)
     assert figures["correction"] < -15e-15
@@ -131,12 +131,12 @@ def test_ten_cycle_figures_catch_a_wrong_sign(tmp_path):
 
 def test_garbled_waveform_file_fails():
     with pytest.raises(ValueError):
-        measure.read_wrdata(CASES / "loop_garbled.txt", loop.WHOLE_COLUMNS)
+        measure.read_wrdata(CASES / "loop_garbled.txt", whole.COLUMNS)
 
 
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(ValueError):
-        measure.read_wrdata(tmp_path / "loop.txt", loop.WHOLE_COLUMNS)
+        measure.read_wrdata(tmp_path / "loop.txt", whole.COLUMNS)
 
 
 # SETTLING AND MODEL COMPARISON
