@@ -8,7 +8,7 @@ OSDI := build/va/vco_divider_phase.osdi
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all build loop whole whole-preset model-record logic test pytest signoff tables benches plots clean
+.PHONY: all build layout loop whole whole-preset model-record logic iq-search test pytest signoff tables benches plots clean
 
 all: build
 
@@ -24,7 +24,13 @@ $(OSDI): va/vco_divider_phase.va
 	mkdir -p build/va
 	openvaf $< -o $@
 
-build: $(VENV)/.stamp $(OSDI)
+build: $(VENV)/.stamp $(OSDI) layout
+
+# LAYOUT of div_iq and its extraction with the fingers merged, never committed
+layout: $(VENV)/.stamp
+	$(PY) layout/div_iq.py build/layout/div_iq.gds
+	signoff extract layout/extract.toml div_iq
+	$(PY) scripts/merge_fingers.py build/extracted/div_iq.spice build/layout/div_iq.extracted.spice
 
 # MAIN JOB: the whole loop on transistors at tt, then its results table
 whole: build
@@ -49,17 +55,32 @@ model-record: build
 logic: build
 	signoff sim signoff/sorqclk.toml logic reset
 
+# CLOSED TRIM SEARCH on transistors, once a corner, against the codes that the iq bench computes
+iq-search: build
+	signoff sim signoff/sorqclk.toml iq_search --corner tt,slow,fast --samples 2 -j 3 | tee build/iq_search.txt
+	$(PY) scripts/record_iq_search.py
+
 # TESTS: pytest, then signoff on every configuration
 test: build pytest signoff
 
 pytest: $(VENV)/.stamp
 	$(PY) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn once both are done.
 signoff: build
-	@set -e; for config in signoff/*.toml; do \
+	@mkdir -p build; rm -f build/signoff_*.status build/signoff_*.log; status=0; names=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; signoff run $$config; \
-	done
+	  name=$$(basename $$config .toml); names="$$names $$name"; \
+	  ( signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
+	done; \
+	wait; \
+	for name in $$names; do \
+	  echo "signoff run signoff/$$name.toml"; cat build/signoff_$$name.log; \
+	  code=$$(cat build/signoff_$$name.status 2>/dev/null || echo 1); \
+	  [ "$$code" = 0 ] || { echo "signoff run signoff/$$name.toml exited $$code"; status=1; }; \
+	done; \
+	exit $$status
 
 # LONGER WORK, recorded by hand
 tables: build
@@ -69,10 +90,11 @@ tables: build
 benches: build
 	$(PY) scripts/bench_table.py --corner $(CORNER)
 
-plots: $(VENV)/.stamp
+plots: $(VENV)/.stamp layout
 	$(PY) scripts/plot_tuning.py
 	$(PY) scripts/plot_lock.py
 	$(PY) scripts/plot_noise.py
+	$(PY) scripts/plot_layout.py build/layout/div_iq.gds doc/img/layout_div_iq.png
 
 clean:
 	rm -rf build

@@ -9,11 +9,13 @@ ibias_dut vdd_dut ibias_dut 50u
 ibias_next vdd ibias_next 50u
 
 * TANK MODEL
-* Each side swings around vdd behind about 150 Ohm, as the loaded tank does.
+* The VCO's swing is measured with div_iq on the tank, so the drive sets that swing at div_iq's port.
+* A resistive source of the tank's size would lose a third of it to div_iq's capacitive load, which
+* the real tank tunes out; about 15 Ohm keeps the port within 2 % of the source.
 vtank_p src_p 0 sin({vdd} 0.245 7.68e9 0 0 0)
 vtank_n src_n 0 sin({vdd} 0.245 7.68e9 0 0 180)
-xrtank_p src_p tank_p 0 rppd w=2u l=0.9u b=0
-xrtank_n src_n tank_n 0 rppd w=2u l=0.9u b=0
+xrtank_p src_p tank_p 0 rppd w=20u l=0.9u b=0
+xrtank_n src_n tank_n 0 rppd w=20u l=0.9u b=0
 
 * TRIM CODES
 vti0 trim_i0 0 0

@@ -12,7 +12,7 @@ loop settling run, transistor bias, PFD, pump and filter around the VCO and divi
 .param phase0=-2.82743
 .param tstart=40n
 .param tref0=40.445n
-.param cycles=224
+.param cycles=384
 .param tstop={tref0 + (cycles + 0.5)/240e6}
 
 * SUPPLIES

@@ -18,6 +18,10 @@ vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
 
+* The bias blocks' unused outputs have no load, and at fast the operating point met a singular
+* matrix on one of them. 1 TOhm from every node to ground changes nothing else.
+.option rshunt=1e12
+
 * PUMP WITH UP ON, FED BY ITS OWN BIAS BLOCK
 xbias_up en ivco_up idiq_up idiv1_up idiv2_up ic2c_up ipump_up vdd_ana 0 bias
 vup vctrl_up 0 {vtune}

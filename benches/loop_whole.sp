@@ -65,10 +65,14 @@ cl_dq duty_q 0 5f
 + v(xcore.xpfd.xup.net5)=0 v(xcore.xpfd.xdn.net5)=0
 
 * Damped trapezoidal steps: plain trap rings on the tank's start and stalls the step on vctrl.
+* The damping is a parameter. The whole-loop run keeps the 0.3 that its preset was made with. The
+* loop bench's runs take 0.45 at every corner, because 0.3 held the slow tank under what div_iq needs.
 .options method=trap xmu=0.3 rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
+.csparam step_damping={xmu}
 
 .control
+option xmu=$&step_damping
 run
 option numdgt=12
 wrdata loop.txt v(fb) v(ref) v(vctrl) v(xcore.xlf.vz) v(xcore.tank_p,xcore.tank_n) i(vvco) i(vdiv) i(vana) i(vdig)

@@ -5,11 +5,11 @@ sorqclk multiplies a 240 MHz reference by 32 to 7.68 GHz and hands 3.84 GHz CML 
 quarter-rate 15.36 Gb/s serializer. It is built on IHP SG13G2 with 1.2 V sg13_lv devices, rppd, rsil
 and cap_cmim, for a 1.2 V supply within 5 % and a junction range of -40 to 125 C.
 
-Every transistor figure below is from the schematic (junction areas from the kit's model, estimated
-wire loads) and names its bench and corner. Loop dynamics, jitter and cold start are from the model
-fitted to the block benches at that corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V,
-125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs). Nothing is drawn yet, so no figure
-is from an extracted layout and no area is given.
+Every transistor figure below names its bench and corner. div_iq is drawn, and every bench that
+holds it simulates its extraction (capacitance only); the other blocks are schematics with junction
+areas from the kit's model and estimated wire loads. Loop dynamics, jitter and cold start are from the
+model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V,
+125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs).
 
 Performance
 -----------
@@ -163,6 +163,49 @@ noiseless.
      - 0.616
 
 .. image:: img/phase_noise_tt.png
+
+I/Q clocks and the drawn divider
+--------------------------------
+
+The I/Q rows are judged on div_iq's extraction with its bias block and both duty detectors, at 20
+mismatch samples a corner (``iq``), and the drawn block alone without mismatch in its own
+configuration (``divider`` in ``signoff/div_iq.toml``). div_iq is driven with 0.37 V differential
+peak at its tank port, 70 % of the least VCO swing at slow, and loaded by cml_div2's input on I, the
+dummy on Q and 60 fF a side. ``doc/iq.rst`` gives the method.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - worst I-to-Q spacing error before trim, 20 samples (``iq``)
+     - at most 3 ps
+     - XX
+     - XX
+     - XX
+     - extracted div_iq, mismatch
+   * - duty of I and Q after trim, furthest from 50 % of 20 samples (``iq``)
+     - 49 to 51 % (stretch 49.5 to 50.5 %)
+     - XX
+     - XX
+     - XX
+     - extracted div_iq, mismatch
+   * - I-to-Q spacing error at 7.53 and 7.83 GHz, no mismatch (``divider``)
+     - at most 3 ps
+     - XX
+     - XX
+     - XX
+     - extracted div_iq
+
+The layout is 183.8 by 77.8 um (14301 um²) with 874 fF of wiring. DRC with the kit's deck finds no
+error, and LVS matches the schematic device for device.
+
+.. image:: img/layout_div_iq.png
+   :width: 600
 
 Registers and start-up
 ----------------------
@@ -378,5 +421,5 @@ Notes
   is 8.5 at 125 C.
 - The reference is taken as noiseless. Its noise is the chip's budget.
 - Jitter and phase noise are estimates from simulated sensitivities and device noise.
-- The I/Q spacing and duty rows under mismatch, the area and the flow's slack are not reported yet.
-  They come with the drawn div_iq and the flow.
+- Only div_iq is drawn. Its area is 14301 um² (183.8 by 77.8 um). The other blocks and the logic's
+  flow are not drawn yet, so no total area is given, and the flow's slack is not reported yet.

@@ -58,8 +58,10 @@ First review
      - The iq bench costs about 150 s a sample against 60 s planned.
      - margin risk (CI time)
      - I and Q trimmed at once, 10 decisions of 30 ns; step cost measured before any long run.
-     - step cost measured on the first decks (README, CPU table); the iq bench comes with the drawn
-       div_iq
+     - ``iq``: a sample runs short transistor runs on the extracted div_iq (code 16, codes 8 and 24,
+       both comparators' flip points) and computes the codes of the sequencer's search, about 25 CPU
+       seconds a sample; ``make iq-search`` runs the closed search once a corner and checks the
+       computed codes against it (``doc/iq_search.rst``)
 
 Second review
 -------------
@@ -182,7 +184,8 @@ eased.
      - div_iq's schematic carries ideal wire loads, which LVS refuses.
      - blocks the layout
      - A drawn block loses its wire loads and takes its extraction.
-     - the layout step (pending ``layout_div_iq``)
+     - ``signoff/div_iq.toml``: drc, lvs and pex of the drawn div_iq, whose schematic has no wire loads;
+       every bench that holds div_iq simulates its extraction
    * - R17
      - The lock runs held the vctrl monitor's clock low, though the sequencer clocks it at 120 MHz in
        lock.

@@ -231,3 +231,64 @@ Logic
   assignment a cycle in a block of its own.
 - A 600 ns bias wait let the unsettled hold clamp move the first search count by 0.29 at slow. The
   wait is 800 ns (0.15 counts).
+
+Failures of the drawn divider
+-----------------------------
+
+These came with the layout of div_iq and its extraction. Figures name their bench and corner, and
+come from the extracted layout unless said.
+
+Layout
+~~~~~~
+
+- Shapes from dividing device slots fell off the 10 nm grid. Every coordinate is snapped.
+- Via1 on the taps broke the 0.21 um via spacing, and Via1 at the outer source strips missed its
+  Metal1 end cap. Tap vias sit 0.5 um apart and the source bar runs further.
+- Single-finger gates failed the Metal1 minimum area. Their gate Metal1 is longer.
+- The NWell was first drawn around the wrong devices, and then 0.30 um from an NMOS (NW.d). It is
+  now found from each PMOS with a 0.45 um margin.
+- Latch devices stood more than 20 um from a substrate tie (LU.b). Taps sit beside the bias diode.
+- Via4 on the 1 um supply tracks lacked its Metal4 end cap (V4.c1). The track ends run further.
+- The first placement, with the tails at the centre, put 63 fF on div and q and coupled clk_p to q_p
+  ten times more than clk_n. Latch pairs at the axis, tails outside them and a shielded clock pair
+  brought it to 35 to 46 fF, with equal couplings.
+
+Divider at slow
+~~~~~~~~~~~~~~~
+
+- With its wiring extracted, div_iq stopped dividing at slow. The latch outputs carry 35 to 46 fF of
+  wiring against the 5 fF estimated, and with the next divider's input on div the latches settled to
+  a 10 mV standstill at 7.68 GHz (``div_iq_range``, slow). The same netlist with its capacitors
+  removed divided with 0.37 V, and halving only the div and q capacitance brought most of it back, so
+  the wiring on the latch outputs was the cause. Lower load resistance alone, weaker cross pairs or
+  a narrower bias diode did not help. The latch tails were widened from 26 to 60 times the diode and
+  the loads brought from 445 to 314 Ohm, so the latches carry more current into the same wiring.
+- The block bench drove the tank port from a sine source behind about 150 Ohm. div_iq's input is
+  capacitive, so its port saw only 0.11 to 0.15 V of the 0.185 V a side that the source gave, while
+  the VCO's swing is measured with div_iq on the tank, where the tank tunes that load out. The
+  source is now about 15 Ohm, so the port carries the swing that the VCO bench measures.
+- Magic writes every finger as a MOSFET of its own. The extracted div_iq then had 2483 equations
+  against 817 for the schematic, cost about seven times as much a time step, and read the clock swing
+  about 10 % low against the kit's multi-finger model (0.20 against 0.23 V at slow). Its vco_tuning
+  run alone took over 20 CPU minutes a corner. ``scripts/merge_fingers.py`` merges the fingers of each
+  device back with their summed widths, junction areas and perimeters and keeps every capacitor, and
+  the configurations simulate that netlist.
+- The wider latch tails load the tank through the clock couplers. Every band fell by about 3.2 % and
+  Kvco by about 8 %, so range_high missed at slow (7.73 GHz), the least bandwidth fell to 2.35 MHz and
+  the least phase margin to 54.2 degrees (``model``). The tank's fixed capacitor was cut from 0.27 to
+  0.23 pF, which put the bands and Kvco back (8.04 GHz, 2.51 MHz, 55.06 degrees).
+
+Loop runs with the drawn divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The whole loop's pre-run looked for the first fb edge within 3.5 ns. With the drawn divider the
+  chain starts later (first valid fb 4.7 ns at tt in ``model``), so the pre-run now lasts 6.5 ns.
+- The loop bench's VCO runs at slow gave no fb edge. The damped trapezoidal steps (xmu 0.3) held
+  the slow tank at 0.21 to 0.29 V differential peak, where plain steps give 0.68 to 0.78 V, and
+  div_iq does not divide there. The loop bench's transistor runs now use 0.45. The whole-loop run at
+  tt keeps 0.3, which its preset was made with.
+- ``loop_parts`` stopped at fast on a singular matrix at an unloaded bias output. It has rshunt
+  like the other decks.
+- The iq bench's divider fell into free-running near 5.7 GHz at fast when its latches started
+  balanced to save settling time. The start is the 1.0 / 0.9 V imbalance of ``div_iq_range`` again,
+  and every measurement window is checked to run at half the input frequency within 0.5 %.

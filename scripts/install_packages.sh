@@ -13,7 +13,7 @@ if [ -n "$missing" ]; then
 fi
 
 # TOOLS OF THE CHIP MACHINE: installed with the image, so a missing one stops the build here
-for tool in ngspice openvaf signoff iverilog vvp; do
+for tool in ngspice openvaf signoff iverilog vvp klayout; do
   command -v "$tool" >/dev/null || { echo "$tool is not installed on this machine" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }

@@ -33,7 +33,9 @@ CLOCK_START = 40e-9
 START_LAG = 160e-12
 REF_PATH_GUESS = 105e-12
 TSPC_DELAY_GUESS = 190e-12
-SETTLE_CYCLES = 224
+# The run starts from the hold clamp, up to 80 mV from the lock point (slow, band 5), and the slowest
+# pole (about 40 cycles) needs about 270 cycles to leave under half the limit of drift in the window.
+SETTLE_CYCLES = 384
 WINDOW_CYCLES = 64
 FINAL_CYCLES = 16
 SETTLED_PS = 1.0
@@ -43,6 +45,7 @@ SETTLE_COLUMNS = ["ref", "fb", "refs", "vctrl", "vz", "up", "c480", "dummy"]
 TEN_CYCLES = 10
 TEN_STEP = 50e-12
 PRE_RUN = 9e-9
+STEP_DAMPING = 0.45  # xmu of the transistor runs, as in loop_vco.sp
 
 
 class LoopError(RuntimeError):
@@ -361,14 +364,14 @@ def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, sta
     tstop = fb_first + TEN_CYCLES * T_REF + 0.25e-9
     t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
-                             tmax=whole.MAX_STEP, refon=1, holdon=0)
+                             tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=STEP_DAMPING)
     return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp), cpu=cpu)
 
 
 def first_fb_edge(corner, band, vpreset, vzpreset):
     t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, "pre", timeout=3600,
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=1e-6, tstop=PRE_RUN,
-                             tmax=whole.MAX_STEP, refon=0, holdon=0)
+                             tmax=whole.MAX_STEP, refon=0, holdon=0, xmu=STEP_DAMPING)
     edges = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
     if edges.size == 0:
         raise LoopError(f"pre: fb has no rising edge in {PRE_RUN * 1e9:.1f} ns")

@@ -239,3 +239,77 @@ def worst(values, key=abs):
     array = _array("values", flat)
     scores = [_number("key of a value", key(value)) for value in array]
     return float(array[int(np.argmax(scores))])
+
+
+# WHOLE PERIODS
+
+def _edges_in(t, v, level, edge, window):
+    t_start, t_stop = _window(t, *window)
+    edges = crossings(t, v, level, edge)
+    return edges[(edges >= t_start) & (edges <= t_stop)]
+
+
+def _check_window(window):
+    if window is None or isinstance(window, str) or len(window) != 2:
+        raise ValueError(f"window must be (t_start, t_stop), not {window!r}")
+    return window
+
+
+def period_mean(t, v, window, level=0.0):
+    """Mean of v over the whole periods between its first and last rising crossing in the window."""
+    t, v = _signal(t, v)
+    level = _number("level", level)
+    rises = _edges_in(t, v, level, "rise", _check_window(window))
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising crossings of {level:g} in the window, needs 2")
+    inside = (t > rises[0]) & (t < rises[-1])
+    times = np.concatenate([[rises[0]], t[inside], [rises[-1]]])
+    values = np.concatenate([[np.interp(rises[0], t, v)], v[inside], [np.interp(rises[-1], t, v)]])
+    area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
+    return float(area / (rises[-1] - rises[0]))
+
+
+def iq_spacing(t, v_i, v_q, period, window, level=0.0):
+    """Rising and falling I-to-Q spacing errors, (rise, fall), each a mean over the whole periods.
+
+    For every I edge of a whole period in the window, the next Q edge of the same direction must
+    come before the next I edge of that direction; its delay minus a quarter period is averaged.
+    Q lagging I by a quarter period gives 0 and a swapped pair about half a period.
+    """
+    t, v_i = _signal(t, v_i)
+    _, v_q = _signal(t, v_q)
+    period = _number("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period:g}")
+    window = _check_window(window)
+    errors = []
+    for edge in ("rise", "fall"):
+        edges_i = _edges_in(t, v_i, level, edge, window)
+        edges_q = crossings(t, v_q, level, edge)
+        if edges_i.size < 2:
+            raise ValueError(f"{edges_i.size} I {edge} crossings in the window, needs 2")
+        starts = edges_i[:-1]
+        following = np.searchsorted(edges_q, starts, side="right")
+        if np.any(following >= edges_q.size):
+            raise ValueError(f"an I {edge} edge has no Q {edge} edge after it")
+        delays = edges_q[following] - starts
+        if np.any(delays >= np.diff(edges_i)):
+            raise ValueError(f"a whole period holds no Q {edge} edge")
+        errors.append(float(np.mean(delays) - period / 4))
+    return tuple(errors)
+
+
+def check_division(t, v, period, window, name="output", tolerance=0.005, level=0.0):
+    """Fail unless v runs at 1/period within the tolerance over the window.
+
+    A divider that has fallen out of lock runs free at its own rate, and its spacing and duty
+    would otherwise pass for figures.
+    """
+    period = _number("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period:g}")
+    rate = frequency(t, v, level, *_check_window(window))
+    if abs(rate * period - 1) > tolerance:
+        raise ValueError(f"{name} runs at {rate / 1e9:.4g} GHz, not {1 / period / 1e9:.4g} GHz: "
+                         "the divider does not divide")
+    return rate

@@ -30,9 +30,10 @@ PLAN = dict(icp=200e-6, r=8.8e3, cz=19e-12, cp=0.95e-12, kvco_hz_per_v=450e6, di
 
 # TIMING
 REF_PATH_DELAY = 82e-12  # reference source to PFD, through the bench's kit buffer
-PRE_RUN = 3.5e-9
+PRE_RUN = 6.5e-9
 VCO_START = 0.5e-9
 MAX_STEP = 1 / F_TARGET / 30
+STEP_DAMPING = 0.3   # xmu of the whole-loop run and its preset
 COLUMNS = ["fb", "ref", "vctrl", "vz", "tank", "i_vco", "i_div", "i_ana", "i_dig"]
 
 
@@ -75,6 +76,7 @@ def load_preset(path=PRESET):
 def run(header, netlist, workdir, name, timeout=5 * 3600, **params):
     """One run of the whole-loop deck with the core; returns its columns and CPU time."""
     folder = Path(workdir) / name
+    params.setdefault("xmu", STEP_DAMPING)
     _, cpu = spice.run_deck(DECK, header, netlist + f"\n.include {CORE}\n", folder, params=params, timeout=timeout)
     t, columns = measure.read_wrdata(folder / "loop.txt", COLUMNS)
     return t, columns, cpu

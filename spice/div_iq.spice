@@ -12,26 +12,26 @@ xrbp clk_p ibias vss rppd w=0.5u l=10u b=0 ; 5.3 kOhm, corner near 60 MHz, light
 xrbn clk_n ibias vss rppd w=0.5u l=10u b=0 ; 5.3 kOhm, corner near 60 MHz, light on the tank
 
 * MASTER LATCH (I)
-* The clock devices are the latch tails. They mirror the diode at 26:1 with no current source below them,
+* The clock devices are the latch tails. They mirror the diode at 60:1 with no current source below them,
 * so the stack fits at 1.14 V and 125 C.
-xmct mtrack clk_p vss vss sg13_lv_nmos w=35.1u l=0.13u ng=26 ; 26x diode, 1.9 mA per latch when clocked at tt
-xmch mhold clk_n vss vss sg13_lv_nmos w=35.1u l=0.13u ng=26 ; 26x diode, 1.9 mA per latch when clocked at tt
+xmct mtrack clk_p vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; 60x diode, drawn as two halves; current for the drawn wiring at slow
+xmch mhold clk_n vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; 60x diode, drawn as two halves; current for the drawn wiring at slow
 xmd1 div_n q_n mtrack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; gm/ID 10 at rest, tracks 8.4 GHz at slow
 xmd2 div_p q_p mtrack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; gm/ID 10 at rest, tracks 8.4 GHz at slow
 xmx1 div_n div_p mhold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm*R above 1 at slow for regeneration
 xmx2 div_p div_n mhold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm*R above 1 at slow for regeneration
-xmrp vdd div_p vss rppd w=2.2u l=3.5u b=0 ; 445 Ohm, self-oscillates near 4.2 GHz at tt
-xmrn vdd div_n vss rppd w=2.2u l=3.5u b=0 ; 445 Ohm, self-oscillates near 4.2 GHz at tt
+xmrp vdd div_p vss rppd w=2.2u l=2.4u b=0 ; 314 Ohm, keeps RC short with 35 to 45 fF of drawn wiring
+xmrn vdd div_n vss rppd w=2.2u l=2.4u b=0 ; 314 Ohm, keeps RC short with 35 to 45 fF of drawn wiring
 
 * SLAVE LATCH (Q)
-xsct strack clk_n vss vss sg13_lv_nmos w=35.1u l=0.13u ng=26 ; as master
-xsch shold clk_p vss vss sg13_lv_nmos w=35.1u l=0.13u ng=26 ; as master
+xsct strack clk_n vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; as master
+xsch shold clk_p vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; as master
 xsd1 q_n div_p strack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; as master
 xsd2 q_p div_n strack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; as master
 xsx1 q_n q_p shold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; as master
 xsx2 q_p q_n shold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; as master
-xsrp vdd q_p vss rppd w=2.2u l=3.5u b=0 ; as master
-xsrn vdd q_n vss rppd w=2.2u l=3.5u b=0 ; as master
+xsrp vdd q_p vss rppd w=2.2u l=2.4u b=0 ; as master
+xsrn vdd q_n vss rppd w=2.2u l=2.4u b=0 ; as master
 
 * DUMMY DIVIDER INPUT ON Q
 * A copy of the cml_div2 clock input. One gate per side stands for its two clock devices; with no drain
@@ -97,15 +97,4 @@ xdq4w clk_q_n trim_q4_b trim_q4_s vss sg13_lv_nmos w=8u l=0.13u ng=4 ; as I
 xdq4n trim_q4_b trim_q4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as I
 xdq4p trim_q4_b trim_q4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as I
 
-* WIRING
-cw_clk_p clk_p vss 5f ; wire estimate
-cw_clk_n clk_n vss 5f ; wire estimate
-cw_div_p div_p vss 5f ; wire estimate
-cw_div_n div_n vss 5f ; wire estimate
-cw_q_p q_p vss 5f ; wire estimate
-cw_q_n q_n vss 5f ; wire estimate
-cw_clk_i_p clk_i_p vss 5f ; wire estimate
-cw_clk_i_n clk_i_n vss 5f ; wire estimate
-cw_clk_q_p clk_q_p vss 5f ; wire estimate
-cw_clk_q_n clk_q_n vss 5f ; wire estimate
 .ends div_iq

@@ -79,5 +79,5 @@ xrpull2_n plate2_n band2 vss rppd w=0.5u l=150u b=0                     ; 77 kOh
 xswitch2 plate2_p switch2 plate2_n vss sg13_lv_nmos w=96u l=0.13u ng=40 ; Q 35 when closed, 2.4 um fingers
 
 * FIXED CAPACITANCE
-xcfix tank_p tank_n cap_cmim w=13.26u l=13.26u                          ; 0.27 pF, puts 7.68 GHz between bands 3 and 4 with div_iq
+xcfix tank_p tank_n cap_cmim w=12.34u l=12.34u                          ; 0.23 pF, puts 7.68 GHz between bands 3 and 4 with the drawn div_iq
 .ends vco

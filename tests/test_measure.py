@@ -337,3 +337,100 @@ def test_set_params_refuses_a_missing_or_repeated_name():
         spice.set_params(body, {"tstop": 1e-9})
     with pytest.raises(ValueError):
         spice.set_params(body + ".param band=3\n", {"band": 2})
+
+
+# WHOLE PERIODS AND I/Q PAIRS
+
+OUTPUT = 2 * PERIOD
+
+
+def pair(t, delay_q, duty_i=0.5, duty_q=0.5):
+    """Differential I and Q outputs around 0, I rising at 20 ps plus whole periods."""
+    v_i = square(t, OUTPUT, duty_i, delay=20e-12) - 0.6
+    v_q = square(t, OUTPUT, duty_q, delay=20e-12 + delay_q) - 0.6
+    return v_i, v_q
+
+
+def test_period_mean_of_a_quarter_duty_square():
+    t = uneven_time(3e-9, 0.5e-12)
+    v = square(t, OUTPUT, 0.25, delay=10e-12)
+    assert measure.period_mean(t, v, (0.1e-9, 2.9e-9), level=0.6) == pytest.approx(0.3, abs=2e-3)
+    assert measure.period_mean(t, v - 0.6, (0.1e-9, 2.9e-9)) == pytest.approx(-0.3, abs=2e-3)
+
+
+def test_iq_spacing_quarter_period_and_skew():
+    t = uneven_time(3e-9, 0.5e-12)
+    rise, fall = measure.iq_spacing(t, *pair(t, OUTPUT / 4), OUTPUT, (0.1e-9, 2.9e-9))
+    assert rise == pytest.approx(0, abs=0.05e-12)
+    assert fall == pytest.approx(0, abs=0.05e-12)
+    rise, fall = measure.iq_spacing(t, *pair(t, OUTPUT / 4 + 3e-12), OUTPUT, (0.1e-9, 2.9e-9))
+    assert rise == pytest.approx(3e-12, abs=0.05e-12)
+    assert fall == pytest.approx(3e-12, abs=0.05e-12)
+    rise, fall = measure.iq_spacing(t, *pair(t, OUTPUT / 4 - 2e-12), OUTPUT, (0.1e-9, 2.9e-9))
+    assert rise == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+def test_iq_spacing_tells_rising_from_falling():
+    t = uneven_time(3e-9, 0.5e-12)
+    rise, fall = measure.iq_spacing(t, *pair(t, OUTPUT / 4, duty_q=0.52), OUTPUT, (0.1e-9, 2.9e-9))
+    assert rise == pytest.approx(0, abs=0.05e-12)
+    assert fall == pytest.approx(0.02 * OUTPUT, abs=0.05e-12)
+    rise, fall = measure.iq_spacing(t, *pair(t, OUTPUT / 4, duty_i=0.52), OUTPUT, (0.1e-9, 2.9e-9))
+    assert rise == pytest.approx(0, abs=0.05e-12)
+    assert fall == pytest.approx(-0.02 * OUTPUT, abs=0.05e-12)
+
+
+def test_iq_spacing_catches_a_swapped_pair():
+    t = uneven_time(3e-9, 0.5e-12)
+    v_i, v_q = pair(t, OUTPUT / 4)
+    rise, fall = measure.iq_spacing(t, v_q, v_i, OUTPUT, (0.2e-9, 2.9e-9))
+    assert rise == pytest.approx(OUTPUT / 2, abs=0.05e-12)
+    assert fall == pytest.approx(OUTPUT / 2, abs=0.05e-12)
+    inverted, _ = measure.iq_spacing(t, v_i, -v_q, OUTPUT, (0.2e-9, 2.9e-9))
+    assert inverted == pytest.approx(OUTPUT / 2, abs=0.05e-12)
+
+
+def test_iq_spacing_bad_input():
+    t = uneven_time(3e-9, 0.5e-12)
+    v_i, v_q = pair(t, OUTPUT / 4)
+    window = (0.1e-9, 2.9e-9)
+    with pytest.raises(ValueError):
+        measure.iq_spacing(t, v_i, np.zeros_like(v_q) - 0.6, OUTPUT, window)
+    with pytest.raises(ValueError):
+        measure.iq_spacing(t, v_i, v_q, OUTPUT, (0.1e-9, 0.3e-9))
+    with pytest.raises(ValueError):
+        measure.iq_spacing(t, v_i, v_q, 0.0, window)
+    with pytest.raises(ValueError):
+        measure.iq_spacing(t, v_i, v_q, OUTPUT, None)
+    with pytest.raises(ValueError):
+        measure.iq_spacing(t, v_i, v_q, OUTPUT, (0.1e-9, 5e-9))
+    with pytest.raises(ValueError):
+        measure.iq_spacing(t, v_i, v_q[:-1], OUTPUT, window)
+    broken = v_q.copy()
+    broken[len(broken) // 2] = math.nan
+    with pytest.raises(ValueError):
+        measure.iq_spacing(t, v_i, broken, OUTPUT, window)
+    with pytest.raises(ValueError):
+        measure.period_mean(t, broken, window)
+    with pytest.raises(ValueError):
+        measure.period_mean(t, v_i, (0.1e-9, 0.3e-9))
+
+
+def test_iq_outputs_with_a_missing_column():
+    names = ["v(clk_i_p)", "v(clk_i_n)", "v(clk_q_p)", "v(clk_q_n)"]
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "iq_missing_column.txt", names)
+
+
+def test_check_division_refuses_a_free_running_output():
+    t = uneven_time(3e-9, 0.5e-12)
+    divided = square(t, OUTPUT, 0.5, delay=10e-12) - 0.6
+    assert measure.check_division(t, divided, OUTPUT, (0.1e-9, 2.9e-9)) == pytest.approx(1 / OUTPUT, rel=1e-4)
+    free = square(t, 1 / 5.74e9, 0.5, delay=10e-12) - 0.6
+    with pytest.raises(ValueError):
+        measure.check_division(t, free, OUTPUT, (0.1e-9, 2.9e-9))
+    slightly_off = square(t, OUTPUT * 1.01, 0.5, delay=10e-12) - 0.6
+    with pytest.raises(ValueError):
+        measure.check_division(t, slightly_off, OUTPUT, (0.1e-9, 2.9e-9))
+    with pytest.raises(ValueError):
+        measure.check_division(t, divided, 0.0, (0.1e-9, 2.9e-9))

@@ -1,6 +1,6 @@
 # sorqclk
 
-sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 15.36 Gb/s serializer, on IHP SG13G2 1.2 V CMOS. A 240 MHz reference is multiplied by 32. Everything after the VCO down to 960 MHz is current-mode logic, so the 3.84 GHz I/Q clocks come from one master-slave CML divide-by-2 clocked straight from the tank. The circuits are hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim, sized from gm/ID tables that the project generates with ngspice.
+sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 15.36 Gb/s serializer, on IHP SG13G2 1.2 V CMOS. A 240 MHz reference is multiplied by 32. Everything after the VCO down to 960 MHz is current-mode logic, so the 3.84 GHz I/Q clocks come from one master-slave CML divide-by-2 clocked straight from the tank. The circuits are hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim, sized from gm/ID tables that the project generates with ngspice. div_iq, the divider that makes the I/Q edges, is drawn by a short gdstk script on the kit's PCells, and every bench that holds it simulates its extraction.
 
 ```
            +-----+ up  +--------+ vctrl +------------------+ 7.68G +-----------------+ I,Q 3.84G +-----------------+
@@ -17,7 +17,7 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. Nothing is drawn yet, so every transistor figure is from the schematic, with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` inside `.ci/run` on a clean clone of commit 75f68df (CI below), which ended `SIGNOFF OPEN`.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` inside `.ci/run` on a clean clone of commit 75f68df (CI below), which ended `SIGNOFF OPEN`.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
@@ -48,6 +48,14 @@ The bandwidth and phase-margin rows hold with little margin (0.8 % on the least 
 ![phase noise by source](doc/img/phase_noise_tt.png)
 
 The datasheet (`doc/datasheet.rst`) gives every figure at each corner, the register map and the start-up sequence. The model and how to run it are in `doc/model.rst`, the jitter estimate in `doc/jitter.rst` and the logic in `doc/logic.rst`. What is open stands with its reason in `signoff/pending`. Design failures met on the way are in `doc/failures.rst`, and the reviews of the plan are in `doc/design_review.rst`.
+
+## Layout of div_iq
+
+div_iq is the one drawn block: the master-slave CML divide-by-2, its I and Q buffers with their trim DACs and the dummy of the next divider's input on Q. `layout/div_iq.py` places the kit's PCells (exported through KLayout by `layout/pcells.py`) in rows mirrored about the I/Q axis and wires them with rectangles in gdstk. Each latch tail is split into halves, placed track, hold, hold, track, so both clocks reach both latches over equal lengths, and the clock pair runs between a vss and a vdd track. `make layout` writes the GDS under `build/layout`, which is never committed.
+
+signoff judges the drawn block in its own configuration, `signoff/div_iq.toml`: DRC with the kit's deck (0 errors), LVS against `spice/div_iq.spice` (which has no wire loads), and its one row, `iq_spacing_drawn`, on the extraction. The block is 183.8 by 77.8 um (14301 um²) with 874 fF of wiring. Magic writes every finger as a MOSFET of its own, which made a run of div_iq about seven times slower per time step and read the clock swing about 10 % low against the kit's multi-finger model. `scripts/merge_fingers.py` merges each device's fingers back (summed widths, junction areas and perimeters, every capacitor kept), and both configurations simulate that netlist (`extracted`, which signoff matches against the schematic and checks for Magic's capacitance).
+
+![div_iq layout](doc/img/layout_div_iq.png)
 
 ## CPU and CI time
 
@@ -86,6 +94,7 @@ The project needs `signoff`, the sign-off tool installed on the chip machines. I
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, and the top netlist `sorqclk_core` that wires them |
+| `layout/` | the gdstk script of div_iq, its PCell export and the extraction configuration that feeds the finger merge |
 | `benches/` | block benches, the decks of the command benches and the whole loop's preset, plain ngspice decks |
 | `va/` | the Verilog-A phase model of VCO and dividers for the settling runs |
 | `rtl/` | sequencer, APB registers and fb counter in SystemVerilog |
