@@ -28,9 +28,7 @@ build: $(VENV)/.stamp $(OSDI) layout
 
 # LAYOUT of div_iq and its extraction with the fingers merged, never committed
 layout: $(VENV)/.stamp
-	$(PY) layout/div_iq.py build/layout/div_iq.gds
-	signoff extract layout/extract.toml div_iq
-	$(PY) scripts/merge_fingers.py build/extracted/div_iq.spice build/layout/div_iq.extracted.spice
+	bash layout/build.sh $(PY)
 
 # MAIN JOB: the whole loop on transistors at tt, then its results table
 whole: build

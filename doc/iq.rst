@@ -86,6 +86,16 @@ they name. A sample costs about 25 CPU seconds on the extracted div_iq (``iq`` a
 Magic's own netlist, with every finger a MOSFET of its own, cost about seven times as much a time point,
 which is why the benches run the merged one.
 
+``make iq-search`` ran the closed search at every corner, two samples each, on the extracted div_iq
+(``doc/iq_search.rst``, 1000 to 1300 CPU seconds a search). The kept codes computed from the short runs
+are equal to the closed ones or up to two codes above them, and two samples are two codes apart on I,
+so the record script fails its one-code check and the miss stands in ``signoff/pending``. The duty at the closed codes is
+49.90 to 50.78 %, and at the computed ones 49.72 to 50.16 %, so both hold the duty row, but the
+stretch row holds only for the computed codes. The forced-node flip points read the comparators'
+offset larger than the running detectors show (straight and swapped codes 2 / 30 computed against
+8 / 22 closed at slow), which points at what the forced nodes leave out: the swap switches, the
+filters and the kickback into the averaging capacitors.
+
 Bench ``divider``
 -----------------
 
