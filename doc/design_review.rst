@@ -52,8 +52,9 @@ First review
      - A 2 mA tail gives 0.40 V differential peak, too little for div_iq at the span's ends.
      - margin risk
      - Tail 4 mA; div_iq sized for 70 % of the swing measured at slow.
-     - ``benches/vco_tuning.sp`` prints the swing per band; ``benches/div_iq_range.sp`` divides over
-       the VCO span with 70 % of that swing
+     - ``benches/vco_tuning.sp`` prints the swing per band with the extracted div_iq on the tank;
+       ``benches/div_iq_range.sp`` divides over the VCO span with 70 % of that swing at div_iq's port,
+       on the extraction; the row ``iq_spacing_drawn`` runs the drawn block at 7.53 and 7.83 GHz
    * - R7
      - The iq bench costs about 150 s a sample against 60 s planned.
      - margin risk (CI time)

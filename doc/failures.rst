@@ -292,3 +292,7 @@ Loop runs with the drawn divider
 - The iq bench's divider fell into free-running near 5.7 GHz at fast when its latches started
   balanced to save settling time. The start is the 1.0 / 0.9 V imbalance of ``div_iq_range`` again,
   and every measurement window is checked to run at half the input frequency within 0.5 %.
+- The 60:1 tails and 314 Ohm loads were chosen on Magic's finger-by-finger netlist. On the merged
+  netlist the latches run faster, and at slow div_iq divides only from 7.68 to 9.5 GHz with 0.37 V
+  at its port (``div_iq_range`` inside ``model``), short of the VCO's lower bands at slow. It is
+  listed in ``signoff/pending`` and needs sizing again on the merged netlist.

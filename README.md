@@ -83,11 +83,11 @@ Two commands do all the set-up on a fresh machine with the chip tools (ngspice, 
 | `make whole` | builds the Python environment and the phase model, runs the whole loop on transistors at tt through signoff, and prints its results table |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in `signoff/` |
 
-Longer work is in make targets whose results are recorded: `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`.
+`make layout` draws div_iq and extracts it (part of every build). Longer work is in make targets whose results are recorded: `make iq-search` (the closed transistor trim search, two samples a corner, recorded in `doc/iq_search.rst`), `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`; the table in `doc/benches_tt.md` was recorded before div_iq was drawn), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the chip machines. It judges the figures that the benches print against the specification's table, which is copied unchanged into `signoff/sorqclk.limits.toml`, and plants the faults of `signoff/sorqclk.toml` (a swapped pair of band capacitors, caught by band_overlap, and an fb activity toggle on every edge, caught by the logic bench). Only its last line `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`: the rows that are met must hold, and every other row, part and planted fault of the specification stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off tool installed on the chip machines. It judges the figures that the benches print against the specification's tables, which are copied unchanged into `signoff/sorqclk.limits.toml` and `signoff/div_iq.limits.toml`, and plants the project's faults. `signoff/sorqclk.toml` judges the whole PLL and plants a swapped pair of band capacitors (caught by band_overlap) and an fb activity toggle on every edge (caught by the logic bench). `signoff/div_iq.toml` judges the drawn div_iq alone (DRC, LVS, extraction and `iq_spacing_drawn`) and plants a latch tail wired to the wrong clock in the layout (caught by LVS) and a trim switch driven by the wrong polarity in schematic and layout alike (caught by `iq_spacing_drawn`). `make test` runs both configurations side by side. Only the last line `SIGNOFF PASS` of each is signed off. What is not met or not built stands in `signoff/pending` with its reason, and a run with open items ends `SIGNOFF OPEN`.
 
 ## Layout of the repository
 
