@@ -28,87 +28,87 @@ time with ``signoff sim``), at the corner named in its column.
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 4.66 ppm
+     - 4.70 ppm
      - 
      - 
-     - schematic, whole loop
+     - schematic with div_iq extracted, whole loop
    * - supply power in lock (``whole``)
      - at most 50 mW
-     - 22.4 mW
+     - 25.2 mW
      - 
      - 
-     - schematic, whole loop
+     - schematic with div_iq extracted, whole loop
    * - frequency error of the settling run (``loop``)
      - at most 10 ppm
-     - 4.49 ppm
-     - 0.12 ppm
-     - 0.72 ppm
+     - 0.04 ppm
+     - 0.27 ppm
+     - 0.07 ppm
      - schematic with the phase model
    * - static phase error of the settling run (``loop``)
      - 
-     - -3.6 ps
-     - -6.3 ps
-     - -3.8 ps
+     - -5.7 ps
+     - -3.5 ps
+     - -3.1 ps
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
+     - 0.230
      - 32
      - 32
      - 32
-     - 32
-     - schematic
+     - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 33.9 fC
-     - 54.2 fC
-     - 28.9 fC
-     - schematic
+     - 24.9 fC
+     - 31.9 fC
+     - 20.2 fC
+     - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 5.9 %
-     - 5.4 %
-     - 7.9 %
+     - 9.2 %
+     - 13.4 %
+     - 4.1 %
      - model and schematic
    * - range over 0.35 to 0.80 V (``model``)
      - covers 7.53 to 7.83 GHz
-     - 7.225 to 8.184 GHz
-     - 6.998 to 8.033 GHz
-     - 7.398 to 8.279 GHz
-     - schematic
+     - 7.217 to 8.169 GHz
+     - 7.004 to 8.036 GHz
+     - 7.379 to 8.251 GHz
+     - schematic, extracted div_iq
    * - least band overlap (``model``)
      - at least 20 %
-     - 107.5 %
-     - 96.5 %
-     - 113.4 %
-     - schematic
+     - 107.8 %
+     - 96.8 %
+     - 113.7 %
+     - schematic, extracted div_iq
    * - least and greatest bandwidth (``model``)
      - 2.5 to 7.5 MHz
-     - 2.76 to 5.04 MHz
-     - 2.52 to 4.94 MHz
-     - 2.57 to 5.00 MHz
+     - 2.75 to 5.01 MHz
+     - 2.51 to 4.92 MHz
+     - 2.55 to 4.94 MHz
      - model
    * - least phase margin (``model``)
      - at least 55 degrees
-     - 57.9
-     - 57.7
-     - 55.2
+     - 58.1
+     - 57.8
+     - 55.06
      - model
    * - integrated jitter, 10 kHz to 100 MHz at I/Q (``model``)
      - at most 1.5 ps (stretch 1.2)
      - 0.62 ps
-     - 0.76 ps
-     - 0.62 ps
+     - 0.75 ps
+     - 0.64 ps
      - model, estimate
    * - reference spur at 240 MHz (``model``)
      - at most -45 dBc
-     - -53.2 dBc
+     - -52.7 dBc
      - -50.4 dBc
-     - -54.2 dBc
+     - -53.8 dBc
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
-     - -79.6 dBc
-     - -78.5 dBc
-     - -74.5 dBc
+     - -78.9 dBc
+     - -78.7 dBc
+     - -73.3 dBc
      - schematic with the VCO gain
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
@@ -119,7 +119,7 @@ time with ``signoff sim``), at the corner named in its column.
 
 The least bandwidth falls at pump code 0 in band 0 (0.80 V at slow, 0.35 V at fast), and so does the
 least phase margin at fast, where the crossover comes close to the filter's zero. At tt and slow the
-least margin is at code 3 in band 7. Both rows hold with little margin (0.8 % and 0.2 degrees).
+least margin is at code 3 in band 7. Both rows hold with little margin (0.5 % and 0.06 degrees).
 
 Jitter by source
 ----------------
@@ -138,29 +138,29 @@ noiseless.
      - slow
      - fast
    * - charge pump, gated by the PFD
-     - 0.567
+     - 0.568
      - 0.722
-     - 0.440
+     - 0.444
    * - filter resistor
-     - 0.081
+     - 0.082
      - 0.108
-     - 0.062
+     - 0.063
    * - VCO
      - 0.217
      - 0.067
      - 0.425
    * - divider chain
-     - 0.072
-     - 0.187
+     - 0.071
+     - 0.157
      - 0.044
    * - output buffers
-     - 0.013
-     - 0.077
-     - 0.007
+     - 0.012
+     - 0.024
+     - 0.006
    * - total
-     - 0.617
-     - 0.761
-     - 0.616
+     - 0.623
+     - 0.750
+     - 0.641
 
 .. image:: img/phase_noise_tt.png
 
@@ -184,22 +184,27 @@ dummy on Q and 60 fF a side. ``doc/iq.rst`` gives the method.
      - Source
    * - worst I-to-Q spacing error before trim, 20 samples (``iq``)
      - at most 3 ps
-     - XX
-     - XX
-     - XX
+     - 2.10 ps
+     - 3.33 ps (missed, pending)
+     - 2.56 ps
      - extracted div_iq, mismatch
    * - duty of I and Q after trim, furthest from 50 % of 20 samples (``iq``)
      - 49 to 51 % (stretch 49.5 to 50.5 %)
-     - XX
-     - XX
-     - XX
+     - 49.74 %
+     - 48.00 % (missed, pending)
+     - 49.63 %
      - extracted div_iq, mismatch
    * - I-to-Q spacing error at 7.53 and 7.83 GHz, no mismatch (``divider``)
      - at most 3 ps
-     - XX
-     - XX
-     - XX
+     - 0.87 ps
+     - 0.67 ps
+     - 1.06 ps
      - extracted div_iq
+
+At slow, sample 17 misses both rows: its Q buffer sits 16.5 mV off balance, which gives 48.1 % duty
+and 3.33 ps of spacing error before trim, and its Q detector flips 65 mV off balance, so the straight
+search rails at code 0 and the kept code leaves 48.0 %. Sample 11 ends at 51.08 %. Both rows stand in
+``signoff/pending`` with their causes. The duty step is 0.21 to 0.40 % a code.
 
 The layout is 183.8 by 77.8 um (14301 um²) with 874 fF of wiring. DRC with the kit's deck finds no
 error, and LVS matches the schematic device for device.
@@ -332,39 +337,39 @@ Blocks
      - 14.3
    * - vco (``vco_tuning`` in ``model``)
      - least reach from mid-rail inside 1/3 to 2/3 vdd
-     - 92 %
+     - 93 %
      - 84 %
      - 102 %
    * - vco (``vco_tuning`` in ``model``)
      - Kvco at the compliance ends, MHz/V
-     - 380 to 522
-     - 401 to 541
-     - 323 to 542
+     - 378 to 520
+     - 400 to 539
+     - 319 to 540
    * - vco (``vco_tuning`` in ``model``)
      - differential peak swing, V
-     - 0.85 to 0.99
+     - 0.84 to 0.99
      - 0.53 to 0.73
-     - 1.10 to 1.21
-   * - div_iq (``div_iq_range``)
-     - divides 7.0 to 8.4 GHz at 0.37 V, 70 % of the least slow swing
-     - yes
-     - yes
-     - yes
-   * - div_iq (``div_iq_range``)
-     - least input that divides over 7.24 to 8.14 GHz
-     - 69 mV
-     - 179 mV
-     - 52 mV
-   * - div_iq (``div_iq_range``)
-     - I/Q spacing error over 7.0 to 8.4 GHz, no mismatch
-     - -0.13 to 0.26 ps
-     - 0.30 to 0.58 ps
-     - -0.36 to 0.02 ps
-   * - div_iq (``div_iq_range``)
+     - 1.09 to 1.21
+   * - div_iq (``div_iq_range`` in ``model``, extracted)
+     - divided range at 0.37 V at its port, 70 % of the least slow swing
+     - 6 to 12 GHz
+     - 7.68 to 9.5 GHz
+     - 6 to 12 GHz
+   * - div_iq (``div_iq_range`` in ``model``, extracted)
+     - least input that divides at 7.24 / 7.68 / 8.14 GHz
+     - 249 / 208 / 179 mV
+     - none / 364 / 312 mV
+     - 202 / 168 / 139 mV
+   * - div_iq (``div_iq_range`` in ``model``, extracted)
+     - I/Q spacing error over the divided range, no mismatch
+     - 0.39 to 0.57 ps
+     - 0.24 to 0.32 ps
+     - 0.69 to 0.78 ps
+   * - div_iq (``div_iq_range`` in ``model``, extracted)
      - trim step, duty per code
-     - -0.24 %
-     - -0.38 %
      - -0.21 %
+     - -0.40 %
+     - -0.17 %
    * - charge_pump with its bias block (``model``)
      - Icp for codes 0 to 3, uA
      - 193.4 / 199.3 / 204.6 / 210.5
@@ -405,6 +410,10 @@ Blocks
      - 50.1 / 50.1
      - 55.6 / 42.4
      - 49.4 / 59.3
+
+At slow the drawn div_iq divides only from 7.68 GHz up with 70 % of the least swing at its port,
+short of the VCO's lower bands, which band search counts. It is listed in ``signoff/pending`` with
+the resizing that short runs show to mend it.
 
 The V/R outputs follow vdd over the rppd by design, so the pump's Icp R product and the CML swings
 track the supply rather than the sheet resistance.

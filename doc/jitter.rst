@@ -113,7 +113,8 @@ The buffer term is the whole noise at the I output pins, latch included. It is n
 Results
 -------
 
-Each row comes from the ``model`` bench on the schematic (junction areas and estimated wire loads), at the
+Each row comes from the ``model`` bench on the schematic (junction areas and estimated wire loads) with
+div_iq extracted, in the CI run that the README names, at the
 lock point that the bench chooses with pump code 1. Figures are fs rms over 10 kHz to 100 MHz at I/Q.
 
 .. list-table::
@@ -129,38 +130,38 @@ lock point that the bench chooses with pump code 1. Figures are fs rms over 10 k
      - Total
      - CPU s
    * - tt
-     - band 4, 0.507 V
-     - 567
-     - 81
-     - 217
-     - 72
-     - 13
-     - 617
-     - 168
+     - band 4, 0.529 V
+     - 568
+     - 82
+     - 230
+     - 71
+     - 12
+     - 623
+     - 174
    * - slow
-     - band 5, 0.630 V
+     - band 5, 0.623 V
      - 722
      - 108
-     - 67
-     - 188
-     - 77
-     - 761
-     - 158
+     - 69
+     - 157
+     - 24
+     - 750
+     - 157
    * - fast
-     - band 2, 0.620 V
-     - 440
-     - 62
-     - 425
+     - band 2, 0.665 V
+     - 444
+     - 63
+     - 456
      - 44
-     - 7
-     - 616
-     - 180
+     - 6
+     - 641
+     - 190
 
 The specification allows 1.5 ps (stretch 1.2 ps), so the worst corner (slow) has about 2x margin. The
 pump is the largest term at every corner. At slow it is a little over its 0.7 ps share of the budget, because Icp
 falls to 169 µA while the PFD's on-time grows to 560 ps, and the flicker noise of the pump's mirrors and
 of the bias block below 1 MHz passes the loop unfiltered. The VCO exceeds its 0.3 ps share at fast
-(425 fs). There the pushing gain is 33 MHz/mA (18 at tt, 3 at slow), and the tail's 6 MHz RC filter
+(456 fs). There the pushing gain is largest, and the tail's 6 MHz RC filter
 leaves the bias mirror's noise on the tail up to about 10 MHz, above the loop bandwidth. A lower pole
 in that filter would cut this term. The divider chain and buffers are largest at slow, where the CML
 latches sit closest to regeneration and their balanced-point resonance inflates the estimate.

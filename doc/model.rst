@@ -130,9 +130,9 @@ sequencer RTL around this model. Both are described with their own benches.
 Results
 -------
 
-The figures below come from the model bench at each corner, run with
-``signoff sim signoff/sorqclk.toml model --corner tt,slow,fast -j 1``. The block figures are from the
-schematic, and the loop figures from the model fitted to it.
+The figures below come from the model bench at each corner in the CI run that the README names, with
+the pump codes of 193.75 to 212.5 uA and div_iq extracted. The block figures are from the schematic
+with div_iq's extraction, and the loop figures from the model fitted to them.
 
 .. list-table::
    :header-rows: 1
@@ -143,44 +143,44 @@ schematic, and the loop figures from the model fitted to it.
      - fast
      - Limit
    * - Range over 0.35 to 0.80 V (GHz)
-     - 7.225 to 8.184
-     - 6.998 to 8.033
-     - 7.398 to 8.279
+     - 7.217 to 8.169
+     - 7.004 to 8.036
+     - 7.379 to 8.251
      - covers 7.53 to 7.83
    * - Least band overlap (%)
-     - 107.5
-     - 96.5
-     - 113.4
+     - 107.8
+     - 96.8
+     - 113.7
      - at least 20
    * - Least bandwidth (MHz), band, code, vctrl
-     - 2.540, 0, 0, 0.35 V
-     - 2.320, 0, 0, 0.80 V
-     - 2.375, 0, 0, 0.35 V
+     - 2.755, 0, 0, 0.35 V
+     - 2.512, 0, 0, 0.80 V
+     - 2.548, 0, 0, 0.35 V
      - at least 2.5
    * - Greatest bandwidth (MHz), band, code, vctrl
-     - 5.779, 7, 3, 0.575 V
-     - 5.619, 7, 3, 0.575 V
-     - 5.758, 7, 3, 0.575 V
+     - 5.008, 7, 3, 0.575 V
+     - 4.921, 7, 3, 0.575 V
+     - 4.940, 7, 3, 0.575 V
      - at most 7.5
    * - Least phase margin (degrees), band, code, vctrl
-     - 56.3, 7, 3, 0.575 V
-     - 55.8, 7, 3, 0.575 V
-     - 54.1, 0, 0, 0.35 V
+     - 58.1, 7, 3, 0.575 V
+     - 57.8, 7, 3, 0.575 V
+     - 55.06, 0, 0, 0.35 V
      - at least 55
    * - Reference spur (dBc), 240 MHz tone
-     - -53.1
-     - -50.3
-     - -54.1
+     - -52.7
+     - -50.4
+     - -53.8
      - at most -45
    * - Spur from the 120 MHz monitor clock (dBc)
-     - -79.6
-     - -78.5
-     - -74.5
+     - -78.9
+     - -78.7
+     - -73.3
      -
    * - Jitter estimate (ps rms)
      - 0.62
-     - 0.76
-     - 0.62
+     - 0.75
+     - 0.64
      - at most 1.5
    * - Cold start (us)
      - 5.82
@@ -188,43 +188,36 @@ schematic, and the loop figures from the model fitted to it.
      - 5.82
      - at most 8
    * - Icp per code with the bias block (uA)
-     - 176, 199, 222, 245
-     - 150, 169, 188, 206
-     - 207, 236, 264, 291
+     - 193.4, 199.3, 204.6, 210.5
+     - 164.3, 169.1, 173.6, 178.4
+     - 228.5, 235.6, 242.1, 249.2
      -
    * - R, Cz, Cp fitted on vctrl
      - 8.49 kOhm, 19.2 pF, 1.10 pF
-     - 9.49 kOhm, 21.1 pF, 1.11 pF
+     - 9.50 kOhm, 21.1 pF, 1.11 pF
      - 7.57 kOhm, 17.3 pF, 1.05 pF
      -
    * - Loop delay, PFD and divider (ps)
-     - 216 + 749
+     - 216 + 714
      - 300 + 915
-     - 155 + 593
+     - 155 + 589
      -
    * - Enable to valid fb (ns)
      - 88
-     - 93
-     - 76
+     - 94
+     - 75
      -
    * - Bench CPU (s)
-     - 783
-     - 853
-     - 1001
+     - 882
+     - 799
+     - 990
      - under 1200
 
-Two loop rows are missed. Both misses fall at pump code 0 in the lowest bands, where
-Icp and Kvco are both at their least:
-
-- At slow the bias block gives 150 uA for code 0, and Kvco in band 0 falls to 331 MHz/V at
-  0.80 V, so bands 0 to 2 at 0.80 V sit at 2.32 to 2.49 MHz.
-- At fast Kvco in band 0 is 291 MHz/V at 0.35 V, and the filter's zero sits at 1.22 MHz (R and Cz
-  at their bcs values), so band 0 with code 0 has 2.38 MHz and only 54.1 degrees there.
-
-Closer pump codes cut the spread. Scaling the four codes to 195, 210, 225 and 240 uA in the model,
-with every other figure as measured, gives at least 2.56 MHz and 55.3 degrees over the three
-corners, and at most 5.6 MHz. The alternative is a flatter Kvco across bands, by switching
-varactor with the band code.
+Every loop row holds, with little margin on two: the least bandwidth (2.51 MHz at slow, band 0,
+code 0, 0.80 V) and the least phase margin (55.06 degrees at fast, band 0, code 0, 0.35 V), both
+where Icp and Kvco are at their least. The first cut's codes of 175 to 250 uA gave 2.32 MHz at slow
+and 54.1 degrees at fast there. A flatter Kvco across bands, by switching varactor with the band
+code, would widen both margins.
 
 Limits of the model
 -------------------

@@ -17,29 +17,33 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` inside `.ci/run` on a clean clone of commit 75f68df (CI below), which ended `SIGNOFF OPEN`.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit 5015f1d (CI below).
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 4.66 ppm (tt) | `whole`, whole loop on transistors from 11 ps off the locked phase | schematic |
-| power: supply power in lock | at most 50 mW | 22.4 mW (tt) | `whole` | schematic |
-| lock_settling: frequency error of the settling run | at most 10 ppm | 4.49 ppm (tt) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
-| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early | schematic |
-| lock_correction: net filter charge over ten cycles | at least 5 fC | 28.9 fC (fast) | `loop`, ten-cycle runs | schematic |
-| model_agreement: model against the settling run | at most 20 % | 7.9 % (fast) | `loop` | model and schematic |
-| range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.398 to 8.033 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic |
-| band_overlap: least overlap of adjacent bands | at least 20 % | 96.5 % (slow) | `model`, transistor VCO bench | schematic |
-| bandwidth_low, bandwidth_high: open-loop unity-gain frequency | 2.5 to 7.5 MHz | 2.52 MHz (slow, band 0, code 0, 0.80 V) to 5.04 MHz (tt, band 7, code 3) | `model` | model |
-| phase_margin | at least 55 degrees | 55.2 degrees (fast, band 0, code 0, 0.35 V) | `model` | model |
-| jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.76 ps (slow), stretch met | `model`, estimate | model |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 4.70 ppm (tt) | `whole`, whole loop on transistors from 11 ps off the locked phase | schematic, extracted div_iq |
+| power: supply power in lock | at most 50 mW | 25.2 mW (tt) | `whole` | schematic, extracted div_iq |
+| lock_settling: frequency error of the settling run | at most 10 ppm | 0.27 ppm (slow) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
+| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early | schematic, extracted div_iq |
+| lock_correction: net filter charge over ten cycles | at least 5 fC | 20.2 fC (fast) | `loop`, ten-cycle runs | schematic, extracted div_iq |
+| model_agreement: model against the settling run | at most 20 % | 13.4 % (slow) | `loop` | model and schematic |
+| range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.379 to 8.036 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
+| band_overlap: least overlap of adjacent bands | at least 20 % | 96.8 % (slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
+| bandwidth_low, bandwidth_high: open-loop unity-gain frequency | 2.5 to 7.5 MHz | 2.51 MHz (slow, band 0, code 0, 0.80 V) to 5.01 MHz (tt, band 7, code 3) | `model` | model |
+| phase_margin | at least 55 degrees | 55.06 degrees (fast, band 0, code 0, 0.35 V) | `model` | model |
+| jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.75 ps (slow), stretch met | `model`, estimate | model |
 | reference_spur | at most -45 dBc | -50.4 dBc (slow) | `model`, PFD and pump transient in lock | schematic with the VCO gain |
 | cold_start: reset release to lock | at most 8 us | 5.82 us (every corner) | `model`, sequencer RTL in Icarus around the model | model and RTL |
+| iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | missed: 3.33 ps (slow sample 17); 2.10 ps at tt, 2.56 ps at fast (pending) | `iq`, short transistor runs under mismatch | extracted div_iq |
+| duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | missed: 48.00 % (slow sample 17) and 51.08 % (slow sample 11); 49.74 to 50.21 % at tt, 49.63 to 50.22 % at fast (pending) | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
+| iq_spacing_drawn: I-to-Q spacing at 7.53 and 7.83 GHz, no mismatch | at most 3 ps | 1.06 ps (fast) | `divider` in `signoff/div_iq.toml` | extracted div_iq |
 | logic_bench: failed cases | 0 | 0 of 193 | `logic`, cocotb on Icarus around the model | RTL |
 | reset_test: unknown outputs after reset | 0 | 0 | `reset`, Icarus | RTL |
-| iq_spacing, duty (and duty stretch) | 3 ps, 50 +/- 1 % | not built yet (pending) | `iq` comes with the drawn div_iq | |
 | setup_slack, hold_slack, routing | 0 ns, 0 ns, 0 | not built yet (pending) | `flow` | |
 
-The bandwidth and phase-margin rows hold with little margin (0.8 % on the least bandwidth at slow, 0.2 degrees at fast). Bands, corners and compliance points spread the loop over most of its window, so the pump codes were brought close together (193.75 to 212.5 uA) and only trim it. The whole-loop run starts from a preset made by `make whole-preset`, a 150-cycle settle of the same deck with the same step options (1.42 ppm, vctrl 0.5762 V, locked phase -5.25 ps). Its 56 settling cycles are sized from the loop's slowest closed-loop pole (1.52 MHz), so that the 11 ps start leaves at most half the limit of drift across the window (`tests/test_whole.py`).
+The bandwidth and phase-margin rows hold with little margin (0.5 % on the least bandwidth at slow, 0.06 degrees at fast). Bands, corners and compliance points spread the loop over most of its window, so the pump codes were brought close together (193.75 to 212.5 uA) and only trim it. The whole-loop run starts from a preset made by `make whole-preset`, a 150-cycle settle of the same deck with the same step options (2.25 ppm, vctrl 0.5776 V, locked phase -5.02 ps, 3534 CPU seconds). Its 56 settling cycles are sized from the loop's slowest closed-loop pole (1.52 MHz), so that the 11 ps start leaves at most half the limit of drift across the window (`tests/test_whole.py`).
+
+With div_iq extracted and resized, lock_typical moved from 4.66 to 4.70 ppm and the power from 22.4 to 25.2 mW (div_iq's latches carry more current). The settling run's worst model agreement moved from 7.9 % (fast) to 13.4 % (slow) and its least correction from 28.9 to 20.2 fC. The VCO's fixed capacitor was cut to put the bands back where they were, so the range, overlap, bandwidth and phase margin rows moved by under 1 % (least phase margin 55.2 to 55.06 degrees, least bandwidth 2.52 to 2.51 MHz), and the jitter estimate from 0.76 to 0.75 ps at slow. The iq rows are new: both miss at slow in one sample of 20 and stand in `signoff/pending` with their causes, and `iq_spacing_drawn` holds at 1.06 ps.
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -63,16 +67,19 @@ Each bench's CPU time at each corner, from the runs above (`cpu_s` as the bench 
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `whole` (whole loop on transistors, 505 ns) | 2566 s | | |
-| `loop` (fit, settling run, two ten-cycle runs) | 964 s | 692 s | 1014 s |
-| `model` (block benches, model, jitter, spur, cold start) | 811 s | 737 s | 873 s |
-| `logic` (193 cases) | 124 s | | |
+| `whole` (whole loop on transistors) | 2722 s | | |
+| `loop` (fit, settling run of 384 cycles, two ten-cycle runs) | 1377 s | 1267 s | 1349 s |
+| `model` (block benches, model, jitter, spur, cold start) | 818 s | 743 s | 865 s |
+| `iq` (20 samples; 19 to 33 s a sample) | 507 s | 508 s | 489 s |
+| `logic` (193 cases) | 119 s | | |
 | `reset` | 3 s | | |
-| fault `circuit_band_bits_swapped` (model bench again) | 758 s | 683 s | 794 s |
-| fault `logic_fb_toggle_every_edge` (logic bench again) | 44 s | | |
-| CI on 8 cores, `bash .ci/run` on a clean clone with an empty HOME | 58 minutes wall (3489 s) | | |
+| `divider` (`signoff/div_iq.toml`) | 9 s | 11 s | 12 s |
+| `make whole-preset` (150 cycles, outside CI) | 3534 s | | |
+| `make iq-search` (closed search, two samples, outside CI) | 1267, 1244 s | 1302, 1000 s | 1027, 1023 s |
+| @FAULTS@ | | | |
+| @CIWALL@ | | | |
 
-The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the whole-loop run (43 CPU minutes) followed by the model bench of the circuit fault. The runs add up to about 168 CPU minutes with the faults, so a machine with 2 cores would need about as long as CI's 120 minutes or more.
+The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the whole-loop run (45 CPU minutes) followed by the model bench of the circuit fault; `signoff/div_iq.toml` runs beside them in under two minutes. The rows' runs add up to about 180 CPU minutes, and the faults to about 45 more, so a machine with 2 cores would need about as long as CI's 120 minutes or more.
 
 ## Running
 
