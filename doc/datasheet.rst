@@ -203,7 +203,7 @@ dummy on Q and 60 fF a side. ``doc/iq.rst`` gives the method.
 
 At slow, sample 17 misses both rows: its Q buffer sits 16.5 mV off balance, which gives 48.1 % duty
 and 3.33 ps of spacing error before trim, and its Q detector flips 65 mV off balance, so the straight
-search rails at code 0 and the kept code leaves 48.0 %. Sample 11 ends at 51.08 %. Both rows stand in
+search rails at code 0 and the kept code leaves 48.0 %. Samples 20 and 11 end at 51.22 and 51.08 %. Both rows stand in
 ``signoff/pending`` with their causes. The duty step is 0.21 to 0.40 % a code.
 
 The layout is 183.8 by 77.8 um (14301 um²) with 874 fF of wiring. DRC with the kit's deck finds no

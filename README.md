@@ -35,7 +35,7 @@ Every row of the specification is below with its limit, its figure at the worst 
 | reference_spur | at most -45 dBc | -50.4 dBc (slow) | `model`, PFD and pump transient in lock | schematic with the VCO gain |
 | cold_start: reset release to lock | at most 8 us | 5.82 us (every corner) | `model`, sequencer RTL in Icarus around the model | model and RTL |
 | iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | missed: 3.33 ps (slow sample 17); 2.10 ps at tt, 2.56 ps at fast (pending) | `iq`, short transistor runs under mismatch | extracted div_iq |
-| duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | missed: 48.00 % (slow sample 17) and 51.08 % (slow sample 11); 49.74 to 50.21 % at tt, 49.63 to 50.22 % at fast (pending) | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
+| duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | missed: 48.00 % (slow sample 17), 51.22 % (slow sample 20) and 51.08 % (slow sample 11); 49.74 to 50.21 % at tt, 49.63 to 50.22 % at fast (pending) | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
 | iq_spacing_drawn: I-to-Q spacing at 7.53 and 7.83 GHz, no mismatch | at most 3 ps | 1.06 ps (fast) | `divider` in `signoff/div_iq.toml` | extracted div_iq |
 | logic_bench: failed cases | 0 | 0 of 193 | `logic`, cocotb on Icarus around the model | RTL |
 | reset_test: unknown outputs after reset | 0 | 0 | `reset`, Icarus | RTL |
@@ -43,7 +43,7 @@ Every row of the specification is below with its limit, its figure at the worst 
 
 The bandwidth and phase-margin rows hold with little margin (0.5 % on the least bandwidth at slow, 0.06 degrees at fast). Bands, corners and compliance points spread the loop over most of its window, so the pump codes were brought close together (193.75 to 212.5 uA) and only trim it. The whole-loop run starts from a preset made by `make whole-preset`, a 150-cycle settle of the same deck with the same step options (2.25 ppm, vctrl 0.5776 V, locked phase -5.02 ps, 3534 CPU seconds). Its 56 settling cycles are sized from the loop's slowest closed-loop pole (1.52 MHz), so that the 11 ps start leaves at most half the limit of drift across the window (`tests/test_whole.py`).
 
-With div_iq extracted and resized, lock_typical moved from 4.66 to 4.70 ppm and the power from 22.4 to 25.2 mW (div_iq's latches carry more current). The settling run's worst model agreement moved from 7.9 % (fast) to 13.4 % (slow) and its least correction from 28.9 to 20.2 fC. The VCO's fixed capacitor was cut to put the bands back where they were, so the range, overlap, bandwidth and phase margin rows moved by under 1 % (least phase margin 55.2 to 55.06 degrees, least bandwidth 2.52 to 2.51 MHz), and the jitter estimate from 0.76 to 0.75 ps at slow. The iq rows are new: both miss at slow in one sample of 20 and stand in `signoff/pending` with their causes, and `iq_spacing_drawn` holds at 1.06 ps.
+With div_iq extracted and resized, lock_typical moved from 4.66 to 4.70 ppm and the power from 22.4 to 25.2 mW (div_iq's latches carry more current). The settling run's worst model agreement moved from 7.9 % (fast) to 13.4 % (slow) and its least correction from 28.9 to 20.2 fC. The VCO's fixed capacitor was cut to put the bands back where they were, so the range, overlap, bandwidth and phase margin rows moved by under 1 % (least phase margin 55.2 to 55.06 degrees, least bandwidth 2.52 to 2.51 MHz), and the jitter estimate from 0.76 to 0.75 ps at slow. The iq rows are new: iq_spacing misses at slow in one sample of 20 and duty in three and stand in `signoff/pending` with their causes, and `iq_spacing_drawn` holds at 1.06 ps.
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -76,10 +76,12 @@ Each bench's CPU time at each corner, from the runs above (`cpu_s` as the bench 
 | `divider` (`signoff/div_iq.toml`) | 9 s | 11 s | 12 s |
 | `make whole-preset` (150 cycles, outside CI) | 3534 s | | |
 | `make iq-search` (closed search, two samples, outside CI) | 1267, 1244 s | 1302, 1000 s | 1027, 1023 s |
-| @FAULTS@ | | | |
-| @CIWALL@ | | | |
+| faults in CI (model bench under the band-bit fault, logic bench under the fb fault, div_iq's two) | 898 s wall | | |
+| CI on 8 cores, `bash .ci/run` on a clean clone of 5015f1d with an empty HOME | 62 minutes wall (3715 s) | | |
 
 The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the whole-loop run (45 CPU minutes) followed by the model bench of the circuit fault; `signoff/div_iq.toml` runs beside them in under two minutes. The rows' runs add up to about 180 CPU minutes, and the faults to about 45 more, so a machine with 2 cores would need about as long as CI's 120 minutes or more.
+
+That CI run ended `SIGNOFF PASS div_iq` and `SIGNOFF FAIL sorqclk`: iq_spacing missed at slow sample 17 and was not yet listed in `signoff/pending`, which the commit after it does. No clean-clone CI has run on that later commit, which changes only the pending list and the documents.
 
 ## Running
 
