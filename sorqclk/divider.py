@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -17,17 +16,12 @@ class DividerError(RuntimeError):
 
 
 def environment():
-    names = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise DividerError("not run by signoff: " + ", ".join(missing) + " unset")
+    env = spice.signoff_inputs(["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"], DividerError)
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         next_stage = NEXT_STAGE.read_text()
     except OSError as error:
         raise DividerError(f"bench input unreadable: {error}") from None
-    return header, netlist + "\n" + next_stage, Path(os.environ["SIGNOFF_DIR"])
+    return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"] + "\n" + next_stage, Path(env["SIGNOFF_DIR"])
 
 
 def run(header, netlist, workdir, f_in):

@@ -43,18 +43,15 @@ class Corner:
 
 
 def environment():
-    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise IqError("not run by signoff: " + ", ".join(missing) + " unset")
+    env = spice.signoff_inputs(["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"],
+                               IqError)
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd = float(env["SIGNOFF_VDD"])
         seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except (OSError, ValueError) as error:
+    except ValueError as error:
         raise IqError(f"signoff environment unreadable: {error}") from None
-    return Corner(os.environ["SIGNOFF_CORNER"], vdd, seed, Path(os.environ["SIGNOFF_DIR"]), header, netlist)
+    return Corner(env["SIGNOFF_CORNER"], vdd, seed, Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"],
+                  env["SIGNOFF_NETLIST"])
 
 
 # SEQUENCER TRIM SEARCH

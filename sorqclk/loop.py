@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -62,17 +61,13 @@ class Corner:
 
 
 def environment():
-    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LoopError("not run by signoff: " + ", ".join(missing) + " unset")
+    env = spice.signoff_inputs(["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"],
+                               LoopError)
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except (OSError, ValueError) as error:
+        vdd = float(env["SIGNOFF_VDD"])
+    except ValueError as error:
         raise LoopError(f"signoff environment unreadable: {error}") from None
-    return Corner(os.environ["SIGNOFF_CORNER"], vdd, Path(os.environ["SIGNOFF_DIR"]), header, netlist)
+    return Corner(env["SIGNOFF_CORNER"], vdd, Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
 
 
 # DECKS

@@ -24,6 +24,24 @@ class SimulationError(RuntimeError):
     pass
 
 
+def signoff_inputs(names, error=SimulationError):
+    """The SIGNOFF_* variables that a command bench needs, with HEADER and NETLIST read as text.
+
+    Raises error when a variable is unset or a file can't be read.
+    """
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise error("not run by signoff: " + ", ".join(missing) + " unset")
+    values = {name: os.environ[name] for name in names}
+    try:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if name in values:
+                values[name] = Path(values[name]).read_text()
+    except OSError as reason:
+        raise error(f"signoff environment unreadable: {reason}") from None
+    return values
+
+
 def model_paths(names):
     paths = []
     for name in names:
