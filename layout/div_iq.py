@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parent
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT", "PDK_ROOT-unset")
 KLAYOUT_PATH = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout"
 
 # LAYERS
