@@ -8,7 +8,7 @@ OSDI := build/va/vco_divider_phase.osdi
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all build layout loop whole whole-preset model-record logic iq-search test pytest signoff tables benches plots clean
+.PHONY: all build layout loop whole whole-preset model-record logic iq-search iq-variants test pytest signoff tables benches plots clean
 
 all: build
 
@@ -57,6 +57,11 @@ logic: build
 iq-search: build
 	signoff sim signoff/sorqclk.toml iq_search --corner tt,slow,fast --samples 2 -j 3 | tee build/iq_search.txt
 	$(PY) scripts/record_iq_search.py
+
+# SPACING SIZING STUDY: the iq bench at slow, then chosen samples with div_iq's sizes edited
+iq-variants: build
+	signoff sim signoff/sorqclk.toml iq --corner slow --samples 20 | tee build/iq_slow.txt
+	$(PY) scripts/iq_variants.py --samples 17 6 18 -j 3
 
 # TESTS: pytest, then signoff on every configuration
 test: build pytest signoff

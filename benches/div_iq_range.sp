@@ -51,9 +51,9 @@ cnext_n next_n 0 10f
 .control
 let vs = vsupply
 let window = 1.5e-9
-* Full drive is 70 % of the least differential peak that the VCO gives at slow (0.53 V in band 0,
-* with the coil's temperature coefficients).
-let amp_full = 0.37
+* Full drive is 70 % of the least differential peak that the VCO gives at slow (0.51 V in band 0 at
+* 0.35 V, with the coil's temperature coefficients and the extracted div_iq on the tank).
+let amp_full = 0.36
 
 * CASES
 * Range: the listed frequencies at full amplitude, ascending.

@@ -2,7 +2,7 @@ div_iq alone at code 16 with its next-stage loads: I/Q spacing and duty
 * cells: div_iq cml_div2
 
 .param f_in=7.53e9
-.param amp=0.37
+.param amp=0.36    ; V differential peak at the port, 70 % of the least VCO swing at slow (0.51 V)
 .param tstop=9n
 .param code_i=16
 .param code_q=16

@@ -58,6 +58,21 @@ let error = abs(difference - final)
 meas tran settled when error=1m cross=last
 let settle_ns = (settled - 60n)*1e9
 
+* KICKBACK OF THE DECISION AT 52 NS
+* The comparator's inputs pull both averaging nodes at a decision; what counts is the difference,
+* which must be back before the next decision.
+let common = (v(xdd.average_a) + v(xdd.average_b))/2
+meas tran common_before find common at=51.9n
+meas tran common_low min common from=52n to=56n
+meas tran difference_before find difference at=51.9n
+meas tran difference_low min difference from=52n to=56n
+meas tran difference_high max difference from=52n to=56n
+let kick = abs(difference - difference_before)
+meas tran kick_back when kick=0.2m fall=last from=52n to=59.9n
+let kickback_common_mv = 1e3*(common_before - common_low)
+let kickback_difference_mv = 1e3*max(abs(difference_high - difference_before), abs(difference_low - difference_before))
+let kickback_recovery_ns = (kick_back - 52n)*1e9
+
 * DECISIONS
 meas tran out_straight find v(out) at=59n
 meas tran out_swapped find v(out) at=109n
@@ -70,6 +85,9 @@ echo "average_straight_mv = $&average_straight_mv"
 echo "average_swapped_mv = $&average_swapped_mv"
 echo "ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle_ns"
+echo "kickback_common_mv = $&kickback_common_mv"
+echo "kickback_difference_mv = $&kickback_difference_mv"
+echo "kickback_recovery_ns = $&kickback_recovery_ns"
 echo "decision_straight = $&decision_straight"
 echo "decision_swapped = $&decision_swapped"
 echo "time_points = $&points"

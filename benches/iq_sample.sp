@@ -8,10 +8,10 @@ div_iq with bias, next divider and both duty detectors: duty at three codes and 
 .param code_second_q=8
 .param code_third_i=24
 .param code_third_q=24
-.param t_first=6n
-.param t_second=7.2n
-.param tstop=8.4n
-.param amp=0.37
+.param t_first=12n
+.param t_second=15n
+.param tstop=18n
+.param amp=0.36    ; V differential peak at the port, 70 % of the least VCO swing at slow (0.51 V)
 .param f_in=7.68e9
 .param clock=8.333n
 .param bisections=8
@@ -148,7 +148,8 @@ let common_q = $common_q_s
 * THRESHOLDS
 * With the bias off the divider outputs sit still, so a coarse step serves. The averaging nodes are held
 * through 1 kOhm, which leaves the comparator's kickback to their capacitors, and each run starts from
-* an operating point with the comparators precharged. The clock rises once at 0.3 ns.
+* an operating point with the comparators precharged. The clock rises once at 0.3 ns, and the decision is read at 2.4 ns:
+* the comparator takes about 1.1 ns at slow for 4 mV, and it has a whole 120 MHz cycle in the detector.
 if bisection_count > 0
   alter ven dc = 0
   alter @vtank_p[sin] = [ $&vs 0 $&tank_frequency 0 0 0 ]
@@ -185,13 +186,13 @@ if bisection_count > 0
       alter vforce_ib dc = $&ib
       alter vforce_qa dc = $&qa
       alter vforce_qb dc = $&qb
-      tran 5p 1n 0 20p
+      tran 5p 2.5n 0 20p
       let forced_i = v(xdd_i.average_a) - v(xdd_i.average_b)
       let forced_q = v(xdd_q.average_a) - v(xdd_q.average_b)
       meas tran held_i find forced_i at=0.25n
       meas tran held_q find forced_q at=0.25n
-      meas tran decision_i find v(duty_i) at=0.9n
-      meas tran decision_q find v(duty_q) at=0.9n
+      meas tran decision_i find v(duty_i) at=2.4n
+      meas tran decision_q find v(duty_q) at=2.4n
       if decision_i > vs/2
         let high_i = try_i
         let input_high_i = held_i

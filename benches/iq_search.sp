@@ -5,7 +5,7 @@ Closed duty-trim search of the sequencer on div_iq with bias, next divider and b
 .param cycle=8.333n
 .param settle=6
 .param lead=16.667n
-.param amp=0.37
+.param amp=0.36    ; V differential peak at the port, 70 % of the least VCO swing at slow (0.51 V)
 .param f_in=7.68e9
 .func bit(code, index) {floor(code/2^index + 1e-6) - 2*floor(code/2^(index + 1) + 1e-6)}
 .csparam vsupply={vdd}

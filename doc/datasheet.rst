@@ -169,8 +169,8 @@ I/Q clocks and the drawn divider
 
 The I/Q rows are judged on div_iq's extraction with its bias block and both duty detectors, at 20
 mismatch samples a corner (``iq``), and the drawn block alone without mismatch in its own
-configuration (``divider`` in ``signoff/div_iq.toml``). div_iq is driven with 0.37 V differential
-peak at its tank port, 70 % of the least VCO swing at slow, and loaded by cml_div2's input on I, the
+configuration (``divider`` in ``signoff/div_iq.toml``). div_iq is driven with 0.36 V differential
+peak at its tank port, 70 % of the least VCO swing at slow (0.51 V), and loaded by cml_div2's input on I, the
 dummy on Q and 60 fF a side. ``doc/iq.rst`` gives the method.
 
 .. list-table::
@@ -184,27 +184,29 @@ dummy on Q and 60 fF a side. ``doc/iq.rst`` gives the method.
      - Source
    * - worst I-to-Q spacing error before trim, 20 samples (``iq``)
      - at most 3 ps
-     - 2.10 ps
-     - 3.33 ps (missed, pending)
-     - 2.56 ps
+     - 2.24 ps
+     - 3.07 ps (missed, pending)
+     - 2.67 ps
      - extracted div_iq, mismatch
    * - duty of I and Q after trim, furthest from 50 % of 20 samples (``iq``)
      - 49 to 51 % (stretch 49.5 to 50.5 %)
-     - 49.74 %
-     - 48.00 % (missed, pending)
-     - 49.63 %
+     - 49.68 %
+     - 50.49 %
+     - 49.77 %
      - extracted div_iq, mismatch
    * - I-to-Q spacing error at 7.53 and 7.83 GHz, no mismatch (``divider``)
      - at most 3 ps
-     - 0.87 ps
-     - 0.67 ps
-     - 1.06 ps
+     - 0.69 ps
+     - 0.50 ps
+     - 0.94 ps
      - extracted div_iq
 
-At slow, sample 17 misses both rows: its Q buffer sits 16.5 mV off balance, which gives 48.1 % duty
-and 3.33 ps of spacing error before trim, and its Q detector flips 65 mV off balance, so the straight
-search rails at code 0 and the kept code leaves 48.0 %. Samples 20 and 11 end at 51.22 and 51.08 %. Both rows stand in
-``signoff/pending`` with their causes. The duty step is 0.21 to 0.40 % a code.
+At slow, sample 17 misses the spacing row: its Q output's duty at code 16 is 47.92 %, which puts
+3.07 ps of error on Q's rising and falling edges before trim. The row stands in ``signoff/pending``
+with three recorded attempts (``doc/iq.rst``). After trim every sample of every corner holds the duty
+row and its stretch goal (49.68 to 50.49 %), with no search at a rail. The duty step is 0.18 to 0.42 %
+a code. The closed transistor search (``make iq-search``, two samples a corner) is compared with the
+codes computed from the short runs in ``doc/iq_search.rst``.
 
 The layout is 183.8 by 77.8 um (14301 um²) with 874 fF of wiring. DRC with the kit's deck finds no
 error, and LVS matches the schematic device for device.
@@ -322,6 +324,11 @@ controls and reads its flags, and its own ports are in ``doc/logic.rst``.
 Blocks
 ------
 
+The vco, div_iq and charge-pump rows are from the model bench (``signoff sim signoff/sorqclk.toml model``,
+whose figures CI's run repeats); the duty detector rows from ``signoff sim`` of the two benches named,
+after the comparator was sized for offset. The other rows are from their block benches run with
+``signoff sim`` when the block was last changed, each named in the row.
+
 .. list-table::
    :header-rows: 1
 
@@ -337,39 +344,39 @@ Blocks
      - 14.3
    * - vco (``vco_tuning`` in ``model``)
      - least reach from mid-rail inside 1/3 to 2/3 vdd
-     - 93 %
+     - 92 %
      - 84 %
      - 102 %
    * - vco (``vco_tuning`` in ``model``)
-     - Kvco at the compliance ends, MHz/V
-     - 378 to 520
-     - 400 to 539
-     - 319 to 540
+     - Kvco at 0.35 and 0.80 V, slope of the fitted tuning curves, MHz/V
+     - 342 to 476
+     - 329 to 487
+     - 287 to 520
    * - vco (``vco_tuning`` in ``model``)
-     - differential peak swing, V
-     - 0.84 to 0.99
-     - 0.53 to 0.73
-     - 1.09 to 1.21
+     - differential peak swing over 0.35 to 0.80 V, V
+     - 0.82 to 1.02
+     - 0.51 to 0.77
+     - 1.07 to 1.23
    * - div_iq (``div_iq_range`` in ``model``, extracted)
-     - divided range at 0.37 V at its port, 70 % of the least slow swing
-     - 6 to 12 GHz
-     - 7.68 to 9.5 GHz
-     - 6 to 12 GHz
+     - divided range at 0.36 V at its port, 70 % of the least slow swing
+     - 6 to 11 GHz
+     - 6.5 to 9 GHz
+     - 5 to 12 GHz
    * - div_iq (``div_iq_range`` in ``model``, extracted)
      - least input that divides at 7.24 / 7.68 / 8.14 GHz
-     - 249 / 208 / 179 mV
-     - none / 364 / 312 mV
-     - 202 / 168 / 139 mV
+     - 180 / 141 / 101 mV
+     - 315 / 248 / 152 mV
+     - 141 / 101 / 79 mV
    * - div_iq (``div_iq_range`` in ``model``, extracted)
-     - I/Q spacing error over the divided range, no mismatch
-     - 0.39 to 0.57 ps
-     - 0.24 to 0.32 ps
-     - 0.69 to 0.78 ps
+     - I/Q spacing error over 7.0 to 8.4 GHz, no mismatch
+     - 0.18 to 0.45 ps
+     - 0.26 to 0.33 ps
+     - 0.51 to 0.68 ps
    * - div_iq (``div_iq_range`` in ``model``, extracted)
      - trim step, duty per code
-     - -0.21 %
+     - -0.22 %
      - -0.40 %
-     - -0.17 %
+     - -0.18 %
    * - charge_pump with its bias block (``model``)
      - Icp for codes 0 to 3, uA
      - 193.4 / 199.3 / 204.6 / 210.5
@@ -401,19 +408,23 @@ Blocks
      - 0.384, 0.763
      - 0.424, 0.843
    * - duty_detector (``duty_detector_settle``)
-     - settling to 1 mV, ripple
-     - 21 ns, 0.29 mV
-     - 23 ns, 0.19 mV
-     - 21 ns, 0.49 mV
+     - settling to 1 mV after the swap, ripple
+     - 49 ns, 0.50 mV
+     - 49 ns, 0.34 mV
+     - 50 ns, 0.72 mV
+   * - duty_detector (``comparator_offset``, 40 mismatch samples)
+     - comparator offset, sigma
+     - 2.9 mV
+     - 3.0 mV
+     - 2.9 mV
    * - bias (``bias_start``)
      - ivco / V/R outputs, uA
      - 50.1 / 50.1
      - 55.6 / 42.4
      - 49.4 / 59.3
 
-At slow the drawn div_iq divides only from 7.68 GHz up with 70 % of the least swing at its port,
-short of the VCO's lower bands, which band search counts. It is listed in ``signoff/pending`` with
-the resizing that short runs show to mend it.
+With 0.36 V at its port the drawn div_iq divides from 6.5 GHz at slow, below the VCO's lowest
+frequency there (7.00 GHz), so band search counts every band through a dividing divider.
 
 The V/R outputs follow vdd over the rppd by design, so the pump's Icp R product and the CML swings
 track the supply rather than the sheet resistance.

@@ -60,7 +60,7 @@ First review
      - margin risk (CI time)
      - I and Q trimmed at once, 10 decisions of 30 ns; step cost measured before any long run.
      - ``iq``: a sample runs short transistor runs on the extracted div_iq (code 16, codes 8 and 24,
-       both comparators' flip points) and computes the codes of the sequencer's search, about 25 CPU
+       both comparators' flip points) and computes the codes of the sequencer's search, 52 to 64 CPU
        seconds a sample; ``make iq-search`` runs the closed search once a corner and checks the
        computed codes against it (``doc/iq_search.rst``)
 
@@ -138,8 +138,8 @@ eased.
      - The coil's resistances had no temperature coefficient, so the tank kept its Q of 11 at 125 C.
      - swing and divider margin optimistic at slow
      - Aluminium coefficient on the series loss, hole mobility on the substrate resistance.
-     - ``coil_q`` (Q 11.0 / 8.5 / 14.3), ``vco_tuning`` at slow (swing 0.53 to 0.73 V, overlap 96 %,
-       reach 84 %), ``div_iq_range`` at slow (divides 7.0 to 8.4 GHz at 0.37 V), VCO start-up in
+     - ``coil_q`` (Q 11.0 / 8.5 / 14.3), ``vco_tuning`` at slow (swing 0.51 to 0.77 V, overlap 97 %,
+       reach 84 %), ``div_iq_range`` at slow (divides 6.5 to 9 GHz at 0.36 V), VCO start-up in
        ``model`` (5.2 ns to 0.70 V at slow)
    * - R10
      - CI time: the whole loop costs 27 ms a step, and with it inside ``loop`` and the iq rows ahead

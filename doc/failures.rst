@@ -42,6 +42,18 @@ Duty detector
 - The latch state loaded one comparator side more, so -1.95 mV was decided as positive. Inverters now
   sit between the comparator and a NOR latch.
 - Ripple was 0.96 mV at fast. The filter's RC product was doubled (0.49 mV).
+- Under mismatch the 1/0.13 um comparator flipped up to 65 mV off balance (``iq``, 20 samples a
+  corner), so a straight or swapped trim search ended at a rail in 10 of 60 samples and duty missed
+  at slow (48.00 %). Alone (``comparator_offset``, tt, 40 samples) it flipped 18.6 mV sigma off
+  balance, up to 62 mV, and every device counted: the latch pairs, the precharge switches and the tail
+  as much as the input pair. The kit gives every MOSFET a 2 nm length spread whatever its area, so
+  minimum length is costly. Inputs of 8/0.5 um, latch pairs of 4/0.5 um, precharge switches of 1/0.4 um
+  and a 0.5 um tail give 2.9, 3.0 and 2.9 mV sigma at tt, slow and fast (same bench and samples). The
+  slower comparator decides in about 1.1 ns at slow with 4 mV, so the bench and the iq bench read their
+  held-node decisions at 2.4 ns in place of 0.9 ns. Its larger inputs pull the averaging nodes' common
+  mode down by 90 to 137 mV at a decision, but their difference moves by 2.1 to 3.0 mV and is back
+  within 0.2 mV 5.5 to 7.7 ns later, long before the next decision; the swap settles in 49 to 50 ns
+  and the ripple is 0.34 to 0.72 mV (``duty_detector_settle`` at tt, slow and fast).
 
 PFD and lock detector
 ---------------------
@@ -286,13 +298,30 @@ Loop runs with the drawn divider
 - The loop bench's VCO runs at slow gave no fb edge. The damped trapezoidal steps (xmu 0.3) held
   the slow tank at 0.21 to 0.29 V differential peak, where plain steps give 0.68 to 0.78 V, and
   div_iq does not divide there. The loop bench's transistor runs now use 0.45. The whole-loop run at
-  tt keeps 0.3, which its preset was made with.
+  tt keeps 0.3, which its preset was made with. A preset at 0.45 (``make whole-preset``, 150 cycles
+  from the preset at 0.3) moved vctrl from 0.578 to 0.527 V and still ended 41 ppm off, with the
+  locked phase at -10.4 ps, in 4476 CPU seconds: the damping shifts the simulated tank's frequency,
+  and a settled preset at 0.45 needs a longer run than was at hand.
 - ``loop_parts`` stopped at fast on a singular matrix at an unloaded bias output. It has rshunt
   like the other decks.
 - The iq bench's divider fell into free-running near 5.7 GHz at fast when its latches started
   balanced to save settling time. The start is the 1.0 / 0.9 V imbalance of ``div_iq_range`` again,
   and every measurement window is checked to run at half the input frequency within 0.5 %.
+- The iq bench took code 16 over the three periods before 6 ns from the start and codes 8 and 24
+  after 1.2 ns each. At slow the outputs' mean was then still 4 mV (about one code) and the duty 0.5 %
+  from where they settle (slow sample 1, runs of 6 to 100 ns), and the closed search kept codes one
+  to two below the computed ones. The segments are now 12 ns and 3 ns each, and the kept duty is read
+  at 12 ns; a sample costs 52 to 64 CPU seconds, and the kept codes agree with the closed search's
+  within one code in all six samples of ``make iq-search``.
+- With the 370 Ohm latch loads the VCO's least swing at slow fell from 0.53 to 0.51 V (band 0 at
+  0.35 V, ``vco_tuning`` in ``model``), so the benches that drive div_iq from the tank model now give
+  0.36 V, 70 % of it, in place of 0.37 V.
 - The 60:1 tails and 314 Ohm loads were chosen on Magic's finger-by-finger netlist. On the merged
-  netlist the latches run faster, and at slow div_iq divides only from 7.68 to 9.5 GHz with 0.37 V
-  at its port (``div_iq_range`` inside ``model``), short of the VCO's lower bands at slow. It is
-  listed in ``signoff/pending`` and needs sizing again on the merged netlist.
+  netlist the latches run faster, and at slow div_iq divided only from 7.68 to 9.5 GHz with 0.37 V at
+  its port (``div_iq_range`` inside ``model``), short of the VCO's lower bands at slow. The latch loads
+  went from 314 to 370 Ohm (l 2.9 um): it now divides 6.5 to 9 GHz at slow, 6 to 11 GHz at tt and 5
+  to 12 GHz at fast with 0.36 V (same bench), against 7.00 to 8.04 GHz of VCO at slow.
+- Wider latch track pairs cut the I/Q spacing error under mismatch (30 um: 2.44 against 3.07 ps at slow
+  sample 17, ``scripts/iq_variants.py``), but drawn with 30 um the latch divided at slow only from
+  7.68 GHz again, with 370, 400 or 430 Ohm loads. The track pairs stay at 20 um; the attempts are in
+  the I/Q notes, and the spacing row stays pending.

@@ -7,7 +7,7 @@ after the sequencer's trim (``duty``, 49 to 51 %). The drawn block alone, withou
 ``iq_spacing_drawn`` in its own configuration.
 
 Every run drives div_iq from the tank model of ``div_iq_range``: sine sources around vdd behind about
-15 Ohm of rppd, 0.37 V differential peak at div_iq's port (70 % of the least VCO swing at slow). The VCO
+15 Ohm of rppd, 0.36 V differential peak at div_iq's port (70 % of the least VCO swing at slow, 0.51 V). The VCO
 bench measures its swing with div_iq on the tank, which tunes div_iq's capacitive load out, so the drive
 sets that swing at the port. A source of about 150 Ohm lost a third of it there. div_iq's I output feeds
 cml_div2's input, the Q dummy is inside div_iq, and each clock output carries the serializer's 60 fF a
@@ -36,24 +36,29 @@ same in both (``mismatch_check_v``).
 
 The first process runs three parts:
 
-#. The divider at code 16 for 6 ns, then code 8 and code 24 for 1.2 ns each. The buffers' input
-   coupling and the detectors' filters settle during the first 6 ns. Duty and mean output of I and Q
-   are taken over the last three whole periods of each code.
+#. The divider at code 16 for 12 ns, then code 8 and code 24 for 3 ns each. Duty and mean output of I
+   and Q are taken over the last three whole periods of each code. At slow the outputs' mean is still
+   4 mV (about one code) and the duty 0.5 % off at 6 ns from the start and within 0.2 mV by 12 ns, and a
+   code step takes about 3 ns (sample 1, runs of 6 to 20 ns); the first cut's 6 and 1.2 ns left the
+   computed codes one to two codes above the closed search's.
 #. The mean output falls by about 4 mV a code. A line through codes 8 and
    24 stands for it, and the sample fails if code 16 lies more than 1.5 codes off that line.
 #. Each detector's flip point, straight and swapped. The bias block is disabled and the tank source is
    set to zero, so the outputs sit still and a 20 ps step serves. Bench-only 1 kOhm switches, open
    (1 TOhm) in every other run, hold ``average_a`` and ``average_b`` at the divider's output common mode
-   plus and minus half a trial difference. Each try is a 1 ns run from an operating point with one
-   clock edge at 0.3 ns. Eight bisection steps over ±80 mV give the flip point to 0.6 mV, as the held
+   plus and minus half a trial difference. Each try is a 2.5 ns run from an operating point with one
+   clock edge at 0.3 ns, and the decision is read at 2.4 ns (the comparator takes about 1.1 ns at slow
+   for 4 mV; in the detector it has a whole 120 MHz cycle). Eight bisection steps over ±80 mV give the flip point to 0.6 mV, as the held
    difference measured at the nodes. The RC filter passes DC exactly, so in a running divider the
    comparator sees the mean of the output.
 
-We checked the short threshold run against a 2.5 ns run with the edge at 0.5 ns on two tt samples, and
-the flip points agreed within 1.2 mV (0.3 code). A 0.7 ns run with a 50 ps step was up to 28 mV off and
-was dropped. Forcing the averaging nodes leaves out what the swap switches and the filter add, so the
-flip points read the same straight and swapped (within 0.6 mV). The closed search shows what that
-leaves out.
+With the first comparator (every device 1/0.13 um) a 1 ns run with the decision read at 0.9 ns agreed
+within 1.2 mV (0.3 code) with a 2.5 ns run on two tt samples, and a 0.7 ns run with a 50 ps step was up
+to 28 mV off. The comparator sized for offset is slower: an intermediate sizing had not decided by
+0.9 ns at slow in 5 of 20 samples, and the final one not even without mismatch, so the run is now
+2.5 ns. Forcing the averaging nodes leaves out what the swap switches and the filter add, so the flip
+points read the same straight and swapped (within 0.6 mV). The closed search shows what that leaves
+out.
 
 From the line and the flip points, ``sequencer_trim`` in ``sorqclk/iqbench.py`` runs the sequencer's
 5-bit search as the RTL does. Bits are tried from bit 4 down, a high decision keeps the trial bit
@@ -82,19 +87,54 @@ Results
 -------
 
 The figures of both benches at every corner are in the README and the datasheet, from the CI run that
-they name. A sample costs about 25 CPU seconds on the extracted div_iq (``iq`` at slow, two samples).
+they name. A sample costs 52 to 64 CPU seconds on the extracted div_iq (``iq``, 20 samples a corner).
 Magic's own netlist, with every finger a MOSFET of its own, cost about seven times as much a time point,
 which is why the benches run the merged one.
 
 ``make iq-search`` ran the closed search at every corner, two samples each, on the extracted div_iq
-(``doc/iq_search.rst``, 1000 to 1300 CPU seconds a search). The kept codes computed from the short runs
-are equal to the closed ones or up to two codes above them, and two samples are two codes apart on I,
-so the record script fails its one-code check and the miss stands in ``signoff/pending``. The duty at the closed codes is
-49.90 to 50.78 %, and at the computed ones 49.72 to 50.16 %, so both hold the duty row, but the
-stretch row holds only for the computed codes. The forced-node flip points read the comparators'
-offset larger than the running detectors show (straight and swapped codes 2 / 30 computed against
-8 / 22 closed at slow), which points at what the forced nodes leave out: the swap switches, the
-filters and the kickback into the averaging capacitors.
+(``doc/iq_search.rst``, 1092 to 1246 CPU seconds a search). The kept codes computed from the short runs
+are equal to the closed ones or one code above them in all six samples, so the record's one-code check
+holds. The straight codes agree within one; the swapped ones computed are up to one code higher. The
+duty at the closed codes is 49.67 to 50.42 % and at the computed ones 49.76 to 50.11 %. Before the
+short runs' segments were lengthened (12 ns at code 16, 3 ns at codes 8 and 24) and the comparator was
+sized for offset, the computed codes were up to two above the closed ones and the closed search ended at
+codes 8 and 22 on one side.
+
+Spacing before trim: three attempts
+-----------------------------------
+
+``iq_spacing`` allows 3 ps in every sample. Every attempt below misses it in one sample or more at slow,
+so the row stays in ``signoff/pending`` with its best figure, 3.07 ps at slow sample 17 (the drawn block
+as it stands; tt 2.24 ps, fast 2.67 ps at worst).
+
+#. First sizing, latch loads of 314 Ohm: 3.33 ps at slow sample 17 (CI run of 5015f1d on a clean
+   clone; tt 2.10 ps, fast 2.56 ps at worst; measured with the first cut's 6 ns segment).
+#. Buffer and load sizes, drawn and run with 20 samples a corner and the 6 ns segment. Buffer pairs of
+   24 um: 3.97 ps at slow (15 samples measured; five stopped in an intermediate comparator's threshold
+   search), 2.10 ps at tt, 2.06 ps at fast, and the line check missed once at tt (1.59 codes). Buffer
+   loads of 9.2/6.6 um: 3.11 ps at slow with three samples over 3 ps, 2.48 ps at tt, 2.49 ps at fast.
+   A new drawing renumbers the devices, so these samples drew anew and do not compare sample by sample.
+#. Latch track pairs, the strongest lever in the sizing study below (same draws, settled segment):
+   sample 17 goes from 3.07 ps to 5.77 ps with 14 um, 2.44 ps with 30 um and 2.40 ps with 40 um. Drawn
+   with 30 um track pairs, div_iq divided at slow only from 7.68 GHz (``div_iq_range``, 0.37 V), above
+   the VCO's lowest frequency at slow (7.00 GHz, ``model``). With the netlist edited to 400 or 430 Ohm
+   loads it still began at 7.68 GHz; 24 um track pairs with 400 Ohm began at 6.9 GHz and give 2.77 ps
+   at sample 17.
+
+The drawn block keeps the first sizing with 370 Ohm loads (``div_iq_range`` at slow divides 6.5 to
+9 GHz with 0.36 V, ``model``). In sample 17 the spacing error is the duty error of Q at code 16
+(47.92 %) on its rising and falling edges, and no single device carries it: the sizing study moves it
+with the buffer, the loads and both latch pairs. The kit gives every MOSFET a length spread of 2 nm (one
+sigma) whatever its width, 1.5 % of the length at 0.13 um, so a wider device cuts only the threshold
+part of its mismatch. The latch pairs and tails stay at minimum length to divide 8 GHz at slow, and
+wider track pairs raise the least frequency the latch divides at slow above the VCO's lowest band.
+With the settled segment, buffer pairs of 24 um (2.54 ps) and larger buffer loads (2.87 ps) bring
+sample 17 under the limit without touching the latch; a drawing with them, run at every corner, is the
+next thing to try.
+
+``scripts/iq_variants.py`` (``make iq-variants``) runs the sizing study: the code-16 run of chosen
+samples with div_iq's sizes edited in the extracted netlist, which keeps the device order and so the
+same mismatch draws in every variant, and the drawn wiring. It writes ``doc/iq_variants.rst``.
 
 Bench ``divider``
 -----------------

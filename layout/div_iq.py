@@ -277,11 +277,11 @@ def schematic():
 
     def loads(side):
         if side == "i":
-            return [r("xmrp", "vdd", "div_p", 2.2, 2.4), r("xmrn", "vdd", "div_n", 2.2, 2.4),
+            return [r("xmrp", "vdd", "div_p", 2.2, 2.9), r("xmrn", "vdd", "div_n", 2.2, 2.9),
                     r("xbirp", "vdd", "clk_i_p", 4.6, 3.3), r("xbirn", "vdd", "clk_i_n", 4.6, 3.3),
                     r("xbri_p", "vdd", "buf_i_p", 0.5, 10), r("xbri_n", "vdd", "buf_i_n", 0.5, 10),
                     r("xrbp", "clk_p", "ibias", 0.5, 10)]
-        return [r("xsrp", "vdd", "q_p", 2.2, 2.4), r("xsrn", "vdd", "q_n", 2.2, 2.4),
+        return [r("xsrp", "vdd", "q_p", 2.2, 2.9), r("xsrn", "vdd", "q_n", 2.2, 2.9),
                 r("xbqrp", "vdd", "clk_q_p", 4.6, 3.3), r("xbqrn", "vdd", "clk_q_n", 4.6, 3.3),
                 r("xbrq_p", "vdd", "buf_q_p", 0.5, 10), r("xbrq_n", "vdd", "buf_q_n", 0.5, 10),
                 r("xrbn", "clk_n", "ibias", 0.5, 10)]

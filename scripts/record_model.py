@@ -22,7 +22,8 @@ def record(source, corner):
     if missing:
         raise SystemExit(f"{path}: lacks {', '.join(missing)}")
     parameters["generated_by"] = "scripts/record_model.py from the model bench's parameter file"
-    parameters["run"] = f"bench model at {corner}, schematic (signoff sim signoff/sorqclk.toml model --corner {corner})"
+    parameters["run"] = (f"bench model at {corner}, div_iq from its extracted layout and the other blocks from their "
+                         f"schematics (signoff sim signoff/sorqclk.toml model --corner {corner})")
     target = CASES / f"model_{corner}.json"
     target.write_text(json.dumps(parameters, indent=1) + "\n")
     return target

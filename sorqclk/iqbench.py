@@ -21,8 +21,10 @@ CODE_HIGH = 24
 LINEARITY_LIMIT = 1.5             # codes, code 16 off the line through codes 8 and 24
 MISMATCH_TOLERANCE = 1e-9         # V, operating-point nodes of two runs of one sample
 WINDOW = 3 * PERIOD               # measured at the end of each code's segment
-SEGMENTS = dict(t_first=6e-9, t_second=7.2e-9, tstop=8.4e-9)
-TRIMMED = dict(t_first=6e-9, t_second=6.1e-9, tstop=6e-9)
+# The outputs' mean is still 4 mV off at 6 ns from the start and within 0.2 mV by 12 ns; after a code
+# step it takes about 3 ns (slow sample 1).
+SEGMENTS = dict(t_first=12e-9, t_second=15e-9, tstop=18e-9)
+TRIMMED = dict(t_first=12e-9, t_second=12.1e-9, tstop=12e-9)
 COLUMNS = ["v(clk_i_p)", "v(clk_i_n)", "v(clk_q_p)", "v(clk_q_n)"]
 CHECK_NODES = ["check_bias_core", "check_bias_gate", "check_bias_nbias", "check_idiq", "check_idiv1",
                "check_master_tail", "check_slave_tail"]

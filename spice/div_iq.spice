@@ -16,12 +16,12 @@ xrbn clk_n ibias vss rppd w=0.5u l=10u b=0 ; 5.3 kOhm, corner near 60 MHz, light
 * so the stack fits at 1.14 V and 125 C.
 xmct mtrack clk_p vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; 60x diode, drawn as two halves; current for the drawn wiring at slow
 xmch mhold clk_n vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; 60x diode, drawn as two halves; current for the drawn wiring at slow
-xmd1 div_n q_n mtrack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; gm/ID 10 at rest, tracks 8.4 GHz at slow
-xmd2 div_p q_p mtrack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; gm/ID 10 at rest, tracks 8.4 GHz at slow
+xmd1 div_n q_n mtrack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; gm/ID 10 at rest; 24 um or more raises the least frequency divided at slow
+xmd2 div_p q_p mtrack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; gm/ID 10 at rest; 24 um or more raises the least frequency divided at slow
 xmx1 div_n div_p mhold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm*R above 1 at slow for regeneration
 xmx2 div_p div_n mhold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm*R above 1 at slow for regeneration
-xmrp vdd div_p vss rppd w=2.2u l=2.4u b=0 ; 314 Ohm, keeps RC short with 35 to 45 fF of drawn wiring
-xmrn vdd div_n vss rppd w=2.2u l=2.4u b=0 ; 314 Ohm, keeps RC short with 35 to 45 fF of drawn wiring
+xmrp vdd div_p vss rppd w=2.2u l=2.9u b=0 ; 370 Ohm, swing to divide the lowest band at slow with 35 to 45 fF of drawn wiring
+xmrn vdd div_n vss rppd w=2.2u l=2.9u b=0 ; 370 Ohm, swing to divide the lowest band at slow with 35 to 45 fF of drawn wiring
 
 * SLAVE LATCH (Q)
 xsct strack clk_n vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; as master
@@ -30,8 +30,8 @@ xsd1 q_n div_p strack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; as master
 xsd2 q_p div_n strack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; as master
 xsx1 q_n q_p shold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; as master
 xsx2 q_p q_n shold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; as master
-xsrp vdd q_p vss rppd w=2.2u l=2.4u b=0 ; as master
-xsrn vdd q_n vss rppd w=2.2u l=2.4u b=0 ; as master
+xsrp vdd q_p vss rppd w=2.2u l=2.9u b=0 ; as master
+xsrn vdd q_n vss rppd w=2.2u l=2.9u b=0 ; as master
 
 * DUMMY DIVIDER INPUT ON Q
 * A copy of the cml_div2 clock input. One gate per side stands for its two clock devices; with no drain

@@ -24,17 +24,22 @@ xrb2 filter_b average_b vss rppd w=0.5u l=26.6u b=0                ; same as sid
 xcb2 average_b vss cap_cmim w=11.5u l=11.5u                        ; same as side a
 
 * COMPARATOR
-xct tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1                ; clocked tail
-xc1 x1 average_a tail vss sg13_lv_nmos w=1u l=0.13u ng=1           ; input, small against kickback
-xc2 x2 average_b tail vss sg13_lv_nmos w=1u l=0.13u ng=1           ; input, same as xc1
-xc3 out_p out_n x1 vss sg13_lv_nmos w=1u l=0.13u ng=1              ; NMOS latch pair
-xc4 out_n out_p x2 vss sg13_lv_nmos w=1u l=0.13u ng=1              ; NMOS latch pair
-xc5 out_p out_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1             ; PMOS latch pair
-xc6 out_n out_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1             ; PMOS latch pair
-xc7 out_p clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1             ; output precharge
-xc8 out_n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1             ; output precharge
-xc9 x1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1                ; internal precharge, no memory
-xc10 x2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1               ; internal precharge, no memory
+* Its offset sets how far the straight and swapped searches stray from the centre code (3.4 mV a
+* code). With every device at 1 um by 0.13 um it flipped 18.6 mV sigma off balance (comparator_offset,
+* tt, 40 samples) and a search could reach its rail; these sizes give 2.9 to 3.0 mV at every corner.
+* Each device counts: the latch pairs and precharge switches as much as the input pair, and a weak
+* tail keeps the input pair near weak inversion. A decision has a whole 120 MHz cycle.
+xct tail clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1              ; clocked tail, weak: low overdrive on the input pair
+xc1 x1 average_a tail vss sg13_lv_nmos w=8u l=0.5u ng=2            ; input, 4 um2; 60 fF beside the 0.2 pF averaging capacitor
+xc2 x2 average_b tail vss sg13_lv_nmos w=8u l=0.5u ng=2            ; input, same as xc1
+xc3 out_p out_n x1 vss sg13_lv_nmos w=4u l=0.5u ng=1               ; NMOS latch pair, 2 um2
+xc4 out_n out_p x2 vss sg13_lv_nmos w=4u l=0.5u ng=1               ; NMOS latch pair, 2 um2
+xc5 out_p out_n vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1              ; PMOS latch pair, 2 um2
+xc6 out_n out_p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1              ; PMOS latch pair, 2 um2
+xc7 out_p clk vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1                ; output precharge, long against release mismatch
+xc8 out_n clk vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1                ; output precharge, long against release mismatch
+xc9 x1 clk vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1                   ; internal precharge, no memory
+xc10 x2 clk vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1                  ; internal precharge, no memory
 
 * OUTPUT LATCH
 * Inverters sit between the comparator and the latch. Both are in the same

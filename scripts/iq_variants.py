@@ -1,0 +1,123 @@
+"""Spacing before trim of chosen iq samples with div_iq's device sizes edited in the extracted netlist.
+
+Each sample's code-16 run (the iq bench's characterise deck, without its threshold search) is run again
+with the sizes of one variant. The netlist keeps its device order, so every variant sees the same
+mismatch draws, device for device; the wiring stays that of the drawn layout, so a variant here is a
+sizing study, not a drawn block. Writes doc/iq_variants.rst.
+"""
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from sorqclk import iqbench, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff" / "sorqclk.sim.iq" / "spec" / "iq"
+WORK = ROOT / "build" / "iq_variants"
+TABLE = ROOT / "doc" / "iq_variants.rst"
+T_STOP = 12.05e-9   # the code-16 segment ends at 12 ns
+
+TRACK = r" (q_[pn] div_[pn] strack|div_[pn] q_[pn] mtrack) "
+HOLD = r" (q_[pn] q_[pn] shold|div_[pn] div_[pn] mhold) "
+BUFFER = r" buf_[iq]_[pn] tail_[iq] "
+BUFFER_LOAD = r" vdd clk_[iq]_[pn] vss rppd "
+LATCH_LOAD = r" vdd (div|q)_[pn] vss rppd "
+
+# name: (what it changes, [(device-line pattern, old text, new text)])
+VARIANTS = {
+    "drawn": ("as drawn", []),
+    "buffer_24": ("buffer pairs 24 um", [(BUFFER, "w=12u l=0.13u ng=6", "w=24u l=0.13u ng=12")]),
+    "buffer_24_long": ("buffer pairs 24/0.26 um", [(BUFFER, "w=12u l=0.13u ng=6", "w=24u l=0.26u ng=12")]),
+    "buffer_loads_4x": ("buffer loads 9.2/6.6 um (same 200 Ohm)",
+                        [(BUFFER_LOAD, "l=3.3u w=4.6u", "l=6.6u w=9.2u")]),
+    "latch_loads_4x": ("latch loads 4.4/5.8 um (same 370 Ohm)", [(LATCH_LOAD, "l=2.9u w=2.2u", "l=5.8u w=4.4u")]),
+    "hold_18": ("hold pairs 18 um", [(HOLD, "w=12u l=0.13u ng=6", "w=18u l=0.13u ng=9")]),
+    "track_14": ("track pairs 14 um", [(TRACK, "w=20u l=0.13u ng=10", "w=14u l=0.13u ng=7")]),
+    "track_24_400": ("track pairs 24 um, latch loads 400 Ohm",
+                     [(TRACK, "w=20u l=0.13u ng=10", "w=24u l=0.13u ng=12"),
+                      (LATCH_LOAD, "l=2.9u w=2.2u", "l=3.15u w=2.2u")]),
+    "track_30": ("track pairs 30 um", [(TRACK, "w=20u l=0.13u ng=10", "w=30u l=0.13u ng=15")]),
+    "track_40": ("track pairs 40 um", [(TRACK, "w=20u l=0.13u ng=10", "w=40u l=0.13u ng=20")]),
+    "track_30_buffer_loads": ("track pairs 30 um, buffer loads 9.2/6.6 um",
+                              [(TRACK, "w=20u l=0.13u ng=10", "w=30u l=0.13u ng=15"),
+                               (BUFFER_LOAD, "l=3.3u w=4.6u", "l=6.6u w=9.2u")]),
+    "track_30_buffer_24": ("track pairs 30 um, buffer pairs 24 um, buffer loads 9.2/6.6 um",
+                           [(TRACK, "w=20u l=0.13u ng=10", "w=30u l=0.13u ng=15"),
+                            (BUFFER, "w=12u l=0.13u ng=6", "w=24u l=0.13u ng=12"),
+                            (BUFFER_LOAD, "l=3.3u w=4.6u", "l=6.6u w=9.2u")]),
+}
+
+
+def edited(deck, edits):
+    """The deck with the bench's threshold search off, a shorter run, and the variant's sizes."""
+    deck = spice.set_params(deck, dict(bisections=0, t_first=iqbench.SEGMENTS["t_first"], tstop=T_STOP))
+    lines = deck.splitlines()
+    for pattern, old, new in edits:
+        hits = 0
+        for k, line in enumerate(lines):
+            if re.search(pattern, line) and old in line:
+                lines[k] = line.replace(old, new)
+                hits += 1
+        if hits == 0:
+            raise SystemExit(f"no device line matches {pattern!r} with {old!r}")
+    return "\n".join(lines) + "\n"
+
+
+def run(runs, corner, sample, name):
+    source = Path(runs) / f"{corner}_sample_{sample}" / "characterise" / "characterise.sp"
+    if not source.is_file():
+        raise SystemExit(f"{source}: no iq run of that sample; run the iq bench at {corner} first")
+    folder = WORK / f"{corner}_sample_{sample}" / name
+    spice.run_ngspice(edited(source.read_text(), VARIANTS[name][1]), folder, "variant", timeout=1200)
+    t, v_i, v_q = iqbench.outputs(folder)
+    try:
+        figures = iqbench.code_figures(t, v_i, v_q, iqbench.SEGMENTS["t_first"], spacing=True)
+    except ValueError as error:
+        if "does not divide" not in str(error) and "crossings" not in str(error):
+            raise
+        return None, str(error)
+    spacing = iqbench.spacing_error(figures["spacing_rise"], figures["spacing_fall"]) * 1e12
+    return (spacing, figures["duty_i"], figures["duty_q"]), ""
+
+
+def table(corner, samples, results):
+    header = ["Variant"] + [f"Sample {s}: spacing (ps), duty I / Q (%)" for s in samples]
+    rows = []
+    for name, (about, _) in VARIANTS.items():
+        cells = [about]
+        for sample in samples:
+            value, error = results[sample, name]
+            cells.append("does not divide" if value is None else f"{value[0]:.2f}, {value[1]:.2f} / {value[2]:.2f}")
+        rows.append(cells)
+    widths = [max(len(r[k]) for r in rows + [header]) for k in range(len(header))]
+    rule = "  ".join("=" * w for w in widths)
+    out = [f".. Generated by scripts/iq_variants.py from the iq bench's runs at {corner} "
+           "(signoff sim signoff/sorqclk.toml iq); do not edit.", "",
+           f"Spacing before trim and duty at code 16 of {corner} samples {', '.join(map(str, samples))}, with div_iq's "
+           "sizes edited in its extracted netlist. Every variant sees the same mismatch draws.", "",
+           rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)), rule]
+    out += ["  ".join(c.ljust(w) for c, w in zip(r, widths)) for r in rows]
+    out.append(rule)
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--runs", default=RUNS, help="folder of the iq bench's sample runs")
+    parser.add_argument("--corner", default="slow")
+    parser.add_argument("--samples", type=int, nargs="+", default=[17, 6, 18])
+    parser.add_argument("-j", "--jobs", type=int, default=3)
+    args = parser.parse_args(argv)
+    jobs = [(s, name) for s in args.samples for name in VARIANTS]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        done = pool.map(lambda job: run(args.runs, args.corner, *job), jobs)
+        results = dict(zip(jobs, done))
+    TABLE.write_text(table(args.corner, args.samples, results))
+    print(TABLE)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

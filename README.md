@@ -92,7 +92,7 @@ Two commands do all the set-up on a fresh machine with the chip tools (ngspice, 
 | `make whole` | builds the Python environment and the phase model, runs the whole loop on transistors at tt through signoff, and prints its results table |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in `signoff/` |
 
-`make layout` draws div_iq and extracts it (part of every build). Longer work is in make targets whose results are recorded: `make iq-search` (the closed transistor trim search, two samples a corner, recorded in `doc/iq_search.rst`), `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`; the table in `doc/benches_tt.md` was recorded before div_iq was drawn), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`.
+`make layout` draws div_iq and extracts it (part of every build). Longer work is in make targets whose results are recorded: `make iq-search` (the closed transistor trim search, two samples a corner, recorded in `doc/iq_search.rst`), `make iq-variants` (the iq bench at slow, then the sizing study of the I/Q spacing on chosen samples, recorded in `doc/iq_variants.rst`), `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`; the table in `doc/benches_tt.md` was recorded before div_iq was drawn), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`.
 
 ## Sign-off
 
