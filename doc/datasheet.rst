@@ -41,13 +41,13 @@ time with ``signoff sim``), at the corner named in its column.
    * - frequency error of the settling run (``loop``)
      - at most 10 ppm
      - 0.04 ppm
-     - 0.27 ppm
-     - 0.07 ppm
+     - 0.26 ppm
+     - 0.05 ppm
      - schematic with the phase model
    * - static phase error of the settling run (``loop``)
      - 
-     - -5.7 ps
-     - -3.5 ps
+     - -5.5 ps
+     - -3.6 ps
      - -3.1 ps
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
@@ -58,39 +58,39 @@ time with ``signoff sim``), at the corner named in its column.
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 24.9 fC
-     - 31.9 fC
-     - 20.2 fC
+     - 26.0 fC
+     - 35.7 fC
+     - 22.2 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 9.2 %
-     - 13.4 %
-     - 4.1 %
+     - 8.5 %
+     - 12.9 %
+     - 4.0 %
      - model and schematic
    * - range over 0.35 to 0.80 V (``model``)
      - covers 7.53 to 7.83 GHz
-     - 7.217 to 8.169 GHz
+     - 7.215 to 8.168 GHz
      - 7.004 to 8.036 GHz
-     - 7.379 to 8.251 GHz
+     - 7.378 to 8.249 GHz
      - schematic, extracted div_iq
    * - least band overlap (``model``)
      - at least 20 %
-     - 107.8 %
-     - 96.8 %
-     - 113.7 %
+     - 107.7 %
+     - 96.5 %
+     - 113.6 %
      - schematic, extracted div_iq
    * - least and greatest bandwidth (``model``)
      - 2.5 to 7.5 MHz
-     - 2.75 to 5.01 MHz
-     - 2.51 to 4.92 MHz
+     - 2.76 to 5.02 MHz
+     - 2.504 to 4.93 MHz
      - 2.55 to 4.94 MHz
      - model
    * - least phase margin (``model``)
      - at least 55 degrees
-     - 58.1
+     - 58.0
      - 57.8
-     - 55.06
+     - 55.04
      - model
    * - integrated jitter, 10 kHz to 100 MHz at I/Q (``model``)
      - at most 1.5 ps (stretch 1.2)
@@ -100,15 +100,15 @@ time with ``signoff sim``), at the corner named in its column.
      - model, estimate
    * - reference spur at 240 MHz (``model``)
      - at most -45 dBc
-     - -52.7 dBc
+     - -52.6 dBc
      - -50.4 dBc
-     - -53.8 dBc
+     - -53.7 dBc
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
      - -78.9 dBc
-     - -78.7 dBc
-     - -73.3 dBc
+     - -78.6 dBc
+     - -73.2 dBc
      - schematic with the VCO gain
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
@@ -119,7 +119,7 @@ time with ``signoff sim``), at the corner named in its column.
 
 The least bandwidth falls at pump code 0 in band 0 (0.80 V at slow, 0.35 V at fast), and so does the
 least phase margin at fast, where the crossover comes close to the filter's zero. At tt and slow the
-least margin is at code 3 in band 7. Both rows hold with little margin (0.5 % and 0.06 degrees).
+least margin is at code 3 in band 7. Both rows hold with little margin (0.15 % and 0.04 degrees).
 
 Jitter by source
 ----------------
@@ -138,7 +138,7 @@ noiseless.
      - slow
      - fast
    * - charge pump, gated by the PFD
-     - 0.568
+     - 0.569
      - 0.722
      - 0.444
    * - filter resistor
@@ -146,21 +146,21 @@ noiseless.
      - 0.108
      - 0.063
    * - VCO
-     - 0.217
-     - 0.067
-     - 0.425
+     - 0.226
+     - 0.068
+     - 0.454
    * - divider chain
      - 0.071
-     - 0.157
+     - 0.162
      - 0.044
    * - output buffers
      - 0.012
-     - 0.024
+     - 0.032
      - 0.006
    * - total
-     - 0.623
-     - 0.750
-     - 0.641
+     - 0.622
+     - 0.751
+     - 0.639
 
 .. image:: img/phase_noise_tt.png
 

@@ -175,7 +175,7 @@ eased.
      - missed bandwidth_low and phase_margin
      - Closer pump codes, 193.75 / 200 / 206.25 / 212.5 uA, with code 1 unchanged.
      - rows bandwidth_low, bandwidth_high and phase_margin over every band, code and compliance point
-       (``model``: 2.51 MHz at slow, 55.06 degrees at fast, both with little margin)
+       (``model``: 2.504 MHz at slow, 55.04 degrees at fast, both with little margin)
    * - R15
      - VCO cycles counted between reference edges flip between 31 and 33 on a correct loop.
      - a binding row fails on a correct circuit
@@ -204,7 +204,7 @@ These come from the block benches, not from a review, and stand until the blocks
   150 ps, because the kit flip-flop takes about 290 ps from RESET_B to Q. They gate the pump's noise
   into the loop, which makes the pump the largest jitter source (0.72 ps of 0.75 ps at slow).
 - The varactor sections' Q is 6 to 12, not over 30. The VCO's share of the jitter is 0.07 to
-  0.46 ps.
+  0.45 ps.
 - Kvco spans 343 to 651 MHz/V over bands, compliance and corners, just outside the planned 350 to
   650 MHz/V, and the band step is about 105 MHz, not 130 MHz, so that reach holds at slow.
 - One transistor time step costs 20 to 25 ms for the whole loop (about 430 MOSFETs), about ten times

@@ -130,38 +130,38 @@ lock point that the bench chooses with pump code 1. Figures are fs rms over 10 k
      - Total
      - CPU s
    * - tt
-     - band 4, 0.529 V
-     - 568
+     - band 4, 0.532 V
+     - 569
      - 82
-     - 230
+     - 226
      - 71
      - 12
-     - 623
-     - 174
+     - 622
+     - 186
    * - slow
      - band 5, 0.623 V
      - 722
      - 108
-     - 69
-     - 157
-     - 24
-     - 750
-     - 157
+     - 68
+     - 162
+     - 32
+     - 751
+     - 199
    * - fast
-     - band 2, 0.665 V
+     - band 2, 0.667 V
      - 444
      - 63
-     - 456
+     - 454
      - 44
      - 6
-     - 641
-     - 190
+     - 639
+     - 186
 
 The specification allows 1.5 ps (stretch 1.2 ps), so the worst corner (slow) has about 2x margin. The
 pump is the largest term at every corner. At slow it is a little over its 0.7 ps share of the budget, because Icp
 falls to 169 µA while the PFD's on-time grows to 560 ps, and the flicker noise of the pump's mirrors and
 of the bias block below 1 MHz passes the loop unfiltered. The VCO exceeds its 0.3 ps share at fast
-(456 fs). There the pushing gain is largest, and the tail's 6 MHz RC filter
+(454 fs). There the pushing gain is largest, and the tail's 6 MHz RC filter
 leaves the bias mirror's noise on the tail up to about 10 MHz, above the loop bandwidth. A lower pole
 in that filter would cut this term. The divider chain and buffers are largest at slow, where the CML
 latches sit closest to regeneration and their balanced-point resonance inflates the estimate.

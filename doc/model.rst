@@ -143,39 +143,39 @@ with div_iq's extraction, and the loop figures from the model fitted to them.
      - fast
      - Limit
    * - Range over 0.35 to 0.80 V (GHz)
-     - 7.217 to 8.169
+     - 7.215 to 8.168
      - 7.004 to 8.036
-     - 7.379 to 8.251
+     - 7.378 to 8.249
      - covers 7.53 to 7.83
    * - Least band overlap (%)
-     - 107.8
-     - 96.8
-     - 113.7
+     - 107.7
+     - 96.5
+     - 113.6
      - at least 20
    * - Least bandwidth (MHz), band, code, vctrl
-     - 2.755, 0, 0, 0.35 V
-     - 2.512, 0, 0, 0.80 V
-     - 2.548, 0, 0, 0.35 V
+     - 2.756, 0, 0, 0.35 V
+     - 2.504, 0, 0, 0.80 V
+     - 2.546, 0, 0, 0.35 V
      - at least 2.5
    * - Greatest bandwidth (MHz), band, code, vctrl
-     - 5.008, 7, 3, 0.575 V
-     - 4.921, 7, 3, 0.575 V
-     - 4.940, 7, 3, 0.575 V
+     - 5.019, 7, 3, 0.575 V
+     - 4.928, 7, 3, 0.575 V
+     - 4.942, 7, 3, 0.575 V
      - at most 7.5
    * - Least phase margin (degrees), band, code, vctrl
-     - 58.1, 7, 3, 0.575 V
+     - 58.0, 7, 3, 0.575 V
      - 57.8, 7, 3, 0.575 V
-     - 55.06, 0, 0, 0.35 V
+     - 55.04, 0, 0, 0.35 V
      - at least 55
    * - Reference spur (dBc), 240 MHz tone
-     - -52.7
+     - -52.6
      - -50.4
-     - -53.8
+     - -53.7
      - at most -45
    * - Spur from the 120 MHz monitor clock (dBc)
      - -78.9
-     - -78.7
-     - -73.3
+     - -78.6
+     - -73.2
      -
    * - Jitter estimate (ps rms)
      - 0.62
@@ -198,9 +198,9 @@ with div_iq's extraction, and the loop figures from the model fitted to them.
      - 7.57 kOhm, 17.3 pF, 1.05 pF
      -
    * - Loop delay, PFD and divider (ps)
-     - 216 + 714
-     - 300 + 915
-     - 155 + 589
+     - 216 + 720
+     - 300 + 925
+     - 155 + 594
      -
    * - Enable to valid fb (ns)
      - 88
@@ -213,8 +213,8 @@ with div_iq's extraction, and the loop figures from the model fitted to them.
      - 990
      - under 1200
 
-Every loop row holds, with little margin on two: the least bandwidth (2.51 MHz at slow, band 0,
-code 0, 0.80 V) and the least phase margin (55.06 degrees at fast, band 0, code 0, 0.35 V), both
+Every loop row holds, with little margin on two: the least bandwidth (2.504 MHz at slow, band 0,
+code 0, 0.80 V) and the least phase margin (55.04 degrees at fast, band 0, code 0, 0.35 V), both
 where Icp and Kvco are at their least. The first cut's codes of 175 to 250 uA gave 2.32 MHz at slow
 and 54.1 degrees at fast there. A flatter Kvco across bands, by switching varactor with the band
 code, would widen both margins.

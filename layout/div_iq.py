@@ -315,9 +315,13 @@ def export_pcells(devices, folder):
     spec = Path(folder) / "pcells.json"
     out = Path(folder) / "pcells.gds"
     spec.write_text(json.dumps(rows))
-    env = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH)
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "pcells.py"), "-rd", f"spec={spec}",
-                             "-rd", f"out={out}"], env=env, capture_output=True, text=True)
+    # The kit's PCell library writes its preprocessed modules to fixed names in the temp folder and
+    # deletes them after import, so two exports at once (the faults' builds run side by side) break
+    # each other. Each export gets a temp folder of its own.
+    with tempfile.TemporaryDirectory(prefix="pcells_") as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH, TMPDIR=scratch)
+        result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "pcells.py"), "-rd", f"spec={spec}",
+                                 "-rd", f"out={out}"], env=env, capture_output=True, text=True)
     if result.returncode != 0 or not out.exists():
         raise SystemExit(f"PCell export failed:\n{result.stdout}{result.stderr}")
     library = gdstk.read_gds(str(out))

@@ -21,29 +21,29 @@ Every row of the specification is below with its limit, its figure at the worst 
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 4.70 ppm (tt) | `whole`, whole loop on transistors from 11 ps off the locked phase | schematic, extracted div_iq |
-| power: supply power in lock | at most 50 mW | 25.2 mW (tt) | `whole` | schematic, extracted div_iq |
-| lock_settling: frequency error of the settling run | at most 10 ppm | 0.27 ppm (slow) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | @LT@ ppm (tt) | `whole`, whole loop on transistors from 11 ps off the preset's locked phase | schematic, extracted div_iq |
+| power: supply power in lock | at most 50 mW | @PW@ mW (tt) | `whole` | schematic, extracted div_iq |
+| lock_settling: frequency error of the settling run | at most 10 ppm | 0.26 ppm (slow) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
 | lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early | schematic, extracted div_iq |
-| lock_correction: net filter charge over ten cycles | at least 5 fC | 20.2 fC (fast) | `loop`, ten-cycle runs | schematic, extracted div_iq |
-| model_agreement: model against the settling run | at most 20 % | 13.4 % (slow) | `loop` | model and schematic |
-| range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.379 to 8.036 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
-| band_overlap: least overlap of adjacent bands | at least 20 % | 96.8 % (slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
-| bandwidth_low, bandwidth_high: open-loop unity-gain frequency | 2.5 to 7.5 MHz | 2.51 MHz (slow, band 0, code 0, 0.80 V) to 5.01 MHz (tt, band 7, code 3) | `model` | model |
-| phase_margin | at least 55 degrees | 55.06 degrees (fast, band 0, code 0, 0.35 V) | `model` | model |
+| lock_correction: net filter charge over ten cycles | at least 5 fC | 22.2 fC (fast) | `loop`, ten-cycle runs | schematic, extracted div_iq |
+| model_agreement: model against the settling run | at most 20 % | 12.9 % (slow) | `loop` | model and schematic |
+| range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.378 to 8.036 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
+| band_overlap: least overlap of adjacent bands | at least 20 % | 96.5 % (slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
+| bandwidth_low, bandwidth_high: open-loop unity-gain frequency | 2.5 to 7.5 MHz | 2.504 MHz (slow, band 0, code 0, 0.80 V) to 5.02 MHz (tt, band 7, code 3) | `model` | model |
+| phase_margin | at least 55 degrees | 55.04 degrees (fast, band 0, code 0, 0.35 V) | `model` | model |
 | jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.75 ps (slow), stretch met | `model`, estimate | model |
 | reference_spur | at most -45 dBc | -50.4 dBc (slow) | `model`, PFD and pump transient in lock | schematic with the VCO gain |
 | cold_start: reset release to lock | at most 8 us | 5.82 us (every corner) | `model`, sequencer RTL in Icarus around the model | model and RTL |
-| iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | missed: 3.33 ps (slow sample 17); 2.10 ps at tt, 2.56 ps at fast (pending) | `iq`, short transistor runs under mismatch | extracted div_iq |
-| duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | missed: 48.00 % (slow sample 17), 51.22 % (slow sample 20) and 51.08 % (slow sample 11); 49.74 to 50.21 % at tt, 49.63 to 50.22 % at fast (pending) | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
-| iq_spacing_drawn: I-to-Q spacing at 7.53 and 7.83 GHz, no mismatch | at most 3 ps | 1.06 ps (fast) | `divider` in `signoff/div_iq.toml` | extracted div_iq |
+| iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | missed: 3.07 ps (slow sample 17); 2.24 ps at tt, 2.67 ps at fast (pending, three attempts in `doc/iq.rst`) | `iq`, short transistor runs under mismatch | extracted div_iq |
+| duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.68 % (tt sample 17) to 50.49 % (slow sample 13), stretch met; fast 49.77 to 50.19 % | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
+| iq_spacing_drawn: I-to-Q spacing at 7.53 and 7.83 GHz, no mismatch | at most 3 ps | 0.94 ps (fast) | `divider` in `signoff/div_iq.toml` | extracted div_iq |
 | logic_bench: failed cases | 0 | 0 of 193 | `logic`, cocotb on Icarus around the model | RTL |
 | reset_test: unknown outputs after reset | 0 | 0 | `reset`, Icarus | RTL |
 | setup_slack, hold_slack, routing | 0 ns, 0 ns, 0 | not built yet (pending) | `flow` | |
 
-The bandwidth and phase-margin rows hold with little margin (0.5 % on the least bandwidth at slow, 0.06 degrees at fast). Bands, corners and compliance points spread the loop over most of its window, so the pump codes were brought close together (193.75 to 212.5 uA) and only trim it. The whole-loop run starts from a preset made by `make whole-preset`, a 150-cycle settle of the same deck with the same step options (2.25 ppm, vctrl 0.5776 V, locked phase -5.02 ps, 3534 CPU seconds). Its 56 settling cycles are sized from the loop's slowest closed-loop pole (1.52 MHz), so that the 11 ps start leaves at most half the limit of drift across the window (`tests/test_whole.py`).
+The bandwidth and phase-margin rows hold with little margin (0.15 % on the least bandwidth at slow, 0.04 degrees at fast). Bands, corners and compliance points spread the loop over most of its window, so the pump codes were brought close together (193.75 to 212.5 uA) and only trim it. The whole-loop run starts from a preset made by `make whole-preset`, a 150-cycle settle of the same deck with the same step options (2.25 ppm, vctrl 0.5776 V, locked phase -5.02 ps, 3534 CPU seconds). That preset was made before div_iq's latch loads went from 314 to 370 Ohm and has not been made again (pending `whole_preset_stale`). Its 56 settling cycles are sized from the loop's slowest closed-loop pole (1.52 MHz), so that the 11 ps start leaves at most half the limit of drift across the window (`tests/test_whole.py`).
 
-With div_iq extracted and resized, lock_typical moved from 4.66 to 4.70 ppm and the power from 22.4 to 25.2 mW (div_iq's latches carry more current). The settling run's worst model agreement moved from 7.9 % (fast) to 13.4 % (slow) and its least correction from 28.9 to 20.2 fC. The VCO's fixed capacitor was cut to put the bands back where they were, so the range, overlap, bandwidth and phase margin rows moved by under 1 % (least phase margin 55.2 to 55.06 degrees, least bandwidth 2.52 to 2.51 MHz), and the jitter estimate from 0.76 to 0.75 ps at slow. The iq rows are new: iq_spacing misses at slow in one sample of 20 and duty in three and stand in `signoff/pending` with their causes, and `iq_spacing_drawn` holds at 1.06 ps.
+Against the CI run of 5015f1d, div_iq's latch loads went from 314 to 370 Ohm so that at slow it divides from 6.5 GHz, below the VCO's lowest frequency there (7.00 GHz), where it divided only from 7.68 GHz. lock_typical moved from 4.70 to @LT@ ppm and the power from 25.2 to @PW@ mW. The settling run's worst model agreement moved from 13.4 to 12.9 % and its least correction from 20.2 to 22.2 fC. The VCO's least swing at slow fell from 0.53 to 0.51 V, the least bandwidth from 2.51 to 2.504 MHz and the least phase margin from 55.06 to 55.04 degrees. The duty detectors' comparator was sized for offset (18.6 mV sigma before, 2.9 mV now, `comparator_offset`), the iq bench's segments were lengthened to where the outputs settle, and the benches drive div_iq with 0.36 V, 70 % of the present least swing: duty now holds in every sample with its stretch goal, where it missed in three, and the closed search agrees with the computed codes within one code (`doc/iq_search.rst`). iq_spacing still misses in one sample of 60 (3.07 ps against 3 ps) after three recorded attempts.
 
 ![lock transients](doc/img/lock_corners.png)
 
