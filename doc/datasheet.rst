@@ -14,8 +14,8 @@ model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 
 Performance
 -----------
 
-Each figure comes from ``signoff run signoff/sorqclk.toml`` in CI (the same benches run one at a
-time with ``signoff sim``), at the corner named in its column.
+Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone of b36d30f
+(the same benches run one at a time with ``signoff sim``), at the corner named in its column.
 
 .. list-table::
    :header-rows: 1
@@ -28,13 +28,13 @@ time with ``signoff sim``), at the corner named in its column.
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 4.70 ppm
+     - 7.41 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop
    * - supply power in lock (``whole``)
      - at most 50 mW
-     - 25.2 mW
+     - 24.3 mW
      - 
      - 
      - schematic with div_iq extracted, whole loop

@@ -7,11 +7,11 @@ after the sequencer's trim (``duty``, 49 to 51 %). The drawn block alone, withou
 ``iq_spacing_drawn`` in its own configuration.
 
 Every run drives div_iq from the tank model of ``div_iq_range``: sine sources around vdd behind about
-15 Ohm of rppd, 0.36 V differential peak at div_iq's port (70 % of the least VCO swing at slow, 0.51 V). The VCO
-bench measures its swing with div_iq on the tank, which tunes div_iq's capacitive load out, so the drive
-sets that swing at the port. A source of about 150 Ohm lost a third of it there. div_iq's I output feeds
-cml_div2's input, the Q dummy is inside div_iq, and each clock output carries the serializer's 60 fF a
-side. div_iq is the extraction of its layout with the fingers of each device merged again
+15 Ohm of rppd, 0.36 V differential peak at div_iq's port (70 % of the least VCO swing at slow,
+0.51 V). The VCO bench measures its swing with div_iq on the tank, which tunes div_iq's capacitive
+load out, so the drive sets that swing at the port. A source of about 150 Ohm lost a third of it
+there. div_iq's I output feeds cml_div2's input, the Q dummy is inside div_iq, and each clock output
+carries the serializer's 60 fF a side. div_iq is the extraction of its layout with the fingers of each device merged again
 (``scripts/merge_fingers.py``).
 
 Measurements
@@ -39,8 +39,8 @@ The first process runs three parts:
 #. The divider at code 16 for 12 ns, then code 8 and code 24 for 3 ns each. Duty and mean output of I
    and Q are taken over the last three whole periods of each code. At slow the outputs' mean is still
    4 mV (about one code) and the duty 0.5 % off at 6 ns from the start and within 0.2 mV by 12 ns, and a
-   code step takes about 3 ns (sample 1, runs of 6 to 20 ns); the first cut's 6 and 1.2 ns left the
-   computed codes one to two codes above the closed search's.
+   code step takes about 3 ns (sample 1, runs of 6 to 20 ns). With the first cut's 6 and 1.2 ns the
+   computed codes were up to two codes above the closed search's.
 #. The mean output falls by about 4 mV a code. A line through codes 8 and
    24 stands for it, and the sample fails if code 16 lies more than 1.5 codes off that line.
 #. Each detector's flip point, straight and swapped. The bias block is disabled and the tank source is
@@ -48,8 +48,8 @@ The first process runs three parts:
    (1 TOhm) in every other run, hold ``average_a`` and ``average_b`` at the divider's output common mode
    plus and minus half a trial difference. Each try is a 2.5 ns run from an operating point with one
    clock edge at 0.3 ns, and the decision is read at 2.4 ns (the comparator takes about 1.1 ns at slow
-   for 4 mV; in the detector it has a whole 120 MHz cycle). Eight bisection steps over ±80 mV give the flip point to 0.6 mV, as the held
-   difference measured at the nodes. The RC filter passes DC exactly, so in a running divider the
+   for 4 mV; in the detector it has a whole 120 MHz cycle). Eight bisection steps over ±80 mV give the
+   flip point to 0.6 mV, as the held difference measured at the nodes. The RC filter passes DC exactly, so in a running divider the
    comparator sees the mean of the output.
 
 With the first comparator (every device 1/0.13 um) a 1 ns run with the decision read at 0.9 ns agreed

@@ -137,7 +137,7 @@ lock point that the bench chooses with pump code 1. Figures are fs rms over 10 k
      - 71
      - 12
      - 622
-     - 186
+     - 174
    * - slow
      - band 5, 0.623 V
      - 722
@@ -146,7 +146,7 @@ lock point that the bench chooses with pump code 1. Figures are fs rms over 10 k
      - 162
      - 32
      - 751
-     - 199
+     - 172
    * - fast
      - band 2, 0.667 V
      - 444
@@ -155,7 +155,7 @@ lock point that the bench chooses with pump code 1. Figures are fs rms over 10 k
      - 44
      - 6
      - 639
-     - 186
+     - 188
 
 The specification allows 1.5 ps (stretch 1.2 ps), so the worst corner (slow) has about 2x margin. The
 pump is the largest term at every corner. At slow it is a little over its 0.7 ps share of the budget, because Icp
@@ -166,7 +166,7 @@ leaves the bias mirror's noise on the tail up to about 10 MHz, above the loop ba
 in that filter would cut this term. The divider chain and buffers are largest at slow, where the CML
 latches sit closest to regeneration and their balanced-point resonance inflates the estimate.
 
-The ISF run takes about 150 of the 160 to 180 CPU seconds. It uses 100 steps a cycle. At 200 steps the
+The ISF run takes about 150 of the 170 to 190 CPU seconds. It uses 100 steps a cycle. At 200 steps the
 mean square of the ISF at tt moved by 2 % and the pushing gain by 2.5 %, so the coarser step was kept.
 
 .. image:: img/phase_noise_tt.png

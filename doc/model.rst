@@ -208,9 +208,9 @@ with div_iq's extraction, and the loop figures from the model fitted to them.
      - 75
      -
    * - Bench CPU (s)
-     - 882
-     - 799
-     - 990
+     - 992
+     - 902
+     - 1055
      - under 1200
 
 Every loop row holds, with little margin on two: the least bandwidth (2.504 MHz at slow, band 0,

@@ -17,12 +17,12 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit 5015f1d (CI below).
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit b36d30f (CI below).
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | @LT@ ppm (tt) | `whole`, whole loop on transistors from 11 ps off the preset's locked phase | schematic, extracted div_iq |
-| power: supply power in lock | at most 50 mW | @PW@ mW (tt) | `whole` | schematic, extracted div_iq |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 7.41 ppm (tt) | `whole`, whole loop on transistors from 11 ps off the preset's locked phase | schematic, extracted div_iq |
+| power: supply power in lock | at most 50 mW | 24.3 mW (tt) | `whole` | schematic, extracted div_iq |
 | lock_settling: frequency error of the settling run | at most 10 ppm | 0.26 ppm (slow) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
 | lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early | schematic, extracted div_iq |
 | lock_correction: net filter charge over ten cycles | at least 5 fC | 22.2 fC (fast) | `loop`, ten-cycle runs | schematic, extracted div_iq |
@@ -43,7 +43,7 @@ Every row of the specification is below with its limit, its figure at the worst 
 
 The bandwidth and phase-margin rows hold with little margin (0.15 % on the least bandwidth at slow, 0.04 degrees at fast). Bands, corners and compliance points spread the loop over most of its window, so the pump codes were brought close together (193.75 to 212.5 uA) and only trim it. The whole-loop run starts from a preset made by `make whole-preset`, a 150-cycle settle of the same deck with the same step options (2.25 ppm, vctrl 0.5776 V, locked phase -5.02 ps, 3534 CPU seconds). That preset was made before div_iq's latch loads went from 314 to 370 Ohm and has not been made again (pending `whole_preset_stale`). Its 56 settling cycles are sized from the loop's slowest closed-loop pole (1.52 MHz), so that the 11 ps start leaves at most half the limit of drift across the window (`tests/test_whole.py`).
 
-Against the CI run of 5015f1d, div_iq's latch loads went from 314 to 370 Ohm so that at slow it divides from 6.5 GHz, below the VCO's lowest frequency there (7.00 GHz), where it divided only from 7.68 GHz. lock_typical moved from 4.70 to @LT@ ppm and the power from 25.2 to @PW@ mW. The settling run's worst model agreement moved from 13.4 to 12.9 % and its least correction from 20.2 to 22.2 fC. The VCO's least swing at slow fell from 0.53 to 0.51 V, the least bandwidth from 2.51 to 2.504 MHz and the least phase margin from 55.06 to 55.04 degrees. The duty detectors' comparator was sized for offset (18.6 mV sigma before, 2.9 mV now, `comparator_offset`), the iq bench's segments were lengthened to where the outputs settle, and the benches drive div_iq with 0.36 V, 70 % of the present least swing: duty now holds in every sample with its stretch goal, where it missed in three, and the closed search agrees with the computed codes within one code (`doc/iq_search.rst`). iq_spacing still misses in one sample of 60 (3.07 ps against 3 ps) after three recorded attempts.
+Against the CI run of 5015f1d, div_iq's latch loads went from 314 to 370 Ohm so that at slow it divides from 6.5 GHz, below the VCO's lowest frequency there (7.00 GHz), where it divided only from 7.68 GHz. lock_typical moved from 4.70 to 7.41 ppm, still inside its 10 ppm, and the power from 25.2 to 24.3 mW (the latches carry a little less current through the larger loads); the whole run starts from a preset settled with the 314 Ohm loads and printed an initial phase error of 6.3 ps. The settling run's worst model agreement moved from 13.4 to 12.9 % and its least correction from 20.2 to 22.2 fC. The VCO's least swing at slow fell from 0.53 to 0.51 V, the least bandwidth from 2.51 to 2.504 MHz and the least phase margin from 55.06 to 55.04 degrees. The duty detectors' comparator was sized for offset (18.6 mV sigma before, 2.9 mV now, `comparator_offset`), the iq bench's segments were lengthened to where the outputs settle, and the benches drive div_iq with 0.36 V, 70 % of the present least swing: duty now holds in every sample with its stretch goal, where it missed in three, and the closed search agrees with the computed codes within one code (`doc/iq_search.rst`). iq_spacing still misses in one sample of 60 (3.07 ps against 3 ps) after three recorded attempts.
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -67,21 +67,22 @@ Each bench's CPU time at each corner, from the runs above (`cpu_s` as the bench 
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `whole` (whole loop on transistors) | 2722 s | | |
-| `loop` (fit, settling run of 384 cycles, two ten-cycle runs) | 1377 s | 1267 s | 1349 s |
-| `model` (block benches, model, jitter, spur, cold start) | 818 s | 743 s | 865 s |
-| `iq` (20 samples; 19 to 33 s a sample) | 507 s | 508 s | 489 s |
-| `logic` (193 cases) | 119 s | | |
-| `reset` | 3 s | | |
-| `divider` (`signoff/div_iq.toml`) | 9 s | 11 s | 12 s |
-| `make whole-preset` (150 cycles, outside CI) | 3534 s | | |
-| `make iq-search` (closed search, two samples, outside CI) | 1267, 1244 s | 1302, 1000 s | 1027, 1023 s |
-| faults in CI (model bench under the band-bit fault, logic bench under the fb fault, div_iq's two) | 898 s wall | | |
-| CI on 8 cores, `bash .ci/run` on a clean clone of 5015f1d with an empty HOME | 62 minutes wall (3715 s) | | |
+| `whole` (whole loop on transistors) | 3004 s | | |
+| `loop` (fit, settling run of 384 cycles, two ten-cycle runs) | 1759 s | 1609 s | 1739 s |
+| `model` (block benches, model, jitter, spur, cold start) | 992 s | 902 s | 1055 s |
+| `iq` (20 samples; 40 to 77 s a sample) | 1194 s | 982 s | 1380 s |
+| `logic` (193 cases) | 130 s | | |
+| `reset` | 5 s | | |
+| `divider` (`signoff/div_iq.toml`) | 14 s | 15 s | 13 s |
+| `make whole-preset` (150 cycles, outside CI; the preset in use, at xmu 0.3) | 3534 s | | |
+| `make whole-preset` at xmu 0.45 (150 cycles, outside CI, not kept) | 4476 s | | |
+| `make iq-search` (closed search, two samples, outside CI) | 1246, 1210 s | 1216, 1092 s | 1129, 1179 s |
+| faults in CI (model bench under the band-bit fault, logic bench under the fb fault, div_iq's two) | 757 s wall | | |
+| CI on 8 cores, `bash .ci/run` on a clean clone of b36d30f with an empty HOME | 65 minutes wall (3893 s) | | |
 
-The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the whole-loop run (45 CPU minutes) followed by the model bench of the circuit fault; `signoff/div_iq.toml` runs beside them in under two minutes. The rows' runs add up to about 180 CPU minutes, and the faults to about 45 more, so a machine with 2 cores would need about as long as CI's 120 minutes or more.
+The CPU times are those of the CI run, where every core is busy (the iq bench runs its 20 samples side by side), so they differ from those of the same bench run with fewer beside it by up to about 20 % (an iq sample costs 52 to 64 CPU seconds with only its own corner's samples beside it). The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the whole-loop run (50 CPU minutes) followed by the model bench of the circuit fault; `signoff/div_iq.toml` runs beside them in about two minutes. The rows' runs add up to about 250 CPU minutes and the faults take 757 s of wall time after them, so a machine with 2 cores would need more than CI's 120 minutes.
 
-That CI run ended `SIGNOFF PASS div_iq` and `SIGNOFF FAIL sorqclk`: iq_spacing missed at slow sample 17 and was not yet listed in `signoff/pending`, which the commit after it does. No clean-clone CI has run on that later commit, which changes only the pending list and the documents.
+That CI run ended `SIGNOFF PASS div_iq` and `SIGNOFF OPEN sorqclk`: the open items are iq_spacing (3.07 ps at slow sample 17) and the flow's setup_slack, hold_slack and routing, all in `signoff/pending`. The commit after it fills these figures into the documents and changes nothing else. The run before it, on 4683709, was stopped once div_iq's layout fault had failed: the kit's PCell library shares fixed temp names, and the two faults' builds side by side broke each other (`doc/failures.rst`).
 
 ## Running
 
