@@ -148,8 +148,9 @@ let common_q = $common_q_s
 * THRESHOLDS
 * With the bias off the divider outputs sit still, so a coarse step serves. The averaging nodes are held
 * through 1 kOhm, which leaves the comparator's kickback to their capacitors, and each run starts from
-* an operating point with the comparators precharged. The clock rises once at 0.3 ns, and the decision is read at 2.4 ns:
-* the comparator takes about 1.1 ns at slow for 4 mV, and it has a whole 120 MHz cycle in the detector.
+* an operating point with the comparators precharged. The clock rises once at 0.3 ns, and the decision
+* is read at 2.4 ns: the comparator takes about 1.1 ns at slow for 4 mV, and it has a whole 120 MHz
+* cycle in the detector.
 if bisection_count > 0
   alter ven dc = 0
   alter @vtank_p[sin] = [ $&vs 0 $&tank_frequency 0 0 0 ]

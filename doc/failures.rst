@@ -263,8 +263,9 @@ Layout
 - Via4 on the 1 um supply tracks lacked its Metal4 end cap (V4.c1). The track ends run further.
 - A clean-clone CI run failed div_iq's layout fault because its build stopped in the kit's PCell
   library: it writes preprocessed modules to fixed names in the temp folder and deletes them after
-  import, and the two faults' builds run side by side (``/tmp/via_stack_code_pre.py`` not found). Each
-  PCell export now runs with a temp folder of its own; three sets of three exports at once all drew.
+  import, and the two faults' builds run side by side (``via_stack_code_pre.py`` not found in the
+  temp folder). Each PCell export now runs with a temp folder of its own; three sets of three exports
+  at once all drew.
 - The first placement, with the tails at the centre, put 63 fF on div and q and coupled clk_p to q_p
   ten times more than clk_n. Latch pairs at the axis, tails outside them and a shielded clock pair
   brought it to 35 to 46 fF, with equal couplings.

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "sorqclk.sim.iq" / "spec" / "iq"
 WORK = ROOT / "build" / "iq_variants"
 TABLE = ROOT / "doc" / "iq_variants.rst"
-T_STOP = 12.05e-9   # the code-16 segment ends at 12 ns
+T_STOP = iqbench.SEGMENTS["t_first"] + 50e-12   # just past the end of the code-16 segment
 
 TRACK = r" (q_[pn] div_[pn] strack|div_[pn] q_[pn] mtrack) "
 HOLD = r" (q_[pn] q_[pn] shold|div_[pn] div_[pn] mhold) "
@@ -77,9 +77,9 @@ def run(runs, corner, sample, name):
     except ValueError as error:
         if "does not divide" not in str(error) and "crossings" not in str(error):
             raise
-        return None, str(error)
+        return None
     spacing = iqbench.spacing_error(figures["spacing_rise"], figures["spacing_fall"]) * 1e12
-    return (spacing, figures["duty_i"], figures["duty_q"]), ""
+    return spacing, figures["duty_i"], figures["duty_q"]
 
 
 def table(corner, samples, results):
@@ -88,7 +88,7 @@ def table(corner, samples, results):
     for name, (about, _) in VARIANTS.items():
         cells = [about]
         for sample in samples:
-            value, error = results[sample, name]
+            value = results[sample, name]
             cells.append("does not divide" if value is None else f"{value[0]:.2f}, {value[1]:.2f} / {value[2]:.2f}")
         rows.append(cells)
     widths = [max(len(r[k]) for r in rows + [header]) for k in range(len(header))]
