@@ -8,7 +8,7 @@ OSDI := build/va/vco_divider_phase.osdi
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all build layout loop whole whole-preset model-record logic iq-search iq-variants test pytest signoff tables benches plots clean
+.PHONY: all build layout loop whole whole-preset model-record logic flow iq-search iq-variants crossings test pytest signoff tables benches plots clean
 
 all: build
 
@@ -53,6 +53,11 @@ model-record: build
 logic: build
 	signoff sim signoff/sorqclk.toml logic reset
 
+# LOGIC FLOW: the stock OpenROAD flow on rtl/, timed at the slow and fast Liberty corners
+flow: $(VENV)/.stamp
+	@mkdir -p build
+	signoff sim signoff/sorqclk.toml flow | tee build/flow.txt
+
 # CLOSED TRIM SEARCH on transistors, once a corner, against the codes that the iq bench computes
 iq-search: build
 	signoff sim signoff/sorqclk.toml iq_search --corner tt,slow,fast --samples 2 -j 3 | tee build/iq_search.txt
@@ -62,6 +67,10 @@ iq-search: build
 iq-variants: build
 	signoff sim signoff/sorqclk.toml iq --corner slow --samples 20 | tee build/iq_slow.txt
 	$(PY) scripts/iq_variants.py --samples 17 6 18 -j 3
+
+# CROSSINGS: each block's shortest bench and the model bench at the crossings of the corners, outside CI
+crossings: build
+	$(PY) scripts/crossings.py
 
 # TESTS: pytest, then signoff on every configuration
 test: build pytest signoff

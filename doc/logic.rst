@@ -355,13 +355,20 @@ ends at code 0 or 31, and the codes are still applied.
 Clock domains
 -------------
 
-Two clocks are used: ``clk`` and ``fb``. The flow must treat these crossings as asynchronous and
-exclude them from timing:
+Two clocks are used: ``clk`` and ``fb``. They are asynchronous, and these are the only crossings:
 
-- ``count_clear`` (an asynchronous clear) and ``count_enable`` from ``clk`` into the fb counter;
-- the counter value into ``clk``, read only after the counter has stopped;
+- ``count_clear`` (an asynchronous clear, released while the counter is stopped) and
+  ``count_enable`` (through two fb flops) from ``clk`` into the fb counter, and the release of the fb
+  domain's reset through two fb flops;
+- the counter value into ``clk``, read three ``clk`` cycles after its enable falls, when it has
+  stopped;
 - the fb activity toggle into its synchroniser in ``clk``;
-- ``wide``, ``vctrl_high``, ``vctrl_low``, ``duty_i`` and ``duty_q`` into their synchronisers.
+- ``wide``, ``vctrl_high``, ``vctrl_low``, ``duty_i``, ``duty_q`` and ``rst_n`` into their
+  synchronisers.
+
+The flow's constraints (``flow/constraints.sdc``) bound every crossing by one period of the clock
+that captures it and drop its hold check, and bound the asynchronous inputs to their first flop by
+2 ns.
 
 ``mon_clk`` is a clock generated from ``clk`` by the gate in the top.
 

@@ -1,0 +1,100 @@
+import pytest
+
+from sorqclk import flowbench
+
+TIMING = """OpenROAD 26Q2
+Warning: There is 1 unconstrained endpoint.
+  mon_clk
+Startpoint: paddr[7] (input port clocked by clk)
+   0.000    0.000   clock clk (rise edge)
+            0.608   slack (MET)
+cells_slow = 1448
+cell_area_slow_um2 = 21138.0
+setup_slack_slow_ns = 0.6077
+hold_slack_slow_ns = -0.0250
+"""
+
+ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
+[INFO DRT-0199]   Number of violations = 493.
+[INFO DRT-0195] Start 3rd optimization iteration.
+[INFO DRT-0199]   Number of violations = 2.
+"""
+
+ROUTE_REPORT = """violation type: Short
+\tsrcs: net:a net:b
+violation type: Metal Spacing
+\tsrcs: net:c net:d
+"""
+
+
+# TIMING LOG
+
+def test_timing_reads_known_figures():
+    figures = flowbench.timing(TIMING, "slow")
+    assert figures == {"cells_slow": 1448, "cell_area_slow_um2": 21138.0,
+                       "setup_slack_slow_ns": 0.6077, "hold_slack_slow_ns": -0.025}
+
+
+def test_timing_figures_of_the_other_corner_are_missing():
+    with pytest.raises(flowbench.FlowError, match="no cells_fast"):
+        flowbench.timing(TIMING, "fast")
+
+
+def test_missing_slack_fails():
+    text = TIMING.replace("hold_slack_slow_ns = -0.0250\n", "")
+    with pytest.raises(flowbench.FlowError, match="hold_slack_slow_ns"):
+        flowbench.timing(text, "slow")
+
+
+def test_garbled_slack_fails():
+    text = TIMING.replace("setup_slack_slow_ns = 0.6077", "setup_slack_slow_ns = INF")
+    with pytest.raises(flowbench.FlowError, match="setup_slack_slow_ns"):
+        flowbench.timing(text, "slow")
+
+
+def test_unconstrained_data_endpoint_fails():
+    text = TIMING.replace("  mon_clk\n", "  mon_clk\n  flags.meta[0]$_DFF_PN0_/D\n")
+    with pytest.raises(flowbench.FlowError, match="flags.meta"):
+        flowbench.timing(text, "slow")
+
+
+@pytest.mark.parametrize("line", ["Warning: There are 2 combinational loops in the design.",
+                                  "[ERROR STA-0562] unknown keyword", "max slew", "Error: timing.tcl, 12"])
+def test_warning_error_or_violation_fails(line):
+    with pytest.raises(flowbench.FlowError):
+        flowbench.timing(TIMING + line + "\n", "slow")
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(flowbench.FlowError, match="twice"):
+        flowbench.timing(TIMING + "setup_slack_slow_ns = 1.0\n", "slow")
+
+
+# WORST OF BOTH CORNERS
+
+@pytest.mark.parametrize("slow, fast", [(0.6, 1.7), (1.7, 0.6)])
+def test_worst_takes_the_lesser_slack_in_either_order(slow, fast):
+    figures = {"setup_slack_slow_ns": slow, "setup_slack_fast_ns": fast,
+               "hold_slack_slow_ns": -fast, "hold_slack_fast_ns": -slow}
+    assert flowbench.worst(figures) == {"setup": 0.6, "hold": -1.7}
+
+
+# ROUTING
+
+def test_route_violations_take_the_last_iteration():
+    assert flowbench.route_violations(ROUTE_LOG, ROUTE_REPORT) == 2
+
+
+def test_route_report_that_disagrees_fails():
+    with pytest.raises(flowbench.FlowError, match="lists 1"):
+        flowbench.route_violations(ROUTE_LOG, ROUTE_REPORT.split("violation type: Metal")[0])
+
+
+def test_route_log_without_a_count_fails():
+    with pytest.raises(flowbench.FlowError, match="no violation count"):
+        flowbench.route_violations("[INFO DRT-0195] Start 0th optimization iteration.\n", "")
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(flowbench.FlowError, match="missing"):
+        flowbench.read(tmp_path / "5_route_drc.rpt")
