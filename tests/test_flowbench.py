@@ -40,16 +40,13 @@ def test_timing_figures_of_the_other_corner_are_missing():
         flowbench.timing(TIMING, "fast")
 
 
-def test_missing_slack_fails():
-    text = TIMING.replace("hold_slack_slow_ns = -0.0250\n", "")
-    with pytest.raises(flowbench.FlowError, match="hold_slack_slow_ns"):
-        flowbench.timing(text, "slow")
-
-
-def test_garbled_slack_fails():
-    text = TIMING.replace("setup_slack_slow_ns = 0.6077", "setup_slack_slow_ns = INF")
-    with pytest.raises(flowbench.FlowError, match="setup_slack_slow_ns"):
-        flowbench.timing(text, "slow")
+@pytest.mark.parametrize("old, new, name", [
+    ("hold_slack_slow_ns = -0.0250\n", "", "hold_slack_slow_ns"),
+    ("setup_slack_slow_ns = 0.6077", "setup_slack_slow_ns = INF", "setup_slack_slow_ns"),
+])
+def test_missing_or_garbled_slack_fails(old, new, name):
+    with pytest.raises(flowbench.FlowError, match=name):
+        flowbench.timing(TIMING.replace(old, new), "slow")
 
 
 def test_unconstrained_data_endpoint_fails():
