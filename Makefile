@@ -3,6 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 OSDI := build/va/vco_divider_phase.osdi
+FLOW_GDS := build/flow/results/ihp-sg13g2/sorqclk_logic/base/6_final.gds
 
 # A run piped into tee must still fail the target when signoff fails.
 SHELL := /bin/bash
@@ -102,11 +103,16 @@ tables: build
 benches: build
 	$(PY) scripts/bench_table.py --corner $(CORNER)
 
-plots: $(VENV)/.stamp layout
+plots: $(VENV)/.stamp layout $(FLOW_GDS)
 	$(PY) scripts/plot_tuning.py
 	$(PY) scripts/plot_lock.py
 	$(PY) scripts/plot_noise.py
 	$(PY) scripts/plot_layout.py build/layout/div_iq.gds doc/img/layout_div_iq.png
+	$(PY) scripts/plot_layout.py $(FLOW_GDS) doc/img/layout_logic.png
+
+# The routed logic on one core, as the flow bench runs it
+$(FLOW_GDS): $(wildcard rtl/*.sv) $(wildcard flow/*)
+	NUM_CORES=1 bash flow/run.sh
 
 clean:
 	rm -rf build

@@ -29,11 +29,12 @@ xfb_pin fb_b fb vdd_load 0 sg13g2_inv_1
 
 .option method=trap
 .control
-* VCO span over 8 at the smallest swing, then the largest swing
+* VCO span over 8 at the smallest swing, then the largest swing. The span is 6.8 to 8.6 GHz, wider
+* than the VCO at every corner and crossing (6.91 GHz at ff with wcs passives, 8.52 GHz at ss with bcs).
 let freqs = vector(4)
 let freqs[0] = 960e6
-let freqs[1] = 875e6
-let freqs[2] = 1.05e9
+let freqs[1] = 850e6
+let freqs[2] = 1.075e9
 let freqs[3] = 960e6
 let swings = vector(4)
 let swings[0] = 0.3

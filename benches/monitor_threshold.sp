@@ -22,7 +22,9 @@ xmon vctrl clk high low vdd 0 vctrl_monitor
 xload_high high_load high vdd 0 sg13g2_inv_1
 xload_low low_load low vdd 0 sg13g2_inv_1
 
-.option method=trap
+* The default reltol let the run stop with a time step too small on clk at a decision in the high ramp
+* (ff, 1.26 V, -40 C, wcs passives).
+.option method=trap reltol=1e-4
 .tran 20p 6.4u 0 160p
 .control
 run

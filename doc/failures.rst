@@ -330,3 +330,54 @@ Loop runs with the drawn divider
   sample 17, ``scripts/iq_variants.py``), but drawn with 30 um the latch divided at slow only from
   7.68 GHz again, with 370, 400 or 430 Ohm loads. The track pairs stay at 20 um; the attempts are in
   the I/Q notes, and the spacing row stays pending.
+
+Failures at the crossings
+-------------------------
+
+These came from ``make crossings``, which runs each block's shortest bench and the model bench at the
+crossings of the corners (results in Crossing corners, Results). Figures name their bench and crossing:
+``ss_cold`` is ss, 1.14 V, -40 C with wcs passives, ``ff_hot_low`` ff, 1.14 V, 125 C with bcs,
+``ss_bcs`` ss, 1.14 V, 125 C with bcs and ``ff_wcs`` ff, 1.26 V, -40 C with wcs.
+
+vctrl monitor
+~~~~~~~~~~~~~
+
+- At ``ss_cold`` the low comparator never flagged low. Its inputs sit near vdd/3, below the NMOS
+  threshold at ss and -40 C, and the 1/0.5 um pair did not resolve within the half clock period, so
+  the flag fell once after the operating point and stayed down. ``monitor_threshold`` read its
+  threshold as 0.342 V, which is only the start of its ramp (0.30 of vdd), and the model bench took
+  that window. The inputs are now 2/1 um. The longer channel has the lower threshold (0.79 against
+  0.57 uA per um of width at 0.38 V, ss, -40 C), so the pair decides. The thresholds read 0.364 /
+  0.762 V at ``ss_cold`` and 0.403 / 0.800, 0.383 / 0.761 and 0.422 / 0.838 V at tt, slow and fast
+  (0.404 / 0.803, 0.384 / 0.763 and 0.424 / 0.843 V before). The larger inputs kick ``sense``
+  harder, which moved the high threshold down by 2 to 5 mV and raised the 120 MHz monitor spur at tt
+  from -78.9 to -72.4 dBc, still 20 dB under the reference spur (-52.6 dBc, ``model``). The other
+  rows of the model bench at tt are unchanged.
+- ``monitor_threshold`` stopped with a time step too small on clk at a decision in the high ramp at
+  ``ff_wcs``, in the block bench and inside the model bench, which then gave no loop figures. Gear
+  steps, 100 ps steps, damped trapezoidal steps (xmu 0.45), rshunt and a 5 fF load on clk each moved
+  the stop to another corner (tt, fast or ``ff_hot_low``). With reltol 1e-4 the bench runs at tt, slow,
+  fast and all four crossings, at 111 to 126 CPU seconds a run against 93 to 98 before (123 s inside
+  the model bench at tt, against 59 s in Block benches at tt).
+
+Feedback divider
+~~~~~~~~~~~~~~~~
+
+- ``fb_chain`` drove 875 to 1050 MHz, which is 7.0 to 8.4 GHz at the VCO, narrower than the VCO at
+  ``ff_wcs`` (from 6.91 GHz) and ``ss_bcs`` (to 8.52 GHz). It now drives 850 and 1075 MHz and divides
+  by 4 with 48.3 to 51.7 % duty at tt, slow, fast and every crossing.
+
+Not mended
+~~~~~~~~~~
+
+- div_iq stops dividing at 125 C with bcs passives. With 0.36 V at its port it divides only from
+  7.68 GHz at ``ff_hot_low`` (VCO from 7.42 GHz) and only at 8.14 and 8.4 GHz at ``ss_bcs`` (VCO from
+  7.52 GHz), and its latches no longer run free there, so their loop gain is below one. At ``ss_bcs``
+  the model bench gets no duty at code 16 and its cold start cannot run. div_iq is drawn, so its
+  resizing waits (pending ``crossing_div_iq_hot_bcs``).
+- With its bias block the pump's up/down mismatch reaches 5.53 % at ``ff_hot_low`` (code 2, 0.35 V),
+  where the down current falls at the bottom of the range (``model``). With the ideal 50 uA reference
+  it is 3.85 % (``pump_compliance``). A fix changes the pump's output stage and with it Icp over the
+  range, which belongs with the loop's next sizing (pending ``crossing_pump_mismatch_ff_hot_low``).
+- The loop and range rows missed at the crossings are listed with their figures in Crossing corners,
+  Results, and are left to the loop's next sizing.

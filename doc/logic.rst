@@ -372,6 +372,22 @@ that captures it and drop its hold check, and bound the asynchronous inputs to t
 
 ``mon_clk`` is a clock generated from ``clk`` by the gate in the top.
 
+Implementation
+--------------
+
+``flow/run.sh`` takes ``rtl/`` through the kit's stock OpenROAD flow (``flow/config.mk``, read with
+slang) and then times the routed block at each Liberty corner on its own (``flow/timing.tcl``) with
+the flow's extracted parasitics. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners together, with a 5 % derate early and late on cells and nets, 0.2 ns of
+setup and 0.05 ns of hold uncertainty, and a hold margin of 0.1 ns. Bench ``flow`` prints the worst
+slack of the two corners and the detailed router's violations, and fails on a flow error, a
+missing figure, a warning of the timer or an unconstrained endpoint other than ``mon_clk``.
+
+The constraints (``flow/constraints.sdc``) give ``clk`` 8.333 ns and ``fb`` 4.167 ns. The APB
+inputs and the analog controls leave 2.8 ns outside the block on either side, counted from the
+mean clock arrival at the block's registers, so the flow reads them again once the clock tree is
+built (``flow/post_cts.tcl``). ``mon_clk`` is a generated clock on its port.
+
 Manual mode and mode changes
 ----------------------------
 

@@ -29,9 +29,11 @@ xhs high high_b high_p vdd vss sg13g2_nand2_1
 xhr high_b high high_n vdd vss sg13g2_nand2_1
 
 * LOW COMPARATOR
+* Its inputs sit near vdd/3, below the NMOS threshold at ss and -40 C. With 1/0.5 um inputs it did not
+* resolve within half a clock period there and never flagged low, so they are 2/1 um.
 xlt low_tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1            ; clocked tail
-xl1 low_x1 ref_low low_tail vss sg13_lv_nmos w=1u l=0.5u ng=1      ; input, 0.5u for low Vth at 0.38 V, small for kickback
-xl2 low_x2 sense low_tail vss sg13_lv_nmos w=1u l=0.5u ng=1        ; input, same as xl1
+xl1 low_x1 ref_low low_tail vss sg13_lv_nmos w=2u l=1u ng=1        ; input, 1u for its lower Vth at 0.38 V and -40 C
+xl2 low_x2 sense low_tail vss sg13_lv_nmos w=2u l=1u ng=1          ; input, same as xl1
 xl3 low_p low_n low_x1 vss sg13_lv_nmos w=1u l=0.13u ng=1          ; NMOS latch pair
 xl4 low_n low_p low_x2 vss sg13_lv_nmos w=1u l=0.13u ng=1          ; NMOS latch pair
 xl5 low_p low_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1             ; PMOS latch pair

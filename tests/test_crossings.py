@@ -1,0 +1,129 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import crossings  # noqa: E402
+
+BAND = ("model", "bw_min_mhz", 2.5, 7.5, "both ends")
+FOLLOWS = ("div_iq_range", "fmin_ghz", None, crossings.Ref("vco_tuning", "range_low_ghz"), "span")
+
+
+def write_log(folder, bench, text):
+    run = folder / "spec" / bench / "ss_bcs"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+    return run
+
+
+@pytest.mark.parametrize("value", [2.5, 4.0, 7.5])
+def test_figure_inside_passes_at_both_ends(value):
+    assert crossings.judge(BAND, {"model": {"bw_min_mhz": value}}) == (value, "pass")
+
+
+@pytest.mark.parametrize("value", [2.49, 7.51, -4.0])
+def test_figure_outside_fails_at_either_end(value):
+    assert crossings.judge(BAND, {"model": {"bw_min_mhz": value}})[1] == "fail"
+
+
+def test_limit_from_another_bench():
+    figures = {"div_iq_range": {"fmin_ghz": 7.0}, "vco_tuning": {"range_low_ghz": 7.03}}
+    assert crossings.judge(FOLLOWS, figures)[1] == "pass"
+    figures["vco_tuning"]["range_low_ghz"] = 6.9
+    assert crossings.judge(FOLLOWS, figures)[1] == "fail"
+
+
+def test_missing_reference_fails():
+    value, verdict = crossings.judge(FOLLOWS, {"div_iq_range": {"fmin_ghz": 7.0}})
+    assert verdict != "pass"
+
+
+def test_missing_figure_fails():
+    assert crossings.judge(BAND, {"model": {"bw_max_mhz": 5.0}}) == (None, "missing")
+    assert crossings.judge(BAND, {}) == (None, "missing")
+    result, judged = crossings.verdicts("model", {"exit": 0}, {"model": {"bw_min_mhz": 3.0}})
+    assert result.startswith("fail") and "range_low_ghz" in result
+    assert ("bw_min_mhz", 3.0, ">= 2.5", "pass") in judged
+
+
+def test_not_a_number_fails():
+    assert crossings.judge(BAND, {"model": {"bw_min_mhz": float("nan")}})[1] == "missing"
+
+
+def test_failed_run_fails_with_passing_figures():
+    figures = {"tspc_slow": dict(division=0.5, division_two_stages=0.25, held_high_fraction=1.0,
+                                 held_low_fraction=0.0)}
+    assert crossings.verdicts("tspc_slow", {"exit": 0}, figures)[0] == "pass"
+    assert crossings.verdicts("tspc_slow", {"exit": 1}, figures)[0] == "fail: exit 1"
+    assert crossings.verdicts("tspc_slow", {"exit": 0, "error": "no figures in the log"}, figures)[0] != "pass"
+
+
+def test_log_is_read_and_derived(tmp_path):
+    write_log(tmp_path, "tspc_slow", "ngspice\nheld_high_v = 1.14\nheld_low_v = 0.057\ndivision = 0.5\n")
+    values = crossings.read_run(tmp_path, "tspc_slow", 1.14)
+    assert values["held_high_fraction"] == pytest.approx(1.0)
+    assert values["held_low_fraction"] == pytest.approx(0.05)
+
+
+def test_garbled_log_fails(tmp_path):
+    write_log(tmp_path, "coil_q", "coil_q = 11.0.1\ncoil_l_nh = 0.8\n")
+    with pytest.raises(ValueError, match="garbled"):
+        crossings.read_run(tmp_path, "coil_q", 1.2)
+
+
+def test_log_without_figures_fails(tmp_path):
+    write_log(tmp_path, "coil_q", "Error: no such vector coil_q\n")
+    with pytest.raises(ValueError, match="no figures"):
+        crossings.read_run(tmp_path, "coil_q", 1.2)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="0 run logs"):
+        crossings.read_run(tmp_path, "coil_q", 1.2)
+
+
+def test_derived_figure_absent_when_its_input_is(tmp_path):
+    write_log(tmp_path, "tspc_slow", "held_high_v = 1.14\ndivision = 0.5\n")
+    values = crossings.read_run(tmp_path, "tspc_slow", 1.14)
+    assert "held_low_fraction" not in values
+    assert crossings.judge(("tspc_slow", "held_low_fraction", None, 0.1, ""), {"tspc_slow": values})[1] == "missing"
+
+
+def test_command_bench_log_is_read(tmp_path):
+    run = tmp_path / "spec" / "model" / "ss_bcs"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("range_low_ghz = 7.51661\nbw_min_mhz = 2.91621\n")
+    values = crossings.read_run(tmp_path, "model", 1.14)
+    assert values["range_low_ghz"] == pytest.approx(7.51661)
+
+
+def test_divider_that_never_divides_has_no_least_amplitude(tmp_path):
+    write_log(tmp_path, "div_iq_range", "least_amp_mv_7240mhz = 360\nleast_amp_mv_7680mhz = 248\n"
+                                        "least_amp_mv_8140mhz = 152\n")
+    values = crossings.read_run(tmp_path, "div_iq_range", 1.14)
+    assert "least_amp_span_mv" not in values
+    criterion = ("div_iq_range", "least_amp_span_mv", None, 400, "")
+    assert crossings.judge(criterion, {"div_iq_range": values})[1] == "missing"
+
+
+def test_void_run_fails_and_names_its_reason(tmp_path):
+    run = write_log(tmp_path, "monitor_threshold", "threshold_low_v = 0.42\nthreshold_high_v = 0.84\n")
+    console = 'monitor_threshold ff_wcs: ngspice: doAnalyses: TRAN:  Timestep too small; trouble with node "clk"\n'
+    reason = crossings.void_reason(console, "monitor_threshold", tmp_path)
+    assert reason.startswith("ngspice: doAnalyses")
+    assert run.is_dir()
+    result, _ = crossings.verdicts("monitor_threshold", {"exit": 1, "void": reason},
+                                   {"monitor_threshold": dict(threshold_low_v=0.42, threshold_high_v=0.84),
+                                    "pump_compliance": dict(compliance_low_v=0.2, compliance_high_v=1.0)})
+    assert result.startswith("fail: run void")
+    assert crossings.void_reason("monitor_threshold ff_wcs: threshold_low_v=0.42\n", "monitor_threshold",
+                                 tmp_path) == ""
+
+
+def test_every_criterion_names_a_run_bench():
+    for bench, _, least, most, basis in crossings.CRITERIA:
+        assert bench in crossings.BENCHES and basis
+        for limit in (least, most):
+            assert not isinstance(limit, crossings.Ref) or limit.bench in crossings.BENCHES
