@@ -14,8 +14,9 @@ model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 
 Performance
 -----------
 
-Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone of b36d30f
-(the same benches run one at a time with ``signoff sim``), at the corner named in its column.
+Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone of 72c3a60,
+at the corner named in its column. That run's loop bench timed out at tt and fast, so the loop
+figures there come from ``signoff sim`` of the same bench on the same commit's circuits.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,7 @@ Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a c
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 7.41 ppm
+     - 7.12 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop
@@ -42,7 +43,7 @@ Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a c
      - at most 10 ppm
      - 0.04 ppm
      - 0.26 ppm
-     - 0.05 ppm
+     - 0.06 ppm
      - schematic with the phase model
    * - static phase error of the settling run (``loop``)
      - 
@@ -51,22 +52,22 @@ Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a c
      - -3.1 ps
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
-     - 0.230
+     - exactly 32
      - 32
      - 32
      - 32
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 26.0 fC
-     - 35.7 fC
-     - 22.2 fC
+     - 25.3 fC
+     - 34.8 fC
+     - 21.0 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 8.5 %
-     - 12.9 %
-     - 4.0 %
+     - 8.4 %
+     - 13.3 %
+     - 3.8 %
      - model and schematic
    * - range over 0.35 to 0.80 V (``model``)
      - covers 7.53 to 7.83 GHz
@@ -106,9 +107,9 @@ Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a c
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
-     - -78.9 dBc
-     - -78.6 dBc
-     - -73.2 dBc
+     - -72.4 dBc
+     - -71.6 dBc
+     - -66.5 dBc
      - schematic with the VCO gain
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
@@ -120,6 +121,80 @@ Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a c
 The least bandwidth falls at pump code 0 in band 0 (0.80 V at slow, 0.35 V at fast), and so does the
 least phase margin at fast, where the crossover comes close to the filter's zero. At tt and slow the
 least margin is at code 3 in band 7. Both rows hold with little margin (0.15 % and 0.04 degrees).
+
+Crossings of the corners
+------------------------
+
+Each block's shortest bench and the model bench were run once, outside CI, at the crossings that the
+supply and temperature ranges allow (``make crossings`` on commit 72c3a60, schematics with the
+extracted div_iq): ss at 1.14 V and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and the
+passives against the transistors at the slow and fast corners' supply and temperature (ss with bcs
+passives, ff with wcs passives). ``doc/crossings.md`` holds every figure with its criterion. The
+model bench gives these rows there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``model``)
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss, bcs
+     - ff, wcs
+   * - range over 0.35 to 0.80 V
+     - covers 7.53 to 7.83 GHz
+     - 7.048 to 7.991 GHz
+     - 7.417 to 8.373 GHz
+     - 7.517 to 8.520 GHz
+     - 6.911 to 7.813 GHz (missed)
+   * - least band overlap
+     - at least 20 %
+     - 69.9 %
+     - 146.5 %
+     - 137.3 %
+     - 78.4 %
+   * - least and greatest bandwidth
+     - 2.5 to 7.5 MHz
+     - 1.90 (missed) to 3.87 MHz
+     - 2.62 to 5.39 MHz
+     - 2.92 to 5.42 MHz
+     - 2.19 (missed) to 4.45 MHz
+   * - least phase margin
+     - at least 55 degrees
+     - 57.6
+     - 56.0
+     - 56.9
+     - 59.0
+   * - integrated jitter (estimate)
+     - at most 1.5 ps
+     - 0.69 ps
+     - 0.64 ps
+     - 0.69 ps
+     - 0.56 ps
+   * - reference spur
+     - at most -45 dBc
+     - -52.0 dBc
+     - -54.4 dBc
+     - -48.9 dBc
+     - -59.3 dBc
+   * - cold start
+     - at most 8 us
+     - 5.82 us
+     - 5.82 us
+     - not run (div_iq)
+     - 5.82 us
+
+Every other block works at every crossing once the vctrl monitor's low comparator was resized for
+ss at -40 C, which is now the project row ``monitor_low_ss_cold``. These stand open in
+``signoff/pending`` with their figures:
+
+- the least bandwidth at ss_cold and with wcs passives, where the MOS varactors' C-V transition
+  moves with their threshold and Kvco falls at one end of the compliance range;
+- the VCO's span with wcs passives, which ends 17 MHz short of 7.83 GHz, and its least band reach at
+  ss_cold (65 % of a step against 75 % planned);
+- div_iq at 125 C with bcs passives, where its latches no longer divide the VCO's lower bands with
+  0.36 V at their port (at ss with bcs passives not at 7.68 GHz, so the cold start cannot run);
+- the pump's up/down mismatch with its bias block at ff_hot_low (5.5 % at code 2 and 0.35 V).
 
 Jitter by source
 ----------------
@@ -204,7 +279,7 @@ dummy on Q and 60 fF a side. ``doc/iq.rst`` gives the method.
 At slow, sample 17 misses the spacing row: its Q output's duty at code 16 is 47.92 %, which puts
 3.07 ps of error on Q's rising and falling edges before trim. The row stands in ``signoff/pending``
 with three recorded attempts (``doc/iq.rst``). After trim every sample of every corner holds the duty
-row and its stretch goal (49.68 to 50.49 %), with no search at a rail. The duty step is 0.18 to 0.42 %
+row and its stretch goal (49.67 to 50.49 %), with no search at a rail. The duty step is 0.18 to 0.42 %
 a code. The closed transistor search (``make iq-search``, two samples a corner) is compared with the
 codes computed from the short runs in ``doc/iq_search.rst``.
 
@@ -260,6 +335,46 @@ and then trims the duty of I and Q with the detectors straight and swapped. ``lo
 after reset release with three windows, 7.05 us with four. If no pair of bands brackets 7.68 GHz,
 ``search_failed`` is set and the loop is left open.
 
+Logic implementation
+--------------------
+
+The sequencer and registers go through the kit's stock OpenROAD flow (``flow/run.sh``), which repairs
+them at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, and
+are then timed at each corner on its own with the extracted wiring (bench ``flow``). ``clk`` is
+constrained at 120 MHz and ``fb`` at 240 MHz, asynchronous to each other, and every crossing keeps a
+bound of one period of the clock that captures it. ``doc/logic.rst`` gives the constraints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench ``flow``)
+     - Limit
+     - slow
+     - fast
+   * - worst setup slack
+     - at least 0 ns
+     - 0.608 ns
+     - 1.747 ns
+   * - worst hold slack
+     - at least 0 ns
+     - 0.317 ns
+     - 0.105 ns
+   * - detailed-routing violations
+     - 0
+     - 0
+     -
+   * - standard cells, filler cells left out
+     -
+     - 1448
+     -
+   * - cell area, block
+     -
+     - 21138 um², 260 by 260 um
+     -
+
+.. image:: img/layout_logic.png
+   :width: 500
+
 Model
 -----
 
@@ -268,6 +383,8 @@ bench at each corner (``tests/cases/model_tt.json``, ``model_slow.json``, ``mode
 ``doc/model.rst`` gives its equations and an example.
 
 .. image:: img/lock_corners.png
+
+.. image:: img/tuning_tt.png
 
 Ports
 -----
@@ -402,11 +519,11 @@ after the comparator was sized for offset. The other rows are from their block b
      - 275 ps
      - 392 ps
      - 207 ps
-   * - vctrl_monitor (``monitor_threshold``)
+   * - vctrl_monitor (``monitor_threshold``, inputs 2/1 um)
      - thresholds, V
-     - 0.404, 0.803
-     - 0.384, 0.763
-     - 0.424, 0.843
+     - 0.403, 0.800
+     - 0.383, 0.761
+     - 0.422, 0.838
    * - duty_detector (``duty_detector_settle``)
      - settling to 1 mV after the swap, ripple
      - 49 ns, 0.50 mV
@@ -441,5 +558,6 @@ Notes
   is 8.5 at 125 C.
 - The reference is taken as noiseless. Its noise is the chip's budget.
 - Jitter and phase noise are estimates from simulated sensitivities and device noise.
-- Only div_iq is drawn. Its area is 14301 um² (183.8 by 77.8 um). The other blocks and the logic's
-  flow are not drawn yet, so no total area is given, and the flow's slack is not reported yet.
+- div_iq and the logic are drawn. div_iq is 14301 um² (183.8 by 77.8 um) and the logic's block is
+  67600 um² (260 by 260 um, about 45 % of its core in cells). The other analog blocks are not drawn,
+  so no total area is given.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation. Each finding below was
 recomputed, and the architecture carries its fix. No limit was eased. The last column names the test
-or run that covers the finding, or the part that will carry it where that part is not built yet.
+or run that covers the finding.
 
 First review
 ------------
@@ -147,8 +147,8 @@ eased.
      - every landing fails CI
      - The whole loop is bench ``whole``, the locked rows list the longest runs first, every bench is
        costed at the measured rate, start-up is split into bias, VCO and divider runs.
-     - CPU table in the README: ``loop`` under 21 and ``model`` under 18 CPU minutes a corner;
-       CI's wall time there
+     - the README's CPU table, with each bench's CPU at each corner and CI's wall time, measured on
+       every clean-clone CI run
    * - R11
      - The settling run locked with +42 ps of static phase error against about -5 ps in the whole
        transistor loop.

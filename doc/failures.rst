@@ -381,3 +381,25 @@ Not mended
   range, which belongs with the loop's next sizing (pending ``crossing_pump_mismatch_ff_hot_low``).
 - The loop and range rows missed at the crossings are listed with their figures in Crossing corners,
   Results, and are left to the loop's next sizing.
+
+Failures of the logic flow
+--------------------------
+
+These came with the stock OpenROAD flow on the logic (``flow/run.sh``, bench ``flow``).
+
+- The first floorplan (a 140 um square core) stopped in global placement at 116 % utilization. The
+  logic maps to about 1350 cells and 19500 um² before buffering, far more than a count of its flops
+  suggests, because every flop of the kit (sg13g2_dfrbpq_1) is 49 um². The core is now 220 um square,
+  about 45 % cells.
+- With the APB inputs' minimum delay counted from the clock's source, the flow saw every input
+  arrive about 0.58 ns ahead of the clock at the registers and put delay cells on them for hold.
+  These sat on the read path from ``paddr`` to ``prdata`` and left 0.24 ns of setup slack at slow.
+  The port budgets now count from the mean clock arrival at the block's registers, and the flow
+  reads the constraints again once the tree is built, so no delay cell is needed there and the
+  setup slack at slow is 0.61 ns (``flow``).
+- The asynchronous inputs had a maximum delay but no input delay, so the timer listed their first
+  synchroniser flops as unconstrained. They now carry an input delay of zero on ``clk`` under their
+  2 ns bound.
+- The detailed router starts from about 500 violations, shorts and spacing on Metal2 where it
+  reaches the cells' Metal1 pins, and clears them in four iterations. It takes 434 of the flow's 623
+  CPU seconds on one core (``flow``), so the bench stays under its 15 minutes.

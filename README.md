@@ -1,6 +1,6 @@
 # sorqclk
 
-sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 15.36 Gb/s serializer, on IHP SG13G2 1.2 V CMOS. A 240 MHz reference is multiplied by 32. Everything after the VCO down to 960 MHz is current-mode logic, so the 3.84 GHz I/Q clocks come from one master-slave CML divide-by-2 clocked straight from the tank. The circuits are hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim, sized from gm/ID tables that the project generates with ngspice. div_iq, the divider that makes the I/Q edges, is drawn by a short gdstk script on the kit's PCells, and every bench that holds it simulates its extraction.
+sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 15.36 Gb/s serializer, on IHP SG13G2 1.2 V CMOS. A 240 MHz reference is multiplied by 32. Everything after the VCO down to 960 MHz is current-mode logic, so the 3.84 GHz I/Q clocks come from one master-slave CML divide-by-2 clocked straight from the tank. The circuits are hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim, sized from gm/ID tables that the project generates with ngspice. div_iq, the divider that makes the I/Q edges, is drawn by a short gdstk script on the kit's PCells, and every bench that holds it simulates its extraction. The sequencer and registers are SystemVerilog and go through the kit's stock OpenROAD flow, and a Python model of the loop is given to the chip team.
 
 ```
            +-----+ up  +--------+ vctrl +------------------+ 7.68G +-----------------+ I,Q 3.84G +-----------------+
@@ -17,16 +17,16 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit b36d30f (CI below).
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit 72c3a60 (CI below). In that run the loop bench timed out at tt and fast (its 40 minutes were too few on that machine), so its figures there come from `signoff sim` of the same bench on the same circuits, and the figures of the loop rows name the run.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 7.41 ppm (tt) | `whole`, whole loop on transistors from 11 ps off the preset's locked phase | schematic, extracted div_iq |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 7.12 ppm (tt) | `whole`, whole loop on transistors from 11.3 ps off the preset's locked phase | schematic, extracted div_iq |
 | power: supply power in lock | at most 50 mW | 24.3 mW (tt) | `whole` | schematic, extracted div_iq |
-| lock_settling: frequency error of the settling run | at most 10 ppm | 0.26 ppm (slow) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
-| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early | schematic, extracted div_iq |
-| lock_correction: net filter charge over ten cycles | at least 5 fC | 22.2 fC (fast) | `loop`, ten-cycle runs | schematic, extracted div_iq |
-| model_agreement: model against the settling run | at most 20 % | 12.9 % (slow) | `loop` | model and schematic |
+| lock_settling: frequency error of the settling run | at most 10 ppm | 0.26 ppm (slow; tt 0.04, fast 0.06 ppm) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model (tt and fast: `signoff sim`) | schematic and phase model |
+| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early (tt and fast: `signoff sim`) | schematic, extracted div_iq |
+| lock_correction: net filter charge over ten cycles | at least 5 fC | 21.0 fC (fast, `signoff sim`; tt 25.3, slow 34.8 fC) | `loop`, ten-cycle runs | schematic, extracted div_iq |
+| model_agreement: model against the settling run | at most 20 % | 13.3 % (slow; tt 8.4, fast 3.8 %) | `loop` | model and schematic |
 | range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.378 to 8.036 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
 | band_overlap: least overlap of adjacent bands | at least 20 % | 96.5 % (slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
 | bandwidth_low, bandwidth_high: open-loop unity-gain frequency | 2.5 to 7.5 MHz | 2.504 MHz (slow, band 0, code 0, 0.80 V) to 5.02 MHz (tt, band 7, code 3) | `model` | model |
@@ -35,15 +35,16 @@ Every row of the specification is below with its limit, its figure at the worst 
 | reference_spur | at most -45 dBc | -50.4 dBc (slow) | `model`, PFD and pump transient in lock | schematic with the VCO gain |
 | cold_start: reset release to lock | at most 8 us | 5.82 us (every corner) | `model`, sequencer RTL in Icarus around the model | model and RTL |
 | iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | missed: 3.07 ps (slow sample 17); 2.24 ps at tt, 2.67 ps at fast (pending, three attempts in `doc/iq.rst`) | `iq`, short transistor runs under mismatch | extracted div_iq |
-| duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.68 % (tt sample 17) to 50.49 % (slow sample 13), stretch met; fast 49.77 to 50.19 % | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
+| duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.67 % (slow sample 14) to 50.49 % (slow sample 13), stretch met; tt 49.68 to 50.26 %, fast 49.77 to 50.19 % | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
 | iq_spacing_drawn: I-to-Q spacing at 7.53 and 7.83 GHz, no mismatch | at most 3 ps | 0.94 ps (fast) | `divider` in `signoff/div_iq.toml` | extracted div_iq |
 | logic_bench: failed cases | 0 | 0 of 193 | `logic`, cocotb on Icarus around the model | RTL |
 | reset_test: unknown outputs after reset | 0 | 0 | `reset`, Icarus | RTL |
-| setup_slack, hold_slack, routing | 0 ns, 0 ns, 0 | not built yet (pending) | `flow` | |
+| setup_slack, hold_slack, routing: the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.608 ns (slow), 0.105 ns (fast), 0 violations | `flow`, stock OpenROAD flow | routed logic |
+| monitor_low_ss_cold (project row): vctrl monitor's low threshold at ss, 1.14 V, -40 C | 0.301 to 0.369 of vdd | 0.319 | `monitor_threshold` at slow and -40 C | schematic |
 
-The bandwidth and phase-margin rows hold with little margin (0.15 % on the least bandwidth at slow, 0.04 degrees at fast). Bands, corners and compliance points spread the loop over most of its window, so the pump codes were brought close together (193.75 to 212.5 uA) and only trim it. The whole-loop run starts from a preset made by `make whole-preset`, a 150-cycle settle of the same deck with the same step options (2.25 ppm, vctrl 0.5776 V, locked phase -5.02 ps, 3534 CPU seconds). That preset was made before div_iq's latch loads went from 314 to 370 Ohm and has not been made again (pending `whole_preset_stale`). Its 56 settling cycles are sized from the loop's slowest closed-loop pole (1.52 MHz), so that the 11 ps start leaves at most half the limit of drift across the window (`tests/test_whole.py`).
+The bandwidth and phase-margin rows hold with little margin (0.15 % on the least bandwidth at slow, 0.04 degrees at fast). Bands, corners and compliance points spread the loop over most of its window, so the pump codes were brought close together (193.75 to 212.5 uA) and only trim it. The whole-loop run starts from a preset made by `make whole-preset`, a 150-cycle settle of the same deck with the same step options (2.25 ppm, vctrl 0.5776 V, locked phase -5.02 ps, 3534 CPU seconds). That preset was made before div_iq's latch loads went from 314 to 370 Ohm and before the vctrl monitor's inputs were resized, and has not been made again (pending `whole_preset_stale`). The run printed a start error of 11.3 ps from the preset's locked phase and 6.3 ps at the first PFD edge. Its 56 settling cycles are sized from the loop's slowest closed-loop pole (1.52 MHz), so that the 11 ps start leaves at most half the limit of drift across the window (`tests/test_whole.py`).
 
-Against the CI run of 5015f1d, div_iq's latch loads went from 314 to 370 Ohm so that at slow it divides from 6.5 GHz, below the VCO's lowest frequency there (7.00 GHz), where it divided only from 7.68 GHz. lock_typical moved from 4.70 to 7.41 ppm, still inside its 10 ppm, and the power from 25.2 to 24.3 mW (the latches carry a little less current through the larger loads); the whole run starts from a preset settled with the 314 Ohm loads and printed an initial phase error of 6.3 ps. The settling run's worst model agreement moved from 13.4 to 12.9 % and its least correction from 20.2 to 22.2 fC. The VCO's least swing at slow fell from 0.53 to 0.51 V, the least bandwidth from 2.51 to 2.504 MHz and the least phase margin from 55.06 to 55.04 degrees. The duty detectors' comparator was sized for offset (18.6 mV sigma before, 2.9 mV now, `comparator_offset`), the iq bench's segments were lengthened to where the outputs settle, and the benches drive div_iq with 0.36 V, 70 % of the present least swing: duty now holds in every sample with its stretch goal, where it missed in three, and the closed search agrees with the computed codes within one code (`doc/iq_search.rst`). iq_spacing still misses in one sample of 60 (3.07 ps against 3 ps) after three recorded attempts.
+Against the CI run of b36d30f, the logic went through the stock OpenROAD flow (setup_slack, hold_slack and routing now met) and every block ran at the crossings of the corners. The vctrl monitor's low comparator no longer decided at ss and -40 C, so its input pair went from 1/0.5 to 2/1 um: lock_typical moved from 7.41 to 7.12 ppm, the settling run's model agreement at slow from 12.9 to 13.3 % and its correction there from 35.7 to 34.8 fC, and the larger inputs raised the monitor clock's 120 MHz spur from -78.9 to -72.4 dBc at tt, still 20 dB under the reference spur. The model rows did not move.
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -52,6 +53,24 @@ Against the CI run of 5015f1d, div_iq's latch loads went from 314 to 370 Ohm so 
 ![phase noise by source](doc/img/phase_noise_tt.png)
 
 The datasheet (`doc/datasheet.rst`) gives every figure at each corner, the register map and the start-up sequence. The model and how to run it are in `doc/model.rst`, the jitter estimate in `doc/jitter.rst` and the logic in `doc/logic.rst`. What is open stands with its reason in `signoff/pending`. Design failures met on the way are in `doc/failures.rst`, and the reviews of the plan are in `doc/design_review.rst`.
+
+## Logic
+
+The sequencer, the APB registers and the fb counter (`rtl/`, 1448 cells once routed) go through the kit's stock OpenROAD flow by one script, `flow/run.sh`, with `flow/config.mk` and `flow/constraints.sdc`. The flow repairs at the slow and fast Liberty corners with a 5 % derate on cells and nets, and `flow/timing.tcl` then times the routed block at each corner on its own with the flow's extracted wiring. `clk` is constrained at 120 MHz and `fb` at 240 MHz, asynchronous to each other. The synchronisers and the counter, which is read only once stopped, are the only crossings, and each keeps a bound of one period of the clock that captures it. The APB and control ports leave a third of the period outside the block, counted from the mean clock arrival at its registers. Bench `flow` prints the worst slack of the two corners and the router's violations, and fails on a flow error, a missing figure, a warning of the timer or an unconstrained endpoint other than the clock output `mon_clk`.
+
+| Figure (`flow`, CI run of 72c3a60) | slow | fast |
+|---|---|---|
+| worst setup slack | 0.608 ns | 1.747 ns |
+| worst hold slack | 0.317 ns | 0.105 ns |
+| detailed-routing violations | 0 | |
+| standard cells (filler cells left out), cell area | 1448, 21138 um² | |
+| block | 260 by 260 um, about 45 % of the core in cells | |
+
+![logic layout](doc/img/layout_logic.png)
+
+## Crossing corners
+
+Each block's shortest bench and the model bench were run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings` on commit 72c3a60, schematics with the extracted div_iq; 60 runs, 183 CPU minutes). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. 52 of the 60 runs passed. At ss and -40 C the vctrl monitor's low comparator no longer decided, so its input pair was resized and that case is now the project row `monitor_low_ss_cold`; the feedback divider's bench was widened to the VCO's span at every crossing. These misses were not mended and stand in `signoff/pending` with their figures: the least bandwidth at ss and -40 C (1.90 MHz) and with wcs passives (2.19 MHz), where the MOS varactors' transition moves with their threshold; the VCO's span with wcs passives, 17 MHz short of 7.83 GHz, and its band reach at ss and -40 C; div_iq at 125 C with bcs passives, which no longer divides the VCO's lower bands with 0.36 V at its port; and the pump's up/down mismatch with its bias block at ff, 1.14 V and 125 C (5.5 % against 5 %).
 
 ## Layout of div_iq
 
@@ -67,37 +86,39 @@ Each bench's CPU time at each corner, from the runs above (`cpu_s` as the bench 
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `whole` (whole loop on transistors) | 3004 s | | |
-| `loop` (fit, settling run of 384 cycles, two ten-cycle runs) | 1759 s | 1609 s | 1739 s |
-| `model` (block benches, model, jitter, spur, cold start) | 992 s | 902 s | 1055 s |
-| `iq` (20 samples; 40 to 77 s a sample) | 1194 s | 982 s | 1380 s |
-| `logic` (193 cases) | 130 s | | |
-| `reset` | 5 s | | |
-| `divider` (`signoff/div_iq.toml`) | 14 s | 15 s | 13 s |
+| `whole` (whole loop on transistors) | 4389 s | | |
+| `loop` (fit, settling run of 384 cycles, two ten-cycle runs) | 2425 s (`signoff sim`) | 2234 s | 2430 s (`signoff sim`) |
+| `model` (block benches, model, jitter, spur, cold start) | 1604 s | 1375 s | 1702 s |
+| `iq` (20 samples; 75 to 109 s a sample) | 1861 s | 1751 s | 1806 s |
+| `logic` (193 cases) | 249 s | | |
+| `reset` | 17 s | | |
+| `flow` (stock OpenROAD flow on one core, then timing at both corners) | 643 s (642 s wall) | | |
+| `monitor_threshold` (row `monitor_low_ss_cold`, slow at -40 C) | | 111 to 126 s a run in `make crossings` | |
+| `divider` (`signoff/div_iq.toml`) | 19 s | 20 s | 19 s |
+| faults in CI (model bench under the band-bit fault at three corners, logic bench under the fb fault; div_iq's two in 45 s beside them) | 1628 s wall | | |
+| CI on 8 cores, `bash .ci/run` on a clean clone of 72c3a60 with an empty HOME | 103 minutes wall (6192 s) | | |
+| `make crossings` (60 runs at four crossings, outside CI) | 183 CPU minutes, 109 of them in the model bench | | |
 | `make whole-preset` (150 cycles, outside CI; the preset in use, at xmu 0.3) | 3534 s | | |
-| `make whole-preset` at xmu 0.45 (150 cycles, outside CI, not kept) | 4476 s | | |
 | `make iq-search` (closed search, two samples, outside CI) | 1246, 1210 s | 1216, 1092 s | 1129, 1179 s |
-| faults in CI (model bench under the band-bit fault, logic bench under the fb fault, div_iq's two) | 757 s wall | | |
-| CI on 8 cores, `bash .ci/run` on a clean clone of b36d30f with an empty HOME | 65 minutes wall (3893 s) | | |
 
-The CPU times are those of the CI run, where every core is busy (the iq bench runs its 20 samples side by side), so they differ from those of the same bench run with fewer beside it by up to about 20 % (an iq sample costs 52 to 64 CPU seconds with only its own corner's samples beside it). The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the whole-loop run (50 CPU minutes) followed by the model bench of the circuit fault; `signoff/div_iq.toml` runs beside them in about two minutes. The rows' runs add up to about 250 CPU minutes and the faults take 757 s of wall time after them, so a machine with 2 cores would need more than CI's 120 minutes.
+The CPU times are those of the CI run of 72c3a60, where every core is busy. That machine ran about 1.4 to 1.5 times slower than the one of the CI run of b36d30f (whole 3004 s, model 992 / 902 / 1055 s and iq 1194 / 982 / 1380 s there) for the same work: the whole run and the VCO tuning inside the model bench, which no change of this step touched, grew alike. In that run the loop bench at tt and fast passed its 40 minutes and was stopped, so the loop rows there were not measured and the run ended `SIGNOFF FAIL`. The loop bench now has 80 minutes and the model bench 60, and the loop at tt and fast was run again with `signoff sim` on the same circuits (2425 and 2430 CPU seconds, 44 minutes of wall time with both side by side). The flow bench runs on one core beside the rows and costs about 11 CPU minutes.
 
-That CI run ended `SIGNOFF PASS div_iq` and `SIGNOFF OPEN sorqclk`: the open items are iq_spacing (3.07 ps at slow sample 17) and the flow's setup_slack, hold_slack and routing, all in `signoff/pending`. The commit after it fills these figures into the documents and changes nothing else. The run before it, on 4683709, was stopped once div_iq's layout fault had failed: the kit's PCell library shares fixed temp names, and the two faults' builds side by side broke each other (`doc/failures.rst`).
+The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the whole-loop run (73 CPU minutes there) followed by the model bench of the circuit fault (27 minutes). `signoff/div_iq.toml` runs beside them in about two minutes. The rows' runs added up to about 330 CPU minutes on that machine and the faults to about 90 more, so a machine with 2 cores would need far more than CI's 120 minutes, and a slow machine leaves little margin even on 8 cores.
 
 ## Running
 
-Two commands do all the set-up on a fresh machine with the chip tools (ngspice, OpenVAF, signoff) and the kit under `$PDK_ROOT`:
+Two commands do all the set-up on a fresh machine with the chip tools (ngspice, OpenVAF, Icarus, OpenROAD with its flow scripts under `$FLOW_HOME`, signoff) and the kit under `$PDK_ROOT`:
 
 | Command | What it does |
 |---|---|
 | `make whole` | builds the Python environment and the phase model, runs the whole loop on transistors at tt through signoff, and prints its results table |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in `signoff/` |
 
-`make layout` draws div_iq and extracts it (part of every build). Longer work is in make targets whose results are recorded: `make iq-search` (the closed transistor trim search, two samples a corner, recorded in `doc/iq_search.rst`), `make iq-variants` (the iq bench at slow, then the sizing study of the I/Q spacing on chosen samples, recorded in `doc/iq_variants.rst`), `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`; the table in `doc/benches_tt.md` was recorded before div_iq was drawn), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`.
+`make layout` draws div_iq and extracts it (part of every build). Longer work is in make targets whose results are recorded: `make iq-search` (the closed transistor trim search, two samples a corner, recorded in `doc/iq_search.rst`), `make iq-variants` (the iq bench at slow, then the sizing study of the I/Q spacing on chosen samples, recorded in `doc/iq_variants.rst`), `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make flow` (the logic through the stock OpenROAD flow, about 10 CPU minutes), `make crossings` (each block's shortest bench and the model bench at the four crossings, about three CPU hours, table in `doc/crossings.md`), `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`; the table in `doc/benches_tt.md` was recorded before div_iq was drawn), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the chip machines. It judges the figures that the benches print against the specification's tables, which are copied unchanged into `signoff/sorqclk.limits.toml` and `signoff/div_iq.limits.toml`, and plants the project's faults. `signoff/sorqclk.toml` judges the whole PLL and plants a swapped pair of band capacitors (caught by band_overlap) and an fb activity toggle on every edge (caught by the logic bench). `signoff/div_iq.toml` judges the drawn div_iq alone (DRC, LVS, extraction and `iq_spacing_drawn`) and plants a latch tail wired to the wrong clock in the layout (caught by LVS) and a trim switch driven by the wrong polarity in schematic and layout alike (caught by `iq_spacing_drawn`). `make test` runs both configurations side by side. Only the last line `SIGNOFF PASS` of each is signed off. What is not met or not built stands in `signoff/pending` with its reason, and a run with open items ends `SIGNOFF OPEN`.
+The project needs `signoff`, the sign-off tool installed on the chip machines. It judges the figures that the benches print against the specification's tables, which are copied unchanged into `signoff/sorqclk.limits.toml` and `signoff/div_iq.limits.toml`, and plants the project's faults. `signoff/sorqclk.toml` judges the whole PLL and plants a swapped pair of band capacitors (caught by band_overlap) and an fb activity toggle on every edge (caught by the logic bench). Its bench `flow` runs the logic through the stock OpenROAD flow and prints the slack and routing figures that the rows judge. `signoff/div_iq.toml` judges the drawn div_iq alone (DRC, LVS, extraction and `iq_spacing_drawn`) and plants a latch tail wired to the wrong clock in the layout (caught by LVS) and a trim switch driven by the wrong polarity in schematic and layout alike (caught by `iq_spacing_drawn`). `make test` runs both configurations side by side. Only the last line `SIGNOFF PASS` of each is signed off. What is not met or not built stands in `signoff/pending` with its reason, and a run with open items ends `SIGNOFF OPEN`.
 
 ## Layout of the repository
 
@@ -105,13 +126,14 @@ The project needs `signoff`, the sign-off tool installed on the chip machines. I
 |---|---|
 | `spice/` | one block a file, and the top netlist `sorqclk_core` that wires them |
 | `layout/` | the gdstk script of div_iq, its PCell export and the extraction configuration that feeds the finger merge |
+| `flow/` | the logic's flow script, its configuration, constraints and timing script for the stock OpenROAD flow |
 | `benches/` | block benches, the decks of the command benches and the whole loop's preset, plain ngspice decks |
 | `va/` | the Verilog-A phase model of VCO and dividers for the settling runs |
 | `rtl/` | sequencer, APB registers and fb counter in SystemVerilog |
-| `sorqclk/` | deck runner, measurements, the loop model and the command benches (`whole`, `loop`, `model`, `logic`, `reset`) |
-| `scripts/` | table generator, model recorder and plot scripts |
+| `sorqclk/` | deck runner, measurements, the loop model and the command benches (`whole`, `loop`, `model`, `iq`, `logic`, `reset`, `flow`) |
+| `scripts/` | table generator, model recorder, crossing runner and plot scripts |
 | `tables/` | generated gm/ID and delay tables |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `signoff/` | the signoff configurations, the locked limits, the pending list and the crossings' configuration in `signoff/crossings` |
 | `doc/` | datasheet, model, jitter and logic notes, design review, failure notes, plots |
 | `tests/` | pytest, the cocotb cases in `tests/logic`, recorded inputs in `tests/cases`, planted faults in `tests/faults` |
 
