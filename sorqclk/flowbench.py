@@ -7,9 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
-DESIGN = Path("results") / "ihp-sg13g2" / "sorqclk_logic" / "base"
-ROUTE_LOG = Path("logs") / "ihp-sg13g2" / "sorqclk_logic" / "base" / "5_2_route.log"
-ROUTE_REPORT = Path("reports") / "ihp-sg13g2" / "sorqclk_logic" / "base" / "5_route_drc.rpt"
+VARIANT = Path("ihp-sg13g2") / "sorqclk_logic" / "base"
+ROUTE_LOG = "logs" / VARIANT / "5_2_route.log"
+ROUTE_REPORT = "reports" / VARIANT / "5_route_drc.rpt"
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 
