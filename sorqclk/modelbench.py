@@ -15,9 +15,15 @@ DIVIDE = 32
 F_TARGET = F_REF * DIVIDE
 BENCHES = spice.ROOT / "benches"
 
-# COMPLIANCE POINTS OF THE LOOP ROWS
+# COMPLIANCE POINTS
+# The pump's mismatch is judged at the ends and the middle; the loop rows and targets on a 50 mV grid,
+# because Kvco can peak between the ends and the middle.
 COMPLIANCE = (0.35, 0.575, 0.80)
 MIDDLE = 0.575
+LOOP_POINTS = tuple(sorted({round(0.35 + 0.05 * step, 3) for step in range(10)} | {MIDDLE}))
+
+# DESIGN TARGETS OF THE LOOP, printed beside the rows and never gating
+TARGETS = dict(bw_min_mhz=("min", 2.75), bw_max_mhz=("max", 6.75), pm_min_deg=("min", 60.0))
 
 # DESIGN VALUES, START OF THE FILTER FIT
 FILTER_GUESS = dict(r=8.8e3, cz=19e-12, cp=0.95e-12)
@@ -144,7 +150,7 @@ def fit_filter(f, impedance, guess=FILTER_GUESS):
 
 # LOOP SWEEP AND WORST CASES
 
-def loop_sweep(parameters, points=COMPLIANCE):
+def loop_sweep(parameters, points=LOOP_POINTS):
     """Bandwidth and phase margin for every band, pump code and compliance point."""
     rows = []
     for entry in parameters["bands"]:
@@ -169,6 +175,18 @@ def worst_rows(rows):
     return dict(bw_min=min(rows, key=lambda row: row["bw_mhz"]),
                 bw_max=max(rows, key=lambda row: row["bw_mhz"]),
                 pm_min=min(rows, key=lambda row: row["pm_deg"]))
+
+
+def target_figures(figures):
+    """Each design target, and whether the loop's worst case meets it (1 or 0)."""
+    result = {}
+    for name, (sense, bound) in TARGETS.items():
+        value = figures[name]
+        met = value >= bound if sense == "min" else value <= bound
+        result[f"target_{name}"] = bound
+        result[f"target_{name}_met"] = int(met)
+    result["targets_met"] = int(all(result[f"target_{name}_met"] for name in TARGETS))
+    return result
 
 
 def lock_band(parameters, target=F_TARGET, middle=MIDDLE):
@@ -434,6 +452,7 @@ def main():
             bench.figures[f"{name}_band"] = row["band"]
             bench.figures[f"{name}_code"] = row["code"]
             bench.figures[f"{name}_vctrl_v"] = row["vctrl"]
+        bench.figures.update(target_figures(bench.figures))
         bench.figures["loop_delay_ps"] = parameters["loop_delay_s"] * 1e12
 
         # SPUR AND JITTER AT THE LOCK POINT

@@ -269,8 +269,21 @@ def test_worst_rows_refuse_nan_and_empty():
 
 def test_sweep_covers_every_band_code_and_point():
     rows = modelbench.loop_sweep(linear_parameters(cp=0.95e-12))
-    assert len(rows) == 2 * 4 * 3
-    assert {row["vctrl"] for row in rows} == {0.35, 0.575, 0.80}
+    assert len(rows) == 2 * 4 * 11
+    assert {row["vctrl"] for row in rows} == {0.35, 0.4, 0.45, 0.5, 0.55, 0.575, 0.6, 0.65, 0.7, 0.75, 0.8}
+
+
+@pytest.mark.parametrize("figures, met", [
+    (dict(bw_min_mhz=2.8, bw_max_mhz=6.7, pm_min_deg=60.5), dict(bw_min_mhz=1, bw_max_mhz=1, pm_min_deg=1)),
+    (dict(bw_min_mhz=2.7, bw_max_mhz=6.7, pm_min_deg=60.5), dict(bw_min_mhz=0, bw_max_mhz=1, pm_min_deg=1)),
+    (dict(bw_min_mhz=2.8, bw_max_mhz=6.8, pm_min_deg=59.9), dict(bw_min_mhz=1, bw_max_mhz=0, pm_min_deg=0)),
+])
+def test_targets_judged_on_each_side(figures, met):
+    result = modelbench.target_figures(figures)
+    for name, value in met.items():
+        assert result[f"target_{name}_met"] == value
+    assert result["targets_met"] == int(all(met.values()))
+    assert result["target_bw_min_mhz"] == 2.75
 
 
 # RECORDED CORNERS
