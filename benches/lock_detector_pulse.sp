@@ -36,7 +36,7 @@ vref_src ref_src 0 pulse({vdd} 0 {clock_start} {edge} {edge} {period/2-edge} {pe
 vfb_src fb_src 0 pulse({vdd} 0 {clock_start+offset} {edge} {edge} {period/2-edge} {period})
 xref_drv ref ref_src vdd_drive 0 sg13g2_inv_1
 xfb_drv fb fb_src vdd_drive 0 sg13g2_inv_1
-xpfd ref fb pfd_up pfd_upb pfd_dn pfd_dnb vdd_loop 0 pfd
+xpfd ref fb 0 pfd_up pfd_upb pfd_dn pfd_dnb vdd_loop 0 pfd
 cup pfd_up 0 10f
 cupb pfd_upb 0 10f
 cdn pfd_dn 0 10f

@@ -31,9 +31,7 @@ xmonbuf mon_clk mond vdd_dig 0 sg13g2_buf_2
 
 * CONTROLS
 * hold is high through the operating point, so vctrl and vz start at the clamp's voltage as
-* band search leaves them. It is released at 1 ns, well before the first edges, because the
-* pump's dummy node falls to about 60 mV under hold and its follower takes about 35 ns to bring
-* it back to vctrl, kicking vctrl down by up to 0.1 V at every pump pulse until then.
+* band search leaves them, and is released at 1 ns, before the first edges.
 ven en 0 {vdd}
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
@@ -44,7 +42,7 @@ vclear clear 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd_ana 0 bias
 
 * LOOP
-xpfd ref fb up upb dn dnb vdd_dig 0 pfd
+xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
 xcp up upb dn dnb icp0 icp1 hold vctrl ipump vdd_ana 0 charge_pump
 xlf vctrl 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um

@@ -18,7 +18,7 @@ xref_drv ref ref_src vdd_clock 0 sg13g2_inv_1
 xfb_drv fb fb_src vdd_clock 0 sg13g2_inv_1
 
 * PFD
-xpfd ref fb up upb dn dnb vdd_dig 0 pfd
+xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
 
 * PUMP WITH ITS BIAS
 ven en 0 {vdd}

@@ -15,7 +15,7 @@ xfb_drv fb fb_src vdd_clock 0 sg13g2_inv_1
 
 * PFD
 vsupply vdd 0 {vdd}
-xpfd ref fb up upb dn dnb vdd 0 pfd
+xpfd ref fb 0 up upb dn dnb vdd 0 pfd
 
 * PUMP SWITCH LOAD
 cup up 0 10f

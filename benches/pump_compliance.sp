@@ -12,9 +12,12 @@ vicp1 icp1 0 {floor(code/2)*vdd}
 vhold hold 0 {hold_on*vdd}
 
 * PUMP WITH UP ON
+* Under hold the PFD keeps up low, so up follows hold here.
+vup_in up_in 0 {(1-hold_on)*vdd}
+vupb_in upb_in 0 {hold_on*vdd}
 ibias_up vdd ibias_up 50u
 vctrl_up vctrl_up 0 0.6
-xup on off off on icp0 icp1 hold vctrl_up ibias_up vdd 0 charge_pump
+xup up_in upb_in off on icp0 icp1 hold vctrl_up ibias_up vdd 0 charge_pump
 
 * PUMP WITH DOWN ON
 ibias_dn vdd ibias_dn 50u

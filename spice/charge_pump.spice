@@ -9,37 +9,51 @@ xmnc gate_n ibias ref_n vss sg13_lv_nmos w=10u l=0.2u ng=1        ; 1/4 of the o
 xmn ref_n gate_n vss vss sg13_lv_nmos w=10u l=0.5u ng=2           ; 2 units of 25 uA, gm/ID 13, 4x Lmin for match
 
 * PMOS REFERENCE
-xmnf feed_n gate_n vss vss sg13_lv_nmos w=10u l=0.5u ng=2         ; copy of the reference, 50 uA into the PMOS side
+* Every PMOS mirror finger stays at or under 16 um. The kit's model gives a wider finger less
+* current per um (5 % less at 17 um), which would skew the up current against the reference.
+xmnf feed_n filter_n vss vss sg13_lv_nmos w=10u l=0.5u ng=2         ; copy of the reference, 50 uA into the PMOS side
 xmnfc cas_p ibias feed_n vss sg13_lv_nmos w=10u l=0.2u ng=1       ; same cascode as the reference
 xrp gate_p cas_p vss rppd w=1u l=14u b=0                          ; 3.7 kOhm, source Vsd 0.17 to 0.19 V
 xmpc gate_p cas_p ref_p vdd sg13_lv_pmos w=28u l=0.2u ng=2        ; 1/4 of the output cascode, same density
 xmp ref_p gate_p vdd vdd sg13_lv_pmos w=32u l=0.5u ng=2           ; 2 units of 25 uA, gm/ID 12.5, 4x Lmin for match
 
+* GATE FILTERS
+* The output mirrors and the PMOS feed take their gates through RC filters, so the flicker of the
+* references and the bias block stays out of the loop band. xmnf sits behind the NMOS filter,
+* so the NMOS reference's noise still reaches up and down alike and cancels while both are on.
+* hold shorts both resistors, so the lines follow the bias block at start-up.
+xrfn gate_n filter_n vss rppd w=0.5u l=1895u b=0                  ; 1 MOhm, 10.6 kHz pole with xcfn; more lets gate leakage offset Icp
+xcfn filter_n vss cap_cmim w=100u l=100u                          ; 15 pF, kT/C under the mirrors' own noise; more slows start-up
+xsfn gate_n hold filter_n vss sg13_lv_nmos w=1u l=0.13u ng=1      ; bypass, 1.5 kOhm, 0.2 fC into 15 pF at release
+xrfp gate_p filter_p vss rppd w=0.5u l=1895u b=0                  ; same as xrfn
+xcfp vdd filter_p cap_cmim w=100u l=100u                          ; same as xcfn, to vdd as the PMOS gates are
+xsfp gate_p hold_b filter_p vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; bypass, twice xsfn for the PMOS mobility
+
 * DOWN CURRENT
-* Codes give 193.75 / 200 / 206.25 / 212.5 uA. Bands, corners and compliance already spread the loop
+* Codes give 222.8 / 230 / 237.2 / 244.4 uA. Bands, corners and compliance already spread the loop
 * bandwidth over most of its window, so the codes only trim it; code 1 uses the base and bit 0 alone.
-xmd0 tail_n gate_n vss vss sg13_lv_nmos w=35u l=0.5u ng=7         ; 7 units, 175 uA base
-xmd1 bit0_n gate_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1          ; 1 unit, 25 uA for icp0
-xmd2 bit1_n gate_n vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1        ; half unit, 12.5 uA for icp1
-xmd3 bit2_n gate_n vss vss sg13_lv_nmos w=3.75u l=0.5u ng=1       ; 0.75 unit, 18.75 uA while icp0 is low
-xsd1 bit0_n icp0 tail_n vss sg13_lv_nmos w=4u l=0.13u ng=1        ; drain-side switch, 10 mV drop at 125 C
-xsd2 bit1_n icp1 tail_n vss sg13_lv_nmos w=2u l=0.13u ng=1        ; drain-side switch, half of xsd1
-xsd3 bit2_n icp0_b tail_n vss sg13_lv_nmos w=3u l=0.13u ng=1      ; drain-side switch, 0.75 of xsd1
-xmdc steer_n ibias tail_n vss sg13_lv_nmos w=40u l=0.2u ng=4      ; cascode, gm/ID 16 at 200 uA
-xmdn vctrl dn steer_n vss sg13_lv_nmos w=8u l=0.13u ng=2          ; steering, under 60 mV at 212.5 uA, vctrl 0.35 V, 125 C
-xmdd dummy dnb steer_n vss sg13_lv_nmos w=8u l=0.13u ng=2         ; steering, same as xmdn
+xmd0 tail_n filter_n vss vss sg13_lv_nmos w=40u l=0.5u ng=8       ; 8 units of 25 uA, 200 uA base
+xmd1 bit0_n filter_n vss vss sg13_lv_nmos w=6u l=0.5u ng=1        ; 1.2 units, 30 uA for icp0
+xmd2 bit1_n filter_n vss vss sg13_lv_nmos w=2.875u l=0.5u ng=1    ; 0.575 unit, 14.4 uA for icp1
+xmd3 bit2_n filter_n vss vss sg13_lv_nmos w=4.56u l=0.5u ng=1     ; 0.9125 unit, 22.8 uA while icp0 is low
+xsd1 bit0_n icp0 tail_n vss sg13_lv_nmos w=4.8u l=0.13u ng=1      ; drain-side switch, 10 mV drop at 125 C
+xsd2 bit1_n icp1 tail_n vss sg13_lv_nmos w=2.3u l=0.13u ng=1      ; drain-side switch, half of xsd1
+xsd3 bit2_n icp0_b tail_n vss sg13_lv_nmos w=3.65u l=0.13u ng=1   ; drain-side switch, 0.75 of xsd1
+xmdc steer_n ibias tail_n vss sg13_lv_nmos w=46u l=0.2u ng=4      ; cascode, gm/ID 16 at 230 uA
+xmdn vctrl dn steer_n vss sg13_lv_nmos w=9.2u l=0.13u ng=2        ; steering, under 60 mV at 244 uA, vctrl 0.35 V, 125 C
+xmdd dummy dnb steer_n vss sg13_lv_nmos w=9.2u l=0.13u ng=2       ; steering, same as xmdn
 
 * UP CURRENT
-xmu0 tail_p gate_p vdd vdd sg13_lv_pmos w=112u l=0.5u ng=7        ; 7 units, 175 uA base
-xmu1 bit0_p gate_p vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1         ; 1 unit, 25 uA for icp0
-xmu2 bit1_p gate_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1          ; half unit, 12.5 uA for icp1
-xmu3 bit2_p gate_p vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1         ; 0.75 unit, 18.75 uA while icp0 is low
-xsu1 bit0_p icp0_b tail_p vdd sg13_lv_pmos w=8u l=0.13u ng=2      ; drain-side switch, 10 mV drop at 125 C
-xsu2 bit1_p icp1_b tail_p vdd sg13_lv_pmos w=4u l=0.13u ng=1      ; drain-side switch, half of xsu1
-xsu3 bit2_p icp0 tail_p vdd sg13_lv_pmos w=6u l=0.13u ng=1        ; drain-side switch, 0.75 of xsu1
-xmuc steer_p cas_p tail_p vdd sg13_lv_pmos w=112u l=0.2u ng=8     ; cascode, gm/ID 16 at 200 uA
-xmup vctrl upb steer_p vdd sg13_lv_pmos w=16u l=0.13u ng=4        ; steering, under 80 mV at 212.5 uA, vctrl 0.8 V, 125 C
-xmud dummy up steer_p vdd sg13_lv_pmos w=16u l=0.13u ng=4         ; steering, same as xmup
+xmu0 tail_p filter_p vdd vdd sg13_lv_pmos w=128u l=0.5u ng=8      ; 8 units of 25 uA, 200 uA base, 16u fingers as xmp
+xmu1 bit0_p filter_p vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=2     ; 1.2 units, 30 uA for icp0
+xmu2 bit1_p filter_p vdd vdd sg13_lv_pmos w=9.2u l=0.5u ng=1      ; 0.575 unit, 14.4 uA for icp1
+xmu3 bit2_p filter_p vdd vdd sg13_lv_pmos w=14.6u l=0.5u ng=1     ; 0.9125 unit, 22.8 uA while icp0 is low
+xsu1 bit0_p icp0_b tail_p vdd sg13_lv_pmos w=9.6u l=0.13u ng=2    ; drain-side switch, 10 mV drop at 125 C
+xsu2 bit1_p icp1_b tail_p vdd sg13_lv_pmos w=4.6u l=0.13u ng=1    ; drain-side switch, half of xsu1
+xsu3 bit2_p icp0 tail_p vdd sg13_lv_pmos w=7.3u l=0.13u ng=1      ; drain-side switch, 0.75 of xsu1
+xmuc steer_p cas_p tail_p vdd sg13_lv_pmos w=128u l=0.2u ng=8     ; cascode, gm/ID 16 at 230 uA
+xmup vctrl upb steer_p vdd sg13_lv_pmos w=18.4u l=0.13u ng=4      ; steering, under 80 mV at 244 uA, vctrl 0.8 V, 125 C
+xmud dummy up steer_p vdd sg13_lv_pmos w=18.4u l=0.13u ng=4       ; steering, same as xmup
 
 * CODE INVERTERS
 xic0 icp0_b icp0 vdd vss sg13g2_inv_1
@@ -57,11 +71,9 @@ xbt tail_b gate_n vss vss sg13_lv_nmos w=8u l=0.5u ng=2           ; 1.6 units, 4
 xcd dummy vss cap_cmim w=36u l=36u                                ; 2 pF holds the dummy node through short pulses
 
 * HOLD
-* hold pulls both mirror gate lines to their rails, so no current reaches
-* vctrl, and connects the mid-rail divider.
+* hold only closes the filter bypass and connects the mid-rail divider. The PFD holds up and dn
+* low meanwhile, so both currents flow through the dummy branch and the mirrors stay biased.
 xih hold_b hold vdd vss sg13g2_inv_1
-xmh gate_n hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1            ; pulls the NMOS mirrors off
-xph gate_p hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; pulls the PMOS mirrors off
 xpc clamp_top hold_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1       ; 3x xnc for equal on-resistance
 xrc1 clamp_top vctrl vss rppd w=1u l=30u b=0                      ; 8 kOhm, 4 kOhm Thevenin to mid-rail
 xrc2 vctrl clamp_bottom vss rppd w=1u l=30u b=0                   ; 8 kOhm, same as xrc1
