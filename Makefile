@@ -49,8 +49,10 @@ loop: build
 # copied into tests/cases
 model-record: build
 	signoff sim signoff/sorqclk.toml model --corner tt,slow,fast -j 3 > build/model.txt & corners=$$!; \
-	signoff sim signoff/sorqclk.toml model --corner slow --at temp=-40 > build/model_ss_cold.txt & cold=$$!; \
-	signoff sim signoff/sorqclk.toml model --corner fast --at temp=125 --at vdd=1.14 > build/model_ff_hot_low.txt; \
+	signoff sim signoff/sorqclk.toml model --corner slow --at temp=-40 --out build/signoff/model_ss_cold \
+	    > build/model_ss_cold.txt & cold=$$!; \
+	signoff sim signoff/sorqclk.toml model --corner fast --at temp=125 --at vdd=1.14 --out build/signoff/model_ff_hot_low \
+	    > build/model_ff_hot_low.txt; \
 	hot=$$?; wait $$corners && wait $$cold && test $$hot -eq 0
 	$(PY) scripts/record_model.py
 

@@ -99,6 +99,28 @@ def interpolate(f_data, psd, f):
     return np.exp(np.interp(np.log(f), np.log(f_data), np.log(np.maximum(psd, floor))))
 
 
+def gated(f_data, psd, duty, f_ref, f, harmonics=4000):
+    """One-sided PSD of a noise current that reaches the output only during a duty share of each period.
+
+    A rectangular gate of duty d has Fourier coefficients d sinc(k d), so the gated PSD is the sum
+    over k of d^2 sinc^2(k d) S(|f - k f_ref|). Noise slow against the reference is scaled by d^2
+    and white noise by d. Above the data the PSD is taken as flat at its last value.
+    """
+    if not 0 < duty < 1:
+        raise ValueError(f"duty {duty!r} must lie between 0 and 1")
+    f_data = np.asarray(f_data, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    f = np.asarray(f, dtype=float)
+    k = np.arange(-harmonics, harmonics + 1)
+    weights = duty ** 2 * np.sinc(k * duty) ** 2
+    offset = np.abs(f[:, None] - k[None, :] * f_ref)
+    inside = offset <= f_data[-1]
+    values = np.full(offset.shape, psd[-1])
+    values[inside] = interpolate(f_data, psd, np.maximum(offset[inside], f_data[0]))
+    tail = max(duty - float(np.sum(weights)), 0.0) * psd[-1]
+    return values @ weights + tail
+
+
 def integrate(f, psd, f_low, f_high):
     """Integral of a one-sided PSD from f_low to f_high, exact on each power-law segment."""
     f = measure._increasing("frequency", measure._array("frequency", f, minimum=2))
@@ -358,7 +380,8 @@ def estimate(header, netlist, workdir, vdd, loop):
                  + pushing_phase_noise(offsets, pushing, tail))
 
     # PUMP AND FILTER
-    # The pump's noise reaches vctrl only while the PFD holds up and dn on.
+    # The pump's noise reaches vctrl only while the PFD holds up and dn on, so its spectrum is
+    # that of a gated noise: its slow part falls with the square of the on-time's share.
     _, pfd_log, cpu["pfd"] = _run("noise_pfd", dict(vtune=vctrl, code=code), header, netlist, workdir, 600)
     widths = spice.figures(pfd_log)
     if "up_width" not in widths or "dn_width" not in widths or spice.failed_measures(pfd_log):
@@ -370,8 +393,8 @@ def estimate(header, netlist, workdir, vdd, loop):
     f_on, pump_on = read_spectrum(folder / "noise_pump_on.txt")
     f_off, pump_off = read_spectrum(folder / "noise_pump_off.txt")
     duty = pulse * f_ref
-    pump_current = (duty * interpolate(f_on, pump_on, offsets)
-                    + (1 - duty) * interpolate(f_off, pump_off, offsets)) / FIXTURE_PUMP_OHM ** 2
+    pump_current = (gated(f_on, pump_on, duty, f_ref, offsets)
+                    + gated(f_off, pump_off, 1 - duty, f_ref, offsets)) / FIXTURE_PUMP_OHM ** 2
     folder, _, cpu["filter"] = _run("noise_filter", dict(vtune=vctrl), header, netlist, workdir, 600)
     f_filter, filter_noise = read_spectrum(folder / "noise_filter.txt")
     filter_current = interpolate(f_filter, filter_noise, offsets) / FIXTURE_FILTER_OHM ** 2

@@ -192,3 +192,25 @@ def test_filter_deck_gives_the_resistor_thermal_noise(tmp_path):
     current = float(jitter.interpolate(f, psd, 1e8)) / jitter.FIXTURE_FILTER_OHM ** 2
     expected = 4 * BOLTZMANN * 300.15 / 8.8e3
     assert current == pytest.approx(expected, rel=0.1)
+
+
+# GATED PUMP NOISE
+
+def test_gated_white_noise_scales_with_the_duty():
+    f_data = np.logspace(3, 9, 61)
+    psd = np.full(f_data.size, 4e-24)
+    result = jitter.gated(f_data, psd, 0.09, 240e6, np.array([1e4, 1e6, 1e8]))
+    assert result == pytest.approx(0.09 * 4e-24, rel=2e-3)
+
+
+def test_gated_slow_noise_scales_with_the_square_of_the_duty():
+    f_data = np.logspace(3, 9, 61)
+    psd = 1e-20 * (1e3 / f_data) ** 2
+    result = jitter.gated(f_data, psd, 0.09, 240e6, np.array([1e4, 1e5]))
+    expected = 0.09 ** 2 * 1e-20 * (1e3 / np.array([1e4, 1e5])) ** 2
+    assert result == pytest.approx(expected, rel=1e-3)
+
+
+def test_gated_refuses_a_duty_outside_the_period():
+    with pytest.raises(ValueError):
+        jitter.gated([1e3, 1e9], [1.0, 1.0], 1.0, 240e6, [1e6])
