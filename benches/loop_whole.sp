@@ -1,6 +1,7 @@
 sorqclk whole loop on transistors
 * cells: bias coil vco div_iq cml_div2 cml_to_cmos tspc_div2 pfd charge_pump loop_filter lock_detector vctrl_monitor duty_detector sg13g2_buf_2
-* sorqclk.whole sets band, vpreset, vzpreset, tref0, tstop, tmax, refon and holdon ahead of this point.
+* sorqclk.whole sets band, vpreset, vzpreset, tref0, tstop, tmax, xmu, trtol, refon and holdon ahead of
+* this point.
 
 * SUPPLIES
 vvco vdd_vco 0 {vdd}
@@ -65,14 +66,18 @@ cl_dq duty_q 0 5f
 + v(xcore.xpfd.xup.net5)=0 v(xcore.xpfd.xdn.net5)=0
 
 * Damped trapezoidal steps: plain trap rings on the tank's start and stalls the step on vctrl.
-* The damping is a parameter. The whole-loop run keeps the 0.3 that its preset was made with. The
-* loop bench's runs take 0.45 at every corner, because 0.3 held the slow tank under what div_iq needs.
-.options method=trap xmu=0.3 rshunt=1e12
+* The damping and the truncation tolerance are parameters. The whole-loop run takes xmu 0.49 with
+* trtol 100, so nearly every step is tmax and the tank keeps 98 % of the VCO bench's swing (at xmu
+* 0.3 it kept 62 %). The loop bench's runs take 0.45 and the default trtol at every corner, because
+* 0.3 held the slow tank under what div_iq needs.
+.options method=trap xmu=0.49 rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
 .csparam step_damping={xmu}
+.csparam step_tolerance={trtol}
 
 .control
 option xmu=$&step_damping
+option trtol=$&step_tolerance
 run
 option numdgt=12
 wrdata loop.txt v(fb) v(ref) v(vctrl) v(xcore.xlf.vz) v(xcore.tank_p,xcore.tank_n) i(vvco) i(vdiv) i(vana) i(vdig)

@@ -17,23 +17,25 @@ CORE = spice.ROOT / "spice" / "sorqclk_core.spice"
 PRESET = spice.ROOT / "benches" / "whole_preset.json"
 
 # RUN LENGTH
-# The run starts START_ERROR from the locked phase. SETTLE_CYCLES is sized from the step response
-# of the loop at the plan's constants, whose slowest closed-loop pole is near 1.5 MHz: by then the
-# drift that the start error leaves across the window is under DRIFT_SHARE of the limit.
+# The run starts START_ERROR from the locked phase. SETTLE_CYCLES is sized from the loop at the
+# plan's constants, whose slowest closed-loop pole is near 1.0 MHz. The drift that the start error
+# leaves across the window falls under DRIFT_SHARE of the limit after 15 cycles, but that pole sits
+# close to the zero with a small residue, so the settle also spans two of its time constants.
 START_ERROR = 11e-12
-SETTLE_CYCLES = 56
+SETTLE_CYCLES = 75
 WINDOW_CYCLES = 64
 LIMIT_PPM = 10.0
 DRIFT_SHARE = 0.5
-LONG_SETTLE_CYCLES = 150
-PLAN = dict(icp=200e-6, r=8.8e3, cz=19e-12, cp=0.95e-12, kvco_hz_per_v=450e6, divide=DIVIDE)
+LONG_SETTLE_CYCLES = 180
+PLAN = dict(icp=230e-6, r=8.8e3, cz=22.8e-12, cp=0.71e-12, kvco_hz_per_v=450e6, divide=DIVIDE)
 
 # TIMING
 REF_PATH_DELAY = 82e-12  # reference source to PFD, through the bench's kit buffer
 PRE_RUN = 6.5e-9
 VCO_START = 0.5e-9
 MAX_STEP = 1 / F_TARGET / 30
-STEP_DAMPING = 0.3   # xmu of the whole-loop run and its preset
+STEP_DAMPING = 0.49  # xmu; the tank keeps 98 % of the VCO bench's swing, where 0.3 kept 62 %
+STEP_TOLERANCE = 100  # trtol; holds nearly every step at MAX_STEP, half the CPU of the default 7
 COLUMNS = ["fb", "ref", "vctrl", "vz", "tank", "i_vco", "i_div", "i_ana", "i_dig"]
 
 
@@ -77,6 +79,7 @@ def run(header, netlist, workdir, name, timeout=5 * 3600, **params):
     """One run of the whole-loop deck with the core; returns its columns and CPU time."""
     folder = Path(workdir) / name
     params.setdefault("xmu", STEP_DAMPING)
+    params.setdefault("trtol", 7)  # ngspice's own, which the loop bench's runs keep
     _, cpu = spice.run_deck(DECK, header, netlist + f"\n.include {CORE}\n", folder, params=params, timeout=timeout)
     t, columns = measure.read_wrdata(folder / "loop.txt", COLUMNS)
     return t, columns, cpu
@@ -85,7 +88,8 @@ def run(header, netlist, workdir, name, timeout=5 * 3600, **params):
 def first_fb_edge(header, netlist, workdir, preset, vdd):
     """Ref idle: the first fb edge, which the reference is then placed against."""
     t, data, cpu = run(header, netlist, workdir, "pre", band=preset["band"], vpreset=preset["vctrl"],
-                       vzpreset=preset["vz"], tref0=1e-6, tstop=PRE_RUN, tmax=MAX_STEP, refon=0, holdon=0)
+                       vzpreset=preset["vz"], tref0=1e-6, tstop=PRE_RUN, tmax=MAX_STEP, trtol=STEP_TOLERANCE,
+                       refon=0, holdon=0)
     edges = measure.crossings(t, data["fb"], vdd / 2, "rise")
     if len(edges) == 0:
         raise WholeError(f"pre: fb has no rising edge in {PRE_RUN * 1e9:.1f} ns")
@@ -93,6 +97,16 @@ def first_fb_edge(header, netlist, workdir, preset, vdd):
         raise WholeError(f"pre: the first fb edge at {edges[0] * 1e9:.2f} ns leaves no time to time the VCO")
     free = measure.frequency(t, data["tank"], 0.0, VCO_START, edges[0] - 20e-12)
     return float(edges[0]), free, cpu
+
+
+def tank_swing(t, tank, t_start, t_stop):
+    """Differential peak swing: half the peak-to-peak of each whole tank cycle in the window, averaged."""
+    rises = measure.crossings(t, tank, 0.0, "rise")
+    rises = rises[(rises >= t_start) & (rises <= t_stop)]
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} tank cycles start in the window, needs 2")
+    bounds = np.searchsorted(t, rises)
+    return float(np.mean([np.ptp(tank[start:stop]) / 2 for start, stop in zip(bounds[:-1], bounds[1:])]))
 
 
 def lock_figures(t, data, vdd, preset, cycles):
@@ -109,6 +123,7 @@ def lock_figures(t, data, vdd, preset, cycles):
               for name in ("vco", "div", "ana", "dig")}
     return {
         "frequency_error_ppm": abs(f_vco / F_TARGET - 1) * 1e6,
+        "swing_v": tank_swing(t, data["tank"], *window),
         "power_mw": sum(powers.values()),
         **{f"power_{name}_mw": value for name, value in powers.items()},
         "start_error_ps": (float(errors[0]) - preset["locked_phase_error"]) * 1e12,
@@ -151,7 +166,8 @@ def main(argv=None):
         tref0 = fb_first - offset - REF_PATH_DELAY
         tstop = tref0 + REF_PATH_DELAY + (cycles - 0.5) * T_REF
         t, data, cpu = run(header, netlist, workdir, "main", band=preset["band"], vpreset=preset["vctrl"],
-                           vzpreset=preset["vz"], tref0=tref0, tstop=tstop, tmax=MAX_STEP, refon=1, holdon=0)
+                           vzpreset=preset["vz"], tref0=tref0, tstop=tstop, tmax=MAX_STEP,
+                           trtol=STEP_TOLERANCE, refon=1, holdon=0)
         figures = lock_figures(t, data, vdd, preset, cycles)
     except (spice.SimulationError, WholeError, ValueError) as error:
         print(error, file=sys.stderr)

@@ -1,13 +1,14 @@
 import json
 import math
 
+import numpy as np
 import pytest
 
 from sorqclk import loopgain, whole
 
 
 def test_slow_pole_of_the_plan():
-    assert loopgain.slow_pole_hz(**whole.PLAN) == pytest.approx(1.52e6, rel=0.02)
+    assert loopgain.slow_pole_hz(**whole.PLAN) == pytest.approx(1.02e6, rel=0.02)
 
 
 def test_run_length_covers_the_slow_pole():
@@ -44,6 +45,46 @@ def test_phase_step_error_starts_at_one_and_decays():
     error = loopgain.phase_step_error(t, **whole.PLAN)
     assert error[0] == pytest.approx(1.0)
     assert abs(error[-1]) < 1e-3
+
+
+def test_tank_swing_is_the_differential_peak():
+    # 30 samples a cycle, as at MAX_STEP, read the peak within 0.6 %.
+    period = 1 / whole.F_TARGET
+    t = np.arange(0.0, 40 * period, period / 30)
+    tank = 0.9 * np.sin(2 * np.pi * whole.F_TARGET * t + 0.3) + 0.01
+    swing = whole.tank_swing(t, tank, 5 * period, 35 * period)
+    assert swing == pytest.approx(0.9, rel=6e-3)
+    assert swing <= 0.9
+
+
+def test_tank_swing_follows_the_window():
+    period = 1 / whole.F_TARGET
+    t = np.arange(0.0, 40 * period, period / 30)
+    tank = np.where(t < 20 * period, 0.6, 0.9) * np.sin(2 * np.pi * whole.F_TARGET * t)
+    assert whole.tank_swing(t, tank, 2 * period, 18 * period) == pytest.approx(0.6, rel=6e-3)
+    assert whole.tank_swing(t, tank, 22 * period, 38 * period) == pytest.approx(0.9, rel=6e-3)
+
+
+def test_tank_swing_needs_whole_cycles():
+    period = 1 / whole.F_TARGET
+    t = np.arange(0.0, 10 * period, period / 30)
+    tank = np.sin(2 * np.pi * whole.F_TARGET * t + 1.0)
+    with pytest.raises(ValueError):
+        whole.tank_swing(t, tank, 2.1 * period, 2.9 * period)
+
+
+def test_other_benches_runs_keep_the_default_tolerance(monkeypatch, tmp_path):
+    seen = {}
+
+    def run_deck(deck, header, netlist, folder, params=None, timeout=None):
+        seen.update(params)
+        return "", 0.0
+
+    monkeypatch.setattr(whole.spice, "run_deck", run_deck)
+    monkeypatch.setattr(whole.measure, "read_wrdata", lambda path, names: (None, {}))
+    whole.run("", "", tmp_path, "main", xmu=0.45)
+    assert seen["xmu"] == 0.45
+    assert seen["trtol"] == 7
 
 
 def test_preset_needs_every_key(tmp_path):
