@@ -2,8 +2,8 @@
 
 * TAIL
 xdiode ibias ibias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1              ; 50 uA at 20 uA/um, gm/ID 7.5, node 0.53 V at tt
-xrfilter ibias tail_gate vss rppd w=0.5u l=40u b=0                      ; 21 kOhm, pole near 6 MHz with xcfilter
-xcfilter tail_gate vss cap_cmim w=30u l=30u                             ; 1.35 pF, keeps mirror noise off the tail
+xrfilter ibias tail_gate vss rppd w=0.5u l=40u b=0                      ; 21 kOhm, more R would add its own white noise
+xcfilter tail_gate vss cap_cmim w=68u l=68u                             ; 6.9 pF, pole near 1.1 MHz below the loop bandwidth, 1 % in 0.7 us
 xtail tail tail_gate vss vss sg13_lv_nmos w=200u l=0.5u ng=80           ; 80 diode units, 3.9 mA at tt, Vdsat 0.23 V
 
 * CROSS-COUPLED PAIR
