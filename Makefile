@@ -45,15 +45,10 @@ whole-preset: build
 loop: build
 	signoff sim signoff/sorqclk.toml loop --corner tt,slow,fast -j 3 | tee build/loop.txt
 
-# MODEL PARAMETERS of the logic bench: the model bench at every corner and at the two crossings kept as rows,
-# copied into tests/cases
+# MODEL PARAMETERS of the logic bench: the model bench at every corner and at the two crossings kept as rows
+# (each row's own corner and conditions, so five runs), copied into tests/cases
 model-record: build
-	signoff sim signoff/sorqclk.toml model --corner tt,slow,fast -j 3 > build/model.txt & corners=$$!; \
-	signoff sim signoff/sorqclk.toml model --corner slow --at temp=-40 --out build/signoff/model_ss_cold \
-	    > build/model_ss_cold.txt & cold=$$!; \
-	signoff sim signoff/sorqclk.toml model --corner fast --at temp=125 --at vdd=1.14 --out build/signoff/model_ff_hot_low \
-	    > build/model_ff_hot_low.txt; \
-	hot=$$?; wait $$corners && wait $$cold && test $$hot -eq 0
+	signoff sim signoff/sorqclk.toml model -j 5 | tee build/model.txt
 	$(PY) scripts/record_model.py
 
 # LOGIC: the cocotb bench around the model and the reset test

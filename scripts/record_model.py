@@ -10,10 +10,8 @@ CORNERS = ("tt", "slow", "fast")
 
 # CROSSINGS kept as rows: name, corner, run folder, and the signoff sim arguments
 CROSSINGS = {
-    "ss_cold": ("slow", ROOT / "build" / "signoff" / "model_ss_cold" / "spec" / "model" / "slow_temp_-40.0",
-                "--corner slow --at temp=-40"),
-    "ff_hot_low": ("fast", ROOT / "build" / "signoff" / "model_ff_hot_low" / "spec" / "model" / "fast_temp_125.0_vdd_1.14",
-                   "--corner fast --at temp=125 --at vdd=1.14"),
+    "ss_cold": ("slow", "slow_temp_-40.0_vdd_1.14", "--corner slow --at temp=-40 --at vdd=1.14"),
+    "ff_hot_low": ("fast", "fast_temp_125.0_vdd_1.14", "--corner fast --at temp=125 --at vdd=1.14"),
 }
 NEEDED = ("f_ref_hz", "divide", "bands", "icp_a", "r_ohm", "cz_f", "cp_f", "loop_delay_s",
           "hold_vctrl_v", "window_v", "wide_threshold_s", "enable_to_fb_s", "clamp_settle_s")
@@ -23,8 +21,8 @@ def record(source, corner, crossing=None):
     if crossing:
         corner, folder, arguments = CROSSINGS[crossing]
     else:
-        folder, arguments = Path(source) / corner, f"--corner {corner}"
-    path = folder / "model_parameters.json"
+        folder, arguments = corner, f"--corner {corner}"
+    path = Path(source) / folder / "model_parameters.json"
     if not path.is_file():
         raise SystemExit(f"{path}: no parameter file; run the model bench with {arguments} first")
     parameters = json.loads(path.read_text())
@@ -43,7 +41,7 @@ def record(source, corner, crossing=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Copy the model bench's parameter files into tests/cases.")
-    parser.add_argument("source", nargs="?", default=RUNS, help="folder holding tt/, slow/ and fast/")
+    parser.add_argument("source", nargs="?", default=RUNS, help="folder holding one folder a run")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="only these corners")
     parser.add_argument("--crossing", action="append", choices=list(CROSSINGS), help="only these crossings")
     args = parser.parse_args(argv)

@@ -288,10 +288,11 @@ def test_targets_judged_on_each_side(figures, met):
 
 # RECORDED CORNERS
 
-@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
-def test_recorded_corner_locks_in_some_band(corner):
+@pytest.mark.parametrize("case, corner", [("tt", "tt"), ("slow", "slow"), ("fast", "fast"),
+                                          ("ss_cold", "slow"), ("ff_hot_low", "fast")])
+def test_recorded_corner_locks_in_some_band(case, corner):
     from pathlib import Path
-    parameters = model.load(Path(__file__).parent / "cases" / f"model_{corner}.json")
+    parameters = model.load(Path(__file__).parent / "cases" / f"model_{case}.json")
     assert parameters["corner"] == corner
     assert len(parameters["bands"]) == 8
     band, vlock = modelbench.lock_band(parameters)
