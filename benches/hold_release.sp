@@ -1,5 +1,5 @@
-Pump start from bias enable under hold, and hold release into a loop at zero phase error
-* cells: bias pfd charge_pump loop_filter sg13g2_buf_2 sg13g2_inv_1
+Pump and VCO tail start from bias enable under hold, and hold release into a loop at zero phase error
+* cells: bias pfd charge_pump loop_filter vco sg13g2_buf_2 sg13g2_inv_1
 
 .param offset=35p
 .param enable=20n
@@ -31,7 +31,6 @@ xfbbuf fb fbd vdd_dig 0 sg13g2_buf_2
 
 * LOOP UNDER HOLD
 xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd 0 bias
-xd_vco ivco ivco 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_diq idiq idiq 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div1 idiv1 idiv1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
@@ -42,6 +41,13 @@ xlf vctrl 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 cl_up up 0 5f   ; lock detector input
 cl_dn dn 0 5f   ; lock detector input
+
+* VCO ON THE SAME BIAS BLOCK
+* The tank is held at vdd, where the coil's centre tap puts it, so the pair carries the tail
+* current without oscillating and the run keeps its long steps.
+vtank tank 0 {vdd}
+vtune tune 0 0.575
+xvco tank tank tune 0 0 0 ivco vdd 0 vco
 
 * PUMP WITH UP ON, OWN BIAS BLOCK
 xbias_u en ivco_u idiq_u idiv1_u idiv2_u ic2c_u ipump_u vdd 0 bias
@@ -86,6 +92,13 @@ echo "icp_up_ua = $&up_final"
 echo "icp_dn_ua = $&dn_final"
 echo "up_valid_ns = $&up_valid_ns"
 echo "dn_valid_ns = $&dn_valid_ns"
+
+meas tran tail_final find v(xvco.tail_gate) at=$&settled_at
+let tail_error = abs(v(xvco.tail_gate)/tail_final - 1)
+meas tran tail_valid when tail_error=0.01 cross=last from=$&enable to=$&settled_at
+let tail_valid_ns = 1e9*(tail_valid - enable)
+echo "tail_gate_v = $&tail_final"
+echo "tail_valid_ns = $&tail_valid_ns"
 
 * RELEASE STEP OF ICP
 * The first 5 ns after release are left out, because the clamp switches' gate edges reach the

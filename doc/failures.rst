@@ -403,3 +403,55 @@ These came with the stock OpenROAD flow on the logic (``flow/run.sh``, bench ``f
 - The detailed router starts from about 500 violations, shorts and spacing on Metal2 where it
   reaches the cells' Metal1 pins, and clears them in four iterations. It takes 434 of the flow's 623
   CPU seconds on one core (``flow``), so the bench stays under its 15 minutes.
+
+Failures of the loop's centring
+-------------------------------
+
+These came with the centred loop, the quieter pump and the whole-loop run at the tank's real swing.
+Figures name their bench and corner.
+
+Pump and PFD
+~~~~~~~~~~~~
+
+- Under hold the pump's mirror gate lines were pulled to the rails, so the dummy-node follower lost
+  its tail, the dummy node fell to 60 to 100 mV, and after release each pump pulse kicked vctrl down
+  by up to 0.11 V for 30 to 40 ns. Hold now keeps the PFD in reset (its reset gate is an a21oi), so
+  both currents flow into the dummy node and the mirrors stay biased. ``hold_release`` shows the
+  dummy node within 1.1 mV of vctrl under hold and no kick after release at tt (the largest
+  departure of vctrl in the first 100 ns is 12.7 mV, the normal ripple of a cycle included).
+- The first pump at 1.15 times the current drew 196.6 uA up against 240.8 uA down at tt. Its PMOS
+  mirrors had 18.4 um fingers, and the kit's model gives a wider finger less current per um (5 % less
+  at 17 um). Every PMOS mirror finger is now 16 um or less, as in the reference.
+- A 4 MOhm gate filter was quieter (0.316 against 0.388 ps of pump jitter in the same comparison),
+  but at ff and 125 C the mirror gates' leakage through it left the filtered line 2.3 mV off the
+  reference, about 2.8 % of Icp. The filter is 1 MOhm and 15 pF (10.6 kHz), about 0.6 mV off.
+- ``hold_release`` first cost 391 CPU seconds, because the reference ran through the whole 1 us hold
+  at 50 ps steps. The clocks now start five cycles before release with 500 ps steps until then
+  (about 60 s). Its first release figures read a 31 % jump of Icp, which was the clamp switches'
+  gate edges coupling into the fixed vctrl sources; the window now starts 5 ns after release. At
+  slow its fixed sources sat at 0.6 V where mid-rail is 0.57 V, so the clamp added 7.5 uA under
+  hold; they now sit at vdd/2.
+
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+- The estimate weighted the pump's noise spectrum by the PFD's duty (about 0.09 to 0.14). Noise that
+  is slow against the reference reaches vctrl as its average over the on-time, so its power scales
+  with the square of the duty, and only white noise scales with the duty itself. The slow part of
+  the pump's noise was overstated seven to eleven times in power. The pump's noise is now folded through the harmonics of
+  the on-time window. With the same centred pump at ss, 1.14 V and -40 C, the old weighting gives
+  0.435 ps and the folded spectrum 0.248 ps (``model``; 0.665 ps with the pump before centring).
+
+Whole-loop run
+~~~~~~~~~~~~~~
+
+- With damped trapezoidal steps (xmu 0.3) the tank swung 0.576 V differential peak where the VCO
+  bench gives 0.922 V at the same band and vctrl, so the divider saw 62 % of the real drive. At xmu
+  0.49 the swing is 0.918 V, but truncation-error control then cut the step to about 2.2 ps and the
+  run would have cost about 129 CPU minutes. With trtol 100 nearly every step is the 4.3 ps maximum
+  step and the swing is 0.905 V, 1.9 % under the bench, at about half the CPU per nanosecond.
+- ``refon=0`` does not open the loop. The first fb edge sets dn with no reference edge to reset it,
+  and the pump drained vctrl from 0.58 to 0.17 V in 3.5 ns. The preset's lock point was found with
+  the pump held and vz chosen so that the clamp sets vctrl (7.6744, 7.6844 and 7.6964 GHz at 0.549,
+  0.568 and 0.588 V, so 0.5596 V), not with vctrl pinned by a source, which removed the 40 mV ripple
+  that the tank puts on vctrl and read 10 mV low.

@@ -22,13 +22,14 @@ DRIVE_SHARE = 0.7                 # dividers must divide with 70 % of the VCO's 
 FULL_DRIVE_MV = 360               # the divider benches' full drive, where their bisection starts
 
 # CROSSINGS
-# name: signoff sim arguments, supply, and the words for the table
+# name: signoff sim arguments, supply, and the words for the table. Supply and temperature are set for
+# every crossing, so rows that carry conditions of their own fold into the one run of each bench.
 CROSSINGS = {
-    "ss_cold": (["--corner", "slow", "--at", "temp=-40"], 1.14, "ss, 1.14 V, -40 C, passives wcs"),
+    "ss_cold": (["--corner", "slow", "--at", "temp=-40", "--at", "vdd=1.14"], 1.14, "ss, 1.14 V, -40 C, passives wcs"),
     "ff_hot_low": (["--corner", "fast", "--at", "temp=125", "--at", "vdd=1.14"], 1.14,
                    "ff, 1.14 V, 125 C, passives bcs"),
-    "ss_bcs": (["--corner", "ss_bcs"], 1.14, "ss, 1.14 V, 125 C, passives bcs"),
-    "ff_wcs": (["--corner", "ff_wcs"], 1.26, "ff, 1.26 V, -40 C, passives wcs"),
+    "ss_bcs": (["--corner", "ss_bcs", "--at", "temp=125", "--at", "vdd=1.14"], 1.14, "ss, 1.14 V, 125 C, passives bcs"),
+    "ff_wcs": (["--corner", "ff_wcs", "--at", "temp=-40", "--at", "vdd=1.26"], 1.26, "ff, 1.26 V, -40 C, passives wcs"),
 }
 
 # BENCHES

@@ -405,6 +405,10 @@ def measure_blocks(bench):
     wide, = bench.named("lock_detector_pulse", "threshold_ps")
     duty_i, duty_q, step_i, step_q = bench.named("div_iq_range", "duty_i_pct", "duty_q_pct",
                                                  "trim_step_i_pct", "trim_step_q_pct")
+    up_valid, down_valid, tail_valid, kick = bench.named("hold_release", "up_valid_ns", "dn_valid_ns",
+                                                         "tail_valid_ns", "vctrl_kick_mv")
+    bench.figures.update(pump_valid_ns=max(up_valid, down_valid), tail_valid_ns=tail_valid,
+                         release_kick_mv=kick)
     enable_to_fb = bias + vco_start + first_fb
     bench.figures["enable_to_fb_ns"] = enable_to_fb * 1e9
     return dict(
