@@ -195,6 +195,57 @@ eased.
        ten-cycle runs; the spur estimate covers 120 MHz.
      - ``benches/loop_whole.sp``; row reference_spur (120 MHz tone -74.5 dBc at worst, ``model``)
 
+Review of the corners and crossings
+-----------------------------------
+
+The loop rows held at every corner but at their edges, and the crossings of the corners with the ends
+of the supply and temperature ranges pushed one past its limit. The findings below cover the loop's
+spread, the whole-loop run and the jitter budget. The rest of that review (the spur bench's offset,
+the trim through a relock, the cold-start budget and the CI time) is taken up with the sequencer and
+the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The loop rows held at their edges (2.504 MHz at slow against 2.5, 55.04 degrees at fast against
+       55), and at ss, 1.14 V and -40 C the least bandwidth was 1.90 MHz. The MOS varactors'
+       transition moves with their threshold, so the loop spreads about 2.9:1 over corners and
+       crossings, wider than the 2.45:1 of the design targets (2.75 to 6.75 MHz, at least 60 degrees).
+     - misses bandwidth_low at a crossing
+     - Centre first: Cz 22.8 pF (1.2 times), about 0.36 pF of drawn Cp (0.85 pF in all as fitted),
+       Icp 1.15 times (codes 222 to 243 uA at tt). Then cut the spread with a varactor bias that
+       tracks the threshold. The crossings stay as rows.
+     - ``model`` prints the targets at every corner (met at tt, slow and fast: 2.86 to 5.92 MHz, 60.4
+       degrees); rows at ss -40 C and ff 125 C (ss -40 C pending at 2.15 MHz, with the varactor bias)
+   * - R21
+     - The whole-loop run used damped trapezoidal steps (xmu 0.3), so its tank swung 62 % of the VCO
+       bench's, and its preset predated div_iq's loads.
+     - the proof of lock is not the circuit's
+     - xmu 0.49 and trtol 100 keep the swing within 2 % of the VCO bench at about half the CPU of
+       the default tolerance; the preset is made again at the run's options after the last circuit
+       change.
+     - ``whole`` prints its swing, start error and CPU
+   * - R22
+     - The pump's share of the jitter was 0.57 / 0.72 / 0.44 ps at tt / slow / fast, with the bias
+       block's and mirrors' flicker at its gates unfiltered, and the VCO tail's filter passed its
+       mirror's noise above the loop bandwidth. Hold pulled the pump's gates to the rails, so a gate
+       filter would have held Icp low for microseconds after release, and it starved the dummy-node
+       follower.
+     - over the plan's budget; a naive filter breaks cold start
+     - Hold keeps the PFD in reset, so both currents flow into the dummy node and the mirrors stay
+       biased. The mirror gates take a 10.6 kHz RC filter that hold bypasses, and the tail filter's
+       pole is near 1 MHz. The estimate folds the pump's noise through the on-time window, where it
+       had weighted slow noise by the duty instead of its square.
+     - ``model`` jitter by source, enable-to-valid times of pump and tail and the release kick
+       (``hold_release`` inside ``model``); the settling run after release (``loop``)
+
 Open points of the first cut
 ----------------------------
 
@@ -210,5 +261,5 @@ These come from the block benches, not from a review, and stand until the blocks
 - One transistor time step costs 20 to 25 ms for the whole loop (about 430 MOSFETs), about ten times
   the review's estimate, so the whole-loop run takes far longer than 25 minutes (CPU table in the
   README).
-- Under hold the pump's dummy-node follower loses its tail, so each pump pulse after hold kicks vctrl
-  down for 30 to 40 ns (pending ``pump_hold_release``).
+- Under hold the pump's dummy-node follower lost its tail, so each pump pulse after hold kicked vctrl
+  down for 30 to 40 ns. Hold now keeps the PFD in reset instead (R22).

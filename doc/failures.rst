@@ -455,3 +455,30 @@ Whole-loop run
   the pump held and vz chosen so that the clamp sets vctrl (7.6744, 7.6844 and 7.6964 GHz at 0.549,
   0.568 and 0.588 V, so 0.5596 V), not with vctrl pinned by a source, which removed the 40 mV ripple
   that the tank puts on vctrl and read 10 mV low.
+
+Varactor bias from the threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two varactor biases that track the NMOS threshold were designed and run at every corner and
+crossing, and neither is in the VCO yet. Both put each section's gate at a vdd-ratio ladder tap
+plus the Vgs of a diode-connected NMOS of the section's own length, fed by a copy of the tail
+reference. The transitions then stay put (``varactor_cv``: the low section's at 0.119 / 0.129 /
+0.119 of vdd at tt / slow / fast, where it moved about 0.17 V before).
+
+- Two sections (low at L 0.18 um, high at L 0.3 um) gave Kvco times vdd/1.2 V from 265 to 855 MHz/V
+  over every band, compliance point, corner and crossing (3.22:1, against about 2.6:1 with the
+  ladder alone). The placement assumed each section's gain spread over about 0.4 V by the tank's
+  swing, which holds at the cold corners (0.97 to 1.13 V differential) but not at the hot ones
+  (0.51 to 0.62 V), where the curve peaks at mid-rail. The high section would need a gate above vdd
+  at ss and -40 C, and the taps' noise rose from 12.4 to 28 nV per root Hz at 3.2 MHz.
+- Three sections at L 0.3 um (low and mid) and 0.5 um (high, whose lower threshold lets its gate
+  stay under vdd) gave 278 to 720 MHz/V (2.59:1), 1.7:1 to 2.2:1 within a corner. On the model with
+  today's pump and filter the loop then spans 2.69 MHz (ss, -40 C) to 7.40 MHz (ff, 1.14 V, 125 C)
+  with 58.4 degrees at worst, which meets bandwidth_low at ss and -40 C but leaves 1.3 % to the
+  bandwidth_high limit at ff and 125 C, and the spread (2.75:1) is still wider than the targets'
+  2.45:1. Most of what remains is the tank frequency's own share, Kvco growing with f cubed from
+  6.9 GHz (band 0 with wcs passives) to 8.5 GHz (band 7 with bcs), and the swing, which changes
+  the gain's spread over the window by a factor of two between corners. Band reach at slow fell to
+  71.5 %.
+- The next attempt levels the swing over temperature or gives the varactor a band-dependent share,
+  so the frequency's cube drops out.
