@@ -230,6 +230,17 @@ def kick_response(t, differential, kick_times, pre=KICK_PRE, guard=KICK_GUARD, s
     return np.array(theta), np.array(step)
 
 
+def largest_gap(theta):
+    """Widest stretch of the cycle (rad) between neighbouring kick phases."""
+    ordered = np.sort(np.mod(measure._array("theta", theta), 2 * math.pi))
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 2 * math.pi]]))))
+
+
+def cycle_covered(theta, count=KICK_COUNT):
+    """True when no two neighbouring kicks are more than twice their even spacing apart."""
+    return largest_gap(theta) <= 2 * (2 * math.pi / count)
+
+
 def fourier_fit(theta, values, harmonics=3):
     """Least-squares Fourier series of a periodic function sampled at theta; returns a callable."""
     theta = measure._array("theta", theta)
@@ -314,17 +325,31 @@ def estimate(header, netlist, workdir, vdd, loop):
     cpu = {}
 
     # KICKS ON THE TANK
-    period = 1 / f_vco
-    gap = (KICK_CYCLES + 1 / KICK_COUNT) * period
-    stop = KICK_FIRST + KICK_COUNT * gap
-    folder, _, cpu["isf"] = _run("isf_vco", dict(
-        band=band, vtune=vctrl, kick_charge=KICK_CHARGE, kick_width=KICK_WIDTH, kick_first=KICK_FIRST,
-        kick_gap=gap, tstop=stop, tmax=period / STEPS_PER_CYCLE, push=PUSH_CURRENT), header, netlist, workdir, 1800)
+    # The kicks are spaced from the deck's own free-running period, which can sit a few tenths of a
+    # percent off the lock frequency. Spaced from the lock frequency they then step only part of the
+    # way round the cycle, and the ISF's fit is an extrapolation, so a second run takes the period
+    # that the first one measured.
     tank_names = ["v(tank_p)", "v(tank_n)", "i(vvco)"]
-    t, tank = measure.read_wrdata(folder / "isf_tank.txt", tank_names)
-    differential = tank["v(tank_p)"] - tank["v(tank_n)"]
-    kicks = KICK_FIRST + gap * np.arange(KICK_COUNT)
-    theta, step = kick_response(t, differential, kicks)
+    period = 1 / f_vco
+    cpu["isf"] = 0.0
+    for attempt in range(2):
+        gap = (KICK_CYCLES + 1 / KICK_COUNT) * period
+        stop = KICK_FIRST + KICK_COUNT * gap
+        folder, _, seconds = _run("isf_vco", dict(
+            band=band, vtune=vctrl, kick_charge=KICK_CHARGE, kick_width=KICK_WIDTH, kick_first=KICK_FIRST,
+            kick_gap=gap, tstop=stop, tmax=period / STEPS_PER_CYCLE, push=PUSH_CURRENT), header, netlist,
+            workdir, 1800)
+        cpu["isf"] += seconds
+        t, tank = measure.read_wrdata(folder / "isf_tank.txt", tank_names)
+        differential = tank["v(tank_p)"] - tank["v(tank_n)"]
+        kicks = KICK_FIRST + gap * np.arange(KICK_COUNT)
+        theta, step = kick_response(t, differential, kicks)
+        if cycle_covered(theta):
+            break
+        period = 1 / measure.frequency(t, differential, 0.0, *PUSH_WINDOW)
+    else:
+        raise ValueError(f"the kicks cover the cycle with a gap of {largest_gap(theta):.2f} rad; "
+                         "the ISF would be extrapolated")
     settled = (t > KICK_FIRST - KICK_PRE) & (t < KICK_FIRST)
     amplitude = 0.5 * (differential[settled].max() - differential[settled].min())
     isf = fourier_fit(theta, step / KICK_CHARGE)

@@ -214,3 +214,17 @@ def test_gated_slow_noise_scales_with_the_square_of_the_duty():
 def test_gated_refuses_a_duty_outside_the_period():
     with pytest.raises(ValueError):
         jitter.gated([1e3, 1e9], [1.0, 1.0], 1.0, 240e6, [1e6])
+
+
+# KICK COVERAGE
+
+def test_kicks_round_the_cycle_are_covered():
+    theta = 2 * math.pi * np.arange(20) / 20 + 0.1
+    assert jitter.cycle_covered(theta)
+    assert jitter.largest_gap(theta) == pytest.approx(2 * math.pi / 20)
+
+
+def test_kicks_over_a_quarter_cycle_are_not_covered():
+    theta = np.linspace(2.87, 4.41, 20)
+    assert not jitter.cycle_covered(theta)
+    assert jitter.largest_gap(theta) == pytest.approx(2 * math.pi - (4.41 - 2.87))

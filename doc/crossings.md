@@ -6,73 +6,73 @@ Each block's shortest bench and the model bench run at the crossings that the sp
 
 | Crossing | Process, supply, temperature, passives | signoff sim arguments |
 |---|---|---|
-| ss_cold | ss, 1.14 V, -40 C, passives wcs | `--corner slow --at temp=-40` |
+| ss_cold | ss, 1.14 V, -40 C, passives wcs | `--corner slow --at temp=-40 --at vdd=1.14` |
 | ff_hot_low | ff, 1.14 V, 125 C, passives bcs | `--corner fast --at temp=125 --at vdd=1.14` |
-| ss_bcs | ss, 1.14 V, 125 C, passives bcs | `--corner ss_bcs` |
-| ff_wcs | ff, 1.26 V, -40 C, passives wcs | `--corner ff_wcs` |
+| ss_bcs | ss, 1.14 V, 125 C, passives bcs | `--corner ss_bcs --at temp=125 --at vdd=1.14` |
+| ff_wcs | ff, 1.26 V, -40 C, passives wcs | `--corner ff_wcs --at temp=-40 --at vdd=1.26` |
 
 ## Results
 
-52 of 60 runs pass every criterion. The runs took 183 CPU minutes, 109 of them in the model bench.
+53 of 60 runs pass every criterion. The runs took 163 CPU minutes, 89 of them in the model bench.
 
 | Bench | Crossing | Result | CPU s | Judged figures (criterion) verdict |
 |---|---|---|---|---|
-| model | ss_cold | fail: bw_min_mhz | 1678 | range_low_ghz 7.048 (<= 7.53) pass, range_high_ghz 7.991 (>= 7.83) pass, band_overlap_pct 69.94 (>= 20) pass, bw_min_mhz 1.9 (>= 2.5) fail, bw_max_mhz 3.869 (<= 7.5) pass, pm_min_deg 57.62 (>= 55) pass, jitter_ps 0.6859 (<= 1.5) pass, spur_dbc -52.02 (<= -45) pass, cold_start_us 5.821 (<= 8) pass, pump_mismatch_pct 3.564 (<= 5) pass, enable_to_fb_ns 181.8 (<= 800) pass |
+| model | ss_cold | fail: bw_min_mhz | 1456 | range_low_ghz 7.054 (<= 7.53) pass, range_high_ghz 7.999 (>= 7.83) pass, band_overlap_pct 71.21 (>= 20) pass, bw_min_mhz 2.146 (>= 2.5) fail, bw_max_mhz 4.781 (<= 7.5) pass, pm_min_deg 62.69 (>= 55) pass, jitter_ps 0.2773 (<= 1.5) pass, spur_dbc -48.79 (<= -45) pass, cold_start_us 5.821 (<= 8) pass, pump_mismatch_pct 2.16 (<= 5) pass, enable_to_fb_ns 181.8 (<= 800) pass |
 | vco_tuning | ss_cold | fail: reach_pct | 600 | range_low_ghz 7.048 (<= 7.53) pass, range_high_ghz 7.991 (>= 7.83) pass, band_overlap_pct 69.94 (>= 20) pass, reach_pct 65.37 (>= 75) fail, kvco_least 283.1 (>= 0) pass, least_swing_v 0.9686 (>= 0.1) pass |
 | div_iq_range | ss_cold | pass | 241 | divides_7680mhz 1 (= 1) pass, fmin_ghz 6 (1 to 7.048) pass, fmax_ghz 10 (>= 7.991) pass, least_amp_span_mv 191.2 (<= 678) pass |
-| monitor_threshold | ss_cold | pass | 123 | threshold_low_fraction 0.3194 (0.301 to 0.369) pass, threshold_high_fraction 0.6683 (0.631 to 0.699) pass, threshold_low_v 0.3641 (>= 0.1786) pass, threshold_high_v 0.7619 (<= 0.9239) pass |
+| monitor_threshold | ss_cold | pass | 123 | threshold_low_fraction 0.3194 (0.301 to 0.369) pass, threshold_high_fraction 0.6683 (0.631 to 0.699) pass, threshold_low_v 0.3641 (>= 0.1795) pass, threshold_high_v 0.7619 (<= 0.9116) pass |
 | lock_detector_pulse | ss_cold | pass | 79 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 459.4 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
 | cml_div2_range | ss_cold | pass | 43 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.524) pass, fmax_ghz 7 (>= 3.996) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 78.75 (<= 266.8) pass |
 | duty_detector_settle | ss_cold | pass | 39 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 48.87 (<= 58.33) pass, ripple_mv 0.3445 (<= 1) pass |
 | fb_chain | ss_cold | pass | 20 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 7.048) pass, span_high_ghz 8.6 (>= 7.991) pass, duty_low_pct 51.21 (48 to 52) pass, duty_high_pct 51.72 (48 to 52) pass |
 | comparator_offset | ss_cold | pass | 4 | found 1 (= 1) pass, offset_magnitude_mv 0.09381 (<= 15.09) pass |
-| pfd_pulse | ss_cold | pass | 14 | skew_zero_ps 0.088 (<= 10) pass, lead50_ps 49.14 (40 to 60) pass, lag50_ps 49.64 (40 to 60) pass, lead200_ps 201 (160 to 240) pass |
-| pump_compliance | ss_cold | pass | 7 | compliance_low_v 0.1786 (<= 0.35) pass, compliance_high_v 0.9239 (>= 0.8) pass, mismatch_pct_max 1.23 (<= 5) pass, code_step_least_ua 1.911 (>= 0) pass, hold_clamp_v 0.5689 (0.3641 to 0.7619) pass |
+| pfd_pulse | ss_cold | pass | 15 | skew_zero_ps 0.135 (<= 10) pass, lead50_ps 49.16 (40 to 60) pass, lag50_ps 49.59 (40 to 60) pass, lead200_ps 201 (160 to 240) pass |
+| pump_compliance | ss_cold | pass | 9 | compliance_low_v 0.1795 (<= 0.35) pass, compliance_high_v 0.9116 (>= 0.8) pass, mismatch_pct_max 2.099 (<= 5) pass, code_step_least_ua 1.951 (>= 0) pass, hold_clamp_v 0.5689 (0.3641 to 0.7619) pass |
 | bias_start | ss_cold | pass | 7 | least_output_ua 31.24 (>= 25) pass, start_from_en_ns 173 (<= 800) pass, start_from_ramp_ns 983 (<= 1800) pass |
 | tspc_slow | ss_cold | pass | 3 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 1 (>= 0.9) pass, held_low_fraction 0.0001127 (<= 0.1) pass |
 | varactor_cv | ss_cold | pass | 2 | c_low_fall_ff 0.6731 (>= 0) pass, c_mid_fall_ff 0.8592 (>= 0) pass, c_high_fall_ff 10.17 (>= 0) pass |
 | coil_q | ss_cold | pass | 2 | coil_l_nh 0.8055 (>= 0) pass, coil_srf_hz 5.503e+10 (>= 7.991e+09) pass |
-| model | ff_hot_low | fail: pump_mismatch_pct | 1578 | range_low_ghz 7.417 (<= 7.53) pass, range_high_ghz 8.373 (>= 7.83) pass, band_overlap_pct 146.5 (>= 20) pass, bw_min_mhz 2.618 (>= 2.5) pass, bw_max_mhz 5.388 (<= 7.5) pass, pm_min_deg 56.01 (>= 55) pass, jitter_ps 0.6358 (<= 1.5) pass, spur_dbc -54.41 (<= -45) pass, cold_start_us 5.821 (<= 8) pass, pump_mismatch_pct 5.527 (<= 5) fail, enable_to_fb_ns 47.83 (<= 800) pass |
+| model | ff_hot_low | pass | 1226 | range_low_ghz 7.419 (<= 7.53) pass, range_high_ghz 8.377 (>= 7.83) pass, band_overlap_pct 146.9 (>= 20) pass, bw_min_mhz 2.951 (>= 2.5) pass, bw_max_mhz 6.901 (<= 7.5) pass, pm_min_deg 60.11 (>= 55) pass, jitter_ps 0.7989 (<= 1.5) pass, spur_dbc -49.54 (<= -45) pass, cold_start_us 5.821 (<= 8) pass, pump_mismatch_pct 3.342 (<= 5) pass, enable_to_fb_ns 47.83 (<= 800) pass |
 | vco_tuning | ff_hot_low | pass | 484 | range_low_ghz 7.417 (<= 7.53) pass, range_high_ghz 8.373 (>= 7.83) pass, band_overlap_pct 146.5 (>= 20) pass, reach_pct 95.07 (>= 75) pass, kvco_least 379.2 (>= 0) pass, least_swing_v 0.6227 (>= 0.1) pass |
 | div_iq_range | ff_hot_low | fail: fmin_ghz, least_amp_span_mv | 246 | divides_7680mhz 1 (= 1) pass, fmin_ghz 7.68 (1 to 7.417) fail, fmax_ghz 11 (>= 8.373) pass, least_amp_span_mv - (<= 435.9) missing |
-| monitor_threshold | ff_hot_low | pass | 112 | threshold_low_fraction 0.3352 (0.301 to 0.369) pass, threshold_high_fraction 0.665 (0.631 to 0.699) pass, threshold_low_v 0.3822 (>= 0.3052) pass, threshold_high_v 0.7581 (<= 0.9008) pass |
+| monitor_threshold | ff_hot_low | pass | 112 | threshold_low_fraction 0.3352 (0.301 to 0.369) pass, threshold_high_fraction 0.665 (0.631 to 0.699) pass, threshold_low_v 0.3822 (>= 0.2697) pass, threshold_high_v 0.7581 (<= 0.8834) pass |
 | lock_detector_pulse | ff_hot_low | pass | 76 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 309.4 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
 | cml_div2_range | ff_hot_low | pass | 40 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.708) pass, fmax_ghz 7 (>= 4.187) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 163.1 (<= 311.7) pass |
 | duty_detector_settle | ff_hot_low | pass | 39 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 49.88 (<= 58.33) pass, ripple_mv 0.6875 (<= 1) pass |
 | fb_chain | ff_hot_low | pass | 17 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 7.417) pass, span_high_ghz 8.6 (>= 8.373) pass, duty_low_pct 48.26 (48 to 52) pass, duty_high_pct 49.47 (48 to 52) pass |
 | comparator_offset | ff_hot_low | pass | 4 | found 1 (= 1) pass, offset_magnitude_mv 0.09296 (<= 15.96) pass |
-| pfd_pulse | ff_hot_low | pass | 12 | skew_zero_ps 0.331 (<= 10) pass, lead50_ps 51.93 (40 to 60) pass, lag50_ps 51.95 (40 to 60) pass, lead200_ps 203.7 (160 to 240) pass |
-| pump_compliance | ff_hot_low | pass | 7 | compliance_low_v 0.3052 (<= 0.35) pass, compliance_high_v 0.9008 (>= 0.8) pass, mismatch_pct_max 3.851 (<= 5) pass, code_step_least_ua 3.761 (>= 0) pass, hold_clamp_v 0.5748 (0.3822 to 0.7581) pass |
+| pfd_pulse | ff_hot_low | pass | 14 | skew_zero_ps 0.229 (<= 10) pass, lead50_ps 51.72 (40 to 60) pass, lag50_ps 52.01 (40 to 60) pass, lead200_ps 203.5 (160 to 240) pass |
+| pump_compliance | ff_hot_low | pass | 8 | compliance_low_v 0.2697 (<= 0.35) pass, compliance_high_v 0.8834 (>= 0.8) pass, mismatch_pct_max 2.395 (<= 5) pass, code_step_least_ua 4.161 (>= 0) pass, hold_clamp_v 0.5745 (0.3822 to 0.7581) pass |
 | bias_start | ff_hot_low | pass | 7 | least_output_ua 52.24 (>= 25) pass, start_from_en_ns 42.7 (<= 800) pass, start_from_ramp_ns 982 (<= 1800) pass |
 | tspc_slow | ff_hot_low | pass | 4 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 0.9999 (>= 0.9) pass, held_low_fraction -3.057e-05 (<= 0.1) pass |
 | varactor_cv | ff_hot_low | pass | 2 | c_low_fall_ff 1.198 (>= 0) pass, c_mid_fall_ff 12.26 (>= 0) pass, c_high_fall_ff 4.162 (>= 0) pass |
 | coil_q | ff_hot_low | pass | 2 | coil_l_nh 0.7968 (>= 0) pass, coil_srf_hz 5.661e+10 (>= 8.373e+09) pass |
-| model | ss_bcs | fail: run void (model bench at ss_bcs: sequencer_cases wrote no results) | 1621 | range_low_ghz 7.517 (<= 7.53) pass, range_high_ghz 8.52 (>= 7.83) pass, band_overlap_pct 137.3 (>= 20) pass, bw_min_mhz 2.916 (>= 2.5) pass, bw_max_mhz 5.415 (<= 7.5) pass, pm_min_deg 56.85 (>= 55) pass, jitter_ps 0.6935 (<= 1.5) pass, spur_dbc -48.89 (<= -45) pass, cold_start_us - (<= 8) missing, pump_mismatch_pct 4.548 (<= 5) pass, enable_to_fb_ns 72.58 (<= 800) pass |
+| model | ss_bcs | fail: run void (model bench at ss_bcs: sequencer_cases wrote no results) | 1247 | range_low_ghz 7.519 (<= 7.53) pass, range_high_ghz 8.523 (>= 7.83) pass, band_overlap_pct 137.8 (>= 20) pass, bw_min_mhz 3.312 (>= 2.5) pass, bw_max_mhz 6.447 (<= 7.5) pass, pm_min_deg 60.41 (>= 55) pass, jitter_ps 0.3688 (<= 1.5) pass, spur_dbc -43.66 (<= -45) fail, cold_start_us - (<= 8) missing, pump_mismatch_pct 3.285 (<= 5) pass, enable_to_fb_ns 72.57 (<= 800) pass |
 | vco_tuning | ss_bcs | pass | 463 | range_low_ghz 7.517 (<= 7.53) pass, range_high_ghz 8.52 (>= 7.83) pass, band_overlap_pct 137.3 (>= 20) pass, reach_pct 101.3 (>= 75) pass, kvco_least 450.2 (>= 0) pass, least_swing_v 0.6148 (>= 0.1) pass |
 | div_iq_range | ss_bcs | fail: divides_7680mhz, fmin_ghz, fmax_ghz, least_amp_span_mv | 245 | divides_7680mhz 0 (= 1) fail, fmin_ghz 0 (1 to 7.517) fail, fmax_ghz 0 (>= 8.52) fail, least_amp_span_mv - (<= 430.4) missing |
-| monitor_threshold | ss_bcs | pass | 111 | threshold_low_fraction 0.3355 (0.301 to 0.369) pass, threshold_high_fraction 0.6668 (0.631 to 0.699) pass, threshold_low_v 0.3824 (>= 0.2771) pass, threshold_high_v 0.7601 (<= 0.8747) pass |
+| monitor_threshold | ss_bcs | pass | 111 | threshold_low_fraction 0.3355 (0.301 to 0.369) pass, threshold_high_fraction 0.6668 (0.631 to 0.699) pass, threshold_low_v 0.3824 (>= 0.2672) pass, threshold_high_v 0.7601 (<= 0.8509) pass |
 | lock_detector_pulse | ss_bcs | pass | 75 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 478.1 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
 | cml_div2_range | ss_bcs | pass | 40 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.758) pass, fmax_ghz 7 (>= 4.26) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 168.8 (<= 201.1) pass |
 | duty_detector_settle | ss_bcs | pass | 40 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 49.62 (<= 58.33) pass, ripple_mv 0.6238 (<= 1) pass |
 | fb_chain | ss_bcs | pass | 20 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 7.517) pass, span_high_ghz 8.6 (>= 8.52) pass, duty_low_pct 50.06 (48 to 52) pass, duty_high_pct 50.74 (48 to 52) pass |
 | comparator_offset | ss_bcs | pass | 4 | found 1 (= 1) pass, offset_magnitude_mv 0.6503 (<= 15.59) pass |
-| pfd_pulse | ss_bcs | pass | 12 | skew_zero_ps 0.229 (<= 10) pass, lead50_ps 50.09 (40 to 60) pass, lag50_ps 50.61 (40 to 60) pass, lead200_ps 201.8 (160 to 240) pass |
-| pump_compliance | ss_bcs | pass | 7 | compliance_low_v 0.2771 (<= 0.35) pass, compliance_high_v 0.8747 (>= 0.8) pass, mismatch_pct_max 2.643 (<= 5) pass, code_step_least_ua 3.141 (>= 0) pass, hold_clamp_v 0.5702 (0.3824 to 0.7601) pass |
+| pfd_pulse | ss_bcs | pass | 15 | skew_zero_ps 0.203 (<= 10) pass, lead50_ps 49.96 (40 to 60) pass, lag50_ps 50.52 (40 to 60) pass, lead200_ps 201.6 (160 to 240) pass |
+| pump_compliance | ss_bcs | pass | 7 | compliance_low_v 0.2672 (<= 0.35) pass, compliance_high_v 0.8509 (>= 0.8) pass, mismatch_pct_max 3.18 (<= 5) pass, code_step_least_ua 3.521 (>= 0) pass, hold_clamp_v 0.5702 (0.3824 to 0.7601) pass |
 | bias_start | ss_bcs | pass | 6 | least_output_ua 51.65 (>= 25) pass, start_from_en_ns 64.8 (<= 800) pass, start_from_ramp_ns 982.7 (<= 1800) pass |
 | tspc_slow | ss_bcs | pass | 4 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 1 (>= 0.9) pass, held_low_fraction 0.0001504 (<= 0.1) pass |
 | varactor_cv | ss_bcs | pass | 2 | c_low_fall_ff 0.6255 (>= 0) pass, c_mid_fall_ff 5.89 (>= 0) pass, c_high_fall_ff 6.371 (>= 0) pass |
 | coil_q | ss_bcs | pass | 2 | coil_l_nh 0.7968 (>= 0) pass, coil_srf_hz 5.661e+10 (>= 8.52e+09) pass |
-| model | ff_wcs | fail: range_high_ghz, bw_min_mhz | 1642 | range_low_ghz 6.911 (<= 7.53) pass, range_high_ghz 7.813 (>= 7.83) fail, band_overlap_pct 78.4 (>= 20) pass, bw_min_mhz 2.192 (>= 2.5) fail, bw_max_mhz 4.452 (<= 7.5) pass, pm_min_deg 59.03 (>= 55) pass, jitter_ps 0.5588 (<= 1.5) pass, spur_dbc -59.34 (<= -45) pass, cold_start_us 5.821 (<= 8) pass, pump_mismatch_pct 4.414 (<= 5) pass, enable_to_fb_ns 101 (<= 800) pass |
+| model | ff_wcs | fail: range_high_ghz | 1399 | range_low_ghz 6.916 (<= 7.53) pass, range_high_ghz 7.819 (>= 7.83) fail, band_overlap_pct 79.18 (>= 20) pass, bw_min_mhz 2.504 (>= 2.5) pass, bw_max_mhz 5.368 (<= 7.5) pass, pm_min_deg 61.95 (>= 55) pass, jitter_ps 0.2269 (<= 1.5) pass, spur_dbc -54.03 (<= -45) pass, cold_start_us 5.821 (<= 8) pass, pump_mismatch_pct 2.393 (<= 5) pass, enable_to_fb_ns 101 (<= 800) pass |
 | vco_tuning | ff_wcs | fail: range_high_ghz | 579 | range_low_ghz 6.911 (<= 7.53) pass, range_high_ghz 7.813 (>= 7.83) fail, band_overlap_pct 78.4 (>= 20) pass, reach_pct 85.29 (>= 75) pass, kvco_least 283.6 (>= 0) pass, least_swing_v 0.9925 (>= 0.1) pass |
 | div_iq_range | ff_wcs | pass | 250 | divides_7680mhz 1 (= 1) pass, fmin_ghz 4 (1 to 6.911) pass, fmax_ghz 10 (>= 7.813) pass, least_amp_span_mv 112.5 (<= 694.8) pass |
-| monitor_threshold | ff_wcs | pass | 126 | threshold_low_fraction 0.3358 (0.301 to 0.369) pass, threshold_high_fraction 0.666 (0.631 to 0.699) pass, threshold_low_v 0.4231 (>= 0.1876) pass, threshold_high_v 0.8391 (<= 1.068) pass |
+| monitor_threshold | ff_wcs | pass | 126 | threshold_low_fraction 0.3358 (0.301 to 0.369) pass, threshold_high_fraction 0.666 (0.631 to 0.699) pass, threshold_low_v 0.4231 (>= 0.1812) pass, threshold_high_v 0.8391 (<= 1.057) pass |
 | lock_detector_pulse | ff_wcs | pass | 77 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 246.9 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
 | cml_div2_range | ff_wcs | pass | 46 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.456) pass, fmax_ghz 7 (>= 3.907) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 78.75 (<= 411.9) pass |
 | duty_detector_settle | ff_wcs | pass | 39 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 49.38 (<= 58.33) pass, ripple_mv 0.3952 (<= 1) pass |
 | fb_chain | ff_wcs | pass | 23 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 6.911) pass, span_high_ghz 8.6 (>= 7.813) pass, duty_low_pct 49.33 (48 to 52) pass, duty_high_pct 50.13 (48 to 52) pass |
 | comparator_offset | ff_wcs | pass | 4 | found 1 (= 1) pass, offset_magnitude_mv 0.09551 (<= 15.93) pass |
-| pfd_pulse | ff_wcs | pass | 13 | skew_zero_ps 0.271 (<= 10) pass, lead50_ps 52.66 (40 to 60) pass, lag50_ps 52.78 (40 to 60) pass, lead200_ps 202.2 (160 to 240) pass |
-| pump_compliance | ff_wcs | pass | 7 | compliance_low_v 0.1876 (<= 0.35) pass, compliance_high_v 1.068 (>= 0.8) pass, mismatch_pct_max 1.574 (<= 5) pass, code_step_least_ua 2.745 (>= 0) pass, hold_clamp_v 0.6315 (0.4231 to 0.8391) pass |
+| pfd_pulse | ff_wcs | pass | 14 | skew_zero_ps 0.174 (<= 10) pass, lead50_ps 52.46 (40 to 60) pass, lag50_ps 52.62 (40 to 60) pass, lead200_ps 201.9 (160 to 240) pass |
+| pump_compliance | ff_wcs | pass | 10 | compliance_low_v 0.1812 (<= 0.35) pass, compliance_high_v 1.057 (>= 0.8) pass, mismatch_pct_max 1.122 (<= 5) pass, code_step_least_ua 2.823 (>= 0) pass, hold_clamp_v 0.6315 (0.4231 to 0.8391) pass |
 | bias_start | ff_wcs | pass | 6 | least_output_ua 39.37 (>= 25) pass, start_from_en_ns 95.81 (<= 800) pass, start_from_ramp_ns 981.9 (<= 1800) pass |
 | tspc_slow | ff_wcs | pass | 4 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 0.9999 (>= 0.9) pass, held_low_fraction -1.214e-05 (<= 0.1) pass |
 | varactor_cv | ff_wcs | pass | 3 | c_low_fall_ff 0.579 (>= 0) pass, c_mid_fall_ff 13.88 (>= 0) pass, c_high_fall_ff 4.24 (>= 0) pass |
