@@ -28,7 +28,7 @@ and at I/Q, and the phase at I/Q is half the VCO's.
    * - ``pump``
      - ``noise_pump``, ``noise_pfd``
      - Short-circuit noise current at vctrl with the bias block, up and dn held on, and again held off.
-       The two are weighted by the PFD's on-time at zero phase error, measured with the pump as its load.
+       Each is gated by the PFD's on-time window at zero phase error, measured with the pump as its load.
      - ``|H|² / (Icp f_ref)²``
    * - ``filter_r``
      - ``noise_filter``
@@ -60,16 +60,26 @@ Pump
 ~~~~
 
 The pump's current sources steer into the dummy node between pulses, so their noise reaches vctrl only
-while the PFD holds up and dn on (about 400 ps of every 4.17 ns at tt). The pump PSD is
-``d S_on + (1 - d) S_off`` with ``d`` the on-time times ``f_ref``. This holds for noise well below
-``f_ref``, which covers the band where ``H`` passes it. Flicker noise of the mirrors and of the bias
-block's V/R reference dominates below about 1 MHz.
+while the PFD holds up and dn on (about 400 ps of every 4.17 ns at tt). That is a noise gated by a
+rectangular window of duty ``d`` (the on-time times ``f_ref``), whose Fourier coefficients are
+``d sinc(k d)``, so the pump PSD is
+
+``S(f) = Σ_k d² sinc²(k d) S_on(|f - k f_ref|)``
+
+plus the same sum for ``S_off`` with ``1 - d``, summed to 4000 harmonics with ``S_on`` taken flat
+above the 1 GHz of its sweep. Noise that is slow against ``f_ref`` (the mirrors' flicker and what
+passes their gate filters) is scaled by ``d²``, white noise by ``d``. The mirrors' gates sit behind a
+10.6 kHz filter, so the bias block's noise reaches up and dn alike and cancels while both are on.
 
 VCO
 ~~~
 
 The tank is kicked 20 times in one transient, ten and a twentieth periods apart, with 8 fC triangles of
-3 ps between tank_n and tank_p. The tank, its bias block and the whole divider chain are as in the core,
+3 ps between tank_n and tank_p. The kicks are first spaced from the lock frequency. The deck's tank
+can run a few tenths of a percent off it (0.3 % at ff, 1.14 V and 125 C), and the kicks then step
+only part of the way round the cycle, so the run is made again with the period measured before the
+first kick. A sweep that still leaves a gap wider than half a period of the fit's top harmonic fails
+the bench. The tank, its bias block and the whole divider chain are as in the core,
 at the lock point's band and vctrl. The phase step of each kick is read from the zero crossings before it
 and from 0.55 ns after it, once the amplitude has settled, so it contains the amplitude-to-phase
 conversion of the varactors. A Fourier series of three harmonics is fitted to the steps. Halving the

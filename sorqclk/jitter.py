@@ -22,6 +22,7 @@ KICK_GUARD = 0.01e-9
 KICK_SETTLE = 0.55e-9
 KICK_POST = 0.6e-9
 STEPS_PER_CYCLE = 100  # 200 moved the ISF's mean square by 2 % at tt
+ISF_HARMONICS = 3
 
 # The pushed run adds 5 uA to the 50 uA tail reference, 10 % of the tail.
 PUSH_CURRENT = 5e-6
@@ -236,12 +237,12 @@ def largest_gap(theta):
     return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 2 * math.pi]]))))
 
 
-def cycle_covered(theta, count=KICK_COUNT):
-    """True when no two neighbouring kicks are more than twice their even spacing apart."""
-    return largest_gap(theta) <= 2 * (2 * math.pi / count)
+def cycle_covered(theta, harmonics=ISF_HARMONICS):
+    """True when no gap between neighbouring kicks is wider than half a period of the fit's top harmonic."""
+    return largest_gap(theta) <= math.pi / harmonics
 
 
-def fourier_fit(theta, values, harmonics=3):
+def fourier_fit(theta, values, harmonics=ISF_HARMONICS):
     """Least-squares Fourier series of a periodic function sampled at theta; returns a callable."""
     theta = measure._array("theta", theta)
     values = measure._array("values", values)

@@ -228,3 +228,9 @@ def test_kicks_over_a_quarter_cycle_are_not_covered():
     theta = np.linspace(2.87, 4.41, 20)
     assert not jitter.cycle_covered(theta)
     assert jitter.largest_gap(theta) == pytest.approx(2 * math.pi - (4.41 - 2.87))
+
+
+@pytest.mark.parametrize("gap, covered", [(1.0, True), (1.1, False)])
+def test_kick_gap_against_the_top_harmonic(gap, covered):
+    theta = np.linspace(0.0, 2 * math.pi - gap, 20)
+    assert jitter.cycle_covered(theta) == covered
