@@ -482,3 +482,15 @@ reference. The transitions then stay put (``varactor_cv``: the low section's at 
   71.5 %.
 - The next attempt levels the swing over temperature or gives the varactor a band-dependent share,
   so the frequency's cube drops out.
+
+Gate filter bypass at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The pump's gate filters are bypassed under hold so that the mirrors follow the bias block at
+  start-up. The PMOS line's bypass is a PMOS switch with its gate at ground. At ss, 1.14 V and -40 C
+  gate_p sits at 0.585 V, so that switch, with its body at vdd, is near threshold, and filter_p follows
+  only through the 1 MOhm resistor. 1 us after bias enable filter_p is still 45 mV above gate_p and
+  the up current is 89 uA against 193 uA down, and after release vctrl falls 315 mV in 100 ns
+  (``hold_release`` inside ``model``, ss at -40 C). At tt, slow, fast and ff at 125 C the release
+  moves vctrl by 17 to 29 mV. Not mended yet; the bypass needs a switch that conducts at every corner
+  (pending ``pump_bypass_cold``).

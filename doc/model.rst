@@ -113,9 +113,20 @@ the tank, which is close to its kT/C noise, so that its growth time stands for a
 Bench figures
 -------------
 
-The bench evaluates bandwidth and phase margin for every band and pump code at 0.35 V, 0.575 V
-and 0.80 V, each with the pump current that the bias block gives there. It prints the worst cases
-with the band, code and vctrl where they fall (for example ``bw_min_band``).
+The bench evaluates bandwidth and phase margin for every band and pump code from 0.35 V to 0.80 V
+in 50 mV steps and at 0.575 V, each with the pump current that the bias block gives there, because
+Kvco can peak between the ends and the middle of the window. It prints the worst cases with the band,
+code and vctrl where they fall (for example ``bw_min_band``), and beside them the loop's design
+targets, which never gate: unity-gain frequency from 2.75 to 6.75 MHz and at least 60 degrees of
+margin (``target_bw_min_mhz_met`` and so on, and ``targets_met``). The targets leave room for the
+extracted vctrl wiring and for the crossings of the corners, which the rows at ss, 1.14 V, -40 C and
+ff, 1.14 V, 125 C judge on the same figures.
+
+The bench also runs ``hold_release``: the pump and the VCO tail on one bias block from its enable,
+under hold, and then hold released into the filter at zero phase error. It prints the times after
+which the pump's current and the tail's gate stay within 1 % (``pump_valid_ns``, ``tail_valid_ns``),
+which the sequencer's bias wait must cover, and the largest move of vctrl in the 100 ns after
+release (``release_kick_mv``, the normal ripple of a cycle included).
 
 The reference spur comes from a transient of the PFD, the pump, the filter, the bias block, the
 lock detector and the vctrl monitor clocked at 120 MHz through a kit buffer. The VCO's varactors load
