@@ -14,9 +14,8 @@ model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 
 Performance
 -----------
 
-Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone of 72c3a60,
-at the corner named in its column. That run's loop bench timed out at tt and fast, so the loop
-figures there come from ``signoff sim`` of the same bench on the same commit's circuits.
+Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone of 076a04e,
+at the corner named in its column.
 
 .. list-table::
    :header-rows: 1
@@ -29,27 +28,27 @@ figures there come from ``signoff sim`` of the same bench on the same commit's c
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 7.12 ppm
+     - 1.51 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop
    * - supply power in lock (``whole``)
      - at most 50 mW
-     - 24.3 mW
+     - 24.5 mW
      - 
      - 
      - schematic with div_iq extracted, whole loop
    * - frequency error of the settling run (``loop``)
      - at most 10 ppm
-     - 0.04 ppm
-     - 0.26 ppm
-     - 0.06 ppm
+     - 0.53 ppm
+     - 2.95 ppm
+     - 0.10 ppm
      - schematic with the phase model
    * - static phase error of the settling run (``loop``)
      - 
-     - -5.5 ps
-     - -3.6 ps
-     - -3.1 ps
+     - 1.3 ps
+     - 8.3 ps
+     - 4.5 ps
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
      - exactly 32
@@ -59,57 +58,57 @@ figures there come from ``signoff sim`` of the same bench on the same commit's c
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 25.3 fC
-     - 34.8 fC
-     - 21.0 fC
+     - 29.5 fC
+     - 31.1 fC
+     - 18.7 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 8.4 %
-     - 13.3 %
-     - 3.8 %
+     - 5.7 %
+     - 19.4 %
+     - 8.6 %
      - model and schematic
    * - range over 0.35 to 0.80 V (``model``)
      - covers 7.53 to 7.83 GHz
-     - 7.215 to 8.168 GHz
-     - 7.004 to 8.036 GHz
-     - 7.378 to 8.249 GHz
+     - 7.220 to 8.175 GHz
+     - 7.005 to 8.039 GHz
+     - 7.383 to 8.255 GHz
      - schematic, extracted div_iq
    * - least band overlap (``model``)
      - at least 20 %
-     - 107.7 %
-     - 96.5 %
-     - 113.6 %
+     - 108.6 %
+     - 96.9 %
+     - 114.9 %
      - schematic, extracted div_iq
    * - least and greatest bandwidth (``model``)
      - 2.5 to 7.5 MHz
-     - 2.76 to 5.02 MHz
-     - 2.504 to 4.93 MHz
-     - 2.55 to 4.94 MHz
+     - 3.15 to 5.95 MHz
+     - 2.88 to 5.92 MHz
+     - 2.87 to 5.93 MHz
      - model
    * - least phase margin (``model``)
      - at least 55 degrees
-     - 58.0
-     - 57.8
-     - 55.04
+     - 61.0
+     - 60.4
+     - 61.4
      - model
    * - integrated jitter, 10 kHz to 100 MHz at I/Q (``model``)
      - at most 1.5 ps (stretch 1.2)
-     - 0.62 ps
-     - 0.75 ps
-     - 0.64 ps
+     - 0.27 ps
+     - 0.38 ps
+     - 0.28 ps
      - model, estimate
    * - reference spur at 240 MHz (``model``)
      - at most -45 dBc
-     - -52.6 dBc
-     - -50.4 dBc
-     - -53.7 dBc
+     - -48.6 dBc
+     - -46.1 dBc
+     - -48.9 dBc
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
-     - -72.4 dBc
-     - -71.6 dBc
-     - -66.5 dBc
+     - -70.9 dBc
+     - -69.6 dBc
+     - -65.1 dBc
      - schematic with the VCO gain
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
@@ -118,19 +117,54 @@ figures there come from ``signoff sim`` of the same bench on the same commit's c
      - 5.82 us
      - model and RTL
 
-The least bandwidth falls at pump code 0 in band 0 (0.80 V at slow, 0.35 V at fast), and so does the
-least phase margin at fast, where the crossover comes close to the filter's zero. At tt and slow the
-least margin is at code 3 in band 7. Both rows hold with little margin (0.15 % and 0.04 degrees).
+The least bandwidth falls at pump code 0 in band 0 (0.80 V at slow, 0.35 V at tt and fast), and the
+least phase margin at code 3 in band 7 at tt and slow and at code 0 in band 0 at fast. Every corner
+meets the loop's design targets (2.75 to 6.75 MHz, at least 60 degrees), which the model bench prints
+beside the rows. The settling run's model agreement at slow (19.4 %) is close to its limit.
+
+.. list-table:: Enable-to-valid times and hold release (``hold_release`` inside ``model``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - ss, 1.14 V, -40 C
+     - ff, 1.14 V, 125 C
+   * - bias enable to Icp within 1 %
+     - 747 ns
+     - 929 ns
+     - 469 ns
+     - 994 ns
+     - 482 ns
+   * - bias enable to VCO tail gate within 1 %
+     - 764 ns
+     - 851 ns
+     - 639 ns
+     - 825 ns
+     - 680 ns
+   * - largest move of vctrl within 100 ns of release
+     - 17 mV
+     - 29 mV
+     - 17 mV
+     - 315 mV
+     - 17 mV
+
+Both times run past the sequencer's 0.8 us bias wait at slow. At ss and -40 C the pump's PMOS
+gate-filter bypass does not conduct, so the up current is 89 uA against 193 uA down at release and
+vctrl falls 315 mV. Both stand open with their reasons.
 
 Crossings of the corners
 ------------------------
 
-Each block's shortest bench and the model bench were run once, outside CI, at the crossings that the
-supply and temperature ranges allow (``make crossings`` on commit 72c3a60, schematics with the
-extracted div_iq): ss at 1.14 V and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and the
-passives against the transistors at the slow and fast corners' supply and temperature (ss with bcs
-passives, ff with wcs passives). ``doc/crossings.md`` holds every figure with its criterion. The
-model bench gives these rows there:
+Each block's shortest bench and the model bench were run outside CI at the crossings that the supply
+and temperature ranges allow (``make crossings``, schematics with the extracted div_iq): ss at 1.14 V
+and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and the passives against the transistors at
+the slow and fast corners' supply and temperature (ss with bcs passives, ff with wcs passives). The
+model, PFD and pump benches ran on the circuits of 076a04e and the others on those of 72c3a60, whose
+blocks did not change. ``doc/crossings.md`` holds every figure with its criterion. The loop at
+ss_cold and ff_hot_low is also judged in CI by project rows, and those columns come from the CI run
+of 076a04e. The model bench gives these rows there:
 
 .. list-table::
    :header-rows: 1
@@ -143,40 +177,40 @@ model bench gives these rows there:
      - ff, wcs
    * - range over 0.35 to 0.80 V
      - covers 7.53 to 7.83 GHz
-     - 7.048 to 7.991 GHz
-     - 7.417 to 8.373 GHz
-     - 7.517 to 8.520 GHz
-     - 6.911 to 7.813 GHz (missed)
+     - 7.054 to 7.999 GHz
+     - 7.419 to 8.377 GHz
+     - 7.519 to 8.523 GHz
+     - 6.916 to 7.819 GHz (missed)
    * - least band overlap
      - at least 20 %
-     - 69.9 %
-     - 146.5 %
-     - 137.3 %
-     - 78.4 %
+     - 71.2 %
+     - 146.9 %
+     - 137.8 %
+     - 79.2 %
    * - least and greatest bandwidth
      - 2.5 to 7.5 MHz
-     - 1.90 (missed) to 3.87 MHz
-     - 2.62 to 5.39 MHz
-     - 2.92 to 5.42 MHz
-     - 2.19 (missed) to 4.45 MHz
+     - 2.15 (missed) to 4.78 MHz
+     - 2.95 to 6.90 MHz
+     - 3.31 to 6.45 MHz
+     - 2.50 to 5.37 MHz
    * - least phase margin
      - at least 55 degrees
-     - 57.6
-     - 56.0
-     - 56.9
-     - 59.0
+     - 62.7
+     - 60.1
+     - 60.4
+     - 62.0
    * - integrated jitter (estimate)
      - at most 1.5 ps
-     - 0.69 ps
-     - 0.64 ps
-     - 0.69 ps
-     - 0.56 ps
+     - 0.28 ps
+     - 0.30 ps
+     - 0.37 ps
+     - 0.23 ps
    * - reference spur
      - at most -45 dBc
-     - -52.0 dBc
-     - -54.4 dBc
-     - -48.9 dBc
-     - -59.3 dBc
+     - -48.8 dBc
+     - -49.5 dBc
+     - -43.7 dBc (missed)
+     - -54.0 dBc
    * - cold start
      - at most 8 us
      - 5.82 us
@@ -184,17 +218,18 @@ model bench gives these rows there:
      - not run (div_iq)
      - 5.82 us
 
-Every other block works at every crossing once the vctrl monitor's low comparator was resized for
-ss at -40 C, which is now the project row ``monitor_low_ss_cold``. These stand open in
-``signoff/pending`` with their figures:
+The jitter with ss and bcs passives and with ff and wcs passives comes from runs whose VCO kicks were
+still spaced from the lock frequency (``doc/jitter.rst``). The spur bench offsets fb by the pump's DC
+mismatch, which overstates the spur. These stand open in ``signoff/pending`` with their figures:
 
-- the least bandwidth at ss_cold and with wcs passives, where the MOS varactors' C-V transition
-  moves with their threshold and Kvco falls at one end of the compliance range;
-- the VCO's span with wcs passives, which ends 17 MHz short of 7.83 GHz, and its least band reach at
-  ss_cold (65 % of a step against 75 % planned);
+- the least bandwidth at ss_cold, where the MOS varactors' C-V transition moves with their threshold
+  and Kvco falls at one end of the compliance range, and the design targets at three crossings;
+- the VCO's span with wcs passives, which ends 11 MHz short of 7.83 GHz, and its least band reach at
+  ss_cold (66 % of a step against 75 % planned);
 - div_iq at 125 C with bcs passives, where its latches no longer divide the VCO's lower bands with
   0.36 V at their port (at ss with bcs passives not at 7.68 GHz, so the cold start cannot run);
-- the pump's up/down mismatch with its bias block at ff_hot_low (5.5 % at code 2 and 0.35 V).
+- the reference spur with ss devices and bcs passives;
+- the pump's PMOS gate-filter bypass at ss_cold.
 
 Jitter by source
 ----------------
@@ -203,7 +238,7 @@ The jitter is estimated from ``.noise`` of every block at the bias points of its
 impulse sensitivity function from 20 charge kicks in one transient, shaped by the model's loop
 transfer functions (``doc/jitter.rst``). ngspice has no periodic noise analysis and its devices are
 silent in transient, so no figure here comes from a noisy transient. The reference is taken as
-noiseless.
+noiseless. The figures are from the model bench in the CI run of 076a04e.
 
 .. list-table::
    :header-rows: 1
@@ -213,29 +248,29 @@ noiseless.
      - slow
      - fast
    * - charge pump, gated by the PFD
-     - 0.569
-     - 0.722
-     - 0.444
+     - 0.219
+     - 0.315
+     - 0.160
    * - filter resistor
-     - 0.082
-     - 0.108
-     - 0.063
+     - 0.076
+     - 0.102
+     - 0.059
    * - VCO
-     - 0.226
-     - 0.068
-     - 0.454
+     - 0.104
+     - 0.054
+     - 0.221
    * - divider chain
-     - 0.071
-     - 0.162
-     - 0.044
+     - 0.075
+     - 0.172
+     - 0.046
    * - output buffers
      - 0.012
      - 0.032
      - 0.006
    * - total
-     - 0.622
-     - 0.751
-     - 0.639
+     - 0.265
+     - 0.378
+     - 0.283
 
 .. image:: img/phase_noise_tt.png
 

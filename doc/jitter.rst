@@ -140,44 +140,52 @@ lock point that the bench chooses with pump code 1. Figures are fs rms over 10 k
      - Total
      - CPU s
    * - tt
-     - band 4, 0.532 V
-     - 569
-     - 82
-     - 226
-     - 71
+     - band 4, 0.522 V
+     - 219
+     - 76
+     - 104
+     - 75
      - 12
-     - 622
-     - 174
+     - 265
+     - 295
    * - slow
-     - band 5, 0.623 V
-     - 722
-     - 108
-     - 68
-     - 162
-     - 32
-     - 751
+     - band 5, 0.619 V
+     - 315
+     - 102
+     - 54
      - 172
+     - 32
+     - 378
+     - 261
    * - fast
-     - band 2, 0.667 V
-     - 444
-     - 63
-     - 454
-     - 44
+     - band 2, 0.656 V
+     - 160
+     - 59
+     - 221
+     - 46
      - 6
-     - 639
-     - 188
+     - 283
+     - 303
 
-The specification allows 1.5 ps (stretch 1.2 ps), so the worst corner (slow) has about 2x margin. The
-pump is the largest term at every corner. At slow it is a little over its 0.7 ps share of the budget, because Icp
-falls to 169 µA while the PFD's on-time grows to 560 ps, and the flicker noise of the pump's mirrors and
-of the bias block below 1 MHz passes the loop unfiltered. The VCO exceeds its 0.3 ps share at fast
-(454 fs). There the pushing gain is largest, and the tail's 6 MHz RC filter
-leaves the bias mirror's noise on the tail up to about 10 MHz, above the loop bandwidth. A lower pole
-in that filter would cut this term. The divider chain and buffers are largest at slow, where the CML
-latches sit closest to regeneration and their balanced-point resonance inflates the estimate.
+The specification allows 1.5 ps (stretch 1.2 ps), and the worst corner (slow) is at 0.38 ps, under the
+0.5 ps that the loop's design aims at. The pump is the largest term at tt and slow. Its mirrors' gates
+sit behind a 10.6 kHz filter, so the bias block's noise reaches up and dn alike and cancels while both
+are on, and what remains is the output devices' own noise gated by the PFD's on-time (560 ps at slow,
+where Icp is lowest). The VCO is the largest term at fast, where the pushing gain is largest; its tail
+filter's pole is near 1 MHz. The divider chain and buffers are largest at slow, where the CML latches
+sit closest to regeneration and their balanced-point resonance inflates the estimate.
 
-The ISF run takes about 150 of the 170 to 190 CPU seconds. It uses 100 steps a cycle. At 200 steps the
-mean square of the ISF at tt moved by 2 % and the pushing gain by 2.5 %, so the coarser step was kept.
+Against the CI run of 72c3a60 (0.62 / 0.75 / 0.64 ps), the pump's share fell from 0.57 / 0.72 / 0.44
+ps. Two changes of the estimate and two of the circuit moved it. At ss, 1.14 V and -40 C the pump's
+share is 0.665 ps with the pump before centring, 0.435 ps with the filtered, centred pump and the duty
+weighting, and 0.248 ps with the gated spectrum. The VCO's share at fast fell from 0.454 to 0.221 ps,
+with the lower tail pole, the wider loop and the kick spacing acting together; they were not run apart. Spaced from the lock frequency, the
+kicks at ff, 1.14 V and 125 C had covered only a quarter of the cycle and gave 0.754 ps from an
+extrapolated fit, against 0.135 ps with the measured period.
+
+The ISF run takes 150 to 250 of the 260 to 510 CPU seconds, twice that where the kicks must be spaced
+again. It uses 100 steps a cycle. At 200 steps the mean square of the ISF at tt moved by 2 % and the
+pushing gain by 2.5 %, so the coarser step was kept.
 
 .. image:: img/phase_noise_tt.png
 

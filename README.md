@@ -17,22 +17,24 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit 72c3a60 (CI below). In that run the loop bench timed out at tt and fast (its 40 minutes were too few on that machine), so its figures there come from `signoff sim` of the same bench on the same circuits, and the figures of the loop rows name the run.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit 076a04e (CI below), and the crossings' figures from `make crossings`.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 7.12 ppm (tt) | `whole`, whole loop on transistors from 11.3 ps off the preset's locked phase | schematic, extracted div_iq |
-| power: supply power in lock | at most 50 mW | 24.3 mW (tt) | `whole` | schematic, extracted div_iq |
-| lock_settling: frequency error of the settling run | at most 10 ppm | 0.26 ppm (slow; tt 0.04, fast 0.06 ppm) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model (tt and fast: `signoff sim`) | schematic and phase model |
-| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early (tt and fast: `signoff sim`) | schematic, extracted div_iq |
-| lock_correction: net filter charge over ten cycles | at least 5 fC | 21.0 fC (fast, `signoff sim`; tt 25.3, slow 34.8 fC) | `loop`, ten-cycle runs | schematic, extracted div_iq |
-| model_agreement: model against the settling run | at most 20 % | 13.3 % (slow; tt 8.4, fast 3.8 %) | `loop` | model and schematic |
-| range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.378 to 8.036 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
-| band_overlap: least overlap of adjacent bands | at least 20 % | 96.5 % (slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
-| bandwidth_low, bandwidth_high: open-loop unity-gain frequency | 2.5 to 7.5 MHz | 2.504 MHz (slow, band 0, code 0, 0.80 V) to 5.02 MHz (tt, band 7, code 3) | `model` | model |
-| phase_margin | at least 55 degrees | 55.04 degrees (fast, band 0, code 0, 0.35 V) | `model` | model |
-| jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.75 ps (slow), stretch met | `model`, estimate | model |
-| reference_spur | at most -45 dBc | -50.4 dBc (slow) | `model`, PFD and pump transient in lock | schematic with the VCO gain |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 1.51 ppm (tt) | `whole`, whole loop on transistors from 10.5 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
+| power: supply power in lock | at most 50 mW | 24.5 mW (tt) | `whole` | schematic, extracted div_iq |
+| lock_settling: frequency error of the settling run | at most 10 ppm | 2.95 ppm (slow; tt 0.53, fast 0.10 ppm) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
+| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early | schematic, extracted div_iq |
+| lock_correction: net filter charge over ten cycles | at least 5 fC | 18.7 fC (fast; tt 29.5, slow 31.1 fC) | `loop`, ten-cycle runs | schematic, extracted div_iq |
+| model_agreement: model against the settling run | at most 20 % | 19.4 % (slow, at its edge; tt 5.7, fast 8.6 %) | `loop` | model and schematic |
+| range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.383 to 8.039 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
+| band_overlap: least overlap of adjacent bands | at least 20 % | 96.9 % (slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
+| bandwidth_low, bandwidth_high: open-loop unity-gain frequency over every band, code and compliance point | 2.5 to 7.5 MHz | 2.87 MHz (fast, band 0, code 0, 0.35 V) to 5.95 MHz (tt, band 7, code 3, 0.65 V) | `model` | model |
+| phase_margin | at least 55 degrees | 60.4 degrees (slow, band 7, code 3, 0.60 V) | `model` | model |
+| bandwidth_low_ss_cold, bandwidth_high_ss_cold, phase_margin_ss_cold (project rows): the loop at ss, 1.14 V, -40 C | 2.5 to 7.5 MHz, at least 55 degrees | missed: 2.15 MHz (band 0, code 0, 0.80 V, pending); 4.78 MHz, 62.7 degrees | `model` at slow, -40 C | model |
+| bandwidth_low_ff_hot_low, bandwidth_high_ff_hot_low, phase_margin_ff_hot_low (project rows): the loop at ff, 1.14 V, 125 C | 2.5 to 7.5 MHz, at least 55 degrees | 2.95 to 6.90 MHz, 60.1 degrees | `model` at fast, 125 C, 1.14 V | model |
+| jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.38 ps (slow), stretch met | `model`, estimate | model |
+| reference_spur | at most -45 dBc | -46.1 dBc (slow; fb offset by the pump's DC mismatch, pending `spur_balanced_target`) | `model`, PFD and pump transient in lock | schematic with the VCO gain |
 | cold_start: reset release to lock | at most 8 us | 5.82 us (every corner) | `model`, sequencer RTL in Icarus around the model | model and RTL |
 | iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | missed: 3.07 ps (slow sample 17); 2.24 ps at tt, 2.67 ps at fast (pending, three attempts in `doc/iq.rst`) | `iq`, short transistor runs under mismatch | extracted div_iq |
 | duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.67 % (slow sample 14) to 50.49 % (slow sample 13), stretch met; tt 49.68 to 50.26 %, fast 49.77 to 50.19 % | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
@@ -42,9 +44,32 @@ Every row of the specification is below with its limit, its figure at the worst 
 | setup_slack, hold_slack, routing: the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.608 ns (slow), 0.105 ns (fast), 0 violations | `flow`, stock OpenROAD flow | routed logic |
 | monitor_low_ss_cold (project row): vctrl monitor's low threshold at ss, 1.14 V, -40 C | 0.301 to 0.369 of vdd | 0.319 | `monitor_threshold` at slow and -40 C | schematic |
 
-The bandwidth and phase-margin rows hold with little margin (0.15 % on the least bandwidth at slow, 0.04 degrees at fast). Bands, corners and compliance points spread the loop over most of its window, so the pump codes were brought close together (193.75 to 212.5 uA) and only trim it. The whole-loop run starts from a preset made by `make whole-preset`, a 150-cycle settle of the same deck with the same step options (2.25 ppm, vctrl 0.5776 V, locked phase -5.02 ps, 3534 CPU seconds). That preset was made before div_iq's latch loads went from 314 to 370 Ohm and before the vctrl monitor's inputs were resized, and has not been made again (pending `whole_preset_stale`). The run printed a start error of 11.3 ps from the preset's locked phase and 6.3 ps at the first PFD edge. Its 56 settling cycles are sized from the loop's slowest closed-loop pole (1.52 MHz), so that the 11 ps start leaves at most half the limit of drift across the window (`tests/test_whole.py`).
+The loop was centred in its window: Cz is 22.8 pF (19 pF before), the drawn Cp 0.36 pF (0.85 pF on vctrl as fitted, 1.10 pF before) and the pump codes 1.15 times larger (222 to 243 uA at tt). The model bench prints the loop's design targets beside the rows, over every band, pump code and compliance point from 0.35 to 0.80 V in 50 mV steps. They are met at every corner and missed at three crossings, which the varactors' threshold sets (pending `loop_targets_crossings` and the row at ss and -40 C):
 
-Against the CI run of b36d30f, the logic went through the stock OpenROAD flow (setup_slack, hold_slack and routing now met) and every block ran at the crossings of the corners. The vctrl monitor's low comparator no longer decided at ss and -40 C, so its input pair went from 1/0.5 to 2/1 um: lock_typical moved from 7.41 to 7.12 ppm, the settling run's model agreement at slow from 12.9 to 13.3 % and its correction there from 35.7 to 34.8 fC, and the larger inputs raised the monitor clock's 120 MHz spur from -78.9 to -72.4 dBc at tt, still 20 dB under the reference spur. The model rows did not move.
+| Loop (`model`, CI run of 076a04e, crossings from `make crossings`) | Least bandwidth | Greatest bandwidth | Least phase margin |
+|---|---|---|---|
+| design target | at least 2.75 MHz | at most 6.75 MHz | at least 60 degrees |
+| tt | 3.15 MHz | 5.95 MHz | 61.0 degrees |
+| slow | 2.88 MHz | 5.92 MHz | 60.4 degrees |
+| fast | 2.87 MHz | 5.93 MHz | 61.4 degrees |
+| ss, 1.14 V, -40 C | 2.15 MHz (missed) | 4.78 MHz | 62.7 degrees |
+| ff, 1.14 V, 125 C | 2.95 MHz | 6.90 MHz (missed) | 60.1 degrees |
+| ss with bcs passives | 3.31 MHz | 6.45 MHz | 60.4 degrees |
+| ff with wcs passives | 2.50 MHz (missed) | 5.37 MHz | 62.0 degrees |
+
+Under hold the PFD is now kept in reset, so the pump's currents flow into its dummy node and its mirrors stay biased, and the mirrors' gates sit behind a 10.6 kHz filter that hold bypasses. The VCO tail's filter pole is near 1 MHz. The jitter by source (fs rms, `model`, CI run of 076a04e) is below. The estimate now folds the pump's noise through the PFD's on-time window, where it had weighted its slow part by the duty rather than its square, and spaces the VCO's kicks round the whole cycle (doc/jitter.rst).
+
+| Corner | Pump | Filter R | VCO | Divider chain | Buffers | Total |
+|---|---|---|---|---|---|---|
+| tt | 219 | 76 | 104 | 75 | 12 | 265 |
+| slow | 315 | 102 | 54 | 172 | 32 | 378 |
+| fast | 160 | 59 | 221 | 46 | 6 | 283 |
+| ss, 1.14 V, -40 C | 250 | 66 | 45 | 87 | 16 | 277 |
+| ff, 1.14 V, 125 C | 215 | 84 | 135 | 123 | 31 | 295 |
+
+The whole-loop run now takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.890 V differential peak where the VCO bench gives 0.907 V at the same band and vctrl (2.0 % under; 0.574 V with xmu 0.3 before). It starts from a preset that `make whole-preset` made at the same options after the last circuit change of the loop (180 cycles, 5.93 ppm, vctrl 0.5479 V, 4756 CPU seconds). The run printed a start error of 10.5 ps from the preset's locked phase, settled 75 cycles (two time constants of the slowest closed-loop pole, 1.0 MHz at the plan's constants) and measured 1.51 ppm over the last 64 in 3556 CPU seconds.
+
+Against the CI run of 72c3a60, the loop's centring moved the bandwidth from 2.50 to 5.02 MHz to 2.87 to 5.95 MHz and the least phase margin from 55.0 to 60.4 degrees, and the estimated jitter at the worst corner from 0.75 to 0.38 ps. The smaller Cp and larger Icp raised the reference spur at slow from -50.4 to -46.1 dBc, and the settling run's model agreement at slow went from 13.3 to 19.4 %, close to its 20 % (pending `model_agreement_slow`). The pump's enable-to-valid times (929 ns at slow) and the tail's (851 ns) now run past the sequencer's 0.8 us bias wait, and at ss and -40 C the pump's PMOS gate-filter bypass does not conduct, so the up current is half the down current at release (pending `bias_wait_cover` and `pump_bypass_cold`).
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -70,7 +95,7 @@ The sequencer, the APB registers and the fb counter (`rtl/`, 1448 cells once rou
 
 ## Crossing corners
 
-Each block's shortest bench and the model bench were run once, outside CI, at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings` on commit 72c3a60, schematics with the extracted div_iq; 60 runs, 183 CPU minutes). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. 52 of the 60 runs passed. At ss and -40 C the vctrl monitor's low comparator no longer decided, so its input pair was resized and that case is now the project row `monitor_low_ss_cold`; the feedback divider's bench was widened to the VCO's span at every crossing. These misses were not mended and stand in `signoff/pending` with their figures: the least bandwidth at ss and -40 C (1.90 MHz) and with wcs passives (2.19 MHz), where the MOS varactors' transition moves with their threshold; the VCO's span with wcs passives, 17 MHz short of 7.83 GHz, and its band reach at ss and -40 C; div_iq at 125 C with bcs passives, which no longer divides the VCO's lower bands with 0.36 V at its port; and the pump's up/down mismatch with its bias block at ff, 1.14 V and 125 C (5.5 % against 5 %).
+Each block's shortest bench and the model bench were run outside CI at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings`, schematics with the extracted div_iq). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. The benches of the blocks that this step changed (the model bench, `pfd_pulse` and `pump_compliance`) were run again on the circuits of 076a04e, and the others stand from the runs on 72c3a60, whose blocks did not change. 53 of the 60 runs pass. The loop at ss and -40 C and at ff, 1.14 V and 125 C is now judged in CI by project rows on the model bench. These misses stand in `signoff/pending` with their figures: the least bandwidth at ss and -40 C (2.15 MHz), where the MOS varactors' transition moves with their threshold; the VCO's span with wcs passives, 11 MHz short of 7.83 GHz, and its band reach at ss and -40 C; div_iq at 125 C with bcs passives, which no longer divides the VCO's lower bands with 0.36 V at its port, so the model bench's cold start cannot run there; and the reference spur with ss devices and bcs passives (-43.7 dBc with the bench's DC-mismatch offset). The pump's up/down mismatch at ff, 1.14 V and 125 C is now 3.3 %, and the least bandwidth with wcs passives 2.50 MHz.
 
 ## Layout of div_iq
 
