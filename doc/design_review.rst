@@ -222,7 +222,7 @@ the benches.
      - Centre first: Cz 22.8 pF (1.2 times), about 0.36 pF of drawn Cp (0.85 pF in all as fitted),
        Icp 1.15 times (codes 222 to 243 uA at tt). Then cut the spread with a varactor bias that
        tracks the threshold. The crossings stay as rows.
-     - ``model`` prints the targets at every corner (met at tt, slow and fast: 2.86 to 5.92 MHz, 60.4
+     - ``model`` prints the targets at every corner (met at tt, slow and fast: 2.87 to 5.95 MHz, 60.4
        degrees); rows at ss -40 C and ff 125 C (ss -40 C pending at 2.15 MHz, with the varactor bias)
    * - R21
      - The whole-loop run used damped trapezoidal steps (xmu 0.3), so its tank swung 62 % of the VCO

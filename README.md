@@ -39,7 +39,7 @@ Every row of the specification is below with its limit, its figure at the worst 
 | iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | missed: 3.07 ps (slow sample 17); 2.24 ps at tt, 2.67 ps at fast (pending, three attempts in `doc/iq.rst`) | `iq`, short transistor runs under mismatch | extracted div_iq |
 | duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.67 % (slow sample 14) to 50.49 % (slow sample 13), stretch met; tt 49.68 to 50.26 %, fast 49.77 to 50.19 % | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
 | iq_spacing_drawn: I-to-Q spacing at 7.53 and 7.83 GHz, no mismatch | at most 3 ps | 0.94 ps (fast) | `divider` in `signoff/div_iq.toml` | extracted div_iq |
-| logic_bench: failed cases | 0 | 0 of 193 | `logic`, cocotb on Icarus around the model | RTL |
+| logic_bench: failed cases | 0 | missed: 2 of 193 (bias_wait_slow and counts_253_257_band_step on the centred loop's parameters, pending) | `logic`, cocotb on Icarus around the model | RTL |
 | reset_test: unknown outputs after reset | 0 | 0 | `reset`, Icarus | RTL |
 | setup_slack, hold_slack, routing: the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.608 ns (slow), 0.105 ns (fast), 0 violations | `flow`, stock OpenROAD flow | routed logic |
 | monitor_low_ss_cold (project row): vctrl monitor's low threshold at ss, 1.14 V, -40 C | 0.301 to 0.369 of vdd | 0.319 | `monitor_threshold` at slow and -40 C | schematic |
@@ -69,7 +69,7 @@ Under hold the PFD is now kept in reset, so the pump's currents flow into its du
 
 The whole-loop run now takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.890 V differential peak where the VCO bench gives 0.907 V at the same band and vctrl (2.0 % under; 0.574 V with xmu 0.3 before). It starts from a preset that `make whole-preset` made at the same options after the last circuit change of the loop (180 cycles, 5.93 ppm, vctrl 0.5479 V, 4756 CPU seconds). The run printed a start error of 10.5 ps from the preset's locked phase, settled 75 cycles (two time constants of the slowest closed-loop pole, 1.0 MHz at the plan's constants) and measured 1.51 ppm over the last 64 in 3556 CPU seconds.
 
-Against the CI run of 72c3a60, the loop's centring moved the bandwidth from 2.50 to 5.02 MHz to 2.87 to 5.95 MHz and the least phase margin from 55.0 to 60.4 degrees, and the estimated jitter at the worst corner from 0.75 to 0.38 ps. The smaller Cp and larger Icp raised the reference spur at slow from -50.4 to -46.1 dBc, and the settling run's model agreement at slow went from 13.3 to 19.4 %, close to its 20 % (pending `model_agreement_slow`). The pump's enable-to-valid times (929 ns at slow) and the tail's (851 ns) now run past the sequencer's 0.8 us bias wait, and at ss and -40 C the pump's PMOS gate-filter bypass does not conduct, so the up current is half the down current at release (pending `bias_wait_cover` and `pump_bypass_cold`).
+Against the CI run of 72c3a60, the loop's centring moved the bandwidth from 2.50 to 5.02 MHz to 2.87 to 5.95 MHz and the least phase margin from 55.0 to 60.4 degrees, and the estimated jitter at the worst corner from 0.75 to 0.38 ps. The smaller Cp and larger Icp raised the reference spur at slow from -50.4 to -46.1 dBc, and the settling run's model agreement at slow went from 13.3 to 19.4 %, close to its 20 % (pending `model_agreement_slow`). Two of the logic bench's cases now fail on the centred loop's recorded parameters: the hold clamp charges the larger Cz too slowly for the first band count at slow, and a case whose lock point sits 9 mV under the monitor's high threshold never locks (pending `sorqclk:spec:logic_bench`, so the fb-toggle fault has nothing to catch). The pump's enable-to-valid times (929 ns at slow) and the tail's (851 ns) now run past the sequencer's 0.8 us bias wait, and at ss and -40 C the pump's PMOS gate-filter bypass does not conduct, so the up current is half the down current at release (pending `bias_wait_cover` and `pump_bypass_cold`).
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -111,24 +111,24 @@ Each bench's CPU time at each corner, from the runs above (`cpu_s` as the bench 
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `whole` (whole loop on transistors) | 4389 s | | |
-| `loop` (fit, settling run of 384 cycles, two ten-cycle runs) | 2425 s (`signoff sim`) | 2234 s | 2430 s (`signoff sim`) |
-| `model` (block benches, model, jitter, spur, cold start) | 1604 s | 1375 s | 1702 s |
-| `iq` (20 samples; 75 to 109 s a sample) | 1861 s | 1751 s | 1806 s |
-| `logic` (193 cases) | 249 s | | |
-| `reset` | 17 s | | |
-| `flow` (stock OpenROAD flow on one core, then timing at both corners) | 643 s (642 s wall) | | |
-| `monitor_threshold` (row `monitor_low_ss_cold`, slow at -40 C) | | 111 to 126 s a run in `make crossings` | |
-| `divider` (`signoff/div_iq.toml`) | 19 s | 20 s | 19 s |
-| faults in CI (model bench under the band-bit fault at three corners, logic bench under the fb fault; div_iq's two in 45 s beside them) | 1628 s wall | | |
-| CI on 8 cores, `bash .ci/run` on a clean clone of 72c3a60 with an empty HOME | 103 minutes wall (6192 s) | | |
-| `make crossings` (60 runs at four crossings, outside CI) | 183 CPU minutes, 109 of them in the model bench | | |
-| `make whole-preset` (150 cycles, outside CI; the preset in use, at xmu 0.3) | 3534 s | | |
+| `whole` (whole loop on transistors, 140 cycles at xmu 0.49 and trtol 100) | 3556 s | | |
+| `loop` (fit, settling run of 384 cycles, two ten-cycle runs) | 2337 s | 2113 s | 2305 s |
+| `model` (block benches, `hold_release`, model, jitter, spur, cold start) | 1543 s | 1383 s | 1637 s |
+| `model` at the crossings kept as rows (ss 1.14 V -40 C under slow, ff 1.14 V 125 C under fast) | | 1472 s | 1473 s |
+| `iq` (20 samples; about 80 s a sample) | 1681 s | 1666 s | 1576 s |
+| `logic` (193 cases) | 213 s | | |
+| `reset` | 18 s | | |
+| `flow` (stock OpenROAD flow on one core, then timing at both corners) | 612 s | | |
+| `monitor_threshold` (row `monitor_low_ss_cold`, slow at -40 C) | | about 110 s | |
+| faults in CI (model bench under the band-bit fault at three corners, logic bench under the fb fault; div_iq's two beside them) | 1633 s wall | | |
+| CI on 8 cores, `bash .ci/run` on a clean clone of 076a04e with an empty HOME | 94 minutes wall (5620 s) | | |
+| `make crossings` (the model, PFD and pump benches at four crossings again, outside CI) | 89 CPU minutes in the model bench, under a minute in the others | | |
+| `make whole-preset` (180 cycles at the run's options, outside CI) | 4756 s | | |
 | `make iq-search` (closed search, two samples, outside CI) | 1246, 1210 s | 1216, 1092 s | 1129, 1179 s |
 
-The CPU times are those of the CI run of 72c3a60, where every core is busy. That machine ran about 1.4 to 1.5 times slower than the one of the CI run of b36d30f (whole 3004 s, model 992 / 902 / 1055 s and iq 1194 / 982 / 1380 s there) for the same work: the whole run and the VCO tuning inside the model bench, which no change of this step touched, grew alike. In that run the loop bench at tt and fast passed its 40 minutes and was stopped, so the loop rows there were not measured and the run ended `SIGNOFF FAIL`. The loop bench now has 80 minutes and the model bench 60, and the loop at tt and fast was run again with `signoff sim` on the same circuits (2425 and 2430 CPU seconds, 44 minutes of wall time with both side by side). The flow bench runs on one core beside the rows and costs about 11 CPU minutes.
+The CPU times are those of the CI run of 076a04e, where every core is busy. The rows' runs added up to about 455 CPU minutes and the faults to about 80 more. The two crossing rows added two model runs (49 CPU minutes), and `hold_release` and the jitter estimate's second kick run where it is needed add one to five minutes to each model run. The whole-loop run at the tank's real swing costs 59 CPU minutes, against 73 minutes at xmu 0.3 on the slower machine of the CI run of 72c3a60, because trtol 100 holds nearly every step at its maximum.
 
-The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the whole-loop run (73 CPU minutes there) followed by the model bench of the circuit fault (27 minutes). `signoff/div_iq.toml` runs beside them in about two minutes. The rows' runs added up to about 330 CPU minutes on that machine and the faults to about 90 more, so a machine with 2 cores would need far more than CI's 120 minutes, and a slow machine leaves little margin even on 8 cores.
+The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the rows (67 minutes, the whole run the longest) followed by the model bench of the circuit fault (27 minutes). `signoff/div_iq.toml` runs beside them in about two minutes. A machine with 2 cores would need far more than CI's 120 minutes.
 
 ## Running
 
