@@ -67,7 +67,7 @@ Under hold the PFD is now kept in reset, so the pump's currents flow into its du
 | ss, 1.14 V, -40 C | 250 | 66 | 45 | 87 | 16 | 277 |
 | ff, 1.14 V, 125 C | 215 | 84 | 135 | 123 | 31 | 295 |
 
-The whole-loop run now takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.890 V differential peak where the VCO bench gives 0.907 V at the same band and vctrl (2.0 % under; 0.574 V with xmu 0.3 before). It starts from a preset that `make whole-preset` made at the same options after the last circuit change of the loop (180 cycles, 5.93 ppm, vctrl 0.5479 V, 4756 CPU seconds). The run printed a start error of 10.5 ps from the preset's locked phase, settled 75 cycles (two time constants of the slowest closed-loop pole, 1.0 MHz at the plan's constants) and measured 1.51 ppm over the last 64 in 3556 CPU seconds.
+The whole-loop run now takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.890 V differential peak where the VCO bench gives 0.907 V at the same band and vctrl (2.0 % under; 0.574 V with xmu 0.3 before). It starts from a preset made by the `whole_settle` bench, the run of `make whole-preset`, at the same options after the last circuit change of the loop (180 cycles, 5.93 ppm, vctrl 0.5479 V, 4756 CPU seconds). The run printed a start error of 10.5 ps from the preset's locked phase, settled 75 cycles (two time constants of the slowest closed-loop pole, 1.0 MHz at the plan's constants) and measured 1.51 ppm over the last 64 in 3556 CPU seconds.
 
 Against the CI run of 72c3a60, the loop's centring moved the bandwidth from 2.50 to 5.02 MHz to 2.87 to 5.95 MHz and the least phase margin from 55.0 to 60.4 degrees, and the estimated jitter at the worst corner from 0.75 to 0.38 ps. The smaller Cp and larger Icp raised the reference spur at slow from -50.4 to -46.1 dBc, and the settling run's model agreement at slow went from 13.3 to 19.4 %, close to its 20 % (pending `model_agreement_slow`). Two of the logic bench's cases now fail on the centred loop's recorded parameters: the hold clamp charges the larger Cz too slowly for the first band count at slow, and a case whose lock point sits 9 mV under the monitor's high threshold never locks (pending `sorqclk:spec:logic_bench`, so the fb-toggle fault has nothing to catch). The pump's enable-to-valid times (929 ns at slow) and the tail's (851 ns) now run past the sequencer's 0.8 us bias wait, and at ss and -40 C the pump's PMOS gate-filter bypass does not conduct, so the up current is half the down current at release (pending `bias_wait_cover` and `pump_bypass_cold`).
 
