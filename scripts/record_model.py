@@ -1,5 +1,6 @@
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -8,21 +9,38 @@ RUNS = ROOT / "build" / "signoff" / "sorqclk.sim.model" / "spec" / "model"
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "slow", "fast")
 
-# CROSSINGS kept as rows: name, corner, run folder, and the signoff sim arguments
+# CROSSINGS kept as rows: name, corner, temperature and supply
 CROSSINGS = {
-    "ss_cold": ("slow", "slow_temp_-40.0_vdd_1.14", "--corner slow --at temp=-40 --at vdd=1.14"),
-    "ff_hot_low": ("fast", "fast_temp_125.0_vdd_1.14", "--corner fast --at temp=125 --at vdd=1.14"),
+    "ss_cold": ("slow", -40.0, 1.14),
+    "ff_hot_low": ("fast", 125.0, 1.14),
 }
 NEEDED = ("f_ref_hz", "divide", "bands", "icp_a", "r_ohm", "cz_f", "cp_f", "loop_delay_s",
           "hold_vctrl_v", "window_v", "wide_threshold_s", "enable_to_fb_s", "clamp_settle_s")
 
 
+def crossing_folder(source, corner, temp, vdd):
+    """The run folder of a corner at a temperature and supply.
+
+    signoff names it from the values as written, so -40 from the configuration and -40.0 from
+    the command line both occur.
+    """
+    pattern = re.compile(rf"{re.escape(corner)}_temp_(-?[0-9.]+)_vdd_([0-9.]+)")
+    found = [folder for folder in Path(source).glob(f"{corner}_temp_*_vdd_*")
+             if (match := pattern.fullmatch(folder.name))
+             and float(match[1]) == temp and float(match[2]) == vdd]
+    if len(found) != 1:
+        raise SystemExit(f"{source}: {len(found)} run folders of {corner} at {temp:g} C and {vdd:g} V, needs 1")
+    return found[0]
+
+
 def record(source, corner, crossing=None):
     if crossing:
-        corner, folder, arguments = CROSSINGS[crossing]
+        corner, temp, vdd = CROSSINGS[crossing]
+        folder = crossing_folder(source, corner, temp, vdd)
+        arguments = f"--corner {corner} --at temp={temp:g} --at vdd={vdd:g}"
     else:
-        folder, arguments = corner, f"--corner {corner}"
-    path = Path(source) / folder / "model_parameters.json"
+        folder, arguments = Path(source) / corner, f"--corner {corner}"
+    path = folder / "model_parameters.json"
     if not path.is_file():
         raise SystemExit(f"{path}: no parameter file; run the model bench with {arguments} first")
     parameters = json.loads(path.read_text())
