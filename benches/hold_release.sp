@@ -3,7 +3,7 @@ Pump and VCO tail start from bias enable under hold, and hold release into a loo
 
 .param offset=35p
 .param enable=20n
-.param release=1.0215u
+.param release=2.0215u  ; twice the slowest enable-to-valid time, so the value before release is final
 .param tstop={release + 110n}
 .param period={1/240e6}
 .csparam enable={enable}
@@ -37,7 +37,7 @@ xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
 xcp up upb dn dnb icp0 icp1 hold vctrl ipump vdd 0 charge_pump
-xlf vctrl 0 loop_filter
+xlf vctrl hold 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 cl_up up 0 5f   ; lock detector input
 cl_dn dn 0 5f   ; lock detector input

@@ -44,7 +44,7 @@ xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd_ana 0 bias
 * LOOP
 xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
 xcp up upb dn dnb icp0 icp1 hold vctrl ipump vdd_ana 0 charge_pump
-xlf vctrl 0 loop_filter
+xlf vctrl hold 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 
 * DETECTORS

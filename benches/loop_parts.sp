@@ -35,11 +35,11 @@ xdn off on on off icp0 icp1 off vctrl_dn ipump_dn vdd_ana 0 charge_pump
 * PUMP IN HOLD ON THE FILTER
 xbias_hold en ivco_hold idiq_hold idiv1_hold idiv2_hold ic2c_hold ipump_hold vdd_ana 0 bias
 xhold off on off on icp0 icp1 on vctrl_hold ipump_hold vdd_ana 0 charge_pump
-xlf_hold vctrl_hold 0 loop_filter
+xlf_hold vctrl_hold on 0 loop_filter
 
 * FILTER ALONE
 vfilter vctrl_filter 0 dc {vtune} ac 1
-xlf vctrl_filter 0 loop_filter
+xlf vctrl_filter off 0 loop_filter
 
 * VCO ON VCTRL
 * Its varactors at the operating point, without the tank's swing.

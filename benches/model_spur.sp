@@ -33,7 +33,7 @@ xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
 xcp up upb dn dnb icp0 icp1 hold vctrl ipump vdd 0 charge_pump
-xlf vctrl 0 loop_filter
+xlf vctrl hold 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 xlock up dn clear wide vdd_dig 0 lock_detector
 xmon vctrl mon_clk vctrl_high vctrl_low vdd 0 vctrl_monitor

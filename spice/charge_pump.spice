@@ -21,13 +21,15 @@ xmp ref_p gate_p vdd vdd sg13_lv_pmos w=32u l=0.5u ng=2           ; 2 units of 2
 * The output mirrors and the PMOS feed take their gates through RC filters, so the flicker of the
 * references and the bias block stays out of the loop band. xmnf sits behind the NMOS filter,
 * so the NMOS reference's noise still reaches up and down alike and cancels while both are on.
-* hold shorts both resistors, so the lines follow the bias block at start-up.
+* hold shorts both resistors, so the lines follow the bias block at start-up. The PMOS line
+* sits near 0.58 V at ss and -40 C, where a switch with its well at vdd barely conducts.
 xrfn gate_n filter_n vss rppd w=0.5u l=1895u b=0                  ; 1 MOhm, 10.6 kHz pole with xcfn; more lets gate leakage offset Icp
 xcfn filter_n vss cap_cmim w=100u l=100u                          ; 15 pF, kT/C under the mirrors' own noise; more slows start-up
-xsfn gate_n hold filter_n vss sg13_lv_nmos w=1u l=0.13u ng=1      ; bypass, 1.5 kOhm, 0.2 fC into 15 pF at release
+xsfn gate_n hold filter_n vss sg13_lv_nmos w=4u l=0.13u ng=1      ; bypass, down current valid 0.51 us after enable at ss -40 C (1.1 us at 1 um)
 xrfp gate_p filter_p vss rppd w=0.5u l=1895u b=0                  ; same as xrfn
 xcfp vdd filter_p cap_cmim w=100u l=100u                          ; same as xcfn, to vdd as the PMOS gates are
-xsfp gate_p hold_b filter_p vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; bypass, twice xsfn for the PMOS mobility
+xsfp gate_p hold_b filter_p gate_p sg13_lv_pmos w=8u l=0.13u ng=1  ; bypass, well on gate_p so no body effect with gate_p near 0.58 V at ss -40 C
+xsfq gate_p hold filter_p vss sg13_lv_nmos w=4u l=0.13u ng=1      ; bypass beside xsfp, as xsfn
 
 * DOWN CURRENT
 * Codes give 222.8 / 230 / 237.2 / 244.4 uA. Bands, corners and compliance already spread the loop
