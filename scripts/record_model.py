@@ -15,7 +15,8 @@ CROSSINGS = {
     "ff_hot_low": ("fast", 125.0, 1.14),
 }
 NEEDED = ("f_ref_hz", "divide", "bands", "icp_a", "r_ohm", "cz_f", "cp_f", "loop_delay_s",
-          "hold_vctrl_v", "window_v", "wide_threshold_s", "enable_to_fb_s", "clamp_settle_s")
+          "hold_vctrl_v", "window_v", "wide_threshold_s", "enable_to_fb_s", "clamp_settle_s",
+          "pump_valid_s", "tail_valid_s")
 
 
 def crossing_folder(source, corner, temp, vdd):

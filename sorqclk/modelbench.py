@@ -430,6 +430,8 @@ def measure_blocks(bench):
         wide_threshold_s=wide * 1e-12,
         enable_to_fb_s=enable_to_fb,
         clamp_settle_s=clamp,
+        pump_valid_s=max(up_valid, down_valid) * 1e-9,
+        tail_valid_s=tail_valid * 1e-9,
         duty_step_pct=0.5 * (step_i + step_q),
         duty_offset_pct=[duty_i, duty_q],
     )
