@@ -47,9 +47,10 @@ loop: build
 
 # MODEL PARAMETERS of the logic bench: the model bench at every corner and at the two crossings kept as rows
 # (each row's own corner and conditions, so five runs), copied into tests/cases
+# A missed row still leaves its run's parameters, so they are recorded before the target fails.
 model-record: build
-	signoff sim signoff/sorqclk.toml model -j 5 | tee build/model.txt
-	$(PY) scripts/record_model.py
+	signoff sim signoff/sorqclk.toml model -j 5 | tee build/model.txt; status=$$?; \
+	$(PY) scripts/record_model.py && exit $$status
 
 # LOGIC: the cocotb bench around the model and the reset test
 logic: build

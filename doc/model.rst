@@ -103,6 +103,9 @@ and every CML tail.
    * - ``enable_to_fb_s``
      - bias start from enable, VCO growth from a 0.1 fC kick to 0.9 of its swing, and the chain from
        a running tank to the first fb edge after which every period is within 1%
+   * - ``pump_valid_s``, ``tail_valid_s``
+     - from bias enable under hold, the time after which the slower of the up and down currents and
+       the VCO tail's gate stay within 1 % of their values just before a release at 2 us
    * - ``duty_step_pct``, ``duty_offset_pct``
      - div_iq range bench, trim step and duty of I and Q at code 16
 
