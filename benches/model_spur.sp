@@ -1,6 +1,6 @@
 PFD, pump and filter in lock with the bias block and a clocked vctrl monitor, for the reference spur
 * cells: bias pfd charge_pump loop_filter vco coil vctrl_monitor lock_detector sg13g2_buf_2 sg13g2_inv_1
-* sorqclk.modelbench sets vlock and offset ahead of this point.
+* sorqclk.modelbench sets vlock, offset and tstop ahead of this point.
 
 * SUPPLIES
 vana vdd 0 {vdd}
@@ -12,7 +12,8 @@ vhold hold 0 0
 vclear clear 0 0
 
 * REFERENCE AND FB: 240 MHz with 50 ps edges through 200 Ohm into kit buffers
-* fb is offset by the static phase error that balances the pump's up/down mismatch.
+* fb lags by the static phase error at which the pump leaves no charge over a period. The model
+* bench searches for it on short runs of this deck, and the ammeter vpump counts that charge.
 vrefsrc refs 0 pulse(0 {vdd} 1n 50p 50p {0.5/240e6-50p} {1/240e6})
 rrefs refs refd 200
 xrefbuf ref refd vdd_dig 0 sg13g2_buf_2
@@ -32,7 +33,8 @@ xd_div1 idiv1 idiv1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
-xcp up upb dn dnb icp0 icp1 hold vctrl ipump vdd 0 charge_pump
+xcp up upb dn dnb icp0 icp1 hold pump_out ipump vdd 0 charge_pump
+vpump pump_out vctrl 0  ; 0 V, so the pump sees vctrl unchanged
 xlf vctrl 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 xlock up dn clear wide vdd_dig 0 lock_detector
@@ -53,9 +55,11 @@ xvco tank_p tank_n vctrl band0 band1 band2 0 vdd 0 vco
 .ic v(vctrl)={vlock} v(xlf.vz)={vlock}
 
 .option method=trap
+.tran 1p {tstop} 0 10p
+
 .control
-tran 1p 80n 0 10p
-wrdata spur.txt v(vctrl) v(ref)
+run
+wrdata spur.txt v(vctrl) i(vpump) v(ref)
 rusage all
 .endc
 .end

@@ -1,7 +1,8 @@
-PFD on-time at zero phase error, loaded by the pump, for the pump noise's duty
-* sorqclk.jitter sets vtune and code ahead of this point.
+PFD on-time in lock, loaded by the pump, for the pump noise's duty
+* sorqclk.jitter sets vtune, code and offset ahead of this point.
 .param vtune=0.58
 .param code=1
+.param offset=0
 .param period={1/240e6}
 .param edge=40p
 
@@ -11,9 +12,9 @@ vdig vdd_dig 0 {vdd}
 vclock vdd_clock 0 {vdd}
 
 * CLOCKS
-* ref and fb edges together, each through a kit inverter.
+* fb lags ref by the locked loop's static phase error, and each passes a kit inverter.
 vref_src ref_src 0 pulse({vdd} 0 1n {edge} {edge} {period/2-edge} {period})
-vfb_src fb_src 0 pulse({vdd} 0 1n {edge} {edge} {period/2-edge} {period})
+vfb_src fb_src 0 pulse({vdd} 0 {1n+offset} {edge} {edge} {period/2-edge} {period})
 xref_drv ref ref_src vdd_clock 0 sg13g2_inv_1
 xfb_drv fb fb_src vdd_clock 0 sg13g2_inv_1
 

@@ -309,8 +309,10 @@ def _loop_figures(loop):
 
 # ESTIMATE
 
-def estimate(header, netlist, workdir, vdd, loop):
+def estimate(header, netlist, workdir, vdd, loop, offset=0.0):
     """Integrated jitter at the I/Q outputs from device noise, the ISF and the loop's transfers.
+
+    offset is the static phase error in lock (s, fb late), at which the PFD's on-time is measured.
 
     ngspice has no periodic noise analysis and its devices are silent in transient, so
     this is an estimate from .noise at bias points and from charge kicks; it is not a
@@ -408,7 +410,8 @@ def estimate(header, netlist, workdir, vdd, loop):
     # PUMP AND FILTER
     # The pump's noise reaches vctrl only while the PFD holds up and dn on, so its spectrum is
     # that of a gated noise: its slow part falls with the square of the on-time's share.
-    _, pfd_log, cpu["pfd"] = _run("noise_pfd", dict(vtune=vctrl, code=code), header, netlist, workdir, 600)
+    _, pfd_log, cpu["pfd"] = _run("noise_pfd", dict(vtune=vctrl, code=code, offset=offset), header, netlist,
+                                  workdir, 600)
     widths = spice.figures(pfd_log)
     if "up_width" not in widths or "dn_width" not in widths or spice.failed_measures(pfd_log):
         raise ValueError("the PFD deck measured no up and dn width")
@@ -482,9 +485,9 @@ def estimate(header, netlist, workdir, vdd, loop):
     result = dict(
         note="estimate from .noise at bias points and the ISF from charge kicks; not a simulated random jitter",
         band=band, code=code, vctrl_v=vctrl, f_vco_hz=f_vco, f_iq_hz=f_iq, f_free_hz=f_free,
-        amplitude_v=amplitude, icp_a=icp, pfd_pulse_s=pulse, jitter_ps=total, by_source_ps=by_source,
-        edge_sigma_s=dict(stages, buffer=sigma_buffer, fb=sigma_fb), c2c_corner_hz=float(corner),
-        pushing_hz_per_a=pushing,
+        amplitude_v=amplitude, icp_a=icp, pfd_offset_s=float(offset), pfd_pulse_s=pulse, jitter_ps=total,
+        by_source_ps=by_source, edge_sigma_s=dict(stages, buffer=sigma_buffer, fb=sigma_fb),
+        c2c_corner_hz=float(corner), pushing_hz_per_a=pushing,
         isf=dict(theta_rad=theta.tolist(), phase_step_rad=step.tolist(), kick_charge_c=KICK_CHARGE),
         offsets_hz=offsets.tolist(),
         phase_noise_dbc_hz={name: timing_to_dbc(psd, f_iq).tolist() for name, psd in timing.items()},

@@ -34,6 +34,20 @@ CLAMP_FRACTION = 0.01
 START_FRACTION = 0.9
 SPUR_HARMONICS = 32
 
+# SPUR BENCH
+# Every run counts the pump's charge over whole periods from 0.2 ns ahead of a reference edge, where
+# the PFD and the pump are at rest. The short runs leave out the periods in which the pump's dummy
+# node settles, and the long run may differ from them by what is left of that settling.
+FIRST_EDGE = 1e-9
+QUIET = 0.2e-9
+BALANCE_BRACKET = (-100e-12, 200e-12)
+BALANCE_SETTLE = 4
+BALANCE_PERIODS = 2
+BALANCE_STEPS = 6
+BALANCE_TOLERANCE = 0.5e-6  # V a period, about 12 aF or 0.06 ps of fb offset at tt
+RESIDUAL_LIMIT = 1e-6       # V a period, the long run's own
+SPUR_PERIODS = 19
+
 
 class BenchError(RuntimeError):
     pass
@@ -123,6 +137,70 @@ def spur_dbc(kvco, amplitude, frequency):
     if not beta > 0:
         raise ValueError(f"no sideband from Kvco {kvco} and amplitude {amplitude}")
     return 20 * math.log10(beta / 2)
+
+
+def charge_per_period(t, current, t_start, t_stop, period=1 / F_REF):
+    """Net charge (C) that a current delivers in a period, over the whole periods from t_start to t_stop."""
+    t, current = measure._signal(t, current)
+    t_start, t_stop = measure._window(t, t_start, t_stop)
+    periods = (t_stop - t_start) / period
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise ValueError(f"{periods:.3f} periods from {t_start:g} to {t_stop:g} s, needs a whole number")
+    inside = (t > t_start) & (t < t_stop)
+    grid = np.concatenate([[t_start], t[inside], [t_stop]])
+    values = np.interp(grid, t, current)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2)) / round(periods)
+
+
+def balance(ramp, low, high, tolerance=BALANCE_TOLERANCE, steps=BALANCE_STEPS):
+    """fb offset between low and high at which ramp(offset) lies within tolerance of zero.
+
+    Both ends are run first and must give ramps of opposite sign. Then false position with the
+    Illinois rule takes at most steps more runs. Returns the offset, its ramp and every
+    (offset, ramp) run in order.
+    """
+    if not low < high:
+        raise ValueError(f"empty bracket {low:g} .. {high:g} s")
+    if not tolerance > 0 or steps < 1:
+        raise ValueError(f"needs a positive tolerance and at least one step, got {tolerance!r}, {steps!r}")
+    runs = []
+
+    def run(offset):
+        value = float(ramp(offset))
+        if not math.isfinite(value):
+            raise ValueError(f"ramp {value} at {offset * 1e12:.2f} ps")
+        runs.append((offset, value))
+        return value
+
+    a, b = low, high
+    ramp_a, ramp_b = run(a), run(b)
+    for offset, value in runs:
+        if abs(value) <= tolerance:
+            return offset, value, runs
+    if (ramp_a > 0) == (ramp_b > 0):
+        raise ValueError(f"the ramp keeps its sign from {low * 1e12:.1f} ps ({ramp_a:.3g} V) to "
+                         f"{high * 1e12:.1f} ps ({ramp_b:.3g} V), so nothing balances inside the bracket")
+
+    side = 0
+    for _ in range(steps):
+        offset = b - ramp_b * (b - a) / (ramp_b - ramp_a)
+        value = run(offset)
+        if abs(value) <= tolerance:
+            return offset, value, runs
+
+        # Illinois: an end kept twice in a row has its ramp halved, so the next point moves past the root.
+        if (value > 0) == (ramp_b > 0):
+            b, ramp_b = offset, value
+            if side == -1:
+                ramp_a /= 2
+            side = -1
+        else:
+            a, ramp_a = offset, value
+            if side == 1:
+                ramp_b /= 2
+            side = 1
+    raise ValueError(f"no offset within {tolerance:.3g} V a period after {steps} steps; the last, "
+                     f"{runs[-1][0] * 1e12:.2f} ps, left {runs[-1][1]:.3g} V")
 
 
 def fit_filter(f, impedance, guess=FILTER_GUESS):
@@ -256,15 +334,19 @@ class Bench:
         self.cpu = {}
         self.figures = {}
 
-    def deck(self, name, prefix=""):
-        """Run one deck from benches/ in its own folder; returns (log, folder)."""
+    def deck(self, name, prefix="", folder=None, account=None):
+        """Run one deck from benches/ in its own folder; returns (log, folder).
+
+        The CPU goes to account (the deck's name unless given), summed over the runs that share it.
+        """
         text = (BENCHES / f"{name}.sp").read_text()
         title, _, rest = text.partition("\n")
         body = f"{title}\n{prefix}{rest}"
-        folder = self.workdir / name
+        folder = self.workdir / (folder or name)
         log, cpu = spice.run_ngspice(spice.assemble(body, self.header, self.netlist), folder, name,
                                      timeout=1800)
-        self.cpu[name] = cpu
+        account = account or name
+        self.cpu[account] = self.cpu.get(account, 0.0) + cpu
         failed = spice.failed_measures(log)
         if failed:
             raise BenchError(f"{name}: measures failed: {', '.join(failed)}")
@@ -365,14 +447,48 @@ class Bench:
         log, _ = self.deck(deck)
         return self.need(spice.figures(log), *names, deck=deck)
 
+    def spur_run(self, vlock, offset, periods, folder, account):
+        """The spur deck from the operating point to QUIET ahead of reference edge periods + 1."""
+        stop = FIRST_EDGE + periods / F_REF - QUIET
+        prefix = f".param vlock={vlock:.6f} offset={offset:.6e} tstop={stop:.9e}\n"
+        _, path = self.deck("model_spur", prefix, folder, account)
+        return measure.read_wrdata(path / "spur.txt", ["vctrl", "pump", "ref"])
+
+    def balance(self, parameters, vlock):
+        """fb offset at which the pump's net charge over a period is zero, from short runs of the spur deck.
+
+        The charge is given as the ramp that it makes on vctrl once R has shared it with Cz.
+        """
+        capacitance = parameters["cp_f"] + parameters["cz_f"]
+        count = 0
+
+        def ramp(offset):
+            nonlocal count
+            count += 1
+            t, data = self.spur_run(vlock, offset, BALANCE_SETTLE + BALANCE_PERIODS,
+                                    f"model_spur_balance_{count}", "spur_balance")
+            window = (t[-1] - BALANCE_PERIODS / F_REF, t[-1])
+            return charge_per_period(t, data["pump"], *window) / capacitance
+
+        offset, residual, runs = balance(ramp, *BALANCE_BRACKET)
+        (self.workdir / "spur_balance.json").write_text(json.dumps(dict(
+            tolerance_v=BALANCE_TOLERANCE, settle_periods=BALANCE_SETTLE, periods=BALANCE_PERIODS,
+            runs=[dict(offset_s=point, ramp_v=value) for point, value in runs]), indent=1))
+        self.figures.update(static_phase_error_ps=offset * 1e12, spur_balance_runs=len(runs))
+        return offset
+
     def spur(self, parameters, band, vlock):
-        loop = Loop(parameters, band=band, code=1)
-        up, down = loop.pump_currents(vlock)
-        offset = parameters["pfd_pulse_s"] * (down - up) / up
-        prefix = f".param vlock={vlock:.6f} offset={offset:.6e}\n"
-        _, folder = self.deck("model_spur", prefix)
-        t, data = measure.read_wrdata(folder / "spur.txt", ["vctrl", "ref"])
+        """Reference spur from a run at the balancing offset; returns that offset."""
+        offset = self.balance(parameters, vlock)
+        t, data = self.spur_run(vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
         window = (t[-1] - 4 / (F_REF / 2), t[-1])
+        periods = (window[1] - window[0]) * F_REF
+        ramp = charge_per_period(t, data["pump"], *window) / (parameters["cp_f"] + parameters["cz_f"])
+        drift = np.interp(window[1], t, data["vctrl"]) - np.interp(window[0], t, data["vctrl"])
+        self.figures.update(spur_residual_ramp_mv=ramp * periods * 1e3, spur_vctrl_drift_mv=drift * 1e3)
+        if abs(ramp) > RESIDUAL_LIMIT:
+            raise BenchError(f"the spur run at {offset * 1e12:.2f} ps ramps {ramp * 1e6:.2f} uV a period over "
+                             f"its read window, past {RESIDUAL_LIMIT * 1e6:g} uV")
         kvco = max(float(Loop(parameters, band=entry["code"], code=1).kvco(vlock)) for entry in parameters["bands"])
         amplitudes = tone_amplitudes(t, data["vctrl"], F_REF / 2, SPUR_HARMONICS, *window)
         tones = {}
@@ -382,6 +498,7 @@ class Bench:
             self.figures[f"spur_{name}_dbc"] = tones[name]
         self.figures["spur_dbc"] = max(tones.values())
         self.figures["spur_kvco_mhz_per_v"] = kvco / 1e6
+        return offset
 
 
 def environment():
@@ -462,12 +579,13 @@ def main():
         # SPUR AND JITTER AT THE LOCK POINT
         band, vlock = lock_band(parameters)
         bench.figures.update(lock_band=band, lock_vctrl_v=vlock)
-        bench.spur(parameters, band, vlock)
+        offset = bench.spur(parameters, band, vlock)
         loop = Loop(parameters, band=band, code=1)
         loop.vctrl = loop.vz = vlock
         from . import jitter
         before = os.times()
-        noise = jitter.estimate(bench.header, bench.netlist, bench.workdir / "jitter", bench.vdd, loop)
+        noise = jitter.estimate(bench.header, bench.netlist, bench.workdir / "jitter", bench.vdd, loop,
+                                offset=offset)
         after = os.times()
         bench.cpu["jitter"] = after.children_user - before.children_user + after.children_system - before.children_system
         bench.figures["jitter_ps"] = noise["jitter_ps"]
