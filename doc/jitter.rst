@@ -28,7 +28,7 @@ and at I/Q, and the phase at I/Q is half the VCO's.
    * - ``pump``
      - ``noise_pump``, ``noise_pfd``
      - Short-circuit noise current at vctrl with the bias block, up and dn held on, and again held off.
-       Each is gated by the PFD's on-time window at zero phase error, measured with the pump as its load.
+       Each is gated by the PFD's on-time window in lock, measured with the pump as its load.
      - ``|H|² / (Icp f_ref)²``
    * - ``filter_r``
      - ``noise_filter``
@@ -60,9 +60,12 @@ Pump
 ~~~~
 
 The pump's current sources steer into the dummy node between pulses, so their noise reaches vctrl only
-while the PFD holds up and dn on (about 400 ps of every 4.17 ns at tt). That is a noise gated by a
-rectangular window of duty ``d`` (the on-time times ``f_ref``), whose Fourier coefficients are
-``d sinc(k d)``, so the pump PSD is
+while the PFD holds up and dn on. ``noise_pfd`` measures the two widths with the pump as the PFD's load
+and with fb behind ref by the static phase error that the model bench's spur search finds (the deck's
+``offset``, passed through ``estimate``). In lock, up stays on longer than dn by about that offset.
+The on-time is the mean of the two widths, which counts the stretch with up on alone as half a stretch
+with both on. That is a noise gated by a rectangular window of duty ``d`` (the on-time times
+``f_ref``), whose Fourier coefficients are ``d sinc(k d)``, so the pump PSD is
 
 ``S(f) = Σ_k d² sinc²(k d) S_on(|f - k f_ref|)``
 
@@ -70,6 +73,12 @@ plus the same sum for ``S_off`` with ``1 - d``, summed to 4000 harmonics with ``
 above the 1 GHz of its sweep. Noise that is slow against ``f_ref`` (the mirrors' flicker and what
 passes their gate filters) is scaled by ``d²``, white noise by ``d``. The mirrors' gates sit behind a
 10.6 kHz filter, so the bias block's noise reaches up and dn alike and cancels while both are on.
+
+In the model bench runs on 7f7b49c at tt and slow (their commands are under Results in Loop model),
+the search put fb 43.3 ps and 66.6 ps behind ref. ``noise_pfd`` then measured up and dn on for 443
+and 398 ps at tt and for 629 and 554 ps at slow, which gives on-times of 420 and 592 ps. Those runs
+estimate 265 fs in total at tt (pump 219 fs) and 378 fs at slow (pump 314 fs), the figures of the
+table below to within 1 fs.
 
 VCO
 ~~~

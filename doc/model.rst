@@ -128,15 +128,45 @@ which the pump's current and the tail's gate stay within 1 % (``pump_valid_ns``,
 which the sequencer's bias wait must cover, and the largest move of vctrl in the 100 ns after
 release (``release_kick_mv``, the normal ripple of a cycle included).
 
-The reference spur comes from a transient of the PFD, the pump, the filter, the bias block, the
-lock detector and the vctrl monitor clocked at 120 MHz through a kit buffer. The VCO's varactors load
-vctrl with the tail off. fb is offset by the static phase error that balances the pump mismatch.
-The vctrl tones at 120 MHz and 240 MHz are fitted over the last four periods of 120 MHz, and each
-gives a sideband of Kvco·A/(2·fm) with the largest Kvco of any band at the lock point. The worst of
-the two is ``spur_dbc``.
+Jitter is the estimate from .noise and the impulse sensitivity function, with the PFD's on-time
+measured at the static phase error that the spur search below finds. Cold start runs the sequencer
+RTL around this model. Both are described with their own benches.
 
-Jitter is the estimate from .noise and the impulse sensitivity function, and cold start runs the
-sequencer RTL around this model. Both are described with their own benches.
+Reference spur
+~~~~~~~~~~~~~~
+
+The reference spur comes from ``model_spur``, a transient of the PFD, the pump, the filter, the
+bias block, the lock detector and the vctrl monitor clocked at 120 MHz through a kit buffer. The
+VCO's varactors load vctrl with the tail off. A 0 V source in the pump's output counts the charge
+that the pump leaves on vctrl in each reference period.
+
+In lock, fb sits where that charge is zero. The pump's DC mismatch does not set this point, because
+the charge comes from switching (dn rises and falls ahead of up), so the bench searches for it as a
+loop would:
+
+- Each run starts from the operating point with vctrl and vz at the lock point. It counts the
+  pump's charge over periods 5 and 6, from 0.2 ns ahead of a reference edge, where the PFD and
+  pump are at rest. The first four periods are left out while the pump's dummy node settles.
+- fb is first offset by -100 ps and +200 ps (positive is fb late), and the charge must change sign
+  between the two. False position with the Illinois rule then takes at most six more runs.
+- The search stops when the charge, as the ramp it makes on vctrl once R has shared it with Cz
+  (Q/(Cz + Cp)), is within 0.5 µV a period, about 12 aF or 0.06 ps of offset at tt. A bracket
+  without a sign change, or a search that does not get there, fails the bench.
+
+The offset found is printed as ``static_phase_error_ps``, the PFD and pump's static phase error
+with fb lagging ref. The runs are written to ``spur_balance.json``, and their number and CPU are
+``spur_balance_runs`` and ``cpu_spur_balance_s``.
+
+The tones come from one run of 19 periods at that offset. The vctrl tones at 120 MHz and 240 MHz
+are fitted with a linear drift over the last four periods of 120 MHz, and each gives a sideband of
+Kvco·A/(2·fm) with the largest Kvco of any band at the lock point. The worst of the two is
+``spur_dbc``. The pump's charge over the same window is printed as the vctrl ramp that it makes
+over the whole window (``spur_residual_ramp_mv``), and the bench fails when it exceeds 1 µV a
+period. vctrl itself still moves in the window (``spur_vctrl_drift_mv``), because the monitor's
+isolation (200 kOhm and 0.25 pF) settles to its own kickback with a 50 ns time constant after the
+operating point. That current is smooth and goes into the fit's drift term. A charge left by the
+pump is a step in every period and reads as a tone, which is why the search counts the pump's
+charge rather than vctrl's.
 
 Results
 -------
@@ -228,8 +258,48 @@ Every loop row holds at every corner, and so do the design targets. The least ba
 Icp and Kvco are at their least (band 0, code 0, at the end of the window where the varactors'
 transition leaves it), and the greatest at band 7, code 3, near the middle. The model bench at ss,
 1.14 V and -40 C, a crossing kept as rows, gives 2.15 MHz there (pending), because the varactors'
-transition moves with their threshold. The smaller Cp raised the spur bench's figure, whose fb
-offset comes from the pump's DC mismatch rather than the charge that balances a cycle.
+transition moves with their threshold.
+
+The spur rows in the table come from the bench before it balanced the pump's charge, when fb was
+offset by the pump's DC mismatch. The balanced bench was run on 7f7b49c at tt and slow
+(``signoff sim signoff/sorqclk.toml model --corner tt --at temp=27 --at vdd=1.2``, and the same with
+``--corner slow --at temp=125 --at vdd=1.14``), with these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+   * - Lock point
+     - band 4, 0.522 V
+     - band 5, 0.619 V
+   * - Static phase error, fb late (ps)
+     - 43.31
+     - 66.59
+   * - Search runs and CPU (s)
+     - 5, 134
+     - 4, 107
+   * - Pump's charge over the read window, as a vctrl ramp (mV)
+     - -0.0046
+     - +0.0027
+   * - vctrl drift over the read window (mV)
+     - +0.088
+     - +0.113
+   * - 240 MHz ripple (uV) and spur (dBc)
+     - 280, -69.0
+     - 643, -61.2
+   * - 120 MHz ripple (uV) and spur (dBc)
+     - 119, -70.4
+     - 130, -69.0
+   * - Spur run CPU (s)
+     - 87
+     - 78
+
+Balanced, the 240 MHz tone is 20.4 dB lower at tt and 15.1 dB lower at slow than the table's
+figures, and the spur row has 16 dB of margin at the worse corner. At tt the 120 MHz tone of the
+monitor's clock is now within 1.4 dB of the reference tone. The fast corner and the crossings have
+not been run with the balanced bench.
 
 Limits of the model
 -------------------

@@ -45,7 +45,7 @@ BALANCE_SETTLE = 4
 BALANCE_PERIODS = 2
 BALANCE_STEPS = 6
 BALANCE_TOLERANCE = 0.5e-6  # V a period, about 12 aF or 0.06 ps of fb offset at tt
-RESIDUAL_LIMIT = 1e-6       # V a period, the long run's own
+RESIDUAL_LIMIT = 1e-6       # V a period, in the long run's read window
 SPUR_PERIODS = 19
 
 
@@ -470,7 +470,7 @@ class Bench:
             window = (t[-1] - BALANCE_PERIODS / F_REF, t[-1])
             return charge_per_period(t, data["pump"], *window) / capacitance
 
-        offset, residual, runs = balance(ramp, *BALANCE_BRACKET)
+        offset, _, runs = balance(ramp, *BALANCE_BRACKET)
         (self.workdir / "spur_balance.json").write_text(json.dumps(dict(
             tolerance_v=BALANCE_TOLERANCE, settle_periods=BALANCE_SETTLE, periods=BALANCE_PERIODS,
             runs=[dict(offset_s=point, ramp_v=value) for point, value in runs]), indent=1))
