@@ -122,7 +122,7 @@ least phase margin at code 3 in band 7 at tt and slow and at code 0 in band 0 at
 meets the loop's design targets (2.75 to 6.75 MHz, at least 60 degrees), which the model bench prints
 beside the rows. The settling run's model agreement at slow (19.4 %) is close to its limit.
 
-.. list-table:: Enable-to-valid times and hold release (``hold_release`` inside ``model``)
+.. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, make model-record on b6d1c10, schematic)
    :header-rows: 1
 
    * - Figure
@@ -132,27 +132,39 @@ beside the rows. The settling run's model agreement at slow (19.4 %) is close to
      - ss, 1.14 V, -40 C
      - ff, 1.14 V, 125 C
    * - bias enable to Icp within 1 %
-     - 747 ns
-     - 929 ns
-     - 469 ns
-     - 994 ns
-     - 482 ns
+     - 478 ns
+     - 619 ns
+     - 327 ns
+     - 816 ns
+     - 351 ns
    * - bias enable to VCO tail gate within 1 %
-     - 764 ns
-     - 851 ns
-     - 639 ns
-     - 825 ns
-     - 680 ns
+     - 820 ns
+     - 1006 ns
+     - 652 ns
+     - 946 ns
+     - 700 ns
+   * - hold clamp, vctrl and Cz within 1 % from 0.35 or 0.80 V
+     - 568 ns
+     - 766 ns
+     - 412 ns
+     - 1051 ns
+     - 434 ns
+   * - bias enable to the first valid fb edge
+     - 88 ns
+     - 94 ns
+     - 75 ns
+     - 182 ns
+     - 48 ns
    * - largest move of vctrl within 100 ns of release
-     - 17 mV
-     - 29 mV
-     - 17 mV
-     - 315 mV
-     - 17 mV
+     - 13 mV
+     - 22 mV
+     - 12 mV
+     - 30 mV
+     - 11 mV
 
-Both times run past the sequencer's 0.8 us bias wait at slow. At ss and -40 C the pump's PMOS
-gate-filter bypass does not conduct, so the up current is 89 uA against 193 uA down at release and
-vctrl falls 315 mV. Both stand open with their reasons.
+Under hold the PFD is in reset, the pump's gate filters are bypassed and a switch shorts the loop
+filter's resistor, so the pump, the clamp and Cz settle together with the bias block. The sequencer's
+bias wait covers the largest of these times at every corner and crossing.
 
 Crossings of the corners
 ------------------------
@@ -344,7 +356,7 @@ field, state and timeout.
      - start 1
    * - 0x04
      - PUMP
-     - icp[1:0]: 193.75 / 200 / 206.25 / 212.5 uA
+     - icp[1:0]: 222 / 230 / 235 / 243 uA at tt
      - 1
    * - 0x08
      - BAND
@@ -450,10 +462,10 @@ controls and reads its flags, and its own ports are in ``doc/logic.rst``.
      - VCO band code, frequency rises with the code
    * - icp0, icp1
      - in
-     - pump current 193.75 / 200 / 206.25 / 212.5 uA for codes 0 to 3
+     - pump current 222 / 230 / 235 / 243 uA at tt for codes 0 to 3
    * - hold
      - in
-     - gates the pump and clamps vctrl to mid-rail for band search
+     - holds the PFD in reset and clamps vctrl and Cz to mid-rail for band search
    * - clear, wide
      - in, out
      - lock detector clear and its flag (a phase error wider than the threshold since clear)

@@ -483,14 +483,25 @@ reference. The transitions then stay put (``varactor_cv``: the low section's at 
 - The next attempt levels the swing over temperature or gives the varactor a band-dependent share,
   so the frequency's cube drops out.
 
-Gate filter bypass at ss and -40 C
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Hold bypasses at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - The pump's gate filters are bypassed under hold so that the mirrors follow the bias block at
-  start-up. The PMOS line's bypass is a PMOS switch with its gate at ground. At ss, 1.14 V and -40 C
-  gate_p sits at 0.585 V, so that switch, with its body at vdd, is near threshold, and filter_p follows
-  only through the 1 MOhm resistor. 1 us after bias enable filter_p is still 45 mV above gate_p and
-  the up current is 89 uA against 193 uA down, and after release vctrl falls 315 mV in 100 ns
-  (``hold_release`` inside ``model``, ss at -40 C). At tt, slow, fast and ff at 125 C the release
-  moves vctrl by 17 to 29 mV. Not mended yet; the bypass needs a switch that conducts at every corner
-  (pending ``pump_bypass_cold``).
+  start-up. The PMOS line's bypass was a 2 um PMOS switch with its gate at ground and its well at
+  vdd. At ss, 1.14 V and -40 C gate_p sits at 0.58 V, so that switch was near threshold and
+  filter_p followed mostly through the 1 MOhm resistor. 1 us after bias enable the up current was
+  89 uA against 193 uA down, and after release vctrl fell 315 mV in 100 ns (``hold_release`` inside
+  ``model``, ss at -40 C). The PMOS switch is now 8 um with its well on gate_p, so it has no body
+  effect, and a 4 um NMOS switch on hold sits beside it. The NMOS line's switch went from 1 to 4 um,
+  since it too left filter_n 1.3 mV behind gate_n 1 us after enable at that crossing.
+- ``hold_release`` judged each current against its value 1 ns before a release at 1.02 us, so a line
+  still moving then read as valid too early (994 ns for the pump at ss and -40 C). Release is now at
+  2.02 us. With the NMOS switch alone added beside the old PMOS one, the up current there still took
+  1.86 us to come within 1 %. With both fixes the pump is valid
+  0.82 us after enable at ss and -40 C (0.48 us at tt) and the release moves vctrl by 30 mV there
+  (``hold_release`` at the crossing).
+- The hold clamp charged Cz through the filter's resistor as well as its own 4 kOhm, and needed
+  1.68 us at slow to bring vctrl and Cz within 1 % of the hold voltage from 0.80 V (``model_clamp``,
+  slow). A switch on hold now shorts the resistor. At 4 um it was still weak with vctrl near 0.65 V
+  (0.95 us); at 8 um the clamp settles in 0.77 us at slow and 1.05 us at ss, 1.14 V and -40 C, where
+  the switch's gate drive is least.
