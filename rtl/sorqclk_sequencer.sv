@@ -1,12 +1,13 @@
-// Start-up, band search, lock detection and duty-trim sequencer.
+// Start-up, band search, duty-trim and lock sequencer.
 module sorqclk_sequencer #(
-  parameter int BIAS_CYCLES        = 96,   // covers enable to valid fb and the hold clamp
-  parameter int SETTLE_CYCLES      = 16,
+  parameter int BIAS_CYCLES        = 153,  // 1.2 times the slowest enable-to-valid time
+  parameter int SETTLE_CYCLES      = 4,    // band register and counter clear
   parameter int WINDOW_CYCLES      = 128,  // 256 fb edges at 7.68 GHz
   parameter int READ_CYCLES        = 4,
+  parameter int TRIM_SETTLE_CYCLES = 8,    // the detector settles in 30 ns
   parameter int LOCK_WAIT_CYCLES   = 120,
+  parameter int RETRY_WAIT_CYCLES  = 60,   // after a wide pulse in detection
   parameter int DETECT_CYCLES      = 34,   // 64 reference cycles and the synchroniser
-  parameter int TRIM_SETTLE_CYCLES = 6,
   parameter int RETRIES            = 8,
   parameter int TARGET             = 256,
   parameter int RAIL_TOLERANCE     = 1
@@ -71,6 +72,8 @@ module sorqclk_sequencer #(
   logic [9:0] timer;
   logic [3:0] retries;
   logic       manual_last;
+  logic       short_wait;
+  logic       stepped_up, stepped_down;  // band steps since lock was last declared
 
   // search
   logic [1:0] step;
@@ -82,7 +85,6 @@ module sorqclk_sequencer #(
   logic       run;
   logic [2:0] bit_index;
   logic [4:0] code_i, code_q, straight_i, straight_q;
-  logic       trim_done;
 
   // BAND CHOICE
   // A bracketing pair keeps the band nearer the target count. A rail band
@@ -151,6 +153,15 @@ module sorqclk_sequencer #(
     return code == 5'd0 || code == 5'd31;
   endfunction
 
+  // BAND STEP
+  // vctrl outside the window steps the band toward it, but never back to the
+  // band just left. With overlapping bands a flag against the last step is the
+  // loop still settling from the far side, and a step back would ping-pong.
+  logic step_up, step_down;
+
+  assign step_up   = !manual && !wide && vctrl_high && band != 3'd7 && !stepped_down;
+  assign step_down = !manual && !wide && vctrl_low && band != 3'd0 && !stepped_up;
+
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -158,6 +169,9 @@ module sorqclk_sequencer #(
       timer         <= '0;
       retries       <= '0;
       manual_last   <= 1'b0;
+      short_wait    <= 1'b0;
+      stepped_up    <= 1'b0;
+      stepped_down  <= 1'b0;
       step          <= '0;
       trial         <= '0;
       kept          <= '0;
@@ -171,7 +185,6 @@ module sorqclk_sequencer #(
       code_q        <= '0;
       straight_i    <= '0;
       straight_q    <= '0;
-      trim_done     <= 1'b0;
       det_swap      <= 1'b0;
       band_write    <= 1'b0;
       band_value    <= '0;
@@ -195,34 +208,32 @@ module sorqclk_sequencer #(
         state         <= BIAS;
         timer         <= '0;
         retries       <= '0;
-        trim_done     <= 1'b0;
+        short_wait    <= 1'b0;
+        stepped_up    <= 1'b0;
+        stepped_down  <= 1'b0;
+        run           <= 1'b0;
         det_swap      <= 1'b0;
         search_failed <= 1'b0;
         lock_failed   <= 1'b0;
         trim_failed   <= 1'b0;
         fb_lost       <= 1'b0;
       end else if (manual != manual_last && state != BIAS) begin
-        // MODE CHANGE: search again, or lock on the register band
+        // MODE CHANGE
+        // Manual mode locks on the register band at once. Automatic mode searches
+        // again after the bias wait, so that the clamp has brought vctrl back to
+        // mid-rail before the first count.
+        state         <= manual ? LOCK_WAIT : BIAS;
         timer         <= '0;
         retries       <= '0;
-        trim_done     <= 1'b0;
+        short_wait    <= 1'b0;
+        stepped_up    <= 1'b0;
+        stepped_down  <= 1'b0;
+        run           <= 1'b0;
         det_swap      <= 1'b0;
         search_failed <= 1'b0;
         lock_failed   <= 1'b0;
         trim_failed   <= 1'b0;
         fb_lost       <= 1'b0;
-        if (manual) begin
-          state <= LOCK_WAIT;
-        end else begin
-          state      <= SEARCH;
-          step       <= '0;
-          trial      <= 3'd4;
-          kept       <= '0;
-          low_valid  <= 1'b0;
-          high_valid <= 1'b0;
-          band_write <= 1'b1;
-          band_value <= 3'd4;
-        end
       end else if (fb_dead && state != BIAS && state != FAILED) begin
         state   <= FAILED;
         fb_lost <= 1'b1;
@@ -274,9 +285,13 @@ module sorqclk_sequencer #(
                 band_write <= 1'b1;
                 band_value <= trial_next;
               end else if (choice_ok) begin
-                state      <= LOCK_WAIT;
+                state      <= TRIM;
                 band_write <= 1'b1;
                 band_value <= choice;
+                run        <= 1'b0;
+                bit_index  <= 3'd4;
+                code_i     <= '0;
+                code_q     <= '0;
               end else begin
                 state         <= FAILED;
                 search_failed <= 1'b1;
@@ -284,80 +299,80 @@ module sorqclk_sequencer #(
             end
           end
 
+          // DUTY TRIM
+          // The trim runs with hold released and the lock detector cleared, so
+          // it is also the first lock wait. The monitor is not judged until
+          // DETECT.
+          TRIM: begin
+            if (timer == 10'd0) begin
+              trim_write   <= 1'b1;
+              trim_i_value <= trial_i;
+              trim_q_value <= trial_q;
+            end
+            if (timer == 10'(DECISION_END)) begin
+              timer     <= '0;
+              bit_index <= bit_index - 3'd1;
+              code_i    <= result_i;
+              code_q    <= result_q;
+              if (bit_index == 3'd0) begin
+                bit_index <= 3'd4;
+                code_i    <= '0;
+                code_q    <= '0;
+                if (!run) begin
+                  run        <= 1'b1;
+                  det_swap   <= 1'b1;
+                  straight_i <= result_i;
+                  straight_q <= result_q;
+                end else begin
+                  state        <= DETECT;
+                  run          <= 1'b0;
+                  det_swap     <= 1'b0;
+                  trim_write   <= 1'b1;
+                  trim_i_value <= sum_i[5:1];
+                  trim_q_value <= sum_q[5:1];
+                  trim_failed  <= at_rail(straight_i) || at_rail(straight_q)
+                                  || at_rail(result_i) || at_rail(result_q);
+                end
+              end
+            end
+          end
+
           LOCK_WAIT: begin
-            if (timer == 10'(LOCK_WAIT_CYCLES - 1)) begin
+            if (timer == 10'(short_wait ? RETRY_WAIT_CYCLES - 1 : LOCK_WAIT_CYCLES - 1)) begin
               state <= DETECT;
               timer <= '0;
             end
           end
 
-          // LOCK DETECTION, LOCK MONITORING AND TRIM
-          DETECT, TRIM, LOCKED: begin
+          // LOCK DETECTION AND MONITORING
+          // Every relock goes through LOCK_WAIT, never TRIM, so the codes found
+          // are kept until the next search.
+          DETECT, LOCKED: begin
             if (wide || vctrl_high || vctrl_low) begin
               timer <= '0;
               if (state == DETECT && retries == 4'(RETRIES - 1)) begin
                 state       <= FAILED;
                 lock_failed <= 1'b1;
               end else begin
-                state     <= LOCK_WAIT;
-                retries   <= state == DETECT ? retries + 1'b1 : 4'd0;
-                trim_done <= trim_done && state == LOCKED;
-                det_swap  <= 1'b0;
-                if (!manual && !wide && vctrl_high && band != 3'd7) begin
+                state      <= LOCK_WAIT;
+                retries    <= state == DETECT ? retries + 1'b1 : 4'd0;
+                short_wait <= state == DETECT && !vctrl_high && !vctrl_low;
+                if (step_up) begin
                   band_write <= 1'b1;
                   band_value <= band + 3'd1;
-                end else if (!manual && !wide && vctrl_low && band != 3'd0) begin
-                  band_write <= 1'b1;
-                  band_value <= band - 3'd1;
+                  stepped_up <= 1'b1;
+                end else if (step_down) begin
+                  band_write   <= 1'b1;
+                  band_value   <= band - 3'd1;
+                  stepped_down <= 1'b1;
                 end
               end
-            end else if (state == DETECT) begin
-              if (timer == 10'(DETECT_CYCLES - 1)) begin
-                timer   <= '0;
-                retries <= '0;
-                if (manual || trim_done) begin
-                  state <= LOCKED;
-                end else begin
-                  state     <= TRIM;
-                  run       <= 1'b0;
-                  bit_index <= 3'd4;
-                  code_i    <= '0;
-                  code_q    <= '0;
-                end
-              end
-            end else if (state == TRIM) begin
-              if (timer == 10'd0) begin
-                trim_write   <= 1'b1;
-                trim_i_value <= trial_i;
-                trim_q_value <= trial_q;
-              end
-              if (timer == 10'(DECISION_END)) begin
-                timer     <= '0;
-                bit_index <= bit_index - 3'd1;
-                code_i    <= result_i;
-                code_q    <= result_q;
-                if (bit_index == 3'd0) begin
-                  bit_index <= 3'd4;
-                  code_i    <= '0;
-                  code_q    <= '0;
-                  if (!run) begin
-                    run        <= 1'b1;
-                    det_swap   <= 1'b1;
-                    straight_i <= result_i;
-                    straight_q <= result_q;
-                  end else begin
-                    state        <= LOCKED;
-                    run          <= 1'b0;
-                    det_swap     <= 1'b0;
-                    trim_done    <= 1'b1;
-                    trim_write   <= 1'b1;
-                    trim_i_value <= sum_i[5:1];
-                    trim_q_value <= sum_q[5:1];
-                    trim_failed  <= at_rail(straight_i) || at_rail(straight_q)
-                                    || at_rail(result_i) || at_rail(result_q);
-                  end
-                end
-              end
+            end else if (state == DETECT && timer == 10'(DETECT_CYCLES - 1)) begin
+              state        <= LOCKED;
+              timer        <= '0;
+              retries      <= '0;
+              stepped_up   <= 1'b0;
+              stepped_down <= 1'b0;
             end
           end
 
@@ -387,9 +402,9 @@ module sorqclk_sequencer #(
       det_clk        <= state == TRIM && timer + 1'b1 == 10'(TRIM_SETTLE_CYCLES);
       en             <= state != IDLE;
       hold           <= state == IDLE || state == BIAS || state == SEARCH || state == FAILED;
-      clear          <= state == LOCK_WAIT || state == IDLE || state == BIAS || state == SEARCH;
-      monitor_enable <= state == LOCK_WAIT || state == DETECT || state == TRIM || state == LOCKED;
-      locked         <= state == TRIM || state == LOCKED;
+      clear          <= state == IDLE || state == BIAS || state == SEARCH || state == TRIM || state == LOCK_WAIT;
+      monitor_enable <= state == TRIM || state == LOCK_WAIT || state == DETECT || state == LOCKED;
+      locked         <= state == LOCKED;
     end
   end
 

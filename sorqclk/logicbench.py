@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = "sorqclk_logic"
 CASES = ROOT / "tests" / "logic"
 RECORDED = ROOT / "tests" / "cases"
-CORNERS = ("tt", "slow", "fast")
+CORNERS = ("tt", "slow", "fast", "ss_cold", "ff_hot_low")
 
 
 class BenchError(RuntimeError):
@@ -29,7 +29,7 @@ def workdir_default(name):
 
 
 def recorded_parameters(folder=RECORDED):
-    """The model runs recorded at each corner; every corner must be there."""
+    """The model runs recorded at each corner and crossing; every one must be there."""
     paths = {}
     for corner in CORNERS:
         path = Path(folder) / f"model_{corner}.json"
@@ -97,11 +97,13 @@ def cold_start(parameters_path, workdir):
 
 
 def summary(cases, cpu):
-    """Report lines: one per case, the figures that name a corner, the worst bias margin, failures."""
+    """Report lines: one per case, the figures that name a corner, the worst bias margin and budget, failures."""
     lines = []
     failures = 0
     margins = []
-    shown = ("cold_start_us_", "bias_wait_ns_", "bias_margin_", "clamp_count_error_")
+    budgets = []
+    retried = 0
+    shown = ("cold_start_us_", "bias_wait_ns_", "bias_margin_", "clamp_count_error_", "budget_us_")
     for case in cases:
         if not isinstance(case.get("passed"), bool) or "case" not in case:
             raise BenchError(f"garbled case result {case!r}")
@@ -109,13 +111,21 @@ def summary(cases, cpu):
         notes = "; ".join(case.get("notes", []))
         lines.append(f"case {case['case']}: {'pass' if case['passed'] else 'FAIL'}{' (' + notes + ')' if notes else ''}")
     for case in cases:
-        for name, value in case.get("figures", {}).items():
+        figures = case.get("figures", {})
+        if case["case"].startswith(("cold_start_", "tank_")) and figures.get("failed_detections", 0):
+            retried += 1
+        for name, value in figures.items():
             if name.startswith(shown):
                 lines.append(f"{name} = {value:.4g}")
             if name.startswith("bias_margin_"):
                 margins.append(value)
+            if name.startswith("budget_us_"):
+                budgets.append(value)
     if margins:
         lines.append(f"bias_margin = {min(margins):.4g}")
+    if budgets:
+        lines.append(f"budget_us = {max(budgets):.4g}")
+    lines.append(f"cold_starts_retried = {retried}")
     lines.append(f"cases = {len(cases)}")
     lines.append(f"cpu_s = {cpu:.1f}")
     lines.append(f"failures = {failures}")
@@ -124,7 +134,7 @@ def summary(cases, cpu):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="cocotb bench of the sequencer and registers around the model")
-    parser.add_argument("--parameters", help="folder with model_tt.json, model_slow.json and model_fast.json")
+    parser.add_argument("--parameters", help="folder with the model_CORNER.json files of every corner and crossing")
     parser.add_argument("--cases", default="all", help="comma-separated case keys")
     arguments = parser.parse_args(argv)
 

@@ -38,9 +38,15 @@ class Plant:
             raise ValueError(f"window_v must be ascending and positive, got {self.window}")
         self.threshold = model.number(parameters, "wide_threshold_s")
         self.enable_to_fb = model.number(parameters, "enable_to_fb_s")
-        model.number(parameters, "clamp_settle_s")
         if self.threshold <= 0 or self.enable_to_fb < 0:
             raise ValueError("wide_threshold_s and enable_to_fb_s must be positive")
+
+        # Enable-to-valid times of the pump, the VCO tail and the hold clamp
+        self.settling = {}
+        for key in ("pump_valid_s", "tail_valid_s", "clamp_settle_s"):
+            self.settling[key] = model.number(parameters, key)
+            if self.settling[key] <= 0:
+                raise ValueError(f"{key} must be positive")
         self.detector_offset_pct = [0.0, 0.0]
         self.power_down()
 

@@ -27,7 +27,8 @@ def parameters(**changes):
     table = dict(f_ref_hz=240e6, divide=32, bands=bands, icp_a=[175e-6, 200e-6, 225e-6, 250e-6],
                  r_ohm=8.8e3, cz_f=19e-12, cp_f=0.95e-12, loop_delay_s=1e-9, hold_vctrl_v=0.6,
                  window_v=[0.4, 0.8], wide_threshold_s=275e-12, enable_to_fb_s=300e-9,
-                 clamp_settle_s=100e-9, duty_step_pct=-0.2, duty_offset_pct=[51.0, 49.0])
+                 clamp_settle_s=100e-9, pump_valid_s=400e-9, tail_valid_s=700e-9, duty_step_pct=-0.2,
+                 duty_offset_pct=[51.0, 49.0])
     table.update(changes)
     return table
 
@@ -129,12 +130,24 @@ def test_duty_refuses_garbled_offsets(value):
 
 # PARAMETER FILES
 
-@pytest.mark.parametrize("key", ["window_v", "wide_threshold_s", "enable_to_fb_s", "hold_vctrl_v", "clamp_settle_s"])
+@pytest.mark.parametrize("key", ["window_v", "wide_threshold_s", "enable_to_fb_s", "hold_vctrl_v", "clamp_settle_s",
+                                 "pump_valid_s", "tail_valid_s"])
 def test_plant_needs_its_keys(key):
     table = parameters()
     del table[key]
     with pytest.raises(ValueError):
         plant.Plant(table)
+
+
+@pytest.mark.parametrize("key", ["pump_valid_s", "tail_valid_s", "clamp_settle_s"])
+def test_plant_refuses_a_settling_time_of_zero(key):
+    with pytest.raises(ValueError):
+        plant.Plant(parameters(**{key: 0.0}))
+
+
+def test_plant_keeps_the_settling_times():
+    core = plant.Plant(parameters())
+    assert core.settling == dict(pump_valid_s=400e-9, tail_valid_s=700e-9, clamp_settle_s=100e-9)
 
 
 def test_plant_refuses_a_reversed_window():
@@ -146,6 +159,10 @@ def test_recorded_parameters_need_every_corner(tmp_path):
     for corner in ("tt", "slow"):
         (tmp_path / f"model_{corner}.json").write_text(json.dumps(parameters()))
     with pytest.raises(logicbench.BenchError, match="fast"):
+        logicbench.recorded_parameters(tmp_path)
+    for corner in ("fast", "ss_cold"):
+        (tmp_path / f"model_{corner}.json").write_text(json.dumps(parameters()))
+    with pytest.raises(logicbench.BenchError, match="ff_hot_low"):
         logicbench.recorded_parameters(tmp_path)
     (tmp_path / "model_fast.json").write_text((CASES / "model_garbled.json").read_text())
     with pytest.raises(logicbench.BenchError, match="not JSON"):
@@ -165,6 +182,29 @@ def test_summary_counts_failures_and_keeps_the_worst_margin():
         assert lines[-1] == "failures = 2"
         assert "cpu_s = 12.3" in lines
         assert "case registers: FAIL (missed)" in lines
+
+
+def test_summary_keeps_the_longest_budget():
+    short = result("budget_tt_four_windows", True, budget_us_tt_four=7.13)
+    long = result("budget_slow_four_windows_one_retry", False, budget_us_slow_retry=8.05)
+    for order in ([short, long], [long, short]):
+        lines = logicbench.summary(order, 1.0)
+        assert "budget_us = 8.05" in lines
+        assert "budget_us_tt_four = 7.13" in lines
+
+
+def test_summary_counts_the_cold_starts_that_retried():
+    cases = [result("cold_start_tt", True, failed_detections=0), result("tank_fast_+2.0pct", True, failed_detections=2),
+             result("budget_tt_four_windows_one_retry", True, failed_detections=1)]
+    assert "cold_starts_retried = 1" in logicbench.summary(cases, 1.0)
+
+
+def test_four_window_offset_leaves_only_band_0_under_the_target():
+    core = plant.Plant(parameters())
+    core.loop.tank_offset = sequencer_cases.four_window_offset(core)
+    _, counts = sequencer_cases.nearest_band(core)
+    assert counts[0] < 256 < counts[1]
+    assert (256 - counts[0]) / (counts[1] - counts[0]) == pytest.approx(0.4, abs=0.01)
 
 
 def test_summary_refuses_a_garbled_result():

@@ -18,6 +18,30 @@ CTRL, PUMP, BAND, TRIM_I, TRIM_Q, STATUS, COUNT = 0x00, 0x04, 0x08, 0x0C, 0x10, 
 ACTIVE = []
 
 
+class TrimWatch:
+    """Counts the clk edges at which a trim code moves while locked is high, over the whole run."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.moves = 0
+        self.task = cocotb.start_soon(self._watch())
+
+    async def _watch(self):
+        dut = self.dut
+        last = None
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if str(dut.rst_n.value) != "1":
+                last = None
+                continue
+            codes = (str(dut.trim_i.value), str(dut.trim_q.value))
+            locked = str(dut.locked.value) == "1"
+            if last is not None and codes != last[0] and (locked or last[1]):
+                self.moves += 1
+            last = (codes, locked)
+
+
 def stop_all():
     while ACTIVE:
         ACTIVE.pop().stop()
@@ -45,6 +69,7 @@ class Harness:
         self.reference_phase_s = None  # fb locked to this phase of the reference grid
         self.tasks = []
         self.released_s = None
+        self.detector_clocks = 0
         ACTIVE.append(self)
 
     # RESET AND PROCESSES
@@ -125,6 +150,7 @@ class Harness:
         dut = self.dut
         while True:
             await RisingEdge(dut.det_clk)
+            self.detector_clocks += 1
             swap = int(dut.det_swap.value)
             dut.duty_i.value = int(self.plant.detector(0, int(dut.trim_i.value), swap))
             dut.duty_q.value = int(self.plant.detector(1, int(dut.trim_q.value), swap))
@@ -176,6 +202,12 @@ class Harness:
 
     def state(self):
         return int(self.dut.sequencer.state.value)
+
+    def parameter(self, name):
+        return int(getattr(self.dut.sequencer, name).value)
+
+    def trims(self):
+        return int(self.dut.trim_i.value), int(self.dut.trim_q.value)
 
     async def wait_for(self, condition, cycles):
         """Clock cycles until condition() holds, or None after the limit."""

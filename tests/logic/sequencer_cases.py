@@ -8,16 +8,17 @@ import cocotb
 from cocotb.triggers import RisingEdge
 
 import harness
-from harness import (BAND, BIAS, COUNT, CTRL, FAILED, IDLE, LOCKED, PUMP, SEARCH, STATUS, TRIM, TRIM_I, TRIM_Q,
-                     Harness, now_s)
+from harness import (BAND, BIAS, COUNT, CTRL, DETECT, FAILED, IDLE, LOCK_WAIT, LOCKED, PUMP, SEARCH, STATUS, TRIM,
+                     TRIM_I, TRIM_Q, Harness, now_s)
 
 LOCK_LIMIT_CYCLES = 3000      # 25 us, far past the 8 us cold-start limit
+COLD_START_LIMIT_US = 8.0     # the specification's cold-start row
 FB_DEAD_LIMIT_CYCLES = 40     # 16 cycles without a flip, synchronisers and the toggle period
-BIAS_MARGIN = 1.5             # bias wait against enable-to-fb plus the activity flag
+BIAS_MARGIN = 1.2             # bias wait against the slowest enable-to-valid time
 CLAMP_COUNT_ERROR = 0.25      # counts, against a quantisation of one count
-SETTLE_CYCLES = 16
-WINDOW_CYCLES = 128
 MEAN_TRIM_ERROR_PCT = 0.5
+SWEPT_CORNERS = ("tt", "slow", "fast")
+CLK_S = harness.CLK_PERIOD_FS * 1e-15
 
 
 class Case:
@@ -37,10 +38,20 @@ class Case:
 # COMMON SEQUENCES
 
 async def cold_start(bench, case, limit=LOCK_LIMIT_CYCLES):
-    """Reset release to locked; records the time in microseconds."""
+    """Reset release to locked; returns the time in microseconds and counts the failed detections."""
     await bench.reset()
-    cycles = await bench.wait_for(
-        lambda: int(bench.dut.locked.value) or bench.state() == FAILED, limit)
+    bench.failed_detections = 0
+    last = [None]
+
+    def finished():
+        state = bench.state()
+        if last[0] == DETECT and state in (LOCK_WAIT, FAILED):
+            bench.failed_detections += 1
+        last[0] = state
+        return int(bench.dut.locked.value) or state == FAILED
+
+    cycles = await bench.wait_for(finished, limit)
+    case.figures["failed_detections"] = bench.failed_detections
     if cycles is None or not int(bench.dut.locked.value):
         return None
     return (now_s() - bench.released_s) * 1e6
@@ -117,7 +128,7 @@ async def case_cold_start(dut, parameters, corner):
 
 
 async def case_bias_wait(dut, parameters, corner):
-    """The bias wait covers enable-to-fb, and the clamp has settled for the first count."""
+    """The bias wait covers the slowest of fb, pump, tail and clamp, and the clamp has settled for the first count."""
     case = Case(f"bias_wait_{corner}")
     bench = Harness(dut, parameters)
     plant = bench.plant
@@ -128,19 +139,23 @@ async def case_bias_wait(dut, parameters, corner):
     wait_s = now_s() - start
 
     # fb_dead clears about 8 fb edges and 3 clk cycles after the first fb edge
-    need_s = plant.enable_to_fb + 10 * harness.CLK_PERIOD_FS * 1e-15
-    margin = wait_s / need_s
+    needs = dict(plant.settling, enable_to_fb_s=plant.enable_to_fb + 10 * CLK_S)
+    slowest = max(needs, key=needs.get)
+    margin = wait_s / needs[slowest]
     case.figures[f"bias_wait_ns_{corner}"] = wait_s * 1e9
     case.figures[f"bias_margin_{corner}"] = margin
-    case.check(margin >= BIAS_MARGIN, f"bias wait {wait_s * 1e9:.0f} ns against {need_s * 1e9:.0f} ns")
+    case.figures["bias_need"] = slowest
+    case.check(margin >= BIAS_MARGIN,
+               f"bias wait {wait_s * 1e9:.0f} ns against {needs[slowest] * 1e9:.0f} ns ({slowest})")
 
     # Mean vctrl over the first count window, against the clamp voltage
     samples = []
-    while bench.state() == SEARCH and int(dut.sequencer.timer.value) < SETTLE_CYCLES + WINDOW_CYCLES:
+    window_end = bench.parameter("SETTLE_CYCLES") + bench.parameter("WINDOW_CYCLES")
+    while bench.state() == SEARCH and int(dut.sequencer.timer.value) < window_end:
         if int(dut.count_enable.value):
             samples.append(plant.loop.vctrl)
         await RisingEdge(dut.clk)
-    if case.check(len(samples) > WINDOW_CYCLES // 2, "first count window not seen"):
+    if case.check(len(samples) > bench.parameter("WINDOW_CYCLES") // 2, "first count window not seen"):
         loop = plant.loop
         mean = sum(samples) / len(samples)
         error = 256 * float(loop.frequency(mean) - loop.frequency(plant.hold_vctrl)) / (loop.divide * loop.f_ref)
@@ -457,7 +472,9 @@ async def case_mode_change(dut, parameters):
     case.check(relocked is not None, "no lock in manual mode")
 
     await bench.write(CTRL, 0b001)
-    searching = await bench.wait_for(lambda: bench.state() == SEARCH, 20)
+    biasing = await bench.wait_for(lambda: bench.state() == BIAS, 20)
+    case.check(biasing is not None, "automatic mode did not restart the bias wait")
+    searching = await bench.wait_for(lambda: bench.state() == SEARCH, bench.parameter("BIAS_CYCLES") + 20)
     case.check(searching is not None, "automatic mode did not search again")
     relocked = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
     case.check(relocked is not None, "no lock after the return to automatic mode")
@@ -485,6 +502,134 @@ async def case_soft_reset(dut, parameters):
     return case
 
 
+def four_window_offset(plant, share=0.4):
+    """Tank offset that puts 7.68 GHz a share of the way from band 0 to band 1 at the hold voltage.
+
+    Band 1 then counts over 256 and every trial too, so the search counts band 0 in a fourth window.
+    """
+    loop = plant.loop
+    low = float(loop.curves[0].frequency(plant.hold_vctrl))
+    high = float(loop.curves[1].frequency(plant.hold_vctrl))
+    return loop.divide * loop.f_ref / (low + share * (high - low)) - 1
+
+
+async def case_budget(dut, parameters, corner, retry):
+    """Cold start with four search windows, and with a wide pulse in the last cycle of the first detection."""
+    case = Case(f"budget_{corner}_four_windows{'_one_retry' if retry else ''}")
+    bench = Harness(dut, parameters)
+    plant = bench.plant
+    plant.loop.tank_offset = four_window_offset(plant)
+    detect_cycles = bench.parameter("DETECT_CYCLES")
+    await bench.reset()
+
+    counted = []     # bands of the search windows
+    failures = []    # detection cycle of each failed attempt
+    injected = False
+    last_state, last_timer = None, None
+    for _ in range(LOCK_LIMIT_CYCLES):
+        await RisingEdge(dut.clk)
+        if int(dut.locked.value):
+            break
+        state, timer = bench.state(), int(dut.sequencer.timer.value)
+        if state == SEARCH and (not counted or counted[-1] != int(dut.band.value)):
+            counted.append(int(dut.band.value))
+        if last_state == DETECT and state in (LOCK_WAIT, FAILED):
+            failures.append(last_timer)
+        if retry and not injected and state == DETECT and timer == detect_cycles - 4:
+            # Seen through the synchroniser in the last detection cycle
+            plant.wide = True
+            injected = True
+        last_state, last_timer = state, timer
+
+    case.figures["windows"] = len(counted)
+    case.figures["failed_detections"] = len(failures)
+    if failures:
+        case.figures["failed_at_cycle"] = failures[0]
+    case.check(len(counted) == 4, f"search counted bands {counted}, not four windows")
+    if retry:
+        case.check(len(failures) == 1 and failures[0] >= detect_cycles - 2,
+                   f"failed detections at cycles {failures}, one in the last cycle expected")
+    else:
+        case.check(not failures, f"failed detections at cycles {failures}")
+    if case.check(int(dut.locked.value) == 1, "never locked"):
+        time_us = (now_s() - bench.released_s) * 1e6
+        case.figures[f"budget_us_{corner}_{'retry' if retry else 'four'}"] = time_us
+        case.check(time_us <= COLD_START_LIMIT_US, f"locked after {time_us:.2f} us")
+        case.check(bench.in_window(), f"vctrl {plant.loop.vctrl:.3f} V outside the window")
+    bench.stop()
+    return case
+
+
+async def locked_and_trimmed(bench, case):
+    """Cold start to LOCKED; returns the trim codes, or None."""
+    if not case.check(await cold_start(bench, case) is not None, "never locked"):
+        return None
+    status = await bench.status()
+    if not case.check(status["state"] == LOCKED and not status["trim_failed"], f"status {status}"):
+        return None
+    return bench.trims()
+
+
+async def case_trim_after_failed_detection(dut, parameters):
+    """Locked and trimmed: a wide pulse, then a second one in lock detection. The relock keeps the trim."""
+    case = Case("trim_kept_after_failed_detection")
+    bench = Harness(dut, parameters)
+    codes = await locked_and_trimmed(bench, case)
+    if codes is None:
+        bench.stop()
+        return case
+    band = int(dut.band.value)
+    clocks = bench.detector_clocks
+
+    bench.plant.wide = True
+    lost = await bench.wait_for(lambda: bench.state() == LOCK_WAIT, 10)
+    detecting = await bench.wait_for(lambda: bench.state() == DETECT, 400)
+    if case.check(lost is not None and detecting is not None, "no relock after the first wide pulse"):
+        await bench.cycles(10)
+        bench.plant.wide = True
+        failed = await bench.wait_for(lambda: bench.state() == LOCK_WAIT, 10)
+        case.check(failed is not None, "the wide pulse in lock detection was not seen")
+        relocked = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
+        if case.check(relocked is not None, "no lock after the failed detection"):
+            await bench.cycles(100)
+            case.check(bench.state() == LOCKED, f"state {bench.state()} after the relock")
+            case.check(bench.trims() == codes, f"trim codes {bench.trims()} after the relock, {codes} before")
+            case.check(bench.detector_clocks == clocks, "duty detectors clocked again")
+            case.check(int(dut.band.value) == band, f"band {int(dut.band.value)}, {band} before")
+    bench.stop()
+    return case
+
+
+async def case_trim_after_band_step(dut, parameters):
+    """Locked and trimmed: a tank drift steps the band. The relock keeps the trim."""
+    case = Case("trim_kept_after_band_step")
+    bench = Harness(dut, parameters)
+    codes = await locked_and_trimmed(bench, case)
+    if codes is None:
+        bench.stop()
+        return case
+    band = int(dut.band.value)
+    clocks = bench.detector_clocks
+
+    # Slower tank until vctrl passes the high threshold by 0.1 V
+    loop = bench.plant.loop
+    drift = -float(loop.kvco(loop.vctrl)) * (bench.plant.window[1] - loop.vctrl + 0.1) / float(
+        loop.frequency(loop.vctrl))
+    ramp_cycles = 1200
+    for cycle in range(ramp_cycles):
+        loop.tank_offset = drift * (cycle + 1) / ramp_cycles
+        await RisingEdge(dut.clk)
+    relocked = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
+    if case.check(relocked is not None, "no lock after the drift"):
+        await bench.cycles(100)
+        case.check(int(dut.band.value) == band + 1, f"band {int(dut.band.value)}, {band} before")
+        case.check(bench.state() == LOCKED, f"state {bench.state()} after the relock")
+        case.check(bench.trims() == codes, f"trim codes {bench.trims()} after the relock, {codes} before")
+        case.check(bench.detector_clocks == clocks, "duty detectors clocked again")
+    bench.stop()
+    return case
+
+
 # DRIVER
 
 def plan(all_parameters, selected):
@@ -497,6 +642,12 @@ def plan(all_parameters, selected):
     for corner, parameters in all_parameters.items():
         cases.append((f"bias_wait_{corner}", lambda dut, p=parameters, c=corner: case_bias_wait(dut, p, c)))
     for corner, parameters in all_parameters.items():
+        for retry in (False, True):
+            cases.append((f"budget_{corner}{'_retry' if retry else ''}",
+                          lambda dut, p=parameters, c=corner, r=retry: case_budget(dut, p, c, r)))
+    for corner, parameters in all_parameters.items():
+        if corner not in SWEPT_CORNERS:
+            continue
         for step in range(-25, 26):
             cases.append((f"tank_{corner}_{step:+d}", lambda dut, p=parameters, c=corner, s=step: case_tank(
                 dut, p, s / 1000, f"tank_{c}_{s / 10:+.1f}pct")))
@@ -526,6 +677,8 @@ def plan(all_parameters, selected):
         ("duty_offset_minus", lambda dut: case_duty_offset(dut, tt, (-1.5, 1.5), "duty_detector_offset_minus")),
         ("trim_rail_high", lambda dut: case_trim_rail(dut, tt, (56.0, 50.0), "trim_failed_high_rail")),
         ("trim_rail_low", lambda dut: case_trim_rail(dut, tt, (50.0, 44.0), "trim_failed_low_rail")),
+        ("trim_failed_detection", lambda dut: case_trim_after_failed_detection(dut, tt)),
+        ("trim_band_step", lambda dut: case_trim_after_band_step(dut, tt)),
         ("registers", lambda dut: case_registers(dut, tt)),
         ("manual", lambda dut: case_manual(dut, tt)),
         ("mode_change", lambda dut: case_mode_change(dut, tt)),
@@ -544,8 +697,10 @@ async def logic_bench(dut):
     results_path = Path(os.environ["LOGIC_RESULTS"])
     results = []
     await harness.start_clock(dut)
+    watch = harness.TrimWatch(dut)
 
     for name, run in plan(all_parameters, os.environ.get("LOGIC_CASES", "all")):
+        moves = watch.moves
         try:
             outcome = await run(dut)
             case = outcome[0] if isinstance(outcome, tuple) else outcome
@@ -553,6 +708,8 @@ async def logic_bench(dut):
             case = Case(name)
             case.check(False, traceback.format_exc(limit=3).replace("\n", " | "))
         harness.stop_all()
+        moves = watch.moves - moves
+        case.check(moves == 0, f"trim codes moved at {moves} clk edges while locked")
         results.append(dict(case=case.name, passed=case.passed, notes=case.notes, figures=case.figures,
                             simulated_us=now_s() * 1e6))
         results_path.write_text(json.dumps(dict(complete=False, cases=results), indent=1))
