@@ -363,12 +363,62 @@ field, state and timeout.
      - last fb count
      - 0
 
-From reset release the sequencer waits 800 ns for the bias and the hold clamp, searches the band in
-three or four windows of 148 ``clk`` cycles with vctrl held at mid-rail, releases hold for 1 us,
+From reset release the sequencer waits 1.27 us for the bias, the VCO tail and the hold clamp,
+searches the band in three or four windows of 136 ``clk`` cycles with vctrl held at mid-rail, and
+releases hold while it trims the duty of I and Q with the detectors straight and swapped. It then
 declares lock after 64 reference cycles with no wide pulse and vctrl inside the monitor's window,
-and then trims the duty of I and Q with the detectors straight and swapped. ``locked`` rises 5.82 us
-after reset release with three windows, 7.05 us with four. If no pair of bands brackets 7.68 GHz,
-``search_failed`` is set and the loop is left open.
+and raises ``locked``, so no trim code changes while ``locked`` is high. Every relock keeps the
+trim. If no pair of bands brackets 7.68 GHz, ``search_failed`` is set and the loop is left open.
+
+The budget below is counted from the RTL (``clk`` at 120 MHz, from reset release to ``locked``).
+The logic bench runs the four-window sequence alone and with a wide pulse in the last cycle of the
+first detection at tt, slow, fast, ss_cold and ff_hot_low, and measures 7.129 us and 7.912 us at
+each (the extra cycle is the release's alignment to ``clk``).
+
+.. list-table:: Cold-start budget
+   :header-rows: 1
+
+   * - Phase
+     - clk cycles
+     - Time
+   * - reset synchroniser
+     - 3
+     - 0.025 us
+   * - bias wait (1.2 times the slowest enable-to-valid time, the clamp at ss, 1.14 V, -40 C)
+     - 153
+     - 1.275 us
+   * - band search, three windows of 4 + 128 + 4
+     - 408
+     - 3.400 us
+   * - fourth window, when only band 0 counts under 256
+     - 136
+     - 1.133 us
+   * - duty trim (10 decisions of 10) and the rest of the first lock wait
+     - 120
+     - 1.000 us
+   * - lock detection
+     - 34
+     - 0.283 us
+   * - retry in the same band after a wide pulse in detection (lock wait 60, detection 34)
+     - 94
+     - 0.783 us
+   * - **to locked, three windows**
+     - 718
+     - 5.98 us
+   * - **to locked, four windows**
+     - 854
+     - 7.12 us
+   * - **to locked, four windows and one retry, the wide pulse in the last detection cycle**
+     - 948
+     - 7.90 us
+
+A failed detection that steps the band waits 120 cycles before the next detection instead of 60,
+because the loop may have to cross the whole window. With four windows this reaches ``locked`` after
+about 977 cycles (8.14 us), past the 8 us of the specification's cold-start row, so the budget
+does not carry it. It needs the band nearer 7.68 GHz by count to miss it inside the window. The
+bands reach at least 0.65 of a step from mid-rail (at ss, 1.14 V, -40 C, and 0.84 or more at the
+corners), and the band chosen needs at most half a step plus the count's quantisation, about 0.6 of
+a step at worst, so the margin is thin at that crossing.
 
 Logic implementation
 --------------------

@@ -76,7 +76,7 @@ Ports
      - duty-trim codes of the I and Q buffers
    * - locked
      - out
-     - the loop is locked
+     - the loop is locked, and in automatic mode its duty is trimmed
 
 Every output to the analog core comes from a flop, except ``mon_clk``, which is ``clk`` through a
 latch-based gate. All inputs from the analog core pass two flops before the sequencer sees them.
@@ -197,9 +197,9 @@ live activity flag, and also stays set after the sequencer has stopped on a lost
      - TRIM
      - 1
      - 0
-     - 0
-     - on
      - 1
+     - on
+     - 0
    * - 6
      - LOCKED
      - 1
@@ -219,7 +219,10 @@ Start-up sequence
 -----------------
 
 Every state leaves after a fixed number of ``clk`` cycles or on an event, so no state can wait
-forever. The times below are for the automatic mode.
+forever. In automatic mode the sequence is BIAS, SEARCH, TRIM, LOCK_WAIT, DETECT and LOCKED. The
+duty trim runs with hold released and the lock detector cleared, as the first 100 cycles of the
+loop's first lock wait, and ``locked`` rises only when DETECT has passed. No trim code can then
+change while ``locked`` is high.
 
 .. list-table::
    :header-rows: 1
@@ -233,67 +236,110 @@ forever. The times below are for the automatic mode.
      - 25 ns
      - reset synchroniser and IDLE
    * - BIAS
-     - 96
-     - 800 ns
-     - en high, vctrl clamped; covers enable to valid fb and the clamp
+     - 153
+     - 1.275 us
+     - en high, vctrl clamped to mid-rail
    * - SEARCH
-     - 3 or 4 windows of 148
-     - 3.70 or 4.93 us
+     - 3 or 4 windows of 136
+     - 3.40 or 4.53 us
      - band search, vctrl clamped
+   * - TRIM
+     - 10 decisions of 10
+     - 833 ns
+     - hold released, lock detector cleared, duty trim
    * - LOCK_WAIT
-     - 120
-     - 1.0 us
-     - hold released, loop settles, lock detector cleared
+     - 20
+     - 167 ns
+     - rest of the first lock wait
    * - DETECT
      - 34
      - 283 ns
      - 64 reference cycles without a wide pulse and with vctrl inside the window
-   * - TRIM
-     - 10 decisions of 10
-     - 833 ns
-     - duty trim, with ``locked`` already high
 
-From reset release to ``locked`` this is 698 cycles (5.82 us) when three search windows suffice and
-846 cycles (7.05 us) when the fourth is needed, against the 8 us of the specification's cold-start
-row. Each retry of lock detection adds 154 cycles.
+From reset release to ``locked`` this is 718 cycles (5.98 us) with three search windows and 854
+cycles (7.12 us) with four, against the 8 us of the specification's cold-start row. The datasheet's
+start-up section budgets the retries.
 
-The bias wait must cover the slowest corner's time from ``en`` to a valid fb plus about 10 cycles,
-after which the fb activity flag has cleared. It is also the time the hold clamp has to pull vctrl
-from ground to mid-rail, and the clamp is the longer of the two. The model bench (schematic) gives
-these times:
+Bias wait
+~~~~~~~~~
+
+The bias wait must cover the slowest of four enable-to-valid times at every corner and crossing: fb
+(plus 10 cycles, after which the fb activity flag has cleared), the pump current, the VCO tail's
+gate and the hold clamp, which pulls vctrl and Cz to mid-rail through the switch across the filter
+resistor. The schematic gives these times (block benches ``hold_release`` and ``model_clamp``, and
+the model bench for fb; each is the time to come within 1 % of its final value):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - en to valid fb
-     - clamp within 1 %
+   * - Condition
+     - pump
+     - tail
+     - clamp
+     - en to fb
    * - tt
+     - 478 ns
+     - 820 ns
+     - 568 ns
      - 88 ns
-     - 1.13 us
    * - slow
-     - 93 ns
-     - 1.40 us
+     - 619 ns
+     - 1006 ns
+     - 766 ns
+     - 94 ns
    * - fast
-     - 76 ns
-     - 0.91 us
+     - 327 ns
+     - 652 ns
+     - 412 ns
+     - 75 ns
+   * - ss, 1.14 V, -40 C
+     - 816 ns
+     - 946 ns
+     - 1051 ns
+     - 182 ns
+   * - ff, 1.14 V, 125 C
+     - 351 ns
+     - 700 ns
+     - 434 ns
+     - 48 ns
+   * - ss, 1.14 V, 125 C, bcs passives
+     - 463 ns
+     - 703 ns
+     - 539 ns
+     - 73 ns
+   * - ff, 1.26 V, -40 C, wcs passives
+     - 449 ns
+     - 938 ns
+     - 596 ns
+     - 101 ns
 
-The 800 ns wait is 4.5 times the slowest fb time with the 10 cycles added. We size it for the clamp,
-so that the unsettled clamp moves the first count by less than a quarter count (0.15 at slow in the
-logic bench). If fb is still dead at the end of BIAS, the sequencer stops in FAILED with
-``fb_dead``.
+The slowest is the clamp at ss and -40 C (1051 ns). We wait 1.2 times that, 152 cycles of ``en``
+(1.267 us), which is 153 cycles of BIAS because ``en`` rises one cycle after the state. Each time is
+a 1 % settling time of a first-order response (the clamp on Cz, the tail's RC filter, the pump's
+gate filters behind their bypass), so at 1.2 times it the error is about 0.4 %, 2.3 mV on vctrl or
+under 0.05 of a count. The factor covers what the schematic leaves out (layout wiring on the slow
+nodes, which the wire-load estimates only approximate). The pump is not used until hold is
+released three windows later, but the wait covers it all the same. If fb is still dead at the end
+of BIAS, the sequencer stops in FAILED with ``fb_dead``.
 
 Band search
 -----------
 
 The band search holds vctrl at mid-rail and counts fb edges in windows of 128 ``clk`` cycles after a
-16-cycle settle, which gives 256 at 7.68 GHz. One count is 0.39 %, about 30 MHz. A window is built
+4-cycle settle, which gives 256 at 7.68 GHz. One count is 0.39 %, about 30 MHz. A window is built
 as follows:
 
-- the counter is cleared from ``clk`` (an asynchronous clear) during the settle;
+- the band register takes the trial code in the first cycle, and the counter is cleared from
+  ``clk`` (an asynchronous clear) for the next three;
 - ``count_enable`` rises and falls in ``clk`` and reaches the counter through two fb flops, so both
   ends of the window move by the same synchroniser delay;
 - the count is read in ``clk`` 4 cycles after ``count_enable`` falls, when the counter has stopped.
+
+The settle is short because the bias wait has already let the clamp and the VCO tail settle, and
+vctrl stays clamped through the search. It only has to cover the new band code, which reaches the
+VCO 3 cycles (25 ns) before counting starts. The tank settles within a few nanoseconds (2Q/ω is
+0.46 ns) and the divider chain's delay is under 1.3 ns, and even a whole band step of error (1.1 to
+1.5 %) held for those 25 ns would move the count by under 0.1.
 
 Three windows make a binary search for the highest band whose count is at most 256. They try codes
 4, then 4 ± 2, then the odd neighbour, and keep each trial that counts 256 or less. The trials always
@@ -309,20 +355,45 @@ trial, so a fourth window counts band 0. The band is then chosen as follows:
 Lock
 ----
 
-LOCK_WAIT releases the hold, keeps the lock detector cleared for 1 us while the loop settles, and
-starts ``mon_clk``. DETECT then needs 64 reference cycles (34 ``clk`` cycles, with the synchroniser)
-in which ``wide`` stays low and neither monitor comparator fires. A count alone cannot show lock,
-because a loop railed 5 to 25 MHz short still counts 256 or 257.
+The search ends in TRIM, which releases the hold and starts ``mon_clk``. The lock detector stays
+cleared through TRIM and the LOCK_WAIT after it, 120 cycles (1 us) from the release, while the loop
+settles and the duty is trimmed. DETECT then needs 64 reference cycles (34 ``clk`` cycles, with
+the synchroniser) in which ``wide`` stays low and neither monitor comparator fires. A count alone
+cannot show lock, because a loop railed 5 to 25 MHz short still counts 256 or 257.
 
-A failed attempt goes back to LOCK_WAIT. When vctrl is outside the window, the band first steps one
-code toward it (up for ``vctrl_high``, down for ``vctrl_low``), unless it is at a rail or the mode
-is manual. After 8 failed attempts in a row ``lock_failed`` is set and the sequencer stops in
-FAILED. The count of attempts is cleared when lock is declared.
+The first lock wait keeps the 120 cycles that LOCK_WAIT had before the trim moved into it. We ran
+the model at each recorded corner and crossing from the hold voltage in the band nearest by count,
+over the tank sweep of the logic bench and with the phase error at release set to every eighth of
+a reference period. The last wide pulse or monitor flag came 200 reference cycles after release
+(ss, 1.14 V, -40 C, a monitor flag), against the 240 of the first lock wait, and no cold start of
+the logic bench needs a second detection.
 
-In TRIM and LOCKED the same conditions are watched. A ``wide`` pulse is a loss of lock and goes
-back to LOCK_WAIT in the same band. vctrl outside the window steps the band toward it and relocks,
-which is how a slow drift of the tank with temperature is followed. A trim that was finished is not
-run again after a relock.
+A failed attempt goes back to LOCK_WAIT, which again keeps the lock detector cleared:
+
+- after a wide pulse in DETECT with vctrl inside the window, for 60 cycles (500 ns) in the same
+  band. The loop was close to lock, and 500 ns is three time constants of its slowest closed-loop
+  pole (about 1.0 MHz);
+- after vctrl outside the window, in DETECT or LOCKED, and after a wide pulse in LOCKED (a loss of
+  lock), for 120 cycles (1 us), because the loop may have to cross the whole window.
+
+When vctrl is outside the window, the band first steps one code toward it (up for ``vctrl_high``,
+down for ``vctrl_low``), unless it is at a rail, the mode is manual, or the step would return to the
+band just left since lock was last declared. The bands overlap, so when band n + 1 needs vctrl below
+the window, band n reaches 7.68 GHz inside it, and a high flag in band n can only be the loop
+overshooting on its way across the window. Such a flag is retried in the same band. Stepping back
+instead made the bench's case with bands counting 253.1 and 257.4 ping-pong until ``lock_failed``:
+band 4, too flat to reach the window, had taken vctrl to 0.23 V, and band 3, whose lock point is
+0.791 V (9 mV under the high threshold at tt), overshot to 0.82 V and was still above the threshold
+after 1 us.
+
+After 8 failed attempts in a row ``lock_failed`` is set and the sequencer stops in FAILED. The count
+of attempts is cleared when lock is declared.
+
+In LOCKED the same conditions are watched. A ``wide`` pulse is a loss of lock and goes back to
+LOCK_WAIT in the same band. vctrl outside the window steps the band toward it and relocks, which is
+how a slow drift of the tank with temperature is followed. A relock never enters TRIM, so the trim
+codes are kept through every relock until the next band search, which only start, a soft reset or a
+change to automatic mode begin.
 
 fb activity
 -----------
@@ -336,13 +407,19 @@ FAILED, within 24 cycles (200 ns) of the last fb edge.
 Duty trim
 ---------
 
-The trim runs once after the first lock in automatic mode, on I and Q at once, each with its own
-detector. A higher trim code lowers the duty. One decision takes 10 ``clk`` cycles:
+The trim runs once after each band search in automatic mode, in TRIM, on I and Q at once, each with
+its own detector. A higher trim code lowers the duty. One decision takes 10 ``clk`` cycles:
 
 #. the trial codes are written at cycle 0;
 #. ``det_clk`` is high for cycle 6, which leaves the detector about 33 ns to settle after the codes
    change;
 #. the comparator outputs are read at cycle 9, after the synchroniser.
+
+The trim runs while the loop acquires, with the VCO in the band the search chose and within half a
+band step of 7.68 GHz. The duty that the detectors read is set by the offsets of the divider and the
+buffers and by the trim DAC, not by the loop. The loop moves vctrl by at most half the window here,
+and the tank's swing changes by under 7 % over the whole tuning range of a band (0.897 to 0.956 V in
+band 4 at tt), so a 2 % duty error moves by about 0.1 %, under one trim step (0.18 to 0.41 %).
 
 A detector output of 1 means the duty is above its threshold, and with ``det_swap`` high the output
 is inverted before use. Each search is a 5-bit binary search from code 0 that sets bits 4 down to
@@ -395,7 +472,8 @@ In manual mode (CTRL.mode = 1) the band and trims come from the registers. The s
 LOCK_WAIT and DETECT, declares lock and keeps monitoring it, but never steps the band or trims.
 
 A change of mode while running restarts the sequence without disabling the core: manual mode goes to
-LOCK_WAIT with the register band, automatic mode searches again. A change during BIAS takes effect
+LOCK_WAIT with the register band, and automatic mode returns to BIAS and searches again, so that the
+clamp has brought vctrl back to mid-rail before the first count. A change during BIAS takes effect
 at its end. A soft reset returns to BIAS and clears the status, keeping the register values.
 Clearing ``start`` goes to IDLE with ``en`` low.
 
@@ -403,7 +481,8 @@ Verification
 ------------
 
 The bench ``logic`` (``sorqclk.logicbench``) runs the RTL in Icarus through cocotb around the loop
-model (``sorqclk.model.Loop``) with the parameters recorded from the model bench at tt, slow and fast.
+model (``sorqclk.model.Loop``) with the parameters recorded from the model bench at tt, slow and fast
+and at the crossings ss, 1.14 V, -40 C (ss_cold) and ff, 1.14 V, 125 C (ff_hot_low).
 ``sorqclk.plant`` turns the model into the analog core as the logic sees it: fb edges from the model's
 fb period, the lock detector latch from the phase error against ``wide_threshold_s``, the monitor
 through its 50 ns isolation filter against ``window_v``, no fb until ``enable_to_fb_s`` after ``en``,
@@ -413,20 +492,27 @@ The plant reads ``duty_step_pct`` as the signed change of duty when the trim cod
 which is negative for the buffers' offset DACs. A positive step makes the trim searches run to a
 rail, and the trim cases fail.
 
-The bench prints one line per case and ``failures``. A failed case stays in the count.
+The bench prints one line per case and ``failures``. A failed case stays in the count. Over every
+case a watch in the harness counts the ``clk`` edges at which TRIM_I or TRIM_Q changes while
+``locked`` is high, and a case with any such edge fails. ``cold_starts_retried`` counts the cold
+starts and tank cases that needed more than one detection.
 
 .. list-table::
    :header-rows: 1
 
    * - Cases
      - Pass when
-   * - cold start at each corner
+   * - cold start at each corner and crossing
      - locked with vctrl inside the window, band within one code of the nearest count, trim within
        0.5 % of 50 %
-   * - bias wait at each corner
-     - at least 1.5 times enable-to-fb plus 10 cycles; the unsettled clamp moves the first count by
-       less than 0.25
-   * - tank offset from -2.5 to 2.5 % in 0.1 % steps, at each corner
+   * - bias wait at each corner and crossing
+     - at least 1.2 times the slowest of enable-to-fb plus 10 cycles, pump, tail and clamp; the
+       unsettled clamp moves the first count by less than 0.25
+   * - 7.68 GHz 40 % of the way from band 0 to band 1, at each corner and crossing, so the search
+       needs four windows; alone, and with a wide pulse in the last cycle of the first detection
+     - four windows, no failed detection or exactly the injected one, locked within 8 us of reset
+       release with vctrl inside the window
+   * - tank offset from -2.5 to 2.5 % in 0.1 % steps, at tt, slow and fast
      - locked with vctrl inside the window, or search_failed with the loop open where no band reaches
        7.68 GHz inside the window
    * - tank 10 % fast and 10 % slow
@@ -448,6 +534,10 @@ The bench prints one line per case and ``failures``. A failed case stays in the 
      - duty after trim within 0.5 % of 50 %
    * - duty at code 16 of 56 % on I, and of 44 % on Q
      - trim_failed set, still locked
+   * - locked and trimmed, a wide pulse, then a second one during lock detection
+     - locked again in the same band, trim codes unchanged, detectors not clocked again
+   * - locked and trimmed, a tank drift that steps the band up
+     - locked again one band up, trim codes unchanged, detectors not clocked again
    * - registers
      - reset values, every code written and read back in manual mode, writes ignored in automatic
        mode and to read-only registers, pslverr on unmapped and unaligned addresses, start = 0

@@ -4,8 +4,8 @@ module sorqclk_sequencer #(
   parameter int SETTLE_CYCLES      = 4,    // band register and counter clear
   parameter int WINDOW_CYCLES      = 128,  // 256 fb edges at 7.68 GHz
   parameter int READ_CYCLES        = 4,
-  parameter int TRIM_SETTLE_CYCLES = 8,    // the detector settles in 30 ns
-  parameter int LOCK_WAIT_CYCLES   = 120,
+  parameter int TRIM_SETTLE_CYCLES = 6,
+  parameter int LOCK_WAIT_CYCLES   = 120,  // from hold release, the trim included
   parameter int RETRY_WAIT_CYCLES  = 60,   // after a wide pulse in detection
   parameter int DETECT_CYCLES      = 34,   // 64 reference cycles and the synchroniser
   parameter int RETRIES            = 8,
@@ -68,11 +68,12 @@ module sorqclk_sequencer #(
 
   localparam int WINDOW_END = SETTLE_CYCLES + WINDOW_CYCLES + READ_CYCLES;
   localparam int DECISION_END = TRIM_SETTLE_CYCLES + 3;
+  localparam int TRIM_CYCLES = 10 * (DECISION_END + 1);
 
   logic [9:0] timer;
   logic [3:0] retries;
   logic       manual_last;
-  logic       short_wait;
+  logic [9:0] wait_end;
   logic       stepped_up, stepped_down;  // band steps since lock was last declared
 
   // search
@@ -169,7 +170,7 @@ module sorqclk_sequencer #(
       timer         <= '0;
       retries       <= '0;
       manual_last   <= 1'b0;
-      short_wait    <= 1'b0;
+      wait_end      <= '0;
       stepped_up    <= 1'b0;
       stepped_down  <= 1'b0;
       step          <= '0;
@@ -208,7 +209,7 @@ module sorqclk_sequencer #(
         state         <= BIAS;
         timer         <= '0;
         retries       <= '0;
-        short_wait    <= 1'b0;
+        wait_end      <= 10'(LOCK_WAIT_CYCLES - 1);
         stepped_up    <= 1'b0;
         stepped_down  <= 1'b0;
         run           <= 1'b0;
@@ -225,7 +226,7 @@ module sorqclk_sequencer #(
         state         <= manual ? LOCK_WAIT : BIAS;
         timer         <= '0;
         retries       <= '0;
-        short_wait    <= 1'b0;
+        wait_end      <= 10'(LOCK_WAIT_CYCLES - 1);
         stepped_up    <= 1'b0;
         stepped_down  <= 1'b0;
         run           <= 1'b0;
@@ -300,9 +301,9 @@ module sorqclk_sequencer #(
           end
 
           // DUTY TRIM
-          // The trim runs with hold released and the lock detector cleared, so
-          // it is also the first lock wait. The monitor is not judged until
-          // DETECT.
+          // The trim runs with hold released and the lock detector cleared, as
+          // the first part of the first lock wait. The monitor is not judged
+          // until DETECT.
           TRIM: begin
             if (timer == 10'd0) begin
               trim_write   <= 1'b1;
@@ -324,7 +325,8 @@ module sorqclk_sequencer #(
                   straight_i <= result_i;
                   straight_q <= result_q;
                 end else begin
-                  state        <= DETECT;
+                  state        <= LOCK_WAIT;
+                  wait_end     <= 10'(LOCK_WAIT_CYCLES - TRIM_CYCLES - 1);
                   run          <= 1'b0;
                   det_swap     <= 1'b0;
                   trim_write   <= 1'b1;
@@ -338,7 +340,7 @@ module sorqclk_sequencer #(
           end
 
           LOCK_WAIT: begin
-            if (timer == 10'(short_wait ? RETRY_WAIT_CYCLES - 1 : LOCK_WAIT_CYCLES - 1)) begin
+            if (timer == wait_end) begin
               state <= DETECT;
               timer <= '0;
             end
@@ -356,7 +358,8 @@ module sorqclk_sequencer #(
               end else begin
                 state      <= LOCK_WAIT;
                 retries    <= state == DETECT ? retries + 1'b1 : 4'd0;
-                short_wait <= state == DETECT && !vctrl_high && !vctrl_low;
+                wait_end   <= state == DETECT && !vctrl_high && !vctrl_low ?
+                              10'(RETRY_WAIT_CYCLES - 1) : 10'(LOCK_WAIT_CYCLES - 1);
                 if (step_up) begin
                   band_write <= 1'b1;
                   band_value <= band + 3'd1;
