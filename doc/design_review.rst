@@ -200,9 +200,8 @@ Review of the corners and crossings
 
 The loop rows held at every corner but at their edges, and the crossings of the corners with the ends
 of the supply and temperature ranges pushed one past its limit. The findings below cover the loop's
-spread, the whole-loop run and the jitter budget. The rest of that review (the spur bench's offset,
-the trim through a relock, the cold-start budget and the CI time) is taken up with the sequencer and
-the benches.
+spread, the whole-loop run and the jitter budget, the spur bench's offset, the trim through a relock,
+the cold-start budget and two documents. The CI time (R24) is taken up with the bench costs.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +244,40 @@ the benches.
        had weighted slow noise by the duty instead of its square.
      - ``model`` jitter by source, enable-to-valid times of pump and tail and the release kick
        (``hold_release`` inside ``model``); the settling run after release (``loop``)
+   * - R19
+     - The spur bench set fb's offset from the pump's DC up/down mismatch, but switching sets the net
+       charge (dn rises 14 ps and falls 16 ps ahead of up), so about 7 fC left vctrl every cycle and
+       its relaxation through R read as a 240 MHz tone 15 to 20 dB above the whole transistor loop's.
+     - a row's figure from a bench that does not balance
+     - fb is placed where the pump's own charge over a period is zero, found by a false-position
+       search on short runs with an ammeter in the pump's output; the offset is printed as the static
+       phase error, and the jitter estimate's PFD on-time is read at it.
+     - ``model`` prints ``static_phase_error_ps``, the residual ramp and the spur from the balanced
+       run; ``tests/test_spur.py`` (known answer, no sign change, no convergence)
+   * - R20
+     - Locked with the trim done, a second wide pulse during detection cleared ``trim_done``, and
+       after the relock the trim stepped TRIM_I and TRIM_Q through 8 to 24 while ``locked`` was high.
+     - the serializer's clocks move while locked
+     - The trim runs once after the search, as the first part of the first lock wait, and every
+       relock goes through the lock wait, never the trim; ``locked`` is high only in LOCKED.
+     - ``logic``: a watch over every case that no trim code changes while ``locked`` is high; trim
+       kept after a failed detection and after a band step
+   * - R23
+     - The datasheet gave 0.230 as lock_count's limit, and ``sorqclk.egg-info/`` was committed
+       without its generator.
+     - documents
+     - The row gives exactly 32; the egg-info folder is ignored and no longer committed.
+     - reading
+   * - R25
+     - The cold start took 842 clk cycles (7.02 us) when the search needed a fourth window and 8.02 us
+       with a failed detection, and the 0.8 us bias wait was shorter than the clamp's settling.
+     - misses cold_start with four windows and a retry
+     - The clamp charges Cz through a switch across R and the pump's gate-filter bypasses conduct at
+       every corner, so the slowest enable-to-valid time is 1.05 us (the clamp at ss, 1.14 V,
+       -40 C); the bias wait is 1.2 times that, each search window settles for 4 cycles, and a
+       retry after a wide pulse waits 60 cycles.
+     - ``logic``: cold starts at every recorded corner and crossing with four windows (7.13 us) and
+       with four windows and a retry (7.91 us); the budget in the datasheet's start-up section
 
 Open points of the first cut
 ----------------------------
