@@ -505,3 +505,43 @@ Hold bypasses at ss and -40 C
   slow). A switch on hold now shorts the resistor. At 4 um it was still weak with vctrl near 0.65 V
   (0.95 us); at 8 um the clamp settles in 0.77 us at slow and 1.05 us at ss, 1.14 V and -40 C, where
   the switch's gate drive is least.
+
+Failures of the repairs
+-----------------------
+
+These came with the balanced spur bench, the trim kept through a relock and the cold-start budget.
+Figures name their bench and corner.
+
+Spur bench
+~~~~~~~~~~
+
+- The first search for the balancing offset read the charge on vctrl over periods 2 to 5 of a short
+  run. Its answer left 5.1 uV a period at tt and 6.6 uV at slow in the long run. The vctrl
+  monitor's isolation (200 kOhm and 0.25 pF) settles to its own kickback for about 60 ns after the
+  operating point and draws a smooth current that hides the pump's charge a period. A 0 V source in
+  the pump's output now counts the pump's own charge, and the search reads that.
+- Letting the monitor's clock run 300 ns before the reference starts would also have settled it, but
+  cost 363 CPU seconds a corner, so it was not used.
+- The first search run's read window ended a few femtoseconds past its data, because the stop time
+  was printed with too few digits. The window is now taken from the run's last time point.
+
+Sequencer
+~~~~~~~~~
+
+- In ``counts_253_257_band_step`` band 4 is too flat and drags vctrl to 0.23 V, so the sequencer
+  steps to band 3. Band 3's acquisition towards its lock point at 0.791 V overshot to 0.82 V and was
+  still above the monitor's 0.800 V threshold after the 1 us lock wait, so the sequencer stepped
+  back to band 4, and the two steps repeated until ``lock_failed``. The loop model was right and the
+  sequencer's decision wrong. A band step now never returns to the band just left before lock is
+  declared, and a flag against the last step is retried in the same band. With that rule taken out
+  the case fails again.
+- The trim's codes were first meant to be checked against ``locked`` with the trim after
+  detection, as before, but a trim after detection with ``locked`` low does not fit the 8 us cold
+  start with four windows and a retry. The trim now runs as the first part of the first lock wait.
+- Trim decisions of 12 cycles broke the known answer of the iq bench's tests, which read
+  ``TRIM_SETTLE_CYCLES``. The decisions keep 6 cycles, and a 20-cycle lock wait follows the trim.
+- 152 bias cycles gave only 151 with ``en`` high, a margin of 1.197 on the clamp at ss, 1.14 V and
+  -40 C, so the bias wait is 153 cycles.
+- The budget case first counted the step from detection to LOCKED as a failed detection. It now
+  counts only entries to LOCK_WAIT or FAILED. A wide pulse injected at detection cycle 31 arrived
+  after lock, so it is injected at cycle 30, the last one.
