@@ -108,7 +108,7 @@ unaligned one, completes with ``pslverr`` high, reads zero and writes nothing. U
      - 1:0 icp
      - rw
      - 1
-     - pump code, 193.75 / 200 / 206.25 / 212.5 uA
+     - pump code, 222 / 230 / 235 / 243 uA at tt
    * - 0x08
      - BAND
      - 2:0 band
