@@ -480,8 +480,11 @@ reference. The transitions then stay put (``varactor_cv``: the low section's at 
   6.9 GHz (band 0 with wcs passives) to 8.5 GHz (band 7 with bcs), and the swing, which changes
   the gain's spread over the window by a factor of two between corners. Band reach at slow fell to
   71.5 %.
-- The next attempt levels the swing over temperature or gives the varactor a band-dependent share,
-  so the frequency's cube drops out.
+- The next attempt takes the frequency's share out in the pump instead: the sequencer sets Icp from
+  the band, in inverse proportion to the band's Kvco at mid-rail. On the parameters recorded from
+  b6d1c10, with 1.12 times the present current at the middle band, the model gives 2.63 to 6.90 MHz
+  and at least 60.0 degrees at tt, slow, fast and both crossings kept as rows (a study on the model,
+  not built), which meets the specification's rows there but not yet the design targets.
 
 Hold bypasses at ss and -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
