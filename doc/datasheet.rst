@@ -14,7 +14,7 @@ model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 
 Performance
 -----------
 
-Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone of 076a04e,
+Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone of d05de0e,
 at the corner named in its column.
 
 .. list-table::
@@ -28,7 +28,7 @@ at the corner named in its column.
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 1.51 ppm
+     - 3.14 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop
@@ -40,15 +40,15 @@ at the corner named in its column.
      - schematic with div_iq extracted, whole loop
    * - frequency error of the settling run (``loop``)
      - at most 10 ppm
-     - 0.53 ppm
-     - 2.95 ppm
-     - 0.10 ppm
+     - 0.27 ppm
+     - 1.47 ppm
+     - 0.14 ppm
      - schematic with the phase model
    * - static phase error of the settling run (``loop``)
      - 
-     - 1.3 ps
-     - 8.3 ps
-     - 4.5 ps
+     - 1.0 ps
+     - 7.8 ps
+     - 4.2 ps
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
      - exactly 32
@@ -58,15 +58,15 @@ at the corner named in its column.
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 29.5 fC
-     - 31.1 fC
-     - 18.7 fC
+     - 19.9 fC
+     - 31.5 fC
+     - 18.6 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 5.7 %
-     - 19.4 %
-     - 8.6 %
+     - 6.2 %
+     - 19.1 %
+     - 7.8 %
      - model and schematic
    * - range over 0.35 to 0.80 V (``model``)
      - covers 7.53 to 7.83 GHz
@@ -88,9 +88,9 @@ at the corner named in its column.
      - model
    * - least phase margin (``model``)
      - at least 55 degrees
-     - 61.0
-     - 60.4
-     - 61.4
+     - 60.9
+     - 60.3
+     - 61.3
      - model
    * - integrated jitter, 10 kHz to 100 MHz at I/Q (``model``)
      - at most 1.5 ps (stretch 1.2)
@@ -100,27 +100,29 @@ at the corner named in its column.
      - model, estimate
    * - reference spur at 240 MHz (``model``)
      - at most -45 dBc
-     - -48.6 dBc
-     - -46.1 dBc
-     - -48.9 dBc
+     - -69.1 dBc
+     - -61.5 dBc
+     - -70.3 dBc
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
-     - -70.9 dBc
-     - -69.6 dBc
-     - -65.1 dBc
+     - -70.5 dBc
+     - -69.1 dBc
+     - -64.8 dBc
      - schematic with the VCO gain
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
-     - 5.82 us
-     - 5.82 us
-     - 5.82 us
+     - 6.00 us
+     - 6.00 us
+     - 6.00 us
      - model and RTL
 
 The least bandwidth falls at pump code 0 in band 0 (0.80 V at slow, 0.35 V at tt and fast), and the
 least phase margin at code 3 in band 7 at tt and slow and at code 0 in band 0 at fast. Every corner
 meets the loop's design targets (2.75 to 6.75 MHz, at least 60 degrees), which the model bench prints
-beside the rows. The settling run's model agreement at slow (19.4 %) is close to its limit.
+beside the rows. The settling run's model agreement at slow (19.1 %) is close to its limit. The spur
+bench places fb where the pump's charge over a period is zero, 43.3 / 65.8 / 34.0 ps late at tt / slow
+/ fast, the PFD and pump's static phase error.
 
 .. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, make model-record on b6d1c10, schematic)
    :header-rows: 1
@@ -173,10 +175,10 @@ Each block's shortest bench and the model bench were run outside CI at the cross
 and temperature ranges allow (``make crossings``, schematics with the extracted div_iq): ss at 1.14 V
 and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and the passives against the transistors at
 the slow and fast corners' supply and temperature (ss with bcs passives, ff with wcs passives). The
-model, PFD and pump benches ran on the circuits of 076a04e and the others on those of 72c3a60, whose
-blocks did not change. ``doc/crossings.md`` holds every figure with its criterion. The loop at
-ss_cold and ff_hot_low is also judged in CI by project rows, and those columns come from the CI run
-of 076a04e. The model bench gives these rows there:
+model and pump benches ran on the circuits of b6d1c10, the PFD bench on those of 076a04e and the
+others on those of 72c3a60, whose blocks did not change since. ``doc/crossings.md`` holds every
+figure with its criterion. The loop at ss_cold and ff_hot_low is also judged in CI by project rows,
+where the CI run of d05de0e gave the same loop figures. The model bench gives these rows there:
 
 .. list-table::
    :header-rows: 1
@@ -219,29 +221,26 @@ of 076a04e. The model bench gives these rows there:
      - 0.23 ps
    * - reference spur
      - at most -45 dBc
-     - -48.8 dBc
-     - -49.5 dBc
-     - -43.7 dBc (missed)
-     - -54.0 dBc
+     - -60.0 dBc
+     - -65.7 dBc
+     - -57.9 dBc
+     - -73.3 dBc
    * - cold start
      - at most 8 us
-     - 5.82 us
-     - 5.82 us
+     - 6.00 us
+     - 6.00 us
      - not run (div_iq)
-     - 5.82 us
+     - 6.00 us
 
-The jitter with ss and bcs passives and with ff and wcs passives comes from runs whose VCO kicks were
-still spaced from the lock frequency (``doc/jitter.rst``). The spur bench offsets fb by the pump's DC
-mismatch, which overstates the spur. These stand open in ``signoff/pending`` with their figures:
+The model bench's figures at the crossings come from its runs on b6d1c10 with the balanced spur
+bench (``make crossings``). These stand open in ``signoff/pending`` with their figures:
 
 - the least bandwidth at ss_cold, where the MOS varactors' C-V transition moves with their threshold
   and Kvco falls at one end of the compliance range, and the design targets at three crossings;
 - the VCO's span with wcs passives, which ends 11 MHz short of 7.83 GHz, and its least band reach at
   ss_cold (66 % of a step against 75 % planned);
 - div_iq at 125 C with bcs passives, where its latches no longer divide the VCO's lower bands with
-  0.36 V at their port (at ss with bcs passives not at 7.68 GHz, so the cold start cannot run);
-- the reference spur with ss devices and bcs passives;
-- the pump's PMOS gate-filter bypass at ss_cold.
+  0.36 V at their port (at ss with bcs passives not at 7.68 GHz, so the cold start cannot run).
 
 Jitter by source
 ----------------
@@ -250,7 +249,7 @@ The jitter is estimated from ``.noise`` of every block at the bias points of its
 impulse sensitivity function from 20 charge kicks in one transient, shaped by the model's loop
 transfer functions (``doc/jitter.rst``). ngspice has no periodic noise analysis and its devices are
 silent in transient, so no figure here comes from a noisy transient. The reference is taken as
-noiseless. The figures are from the model bench in the CI run of 076a04e.
+noiseless. The figures are from the model bench in the CI run of d05de0e.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +260,8 @@ noiseless. The figures are from the model bench in the CI run of 076a04e.
      - fast
    * - charge pump, gated by the PFD
      - 0.219
-     - 0.315
-     - 0.160
+     - 0.314
+     - 0.159
    * - filter resistor
      - 0.076
      - 0.102
@@ -281,7 +280,7 @@ noiseless. The figures are from the model bench in the CI run of 076a04e.
      - 0.006
    * - total
      - 0.265
-     - 0.378
+     - 0.377
      - 0.283
 
 .. image:: img/phase_noise_tt.png
@@ -450,23 +449,23 @@ bound of one period of the clock that captures it. ``doc/logic.rst`` gives the c
      - fast
    * - worst setup slack
      - at least 0 ns
-     - 0.608 ns
-     - 1.747 ns
+     - 0.652 ns
+     - 1.770 ns
    * - worst hold slack
      - at least 0 ns
-     - 0.317 ns
-     - 0.105 ns
+     - 0.289 ns
+     - 0.087 ns
    * - detailed-routing violations
      - 0
      - 0
      -
    * - standard cells, filler cells left out
      -
-     - 1448
+     - 1365
      -
    * - cell area, block
      -
-     - 21138 um², 260 by 260 um
+     - 20661 um², 260 by 260 um
      -
 
 .. image:: img/layout_logic.png

@@ -17,59 +17,61 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit 076a04e (CI below), and the crossings' figures from `make crossings`.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit d05de0e (CI below), and the crossings' figures from `make crossings`.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 1.51 ppm (tt) | `whole`, whole loop on transistors from 10.5 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 3.14 ppm (tt) | `whole`, whole loop on transistors from 10.5 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
 | power: supply power in lock | at most 50 mW | 24.5 mW (tt) | `whole` | schematic, extracted div_iq |
-| lock_settling: frequency error of the settling run | at most 10 ppm | 2.95 ppm (slow; tt 0.53, fast 0.10 ppm) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
+| lock_settling: frequency error of the settling run | at most 10 ppm | 1.47 ppm (slow; tt 0.27, fast 0.14 ppm) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
 | lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early | schematic, extracted div_iq |
-| lock_correction: net filter charge over ten cycles | at least 5 fC | 18.7 fC (fast; tt 29.5, slow 31.1 fC) | `loop`, ten-cycle runs | schematic, extracted div_iq |
-| model_agreement: model against the settling run | at most 20 % | 19.4 % (slow, at its edge; tt 5.7, fast 8.6 %) | `loop` | model and schematic |
+| lock_correction: net filter charge over ten cycles | at least 5 fC | 18.6 fC (fast; tt 19.9, slow 31.5 fC) | `loop`, ten-cycle runs | schematic, extracted div_iq |
+| model_agreement: model against the settling run | at most 20 % | 19.1 % (slow, at its edge; tt 6.2, fast 7.8 %) | `loop` | model and schematic |
 | range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.383 to 8.039 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
 | band_overlap: least overlap of adjacent bands | at least 20 % | 96.9 % (slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
-| bandwidth_low, bandwidth_high: open-loop unity-gain frequency over every band, code and compliance point | 2.5 to 7.5 MHz | 2.87 MHz (fast, band 0, code 0, 0.35 V) to 5.95 MHz (tt, band 7, code 3, 0.65 V) | `model` | model |
-| phase_margin | at least 55 degrees | 60.4 degrees (slow, band 7, code 3, 0.60 V) | `model` | model |
-| bandwidth_low_ss_cold, bandwidth_high_ss_cold, phase_margin_ss_cold (project rows): the loop at ss, 1.14 V, -40 C | 2.5 to 7.5 MHz, at least 55 degrees | missed: 2.15 MHz (band 0, code 0, 0.80 V, pending); 4.78 MHz, 62.7 degrees | `model` at slow, -40 C | model |
-| bandwidth_low_ff_hot_low, bandwidth_high_ff_hot_low, phase_margin_ff_hot_low (project rows): the loop at ff, 1.14 V, 125 C | 2.5 to 7.5 MHz, at least 55 degrees | 2.95 to 6.90 MHz, 60.1 degrees | `model` at fast, 125 C, 1.14 V | model |
+| bandwidth_low, bandwidth_high: open-loop unity-gain frequency over every band, code and compliance point | 2.5 to 7.5 MHz | 2.87 MHz (fast, band 0, code 0, 0.35 V) to 5.95 MHz (tt, band 7, code 3) | `model` | model |
+| phase_margin | at least 55 degrees | 60.3 degrees (slow) | `model` | model |
+| bandwidth_low_ss_cold, bandwidth_high_ss_cold, phase_margin_ss_cold (project rows): the loop at ss, 1.14 V, -40 C | 2.5 to 7.5 MHz, at least 55 degrees | missed: 2.15 MHz (band 0, code 0, 0.80 V, pending); 4.78 MHz, 62.6 degrees | `model` at slow, -40 C | model |
+| bandwidth_low_ff_hot_low, bandwidth_high_ff_hot_low, phase_margin_ff_hot_low (project rows): the loop at ff, 1.14 V, 125 C | 2.5 to 7.5 MHz, at least 55 degrees | 2.95 to 6.90 MHz, 60.0 degrees | `model` at fast, 125 C, 1.14 V | model |
 | jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.38 ps (slow), stretch met | `model`, estimate | model |
-| reference_spur | at most -45 dBc | -46.1 dBc (slow; fb offset by the pump's DC mismatch, pending `spur_balanced_target`) | `model`, PFD and pump transient in lock | schematic with the VCO gain |
-| cold_start: reset release to lock | at most 8 us | 5.82 us (every corner) | `model`, sequencer RTL in Icarus around the model | model and RTL |
+| reference_spur | at most -45 dBc | -61.5 dBc (slow; tt -69.1, fast -64.8 dBc) | `model`, PFD and pump transient in lock with fb at the offset where the pump's charge over a period is zero (static phase error 43.3 / 65.8 / 34.0 ps at tt / slow / fast) | schematic with the VCO gain |
+| cold_start: reset release to lock | at most 8 us | 6.00 us (every corner; 7.13 us with four search windows and 7.91 us with four and a retry, `logic`) | `model`, sequencer RTL in Icarus around the model | model and RTL |
 | iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | missed: 3.07 ps (slow sample 17); 2.24 ps at tt, 2.67 ps at fast (pending, three attempts in `doc/iq.rst`) | `iq`, short transistor runs under mismatch | extracted div_iq |
 | duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.67 % (slow sample 14) to 50.49 % (slow sample 13), stretch met; tt 49.68 to 50.26 %, fast 49.77 to 50.19 % | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
 | iq_spacing_drawn: I-to-Q spacing at 7.53 and 7.83 GHz, no mismatch | at most 3 ps | 0.94 ps (fast) | `divider` in `signoff/div_iq.toml` | extracted div_iq |
-| logic_bench: failed cases | 0 | missed: 2 of 193 (bias_wait_slow and counts_253_257_band_step on the centred loop's parameters, pending) | `logic`, cocotb on Icarus around the model | RTL |
+| logic_bench: failed cases | 0 | missed: 1 of 209 (mode_change, a tie of two band counts after a return to automatic mode, pending) | `logic`, cocotb on Icarus around the model | RTL |
 | reset_test: unknown outputs after reset | 0 | 0 | `reset`, Icarus | RTL |
-| setup_slack, hold_slack, routing: the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.608 ns (slow), 0.105 ns (fast), 0 violations | `flow`, stock OpenROAD flow | routed logic |
+| setup_slack, hold_slack, routing: the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.652 ns, 0.087 ns, 0 violations | `flow`, stock OpenROAD flow | routed logic |
 | monitor_low_ss_cold (project row): vctrl monitor's low threshold at ss, 1.14 V, -40 C | 0.301 to 0.369 of vdd | 0.319 | `monitor_threshold` at slow and -40 C | schematic |
 
 The loop was centred in its window: Cz is 22.8 pF (19 pF before), the drawn Cp 0.36 pF (0.85 pF on vctrl as fitted, 1.10 pF before) and the pump codes 1.15 times larger (222 to 243 uA at tt). The model bench prints the loop's design targets beside the rows, over every band, pump code and compliance point from 0.35 to 0.80 V in 50 mV steps. They are met at every corner and missed at three crossings, which the varactors' threshold sets (pending `loop_targets_crossings` and the row at ss and -40 C):
 
-| Loop (`model`, CI run of 076a04e, crossings from `make crossings`) | Least bandwidth | Greatest bandwidth | Least phase margin |
+| Loop (`model`, CI run of d05de0e, crossings from `make crossings`) | Least bandwidth | Greatest bandwidth | Least phase margin |
 |---|---|---|---|
 | design target | at least 2.75 MHz | at most 6.75 MHz | at least 60 degrees |
-| tt | 3.15 MHz | 5.95 MHz | 61.0 degrees |
-| slow | 2.88 MHz | 5.92 MHz | 60.4 degrees |
-| fast | 2.87 MHz | 5.93 MHz | 61.4 degrees |
-| ss, 1.14 V, -40 C | 2.15 MHz (missed) | 4.78 MHz | 62.7 degrees |
-| ff, 1.14 V, 125 C | 2.95 MHz | 6.90 MHz (missed) | 60.1 degrees |
-| ss with bcs passives | 3.31 MHz | 6.45 MHz | 60.4 degrees |
-| ff with wcs passives | 2.50 MHz (missed) | 5.37 MHz | 62.0 degrees |
+| tt | 3.15 MHz | 5.95 MHz | 60.9 degrees |
+| slow | 2.88 MHz | 5.92 MHz | 60.3 degrees |
+| fast | 2.87 MHz | 5.93 MHz | 61.3 degrees |
+| ss, 1.14 V, -40 C | 2.15 MHz (missed) | 4.78 MHz | 62.6 degrees |
+| ff, 1.14 V, 125 C | 2.95 MHz | 6.90 MHz (missed) | 60.0 degrees |
+| ss with bcs passives | 3.31 MHz | 6.45 MHz | 60.3 degrees |
+| ff with wcs passives | 2.50 MHz (missed) | 5.36 MHz | 61.9 degrees |
 
-Under hold the PFD is now kept in reset, so the pump's currents flow into its dummy node and its mirrors stay biased, and the mirrors' gates sit behind a 10.6 kHz filter that hold bypasses. The VCO tail's filter pole is near 1 MHz. The jitter by source (fs rms, `model`, CI run of 076a04e) is below. The estimate now folds the pump's noise through the PFD's on-time window, where it had weighted its slow part by the duty rather than its square, and spaces the VCO's kicks round the whole cycle (doc/jitter.rst).
+Under hold the PFD is now kept in reset, so the pump's currents flow into its dummy node and its mirrors stay biased, and the mirrors' gates sit behind a 10.6 kHz filter that hold bypasses. The VCO tail's filter pole is near 1 MHz. The jitter by source (fs rms, `model`, CI run of d05de0e) is below. The estimate now folds the pump's noise through the PFD's on-time window, where it had weighted its slow part by the duty rather than its square, and spaces the VCO's kicks round the whole cycle (doc/jitter.rst).
 
 | Corner | Pump | Filter R | VCO | Divider chain | Buffers | Total |
 |---|---|---|---|---|---|---|
 | tt | 219 | 76 | 104 | 75 | 12 | 265 |
-| slow | 315 | 102 | 54 | 172 | 32 | 378 |
-| fast | 160 | 59 | 221 | 46 | 6 | 283 |
+| slow | 314 | 102 | 54 | 172 | 32 | 377 |
+| fast | 159 | 59 | 221 | 46 | 6 | 283 |
 | ss, 1.14 V, -40 C | 250 | 66 | 45 | 87 | 16 | 277 |
-| ff, 1.14 V, 125 C | 215 | 84 | 135 | 123 | 31 | 295 |
+| ff, 1.14 V, 125 C | 214 | 84 | 135 | 123 | 31 | 295 |
 
-The whole-loop run now takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.890 V differential peak where the VCO bench gives 0.907 V at the same band and vctrl (2.0 % under; 0.574 V with xmu 0.3 before). It starts from a preset made by the `whole_settle` bench, the run of `make whole-preset`, at the same options after the last circuit change of the loop (180 cycles, 5.93 ppm, vctrl 0.5479 V, 4756 CPU seconds). The run printed a start error of 10.5 ps from the preset's locked phase, settled 75 cycles (two time constants of the slowest closed-loop pole, 1.0 MHz at the plan's constants) and measured 1.51 ppm over the last 64 in 3556 CPU seconds.
+The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.890 V differential peak where the VCO bench gives 0.907 V at the same band and vctrl (2.0 % under). It starts from a preset made by the `whole_settle` bench, the run of `make whole-preset` on 74c96dc, after the last circuit change of the loop (180 cycles from the preset before it, 1.03 ppm, vctrl 0.5482 V, 4796 CPU seconds). In the CI run of d05de0e it started 10.5 ps from the preset's locked phase, settled 75 cycles and measured 3.14 ppm over the last 64 in 3710 CPU seconds.
 
-Against the CI run of 72c3a60, the loop's centring moved the bandwidth from 2.50 to 5.02 MHz to 2.87 to 5.95 MHz and the least phase margin from 55.0 to 60.4 degrees, and the estimated jitter at the worst corner from 0.75 to 0.38 ps. The smaller Cp and larger Icp raised the reference spur at slow from -50.4 to -46.1 dBc, and the settling run's model agreement at slow went from 13.3 to 19.4 %, close to its 20 % (pending `model_agreement_slow`). Two of the logic bench's cases now fail on the centred loop's recorded parameters: the hold clamp charges the larger Cz too slowly for the first band count at slow, and a case whose lock point sits 9 mV under the monitor's high threshold never locks (pending `sorqclk:spec:logic_bench`, so the fb-toggle fault has nothing to catch). The pump's enable-to-valid times (929 ns at slow) and the tail's (851 ns) now run past the sequencer's 0.8 us bias wait, and at ss and -40 C the pump's PMOS gate-filter bypass does not conduct, so the up current is half the down current at release (pending `bias_wait_cover` and `pump_bypass_cold`).
+Under hold the PFD is kept in reset, the pump's gate filters are bypassed and a switch shorts the loop filter's resistor, so the pump, the clamp and Cz settle together with the bias block. At ss, 1.14 V and -40 C the PMOS bypass had barely conducted and the up current was half the down current at release; its switch now has its well on the gate line, with an NMOS beside it. The slowest enable-to-valid time is the clamp's 1.05 us at that crossing (1.68 us at slow before the switch), and the sequencer's bias wait is 1.2 times that, 153 clk cycles (`model` and the datasheet's start-up tables).
+
+The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, and prints that offset as the PFD and pump's static phase error. The spur from the balanced run is -61.5 dBc at worst, where the old bench's offset from the pump's DC mismatch gave -46.1 dBc, and it is -57.9 to -73.3 dBc at the four crossings (`make crossings`). The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A band step never returns to the band just left before lock, each search window settles 4 cycles, and a retry after a wide pulse waits 60 cycles. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry (`logic`). One logic case misses: after a return to automatic mode the search reads a tie of two band counts and keeps the other band (pending `sorqclk:spec:logic_bench`), so the fb-toggle fault has nothing to catch.
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -81,21 +83,21 @@ The datasheet (`doc/datasheet.rst`) gives every figure at each corner, the regis
 
 ## Logic
 
-The sequencer, the APB registers and the fb counter (`rtl/`, 1448 cells once routed) go through the kit's stock OpenROAD flow by one script, `flow/run.sh`, with `flow/config.mk` and `flow/constraints.sdc`. The flow repairs at the slow and fast Liberty corners with a 5 % derate on cells and nets, and `flow/timing.tcl` then times the routed block at each corner on its own with the flow's extracted wiring. `clk` is constrained at 120 MHz and `fb` at 240 MHz, asynchronous to each other. The synchronisers and the counter, which is read only once stopped, are the only crossings, and each keeps a bound of one period of the clock that captures it. The APB and control ports leave a third of the period outside the block, counted from the mean clock arrival at its registers. Bench `flow` prints the worst slack of the two corners and the router's violations, and fails on a flow error, a missing figure, a warning of the timer or an unconstrained endpoint other than the clock output `mon_clk`.
+The sequencer, the APB registers and the fb counter (`rtl/`, 1365 cells once routed) go through the kit's stock OpenROAD flow by one script, `flow/run.sh`, with `flow/config.mk` and `flow/constraints.sdc`. The flow repairs at the slow and fast Liberty corners with a 5 % derate on cells and nets, and `flow/timing.tcl` then times the routed block at each corner on its own with the flow's extracted wiring. `clk` is constrained at 120 MHz and `fb` at 240 MHz, asynchronous to each other. The synchronisers and the counter, which is read only once stopped, are the only crossings, and each keeps a bound of one period of the clock that captures it. The APB and control ports leave a third of the period outside the block, counted from the mean clock arrival at its registers. Bench `flow` prints the worst slack of the two corners and the router's violations, and fails on a flow error, a missing figure, a warning of the timer or an unconstrained endpoint other than the clock output `mon_clk`.
 
-| Figure (`flow`, CI run of 72c3a60) | slow | fast |
+| Figure (`flow`, CI run of d05de0e) | slow | fast |
 |---|---|---|
-| worst setup slack | 0.608 ns | 1.747 ns |
-| worst hold slack | 0.317 ns | 0.105 ns |
+| worst setup slack | 0.652 ns | 1.770 ns |
+| worst hold slack | 0.289 ns | 0.087 ns |
 | detailed-routing violations | 0 | |
-| standard cells (filler cells left out), cell area | 1448, 21138 um² | |
+| standard cells (filler cells left out), cell area | 1365, 20661 um² | |
 | block | 260 by 260 um, about 45 % of the core in cells | |
 
 ![logic layout](doc/img/layout_logic.png)
 
 ## Crossing corners
 
-Each block's shortest bench and the model bench were run outside CI at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings`, schematics with the extracted div_iq). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. The benches of the blocks that this step changed (the model bench, `pfd_pulse` and `pump_compliance`) were run again on the circuits of 076a04e, and the others stand from the runs on 72c3a60, whose blocks did not change. 53 of the 60 runs pass. The loop at ss and -40 C and at ff, 1.14 V and 125 C is now judged in CI by project rows on the model bench. These misses stand in `signoff/pending` with their figures: the least bandwidth at ss and -40 C (2.15 MHz), where the MOS varactors' transition moves with their threshold; the VCO's span with wcs passives, 11 MHz short of 7.83 GHz, and its band reach at ss and -40 C; div_iq at 125 C with bcs passives, which no longer divides the VCO's lower bands with 0.36 V at its port, so the model bench's cold start cannot run there; and the reference spur with ss devices and bcs passives (-43.7 dBc with the bench's DC-mismatch offset). The pump's up/down mismatch at ff, 1.14 V and 125 C is now 3.3 %, and the least bandwidth with wcs passives 2.50 MHz.
+Each block's shortest bench and the model bench were run outside CI at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings`, schematics with the extracted div_iq). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. The model bench and `pump_compliance` were run again on the circuits of b6d1c10 with the balanced spur bench, `pfd_pulse` stands from 076a04e and the others from 72c3a60, whose blocks did not change since. 53 of the 60 runs pass. The loop at ss and -40 C and at ff, 1.14 V and 125 C is now judged in CI by project rows on the model bench. These misses stand in `signoff/pending` with their figures: the least bandwidth at ss and -40 C (2.15 MHz), where the MOS varactors' transition moves with their threshold; the VCO's span with wcs passives, 11 MHz short of 7.83 GHz, and its band reach at ss and -40 C; div_iq at 125 C with bcs passives, which no longer divides the VCO's lower bands with 0.36 V at its port, so the model bench's cold start cannot run there. The reference spur with ss devices and bcs passives is -57.9 dBc from the balanced bench (-43.7 dBc with the old offset). The pump's up/down mismatch at ff, 1.14 V and 125 C is 3.4 %, and the least bandwidth with wcs passives 2.50 MHz.
 
 ## Layout of div_iq
 
@@ -111,24 +113,23 @@ Each bench's CPU time at each corner, from the runs above (`cpu_s` as the bench 
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `whole` (whole loop on transistors, 140 cycles at xmu 0.49 and trtol 100) | 3556 s | | |
-| `loop` (fit, settling run of 384 cycles, two ten-cycle runs) | 2337 s | 2113 s | 2305 s |
-| `model` (block benches, `hold_release`, model, jitter, spur, cold start) | 1543 s | 1383 s | 1637 s |
-| `model` at the crossings kept as rows (ss 1.14 V -40 C under slow, ff 1.14 V 125 C under fast) | | 1472 s | 1473 s |
-| `iq` (20 samples; about 80 s a sample) | 1681 s | 1666 s | 1576 s |
-| `logic` (193 cases) | 213 s | | |
-| `reset` | 18 s | | |
-| `flow` (stock OpenROAD flow on one core, then timing at both corners) | 612 s | | |
-| `monitor_threshold` (row `monitor_low_ss_cold`, slow at -40 C) | | about 110 s | |
-| faults in CI (model bench under the band-bit fault at three corners, logic bench under the fb fault; div_iq's two beside them) | 1633 s wall | | |
-| CI on 8 cores, `bash .ci/run` on a clean clone of 076a04e with an empty HOME | 94 minutes wall (5620 s) | | |
-| `make crossings` (the model, PFD and pump benches at four crossings again, outside CI) | 89 CPU minutes in the model bench, under a minute in the others | | |
-| `make whole-preset` (180 cycles at the run's options, outside CI) | 4756 s | | |
+| `whole` (whole loop on transistors, 140 cycles at xmu 0.49 and trtol 100) | 3710 s | | |
+| `loop` (fit, settling run of 384 cycles, two ten-cycle runs) | 2576 s | 2416 s | 2639 s |
+| `model` (block benches, `hold_release`, `model_clamp`, model, jitter, balanced spur, cold start) | 1933 s | 1692 s | 2108 s |
+| `model` at the crossings kept as rows (ss 1.14 V -40 C under slow, ff 1.14 V 125 C under fast) | | 1365 s | 1394 s |
+| `iq` (20 samples; about 90 s a sample) | 1886 s | 1962 s | 1813 s |
+| `logic` (209 cases) | 253 s | | |
+| `reset` | 20 s | | |
+| `flow` (stock OpenROAD flow on one core, then timing at both corners) | 520 s | | |
+| faults in CI (model bench under the band-bit fault at three corners, logic bench under the fb fault; div_iq's two beside them) | 1746 s wall | | |
+| CI on 8 cores, `bash .ci/run` on a clean clone of d05de0e with an empty HOME | 103 minutes wall (6179 s) | | |
+| `make crossings` (the model and pump benches at four crossings again, outside CI) | 90 CPU minutes in the model bench, under a minute in the pump bench | | |
+| `make whole-preset` (180 cycles at the run's options, outside CI) | 4796 s | | |
 | `make iq-search` (closed search, two samples, outside CI) | 1246, 1210 s | 1216, 1092 s | 1129, 1179 s |
 
-The CPU times are those of the CI run of 076a04e, where every core is busy. The rows' runs added up to about 455 CPU minutes and the faults to about 80 more. The two crossing rows added two model runs (49 CPU minutes), and `hold_release` and the jitter estimate's second kick run where it is needed add one to five minutes to each model run. The whole-loop run at the tank's real swing costs 59 CPU minutes, against 73 minutes at xmu 0.3 on the slower machine of the CI run of 72c3a60, because trtol 100 holds nearly every step at its maximum.
+The CPU times are those of the CI run of d05de0e, where every core is busy. The rows' runs added up to about 440 CPU minutes, and the faults took 29 minutes of wall time on three to four cores. The balanced spur bench adds its search (four to six short runs, 110 to 160 CPU seconds) to each model run, and `hold_release` now releases at 2 us, about 40 seconds more.
 
-The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the rows (67 minutes, the whole run the longest) followed by the model bench of the circuit fault (27 minutes). `signoff/div_iq.toml` runs beside them in about two minutes. A machine with 2 cores would need far more than CI's 120 minutes.
+The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the rows (71 minutes, the whole run the longest) followed by the model bench of the circuit fault (29 minutes), 103 minutes in all, over the 100 minutes aimed at. `signoff/div_iq.toml` runs beside them in about two minutes. A machine with 2 cores would need far more than CI's 120 minutes; the bench costs are cut in the next step.
 
 ## Running
 
