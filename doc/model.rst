@@ -174,7 +174,7 @@ charge rather than vctrl's.
 Results
 -------
 
-The figures below come from the model bench at each corner in the CI run of 076a04e, with the pump
+The figures below come from the model bench at each corner in the CI run of d05de0e, with the pump
 codes of 222 to 243 uA at tt, Cz of 22.8 pF and div_iq extracted. The block figures are from the
 schematic with div_iq's extraction, and the loop figures from the model fitted to them.
 
@@ -207,19 +207,29 @@ schematic with div_iq's extraction, and the loop figures from the model fitted t
      - 5.931, 7, 3, 0.65 V
      - at most 7.5 (target 6.75)
    * - Least phase margin (degrees), band, code, vctrl
-     - 61.0, 7, 3, 0.65 V
-     - 60.4, 7, 3, 0.60 V
-     - 61.4, 0, 0, 0.35 V
+     - 60.9, 7, 3, 0.65 V
+     - 60.3, 7, 3, 0.60 V
+     - 61.3, 0, 0, 0.35 V
      - at least 55 (target 60)
+   * - Lock point, static phase error (fb late)
+     - band 4, 0.522 V, 43.3 ps
+     - band 5, 0.619 V, 65.8 ps
+     - band 2, 0.656 V, 34.0 ps
+     -
+   * - Balancing search runs, residual ramp over the read window (mV)
+     - 5, -0.0046
+     - 4, +0.0026
+     - 6, -0.0006
+     -
    * - Reference spur (dBc), 240 MHz tone
-     - -48.6
-     - -46.1
-     - -48.9
+     - -69.1
+     - -61.5
+     - -70.3
      - at most -45
    * - Spur from the 120 MHz monitor clock (dBc)
-     - -70.9
-     - -69.6
-     - -65.1
+     - -70.5
+     - -69.1
+     - -64.8
      -
    * - Jitter estimate (ps rms)
      - 0.27
@@ -227,9 +237,9 @@ schematic with div_iq's extraction, and the loop figures from the model fitted t
      - 0.28
      - at most 1.5
    * - Cold start (us)
-     - 5.82
-     - 5.82
-     - 5.82
+     - 6.00
+     - 6.00
+     - 6.00
      - at most 8
    * - Icp per code with the bias block (uA)
      - 222.1, 230.3, 235.2, 243.3
@@ -237,9 +247,9 @@ schematic with div_iq's extraction, and the loop figures from the model fitted t
      - 262.2, 272.1, 277.8, 287.7
      -
    * - R, Cz, Cp fitted on vctrl
-     - 8.50 kOhm, 23.0 pF, 0.857 pF
-     - 9.50 kOhm, 25.3 pF, 0.849 pF
-     - 7.57 kOhm, 20.7 pF, 0.835 pF
+     - 8.50 kOhm, 23.0 pF, 0.864 pF
+     - 9.50 kOhm, 25.3 pF, 0.855 pF
+     - 7.57 kOhm, 20.7 pF, 0.842 pF
      -
    * - Loop delay, PFD and divider (ps)
      - 216 + 720
@@ -252,9 +262,9 @@ schematic with div_iq's extraction, and the loop figures from the model fitted t
      - 75
      -
    * - Bench CPU (s)
-     - 1543
-     - 1383
-     - 1637
+     - 1933
+     - 1692
+     - 2108
      -
 
 Every loop row holds at every corner, and so do the design targets. The least bandwidth falls where
@@ -263,46 +273,10 @@ transition leaves it), and the greatest at band 7, code 3, near the middle. The 
 1.14 V and -40 C, a crossing kept as rows, gives 2.15 MHz there (pending), because the varactors'
 transition moves with their threshold.
 
-The spur rows in the table come from the bench before it balanced the pump's charge, when fb was
-offset by the pump's DC mismatch. The balanced bench was run on 7f7b49c at tt and slow
-(``signoff sim signoff/sorqclk.toml model --corner tt --at temp=27 --at vdd=1.2``, and the same with
-``--corner slow --at temp=125 --at vdd=1.14``), with these figures:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-   * - Lock point
-     - band 4, 0.522 V
-     - band 5, 0.619 V
-   * - Static phase error, fb late (ps)
-     - 43.31
-     - 66.59
-   * - Search runs and CPU (s)
-     - 5, 134
-     - 4, 107
-   * - Pump's charge over the read window, as a vctrl ramp (mV)
-     - -0.0046
-     - +0.0027
-   * - vctrl drift over the read window (mV)
-     - +0.088
-     - +0.113
-   * - 240 MHz ripple (uV) and spur (dBc)
-     - 280, -69.0
-     - 643, -61.2
-   * - 120 MHz ripple (uV) and spur (dBc)
-     - 119, -70.4
-     - 130, -69.0
-   * - Spur run CPU (s)
-     - 87
-     - 78
-
-Balanced, the 240 MHz tone is 20.4 dB lower at tt and 15.1 dB lower at slow than the table's
-figures, and the spur row has 16 dB of margin at the worse corner. At tt the 120 MHz tone of the
-monitor's clock is now within 1.4 dB of the reference tone. The fast corner and the crossings have
-not been run with the balanced bench.
+Balanced, the 240 MHz tone is 15 to 21 dB lower than the bench gave with fb offset by the pump's
+DC mismatch (-48.6 / -46.1 / -48.9 dBc at tt / slow / fast in the CI run of 076a04e), and the spur
+row has 16 dB of margin at the worst corner. At fast the 120 MHz tone of the monitor's clock is the
+larger one. The search cost 110 to 160 CPU seconds a corner (``cpu_spur_balance_s``).
 
 Limits of the model
 -------------------
