@@ -276,7 +276,7 @@ transition moves with their threshold.
 Balanced, the 240 MHz tone is 15 to 21 dB lower than the bench gave with fb offset by the pump's
 DC mismatch (-48.6 / -46.1 / -48.9 dBc at tt / slow / fast in the CI run of 076a04e), and the spur
 row has 16 dB of margin at the worst corner. At fast the 120 MHz tone of the monitor's clock is the
-larger one. The search cost 110 to 160 CPU seconds a corner (``cpu_spur_balance_s``).
+larger one. The search cost 97 to 216 CPU seconds a run in that CI run (``cpu_spur_balance_s``).
 
 Limits of the model
 -------------------

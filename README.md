@@ -127,7 +127,7 @@ Each bench's CPU time at each corner, from the runs above (`cpu_s` as the bench 
 | `make whole-preset` (180 cycles at the run's options, outside CI) | 4796 s | | |
 | `make iq-search` (closed search, two samples, outside CI) | 1246, 1210 s | 1216, 1092 s | 1129, 1179 s |
 
-The CPU times are those of the CI run of d05de0e, where every core is busy. The rows' runs added up to about 440 CPU minutes, and the faults took 29 minutes of wall time on three to four cores. The balanced spur bench adds its search (four to six short runs, 110 to 160 CPU seconds) to each model run, and `hold_release` now releases at 2 us, about 40 seconds more.
+The CPU times are those of the CI run of d05de0e, where every core is busy. The rows' runs added up to about 440 CPU minutes, and the faults took 29 minutes of wall time on three to four cores. The balanced spur bench adds its search (four to six short runs, 97 to 216 CPU seconds) to each model run, and `hold_release` now releases at 2 us, about 40 seconds more.
 
 The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the rows (71 minutes, the whole run the longest) followed by the model bench of the circuit fault (29 minutes), 103 minutes in all, over the 100 minutes aimed at. `signoff/div_iq.toml` runs beside them in about two minutes. A machine with 2 cores would need far more than CI's 120 minutes; the bench costs are cut in the next step.
 
