@@ -561,25 +561,32 @@ async def case_budget(dut, parameters, corner, retry):
 
 
 async def locked_and_trimmed(bench, case):
-    """Cold start to LOCKED; returns the trim codes, or None."""
+    """Cold start to LOCKED; returns the trim codes, the band and the detector clock count, or None."""
     if not case.check(await cold_start(bench, case) is not None, "never locked"):
         return None
     status = await bench.status()
     if not case.check(status["state"] == LOCKED and not status["trim_failed"], f"status {status}"):
         return None
-    return bench.trims()
+    return bench.trims(), int(bench.dut.band.value), bench.detector_clocks
+
+
+async def check_trim_kept(bench, case, codes, clocks):
+    """100 cycles after a relock: still LOCKED, the same trim codes and no new detector clock."""
+    await bench.cycles(100)
+    case.check(bench.state() == LOCKED, f"state {bench.state()} after the relock")
+    case.check(bench.trims() == codes, f"trim codes {bench.trims()} after the relock, {codes} before")
+    case.check(bench.detector_clocks == clocks, "duty detectors clocked again")
 
 
 async def case_trim_after_failed_detection(dut, parameters):
     """Locked and trimmed: a wide pulse, then a second one in lock detection. The relock keeps the trim."""
     case = Case("trim_kept_after_failed_detection")
     bench = Harness(dut, parameters)
-    codes = await locked_and_trimmed(bench, case)
-    if codes is None:
+    start = await locked_and_trimmed(bench, case)
+    if start is None:
         bench.stop()
         return case
-    band = int(dut.band.value)
-    clocks = bench.detector_clocks
+    codes, band, clocks = start
 
     bench.plant.wide = True
     lost = await bench.wait_for(lambda: bench.state() == LOCK_WAIT, 10)
@@ -591,10 +598,7 @@ async def case_trim_after_failed_detection(dut, parameters):
         case.check(failed is not None, "the wide pulse in lock detection was not seen")
         relocked = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
         if case.check(relocked is not None, "no lock after the failed detection"):
-            await bench.cycles(100)
-            case.check(bench.state() == LOCKED, f"state {bench.state()} after the relock")
-            case.check(bench.trims() == codes, f"trim codes {bench.trims()} after the relock, {codes} before")
-            case.check(bench.detector_clocks == clocks, "duty detectors clocked again")
+            await check_trim_kept(bench, case, codes, clocks)
             case.check(int(dut.band.value) == band, f"band {int(dut.band.value)}, {band} before")
     bench.stop()
     return case
@@ -604,12 +608,11 @@ async def case_trim_after_band_step(dut, parameters):
     """Locked and trimmed: a tank drift steps the band. The relock keeps the trim."""
     case = Case("trim_kept_after_band_step")
     bench = Harness(dut, parameters)
-    codes = await locked_and_trimmed(bench, case)
-    if codes is None:
+    start = await locked_and_trimmed(bench, case)
+    if start is None:
         bench.stop()
         return case
-    band = int(dut.band.value)
-    clocks = bench.detector_clocks
+    codes, band, clocks = start
 
     # Slower tank until vctrl passes the high threshold by 0.1 V
     loop = bench.plant.loop
@@ -621,11 +624,8 @@ async def case_trim_after_band_step(dut, parameters):
         await RisingEdge(dut.clk)
     relocked = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
     if case.check(relocked is not None, "no lock after the drift"):
-        await bench.cycles(100)
+        await check_trim_kept(bench, case, codes, clocks)
         case.check(int(dut.band.value) == band + 1, f"band {int(dut.band.value)}, {band} before")
-        case.check(bench.state() == LOCKED, f"state {bench.state()} after the relock")
-        case.check(bench.trims() == codes, f"trim codes {bench.trims()} after the relock, {codes} before")
-        case.check(bench.detector_clocks == clocks, "duty detectors clocked again")
     bench.stop()
     return case
 
