@@ -32,13 +32,18 @@ layout: $(VENV)/.stamp
 	bash layout/build.sh $(PY)
 
 # MAIN JOB: the whole loop on transistors at tt, then its results table
+# Its progress, simulated time against the run's end, is printed every 4 % of the run.
 whole: build
-	signoff sim signoff/sorqclk.toml whole --corner tt | tee build/whole_tt.txt
+	rm -rf build/signoff/sorqclk.sim.whole
+	bash scripts/follow_progress.sh build/signoff/sorqclk.sim.whole/spec/whole/tt/command.log \
+	  signoff sim signoff/sorqclk.toml whole --corner tt | tee build/whole_tt.txt
 	$(PY) -m sorqclk.report build/signoff/sorqclk.sim.whole/spec/whole/tt
 
 # PRESET OF THE WHOLE LOOP: a long settle of the same deck, made again whenever a block of the loop changes
 whole-preset: build
-	signoff sim signoff/sorqclk.toml whole_settle --corner tt | tee build/whole_settle_tt.txt
+	rm -rf build/signoff/sorqclk.sim.whole_settle
+	bash scripts/follow_progress.sh build/signoff/sorqclk.sim.whole_settle/spec/whole_settle/tt/command.log \
+	  signoff sim signoff/sorqclk.toml whole_settle --corner tt | tee build/whole_settle_tt.txt
 	cp build/signoff/sorqclk.sim.whole_settle/spec/whole_settle/tt/whole_preset.json benches/whole_preset.json
 
 # LOCK AT EVERY CORNER: settling runs, ten-cycle runs and the model's step responses

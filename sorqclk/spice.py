@@ -1,6 +1,8 @@
+import codecs
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +20,8 @@ SPICEINIT = "\n".join([
 ])
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# ngspice's batch mode writes the transient's time as it goes, each value ended by a carriage return.
+REFERENCE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)\s*\r")
 
 
 class SimulationError(RuntimeError):
@@ -62,10 +66,11 @@ def set_params(body, values):
     return body
 
 
-def run_deck(deck, header, netlist, folder, values=None, params=None, timeout=3600, osdi=()):
+def run_deck(deck, header, netlist, folder, values=None, params=None, timeout=3600, osdi=(), progress=None):
     """One run of a deck file in its own folder, named after the folder; returns (log, CPU seconds).
 
     values set the deck's own .param lines; params are added as .param lines after the header.
+    progress, if given, is called with each simulated time that ngspice reports.
     """
     body = Path(deck).read_text()
     if values:
@@ -73,7 +78,8 @@ def run_deck(deck, header, netlist, folder, values=None, params=None, timeout=36
     if params:
         header += "".join(f".param {key}={float(value):.12g}\n" for key, value in params.items())
     folder = Path(folder)
-    return run_ngspice(assemble(body, header, netlist), folder, folder.name, timeout=timeout, osdi=osdi)
+    return run_ngspice(assemble(body, header, netlist), folder, folder.name, timeout=timeout, osdi=osdi,
+                       progress=progress)
 
 
 def assemble(body, header, netlist):
@@ -82,28 +88,64 @@ def assemble(body, header, netlist):
     return f"{title}\n{header}\n{netlist}\n{rest}"
 
 
-def run_ngspice(deck, workdir, name="bench", timeout=3600, osdi=()):
-    """Run one deck in batch mode; returns (log text, CPU seconds)."""
+def simulated_times(text):
+    """The simulated times (s) that ngspice reported in a piece of its output, and the unfinished tail.
+
+    A report is complete only once its carriage return has arrived, so the tail is kept for the next piece.
+    """
+    times = [float(match.group(1)) for match in REFERENCE.finditer(text)]
+    end = text.rfind("\r") + 1
+    return times, text[end:]
+
+
+def _collect(stream, pieces, progress):
+    decoder = codecs.getincrementaldecoder("utf-8")(errors="replace")
+    tail = ""
+    while True:
+        piece = stream.read1(65536)
+        text = decoder.decode(piece, final=not piece)
+        pieces.append(text)
+        if progress is not None:
+            times, tail = simulated_times(tail + text)
+            if times:
+                progress(times[-1])
+        if not piece:
+            break
+
+
+def run_ngspice(deck, workdir, name="bench", timeout=3600, osdi=(), progress=None):
+    """Run one deck in batch mode; returns (log text, CPU seconds).
+
+    progress, if given, is called with the latest simulated time each time ngspice reports one.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT + "".join(f"osdi '{path}'\n" for path in osdi))
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
     before = os.times()
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name], cwd=workdir, capture_output=True,
-            text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    pieces = []
+    with subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT) as process:
+        reader = threading.Thread(target=_collect, args=(process.stdout, pieces, progress), daemon=True)
+        reader.start()
+        try:
+            process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            reader.join()
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+        reader.join()
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    log = result.stdout + result.stderr
+    # Line ends as text mode would give them, so every report stands on a line of its own.
+    log = "".join(pieces).replace("\r\n", "\n").replace("\r", "\n")
     (workdir / f"{name}.log").write_text(log)
     fatal = [line for line in log.splitlines()
              if re.search(r"\b(Error|error):|simulation\(s\) aborted|Timestep too small|singular matrix", line)]
-    if result.returncode != 0 or fatal:
-        raise SimulationError(f"{name}: ngspice failed (exit {result.returncode}): "
+    if process.returncode != 0 or fatal:
+        raise SimulationError(f"{name}: ngspice failed (exit {process.returncode}): "
                               + "; ".join(fatal[:5]) + f"; see {workdir / (name + '.log')}")
     return log, cpu
 

@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +38,7 @@ MAX_STEP = 1 / F_TARGET / 30
 STEP_DAMPING = 0.49  # xmu; the tank keeps 98 % of the VCO bench's swing, where 0.3 kept 62 %
 STEP_TOLERANCE = 100  # trtol; holds nearly every step at MAX_STEP, half the CPU of the default 7
 COLUMNS = ["fb", "ref", "vctrl", "vz", "tank", "i_vco", "i_div", "i_ana", "i_dig"]
+PROGRESS_STEPS = 25  # a line each 4 % of the simulated time, about every 2.5 minutes of the main run
 
 
 class WholeError(RuntimeError):
@@ -75,12 +77,36 @@ def load_preset(path=PRESET):
     return preset
 
 
-def run(header, netlist, workdir, name, timeout=5 * 3600, **params):
-    """One run of the whole-loop deck with the core; returns its columns and CPU time."""
+class Progress:
+    """Prints the simulated time against the run's end at each of PROGRESS_STEPS equal steps."""
+
+    def __init__(self, name, stop, steps=PROGRESS_STEPS, stream=sys.stderr):
+        if not stop > 0 or steps < 1:
+            raise ValueError(f"progress needs a positive end time and at least one step, got {stop!r}, {steps!r}")
+        self.name, self.stop, self.steps, self.stream = name, stop, steps, stream
+        self.reached = 0
+        self.start = time.monotonic()
+
+    def __call__(self, simulated):
+        step = min(int(simulated / self.stop * self.steps), self.steps)
+        if step <= self.reached:
+            return
+        self.reached = step
+        minutes = (time.monotonic() - self.start) / 60
+        print(f"progress {self.name}: {simulated * 1e9:.1f} of {self.stop * 1e9:.1f} ns simulated "
+              f"({100 * step / self.steps:.0f} %), {minutes:.1f} min", file=self.stream, flush=True)
+
+
+def run(header, netlist, workdir, name, timeout=5 * 3600, progress=None, **params):
+    """One run of the whole-loop deck with the core; returns its columns and CPU time.
+
+    progress, if given, is called with the simulated time as ngspice reports it.
+    """
     folder = Path(workdir) / name
     params.setdefault("xmu", STEP_DAMPING)
     params.setdefault("trtol", 7)  # ngspice's own, which the loop bench's runs keep
-    _, cpu = spice.run_deck(DECK, header, netlist + f"\n.include {CORE}\n", folder, params=params, timeout=timeout)
+    _, cpu = spice.run_deck(DECK, header, netlist + f"\n.include {CORE}\n", folder, params=params, timeout=timeout,
+                            progress=progress)
     t, columns = measure.read_wrdata(folder / "loop.txt", COLUMNS)
     return t, columns, cpu
 
@@ -165,9 +191,9 @@ def main(argv=None):
         offset = preset["locked_phase_error"] + START_ERROR
         tref0 = fb_first - offset - REF_PATH_DELAY
         tstop = tref0 + REF_PATH_DELAY + (cycles - 0.5) * T_REF
-        t, data, cpu = run(header, netlist, workdir, "main", band=preset["band"], vpreset=preset["vctrl"],
-                           vzpreset=preset["vz"], tref0=tref0, tstop=tstop, tmax=MAX_STEP,
-                           trtol=STEP_TOLERANCE, refon=1, holdon=0)
+        t, data, cpu = run(header, netlist, workdir, "main", progress=Progress("main", tstop),
+                           band=preset["band"], vpreset=preset["vctrl"], vzpreset=preset["vz"], tref0=tref0,
+                           tstop=tstop, tmax=MAX_STEP, trtol=STEP_TOLERANCE, refon=1, holdon=0)
         figures = lock_figures(t, data, vdd, preset, cycles)
     except (spice.SimulationError, WholeError, ValueError) as error:
         print(error, file=sys.stderr)

@@ -1,3 +1,4 @@
+import io
 import json
 import math
 
@@ -76,7 +77,7 @@ def test_tank_swing_needs_whole_cycles():
 def test_other_benches_runs_keep_the_default_tolerance(monkeypatch, tmp_path):
     seen = {}
 
-    def run_deck(deck, header, netlist, folder, params=None, timeout=None):
+    def run_deck(deck, header, netlist, folder, params=None, timeout=None, progress=None):
         seen.update(params)
         return "", 0.0
 
@@ -101,3 +102,22 @@ def test_committed_preset_reads():
     preset = whole.load_preset()
     assert 0 <= preset["band"] <= 7
     assert 0.35 <= preset["vctrl"] <= 0.80
+
+
+# PROGRESS
+
+def test_progress_prints_each_step_once():
+    lines = io.StringIO()
+    report = whole.Progress("main", 100e-9, steps=4, stream=lines)
+    for simulated in (1e-9, 24e-9, 25e-9, 26e-9, 74e-9, 100e-9, 100e-9):
+        report(simulated)
+    printed = lines.getvalue().splitlines()
+    assert [line.split(":")[0] for line in printed] == ["progress main"] * 3
+    assert [line.split("(")[1].split(")")[0] for line in printed] == ["25 %", "50 %", "100 %"]
+    assert "25.0 of 100.0 ns" in printed[0] and "100.0 of 100.0 ns" in printed[2]
+
+
+@pytest.mark.parametrize("stop, steps", [(0.0, 4), (float("nan"), 4), (100e-9, 0)])
+def test_progress_needs_an_end_and_steps(stop, steps):
+    with pytest.raises(ValueError):
+        whole.Progress("main", stop, steps=steps)
