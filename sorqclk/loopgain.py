@@ -1,19 +1,34 @@
+import control
 import numpy as np
+from scipy import signal
 from scipy.optimize import brentq
 
 
-def filter_impedance(s, r, cz, cp):
-    """R in series with Cz, with Cp across both."""
-    return (1 + s * r * cz) / (s * (cz + cp) * (1 + s * r * cz * cp / (cz + cp)))
+def open_system(icp, r, cz, cp, kvco_hz_per_v, divide):
+    """Open loop without delay, Icp Kvco Z(s)/(N s), with Z the filter (R and Cz, Cp across both).
+
+    The states are vctrl, vz and the fb phase. Kvco is in Hz/V, so the pump's 1/(2 pi)
+    cancels the VCO's 2 pi.
+    """
+    for value in (icp, r, cz, cp, kvco_hz_per_v, divide):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"loop constants must be positive and finite, got {value}")
+
+    # Physical states rather than a transfer function, whose coefficients span some 60 decades
+    # once a delay is added and upset the balancing that python-control's time responses do.
+    a = [[-1 / (r * cp), 1 / (r * cp), 0.0],
+         [1 / (r * cz), -1 / (r * cz), 0.0],
+         [kvco_hz_per_v / divide, 0.0, 0.0]]
+    return control.ss(a, [[icp / cp], [0.0], [0.0]], [[0.0, 0.0, 1.0]], 0.0)
 
 
 def open_loop(f, icp, r, cz, cp, kvco_hz_per_v, divide, f_ref=None):
-    """Open-loop gain at frequency f (Hz); Kvco in Hz/V, so the pump's 1/(2 pi) cancels the VCO's 2 pi.
+    """Open-loop gain at frequency f (Hz).
 
     With f_ref given, the PFD's sampling adds a delay of half a reference period.
     """
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    gain = icp * kvco_hz_per_v * filter_impedance(s, r, cz, cp) / (divide * s)
+    gain = open_system(icp, r, cz, cp, kvco_hz_per_v, divide)(s)
     if f_ref is not None:
         gain = gain * np.exp(-s / (2 * f_ref))
     return gain
@@ -21,38 +36,35 @@ def open_loop(f, icp, r, cz, cp, kvco_hz_per_v, divide, f_ref=None):
 
 def crossover(icp, r, cz, cp, kvco_hz_per_v, divide, f_ref=None):
     """Unity-gain frequency (Hz) and phase margin (degrees)."""
-    for value in (icp, r, cz, cp, kvco_hz_per_v, divide):
-        if not np.isfinite(value) or value <= 0:
-            raise ValueError(f"loop constants must be positive and finite, got {value}")
+    system = open_system(icp, r, cz, cp, kvco_hz_per_v, divide)
+    delay = 0.0 if f_ref is None else 1 / (2 * f_ref)
 
-    def excess(f):
-        return abs(open_loop(f, icp, r, cz, cp, kvco_hz_per_v, divide, f_ref)) - 1
+    def gain(f):
+        s = 2j * np.pi * f
+        return system(s) * np.exp(-s * delay)
 
-    fc = brentq(excess, 1e3, 1e10, xtol=1e-3)
-    phase = np.angle(open_loop(fc, icp, r, cz, cp, kvco_hz_per_v, divide, f_ref), deg=True)
-    return fc, 180 + phase
+    fc = brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e10, xtol=1e-3)
+    return fc, 180 + float(np.angle(gain(fc), deg=True))
 
 
-def closed_loop_error(icp, r, cz, cp, kvco_hz_per_v, divide):
-    """Phase error over input phase, 1/(1 + G), as numerator and denominator in s (no sampling delay)."""
-    k = icp * kvco_hz_per_v / divide
-    tz = r * cz
-    tp = r * cz * cp / (cz + cp)
-    # G = k (1 + s tz) / (s^2 (cz + cp) (1 + s tp))
-    plant_den = np.array([(cz + cp) * tp, cz + cp, 0.0, 0.0])
-    plant_num = np.array([0.0, 0.0, k * tz, k])
-    return plant_den, plant_den + plant_num
+def error_system(icp, r, cz, cp, kvco_hz_per_v, divide):
+    """Phase error over input phase, 1/(1 + G), without the sampling delay."""
+    # As a transfer function, because feedback() on a state space makes a static system of the
+    # 1, which warns under NumPy 2.5.
+    return control.feedback(1, control.tf(open_system(icp, r, cz, cp, kvco_hz_per_v, divide)))
 
 
 def slow_pole_hz(icp, r, cz, cp, kvco_hz_per_v, divide):
     """Magnitude of the slowest closed-loop pole's real part, in Hz."""
-    _, den = closed_loop_error(icp, r, cz, cp, kvco_hz_per_v, divide)
-    return float(np.min(np.abs(np.roots(den).real)) / (2 * np.pi))
+    poles = control.poles(error_system(icp, r, cz, cp, kvco_hz_per_v, divide))
+    return float(np.min(np.abs(poles.real)) / (2 * np.pi))
 
 
 def phase_step_error(t, icp, r, cz, cp, kvco_hz_per_v, divide):
     """Phase error after a unit phase step at t = 0, continuous-time loop, at the times t."""
-    from scipy import signal
-    num, den = closed_loop_error(icp, r, cz, cp, kvco_hz_per_v, divide)
-    times, error = signal.step((num, den), T=np.linspace(0.0, float(np.max(t)), 4001))
+    # scipy's step takes half the CPU of control.step_response here, and the run-length search
+    # calls this hundreds of times.
+    numerator, denominator = control.tfdata(error_system(icp, r, cz, cp, kvco_hz_per_v, divide))
+    times, error = signal.step((numerator[0][0], denominator[0][0]),
+                               T=np.linspace(0.0, float(np.max(t)), 4001))
     return np.interp(np.asarray(t, dtype=float), times, error)

@@ -2,11 +2,13 @@ import json
 import math
 from pathlib import Path
 
+import control
 import numpy as np
+from scipy.integrate import simpson
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from .loopgain import filter_impedance
+from . import loopgain
 
 REQUIRED = ("f_ref_hz", "divide", "bands", "icp_a", "r_ohm", "cz_f", "cp_f", "loop_delay_s")
 
@@ -14,6 +16,12 @@ REQUIRED = ("f_ref_hz", "divide", "bands", "icp_a", "r_ohm", "cz_f", "cp_f", "lo
 SETTLE_FRACTION = 0.01
 
 SIMPSON_INTERVALS = 64
+SIMPSON_POINTS = np.linspace(0.0, 1.0, SIMPSON_INTERVALS + 1)
+
+# Order 5 holds the approximant's phase within 0.1 degree of the exact delay up to half the
+# reference rate for any loop delay under one period, so Bode plots and gain margins read as with
+# the exponential. The crossover alone would need only order 2.
+PADE_ORDER = 5
 
 
 # PARAMETER FILE
@@ -65,14 +73,6 @@ def load(path):
         if key not in parameters:
             raise ValueError(f"{path}: lacks {key}")
     return parameters
-
-
-def _simpson(function, start, stop, intervals=SIMPSON_INTERVALS):
-    t = np.linspace(start, stop, intervals + 1)
-    weights = np.ones(intervals + 1)
-    weights[1:-1:2] = 4
-    weights[2:-1:2] = 2
-    return float(np.dot(weights, function(t))) * (stop - start) / (3 * intervals)
 
 
 class TuningCurve:
@@ -189,27 +189,27 @@ class Loop:
     # TIME DOMAIN
 
     def _segment(self, q, u, current, duration):
-        """Filter state and VCO cycles after a constant pump current for duration.
+        """Filter state after a constant pump current for duration, and vctrl over the segment.
 
         q is the total filter charge and u = vctrl - vz, which relaxes with the
-        filter's pole R Cz Cp / (Cz + Cp). The VCO counts f(vctrl(t)) over the segment.
+        filter's pole R Cz Cp / (Cz + Cp). vctrl comes as rows on the grid of a Simpson
+        rule, each with the time it spans.
         """
         if duration <= 0:
-            return q, u, 0.0
+            return q, u, np.empty((0, SIMPSON_POINTS.size)), np.empty(0)
         c_total = self.cz + self.cp
         tau = self.r * self.cz * self.cp / c_total
         u_final = current * tau / self.cp
 
-        def vctrl_at(t):
-            return (q + current * t + self.cz * (u_final + (u - u_final) * np.exp(-t / tau))) / c_total
-
         # The relaxation can be far shorter than the segment, so its first ten time
         # constants get a Simpson rule of their own.
-        edges = sorted({0.0, min(duration, 10 * tau), duration})
-        cycles = sum(_simpson(lambda t: self.frequency(vctrl_at(t)), start, stop)
-                     for start, stop in zip(edges[:-1], edges[1:]))
+        edges = np.array(sorted({0.0, min(duration, 10 * tau), duration}))
+        spans = np.diff(edges)
+        t = edges[:-1, np.newaxis] + spans[:, np.newaxis] * SIMPSON_POINTS
+        vctrl = (q + current * t + self.cz * (u_final + (u - u_final) * np.exp(-t / tau))) / c_total
+
         u_end = u_final + (u - u_final) * math.exp(-duration / tau)
-        return q + current * duration, u_end, cycles
+        return q + current * duration, u_end, vctrl, spans
 
     def _wrap(self, error):
         # A tri-state PFD slips a cycle once the error passes a reference period.
@@ -236,8 +236,8 @@ class Loop:
             self.vctrl = target + (start_v - target) * decay
             self.vz = target + (start_z - target) * decay
             middle = target + (start_v - target) * math.sqrt(decay)
-            cycles = self.period * float(np.mean(
-                [self.frequency(start_v), 4 * self.frequency(middle), self.frequency(self.vctrl)])) / 2
+            samples = self.frequency(np.array([start_v, middle, self.vctrl]))
+            cycles = float(simpson(samples, dx=self.period / 2))
         else:
             up_current, down_current = self.pump_currents(self.vctrl)
 
@@ -253,14 +253,19 @@ class Loop:
             up_s = self.pulse + (lead if error > 0 else 0.0)
             down_s = self.pulse + (lead if error < 0 else 0.0)
 
-            cycles = 0.0
+            rows, spans = [], []
             for current, duration in ((0.0, self.delay), (net, lead),
                                       (up_current - down_current, overlap),
                                       (0.0, room - lead - overlap)):
-                q, u, counted = self._segment(q, u, current, duration)
-                cycles += counted
+                q, u, vctrl, span = self._segment(q, u, current, duration)
+                rows.append(vctrl)
+                spans.append(span)
             self.vctrl = (q + self.cz * u) / c_total
             self.vz = (q - self.cp * u) / c_total
+
+            # VCO cycles over the period, every rule at once
+            rules = simpson(self.frequency(np.concatenate(rows)), dx=1 / SIMPSON_INTERVALS, axis=-1)
+            cycles = float(np.dot(rules, np.concatenate(spans)))
 
         fb_period = self.divide * self.period / cycles
         self.phase_error = self._wrap(error + fb_period - self.period)
@@ -298,23 +303,83 @@ class Loop:
 
     # FREQUENCY DOMAIN
 
+    def _gains(self, vctrl):
+        icp = self.icp(vctrl)
+        kvco = float(self.kvco(vctrl))
+        if not kvco > 0:
+            raise ValueError(f"Kvco is not positive at {vctrl} V in band {self.band}")
+        if not icp > 0:
+            raise ValueError(f"pump current is not positive at {vctrl} V with code {self.code}")
+        return icp, kvco
+
+    def _plant(self, vctrl):
+        icp, kvco = self._gains(vctrl)
+        return loopgain.open_system(icp, self.r, self.cz, self.cp, kvco, self.divide)
+
+    def _sampled(self, vctrl):
+        # The pump's charge lands as a short pulse d after each reference edge, and the next edge
+        # sees the phase that the VCO has made since. The open loop is therefore the plant's
+        # impulse response sampled at k T - d, times T, which is what cycle() does for a small
+        # error. The half period of the continuous loop stands for this sampling and is not added.
+        icp, kvco = self._gains(vctrl)
+
+        # g(t) = K (t + (tz - tp) (1 - exp(-t / tp))) per unit charge
+        gain = icp * kvco / (self.divide * (self.cz + self.cp))
+        tz = self.r * self.cz
+        tp = tz * self.cp / (self.cz + self.cp)
+        period, delay = self.period, self.delay
+        pole = math.exp(-period / tp)
+        landed = math.exp(-(period - delay) / tp)
+
+        # Sums over k >= 1 on the common denominator (z - 1)^2 (z - pole)
+        ramp = np.polymul([period - delay, delay], [1, -pole])
+        relaxation = (tz - tp) * np.polymul([1 - landed, landed - pole], [1, -1])
+        numerator = period * gain * np.polyadd(ramp, relaxation)
+        denominator = np.polymul(np.polymul([1, -1], [1, -1]), [1, -pole])
+
+        # With tp far under a period the pole sits at zero beside a zero of the numerator, and
+        # python-control's polynomial margins fail on the pair, so minreal removes it.
+        return control.minreal(control.tf(numerator, denominator, period), verbose=False)
+
+    def open_system(self, vctrl, sampled=False):
+        """fb over ref phase with the loop open, as a python-control system.
+
+        Continuous, the delay of half a reference period and the loop delay is a Pade approximant.
+        Sampled, the system steps once a reference period (dt = 1/f_ref).
+        """
+        if sampled:
+            return self._sampled(vctrl)
+
+        # A unit delay's approximant, stretched, keeps every matrix entry within a few decades
+        unit = control.ss(control.tf(*control.pade(1.0, PADE_ORDER)))
+        delay = self.period / 2 + self.delay
+        approximant = control.ss(unit.A / delay, unit.B / delay, unit.C, unit.D)
+        return control.series(self._plant(vctrl), approximant)
+
+    def closed_system(self, vctrl, sampled=False):
+        """fb over ref phase with the loop closed, G/(1 + G)."""
+        return control.feedback(self.open_system(vctrl, sampled), 1)
+
+    def error_system(self, vctrl, sampled=False):
+        """Phase error over ref phase, 1/(1 + G)."""
+        return control.feedback(1, self.open_system(vctrl, sampled))
+
     def open_loop(self, f, vctrl):
         """fb over ref phase, loop open; the sampling delay is half a reference period."""
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        gain = (self.icp(vctrl) * float(self.kvco(vctrl))
-                * filter_impedance(s, self.r, self.cz, self.cp) / (self.divide * s))
-        return gain * np.exp(-s * (self.period / 2 + self.delay))
+        return self._plant(vctrl)(s) * np.exp(-s * (self.period / 2 + self.delay))
 
     def crossover(self, vctrl):
-        """Open-loop unity-gain frequency (Hz) and phase margin (degrees)."""
-        if not float(self.kvco(vctrl)) > 0:
-            raise ValueError(f"Kvco is not positive at {vctrl} V in band {self.band}")
+        """Open-loop unity-gain frequency (Hz) and phase margin (degrees), with the exact delay."""
+        plant = self._plant(vctrl)
+        delay = self.period / 2 + self.delay
 
-        def excess(f):
-            return abs(self.open_loop(f, vctrl)) - 1
+        def gain(f):
+            s = 2j * np.pi * f
+            return plant(s) * np.exp(-s * delay)
 
-        bandwidth = brentq(excess, 1e3, self.f_ref / 2, xtol=1e-3)
-        margin = 180 + float(np.angle(self.open_loop(bandwidth, vctrl), deg=True))
+        bandwidth = brentq(lambda f: abs(gain(f)) - 1, 1e3, self.f_ref / 2, xtol=1e-3)
+        margin = 180 + float(np.angle(gain(bandwidth), deg=True))
         if margin > 180:
             margin -= 360
         return bandwidth, margin

@@ -1,8 +1,10 @@
 import itertools
 
+import control
+import numpy as np
 import pytest
 
-from sorqclk.loopgain import crossover
+from sorqclk.loopgain import crossover, open_system
 
 F_REF = 240e6
 
@@ -55,3 +57,32 @@ def test_old_pump_codes_miss_the_bandwidth_rows():
 def test_unphysical_constants_fail(bad):
     with pytest.raises(ValueError):
         crossover(bad, 8.8e3, 19e-12, 0.95e-12, 500e6, 32)
+
+
+# PYTHON-CONTROL SYSTEM
+
+def test_open_system_is_the_pump_into_the_filter_over_s():
+    f = np.logspace(4, 8, 9)
+    s = 2j * np.pi * f
+    tz, tp = 8.8e3 * 19e-12, 8.8e3 * 19e-12 * 0.95e-12 / 19.95e-12
+    impedance = (1 + s * tz) / (s * 19.95e-12 * (1 + s * tp))
+    expected = 200e-6 * 500e6 * impedance / (32 * s)
+    system = open_system(200e-6, 8.8e3, 19e-12, 0.95e-12, 500e6, 32)
+    assert np.allclose(system(s), expected, rtol=1e-9, atol=0)
+
+
+def test_python_control_gives_the_same_slow_loop():
+    sampling = control.tf(*control.pade(1 / (2 * F_REF), 5))
+    system = open_system(100e-6, 2.8e3, 60e-12, 3e-12, 500e6, 32) * sampling
+    _, margin, _, crossing = control.margin(system)
+    assert crossing / (2 * np.pi) == pytest.approx(0.94e6, rel=0.01)
+    assert margin == pytest.approx(41.4, abs=0.5)
+    fc, exact = crossover(100e-6, 2.8e3, 60e-12, 3e-12, 500e6, 32, F_REF)
+    assert crossing / (2 * np.pi) == pytest.approx(fc, rel=1e-4)
+    assert margin == pytest.approx(exact, abs=0.01)
+
+
+@pytest.mark.parametrize("bad", [0, -1e-6, float("nan")])
+def test_unphysical_constants_give_no_system(bad):
+    with pytest.raises(ValueError):
+        open_system(200e-6, 8.8e3, 19e-12, bad, 500e6, 32)

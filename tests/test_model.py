@@ -1,3 +1,6 @@
+import warnings
+
+import control
 import numpy as np
 import pytest
 
@@ -118,6 +121,86 @@ def test_closed_loop_and_error_transfer_add_to_one():
     assert np.allclose(total, 1)
     assert abs(loop.closed_loop(1e4, 0.6)) == pytest.approx(1, abs=1e-3)
     assert abs(loop.error_transfer(1e8, 0.6)) == pytest.approx(1, abs=0.05)
+
+
+# PYTHON-CONTROL SYSTEMS
+
+def margins(system):
+    """Unity-gain frequency (Hz) and phase margin (degrees) from control.margin."""
+    # python-control warns that it falls back to frequency data on the sampled loop, whose
+    # numerator is small beside its denominator. Both of its methods agree on these loops.
+    with warnings.catch_warnings():
+        warnings.filterwarnings("ignore", "stability_margins: Falling back")
+        _, margin, _, crossing = control.margin(system)
+    return crossing / (2 * np.pi), margin
+
+
+def test_first_plan_constants_give_the_slow_loop_in_python_control():
+    loop = Loop(linear_parameters(icp=100e-6, r=2.8e3, cz=60e-12, cp=3e-12), band=0, code=1)
+    bandwidth, margin = margins(loop.open_system(0.6))
+    assert bandwidth == pytest.approx(0.94e6, rel=0.01)
+    assert margin == pytest.approx(41.4, abs=0.5)
+    exact_bandwidth, exact_margin = loop.crossover(0.6)
+    assert bandwidth == pytest.approx(exact_bandwidth, rel=1e-4)
+    assert margin == pytest.approx(exact_margin, abs=0.01)
+
+
+def test_pade_delay_follows_the_exponential_to_half_the_reference_rate():
+    f = np.logspace(4, np.log10(F_REF / 2), 200)
+    for delay in (0.0, 0.94e-9, 0.99 * PERIOD):
+        loop = Loop(linear_parameters(cp=0.95e-12, delay=delay), band=0, code=1)
+        ratio = loop.open_system(0.6)(2j * np.pi * f) / loop.open_loop(f, 0.6)
+        assert np.max(np.abs(np.angle(ratio, deg=True))) < 0.1
+        assert np.allclose(np.abs(ratio), 1, rtol=1e-9)
+
+
+def test_sampled_loop_steps_as_the_time_domain_model():
+    loop = Loop(linear_parameters(cp=0.95e-12, delay=0.94e-9), band=0, code=1)
+    result = loop.transient(300, 1e-12, 0.6, 0.6)
+    step = control.step_response(loop.error_system(0.6, sampled=True), T=np.arange(300) * PERIOD)
+    assert np.max(np.abs(result["phase_error_s"] - 1e-12 * step.outputs)) < 1e-3 * 1e-12
+
+
+def test_sampled_loop_drops_the_half_period():
+    # 4.18 MHz: half a period is 3.1 degrees of the continuous loop's margin
+    loop = Loop(linear_parameters(cp=0.95e-12), band=0, code=1)
+    bandwidth, margin = loop.crossover(0.6)
+    sampled_bandwidth, sampled_margin = margins(loop.open_system(0.6, sampled=True))
+    assert sampled_bandwidth == pytest.approx(bandwidth, rel=0.01)
+    assert sampled_margin - margin == pytest.approx(3.1, abs=0.5)
+
+
+def test_sampled_loop_keeps_the_half_period_without_cp():
+    # Cp of 1 fF leaves the proportional path a step, which sampling delays by half a period
+    loop = Loop(linear_parameters(), band=0, code=1)
+    bandwidth, margin = loop.crossover(0.6)
+    sampled_bandwidth, sampled_margin = margins(loop.open_system(0.6, sampled=True))
+    assert sampled_bandwidth == pytest.approx(bandwidth, rel=0.02)
+    assert sampled_margin == pytest.approx(margin, abs=0.5)
+
+
+def test_closed_systems_settle_and_add_to_one():
+    loop = Loop(linear_parameters(cp=0.95e-12), band=0, code=1)
+    t = np.arange(2000) * PERIOD
+    s = 2j * np.pi * np.logspace(4, 7.5, 8)
+    for sampled, point in ((False, s), (True, np.exp(s * PERIOD))):
+        closed = loop.closed_system(0.6, sampled)
+        error = loop.error_system(0.6, sampled)
+        assert control.step_response(closed, T=t).outputs[-1] == pytest.approx(1, abs=1e-3)
+        assert control.step_response(error, T=t).outputs[-1] == pytest.approx(0, abs=1e-3)
+        assert np.allclose(closed(point) + error(point), 1)
+
+
+@pytest.mark.parametrize("sampled", [False, True])
+@pytest.mark.parametrize("vctrl", [0.6, float("nan")])
+def test_flat_tuning_curve_gives_no_system(sampled, vctrl):
+    parameters = linear_parameters()
+    parameters["bands"][0]["f_hz"] = [7.68e9] * 3
+    loop = Loop(parameters, band=0, code=1)
+    with pytest.raises(ValueError):
+        loop.open_system(vctrl, sampled)
+    with pytest.raises(ValueError):
+        loop.closed_system(vctrl, sampled)
 
 
 # PARAMETER FILES
@@ -301,3 +384,20 @@ def test_recorded_corner_locks_in_some_band(case, corner):
     # The static error that balances the pump mismatch stays; the loop must have settled on it
     result = loop.transient(300, 10e-12, vlock, vlock)
     assert np.ptp(result["phase_error_s"][-20:]) < 0.1e-12
+
+
+@pytest.mark.parametrize("case", ["tt", "slow", "fast", "ss_cold", "ff_hot_low"])
+def test_recorded_loop_margins_in_python_control(case):
+    from pathlib import Path
+    parameters = model.load(Path(__file__).parent / "cases" / f"model_{case}.json")
+    # Band 7 and code 3 give the greatest bandwidth, where the delay weighs most
+    loop = Loop(parameters, band=7, code=3)
+    bandwidth, margin = loop.crossover(0.65)
+
+    continuous_bandwidth, continuous_margin = margins(loop.open_system(0.65))
+    assert continuous_bandwidth == pytest.approx(bandwidth, rel=0.01)
+    assert continuous_margin == pytest.approx(margin, abs=0.5)
+
+    sampled_bandwidth, sampled_margin = margins(loop.open_system(0.65, sampled=True))
+    assert sampled_bandwidth == pytest.approx(bandwidth, rel=0.01)
+    assert sampled_margin == pytest.approx(margin + 180 * bandwidth / loop.f_ref, abs=0.5)
