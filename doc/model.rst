@@ -25,6 +25,74 @@ Running the model
 ``tank_offset`` (a fractional shift of every tuning curve), ``vctrl``, ``vz`` and ``phase_error``.
 ``cycle(hold=True)`` models the pump in hold, with vctrl and vz clamped towards ``hold_vctrl_v``.
 
+Loop in python-control
+----------------------
+
+``Loop`` also gives its loop at a chosen vctrl as python-control systems, so ``control.margin``,
+``control.bode_plot`` and ``control.step_response`` work on it directly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - System
+   * - ``open_system(vctrl)``
+     - G, fb phase over reference phase with the loop open, and the delay T/2 + d as a Padé
+       approximant of order 5 (``StateSpace``)
+   * - ``open_system(vctrl, sampled=True)``
+     - G sampled at the reference rate, dt = 1/f_ref (``TransferFunction``)
+   * - ``closed_system(vctrl, sampled=False)``
+     - G/(1 + G), fb phase over reference phase
+   * - ``error_system(vctrl, sampled=False)``
+     - 1/(1 + G), phase error over reference phase
+
+Each raises ValueError where Kvco or the pump current is not positive at vctrl, as on a flat
+tuning curve.
+
+.. code-block:: python
+
+   import math
+
+   import control
+   from sorqclk.model import Loop, load
+
+   loop = Loop(load("tests/cases/model_tt.json"), band=4, code=1)
+   vlock = loop.lock_point()
+   for sampled in (False, True):
+       gain_margin, phase_margin, _, crossing = control.margin(loop.open_system(vlock, sampled))
+       step = control.step_response(loop.closed_system(vlock, sampled))
+       peak = step.outputs.argmax()
+       print(crossing / (2 * math.pi) / 1e6, phase_margin, 20 * math.log10(gain_margin),
+             step.outputs[peak], step.time[peak] * 1e9)
+
+We ran it at 560a6fa on the parameters recorded from the model bench at tt
+(``tests/cases/model_tt.json``, from ``make model-record`` on b6d1c10). The figures below come from
+the model, band 4 and code 1 at the lock point of 0.522 V. ``crossover`` gives 5.06 MHz and 62.7
+degrees for the same loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Continuous
+     - Sampled
+   * - Unity-gain frequency (MHz)
+     - 5.06
+     - 5.06
+   * - Phase margin (degrees)
+     - 62.7
+     - 66.5
+   * - Gain margin (dB)
+     - 20.5
+     - 32.1
+   * - Step peak of fb over reference phase
+     - 1.130 at 105 ns
+     - 1.120 at 113 ns
+
+On some sampled loops ``control.margin`` warns that it falls back to frequency data, because the
+loop's numerator is small beside its denominator. That method and the polynomial one agree within
+1e-6 degree on every recorded loop (see below).
+
 Equations
 ---------
 
@@ -44,10 +112,10 @@ into four segments of constant current:
 #. the rest of the period with no current.
 
 The VCO runs through each segment on its tuning curve, and the cycles it makes in the period are
-integrated by Simpson's rule on f(vctrl(t)), with vctrl(t) = (q + I·t + Cz·u(t))/(Cz + Cp). The
-first ten time constants of u get a rule of their own, because τ can be far shorter than the
-segment. With Φ cycles in the period T, the next fb edge comes
-N·T/Φ after the last one, so
+integrated by Simpson's rule (``scipy.integrate.simpson``, 64 intervals) on f(vctrl(t)), with
+vctrl(t) = (q + I·t + Cz·u(t))/(Cz + Cp). The first ten time constants of u get a rule of their
+own, because τ can be far shorter than the segment. With Φ cycles in the period T, the next fb edge
+comes N·T/Φ after the last one, so
 
     θ(n+1) = θ(n) + N·T/Φ − T.
 
@@ -67,6 +135,28 @@ In frequency, the loop gain is
 with Kvco in Hz/V, Z the filter impedance and T/2 for the sampling of the PFD. The bandwidth is the
 unity-gain frequency of G, and the phase margin is read there. ``closed_loop`` gives G/(1 + G),
 the transfer from reference phase to fb phase, and ``error_transfer`` gives 1/(1 + G).
+
+``open_system`` gives the same G with the delay as a Padé approximant of order 5, whose phase stays
+within 0.1 degree of the exponential up to f_ref/2 for any loop delay under one period. We compared
+both systems with ``crossover`` at 560a6fa over every band, code and vctrl of the five recorded
+files (1760 loops), and the figures of this section come from that run of the model. On the
+continuous system ``control.margin`` matches ``crossover`` to 1e-9 in frequency and in degrees.
+
+The sampled loop is the small-signal form of ``cycle``. The pump's charge lands d after the
+reference edge, and the next edge sees the phase that the VCO has made since, so
+
+    G(z) = T · Σ g(k·T − d)·z^−k, summed from k = 1,
+
+with g the impulse response of Icp·Kvco·Z(s)/(N·s). On a straight tuning curve without a reset
+pulse, its step response follows ``transient`` within 2e-5 of a 1 ps step. It has no T/2 term.
+That term stands for the sampling in the continuous loop, and it holds only while the proportional
+path responds to the pump as a step, that is while τ = R·Cz·Cp/(Cz + Cp) is far under T. In the
+recorded filters τ is 1.4 to 1.9 T, so Cp spreads each charge over several periods and the sampling
+costs little phase beyond the loop delay. The sampled loop's unity-gain frequency is within
+0.08 % of ``crossover``'s, and its phase margin is higher by 180·fc/f_ref degrees within 0.1 degree
+(1.6 to 5.1 degrees). The rows stay judged on ``crossover``, the more pessimistic figure. The gain
+margins differ more, because the continuous loop's phase reaches −180 degrees far out (31 MHz in the
+loop above), where its T/2 term no longer stands for the sampling. The gain margin is not a row.
 
 Parameters
 ----------
