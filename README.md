@@ -1,6 +1,6 @@
 # sorqclk
 
-sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 15.36 Gb/s serializer, on IHP SG13G2 1.2 V CMOS. A 240 MHz reference is multiplied by 32. Everything after the VCO down to 960 MHz is current-mode logic, so the 3.84 GHz I/Q clocks come from one master-slave CML divide-by-2 clocked straight from the tank. The circuits are hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim, sized from gm/ID tables that the project generates with ngspice. div_iq, the divider that makes the I/Q edges, is drawn by a short gdstk script on the kit's PCells, and every bench that holds it simulates its extraction. The sequencer and registers are SystemVerilog and go through the kit's stock OpenROAD flow, and a Python model of the loop is given to the chip team.
+sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 15.36 Gb/s serializer, on IHP SG13G2 1.2 V CMOS. A 240 MHz reference is multiplied by 32. Everything after the VCO down to 960 MHz is current-mode logic, so the 3.84 GHz I/Q clocks come from one master-slave CML divide-by-2 clocked straight from the tank. The circuits are hand-written SPICE on the kit's sg13_lv devices, rppd, rsil and cap_cmim, sized from gm/ID tables that the project generates with ngspice. div_iq, the divider that makes the I/Q edges, is drawn by a short gdstk script on the kit's PCells, and every bench that holds it simulates its extraction. The sequencer and registers are SystemVerilog and go through the kit's stock OpenROAD flow, and a Python model of the loop is given to the chip team, which also hands its open and closed loop to python-control (`doc/model.rst`).
 
 ```
            +-----+ up  +--------+ vctrl +------------------+ 7.68G +-----------------+ I,Q 3.84G +-----------------+
@@ -137,7 +137,7 @@ Two commands do all the set-up on a fresh machine with the chip tools (ngspice, 
 
 | Command | What it does |
 |---|---|
-| `make whole` | builds the Python environment and the phase model, runs the whole loop on transistors at tt through signoff, and prints its results table |
+| `make whole` | builds the Python environment and the phase model, runs the whole loop on transistors at tt through signoff (about an hour on one core, with a progress line of simulated time against the run's end every 4 %, about every 2.5 minutes), and prints its results table |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in `signoff/` |
 
 `make layout` draws div_iq and extracts it (part of every build). Longer work is in make targets whose results are recorded: `make iq-search` (the closed transistor trim search, two samples a corner, recorded in `doc/iq_search.rst`), `make iq-variants` (the iq bench at slow, then the sizing study of the I/Q spacing on chosen samples, recorded in `doc/iq_variants.rst`), `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make flow` (the logic through the stock OpenROAD flow, about 10 CPU minutes), `make crossings` (each block's shortest bench and the model bench at the four crossings, about three CPU hours, table in `doc/crossings.md`), `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`; the table in `doc/benches_tt.md` was recorded before div_iq was drawn), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`.
