@@ -55,11 +55,11 @@ cl_fb fb 0 5f
 * START: tank kicked as in the whole loop
 .ic v(tank_p)={vdd+0.02} v(tank_n)={vdd-0.02}
 
-* Same method, damping and largest step as the loop bench's transistor runs of the whole loop,
-* because trapezoidal steps slow the tank by about (w h)^2/12 and the fit must carry the same error
-* as the loop it stands for. Damping of 0.3 held the slow tank at 0.29 V against 0.68 V, under what
-* div_iq needs, so these runs take 0.45.
-.options method=trap xmu=0.45 rshunt=1e12
+* Same method, damping, truncation tolerance and largest step as the loop bench's transistor runs of
+* the whole loop, because trapezoidal steps slow the tank by about (w h)^2/12 and the fit must carry
+* the same error as the loop it stands for. With trtol 100 nearly every step is tmax, which reads the
+* tank about 0.24 % slower than the default tolerance at tt.
+.options method=trap xmu=0.49 trtol=100 rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
 
 .control

@@ -21,7 +21,6 @@ PUMP_CODE = 1
 FIT_SPAN = 0.1
 VCO_RUN = 3.5e-9
 VCO_START = 1.0e-9
-DELAY_RUN = 9e-9
 VCO_COLUMNS = ["tank", "d1", "d2", "d3", "c960", "c480", "fb"]
 
 # SETTLING RUN
@@ -41,10 +40,10 @@ SETTLED_PS = 1.0
 SETTLE_COLUMNS = ["ref", "fb", "refs", "vctrl", "vz", "up", "c480", "dummy"]
 
 # TEN-CYCLE RUNS
+# The pre-run and both runs take the whole-loop run's step options, like the VCO fit.
 TEN_CYCLES = 10
 TEN_STEP = 50e-12
 PRE_RUN = 9e-9
-STEP_DAMPING = 0.45  # xmu of the transistor runs, as in loop_vco.sp
 
 
 class LoopError(RuntimeError):
@@ -145,27 +144,6 @@ def next_after(edges, times):
     return edges[index]
 
 
-def chain_delay(t, data, vdd):
-    """Tank crossing to the last fb rising edge, traced back one stage at a time.
-
-    Each stage's output edge is paired with the latest input crossing before it. The first
-    stage is clocked by both tank edges, so its delay is taken as under half a VCO period.
-    """
-    fb = measure.crossings(t, data["fb"], vdd / 2, "rise")
-    if fb.size == 0:
-        raise LoopError("fb has no rising edge in the VCO run")
-    edge = fb[-1:]
-    stages = [("c480", vdd / 2, ("rise",)), ("c960", vdd / 2, ("rise",)), ("d3", 0.0, ("rise", "fall")),
-              ("d2", 0.0, ("rise", "fall")), ("d1", 0.0, ("rise", "fall")), ("tank", 0.0, ("rise", "fall"))]
-    delays = {}
-    for name, level, kinds in stages:
-        crossings = np.sort(np.concatenate([measure.crossings(t, data[name], level, kind) for kind in kinds]))
-        previous = latest_before(crossings, edge)
-        delays[name] = float(edge[0] - previous[0])
-        edge = previous
-    return float(fb[-1] - edge[0]), delays
-
-
 class Fit:
     """VCO and divider chain runs at one corner."""
 
@@ -198,9 +176,8 @@ class Fit:
         points = [(v, self.frequency(band, v)) for v in (mid - FIT_SPAN, mid, mid + FIT_SPAN)]
         f0, kvco, kvco2 = parabola(points)
         vlock = mid + parabola_root(f0, kvco, kvco2, F_TARGET)
-        delay, _ = chain_delay(*self.vco_run(f"vco_b{band}_delay", band, vlock, DELAY_RUN), self.corner.vdd)
         return dict(band=band, vctrl0=mid, f0=f0, kvco=kvco, kvco2=kvco2, vlock=vlock,
-                    kvco_lock=kvco + 2 * kvco2 * (vlock - mid), divider_delay=delay)
+                    kvco_lock=kvco + 2 * kvco2 * (vlock - mid), runs=len(self.points))
 
 
 def tuning(fit, v):
@@ -359,14 +336,16 @@ def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, sta
     tstop = fb_first + TEN_CYCLES * T_REF + 0.25e-9
     t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
-                             tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=STEP_DAMPING)
+                             tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
+                             trtol=whole.STEP_TOLERANCE)
     return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp), cpu=cpu)
 
 
 def first_fb_edge(corner, band, vpreset, vzpreset):
     t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, "pre", timeout=3600,
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=1e-6, tstop=PRE_RUN,
-                             tmax=whole.MAX_STEP, refon=0, holdon=0, xmu=STEP_DAMPING)
+                             tmax=whole.MAX_STEP, refon=0, holdon=0, xmu=whole.STEP_DAMPING,
+                             trtol=whole.STEP_TOLERANCE)
     edges = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
     if edges.size == 0:
         raise LoopError(f"pre: fb has no rising edge in {PRE_RUN * 1e9:.1f} ns")
@@ -433,7 +412,7 @@ def main():
             "fit_vctrl0_v": fit["vctrl0"],
             "fit_kvco_mhz_per_v": fit["kvco_lock"] / 1e6,
             "fit_vlock_v": fit["vlock"],
-            "divider_delay_ps": fit["divider_delay"] * 1e12,
+            "fit_runs": fit["runs"],
             "icp_ua": (pump[f"iup_code{PUMP_CODE}"] + pump[f"idn_code{PUMP_CODE}"]) / 2 * 1e6,
             "icp_mismatch_pct": abs(pump[f"iup_code{PUMP_CODE}"] / pump[f"idn_code{PUMP_CODE}"] - 1) * 100,
             "hold_vctrl_v": pump["hold_vctrl_v"],
@@ -441,6 +420,8 @@ def main():
             "cz_pf": pump["cz_f"] * 1e12,
             "cp_pf": (pump["cp_drawn_f"] + pump["c_vco_f"] + pump["c_rest_f"]) * 1e12,
             "cvar_pf": pump["c_vco_f"] * 1e12,
+            "cpu_vco_s": fitter.cpu,
+            "cpu_parts_s": pump["cpu"],
             "cpu_fit_s": fitter.cpu + pump["cpu"],
         })
 
@@ -483,6 +464,7 @@ def main():
             **{f"ten_start_error_{name}_ps": run["errors"][0] * 1e12 for name, run in runs.items()},
             **{f"ten_final_error_{name}_ps": run["errors"][-1] * 1e12 for name, run in runs.items()},
             **{f"vco_reference_offset_{name}_ps": run["offsets"][0] * 1e12 for name, run in runs.items()},
+            "cpu_pre_s": cpu_pre,
             "cpu_ten_s": cpu_pre + sum(run["cpu"] for run in runs.values()),
         })
         summary["ten"] = {name: dict(counts=run["counts"].tolist(), errors_ps=(run["errors"] * 1e12).tolist(),

@@ -79,7 +79,7 @@ def run(header, netlist, workdir, name, timeout=5 * 3600, **params):
     """One run of the whole-loop deck with the core; returns its columns and CPU time."""
     folder = Path(workdir) / name
     params.setdefault("xmu", STEP_DAMPING)
-    params.setdefault("trtol", 7)  # ngspice's own, which the loop bench's runs keep
+    params.setdefault("trtol", 7)  # ngspice's own
     _, cpu = spice.run_deck(DECK, header, netlist + f"\n.include {CORE}\n", folder, params=params, timeout=timeout)
     t, columns = measure.read_wrdata(folder / "loop.txt", COLUMNS)
     return t, columns, cpu

@@ -219,34 +219,3 @@ def test_bracket_fails_outside_the_bands():
         loop.bracket(lambda band: 6.0e9 + 0.1e9 * band)
     with pytest.raises(loop.LoopError):
         loop.bracket(lambda band: 8.0e9 + 0.1e9 * band)
-
-
-def test_chain_delay_known_answer():
-    vdd = 1.2
-    t = np.arange(0, 12e-9, 0.5e-12)
-    f = loop.F_TARGET
-
-    def clock(period, rise):
-        return square(t, period, rise - 15e-12, vdd)
-
-    data = {
-        "tank": np.sin(2 * np.pi * f * t),
-        "d1": np.sin(2 * np.pi * f / 2 * (t - 30e-12)),
-        "d2": np.sin(2 * np.pi * f / 4 * (t - 80e-12)),
-        "d3": np.sin(2 * np.pi * f / 8 * (t - 140e-12)),
-        "c960": clock(8 / f, 340e-12),
-        "c480": clock(16 / f, 460e-12),
-        "fb": clock(32 / f, 650e-12),
-    }
-    delay, stages = loop.chain_delay(t, data, vdd)
-    assert delay == pytest.approx(650e-12, abs=0.2e-12)
-    assert stages["c480"] == pytest.approx(190e-12, abs=0.2e-12)
-    assert stages["tank"] == pytest.approx(30e-12, abs=0.2e-12)
-
-
-def test_chain_delay_needs_an_fb_edge():
-    t = np.arange(0, 2e-9, 1e-12)
-    data = {name: np.sin(2 * np.pi * 1e9 * t) for name in loop.VCO_COLUMNS}
-    data["fb"] = np.zeros_like(t)
-    with pytest.raises(loop.LoopError):
-        loop.chain_delay(t, data, 1.2)
