@@ -9,10 +9,12 @@ loop settling run, transistor bias, PFD, pump and filter around the VCO and divi
 .param kvco=450e6
 .param kvco2=0
 .param cvar=0.35p
-.param phase0=-2.82743
-.param tstart=40n
-.param tref0=40.445n
-.param cycles=384
+.param phase0=-4.3354
+.param tstart=3n
+.param tref0=3.49n
+.param cycles=170
+.param vstart=0.6
+.param vzstart=0.6
 .param tstop={tref0 + (cycles + 0.5)/240e6}
 
 * SUPPLIES
@@ -30,12 +32,11 @@ rmons mons mond 200
 xmonbuf mon_clk mond vdd_dig 0 sg13g2_buf_2
 
 * CONTROLS
-* hold is high through the operating point, so vctrl and vz start at the clamp's voltage as
-* band search leaves them, and is released at 1 ns, before the first edges.
+* hold stays low, so the pump's dummy node follows vctrl from the operating point on.
 ven en 0 {vdd}
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
-vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vhold hold 0 0
 vclear clear 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 * BIAS
@@ -63,6 +64,9 @@ nvco vctrl c480 vdd_dig 0 band
 xtspc c480 fb vdd_dig 0 tspc_div2
 cw_fb fb 0 10f  ; wire estimate, fb to PFD and counter, 100 um
 cl_fb fb 0 5f   ; counter input
+
+* START: vctrl and the zero's capacitor at the lock point
+.ic v(vctrl)={vstart} v(xlf.vz)={vzstart}
 
 * c480 is held low until tstart, and the TSPC stage starts with fb low, so the first rising
 * edge of c480 makes the first rising edge of fb. Every node of the state is set, because a

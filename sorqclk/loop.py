@@ -24,16 +24,17 @@ VCO_START = 1.0e-9
 VCO_COLUMNS = ["tank", "d1", "d2", "d3", "c960", "c480", "fb"]
 
 # SETTLING RUN
-# The model's 480 MHz output is held low until CLOCK_START, 39 ns after hold is released, and its
-# first rising edge gives the first rising edge of fb. The reference is placed START_LAG ahead of
-# it, using rough path delays; the start error that counts is the one measured.
-CLOCK_START = 40e-9
-START_LAG = 160e-12
-REF_PATH_GUESS = 105e-12
-TSPC_DELAY_GUESS = 190e-12
-# The run starts from the hold clamp, up to 80 mV from the lock point (slow, band 5), and the slowest
-# pole (about 40 cycles) needs about 270 cycles to leave under half the limit of drift in the window.
-SETTLE_CYCLES = 384
+# vctrl and vz start at the phase model's own lock point, so the run is a phase step from lock.
+# The model's 480 MHz output is held low until CLOCK_START and its first rising edge gives the
+# first rising edge of fb, which the reference is placed START_STEP ahead of. The path delays are
+# guesses near those of tt, so the step lands between about 70 and 125 ps over the corners. The
+# run is sized for STEP_LIMIT, and a measured step outside STEP_FLOOR to STEP_LIMIT fails the bench.
+CLOCK_START = 3e-9
+START_STEP = 100e-12
+STEP_FLOOR = 60e-12
+STEP_LIMIT = 140e-12
+REF_PATH_GUESS = 85e-12
+TSPC_DELAY_GUESS = 150e-12
 WINDOW_CYCLES = 64
 FINAL_CYCLES = 16
 SETTLED_PS = 1.0
@@ -228,20 +229,51 @@ def settling_figures(errors, window=WINDOW_CYCLES, final_cycles=FINAL_CYCLES, se
                 settle_cycles=int(outside[-1] + 1) if outside.size else 0)
 
 
-def settling_run(corner, fit, hold_vctrl, cvar, osdi):
-    f_hold = float(tuning(fit, hold_vctrl))
+def loop_constants(fit, pump, code=PUMP_CODE):
+    """Pump current, filter and Kvco at the lock point, in the terms of sorqclk.loopgain."""
+    return dict(icp=(pump[f"iup_code{code}"] + pump[f"idn_code{code}"]) / 2, r=pump["r_ohm"], cz=pump["cz_f"],
+                cp=pump["cp_drawn_f"] + pump["c_vco_f"] + pump["c_rest_f"], kvco_hz_per_v=fit["kvco_lock"],
+                divide=DIVIDE)
+
+
+def settle_length(constants, step=STEP_LIMIT, window=WINDOW_CYCLES):
+    """Reference cycles of the settling run: the settle after which a phase step of this size leaves
+    at most whole.DRIFT_SHARE of the limit as drift across the window, then the window."""
+    for name in ("icp", "r", "cz", "cp", "kvco_hz_per_v", "divide"):
+        value = constants.get(name)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise LoopError(f"settling run: loop constant {name} = {value!r} is not a positive number")
+    return whole.settle_needed(start_error=step, **constants) + window
+
+
+def check_step(start, final, floor=STEP_FLOOR, limit=STEP_LIMIT):
+    """Phase step of the settling run from its measured start and final errors; fails outside floor to limit."""
+    step = start - final
+    if not floor <= step <= limit:
+        raise LoopError(f"settling run: the phase step is {step * 1e12:.1f} ps, outside the "
+                        f"{floor * 1e12:.0f} to {limit * 1e12:.0f} ps it is sized for")
+    return step
+
+
+def settling_run(corner, fit, constants, cvar, osdi):
+    vlock = fit["vlock"]
+    f_lock = float(tuning(fit, vlock))
     # The clock starts a quarter cycle before its first rising edge, in the middle of a low half.
-    cycles_480 = f_hold / (DIVIDE / 2) * CLOCK_START
+    cycles_480 = f_lock / (DIVIDE / 2) * CLOCK_START
     phase0 = -2 * math.pi * (cycles_480 - math.floor(cycles_480) + 0.25)
-    first_fb = CLOCK_START + 0.25 * (DIVIDE / 2) / f_hold + TSPC_DELAY_GUESS
-    tref0 = first_fb - START_LAG - REF_PATH_GUESS
+    first_fb = CLOCK_START + 0.25 * (DIVIDE / 2) / f_lock + TSPC_DELAY_GUESS
+    tref0 = first_fb - START_STEP - REF_PATH_GUESS
+    cycles = settle_length(constants)
     values = dict(f0=fit["f0"], vctrl0=fit["vctrl0"], kvco=fit["kvco"], kvco2=fit["kvco2"], cvar=cvar,
-                  phase0=phase0, tstart=CLOCK_START, tref0=tref0, cycles=SETTLE_CYCLES)
+                  phase0=phase0, tstart=CLOCK_START, tref0=tref0, cycles=cycles, vstart=vlock, vzstart=vlock)
     _, cpu, t, data = run_deck(corner, "loop_behavioural.sp", "settle", values, data="settle.txt",
                                columns=SETTLE_COLUMNS, osdi=osdi, timeout=4 * 3600)
     vdd = corner.vdd
     ref, errors = cycle_errors(t, data, vdd, tref0)
+    if errors.size != cycles + 1:
+        raise LoopError(f"settling run: {errors.size} reference edges where {cycles + 1} were expected")
     figures = settling_figures(errors)
+    step = check_step(figures["start"], figures["final"])
 
     # REFERENCE PATH, PFD AND TSPC DELAYS
     sources = tref0 + np.arange(ref.size) * T_REF
@@ -255,6 +287,8 @@ def settling_run(corner, fit, hold_vctrl, cvar, osdi):
     return dict(
         figures,
         errors=errors,
+        step=step,
+        cycles=cycles,
         ref_path=float(np.mean(ref - sources)),
         pfd_delay=float(np.mean(next_after(up, locked) - locked)),
         tspc_delay=float(np.mean(fb - latest_before(c480, fb))),
@@ -426,10 +460,13 @@ def main():
         })
 
         # SETTLING RUN
-        settle = settling_run(corner, fit, pump["hold_vctrl_v"], pump["c_vco_f"], osdi)
+        settle = settling_run(corner, fit, loop_constants(fit, pump), pump["c_vco_f"], osdi)
         figures.update({
             "settle_frequency_error_ppm": settle["frequency_error_ppm"],
+            "settle_run_cycles": settle["cycles"],
+            "settle_start_vctrl_v": settle["vctrl_start"],
             "settle_start_phase_error_ps": settle["start"] * 1e12,
+            "settle_step_ps": settle["step"] * 1e12,
             "static_phase_error_ps": settle["final"] * 1e12,
             "settle_cycles": settle["settle_cycles"],
             "settle_vctrl_v": settle["vctrl_final"],

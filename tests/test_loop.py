@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sorqclk import loop, measure, whole
+from sorqclk import loop, loopgain, measure, whole
 
 CASES = Path(__file__).parent / "cases"
 T_VCO = 1 / loop.F_TARGET
@@ -160,6 +160,65 @@ def test_settling_figures_known_answer():
 def test_settling_figures_need_a_window():
     with pytest.raises(loop.LoopError):
         loop.settling_figures(np.zeros(40))
+
+
+# SETTLING RUN LENGTH AND ITS STEP
+
+LOOP_TT = dict(icp=230.1e-6, r=8770.0, cz=22.82e-12, cp=0.970e-12, kvco_hz_per_v=606e6, divide=32)
+
+
+def test_settle_length_known_answer_of_an_exponential_tail(monkeypatch):
+    # A tail of 0.1 exp(-n / 40) leaves 14 ps x 0.798 exp(-n / 40) of drift across the window after
+    # a 140 ps step, which falls to half of 10 ppm over 64 cycles (1.333 ps) from n = 86 on.
+    def tail(t, **constants):
+        return 0.1 * np.exp(-np.asarray(t) / (40 * loop.T_REF))
+
+    monkeypatch.setattr(loopgain, "phase_step_error", tail)
+    assert loop.settle_length(LOOP_TT, step=140e-12) == 86 + loop.WINDOW_CYCLES
+    assert loop.settle_length(LOOP_TT, step=14e-12) == 0 + loop.WINDOW_CYCLES
+
+
+def test_settle_length_leaves_its_share_of_the_limit():
+    cycles = loop.settle_length(LOOP_TT)
+    settle = cycles - loop.WINDOW_CYCLES
+    allowed = whole.DRIFT_SHARE * whole.LIMIT_PPM
+    assert whole.step_drift_ppm(settle, loop.STEP_LIMIT, **LOOP_TT) <= allowed
+    assert whole.step_drift_ppm(settle - 1, loop.STEP_LIMIT, **LOOP_TT) > allowed
+    assert cycles == 182
+
+
+def test_larger_step_needs_a_longer_settling_run():
+    assert loop.settle_length(LOOP_TT, step=2 * loop.STEP_LIMIT) > loop.settle_length(LOOP_TT)
+    assert loop.settle_length(LOOP_TT, step=loop.STEP_FLOOR) < loop.settle_length(LOOP_TT)
+
+
+def test_settle_length_needs_every_constant():
+    for name, value in (("kvco_hz_per_v", None), ("cz", float("nan")), ("icp", -230e-6), ("cp", 0.0)):
+        constants = dict(LOOP_TT, **{name: value})
+        with pytest.raises(loop.LoopError):
+            loop.settle_length(constants)
+    with pytest.raises(loop.LoopError):
+        loop.settle_length({key: value for key, value in LOOP_TT.items() if key != "r"})
+
+
+def test_loop_constants_from_the_fit_and_parts():
+    pump = {"iup_code1": 231e-6, "idn_code1": 229e-6, "r_ohm": 8.8e3, "cz_f": 22.8e-12,
+            "cp_drawn_f": 0.3e-12, "c_vco_f": 0.45e-12, "c_rest_f": 0.2e-12}
+    constants = loop.loop_constants({"kvco_lock": 606e6}, pump)
+    assert constants == pytest.approx(dict(icp=230e-6, r=8.8e3, cz=22.8e-12, cp=0.95e-12,
+                                           kvco_hz_per_v=606e6, divide=32))
+
+
+def test_step_is_measured_from_the_final_error():
+    assert loop.check_step(108e-12, 8e-12) == pytest.approx(100e-12)
+    assert loop.check_step(loop.STEP_LIMIT + 5e-12, 5e-12) == pytest.approx(loop.STEP_LIMIT)
+    assert loop.check_step(loop.STEP_FLOOR - 2e-12, -2e-12) == pytest.approx(loop.STEP_FLOOR)
+
+
+def test_step_outside_its_sizing_fails():
+    for start, final in ((150e-12, 5e-12), (55e-12, 0.0), (-100e-12, 0.0), (8e-12, 8e-12)):
+        with pytest.raises(loop.LoopError):
+            loop.check_step(start, final)
 
 
 def test_model_error_known_answer():
