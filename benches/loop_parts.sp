@@ -6,6 +6,7 @@ pump currents with the bias block, hold clamp, loop filter and vctrl loads at on
 .param band=4
 .param vtune=0.6
 .param code=1
+.csparam vsupply={vdd}
 
 * SUPPLIES AND CONTROLS
 vana vdd_ana 0 {vdd}
@@ -56,49 +57,33 @@ cw_vctrl vctrl_rest 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 
 .control
 * CURRENTS FOR EVERY CODE
-let up = vector(4)
-let down = vector(4)
-let index = 0
-while index < 4
-  alterparam code = $&index
-  reset
-  op
-  set result = $curplot
-  setplot const
-  let up[index] = {$result}.i(vup)
-  let down[index] = -{$result}.i(vdn)
-  let index = index + 1
-end
-alterparam code = 1
-reset
-op
-let hold_v = v(vctrl_hold)
-set result = $curplot
+let vsupply_v = $&vsupply
+* One sweep of the two code bits gives codes 0 to 3 in order, each point starting from the last
+* one, where an operating point for each code took twice the CPU.
+dc vicp0 0 $&vsupply $&vsupply vicp1 0 $&vsupply $&vsupply
+set sweep = $curplot
 setplot const
-let hold_vctrl_v = {$result}.hold_v
+let up = {$sweep}.i(vup)
+let down = -{$sweep}.i(vdn)
+let hold_all = {$sweep}.v(vctrl_hold)
+let sweep_codes = {$sweep}.v(icp0)/vsupply_v + 2*{$sweep}.v(icp1)/vsupply_v
+let hold_vctrl_v = hold_all[1]
 
 * ADMITTANCES
-* The filter is read at 1 kHz for Cz + Cp and at 1 GHz, where Cz is a short behind R, for R and Cp.
-ac lin 1 1k 1k
-let c_total = imag(-i(vfilter))/(2*pi*1e3)
+* The filter is read at 1 kHz for Cz + Cp and at 1 GHz, where Cz is a short behind R, for R and Cp,
+* and the VCO and the rest of vctrl's load at 10 MHz, all from one operating point at code 1.
+ac dec 1 1k 1g
 set result = $curplot
 setplot const
-let c_filter_total = {$result}.c_total
-ac lin 1 1g 1g
-let g_high = real(-i(vfilter))
-let c_high = imag(-i(vfilter))/(2*pi*1e9)
-set result = $curplot
-setplot const
-let r_ohm = 1/{$result}.g_high
-let cp_drawn = {$result}.c_high
+let f_low = real({$result}.frequency[0])
+let f_mid = real({$result}.frequency[4])
+let f_high = real({$result}.frequency[6])
+let c_filter_total = imag(-{$result}.i(vfilter)[0])/(2*pi*f_low)
+let r_ohm = 1/real(-{$result}.i(vfilter)[6])
+let cp_drawn = imag(-{$result}.i(vfilter)[6])/(2*pi*f_high)
 let cz_f = c_filter_total - cp_drawn
-ac lin 1 10meg 10meg
-let c_vco = imag(-i(vvco))/(2*pi*1e7)
-let c_rest = imag(-i(vrest))/(2*pi*1e7)
-set result = $curplot
-setplot const
-let c_vco_f = {$result}.c_vco
-let c_rest_f = {$result}.c_rest
+let c_vco_f = imag(-{$result}.i(vvco)[4])/(2*pi*f_mid)
+let c_rest_f = imag(-{$result}.i(vrest)[4])/(2*pi*f_mid)
 
 let index = 0
 while index < 4
@@ -106,9 +91,14 @@ while index < 4
   echo "iup_code$&index = $&value"
   let value = down[index]
   echo "idn_code$&index = $&value"
+  let value = sweep_codes[index]
+  echo "sweep_code$&index = $&value"
   let index = index + 1
 end
 echo "hold_vctrl_v = $&hold_vctrl_v"
+echo "ac_low_hz = $&f_low"
+echo "ac_mid_hz = $&f_mid"
+echo "ac_high_hz = $&f_high"
 echo "r_ohm = $&r_ohm"
 echo "cz_f = $&cz_f"
 echo "cp_drawn_f = $&cp_drawn"

@@ -23,6 +23,9 @@ VCO_RUN = 3.5e-9
 VCO_START = 1.0e-9
 VCO_COLUMNS = ["tank", "d1", "d2", "d3", "c960", "c480", "fb"]
 
+# PUMP, CLAMP AND FILTER
+ADMITTANCE_HZ = {"ac_low_hz": 1e3, "ac_mid_hz": 1e7, "ac_high_hz": 1e9}
+
 # SETTLING RUN
 # vctrl and vz start at the phase model's own lock point, so the run is a phase step from lock.
 # The model's 480 MHz output is held low until CLOCK_START and its first rising edge gives the
@@ -190,17 +193,27 @@ def tuning(fit, v):
 
 def parts(corner, band, vtune):
     log, cpu, _, _ = run_deck(corner, "loop_parts.sp", "parts", dict(band=band, vtune=vtune))
-    values = spice.figures(log)
+    return dict(parts_figures(spice.figures(log)), cpu=cpu)
+
+
+def parts_figures(values):
+    """Checked figures of the parts run: every code in the sweep's order, each read at its frequency."""
     names = [f"iup_code{code}" for code in range(4)] + [f"idn_code{code}" for code in range(4)] + [
         "hold_vctrl_v", "r_ohm", "cz_f", "cp_drawn_f", "c_vco_f", "c_rest_f"]
-    missing = [name for name in names if name not in values]
+    codes = [f"sweep_code{code}" for code in range(4)]
+    missing = [name for name in names + codes + list(ADMITTANCE_HZ) if name not in values]
     if missing:
         raise LoopError("parts: no " + ", ".join(missing))
     for name in names:
         if not values[name] > 0:
             raise LoopError(f"parts: {name} = {values[name]:g} is not positive")
-    values["cpu"] = cpu
-    return values
+    for code, name in enumerate(codes):
+        if abs(values[name] - code) > 1e-6:
+            raise LoopError(f"parts: point {code} of the code sweep is code {values[name]:g}")
+    for name, frequency in ADMITTANCE_HZ.items():
+        if not math.isclose(values[name], frequency, rel_tol=1e-6):
+            raise LoopError(f"parts: {name} = {values[name]:g} where {frequency:g} Hz was expected")
+    return {name: values[name] for name in names}
 
 
 # SETTLING RUN

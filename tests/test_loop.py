@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sorqclk import loop, loopgain, measure, whole
+from sorqclk import loop, loopgain, measure, spice, whole
 
 CASES = Path(__file__).parent / "cases"
 T_VCO = 1 / loop.F_TARGET
@@ -242,6 +242,59 @@ def test_model_error_rejects_bad_input():
         loop.model_error([0.0, 1e-12], [0.0, 2e-12])
     with pytest.raises(ValueError):
         loop.model_error([1e-12, float("nan")], [1e-12, 2e-12])
+
+
+# PARTS RUN
+
+PARTS_LOG = """iup_code0 = 0.000221711
+idn_code0 = 0.0002224
+sweep_code0 = 0
+iup_code1 = 0.000229521
+idn_code1 = 0.000231009
+sweep_code1 = 1
+iup_code2 = 0.000236135
+idn_code2 = 0.000234051
+sweep_code2 = 2
+iup_code3 = 0.000243885
+idn_code3 = 0.000242589
+sweep_code3 = 3
+hold_vctrl_v = 0.599807
+ac_low_hz = 1000
+ac_mid_hz = 1e+07
+ac_high_hz = 1e+09
+r_ohm = 8770.25
+cz_f = 2.28219E-11
+cp_drawn_f = 3.77969E-13
+c_vco_f = 4.4789E-13
+c_rest_f = 1.22599E-13
+"""
+
+
+def test_parts_figures_known_answer():
+    figures = loop.parts_figures(spice.figures(PARTS_LOG))
+    assert figures["iup_code1"] == pytest.approx(229.521e-6)
+    assert figures["idn_code3"] == pytest.approx(242.589e-6)
+    assert figures["cz_f"] == pytest.approx(22.8219e-12)
+    assert "sweep_code1" not in figures
+
+
+def test_parts_figures_catch_a_sweep_out_of_order():
+    swapped = PARTS_LOG.replace("sweep_code1 = 1", "sweep_code1 = 2").replace("sweep_code2 = 2", "sweep_code2 = 1")
+    with pytest.raises(loop.LoopError):
+        loop.parts_figures(spice.figures(swapped))
+
+
+def test_parts_figures_catch_a_wrong_frequency():
+    with pytest.raises(loop.LoopError):
+        loop.parts_figures(spice.figures(PARTS_LOG.replace("ac_mid_hz = 1e+07", "ac_mid_hz = 1e+06")))
+
+
+def test_parts_figures_need_every_line():
+    for line in ("iup_code2 = 0.000236135\n", "sweep_code3 = 3\n", "ac_high_hz = 1e+09\n", "c_rest_f = 1.22599E-13\n"):
+        with pytest.raises(loop.LoopError):
+            loop.parts_figures(spice.figures(PARTS_LOG.replace(line, "")))
+    with pytest.raises(loop.LoopError):
+        loop.parts_figures(spice.figures(PARTS_LOG.replace("r_ohm = 8770.25", "r_ohm = -8770.25")))
 
 
 # VCO FIT
