@@ -278,6 +278,121 @@ DC mismatch (-48.6 / -46.1 / -48.9 dBc at tt / slow / fast in the CI run of 076a
 row has 16 dB of margin at the worst corner. At fast the 120 MHz tone of the monitor's clock is the
 larger one. The search cost 97 to 216 CPU seconds a run in that CI run (``cpu_spur_balance_s``).
 
+Loop bench
+----------
+
+The loop bench (``signoff sim signoff/sorqclk.toml loop --corner tt|slow|fast``) judges lock at
+every corner with two kinds of run. In the settling run the PFD, pump, filter, bias block, lock
+detector, clocked vctrl monitor and last TSPC stage are transistors, and the VCO and dividers down
+to 480 MHz are the Verilog-A phase model fitted to their transistor runs. Two ten-cycle runs of
+the whole loop on transistors then start in lock. The bench feeds the rows lock_settling,
+lock_count, lock_correction and model_agreement. Its runs, in order, are named by their folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it does
+     - CPU at tt (s)
+   * - ``vco_bB_NNNmv``
+     - VCO and divider chain at a fixed vctrl for 3.5 ns, frequency from the tank after 1.0 ns.
+       Mid-rail runs bracket 7.68 GHz by band, and the band that reaches it nearest mid-rail gets a
+       parabola through mid-rail and 0.1 V either side (five runs at tt, six at slow and fast)
+     - 56
+   * - ``parts``
+     - pump currents of the four codes from one DC sweep of the code bits, the hold clamp's
+       voltage, and R, Cz, Cp and the vctrl loads from one AC sweep (1 kHz, 10 MHz, 1 GHz)
+     - 13
+   * - ``settle``
+     - settling run, a phase step from the phase model's own lock point (below)
+     - 475
+   * - ``pre``
+     - whole loop from the settling run's vctrl and vz with the reference idle, 9 ns, for the
+       first fb edge
+     - 65
+   * - ``late``, ``early``
+     - whole loop for ten reference cycles from the same preset, with the reference placed so that
+       fb reaches the PFD 50 ps later or earlier than the settling run's static phase error
+     - 542 together
+
+The CPU times are those of ``signoff sim`` at each corner on f95c9d4, one corner a core with other
+simulations on the same machine, and the bench prints each of them (``cpu_vco_s``, ``cpu_parts_s``,
+``cpu_settle_s``, ``cpu_pre_s``, ``cpu_ten_s``). The whole bench took 1152, 1149 and 1112 CPU
+seconds at tt, slow and fast, against 1865, 2116 and 2271 for the same command on 1f167dd. The
+signoff configuration as a whole was not run on these changes.
+
+The VCO runs, the pre-run and the ten-cycle runs take the whole-loop run's step options: damped
+trapezoidal steps (xmu 0.49), a truncation tolerance of 100 and a largest step of a thirtieth of
+the VCO period, so nearly every step is the largest. Trapezoidal steps slow the tank by about
+(ωh)²/12, and the fit must carry the same error as the transistor runs that start from its lock
+point. At these options the tank reads about 0.24 % slower than at the default tolerance, and the
+lock point is about 30 mV higher than with the default tolerance (0.555 V against 0.522 V at tt).
+
+Settling run
+~~~~~~~~~~~~
+
+vctrl and vz start at the fit's lock point, which is exact for the phase model, and hold stays low
+from the operating point on. The phase model's clock starts at 3 ns, and the reference is placed
+from path delays close to those at tt, so fb reaches the PFD about 100 ps late: 98, 124 and 74 ps
+from the lock phase at tt, slow and fast. The run is therefore a phase step from lock.
+
+The run lasts the settle after which a 140 ps phase step leaves at most half the 10 ppm limit as
+drift across the 64-cycle window, by the linear loop at the corner's own pump current, filter and
+Kvco at lock (the rule of the whole-loop run), and then the window. This gives 187, 197 and 175
+reference cycles at tt, slow and fast, where the run from the hold clamp took 384. The bench fails
+when the measured step lies outside 60 to 140 ps, the range it is sized for.
+
+``model_agreement`` compares the model's response to the same step, started from the run's first
+phase error, vctrl and vz, with the run cycle by cycle over its whole length, as a share of the
+start error. The largest difference falls 10 to 12 cycles after the step, where the transistor
+loop corrects more slowly than the model. The transistor loop's static phase error, which the
+model leaves out, adds 3 to 8 ps at the end, so the step must stay well above it.
+
+.. list-table:: Loop bench before (1f167dd, run from the hold clamp) and after (f95c9d4), schematic with the phase model for the settling run and schematic for the ten-cycle runs
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - frequency error over the window (ppm)
+     - 0.27 / 4.64
+     - 1.47 / 4.20
+     - 0.14 / 2.24
+   * - start error of the settling run (ps)
+     - 140.5 / 101.4
+     - 170.6 / 132.3
+     - 119.1 / 79.5
+   * - static phase error (ps)
+     - 1.01 / 3.41
+     - 7.81 / 7.96
+     - 4.20 / 5.68
+   * - cycles until within 1 ps of it
+     - 246 / 126
+     - 289 / 136
+     - 124 / 98
+   * - model against the settling run (%)
+     - 6.2 / 9.8
+     - 19.1 / 14.7
+     - 7.8 / 12.6
+   * - VCO cycles per reference cycle, all 20
+     - 32 / 32
+     - 32 / 32
+     - 32 / 32
+   * - correction, late and early runs (fC)
+     - 19.9, 111.5 / 19.1, 117.0
+     - 31.5, 80.6 / 33.8, 82.1
+     - 18.6, 134.9 / 22.3, 135.4
+   * - start error, late and early runs (ps)
+     - 50.4, -49.5 / 52.8, -47.2
+     - 56.9, -43.0 / 57.0, -43.0
+     - 53.7, -46.3 / 54.9, -45.0
+
+Every row holds at every corner. The frequency error now comes mostly from the slow pole's tail
+left by the step, which the sizing rule holds under 5 ppm. The static phase error changed with the
+lock point, which is 30 mV higher. The model agreement before
+came from a frequency and phase transient from the hold clamp, and after from a phase step.
+
 Limits of the model
 -------------------
 
