@@ -21,30 +21,33 @@ PUMP_CODE = 1
 FIT_SPAN = 0.1
 VCO_RUN = 3.5e-9
 VCO_START = 1.0e-9
-DELAY_RUN = 9e-9
 VCO_COLUMNS = ["tank", "d1", "d2", "d3", "c960", "c480", "fb"]
 
+# PUMP, CLAMP AND FILTER
+ADMITTANCE_HZ = {"ac_low_hz": 1e3, "ac_mid_hz": 1e7, "ac_high_hz": 1e9}
+
 # SETTLING RUN
-# The model's 480 MHz output is held low until CLOCK_START, 39 ns after hold is released, and its
-# first rising edge gives the first rising edge of fb. The reference is placed START_LAG ahead of
-# it, using rough path delays; the start error that counts is the one measured.
-CLOCK_START = 40e-9
-START_LAG = 160e-12
-REF_PATH_GUESS = 105e-12
-TSPC_DELAY_GUESS = 190e-12
-# The run starts from the hold clamp, up to 80 mV from the lock point (slow, band 5), and the slowest
-# pole (about 40 cycles) needs about 270 cycles to leave under half the limit of drift in the window.
-SETTLE_CYCLES = 384
+# vctrl and vz start at the phase model's own lock point, so the run is a phase step from lock.
+# The model's 480 MHz output is held low until CLOCK_START and its first rising edge gives the
+# first rising edge of fb, which the reference is placed START_STEP ahead of. The path delays are
+# guesses near those of tt, so the step lands between about 70 and 125 ps over the corners. The
+# run is sized for STEP_LIMIT, and a measured step outside STEP_FLOOR to STEP_LIMIT fails the bench.
+CLOCK_START = 3e-9
+START_STEP = 100e-12
+STEP_FLOOR = 60e-12
+STEP_LIMIT = 140e-12
+REF_PATH_GUESS = 85e-12
+TSPC_DELAY_GUESS = 150e-12
 WINDOW_CYCLES = 64
 FINAL_CYCLES = 16
 SETTLED_PS = 1.0
 SETTLE_COLUMNS = ["ref", "fb", "refs", "vctrl", "vz", "up", "c480", "dummy"]
 
 # TEN-CYCLE RUNS
+# The pre-run and both runs take the whole-loop run's step options, like the VCO fit.
 TEN_CYCLES = 10
 TEN_STEP = 50e-12
 PRE_RUN = 9e-9
-STEP_DAMPING = 0.45  # xmu of the transistor runs, as in loop_vco.sp
 
 
 class LoopError(RuntimeError):
@@ -145,27 +148,6 @@ def next_after(edges, times):
     return edges[index]
 
 
-def chain_delay(t, data, vdd):
-    """Tank crossing to the last fb rising edge, traced back one stage at a time.
-
-    Each stage's output edge is paired with the latest input crossing before it. The first
-    stage is clocked by both tank edges, so its delay is taken as under half a VCO period.
-    """
-    fb = measure.crossings(t, data["fb"], vdd / 2, "rise")
-    if fb.size == 0:
-        raise LoopError("fb has no rising edge in the VCO run")
-    edge = fb[-1:]
-    stages = [("c480", vdd / 2, ("rise",)), ("c960", vdd / 2, ("rise",)), ("d3", 0.0, ("rise", "fall")),
-              ("d2", 0.0, ("rise", "fall")), ("d1", 0.0, ("rise", "fall")), ("tank", 0.0, ("rise", "fall"))]
-    delays = {}
-    for name, level, kinds in stages:
-        crossings = np.sort(np.concatenate([measure.crossings(t, data[name], level, kind) for kind in kinds]))
-        previous = latest_before(crossings, edge)
-        delays[name] = float(edge[0] - previous[0])
-        edge = previous
-    return float(fb[-1] - edge[0]), delays
-
-
 class Fit:
     """VCO and divider chain runs at one corner."""
 
@@ -198,9 +180,8 @@ class Fit:
         points = [(v, self.frequency(band, v)) for v in (mid - FIT_SPAN, mid, mid + FIT_SPAN)]
         f0, kvco, kvco2 = parabola(points)
         vlock = mid + parabola_root(f0, kvco, kvco2, F_TARGET)
-        delay, _ = chain_delay(*self.vco_run(f"vco_b{band}_delay", band, vlock, DELAY_RUN), self.corner.vdd)
         return dict(band=band, vctrl0=mid, f0=f0, kvco=kvco, kvco2=kvco2, vlock=vlock,
-                    kvco_lock=kvco + 2 * kvco2 * (vlock - mid), divider_delay=delay)
+                    kvco_lock=kvco + 2 * kvco2 * (vlock - mid), runs=len(self.points))
 
 
 def tuning(fit, v):
@@ -212,17 +193,27 @@ def tuning(fit, v):
 
 def parts(corner, band, vtune):
     log, cpu, _, _ = run_deck(corner, "loop_parts.sp", "parts", dict(band=band, vtune=vtune))
-    values = spice.figures(log)
+    return dict(parts_figures(spice.figures(log)), cpu=cpu)
+
+
+def parts_figures(values):
+    """Checked figures of the parts run: every code in the sweep's order, each read at its frequency."""
     names = [f"iup_code{code}" for code in range(4)] + [f"idn_code{code}" for code in range(4)] + [
         "hold_vctrl_v", "r_ohm", "cz_f", "cp_drawn_f", "c_vco_f", "c_rest_f"]
-    missing = [name for name in names if name not in values]
+    codes = [f"sweep_code{code}" for code in range(4)]
+    missing = [name for name in names + codes + list(ADMITTANCE_HZ) if name not in values]
     if missing:
         raise LoopError("parts: no " + ", ".join(missing))
     for name in names:
         if not values[name] > 0:
             raise LoopError(f"parts: {name} = {values[name]:g} is not positive")
-    values["cpu"] = cpu
-    return values
+    for code, name in enumerate(codes):
+        if abs(values[name] - code) > 1e-6:
+            raise LoopError(f"parts: point {code} of the code sweep is code {values[name]:g}")
+    for name, frequency in ADMITTANCE_HZ.items():
+        if not math.isclose(values[name], frequency, rel_tol=1e-6):
+            raise LoopError(f"parts: {name} = {values[name]:g} where {frequency:g} Hz was expected")
+    return {name: values[name] for name in names}
 
 
 # SETTLING RUN
@@ -251,20 +242,51 @@ def settling_figures(errors, window=WINDOW_CYCLES, final_cycles=FINAL_CYCLES, se
                 settle_cycles=int(outside[-1] + 1) if outside.size else 0)
 
 
-def settling_run(corner, fit, hold_vctrl, cvar, osdi):
-    f_hold = float(tuning(fit, hold_vctrl))
+def loop_constants(fit, pump, code=PUMP_CODE):
+    """Pump current, filter and Kvco at the lock point, in the terms of sorqclk.loopgain."""
+    return dict(icp=(pump[f"iup_code{code}"] + pump[f"idn_code{code}"]) / 2, r=pump["r_ohm"], cz=pump["cz_f"],
+                cp=pump["cp_drawn_f"] + pump["c_vco_f"] + pump["c_rest_f"], kvco_hz_per_v=fit["kvco_lock"],
+                divide=DIVIDE)
+
+
+def settle_length(constants, step=STEP_LIMIT, window=WINDOW_CYCLES):
+    """Reference cycles of the settling run: the settle after which a phase step of this size leaves
+    at most whole.DRIFT_SHARE of the limit as drift across the window, then the window."""
+    for name in ("icp", "r", "cz", "cp", "kvco_hz_per_v", "divide"):
+        value = constants.get(name)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise LoopError(f"settling run: loop constant {name} = {value!r} is not a positive number")
+    return whole.settle_needed(start_error=step, **constants) + window
+
+
+def check_step(start, final, floor=STEP_FLOOR, limit=STEP_LIMIT):
+    """Phase step of the settling run from its measured start and final errors; fails outside floor to limit."""
+    step = start - final
+    if not floor <= step <= limit:
+        raise LoopError(f"settling run: the phase step is {step * 1e12:.1f} ps, outside the "
+                        f"{floor * 1e12:.0f} to {limit * 1e12:.0f} ps it is sized for")
+    return step
+
+
+def settling_run(corner, fit, constants, cvar, osdi):
+    vlock = fit["vlock"]
+    f_lock = float(tuning(fit, vlock))
     # The clock starts a quarter cycle before its first rising edge, in the middle of a low half.
-    cycles_480 = f_hold / (DIVIDE / 2) * CLOCK_START
+    cycles_480 = f_lock / (DIVIDE / 2) * CLOCK_START
     phase0 = -2 * math.pi * (cycles_480 - math.floor(cycles_480) + 0.25)
-    first_fb = CLOCK_START + 0.25 * (DIVIDE / 2) / f_hold + TSPC_DELAY_GUESS
-    tref0 = first_fb - START_LAG - REF_PATH_GUESS
+    first_fb = CLOCK_START + 0.25 * (DIVIDE / 2) / f_lock + TSPC_DELAY_GUESS
+    tref0 = first_fb - START_STEP - REF_PATH_GUESS
+    cycles = settle_length(constants)
     values = dict(f0=fit["f0"], vctrl0=fit["vctrl0"], kvco=fit["kvco"], kvco2=fit["kvco2"], cvar=cvar,
-                  phase0=phase0, tstart=CLOCK_START, tref0=tref0, cycles=SETTLE_CYCLES)
+                  phase0=phase0, tstart=CLOCK_START, tref0=tref0, cycles=cycles, vstart=vlock, vzstart=vlock)
     _, cpu, t, data = run_deck(corner, "loop_behavioural.sp", "settle", values, data="settle.txt",
                                columns=SETTLE_COLUMNS, osdi=osdi, timeout=4 * 3600)
     vdd = corner.vdd
     ref, errors = cycle_errors(t, data, vdd, tref0)
+    if errors.size != cycles + 1:
+        raise LoopError(f"settling run: {errors.size} reference edges where {cycles + 1} were expected")
     figures = settling_figures(errors)
+    step = check_step(figures["start"], figures["final"])
 
     # REFERENCE PATH, PFD AND TSPC DELAYS
     sources = tref0 + np.arange(ref.size) * T_REF
@@ -278,6 +300,8 @@ def settling_run(corner, fit, hold_vctrl, cvar, osdi):
     return dict(
         figures,
         errors=errors,
+        step=step,
+        cycles=cycles,
         ref_path=float(np.mean(ref - sources)),
         pfd_delay=float(np.mean(next_after(up, locked) - locked)),
         tspc_delay=float(np.mean(fb - latest_before(c480, fb))),
@@ -359,14 +383,16 @@ def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, sta
     tstop = fb_first + TEN_CYCLES * T_REF + 0.25e-9
     t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
-                             tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=STEP_DAMPING)
+                             tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
+                             trtol=whole.STEP_TOLERANCE)
     return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp), cpu=cpu)
 
 
 def first_fb_edge(corner, band, vpreset, vzpreset):
     t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, "pre", timeout=3600,
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=1e-6, tstop=PRE_RUN,
-                             tmax=whole.MAX_STEP, refon=0, holdon=0, xmu=STEP_DAMPING)
+                             tmax=whole.MAX_STEP, refon=0, holdon=0, xmu=whole.STEP_DAMPING,
+                             trtol=whole.STEP_TOLERANCE)
     edges = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
     if edges.size == 0:
         raise LoopError(f"pre: fb has no rising edge in {PRE_RUN * 1e9:.1f} ns")
@@ -433,7 +459,7 @@ def main():
             "fit_vctrl0_v": fit["vctrl0"],
             "fit_kvco_mhz_per_v": fit["kvco_lock"] / 1e6,
             "fit_vlock_v": fit["vlock"],
-            "divider_delay_ps": fit["divider_delay"] * 1e12,
+            "fit_runs": fit["runs"],
             "icp_ua": (pump[f"iup_code{PUMP_CODE}"] + pump[f"idn_code{PUMP_CODE}"]) / 2 * 1e6,
             "icp_mismatch_pct": abs(pump[f"iup_code{PUMP_CODE}"] / pump[f"idn_code{PUMP_CODE}"] - 1) * 100,
             "hold_vctrl_v": pump["hold_vctrl_v"],
@@ -441,14 +467,19 @@ def main():
             "cz_pf": pump["cz_f"] * 1e12,
             "cp_pf": (pump["cp_drawn_f"] + pump["c_vco_f"] + pump["c_rest_f"]) * 1e12,
             "cvar_pf": pump["c_vco_f"] * 1e12,
+            "cpu_vco_s": fitter.cpu,
+            "cpu_parts_s": pump["cpu"],
             "cpu_fit_s": fitter.cpu + pump["cpu"],
         })
 
         # SETTLING RUN
-        settle = settling_run(corner, fit, pump["hold_vctrl_v"], pump["c_vco_f"], osdi)
+        settle = settling_run(corner, fit, loop_constants(fit, pump), pump["c_vco_f"], osdi)
         figures.update({
             "settle_frequency_error_ppm": settle["frequency_error_ppm"],
+            "settle_run_cycles": settle["cycles"],
+            "settle_start_vctrl_v": settle["vctrl_start"],
             "settle_start_phase_error_ps": settle["start"] * 1e12,
+            "settle_step_ps": settle["step"] * 1e12,
             "static_phase_error_ps": settle["final"] * 1e12,
             "settle_cycles": settle["settle_cycles"],
             "settle_vctrl_v": settle["vctrl_final"],
@@ -483,6 +514,7 @@ def main():
             **{f"ten_start_error_{name}_ps": run["errors"][0] * 1e12 for name, run in runs.items()},
             **{f"ten_final_error_{name}_ps": run["errors"][-1] * 1e12 for name, run in runs.items()},
             **{f"vco_reference_offset_{name}_ps": run["offsets"][0] * 1e12 for name, run in runs.items()},
+            "cpu_pre_s": cpu_pre,
             "cpu_ten_s": cpu_pre + sum(run["cpu"] for run in runs.values()),
         })
         summary["ten"] = {name: dict(counts=run["counts"].tolist(), errors_ps=(run["errors"] * 1e12).tolist(),

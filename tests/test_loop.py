@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sorqclk import loop, measure, whole
+from sorqclk import loop, loopgain, measure, spice, whole
 
 CASES = Path(__file__).parent / "cases"
 T_VCO = 1 / loop.F_TARGET
@@ -162,6 +162,65 @@ def test_settling_figures_need_a_window():
         loop.settling_figures(np.zeros(40))
 
 
+# SETTLING RUN LENGTH AND ITS STEP
+
+LOOP_TT = dict(icp=230.1e-6, r=8770.0, cz=22.82e-12, cp=0.970e-12, kvco_hz_per_v=606e6, divide=32)
+
+
+def test_settle_length_known_answer_of_an_exponential_tail(monkeypatch):
+    # A tail of 0.1 exp(-n / 40) leaves 14 ps x 0.798 exp(-n / 40) of drift across the window after
+    # a 140 ps step, which falls to half of 10 ppm over 64 cycles (1.333 ps) from n = 86 on.
+    def tail(t, **constants):
+        return 0.1 * np.exp(-np.asarray(t) / (40 * loop.T_REF))
+
+    monkeypatch.setattr(loopgain, "phase_step_error", tail)
+    assert loop.settle_length(LOOP_TT, step=140e-12) == 86 + loop.WINDOW_CYCLES
+    assert loop.settle_length(LOOP_TT, step=14e-12) == 0 + loop.WINDOW_CYCLES
+
+
+def test_settle_length_leaves_its_share_of_the_limit():
+    cycles = loop.settle_length(LOOP_TT)
+    settle = cycles - loop.WINDOW_CYCLES
+    allowed = whole.DRIFT_SHARE * whole.LIMIT_PPM
+    assert whole.step_drift_ppm(settle, loop.STEP_LIMIT, **LOOP_TT) <= allowed
+    assert whole.step_drift_ppm(settle - 1, loop.STEP_LIMIT, **LOOP_TT) > allowed
+    assert cycles == 182
+
+
+def test_larger_step_needs_a_longer_settling_run():
+    assert loop.settle_length(LOOP_TT, step=2 * loop.STEP_LIMIT) > loop.settle_length(LOOP_TT)
+    assert loop.settle_length(LOOP_TT, step=loop.STEP_FLOOR) < loop.settle_length(LOOP_TT)
+
+
+def test_settle_length_needs_every_constant():
+    for name, value in (("kvco_hz_per_v", None), ("cz", float("nan")), ("icp", -230e-6), ("cp", 0.0)):
+        constants = dict(LOOP_TT, **{name: value})
+        with pytest.raises(loop.LoopError):
+            loop.settle_length(constants)
+    with pytest.raises(loop.LoopError):
+        loop.settle_length({key: value for key, value in LOOP_TT.items() if key != "r"})
+
+
+def test_loop_constants_from_the_fit_and_parts():
+    pump = {"iup_code1": 231e-6, "idn_code1": 229e-6, "r_ohm": 8.8e3, "cz_f": 22.8e-12,
+            "cp_drawn_f": 0.3e-12, "c_vco_f": 0.45e-12, "c_rest_f": 0.2e-12}
+    constants = loop.loop_constants({"kvco_lock": 606e6}, pump)
+    assert constants == pytest.approx(dict(icp=230e-6, r=8.8e3, cz=22.8e-12, cp=0.95e-12,
+                                           kvco_hz_per_v=606e6, divide=32))
+
+
+def test_step_is_measured_from_the_final_error():
+    assert loop.check_step(108e-12, 8e-12) == pytest.approx(100e-12)
+    assert loop.check_step(loop.STEP_LIMIT + 5e-12, 5e-12) == pytest.approx(loop.STEP_LIMIT)
+    assert loop.check_step(loop.STEP_FLOOR - 2e-12, -2e-12) == pytest.approx(loop.STEP_FLOOR)
+
+
+def test_step_outside_its_sizing_fails():
+    for start, final in ((150e-12, 5e-12), (55e-12, 0.0), (-100e-12, 0.0), (8e-12, 8e-12)):
+        with pytest.raises(loop.LoopError):
+            loop.check_step(start, final)
+
+
 def test_model_error_known_answer():
     transistor = np.array([100e-12, 40e-12, 25e-12, 0.0])
     model = np.array([100e-12, 50e-12, 20e-12, 1e-12])
@@ -183,6 +242,59 @@ def test_model_error_rejects_bad_input():
         loop.model_error([0.0, 1e-12], [0.0, 2e-12])
     with pytest.raises(ValueError):
         loop.model_error([1e-12, float("nan")], [1e-12, 2e-12])
+
+
+# PARTS RUN
+
+PARTS_LOG = """iup_code0 = 0.000221711
+idn_code0 = 0.0002224
+sweep_code0 = 0
+iup_code1 = 0.000229521
+idn_code1 = 0.000231009
+sweep_code1 = 1
+iup_code2 = 0.000236135
+idn_code2 = 0.000234051
+sweep_code2 = 2
+iup_code3 = 0.000243885
+idn_code3 = 0.000242589
+sweep_code3 = 3
+hold_vctrl_v = 0.599807
+ac_low_hz = 1000
+ac_mid_hz = 1e+07
+ac_high_hz = 1e+09
+r_ohm = 8770.25
+cz_f = 2.28219E-11
+cp_drawn_f = 3.77969E-13
+c_vco_f = 4.4789E-13
+c_rest_f = 1.22599E-13
+"""
+
+
+def test_parts_figures_known_answer():
+    figures = loop.parts_figures(spice.figures(PARTS_LOG))
+    assert figures["iup_code1"] == pytest.approx(229.521e-6)
+    assert figures["idn_code3"] == pytest.approx(242.589e-6)
+    assert figures["cz_f"] == pytest.approx(22.8219e-12)
+    assert "sweep_code1" not in figures
+
+
+def test_parts_figures_catch_a_sweep_out_of_order():
+    swapped = PARTS_LOG.replace("sweep_code1 = 1", "sweep_code1 = 2").replace("sweep_code2 = 2", "sweep_code2 = 1")
+    with pytest.raises(loop.LoopError):
+        loop.parts_figures(spice.figures(swapped))
+
+
+def test_parts_figures_catch_a_wrong_frequency():
+    with pytest.raises(loop.LoopError):
+        loop.parts_figures(spice.figures(PARTS_LOG.replace("ac_mid_hz = 1e+07", "ac_mid_hz = 1e+06")))
+
+
+def test_parts_figures_need_every_line():
+    for line in ("iup_code2 = 0.000236135\n", "sweep_code3 = 3\n", "ac_high_hz = 1e+09\n", "c_rest_f = 1.22599E-13\n"):
+        with pytest.raises(loop.LoopError):
+            loop.parts_figures(spice.figures(PARTS_LOG.replace(line, "")))
+    with pytest.raises(loop.LoopError):
+        loop.parts_figures(spice.figures(PARTS_LOG.replace("r_ohm = 8770.25", "r_ohm = -8770.25")))
 
 
 # VCO FIT
@@ -219,34 +331,3 @@ def test_bracket_fails_outside_the_bands():
         loop.bracket(lambda band: 6.0e9 + 0.1e9 * band)
     with pytest.raises(loop.LoopError):
         loop.bracket(lambda band: 8.0e9 + 0.1e9 * band)
-
-
-def test_chain_delay_known_answer():
-    vdd = 1.2
-    t = np.arange(0, 12e-9, 0.5e-12)
-    f = loop.F_TARGET
-
-    def clock(period, rise):
-        return square(t, period, rise - 15e-12, vdd)
-
-    data = {
-        "tank": np.sin(2 * np.pi * f * t),
-        "d1": np.sin(2 * np.pi * f / 2 * (t - 30e-12)),
-        "d2": np.sin(2 * np.pi * f / 4 * (t - 80e-12)),
-        "d3": np.sin(2 * np.pi * f / 8 * (t - 140e-12)),
-        "c960": clock(8 / f, 340e-12),
-        "c480": clock(16 / f, 460e-12),
-        "fb": clock(32 / f, 650e-12),
-    }
-    delay, stages = loop.chain_delay(t, data, vdd)
-    assert delay == pytest.approx(650e-12, abs=0.2e-12)
-    assert stages["c480"] == pytest.approx(190e-12, abs=0.2e-12)
-    assert stages["tank"] == pytest.approx(30e-12, abs=0.2e-12)
-
-
-def test_chain_delay_needs_an_fb_edge():
-    t = np.arange(0, 2e-9, 1e-12)
-    data = {name: np.sin(2 * np.pi * 1e9 * t) for name in loop.VCO_COLUMNS}
-    data["fb"] = np.zeros_like(t)
-    with pytest.raises(loop.LoopError):
-        loop.chain_delay(t, data, 1.2)
