@@ -68,8 +68,8 @@ cl_dq duty_q 0 5f
 * Damped trapezoidal steps: plain trap rings on the tank's start and stalls the step on vctrl.
 * The damping and the truncation tolerance are parameters. The whole-loop run takes xmu 0.49 with
 * trtol 100, so nearly every step is tmax and the tank keeps 98 % of the VCO bench's swing (at xmu
-* 0.3 it kept 62 %). The loop bench's runs take 0.45 and the default trtol at every corner, because
-* 0.3 held the slow tank under what div_iq needs.
+* 0.3 it kept 62 %). The loop bench's VCO fit and ten-cycle runs take the same options at every
+* corner, so the fitted phase model locks where these runs do.
 .options method=trap xmu=0.49 rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
 .csparam step_damping={xmu}

@@ -36,6 +36,9 @@ CLOCK_START = 3e-9
 START_STEP = 100e-12
 STEP_FLOOR = 60e-12
 STEP_LIMIT = 140e-12
+# The linear tail may leave a quarter of lock_settling's limit as drift across the window, because the
+# transistor pump and filter settled about 1 ppm further from lock than that tail at tt.
+DRIFT_SHARE = 0.25
 REF_PATH_GUESS = 85e-12
 TSPC_DELAY_GUESS = 150e-12
 WINDOW_CYCLES = 64
@@ -249,14 +252,14 @@ def loop_constants(fit, pump, code=PUMP_CODE):
                 divide=DIVIDE)
 
 
-def settle_length(constants, step=STEP_LIMIT, window=WINDOW_CYCLES):
+def settle_length(constants, step=STEP_LIMIT, window=WINDOW_CYCLES, share=DRIFT_SHARE):
     """Reference cycles of the settling run: the settle after which a phase step of this size leaves
-    at most whole.DRIFT_SHARE of the limit as drift across the window, then the window."""
+    at most share of the limit as drift across the window, then the window."""
     for name in ("icp", "r", "cz", "cp", "kvco_hz_per_v", "divide"):
         value = constants.get(name)
         if value is None or not math.isfinite(value) or value <= 0:
             raise LoopError(f"settling run: loop constant {name} = {value!r} is not a positive number")
-    return whole.settle_needed(start_error=step, **constants) + window
+    return whole.settle_needed(start_error=step, share=share, **constants) + window
 
 
 def check_step(start, final, floor=STEP_FLOOR, limit=STEP_LIMIT):

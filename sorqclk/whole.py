@@ -54,9 +54,9 @@ def step_drift_ppm(settle_cycles, start_error=START_ERROR, window_cycles=WINDOW_
     return abs(drift) / (window_cycles * T_REF) * 1e6
 
 
-def settle_needed(start_error=START_ERROR, horizon=400, **constants):
-    """Fewest settle cycles after which no longer settle leaves more than its share of the limit."""
-    allowed = DRIFT_SHARE * LIMIT_PPM
+def settle_needed(start_error=START_ERROR, horizon=400, share=DRIFT_SHARE, **constants):
+    """Fewest settle cycles after which no longer settle leaves more than share of the limit."""
+    allowed = share * LIMIT_PPM
     over = [n for n in range(horizon) if step_drift_ppm(n, start_error, **constants) > allowed]
     return over[-1] + 1 if over else 0
 

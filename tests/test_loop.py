@@ -169,22 +169,25 @@ LOOP_TT = dict(icp=230.1e-6, r=8770.0, cz=22.82e-12, cp=0.970e-12, kvco_hz_per_v
 
 def test_settle_length_known_answer_of_an_exponential_tail(monkeypatch):
     # A tail of 0.1 exp(-n / 40) leaves 14 ps x 0.798 exp(-n / 40) of drift across the window after
-    # a 140 ps step, which falls to half of 10 ppm over 64 cycles (1.333 ps) from n = 86 on.
+    # a 140 ps step, which falls to half of 10 ppm over 64 cycles (1.333 ps) from n = 86 on, and to a
+    # quarter (0.667 ps) from n = 113 on; after a 14 ps step, from n = 0 and n = 21.
     def tail(t, **constants):
         return 0.1 * np.exp(-np.asarray(t) / (40 * loop.T_REF))
 
     monkeypatch.setattr(loopgain, "phase_step_error", tail)
-    assert loop.settle_length(LOOP_TT, step=140e-12) == 86 + loop.WINDOW_CYCLES
-    assert loop.settle_length(LOOP_TT, step=14e-12) == 0 + loop.WINDOW_CYCLES
+    assert loop.settle_length(LOOP_TT, step=140e-12, share=0.5) == 86 + loop.WINDOW_CYCLES
+    assert loop.settle_length(LOOP_TT, step=14e-12, share=0.5) == 0 + loop.WINDOW_CYCLES
+    assert loop.settle_length(LOOP_TT, step=140e-12) == 113 + loop.WINDOW_CYCLES
+    assert loop.settle_length(LOOP_TT, step=14e-12) == 21 + loop.WINDOW_CYCLES
 
 
 def test_settle_length_leaves_its_share_of_the_limit():
     cycles = loop.settle_length(LOOP_TT)
     settle = cycles - loop.WINDOW_CYCLES
-    allowed = whole.DRIFT_SHARE * whole.LIMIT_PPM
+    allowed = loop.DRIFT_SHARE * whole.LIMIT_PPM
     assert whole.step_drift_ppm(settle, loop.STEP_LIMIT, **LOOP_TT) <= allowed
     assert whole.step_drift_ppm(settle - 1, loop.STEP_LIMIT, **LOOP_TT) > allowed
-    assert cycles == 182
+    assert cycles == 211
 
 
 def test_larger_step_needs_a_longer_settling_run():
