@@ -426,11 +426,14 @@ from the operating point on. The phase model's clock starts at 3 ns, and the ref
 from path delays close to those at tt, so fb reaches the PFD about 100 ps late: 98, 124 and 74 ps
 from the lock phase at tt, slow and fast. The run is therefore a phase step from lock.
 
-The run lasts the settle after which a 140 ps phase step leaves at most half the 10 ppm limit as
-drift across the 64-cycle window, by the linear loop at the corner's own pump current, filter and
-Kvco at lock (the rule of the whole-loop run), and then the window. This gives 187, 197 and 175
-reference cycles at tt, slow and fast, where the run from the hold clamp took 384. The bench fails
-when the measured step lies outside 60 to 140 ps, the range it is sized for.
+The run lasts the settle after which a 140 ps phase step leaves at most a quarter of the 10 ppm
+limit as drift across the 64-cycle window, by the linear loop at the corner's own pump current,
+filter and Kvco at lock (the rule of the whole-loop run, with a smaller share), and then the window.
+The bench fails when the measured step lies outside 60 to 140 ps, the range it is sized for. With
+half the limit as the share (f95c9d4, the runs in the table below) the run took 187, 197 and 175
+reference cycles at tt, slow and fast, where the run from the hold clamp took 384, and the
+transistor loop read 4.64 ppm at tt, about 1 ppm over the linear tail. The quarter share adds about
+30 cycles a corner (211 at tt's constants) to keep the row well inside its limit.
 
 ``model_agreement`` compares the model's response to the same step, started from the run's first
 phase error, vctrl and vz, with the run cycle by cycle over its whole length, as a share of the
@@ -479,7 +482,8 @@ model leaves out, adds 3 to 8 ps at the end, so the step must stay well above it
      - 53.7, -46.3 / 54.9, -45.0
 
 Every row holds at every corner. The frequency error now comes mostly from the slow pole's tail
-left by the step, which the sizing rule holds under 5 ppm. The static phase error changed with the
+left by the step, which the sizing rule of f95c9d4 held under 5 ppm and the quarter share now holds
+under 2.5 ppm. The static phase error changed with the
 lock point, which is 30 mV higher. The model agreement before
 came from a frequency and phase transient from the hold clamp, and after from a phase step.
 
