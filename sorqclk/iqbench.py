@@ -6,6 +6,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+from scipy.interpolate import CubicSpline
+
 from sorqclk import measure, spice
 
 BENCHES = spice.ROOT / "benches"
@@ -21,10 +24,11 @@ CODE_HIGH = 24
 LINEARITY_LIMIT = 1.5             # codes, code 16 off the line through codes 8 and 24
 MISMATCH_TOLERANCE = 1e-9         # V, operating-point nodes of two runs of one sample
 WINDOW = 3 * PERIOD               # measured at the end of each code's segment
-# The outputs' mean is still 4 mV off at 6 ns from the start and within 0.2 mV by 12 ns; after a code
-# step it takes about 3 ns (slow sample 1).
-SEGMENTS = dict(t_first=12e-9, t_second=15e-9, tstop=18e-9)
-TRIMMED = dict(t_first=12e-9, t_second=12.1e-9, tstop=12e-9)
+STEPS_PER_PERIOD = 30             # time points a tank period at most
+RESAMPLE = 2000                   # points an output period for the crossings
+# Segment ends: code 16, 8 and 24 in the first run, the kept codes alone in the second
+SEGMENTS = dict(t_first=8e-9, t_second=11e-9, tstop=14e-9, common_stop=8e-9, steps=STEPS_PER_PERIOD)
+TRIMMED = dict(t_first=6e-9, t_second=6.1e-9, tstop=6e-9, common_stop=6e-9, steps=STEPS_PER_PERIOD)
 COLUMNS = ["v(clk_i_p)", "v(clk_i_n)", "v(clk_q_p)", "v(clk_q_n)"]
 CHECK_NODES = ["check_bias_core", "check_bias_gate", "check_bias_nbias", "check_idiq", "check_idiv1",
                "check_master_tail", "check_slave_tail"]
@@ -110,9 +114,36 @@ def outputs(folder):
     return t, data["v(clk_i_p)"] - data["v(clk_i_n)"], data["v(clk_q_p)"] - data["v(clk_q_n)"]
 
 
+def resampled(t, signals, window, points_per_period=RESAMPLE):
+    """The signals through a cubic spline on a fine uniform grid over the window.
+
+    At 30 points a tank period, linear interpolation between the simulator's time points put the
+    spacing 0.016 ps off a run at 100 points (slow sample 17), and the spline 0.009 ps.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 4 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise ValueError("time must be finite, strictly increasing and at least 4 points long")
+    start, stop = window
+    slack = 1e-9 * (t[-1] - t[0])
+    if not (t[0] - slack <= start < stop <= t[-1] + slack):
+        raise ValueError(f"window {start:g} .. {stop:g} lies outside the data {t[0]:g} .. {t[-1]:g}")
+    start, stop = max(start, t[0]), min(stop, t[-1])
+    first = max(int(np.searchsorted(t, start)) - 3, 0)
+    last = min(int(np.searchsorted(t, stop, side="right")) + 3, t.size)
+    grid = np.linspace(start, stop, int(np.ceil((stop - start) / PERIOD * points_per_period)) + 1)
+    out = []
+    for v in signals:
+        v = np.asarray(v, dtype=float)
+        if v.shape != t.shape or not np.all(np.isfinite(v)):
+            raise ValueError("a signal does not match the time points or holds NaN or infinite values")
+        out.append(CubicSpline(t[first:last], v[first:last])(grid))
+    return grid, out
+
+
 def code_figures(t, v_i, v_q, t_stop, spacing=False):
     """Duty and mean differential output of I and Q over the last whole periods before t_stop."""
     window = (t_stop - WINDOW - PERIOD / 8, t_stop)
+    t, (v_i, v_q) = resampled(t, (v_i, v_q), window)
     measure.check_division(t, v_i, PERIOD, window, "I")
     measure.check_division(t, v_q, PERIOD, window, "Q")
     values = {
@@ -144,6 +175,26 @@ def same_mismatch(first, second):
 
 # SHORT RUNS OF ONE SAMPLE
 
+def thresholds(values):
+    """Flip points of both detectors, straight and swapped, in V, from a log's figures."""
+    undecided = values.get("comparator_undecided")
+    if undecided is None:
+        raise IqError("the threshold search printed no count of undecided comparators")
+    if undecided != 0:
+        raise IqError(f"{undecided:g} threshold decisions were at neither rail when read")
+    flips = {}
+    for side in ("i", "q"):
+        for mode in ("straight", "swapped"):
+            found = values.get(f"comparator_found_{side}_{mode}")
+            flip = values.get(f"comparator_flip_{side}_{mode}_mv")
+            if found is None or flip is None:
+                raise IqError(f"no {mode} threshold of the {side.upper()} detector in the log")
+            if found != 1:
+                raise IqError(f"the {side.upper()} detector's {mode} threshold lies outside the bisected span")
+            flips[side, mode] = flip / 1000
+    return flips
+
+
 def characterise(corner):
     folder = corner.workdir / "characterise"
     log, cpu = spice.run_deck(BENCHES / "iq_sample.sp", corner.header, corner.netlist, folder,
@@ -155,17 +206,7 @@ def characterise(corner):
         CODE_LOW: code_figures(t, v_i, v_q, SEGMENTS["t_second"]),
         CODE_HIGH: code_figures(t, v_i, v_q, SEGMENTS["tstop"]),
     }
-    flips = {}
-    for side in ("i", "q"):
-        for mode in ("straight", "swapped"):
-            found = values.get(f"comparator_found_{side}_{mode}")
-            flip = values.get(f"comparator_flip_{side}_{mode}_mv")
-            if found is None or flip is None:
-                raise IqError(f"no {mode} threshold of the {side.upper()} detector in the log")
-            if found != 1:
-                raise IqError(f"the {side.upper()} detector's {mode} threshold lies outside the bisected span")
-            flips[side, mode] = flip / 1000
-    return dict(codes=codes, flips=flips, check=mismatch_check(log), cpu=cpu)
+    return dict(codes=codes, flips=thresholds(values), check=mismatch_check(log), cpu=cpu)
 
 
 def computed_codes(result):

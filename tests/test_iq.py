@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sorqclk import divider, iqbench, spice
+from sorqclk import divider, iqbench, measure, spice
 
 CASES = spice.ROOT / "tests" / "cases"
 STEP = 0.004      # V of detector input a code
@@ -139,6 +139,46 @@ def test_code_figures_of_a_known_pair():
         iqbench.code_figures(t, v_i, v_q, 2.9e-9)
 
 
+def distorted(t, delay=0.0, bend=0.3):
+    """A second-harmonic sine whose rising and falling zero crossings lie exactly a half period apart."""
+    x = 2 * math.pi * (np.asarray(t) - delay) / iqbench.PERIOD
+    return np.sin(x) + bend * np.cos(2 * x) - bend
+
+
+def test_code_figures_of_a_coarsely_sampled_known_pair():
+    period = iqbench.PERIOD
+    step = period / 70
+    t = np.arange(0, 3e-9, step) + 0.37 * step
+    v_i = distorted(t)
+    v_q = distorted(t, period / 4)
+    figures = iqbench.code_figures(t, v_i, v_q, 2.9e-9, spacing=True)
+    assert figures["duty_i"] == pytest.approx(50, abs=0.002)
+    assert figures["duty_q"] == pytest.approx(50, abs=0.002)
+    assert figures["level_i"] == pytest.approx(-0.3, abs=1e-6)
+    assert figures["spacing_rise"] == pytest.approx(0, abs=0.002e-12)
+    assert figures["spacing_fall"] == pytest.approx(0, abs=0.002e-12)
+    window = (2.9e-9 - iqbench.WINDOW - period / 8, 2.9e-9)
+    assert abs(100 * measure.duty(t, v_i, 0.0, window) - 50) > 0.02
+
+
+def test_resampled_follows_the_data_and_refuses_garbled_input():
+    t = np.linspace(0, 2e-9, 801)
+    v = distorted(t)
+    grid, (fine,) = iqbench.resampled(t, [v], (0.5e-9, 1.5e-9))
+    assert grid[0] == pytest.approx(0.5e-9) and grid[-1] == pytest.approx(1.5e-9)
+    assert np.max(np.abs(fine - distorted(grid))) < 1e-6
+    with pytest.raises(ValueError):
+        iqbench.resampled(t, [v], (1.5e-9, 2.5e-9))
+    with pytest.raises(ValueError):
+        iqbench.resampled(t[::-1], [v], (0.5e-9, 1.5e-9))
+    with pytest.raises(ValueError):
+        iqbench.resampled(t, [v[:-1]], (0.5e-9, 1.5e-9))
+    broken = v.copy()
+    broken[10] = math.nan
+    with pytest.raises(ValueError):
+        iqbench.resampled(t, [broken], (0.5e-9, 1.5e-9))
+
+
 def test_outputs_with_a_missing_column(tmp_path):
     (tmp_path / "outputs.txt").write_text((CASES / "iq_missing_column.txt").read_text())
     with pytest.raises(ValueError):
@@ -160,6 +200,33 @@ def test_same_mismatch():
         iqbench.same_mismatch(first, moved)
     with pytest.raises(iqbench.IqError):
         iqbench.mismatch_check(CHECK_LOG.replace("check_idiq", "other"))
+
+
+# THRESHOLD SEARCH
+
+def threshold_log(undecided=0, found=1):
+    lines = [f"comparator_undecided = {undecided}"]
+    for side, straight, swapped in (("i", 1.2, 0.9), ("q", -2.5, -2.2)):
+        lines += [f"comparator_flip_{side}_straight_mv = {straight}", f"comparator_flip_{side}_swapped_mv = {swapped}",
+                  f"comparator_found_{side}_straight = 1", f"comparator_found_{side}_swapped = {found}"]
+    return "\n".join(lines)
+
+
+def test_thresholds_from_the_log():
+    flips = iqbench.thresholds(spice.figures(threshold_log()))
+    assert flips["i", "straight"] == pytest.approx(1.2e-3)
+    assert flips["q", "swapped"] == pytest.approx(-2.2e-3)
+
+
+def test_thresholds_refuse_an_undecided_comparator_or_a_missing_flip():
+    with pytest.raises(iqbench.IqError):
+        iqbench.thresholds(spice.figures(threshold_log(undecided=1)))
+    with pytest.raises(iqbench.IqError):
+        iqbench.thresholds(spice.figures(threshold_log().replace("comparator_undecided = 0", "")))
+    with pytest.raises(iqbench.IqError):
+        iqbench.thresholds(spice.figures(threshold_log(found=0)))
+    with pytest.raises(iqbench.IqError):
+        iqbench.thresholds(spice.figures(threshold_log().replace("comparator_flip_q_swapped_mv = -2.2", "")))
 
 
 # SET-UP
