@@ -32,40 +32,86 @@ Bench ``iq``
 One mismatch sample is two ngspice processes on the same deck (``benches/iq_sample.sp``). Both start
 from the same operating point, and seven bias and latch-tail nodes that no trim code moves are printed to
 12 digits. The bench fails unless the two processes agree within 1 nV, so the mismatch is shown to be the
-same in both (``mismatch_check_v``).
+same in both (``mismatch_check_v``). Every bench-only source that the start below adds is idle in this
+operating point, so it is the one the closed search compares too.
 
 The first process runs three parts:
 
-#. The divider at code 16 for 12 ns, then code 8 and code 24 for 3 ns each. Duty and mean output of I
-   and Q are taken over the last three whole periods of each code. At slow the outputs' mean is still
-   4 mV (about one code) and the duty 0.5 % off at 6 ns from the start and within 0.2 mV by 12 ns, and a
-   code step takes about 3 ns (sample 1, runs of 6 to 20 ns). With the first cut's 6 and 1.2 ns the
-   computed codes were up to two codes above the closed search's.
+#. The divider at code 16 for 8 ns, then code 8 and code 24 for 3 ns each. Duty and mean output of I
+   and Q are taken over the last three whole periods of each code.
 #. The mean output falls by about 4 mV a code. A line through codes 8 and
    24 stands for it, and the sample fails if code 16 lies more than 1.5 codes off that line.
 #. Each detector's flip point, straight and swapped. The bias block is disabled and the tank source is
-   set to zero, so the outputs sit still and a 20 ps step serves. Bench-only 1 kOhm switches, open
+   set to zero, so the outputs sit still and a coarse step serves. Bench-only 1 kOhm switches, open
    (1 TOhm) in every other run, hold ``average_a`` and ``average_b`` at the divider's output common mode
-   plus and minus half a trial difference. Each try is a 2.5 ns run from an operating point with one
-   clock edge at 0.3 ns, and the decision is read at 2.4 ns (the comparator takes about 1.1 ns at slow
-   for 4 mV; in the detector it has a whole 120 MHz cycle). Eight bisection steps over ±80 mV give the
-   flip point to 0.6 mV, as the held difference measured at the nodes. The RC filter passes DC exactly, so in a running divider the
+   plus and minus half a trial difference. Each try is a 3.6 ns run from an operating point. The clock
+   rises at 0.3 ns and falls at 3.4 ns, and the latched decision is read at 3.55 ns. A decision at
+   neither rail fails the bench (``comparator_undecided``). Seven bisection steps over ±40 mV give the
+   straight flip point to 0.6 mV, as the held difference measured at the nodes. The swapped search
+   bisects a bracket of three steps around the straight result in two steps, and the whole span again
+   if either flip point lies outside it. The RC filter passes DC exactly, so in a running divider the
    comparator sees the mean of the output.
-
-With the first comparator (every device 1/0.13 um) a 1 ns run with the decision read at 0.9 ns agreed
-within 1.2 mV (0.3 code) with a 2.5 ns run on two tt samples, and a 0.7 ns run with a 50 ps step was up
-to 28 mV off. The comparator sized for offset is slower: an intermediate sizing had not decided by
-0.9 ns at slow in 5 of 20 samples, and the final one not even without mismatch, so the run is now
-2.5 ns. Forcing the averaging nodes leaves out what the swap switches and the filter add, so the flip
-points read the same straight and swapped (within 0.6 mV). The closed search shows what that leaves
-out.
 
 From the line and the flip points, ``sequencer_trim`` in ``sorqclk/iqbench.py`` runs the sequencer's
 5-bit search as the RTL does. Bits are tried from bit 4 down, a high decision keeps the trial bit
 because a higher code lowers the duty, the swapped run sees the inverted input and flips its decision
 back, and the kept code is the mean of both runs rounded up. A code at a rail is reported as
-``code_i_at_rail``. The second process holds the kept codes from the start and measures the duty, and
-``duty_pct`` is the duty of I or Q that lies further from 50 %.
+``code_i_at_rail``. The second process holds the kept codes from the start for 6 ns and measures the
+duty, and ``duty_pct`` is the duty of I or Q that lies further from 50 %.
+
+Start and settling
+~~~~~~~~~~~~~~~~~~
+
+Both processes start the transient at their first code, with the trim sources' DC value (code 16) used
+only by the mismatch check. Two things set how long a segment must be, and the bench treats both:
+
+- The coupling capacitors on the latch outputs (buffer inputs, Q dummy, cml_div2 clock) charge to the
+  latch state of the operating point. From a resolved latch, as in the earlier bench, the buffer inputs
+  start up to a latch swing off their running mean. At the transient's operating point both div_iq
+  latches are therefore held balanced by bench-only conductances, which let go at 2 ps, and a 2 fC
+  current pulse into the slave starts the division. A balanced divider without it idled for 3.5 ns at
+  slow sample 17.
+- div_iq's bias node and cml_div2's have a pole of 8 to 10 ns at slow. The clock and dummy gates pull
+  charge from them through their 5.3 kOhm resistors when the swing starts, and each trim step kicks
+  them through the DAC, by up to 16 mV. Bench-only clamps hold both nodes at their operating point
+  through 400 Ohm in series with 100 nH, so the clamp acts at DC and not at the clock. Their running
+  mean is within 0.1 mV of the operating point, and a clamped run of 24 ns at slow sample 17 ends within
+  0.02 mV and 0.002 ps of an unclamped one of 30 ns.
+
+The earlier bench, 12 ns from a resolved latch with neither measure, had not settled. The table
+compares both with runs of this deck held for 24 ns at code 16, or at the kept codes for the duty
+after trim, at 50 points a tank period (slow, extracted div_iq). The bench figures come from the slow
+runs of 20 samples named under Results. Sample 7 keeps code 16 on I.
+
+==================================  ===========  ================  ================  =============
+Figure (slow)                       24 ns run    This bench        Earlier bench     Bench error
+==================================  ===========  ================  ================  =============
+Spacing, sample 17 (ps)             3.176        3.168             3.071             −0.008
+Spacing, sample 1 (ps)              0.883        0.864             0.719             −0.019
+Spacing, sample 7 (ps)              1.551        1.542             1.384             −0.009
+Duty I at code 16, sample 7 (%)     49.872       49.874            49.962            +0.002
+Duty I after trim, sample 7 (%)     49.872       49.877            49.961            +0.005
+Duty I after trim, sample 13 (%)    50.510       50.519            50.493            +0.009
+==================================  ===========  ================  ================  =============
+
+In the earlier bench the bias node was still 4 mV below its operating point at 12 ns, and its runs of
+30 ns still crept towards the figures above. A code step still leaves up to 0.6 mV (0.15 code) at code
+24 after 3 ns, from the detectors' filters (4 to 5 ns pole at slow), as in the earlier bench. Only the
+computed codes see it, and the closed search bounds them.
+
+Each run takes at most 30 points a tank period (4.3 ps), and the crossings are found on a cubic spline
+through the points. Against runs at 100 points a period the figures hold within 0.009 ps of spacing,
+0.005 % of duty and 0.008 mV of mean (slow samples 1 and 17, fast sample 2). At 50 points with linear
+interpolation the error was 0.004 ps, and at 30 points with linear interpolation 0.016 ps.
+
+The comparator sized for offset takes up to 3 ns at slow for an input 0.2 mV from its flip point. The
+earlier bench read its decision at 2.4 ns, when such a comparator had not decided and read as low, so
+the flip points came out 0.6 to 1.2 mV high at slow samples 1 and 17. Read after 3.1 ns of evaluation,
+the four flip points of both samples agree with an evaluation of 8 ns within one step (0.6 mV). With the
+first comparator (every device 1/0.13 um) a 1 ns run had served; an intermediate sizing had not decided
+by 0.9 ns at slow in 5 of 20 samples. Forcing the averaging nodes leaves out what the swap switches and
+the filter add, so the flip points read the same straight and swapped (within 0.6 mV). The closed
+search shows what that leaves out.
 
 Closed search
 -------------
@@ -87,7 +133,13 @@ Results
 -------
 
 The figures of both benches at every corner are in the README and the datasheet, from the CI run that
-they name. A sample costs 52 to 64 CPU seconds on the extracted div_iq (``iq``, 20 samples a corner).
+they name. On the extracted div_iq, a sample of the bench described here costs 25 to 34 CPU seconds at
+slow (18 to 26 s for the first process, 7 to 10 s for the second, 17,600 to 18,900 Newton iterations),
+from ``signoff sim`` of ``iq`` at slow with 20 samples on commit 48c0dff, on the 8-core development
+machine while other jobs shared it. The earlier bench, on the same samples from its parent 1f167dd and
+under similar load, cost 64 to 104 s (43,000 to 44,300 iterations). The same commit's runs at tt and
+fast cost 24 to 41 s a sample (18,000 to 21,600 iterations). The most was fast sample 15, whose swapped
+threshold search fell back to the whole span.
 Magic's own netlist, with every finger a MOSFET of its own, cost about seven times as much a time point,
 which is why the benches run the merged one.
 
@@ -104,8 +156,10 @@ Spacing before trim: three attempts
 -----------------------------------
 
 ``iq_spacing`` allows 3 ps in every sample. Every attempt below misses it in one sample or more at slow,
-so the row stays in ``signoff/pending`` with its best figure, 3.07 ps at slow sample 17 (the drawn block
-as it stands; tt 2.24 ps, fast 2.67 ps at worst).
+so the row stays in ``signoff/pending``. The drawn block as it stands reads 3.17 ps at slow sample 17
+with the settled bench (slow run of 48c0dff named under Results; tt 2.27 ps, fast 2.61 ps at worst). The
+earlier bench read 3.07 ps there, and the attempts below were measured with its segments or shorter
+ones, which read the spacing up to 0.17 ps low (Start and settling).
 
 #. First sizing, latch loads of 314 Ohm: 3.33 ps at slow sample 17 (CI run of 5015f1d on a clean
    clone; tt 2.10 ps, fast 2.56 ps at worst; measured with the first cut's 6 ns segment).
@@ -123,18 +177,21 @@ as it stands; tt 2.24 ps, fast 2.67 ps at worst).
 
 The drawn block keeps the first sizing with 370 Ohm loads (``div_iq_range`` at slow divides 6.5 to
 9 GHz with 0.36 V, ``model``). In sample 17 the spacing error is the duty error of Q at code 16
-(47.92 %) on its rising and falling edges, and no single device carries it: the sizing study moves it
+(47.87 %) on its rising and falling edges, and no single device carries it: the sizing study moves it
 with the buffer, the loads and both latch pairs. The kit gives every MOSFET a length spread of 2 nm (one
 sigma) whatever its width, 1.5 % of the length at 0.13 um, so a wider device cuts only the threshold
 part of its mismatch. The latch pairs and tails stay at minimum length to divide 8 GHz at slow, and
 wider track pairs raise the least frequency the latch divides at slow above the VCO's lowest band.
-With the settled segment, buffer pairs of 24 um (2.54 ps) and larger buffer loads (2.87 ps) bring
-sample 17 under the limit without touching the latch; a drawing with them, run at every corner, is the
-next thing to try.
+With the earlier bench's 12 ns segment, buffer pairs of 24 um (2.54 ps) and larger buffer loads
+(2.87 ps) bring sample 17 under the limit without touching the latch, and that segment read sample 17
+0.10 ps low. A drawing with them, run at every corner with the settled bench, is the next thing to
+try.
 
 ``scripts/iq_variants.py`` (``make iq-variants``) runs the sizing study: the code-16 run of chosen
 samples with div_iq's sizes edited in the extracted netlist, which keeps the device order and so the
-same mismatch draws in every variant, and the drawn wiring. It writes ``doc/iq_variants.rst``.
+same mismatch draws in every variant, and the drawn wiring. It writes ``doc/iq_variants.rst``. It
+reruns the first process's deck up to the end of the code-16 segment, so from this bench on a variant
+is measured at 8 ns from the balanced start.
 
 Bench ``divider``
 -----------------
