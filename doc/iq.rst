@@ -144,13 +144,15 @@ Magic's own netlist, with every finger a MOSFET of its own, cost about seven tim
 which is why the benches run the merged one.
 
 ``make iq-search`` ran the closed search at every corner, two samples each, on the extracted div_iq
-(``doc/iq_search.rst``, 1092 to 1246 CPU seconds a search). The kept codes computed from the short runs
-are equal to the closed ones or one code above them in all six samples, so the record's one-code check
-holds. The straight codes agree within one; the swapped ones computed are up to one code higher. The
-duty at the closed codes is 49.67 to 50.42 % and at the computed ones 49.76 to 50.11 %. Before the
-short runs' segments were lengthened (12 ns at code 16, 3 ns at codes 8 and 24) and the comparator was
-sized for offset, the computed codes were up to two above the closed ones and the closed search ended at
-codes 8 and 22 on one side.
+with the short runs of commit 48c0dff (``doc/iq_search.rst``, 1572 to 1761 CPU seconds a search while
+other jobs shared the machine). Of the twelve kept codes computed from the short runs, nine equal the
+closed ones, two are one code above and one is one code below, so the record's one-code check holds.
+The straight codes agree within one, and the swapped ones computed are up to one code higher. The duty
+at the closed codes is 49.65 to 50.44 % and at the computed ones 49.75 to 50.14 %. With the earlier
+short runs (12 ns at code 16, decisions read at 2.4 ns) two kept codes were one above the closed ones
+and none below. Before those segments were lengthened and the comparator was sized for offset, the
+computed codes were up to two above the closed ones and the closed search ended at codes 8 and 22 on
+one side.
 
 Spacing before trim: three attempts
 -----------------------------------
