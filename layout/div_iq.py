@@ -255,12 +255,12 @@ def schematic():
     def latch(master):
         if master:
             prefix, track, hold, clk, other = "xm", "mtrack", "mhold", "clk_p", "clk_n"
-            pairs = [n("xmd1", "div_n", "q_n", track, 20, 10), n("xmd2", "div_p", "q_p", track, 20, 10),
-                     n("xmx1", "div_n", "div_p", hold, 12, 6), n("xmx2", "div_p", "div_n", hold, 12, 6)]
+            pairs = [n("xmd1", "div_n", "q_n", track, 30, 15), n("xmd2", "div_p", "q_p", track, 30, 15),
+                     n("xmx1", "div_n", "div_p", hold, 14, 7), n("xmx2", "div_p", "div_n", hold, 14, 7)]
         else:
             prefix, track, hold, clk, other = "xs", "strack", "shold", "clk_n", "clk_p"
-            pairs = [n("xsd1", "q_n", "div_p", track, 20, 10), n("xsd2", "q_p", "div_n", track, 20, 10),
-                     n("xsx1", "q_n", "q_p", hold, 12, 6), n("xsx2", "q_p", "q_n", hold, 12, 6)]
+            pairs = [n("xsd1", "q_n", "div_p", track, 30, 15), n("xsd2", "q_p", "div_n", track, 30, 15),
+                     n("xsx1", "q_n", "q_p", hold, 14, 7), n("xsx2", "q_p", "q_n", hold, 14, 7)]
         # Each tail is split in two halves placed track, hold, hold, track, so that with the mirror
         # both clocks reach both latches over the same lengths.
         half = 40.5
@@ -270,19 +270,19 @@ def schematic():
 
     def buffer(side):
         b, d = ("i", "bi") if side == "i" else ("q", "bq")
-        return [n(f"x{d}2", f"clk_{b}_p", f"buf_{b}_n", f"tail_{b}", 12, 6),
-                n(f"x{d}1", f"clk_{b}_n", f"buf_{b}_p", f"tail_{b}", 12, 6),
+        return [n(f"x{d}2", f"clk_{b}_p", f"buf_{b}_n", f"tail_{b}", 24, 12),
+                n(f"x{d}1", f"clk_{b}_n", f"buf_{b}_p", f"tail_{b}", 24, 12),
                 n(f"x{d}t", f"tail_{b}", "ibias", "vss", 97.2, 72),
                 Tap(f"ptap_b{side}", "vss", "ptap1")]
 
     def loads(side):
         if side == "i":
             return [r("xmrp", "vdd", "div_p", 2.2, 2.9), r("xmrn", "vdd", "div_n", 2.2, 2.9),
-                    r("xbirp", "vdd", "clk_i_p", 4.6, 3.3), r("xbirn", "vdd", "clk_i_n", 4.6, 3.3),
+                    r("xbirp", "vdd", "clk_i_p", 9.2, 6.6), r("xbirn", "vdd", "clk_i_n", 9.2, 6.6),
                     r("xbri_p", "vdd", "buf_i_p", 0.5, 10), r("xbri_n", "vdd", "buf_i_n", 0.5, 10),
                     r("xrbp", "clk_p", "ibias", 0.5, 10)]
         return [r("xsrp", "vdd", "q_p", 2.2, 2.9), r("xsrn", "vdd", "q_n", 2.2, 2.9),
-                r("xbqrp", "vdd", "clk_q_p", 4.6, 3.3), r("xbqrn", "vdd", "clk_q_n", 4.6, 3.3),
+                r("xbqrp", "vdd", "clk_q_p", 9.2, 6.6), r("xbqrn", "vdd", "clk_q_n", 9.2, 6.6),
                 r("xbrq_p", "vdd", "buf_q_p", 0.5, 10), r("xbrq_n", "vdd", "buf_q_n", 0.5, 10),
                 r("xrbn", "clk_n", "ibias", 0.5, 10)]
 

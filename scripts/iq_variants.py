@@ -6,6 +6,7 @@ mismatch draws, device for device; the wiring stays that of the drawn layout, so
 sizing study, not a drawn block. Writes doc/iq_variants.rst.
 """
 import argparse
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,29 +25,49 @@ HOLD = r" (q_[pn] q_[pn] shold|div_[pn] div_[pn] mhold) "
 BUFFER = r" buf_[iq]_[pn] tail_[iq] "
 BUFFER_LOAD = r" vdd clk_[iq]_[pn] vss rppd "
 LATCH_LOAD = r" vdd (div|q)_[pn] vss rppd "
+MOS_SIZE = re.compile(r"w=\S+ l=\S+ ng=\d+")
+RPPD_SIZE = re.compile(r"l=\S+ w=\S+")
 
-# name: (what it changes, [(device-line pattern, old text, new text)])
+
+def sizing(track, hold, buffer, buffer_load, latch_load):
+    """Edits that set every latch and buffer size, whatever the drawing: widths in um, loads as (w, l)."""
+    def mos(width, length=0.13):
+        return f"w={width:g}u l={length:g}u ng={round(width / 2)}"
+    return [(TRACK, mos(track)), (HOLD, mos(hold)), (BUFFER, mos(buffer)),
+            (BUFFER_LOAD, f"l={buffer_load[1]:g}u w={buffer_load[0]:g}u"),
+            (LATCH_LOAD, f"l={latch_load[1]:g}u w={latch_load[0]:g}u")]
+
+
+SMALL_LOADS = (4.6, 3.3)    # 200 Ohm
+LARGE_LOADS = (9.2, 6.6)    # 194 Ohm, four times the area
+LATCH_370 = (2.2, 2.9)
+LATCH_400 = (2.2, 3.15)
+
+# name: (label, edits); every row but the first sets the whole sizing
 VARIANTS = {
     "drawn": ("as drawn", []),
-    "buffer_24": ("buffer pairs 24 um", [(BUFFER, "w=12u l=0.13u ng=6", "w=24u l=0.13u ng=12")]),
-    "buffer_24_long": ("buffer pairs 24/0.26 um", [(BUFFER, "w=12u l=0.13u ng=6", "w=24u l=0.26u ng=12")]),
-    "buffer_loads_4x": ("buffer loads 9.2/6.6 um (same 200 Ohm)",
-                        [(BUFFER_LOAD, "l=3.3u w=4.6u", "l=6.6u w=9.2u")]),
-    "latch_loads_4x": ("latch loads 4.4/5.8 um (same 370 Ohm)", [(LATCH_LOAD, "l=2.9u w=2.2u", "l=5.8u w=4.4u")]),
-    "hold_18": ("hold pairs 18 um", [(HOLD, "w=12u l=0.13u ng=6", "w=18u l=0.13u ng=9")]),
-    "track_14": ("track pairs 14 um", [(TRACK, "w=20u l=0.13u ng=10", "w=14u l=0.13u ng=7")]),
-    "track_24_400": ("track pairs 24 um, latch loads 400 Ohm",
-                     [(TRACK, "w=20u l=0.13u ng=10", "w=24u l=0.13u ng=12"),
-                      (LATCH_LOAD, "l=2.9u w=2.2u", "l=3.15u w=2.2u")]),
-    "track_30": ("track pairs 30 um", [(TRACK, "w=20u l=0.13u ng=10", "w=30u l=0.13u ng=15")]),
-    "track_40": ("track pairs 40 um", [(TRACK, "w=20u l=0.13u ng=10", "w=40u l=0.13u ng=20")]),
-    "track_30_buffer_loads": ("track pairs 30 um, buffer loads 9.2/6.6 um",
-                              [(TRACK, "w=20u l=0.13u ng=10", "w=30u l=0.13u ng=15"),
-                               (BUFFER_LOAD, "l=3.3u w=4.6u", "l=6.6u w=9.2u")]),
-    "track_30_buffer_24": ("track pairs 30 um, buffer pairs 24 um, buffer loads 9.2/6.6 um",
-                           [(TRACK, "w=20u l=0.13u ng=10", "w=30u l=0.13u ng=15"),
-                            (BUFFER, "w=12u l=0.13u ng=6", "w=24u l=0.13u ng=12"),
-                            (BUFFER_LOAD, "l=3.3u w=4.6u", "l=6.6u w=9.2u")]),
+    "first": ("track 20, hold 12, buffer 12 um, buffer loads 4.6/3.3 um",
+              sizing(20, 12, 12, SMALL_LOADS, LATCH_370)),
+    "buffer_24": ("track 20, hold 12, buffer 24 um, buffer loads 4.6/3.3 um",
+                  sizing(20, 12, 24, SMALL_LOADS, LATCH_370)),
+    "buffer_loads": ("track 20, hold 12, buffer 12 um, buffer loads 9.2/6.6 um",
+                     sizing(20, 12, 12, LARGE_LOADS, LATCH_370)),
+    "buffer_both": ("track 20, hold 12, buffer 24 um, buffer loads 9.2/6.6 um",
+                    sizing(20, 12, 24, LARGE_LOADS, LATCH_370)),
+    "buffer_32": ("track 20, hold 12, buffer 32 um, buffer loads 9.2/6.6 um",
+                  sizing(20, 12, 32, LARGE_LOADS, LATCH_370)),
+    "track_24": ("track 24, hold 12, buffer 24 um, buffer loads 9.2/6.6 um, latch loads 400 Ohm",
+                 sizing(24, 12, 24, LARGE_LOADS, LATCH_400)),
+    "track_30_hold_14": ("track 30, hold 14, buffer 24 um, buffer loads 9.2/6.6 um",
+                         sizing(30, 14, 24, LARGE_LOADS, LATCH_370)),
+    "track_30_hold_12": ("track 30, hold 12, buffer 24 um, buffer loads 9.2/6.6 um",
+                         sizing(30, 12, 24, LARGE_LOADS, LATCH_370)),
+    "track_30_hold_16": ("track 30, hold 16, buffer 24 um, buffer loads 9.2/6.6 um",
+                         sizing(30, 16, 24, LARGE_LOADS, LATCH_370)),
+    "track_30_hold_16_400": ("track 30, hold 16, buffer 24 um, buffer loads 9.2/6.6 um, latch loads 400 Ohm",
+                             sizing(30, 16, 24, LARGE_LOADS, LATCH_400)),
+    "track_34_hold_18": ("track 34, hold 18, buffer 24 um, buffer loads 9.2/6.6 um, latch loads 400 Ohm",
+                         sizing(34, 18, 24, LARGE_LOADS, LATCH_400)),
 }
 
 
@@ -54,14 +75,15 @@ def edited(deck, edits):
     """The deck with the bench's threshold search off, a shorter run, and the variant's sizes."""
     deck = spice.set_params(deck, dict(bisections=0, t_first=iqbench.SEGMENTS["t_first"], tstop=T_STOP))
     lines = deck.splitlines()
-    for pattern, old, new in edits:
+    for pattern, size in edits:
+        old = MOS_SIZE if size.startswith("w=") else RPPD_SIZE
         hits = 0
         for k, line in enumerate(lines):
-            if re.search(pattern, line) and old in line:
-                lines[k] = line.replace(old, new)
+            if re.search(pattern, line) and old.search(line):
+                lines[k] = old.sub(size, line, count=1)
                 hits += 1
         if hits == 0:
-            raise SystemExit(f"no device line matches {pattern!r} with {old!r}")
+            raise SystemExit(f"no device line matches {pattern!r}")
     return "\n".join(lines) + "\n"
 
 
@@ -82,23 +104,35 @@ def run(runs, corner, sample, name):
     return spacing, figures["duty_i"], figures["duty_q"]
 
 
-def table(corner, samples, results):
-    header = ["Variant"] + [f"Sample {s}: spacing (ps), duty I / Q (%)" for s in samples]
+def table(corner, samples, names, results):
+    listed = samples if len(samples) <= 4 else []
+    header = (["Variant"] + [f"Sample {s}: spacing (ps), duty I / Q (%)" for s in listed]
+              + ["Worst spacing (ps, sample)", "RMS spacing (ps)"])
     rows = []
-    for name, (about, _) in VARIANTS.items():
-        cells = [about]
-        for sample in samples:
+    for name in names:
+        cells = [VARIANTS[name][0]]
+        for sample in listed:
             value = results[sample, name]
             cells.append("does not divide" if value is None else f"{value[0]:.2f}, {value[1]:.2f} / {value[2]:.2f}")
+        spacings = [(results[s, name][0], s) for s in samples if results[s, name] is not None]
+        if len(spacings) < len(samples):
+            cells += ["does not divide", ""]
+        else:
+            worst, sample = max(spacings)
+            rms = math.sqrt(sum(value ** 2 for value, _ in spacings) / len(spacings))
+            cells += [f"{worst:.2f} ({sample})", f"{rms:.2f}"]
         rows.append(cells)
     widths = [max(len(r[k]) for r in rows + [header]) for k in range(len(header))]
     rule = "  ".join("=" * w for w in widths)
+    chosen = ", ".join(map(str, samples)) if listed else f"{samples[0]} to {samples[-1]}"
     out = [f".. Generated by scripts/iq_variants.py from the iq bench's runs at {corner} "
            "(signoff sim signoff/sorqclk.toml iq); do not edit.", "",
-           f"Spacing before trim and duty at code 16 of {corner} samples {', '.join(map(str, samples))}, with div_iq's "
-           "sizes edited in its extracted netlist. Every variant sees the same mismatch draws.", "",
+           f"Spacing before trim and duty at code 16 of {corner} samples {chosen}, with div_iq's "
+           "sizes edited in its extracted netlist. Every variant sees the same mismatch draws. Track, hold and "
+           "buffer give the widths of the latch track pairs, latch hold pairs and buffer pairs in um, all at "
+           "0.13 um, and the latch loads are 370 Ohm unless stated.", "",
            rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)), rule]
-    out += ["  ".join(c.ljust(w) for c, w in zip(r, widths)) for r in rows]
+    out += ["  ".join(c.ljust(w) for c, w in zip(r, widths)).rstrip() for r in rows]
     out.append(rule)
     return "\n".join(out) + "\n"
 
@@ -108,14 +142,16 @@ def main(argv=None):
     parser.add_argument("--runs", default=RUNS, help="folder of the iq bench's sample runs")
     parser.add_argument("--corner", default="slow")
     parser.add_argument("--samples", type=int, nargs="+", default=[17, 6, 18])
+    parser.add_argument("--variants", nargs="+", choices=list(VARIANTS), default=list(VARIANTS))
+    parser.add_argument("--table", default=TABLE, help="file to write the table to")
     parser.add_argument("-j", "--jobs", type=int, default=3)
     args = parser.parse_args(argv)
-    jobs = [(s, name) for s in args.samples for name in VARIANTS]
+    jobs = [(s, name) for s in args.samples for name in args.variants]
     with ThreadPoolExecutor(args.jobs) as pool:
         done = pool.map(lambda job: run(args.runs, args.corner, *job), jobs)
         results = dict(zip(jobs, done))
-    TABLE.write_text(table(args.corner, args.samples, results))
-    print(TABLE)
+    Path(args.table).write_text(table(args.corner, args.samples, args.variants, results))
+    print(args.table)
     return 0
 
 

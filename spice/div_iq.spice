@@ -16,20 +16,20 @@ xrbn clk_n ibias vss rppd w=0.5u l=10u b=0 ; 5.3 kOhm, corner near 60 MHz, light
 * so the stack fits at 1.14 V and 125 C.
 xmct mtrack clk_p vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; 60x diode, drawn as two halves; current for the drawn wiring at slow
 xmch mhold clk_n vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; 60x diode, drawn as two halves; current for the drawn wiring at slow
-xmd1 div_n q_n mtrack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; gm/ID 10 at rest; 24 um or more raises the least frequency divided at slow
-xmd2 div_p q_p mtrack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; gm/ID 10 at rest; 24 um or more raises the least frequency divided at slow
-xmx1 div_n div_p mhold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm*R above 1 at slow for regeneration
-xmx2 div_p div_n mhold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm*R above 1 at slow for regeneration
+xmd1 div_n q_n mtrack vss sg13_lv_nmos w=30u l=0.13u ng=15 ; 30 um steepens the edges at the buffer, whose offset sets most of the I/Q spacing error
+xmd2 div_p q_p mtrack vss sg13_lv_nmos w=30u l=0.13u ng=15 ; 30 um steepens the edges at the buffer, whose offset sets most of the I/Q spacing error
+xmx1 div_n div_p mhold vss sg13_lv_nmos w=14u l=0.13u ng=7 ; gm*R above 1 at slow; 14 um centres the range with 30 um track pairs on the VCO span at slow
+xmx2 div_p div_n mhold vss sg13_lv_nmos w=14u l=0.13u ng=7 ; gm*R above 1 at slow; 14 um centres the range with 30 um track pairs on the VCO span at slow
 xmrp vdd div_p vss rppd w=2.2u l=2.9u b=0 ; 370 Ohm, swing to divide the lowest band at slow with 35 to 45 fF of drawn wiring
 xmrn vdd div_n vss rppd w=2.2u l=2.9u b=0 ; 370 Ohm, swing to divide the lowest band at slow with 35 to 45 fF of drawn wiring
 
 * SLAVE LATCH (Q)
 xsct strack clk_n vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; as master
 xsch shold clk_p vss vss sg13_lv_nmos w=81u l=0.13u ng=60 ; as master
-xsd1 q_n div_p strack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; as master
-xsd2 q_p div_n strack vss sg13_lv_nmos w=20u l=0.13u ng=10 ; as master
-xsx1 q_n q_p shold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; as master
-xsx2 q_p q_n shold vss sg13_lv_nmos w=12u l=0.13u ng=6 ; as master
+xsd1 q_n div_p strack vss sg13_lv_nmos w=30u l=0.13u ng=15 ; as master
+xsd2 q_p div_n strack vss sg13_lv_nmos w=30u l=0.13u ng=15 ; as master
+xsx1 q_n q_p shold vss sg13_lv_nmos w=14u l=0.13u ng=7 ; as master
+xsx2 q_p q_n shold vss sg13_lv_nmos w=14u l=0.13u ng=7 ; as master
 xsrp vdd q_p vss rppd w=2.2u l=2.9u b=0 ; as master
 xsrn vdd q_n vss rppd w=2.2u l=2.9u b=0 ; as master
 
@@ -45,15 +45,15 @@ xdgn vss dummy_n vss vss sg13_lv_nmos w=25.65u l=0.13u ng=19 ; latch I/Q spacing
 
 * I BUFFER
 * The buffer gates are fed through MIM and held at vdd, so the tail keeps 0.23 V at slow.
-xbci_p buf_i_p div_p cap_cmim w=10u l=10u ; 150 fF, 7x the buffer gate
-xbci_n buf_i_n div_n cap_cmim w=10u l=10u ; 150 fF, 7x the buffer gate
+xbci_p buf_i_p div_p cap_cmim w=10u l=10u ; 150 fF, 5x the buffer gate
+xbci_n buf_i_n div_n cap_cmim w=10u l=10u ; 150 fF, 5x the buffer gate
 xbri_p buf_i_p vdd vss rppd w=0.5u l=10u b=0 ; 5.3 kOhm, light on the latch
 xbri_n buf_i_n vdd vss rppd w=0.5u l=10u b=0 ; 5.3 kOhm, light on the latch
 xbit tail_i ibias vss vss sg13_lv_nmos w=97.2u l=0.13u ng=72 ; 72x diode, 3 mA at 0.3 V drain
-xbi1 clk_i_n buf_i_p tail_i vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm/ID 5, small to spare the latch, gain 1.4
-xbi2 clk_i_p buf_i_n tail_i vss sg13_lv_nmos w=12u l=0.13u ng=6 ; gm/ID 5, small to spare the latch, gain 1.4
-xbirp vdd clk_i_p vss rppd w=4.6u l=3.3u b=0 ; 200 Ohm, 15 ps with 60 fF serializer load
-xbirn vdd clk_i_n vss rppd w=4.6u l=3.3u b=0 ; 200 Ohm, 15 ps with 60 fF serializer load
+xbi1 clk_i_n buf_i_p tail_i vss sg13_lv_nmos w=24u l=0.13u ng=12 ; 24 um cuts the threshold mismatch that sets most of the spacing error; wider loads the latch more than it gains
+xbi2 clk_i_p buf_i_n tail_i vss sg13_lv_nmos w=24u l=0.13u ng=12 ; 24 um cuts the threshold mismatch that sets most of the spacing error; wider loads the latch more than it gains
+xbirp vdd clk_i_p vss rppd w=9.2u l=6.6u b=0 ; 194 Ohm, 15 ps with 60 fF serializer load; four times the first area halves its mismatch
+xbirn vdd clk_i_n vss rppd w=9.2u l=6.6u b=0 ; 194 Ohm, 15 ps with 60 fF serializer load; four times the first area halves its mismatch
 
 * I TRIM DAC
 * Bits 0 to 3 pull on the p side and bit 4 releases a 16-unit pull on the n side, so code 16 is zero offset.
@@ -78,10 +78,10 @@ xbcq_n buf_q_n q_n cap_cmim w=10u l=10u ; as I
 xbrq_p buf_q_p vdd vss rppd w=0.5u l=10u b=0 ; as I
 xbrq_n buf_q_n vdd vss rppd w=0.5u l=10u b=0 ; as I
 xbqt tail_q ibias vss vss sg13_lv_nmos w=97.2u l=0.13u ng=72 ; as I
-xbq1 clk_q_n buf_q_p tail_q vss sg13_lv_nmos w=12u l=0.13u ng=6 ; as I
-xbq2 clk_q_p buf_q_n tail_q vss sg13_lv_nmos w=12u l=0.13u ng=6 ; as I
-xbqrp vdd clk_q_p vss rppd w=4.6u l=3.3u b=0 ; as I
-xbqrn vdd clk_q_n vss rppd w=4.6u l=3.3u b=0 ; as I
+xbq1 clk_q_n buf_q_p tail_q vss sg13_lv_nmos w=24u l=0.13u ng=12 ; as I
+xbq2 clk_q_p buf_q_n tail_q vss sg13_lv_nmos w=24u l=0.13u ng=12 ; as I
+xbqrp vdd clk_q_p vss rppd w=9.2u l=6.6u b=0 ; as I
+xbqrn vdd clk_q_n vss rppd w=9.2u l=6.6u b=0 ; as I
 
 * Q TRIM DAC
 xdq0s trim_q0_s ibias vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; as I
