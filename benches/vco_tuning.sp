@@ -99,8 +99,9 @@ while band < 8
     let slot = band*npoint + k
     let vtune_now = points[k]
     let repeat = 0
+    * lt, since ngspice takes a < in let for a redirection and leaves repeat empty
     if k > 0
-      let repeat = abs(points[k] - points[k - 1]) < 1e-6
+      let repeat = abs(points[k] - points[k - 1]) lt 1e-6
     end
     if repeat
       let freq[slot] = freq[slot - 1]
