@@ -10,6 +10,10 @@ Lock detector threshold on lone up and dn pulses and on PFD phase error, and cle
 .param clock_start=1
 .param edge=40p
 .param period={1/240e6}
+* full=1 runs every case. The model bench reads only the lone-pulse threshold and sets 0, which
+* leaves out the fixed widths, the PFD's phase error and clear.
+.param full=1
+.csparam full_run={full}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -71,6 +75,9 @@ let total_points = 0
 
 * LONE PULSES ON UP, THEN ON DN
 let index = 0
+if full_run = 0
+  let index = 8
+end
 while index < 8
   let value = widths[index % 4]
   if index < 4
@@ -127,72 +134,76 @@ meas tran passed_width trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1
 let passed_ps = 1e12*passed_width
 let threshold_ps = (flagged_ps + passed_ps)/2
 
-* PHASE-ERROR THRESHOLD WITH THE PFD DRIVING
-alterparam up_start = 1
-alterparam clock_start = 1n
-alterparam offset = 0
-reset
-tran 1p 12n 0 20p
-let total_points = total_points + length(time)
-meas tran wide_loop_end find v(wide_loop) at=11.9n
-let loop_flag_zero = wide_loop_end gt v(vdd)[0]/2
-let low = 150p
-let high = 550p
-let step = 0
-while step < 6
-  let middle = (low + high)/2
-  alterparam offset = $&middle
+if full_run
+  * PHASE-ERROR THRESHOLD WITH THE PFD DRIVING
+  alterparam up_start = 1
+  alterparam clock_start = 1n
+  alterparam offset = 0
   reset
   tran 1p 12n 0 20p
   let total_points = total_points + length(time)
   meas tran wide_loop_end find v(wide_loop) at=11.9n
-  if wide_loop_end gt v(vdd)[0]/2
-    let high = middle
-  else
-    let low = middle
+  let loop_flag_zero = wide_loop_end gt v(vdd)[0]/2
+  let low = 150p
+  let high = 550p
+  let step = 0
+  while step < 6
+    let middle = (low + high)/2
+    alterparam offset = $&middle
+    reset
+    tran 1p 12n 0 20p
+    let total_points = total_points + length(time)
+    meas tran wide_loop_end find v(wide_loop) at=11.9n
+    if wide_loop_end gt v(vdd)[0]/2
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let phase_threshold_ps = 1e12*(low + high)/2
+
+  * CLEAR AFTER A WIDE PULSE
+  alterparam clock_start = 1
+  alterparam offset = 0
+  alterparam up_start = 4n
+  alterparam up_width = 450p
+  alterparam clear_again = 6n
+  reset
+  tran 1p 9n 0 20p
+  let total_points = total_points + length(time)
+  meas tran wide_before find v(wide) at=5.9n
+  meas tran wide_after find v(wide) at=8.9n
+  let set_before_clear = wide_before gt v(vdd)[0]/2
+  let set_after_clear = wide_after gt v(vdd)[0]/2
+  meas tran i_avg avg i(vsupply) from=2.5n to=3.9n
+  let idle_ua = -1e6*i_avg
 end
-let phase_threshold_ps = 1e12*(low + high)/2
 
-* CLEAR AFTER A WIDE PULSE
-alterparam clock_start = 1
-alterparam offset = 0
-alterparam up_start = 4n
-alterparam up_width = 450p
-alterparam clear_again = 6n
-reset
-tran 1p 9n 0 20p
-let total_points = total_points + length(time)
-meas tran wide_before find v(wide) at=5.9n
-meas tran wide_after find v(wide) at=8.9n
-let set_before_clear = wide_before gt v(vdd)[0]/2
-let set_after_clear = wide_after gt v(vdd)[0]/2
-meas tran i_avg avg i(vsupply) from=2.5n to=3.9n
-let idle_ua = -1e6*i_avg
-
-let up150 = up_flags[0]
-let up250 = up_flags[1]
-let up350 = up_flags[2]
-let up450 = up_flags[3]
-let dn150 = dn_flags[0]
-let dn250 = dn_flags[1]
-let dn350 = dn_flags[2]
-let dn450 = dn_flags[3]
-echo "wide_up_150ps = $&up150"
-echo "wide_up_250ps = $&up250"
-echo "wide_up_350ps = $&up350"
-echo "wide_up_450ps = $&up450"
-echo "wide_dn_150ps = $&dn150"
-echo "wide_dn_250ps = $&dn250"
-echo "wide_dn_350ps = $&dn350"
-echo "wide_dn_450ps = $&dn450"
 echo "threshold_ps = $&threshold_ps"
-echo "wide_pfd_zero_error = $&loop_flag_zero"
-echo "phase_threshold_ps = $&phase_threshold_ps"
-echo "wide_before_clear = $&set_before_clear"
-echo "wide_after_clear = $&set_after_clear"
-echo "idle_supply_ua = $&idle_ua"
 echo "time_points = $&total_points"
+if full_run
+  let up150 = up_flags[0]
+  let up250 = up_flags[1]
+  let up350 = up_flags[2]
+  let up450 = up_flags[3]
+  let dn150 = dn_flags[0]
+  let dn250 = dn_flags[1]
+  let dn350 = dn_flags[2]
+  let dn450 = dn_flags[3]
+  echo "wide_up_150ps = $&up150"
+  echo "wide_up_250ps = $&up250"
+  echo "wide_up_350ps = $&up350"
+  echo "wide_up_450ps = $&up450"
+  echo "wide_dn_150ps = $&dn150"
+  echo "wide_dn_250ps = $&dn250"
+  echo "wide_dn_350ps = $&dn350"
+  echo "wide_dn_450ps = $&dn450"
+  echo "wide_pfd_zero_error = $&loop_flag_zero"
+  echo "phase_threshold_ps = $&phase_threshold_ps"
+  echo "wide_before_clear = $&set_before_clear"
+  echo "wide_after_clear = $&set_after_clear"
+  echo "idle_supply_ua = $&idle_ua"
+end
 .endc
 .end
