@@ -334,12 +334,15 @@ class Bench:
         self.cpu = {}
         self.figures = {}
 
-    def deck(self, name, prefix="", folder=None, account=None):
+    def deck(self, name, prefix="", folder=None, account=None, values=None):
         """Run one deck from benches/ in its own folder; returns (log, folder).
 
-        The CPU goes to account (the deck's name unless given), summed over the runs that share it.
+        values set the deck's own .param lines. The CPU goes to account (the deck's name unless given),
+        summed over the runs that share it.
         """
         text = (BENCHES / f"{name}.sp").read_text()
+        if values:
+            text = spice.set_params(text, values)
         title, _, rest = text.partition("\n")
         body = f"{title}\n{prefix}{rest}"
         folder = self.workdir / (folder or name)
@@ -443,8 +446,8 @@ class Bench:
                             chain_tank_ghz=f_tank / 1e9)
         return first, delay
 
-    def named(self, deck, *names):
-        log, _ = self.deck(deck)
+    def named(self, deck, *names, values=None):
+        log, _ = self.deck(deck, values=values)
         return self.need(spice.figures(log), *names, deck=deck)
 
     def spur_run(self, vlock, offset, periods, folder, account):
@@ -519,9 +522,9 @@ def measure_blocks(bench):
     vco_start = bench.vco_start()
     bands = bench.vco()
     low, high = bench.named("monitor_threshold", "threshold_low_v", "threshold_high_v")
-    wide, = bench.named("lock_detector_pulse", "threshold_ps")
+    wide, = bench.named("lock_detector_pulse", "threshold_ps", values=dict(full=0))
     duty_i, duty_q, step_i, step_q = bench.named("div_iq_range", "duty_i_pct", "duty_q_pct",
-                                                 "trim_step_i_pct", "trim_step_q_pct")
+                                                 "trim_step_i_pct", "trim_step_q_pct", values=dict(full=0))
     up_valid, down_valid, tail_valid, kick = bench.named("hold_release", "up_valid_ns", "dn_valid_ns",
                                                          "tail_valid_ns", "vctrl_kick_mv")
     bench.figures.update(pump_valid_ns=max(up_valid, down_valid), tail_valid_ns=tail_valid,
