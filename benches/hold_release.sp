@@ -70,8 +70,10 @@ xcp_d 0 vdd vdd 0 icp0 icp1 hold vctrl_d ipump_d vdd 0 charge_pump
 vset_d vctrl_d 0 {vdd/2}  ; as vset_u
 
 .option method=trap
+* Steps up to 5 ns under hold, where everything settles over hundreds of ns; the clock edges keep
+* them short after release. 500 ps steps gave valid times within 0.3 ns of these.
 .control
-tran 10p $&tstop 0 500p
+tran 10p $&tstop 0 5n
 let half = v(vdd)[0]/2
 let up_ua = 1e6*i(vset_u)
 let dn_ua = -1e6*i(vset_d)

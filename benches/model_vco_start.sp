@@ -47,8 +47,10 @@ ikick tank_p tank_n pulse(0 10u 0.1n 1p 1p 10p 1)
 .option method=trap xmu=0.49
 .save v(tank_p) v(tank_n)
 
+* The swing settles within 5 ns of the kick. The run ends at 12 ns, and the growth time's check of
+* the last 4 ns fails the bench if the swing still moves there.
 .control
-tran 1p 30n 0 2.4p
+tran 1p 12n 0 2.4p
 let vd = v(tank_p) - v(tank_n)
 wrdata vco_start.txt vd
 rusage all
