@@ -38,10 +38,14 @@ SPUR_HARMONICS = 32
 # Every run counts the pump's charge over whole periods from 0.2 ns ahead of a reference edge, where
 # the PFD and the pump are at rest. The short runs leave out the periods in which the pump's dummy
 # node settles, and the long run may differ from them by what is left of that settling.
+# Periods 3 and 4 read 0.1 uV a period from periods 5 and 6 at the balanced offset (tt), a fifth
+# of the tolerance, so two periods of settling are enough.
 FIRST_EDGE = 1e-9
 QUIET = 0.2e-9
 BALANCE_BRACKET = (-100e-12, 200e-12)
-BALANCE_SETTLE = 4
+BALANCE_GUESS = 50e-12      # the balanced offsets lie from 34 to 66 ps at the three corners
+BALANCE_OVERSHOOT = 0.25    # of the predicted step, plus 1 ps, to land past the root
+BALANCE_SETTLE = 2
 BALANCE_PERIODS = 2
 BALANCE_STEPS = 6
 BALANCE_TOLERANCE = 0.5e-6  # V a period, about 12 aF or 0.06 ps of fb offset at tt
@@ -152,12 +156,58 @@ def charge_per_period(t, current, t_start, t_stop, period=1 / F_REF):
     return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2)) / round(periods)
 
 
-def balance(ramp, low, high, tolerance=BALANCE_TOLERANCE, steps=BALANCE_STEPS):
+def _checked(offset, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"ramp {value} at {offset * 1e12:.2f} ps")
+    return value
+
+
+def bracket(ramp, guess, slope, low, high, tolerance=BALANCE_TOLERANCE, overshoot=BALANCE_OVERSHOOT):
+    """Two fb offsets inside low .. high whose ramps have opposite signs, with those ramps.
+
+    The first run is at guess, the second past the root that slope (ramp per second of offset)
+    predicts from it. When that one keeps the sign, the end of low .. high beyond it is run, and
+    then the other end. Returns (a, ramp_a, b, ramp_b) with a < b, or (x, ramp_x, x, ramp_x) when
+    the guess is already within tolerance, and the (offset, ramp) runs in order.
+    """
+    if not low <= guess <= high or not low < high:
+        raise ValueError(f"guess {guess:g} s outside the bracket {low:g} .. {high:g} s")
+    if not slope > 0:
+        raise ValueError(f"needs a positive slope, got {slope!r}")
+    runs = []
+
+    def run(offset):
+        value = _checked(offset, ramp(offset))
+        runs.append((offset, value))
+        return value
+
+    value = run(guess)
+    if abs(value) <= tolerance:
+        return (guess, value, guess, value), runs
+    step = -value / slope
+    target = min(max(guess + (1 + overshoot) * step + math.copysign(1e-12, step), low), high)
+    candidates = [target, low if value > 0 else high, high if value > 0 else low]
+    for offset in candidates:
+        if offset == guess or any(offset == point for point, _ in runs):
+            continue
+        other = run(offset)
+        if (other > 0) != (value > 0):
+            a, b = sorted((guess, offset))
+            ramp_a, ramp_b = (value, other) if a == guess else (other, value)
+            return (a, ramp_a, b, ramp_b), runs
+    ramps = dict(runs)
+    raise ValueError(f"the ramp keeps its sign from {low * 1e12:.1f} ps ({ramps.get(low, value):.3g} V) to "
+                     f"{high * 1e12:.1f} ps ({ramps.get(high, value):.3g} V), so nothing balances inside "
+                     "the bracket")
+
+
+def balance(ramp, low, high, tolerance=BALANCE_TOLERANCE, steps=BALANCE_STEPS, ends=None):
     """fb offset between low and high at which ramp(offset) lies within tolerance of zero.
 
-    Both ends are run first and must give ramps of opposite sign. Then false position with the
-    Illinois rule takes at most steps more runs. Returns the offset, its ramp and every
-    (offset, ramp) run in order.
+    Both ends are run first, unless ends gives their ramps, and must give ramps of opposite sign.
+    Then false position with the Illinois rule takes at most steps more runs. Returns the offset,
+    its ramp and every (offset, ramp) run in order.
     """
     if not low < high:
         raise ValueError(f"empty bracket {low:g} .. {high:g} s")
@@ -166,14 +216,16 @@ def balance(ramp, low, high, tolerance=BALANCE_TOLERANCE, steps=BALANCE_STEPS):
     runs = []
 
     def run(offset):
-        value = float(ramp(offset))
-        if not math.isfinite(value):
-            raise ValueError(f"ramp {value} at {offset * 1e12:.2f} ps")
+        value = _checked(offset, ramp(offset))
         runs.append((offset, value))
         return value
 
     a, b = low, high
-    ramp_a, ramp_b = run(a), run(b)
+    if ends is None:
+        ramp_a, ramp_b = run(a), run(b)
+    else:
+        ramp_a, ramp_b = _checked(a, ends[0]), _checked(b, ends[1])
+        runs += [(a, ramp_a), (b, ramp_b)]
     for offset, value in runs:
         if abs(value) <= tolerance:
             return offset, value, runs
@@ -333,6 +385,7 @@ class Bench:
         self.netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
         self.cpu = {}
         self.figures = {}
+        self.long_run = None
 
     def deck(self, name, prefix="", folder=None, account=None, values=None):
         """Run one deck from benches/ in its own folder; returns (log, folder).
@@ -457,33 +510,55 @@ class Bench:
         _, path = self.deck("model_spur", prefix, folder, account)
         return measure.read_wrdata(path / "spur.txt", ["vctrl", "pump", "ref"])
 
-    def balance(self, parameters, vlock):
+    def balance(self, parameters, band, vlock):
         """fb offset at which the pump's net charge over a period is zero, from short runs of the spur deck.
 
-        The charge is given as the ramp that it makes on vctrl once R has shared it with Cz.
+        The charge is given as the ramp that it makes on vctrl once R has shared it with Cz. The search
+        is bracketed from a first run at BALANCE_GUESS and the ramp's slope against the offset, which
+        is about Icp/(Cz + Cp) because the up current flows that much longer each period.
         """
         capacitance = parameters["cp_f"] + parameters["cz_f"]
+        slope = Loop(parameters, band=band, code=1).icp(vlock) / capacitance
+        window = (FIRST_EDGE + BALANCE_SETTLE / F_REF - QUIET,
+                  FIRST_EDGE + (BALANCE_SETTLE + BALANCE_PERIODS) / F_REF - QUIET)
         count = 0
+        long_next = False
 
+        # The first step from the bracket nearly always balances, so it is run as the long spur run,
+        # whose first periods are those of a short run at the same offset.
         def ramp(offset):
-            nonlocal count
+            nonlocal count, long_next
             count += 1
-            t, data = self.spur_run(vlock, offset, BALANCE_SETTLE + BALANCE_PERIODS,
-                                    f"model_spur_balance_{count}", "spur_balance")
-            window = (t[-1] - BALANCE_PERIODS / F_REF, t[-1])
+            if long_next:
+                long_next = False
+                t, data = self.spur_run(vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
+                self.long_run = (offset, t, data)
+            else:
+                t, data = self.spur_run(vlock, offset, BALANCE_SETTLE + BALANCE_PERIODS,
+                                        f"model_spur_balance_{count}", "spur_balance")
             return charge_per_period(t, data["pump"], *window) / capacitance
 
-        offset, _, runs = balance(ramp, *BALANCE_BRACKET)
+        (low, ramp_low, high, ramp_high), first = bracket(ramp, BALANCE_GUESS, slope, *BALANCE_BRACKET)
+        if low == high:
+            offset, runs = low, first
+        else:
+            long_next = True
+            offset, _, found = balance(ramp, low, high, ends=(ramp_low, ramp_high))
+            runs = first + found[2:]
         (self.workdir / "spur_balance.json").write_text(json.dumps(dict(
             tolerance_v=BALANCE_TOLERANCE, settle_periods=BALANCE_SETTLE, periods=BALANCE_PERIODS,
+            guess_s=BALANCE_GUESS, slope_v_per_s=slope,
             runs=[dict(offset_s=point, ramp_v=value) for point, value in runs]), indent=1))
         self.figures.update(static_phase_error_ps=offset * 1e12, spur_balance_runs=len(runs))
         return offset
 
     def spur(self, parameters, band, vlock):
         """Reference spur from a run at the balancing offset; returns that offset."""
-        offset = self.balance(parameters, vlock)
-        t, data = self.spur_run(vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
+        offset = self.balance(parameters, band, vlock)
+        if self.long_run is not None and self.long_run[0] == offset:
+            _, t, data = self.long_run
+        else:
+            t, data = self.spur_run(vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
         window = (t[-1] - 4 / (F_REF / 2), t[-1])
         periods = (window[1] - window[0]) * F_REF
         ramp = charge_per_period(t, data["pump"], *window) / (parameters["cp_f"] + parameters["cz_f"])

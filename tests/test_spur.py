@@ -90,3 +90,77 @@ def test_charge_over_broken_periods_fails():
     t, current = pump_current(7e-15)
     with pytest.raises(ValueError, match="whole number"):
         modelbench.charge_per_period(t, current, 0.8e-9, 0.8e-9 + 1.5 * PERIOD)
+
+
+# BRACKET FROM A FIRST GUESS
+
+def linear_ramp(root, slope=8.8e6):
+    """vctrl ramp a period of a pump whose charge grows with fb's offset at slope (V a period per s)."""
+    calls = []
+
+    def ramp(offset):
+        calls.append(offset)
+        return slope * (offset - root)
+    return ramp, calls
+
+
+@pytest.mark.parametrize("root", [43.3e-12, 66e-12, 34e-12])
+def test_bracket_from_the_guess_balances_in_three_runs(root):
+    # The slope handed over is 10 % high, as Icp/(Cz + Cp) is against the ramp that the spur deck gives.
+    ramp, calls = linear_ramp(root)
+    (low, ramp_low, high, ramp_high), first = modelbench.bracket(ramp, 50e-12, 9.7e6, -100e-12, 200e-12)
+    assert low < root < high and ramp_low < 0 < ramp_high
+    assert calls[0] == 50e-12 and len(calls) == 2
+    assert [point for point, _ in first] == calls
+    offset, residual, runs = modelbench.balance(ramp, low, high, ends=(ramp_low, ramp_high))
+    assert offset == pytest.approx(root, abs=0.01e-12)
+    assert abs(residual) <= modelbench.BALANCE_TOLERANCE
+    assert len(calls) == 3
+    assert runs[:2] == [(low, ramp_low), (high, ramp_high)]
+
+
+def test_bracket_falls_back_to_the_far_end():
+    # With the slope taken three times too steep the second run stops short of the root, so the end
+    # of the bracket beyond it is run.
+    ramp, calls = linear_ramp(120e-12)
+    (low, _, high, _), _ = modelbench.bracket(ramp, 50e-12, 3 * 8.8e6, -100e-12, 200e-12)
+    assert (low, high) == (50e-12, 200e-12)
+    assert len(calls) == 3 and calls[-1] == 200e-12
+
+
+def test_bracket_takes_the_guess_that_balances():
+    ramp, calls = linear_ramp(50.01e-12)
+    bounds, first = modelbench.bracket(ramp, 50e-12, 8.8e6, -100e-12, 200e-12)
+    assert bounds[0] == bounds[2] == 50e-12
+    assert calls == [50e-12]
+
+
+@pytest.mark.parametrize("shift", [1e-4, -1e-4])
+def test_bracket_over_a_ramp_of_one_sign_fails_after_both_ends(shift):
+    calls = []
+
+    def ramp(offset):
+        calls.append(offset)
+        return shift + 1e6 * abs(offset) * np.sign(shift)
+    with pytest.raises(ValueError, match="keeps its sign"):
+        modelbench.bracket(ramp, 50e-12, 8.8e6, -100e-12, 200e-12)
+    assert set(calls[-2:]) == {-100e-12, 200e-12}
+
+
+def test_bracket_refuses_nan_and_bad_inputs():
+    with pytest.raises(ValueError):
+        modelbench.bracket(lambda offset: float("nan"), 50e-12, 8.8e6, -100e-12, 200e-12)
+    ramp, _ = linear_ramp(40e-12)
+    with pytest.raises(ValueError, match="slope"):
+        modelbench.bracket(ramp, 50e-12, 0.0, -100e-12, 200e-12)
+    with pytest.raises(ValueError, match="outside"):
+        modelbench.bracket(ramp, 300e-12, 8.8e6, -100e-12, 200e-12)
+
+
+def test_balance_with_known_ends_runs_neither_end():
+    ramp, calls = linear_ramp(10e-12)
+    offset, _, runs = modelbench.balance(ramp, 0.0, 20e-12, ends=(ramp(0.0), ramp(20e-12)))
+    assert calls[2:] == [point for point, _ in runs[2:]]
+    assert offset == pytest.approx(10e-12, abs=0.01e-12)
+    with pytest.raises(ValueError, match="keeps its sign"):
+        modelbench.balance(ramp, 20e-12, 40e-12, ends=(ramp(20e-12), ramp(40e-12)))
