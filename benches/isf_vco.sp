@@ -1,4 +1,4 @@
-VCO impulse sensitivity from charge kicks on the tank, with the divider chain as its load
+VCO impulse sensitivity from charge kicks on the tank, loaded by div_iq and the first cml_div2
 * sorqclk.jitter sets these parameters ahead of this point.
 .param band=4
 .param vtune=0.58
@@ -18,7 +18,6 @@ VCO impulse sensitivity from charge kicks on the tank, with the divider chain as
 vvco vdd_vco 0 {vdd}
 vdiv vdd_div 0 {vdd}
 vana vdd_ana 0 {vdd}
-vdig vdd_dig 0 {vdd}
 
 * CONTROLS
 ven en 0 {vdd}
@@ -32,6 +31,8 @@ vtrim_on trim_on 0 {vdd}
 * BIAS
 xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd_ana 0 bias
 xpump_load ipump ipump 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 ; stands for the pump's reference diode
+xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 
 * TAIL PUSH
 * A second run adds push to the VCO's bias input, which the tail mirrors, to read the pushing gain.
@@ -43,22 +44,21 @@ xvco tank_p tank_n vctrl band0 band1 band2 ivco vdd_vco 0 vco
 cw_tank_p tank_p 0 8f  ; wire estimate, as in the core
 cw_tank_n tank_n 0 8f
 
-* DIVIDER CHAIN AS IN THE CORE
+* DIVIDERS AS IN THE CORE
+* The tank sees div_iq and, through its latch, the first cml_div2. The later stages are left out,
+* because the kicks need 1.3 ps steps and those stages cost a third of every step. The jitter
+* estimate takes the edge slews from the chain run of the model bench instead.
 xdiq tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n d1_p d1_n
 + trim_off trim_off trim_off trim_off trim_on trim_off trim_off trim_off trim_off trim_on idiq vdd_div 0 div_iq
 xdiv1 d1_p d1_n d2_p d2_n idiv1 vdd_div 0 cml_div2
-xdiv2 d2_p d2_n d3_p d3_n idiv2 vdd_div 0 cml_div2
-xc2c d3_p d3_n c960 ic2c vdd_div 0 cml_to_cmos
-xtspc1 c960 c480 vdd_dig 0 tspc_div2
-xtspc2 c480 fb vdd_dig 0 tspc_div2
 cw_d1_p d1_p 0 5f
 cw_d1_n d1_n 0 5f
-cw_fb fb 0 10f
+cl_d2_p d2_p 0 50f  ; the second cml_div2: 300 fF of coupling in series with its clock gates
+cl_d2_n d2_n 0 50f
 cser_ip clk_i_p 0 60f  ; serializer inputs
 cser_in clk_i_n 0 60f
 cser_qp clk_q_p 0 60f
 cser_qn clk_q_n 0 60f
-cl_fb fb 0 5f
 
 * KICKS
 * Triangles of kick_charge from tank_n into tank_p, one every kick_gap. The pulse width must not
@@ -78,7 +78,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata isf_tank.txt v(tank_p) v(tank_n) i(vvco)
-wrdata isf_chain.txt v(clk_i_p,clk_i_n) v(d1_p,d1_n) v(d2_p,d2_n) v(d3_p,d3_n) v(c960) v(c480) v(fb)
 
 * PUSHED RUN
 * Same steps, no kicks, up to the first kick.

@@ -51,7 +51,8 @@ xfb_pin fb_b fb vdd_load 0 sg13g2_inv_1
 .nodeset v(xdiq.dummy_p)=0.6 v(xdiq.dummy_n)=0.6 v(idiq)=0.6
 
 .option method=trap xmu=0.49
-.save v(tank_p) v(tank_n) v(d1_p) v(d1_n) v(d2_p) v(d2_n) v(d3_p) v(d3_n) v(c960) v(c480) v(fb)
+.save v(tank_p) v(tank_n) v(clk_i_p) v(clk_i_n) v(d1_p) v(d1_n) v(d2_p) v(d2_n) v(d3_p) v(d3_n) v(c960) v(c480)
++ v(fb)
 
 .control
 tran 1p 22n 0 2.4p
@@ -59,7 +60,9 @@ let tank = v(tank_p) - v(tank_n)
 let d1 = v(d1_p) - v(d1_n)
 let d2 = v(d2_p) - v(d2_n)
 let d3 = v(d3_p) - v(d3_n)
-wrdata chain.txt tank d1 d2 d3 v(c960) v(c480) v(fb)
+* The jitter estimate takes its edge slews from these waves, the I output's among them.
+let clk_i = v(clk_i_p) - v(clk_i_n)
+wrdata chain.txt tank d1 d2 d3 v(c960) v(c480) v(fb) clk_i
 rusage all
 .endc
 .end

@@ -36,7 +36,9 @@ FIXTURE_TSPC_OHM = 1.0
 WHITE_REFERENCE_HZ = 1e9
 DIVIDER_NOISE_TOP_HZ = 1e11
 
-CHAIN_SIGNALS = ["v(clk_i_p,clk_i_n)", "v(d1_p,d1_n)", "v(d2_p,d2_n)", "v(d3_p,d3_n)", "v(c960)", "v(c480)", "v(fb)"]
+# Chain nodes whose slews set the edge jitter; the differential ones cross zero, the others vdd/2.
+CHAIN_SIGNALS = ("clk_i", "d1", "d2", "d3", "c960", "c480", "fb")
+DIFFERENTIAL = ("clk_i", "d1", "d2", "d3")
 
 
 # NOISE FILES
@@ -309,9 +311,27 @@ def _loop_figures(loop):
 
 # ESTIMATE
 
-def estimate(header, netlist, workdir, vdd, loop, offset=0.0):
+def chain_slews(t, chain, vdd):
+    """Mean slew of each chain node over the second half of a run of the running chain."""
+    t = measure._array("chain time", t, minimum=4)
+    late = t > 0.5 * t[-1]
+    slews = {}
+    for name in CHAIN_SIGNALS:
+        if name not in chain:
+            raise ValueError(f"the chain run has no {name}")
+        wave = np.asarray(chain[name], dtype=float)
+        if wave.shape != t.shape:
+            raise ValueError(f"{name} has {wave.size} samples for {t.size} times")
+        differential = name in DIFFERENTIAL
+        slews[name] = crossing_slew(t[late], wave[late], 0.0 if differential else vdd / 2,
+                                    "both" if differential else "rise")
+    return slews
+
+
+def estimate(header, netlist, workdir, vdd, loop, chain, offset=0.0):
     """Integrated jitter at the I/Q outputs from device noise, the ISF and the loop's transfers.
 
+    chain is (t, {node: wave}) of the running divider chain, whose slews time the edges.
     offset is the static phase error in lock (s, fb late), at which the PFD's on-time is measured.
 
     ngspice has no periodic noise analysis and its devices are silent in transient, so
@@ -325,6 +345,7 @@ def estimate(header, netlist, workdir, vdd, loop, offset=0.0):
     band = int(loop.band)
     code = int(loop.code)
     f_iq = f_vco / 2
+    slews = chain_slews(*chain, vdd)
     cpu = {}
 
     # KICKS ON THE TANK
@@ -374,14 +395,6 @@ def estimate(header, netlist, workdir, vdd, loop, offset=0.0):
     if not abs(i_pushed - i_free) > 1e-6:
         raise ValueError(f"the pushed run moved the VCO current by only {i_pushed - i_free:g} A")
     pushing = (f_pushed - f_free) / (i_pushed - i_free)
-
-    chain_t, chain = measure.read_wrdata(folder / "isf_chain.txt", CHAIN_SIGNALS)
-    late = chain_t > 0.5 * chain_t[-1]
-    slews = {}
-    for name in CHAIN_SIGNALS:
-        wave = chain[name][late]
-        level = 0.0 if "," in name else vdd / 2
-        slews[name] = crossing_slew(chain_t[late], wave, level, "both" if "," in name else "rise")
 
     # VCO AND COIL NOISE
     folder, _, cpu["vco"] = _run("noise_vco", dict(band=band, vtune=vctrl, amplitude=amplitude, fvco=f_free),
@@ -444,11 +457,11 @@ def estimate(header, netlist, workdir, vdd, loop, offset=0.0):
     f_tspc, tspc_psd = read_spectrum(folder / "noise_tspc.txt")
     tspc_white = float(interpolate(f_tspc, tspc_psd, WHITE_REFERENCE_HZ)) / FIXTURE_TSPC_OHM ** 2
     stages = {
-        "div_iq": white_sigma("div_iq", slews["v(d1_p,d1_n)"], f_iq),
-        "cml_div2_first": white_sigma("div1", slews["v(d2_p,d2_n)"], f_iq / 2),
-        "cml_div2_second": white_sigma("div2", slews["v(d3_p,d3_n)"], f_iq / 4),
-        "tspc_first": charging_sigma(tspc_white, figures["tspc_current"], vdd / 2 / slews["v(c480)"]),
-        "tspc_second": charging_sigma(tspc_white, figures["tspc_current"], vdd / 2 / slews["v(fb)"]),
+        "div_iq": white_sigma("div_iq", slews["d1"], f_iq),
+        "cml_div2_first": white_sigma("div1", slews["d2"], f_iq / 2),
+        "cml_div2_second": white_sigma("div2", slews["d3"], f_iq / 4),
+        "tspc_first": charging_sigma(tspc_white, figures["tspc_current"], vdd / 2 / slews["c480"]),
+        "tspc_second": charging_sigma(tspc_white, figures["tspc_current"], vdd / 2 / slews["fb"]),
     }
 
     # The CML to CMOS stage is a comparator of high gain, so its noise is taken at its input
@@ -461,12 +474,12 @@ def estimate(header, netlist, workdir, vdd, loop, offset=0.0):
     corner = float(f_c2c[np.argmax(gain < 1)])
     input_psd = c2c["inoise_spectrum"] ** 2
     c2c_rate = f_iq / 4
-    c2c_slew = slews["v(d3_p,d3_n)"]
+    c2c_slew = slews["d3"]
     stages["cml_to_cmos"] = edge_sigma(integrate(f_c2c, input_psd, c2c_rate / 2, corner), c2c_slew)
     c2c_drift = np.where(offsets < c2c_rate / 2, interpolate(f_c2c, input_psd, offsets), 0.0) / c2c_slew ** 2
 
     sigma_fb = math.sqrt(sum(value ** 2 for value in stages.values()))
-    sigma_buffer = white_sigma("buffer", slews["v(clk_i_p,clk_i_n)"], f_iq)
+    sigma_buffer = white_sigma("buffer", slews["clk_i"], f_iq)
 
     # SHAPING AT THE I/Q OUTPUTS
     closed = np.abs(loop.closed_loop(offsets, vctrl)) ** 2
@@ -487,7 +500,7 @@ def estimate(header, netlist, workdir, vdd, loop, offset=0.0):
         band=band, code=code, vctrl_v=vctrl, f_vco_hz=f_vco, f_iq_hz=f_iq, f_free_hz=f_free,
         amplitude_v=amplitude, icp_a=icp, pfd_offset_s=float(offset), pfd_pulse_s=pulse, jitter_ps=total,
         by_source_ps=by_source, edge_sigma_s=dict(stages, buffer=sigma_buffer, fb=sigma_fb),
-        c2c_corner_hz=float(corner), pushing_hz_per_a=pushing,
+        c2c_corner_hz=float(corner), pushing_hz_per_a=pushing, chain_slew_v_per_s=slews,
         isf=dict(theta_rad=theta.tolist(), phase_step_rad=step.tolist(), kick_charge_c=KICK_CHARGE),
         offsets_hz=offsets.tolist(),
         phase_noise_dbc_hz={name: timing_to_dbc(psd, f_iq).tolist() for name, psd in timing.items()},

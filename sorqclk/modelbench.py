@@ -385,6 +385,7 @@ class Bench:
         self.netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
         self.cpu = {}
         self.figures = {}
+        self.chain_run = None
         self.long_run = None
 
     def deck(self, name, prefix="", folder=None, account=None, values=None):
@@ -480,7 +481,8 @@ class Bench:
     def chain(self):
         _, folder = self.deck("model_chain")
         names = ["tank", "d1", "d2", "d3", "c960", "c480", "fb"]
-        t, data = measure.read_wrdata(folder / "chain.txt", names)
+        t, data = measure.read_wrdata(folder / "chain.txt", names + ["clk_i"])
+        self.chain_run = (t, data)
         half = self.vdd / 2
         edges = {}
         for name in names:
@@ -665,7 +667,7 @@ def main():
         from . import jitter
         before = os.times()
         noise = jitter.estimate(bench.header, bench.netlist, bench.workdir / "jitter", bench.vdd, loop,
-                                offset=offset)
+                                bench.chain_run, offset=offset)
         after = os.times()
         bench.cpu["jitter"] = after.children_user - before.children_user + after.children_system - before.children_system
         bench.figures["jitter_ps"] = noise["jitter_ps"]

@@ -100,6 +100,55 @@ def test_crossing_slew_of_a_sine():
     assert jitter.crossing_slew(t, 2 * v, 0.0, "rise") == pytest.approx(4 * math.pi * f * amplitude, rel=1e-4)
 
 
+def chain_waves(t, vdd=1.2):
+    """Chain nodes as sines of known slew: differential ones about zero, the rest about vdd/2.
+
+    Each node has its own amplitude, and its first half has another one, which must be left out.
+    """
+    amplitudes = dict(clk_i=0.5, d1=0.3, d2=0.35, d3=0.4, c960=0.5, c480=0.45, fb=0.55)
+    rates = dict(clk_i=3.84e9, d1=3.84e9, d2=1.92e9, d3=0.96e9, c960=0.96e9, c480=0.48e9, fb=0.24e9)
+    waves = {}
+    for name, amplitude in amplitudes.items():
+        early = np.where(t < 0.5 * t[-1], 3.0, 1.0)
+        level = 0.0 if name in jitter.DIFFERENTIAL else vdd / 2
+        waves[name] = level + early * amplitude * np.sin(2 * math.pi * rates[name] * t)
+    return waves, {name: 2 * math.pi * rates[name] * amplitudes[name] for name in amplitudes}
+
+
+def test_chain_slews_known_answer():
+    t = np.linspace(0, 22e-9, 440001)
+    waves, expected = chain_waves(t)
+    slews = jitter.chain_slews(t, waves, 1.2)
+    for name, value in expected.items():
+        assert slews[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_chain_slews_keep_each_node_apart():
+    # Swapping two nodes' waves swaps their slews, so no node is read for another.
+    t = np.linspace(0, 22e-9, 440001)
+    waves, expected = chain_waves(t)
+    waves["d1"], waves["d3"] = waves["d3"], waves["d1"]
+    slews = jitter.chain_slews(t, waves, 1.2)
+    assert slews["d1"] == pytest.approx(expected["d3"], rel=1e-3)
+    assert slews["d3"] == pytest.approx(expected["d1"], rel=1e-3)
+
+
+def test_chain_slews_refuse_a_missing_or_short_node():
+    t = np.linspace(0, 22e-9, 44001)
+    waves, _ = chain_waves(t)
+    del waves["clk_i"]
+    with pytest.raises(ValueError, match="clk_i"):
+        jitter.chain_slews(t, waves, 1.2)
+    waves, _ = chain_waves(t)
+    waves["fb"] = waves["fb"][:-10]
+    with pytest.raises(ValueError, match="fb"):
+        jitter.chain_slews(t, waves, 1.2)
+    waves, _ = chain_waves(t)
+    waves["fb"] = np.full(t.size, 1.2)
+    with pytest.raises(ValueError, match="crossings"):
+        jitter.chain_slews(t, waves, 1.2)
+
+
 # IMPULSE SENSITIVITY
 
 def stepped_sine(steps, kicks, f=7.68e9, stop=12e-9, dt=0.4e-12):
