@@ -37,15 +37,14 @@ SPUR_HARMONICS = 32
 # SPUR BENCH
 # Every run counts the pump's charge over whole periods from 0.2 ns ahead of a reference edge, where
 # the PFD and the pump are at rest. The short runs leave out the periods in which the pump's dummy
-# node settles, and the long run may differ from them by what is left of that settling.
-# Periods 3 and 4 read 0.1 uV a period from periods 5 and 6 at the balanced offset (tt), a fifth
-# of the tolerance, so two periods of settling are enough.
+# node settles, and the long run may differ from them by what is left of that settling. Two periods
+# of settling moved the balanced offset by 0.11 ps, twice the tolerance, at tt, 1.14 V and -40 C.
 FIRST_EDGE = 1e-9
 QUIET = 0.2e-9
 BALANCE_BRACKET = (-100e-12, 200e-12)
 BALANCE_GUESS = 50e-12      # the balanced offsets lie from 34 to 66 ps at the three corners
 BALANCE_OVERSHOOT = 0.25    # of the predicted step, plus 1 ps, to land past the root
-BALANCE_SETTLE = 2
+BALANCE_SETTLE = 4
 BALANCE_PERIODS = 2
 BALANCE_STEPS = 6
 BALANCE_TOLERANCE = 0.5e-6  # V a period, about 12 aF or 0.06 ps of fb offset at tt
