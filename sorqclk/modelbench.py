@@ -44,6 +44,7 @@ QUIET = 0.2e-9
 BALANCE_BRACKET = (-100e-12, 200e-12)
 BALANCE_GUESS = 50e-12      # the balanced offsets lie from 34 to 66 ps at the three corners
 BALANCE_OVERSHOOT = 0.25    # of the predicted step, plus 1 ps, to land past the root
+BALANCE_LONG_WITHIN = 2.5e-12  # a step this close to an earlier run is run as the long spur run
 BALANCE_SETTLE = 4
 BALANCE_PERIODS = 2
 BALANCE_STEPS = 6
@@ -523,15 +524,18 @@ class Bench:
         window = (FIRST_EDGE + BALANCE_SETTLE / F_REF - QUIET,
                   FIRST_EDGE + (BALANCE_SETTLE + BALANCE_PERIODS) / F_REF - QUIET)
         count = 0
-        long_next = False
+        searching = False
+        offsets = []
 
-        # The first step from the bracket nearly always balances, so it is run as the long spur run,
-        # whose first periods are those of a short run at the same offset.
+        # A false-position step that lands close to an earlier run nearly always balances, so it is
+        # run as the long spur run, whose first periods are those of a short run at the same offset.
+        # The ramp bends enough that a step 3 to 4 ps from the bracket's end missed the tolerance.
         def ramp(offset):
-            nonlocal count, long_next
+            nonlocal count
             count += 1
-            if long_next:
-                long_next = False
+            near = min((abs(offset - earlier) for earlier in offsets), default=math.inf)
+            offsets.append(offset)
+            if searching and near < BALANCE_LONG_WITHIN:
                 t, data = self.spur_run(vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
                 self.long_run = (offset, t, data)
             else:
@@ -543,7 +547,7 @@ class Bench:
         if low == high:
             offset, runs = low, first
         else:
-            long_next = True
+            searching = True
             offset, _, found = balance(ramp, low, high, ends=(ramp_low, ramp_high))
             runs = first + found[2:]
         (self.workdir / "spur_balance.json").write_text(json.dumps(dict(
