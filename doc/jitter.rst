@@ -39,12 +39,12 @@ and at I/Q, and the phase at I/Q is half the VCO's.
      - ISF from 20 kicks, device noise at 16 bias points of the cycle, coil noise, pushing by the tail
      - ``|1 - H|²``
    * - ``divider_chain``
-     - ``noise_divider``, ``isf_vco``
+     - ``noise_divider``, ``model_chain``
      - Edge jitter of div_iq's latch, both cml_div2, cml_to_cmos and both tspc_div2, with slews from the
-       ISF run's divider chain
+       model bench's chain run
      - ``|H|²`` as white timing at fb
    * - ``buffers``
-     - ``noise_divider``, ``isf_vco``
+     - ``noise_divider``, ``model_chain``
      - Edge jitter at the div_iq I output pins
      - direct
 
@@ -88,10 +88,14 @@ The tank is kicked 20 times in one transient, ten and a twentieth periods apart,
 can run a few tenths of a percent off it (0.3 % at ff, 1.14 V and 125 C), and the kicks then step
 only part of the way round the cycle, so the run is made again with the period measured before the
 first kick. A sweep that still leaves a gap wider than half a period of the fit's top harmonic fails
-the bench. The tank, its bias block and the whole divider chain are as in the core,
-at the lock point's band and vctrl. The phase step of each kick is read from the zero crossings before it
-and from 0.55 ns after it, once the amplitude has settled, so it contains the amplitude-to-phase
-conversion of the varactors. A Fourier series of three harmonics is fitted to the steps. Halving the
+the bench. The tank and its bias block are as in the core, at the lock point's band and vctrl, and
+the tank is loaded by div_iq and the first cml_div2, with 50 fF for the second cml_div2's input. The
+later stages are left out of this run, whose 1.3 ps steps they made a third dearer. Against the run
+with the whole chain (the model bench at tt on 1f167dd and on 6662a99), the free-running frequency
+moved by 5 ppm, the swing by 0.002 %, the pushing gain by 0.02 % and the mean square of the ISF by
+0.06 %, and likewise at tt with 1.14 V at -40 C and 125 C. The phase step of each kick is read from
+the zero crossings before it and from 0.55 ns after it, once the amplitude has settled, so it
+contains the amplitude-to-phase conversion of the varactors. A Fourier series of three harmonics is fitted to the steps. Halving the
 kick to 4 fC at tt changed the mean square of the fitted ISF by 0.4 %, so 8 fC is well inside the linear
 range.
 
@@ -114,6 +118,12 @@ Divider chain and buffers
 
 Every stage's edge jitter is added in power at fb, sampled at 240 MHz, so its PSD is
 ``2 σ_fb² / f_ref`` up to 120 MHz.
+
+The slews come from the second half of the model bench's chain run (``model_chain``: band 4 at
+0.575 V, 22 ns from a running tank), not from the lock point. The CML slews change little with the
+tank frequency. fb there drives 10 fF of wire and an inverter pin, where the ISF run had 15 fF, so
+the second TSPC stage's jitter is 1.7 to 2.6 % lower. Against the slews of the ISF run's own chain,
+the total moved by -0.08 % at tt (0.2649 against 0.2651 ps).
 
 - CML stages (div_iq's latch, both cml_div2, the I buffer) are taken at their balanced DC point. At that
   point the cross-coupled pairs sit near their regeneration, so the low-frequency gain is meaningless and
@@ -192,9 +202,9 @@ with the lower tail pole, the wider loop and the kick spacing acting together; t
 kicks at ff, 1.14 V and 125 C had covered only a quarter of the cycle and gave 0.754 ps from an
 extrapolated fit, against 0.135 ps with the measured period.
 
-The ISF run takes 150 to 250 of the 260 to 510 CPU seconds, twice that where the kicks must be spaced
-again. It uses 100 steps a cycle. At 200 steps the mean square of the ISF at tt moved by 2 % and the
-pushing gain by 2.5 %, so the coarser step was kept.
+The ISF run uses 100 steps a cycle. At 200 steps the mean square of the ISF at tt moved by 2 % and
+the pushing gain by 2.5 %, so the coarser step was kept. Its CPU is given under Runs and CPU in Loop
+model.
 
 .. image:: img/phase_noise_tt.png
 

@@ -81,7 +81,9 @@ and every CML tail.
      - Measured by
    * - ``bands``
      - VCO tuning bench, every band at 0.30 V to 0.85 V and 1/3, 1/2 and 2/3 of vdd, with div_iq as
-       load. The points outside 0.35 V to 0.80 V give the slope at the ends of compliance
+       load. The points outside 0.35 V to 0.80 V give the slope at the ends of compliance. Each point
+       is a run of 2.4 ns from a kicked tank, read over 8 periods from 1 ns, and a point that meets
+       another (2/3 of vdd and 0.80 V at 1.2 V) is copied
    * - ``icp_a``, ``icp_compliance``
      - pump with the bias block, DC sweep of vctrl from 0.30 V to 0.85 V per code and direction;
        ``icp_a`` is the mean of up and down at 0.575 V
@@ -99,7 +101,8 @@ and every CML tail.
    * - ``window_v``
      - vctrl monitor thresholds
    * - ``wide_threshold_s``
-     - lock detector threshold
+     - lock detector's lone-pulse threshold (``lock_detector_pulse`` with ``full=0``, which leaves
+       out the fixed widths, the phase-error threshold and clear)
    * - ``enable_to_fb_s``
      - bias start from enable, VCO growth from a 0.1 fC kick to 0.9 of its swing, and the chain from
        a running tank to the first fb edge after which every period is within 1%
@@ -107,11 +110,16 @@ and every CML tail.
      - from bias enable under hold, the time after which the slower of the up and down currents and
        the VCO tail's gate stay within 1 % of their values just before a release at 2 us
    * - ``duty_step_pct``, ``duty_offset_pct``
-     - div_iq range bench, trim step and duty of I and Q at code 16
+     - div_iq range bench with ``full=0``: trim step from codes 0 and 31 and duty of I and Q at code
+       16, all at 7.68 GHz, and the divided range by bisection on its grid. The sensitivity search
+       and the free-running case are left out
 
 Start-up is measured as three short runs in series because one run from enable to fb would take
 about 25 CPU minutes at every corner. The VCO run is seeded with a charge of 0.1 fC, about 0.2 mV on
-the tank, which is close to its kT/C noise, so that its growth time stands for a real start.
+the tank, which is close to its kT/C noise, so that its growth time stands for a real start. It ends
+at 12 ns, where the swing has settled, and its check of the last 4 ns fails the bench where the
+swing still moves. The chain run keeps its 22 ns, because its stage delays are medians over rising
+and falling edges whose counts change with the run's length (see Runs and CPU).
 
 Bench figures
 -------------
@@ -150,15 +158,24 @@ loop would:
 - Each run starts from the operating point with vctrl and vz at the lock point. It counts the
   pump's charge over periods 5 and 6, from 0.2 ns ahead of a reference edge, where the PFD and
   pump are at rest. The first four periods are left out while the pump's dummy node settles.
-- fb is first offset by -100 ps and +200 ps (positive is fb late), and the charge must change sign
-  between the two. False position with the Illinois rule then takes at most six more runs.
+- The first run puts fb 50 ps late (positive is fb late), near the middle of the balanced offsets
+  at the three corners. Its charge and the slope Icp/(Cz + Cp), which is what the up current adds
+  per picosecond of offset, predict the root, and the second run lands 25 % of that step and 1 ps
+  past it. When that run keeps the sign, the end of the -100 to +200 ps bracket beyond it is run,
+  and then the other end. The charge must change sign inside that bracket.
+- False position with the Illinois rule then takes at most six more runs. A step that lands within
+  2.5 ps of an earlier run nearly always balances, so it is run as the long spur run below, whose
+  first periods are those of a short run at the same offset. The ramp bends enough that a first
+  step 3 to 4 ps from the bracket's end missed the tolerance (slow and fast), so a search takes
+  two or three short runs and the long one.
 - The search stops when the charge, as the ramp it makes on vctrl once R has shared it with Cz
   (Q/(Cz + Cp)), is within 0.5 µV a period, about 12 aF or 0.06 ps of offset at tt. A bracket
   without a sign change, or a search that does not get there, fails the bench.
 
 The offset found is printed as ``static_phase_error_ps``, the PFD and pump's static phase error
-with fb lagging ref. The runs are written to ``spur_balance.json``, and their number and CPU are
-``spur_balance_runs`` and ``cpu_spur_balance_s``.
+with fb lagging ref. The runs are written to ``spur_balance.json``, and their number, the long run
+among them, is ``spur_balance_runs``. The CPU of the short runs is ``cpu_spur_balance_s`` and that
+of the long run ``cpu_model_spur_s``.
 
 The tones come from one run of 19 periods at that offset. The vctrl tones at 120 MHz and 240 MHz
 are fitted with a linear drift over the last four periods of 120 MHz, and each gives a sideband of
@@ -277,6 +294,97 @@ Balanced, the 240 MHz tone is 15 to 21 dB lower than the bench gave with fb offs
 DC mismatch (-48.6 / -46.1 / -48.9 dBc at tt / slow / fast in the CI run of 076a04e), and the spur
 row has 16 dB of margin at the worst corner. At fast the 120 MHz tone of the monitor's clock is the
 larger one. The search cost 97 to 216 CPU seconds a run in that CI run (``cpu_spur_balance_s``).
+
+Runs and CPU
+------------
+
+The bench runs its decks one after another on one core. The table gives each part's CPU at tt
+(``cpu_PART_s``) from two runs of the bench made at the same time on the same eight-core machine,
+beside other jobs: 1f167dd before these cuts and e4b3caa after them (``signoff sim
+signoff/sorqclk.toml model --corner tt --at temp=27 --at vdd=1.2``, schematic). A run's CPU moves by
+up to a third with the machine's load, so parts are compared within the pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it runs now
+     - Before (s)
+     - After (s)
+   * - ``vco_tuning``
+     - 64 transients of 2.4 ns at tt (72 at 1.14 and 1.26 V), each read over 8 periods from 1 ns
+     - 365
+     - 283
+   * - ``jitter``
+     - ISF run with div_iq and the first cml_div2 as load (20 kicks, 1.3 ps steps), pushed run, the
+       ``.noise`` decks
+     - 164
+     - 141
+   * - ``div_iq_range``
+     - ``full=0``: 7.68 GHz, the range's two ends by bisection, trim codes 0 and 31 (9 transients)
+     - 162
+     - 36
+   * - ``spur_balance``, ``model_spur``
+     - two short runs of 6 periods, then the long run of 19 periods as the search's last step
+     - 110, 61
+     - 55, 88
+   * - ``monitor_threshold``
+     - unchanged, one slow ramp over each whole window
+     - 83
+     - 75
+   * - ``model_chain``
+     - unchanged, 22 ns, now also writing the I output for the jitter's slews
+     - 75
+     - 79
+   * - ``hold_release``
+     - steps up to 5 ns under hold
+     - 61
+     - 45
+   * - ``model_vco_start``
+     - 12 ns
+     - 69
+     - 27
+   * - ``lock_detector_pulse``
+     - ``full=0``: the lone-pulse bisection and its two width runs (8 transients)
+     - 64
+     - 14
+   * - the rest (pump, PFD, clamp, bias, cold start, Python)
+     - unchanged
+     - 46
+     - 46
+   * - total (``cpu_s``)
+     -
+     - 1259
+     - 888
+
+After the cuts the bench took 1086 s at slow, 1199 s at fast, 853 s at ss, 1.14 V, -40 C and 848 s
+at ff, 1.14 V, 125 C (runs of e4b3caa on the same machine at other loads; at ff, 1.14 V, 125 C the
+ISF run was spaced again, 232 s of jitter). The CPU row of the results above is the CI run's, before
+the cuts.
+
+Every figure that a row or the model uses stays within its resolution except where the read window of
+the tuning bench moved. Reading 8 periods instead of 12 moves Kvco by at most 0.5 % and a frequency by
+at most 0.4 MHz, so the least bandwidth moved by -0.33 to +0.17 % over tt, slow, fast and the two
+crossings (2.1455 to 2.1384 MHz at ss, 1.14 V, -40 C) and the least phase margin by at most 0.015
+degrees. The balanced offset lands anywhere within its tolerance, and the 240 MHz ripple follows it
+(tt: 43.30 to 43.35 ps, -69.10 to -69.05 dBc). The jitter at tt moved by -0.08 % (see the jitter
+estimate's notes).
+
+What still costs most cannot be shortened without another answer:
+
+- The tuning curves read a frequency that still drifts while the varactor gates settle (3.5 ns), so
+  every point needs the same settling from its kick. Reading 4 periods moved Kvco by up to 1 %,
+  starting at 0.7 or 0.8 ns by up to 0.9 %, and leaving out any one vctrl point by 1.2 to 5.6 %.
+  The roundoff of another matrix solver (KLU) alone moved a 4-period reading by 0.34 MHz and Kvco by
+  1.6 % in band 6, and KLU also met singular matrices at fast and in the chain and pump decks.
+- The chain's stage delays are medians over rising and falling edges, and the two differ by 60 to
+  75 ps in the TSPC stages. The count of each changes with the run's length, so 15 to 19 ns runs
+  moved the divider delay by up to 45 ps.
+- ``monitor_threshold`` reads the flag's last change on a ramp from 0.30 or 0.63 vdd. At ss, 1.14 V,
+  -40 C the low flag pulses with the clock below the threshold, and a ramp started at 0.35 V read
+  0.388 V where the whole ramp reads 0.364 V.
+- The spur runs need 10 ps steps (20 ps moved the charge read by 10 µV a period and the 240 MHz
+  ripple by 13 %), and the ISF run 1.3 ps steps and 20 kicks.
 
 Limits of the model
 -------------------
