@@ -37,10 +37,14 @@ SPUR_HARMONICS = 32
 # SPUR BENCH
 # Every run counts the pump's charge over whole periods from 0.2 ns ahead of a reference edge, where
 # the PFD and the pump are at rest. The short runs leave out the periods in which the pump's dummy
-# node settles, and the long run may differ from them by what is left of that settling.
+# node settles, and the long run may differ from them by what is left of that settling. Two periods
+# of settling moved the balanced offset by 0.11 ps, twice the tolerance, at tt, 1.14 V and -40 C.
 FIRST_EDGE = 1e-9
 QUIET = 0.2e-9
 BALANCE_BRACKET = (-100e-12, 200e-12)
+BALANCE_GUESS = 50e-12      # the balanced offsets lie from 34 to 66 ps at the three corners
+BALANCE_OVERSHOOT = 0.25    # of the predicted step, plus 1 ps, to land past the root
+BALANCE_LONG_WITHIN = 2.5e-12  # a step this close to an earlier run is run as the long spur run
 BALANCE_SETTLE = 4
 BALANCE_PERIODS = 2
 BALANCE_STEPS = 6
@@ -152,12 +156,58 @@ def charge_per_period(t, current, t_start, t_stop, period=1 / F_REF):
     return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2)) / round(periods)
 
 
-def balance(ramp, low, high, tolerance=BALANCE_TOLERANCE, steps=BALANCE_STEPS):
+def _checked(offset, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"ramp {value} at {offset * 1e12:.2f} ps")
+    return value
+
+
+def bracket(ramp, guess, slope, low, high, tolerance=BALANCE_TOLERANCE, overshoot=BALANCE_OVERSHOOT):
+    """Two fb offsets inside low .. high whose ramps have opposite signs, with those ramps.
+
+    The first run is at guess, the second past the root that slope (ramp per second of offset)
+    predicts from it. When that one keeps the sign, the end of low .. high beyond it is run, and
+    then the other end. Returns (a, ramp_a, b, ramp_b) with a < b, or (x, ramp_x, x, ramp_x) when
+    the guess is already within tolerance, and the (offset, ramp) runs in order.
+    """
+    if not low <= guess <= high or not low < high:
+        raise ValueError(f"guess {guess:g} s outside the bracket {low:g} .. {high:g} s")
+    if not slope > 0:
+        raise ValueError(f"needs a positive slope, got {slope!r}")
+    runs = []
+
+    def run(offset):
+        value = _checked(offset, ramp(offset))
+        runs.append((offset, value))
+        return value
+
+    value = run(guess)
+    if abs(value) <= tolerance:
+        return (guess, value, guess, value), runs
+    step = -value / slope
+    target = min(max(guess + (1 + overshoot) * step + math.copysign(1e-12, step), low), high)
+    candidates = [target, low if value > 0 else high, high if value > 0 else low]
+    for offset in candidates:
+        if offset == guess or any(offset == point for point, _ in runs):
+            continue
+        other = run(offset)
+        if (other > 0) != (value > 0):
+            a, b = sorted((guess, offset))
+            ramp_a, ramp_b = (value, other) if a == guess else (other, value)
+            return (a, ramp_a, b, ramp_b), runs
+    ramps = dict(runs)
+    raise ValueError(f"the ramp keeps its sign from {low * 1e12:.1f} ps ({ramps.get(low, value):.3g} V) to "
+                     f"{high * 1e12:.1f} ps ({ramps.get(high, value):.3g} V), so nothing balances inside "
+                     "the bracket")
+
+
+def balance(ramp, low, high, tolerance=BALANCE_TOLERANCE, steps=BALANCE_STEPS, ends=None):
     """fb offset between low and high at which ramp(offset) lies within tolerance of zero.
 
-    Both ends are run first and must give ramps of opposite sign. Then false position with the
-    Illinois rule takes at most steps more runs. Returns the offset, its ramp and every
-    (offset, ramp) run in order.
+    Both ends are run first, unless ends gives their ramps, and must give ramps of opposite sign.
+    Then false position with the Illinois rule takes at most steps more runs. Returns the offset,
+    its ramp and every (offset, ramp) run in order.
     """
     if not low < high:
         raise ValueError(f"empty bracket {low:g} .. {high:g} s")
@@ -166,14 +216,16 @@ def balance(ramp, low, high, tolerance=BALANCE_TOLERANCE, steps=BALANCE_STEPS):
     runs = []
 
     def run(offset):
-        value = float(ramp(offset))
-        if not math.isfinite(value):
-            raise ValueError(f"ramp {value} at {offset * 1e12:.2f} ps")
+        value = _checked(offset, ramp(offset))
         runs.append((offset, value))
         return value
 
     a, b = low, high
-    ramp_a, ramp_b = run(a), run(b)
+    if ends is None:
+        ramp_a, ramp_b = run(a), run(b)
+    else:
+        ramp_a, ramp_b = _checked(a, ends[0]), _checked(b, ends[1])
+        runs += [(a, ramp_a), (b, ramp_b)]
     for offset, value in runs:
         if abs(value) <= tolerance:
             return offset, value, runs
@@ -333,13 +385,18 @@ class Bench:
         self.netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
         self.cpu = {}
         self.figures = {}
+        self.chain_run = None
+        self.long_run = None
 
-    def deck(self, name, prefix="", folder=None, account=None):
+    def deck(self, name, prefix="", folder=None, account=None, values=None):
         """Run one deck from benches/ in its own folder; returns (log, folder).
 
-        The CPU goes to account (the deck's name unless given), summed over the runs that share it.
+        values set the deck's own .param lines. The CPU goes to account (the deck's name unless given),
+        summed over the runs that share it.
         """
         text = (BENCHES / f"{name}.sp").read_text()
+        if values:
+            text = spice.set_params(text, values)
         title, _, rest = text.partition("\n")
         body = f"{title}\n{prefix}{rest}"
         folder = self.workdir / (folder or name)
@@ -424,7 +481,8 @@ class Bench:
     def chain(self):
         _, folder = self.deck("model_chain")
         names = ["tank", "d1", "d2", "d3", "c960", "c480", "fb"]
-        t, data = measure.read_wrdata(folder / "chain.txt", names)
+        t, data = measure.read_wrdata(folder / "chain.txt", names + ["clk_i"])
+        self.chain_run = (t, data)
         half = self.vdd / 2
         edges = {}
         for name in names:
@@ -443,8 +501,8 @@ class Bench:
                             chain_tank_ghz=f_tank / 1e9)
         return first, delay
 
-    def named(self, deck, *names):
-        log, _ = self.deck(deck)
+    def named(self, deck, *names, values=None):
+        log, _ = self.deck(deck, values=values)
         return self.need(spice.figures(log), *names, deck=deck)
 
     def spur_run(self, vlock, offset, periods, folder, account):
@@ -454,33 +512,58 @@ class Bench:
         _, path = self.deck("model_spur", prefix, folder, account)
         return measure.read_wrdata(path / "spur.txt", ["vctrl", "pump", "ref"])
 
-    def balance(self, parameters, vlock):
+    def balance(self, parameters, band, vlock):
         """fb offset at which the pump's net charge over a period is zero, from short runs of the spur deck.
 
-        The charge is given as the ramp that it makes on vctrl once R has shared it with Cz.
+        The charge is given as the ramp that it makes on vctrl once R has shared it with Cz. The search
+        is bracketed from a first run at BALANCE_GUESS and the ramp's slope against the offset, which
+        is about Icp/(Cz + Cp) because the up current flows that much longer each period.
         """
         capacitance = parameters["cp_f"] + parameters["cz_f"]
+        slope = Loop(parameters, band=band, code=1).icp(vlock) / capacitance
+        window = (FIRST_EDGE + BALANCE_SETTLE / F_REF - QUIET,
+                  FIRST_EDGE + (BALANCE_SETTLE + BALANCE_PERIODS) / F_REF - QUIET)
         count = 0
+        searching = False
+        offsets = []
 
+        # A false-position step that lands close to an earlier run nearly always balances, so it is
+        # run as the long spur run, whose first periods are those of a short run at the same offset.
+        # The ramp bends enough that a step 3 to 4 ps from the bracket's end missed the tolerance.
         def ramp(offset):
             nonlocal count
             count += 1
-            t, data = self.spur_run(vlock, offset, BALANCE_SETTLE + BALANCE_PERIODS,
-                                    f"model_spur_balance_{count}", "spur_balance")
-            window = (t[-1] - BALANCE_PERIODS / F_REF, t[-1])
+            near = min((abs(offset - earlier) for earlier in offsets), default=math.inf)
+            offsets.append(offset)
+            if searching and near < BALANCE_LONG_WITHIN:
+                t, data = self.spur_run(vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
+                self.long_run = (offset, t, data)
+            else:
+                t, data = self.spur_run(vlock, offset, BALANCE_SETTLE + BALANCE_PERIODS,
+                                        f"model_spur_balance_{count}", "spur_balance")
             return charge_per_period(t, data["pump"], *window) / capacitance
 
-        offset, _, runs = balance(ramp, *BALANCE_BRACKET)
+        (low, ramp_low, high, ramp_high), first = bracket(ramp, BALANCE_GUESS, slope, *BALANCE_BRACKET)
+        if low == high:
+            offset, runs = low, first
+        else:
+            searching = True
+            offset, _, found = balance(ramp, low, high, ends=(ramp_low, ramp_high))
+            runs = first + found[2:]
         (self.workdir / "spur_balance.json").write_text(json.dumps(dict(
             tolerance_v=BALANCE_TOLERANCE, settle_periods=BALANCE_SETTLE, periods=BALANCE_PERIODS,
+            guess_s=BALANCE_GUESS, slope_v_per_s=slope,
             runs=[dict(offset_s=point, ramp_v=value) for point, value in runs]), indent=1))
         self.figures.update(static_phase_error_ps=offset * 1e12, spur_balance_runs=len(runs))
         return offset
 
     def spur(self, parameters, band, vlock):
         """Reference spur from a run at the balancing offset; returns that offset."""
-        offset = self.balance(parameters, vlock)
-        t, data = self.spur_run(vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
+        offset = self.balance(parameters, band, vlock)
+        if self.long_run is not None and self.long_run[0] == offset:
+            _, t, data = self.long_run
+        else:
+            t, data = self.spur_run(vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
         window = (t[-1] - 4 / (F_REF / 2), t[-1])
         periods = (window[1] - window[0]) * F_REF
         ramp = charge_per_period(t, data["pump"], *window) / (parameters["cp_f"] + parameters["cz_f"])
@@ -519,9 +602,9 @@ def measure_blocks(bench):
     vco_start = bench.vco_start()
     bands = bench.vco()
     low, high = bench.named("monitor_threshold", "threshold_low_v", "threshold_high_v")
-    wide, = bench.named("lock_detector_pulse", "threshold_ps")
+    wide, = bench.named("lock_detector_pulse", "threshold_ps", values=dict(full=0))
     duty_i, duty_q, step_i, step_q = bench.named("div_iq_range", "duty_i_pct", "duty_q_pct",
-                                                 "trim_step_i_pct", "trim_step_q_pct")
+                                                 "trim_step_i_pct", "trim_step_q_pct", values=dict(full=0))
     up_valid, down_valid, tail_valid, kick = bench.named("hold_release", "up_valid_ns", "dn_valid_ns",
                                                          "tail_valid_ns", "vctrl_kick_mv")
     bench.figures.update(pump_valid_ns=max(up_valid, down_valid), tail_valid_ns=tail_valid,
@@ -587,7 +670,7 @@ def main():
         from . import jitter
         before = os.times()
         noise = jitter.estimate(bench.header, bench.netlist, bench.workdir / "jitter", bench.vdd, loop,
-                                offset=offset)
+                                bench.chain_run, offset=offset)
         after = os.times()
         bench.cpu["jitter"] = after.children_user - before.children_user + after.children_system - before.children_system
         bench.figures["jitter_ps"] = noise["jitter_ps"]
