@@ -74,7 +74,7 @@ iq-search: build
 # SPACING SIZING STUDY: the iq bench at slow, then chosen samples with div_iq's sizes edited
 iq-variants: build
 	signoff sim signoff/sorqclk.toml iq --corner slow --samples 20 | tee build/iq_slow.txt
-	$(PY) scripts/iq_variants.py --samples 17 6 18 -j 3
+	$(PY) scripts/iq_variants.py --samples $$(seq 1 20) -j 3
 
 # CROSSINGS: each block's shortest bench and the model bench at the crossings of the corners, outside CI
 crossings: build

@@ -139,8 +139,9 @@ from ``signoff sim`` of ``iq`` at slow with 20 samples on commit 48c0dff, on the
 machine while other jobs shared it. The earlier bench, on the same samples from its parent 1f167dd and
 under similar load, cost 64 to 104 s (43,000 to 44,300 iterations). The same commit's runs at tt and
 fast cost 24 to 41 s a sample (18,000 to 21,600 iterations). The most was fast sample 15, whose swapped
-threshold search fell back to the whole span.
-Magic's own netlist, with every finger a MOSFET of its own, cost about seven times as much a time point,
+threshold search fell back to the whole span. On the drawing of 746cf28 (the fourth attempt below) a
+sample took 21 to 29 CPU seconds at the three corners, 1406 s for all 60, with the machine less
+loaded. Magic's own netlist, with every finger a MOSFET of its own, cost about seven times as much a time point,
 which is why the benches run the merged one.
 
 ``make iq-search`` ran the closed search at every corner, two samples each, on the extracted div_iq
@@ -154,14 +155,16 @@ and none below. Before those segments were lengthened and the comparator was siz
 computed codes were up to two above the closed ones and the closed search ended at codes 8 and 22 on
 one side.
 
-Spacing before trim: three attempts
------------------------------------
+Spacing before trim: four attempts
+----------------------------------
 
-``iq_spacing`` allows 3 ps in every sample. Every attempt below misses it in one sample or more at slow,
-so the row stays in ``signoff/pending``. The drawn block as it stands reads 3.17 ps at slow sample 17
-with the settled bench (slow run of 48c0dff named under Results; tt 2.27 ps, fast 2.61 ps at worst). The
-earlier bench read 3.07 ps there, and the attempts below were measured with its segments or shorter
-ones, which read the spacing up to 0.17 ps low (Start and settling).
+``iq_spacing`` allows 3 ps in every sample. The fourth attempt meets it in all 60 samples: 1.93 ps at
+slow sample 4, 2.04 ps at tt sample 20 and 2.23 ps at fast sample 20 at worst, with an RMS of 1.26 to
+1.35 ps over a corner's 20 samples (``signoff sim`` of ``iq`` at each corner with 20 samples on
+746cf28, extracted div_iq, the settled bench). The first three missed it in one sample or more at slow,
+and were measured with the earlier bench's segments or shorter ones, which read the spacing up to
+0.17 ps low (Start and settling). With the settled bench the first sizing read 3.17 ps at slow sample
+17 (tt 2.27 ps, fast 2.61 ps at worst; the runs of 48c0dff named under Results).
 
 #. First sizing, latch loads of 314 Ohm: 3.33 ps at slow sample 17 (CI run of 5015f1d on a clean
    clone; tt 2.10 ps, fast 2.56 ps at worst; measured with the first cut's 6 ns segment).
@@ -170,28 +173,38 @@ ones, which read the spacing up to 0.17 ps low (Start and settling).
    search), 2.10 ps at tt, 2.06 ps at fast, and the line check missed once at tt (1.59 codes). Buffer
    loads of 9.2/6.6 um: 3.11 ps at slow with three samples over 3 ps, 2.48 ps at tt, 2.49 ps at fast.
    A new drawing renumbers the devices, so these samples drew anew and do not compare sample by sample.
-#. Latch track pairs, the strongest lever in the sizing study below (same draws, settled segment):
-   sample 17 goes from 3.07 ps to 5.77 ps with 14 um, 2.44 ps with 30 um and 2.40 ps with 40 um. Drawn
-   with 30 um track pairs, div_iq divided at slow only from 7.68 GHz (``div_iq_range``, 0.37 V), above
-   the VCO's lowest frequency at slow (7.00 GHz, ``model``). With the netlist edited to 400 or 430 Ohm
-   loads it still began at 7.68 GHz; 24 um track pairs with 400 Ohm began at 6.9 GHz and give 2.77 ps
-   at sample 17.
+#. Latch track pairs, the strongest lever in the sizing study (same draws, 12 ns segment): sample 17
+   went from 3.07 ps to 5.77 ps with 14 um, 2.44 ps with 30 um and 2.40 ps with 40 um. Drawn with 30 um
+   track pairs and the first hold pairs, div_iq divided at slow only from 7.68 GHz (``div_iq_range``,
+   0.37 V), above the VCO's lowest frequency at slow (7.00 GHz, ``model``). With the netlist edited to
+   400 or 430 Ohm loads it still began at 7.68 GHz; 24 um track pairs with 400 Ohm began at 6.9 GHz and
+   gave 2.77 ps at sample 17.
+#. Track pairs of 30 um with hold pairs of 14 um, buffer pairs of 24 um and buffer loads of
+   9.2/6.6 um (194 Ohm), drawn. The wider hold pairs keep the latch regenerating at the low end with
+   the wider track pairs, and the larger buffer devices cut the threshold and resistor mismatch at the
+   buffer's input and load, which sets most of the spacing error. On the earlier drawing's draws this
+   sizing took slow sample 17 from 3.07 to 1.80 ps and the RMS over 20 samples from 1.42 to 1.01 ps
+   (12 ns segment). Drawn, it divides 6.0 to 9.5 GHz at slow with 0.36 V at its port, 5 to 10 GHz at
+   tt and 4 to 11 GHz at fast (``div_iq_range`` alone on 746cf28), against the VCO's 7.01 to 8.04 GHz
+   at slow. The duty after trim stays within 49.68 to 50.58 % over the 60 samples, and the stretch row
+   (49.5 to 50.5 %) misses at slow sample 1 with 50.58 %. div_iq takes 13.04 mW at tt where the first
+   sizing took 12.57 mW (``div_iq_range``, both drawings), and ``iq_spacing_drawn`` reads 0.64 to
+   0.96 ps without mismatch (``divider``).
 
-The drawn block keeps the first sizing with 370 Ohm loads (``div_iq_range`` at slow divides 6.5 to
-9 GHz with 0.36 V, ``model``). In sample 17 the spacing error is the duty error of Q at code 16
-(47.87 %) on its rising and falling edges, and no single device carries it: the sizing study moves it
-with the buffer, the loads and both latch pairs. The kit gives every MOSFET a length spread of 2 nm (one
-sigma) whatever its width, 1.5 % of the length at 0.13 um, so a wider device cuts only the threshold
-part of its mismatch. The latch pairs and tails stay at minimum length to divide 8 GHz at slow, and
-wider track pairs raise the least frequency the latch divides at slow above the VCO's lowest band.
-With the earlier bench's 12 ns segment, buffer pairs of 24 um (2.54 ps) and larger buffer loads
-(2.87 ps) bring sample 17 under the limit without touching the latch, and that segment read sample 17
-0.10 ps low. A drawing with them, run at every corner with the settled bench, is the next thing to
-try.
+``doc/iq_variants.rst`` gives the sizing study on the new drawing's draws with the settled bench. The
+drawn sizing (1.93 ps worst, 1.35 ps RMS) sits among the best of its variants there, and the first
+sizing would read 3.02 ps. In the first sizing's worst sample the spacing error was the duty error
+of Q at code 16 on its rising and falling edges, and no single device carried it: the study moves it
+with the buffer, the loads and both latch pairs. The kit gives every MOSFET a length spread of 2 nm
+(one sigma) whatever its width, 1.5 % of the length at 0.13 um, so a wider device cuts only the
+threshold part of its mismatch. The latch pairs and tails stay at minimum length to divide 8 GHz at
+slow.
 
-``scripts/iq_variants.py`` (``make iq-variants``) runs the sizing study: the code-16 run of chosen
-samples with div_iq's sizes edited in the extracted netlist, which keeps the device order and so the
-same mismatch draws in every variant, and the drawn wiring. It writes ``doc/iq_variants.rst``. It
+``scripts/iq_variants.py`` (``make iq-variants``) runs the sizing study: the code-16 run of every slow
+sample with div_iq's sizes edited in the extracted netlist, which keeps the device order and so the
+same mismatch draws in every variant, and the drawn wiring. Each variant sets every latch and buffer
+size, so the study reads the same whatever the drawing. It writes ``doc/iq_variants.rst`` with the
+worst and RMS spacing of each variant (2030 CPU seconds for 12 variants of 20 samples on 746cf28). It
 reruns the first process's deck up to the end of the code-16 segment, so from this bench on a variant
 is measured at 8 ns from the balanced start.
 
