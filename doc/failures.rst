@@ -548,3 +548,84 @@ Sequencer
 - The budget case first counted the step from detection to LOCKED as a failed detection. It now
   counts only entries to LOCK_WAIT or FAILED. A wide pulse injected at detection cycle 31 arrived
   after lock, so it is injected at cycle 30, the last one.
+
+Failures of the CI cut and the fourth spacing attempt
+-----------------------------------------------------
+
+These came while the benches were made cheaper and div_iq was resized for its spacing. CPU figures
+were taken on the 8-core development machine beside other jobs, so they move by up to a third with
+its load. Each cut was judged on the figures the rows and the model use, run before and after.
+
+VCO tuning and the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- A ``let`` with ``<`` in ``vco_tuning``'s control block was read as a redirection, so the test that
+  copies a repeated vctrl point never held and tt ran 72 transients instead of 64.
+- The tuning runs read a frequency that still drifts while the varactor gates settle, so every point
+  needs its 1 ns from the kick. Reading 4 periods moved Kvco by up to 1 %, reading from 0.7 or 0.8 ns
+  by up to 0.9 %, and leaving out any one vctrl point by 1.2 to 5.6 %. The runs read 8 periods from
+  1 ns, which moves Kvco by at most 0.5 % against 12.
+- The KLU solver ran the tuning deck about 14 % faster, but its roundoff alone moved a 4-period
+  reading by 0.34 MHz (Kvco 1.6 % in band 6), it met singular matrices at fast, ss -40 C and ff with
+  wcs passives and in the chain and pump decks, and it cannot run ``.noise``. It is not used.
+- Chain runs of 15 to 19 ns moved the divider delay by up to 45 ps: the stage delays are medians over
+  rising and falling edges that differ by 60 to 75 ps in the TSPC stages, and the count of each
+  changes with the run's length. The run stays 22 ns.
+- A coarse monitor ramp followed by a slow one near each threshold matched at six of seven conditions,
+  but at ss, 1.14 V and -40 C the low flag pulses with the clock below the threshold and its last
+  change depends on the ramp's history (0.388 V from a ramp started at 0.35 V, 0.364 V from the whole
+  ramp). ``monitor_threshold`` keeps the one slow ramp.
+- Spur runs at 20 or 40 ps maximum steps moved the charge a period by 10 to 15 uV and the 240 MHz
+  ripple by 13 to 30 %, so they keep 10 ps. Two settling periods in the search's short runs moved the
+  balanced offset by 0.11 ps at tt, 1.14 V and -40 C, twice the tolerance, so they keep four. Running
+  the first false-position step as the long run missed the tolerance at slow and fast and lost the
+  run, so only a step within 2.5 ps of an earlier run is run long.
+- ``hold_release`` with 20 ns steps under hold moved the valid times by 2 to 3 ns. It takes 5 ns, which
+  moves them by at most 0.4 ns.
+
+Loop bench
+~~~~~~~~~~
+
+- With the VCO fit at the old step options (xmu 0.45, default trtol) and the ten-cycle runs at the
+  whole run's (xmu 0.49, trtol 100), the tank ran 0.24 % slower in the runs than in the fit (7.6611
+  against 7.6795 GHz at 0.5224 V at tt), about 10 ps of drift a cycle. The fit now takes the runs'
+  options, and its lock point moved 30 mV up, near the whole run's 0.548 V.
+- Sized so that the slow pole's tail leaves half of lock_settling's limit across the window, the
+  settling run from a phase step read 4.64 ppm at tt, about 1 ppm over the linear tail. It is now
+  sized for a quarter of the limit, which gave 2.55 ppm at slow against 4.20 ppm.
+- The phase model's edge step of 8 ps instead of 4 ps saved 16 % of the settling run's points but
+  moved the phase error by up to 0.6 ps. A 200 ps maximum step saved nothing, trtol 14 or 30 moved the
+  tail from -4.2 ps to -1.1 or -0.3 ps, and Gear steps took more points. The settling run keeps its
+  steps.
+- VCO fit runs of 2.5 ns moved the lock point by up to 1.9 mV at fast and Kvco by 0.7 %, which would
+  start the ten-cycle runs further from lock, so they stay 3.5 ns.
+- The first fb edge of the whole deck at slow comes at 6.39 ns, against 4.83 ns in the VCO bench,
+  so the pre-run stays 9 ns.
+
+iq bench
+~~~~~~~~
+
+- The 12 ns first segment had not settled. From a resolved latch the coupling capacitors on the
+  latch outputs started off their running charge, and the bias node's 8 to 10 ns pole kept the
+  outputs' mean about 1 mV off at 12 ns, not within 0.2 mV as the notes said. Slow sample 17's spacing
+  read 0.10 ps low, sample 1's 0.16 ps and sample 7's 0.17 ps, and sample 7's duty 0.09 % high. The
+  bench now starts both latches balanced with a kick and clamps the bias nodes at DC (I/Q notes, Start
+  and settling).
+- Detector decisions read at 2.4 ns were wrong near the flip point: at slow the comparator needs up
+  to 3 ns for 0.2 mV, and an undecided one read low, so flip points came out 0.6 to 1.2 mV high. The
+  decision is read after 3.1 ns of evaluation, and a decision at neither rail fails the bench.
+- A fully balanced start without a kick idled 3.5 ns at slow sample 17. A DC differential kick of 20
+  to 50 mV at the operating point left a 2 to 7 mV offset on Q for about 1.5 ns. 2 kOhm conductances
+  on the coupled gates stopped the division, and on the clock gates alone moved the spacing by
+  0.15 ps. 1 nF on the bias node shifted the levels by 0.4 mV. None was kept.
+- 25 points a tank period read the duty 0.013 % off with linear crossings, and 0.011 ps of spacing
+  even with spline crossings, so runs take 30.
+
+div_iq
+~~~~~~
+
+- The earlier bench's figures underrated the first sizing's worst sample (3.07 against 3.17 ps), so
+  the sizing study was made again on the settled bench over every slow sample before drawing.
+- Track pairs of 30 um with the first 12 um hold pairs divided at slow only from 7.68 GHz (third
+  attempt, I/Q notes). Hold pairs of 14 um with them divide from 6.0 GHz at slow; 16 um divided from
+  6.0 GHz too but raised the least input at 8.14 GHz to 140 mV from 45 mV with 400 Ohm loads.
