@@ -627,5 +627,5 @@ div_iq
 - The earlier bench's figures underrated the first sizing's worst sample (3.07 against 3.17 ps), so
   the sizing study was made again on the settled bench over every slow sample before drawing.
 - Track pairs of 30 um with the first 12 um hold pairs divided at slow only from 7.68 GHz (third
-  attempt, I/Q notes). Hold pairs of 14 um with them divide from 6.0 GHz at slow; 16 um divided from
-  6.0 GHz too but raised the least input at 8.14 GHz to 140 mV from 45 mV with 400 Ohm loads.
+  attempt, I/Q notes). With hold pairs of 14 um, and the buffer pairs of 24 um on the latch outputs,
+  the drawn block divides 6.0 to 9.5 GHz at slow with 0.36 V (``div_iq_range`` on 746cf28).
