@@ -279,6 +279,41 @@ the cold-start budget and two documents. The CI time (R24) is taken up with the 
      - ``logic``: cold starts at every recorded corner and crossing with four windows (7.13 us) and
        with four windows and a retry (7.91 us); the budget in the datasheet's start-up section
 
+Review of the loop over corners and crossings
+---------------------------------------------
+
+With the flow, the crossings and the centred loop in, CI's runs were costed on two 8-core machines.
+The findings on the ten-cycle runs' start, the band search's ties, the model's static error and the
+crossings' circuits are taken up with the circuits they change. The CI time is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - CI's rows and faults cost about 320 CPU minutes (whole 53, loop 91, model 54, iq 63, faults
+       57, nearly all the model bench again at three corners), so a 2-core machine would take about
+       160 minutes against CI's 120.
+     - every landing on a small machine fails
+     - Cut where the same answer comes cheaper, never by weakening a proof: the iq bench's settled start
+       and shorter segments, the loop bench's fit and ten-cycle runs at the whole run's step options and
+       a settling run that starts from the phase model's lock point, sized from the slow pole, and the
+       model bench's tuning read, range search, start-up and spur search. Every row keeps its corners,
+       samples and runs.
+     - CPU of every bench and CI's wall time in the README; the cut's before and after figures in the
+       model and I/Q notes
+   * - R32
+     - The same commit took 103 minutes of wall time on one 8-core machine and 43 on another, about
+       440 CPU minutes on the slower.
+     - the next landing on a slower machine fails
+     - The cut of R24, with CPU compared on one machine and CI's wall time estimated for 4 and 2 cores.
+     - README's CPU table and wall-time estimates
+
 Open points of the first cut
 ----------------------------
 
