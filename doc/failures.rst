@@ -628,4 +628,4 @@ div_iq
   the sizing study was made again on the settled bench over every slow sample before drawing.
 - Track pairs of 30 um with the first 12 um hold pairs divided at slow only from 7.68 GHz (third
   attempt, I/Q notes). With hold pairs of 14 um, and the buffer pairs of 24 um on the latch outputs,
-  the drawn block divides 6.0 to 9.5 GHz at slow with 0.36 V (``div_iq_range`` on 746cf28).
+  the drawn block divides 6.0 to 9.5 GHz at slow with 0.36 V (``div_iq_range`` alone on 16b1a08).

@@ -185,7 +185,7 @@ and were measured with the earlier bench's segments or shorter ones, which read 
    buffer's input and load, which sets most of the spacing error. On the earlier drawing's draws this
    sizing took slow sample 17 from 3.07 to 1.80 ps and the RMS over 20 samples from 1.42 to 1.01 ps
    (12 ns segment). Drawn, it divides 6.0 to 9.5 GHz at slow with 0.36 V at its port, 5 to 10 GHz at
-   tt and 4 to 11 GHz at fast (``div_iq_range`` alone on 746cf28), against the VCO's 7.01 to 8.04 GHz
+   tt and 4 to 11 GHz at fast (``div_iq_range`` alone on 16b1a08), against the VCO's 7.01 to 8.04 GHz
    at slow. The duty after trim stays within 49.68 to 50.58 % over the 60 samples, and the stretch row
    (49.5 to 50.5 %) misses at slow sample 1 with 50.58 %. div_iq takes 13.04 mW at tt where the first
    sizing took 12.57 mW (``div_iq_range``, both drawings), and ``iq_spacing_drawn`` reads 0.64 to
@@ -204,7 +204,7 @@ slow.
 sample with div_iq's sizes edited in the extracted netlist, which keeps the device order and so the
 same mismatch draws in every variant, and the drawn wiring. Each variant sets every latch and buffer
 size, so the study reads the same whatever the drawing. It writes ``doc/iq_variants.rst`` with the
-worst and RMS spacing of each variant (2030 CPU seconds for 12 variants of 20 samples on 746cf28). It
+worst and RMS spacing of each variant (2030 CPU seconds for 12 variants of 20 samples on 16b1a08, from the slow runs of 746cf28). It
 reruns the first process's deck up to the end of the code-16 segment, so from this bench on a variant
 is measured at 8 ns from the balanced start.
 
