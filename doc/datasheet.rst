@@ -329,7 +329,7 @@ row and its stretch goal (49.67 to 50.49 %), with no search at a rail. The duty 
 a code. The closed transistor search (``make iq-search``, two samples a corner) is compared with the
 codes computed from the short runs in ``doc/iq_search.rst``.
 
-The layout is 183.8 by 77.8 um (14301 um²) with 874 fF of wiring. DRC with the kit's deck finds no
+The layout is 196.1 by 76.6 um (15018 um²) with 956 fF of wiring. DRC with the kit's deck finds no
 error, and LVS matches the schematic device for device.
 
 .. image:: img/layout_div_iq.png
@@ -570,26 +570,31 @@ after the comparator was sized for offset. The other rows are from their block b
      - 0.82 to 1.02
      - 0.51 to 0.77
      - 1.07 to 1.23
-   * - div_iq (``div_iq_range`` in ``model``, extracted)
+   * - div_iq (``div_iq_range`` alone on 16b1a08, extracted)
      - divided range at 0.36 V at its port, 70 % of the least slow swing
-     - 6 to 11 GHz
-     - 6.5 to 9 GHz
-     - 5 to 12 GHz
-   * - div_iq (``div_iq_range`` in ``model``, extracted)
+     - 5 to 10 GHz
+     - 6 to 9.5 GHz
+     - 4 to 11 GHz
+   * - div_iq (``div_iq_range`` alone on 16b1a08, extracted)
      - least input that divides at 7.24 / 7.68 / 8.14 GHz
-     - 180 / 141 / 101 mV
-     - 315 / 248 / 152 mV
-     - 141 / 101 / 79 mV
-   * - div_iq (``div_iq_range`` in ``model``, extracted)
+     - 107 / 79 / 62 mV
+     - 219 / 163 / 90 mV
+     - 62 / 51 / 45 mV
+   * - div_iq (``div_iq_range`` alone on 16b1a08, extracted)
      - I/Q spacing error over 7.0 to 8.4 GHz, no mismatch
-     - 0.18 to 0.45 ps
-     - 0.26 to 0.33 ps
-     - 0.51 to 0.68 ps
-   * - div_iq (``div_iq_range`` in ``model``, extracted)
+     - 0.45 to 0.63 ps
+     - 0.81 to 1.08 ps
+     - 0.56 to 0.79 ps
+   * - div_iq (``div_iq_range`` alone on 16b1a08, extracted)
      - trim step, duty per code
-     - -0.22 %
-     - -0.40 %
-     - -0.18 %
+     - -0.21 %
+     - -0.32 %
+     - -0.17 %
+   * - div_iq (``div_iq_range`` alone on 16b1a08, extracted)
+     - supply power at 7.68 GHz
+     - 13.04 mW
+     - 10.66 mW
+     - 15.81 mW
    * - charge_pump with its bias block (``model``)
      - Icp for codes 0 to 3, uA
      - 193.4 / 199.3 / 204.6 / 210.5
@@ -654,6 +659,6 @@ Notes
   is 8.5 at 125 C.
 - The reference is taken as noiseless. Its noise is the chip's budget.
 - Jitter and phase noise are estimates from simulated sensitivities and device noise.
-- div_iq and the logic are drawn. div_iq is 14301 um² (183.8 by 77.8 um) and the logic's block is
+- div_iq and the logic are drawn. div_iq is 15018 um² (196.1 by 76.6 um) and the logic's block is
   67600 um² (260 by 260 um, about 45 % of its core in cells). The other analog blocks are not drawn,
   so no total area is given.
