@@ -174,11 +174,11 @@ Crossings of the corners
 Each block's shortest bench and the model bench were run outside CI at the crossings that the supply
 and temperature ranges allow (``make crossings``, schematics with the extracted div_iq): ss at 1.14 V
 and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and the passives against the transistors at
-the slow and fast corners' supply and temperature (ss with bcs passives, ff with wcs passives). The
-model and pump benches ran on the circuits of b6d1c10, the PFD bench on those of 076a04e and the
-others on those of 72c3a60, whose blocks did not change since. ``doc/crossings.md`` holds every
-figure with its criterion. The loop at ss_cold and ff_hot_low is also judged in CI by project rows,
-where the CI run of d05de0e gave the same loop figures. The model bench gives these rows there:
+the slow and fast corners' supply and temperature (ss with bcs passives, ff with wcs passives). Every
+bench ran on the circuits of b609b57, the drawn div_iq of the fourth spacing attempt included
+(``make crossings``, 56 of 60 runs pass, 112 CPU minutes). ``doc/crossings.md`` holds every figure
+with its criterion. The loop at ss_cold and ff_hot_low is also judged in CI by project rows on the
+same bench. The model bench gives these rows there:
 
 .. list-table::
    :header-rows: 1
@@ -191,56 +191,57 @@ where the CI run of d05de0e gave the same loop figures. The model bench gives th
      - ff, wcs
    * - range over 0.35 to 0.80 V
      - covers 7.53 to 7.83 GHz
-     - 7.054 to 7.999 GHz
-     - 7.419 to 8.377 GHz
-     - 7.519 to 8.523 GHz
-     - 6.916 to 7.819 GHz (missed)
+     - 7.051 to 7.996 GHz
+     - 7.418 to 8.374 GHz
+     - 7.518 to 8.520 GHz
+     - 6.913 to 7.816 GHz (missed)
    * - least band overlap
      - at least 20 %
-     - 71.2 %
+     - 71.0 %
      - 146.9 %
-     - 137.8 %
-     - 79.2 %
+     - 137.5 %
+     - 79.4 %
    * - least and greatest bandwidth
      - 2.5 to 7.5 MHz
-     - 2.15 (missed) to 4.78 MHz
-     - 2.95 to 6.90 MHz
-     - 3.31 to 6.45 MHz
+     - 2.14 (missed) to 4.77 MHz
+     - 2.94 to 6.88 MHz
+     - 3.29 to 6.43 MHz
      - 2.50 to 5.37 MHz
    * - least phase margin
      - at least 55 degrees
-     - 62.7
-     - 60.1
-     - 60.4
-     - 62.0
+     - 62.6
+     - 60.0
+     - 60.3
+     - 61.8
    * - integrated jitter (estimate)
      - at most 1.5 ps
      - 0.28 ps
-     - 0.30 ps
+     - 0.29 ps
      - 0.37 ps
-     - 0.23 ps
+     - 0.22 ps
    * - reference spur
      - at most -45 dBc
-     - -60.0 dBc
-     - -65.7 dBc
-     - -57.9 dBc
-     - -73.3 dBc
+     - -60.1 dBc
+     - -65.6 dBc
+     - -58.1 dBc
+     - -73.1 dBc
    * - cold start
      - at most 8 us
      - 6.00 us
      - 6.00 us
-     - not run (div_iq)
+     - 7.13 us (four search windows)
      - 6.00 us
 
-The model bench's figures at the crossings come from its runs on b6d1c10 with the balanced spur
-bench (``make crossings``). These stand open in ``signoff/pending`` with their figures:
+These stand open in ``signoff/pending`` with their figures:
 
 - the least bandwidth at ss_cold, where the MOS varactors' C-V transition moves with their threshold
   and Kvco falls at one end of the compliance range, and the design targets at three crossings;
-- the VCO's span with wcs passives, which ends 11 MHz short of 7.83 GHz, and its least band reach at
-  ss_cold (66 % of a step against 75 % planned);
-- div_iq at 125 C with bcs passives, where its latches no longer divide the VCO's lower bands with
-  0.36 V at their port (at ss with bcs passives not at 7.68 GHz, so the cold start cannot run).
+- the VCO's span with wcs passives, which ends 14 MHz short of 7.83 GHz, and its least band reach at
+  ss_cold (65.5 % of a step against 75 % planned).
+
+div_iq of the fourth spacing attempt divides at 125 C with bcs passives, where the first drawing had
+stopped: with 0.36 V at its port from 7.0 GHz at ss with bcs passives and from 6.5 GHz at ff_hot_low
+(``div_iq_range``), so the model bench's cold start now runs there.
 
 Jitter by source
 ----------------

@@ -367,18 +367,28 @@ Feedback divider
   ``ff_wcs`` (from 6.91 GHz) and ``ss_bcs`` (to 8.52 GHz). It now drives 850 and 1075 MHz and divides
   by 4 with 48.3 to 51.7 % duty at tt, slow, fast and every crossing.
 
+div_iq at 125 C with bcs passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- div_iq stopped dividing at 125 C with bcs passives. With 0.36 V at its port it divided only from
+  7.68 GHz at ``ff_hot_low`` (VCO from 7.42 GHz) and only at 8.14 and 8.4 GHz at ``ss_bcs`` (VCO from
+  7.52 GHz), and its latches no longer ran free there, so their loop gain was below one; at ``ss_bcs``
+  the model bench got no duty at code 16 and its cold start could not run. The fourth spacing
+  attempt's drawing (track pairs of 30 um, hold pairs of 14 um, larger buffer devices) divides there:
+  ``div_iq_range`` from 7.0 GHz at ``ss_bcs`` and from 6.5 GHz at ``ff_hot_low``, and the model
+  bench's cold start runs at ``ss_bcs`` (7.13 us, four search windows; ``make crossings`` on b609b57).
+
+Pump mismatch at ff_hot_low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- With its bias block the pump's up/down mismatch reached 5.53 % at ``ff_hot_low`` (code 2, 0.35 V),
+  where the down current fell at the bottom of the range (``model``; 3.85 % with the ideal 50 uA
+  reference in ``pump_compliance``). Since the loop's centring it reads 3.4 % there (model bench,
+  ``make crossings`` on b6d1c10, and 3.42 % on b609b57), under the 5 % of the pump's sizing basis.
+
 Not mended
 ~~~~~~~~~~
 
-- div_iq stops dividing at 125 C with bcs passives. With 0.36 V at its port it divides only from
-  7.68 GHz at ``ff_hot_low`` (VCO from 7.42 GHz) and only at 8.14 and 8.4 GHz at ``ss_bcs`` (VCO from
-  7.52 GHz), and its latches no longer run free there, so their loop gain is below one. At ``ss_bcs``
-  the model bench gets no duty at code 16 and its cold start cannot run. div_iq is drawn, so its
-  resizing waits (pending ``crossing_div_iq_hot_bcs``).
-- With its bias block the pump's up/down mismatch reaches 5.53 % at ``ff_hot_low`` (code 2, 0.35 V),
-  where the down current falls at the bottom of the range (``model``). With the ideal 50 uA reference
-  it is 3.85 % (``pump_compliance``). A fix changes the pump's output stage and with it Icp over the
-  range, which belongs with the loop's next sizing (pending ``crossing_pump_mismatch_ff_hot_low``).
 - The loop and range rows missed at the crossings are listed with their figures in Crossing corners,
   Results, and are left to the loop's next sizing.
 

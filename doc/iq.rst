@@ -145,15 +145,19 @@ loaded. Magic's own netlist, with every finger a MOSFET of its own, cost about s
 which is why the benches run the merged one.
 
 ``make iq-search`` ran the closed search at every corner, two samples each, on the extracted div_iq
-with the short runs of commit 48c0dff (``doc/iq_search.rst``, 1572 to 1761 CPU seconds a search while
-other jobs shared the machine). Of the twelve kept codes computed from the short runs, nine equal the
-closed ones, two are one code above and one is one code below, so the record's one-code check holds.
-The straight codes agree within one, and the swapped ones computed are up to one code higher. The duty
-at the closed codes is 49.65 to 50.44 % and at the computed ones 49.75 to 50.14 %. With the earlier
-short runs (12 ns at code 16, decisions read at 2.4 ns) two kept codes were one above the closed ones
-and none below. Before those segments were lengthened and the comparator was sized for offset, the
-computed codes were up to two above the closed ones and the closed search ended at codes 8 and 22 on
-one side.
+of the fourth attempt with the short runs of commit b609b57 (``doc/iq_search.rst``, 1414 to 1474 CPU
+seconds a search while other jobs shared the machine). Of the twelve kept codes computed from the short
+runs, four equal the closed ones, four are one code above and four one code below, so the record's
+one-code check holds. In sample 1 of every corner the computed straight and swapped codes of Q are
+each one below the closed ones (16 and 18 against 17 and 19), which keeps Q one code low; at slow that
+gives 50.58 % where the closed codes give 50.23 %, the one sample that misses the duty's stretch goal
+(pending). The duty at the
+closed codes is 49.85 to 50.30 % and at the computed ones 49.85 to 50.58 %. On the first drawing, with
+the short runs of 48c0dff, nine of the twelve kept codes equalled the closed ones, two were one above
+and one one below (1572 to 1761 CPU seconds a search). With the earlier short runs (12 ns at code 16,
+decisions read at 2.4 ns) two kept codes were one above the closed ones and none below. Before those
+segments were lengthened and the comparator was sized for offset, the computed codes were up to two
+above the closed ones and the closed search ended at codes 8 and 22 on one side.
 
 Spacing before trim: four attempts
 ----------------------------------

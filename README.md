@@ -52,10 +52,10 @@ The loop was centred in its window: Cz is 22.8 pF (19 pF before), the drawn Cp 0
 | tt | 3.15 MHz | 5.95 MHz | 60.9 degrees |
 | slow | 2.88 MHz | 5.92 MHz | 60.3 degrees |
 | fast | 2.87 MHz | 5.93 MHz | 61.3 degrees |
-| ss, 1.14 V, -40 C | 2.15 MHz (missed) | 4.78 MHz | 62.6 degrees |
-| ff, 1.14 V, 125 C | 2.95 MHz | 6.90 MHz (missed) | 60.0 degrees |
-| ss with bcs passives | 3.31 MHz | 6.45 MHz | 60.3 degrees |
-| ff with wcs passives | 2.50 MHz (missed) | 5.36 MHz | 61.9 degrees |
+| ss, 1.14 V, -40 C | 2.14 MHz (missed) | 4.77 MHz | 62.6 degrees |
+| ff, 1.14 V, 125 C | 2.94 MHz | 6.88 MHz (missed) | 60.0 degrees |
+| ss with bcs passives | 3.29 MHz | 6.43 MHz | 60.3 degrees |
+| ff with wcs passives | 2.50 MHz (missed) | 5.37 MHz | 61.8 degrees |
 
 Under hold the PFD is now kept in reset, so the pump's currents flow into its dummy node and its mirrors stay biased, and the mirrors' gates sit behind a 10.6 kHz filter that hold bypasses. The VCO tail's filter pole is near 1 MHz. The jitter by source (fs rms, `model`, CI run of d05de0e) is below. The estimate now folds the pump's noise through the PFD's on-time window, where it had weighted its slow part by the duty rather than its square, and spaces the VCO's kicks round the whole cycle (doc/jitter.rst).
 
@@ -71,7 +71,7 @@ The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which ho
 
 Under hold the PFD is kept in reset, the pump's gate filters are bypassed and a switch shorts the loop filter's resistor, so the pump, the clamp and Cz settle together with the bias block. At ss, 1.14 V and -40 C the PMOS bypass had barely conducted and the up current was half the down current at release; its switch now has its well on the gate line, with an NMOS beside it. The slowest enable-to-valid time is the clamp's 1.05 us at that crossing (1.68 us at slow before the switch), and the sequencer's bias wait is 1.2 times that, 153 clk cycles (`model` and the datasheet's start-up tables).
 
-The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, and prints that offset as the PFD and pump's static phase error. The spur from the balanced run is -61.5 dBc at worst, where the old bench's offset from the pump's DC mismatch gave -46.1 dBc, and it is -57.9 to -73.3 dBc at the four crossings (`make crossings`). The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A band step never returns to the band just left before lock, each search window settles 4 cycles, and a retry after a wide pulse waits 60 cycles. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry (`logic`). One logic case misses: after a return to automatic mode the search reads a tie of two band counts and keeps the other band (pending `sorqclk:spec:logic_bench`), so the fb-toggle fault has nothing to catch.
+The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, and prints that offset as the PFD and pump's static phase error. The spur from the balanced run is -61.5 dBc at worst, where the old bench's offset from the pump's DC mismatch gave -46.1 dBc, and it is -58.1 to -73.1 dBc at the four crossings (`make crossings` on b609b57). The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A band step never returns to the band just left before lock, each search window settles 4 cycles, and a retry after a wide pulse waits 60 cycles. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry (`logic`). One logic case misses: after a return to automatic mode the search reads a tie of two band counts and keeps the other band (pending `sorqclk:spec:logic_bench`), so the fb-toggle fault has nothing to catch.
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -97,13 +97,13 @@ The sequencer, the APB registers and the fb counter (`rtl/`, 1365 cells once rou
 
 ## Crossing corners
 
-Each block's shortest bench and the model bench were run outside CI at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings`, schematics with the extracted div_iq). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. The model bench and `pump_compliance` were run again on the circuits of b6d1c10 with the balanced spur bench, `pfd_pulse` stands from 076a04e and the others from 72c3a60, whose blocks did not change since. 53 of the 60 runs pass. The loop at ss and -40 C and at ff, 1.14 V and 125 C is now judged in CI by project rows on the model bench. These misses stand in `signoff/pending` with their figures: the least bandwidth at ss and -40 C (2.15 MHz), where the MOS varactors' transition moves with their threshold; the VCO's span with wcs passives, 11 MHz short of 7.83 GHz, and its band reach at ss and -40 C; div_iq at 125 C with bcs passives, which no longer divides the VCO's lower bands with 0.36 V at its port, so the model bench's cold start cannot run there. The reference spur with ss devices and bcs passives is -57.9 dBc from the balanced bench (-43.7 dBc with the old offset). The pump's up/down mismatch at ff, 1.14 V and 125 C is 3.4 %, and the least bandwidth with wcs passives 2.50 MHz.
+Each block's shortest bench and the model bench were run outside CI at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings`, schematics with the extracted div_iq). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. Every bench ran on the circuits of b609b57, the drawn div_iq of the fourth spacing attempt included: 56 of the 60 runs pass, in 112 CPU minutes (70 in the model bench, 90 before its cut). The loop at ss and -40 C and at ff, 1.14 V and 125 C is also judged in CI by project rows on the model bench. These misses stand in `signoff/pending` with their figures: the least bandwidth at ss and -40 C (2.14 MHz), where the MOS varactors' transition moves with their threshold; the VCO's span with wcs passives, 14 MHz short of 7.83 GHz, and its band reach at ss and -40 C (65.5 % of a step). div_iq now divides at 125 C with bcs passives (from 7.0 GHz at ss, from 6.5 GHz at ff), so the model bench's cold start runs there (7.13 us with four search windows). The reference spur with ss devices and bcs passives is -58.1 dBc, the pump's up/down mismatch at ff, 1.14 V and 125 C is 3.4 %, and the least bandwidth with wcs passives 2.50 MHz.
 
 ## Layout of div_iq
 
 div_iq is the one drawn block: the master-slave CML divide-by-2, its I and Q buffers with their trim DACs and the dummy of the next divider's input on Q. `layout/div_iq.py` places the kit's PCells (exported through KLayout by `layout/pcells.py`) in rows mirrored about the I/Q axis and wires them with rectangles in gdstk. Each latch tail is split into halves, placed track, hold, hold, track, so both clocks reach both latches over equal lengths, and the clock pair runs between a vss and a vdd track. `make layout` writes the GDS under `build/layout`, which is never committed.
 
-signoff judges the drawn block in its own configuration, `signoff/div_iq.toml`: DRC with the kit's deck (0 errors), LVS against `spice/div_iq.spice` (which has no wire loads), and its one row, `iq_spacing_drawn`, on the extraction. The block is 183.8 by 77.8 um (14301 um²) with 874 fF of wiring. Magic writes every finger as a MOSFET of its own, which made a run of div_iq about seven times slower per time step and read the clock swing about 10 % low against the kit's multi-finger model. `scripts/merge_fingers.py` merges each device's fingers back (summed widths, junction areas and perimeters, every capacitor kept), and both configurations simulate that netlist (`extracted`, which signoff matches against the schematic and checks for Magic's capacitance).
+signoff judges the drawn block in its own configuration, `signoff/div_iq.toml`: DRC with the kit's deck (0 errors), LVS against `spice/div_iq.spice` (which has no wire loads), and its one row, `iq_spacing_drawn`, on the extraction. The block is 196.1 by 76.6 um (15018 um²) with 956 fF of wiring, with the fourth spacing attempt's track pairs of 30 um, hold pairs of 14 um, buffer pairs of 24 um and buffer loads of 9.2/6.6 um. Magic writes every finger as a MOSFET of its own, which made a run of div_iq about seven times slower per time step and read the clock swing about 10 % low against the kit's multi-finger model. `scripts/merge_fingers.py` merges each device's fingers back (summed widths, junction areas and perimeters, every capacitor kept), and both configurations simulate that netlist (`extracted`, which signoff matches against the schematic and checks for Magic's capacitance).
 
 ![div_iq layout](doc/img/layout_div_iq.png)
 
