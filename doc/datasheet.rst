@@ -14,7 +14,7 @@ model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 
 Performance
 -----------
 
-Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone of d05de0e,
+Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone of 6a91a8e,
 at the corner named in its column.
 
 .. list-table::
@@ -28,27 +28,27 @@ at the corner named in its column.
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 3.14 ppm
+     - 0.86 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop
    * - supply power in lock (``whole``)
      - at most 50 mW
-     - 24.5 mW
+     - 25.2 mW
      - 
      - 
      - schematic with div_iq extracted, whole loop
    * - frequency error of the settling run (``loop``)
      - at most 10 ppm
-     - 0.27 ppm
-     - 1.47 ppm
-     - 0.14 ppm
+     - 0.24 ppm
+     - 2.14 ppm
+     - 1.26 ppm
      - schematic with the phase model
    * - static phase error of the settling run (``loop``)
      - 
-     - 1.0 ps
-     - 7.8 ps
-     - 4.2 ps
+     - 3.7 ps
+     - 8.5 ps
+     - 5.7 ps
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
      - exactly 32
@@ -58,33 +58,33 @@ at the corner named in its column.
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 19.9 fC
-     - 31.5 fC
-     - 18.6 fC
+     - 15.8 fC
+     - 35.8 fC
+     - 22.8 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 6.2 %
-     - 19.1 %
-     - 7.8 %
+     - 10.0 %
+     - 15.1 %
+     - 12.5 %
      - model and schematic
    * - range over 0.35 to 0.80 V (``model``)
      - covers 7.53 to 7.83 GHz
-     - 7.220 to 8.175 GHz
-     - 7.005 to 8.039 GHz
-     - 7.383 to 8.255 GHz
+     - 7.217 to 8.172 GHz
+     - 7.003 to 8.036 GHz
+     - 7.381 to 8.252 GHz
      - schematic, extracted div_iq
    * - least band overlap (``model``)
      - at least 20 %
      - 108.6 %
-     - 96.9 %
+     - 96.8 %
      - 114.9 %
      - schematic, extracted div_iq
    * - least and greatest bandwidth (``model``)
      - 2.5 to 7.5 MHz
-     - 3.15 to 5.95 MHz
-     - 2.88 to 5.92 MHz
-     - 2.87 to 5.93 MHz
+     - 3.16 to 5.95 MHz
+     - 2.87 to 5.90 MHz
+     - 2.87 to 5.92 MHz
      - model
    * - least phase margin (``model``)
      - at least 55 degrees
@@ -94,21 +94,21 @@ at the corner named in its column.
      - model
    * - integrated jitter, 10 kHz to 100 MHz at I/Q (``model``)
      - at most 1.5 ps (stretch 1.2)
-     - 0.27 ps
-     - 0.38 ps
+     - 0.26 ps
+     - 0.37 ps
      - 0.28 ps
      - model, estimate
    * - reference spur at 240 MHz (``model``)
      - at most -45 dBc
-     - -69.1 dBc
-     - -61.5 dBc
-     - -70.3 dBc
+     - -69.3 dBc
+     - -61.9 dBc
+     - -69.9 dBc
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
-     - -70.5 dBc
-     - -69.1 dBc
-     - -64.8 dBc
+     - -70.3 dBc
+     - -69.0 dBc
+     - -64.7 dBc
      - schematic with the VCO gain
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
@@ -120,9 +120,10 @@ at the corner named in its column.
 The least bandwidth falls at pump code 0 in band 0 (0.80 V at slow, 0.35 V at tt and fast), and the
 least phase margin at code 3 in band 7 at tt and slow and at code 0 in band 0 at fast. Every corner
 meets the loop's design targets (2.75 to 6.75 MHz, at least 60 degrees), which the model bench prints
-beside the rows. The settling run's model agreement at slow (19.1 %) is close to its limit. The spur
-bench places fb where the pump's charge over a period is zero, 43.3 / 65.8 / 34.0 ps late at tt / slow
-/ fast, the PFD and pump's static phase error.
+beside the rows. The settling run's model agreement is 15.1 % at slow (19.1 % in the CI run of
+d05de0e, before the settling run started from the phase model's lock point), over the aim of 10 % (pending). The spur bench places
+fb where the pump's charge over a period is zero, 43.8 / 65.9 / 34.0 ps late at tt / slow / fast, the
+PFD and pump's static phase error.
 
 .. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, make model-record on b6d1c10, schematic)
    :header-rows: 1
@@ -250,7 +251,7 @@ The jitter is estimated from ``.noise`` of every block at the bias points of its
 impulse sensitivity function from 20 charge kicks in one transient, shaped by the model's loop
 transfer functions (``doc/jitter.rst``). ngspice has no periodic noise analysis and its devices are
 silent in transient, so no figure here comes from a noisy transient. The reference is taken as
-noiseless. The figures are from the model bench in the CI run of d05de0e.
+noiseless. The figures are from the model bench in the CI run of 6a91a8e.
 
 .. list-table::
    :header-rows: 1
@@ -265,24 +266,24 @@ noiseless. The figures are from the model bench in the CI run of d05de0e.
      - 0.159
    * - filter resistor
      - 0.076
-     - 0.102
+     - 0.101
      - 0.059
    * - VCO
-     - 0.104
+     - 0.102
      - 0.054
-     - 0.221
+     - 0.219
    * - divider chain
      - 0.075
-     - 0.172
-     - 0.046
+     - 0.168
+     - 0.047
    * - output buffers
-     - 0.012
-     - 0.032
+     - 0.011
+     - 0.028
      - 0.006
    * - total
      - 0.265
-     - 0.377
-     - 0.283
+     - 0.375
+     - 0.281
 
 .. image:: img/phase_noise_tt.png
 
@@ -306,29 +307,31 @@ dummy on Q and 60 fF a side. ``doc/iq.rst`` gives the method.
      - Source
    * - worst I-to-Q spacing error before trim, 20 samples (``iq``)
      - at most 3 ps
-     - 2.24 ps
-     - 3.07 ps (missed, pending)
-     - 2.67 ps
+     - 2.04 ps
+     - 1.93 ps
+     - 2.23 ps
      - extracted div_iq, mismatch
    * - duty of I and Q after trim, furthest from 50 % of 20 samples (``iq``)
      - 49 to 51 % (stretch 49.5 to 50.5 %)
-     - 49.68 %
-     - 50.49 %
-     - 49.77 %
+     - 50.48 %
+     - 50.58 % (stretch missed, pending)
+     - 50.45 %
      - extracted div_iq, mismatch
    * - I-to-Q spacing error at 7.53 and 7.83 GHz, no mismatch (``divider``)
      - at most 3 ps
-     - 0.69 ps
-     - 0.50 ps
-     - 0.94 ps
+     - 0.73 ps
+     - 0.64 ps
+     - 0.96 ps
      - extracted div_iq
 
-At slow, sample 17 misses the spacing row: its Q output's duty at code 16 is 47.92 %, which puts
-3.07 ps of error on Q's rising and falling edges before trim. The row stands in ``signoff/pending``
-with three recorded attempts (``doc/iq.rst``). After trim every sample of every corner holds the duty
-row and its stretch goal (49.67 to 50.49 %), with no search at a rail. The duty step is 0.18 to 0.42 %
-a code. The closed transistor search (``make iq-search``, two samples a corner) is compared with the
-codes computed from the short runs in ``doc/iq_search.rst``.
+Every sample of every corner meets the spacing row with the fourth attempt's sizing (``doc/iq.rst``
+records all four), the worst at fast sample 20, and the RMS over a corner's 20 samples is 1.26 to
+1.35 ps. After trim every sample holds the duty row (49.68 to 50.58 %), with no search at a rail; the
+stretch goal misses at slow sample 1 (50.58 %), where the closed transistor search ends one code
+higher on Q at 50.23 % (pending). The duty step is 0.17 to 0.35 % a code. The closed transistor search
+(``make iq-search`` on b609b57, two samples a corner) is compared with the codes computed from the
+short runs in ``doc/iq_search.rst``. The figures are from the CI run of 6a91a8e (``iq`` in
+``signoff/sorqclk.toml``, ``divider`` in ``signoff/div_iq.toml``).
 
 The layout is 196.1 by 76.6 um (15018 um²) with 956 fF of wiring. DRC with the kit's deck finds no
 error, and LVS matches the schematic device for device.

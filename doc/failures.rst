@@ -612,6 +612,17 @@ Loop bench
 - The first fb edge of the whole deck at slow comes at 6.39 ns, against 4.83 ns in the VCO bench,
   so the pre-run stays 9 ns.
 
+Whole loop
+~~~~~~~~~~
+
+- The whole run read 17.2 ppm at tt against 10 ppm in the CI run of b609b57. Its preset had been
+  made on 74c96dc, before div_iq's fourth-attempt drawing, and with the new drawing on the tank the
+  lock point had moved from 0.548 to 0.556 V. The run started 7.6 mV of vctrl
+  off lock, and its 75 settle cycles are sized for a phase error, not a frequency error. The preset
+  was made again with ``make whole-preset`` on b609b57 (0.072 ppm after 180 cycles), and the run
+  reads 0.86 ppm (CI run of 6a91a8e). A drawn change of a block in the loop needs a new preset, as
+  a schematic change does.
+
 iq bench
 ~~~~~~~~
 

@@ -141,7 +141,8 @@ under similar load, cost 64 to 104 s (43,000 to 44,300 iterations). The same com
 fast cost 24 to 41 s a sample (18,000 to 21,600 iterations). The most was fast sample 15, whose swapped
 threshold search fell back to the whole span. On the drawing of 746cf28 (the fourth attempt below) a
 sample took 21 to 29 CPU seconds at the three corners, 1406 s for all 60, with the machine less
-loaded. Magic's own netlist, with every finger a MOSFET of its own, cost about seven times as much a time point,
+loaded. In the CI run of 6a91a8e, with every core busy, a sample took 26 to 42 s, 1958 s for
+all 60, against about 90 s a sample and 5661 s in the CI run of d05de0e. Magic's own netlist, with every finger a MOSFET of its own, cost about seven times as much a time point,
 which is why the benches run the merged one.
 
 ``make iq-search`` ran the closed search at every corner, two samples each, on the extracted div_iq

@@ -281,7 +281,7 @@ charge rather than vctrl's.
 Results
 -------
 
-The figures below come from the model bench at each corner in the CI run of d05de0e, with the pump
+The figures below come from the model bench at each corner in the CI run of 6a91a8e, with the pump
 codes of 222 to 243 uA at tt, Cz of 22.8 pF and div_iq extracted. The block figures are from the
 schematic with div_iq's extraction, and the loop figures from the model fitted to them.
 
@@ -294,24 +294,24 @@ schematic with div_iq's extraction, and the loop figures from the model fitted t
      - fast
      - Limit
    * - Range over 0.35 to 0.80 V (GHz)
-     - 7.220 to 8.175
-     - 7.005 to 8.039
-     - 7.383 to 8.255
+     - 7.217 to 8.172
+     - 7.003 to 8.036
+     - 7.381 to 8.252
      - covers 7.53 to 7.83
    * - Least band overlap (%)
      - 108.6
-     - 96.9
+     - 96.8
      - 114.9
      - at least 20
    * - Least bandwidth (MHz), band, code, vctrl
-     - 3.155, 0, 0, 0.35 V
-     - 2.879, 0, 0, 0.80 V
-     - 2.874, 0, 0, 0.35 V
+     - 3.160, 0, 0, 0.35 V
+     - 2.868, 0, 0, 0.80 V
+     - 2.870, 0, 0, 0.35 V
      - at least 2.5 (target 2.75)
    * - Greatest bandwidth (MHz), band, code, vctrl
-     - 5.953, 7, 3, 0.65 V
-     - 5.918, 7, 3, 0.60 V
-     - 5.931, 7, 3, 0.65 V
+     - 5.947, 7, 3, 0.65 V
+     - 5.899, 7, 3, 0.60 V
+     - 5.919, 7, 3, 0.65 V
      - at most 7.5 (target 6.75)
    * - Least phase margin (degrees), band, code, vctrl
      - 60.9, 7, 3, 0.65 V
@@ -319,28 +319,28 @@ schematic with div_iq's extraction, and the loop figures from the model fitted t
      - 61.3, 0, 0, 0.35 V
      - at least 55 (target 60)
    * - Lock point, static phase error (fb late)
-     - band 4, 0.522 V, 43.3 ps
-     - band 5, 0.619 V, 65.8 ps
-     - band 2, 0.656 V, 34.0 ps
+     - band 4, 0.527 V, 43.8 ps
+     - band 5, 0.624 V, 65.9 ps
+     - band 2, 0.661 V, 34.0 ps
      -
    * - Balancing search runs, residual ramp over the read window (mV)
-     - 5, -0.0046
-     - 4, +0.0026
-     - 6, -0.0006
+     - 4, -0.0027
+     - 4, +0.0016
+     - 4, -0.0020
      -
    * - Reference spur (dBc), 240 MHz tone
-     - -69.1
-     - -61.5
-     - -70.3
+     - -69.3
+     - -61.9
+     - -69.9
      - at most -45
    * - Spur from the 120 MHz monitor clock (dBc)
-     - -70.5
-     - -69.1
-     - -64.8
+     - -70.3
+     - -69.0
+     - -64.7
      -
    * - Jitter estimate (ps rms)
-     - 0.27
-     - 0.38
+     - 0.26
+     - 0.37
      - 0.28
      - at most 1.5
    * - Cold start (us)
@@ -350,8 +350,8 @@ schematic with div_iq's extraction, and the loop figures from the model fitted t
      - at most 8
    * - Icp per code with the bias block (uA)
      - 222.1, 230.3, 235.2, 243.3
-     - 188.8, 195.3, 199.5, 205.9
-     - 262.2, 272.1, 277.8, 287.7
+     - 188.9, 195.4, 199.6, 206.0
+     - 262.1, 272.1, 277.8, 287.7
      -
    * - R, Cz, Cp fitted on vctrl
      - 8.50 kOhm, 23.0 pF, 0.864 pF
@@ -359,9 +359,9 @@ schematic with div_iq's extraction, and the loop figures from the model fitted t
      - 7.57 kOhm, 20.7 pF, 0.842 pF
      -
    * - Loop delay, PFD and divider (ps)
-     - 216 + 720
-     - 300 + 925
-     - 155 + 594
+     - 216 + 724
+     - 300 + 927
+     - 155 + 599
      -
    * - Enable to valid fb (ns)
      - 88
@@ -369,21 +369,22 @@ schematic with div_iq's extraction, and the loop figures from the model fitted t
      - 75
      -
    * - Bench CPU (s)
-     - 1933
-     - 1692
-     - 2108
+     - 1101
+     - 1007
+     - 1132
      -
 
 Every loop row holds at every corner, and so do the design targets. The least bandwidth falls where
 Icp and Kvco are at their least (band 0, code 0, at the end of the window where the varactors'
 transition leaves it), and the greatest at band 7, code 3, near the middle. The model bench at ss,
-1.14 V and -40 C, a crossing kept as rows, gives 2.15 MHz there (pending), because the varactors'
+1.14 V and -40 C, a crossing kept as rows, gives 2.14 MHz there (pending), because the varactors'
 transition moves with their threshold.
 
 Balanced, the 240 MHz tone is 15 to 21 dB lower than the bench gave with fb offset by the pump's
 DC mismatch (-48.6 / -46.1 / -48.9 dBc at tt / slow / fast in the CI run of 076a04e), and the spur
-row has 16 dB of margin at the worst corner. At fast the 120 MHz tone of the monitor's clock is the
-larger one. The search cost 97 to 216 CPU seconds a run in that CI run (``cpu_spur_balance_s``).
+row has 17 dB of margin at the worst corner. At fast the 120 MHz tone of the monitor's clock is the
+larger one. The search cost 97 to 216 CPU seconds a run in the CI run of d05de0e (``cpu_spur_balance_s``),
+and 59 to 94 s in the CI run of 6a91a8e, with four runs at every corner.
 
 Runs and CPU
 ------------
@@ -449,8 +450,10 @@ up to a third with the machine's load, so parts are compared within the pair.
 
 After the cuts the bench took 1086 s at slow, 1199 s at fast, 853 s at ss, 1.14 V, -40 C and 848 s
 at ff, 1.14 V, 125 C (runs of e4b3caa on the same machine at other loads; at ff, 1.14 V, 125 C the
-ISF run was spaced again, 232 s of jitter). The CPU row of the results above is the CI run's, before
-the cuts.
+ISF run was spaced again, 232 s of jitter). In the CI run of 6a91a8e, with every core busy, it took
+1101, 1007 and 1132 s at tt, slow and fast and 845 and 842 s at the two crossings kept as rows (the
+CPU row of the results above), 17 to 19 CPU minutes a corner against the aim of 10 (pending
+``ci_two_cores``).
 
 Every figure that a row or the model uses stays within its resolution except where the read window of
 the tuning bench moved. Reading 8 periods instead of 12 moves Kvco by at most 0.5 % and a frequency by
@@ -516,8 +519,9 @@ lock_count, lock_correction and model_agreement. Its runs, in order, are named b
 The CPU times are those of ``signoff sim`` at each corner on f95c9d4, one corner a core with other
 simulations on the same machine, and the bench prints each of them (``cpu_vco_s``, ``cpu_parts_s``,
 ``cpu_settle_s``, ``cpu_pre_s``, ``cpu_ten_s``). The whole bench took 1152, 1149 and 1112 CPU
-seconds at tt, slow and fast, against 1865, 2116 and 2271 for the same command on 1f167dd. The
-signoff configuration as a whole was not run on these changes.
+seconds at tt, slow and fast, against 1865, 2116 and 2271 for the same command on 1f167dd. In the
+CI run of 6a91a8e, with the quarter share below and every core busy, it took 1169, 1144 and 1115 s
+(settling run 539, 547 and 504 s, ten-cycle runs 555, 527 and 514 s).
 
 The VCO runs, the pre-run and the ten-cycle runs take the whole-loop run's step options: damped
 trapezoidal steps (xmu 0.49), a truncation tolerance of 100 and a largest step of a thirtieth of
@@ -541,7 +545,10 @@ The bench fails when the measured step lies outside 60 to 140 ps, the range it i
 half the limit as the share (f95c9d4, the runs in the table below) the run took 187, 197 and 175
 reference cycles at tt, slow and fast, where the run from the hold clamp took 384, and the
 transistor loop read 4.64 ppm at tt, about 1 ppm over the linear tail. The quarter share adds about
-30 cycles a corner (211 at tt's constants) to keep the row well inside its limit.
+30 cycles a corner (211 at tt's constants) to keep the row well inside its limit. In the CI run of 6a91a8e the runs took 214,
+234 and 195 cycles and read 0.24, 2.14 and 1.26 ppm at tt, slow and fast; the model agreement was
+10.0, 15.1 and 12.5 %, the static phase error 3.7, 8.5 and 5.7 ps, and the lesser correction of the
+ten-cycle runs 15.8, 35.8 and 22.8 fC.
 
 ``model_agreement`` compares the model's response to the same step, started from the run's first
 phase error, vctrl and vz, with the run cycle by cycle over its whole length, as a share of the

@@ -17,28 +17,28 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit d05de0e (CI below), and the crossings' figures from `make crossings`.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit 6a91a8e (CI below), and the crossings' figures from `make crossings` on b609b57, whose circuits are the same.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 3.14 ppm (tt) | `whole`, whole loop on transistors from 10.5 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
-| power: supply power in lock | at most 50 mW | 24.5 mW (tt) | `whole` | schematic, extracted div_iq |
-| lock_settling: frequency error of the settling run | at most 10 ppm | 1.47 ppm (slow; tt 0.27, fast 0.14 ppm) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 0.86 ppm (tt) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
+| power: supply power in lock | at most 50 mW | 25.2 mW (tt; dividers 19.2, VCO 4.9 mW) | `whole` | schematic, extracted div_iq |
+| lock_settling: frequency error of the settling run | at most 10 ppm | 2.14 ppm (slow; tt 0.24, fast 1.26 ppm) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
 | lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles (every corner) | `loop`, ten-cycle runs on transistors, fb 50 ps late and early | schematic, extracted div_iq |
-| lock_correction: net filter charge over ten cycles | at least 5 fC | 18.6 fC (fast; tt 19.9, slow 31.5 fC) | `loop`, ten-cycle runs | schematic, extracted div_iq |
-| model_agreement: model against the settling run | at most 20 % | 19.1 % (slow, at its edge; tt 6.2, fast 7.8 %) | `loop` | model and schematic |
-| range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.383 to 8.039 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
-| band_overlap: least overlap of adjacent bands | at least 20 % | 96.9 % (slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
+| lock_correction: net filter charge over ten cycles | at least 5 fC | 15.8 fC (tt; slow 35.8, fast 22.8 fC) | `loop`, ten-cycle runs | schematic, extracted div_iq |
+| model_agreement: model against the settling run | at most 20 % | 15.1 % (slow; tt 10.0, fast 12.5 %) | `loop` | model and schematic |
+| range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.381 to 8.036 GHz (low at fast, high at slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
+| band_overlap: least overlap of adjacent bands | at least 20 % | 96.8 % (slow) | `model`, transistor VCO bench | schematic, extracted div_iq |
 | bandwidth_low, bandwidth_high: open-loop unity-gain frequency over every band, code and compliance point | 2.5 to 7.5 MHz | 2.87 MHz (fast, band 0, code 0, 0.35 V) to 5.95 MHz (tt, band 7, code 3) | `model` | model |
 | phase_margin | at least 55 degrees | 60.3 degrees (slow) | `model` | model |
-| bandwidth_low_ss_cold, bandwidth_high_ss_cold, phase_margin_ss_cold (project rows): the loop at ss, 1.14 V, -40 C | 2.5 to 7.5 MHz, at least 55 degrees | missed: 2.15 MHz (band 0, code 0, 0.80 V, pending); 4.78 MHz, 62.6 degrees | `model` at slow, -40 C | model |
-| bandwidth_low_ff_hot_low, bandwidth_high_ff_hot_low, phase_margin_ff_hot_low (project rows): the loop at ff, 1.14 V, 125 C | 2.5 to 7.5 MHz, at least 55 degrees | 2.95 to 6.90 MHz, 60.0 degrees | `model` at fast, 125 C, 1.14 V | model |
+| bandwidth_low_ss_cold, bandwidth_high_ss_cold, phase_margin_ss_cold (project rows): the loop at ss, 1.14 V, -40 C | 2.5 to 7.5 MHz, at least 55 degrees | missed: 2.14 MHz (band 0, code 0, 0.80 V, pending); 4.77 MHz, 62.6 degrees | `model` at slow, -40 C | model |
+| bandwidth_low_ff_hot_low, bandwidth_high_ff_hot_low, phase_margin_ff_hot_low (project rows): the loop at ff, 1.14 V, 125 C | 2.5 to 7.5 MHz, at least 55 degrees | 2.94 to 6.88 MHz, 60.0 degrees | `model` at fast, 125 C, 1.14 V | model |
 | jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.38 ps (slow), stretch met | `model`, estimate | model |
-| reference_spur | at most -45 dBc | -61.5 dBc (slow; tt -69.1, fast -64.8 dBc) | `model`, PFD and pump transient in lock with fb at the offset where the pump's charge over a period is zero (static phase error 43.3 / 65.8 / 34.0 ps at tt / slow / fast) | schematic with the VCO gain |
+| reference_spur | at most -45 dBc | -61.9 dBc (slow; tt -69.3, fast -64.7 dBc) | `model`, PFD and pump transient in lock with fb at the offset where the pump's charge over a period is zero (static phase error 43.8 / 65.9 / 34.0 ps at tt / slow / fast) | schematic with the VCO gain |
 | cold_start: reset release to lock | at most 8 us | 6.00 us (every corner; 7.13 us with four search windows and 7.91 us with four and a retry, `logic`) | `model`, sequencer RTL in Icarus around the model | model and RTL |
-| iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | missed: 3.07 ps (slow sample 17); 2.24 ps at tt, 2.67 ps at fast (pending, three attempts in `doc/iq.rst`) | `iq`, short transistor runs under mismatch | extracted div_iq |
-| duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.67 % (slow sample 14) to 50.49 % (slow sample 13), stretch met; tt 49.68 to 50.26 %, fast 49.77 to 50.19 % | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
-| iq_spacing_drawn: I-to-Q spacing at 7.53 and 7.83 GHz, no mismatch | at most 3 ps | 0.94 ps (fast) | `divider` in `signoff/div_iq.toml` | extracted div_iq |
+| iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | 2.23 ps (fast sample 20); 2.04 ps at tt, 1.93 ps at slow (fourth attempt, `doc/iq.rst`) | `iq`, short transistor runs under mismatch | extracted div_iq |
+| duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.68 % (tt sample 17) to 50.58 % (slow sample 1), stretch missed in that one sample (pending); slow 49.75 to 50.58 %, fast 49.74 to 50.45 % | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
+| iq_spacing_drawn: I-to-Q spacing at 7.53 and 7.83 GHz, no mismatch | at most 3 ps | 0.96 ps (fast) | `divider` in `signoff/div_iq.toml` | extracted div_iq |
 | logic_bench: failed cases | 0 | missed: 1 of 209 (mode_change, a tie of two band counts after a return to automatic mode, pending) | `logic`, cocotb on Icarus around the model | RTL |
 | reset_test: unknown outputs after reset | 0 | 0 | `reset`, Icarus | RTL |
 | setup_slack, hold_slack, routing: the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.652 ns, 0.087 ns, 0 violations | `flow`, stock OpenROAD flow | routed logic |
@@ -46,32 +46,32 @@ Every row of the specification is below with its limit, its figure at the worst 
 
 The loop was centred in its window: Cz is 22.8 pF (19 pF before), the drawn Cp 0.36 pF (0.85 pF on vctrl as fitted, 1.10 pF before) and the pump codes 1.15 times larger (222 to 243 uA at tt). The model bench prints the loop's design targets beside the rows, over every band, pump code and compliance point from 0.35 to 0.80 V in 50 mV steps. They are met at every corner and missed at three crossings, which the varactors' threshold sets (pending `loop_targets_crossings` and the row at ss and -40 C):
 
-| Loop (`model`, CI run of d05de0e, crossings from `make crossings`) | Least bandwidth | Greatest bandwidth | Least phase margin |
+| Loop (`model`, CI run of 6a91a8e, crossings from `make crossings` on b609b57) | Least bandwidth | Greatest bandwidth | Least phase margin |
 |---|---|---|---|
 | design target | at least 2.75 MHz | at most 6.75 MHz | at least 60 degrees |
-| tt | 3.15 MHz | 5.95 MHz | 60.9 degrees |
-| slow | 2.88 MHz | 5.92 MHz | 60.3 degrees |
-| fast | 2.87 MHz | 5.93 MHz | 61.3 degrees |
+| tt | 3.16 MHz | 5.95 MHz | 60.9 degrees |
+| slow | 2.87 MHz | 5.90 MHz | 60.3 degrees |
+| fast | 2.87 MHz | 5.92 MHz | 61.3 degrees |
 | ss, 1.14 V, -40 C | 2.14 MHz (missed) | 4.77 MHz | 62.6 degrees |
 | ff, 1.14 V, 125 C | 2.94 MHz | 6.88 MHz (missed) | 60.0 degrees |
 | ss with bcs passives | 3.29 MHz | 6.43 MHz | 60.3 degrees |
 | ff with wcs passives | 2.50 MHz (missed) | 5.37 MHz | 61.8 degrees |
 
-Under hold the PFD is now kept in reset, so the pump's currents flow into its dummy node and its mirrors stay biased, and the mirrors' gates sit behind a 10.6 kHz filter that hold bypasses. The VCO tail's filter pole is near 1 MHz. The jitter by source (fs rms, `model`, CI run of d05de0e) is below. The estimate now folds the pump's noise through the PFD's on-time window, where it had weighted its slow part by the duty rather than its square, and spaces the VCO's kicks round the whole cycle (doc/jitter.rst).
+Under hold the PFD is now kept in reset, so the pump's currents flow into its dummy node and its mirrors stay biased, and the mirrors' gates sit behind a 10.6 kHz filter that hold bypasses. The VCO tail's filter pole is near 1 MHz. The jitter by source (fs rms, `model`, CI run of 6a91a8e) is below. The estimate now folds the pump's noise through the PFD's on-time window, where it had weighted its slow part by the duty rather than its square, and spaces the VCO's kicks round the whole cycle (doc/jitter.rst).
 
 | Corner | Pump | Filter R | VCO | Divider chain | Buffers | Total |
 |---|---|---|---|---|---|---|
-| tt | 219 | 76 | 104 | 75 | 12 | 265 |
-| slow | 314 | 102 | 54 | 172 | 32 | 377 |
-| fast | 159 | 59 | 221 | 46 | 6 | 283 |
-| ss, 1.14 V, -40 C | 250 | 66 | 45 | 87 | 16 | 277 |
-| ff, 1.14 V, 125 C | 214 | 84 | 135 | 123 | 31 | 295 |
+| tt | 219 | 76 | 102 | 75 | 11 | 265 |
+| slow | 314 | 101 | 54 | 168 | 28 | 375 |
+| fast | 159 | 59 | 219 | 47 | 6 | 281 |
+| ss, 1.14 V, -40 C | 249 | 65 | 45 | 85 | 15 | 276 |
+| ff, 1.14 V, 125 C | 214 | 84 | 134 | 122 | 23 | 293 |
 
-The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.890 V differential peak where the VCO bench gives 0.907 V at the same band and vctrl (2.0 % under). It starts from a preset made by the `whole_settle` bench, the run of `make whole-preset` on 74c96dc, after the last circuit change of the loop (180 cycles from the preset before it, 1.03 ppm, vctrl 0.5482 V, 4796 CPU seconds). In the CI run of d05de0e it started 10.5 ps from the preset's locked phase, settled 75 cycles and measured 3.14 ppm over the last 64 in 3710 CPU seconds.
+The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.894 V differential peak where the VCO bench gives 0.911 V at the same band and vctrl (1.9 % under, interpolated between the bench's points at 0.45 and 0.60 V, `model` at tt in the same CI run). It starts from a preset made by the `whole_settle` bench, the run of `make whole-preset` on b609b57, after div_iq's fourth-attempt drawing, whose larger input moved the lock point from 0.548 to 0.556 V (180 cycles from the preset before it, 0.072 ppm, vctrl 0.5559 V, 3654 CPU seconds). The CI run of b609b57, still on the old preset, measured 17.2 ppm: its run started 7.6 mV of vctrl from the new lock point, which its 75 settle cycles, sized for a phase error, do not remove. In the CI run of 6a91a8e it started 10.6 ps from the preset's locked phase, settled 75 cycles and measured 0.86 ppm over the last 64 in 2642 CPU seconds.
 
 Under hold the PFD is kept in reset, the pump's gate filters are bypassed and a switch shorts the loop filter's resistor, so the pump, the clamp and Cz settle together with the bias block. At ss, 1.14 V and -40 C the PMOS bypass had barely conducted and the up current was half the down current at release; its switch now has its well on the gate line, with an NMOS beside it. The slowest enable-to-valid time is the clamp's 1.05 us at that crossing (1.68 us at slow before the switch), and the sequencer's bias wait is 1.2 times that, 153 clk cycles (`model` and the datasheet's start-up tables).
 
-The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, and prints that offset as the PFD and pump's static phase error. The spur from the balanced run is -61.5 dBc at worst, where the old bench's offset from the pump's DC mismatch gave -46.1 dBc, and it is -58.1 to -73.1 dBc at the four crossings (`make crossings` on b609b57). The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A band step never returns to the band just left before lock, each search window settles 4 cycles, and a retry after a wide pulse waits 60 cycles. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry (`logic`). One logic case misses: after a return to automatic mode the search reads a tie of two band counts and keeps the other band (pending `sorqclk:spec:logic_bench`), so the fb-toggle fault has nothing to catch.
+The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, and prints that offset as the PFD and pump's static phase error. The spur from the balanced run is -61.9 dBc at worst, where the old bench's offset from the pump's DC mismatch gave -46.1 dBc, and it is -58.1 to -73.1 dBc at the four crossings (`make crossings` on b609b57). The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A band step never returns to the band just left before lock, each search window settles 4 cycles, and a retry after a wide pulse waits 60 cycles. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry (`logic`). One logic case misses: after a return to automatic mode the search reads a tie of two band counts and keeps the other band (pending `sorqclk:spec:logic_bench`), so the fb-toggle fault has nothing to catch.
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -85,7 +85,7 @@ The datasheet (`doc/datasheet.rst`) gives every figure at each corner, the regis
 
 The sequencer, the APB registers and the fb counter (`rtl/`, 1365 cells once routed) go through the kit's stock OpenROAD flow by one script, `flow/run.sh`, with `flow/config.mk` and `flow/constraints.sdc`. The flow repairs at the slow and fast Liberty corners with a 5 % derate on cells and nets, and `flow/timing.tcl` then times the routed block at each corner on its own with the flow's extracted wiring. `clk` is constrained at 120 MHz and `fb` at 240 MHz, asynchronous to each other. The synchronisers and the counter, which is read only once stopped, are the only crossings, and each keeps a bound of one period of the clock that captures it. The APB and control ports leave a third of the period outside the block, counted from the mean clock arrival at its registers. Bench `flow` prints the worst slack of the two corners and the router's violations, and fails on a flow error, a missing figure, a warning of the timer or an unconstrained endpoint other than the clock output `mon_clk`.
 
-| Figure (`flow`, CI run of d05de0e) | slow | fast |
+| Figure (`flow`, CI run of 6a91a8e) | slow | fast |
 |---|---|---|
 | worst setup slack | 0.652 ns | 1.770 ns |
 | worst hold slack | 0.289 ns | 0.087 ns |
@@ -109,27 +109,34 @@ signoff judges the drawn block in its own configuration, `signoff/div_iq.toml`: 
 
 ## CPU and CI time
 
-Each bench's CPU time at each corner, from the runs above (`cpu_s` as the bench prints it). signoff runs one bench at one corner on each core.
+Each bench's CPU time at each corner (`cpu_s` as the bench prints it), before and after the cut of the bench costs, from two clean-clone runs of `.ci/run` on the same 8-core machine with an empty HOME: d05de0e before and 6a91a8e after. signoff runs one bench at one corner (or one mismatch sample) on each core; with every core busy a run costs up to about a third more than alone, and both runs had every core busy for most of their rows.
 
-| Bench | tt | slow | fast |
+| Bench | Before, d05de0e (tt / slow / fast) | After, 6a91a8e (tt / slow / fast) |
+|---|---|---|
+| `whole` (whole loop on transistors, 140 cycles at xmu 0.49 and trtol 100) | 3710 s | 2642 s |
+| `loop` (fit, settling run, two ten-cycle runs at the whole run's step options) | 2576 / 2416 / 2639 s | 1169 / 1144 / 1115 s (settling run 214 cycles at tt, 539 s; ten-cycle runs 555 s) |
+| `model` (block benches, `hold_release`, `model_clamp`, model, jitter, balanced spur, cold start) | 1933 / 1692 / 2108 s | 1101 / 1007 / 1132 s |
+| `model` at the crossings kept as rows (ss 1.14 V -40 C under slow, ff 1.14 V 125 C under fast) | 1365 / 1394 s | 845 / 842 s |
+| `iq` (20 samples a corner) | 1886 / 1962 / 1813 s (about 90 s a sample) | 673 / 647 / 638 s (26 to 42 s a sample) |
+| `logic` (209 cases) | 253 s | 178 s |
+| `reset` | 20 s | 38 s |
+| `flow` (stock OpenROAD flow on one core, then timing at both corners) | 520 s | 457 s |
+| rows, all runs | about 440 CPU minutes | 227 CPU minutes (72 runs) |
+| faults (model bench under the band-bit fault at three corners, logic bench under the fb fault) | 1746 s wall | 772 / 730 / 849 s and 86 s, 41 CPU minutes, 852 s wall |
+| `signoff/div_iq.toml` beside them (divider bench at three corners, its two faults) | about two minutes wall | 43 CPU s of rows, 36 CPU s of faults (39 s wall) |
+| CI on 8 cores, wall time of `bash .ci/run` | 103 minutes (6179 s) | 62 minutes (3716 s): 3.3 minutes of install, build and pytest, rows 44 minutes (the whole run the longest), faults 14 minutes |
+
+The rows and faults of both configurations now cost 269 CPU minutes (268 in `signoff/sorqclk.toml`), against about 440 before. The aim of 200 is missed. `scripts/ci_estimate.py` places the measured runs of the 6a91a8e run, in the order in which signoff started them, each on the first core to fall free, with the faults once every row has ended, as signoff starts them: the rows and faults take 58 minutes on 8 cores (the run took 59), 77 on 4 and 143 on 2. With the 3.3 minutes before them CI would take about 80 minutes on 4 cores, under the 100 aimed at, and about 147 on 2, past CI's 120 (pending `ci_two_cores`). The estimate leaves out that fewer runs side by side make each run cheaper (the fault's model runs, four at a time, cost 730 to 849 s against 1007 to 1132 s for the rows' eight at a time).
+
+Where the 268 minutes of `signoff/sorqclk.toml` go: the whole run 44 (the proof of lock, one run of 140 reference cycles at 4.3 ps steps), the loop bench 57 (about 9 minutes a corner in the settling run and 9 in the two ten-cycle runs, whose lengths the rows set), the model bench 82 in five runs and 39 again under the circuit fault (vco_tuning 296 to 380 s a corner, jitter 161 to 172 s, the spur search and run 164 to 206 s, the monitor threshold 84 to 106 s, the divider chain 80 to 104 s; `doc/model.rst`, Runs and CPU, gives why each part holds its length), the iq bench 33 for 60 samples, and the flow, logic and reset 11. The model bench misses the aim of 10 minutes a corner by 7 to 9 minutes. Every row keeps its corners, samples and runs.
+
+| Outside CI | tt | slow | fast |
 |---|---|---|---|
-| `whole` (whole loop on transistors, 140 cycles at xmu 0.49 and trtol 100) | 3710 s | | |
-| `loop` (fit, settling run of 384 cycles, two ten-cycle runs) | 2576 s | 2416 s | 2639 s |
-| `model` (block benches, `hold_release`, `model_clamp`, model, jitter, balanced spur, cold start) | 1933 s | 1692 s | 2108 s |
-| `model` at the crossings kept as rows (ss 1.14 V -40 C under slow, ff 1.14 V 125 C under fast) | | 1365 s | 1394 s |
-| `iq` (20 samples; about 90 s a sample) | 1886 s | 1962 s | 1813 s |
-| `logic` (209 cases) | 253 s | | |
-| `reset` | 20 s | | |
-| `flow` (stock OpenROAD flow on one core, then timing at both corners) | 520 s | | |
-| faults in CI (model bench under the band-bit fault at three corners, logic bench under the fb fault; div_iq's two beside them) | 1746 s wall | | |
-| CI on 8 cores, `bash .ci/run` on a clean clone of d05de0e with an empty HOME | 103 minutes wall (6179 s) | | |
-| `make crossings` (the model and pump benches at four crossings again, outside CI) | 90 CPU minutes in the model bench, under a minute in the pump bench | | |
-| `make whole-preset` (180 cycles at the run's options, outside CI) | 4796 s | | |
-| `make iq-search` (closed search, two samples, outside CI) | 1246, 1210 s | 1216, 1092 s | 1129, 1179 s |
+| `make crossings` (every bench at four crossings, on b609b57) | 112 CPU minutes, 70 of them in the model bench (1006 to 1101 s a crossing) | | |
+| `make whole-preset` (180 cycles at the run's options, on b609b57) | 3654 s | | |
+| `make iq-search` (closed search, two samples, on b609b57) | 1458, 1461 s | 1459, 1414 s | 1462, 1474 s |
 
-The CPU times are those of the CI run of d05de0e, where every core is busy. The rows' runs added up to about 440 CPU minutes, and the faults took 29 minutes of wall time on three to four cores. The balanced spur bench adds its search (four to six short runs, 97 to 216 CPU seconds) to each model run, and `hold_release` now releases at 2 us, about 40 seconds more.
-
-The specification's 30-minute aim for CI is missed by the whole-loop run alone. signoff starts the faults once every row has run, so CI's wall time is the rows (71 minutes, the whole run the longest) followed by the model bench of the circuit fault (29 minutes), 103 minutes in all, over the 100 minutes aimed at. `signoff/div_iq.toml` runs beside them in about two minutes. A machine with 2 cores would need far more than CI's 120 minutes; the bench costs are cut in the next step.
+The specification's 30-minute aim for CI is missed by the whole-loop run alone, and signoff starts the faults once every row has run, so CI's wall time is the rows followed by the faults.
 
 ## Running
 
@@ -140,7 +147,7 @@ Two commands do all the set-up on a fresh machine with the chip tools (ngspice, 
 | `make whole` | builds the Python environment and the phase model, runs the whole loop on transistors at tt through signoff (about an hour on one core, with a progress line of simulated time against the run's end every 4 %, about every 2.5 minutes), and prints its results table |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in `signoff/` |
 
-`make layout` draws div_iq and extracts it (part of every build). Longer work is in make targets whose results are recorded: `make iq-search` (the closed transistor trim search, two samples a corner, recorded in `doc/iq_search.rst`), `make iq-variants` (the iq bench at slow, then the sizing study of the I/Q spacing on chosen samples, recorded in `doc/iq_variants.rst`), `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make flow` (the logic through the stock OpenROAD flow, about 10 CPU minutes), `make crossings` (each block's shortest bench and the model bench at the four crossings, about three CPU hours, table in `doc/crossings.md`), `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`; the table in `doc/benches_tt.md` was recorded before div_iq was drawn), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`.
+`make layout` draws div_iq and extracts it (part of every build). Longer work is in make targets whose results are recorded: `make iq-search` (the closed transistor trim search, two samples a corner, recorded in `doc/iq_search.rst`), `make iq-variants` (the iq bench at slow, then the sizing study of the I/Q spacing on chosen samples, recorded in `doc/iq_variants.rst`), `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make flow` (the logic through the stock OpenROAD flow, about 10 CPU minutes), `make crossings` (each block's shortest bench and the model bench at the four crossings, about two CPU hours, table in `doc/crossings.md`), `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`; the table in `doc/benches_tt.md` was recorded before div_iq was drawn), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`. After a `make test`, `.venv/bin/python scripts/ci_estimate.py build/signoff/sorqclk` estimates from its runs the wall time of the rows and faults on 8, 4 and 2 cores.
 
 ## Sign-off
 
@@ -157,7 +164,7 @@ The project needs `signoff`, the sign-off tool installed on the chip machines. I
 | `va/` | the Verilog-A phase model of VCO and dividers for the settling runs |
 | `rtl/` | sequencer, APB registers and fb counter in SystemVerilog |
 | `sorqclk/` | deck runner, measurements, the loop model and the command benches (`whole`, `loop`, `model`, `iq`, `logic`, `reset`, `flow`) |
-| `scripts/` | table generator, model recorder, crossing runner and plot scripts |
+| `scripts/` | table generator, model recorder, crossing runner, I/Q sizing study, CI wall-time estimate and plot scripts |
 | `tables/` | generated gm/ID and delay tables |
 | `signoff/` | the signoff configurations, the locked limits, the pending list and the crossings' configuration in `signoff/crossings` |
 | `doc/` | datasheet, model, jitter and logic notes, design review, failure notes, plots |
