@@ -31,8 +31,10 @@ def runs(spec):
         start, end = command.stat().st_mtime, log.stat().st_mtime
         values = CPU.findall(log.read_text(errors="replace"))
         name = f"{log.parent.parent.name} {log.parent.name}"
+        if len(values) > 1:
+            raise EstimateError(f"{log} prints cpu_s {len(values)} times, so the run's cost is unclear")
         if values:
-            found.append((start, sum(float(value) for value in values), name, False))
+            found.append((start, float(values[0]), name, False))
         else:
             found.append((start, end - start, name, True))
     return sorted(found)

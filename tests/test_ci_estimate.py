@@ -51,3 +51,9 @@ def test_no_run_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(ci_estimate.EstimateError):
         ci_estimate.estimate(tmp_path, 2)
+
+
+def test_a_run_that_prints_its_cpu_twice_fails(tmp_path):
+    write_run(tmp_path / "spec/model/tt", 0, 10, "cpu_s = 1\ncpu_s = 2\n")
+    with pytest.raises(ci_estimate.EstimateError):
+        ci_estimate.estimate(tmp_path, 2)
