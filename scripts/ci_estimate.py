@@ -49,17 +49,27 @@ def schedule(costs, cores, free=None):
     return sorted(heap)
 
 
-def estimate(folder, cores):
+def read(folder):
+    """The rows' runs and the faults' runs of one configuration's build folder, each in start order."""
     rows = runs(folder / "spec")
     if not rows:
         raise EstimateError(f"no run under {folder / 'spec'}")
     faults = []
     for spec in sorted(folder.glob("faults/*/run/spec")):
         faults += runs(spec)
-    faults.sort()
+    return rows, sorted(faults)
+
+
+def plan(rows, faults, cores):
+    """When the rows end and when the faults end on cores, the faults starting after every row."""
     rows_end = max(schedule([cost for _, cost, _, _ in rows], cores))
     fault_free = schedule([cost for _, cost, _, _ in faults], cores, [rows_end] * cores)
-    return rows, faults, rows_end, max(fault_free)
+    return rows_end, max(fault_free)
+
+
+def estimate(folder, cores):
+    rows, faults = read(folder)
+    return (rows, faults, *plan(rows, faults, cores))
 
 
 def main(argv=None):
@@ -68,12 +78,13 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, action="append", help="cores to estimate for (repeatable)")
     args = parser.parse_args(argv)
     try:
-        for cores in args.cores or [8, 4, 2]:
-            rows, faults, rows_end, end = estimate(args.folder, cores)
-            print(f"{cores} cores: rows {rows_end / 60:.1f} min, then faults to {end / 60:.1f} min")
+        rows, faults = read(args.folder)
     except EstimateError as error:
         print(error, file=sys.stderr)
         return 1
+    for cores in args.cores or [8, 4, 2]:
+        rows_end, end = plan(rows, faults, cores)
+        print(f"{cores} cores: rows {rows_end / 60:.1f} min, then faults to {end / 60:.1f} min")
     total = sum(cost for _, cost, _, _ in rows) / 60
     fault_total = sum(cost for _, cost, _, _ in faults) / 60
     print(f"{len(rows)} row runs, {total:.1f} CPU min; {len(faults)} fault runs, {fault_total:.1f} CPU min")
