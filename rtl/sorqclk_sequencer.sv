@@ -2,15 +2,15 @@
 module sorqclk_sequencer #(
   parameter int BIAS_CYCLES        = 153,  // 1.2 times the slowest enable-to-valid time
   parameter int SETTLE_CYCLES      = 4,    // band register and counter clear
-  parameter int WINDOW_CYCLES      = 128,  // 256 fb edges at 7.68 GHz
+  parameter int WINDOW_CYCLES      = 128,  // 256 fb periods at 7.68 GHz
   parameter int READ_CYCLES        = 4,
   parameter int TRIM_SETTLE_CYCLES = 6,
   parameter int LOCK_WAIT_CYCLES   = 120,  // from hold release, the trim included
   parameter int RETRY_WAIT_CYCLES  = 60,   // after a wide pulse in detection
   parameter int DETECT_CYCLES      = 34,   // 64 reference cycles and the synchroniser
   parameter int RETRIES            = 8,
-  parameter int TARGET             = 256,
-  parameter int RAIL_TOLERANCE     = 1
+  parameter int TARGET             = 512,  // rising and falling fb edges in a window
+  parameter int RAIL_TOLERANCE     = 2     // one fb period
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -88,8 +88,9 @@ module sorqclk_sequencer #(
   logic [4:0] code_i, code_q, straight_i, straight_q;
 
   // BAND CHOICE
-  // A bracketing pair keeps the band nearer the target count. A rail band
-  // alone is kept only when it already counts the target, within one count.
+  // A bracketing pair keeps the band nearer the target count, the lower one on
+  // a tie. A rail band alone is kept only when it already counts the target,
+  // within one fb period.
   logic       count_kept;
   logic [2:0] kept_next, trial_next;
   logic [9:0] low_next, high_next;

@@ -5,7 +5,7 @@ import traceback
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import ReadOnly, RisingEdge
 
 import harness
 from harness import (BAND, BIAS, COUNT, CTRL, DETECT, FAILED, IDLE, LOCK_WAIT, LOCKED, PUMP, SEARCH, STATUS, TRIM,
@@ -342,6 +342,45 @@ async def case_counts(dut, parameters, slopes, expected_band, name):
     return case
 
 
+async def case_counts_phase(dut, parameters, steps, name):
+    """Bands 3 and 4 count 254.95 and 258.45 rising edges: band 3 is kept at every phase of the windows to fb."""
+    case = Case(name)
+    counts = [254.95 - 3.5 * (3 - band) if band <= 3 else 258.45 + 3.5 * (band - 4) for band in range(8)]
+    changed = with_bands(parameters, counts, [0.06] * 8)
+    kept, sums, rises = [], {3: set(), 4: set()}, {3: set(), 4: set()}
+    for step in range(steps):
+        bench = Harness(dut, changed)
+        bench.reference_phase_s = step * harness.REFERENCE_S / steps
+        await bench.reset()
+        read_at = bench.parameter("SETTLE_CYCLES") + bench.parameter("WINDOW_CYCLES") + \
+            bench.parameter("READ_CYCLES") - 1
+        ended = False
+        for _ in range(LOCK_LIMIT_CYCLES):
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            state = bench.state()
+            if state in (TRIM, FAILED):
+                ended = True
+                break
+            band = int(dut.band.value)
+            if state == SEARCH and int(dut.sequencer.timer.value) == read_at and band in sums:
+                sums[band].add(int(dut.count.value))
+                rises[band].add(int(dut.counter.rises.value))
+        await RisingEdge(dut.clk)
+        bench.stop()
+        if not case.check(ended, f"search did not end at phase step {step}"):
+            break
+        kept.append(int(dut.band.value))
+
+    case.check(kept == [3] * steps, f"bands kept {kept} over the phase steps, band 3 expected")
+    for band in (3, 4):
+        case.figures[f"sums_band_{band}"] = sorted(sums[band])
+        case.figures[f"rises_band_{band}"] = sorted(rises[band])
+    # Band 4's rising count alone reads 258 or 259, so both show that the steps moved the windows
+    case.check(rises[4] == {258, 259}, f"band 4 read {sorted(rises[4])} rising edges, not 258 and 259")
+    return case
+
+
 async def case_duty_offset(dut, parameters, offsets, name):
     case = Case(name)
     bench = Harness(dut, parameters)
@@ -673,6 +712,7 @@ def plan(all_parameters, selected):
         ("counts_nearer", lambda dut: case_counts(dut, tt, [0.06] * 8, 4, "counts_253_257_nearer_band")),
         ("counts_step", lambda dut: case_counts(dut, tt, [0.06] * 4 + [0.015] + [0.06] * 3, 3,
                                                  "counts_253_257_band_step")),
+        ("counts_phase", lambda dut: case_counts_phase(dut, tt, 8, "counts_254.95_258.45_window_phases")),
         ("duty_offset_plus", lambda dut: case_duty_offset(dut, tt, (1.5, -1.5), "duty_detector_offset_plus")),
         ("duty_offset_minus", lambda dut: case_duty_offset(dut, tt, (-1.5, 1.5), "duty_detector_offset_minus")),
         ("trim_rail_high", lambda dut: case_trim_rail(dut, tt, (56.0, 50.0), "trim_failed_high_rail")),
