@@ -375,7 +375,7 @@ field, state and timeout.
      - 0
    * - 0x18
      - COUNT
-     - last fb count
+     - count[9:0]: rising and falling fb edges in the last search window, 512 at 7.68 GHz
      - 0
 
 From reset release the sequencer waits 1.27 us for the bias, the VCO tail and the hold clamp,
@@ -405,7 +405,7 @@ each (the extra cycle is the release's alignment to ``clk``).
    * - band search, three windows of 4 + 128 + 4
      - 408
      - 3.400 us
-   * - fourth window, when only band 0 counts under 256
+   * - fourth window, when only band 0 counts under 512
      - 136
      - 1.133 us
    * - duty trim (10 decisions of 10) and the rest of the first lock wait

@@ -307,6 +307,19 @@ crossings' circuits are taken up with the circuits they change. The CI time is b
        samples and runs.
      - CPU of every bench and CI's wall time in the README; the cut's before and after figures in the
        model and I/Q notes
+   * - R27
+     - Bands 3 and 4 count 253.8 and 257.25 rising fb edges at tt, so at some phases of the window to
+       fb the search read 254 and 258, a tie that keeps the lower band. After a return to automatic
+       mode ``mode_change`` then kept band 3 where the first search had kept band 4, in about one
+       re-search in five.
+     - fails the logic bench, so the fb-toggle fault catches nothing
+     - A second counter takes fb's falling edges behind its own falling-edge synchronisers and reset
+       release, and the search compares the sum of both counts with 512, so it resolves half an fb
+       period (507 or 508 against 514 or 515 here). A further window would have broken the cold-start
+       budget, and the window timing is unchanged.
+     - ``logic`` at tt on 104a156 (210 cases, none failed): ``mode_change``, and bands counting
+       254.95 and 258.45 kept in the lower band at eight phases of the windows over one fb period.
+       Under the fb-toggle fault the same bench fails 206 of 210 cases.
    * - R32
      - The same commit took 103 minutes of wall time on one 8-core machine and 43 on another, about
        440 CPU minutes on the slower.

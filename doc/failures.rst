@@ -650,3 +650,15 @@ div_iq
 - Track pairs of 30 um with the first 12 um hold pairs divided at slow only from 7.68 GHz (third
   attempt, I/Q notes). With hold pairs of 14 um, and the buffer pairs of 24 um on the latch outputs,
   the drawn block divides 6.0 to 9.5 GHz at slow with 0.36 V (``div_iq_range`` alone on 16b1a08).
+
+Failures of the band search's count
+-----------------------------------
+
+These came from the logic bench at tt on the model parameters recorded from b6d1c10.
+
+- ``mode_change`` kept band 3 after a return to automatic mode where the first search had kept
+  band 4, in about one re-search in five. Bands 3 and 4 count 253.8 and 257.25 rising fb edges, and
+  at some phases of the window to fb the counter read 254 and 258, a tie that keeps the lower band.
+  A falling-edge counter behind the rising edge's synchroniser would only count the same edges
+  again. The falling-edge counter now has its own synchronisers and reset release on the falling
+  edge, and the search compares the sum of both counts with 512 (Logic, Band search).

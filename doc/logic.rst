@@ -19,7 +19,7 @@ released on a ``clk`` edge through two flops.
    * - ``sorqclk_sequencer.sv``
      - start-up, band search, lock detection and monitoring, duty trim
    * - ``sorqclk_fb_counter.sv``
-     - fb-domain window counter and activity toggle
+     - fb-domain window counters on the rising and the falling edge, activity toggle
    * - ``sorqclk_sync.sv``
      - two-flop synchroniser
 
@@ -138,7 +138,7 @@ unaligned one, completes with ``pslverr`` high, reads zero and writes nothing. U
      - 9:0 count
      - r
      - 0
-     - fb count of the last search window
+     - rising and falling fb edges in the last search window, 512 at 7.68 GHz
 
 Because ``start`` resets to 1, the sequence runs from reset release without a bus access. In
 automatic mode the sequencer owns BAND, TRIM_I and TRIM_Q, and bus writes to them are ignored, so
@@ -326,14 +326,30 @@ Band search
 -----------
 
 The band search holds vctrl at mid-rail and counts fb edges in windows of 128 ``clk`` cycles after a
-4-cycle settle, which gives 256 at 7.68 GHz. One count is 0.39 %, about 30 MHz. A window is built
-as follows:
+4-cycle settle. Two counters run in the fb domain, one on the rising and one on the falling edge,
+and the search reads their sum, which is 512 at 7.68 GHz. One count is half an fb period, 0.195 %
+or about 15 MHz. A window is built as follows:
 
-- the band register takes the trial code in the first cycle, and the counter is cleared from
+- the band register takes the trial code in the first cycle, and both counters are cleared from
   ``clk`` (an asynchronous clear) for the next three;
-- ``count_enable`` rises and falls in ``clk`` and reaches the counter through two fb flops, so both
-  ends of the window move by the same synchroniser delay;
-- the count is read in ``clk`` 4 cycles after ``count_enable`` falls, when the counter has stopped.
+- ``count_enable`` rises and falls in ``clk`` and reaches each counter through two flops on that
+  counter's own edge, so both ends of each counter's window move by the same synchroniser delay;
+- the sum is read in ``clk`` 4 cycles after ``count_enable`` falls, when both counters have stopped.
+  Each counter stops within two fb periods (8.3 ns) of the enable's fall, well before the read, so a
+  window keeps its 136 cycles and the start-up timing is unchanged.
+
+Each counter sees the same window from its own edge, so the rising counter counts the rising edges
+in it and the falling counter the falling edges, and the sum counts every edge. A falling counter
+behind the rising edge's synchroniser would count exactly as many edges as the rising one and add
+nothing. Each counter has 9 bits and stops at 511, so the 10-bit sum cannot wrap. The falling side
+has its own reset release through two falling-edge flops.
+
+With the rising edges alone, a band was read to within one fb period. Bands 3 and 4 count 253.8 and
+257.25 rising edges at tt (model parameters recorded from b6d1c10), so at some phases of the window
+to fb the search read 254 and 258, a tie that kept band 3, and at others 254 and 257, which kept
+band 4. The sum reads 507 or 508 against 514 or 515 and keeps band 4 at every phase. In the bench's
+case with bands counting 254.95 and 258.45, the sums read 509 or 510 against 516 or 517 over eight
+phases of the windows, and band 3 was kept at each (``logic`` at tt on 104a156).
 
 The settle is short because the bias wait has already let the clamp and the VCO tail settle, and
 vctrl stays clamped through the search. It only has to cover the new band code, which reaches the
@@ -341,14 +357,14 @@ VCO 3 cycles (25 ns) before counting starts. The tank settles within a few nanos
 0.46 ns) and the divider chain's delay is under 1.3 ns, and even a whole band step of error (1.1 to
 1.5 %) held for those 25 ns would move the count by under 0.1.
 
-Three windows make a binary search for the highest band whose count is at most 256. They try codes
-4, then 4 ± 2, then the odd neighbour, and keep each trial that counts 256 or less. The trials always
+Three windows make a binary search for the highest band whose count is at most 512. They try codes
+4, then 4 ± 2, then the odd neighbour, and keep each trial that counts 512 or less. The trials always
 count both bands of the bracketing pair, except when the search ends at code 0, which is never a
 trial, so a fourth window counts band 0. The band is then chosen as follows:
 
-- if the kept band counts at most 256 and the band above counts at least 256, the one nearer 256 is
-  kept (the lower one on a tie);
-- band 0 or band 7 alone is kept when it counts 255 to 257;
+- if the kept band counts at most 512 and the band above counts at least 512, the one nearer 512 is
+  kept, and the lower one when both are equally near;
+- band 0 or band 7 alone is kept when it counts 510 to 514, within one fb period of 512 as before;
 - otherwise no pair brackets 7.68 GHz, ``search_failed`` is set and the sequencer stops in FAILED
   with hold high, so the loop is left open.
 
@@ -359,7 +375,7 @@ The search ends in TRIM, which releases the hold and starts ``mon_clk``. The loc
 cleared through TRIM and the LOCK_WAIT after it, 120 cycles (1 us) from the release, while the loop
 settles and the duty is trimmed. DETECT then needs 64 reference cycles (34 ``clk`` cycles, with
 the synchroniser) in which ``wide`` stays low and neither monitor comparator fires. A count alone
-cannot show lock, because a loop railed 5 to 25 MHz short still counts 256 or 257.
+cannot show lock, because a loop railed 5 to 25 MHz from 7.68 GHz still counts within two of 512.
 
 The first lock wait keeps the 120 cycles that LOCK_WAIT had before the trim moved into it. We ran
 the model at each recorded corner and crossing from the hold voltage in the band nearest by count,
@@ -434,11 +450,11 @@ Clock domains
 
 Two clocks are used: ``clk`` and ``fb``. They are asynchronous, and these are the only crossings:
 
-- ``count_clear`` (an asynchronous clear, released while the counter is stopped) and
-  ``count_enable`` (through two fb flops) from ``clk`` into the fb counter, and the release of the fb
-  domain's reset through two fb flops;
-- the counter value into ``clk``, read three ``clk`` cycles after its enable falls, when it has
-  stopped;
+- ``count_clear`` (an asynchronous clear, released while the counters are stopped) and
+  ``count_enable`` (through two flops on each fb edge) from ``clk`` into the fb counters, and the
+  release of the fb domain's reset through two flops on each fb edge;
+- the sum of the counters into ``clk``, read three ``clk`` cycles after the enable falls, when both
+  have stopped;
 - the fb activity toggle into its synchroniser in ``clk``;
 - ``wide``, ``vctrl_high``, ``vctrl_low``, ``duty_i``, ``duty_q`` and ``rst_n`` into their
   synchronisers.
@@ -530,6 +546,9 @@ starts and tank cases that needed more than one detection.
    * - bands counting 253.1 and 257.4, with normal tuning and with the 257.4 band too flat to reach
        the window
      - locked in the 257.4 band, and in the 253.1 band after a step
+   * - bands counting 254.95 and 258.45 rising edges, with fb's first edge at eight phases an eighth
+       of an fb period apart, so the windows sweep a whole fb period
+     - band 3 kept at every phase; band 4 read as both 258 and 259 rising edges over the phases
    * - duty detector offsets of +1.5 and -1.5 % on I and Q in opposite signs
      - duty after trim within 0.5 % of 50 %
    * - duty at code 16 of 56 % on I, and of 44 % on Q
