@@ -366,7 +366,8 @@ async def case_counts_phase(dut, parameters, steps, name):
             if state == SEARCH and int(dut.sequencer.timer.value) == read_at and band in sums:
                 sums[band].add(int(dut.count.value))
                 rises[band].add(int(dut.counter.rises.value))
-        await RisingEdge(dut.clk)
+        # The chosen band reaches the register a cycle after the search ends
+        await bench.cycles(3)
         bench.stop()
         if not case.check(ended, f"search did not end at phase step {step}"):
             break
