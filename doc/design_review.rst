@@ -317,7 +317,7 @@ crossings' circuits are taken up with the circuits they change. The CI time is b
        release, and the search compares the sum of both counts with 512, so it resolves half an fb
        period (507 or 508 against 514 or 515 here). A further window would have broken the cold-start
        budget, and the window timing is unchanged.
-     - ``logic`` at tt on 104a156 (210 cases, none failed): ``mode_change``, and bands counting
+     - ``logic`` at tt on 77edd8f (210 cases, none failed): ``mode_change``, and bands counting
        254.95 and 258.45 kept in the lower band at eight phases of the windows over one fb period.
        Under the fb-toggle fault the same bench fails 206 of 210 cases.
    * - R32

@@ -662,3 +662,8 @@ These came from the logic bench at tt on the model parameters recorded from b6d1
   A falling-edge counter behind the rising edge's synchroniser would only count the same edges
   again. The falling-edge counter now has its own synchronisers and reset release on the falling
   edge, and the search compares the sum of both counts with 512 (Logic, Band search).
+- The bench's case with bands counting 254.95 and 258.45 first read the band register in the cycle
+  in which the search ended, when it still held the last trial. The last trial there is band 3, so
+  the case would have passed whatever band was chosen. It now reads the band three cycles later, and
+  on bands counting 253 and 257.5, where band 4 is chosen, it fails (a probe on a scratch copy of
+  the RTL of 77edd8f, not part of the bench).

@@ -347,9 +347,12 @@ has its own reset release through two falling-edge flops.
 With the rising edges alone, a band was read to within one fb period. Bands 3 and 4 count 253.8 and
 257.25 rising edges at tt (model parameters recorded from b6d1c10), so at some phases of the window
 to fb the search read 254 and 258, a tie that kept band 3, and at others 254 and 257, which kept
-band 4. The sum reads 507 or 508 against 514 or 515 and keeps band 4 at every phase. In the bench's
-case with bands counting 254.95 and 258.45, the sums read 509 or 510 against 516 or 517 over eight
-phases of the windows, and band 3 was kept at each (``logic`` at tt on 104a156).
+band 4. The sum reads 507 or 508 against 514 or 515 and keeps band 4 at every phase. A probe of the
+search alone on the recorded tt bands, at 16 phases of the windows over one fb period (the bench's
+phase case on a scratch copy of the RTL of 77edd8f, not part of the bench), read sums of 508 against
+514 or 515 and kept band 4 at each, where the rising edges alone read 254 against 257 or 258. In the
+bench's case with bands counting 254.95 and 258.45, the sums read 509 or 510 against 516 or 517 over
+eight phases, and band 3 was kept at each (``logic`` at tt on 77edd8f).
 
 The settle is short because the bias wait has already let the clamp and the VCO tail settle, and
 vctrl stays clamped through the search. It only has to cover the new band code, which reaches the
@@ -475,6 +478,13 @@ the flow's extracted parasitics. The flow repairs at the slow (1.08 V, 125 C) an
 setup and 0.05 ns of hold uncertainty, and a hold margin of 0.1 ns. Bench ``flow`` prints the worst
 slack of the two corners and the detailed router's violations, and fails on a flow error, a
 missing figure, a warning of the timer or an unconstrained endpoint other than ``mon_clk``.
+
+With both window counters (``flow`` at tt on 104a156, the RTL of 77edd8f) the routed block has 1456
+cells and 22136 um² of cell area. The worst setup slack is 0.500 ns at slow and 1.704 ns at fast, on
+the APB read from ``paddr`` to ``prdata``, and the worst hold slack is 0.319 ns at slow and 0.096 ns
+at fast, with no routing violation. The falling-edge flops are mapped to the kit's rising-edge flop
+behind a clock inverter and timed on the inverted ``fb``, and every bounded crossing keeps at least
+1.635 ns of its bound.
 
 The constraints (``flow/constraints.sdc``) give ``clk`` 8.333 ns and ``fb`` 4.167 ns. The APB
 inputs and the analog controls leave 2.8 ns outside the block on either side, counted from the
