@@ -453,23 +453,23 @@ bound of one period of the clock that captures it. ``doc/logic.rst`` gives the c
      - fast
    * - worst setup slack
      - at least 0 ns
-     - 0.652 ns
-     - 1.770 ns
+     - 0.500 ns
+     - 1.704 ns
    * - worst hold slack
      - at least 0 ns
-     - 0.289 ns
-     - 0.087 ns
+     - 0.319 ns
+     - 0.096 ns
    * - detailed-routing violations
      - 0
      - 0
      -
    * - standard cells, filler cells left out
      -
-     - 1365
+     - 1456
      -
    * - cell area, block
      -
-     - 20661 um², 260 by 260 um
+     - 22136 um², 260 by 260 um
      -
 
 .. image:: img/layout_logic.png

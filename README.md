@@ -83,15 +83,15 @@ The datasheet (`doc/datasheet.rst`) gives every figure at each corner, the regis
 
 ## Logic
 
-The sequencer, the APB registers and the fb counter (`rtl/`, 1365 cells once routed) go through the kit's stock OpenROAD flow by one script, `flow/run.sh`, with `flow/config.mk` and `flow/constraints.sdc`. The flow repairs at the slow and fast Liberty corners with a 5 % derate on cells and nets, and `flow/timing.tcl` then times the routed block at each corner on its own with the flow's extracted wiring. `clk` is constrained at 120 MHz and `fb` at 240 MHz, asynchronous to each other. The synchronisers and the counter, which is read only once stopped, are the only crossings, and each keeps a bound of one period of the clock that captures it. The APB and control ports leave a third of the period outside the block, counted from the mean clock arrival at its registers. Bench `flow` prints the worst slack of the two corners and the router's violations, and fails on a flow error, a missing figure, a warning of the timer or an unconstrained endpoint other than the clock output `mon_clk`.
+The sequencer, the APB registers and the fb counter (`rtl/`, 1456 cells once routed) go through the kit's stock OpenROAD flow by one script, `flow/run.sh`, with `flow/config.mk` and `flow/constraints.sdc`. The flow repairs at the slow and fast Liberty corners with a 5 % derate on cells and nets, and `flow/timing.tcl` then times the routed block at each corner on its own with the flow's extracted wiring. `clk` is constrained at 120 MHz and `fb` at 240 MHz, asynchronous to each other. The synchronisers and the two counters of fb's rising and falling edges, which are read only once stopped, are the only crossings, and each keeps a bound of one period of the clock that captures it. The APB and control ports leave a third of the period outside the block, counted from the mean clock arrival at its registers. Bench `flow` prints the worst slack of the two corners and the router's violations, and fails on a flow error, a missing figure, a warning of the timer or an unconstrained endpoint other than the clock output `mon_clk`.
 
-| Figure (`flow`, CI run of 6a91a8e) | slow | fast |
+| Figure (`flow` on 104a156, the RTL of the two-edge search) | slow | fast |
 |---|---|---|
-| worst setup slack | 0.652 ns | 1.770 ns |
-| worst hold slack | 0.289 ns | 0.087 ns |
+| worst setup slack | 0.500 ns | 1.704 ns |
+| worst hold slack | 0.319 ns | 0.096 ns |
 | detailed-routing violations | 0 | |
-| standard cells (filler cells left out), cell area | 1365, 20661 um² | |
-| block | 260 by 260 um, about 45 % of the core in cells | |
+| standard cells (filler cells left out), cell area | 1456, 22136 um² | |
+| block | 260 by 260 um, about 47 % of the core in cells | |
 
 ![logic layout](doc/img/layout_logic.png)
 
