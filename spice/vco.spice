@@ -23,6 +23,8 @@ xcbias_low bias_low vss cap_cmim w=25u l=25u                            ; 0.94 p
 * Inversion-mode NMOS with source and drain on vctrl, so the frequency rises with
 * vctrl. The RF model puts about 40 Ohm of gate resistance on each instance whatever
 * its fingers, so each section is split into instances of 13 um or less.
+* The top section has one instance more than the middle one. Every section turns over
+* early at ss and -40 C, and the top one is what is left to carry the reach up there.
 xcc_low_p tank_p gate_low_p cap_cmim w=15.5u l=15.5u                    ; 0.36 pF, 3.5x to 5x the section in inversion
 xrb_low_p gate_low_p bias_low vss rppd w=0.5u l=15u b=0                 ; 8 kOhm, gate node Q 170, 3.5 ns time constant
 xvar_low_p0 vctrl gate_low_p vctrl vss sg13_lv_nmos w=13u l=0.18u ng=7 rfmode=1 ; 2 um fingers, 15 to 33 fF, turns over near vctrl 0.35 V
@@ -41,16 +43,18 @@ xrb_mid_n gate_mid_n bias_mid vss rppd w=0.5u l=15u b=0                 ; 8 kOhm
 xvar_mid_n0 vctrl gate_mid_n vctrl vss sg13_lv_nmos w=13u l=0.18u ng=7 rfmode=1 ; as xvar_mid_p0
 xvar_mid_n1 vctrl gate_mid_n vctrl vss sg13_lv_nmos w=13u l=0.18u ng=7 rfmode=1 ; as xvar_mid_p0
 xvar_mid_n2 vctrl gate_mid_n vctrl vss sg13_lv_nmos w=13u l=0.18u ng=7 rfmode=1 ; as xvar_mid_p0
-xcc_high_p tank_p gate_high_p cap_cmim w=15.5u l=15.5u                  ; 0.36 pF, 3.5x to 5x the section in inversion
-xrb_high_p gate_high_p vdd vss rppd w=0.5u l=15u b=0                    ; 8 kOhm, gate node Q 170, 3.5 ns time constant
+xcc_high_p tank_p gate_high_p cap_cmim w=17.9u l=17.9u                  ; 0.48 pF, 3.5x to 5x the section in inversion
+xrb_high_p gate_high_p vdd vss rppd w=0.5u l=11.25u b=0                 ; 6 kOhm for four instances, gate node Q 170, 3.5 ns time constant
 xvar_high_p0 vctrl gate_high_p vctrl vss sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1 ; L 0.3 um lowers Vth, so this section at vdd turns over near 0.78 V
 xvar_high_p1 vctrl gate_high_p vctrl vss sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1 ; as xvar_high_p0
 xvar_high_p2 vctrl gate_high_p vctrl vss sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1 ; as xvar_high_p0
-xcc_high_n tank_n gate_high_n cap_cmim w=15.5u l=15.5u                  ; 0.36 pF, 3.5x to 5x the section in inversion
-xrb_high_n gate_high_n vdd vss rppd w=0.5u l=15u b=0                    ; 8 kOhm, gate node Q 170, 3.5 ns time constant
+xvar_high_p3 vctrl gate_high_p vctrl vss sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1 ; as xvar_high_p0
+xcc_high_n tank_n gate_high_n cap_cmim w=17.9u l=17.9u                  ; 0.48 pF, 3.5x to 5x the section in inversion
+xrb_high_n gate_high_n vdd vss rppd w=0.5u l=11.25u b=0                 ; 6 kOhm for four instances, gate node Q 170, 3.5 ns time constant
 xvar_high_n0 vctrl gate_high_n vctrl vss sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1 ; as xvar_high_p0
 xvar_high_n1 vctrl gate_high_n vctrl vss sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1 ; as xvar_high_p0
 xvar_high_n2 vctrl gate_high_n vctrl vss sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1 ; as xvar_high_p0
+xvar_high_n3 vctrl gate_high_n vctrl vss sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1 ; as xvar_high_p0
 
 * BAND BANK
 * Each switch takes the inverted code bit, so a set bit opens it and raises the
@@ -58,26 +62,28 @@ xvar_high_n2 vctrl gate_high_n vctrl vss sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=
 * keep the drain junctions reverse biased under the full tank swing.
 xinv_p0 switch0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; static driver
 xinv_n0 switch0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; static driver
-xcbank0_p tank_p plate0_p cap_cmim w=5.37u l=5.37u                      ; 44 fF per side, 30 fF switched, about 100 MHz at mid-band
+xcbank0_p tank_p plate0_p cap_cmim w=5.45u l=5.45u                      ; 45 fF per side, 31 fF switched, about 106 MHz at mid-band
 xrpull0_p plate0_p band0 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
-xcbank0_n tank_n plate0_n cap_cmim w=5.37u l=5.37u                      ; as xcbank0_p
+xcbank0_n tank_n plate0_n cap_cmim w=5.45u l=5.45u                      ; as xcbank0_p
 xrpull0_n plate0_n band0 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
-xswitch0 plate0_p switch0 plate0_n vss sg13_lv_nmos w=24.7u l=0.13u ng=10 ; Q 35 when closed, 2.4 um fingers
+xswitch0 plate0_p switch0 plate0_n vss sg13_lv_nmos w=25.4u l=0.13u ng=11 ; Q 35 when closed, 2.3 um fingers
 xinv_p1 switch1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; static driver
 xinv_n1 switch1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; static driver
-xcbank1_p tank_p plate1_p cap_cmim w=7.41u l=7.41u                      ; 2x bit 0 in switched capacitance
+xcbank1_p tank_p plate1_p cap_cmim w=7.52u l=7.52u                      ; 2x bit 0 in switched capacitance
 xrpull1_p plate1_p band1 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
-xcbank1_n tank_n plate1_n cap_cmim w=7.41u l=7.41u                      ; as xcbank1_p
+xcbank1_n tank_n plate1_n cap_cmim w=7.52u l=7.52u                      ; as xcbank1_p
 xrpull1_n plate1_n band1 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
-xswitch1 plate1_p switch1 plate1_n vss sg13_lv_nmos w=48.1u l=0.13u ng=20 ; Q 35 when closed, 2.4 um fingers
+xswitch1 plate1_p switch1 plate1_n vss sg13_lv_nmos w=49.5u l=0.13u ng=21 ; Q 35 when closed, 2.4 um fingers
 xinv_p2 switch2 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; static driver
 xinv_n2 switch2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; static driver
-xcbank2_p tank_p plate2_p cap_cmim w=10.34u l=10.34u                    ; 4x bit 0 in switched capacitance
+xcbank2_p tank_p plate2_p cap_cmim w=10.49u l=10.49u                    ; 4x bit 0 in switched capacitance
 xrpull2_p plate2_p band2 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
-xcbank2_n tank_n plate2_n cap_cmim w=10.34u l=10.34u                    ; as xcbank2_p
+xcbank2_n tank_n plate2_n cap_cmim w=10.49u l=10.49u                    ; as xcbank2_p
 xrpull2_n plate2_n band2 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
-xswitch2 plate2_p switch2 plate2_n vss sg13_lv_nmos w=96u l=0.13u ng=40 ; Q 35 when closed, 2.4 um fingers
+xswitch2 plate2_p switch2 plate2_n vss sg13_lv_nmos w=98.9u l=0.13u ng=41 ; Q 35 when closed, 2.4 um fingers
 
 * FIXED CAPACITANCE
-xcfix tank_p tank_n cap_cmim w=12.34u l=12.34u                          ; 0.23 pF, puts 7.68 GHz between bands 3 and 4 with the drawn div_iq
+* The MIM spread (+/-10 %) moves the fixed capacitor's share of the tank with it, so the
+* capacitor is kept small and the bank and varactors carry the rest.
+xcfix tank_p tank_n cap_cmim w=11.93u l=11.93u                          ; 0.21 pF, puts 7.68 GHz between bands 3 and 4 with the drawn div_iq
 .ends vco
