@@ -26,11 +26,12 @@ xvar_mid2 vctrl gate_mid vctrl 0 sg13_lv_nmos w=13u l=0.18u ng=7 rfmode=1
 
 * HIGH SECTION
 vtank_high tank_high 0 dc {vdd} ac 1
-xcc_high tank_high gate_high cap_cmim w=15.5u l=15.5u
-xrb_high gate_high bias_high 0 rppd w=0.5u l=15u b=0
+xcc_high tank_high gate_high cap_cmim w=17.9u l=17.9u
+xrb_high gate_high bias_high 0 rppd w=0.5u l=11.25u b=0
 xvar_high0 vctrl gate_high vctrl 0 sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1
 xvar_high1 vctrl gate_high vctrl 0 sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1
 xvar_high2 vctrl gate_high vctrl 0 sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1
+xvar_high3 vctrl gate_high vctrl 0 sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=1
 
 .control
 let vs = vsupply

@@ -307,6 +307,17 @@ crossings' circuits are taken up with the circuits they change. The CI time is b
        samples and runs.
      - CPU of every bench and CI's wall time in the README; the cut's before and after figures in the
        model and I/Q notes
+   * - R30
+     - The VCO's span misses at the crossings of passives against transistors: 7.816 GHz at the top
+       with ff devices and wcs passives (1.26 V, -40 C), and 7.518 GHz at the bottom with ss devices
+       and bcs passives (1.14 V, 125 C), 12 MHz inside 7.53 GHz. At ss, 1.14 V and -40 C the bands
+       reach 65.5 % of a step up from mid-rail against the 75 % the band search plans for.
+     - misses range_high at a crossing; range_low and the band search's reach without margin
+     - A fourth varactor in the top section, 3 % more bank capacitance and a 0.21 pF fixed capacitor,
+       so the tank holds less fixed MIM and every band spans more (failure notes, Failures of the
+       tuning span).
+     - ``vco_tuning`` at tt, slow, fast and the four crossings (rows range_low, range_high and
+       band_overlap; reach_pct in Crossing corners)
    * - R32
      - The same commit took 103 minutes of wall time on one 8-core machine and 43 on another, about
        440 CPU minutes on the slower.

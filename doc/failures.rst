@@ -650,3 +650,93 @@ div_iq
 - Track pairs of 30 um with the first 12 um hold pairs divided at slow only from 7.68 GHz (third
   attempt, I/Q notes). With hold pairs of 14 um, and the buffer pairs of 24 um on the latch outputs,
   the drawn block divides 6.0 to 9.5 GHz at slow with 0.36 V (``div_iq_range`` alone on 16b1a08).
+
+Failures of the tuning span
+---------------------------
+
+These came from ``make crossings`` on b609b57 and were mended in the VCO alone. The figures after
+the fix come from ``vco_tuning`` run alone with ``signoff sim`` on 6d9a80a, on the schematics with the
+extracted div_iq, at tt, slow, fast and the four crossings. The sizes were chosen from short runs of
+the same transient at a few bands and vctrl points.
+
+- With wcs passives the bands reached only 7.816 GHz at ``ff_wcs``, against 7.83 GHz, and with bcs
+  passives the lowest band started at 7.518 GHz at ``ss_bcs``, 12 MHz inside 7.53 GHz. The MIM
+  corners (+/-10 %) move the fixed capacitor, the bank and the varactor couplers together, which
+  shifted the band set by about 8.5 % between the two crossings (6.91 to 7.82 and 7.52 to 8.52 GHz).
+- At ``ss_cold`` the bands reached only 65.5 % of a step up from mid-rail (bands 4 to 6), because
+  every section turns over early there and Kvco fell to 283 MHz/V at 0.80 V.
+- The top section has a fourth instance (0.48 pF couplers, 6 kOhm bias resistors, so its gate node
+  keeps Q 170 and 3.5 ns), the bank's MIM areas and switch widths are 3 % larger and the fixed
+  capacitor is cut from 12.34 to 11.93 um. Less of the tank is fixed MIM, so the band set moves less
+  with the passives, and each band spans more. The bands now reach 7.862 GHz at ``ff_wcs`` and
+  start at 7.501 GHz at ``ss_bcs``. At ``ss_cold`` they reach 75.8 % of a step with 95.8 % overlap,
+  and Kvco at 0.80 V in band 0 is 353 MHz/V there.
+- Kvco at mid-rail rises by about 16 % in the middle bands at tt (622 and 644 MHz/V in bands 3 and 4,
+  537 and 553 on 0b90f4a), and by about 23 % at 0.80 V, where the top section turns over. The pump's
+  current per band has to follow.
+- In the short runs, scaling all three sections by 1.13 instead kept Kvco's shape over the window
+  but gave about 20 MHz less span across the two crossings for about the same rise at mid-rail. Two middle instances and
+  five top ones reached 79 % at ``ss_cold`` but raised Kvco at 0.80 V by 33 % at tt and at
+  ``ff_hot_low``. Neither was kept.
+
+The runs after the fix, at every condition:
+
+.. list-table:: ``vco_tuning`` on 6d9a80a (Kvco at 0.575 V from bands 0 to 7, least swing over 0.35 to 0.80 V)
+   :header-rows: 1
+
+   * - Condition
+     - range_low, GHz
+     - range_high, GHz
+     - band_overlap, %
+     - reach, %
+     - Kvco at mid-rail, MHz/V
+     - least swing, V
+   * - tt
+     - 7.204
+     - 8.223
+     - 132.5
+     - 103.3
+     - 561 to 718
+     - 0.801
+   * - slow
+     - 6.999
+     - 8.105
+     - 121.1
+     - 89.8
+     - 566 to 757
+     - 0.504
+   * - fast
+     - 7.361
+     - 8.285
+     - 137.6
+     - 110.7
+     - 513 to 651
+     - 1.040
+   * - ss_cold
+     - 7.048
+     - 8.066
+     - 95.8
+     - 75.8
+     - 485 to 585
+     - 0.933
+   * - ff_hot_low
+     - 7.397
+     - 8.411
+     - 171.2
+     - 98.0
+     - 578 to 746
+     - 0.611
+   * - ss_bcs
+     - 7.501
+     - 8.574
+     - 167.1
+     - 109.6
+     - 649 to 818
+     - 0.602
+   * - ff_wcs
+     - 6.904
+     - 7.862
+     - 98.0
+     - 91.6
+     - 456 to 597
+     - 0.961
