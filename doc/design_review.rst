@@ -284,7 +284,7 @@ Review of the loop over corners and crossings
 
 With the flow, the crossings and the centred loop in, CI's runs were costed on two 8-core machines.
 The findings on the ten-cycle runs' start, the band search's ties, the model's static error and the
-crossings' circuits are taken up with the circuits they change. The CI time is below.
+crossings' circuits were mended together, each with the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +320,17 @@ crossings' circuits are taken up with the circuits they change. The CI time is b
      - ``logic`` at tt on 77edd8f (210 cases, none failed): ``mode_change``, and bands counting
        254.95 and 258.45 kept in the lower band at eight phases of the windows over one fb period.
        Under the fb-toggle fault the same bench fails 206 of 210 cases.
+   * - R28
+     - At 125 C with bcs passives and 0.36 V at its port, div_iq divided only from 7.68 GHz up at ff
+       and 1.14 V, and only at 8.14 and 8.4 GHz at ss and 1.14 V, so its latches no longer ran free
+       and the model bench's cold start could not run there.
+     - the first divider fails at a crossing the specification allows
+     - The fourth drawing of div_iq for iq_spacing (I/Q notes) resized the latch track and hold pairs
+       and the buffers. It divides 6.5 to 11 GHz at ff and 7.0 to 10 GHz at ss there, around the
+       VCO's 7.40 to 8.41 GHz and 7.50 to 8.57 GHz.
+     - Rows ``divider_low_ff_hot_low`` and ``divider_high_ff_hot_low`` on ``div_iq_range`` at ff,
+       1.14 V, 125 C. The ss case is a corner of its own (bcs passives on ss devices), which would
+       run every row without a corner list, so it stays in ``make crossings`` (Crossing corners).
    * - R30
      - The VCO's span misses at the crossings of passives against transistors: 7.816 GHz at the top
        with ff devices and wcs passives (1.26 V, -40 C), and 7.518 GHz at the bottom with ss devices
