@@ -326,8 +326,9 @@ crossings' circuits were mended together, each with the run that now covers it.
        and the model bench's cold start could not run there.
      - the first divider fails at a crossing the specification allows
      - The fourth drawing of div_iq for iq_spacing (I/Q notes) resized the latch track and hold pairs
-       and the buffers. It divides 6.5 to 11 GHz at ff and 7.0 to 10 GHz at ss there, around the
-       VCO's 7.40 to 8.41 GHz and 7.50 to 8.57 GHz.
+       and the buffers. It divides 6.5 to 11 GHz at ff and 7.0 to 10 GHz at ss there (make crossings
+       on b609b57, schematics with the extracted div_iq), around the
+       VCO's 7.40 to 8.41 GHz and 7.50 to 8.57 GHz (vco_tuning on 6d9a80a).
      - Rows ``divider_low_ff_hot_low`` and ``divider_high_ff_hot_low`` on ``div_iq_range`` at ff,
        1.14 V, 125 C. The ss case is a corner of its own (bcs passives on ss devices), which would
        run every row without a corner list, so it stays in ``make crossings`` (Crossing corners).
