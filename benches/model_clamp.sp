@@ -9,13 +9,14 @@ vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
 
 * PUMP IN HOLD FROM 0.35 V
+* Both pumps run in band 0, at their largest current.
 xbias_a en ivco_a idiq_a idiv1_a idiv2_a ic2c_a ipump_a vdd 0 bias
 xd_vco_a ivco_a ivco_a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_diq_a idiq_a idiq_a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div1_a idiv1_a idiv1_a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2_a idiv2_a idiv2_a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c_a ic2c_a ic2c_a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-xpump_a 0 vdd 0 vdd icp0 icp1 hold vctrl_a ipump_a vdd 0 charge_pump
+xpump_a 0 vdd 0 vdd icp0 icp1 0 0 0 hold vctrl_a ipump_a vdd 0 charge_pump
 xfilter_a vctrl_a hold 0 loop_filter
 cw_a vctrl_a 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 
@@ -26,7 +27,7 @@ xd_diq_b idiq_b idiq_b 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div1_b idiv1_b idiv1_b 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2_b idiv2_b idiv2_b 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c_b ic2c_b ic2c_b 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-xpump_b 0 vdd 0 vdd icp0 icp1 hold vctrl_b ipump_b vdd 0 charge_pump
+xpump_b 0 vdd 0 vdd icp0 icp1 0 0 0 hold vctrl_b ipump_b vdd 0 charge_pump
 xfilter_b vctrl_b hold 0 loop_filter
 cw_b vctrl_b 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 

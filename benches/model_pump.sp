@@ -1,4 +1,4 @@
-Pump current per code against vctrl with the bias block, hold clamp voltage and vctrl impedance
+Pump current per band and code against vctrl with the bias block, hold clamp voltage and vctrl impedance
 * cells: bias charge_pump loop_filter vco coil vctrl_monitor sg13g2_inv_1
 
 * SUPPLY
@@ -19,12 +19,15 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
 vhold hold 0 0
 vset vctrl 0 0.6
-xpump up upb dn dnb icp0 icp1 hold vctrl ipump vdd 0 charge_pump
+xpump up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl ipump vdd 0 charge_pump
 
 * VCTRL NODE IN LOCK
-* Second pump with its bias block, idle, with the filter, the VCO in band 4 and
+* Second pump with its bias block, idle, with the filter, pump and VCO in band 4 and
 * the vctrl monitor on the node. A 1 GOhm fixture sets the DC point.
 xbias_l en ivco_l idiq_l idiv1_l idiv2_l ic2c_l ipump_l vdd 0 bias
 xd_diq_l idiq_l idiq_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
@@ -32,7 +35,7 @@ xd_div1_l idiv1_l idiv1_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2_l idiv2_l idiv2_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c_l ic2c_l ic2c_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 vhold_l hold_l 0 0
-xpump_l 0 vdd 0 vdd icp0 icp1 hold_l vctrl_l ipump_l vdd 0 charge_pump
+xpump_l 0 vdd 0 vdd icp0 icp1 0 0 vdd hold_l vctrl_l ipump_l vdd 0 charge_pump
 xfilter vctrl_l hold_l 0 loop_filter
 xcoil tank_p tank_n vdd coil
 xvco tank_p tank_n vctrl_l 0 0 vdd ivco_l vdd 0 vco
@@ -48,29 +51,39 @@ op
 set result = $curplot
 setplot const
 let supply = {$result}.v(vdd)
-* CURRENTS PER CODE AND DIRECTION AGAINST VCTRL
-let code = 0
-while code < 4
-  let bit0 = supply*(code - 2*floor(code/2))
-  let bit1 = supply*floor(code/2)
-  alter vicp0 dc = $&bit0
-  alter vicp1 dc = $&bit1
-  alter vup dc = $&supply
-  alter vupb dc = 0
-  alter vdn dc = 0
-  alter vdnb dc = $&supply
-  dc vset 0.3 0.85 0.025
-  wrdata pump_up{$&code}.txt i(vset)
-  destroy $curplot
-  alter vup dc = 0
-  alter vupb dc = $&supply
-  alter vdn dc = $&supply
-  alter vdnb dc = 0
-  dc vset 0.3 0.85 0.025
-  let sink = -i(vset)
-  wrdata pump_dn{$&code}.txt sink
-  destroy $curplot
-  let code = code + 1
+* CURRENTS PER BAND, CODE AND DIRECTION AGAINST VCTRL
+let band = 0
+while band < 8
+  let band0 = supply*(band - 2*floor(band/2))
+  let band1 = supply*(floor(band/2) - 2*floor(band/4))
+  let band2 = supply*floor(band/4)
+  alter vband0 dc = $&band0
+  alter vband1 dc = $&band1
+  alter vband2 dc = $&band2
+  let code = 0
+  while code < 4
+    let bit0 = supply*(code - 2*floor(code/2))
+    let bit1 = supply*floor(code/2)
+    alter vicp0 dc = $&bit0
+    alter vicp1 dc = $&bit1
+    alter vup dc = $&supply
+    alter vupb dc = 0
+    alter vdn dc = 0
+    alter vdnb dc = $&supply
+    dc vset 0.3 0.85 0.025
+    wrdata pump_up_{$&band}_{$&code}.txt i(vset)
+    destroy $curplot
+    alter vup dc = 0
+    alter vupb dc = $&supply
+    alter vdn dc = $&supply
+    alter vdnb dc = 0
+    dc vset 0.3 0.85 0.025
+    let sink = -i(vset)
+    wrdata pump_dn_{$&band}_{$&code}.txt sink
+    destroy $curplot
+    let code = code + 1
+  end
+  let band = band + 1
 end
 alter vdn dc = 0
 alter vdnb dc = $&supply

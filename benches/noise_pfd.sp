@@ -1,6 +1,7 @@
 PFD on-time in lock, loaded by the pump, for the pump noise's duty
-* sorqclk.jitter sets vtune, code and offset ahead of this point.
+* sorqclk.jitter sets vtune, band, code and offset ahead of this point.
 .param vtune=0.58
+.param band=4
 .param code=1
 .param offset=0
 .param period={1/240e6}
@@ -31,8 +32,11 @@ xdiv2_load idiv2 idiv2 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 ; as the cml_div2 di
 xc2c_load ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1       ; as the cml_to_cmos diode
 vicp0 icp0 0 {(code-2*floor(code/2))*vdd}
 vicp1 icp1 0 {floor(code/2)*vdd}
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vdd*floor(band/4)}
 vhold hold 0 0
-xcp up upb dn dnb icp0 icp1 hold vctrl ipump vdd_ana 0 charge_pump
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl ipump vdd_ana 0 charge_pump
 vfix fix 0 {vtune}
 rfix fix vctrl 10
 

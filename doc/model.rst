@@ -128,6 +128,11 @@ further is taken as zero, because the pump has lost its current there, while R a
 capacitors keep exchanging charge. The pump current is interpolated against vctrl from the pump sweep, separately for
 up and down.
 
+The pump's base current is wired from the band code, so every band has its own currents. The model
+reads up and down currents, and Icp = (up + down)/2 below, from the sweeps of the present band and
+code, Icp(band, code, vctrl). A band change between cycles changes the pump current with the tuning
+curve, and G(s) of a band holds that band's Icp and Kvco together.
+
 In frequency, the loop gain is
 
     G(s) = Icp·Kvco·Z(s)/(N·s) · exp(−s·(T/2 + d))
@@ -174,9 +179,12 @@ and every CML tail.
        load. The points outside 0.35 V to 0.80 V give the slope at the ends of compliance. Each point
        is a run of 2.4 ns from a kicked tank, read over 8 periods from 1 ns, and a point that meets
        another (2/3 of vdd and 0.80 V at 1.2 V) is copied
-   * - ``icp_a``, ``icp_compliance``
-     - pump with the bias block, DC sweep of vctrl from 0.30 V to 0.85 V per code and direction;
-       ``icp_a`` is the mean of up and down at 0.575 V
+   * - ``pump``
+     - pump with the bias block, DC sweep of vctrl from 0.30 V to 0.85 V per band, code and direction
+       (64 sweeps). One entry per band holds ``band``, ``icp_a`` (the mean of up and down at 0.575 V
+       for codes 0 to 3) and ``compliance`` (per code, ``vctrl_v``, ``up_a`` and ``dn_a``). A band
+       of ``bands`` without an entry fails the model. A hand-made table may give ``icp_a`` alone,
+       four currents that every band shares, and never both
    * - ``r_ohm``, ``cz_f``, ``cp_f``
      - AC impedance of vctrl with the filter, the idle pump, the VCO, the vctrl monitor and the wire
        estimate, fitted from 100 kHz to 300 MHz. ``cp_f`` includes every parasitic on vctrl

@@ -5,6 +5,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sorqclk import model  # noqa: E402
+
 RUNS = ROOT / "build" / "signoff" / "sorqclk.sim.model" / "spec" / "model"
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "slow", "fast")
@@ -14,7 +18,7 @@ CROSSINGS = {
     "ss_cold": ("slow", -40.0, 1.14),
     "ff_hot_low": ("fast", 125.0, 1.14),
 }
-NEEDED = ("f_ref_hz", "divide", "bands", "icp_a", "r_ohm", "cz_f", "cp_f", "loop_delay_s",
+NEEDED = ("f_ref_hz", "divide", "bands", "pump", "r_ohm", "cz_f", "cp_f", "loop_delay_s",
           "hold_vctrl_v", "window_v", "wide_threshold_s", "enable_to_fb_s", "clamp_settle_s",
           "pump_valid_s", "tail_valid_s")
 
@@ -50,6 +54,10 @@ def record(source, corner, crossing=None):
     missing = [key for key in NEEDED if key not in parameters]
     if missing:
         raise SystemExit(f"{path}: lacks {', '.join(missing)}")
+    try:
+        model.pump_table(parameters, [int(entry["code"]) for entry in parameters["bands"]])
+    except (ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"{path}: {error}") from None
     parameters["generated_by"] = "scripts/record_model.py from the model bench's parameter file"
     parameters["run"] = (f"bench model at {corner}, div_iq from its extracted layout and the other blocks from their "
                          f"schematics (signoff sim signoff/sorqclk.toml model {arguments})")

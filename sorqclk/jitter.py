@@ -423,15 +423,15 @@ def estimate(header, netlist, workdir, vdd, loop, chain, offset=0.0):
     # PUMP AND FILTER
     # The pump's noise reaches vctrl only while the PFD holds up and dn on, so its spectrum is
     # that of a gated noise: its slow part falls with the square of the on-time's share.
-    _, pfd_log, cpu["pfd"] = _run("noise_pfd", dict(vtune=vctrl, code=code, offset=offset), header, netlist,
-                                  workdir, 600)
+    _, pfd_log, cpu["pfd"] = _run("noise_pfd", dict(vtune=vctrl, band=band, code=code, offset=offset), header,
+                                  netlist, workdir, 600)
     widths = spice.figures(pfd_log)
     if "up_width" not in widths or "dn_width" not in widths or spice.failed_measures(pfd_log):
         raise ValueError("the PFD deck measured no up and dn width")
     pulse = 0.5 * (widths["up_width"] + widths["dn_width"])
     if not 0 < pulse < 1 / f_ref:
         raise ValueError(f"PFD on-time {pulse:g} s lies outside one reference period")
-    folder, _, cpu["pump"] = _run("noise_pump", dict(vtune=vctrl, code=code), header, netlist, workdir, 600)
+    folder, _, cpu["pump"] = _run("noise_pump", dict(vtune=vctrl, band=band, code=code), header, netlist, workdir, 600)
     f_on, pump_on = read_spectrum(folder / "noise_pump_on.txt")
     f_off, pump_off = read_spectrum(folder / "noise_pump_off.txt")
     duty = pulse * f_ref

@@ -280,8 +280,8 @@ def settling_run(corner, fit, constants, cvar, osdi):
     first_fb = CLOCK_START + 0.25 * (DIVIDE / 2) / f_lock + TSPC_DELAY_GUESS
     tref0 = first_fb - START_STEP - REF_PATH_GUESS
     cycles = settle_length(constants)
-    values = dict(f0=fit["f0"], vctrl0=fit["vctrl0"], kvco=fit["kvco"], kvco2=fit["kvco2"], cvar=cvar,
-                  phase0=phase0, tstart=CLOCK_START, tref0=tref0, cycles=cycles, vstart=vlock, vzstart=vlock)
+    values = dict(band=fit["band"], f0=fit["f0"], vctrl0=fit["vctrl0"], kvco=fit["kvco"], kvco2=fit["kvco2"],
+                  cvar=cvar, phase0=phase0, tstart=CLOCK_START, tref0=tref0, cycles=cycles, vstart=vlock, vzstart=vlock)
     _, cpu, t, data = run_deck(corner, "loop_behavioural.sp", "settle", values, data="settle.txt",
                                columns=SETTLE_COLUMNS, osdi=osdi, timeout=4 * 3600)
     vdd = corner.vdd
@@ -413,7 +413,8 @@ def model_parameters(corner, fit, pump, settle):
         "f_ref_hz": F_REF,
         "divide": DIVIDE,
         "bands": [{"code": fit["band"], "vctrl_v": grid.tolist(), "f_hz": tuning(fit, grid).tolist()}],
-        "icp_a": [(pump[f"iup_code{code}"] + pump[f"idn_code{code}"]) / 2 for code in range(4)],
+        "pump": [{"band": fit["band"],
+                  "icp_a": [(pump[f"iup_code{code}"] + pump[f"idn_code{code}"]) / 2 for code in range(4)]}],
         "r_ohm": pump["r_ohm"],
         "cz_f": pump["cz_f"],
         "cp_f": pump["cp_drawn_f"] + pump["c_vco_f"] + pump["c_rest_f"],

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from . import loopgain
 
-REQUIRED = ("f_ref_hz", "divide", "bands", "icp_a", "r_ohm", "cz_f", "cp_f", "loop_delay_s")
+REQUIRED = ("f_ref_hz", "divide", "bands", "r_ohm", "cz_f", "cp_f", "loop_delay_s")
 
 # Hold clamp settling is read as the time to come within 1 % of the clamp voltage.
 SETTLE_FRACTION = 0.01
@@ -72,7 +72,57 @@ def load(path):
     for key in REQUIRED:
         if key not in parameters:
             raise ValueError(f"{path}: lacks {key}")
+    if ("pump" in parameters) == ("icp_a" in parameters):
+        raise ValueError(f"{path}: needs either pump (per band) or icp_a (every band)")
     return parameters
+
+
+def _codes(name, values):
+    currents = _curve(name, values, 4)
+    if np.any(currents <= 0):
+        raise ValueError(f"{name} must be positive")
+    return currents
+
+
+def _compliance(entries, name):
+    table = {}
+    for entry in entries:
+        try:
+            vctrl = _curve(f"{name} vctrl_v", entry["vctrl_v"])
+            table[int(entry["code"])] = (vctrl, _curve(f"{name} up_a", entry["up_a"], vctrl.size),
+                                         _curve(f"{name} dn_a", entry["dn_a"], vctrl.size))
+        except (KeyError, TypeError) as error:
+            raise ValueError(f"{name} entry is incomplete: {error}") from None
+    return table
+
+
+def pump_table(parameters, bands):
+    """Mid-rail currents by code and compliance sweeps, for each of the given bands.
+
+    A recorded file gives pump, one entry per band. A hand-made table may give icp_a alone,
+    four currents by code that every band shares.
+    """
+    if ("pump" in parameters) == ("icp_a" in parameters):
+        raise ValueError("model parameters need either pump (per band) or icp_a (every band)")
+    if "icp_a" in parameters:
+        shared = (_codes("icp_a", parameters["icp_a"]),
+                  _compliance(parameters.get("icp_compliance", []), "icp_compliance"))
+        return {band: shared for band in bands}
+    entries = {}
+    for entry in parameters["pump"]:
+        try:
+            band = int(entry["band"])
+            currents = entry["icp_a"]
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"pump entry {entry!r} lacks band or icp_a") from None
+        if band in entries:
+            raise ValueError(f"band {band} has two pump entries")
+        name = f"pump band {band}"
+        entries[band] = (_codes(f"{name} icp_a", currents), _compliance(entry.get("compliance", []), name))
+    missing = sorted(set(bands) - set(entries))
+    if missing:
+        raise ValueError(f"band {', '.join(map(str, missing))} has no pump entry")
+    return entries
 
 
 class TuningCurve:
@@ -134,17 +184,8 @@ class Loop:
         if not self.curves:
             raise ValueError("model parameters hold no band")
 
-        # Pump currents per code
-        if "icp_a" not in parameters:
-            raise ValueError("model parameters lack icp_a")
-        self.icp_mid = _curve("icp_a", parameters["icp_a"], 4)
-        if np.any(self.icp_mid <= 0):
-            raise ValueError("icp_a must be positive")
-        self.compliance = {}
-        for entry in parameters.get("icp_compliance", []):
-            vctrl = _curve("icp_compliance vctrl_v", entry["vctrl_v"])
-            self.compliance[int(entry["code"])] = (
-                vctrl, _curve("up_a", entry["up_a"], vctrl.size), _curve("dn_a", entry["dn_a"], vctrl.size))
+        # Pump currents per band and code
+        self.pumps = pump_table(parameters, self.curves)
 
         self.band = int(band)
         self.code = int(code)
@@ -172,8 +213,20 @@ class Loop:
 
     # PUMP
 
+    @property
+    def icp_mid(self):
+        if self.band not in self.pumps:
+            raise ValueError(f"band {self.band} has no pump entry")
+        return self.pumps[self.band][0]
+
+    @property
+    def compliance(self):
+        if self.band not in self.pumps:
+            raise ValueError(f"band {self.band} has no pump entry")
+        return self.pumps[self.band][1]
+
     def pump_currents(self, vctrl):
-        """Up and down currents of the present code at vctrl."""
+        """Up and down currents of the present band and code at vctrl."""
         if not 0 <= self.code < 4:
             raise ValueError(f"pump code {self.code} outside 0..3")
         if self.code in self.compliance:

@@ -284,7 +284,7 @@ def loop_sweep(parameters, points=LOOP_POINTS):
     """Bandwidth and phase margin for every band, pump code and compliance point."""
     rows = []
     for entry in parameters["bands"]:
-        for code in range(len(parameters["icp_a"])):
+        for code in range(4):
             loop = Loop(parameters, band=entry["code"], code=code)
             for vctrl in points:
                 bandwidth, margin = loop.crossover(vctrl)
@@ -361,17 +361,36 @@ def read_tuning(path):
     return bands
 
 
-def read_pump(folder):
-    """Up and down currents per code against vctrl, from the pump deck's sweeps."""
+def read_pump(folder, bands=8, codes=4):
+    """Pump table per band: up and down currents per code against vctrl, from the pump deck's sweeps.
+
+    Each band's icp_a holds the mean of up and down at MIDDLE for every code.
+    """
     table = []
-    for code in range(4):
-        vctrl, up = measure.read_wrdata(Path(folder) / f"pump_up{code}.txt", ["current"])
-        points, down = measure.read_wrdata(Path(folder) / f"pump_dn{code}.txt", ["current"])
-        if not np.allclose(vctrl, points):
-            raise BenchError(f"pump sweeps of code {code} disagree in vctrl")
-        table.append(dict(code=code, vctrl_v=[round(float(v), 6) for v in vctrl],
-                          up_a=up["current"].tolist(), dn_a=down["current"].tolist()))
+    for band in range(bands):
+        compliance, icp = [], []
+        for code in range(codes):
+            vctrl, up = measure.read_wrdata(Path(folder) / f"pump_up_{band}_{code}.txt", ["current"])
+            points, down = measure.read_wrdata(Path(folder) / f"pump_dn_{band}_{code}.txt", ["current"])
+            if not np.allclose(vctrl, points):
+                raise BenchError(f"pump sweeps of band {band}, code {code} disagree in vctrl")
+            compliance.append(dict(code=code, vctrl_v=[round(float(v), 6) for v in vctrl],
+                                   up_a=up["current"].tolist(), dn_a=down["current"].tolist()))
+            icp.append(float(0.5 * (np.interp(MIDDLE, vctrl, up["current"])
+                                    + np.interp(MIDDLE, vctrl, down["current"]))))
+        table.append(dict(band=band, icp_a=icp, compliance=compliance))
     return table
+
+
+def pump_mismatch(table, points=COMPLIANCE):
+    """Largest up/down mismatch (share of the mean) over every band, code and compliance point."""
+    mismatch = 0.0
+    for entry in table:
+        for sweep in entry["compliance"]:
+            up = np.interp(points, sweep["vctrl_v"], sweep["up_a"])
+            down = np.interp(points, sweep["vctrl_v"], sweep["dn_a"])
+            mismatch = max(mismatch, float(np.max(np.abs(2 * (up - down) / (up + down)))))
+    return mismatch
 
 
 # BENCH STAGES
@@ -427,29 +446,23 @@ class Bench:
         log, folder = self.deck("model_pump")
         hold, = self.need(spice.figures(log), "hold_vctrl_v", deck="model_pump")
         table = read_pump(folder)
-        icp = []
-        mismatch = 0.0
-        for entry in table:
-            up = np.interp(MIDDLE, entry["vctrl_v"], entry["up_a"])
-            down = np.interp(MIDDLE, entry["vctrl_v"], entry["dn_a"])
-            icp.append(float(0.5 * (up + down)))
-            for point in COMPLIANCE:
-                up = np.interp(point, entry["vctrl_v"], entry["up_a"])
-                down = np.interp(point, entry["vctrl_v"], entry["dn_a"])
-                mismatch = max(mismatch, abs(2 * (up - down) / (up + down)))
-        if min(icp) < 50e-6:
-            raise BenchError(f"pump currents {icp} A: the bias block did not start")
+        mismatch = pump_mismatch(table)
+        least = min(min(entry["icp_a"]) for entry in table)
+        if least < 50e-6:
+            raise BenchError(f"least pump current {least * 1e6:.1f} uA: the bias block did not start")
         f, data = measure.read_wrdata(folder / "impedance.txt", ["re", "im"])
         inside = (f >= FIT_BAND[0]) & (f <= FIT_BAND[1])
         fit = fit_filter(f[inside], data["re"][inside] + 1j * data["im"][inside])
         if fit["fit_error"] > 0.1:
             raise BenchError(f"vctrl impedance does not fit R, Cz and Cp: worst error {fit['fit_error']:.1%}")
-        for code, current in enumerate(icp):
-            self.figures[f"icp{code}_ua"] = current * 1e6
+        for entry in table:
+            self.figures[f"icp_band{entry['band']}_ua"] = entry["icp_a"][1] * 1e6
+        for code, current in enumerate(table[0]["icp_a"]):
+            self.figures[f"icp_band0_code{code}_ua"] = current * 1e6
         self.figures.update(pump_mismatch_pct=100 * mismatch, hold_vctrl_v=hold, r_kohm=fit["r_ohm"] / 1e3,
                             cz_pf=fit["cz_f"] * 1e12, cp_pf=fit["cp_f"] * 1e12,
                             filter_fit_error_pct=100 * fit["fit_error"])
-        return dict(icp_a=icp, icp_compliance=table, hold_vctrl_v=hold, r_ohm=fit["r_ohm"],
+        return dict(pump=table, hold_vctrl_v=hold, r_ohm=fit["r_ohm"],
                     cz_f=fit["cz_f"], cp_f=fit["cp_f"], pump_mismatch=mismatch)
 
     def pfd(self):
@@ -505,11 +518,11 @@ class Bench:
         log, _ = self.deck(deck, values=values)
         return self.need(spice.figures(log), *names, deck=deck)
 
-    def spur_run(self, vlock, offset, periods, folder, account):
-        """The spur deck from the operating point to QUIET ahead of reference edge periods + 1."""
+    def spur_run(self, band, vlock, offset, periods, folder, account):
+        """The spur deck in band from the operating point to QUIET ahead of reference edge periods + 1."""
         stop = FIRST_EDGE + periods / F_REF - QUIET
         prefix = f".param vlock={vlock:.6f} offset={offset:.6e} tstop={stop:.9e}\n"
-        _, path = self.deck("model_spur", prefix, folder, account)
+        _, path = self.deck("model_spur", prefix, folder, account, values=dict(band=band))
         return measure.read_wrdata(path / "spur.txt", ["vctrl", "pump", "ref"])
 
     def balance(self, parameters, band, vlock):
@@ -536,10 +549,10 @@ class Bench:
             near = min((abs(offset - earlier) for earlier in offsets), default=math.inf)
             offsets.append(offset)
             if searching and near < BALANCE_LONG_WITHIN:
-                t, data = self.spur_run(vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
+                t, data = self.spur_run(band, vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
                 self.long_run = (offset, t, data)
             else:
-                t, data = self.spur_run(vlock, offset, BALANCE_SETTLE + BALANCE_PERIODS,
+                t, data = self.spur_run(band, vlock, offset, BALANCE_SETTLE + BALANCE_PERIODS,
                                         f"model_spur_balance_{count}", "spur_balance")
             return charge_per_period(t, data["pump"], *window) / capacitance
 
@@ -563,7 +576,7 @@ class Bench:
         if self.long_run is not None and self.long_run[0] == offset:
             _, t, data = self.long_run
         else:
-            t, data = self.spur_run(vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
+            t, data = self.spur_run(band, vlock, offset, SPUR_PERIODS, "model_spur", "model_spur")
         window = (t[-1] - 4 / (F_REF / 2), t[-1])
         periods = (window[1] - window[0]) * F_REF
         ramp = charge_per_period(t, data["pump"], *window) / (parameters["cp_f"] + parameters["cz_f"])
@@ -618,8 +631,7 @@ def measure_blocks(bench):
         f_ref_hz=F_REF,
         divide=DIVIDE,
         bands=bands,
-        icp_a=pump["icp_a"],
-        icp_compliance=pump["icp_compliance"],
+        pump=pump["pump"],
         r_ohm=pump["r_ohm"],
         cz_f=pump["cz_f"],
         cp_f=pump["cp_f"],

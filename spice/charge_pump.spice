@@ -1,4 +1,4 @@
-.subckt charge_pump up upb dn dnb icp0 icp1 hold vctrl ibias vdd vss
+.subckt charge_pump up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl ibias vdd vss
 
 * NMOS REFERENCE
 * ibias enters at the cascode gate line and the resistor drop sets the Vds of
@@ -32,9 +32,18 @@ xsfp gate_p hold_b filter_p gate_p sg13_lv_pmos w=8u l=0.13u ng=1  ; bypass, wel
 xsfq gate_p hold filter_p vss sg13_lv_nmos w=4u l=0.13u ng=1      ; bypass beside xsfp, as xsfn
 
 * DOWN CURRENT
-* Codes give 222.8 / 230 / 237.2 / 244.4 uA. Bands, corners and compliance already spread the loop
-* bandwidth over most of its window, so the codes only trim it; code 1 uses the base and bit 0 alone.
-xmd0 tail_n filter_n vss vss sg13_lv_nmos w=40u l=0.5u ng=8       ; 8 units of 25 uA, 200 uA base
+* Kvco rises from band 0 to band 7, so the base falls by one step a band from 261.5 uA in band 0
+* to 195 uA in band 7 (1/Kvco at mid-rail, a little steeper for the corners). The codes add
+* 22.8 / 30 / 37.2 / 44.4 uA on top and only trim the loop; code 1 uses bit 0 alone.
+xmd0 tail_n filter_n vss vss sg13_lv_nmos w=39u l=0.5u ng=8       ; 7.8 units of 25 uA, 195 uA base of band 7
+* The kit's model gives fingers narrower than the 5 um unit less current per um (at 1.9 um, 0.74 of
+* the unit's), so the step branches are drawn wider than their share to match the PMOS steps at tt.
+xmd4 band0_n filter_n vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1     ; 0.38 unit, 9.5 uA step while band0 is low
+xmd5 band1_n filter_n vss vss sg13_lv_nmos w=4.4u l=0.5u ng=1     ; 2 steps while band1 is low
+xmd6 band2_n filter_n vss vss sg13_lv_nmos w=8.8u l=0.5u ng=2     ; 4 steps while band2 is low
+xsd4 band0_n band0_b tail_n vss sg13_lv_nmos w=1.52u l=0.13u ng=1 ; drain-side switch, density of xsd1
+xsd5 band1_n band1_b tail_n vss sg13_lv_nmos w=3.04u l=0.13u ng=1 ; drain-side switch, density of xsd1
+xsd6 band2_n band2_b tail_n vss sg13_lv_nmos w=6.08u l=0.13u ng=1 ; drain-side switch, density of xsd1
 xmd1 bit0_n filter_n vss vss sg13_lv_nmos w=6u l=0.5u ng=1        ; 1.2 units, 30 uA for icp0
 xmd2 bit1_n filter_n vss vss sg13_lv_nmos w=2.875u l=0.5u ng=1    ; 0.575 unit, 14.4 uA for icp1
 xmd3 bit2_n filter_n vss vss sg13_lv_nmos w=4.56u l=0.5u ng=1     ; 0.9125 unit, 22.8 uA while icp0 is low
@@ -46,7 +55,13 @@ xmdn vctrl dn steer_n vss sg13_lv_nmos w=9.2u l=0.13u ng=2        ; steering, un
 xmdd dummy dnb steer_n vss sg13_lv_nmos w=9.2u l=0.13u ng=2       ; steering, same as xmdn
 
 * UP CURRENT
-xmu0 tail_p filter_p vdd vdd sg13_lv_pmos w=128u l=0.5u ng=8      ; 8 units of 25 uA, 200 uA base, 16u fingers as xmp
+xmu0 tail_p filter_p vdd vdd sg13_lv_pmos w=124.8u l=0.5u ng=8    ; 7.8 units of 25 uA, 195 uA base of band 7
+xmu4 band0_p filter_p vdd vdd sg13_lv_pmos w=6.08u l=0.5u ng=1    ; 0.38 unit, 9.5 uA step while band0 is low
+xmu5 band1_p filter_p vdd vdd sg13_lv_pmos w=12.16u l=0.5u ng=1   ; 2 steps while band1 is low
+xmu6 band2_p filter_p vdd vdd sg13_lv_pmos w=24.32u l=0.5u ng=2   ; 4 steps while band2 is low
+xsu4 band0_p band0 tail_p vdd sg13_lv_pmos w=3.04u l=0.13u ng=1   ; drain-side switch, density of xsu1
+xsu5 band1_p band1 tail_p vdd sg13_lv_pmos w=6.08u l=0.13u ng=1   ; drain-side switch, density of xsu1
+xsu6 band2_p band2 tail_p vdd sg13_lv_pmos w=12.16u l=0.13u ng=2  ; drain-side switch, density of xsu1
 xmu1 bit0_p filter_p vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=2     ; 1.2 units, 30 uA for icp0
 xmu2 bit1_p filter_p vdd vdd sg13_lv_pmos w=9.2u l=0.5u ng=1      ; 0.575 unit, 14.4 uA for icp1
 xmu3 bit2_p filter_p vdd vdd sg13_lv_pmos w=14.6u l=0.5u ng=1     ; 0.9125 unit, 22.8 uA while icp0 is low
@@ -57,9 +72,12 @@ xmuc steer_p cas_p tail_p vdd sg13_lv_pmos w=128u l=0.2u ng=8     ; cascode, gm/
 xmup vctrl upb steer_p vdd sg13_lv_pmos w=18.4u l=0.13u ng=4      ; steering, under 80 mV at 244 uA, vctrl 0.8 V, 125 C
 xmud dummy up steer_p vdd sg13_lv_pmos w=18.4u l=0.13u ng=4       ; steering, same as xmup
 
-* CODE INVERTERS
+* CODE AND BAND INVERTERS
 xic0 icp0_b icp0 vdd vss sg13g2_inv_1
 xic1 icp1_b icp1 vdd vss sg13g2_inv_1
+xib0 band0_b band0 vdd vss sg13g2_inv_1
+xib1 band1_b band1 vdd vss sg13g2_inv_1
+xib2 band2_b band2 vdd vss sg13g2_inv_1
 
 * DUMMY NODE FOLLOWER
 * The off branch dumps into the dummy node, which this follower holds at vctrl.

@@ -240,6 +240,63 @@ def test_band_without_curve_fails():
         loop.frequency(0.6)
 
 
+# PUMP PER BAND
+
+def per_band(parameters, currents):
+    """The table with a pump entry per band: currents[band] times 1, 1.1, 1.2 and 1.3 for the codes."""
+    table = dict(parameters)
+    del table["icp_a"]
+    table["pump"] = [dict(band=band, icp_a=[current * (1 + 0.1 * code) for code in range(4)])
+                     for band, current in enumerate(currents)]
+    return table
+
+
+def test_pump_current_follows_the_band():
+    loop = Loop(per_band(linear_parameters(), [250e-6, 200e-6]), band=0, code=2)
+    assert loop.icp(0.6) == pytest.approx(300e-6)
+    loop.band = 1
+    assert loop.icp(0.6) == pytest.approx(240e-6)
+    assert loop.pump_currents(0.6) == pytest.approx((240e-6, 240e-6))
+
+
+def test_band_compliance_sweep_is_read_in_its_band():
+    parameters = per_band(linear_parameters(), [250e-6, 200e-6])
+    parameters["pump"][1]["compliance"] = [dict(code=1, vctrl_v=[0.3, 0.9], up_a=[210e-6, 190e-6],
+                                                dn_a=[200e-6, 200e-6])]
+    loop = Loop(parameters, band=1, code=1)
+    assert loop.pump_currents(0.6) == pytest.approx((200e-6, 200e-6))
+    assert loop.pump_currents(0.3) == pytest.approx((210e-6, 200e-6))
+    loop.band = 0
+    assert loop.pump_currents(0.3) == pytest.approx((275e-6, 275e-6))
+
+
+def test_parameter_file_with_a_band_without_pump_entry_fails(tmp_path):
+    import json
+    parameters = per_band(linear_parameters(), [250e-6, 200e-6])
+    del parameters["pump"][1]
+    path = tmp_path / "model_one_pump.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(ValueError, match="band 1 has no pump entry"):
+        Loop(model.load(path), band=0, code=1)
+
+
+@pytest.mark.parametrize("change", ["both", "neither", "doubled", "no band", "three codes"])
+def test_bad_pump_table_fails(change):
+    parameters = per_band(linear_parameters(), [250e-6, 200e-6])
+    if change == "both":
+        parameters["icp_a"] = [200e-6] * 4
+    elif change == "neither":
+        del parameters["pump"]
+    elif change == "doubled":
+        parameters["pump"][1]["band"] = 0
+    elif change == "no band":
+        del parameters["pump"][0]["band"]
+    else:
+        parameters["pump"][0]["icp_a"] = [200e-6] * 3
+    with pytest.raises(ValueError):
+        Loop(parameters, band=0, code=1)
+
+
 # BENCH MEASUREMENTS
 
 from sorqclk import modelbench  # noqa: E402
@@ -354,6 +411,42 @@ def test_sweep_covers_every_band_code_and_point():
     rows = modelbench.loop_sweep(linear_parameters(cp=0.95e-12))
     assert len(rows) == 2 * 4 * 11
     assert {row["vctrl"] for row in rows} == {0.35, 0.4, 0.45, 0.5, 0.55, 0.575, 0.6, 0.65, 0.7, 0.75, 0.8}
+
+
+def test_sweep_takes_each_band_its_own_pump_current():
+    rows = modelbench.loop_sweep(per_band(linear_parameters(cp=0.95e-12), [250e-6, 200e-6]))
+    middle = {row["band"]: row["bw_mhz"] for row in rows if row["code"] == 1 and row["vctrl"] == 0.575}
+    assert middle[0] > 1.1 * middle[1]
+
+
+def write_pump_sweeps(folder, bands=2, up=lambda band, code, v: 200e-6, down=lambda band, code, v: 200e-6):
+    vctrl = np.arange(0.3, 0.8751, 0.025)
+    for band in range(bands):
+        for code in range(4):
+            for name, current in (("up", up), ("dn", down)):
+                rows = [f"{v:.6e} {current(band, code, v):.9e}" for v in vctrl]
+                (folder / f"pump_{name}_{band}_{code}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_pump_table_per_band_and_code(tmp_path):
+    write_pump_sweeps(tmp_path, up=lambda band, code, v: 250e-6 - 10e-6 * band + 7e-6 * code,
+                      down=lambda band, code, v: 250e-6 - 10e-6 * band + 7e-6 * code - 20e-6 * (0.575 - v))
+    table = modelbench.read_pump(tmp_path, bands=2)
+    assert [entry["band"] for entry in table] == [0, 1]
+    assert table[1]["icp_a"] == pytest.approx([240e-6, 247e-6, 254e-6, 261e-6])
+    assert [sweep["code"] for sweep in table[0]["compliance"]] == [0, 1, 2, 3]
+    # 4.5 uA short at 0.35 V in band 1, code 0
+    assert modelbench.pump_mismatch(table) == pytest.approx(4.5 / 237.75, rel=1e-3)
+    parameters = {key: value for key, value in linear_parameters().items() if key != "icp_a"}
+    loop = Loop(dict(parameters, pump=table), band=1, code=3)
+    assert loop.icp(0.575) == pytest.approx(261e-6)
+
+
+def test_pump_table_missing_sweep_fails(tmp_path):
+    write_pump_sweeps(tmp_path)
+    (tmp_path / "pump_dn_1_2.txt").unlink()
+    with pytest.raises(ValueError):
+        modelbench.read_pump(tmp_path, bands=2)
 
 
 @pytest.mark.parametrize("figures, met", [
