@@ -1,9 +1,18 @@
 Pump current per band and code against vctrl with the bias block, hold clamp voltage and vctrl impedance
 * cells: bias charge_pump loop_filter vco coil vctrl_monitor sg13g2_inv_1
+* sorqclk.modelbench runs the sweeps with part=0 and the vctrl node with part=1.
+.param part=0
+.csparam part={part}
 
-* SUPPLY
+* SUPPLY AND CODE
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
+vicp0 icp0 0 {vdd}
+vicp1 icp1 0 0
+
+* The VCO and the second pump cost about ten times the pump in every DC point, so the 64 sweeps
+* run in a circuit of their own.
+.if (part == 0)
 
 * PUMP UNDER TEST, FED BY THE BIAS BLOCK
 * Unused bias outputs go into NMOS diodes like the block inputs they feed.
@@ -17,14 +26,14 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-vicp0 icp0 0 {vdd}
-vicp1 icp1 0 0
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vhold hold 0 0
 vset vctrl 0 0.6
 xpump up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl ipump vdd 0 charge_pump
+
+.else
 
 * VCTRL NODE IN LOCK
 * Second pump with its bias block, idle, with the filter, pump and VCO in band 4 and
@@ -44,6 +53,7 @@ cw_vctrl vctrl_l 0 20f  ; wire estimate, pump to VCO and monitor, 150 um
 rfix vset_l vctrl_l 1g
 vset_l vset_l 0 0.6
 iprobe 0 vctrl_l dc 0 ac 1
+.endif
 
 .control
 * Vectors that must outlive an analysis are made in the const plot.
@@ -51,6 +61,9 @@ op
 set result = $curplot
 setplot const
 let supply = {$result}.v(vdd)
+
+if part = 0
+
 * CURRENTS PER BAND, CODE AND DIRECTION AGAINST VCTRL
 let band = 0
 while band < 8
@@ -85,8 +98,8 @@ while band < 8
   end
   let band = band + 1
 end
-alter vdn dc = 0
-alter vdnb dc = $&supply
+
+else
 
 * HOLD CLAMP
 alter vhold_l dc = $&supply
@@ -102,5 +115,7 @@ alter vhold_l dc = 0
 alter vset_l dc = 0.575
 ac dec 10 100k 1g
 wrdata impedance.txt real(v(vctrl_l)) imag(v(vctrl_l))
+
+end
 .endc
 .end

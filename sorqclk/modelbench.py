@@ -443,14 +443,15 @@ class Bench:
         return read_tuning(folder / "tuning.txt")
 
     def pump(self):
-        log, folder = self.deck("model_pump")
+        _, folder = self.deck("model_pump", values=dict(part=0))
+        log, node = self.deck("model_pump", folder="model_pump_node", values=dict(part=1))
         hold, = self.need(spice.figures(log), "hold_vctrl_v", deck="model_pump")
         table = read_pump(folder)
         mismatch = pump_mismatch(table)
         least = min(min(entry["icp_a"]) for entry in table)
         if least < 50e-6:
             raise BenchError(f"least pump current {least * 1e6:.1f} uA: the bias block did not start")
-        f, data = measure.read_wrdata(folder / "impedance.txt", ["re", "im"])
+        f, data = measure.read_wrdata(node / "impedance.txt", ["re", "im"])
         inside = (f >= FIT_BAND[0]) & (f <= FIT_BAND[1])
         fit = fit_filter(f[inside], data["re"][inside] + 1j * data["im"][inside])
         if fit["fit_error"] > 0.1:

@@ -32,42 +32,43 @@ xsfp gate_p hold_b filter_p gate_p sg13_lv_pmos w=8u l=0.13u ng=1  ; bypass, wel
 xsfq gate_p hold filter_p vss sg13_lv_nmos w=4u l=0.13u ng=1      ; bypass beside xsfp, as xsfn
 
 * DOWN CURRENT
-* Kvco rises from band 0 to band 7, so the base falls by one step a band from 261.5 uA in band 0
-* to 195 uA in band 7 (1/Kvco at mid-rail, a little steeper for the corners). The codes add
-* 22.8 / 30 / 37.2 / 44.4 uA on top and only trim the loop; code 1 uses bit 0 alone.
-xmd0 tail_n filter_n vss vss sg13_lv_nmos w=39u l=0.5u ng=8       ; 7.8 units of 25 uA, 195 uA base of band 7
-* The kit's model gives fingers narrower than the 5 um unit less current per um (at 1.9 um, 0.74 of
-* the unit's), so the step branches are drawn wider than their share to match the PMOS steps at tt.
-xmd4 band0_n filter_n vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1     ; 0.38 unit, 9.5 uA step while band0 is low
-xmd5 band1_n filter_n vss vss sg13_lv_nmos w=4.4u l=0.5u ng=1     ; 2 steps while band1 is low
-xmd6 band2_n filter_n vss vss sg13_lv_nmos w=8.8u l=0.5u ng=2     ; 4 steps while band2 is low
-xsd4 band0_n band0_b tail_n vss sg13_lv_nmos w=1.52u l=0.13u ng=1 ; drain-side switch, density of xsd1
-xsd5 band1_n band1_b tail_n vss sg13_lv_nmos w=3.04u l=0.13u ng=1 ; drain-side switch, density of xsd1
-xsd6 band2_n band2_b tail_n vss sg13_lv_nmos w=6.08u l=0.13u ng=1 ; drain-side switch, density of xsd1
+* Kvco rises from band 0 to band 7, so the base falls by a 7.25 uA step a band from 210.75 uA in
+* band 0 to 160 uA in band 7, close to 1/Kvco at mid-rail. The codes add 22.8 / 30 / 37.2 / 44.4 uA
+* on top and only trim the loop; code 1 uses bit 0 alone.
+* The kit's model gives fingers narrower than the 5 um unit less current per um, and the cascode
+* carries more current than its reference copy, so every NMOS branch but the 30 uA one is drawn
+* wider than its share, each set to match the up current at tt.
+xmd0 tail_n filter_n vss vss sg13_lv_nmos w=34.64u l=0.5u ng=8    ; 6.4 units of 25 uA, 160 uA base of band 7
 xmd1 bit0_n filter_n vss vss sg13_lv_nmos w=6u l=0.5u ng=1        ; 1.2 units, 30 uA for icp0
-xmd2 bit1_n filter_n vss vss sg13_lv_nmos w=2.875u l=0.5u ng=1    ; 0.575 unit, 14.4 uA for icp1
-xmd3 bit2_n filter_n vss vss sg13_lv_nmos w=4.56u l=0.5u ng=1     ; 0.9125 unit, 22.8 uA while icp0 is low
+xmd2 bit1_n filter_n vss vss sg13_lv_nmos w=3.415u l=0.5u ng=1    ; 0.575 unit, 14.4 uA for icp1
+xmd3 bit2_n filter_n vss vss sg13_lv_nmos w=4.71u l=0.5u ng=1     ; 0.9125 unit, 22.8 uA while icp0 is low
+xmd4 band0_n filter_n vss vss sg13_lv_nmos w=1.965u l=0.5u ng=1   ; 0.29 unit, 7.25 uA step while band0 is low
+xmd5 band1_n filter_n vss vss sg13_lv_nmos w=3.44u l=0.5u ng=1    ; 2 steps while band1 is low
+xmd6 band2_n filter_n vss vss sg13_lv_nmos w=6.875u l=0.5u ng=2   ; 4 steps while band2 is low
 xsd1 bit0_n icp0 tail_n vss sg13_lv_nmos w=4.8u l=0.13u ng=1      ; drain-side switch, 10 mV drop at 125 C
 xsd2 bit1_n icp1 tail_n vss sg13_lv_nmos w=2.3u l=0.13u ng=1      ; drain-side switch, half of xsd1
 xsd3 bit2_n icp0_b tail_n vss sg13_lv_nmos w=3.65u l=0.13u ng=1   ; drain-side switch, 0.75 of xsd1
+xsd4 band0_n band0_b tail_n vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ; drain-side switch, density of xsd1
+xsd5 band1_n band1_b tail_n vss sg13_lv_nmos w=2.32u l=0.13u ng=1 ; drain-side switch, density of xsd1
+xsd6 band2_n band2_b tail_n vss sg13_lv_nmos w=4.64u l=0.13u ng=1 ; drain-side switch, density of xsd1
 xmdc steer_n ibias tail_n vss sg13_lv_nmos w=46u l=0.2u ng=4      ; cascode, gm/ID 16 at 230 uA
 xmdn vctrl dn steer_n vss sg13_lv_nmos w=9.2u l=0.13u ng=2        ; steering, under 60 mV at 244 uA, vctrl 0.35 V, 125 C
 xmdd dummy dnb steer_n vss sg13_lv_nmos w=9.2u l=0.13u ng=2       ; steering, same as xmdn
 
 * UP CURRENT
-xmu0 tail_p filter_p vdd vdd sg13_lv_pmos w=124.8u l=0.5u ng=8    ; 7.8 units of 25 uA, 195 uA base of band 7
-xmu4 band0_p filter_p vdd vdd sg13_lv_pmos w=6.08u l=0.5u ng=1    ; 0.38 unit, 9.5 uA step while band0 is low
-xmu5 band1_p filter_p vdd vdd sg13_lv_pmos w=12.16u l=0.5u ng=1   ; 2 steps while band1 is low
-xmu6 band2_p filter_p vdd vdd sg13_lv_pmos w=24.32u l=0.5u ng=2   ; 4 steps while band2 is low
-xsu4 band0_p band0 tail_p vdd sg13_lv_pmos w=3.04u l=0.13u ng=1   ; drain-side switch, density of xsu1
-xsu5 band1_p band1 tail_p vdd sg13_lv_pmos w=6.08u l=0.13u ng=1   ; drain-side switch, density of xsu1
-xsu6 band2_p band2 tail_p vdd sg13_lv_pmos w=12.16u l=0.13u ng=2  ; drain-side switch, density of xsu1
+xmu0 tail_p filter_p vdd vdd sg13_lv_pmos w=102.4u l=0.5u ng=8    ; 6.4 units of 25 uA, 160 uA base of band 7
 xmu1 bit0_p filter_p vdd vdd sg13_lv_pmos w=19.2u l=0.5u ng=2     ; 1.2 units, 30 uA for icp0
 xmu2 bit1_p filter_p vdd vdd sg13_lv_pmos w=9.2u l=0.5u ng=1      ; 0.575 unit, 14.4 uA for icp1
 xmu3 bit2_p filter_p vdd vdd sg13_lv_pmos w=14.6u l=0.5u ng=1     ; 0.9125 unit, 22.8 uA while icp0 is low
+xmu4 band0_p filter_p vdd vdd sg13_lv_pmos w=4.64u l=0.5u ng=1    ; 0.29 unit, 7.25 uA step while band0 is low
+xmu5 band1_p filter_p vdd vdd sg13_lv_pmos w=9.28u l=0.5u ng=1    ; 2 steps while band1 is low
+xmu6 band2_p filter_p vdd vdd sg13_lv_pmos w=18.56u l=0.5u ng=2   ; 4 steps while band2 is low
 xsu1 bit0_p icp0_b tail_p vdd sg13_lv_pmos w=9.6u l=0.13u ng=2    ; drain-side switch, 10 mV drop at 125 C
 xsu2 bit1_p icp1_b tail_p vdd sg13_lv_pmos w=4.6u l=0.13u ng=1    ; drain-side switch, half of xsu1
 xsu3 bit2_p icp0 tail_p vdd sg13_lv_pmos w=7.3u l=0.13u ng=1      ; drain-side switch, 0.75 of xsu1
+xsu4 band0_p band0 tail_p vdd sg13_lv_pmos w=2.32u l=0.13u ng=1   ; drain-side switch, density of xsu1
+xsu5 band1_p band1 tail_p vdd sg13_lv_pmos w=4.64u l=0.13u ng=1   ; drain-side switch, density of xsu1
+xsu6 band2_p band2 tail_p vdd sg13_lv_pmos w=9.28u l=0.13u ng=2   ; drain-side switch, density of xsu1
 xmuc steer_p cas_p tail_p vdd sg13_lv_pmos w=128u l=0.2u ng=8     ; cascode, gm/ID 16 at 230 uA
 xmup vctrl upb steer_p vdd sg13_lv_pmos w=18.4u l=0.13u ng=4      ; steering, under 80 mV at 244 uA, vctrl 0.8 V, 125 C
 xmud dummy up steer_p vdd sg13_lv_pmos w=18.4u l=0.13u ng=4       ; steering, same as xmup
