@@ -339,6 +339,91 @@ error, and LVS matches the schematic device for device.
 .. image:: img/layout_div_iq.png
    :width: 600
 
+Pump current
+------------
+
+The band bits set the pump's base current and the PUMP code trims it, so the loop gain follows
+1/Kvco over the bands. The base falls by one step a band from band 0 to band 7 (drawn as 210.75 to
+160 uA in 7.25 uA steps), and the codes add 22.8 / 30 / 37.2 / 44.4 uA. The up mirrors' 12.8 um
+fingers give about 6 % more than their share, and the down mirrors are matched to them, so every
+current stands about 5 % above its drawn value. The table gives the mean of up and down at 0.575 V
+with the bias block, from the model bench at each corner (the recipe of ``make model-record`` on
+c47133f, schematic).
+
+.. list-table:: Pump current in uA
+   :header-rows: 1
+
+   * - Band
+     - code 0, tt
+     - code 1, tt
+     - code 2, tt
+     - code 3, tt
+     - code 1, slow
+     - code 1, fast
+   * - 0
+     - 243.4
+     - 251.0
+     - 257.5
+     - 265.1
+     - 212.3
+     - 297.3
+   * - 1
+     - 236.0
+     - 243.7
+     - 250.2
+     - 257.9
+     - 206.3
+     - 288.4
+   * - 2
+     - 228.9
+     - 236.7
+     - 243.2
+     - 250.9
+     - 200.6
+     - 280.0
+   * - 3
+     - 221.5
+     - 229.3
+     - 235.8
+     - 243.6
+     - 194.5
+     - 271.0
+   * - 4
+     - 214.4
+     - 222.2
+     - 228.8
+     - 236.6
+     - 188.7
+     - 262.6
+   * - 5
+     - 206.9
+     - 214.7
+     - 221.4
+     - 229.1
+     - 182.5
+     - 253.6
+   * - 6
+     - 199.7
+     - 207.6
+     - 214.2
+     - 222.1
+     - 176.7
+     - 245.1
+   * - 7
+     - 192.1
+     - 200.0
+     - 206.7
+     - 214.6
+     - 170.4
+     - 236.0
+
+Up and down differ by at most 1.8 / 2.8 / 2.0 % at tt / slow / fast over every band, code and the
+points 0.35, 0.575 and 0.80 V (same runs), and by 3.0 and 3.7 % at ss, 1.14 V, -40 C and ff, 1.14 V,
+125 C. At band 0 and code 3, the largest current, ``pump_compliance`` on c47133f (ideal 50 uA
+reference) keeps every current within 5 % from 0.22 to 0.97 V at tt, 0.27 to 0.84 V at slow and
+0.22 to 1.06 V at fast, and from 0.28 to 0.83 V at worst over the four crossings (ss with bcs
+passives, 1.14 V, 125 C).
+
 Registers and start-up
 ----------------------
 
@@ -359,7 +444,7 @@ field, state and timeout.
      - start 1
    * - 0x04
      - PUMP
-     - icp[1:0]: 222 / 230 / 235 / 243 uA at tt
+     - icp[1:0]: about -7 / 0 / +7 / +14 uA on the band's pump current at code 1 (Pump current)
      - 1
    * - 0x08
      - BAND
@@ -512,10 +597,10 @@ controls and reads its flags, and its own ports are in ``doc/logic.rst``.
      - bias enable
    * - band0..band2
      - in
-     - VCO band code, frequency rises with the code
+     - VCO band code, frequency rises with the code; also sets the pump's base current
    * - icp0, icp1
      - in
-     - pump current 222 / 230 / 235 / 243 uA at tt for codes 0 to 3
+     - pump code, trims the band's pump current (Pump current)
    * - hold
      - in
      - holds the PFD in reset and clamps vctrl and Cz to mid-rail for band search
@@ -599,21 +684,21 @@ after the comparator was sized for offset. The other rows are from their block b
      - 13.04 mW
      - 10.66 mW
      - 15.81 mW
-   * - charge_pump with its bias block (``model``)
-     - Icp for codes 0 to 3, uA
-     - 193.4 / 199.3 / 204.6 / 210.5
-     - 164.3 / 169.1 / 173.6 / 178.4
-     - 228.5 / 235.6 / 242.1 / 249.2
-   * - charge_pump (``pump_compliance``, ideal 50 uA reference, first cut)
+   * - charge_pump with its bias block (``model`` on c47133f)
+     - Icp at code 1 in band 0 / band 7, uA
+     - 251.0 / 200.0
+     - 212.3 / 170.4
+     - 297.3 / 236.0
+   * - charge_pump (``pump_compliance`` on c47133f, ideal 50 uA reference, band 0 and code 3)
      - compliance (5 %), V
-     - 0.22 to 0.98
-     - 0.26 to 0.87
-     - 0.20 to 1.07
-   * - charge_pump (``pump_compliance``, ideal 50 uA reference, first cut)
+     - 0.22 to 0.97
+     - 0.27 to 0.84
+     - 0.22 to 1.06
+   * - charge_pump (``pump_compliance`` on c47133f, ideal 50 uA reference, band 0 and code 3)
      - worst up/dn mismatch in 0.35 to 0.80 V
      - 1.7 %
-     - 1.9 %
-     - 2.3 %
+     - 3.6 %
+     - 2.8 %
    * - pfd (``pfd_pulse``)
      - up and dn width at zero phase error
      - 384 ps

@@ -331,6 +331,20 @@ crossings' circuits are taken up with the circuits they change. The CI time is b
        tuning span).
      - ``vco_tuning`` at tt, slow, fast and the four crossings (rows range_low, range_high and
        band_overlap; reach_pct in Crossing corners)
+   * - R31
+     - With one pump current for every band, Kvco's rise over the bands (about f^3, 489 to 611 MHz/V
+       at mid-rail at tt on 0b90f4a) spread the loop 1.25:1 on top of the corners, and at ss, 1.14 V
+       and -40 C the least bandwidth was 2.14 MHz against 2.5 MHz (band 0, code 0, 0.80 V). The four
+       pump codes span only 1.097:1, so no band-to-code table could mend it.
+     - misses bandwidth_low at a crossing kept as a row
+     - The band bits set the pump's base current. Branches of 1, 2 and 4 steps of 7.25 uA, switched by
+       the inverted band bits on both mirrors, take it from 210.75 uA in band 0 to 160 uA in band 7,
+       about 1/Kvco at mid-rail on the span of R30, and the codes trim around it as before. The level
+       was chosen from a model study so that ss, 1.14 V, -40 C and ff, 1.14 V, 125 C stand about as far
+       inside 2.5 and 7.5 MHz (failure notes, Failures of the pump's band current).
+     - ``model`` at tt, slow, fast and the two crossings kept as rows (loop rows, mismatch over every
+       band and code); ``pump_compliance`` at band 0 and code 3, the largest current, at the three
+       corners and four crossings; ``tests/test_model.py`` (a band without a pump entry fails)
    * - R32
      - The same commit took 103 minutes of wall time on one 8-core machine and 43 on another, about
        440 CPU minutes on the slower.

@@ -757,3 +757,37 @@ The runs after the fix, at every condition:
      - 91.6
      - 456 to 597
      - 0.961
+
+Failures of the pump's band current
+-----------------------------------
+
+These came while the pump's base current was made to follow the band. Figures name their bench,
+corner and the commit or worktree state they ran on, all on the schematic.
+
+- The first step branches were drawn in proportion to their share (NMOS 1.9, 3.8 and 7.6 um for 9.5,
+  19 and 38 uA) and gave 7.0, 16.1 and 32.3 uA at tt, so down ran 3.9 % under up in band 0, and at
+  band 0 and code 3 the compliance ended at 0.53 V because the mismatch passed 5 %
+  (``pump_compliance``, tt). Wider drain switches changed nothing. Fingers narrower than the 5 um
+  unit give less current per um, and the tail's cascode carries more current than its reference copy
+  (a cascode 1.25 times wider raised the down current by 2 to 3 % at ff, 1.14 V, 125 C). Every NMOS
+  branch but the 30 uA one is now fitted to the up current at tt over the 32 band and code settings,
+  within 0.1 uA at mid-rail.
+- The icp1 branch (2.875 um) had the same shortfall, so codes 2 and 3 ran 2.4 % low in bands 6 and 7,
+  and the model bench's mismatch over every band and code reached 4.43 % at tt, 1.14 V, 125 C
+  (``model --corner tt`` on db4e48e). It is fitted with the band branches.
+- ``model_pump`` with its 64 sweeps in the deck that also holds the VCO, the monitor and the second
+  pump cost 193 to 267 CPU s a run (same runs), against about 35 s for the 8 sweeps before, because
+  every DC point solved the whole vctrl node as well. The deck now runs twice, the sweeps alone
+  (``part=0``) and the vctrl node (``part=1``), 29.8 s together at tt with currents within 0.04 % and
+  the same hold voltage.
+- Sized for the VCO before R30 (195 uA base in band 7, 9.5 uA steps), the model study gave 2.69 to
+  6.85 MHz at the two crossings, but with the wider span's tuning curves (``vco_tuning`` at tt,
+  ss_cold and ff_hot_low after the merge of 0bbfcb5) Kvco at mid-rail rose by 15 to 21 % and the
+  study gave 3.32 to 8.04 MHz. The base and step were cut to 160 and 7.25 uA (2.77 to 6.80 MHz in the
+  same study).
+- The up mirrors drawn for 160 uA with eight 12.8 um fingers give about 6 % more than their share
+  (202.1 uA at band 7 and code 1 for 190 uA drawn, ``pump_compliance``, tt, c47133f), because the
+  kit's model gives a narrower PMOS finger more current per um. The down mirrors were fitted to them,
+  so every current stands about 5 % above the level that the study chose, and the model bench gives
+  7.12 MHz at ff, 1.14 V, 125 C and 58.8 to 59.2 degrees at tt, slow and there, against the targets
+  of 6.75 MHz and 60 degrees (rows held). It stands, with a base about 5 % lower as the next step.

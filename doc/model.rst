@@ -394,6 +394,74 @@ row has 17 dB of margin at the worst corner. At fast the 120 MHz tone of the mon
 larger one. The search cost 97 to 216 CPU seconds a run in the CI run of d05de0e (``cpu_spur_balance_s``),
 and 59 to 94 s in the CI run of 6a91a8e, with four runs at every corner.
 
+Pump current per band
+---------------------
+
+The table above predates the pump's current per band (design review R31). With it and the VCO's
+wider span, the model bench (``signoff sim signoff/sorqclk.toml model -j 5`` with
+``scripts/record_model.py``, the recipe of ``make model-record``, on c47133f, schematic with div_iq
+extracted) gives the figures below. The pump currents per band and code are in the datasheet's Pump
+current section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Least bandwidth (MHz), band, code, vctrl
+     - Greatest bandwidth (MHz), band, code, vctrl
+     - Least phase margin (degrees)
+     - Pump mismatch (%)
+     - Spur (dBc)
+     - Jitter (ps rms)
+   * - tt
+     - 3.543, 0, 0, 0.35 V
+     - 6.411, 0, 3, 0.65 V
+     - 59.0
+     - 1.80
+     - -69.9
+     - 0.27
+   * - slow
+     - 3.616, 0, 0, 0.35 V
+     - 6.296, 5, 3, 0.65 V
+     - 58.8
+     - 2.79
+     - -59.0
+     - 0.40
+   * - fast
+     - 3.196, 0, 0, 0.35 V
+     - 6.237, 1, 3, 0.65 V
+     - 60.1
+     - 1.99
+     - -69.8
+     - 0.24
+   * - ss, 1.14 V, -40 C
+     - 2.857, 0, 0, 0.80 V
+     - 5.171, 0, 3, 0.50 V
+     - 60.9
+     - 3.01
+     - -63.5
+     - 0.31
+   * - ff, 1.14 V, 125 C
+     - 3.305, 0, 0, 0.35 V
+     - 7.122, 7, 3, 0.65 V
+     - 59.2
+     - 3.74
+     - -64.6
+     - 0.30
+
+Every loop row holds, bandwidth_low at ss, 1.14 V and -40 C included. The design targets hold at ss,
+1.14 V and -40 C and at fast, and miss elsewhere: the phase margin is 58.8 to 59.2 degrees at tt,
+slow and ff, 1.14 V, 125 C, and the greatest bandwidth there is 7.12 MHz against 6.75. The level was
+chosen from a model study that gave 2.77 to 6.80 MHz at the two crossings, but the up mirrors' 12.8 um
+fingers give about 6 % more than their share, so every current stands about 5 % above the study's. A
+base current about 5 % lower would centre the loop as the study did.
+
+The pump deck now runs twice, the 64 sweeps without the vctrl node's circuit and the vctrl node alone,
+which costs 23 to 41 CPU s a run (``cpu_model_pump_s``), about what its 8 sweeps cost before. In one
+deck the 64 sweeps had cost 193 to 267 s (``model --corner tt`` on db4e48e). The bench took 1312,
+1176, 1613, 1442 and 1418 CPU s at tt, slow, fast and the two crossings in these runs, five side by
+side beside other jobs.
+
 Runs and CPU
 ------------
 

@@ -483,7 +483,7 @@ def test_recorded_corner_locks_in_some_band(case, corner):
 def test_recorded_loop_margins_in_python_control(case):
     from pathlib import Path
     parameters = model.load(Path(__file__).parent / "cases" / f"model_{case}.json")
-    # Band 7 and code 3 give the greatest bandwidth, where the delay weighs most
+    # Code 3 near 0.65 V gives the greatest bandwidth, where the delay weighs most
     loop = Loop(parameters, band=7, code=3)
     bandwidth, margin = loop.crossover(0.65)
 
