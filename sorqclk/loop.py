@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, phase_model, spice, whole
+from . import measure, modelbench, phase_model, spice, whole
 
 F_REF = 240e6
 DIVIDE = 32
@@ -46,11 +46,25 @@ FINAL_CYCLES = 16
 SETTLED_PS = 1.0
 SETTLE_COLUMNS = ["ref", "fb", "refs", "vctrl", "vz", "up", "c480", "dummy"]
 
+# PUMP BALANCE
+# The model bench's spur search on short runs, at the settling run's vctrl. fb comes from the last
+# TSPC stage, whose slow edge moves the balance by about 40 ps from that of a buffered fb.
+BALANCE_COLUMNS = ["vctrl", "pump", "ref", "fb", "up", "dn"]
+
 # TEN-CYCLE RUNS
-# The pre-run and both runs take the whole-loop run's step options, like the VCO fit.
+# The pre-runs and both runs take the whole-loop run's step options, like the VCO fit.
 TEN_CYCLES = 10
 TEN_STEP = 50e-12
 PRE_RUN = 9e-9
+
+# PRE-RUNS
+# The phase model locks a few mV away from the transistor loop, which is about 1500 ppm of VCO
+# and drifts both ten-cycle runs by tens of ps. Each pre-run reads the tank over PRE_CYCLES
+# reference cycles with the reference at the static phase error, and vctrl and vz move together
+# until the VCO is within PRE_TOLERANCE_PPM. 100 ppm drifts about 4 ps in ten cycles.
+PRE_CYCLES = 2
+PRE_TOLERANCE_PPM = 20.0
+PRE_CORRECTIONS = 2
 
 
 class LoopError(RuntimeError):
@@ -313,6 +327,62 @@ def settling_run(corner, fit, constants, cvar, osdi):
         cpu=cpu)
 
 
+# PUMP BALANCE
+
+def pulse_widths(t, v, level, start, stop):
+    """Width of every pulse of v that rises inside the window."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size == 0:
+        raise ValueError(f"no pulse rises from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    index = np.searchsorted(falls, rises)
+    if np.any(index >= falls.size):
+        raise ValueError("a pulse has not fallen by the end of the run")
+    return falls[index] - rises
+
+
+def balance_figures(t, data, vdd, window):
+    """Charge per period, fb's lag behind ref at the PFD and the up and down pulse widths in the window."""
+    ref = measure.crossings(t, data["ref"], vdd / 2, "rise")
+    fb = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    ref = ref[(ref >= window[0]) & (ref <= window[1])]
+    if ref.size == 0 or fb.size == 0:
+        raise LoopError(f"balance run: {ref.size} reference and {fb.size} fb edges in the read window")
+    return dict(charge=modelbench.charge_per_period(t, data["pump"], *window),
+                lag=float(np.mean(measure.phase_error(ref, fb))),
+                up=float(np.mean(pulse_widths(t, data["up"], vdd / 2, *window))),
+                dn=float(np.mean(pulse_widths(t, data["dn"], vdd / 2, *window))))
+
+
+def pump_balance(corner, band, vlock, guess, tspc_delay, icp, capacitance):
+    """fb lag at the PFD at which the pump's charge over a period is zero, and the PFD's reset pulse there.
+
+    The search is the model bench's, bracketed from guess with the slope Icp/(Cz + Cp), on runs of
+    benches/loop_balance.sp whose offset places fb's clock so that fb lags ref at the PFD by about
+    that offset.
+    """
+    window = (modelbench.FIRST_EDGE + modelbench.BALANCE_SETTLE * T_REF - modelbench.QUIET,
+              modelbench.FIRST_EDGE + (modelbench.BALANCE_SETTLE + modelbench.BALANCE_PERIODS) * T_REF
+              - modelbench.QUIET)
+    runs = {}
+    cpu = []
+
+    def ramp(offset):
+        values = dict(vlock=vlock, band=band, offset=offset, tfb=tspc_delay, tstop=window[1])
+        _, seconds, t, data = run_deck(corner, "loop_balance.sp", f"balance_{len(cpu) + 1}", values,
+                                       data="balance.txt", columns=BALANCE_COLUMNS)
+        cpu.append(seconds)
+        runs[offset] = balance_figures(t, data, corner.vdd, window)
+        return runs[offset]["charge"] / capacitance
+
+    (low, ramp_low, high, ramp_high), _ = modelbench.bracket(ramp, guess, icp / capacitance,
+                                                             *modelbench.BALANCE_BRACKET)
+    offset = low if low == high else modelbench.balance(ramp, low, high, ends=(ramp_low, ramp_high))[0]
+    found = runs[offset]
+    return dict(lag=found["lag"], pulse=min(found["up"], found["dn"]), runs=len(cpu), cpu=sum(cpu))
+
+
 # TEN-CYCLE RUNS
 
 def vco_counts(tank_edges, fb_edges):
@@ -391,6 +461,79 @@ def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, sta
     return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp), cpu=cpu)
 
 
+def vctrl_step(frequency, kvco, target=F_TARGET):
+    """Change of vctrl that takes the VCO from frequency to target at a slope of kvco (Hz/V)."""
+    if not kvco > 0:
+        raise ValueError(f"Kvco {kvco:g} Hz/V is not positive")
+    return (target - frequency) / kvco
+
+
+def lock_preset(pre_run, vctrl, vz, kvco, tolerance_ppm=PRE_TOLERANCE_PPM, corrections=PRE_CORRECTIONS):
+    """Preset that puts the VCO within tolerance_ppm of F_TARGET, from at most corrections steps.
+
+    pre_run(vctrl, vz) returns a dict with the measured frequency. The first step takes kvco,
+    later ones the slope between the last two pre-runs, which also holds what the loop itself
+    corrects within a pre-run. Returns the last pre-run's dict with its vctrl and vz, and the
+    frequency error (ppm) of every pre-run in order.
+    """
+    runs = []
+    while True:
+        result = pre_run(vctrl, vz)
+        error = (result["frequency"] / F_TARGET - 1) * 1e6
+        runs.append((vctrl, result["frequency"], error))
+        if abs(error) <= tolerance_ppm:
+            return dict(result, vctrl=vctrl, vz=vz), [error for _, _, error in runs]
+        if len(runs) > corrections:
+            errors = ", ".join(f"{error:+.1f}" for _, _, error in runs)
+            raise LoopError(f"pre-runs: the VCO is not within {tolerance_ppm:g} ppm after {corrections} "
+                            f"corrections ({errors} ppm)")
+        slope = kvco
+        if len(runs) >= 2:
+            (v_before, f_before, _), (v_last, f_last, _) = runs[-2:]
+            if v_last != v_before and (f_last - f_before) / (v_last - v_before) > 0:
+                slope = (f_last - f_before) / (v_last - v_before)
+        step = vctrl_step(result["frequency"], slope)
+        vctrl += step
+        vz += step
+
+
+def pre_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_error):
+    """Whole loop with the reference at the static phase error; VCO frequency over PRE_CYCLES from fb's first edge.
+
+    With the reference idle, the first fb edge leaves dn asserted and the pump drains vctrl at
+    full current, so the reference runs here and the PFD's balanced pulses leave vctrl in place.
+    """
+    tref0 = fb_first - static_error - ref_path
+    tstop = fb_first + PRE_CYCLES * T_REF + 0.25e-9
+    t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=3600,
+                             band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
+                             tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
+                             trtol=whole.STEP_TOLERANCE)
+    return dict(pre_run_figures(t, data, corner.vdd, fb_first), cpu=cpu)
+
+
+def pre_run_figures(t, data, vdd, fb_first):
+    fb = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    fb = fb[fb >= fb_first - T_REF / 2]
+    if fb.size == 0:
+        raise LoopError(f"pre-run: no fb edge near {fb_first * 1e9:.2f} ns")
+    first = float(fb[0])
+    stop = first + PRE_CYCLES * T_REF
+    if t[-1] < stop:
+        raise LoopError(f"pre-run: ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    return dict(fb_first=first, frequency=measure.frequency(t, data["tank"], 0.0, first, stop))
+
+
+def common_drift(late, early):
+    """Largest change of the mean of two runs' phase errors from their first cycle (seconds, signed)."""
+    late = measure._array("late errors", late)
+    early = measure._array("early errors", early)
+    if late.size != early.size:
+        raise ValueError(f"{late.size} late cycles against {early.size} early cycles")
+    drift = (late + early) / 2 - (late[0] + early[0]) / 2
+    return float(drift[int(np.argmax(np.abs(drift)))])
+
+
 def first_fb_edge(corner, band, vpreset, vzpreset):
     t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, "pre", timeout=3600,
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=1e-6, tstop=PRE_RUN,
@@ -404,11 +547,11 @@ def first_fb_edge(corner, band, vpreset, vzpreset):
 
 # MODEL
 
-def model_parameters(corner, fit, pump, settle):
+def model_parameters(corner, fit, pump, settle, balance):
     grid = np.linspace(fit["vctrl0"] - 1.5 * FIT_SPAN, fit["vctrl0"] + 1.5 * FIT_SPAN, 31)
     return {
         "generated_by": "sorqclk.loop",
-        "run": f"loop bench, {corner.name}: VCO fit, pump, filter and settling run, schematic",
+        "run": f"loop bench, {corner.name}: VCO fit, pump, filter, settling run and pump balance, schematic",
         "corner": corner.name,
         "f_ref_hz": F_REF,
         "divide": DIVIDE,
@@ -418,6 +561,8 @@ def model_parameters(corner, fit, pump, settle):
         "cz_f": pump["cz_f"],
         "cp_f": pump["cp_drawn_f"] + pump["c_vco_f"] + pump["c_rest_f"],
         "loop_delay_s": settle["pfd_delay"] + settle["tspc_delay"],
+        "pfd_pulse_s": balance["pulse"],
+        "pump_balance_s": balance["lag"],
         "hold_vctrl_v": pump["hold_vctrl_v"],
     }
 
@@ -491,26 +636,58 @@ def main():
             "cpu_settle_s": settle["cpu"],
         })
 
+        # PUMP BALANCE
+        constants = loop_constants(fit, pump)
+        balance = pump_balance(corner, fit["band"], settle["vctrl_final"], settle["final"], settle["tspc_delay"],
+                               constants["icp"], constants["cz"] + constants["cp"])
+        figures.update({
+            "pump_balance_ps": balance["lag"] * 1e12,
+            "pfd_pulse_ps": balance["pulse"] * 1e12,
+            "balance_runs": balance["runs"],
+            "cpu_balance_s": balance["cpu"],
+        })
+
         # MODEL STEP RESPONSE
-        parameters = model_parameters(corner, fit, pump, settle)
+        parameters = model_parameters(corner, fit, pump, settle, balance)
         (corner.workdir / "loop_parameters.json").write_text(json.dumps(parameters, indent=1))
         model = model_response(parameters, fit["band"], settle["errors"], settle["vctrl_start"], settle["vz_start"])
+        figures["model_static_phase_error_ps"] = float(np.mean(model[-FINAL_CYCLES:])) * 1e12
         figures["model_error_pct"] = model_error(model, settle["errors"])
         summary = dict(corner=corner.name, band=fit["band"], settle_ps=(settle["errors"] * 1e12).tolist(),
                        model_ps=(np.asarray(model) * 1e12).tolist(),
                        static_phase_error_ps=settle["final"] * 1e12)
         (corner.workdir / "loop_summary.json").write_text(json.dumps(summary, indent=1))
 
+        # PRE-RUNS
+        fb_first, cpu_pre = first_fb_edge(corner, fit["band"], settle["vctrl_final"], settle["vz_final"])
+        pre_cpu = []
+
+        # Every pre-run's error is printed as it comes, so a failed search still shows them.
+        def measured(vctrl, vz):
+            result = pre_run(corner, f"pre_{len(pre_cpu) + 1}", fit["band"], vctrl, vz, fb_first,
+                             settle["ref_path"], settle["final"])
+            figures[f"pre_error_{len(pre_cpu)}_ppm"] = (result["frequency"] / F_TARGET - 1) * 1e6
+            pre_cpu.append(result["cpu"])
+            return result
+
+        preset, pre_errors = lock_preset(measured, settle["vctrl_final"], settle["vz_final"], fit["kvco_lock"])
+        figures.update({
+            "pre_runs": len(pre_errors),
+            "pre_vctrl_v": preset["vctrl"],
+            "pre_vctrl_shift_mv": (preset["vctrl"] - settle["vctrl_final"]) * 1e3,
+        })
+        cpu_pre += sum(pre_cpu)
+
         # TEN CYCLES ON TRANSISTORS
         cp_total = parameters["cp_f"]
-        fb_first, cpu_pre = first_fb_edge(corner, fit["band"], settle["vctrl_final"], settle["vz_final"])
         runs = {}
         for name, sign in (("late", 1), ("early", -1)):
-            runs[name] = ten_cycle_run(corner, name, fit["band"], settle["vctrl_final"], settle["vz_final"],
-                                       fb_first, settle["ref_path"], settle["final"] + sign * TEN_STEP,
+            runs[name] = ten_cycle_run(corner, name, fit["band"], preset["vctrl"], preset["vz"],
+                                       preset["fb_first"], settle["ref_path"], settle["final"] + sign * TEN_STEP,
                                        pump["cz_f"], cp_total)
         counts = np.concatenate([run["counts"] for run in runs.values()])
         figures.update({
+            "ten_common_drift_ps": common_drift(runs["late"]["errors"], runs["early"]["errors"]) * 1e12,
             "vco_cycles_per_reference": worst_count(counts),
             "correction_fc": min(run["correction"] for run in runs.values()) * 1e15,
             **{f"correction_{name}_fc": run["correction"] * 1e15 for name, run in runs.items()},
@@ -529,7 +706,7 @@ def main():
         print(error, file=sys.stderr)
         return 1
 
-    figures["cpu_s"] = figures["cpu_fit_s"] + figures["cpu_settle_s"] + figures["cpu_ten_s"]
+    figures["cpu_s"] = figures["cpu_fit_s"] + figures["cpu_settle_s"] + figures["cpu_balance_s"] + figures["cpu_ten_s"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

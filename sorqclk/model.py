@@ -121,6 +121,11 @@ class Loop:
         if self.delay is None or not math.isfinite(self.delay) or not 0 <= self.delay < self.period:
             raise ValueError(f"loop_delay_s must lie in 0 .. one reference period, got {parameters.get('loop_delay_s')!r}")
         self.pulse = float(parameters.get("pfd_pulse_s", 0.0))
+        self.balance = parameters.get("pump_balance_s")
+        if self.balance is not None:
+            self.balance = float(self.balance)
+            if not self.pulse > 0 or not math.isfinite(self.balance) or abs(self.balance) >= self.pulse:
+                raise ValueError(f"pump_balance_s {self.balance!r} needs a pfd_pulse_s longer than itself")
 
         # Bands by code
         if "bands" not in parameters:
@@ -178,9 +183,23 @@ class Loop:
             raise ValueError(f"pump code {self.code} outside 0..3")
         if self.code in self.compliance:
             points, up, down = self.compliance[self.code]
-            return float(np.interp(vctrl, points, up)), float(np.interp(vctrl, points, down))
-        current = float(self.icp_mid[self.code])
-        return current, current
+            up, down = float(np.interp(vctrl, points, up)), float(np.interp(vctrl, points, down))
+        else:
+            up = down = float(self.icp_mid[self.code])
+
+        # Switching sets where the pump's charge over a period is zero, not the DC mismatch
+        if self.balance is not None:
+            up, down = self._balanced(up, down)
+        return up, down
+
+    def _balanced(self, up, down):
+        """Up and down currents about the same mean whose charge over a period is zero at pump_balance_s."""
+        if self.balance >= 0:
+            ratio = 1 + self.balance / self.pulse
+        else:
+            ratio = self.pulse / (self.pulse - self.balance)
+        mean = 0.5 * (up + down)
+        return 2 * mean / (1 + ratio), 2 * mean * ratio / (1 + ratio)
 
     def icp(self, vctrl):
         up, down = self.pump_currents(vctrl)

@@ -129,6 +129,114 @@ def test_ten_cycle_figures_catch_a_wrong_sign(tmp_path):
     assert figures["correction"] < -15e-15
 
 
+# PRE-RUNS
+
+def linear_vco(lock, kvco=450e6, share=1.0, calls=None):
+    """Pre-run stand-in: a straight tuning curve, of which the loop lets share show in the reading."""
+    def run(vctrl, vz):
+        if calls is not None:
+            calls.append((vctrl, vz))
+        return dict(frequency=loop.F_TARGET + share * kvco * (vctrl - lock), fb_first=2.3e-9)
+    return run
+
+
+def test_vctrl_step_known_answer():
+    assert loop.vctrl_step(loop.F_TARGET * (1 + 1500e-6), 450e6) == pytest.approx(-0.0256, rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.vctrl_step(loop.F_TARGET, 0.0)
+
+
+def test_one_correction_on_a_straight_curve():
+    calls = []
+    preset, errors = loop.lock_preset(linear_vco(0.548, calls=calls), 0.522, 0.530, 450e6)
+    assert errors[0] == pytest.approx(-450e6 * 0.026 / loop.F_TARGET * 1e6)
+    assert len(errors) == 2 and abs(errors[1]) < 1e-6
+    assert preset["vctrl"] == pytest.approx(0.548, abs=1e-9)
+    assert preset["vz"] - preset["vctrl"] == pytest.approx(0.008, abs=1e-12)
+    assert preset["fb_first"] == 2.3e-9
+    assert len(calls) == 2
+
+
+def test_second_correction_takes_the_measured_slope():
+    # The loop corrects 30 % of the error within a pre-run, so Kvco alone leaves 30 % and the
+    # slope between the two pre-runs then lands exactly.
+    preset, errors = loop.lock_preset(linear_vco(0.548, share=0.7), 0.522, 0.522, 450e6)
+    assert len(errors) == 3
+    assert errors[1] == pytest.approx(0.3 * errors[0], rel=1e-9)
+    assert abs(errors[2]) < 1e-6
+    assert preset["vctrl"] == pytest.approx(0.548, abs=1e-9)
+
+
+def test_pre_runs_that_never_lock_fail():
+    calls = []
+
+    def stuck(vctrl, vz):
+        calls.append(vctrl)
+        return dict(frequency=loop.F_TARGET * (1 + 500e-6), fb_first=2.3e-9)
+
+    with pytest.raises(loop.LoopError, match="not within 20 ppm after 2 corrections"):
+        loop.lock_preset(stuck, 0.522, 0.522, 450e6)
+    assert len(calls) == 3
+
+
+def test_pre_runs_just_outside_the_tolerance_fail():
+    errors = iter([1500e-6, 300e-6, 21e-6])
+    with pytest.raises(loop.LoopError):
+        loop.lock_preset(lambda vctrl, vz: dict(frequency=loop.F_TARGET * (1 + next(errors))), 0.5, 0.5, 450e6)
+
+
+def test_pre_run_frequency_at_the_run_step():
+    vdd = 1.2
+    t = np.arange(0, 12e-9, whole.MAX_STEP)
+    f = loop.F_TARGET * (1 + 15e-6)
+    data = dict(tank=0.4 * np.sin(2 * np.pi * f * t + 0.3), fb=square(t, loop.T_REF, 2.3e-9, vdd))
+    figures = loop.pre_run_figures(t, data, vdd, 2.31e-9)
+    assert figures["fb_first"] == pytest.approx(2.3e-9 + 15e-12, abs=1e-12)
+    assert (figures["frequency"] / loop.F_TARGET - 1) * 1e6 == pytest.approx(15.0, abs=1.0)
+
+
+def test_pre_run_too_short_fails():
+    vdd = 1.2
+    t = np.arange(0, 8e-9, whole.MAX_STEP)
+    data = dict(tank=np.sin(2 * np.pi * loop.F_TARGET * t), fb=square(t, loop.T_REF, 2.3e-9, vdd))
+    with pytest.raises(loop.LoopError):
+        loop.pre_run_figures(t, data, vdd, 2.3e-9)
+
+
+def test_common_drift_known_answer():
+    late = np.array([50.0, 30.0, 18.0, 10.0]) * 1e-12
+    early = np.array([-50.0, -31.0, -20.0, -9.0]) * 1e-12
+    assert loop.common_drift(late, early) == pytest.approx(-1.0e-12)
+    assert loop.common_drift(late + 2e-12, early + 2e-12) == pytest.approx(-1.0e-12)
+    with pytest.raises(ValueError):
+        loop.common_drift(late, early[:3])
+
+
+# PUMP BALANCE
+
+def test_balance_figures_known_answer():
+    vdd = 1.2
+    t = np.arange(0, 26e-9, 1e-12)
+    ref = square(t, loop.T_REF, 1e-9, vdd)
+    fb = square(t, loop.T_REF, 1e-9 + 4e-12, vdd)
+    start = np.mod(t - 1.245e-9, loop.T_REF)
+    up = vdd * ((start >= 0) & (start < 470e-12))
+    dn = vdd * ((start >= 4e-12) & (start < 470e-12))
+    pump = np.where(start < 470e-12, 2e-6, -2e-6 * 470 / (loop.T_REF * 1e12 - 470))
+    window = (1e-9 + 4 * loop.T_REF - 0.2e-9, 1e-9 + 6 * loop.T_REF - 0.2e-9)
+    figures = loop.balance_figures(t, dict(ref=ref, fb=fb, up=up, dn=dn, pump=pump), vdd, window)
+    assert figures["lag"] == pytest.approx(4e-12, abs=0.1e-12)
+    assert figures["up"] == pytest.approx(470e-12, abs=2e-12)
+    assert figures["dn"] == pytest.approx(466e-12, abs=2e-12)
+    assert abs(figures["charge"]) < 1e-17
+
+
+def test_pulse_still_high_at_the_end_fails():
+    t = np.linspace(0, 10e-9, 10001)
+    with pytest.raises(ValueError):
+        loop.pulse_widths(t, np.where(t > 8e-9, 1.2, 0.0), 0.6, 5e-9, 9e-9)
+
+
 def test_garbled_waveform_file_fails():
     with pytest.raises(ValueError):
         measure.read_wrdata(CASES / "loop_garbled.txt", whole.COLUMNS)

@@ -72,6 +72,29 @@ def test_pump_charge_lands_on_the_filter():
     assert loop.vz - 0.6 == pytest.approx(6e-15 / 19.001e-12, rel=0.01)
 
 
+@pytest.mark.parametrize("balance", [6e-12, -6e-12])
+def test_loop_settles_at_the_pump_balance(balance):
+    parameters = dict(linear_parameters(r=3e3), pfd_pulse_s=400e-12, pump_balance_s=balance)
+    loop = Loop(parameters, band=0, code=1)
+    up, down = loop.pump_currents(0.6)
+    assert 0.5 * (up + down) == pytest.approx(200e-6)
+    assert (down / up if balance > 0 else up / down) == pytest.approx(1 + abs(balance) / 400e-12)
+    result = loop.transient(600, 20e-12, 0.6, 0.6)
+    assert np.mean(result["phase_error_s"][-16:]) == pytest.approx(balance, abs=0.05e-12)
+
+
+def test_loop_without_a_balance_settles_at_zero():
+    loop = Loop(dict(linear_parameters(r=3e3), pfd_pulse_s=400e-12), band=0, code=1)
+    result = loop.transient(600, 20e-12, 0.6, 0.6)
+    assert abs(np.mean(result["phase_error_s"][-16:])) < 0.05e-12
+
+
+@pytest.mark.parametrize("pulse, balance", [(0.0, 5e-12), (400e-12, 500e-12), (400e-12, float("nan"))])
+def test_pump_balance_needs_a_longer_pulse(pulse, balance):
+    with pytest.raises(ValueError):
+        Loop(dict(linear_parameters(), pfd_pulse_s=pulse, pump_balance_s=balance), band=0, code=1)
+
+
 def test_tank_offset_moves_the_frequency():
     loop = Loop(linear_parameters(), band=0, code=1)
     loop.tank_offset = 0.01
