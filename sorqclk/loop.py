@@ -65,6 +65,10 @@ PRE_RUN = 9e-9
 PRE_CYCLES = 2
 PRE_TOLERANCE_PPM = 20.0
 PRE_CORRECTIONS = 2
+# At slow a few mV of vctrl can start the last TSPC stage a 480 MHz period earlier, so a pre-run
+# whose first fb edge is further than this from the one its reference was placed against is run
+# once more against its own edge.
+PLACEMENT_LIMIT = T_REF / 8
 
 
 class LoopError(RuntimeError):
@@ -509,14 +513,26 @@ def pre_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_er
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
                              tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
                              trtol=whole.STEP_TOLERANCE)
-    return dict(pre_run_figures(t, data, corner.vdd, fb_first), cpu=cpu)
+    return dict(pre_run_figures(t, data, corner.vdd), cpu=cpu)
 
 
-def pre_run_figures(t, data, vdd, fb_first):
+def placed(run, fb_first, limit=PLACEMENT_LIMIT):
+    """run(fb_first) with the reference placed against fb_first, or against the run's own first fb
+    edge where that lies further than limit from it."""
+    result = run(fb_first)
+    if abs(result["fb_first"] - fb_first) <= limit:
+        return result
+    again = run(result["fb_first"])
+    if abs(again["fb_first"] - result["fb_first"]) > limit:
+        raise LoopError(f"pre-run: the first fb edge moved from {result['fb_first'] * 1e9:.3f} to "
+                        f"{again['fb_first'] * 1e9:.3f} ns at the same vctrl")
+    return again
+
+
+def pre_run_figures(t, data, vdd):
     fb = measure.crossings(t, data["fb"], vdd / 2, "rise")
-    fb = fb[fb >= fb_first - T_REF / 2]
     if fb.size == 0:
-        raise LoopError(f"pre-run: no fb edge near {fb_first * 1e9:.2f} ns")
+        raise LoopError("pre-run: fb has no rising edge")
     first = float(fb[0])
     stop = first + PRE_CYCLES * T_REF
     if t[-1] < stop:
@@ -663,16 +679,25 @@ def main():
         pre_cpu = []
 
         # Every pre-run's error is printed as it comes, so a failed search still shows them.
+        edge = [fb_first]
+        readings = []
+
         def measured(vctrl, vz):
-            result = pre_run(corner, f"pre_{len(pre_cpu) + 1}", fit["band"], vctrl, vz, fb_first,
-                             settle["ref_path"], settle["final"])
-            figures[f"pre_error_{len(pre_cpu)}_ppm"] = (result["frequency"] / F_TARGET - 1) * 1e6
-            pre_cpu.append(result["cpu"])
+            def run(first):
+                result = pre_run(corner, f"pre_{len(pre_cpu) + 1}", fit["band"], vctrl, vz, first,
+                                 settle["ref_path"], settle["final"])
+                pre_cpu.append(result["cpu"])
+                return result
+
+            result = placed(run, edge[0])
+            edge[0] = result["fb_first"]
+            figures[f"pre_error_{len(readings)}_ppm"] = (result["frequency"] / F_TARGET - 1) * 1e6
+            readings.append(result["frequency"])
             return result
 
-        preset, pre_errors = lock_preset(measured, settle["vctrl_final"], settle["vz_final"], fit["kvco_lock"])
+        preset, _ = lock_preset(measured, settle["vctrl_final"], settle["vz_final"], fit["kvco_lock"])
         figures.update({
-            "pre_runs": len(pre_errors),
+            "pre_runs": len(pre_cpu),
             "pre_vctrl_v": preset["vctrl"],
             "pre_vctrl_shift_mv": (preset["vctrl"] - settle["vctrl_final"]) * 1e3,
         })

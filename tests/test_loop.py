@@ -190,7 +190,7 @@ def test_pre_run_frequency_at_the_run_step():
     t = np.arange(0, 12e-9, whole.MAX_STEP)
     f = loop.F_TARGET * (1 + 15e-6)
     data = dict(tank=0.4 * np.sin(2 * np.pi * f * t + 0.3), fb=square(t, loop.T_REF, 2.3e-9, vdd))
-    figures = loop.pre_run_figures(t, data, vdd, 2.31e-9)
+    figures = loop.pre_run_figures(t, data, vdd)
     assert figures["fb_first"] == pytest.approx(2.3e-9 + 15e-12, abs=1e-12)
     assert (figures["frequency"] / loop.F_TARGET - 1) * 1e6 == pytest.approx(15.0, abs=1.0)
 
@@ -200,7 +200,27 @@ def test_pre_run_too_short_fails():
     t = np.arange(0, 8e-9, whole.MAX_STEP)
     data = dict(tank=np.sin(2 * np.pi * loop.F_TARGET * t), fb=square(t, loop.T_REF, 2.3e-9, vdd))
     with pytest.raises(loop.LoopError):
-        loop.pre_run_figures(t, data, vdd, 2.3e-9)
+        loop.pre_run_figures(t, data, vdd)
+
+
+def test_pre_run_placed_again_after_the_divider_starts_a_period_early():
+    placements = []
+
+    def run(first):
+        placements.append(first)
+        return dict(fb_first=4.57e-9, frequency=loop.F_TARGET)
+
+    assert loop.placed(run, 6.65e-9)["fb_first"] == 4.57e-9
+    assert placements == [6.65e-9, 4.57e-9]
+    placements.clear()
+    loop.placed(lambda first: placements.append(first) or dict(fb_first=first + 3e-12), 2.3e-9)
+    assert placements == [2.3e-9]
+
+
+def test_pre_run_whose_first_edge_keeps_moving_fails():
+    edges = iter([4.57e-9, 6.65e-9])
+    with pytest.raises(loop.LoopError, match="moved"):
+        loop.placed(lambda first: dict(fb_first=next(edges)), 6.65e-9)
 
 
 def test_common_drift_known_answer():
