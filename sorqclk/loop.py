@@ -516,6 +516,11 @@ def pre_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_er
     return dict(pre_run_figures(t, data, corner.vdd), cpu=cpu)
 
 
+def shifted_edge(fb_first, step, kvco):
+    """First fb edge after a vctrl step, the VCO having run faster by kvco * step since the start."""
+    return fb_first * (1 - kvco * step / F_TARGET)
+
+
 def placed(run, fb_first, limit=PLACEMENT_LIMIT):
     """run(fb_first) with the reference placed against fb_first, or against the run's own first fb
     edge where that lies further than limit from it."""
@@ -678,8 +683,11 @@ def main():
         fb_first, cpu_pre = first_fb_edge(corner, fit["band"], settle["vctrl_final"], settle["vz_final"])
         pre_cpu = []
 
-        # Every pre-run's error is printed as it comes, so a failed search still shows them.
-        edge = [fb_first]
+        # Every pre-run's error is printed as it comes, so a failed search still shows them. A
+        # reference placed 2 ps off the first fb edge moved the reading by about 60 ppm at fast, as
+        # the loop pumps on it, so the edge is moved with each vctrl step before the reference is
+        # placed against it.
+        edge = [fb_first, settle["vctrl_final"]]
         readings = []
 
         def measured(vctrl, vz):
@@ -689,8 +697,8 @@ def main():
                 pre_cpu.append(result["cpu"])
                 return result
 
-            result = placed(run, edge[0])
-            edge[0] = result["fb_first"]
+            result = placed(run, shifted_edge(edge[0], vctrl - edge[1], fit["kvco_lock"]))
+            edge[:] = [result["fb_first"], vctrl]
             figures[f"pre_error_{len(readings)}_ppm"] = (result["frequency"] / F_TARGET - 1) * 1e6
             readings.append(result["frequency"])
             return result

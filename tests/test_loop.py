@@ -217,6 +217,12 @@ def test_pre_run_placed_again_after_the_divider_starts_a_period_early():
     assert placements == [2.3e-9]
 
 
+def test_first_edge_follows_the_vctrl_step():
+    # 16.3 mV at 600 MHz/V is 1273 ppm, so an edge at 2.7 ns comes 3.44 ps earlier
+    assert loop.shifted_edge(2.7e-9, 0.0163, 600e6) == pytest.approx(2.7e-9 - 3.438e-12, abs=1e-15)
+    assert loop.shifted_edge(2.7e-9, 0.0, 600e6) == 2.7e-9
+
+
 def test_pre_run_whose_first_edge_keeps_moving_fails():
     edges = iter([4.57e-9, 6.65e-9])
     with pytest.raises(loop.LoopError, match="moved"):
