@@ -525,13 +525,16 @@ def placed(run, fb_first, limit=PLACEMENT_LIMIT):
     """run(fb_first) with the reference placed against fb_first, or against the run's own first fb
     edge where that lies further than limit from it."""
     result = run(fb_first)
-    if abs(result["fb_first"] - fb_first) <= limit:
-        return result
-    again = run(result["fb_first"])
-    if abs(again["fb_first"] - result["fb_first"]) > limit:
-        raise LoopError(f"pre-run: the first fb edge moved from {result['fb_first'] * 1e9:.3f} to "
-                        f"{again['fb_first'] * 1e9:.3f} ns at the same vctrl")
-    return again
+    if abs(result["fb_first"] - fb_first) > limit:
+        again = run(result["fb_first"])
+        if abs(again["fb_first"] - result["fb_first"]) > limit:
+            raise LoopError(f"pre-run: the first fb edge moved from {result['fb_first'] * 1e9:.3f} to "
+                            f"{again['fb_first'] * 1e9:.3f} ns at the same vctrl")
+        result = again
+    if result["frequency"] is None:
+        raise LoopError(f"pre-run: ends before two reference cycles from its first fb edge at "
+                        f"{result['fb_first'] * 1e9:.3f} ns")
+    return result
 
 
 def pre_run_figures(t, data, vdd):
@@ -541,7 +544,8 @@ def pre_run_figures(t, data, vdd):
     first = float(fb[0])
     stop = first + PRE_CYCLES * T_REF
     if t[-1] < stop:
-        raise LoopError(f"pre-run: ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+        # A divider that started a period late; placed() runs it again against this edge
+        return dict(fb_first=first, frequency=None)
     return dict(fb_first=first, frequency=measure.frequency(t, data["tank"], 0.0, first, stop))
 
 

@@ -199,8 +199,14 @@ def test_pre_run_too_short_fails():
     vdd = 1.2
     t = np.arange(0, 8e-9, whole.MAX_STEP)
     data = dict(tank=np.sin(2 * np.pi * loop.F_TARGET * t), fb=square(t, loop.T_REF, 2.3e-9, vdd))
-    with pytest.raises(loop.LoopError):
-        loop.pre_run_figures(t, data, vdd)
+    assert loop.pre_run_figures(t, data, vdd)["frequency"] is None
+    with pytest.raises(loop.LoopError, match="ends before"):
+        loop.placed(lambda first: loop.pre_run_figures(t, data, vdd), 2.3e-9)
+
+
+def test_pre_run_after_a_late_divider_start_is_run_again():
+    runs = iter([dict(fb_first=6.65e-9, frequency=None), dict(fb_first=6.65e-9, frequency=loop.F_TARGET)])
+    assert loop.placed(lambda first: next(runs), 4.57e-9)["frequency"] == loop.F_TARGET
 
 
 def test_pre_run_placed_again_after_the_divider_starts_a_period_early():
@@ -213,7 +219,8 @@ def test_pre_run_placed_again_after_the_divider_starts_a_period_early():
     assert loop.placed(run, 6.65e-9)["fb_first"] == 4.57e-9
     assert placements == [6.65e-9, 4.57e-9]
     placements.clear()
-    loop.placed(lambda first: placements.append(first) or dict(fb_first=first + 3e-12), 2.3e-9)
+    loop.placed(lambda first: placements.append(first) or dict(fb_first=first + 3e-12, frequency=loop.F_TARGET),
+                2.3e-9)
     assert placements == [2.3e-9]
 
 
