@@ -307,6 +307,34 @@ crossings' circuits are taken up with the circuits they change. The CI time is b
        samples and runs.
      - CPU of every bench and CI's wall time in the README; the cut's before and after figures in the
        model and I/Q notes
+   * - R26
+     - The ten-cycle runs started at the settling run's vctrl, where the phase model locks, about
+       1000 to 1500 ppm of VCO from where the transistor loop does. The mean of the late and early
+       errors drifted by up to -31.0 / -13.9 / -29.3 ps at tt / slow / fast, most of it within four
+       cycles, and the corrections read +15.8 fC late and -118.9 fC early at tt (CI run of 6a91a8e),
+       so the sign that lock_correction judges came from the drift.
+     - the row's figure is not the pump's correction
+     - Pre-runs of the whole deck at the ten-cycle runs' step options, with the reference at the
+       static phase error, read the tank over two reference cycles and move vctrl and vz together by
+       Kvco, then by the slope between the last two pre-runs, until the VCO is within 20 ppm. Two
+       corrections at most, or the bench fails.
+     - ``loop`` prints each pre-run's error and the runs' common drift (``ten_common_drift_ps``,
+       aimed under 3 ps); ``tests/test_loop.py`` (known correction, measured slope, pre-runs that
+       never lock, a divider that starts a period early). Open: at tt the VCO came within 3.2 ppm
+       and the corrections read +56.9 and +80.4 fC, but the divider's start still moves the mean by
+       -15.5 ps (``loop`` at tt on 412064c)
+   * - R29
+     - The loop bench's model had equal up and down currents and no PFD pulse, so it settled at zero
+       phase error, where the transistor settling run settles at +3.7 / +8.5 / +5.7 ps.
+       model_agreement read 10.0 / 15.1 / 12.5 % at tt / slow / fast (CI run of 6a91a8e).
+     - model_agreement near its limit at slow
+     - The loop bench runs the model bench's balance search on its own deck, with fb from the last
+       TSPC stage, at the settling run's vctrl. The model takes the PFD's reset pulse and the lag
+       found there (``pump_balance_s``), and sets the ratio of its up and down currents about their
+       mean so that its own equilibrium lands on that lag.
+     - ``loop`` prints ``pump_balance_ps`` and the model's final error beside the settling run's
+       (model_agreement 6.4 % at tt on 412064c, 9.0 % at slow); ``tests/test_model.py``
+       (equilibrium at the balance of either sign)
    * - R32
      - The same commit took 103 minutes of wall time on one 8-core machine and 43 on another, about
        440 CPU minutes on the slower.

@@ -650,3 +650,56 @@ div_iq
 - Track pairs of 30 um with the first 12 um hold pairs divided at slow only from 7.68 GHz (third
   attempt, I/Q notes). With hold pairs of 14 um, and the buffer pairs of 24 um on the latch outputs,
   the drawn block divides 6.0 to 9.5 GHz at slow with 0.36 V (``div_iq_range`` alone on 16b1a08).
+
+Failures of the loop bench's start and model
+--------------------------------------------
+
+These came from the loop bench's figures in the CI run of 6a91a8e. The fixes are in the loop bench
+alone, and the runs that show them are ``signoff sim signoff/sorqclk.toml loop --corner C`` on
+the commits named below (schematic).
+
+Ten-cycle runs
+~~~~~~~~~~~~~~
+
+- The ten-cycle runs started at the settling run's final vctrl and vz, where the phase model locks.
+  From there the whole transistor loop ran 1067 ppm fast over its first two reference cycles at tt
+  (first pre-run), and the mean of the late and early errors fell by up to 31.0 / 13.9 / 29.3 ps at
+  tt / slow / fast (CI run of 6a91a8e). The late run's correction was small and the early run's
+  large, so the sign that lock_correction judges came from the drift. Pre-runs now move vctrl and vz
+  together until the VCO is within 20 ppm of 7.68 GHz.
+- With the reference idle, the first fb edge leaves dn asserted, and the pump pulls vctrl from
+  0.555 V to 0.03 V within 6 ns (the CI run's pre-run at tt). The tank can then be read only before
+  the first fb edge, while it is still starting. The pre-runs run the reference at the settling
+  run's static phase error, so the PFD's balanced pulses leave vctrl in place.
+- A correction by the fit's Kvco alone left 117.7 of 1067 ppm at tt, because the loop already pulls
+  the VCO back within the pre-run. The second correction takes the slope between the last two
+  pre-runs, which left 3.2 ppm.
+- At slow the second pre-run, 8.5 mV below the first, read -20404 ppm and the bench failed after two
+  corrections (412064c). Its first fb edge came at 4.57 ns, a 480 MHz period before the 6.65 ns of
+  the idle pre-run that its reference was placed against, so dn ran for 2 ns. A few mV of vctrl
+  start the last TSPC stage a period earlier. A pre-run whose first fb edge lies more than an
+  eighth of a reference period from its placement is now run once more against its own edge
+  (d77e06a). The next pre-run there started the stage a period late again and ended before its
+  read window, which failed the bench (d77e06a), so such a pre-run is run again as well (e425021).
+- At fast the pre-runs read 1047, 68.9 and -41.2 ppm and the bench failed (d77e06a). The second
+  pre-run's reference was placed against the first pre-run's fb edge, which the 16 mV step had
+  moved by 2.3 ps, and the loop pumped on that offset, about 30 ppm a ps. The slope between the
+  pre-runs then overshot. The edge is now moved with each vctrl step by Kvco before the reference is
+  placed (4366b23).
+- Not mended: with the VCO within 3.2 ppm, the mean of the late and early errors still dips by
+  15.5 ps within two cycles at tt and comes back to +5.2 ps by the tenth, against the 3 ps aimed
+  for. fb's lag behind the latest tank edge falls from 40.6 to 21.4 ps over the first three
+  reference cycles in both runs, so the divider's start, not the VCO, drives it. Ending it needs the
+  step applied after the divider has settled, with the reference running at the static phase error
+  until then.
+
+Model
+~~~~~
+
+- The model bench's spur deck balanced the pump at +45.6 ps at the settling run's vctrl at tt
+  (its search run alone at 0.5626 V on the tt netlist of the CI run of 6a91a8e), where the settling
+  run settles at +3.7 ps. That deck drives fb through a kit buffer (about 30 ps from 10 to 90 %),
+  and the loop's fb comes from the last TSPC stage (171 ps in that CI run's settling run), which
+  fires the PFD's flop later. The loop bench's own balance deck drives fb from a TSPC stage with the settling run's loads
+  and balances at +4.09 ps at tt and +9.41 ps at slow. The model bench's ``static_phase_error_ps``,
+  and the spur and the jitter estimate's on-time read at it, still come from the buffered fb.

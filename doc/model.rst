@@ -485,8 +485,9 @@ Loop bench
 The loop bench (``signoff sim signoff/sorqclk.toml loop --corner tt|slow|fast``) judges lock at
 every corner with two kinds of run. In the settling run the PFD, pump, filter, bias block, lock
 detector, clocked vctrl monitor and last TSPC stage are transistors, and the VCO and dividers down
-to 480 MHz are the Verilog-A phase model fitted to their transistor runs. Two ten-cycle runs of
-the whole loop on transistors then start in lock. The bench feeds the rows lock_settling,
+to 480 MHz are the Verilog-A phase model fitted to their transistor runs. Pre-runs of the whole
+loop on transistors then find the vctrl at which its VCO runs at 7.68 GHz, and two ten-cycle runs
+start there in lock. The bench feeds the rows lock_settling,
 lock_count, lock_correction and model_agreement. Its runs, in order, are named by their folders:
 
 .. list-table::
@@ -507,16 +508,29 @@ lock_count, lock_correction and model_agreement. Its runs, in order, are named b
    * - ``settle``
      - settling run, a phase step from the phase model's own lock point (below)
      - 475
+   * - ``balance_N``
+     - PFD, pump and filter at the settling run's final vctrl with fb from the last TSPC stage, six
+       reference cycles a run, in the model bench's search for the lag at which the pump's charge
+       over a period is zero (below)
+     - 151 (3 runs)
    * - ``pre``
      - whole loop from the settling run's vctrl and vz with the reference idle, 9 ns, for the
        first fb edge
-     - 65
+     - 69
+   * - ``pre_N``
+     - whole loop with the reference at the settling run's static phase error, to two reference
+       cycles past the first fb edge, for the VCO's frequency (below)
+     - 84, 78 and 73
    * - ``late``, ``early``
-     - whole loop for ten reference cycles from the same preset, with the reference placed so that
-       fb reaches the PFD 50 ps later or earlier than the settling run's static phase error
-     - 542 together
+     - whole loop for ten reference cycles from the last pre-run's vctrl and vz, with the reference
+       placed so that fb reaches the PFD 50 ps later or earlier than the settling run's static phase
+       error
+     - 553 together
 
-The CPU times are those of ``signoff sim`` at each corner on f95c9d4, one corner a core with other
+The CPU times of ``vco_bB_NNNmv``, ``parts`` and ``settle`` are those of ``signoff sim`` at each
+corner on f95c9d4, and the others those of ``signoff sim`` at tt on 412064c beside other jobs. Before
+the pump balance and the pre-runs the CPU times were those of ``signoff sim`` at each corner on
+f95c9d4, one corner a core with other
 simulations on the same machine, and the bench prints each of them (``cpu_vco_s``, ``cpu_parts_s``,
 ``cpu_settle_s``, ``cpu_pre_s``, ``cpu_ten_s``). The whole bench took 1152, 1149 and 1112 CPU
 seconds at tt, slow and fast, against 1865, 2116 and 2271 for the same command on 1f167dd. In the
@@ -554,7 +568,91 @@ ten-cycle runs 15.8, 35.8 and 22.8 fC.
 phase error, vctrl and vz, with the run cycle by cycle over its whole length, as a share of the
 start error. The largest difference falls 10 to 12 cycles after the step, where the transistor
 loop corrects more slowly than the model. The transistor loop's static phase error, which the
-model leaves out, adds 3 to 8 ps at the end, so the step must stay well above it.
+model left out until the pump balance below, added 3 to 8 ps at the end.
+
+Pump balance
+~~~~~~~~~~~~
+
+In lock fb lags ref by the offset at which the pump's charge over a period is zero, which the
+switching of the pump sets rather than its DC mismatch. The bench runs the model bench's search for
+it (Bench figures, Reference spur, with the same bracket, false position and 0.5 µV a period) on
+its own deck, ``benches/loop_balance.sp``, at the settling run's final vctrl and band. The deck is
+the spur deck with fb from a TSPC stage clocked at 480 MHz through a kit buffer, loaded as in the settling
+run, and the settling run's reltol and damping. fb's slow edge from that stage (171 ps from 10 to
+90 % at tt) fires the PFD's flop later than a buffered edge, which moves the balance by about
+40 ps. The search starts at the settling run's static phase error, and the lag is read at the PFD's
+pins over reference cycles 5 and 6 of the balanced run (``pump_balance_ps``), with the shorter of
+the up and down pulses there as the PFD's reset pulse (``pfd_pulse_ps``).
+
+The model takes both as ``pump_balance_s`` and ``pfd_pulse_s``. With a balance θb and pulse w, it
+keeps the mean of its up and down currents and sets their ratio to 1 + θb/w (down over up, θb > 0),
+so that its own charge over a period is zero at θb. The bench prints the model's error, the mean of
+its last 16 cycles, as ``model_static_phase_error_ps`` beside ``static_phase_error_ps``.
+
+Pre-runs
+~~~~~~~~
+
+The phase model locks a few mV away from the transistor loop, and 100 ppm of VCO drifts the
+ten-cycle runs by about 4 ps. The first pre-run, with the reference idle, finds the first fb edge.
+After it dn stays asserted and the pump drains vctrl, so the pre-runs that read the VCO run the
+reference at the settling run's static phase error, where the PFD's balanced pulses leave vctrl in
+place. Each reads the tank's interpolated rising crossings over two reference cycles (64 VCO cycles)
+from the first fb edge. The first correction moves vctrl and vz together by the fit's Kvco at lock,
+and a second one, where the first leaves the VCO more than 20 ppm off, by the slope between the last
+two pre-runs, which holds what the loop corrects within a pre-run. A pre-run still outside 20 ppm
+after two corrections fails the bench. Each reference is placed against the last pre-run's first fb
+edge, moved by the vctrl step at the fit's Kvco, because the loop pumps on a misplacement (about
+30 ppm a ps at fast). At slow a few mV of vctrl start the last TSPC stage a 480 MHz period earlier
+or later, so a pre-run whose first fb edge lies more than an eighth of a reference period from its
+placement is run once more against its own edge, and fails the bench if the edge moves again. Each error is printed (``pre_error_N_ppm``), with the vctrl
+reached (``pre_vctrl_v``) and its shift from the settling run's (``pre_vctrl_shift_mv``).
+
+The ten-cycle runs start from the last pre-run's vctrl, vz and first fb edge. The mean of their
+errors would stay put in lock and the step responses cancel in it, so its largest change from the
+first cycle is printed as ``ten_common_drift_ps``, which must stay under 3 ps.
+
+.. list-table:: Loop bench with the pump balance and pre-runs (``signoff sim signoff/sorqclk.toml loop --corner C`` on 412064c at tt and d77e06a at slow and fast), schematic with the phase model for the settling run and schematic for the balance, pre-runs and ten-cycle runs
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - static phase error, settling run / pump balance / model (ps)
+     - 3.70 / 4.09 / 3.95
+     - SLOW_STATIC
+     - FAST_STATIC
+   * - model against the settling run (%), before in the CI run of 6a91a8e
+     - 6.4 (10.0)
+     - SLOW_AGREE
+     - FAST_AGREE
+   * - pre-run errors (ppm)
+     - 1067, 117.7, 3.2
+     - SLOW_PRE
+     - FAST_PRE
+   * - vctrl of the last pre-run, shift from the settling run's (mV)
+     - 0.5460 V, -16.6
+     - SLOW_SHIFT
+     - FAST_SHIFT
+   * - common drift of the ten-cycle runs (ps), before
+     - -15.5 (-31.0)
+     - SLOW_DRIFT
+     - FAST_DRIFT
+   * - correction, late and early runs (fC), before
+     - +56.9, +80.4 (+15.8, -118.9)
+     - SLOW_CORR
+     - FAST_CORR
+   * - CPU of the balance and the pre-runs added (s)
+     - 151 + 265
+     - SLOW_CPU
+     - FAST_CPU
+
+The VCO now comes within 20 ppm, and both corrections have the pump's sign. The common drift is
+not yet under 3 ps. In both runs fb's lag behind the latest tank edge falls by about 19 ps over the
+first three reference cycles while the divider starts, and the mean of the errors dips by 15.5 ps
+at tt before the loop takes it back (+5.2 ps at the tenth cycle). The model's static error lies
+within 0.7 ps of the settling run's at each corner run, and its largest difference from the run
+still falls 7 to 9 cycles after the step.
 
 .. list-table:: Loop bench before (1f167dd, run from the hold clamp) and after (f95c9d4), schematic with the phase model for the settling run and schematic for the ten-cycle runs
    :header-rows: 1
