@@ -322,7 +322,8 @@ crossings' circuits are taken up with the circuits they change. The CI time is b
        aimed under 3 ps); ``tests/test_loop.py`` (known correction, measured slope, pre-runs that
        never lock, a divider that starts a period early). Open: at tt the VCO came within 3.2 ppm
        and the corrections read +56.9 and +80.4 fC, but the divider's start still moves the mean by
-       -15.5 ps (``loop`` at tt on 412064c)
+       -15.5 ps (``loop`` at tt on 412064c; fast on 4366b23 -18.2 ps), and at slow the pre-runs
+       left -23.3 ppm and failed (e425021)
    * - R29
      - The loop bench's model had equal up and down currents and no PFD pulse, so it settled at zero
        phase error, where the transistor settling run settles at +3.7 / +8.5 / +5.7 ps.
@@ -333,7 +334,8 @@ crossings' circuits are taken up with the circuits they change. The CI time is b
        found there (``pump_balance_s``), and sets the ratio of its up and down currents about their
        mean so that its own equilibrium lands on that lag.
      - ``loop`` prints ``pump_balance_ps`` and the model's final error beside the settling run's
-       (model_agreement 6.4 % at tt on 412064c, 9.0 % at slow); ``tests/test_model.py``
+       (model_agreement 6.4 % at tt on 412064c, 9.0 % at slow on e425021, 5.9 % at fast on
+       4366b23); ``tests/test_model.py``
        (equilibrium at the balance of either sign)
    * - R32
      - The same commit took 103 minutes of wall time on one 8-core machine and 43 on another, about

@@ -681,14 +681,17 @@ Ten-cycle runs
   eighth of a reference period from its placement is now run once more against its own edge
   (d77e06a). The next pre-run there started the stage a period late again and ended before its
   read window, which failed the bench (d77e06a), so such a pre-run is run again as well (e425021).
+- Not mended: at slow on e425021 the pre-runs read 640, 128.9 and -23.3 ppm and the bench failed.
+  The second and third readings each needed a second run after the divider's start changed, and
+  the slope between them crossed that change.
 - At fast the pre-runs read 1047, 68.9 and -41.2 ppm and the bench failed (d77e06a). The second
   pre-run's reference was placed against the first pre-run's fb edge, which the 16 mV step had
   moved by 2.3 ps, and the loop pumped on that offset, about 30 ppm a ps. The slope between the
   pre-runs then overshot. The edge is now moved with each vctrl step by Kvco before the reference is
   placed (4366b23).
 - Not mended: with the VCO within 3.2 ppm, the mean of the late and early errors still dips by
-  15.5 ps within two cycles at tt and comes back to +5.2 ps by the tenth, against the 3 ps aimed
-  for. fb's lag behind the latest tank edge falls from 40.6 to 21.4 ps over the first three
+  15.5 ps within two cycles at tt (412064c) and 18.2 ps at fast (4366b23), and comes back to
+  +5.2 ps by the tenth at tt, against the 3 ps aimed for. fb's lag behind the latest tank edge falls from 40.6 to 21.4 ps over the first three
   reference cycles in both runs, so the divider's start, not the VCO, drives it. Ending it needs the
   step applied after the divider has settled, with the reference running at the static phase error
   until then.

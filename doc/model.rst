@@ -611,7 +611,7 @@ The ten-cycle runs start from the last pre-run's vctrl, vz and first fb edge. Th
 errors would stay put in lock and the step responses cancel in it, so its largest change from the
 first cycle is printed as ``ten_common_drift_ps``, which must stay under 3 ps.
 
-.. list-table:: Loop bench with the pump balance and pre-runs (``signoff sim signoff/sorqclk.toml loop --corner C`` on 412064c at tt and d77e06a at slow and fast), schematic with the phase model for the settling run and schematic for the balance, pre-runs and ten-cycle runs
+.. list-table:: Loop bench with the pump balance and pre-runs (``signoff sim signoff/sorqclk.toml loop --corner C`` on 412064c at tt, e425021 at slow and 4366b23 at fast; slow failed in its pre-runs), schematic with the phase model for the settling run and schematic for the balance, pre-runs and ten-cycle runs
    :header-rows: 1
 
    * - Figure
@@ -620,37 +620,38 @@ first cycle is printed as ``ten_common_drift_ps``, which must stay under 3 ps.
      - fast
    * - static phase error, settling run / pump balance / model (ps)
      - 3.70 / 4.09 / 3.95
-     - SLOW_STATIC
-     - FAST_STATIC
+     - 8.49 / 9.41 / 9.14
+     - 5.72 / 5.64 / 5.59
    * - model against the settling run (%), before in the CI run of 6a91a8e
      - 6.4 (10.0)
-     - SLOW_AGREE
-     - FAST_AGREE
+     - 9.0 (15.1)
+     - 5.9 (12.5)
    * - pre-run errors (ppm)
      - 1067, 117.7, 3.2
-     - SLOW_PRE
-     - FAST_PRE
+     - 640, 128.9, -23.3 (fails)
+     - 1047, 18.1
    * - vctrl of the last pre-run, shift from the settling run's (mV)
      - 0.5460 V, -16.6
-     - SLOW_SHIFT
-     - FAST_SHIFT
+     - not reached
+     - 0.6794 V, -16.3
    * - common drift of the ten-cycle runs (ps), before
      - -15.5 (-31.0)
-     - SLOW_DRIFT
-     - FAST_DRIFT
+     - not reached (-13.9)
+     - -18.2 (-29.3)
    * - correction, late and early runs (fC), before
      - +56.9, +80.4 (+15.8, -118.9)
-     - SLOW_CORR
-     - FAST_CORR
+     - not reached (+35.8, -80.5)
+     - +62.9, +97.7 (+22.8, -133.7)
    * - CPU of the balance and the pre-runs added (s)
      - 151 + 265
-     - SLOW_CPU
-     - FAST_CPU
+     - 109 + not reached
+     - 133 + 118
 
-The VCO now comes within 20 ppm, and both corrections have the pump's sign. The common drift is
-not yet under 3 ps. In both runs fb's lag behind the latest tank edge falls by about 19 ps over the
+At tt and fast the VCO now comes within 20 ppm, and both corrections have the pump's sign. At slow
+the second correction crossed a change of the divider's start and left -23.3 ppm, so the bench
+failed there. The common drift is not yet under 3 ps. In both runs fb's lag behind the latest tank edge falls by about 19 ps over the
 first three reference cycles while the divider starts, and the mean of the errors dips by 15.5 ps
-at tt before the loop takes it back (+5.2 ps at the tenth cycle). The model's static error lies
+at tt (18.2 ps at fast) before the loop takes it back (+5.2 ps at the tenth cycle at tt). The model's static error lies
 within 0.7 ps of the settling run's at each corner run, and its largest difference from the run
 still falls 7 to 9 cycles after the step.
 
