@@ -1,7 +1,7 @@
 sorqclk whole loop on transistors
 * cells: bias coil vco div_iq cml_div2 cml_to_cmos tspc_div2 pfd charge_pump loop_filter lock_detector vctrl_monitor duty_detector sg13g2_buf_2
-* sorqclk.whole sets band, vpreset, vzpreset, tref0, tstop, tmax, xmu, trtol, refon and holdon ahead of
-* this point.
+* sorqclk.whole sets band, vpreset, vzpreset, tref0, tstop, tmax, xmu, trtol, refon, holdon, refheld and
+* refshift ahead of this point.
 
 * SUPPLIES
 vvco vdd_vco 0 {vdd}
@@ -10,7 +10,14 @@ vana vdd_ana 0 {vdd}
 vdig vdd_dig 0 {vdd}
 
 * REFERENCE: 240 MHz with 50 ps edges through 200 Ohm into a kit buffer
+* With refshift set, the first refheld pulses come from vrefsrc and every later one from vrefstep,
+* moved by refshift. Both sources are low where they hand over.
+.if (refshift == 0)
 vrefsrc refs 0 pulse(0 {vdd*refon} {tref0} 50p 50p {0.5/240e6-50p} {1/240e6})
+.else
+vrefsrc refs refa pulse(0 {vdd*refon} {tref0} 50p 50p {0.5/240e6-50p} {1/240e6} {refheld})
+vrefstep refa 0 pulse(0 {vdd*refon} {tref0+refheld/240e6+refshift} 50p 50p {0.5/240e6-50p} {1/240e6})
+.endif
 rrefs refs refd 200
 xrefbuf ref refd vdd_dig 0 sg13g2_buf_2
 

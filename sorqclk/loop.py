@@ -52,9 +52,16 @@ SETTLE_COLUMNS = ["ref", "fb", "refs", "vctrl", "vz", "up", "c480", "dummy"]
 BALANCE_COLUMNS = ["vctrl", "pump", "ref", "fb", "up", "dn"]
 
 # TEN-CYCLE RUNS
-# The pre-runs and both runs take the whole-loop run's step options, like the VCO fit.
+# The pre-runs and both runs take the whole-loop run's step options, like the VCO fit. fb's lag
+# behind the latest tank edge falls by about 20 ps over the divider's first four cycles (40.6 to
+# 21.4 ps at tt), so the reference runs at the static phase error for LEAD_CYCLES before every later
+# edge moves by TEN_STEP, and the ten cycles count from that step. Its lead-in edges are placed
+# against the settled fb, as the final pre-run's lags predict it, so the divider's start leaves the
+# loop near its balance.
 TEN_CYCLES = 10
 TEN_STEP = 50e-12
+LEAD_CYCLES = 5
+LAG_SETTLED = 1e-12
 PRE_RUN = 9e-9
 
 # PRE-RUNS
@@ -63,8 +70,14 @@ PRE_RUN = 9e-9
 # reference cycles with the reference at the static phase error, and vctrl and vz move together
 # until the VCO is within PRE_TOLERANCE_PPM. 100 ppm drifts about 4 ps in ten cycles.
 PRE_CYCLES = 2
+PRE_LAG_CYCLES = 3
 PRE_TOLERANCE_PPM = 20.0
-PRE_CORRECTIONS = 2
+PRE_CORRECTIONS = 3
+# The loop pulls back part of each correction within a pre-run, about 11 % at tt. The later
+# corrections take the gain that the first, large one showed, held within GAIN_RANGE of Kvco. A
+# slope between two later pre-runs is never used, because at slow it crossed a change of the
+# divider's start and overshot.
+GAIN_RANGE = (0.5, 1.2)
 # At slow a few mV of vctrl can start the last TSPC stage a 480 MHz period earlier, so a pre-run
 # whose first fb edge is further than this from the one its reference was placed against is run
 # once more against its own edge.
@@ -434,13 +447,13 @@ def correction(charge, start_error):
     return charge if start_error > 0 else -charge
 
 
-def ten_cycle_figures(t, data, vdd, fb_first, tref0, cz, cp):
-    """Counts, phase errors and filter charge over TEN_CYCLES from the first fb edge."""
+def ten_cycle_figures(t, data, vdd, fb_first, tref0, cz, cp, lead=0):
+    """Counts, phase errors and filter charge over TEN_CYCLES from the step, lead cycles after the first fb edge."""
     tank = measure.crossings(t, data["tank"], 0.0, "rise")
     ref = measure.crossings(t, data["ref"], vdd / 2, "rise")
-    fb = measure.crossings(t, data["fb"], vdd / 2, "rise")
-    fb = fb[fb >= fb_first - T_REF / 2][:TEN_CYCLES + 1]
-    ref = ref[ref >= tref0][:TEN_CYCLES]
+    fb_all = measure.crossings(t, data["fb"], vdd / 2, "rise")
+    fb = fb_all[fb_all >= fb_first + (lead - 0.5) * T_REF][:TEN_CYCLES + 1]
+    ref = ref[ref >= tref0 + (lead - 0.25) * T_REF][:TEN_CYCLES]
     if fb.size < TEN_CYCLES + 1 or ref.size < TEN_CYCLES:
         raise LoopError(f"{fb.size} fb and {ref.size} reference edges where {TEN_CYCLES} cycles were expected")
     counts = vco_counts(tank, fb)
@@ -451,18 +464,22 @@ def ten_cycle_figures(t, data, vdd, fb_first, tref0, cz, cp):
     begin = min(ref[0], fb[0]) - 0.1e-9
     charge = filter_charge(t, data["vctrl"], data["vz"], cz, cp, begin, begin + TEN_CYCLES * T_REF,
                            half=2 / F_TARGET)
+    lags = fb_lags(t, data["tank"], fb_all[fb_all >= fb_first - T_REF / 2])
     return dict(counts=counts, errors=errors, charge=charge, correction=correction(charge, errors[0]),
-                offsets=reference_offsets(tank, ref))
+                offsets=reference_offsets(tank, ref), lags=lags, lag_settle=lag_settling(lags, lead))
 
 
-def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, start_error, cz, cp):
-    tref0 = fb_first - start_error - ref_path
-    tstop = fb_first + TEN_CYCLES * T_REF + 0.25e-9
+def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_error, step, lag_drop, cz, cp,
+                  lead=LEAD_CYCLES):
+    """Reference at the static phase error against the settled fb for lead cycles, then every edge
+    moved by step (positive makes fb later), and TEN_CYCLES from there."""
+    tref0 = fb_first - lag_drop - static_error - ref_path
+    tstop = fb_first + (lead + TEN_CYCLES) * T_REF + 0.25e-9
     t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
                              tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
-                             trtol=whole.STEP_TOLERANCE)
-    return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp), cpu=cpu)
+                             trtol=whole.STEP_TOLERANCE, refheld=lead, refshift=-step)
+    return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp, lead=lead), cpu=cpu)
 
 
 def vctrl_step(frequency, kvco, target=F_TARGET):
@@ -472,15 +489,26 @@ def vctrl_step(frequency, kvco, target=F_TARGET):
     return (target - frequency) / kvco
 
 
+def effective_gain(first, second, kvco, limits=GAIN_RANGE):
+    """Slope (Hz/V) that the first correction showed, from two (vctrl, frequency) readings, held
+    within limits of kvco. kvco itself where the second pre-run's divider started differently."""
+    (v_first, f_first), (v_second, f_second) = first, second
+    if v_second == v_first:
+        return kvco
+    gain = (f_second - f_first) / (v_second - v_first)
+    return min(max(gain, limits[0] * kvco), limits[1] * kvco)
+
+
 def lock_preset(pre_run, vctrl, vz, kvco, tolerance_ppm=PRE_TOLERANCE_PPM, corrections=PRE_CORRECTIONS):
     """Preset that puts the VCO within tolerance_ppm of F_TARGET, from at most corrections steps.
 
-    pre_run(vctrl, vz) returns a dict with the measured frequency. The first step takes kvco,
-    later ones the slope between the last two pre-runs, which also holds what the loop itself
-    corrects within a pre-run. Returns the last pre-run's dict with its vctrl and vz, and the
-    frequency error (ppm) of every pre-run in order.
+    pre_run(vctrl, vz) returns a dict with the measured frequency, and restarted set where the
+    divider started differently from the placement. The first step takes kvco, the later ones the
+    gain of the first step (effective_gain). Returns the last pre-run's dict with its vctrl and vz,
+    and the frequency error (ppm) of every pre-run in order.
     """
     runs = []
+    slope = kvco
     while True:
         result = pre_run(vctrl, vz)
         error = (result["frequency"] / F_TARGET - 1) * 1e6
@@ -491,11 +519,8 @@ def lock_preset(pre_run, vctrl, vz, kvco, tolerance_ppm=PRE_TOLERANCE_PPM, corre
             errors = ", ".join(f"{error:+.1f}" for _, _, error in runs)
             raise LoopError(f"pre-runs: the VCO is not within {tolerance_ppm:g} ppm after {corrections} "
                             f"corrections ({errors} ppm)")
-        slope = kvco
-        if len(runs) >= 2:
-            (v_before, f_before, _), (v_last, f_last, _) = runs[-2:]
-            if v_last != v_before and (f_last - f_before) / (v_last - v_before) > 0:
-                slope = (f_last - f_before) / (v_last - v_before)
+        if len(runs) == 2 and not result.get("restarted", False):
+            slope = effective_gain(runs[0][:2], runs[1][:2], kvco)
         step = vctrl_step(result["frequency"], slope)
         vctrl += step
         vz += step
@@ -508,7 +533,7 @@ def pre_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_er
     full current, so the reference runs here and the PFD's balanced pulses leave vctrl in place.
     """
     tref0 = fb_first - static_error - ref_path
-    tstop = fb_first + PRE_CYCLES * T_REF + 0.25e-9
+    tstop = fb_first + PRE_LAG_CYCLES * T_REF + 0.25e-9
     t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=3600,
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
                              tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
@@ -524,13 +549,13 @@ def shifted_edge(fb_first, step, kvco):
 def placed(run, fb_first, limit=PLACEMENT_LIMIT):
     """run(fb_first) with the reference placed against fb_first, or against the run's own first fb
     edge where that lies further than limit from it."""
-    result = run(fb_first)
+    result = dict(run(fb_first), restarted=False)
     if abs(result["fb_first"] - fb_first) > limit:
         again = run(result["fb_first"])
         if abs(again["fb_first"] - result["fb_first"]) > limit:
             raise LoopError(f"pre-run: the first fb edge moved from {result['fb_first'] * 1e9:.3f} to "
                             f"{again['fb_first'] * 1e9:.3f} ns at the same vctrl")
-        result = again
+        result = dict(again, restarted=True)
     if result["frequency"] is None:
         raise LoopError(f"pre-run: ends before two reference cycles from its first fb edge at "
                         f"{result['fb_first'] * 1e9:.3f} ns")
@@ -545,8 +570,35 @@ def pre_run_figures(t, data, vdd):
     stop = first + PRE_CYCLES * T_REF
     if t[-1] < stop:
         # A divider that started a period late; placed() runs it again against this edge
-        return dict(fb_first=first, frequency=None)
-    return dict(fb_first=first, frequency=measure.frequency(t, data["tank"], 0.0, first, stop))
+        return dict(fb_first=first, frequency=None, lags=None)
+    return dict(fb_first=first, frequency=measure.frequency(t, data["tank"], 0.0, first, stop),
+                lags=fb_lags(t, data["tank"], fb))
+
+
+def fb_lags(t, tank, fb):
+    """fb's lag behind the latest rising tank edge, at every fb edge after the tank's first."""
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    fb = np.asarray(fb, dtype=float)
+    fb = fb[fb > edges[0]] if edges.size else fb[:0]
+    return fb - latest_before(edges, fb)
+
+
+def settled_lag(lags, cycles=PRE_LAG_CYCLES):
+    """fb's settled lag behind the tank, extrapolated from its first cycles + 1 values as a geometric tail."""
+    lags = np.asarray(lags, dtype=float)
+    if lags.size < cycles + 1:
+        raise LoopError(f"pre-run: {lags.size} fb lags where {cycles + 1} are needed to predict the settled lag")
+    steps = np.diff(lags[:cycles + 1])
+    ratio = steps[-1] / steps[-2] if steps[-2] != 0 else 0.0
+    ratio = min(max(ratio, 0.0), 0.8)
+    return float(lags[cycles] + steps[-1] * ratio / (1 - ratio))
+
+
+def lag_settling(lags, step, tolerance=LAG_SETTLED):
+    """Cycles from the first fb edge after which fb's lag stays within tolerance of its value at the step."""
+    lags = np.asarray(lags, dtype=float)[:step + 1]
+    outside = np.nonzero(np.abs(lags - lags[-1]) > tolerance)[0]
+    return int(outside[-1] + 1) if outside.size else 0
 
 
 def common_drift(late, early):
@@ -708,8 +760,11 @@ def main():
             return result
 
         preset, _ = lock_preset(measured, settle["vctrl_final"], settle["vz_final"], fit["kvco_lock"])
+        lag_drop = preset["lags"][0] - settled_lag(preset["lags"])
         figures.update({
             "pre_runs": len(pre_cpu),
+            "pre_fb_lag_first_ps": preset["lags"][0] * 1e12,
+            "pre_fb_lag_drop_ps": lag_drop * 1e12,
             "pre_vctrl_v": preset["vctrl"],
             "pre_vctrl_shift_mv": (preset["vctrl"] - settle["vctrl_final"]) * 1e3,
         })
@@ -720,10 +775,14 @@ def main():
         runs = {}
         for name, sign in (("late", 1), ("early", -1)):
             runs[name] = ten_cycle_run(corner, name, fit["band"], preset["vctrl"], preset["vz"],
-                                       preset["fb_first"], settle["ref_path"], settle["final"] + sign * TEN_STEP,
-                                       pump["cz_f"], cp_total)
+                                       preset["fb_first"], settle["ref_path"], settle["final"], sign * TEN_STEP,
+                                       lag_drop, pump["cz_f"], cp_total)
         counts = np.concatenate([run["counts"] for run in runs.values()])
         figures.update({
+            "lead_cycles": LEAD_CYCLES,
+            **{f"fb_lag_settle_cycles_{name}": run["lag_settle"] for name, run in runs.items()},
+            **{f"fb_lag_first_{name}_ps": run["lags"][0] * 1e12 for name, run in runs.items()},
+            **{f"fb_lag_step_{name}_ps": run["lags"][LEAD_CYCLES] * 1e12 for name, run in runs.items()},
             "ten_common_drift_ps": common_drift(runs["late"]["errors"], runs["early"]["errors"]) * 1e12,
             "vco_cycles_per_reference": worst_count(counts),
             "correction_fc": min(run["correction"] for run in runs.values()) * 1e15,
@@ -735,6 +794,7 @@ def main():
             "cpu_ten_s": cpu_pre + sum(run["cpu"] for run in runs.values()),
         })
         summary["ten"] = {name: dict(counts=run["counts"].tolist(), errors_ps=(run["errors"] * 1e12).tolist(),
+                                     fb_lag_ps=(run["lags"] * 1e12).tolist(), lead_cycles=LEAD_CYCLES,
                                      charge_fc=run["charge"] * 1e15) for name, run in runs.items()}
         (corner.workdir / "loop_summary.json").write_text(json.dumps(summary, indent=1))
     except (spice.SimulationError, LoopError, ValueError) as error:
