@@ -120,6 +120,22 @@ def test_ten_cycle_figures_known_answer(tmp_path):
     assert figures["correction"] > 15e-15
 
 
+def test_ten_cycle_figures_count_from_the_step():
+    vdd = 1.2
+    t = np.arange(0, 70e-9, 2e-12)
+    step_at = 2.0e-9 + 4.5 * loop.T_REF
+    fb = square(t, loop.T_REF, 2.0e-9, vdd) * (t > 1.9e-9)
+    ref = np.where(t < step_at, square(t, loop.T_REF, 2.0e-9, vdd), square(t, loop.T_REF, 2.0e-9 - 50e-12, vdd))
+    ref *= t > 1.9e-9
+    data = dict(tank=np.sin(2 * np.pi * loop.F_TARGET * (t - 1e-12)), fb=fb, ref=ref, vctrl=0.6 + 0 * t,
+                vz=0.6 + 1e-3 * t / 70e-9)
+    figures = loop.ten_cycle_figures(t, data, vdd, 2.0e-9, 1.9e-9, 19e-12, 1e-12, lead=5)
+    assert figures["counts"].tolist() == [32] * 10
+    assert figures["errors"] == pytest.approx(np.full(10, 50e-12), abs=0.5e-12)
+    assert figures["lags"].size >= 15 and figures["lag_settle"] == 0
+    assert figures["correction"] > 0
+
+
 def test_ten_cycle_figures_catch_a_wrong_sign(tmp_path):
     path = tmp_path / "loop.txt"
     vdd = ten_cycle_record(path, -50e-12, +1)
@@ -157,9 +173,9 @@ def test_one_correction_on_a_straight_curve():
     assert len(calls) == 2
 
 
-def test_second_correction_takes_the_measured_slope():
+def test_second_correction_takes_the_first_correction_gain():
     # The loop corrects 30 % of the error within a pre-run, so Kvco alone leaves 30 % and the
-    # slope between the two pre-runs then lands exactly.
+    # gain the first correction showed then lands exactly.
     preset, errors = loop.lock_preset(linear_vco(0.548, share=0.7), 0.522, 0.522, 450e6)
     assert len(errors) == 3
     assert errors[1] == pytest.approx(0.3 * errors[0], rel=1e-9)
@@ -174,15 +190,88 @@ def test_pre_runs_that_never_lock_fail():
         calls.append(vctrl)
         return dict(frequency=loop.F_TARGET * (1 + 500e-6), fb_first=2.3e-9)
 
-    with pytest.raises(loop.LoopError, match="not within 20 ppm after 2 corrections"):
+    with pytest.raises(loop.LoopError, match="not within 20 ppm after 3 corrections"):
         loop.lock_preset(stuck, 0.522, 0.522, 450e6)
-    assert len(calls) == 3
+    assert len(calls) == 4
 
 
 def test_pre_runs_just_outside_the_tolerance_fail():
-    errors = iter([1500e-6, 300e-6, 21e-6])
+    errors = iter([1500e-6, 300e-6, 60e-6, 21e-6])
     with pytest.raises(loop.LoopError):
         loop.lock_preset(lambda vctrl, vz: dict(frequency=loop.F_TARGET * (1 + next(errors))), 0.5, 0.5, 450e6)
+
+
+def test_gain_correction_known_answer():
+    # Readings of 640 and 128 ppm 8.8 mV apart give 0.8 of a Kvco of 581 MHz/V, so 128 ppm
+    # needs 2.11 mV more.
+    kvco = 581e6
+    f_first = loop.F_TARGET * (1 + 640e-6)
+    f_second = loop.F_TARGET * (1 + 128e-6)
+    gain = (f_second - f_first) / -0.0088
+    assert loop.effective_gain((0.6563, f_first), (0.6475, f_second), kvco) == pytest.approx(gain, rel=1e-9)
+    assert gain / kvco == pytest.approx(0.7688, abs=1e-3)
+    assert loop.vctrl_step(f_second, gain) == pytest.approx(-0.0022, abs=1e-5)
+    assert loop.effective_gain((0.6, f_first), (0.59, f_first), kvco) == pytest.approx(0.5 * kvco)
+    assert loop.effective_gain((0.6, f_first), (0.61, f_first * 1.01), kvco) == pytest.approx(1.2 * kvco)
+
+
+def test_later_corrections_keep_the_first_gain_across_a_divider_start():
+    # From the third pre-run on, the divider starts a period early and the readings sit 300 ppm
+    # below the straight curve. The next correction still takes the first gain, where the slope
+    # between the second and third pre-runs would have been a third of it and overshot to +600 ppm.
+    lock, kvco, share = 0.548, 450e6, 0.8
+    calls = []
+
+    def run(vctrl, vz):
+        calls.append(vctrl)
+        offset = -300e-6 * loop.F_TARGET if len(calls) >= 3 else 0.0
+        return dict(frequency=loop.F_TARGET + share * kvco * (vctrl - lock) + offset,
+                    fb_first=2.3e-9, restarted=len(calls) == 3)
+
+    preset, errors = loop.lock_preset(run, 0.5, 0.5, kvco)
+    assert len(errors) == 4
+    assert errors[2] == pytest.approx(-300.0, abs=1e-6)
+    assert abs(errors[3]) < 1e-6
+
+
+def test_divider_start_on_the_second_pre_run_keeps_kvco():
+    steps = []
+
+    def run(vctrl, vz):
+        steps.append(vctrl)
+        error = [1000e-6, 300e-6, 0.0][len(steps) - 1]
+        return dict(frequency=loop.F_TARGET * (1 + error), fb_first=2.3e-9, restarted=len(steps) == 2)
+
+    loop.lock_preset(run, 0.5, 0.5, 450e6)
+    assert steps[2] - steps[1] == pytest.approx(-300e-6 * loop.F_TARGET / 450e6, rel=1e-9)
+
+
+def test_pre_runs_that_stay_outside_the_tolerance_after_three_corrections_fail():
+    errors = iter([1200e-6, 200e-6, 45e-6, -25e-6, 0.0])
+    calls = []
+
+    def run(vctrl, vz):
+        calls.append(vctrl)
+        return dict(frequency=loop.F_TARGET * (1 + next(errors)), fb_first=2.3e-9)
+
+    with pytest.raises(loop.LoopError, match=r"\+1200.0, \+200.0, \+45.0, -25.0 ppm"):
+        loop.lock_preset(run, 0.5, 0.5, 450e6)
+    assert len(calls) == 4
+
+
+def test_settled_lag_of_a_geometric_tail():
+    lags = 20e-12 + 20e-12 * 0.5 ** np.arange(4)
+    assert loop.settled_lag(lags) == pytest.approx(20e-12, abs=1e-18)
+    assert loop.settled_lag(np.full(4, 21e-12)) == pytest.approx(21e-12)
+    with pytest.raises(loop.LoopError, match="3 fb lags"):
+        loop.settled_lag(lags[:3])
+
+
+def test_lag_settling_counts_to_the_step():
+    lags = np.array([40.6, 30.8, 25.3, 23.0, 22.1, 21.7, 21.6]) * 1e-12
+    assert loop.lag_settling(lags, 5) == 4
+    assert loop.lag_settling(lags, 2) == 2
+    assert loop.lag_settling(np.full(6, 20e-12), 5) == 0
 
 
 def test_pre_run_frequency_at_the_run_step():
