@@ -316,14 +316,17 @@ crossings' circuits are taken up with the circuits they change. The CI time is b
      - the row's figure is not the pump's correction
      - Pre-runs of the whole deck at the ten-cycle runs' step options, with the reference at the
        static phase error, read the tank over two reference cycles and move vctrl and vz together by
-       Kvco, then by the slope between the last two pre-runs, until the VCO is within 20 ppm. Two
-       corrections at most, or the bench fails.
-     - ``loop`` prints each pre-run's error and the runs' common drift (``ten_common_drift_ps``,
-       aimed under 3 ps); ``tests/test_loop.py`` (known correction, measured slope, pre-runs that
-       never lock, a divider that starts a period early). Open: at tt the VCO came within 3.2 ppm
-       and the corrections read +56.9 and +80.4 fC, but the divider's start still moves the mean by
-       -15.5 ps (``loop`` at tt on 412064c; fast on 4366b23 -18.2 ps), and at slow the pre-runs
-       left -23.3 ppm and failed (e425021)
+       Kvco, then by the gain that first correction showed, until the VCO is within 20 ppm. Three
+       corrections at most, or the bench fails. The ten-cycle runs hold the reference at the static
+       phase error for five lead-in cycles, placed against fb's settled lag, and step every later
+       edge by 50 ps.
+     - ``loop`` prints each pre-run's error, fb's lag settling, the lead-in length and the runs'
+       common drift (``ten_common_drift_ps``, aimed under 3 ps); ``tests/test_loop.py`` (known
+       correction, the first correction's gain, pre-runs that never lock, a divider that starts a
+       period early, the ten cycles counted from the step). ``loop`` on f891ac2 at tt / slow / fast:
+       pre-runs within 7.3 / 4.6 / 18.1 ppm, corrections +90.4 and +48.7 / +67.7 and +48.3 / +109.1
+       and +53.1 fC, every row met. Open: the common drift is +13.8 / +9.1 / +14.4 ps, because the
+       late run corrects about a quarter as far per fC as the early run
    * - R29
      - The loop bench's model had equal up and down currents and no PFD pulse, so it settled at zero
        phase error, where the transistor settling run settles at +3.7 / +8.5 / +5.7 ps.

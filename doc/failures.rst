@@ -681,20 +681,30 @@ Ten-cycle runs
   eighth of a reference period from its placement is now run once more against its own edge
   (d77e06a). The next pre-run there started the stage a period late again and ended before its
   read window, which failed the bench (d77e06a), so such a pre-run is run again as well (e425021).
-- Not mended: at slow on e425021 the pre-runs read 640, 128.9 and -23.3 ppm and the bench failed.
-  The second and third readings each needed a second run after the divider's start changed, and
-  the slope between them crossed that change.
+- At slow on e425021 the pre-runs read 640, 128.9 and -23.3 ppm and the bench failed. The second
+  and third readings each needed a second run after the divider's start changed, and the slope
+  between them crossed that change. The later corrections now take the gain of the first one,
+  held within 0.5 to 1.2 times Kvco, or Kvco where the second pre-run's divider started
+  differently, and three corrections are allowed. At slow the pre-runs then read 640, 128.9 and
+  4.6 ppm (f891ac2).
 - At fast the pre-runs read 1047, 68.9 and -41.2 ppm and the bench failed (d77e06a). The second
   pre-run's reference was placed against the first pre-run's fb edge, which the 16 mV step had
   moved by 2.3 ps, and the loop pumped on that offset, about 30 ppm a ps. The slope between the
   pre-runs then overshot. The edge is now moved with each vctrl step by Kvco before the reference is
   placed (4366b23).
-- Not mended: with the VCO within 3.2 ppm, the mean of the late and early errors still dips by
-  15.5 ps within two cycles at tt (412064c) and 18.2 ps at fast (4366b23), and comes back to
-  +5.2 ps by the tenth at tt, against the 3 ps aimed for. fb's lag behind the latest tank edge falls from 40.6 to 21.4 ps over the first three
-  reference cycles in both runs, so the divider's start, not the VCO, drives it. Ending it needs the
-  step applied after the divider has settled, with the reference running at the static phase error
-  until then.
+- With the VCO within 3.2 ppm, the mean of the late and early errors still dipped by 15.5 ps
+  within two cycles at tt (412064c) and 18.2 ps at fast (4366b23), and came back to +5.2 ps by the
+  tenth at tt, against the 3 ps aimed for. fb's lag behind the latest tank edge falls from 40.6 to
+  21.4 ps over the first three reference cycles in both runs, so the divider's start, not the VCO,
+  drove it. The ten-cycle runs now hold the reference at the static phase error for five lead-in
+  cycles, placed against the settled lag that the last pre-run predicts, and step every later edge.
+  Over the last two lead-in cycles the error lies within 0.7 ps of the static phase error at each
+  corner (f891ac2).
+- Not mended: after the lead-in the common drift is +13.8 / +9.1 / +14.4 ps at tt / slow / fast
+  (f891ac2). The mean rises by 1 to 2 ps a cycle from the step on. At tt the early run corrects
+  50.7 ps on 48.7 fC of filter charge and the late run 23.0 ps on 90.4 fC, so the loop responds to a
+  late fb about a quarter as strongly per fC as to an early one. The cause lies in the pump or in
+  the VCO's response to vctrl above and below lock, and has not been traced.
 
 Model
 ~~~~~

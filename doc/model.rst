@@ -518,17 +518,18 @@ lock_count, lock_correction and model_agreement. Its runs, in order, are named b
        first fb edge
      - 69
    * - ``pre_N``
-     - whole loop with the reference at the settling run's static phase error, to two reference
-       cycles past the first fb edge, for the VCO's frequency (below)
-     - 84, 78 and 73
+     - whole loop with the reference at the settling run's static phase error, to three reference
+       cycles past the first fb edge, for the VCO's frequency over the first two and fb's lag
+       behind the tank at each fb edge (below)
+     - 337 with ``pre`` (three pre-runs)
    * - ``late``, ``early``
-     - whole loop for ten reference cycles from the last pre-run's vctrl and vz, with the reference
-       placed so that fb reaches the PFD 50 ps later or earlier than the settling run's static phase
-       error
-     - 553 together
+     - whole loop from the last pre-run's vctrl and vz, five lead-in cycles with the reference at
+       the static phase error, then ten reference cycles with every reference edge moved so that fb
+       reaches the PFD 50 ps later or earlier (below)
+     - 961 together
 
 The CPU times of ``vco_bB_NNNmv``, ``parts`` and ``settle`` are those of ``signoff sim`` at each
-corner on f95c9d4, and the others those of ``signoff sim`` at tt on 412064c beside other jobs. Before
+corner on f95c9d4, and the others those of ``signoff sim`` at tt on f891ac2 beside other jobs. Before
 the pump balance and the pre-runs the CPU times were those of ``signoff sim`` at each corner on
 f95c9d4, one corner a core with other
 simulations on the same machine, and the bench prints each of them (``cpu_vco_s``, ``cpu_parts_s``,
@@ -597,21 +598,48 @@ ten-cycle runs by about 4 ps. The first pre-run, with the reference idle, finds 
 After it dn stays asserted and the pump drains vctrl, so the pre-runs that read the VCO run the
 reference at the settling run's static phase error, where the PFD's balanced pulses leave vctrl in
 place. Each reads the tank's interpolated rising crossings over two reference cycles (64 VCO cycles)
-from the first fb edge. The first correction moves vctrl and vz together by the fit's Kvco at lock,
-and a second one, where the first leaves the VCO more than 20 ppm off, by the slope between the last
-two pre-runs, which holds what the loop corrects within a pre-run. A pre-run still outside 20 ppm
-after two corrections fails the bench. Each reference is placed against the last pre-run's first fb
-edge, moved by the vctrl step at the fit's Kvco, because the loop pumps on a misplacement (about
-30 ppm a ps at fast). At slow a few mV of vctrl start the last TSPC stage a 480 MHz period earlier
-or later, so a pre-run whose first fb edge lies more than an eighth of a reference period from its
-placement is run once more against its own edge, and fails the bench if the edge moves again. Each error is printed (``pre_error_N_ppm``), with the vctrl
-reached (``pre_vctrl_v``) and its shift from the settling run's (``pre_vctrl_shift_mv``).
+from the first fb edge.
 
-The ten-cycle runs start from the last pre-run's vctrl, vz and first fb edge. The mean of their
-errors would stay put in lock and the step responses cancel in it, so its largest change from the
-first cycle is printed as ``ten_common_drift_ps``, which must stay under 3 ps.
+The first correction moves vctrl and vz together by the fit's Kvco at lock. The loop pulls back part
+of it within the pre-run (11 % at tt, 20 % at slow), so every later correction takes the gain that
+the first one showed, the change of frequency over the change of vctrl between the first two
+pre-runs, held within 0.5 to 1.2 times Kvco. Where the second pre-run's divider started
+differently from its placement, Kvco is kept. A slope between two later pre-runs is never taken,
+because at slow it crossed a change of the divider's start and overshot (below). A pre-run still
+outside 20 ppm after three corrections fails the bench.
 
-.. list-table:: Loop bench with the pump balance and pre-runs (``signoff sim signoff/sorqclk.toml loop --corner C`` on 412064c at tt, e425021 at slow and 4366b23 at fast; slow failed in its pre-runs), schematic with the phase model for the settling run and schematic for the balance, pre-runs and ten-cycle runs
+Each reference is placed against the last pre-run's first fb edge, moved by the vctrl step at the
+fit's Kvco, because the loop pumps on a misplacement (about 30 ppm a ps at fast). At slow a few mV
+of vctrl start the last TSPC stage a 480 MHz period earlier or later, so a pre-run whose first fb
+edge lies more than an eighth of a reference period from its placement is run once more against its
+own edge, and fails the bench if the edge moves again. Each error is printed (``pre_error_N_ppm``),
+with the vctrl reached (``pre_vctrl_v``) and its shift from the settling run's
+(``pre_vctrl_shift_mv``).
+
+Ten-cycle runs
+~~~~~~~~~~~~~~
+
+While the divider starts, fb's lag behind the latest tank edge falls by about 20 ps over its first
+four cycles (40.6 to 21.4 ps at tt on 412064c). A step applied at the first fb edge mixes that fall
+into both runs. The ten-cycle runs therefore start from the last pre-run's vctrl, vz and first fb
+edge with five lead-in cycles, in which the reference runs at the static phase error, and every later
+reference edge moves by 50 ps. The ten cycles, and lock_count and lock_correction, count from that
+step. The deck's reference then comes from two pulse sources in series, the first with five pulses
+and the second started 50 ps early or late, which hand over while both are low.
+
+The lead-in edges are placed against fb once it has settled, because against the first edge the
+fall of the lag leaves the loop pumping on about -20 ps through the lead-in. The last pre-run reads
+the lag at its first four fb edges, and the settled lag is the last of them plus the geometric tail
+of their last two steps. The bench prints that prediction (``pre_fb_lag_first_ps``,
+``pre_fb_lag_drop_ps``) and, for each run, the lag at the first fb edge and at the step and the
+number of cycles after which it stays within 1 ps of its value at the step
+(``fb_lag_settle_cycles_late``, ``fb_lag_settle_cycles_early``), with ``lead_cycles``.
+
+The mean of the two runs' errors would stay put in lock and the step responses cancel in it, so its
+largest change from the step's cycle is printed as ``ten_common_drift_ps``, which must stay under
+3 ps.
+
+.. list-table:: Loop bench with the gain-based corrections and the lead-in (``signoff sim signoff/sorqclk.toml loop --corner C -j 1`` on f891ac2), schematic with the phase model for the settling run and schematic for the balance, pre-runs and ten-cycle runs
    :header-rows: 1
 
    * - Figure
@@ -622,38 +650,73 @@ first cycle is printed as ``ten_common_drift_ps``, which must stay under 3 ps.
      - 3.70 / 4.09 / 3.95
      - 8.49 / 9.41 / 9.14
      - 5.72 / 5.64 / 5.59
-   * - model against the settling run (%), before in the CI run of 6a91a8e
-     - 6.4 (10.0)
-     - 9.0 (15.1)
-     - 5.9 (12.5)
+   * - model against the settling run (%)
+     - 6.4
+     - 9.0
+     - 5.9
    * - pre-run errors (ppm)
-     - 1067, 117.7, 3.2
-     - 640, 128.9, -23.3 (fails)
+     - 1067, 70.1, 7.3
+     - 640, 128.9, 4.6
      - 1047, 18.1
    * - vctrl of the last pre-run, shift from the settling run's (mV)
-     - 0.5460 V, -16.6
-     - not reached
+     - 0.5467 V, -15.8
+     - 0.6461 V, -10.2
      - 0.6794 V, -16.3
-   * - common drift of the ten-cycle runs (ps), before
-     - -15.5 (-31.0)
-     - not reached (-13.9)
-     - -18.2 (-29.3)
-   * - correction, late and early runs (fC), before
-     - +56.9, +80.4 (+15.8, -118.9)
-     - not reached (+35.8, -80.5)
-     - +62.9, +97.7 (+22.8, -133.7)
-   * - CPU of the balance and the pre-runs added (s)
-     - 151 + 265
-     - 109 + not reached
-     - 133 + 118
+   * - fb's lag at the first edge, predicted fall (ps)
+     - 40.6, 20.0
+     - 73.5, 8.3
+     - 38.5, 19.8
+   * - fb's lag at the step, cycles until within 1 ps of it, late and early runs
+     - 21.4 ps, 4 and 4
+     - 65.6 ps, 3 and 3
+     - 19.0 ps, 3 and 3
+   * - error over the lead-in, late run (ps)
+     - 23.1, 11.3, 5.1, 3.0, 3.3
+     - 15.7, 10.7, 8.6, 8.0, 8.5
+     - 24.8, 9.7, 4.5, 4.0, 5.5
+   * - start error, late and early runs (ps)
+     - +54.5, -45.5
+     - +59.4, -40.6
+     - +57.6, -42.4
+   * - final error, late and early runs (ps)
+     - +31.5, +5.1
+     - +34.3, +2.7
+     - +35.1, +8.9
+   * - common drift of the ten cycles (ps)
+     - +13.8
+     - +9.1
+     - +14.4
+   * - correction, late and early runs (fC)
+     - +90.4, +48.7
+     - +67.7, +48.3
+     - +109.1, +53.1
+   * - CPU of the pre-runs with ``pre``, and of the ten-cycle runs (s)
+     - 337, 961
+     - 488, 888
+     - 247, 898
+   * - CPU of the bench (s), in the CI run of 6a91a8e
+     - 2028 (1169)
+     - 2141 (1144)
+     - 1859 (1115)
 
-At tt and fast the VCO now comes within 20 ppm, and both corrections have the pump's sign. At slow
-the second correction crossed a change of the divider's start and left -23.3 ppm, so the bench
-failed there. The common drift is not yet under 3 ps. In both runs fb's lag behind the latest tank edge falls by about 19 ps over the
-first three reference cycles while the divider starts, and the mean of the errors dips by 15.5 ps
-at tt (18.2 ps at fast) before the loop takes it back (+5.2 ps at the tenth cycle at tt). The model's static error lies
-within 0.7 ps of the settling run's at each corner run, and its largest difference from the run
-still falls 7 to 9 cycles after the step.
+Every row of the bench holds at every corner. The pre-runs came within 20 ppm after two
+corrections at tt and slow and one at fast. At slow the second pre-run's divider started a 480 MHz
+period early and was run again against its own edge, so the next correction kept Kvco. The lead-in
+removes the dip of the divider's start: over its last two cycles the error lies within 0.7 ps of
+the static phase error at each corner, and fb's lag stays within 1 ps of its value at the step
+after three or four cycles.
+
+The common drift is not under 3 ps. After the step the mean of the two runs rises by 1 to 2 ps a
+cycle from the first stepped cycle on, where over the last lead-in cycles it moved by 0.3 ps, so it
+comes from the step and not from the VCO's frequency. The two runs respond unequally to the
+same 50 ps. At tt the early run corrects 50.7 ps on 48.7 fC and the late run 23.0 ps on 90.4 fC,
+so the late run's up pulses move fb about a quarter as far per fC as the early run's down pulses.
+This lies in the pump or the VCO's response to vctrl above and below lock, not in the bench's
+start, and has not been traced.
+
+The five lead-in cycles cost about 27 CPU s per cycle per run, about 270 s a corner, and the third
+reference cycle of each pre-run about 27 s a pre-run. With the slow corner's four pre-runs the bench
+now takes 1859 to 2141 CPU s.
 
 .. list-table:: Loop bench before (1f167dd, run from the hold clamp) and after (f95c9d4), schematic with the phase model for the settling run and schematic for the ten-cycle runs
    :header-rows: 1
