@@ -307,6 +307,26 @@ crossings' circuits were mended together, each with the run that now covers it.
        samples and runs.
      - CPU of every bench and CI's wall time in the README; the cut's before and after figures in the
        model and I/Q notes
+   * - R26
+     - The ten-cycle runs started at the settling run's vctrl, where the phase model locks, about
+       1000 to 1500 ppm of VCO from where the transistor loop does. The mean of the late and early
+       errors drifted by up to -31.0 / -13.9 / -29.3 ps at tt / slow / fast, most of it within four
+       cycles, and the corrections read +15.8 fC late and -118.9 fC early at tt (CI run of 6a91a8e),
+       so the sign that lock_correction judges came from the drift.
+     - the row's figure is not the pump's correction
+     - Pre-runs of the whole deck at the ten-cycle runs' step options, with the reference at the
+       static phase error, read the tank over two reference cycles and move vctrl and vz together by
+       Kvco, then by the gain that first correction showed, until the VCO is within 20 ppm. Three
+       corrections at most, or the bench fails. The ten-cycle runs hold the reference at the static
+       phase error for five lead-in cycles, placed against fb's settled lag, and step every later
+       edge by 50 ps.
+     - ``loop`` prints each pre-run's error, fb's lag settling, the lead-in length and the runs'
+       common drift (``ten_common_drift_ps``, aimed under 3 ps); ``tests/test_loop.py`` (known
+       correction, the first correction's gain, pre-runs that never lock, a divider that starts a
+       period early, the ten cycles counted from the step). ``loop`` on f891ac2 at tt / slow / fast:
+       pre-runs within 7.3 / 4.6 / 18.1 ppm, corrections +90.4 and +48.7 / +67.7 and +48.3 / +109.1
+       and +53.1 fC, every row met. Open: the common drift is +13.8 / +9.1 / +14.4 ps, because the
+       late run corrects about a quarter as far per fC as the early run
    * - R27
      - Bands 3 and 4 count 253.8 and 257.25 rising fb edges at tt, so at some phases of the window to
        fb the search read 254 and 258, a tie that keeps the lower band. After a return to automatic
@@ -332,6 +352,19 @@ crossings' circuits were mended together, each with the run that now covers it.
      - Rows ``divider_low_ff_hot_low`` and ``divider_high_ff_hot_low`` on ``div_iq_range`` at ff,
        1.14 V, 125 C. The ss case is a corner of its own (bcs passives on ss devices), which would
        run every row without a corner list, so it stays in ``make crossings`` (Crossing corners).
+   * - R29
+     - The loop bench's model had equal up and down currents and no PFD pulse, so it settled at zero
+       phase error, where the transistor settling run settles at +3.7 / +8.5 / +5.7 ps.
+       model_agreement read 10.0 / 15.1 / 12.5 % at tt / slow / fast (CI run of 6a91a8e).
+     - model_agreement near its limit at slow
+     - The loop bench runs the model bench's balance search on its own deck, with fb from the last
+       TSPC stage, at the settling run's vctrl. The model takes the PFD's reset pulse and the lag
+       found there (``pump_balance_s``), and sets the ratio of its up and down currents about their
+       mean so that its own equilibrium lands on that lag.
+     - ``loop`` prints ``pump_balance_ps`` and the model's final error beside the settling run's
+       (model_agreement 6.4 % at tt on 412064c, 9.0 % at slow on e425021, 5.9 % at fast on
+       4366b23); ``tests/test_model.py``
+       (equilibrium at the balance of either sign)
    * - R30
      - The VCO's span misses at the crossings of passives against transistors: 7.816 GHz at the top
        with ff devices and wcs passives (1.26 V, -40 C), and 7.518 GHz at the bottom with ss devices
