@@ -62,9 +62,9 @@ cl_low vctrl_low 0 5f
 * VCO AND DIVIDERS
 * The phase model stands for the VCO and every divider down to 480 MHz. The last TSPC stage
 * is the circuit itself, so fb reaches the PFD with the edge, drive and load of the whole loop.
-.model band vco_divider_phase f0={f0} vctrl0={vctrl0} kvco={kvco} kvco2={kvco2} cvar={cvar} ratio=16
+.model phase_vco vco_divider_phase f0={f0} vctrl0={vctrl0} kvco={kvco} kvco2={kvco2} cvar={cvar} ratio=16
 + phase0={phase0} tstart={tstart}
-nvco vctrl c480 vdd_dig 0 band
+nvco vctrl c480 vdd_dig 0 phase_vco
 xtspc c480 fb vdd_dig 0 tspc_div2
 cw_fb fb 0 10f  ; wire estimate, fb to PFD and counter, 100 um
 cl_fb fb 0 5f   ; counter input

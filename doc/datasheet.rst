@@ -14,8 +14,9 @@ model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 
 Performance
 -----------
 
-Each figure comes from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone of 6a91a8e,
-at the corner named in its column.
+The figures of ``whole`` and ``loop`` come from ``signoff run signoff/sorqclk.toml`` in the CI run on
+a clean clone of CIRUN, and those of ``model`` from ``make model-record`` on c47133f, whose circuits
+are the same. Each is at the corner named in its column.
 
 .. list-table::
    :header-rows: 1
@@ -70,45 +71,45 @@ at the corner named in its column.
      - model and schematic
    * - range over 0.35 to 0.80 V (``model``)
      - covers 7.53 to 7.83 GHz
-     - 7.217 to 8.172 GHz
-     - 7.003 to 8.036 GHz
-     - 7.381 to 8.252 GHz
+     - 7.204 to 8.223 GHz
+     - 6.999 to 8.105 GHz
+     - 7.361 to 8.285 GHz
      - schematic, extracted div_iq
    * - least band overlap (``model``)
      - at least 20 %
-     - 108.6 %
-     - 96.8 %
-     - 114.9 %
+     - 132.5 %
+     - 121.1 %
+     - 137.6 %
      - schematic, extracted div_iq
    * - least and greatest bandwidth (``model``)
      - 2.5 to 7.5 MHz
-     - 3.16 to 5.95 MHz
-     - 2.87 to 5.90 MHz
-     - 2.87 to 5.92 MHz
+     - 3.54 to 6.41 MHz
+     - 3.62 to 6.30 MHz
+     - 3.20 to 6.24 MHz
      - model
    * - least phase margin (``model``)
      - at least 55 degrees
-     - 60.9
-     - 60.3
-     - 61.3
+     - 59.0
+     - 58.8
+     - 60.1
      - model
    * - integrated jitter, 10 kHz to 100 MHz at I/Q (``model``)
      - at most 1.5 ps (stretch 1.2)
-     - 0.26 ps
-     - 0.37 ps
-     - 0.28 ps
+     - 0.27 ps
+     - 0.40 ps
+     - 0.24 ps
      - model, estimate
    * - reference spur at 240 MHz (``model``)
      - at most -45 dBc
-     - -69.3 dBc
-     - -61.9 dBc
-     - -69.9 dBc
+     - -70.8 dBc
+     - -59.0 dBc
+     - -87.0 dBc
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
-     - -70.3 dBc
-     - -69.0 dBc
-     - -64.7 dBc
+     - -69.9 dBc
+     - -69.1 dBc
+     - -69.8 dBc
      - schematic with the VCO gain
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
@@ -117,15 +118,16 @@ at the corner named in its column.
      - 6.00 us
      - model and RTL
 
-The least bandwidth falls at pump code 0 in band 0 (0.80 V at slow, 0.35 V at tt and fast), and the
-least phase margin at code 3 in band 7 at tt and slow and at code 0 in band 0 at fast. Every corner
-meets the loop's design targets (2.75 to 6.75 MHz, at least 60 degrees), which the model bench prints
-beside the rows. The settling run's model agreement is 15.1 % at slow (19.1 % in the CI run of
-d05de0e, before the settling run started from the phase model's lock point), over the aim of 10 % (pending). The spur bench places
-fb where the pump's charge over a period is zero, 43.8 / 65.9 / 34.0 ps late at tt / slow / fast, the
-PFD and pump's static phase error.
+The least bandwidth falls at pump code 0 in band 0 (0.35 V at every corner, 0.80 V at ss, 1.14 V,
+-40 C), and the greatest and the least phase margin at code 3 and 0.65 V. The least bandwidth meets the
+loop's design target (at least 2.75 MHz) at every corner and at both crossings kept as rows. The
+phase margin is 59.0 and 58.8 degrees at tt and slow against the target of 60, and the greatest
+bandwidth at ff, 1.14 V, 125 C is 7.12 MHz against 6.75 (pending). The settling run's model agreement
+is LOOPAGREE. The spur bench places fb where the pump's charge over a period is zero, 41.7 / 70.2 /
+25.3 ps late at tt / slow / fast. Its fb comes from a kit buffer with a faster edge than the loop's
+TSPC stage, so that offset stands about 40 ps from the loop's own balance (pending).
 
-.. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, make model-record on b6d1c10, schematic)
+.. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, make model-record on c47133f, schematic)
    :header-rows: 1
 
    * - Figure
@@ -159,11 +161,11 @@ PFD and pump's static phase error.
      - 182 ns
      - 48 ns
    * - largest move of vctrl within 100 ns of release
-     - 13 mV
-     - 22 mV
+     - 16 mV
+     - 25 mV
      - 12 mV
-     - 30 mV
-     - 11 mV
+     - 24 mV
+     - 13 mV
 
 Under hold the PFD is in reset, the pump's gate filters are bypassed and a switch shorts the loop
 filter's resistor, so the pump, the clamp and Cz settle together with the bias block. The sequencer's

@@ -13,70 +13,70 @@ Each block's shortest bench and the model bench run at the crossings that the sp
 
 ## Results
 
-56 of 60 runs pass every criterion. The runs took 112 CPU minutes, 70 of them in the model bench.
+60 of 60 runs pass every criterion. The runs took 162 CPU minutes, 101 of them in the model bench.
 
 | Bench | Crossing | Result | CPU s | Judged figures (criterion) verdict |
 |---|---|---|---|---|
-| model | ss_cold | fail: bw_min_mhz | 1064 | range_low_ghz 7.051 (<= 7.53) pass, range_high_ghz 7.996 (>= 7.83) pass, band_overlap_pct 71.04 (>= 20) pass, bw_min_mhz 2.139 (>= 2.5) fail, bw_max_mhz 4.773 (<= 7.5) pass, pm_min_deg 62.61 (>= 55) pass, jitter_ps 0.2756 (<= 1.5) pass, spur_dbc -60.12 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 2.16 (<= 5) pass, enable_to_fb_ns 181.8 (<= 1275) pass |
-| vco_tuning | ss_cold | fail: reach_pct | 331 | range_low_ghz 7.051 (<= 7.53) pass, range_high_ghz 7.996 (>= 7.83) pass, band_overlap_pct 71.04 (>= 20) pass, reach_pct 65.52 (>= 75) fail, kvco_least 283.2 (>= 0) pass, least_swing_v 0.9509 (>= 0.1) pass |
-| div_iq_range | ss_cold | pass | 120 | divides_7680mhz 1 (= 1) pass, fmin_ghz 5 (1 to 7.051) pass, fmax_ghz 9.5 (>= 7.996) pass, least_amp_span_mv 112.5 (<= 665.6) pass |
-| monitor_threshold | ss_cold | pass | 84 | threshold_low_fraction 0.3194 (0.301 to 0.369) pass, threshold_high_fraction 0.6683 (0.631 to 0.699) pass, threshold_low_v 0.3641 (>= 0.1795) pass, threshold_high_v 0.7619 (<= 0.9116) pass |
-| lock_detector_pulse | ss_cold | pass | 54 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 459.4 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
-| cml_div2_range | ss_cold | pass | 26 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.526) pass, fmax_ghz 7 (>= 3.998) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 78.75 (<= 237.6) pass |
-| duty_detector_settle | ss_cold | pass | 26 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 48.87 (<= 58.33) pass, ripple_mv 0.3445 (<= 1) pass |
-| fb_chain | ss_cold | pass | 14 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 7.051) pass, span_high_ghz 8.6 (>= 7.996) pass, duty_low_pct 51.21 (48 to 52) pass, duty_high_pct 51.72 (48 to 52) pass |
-| comparator_offset | ss_cold | pass | 3 | found 1 (= 1) pass, offset_magnitude_mv 0.09381 (<= 15.09) pass |
-| pfd_pulse | ss_cold | pass | 8 | skew_zero_ps 0.135 (<= 10) pass, lead50_ps 49.16 (40 to 60) pass, lag50_ps 49.59 (40 to 60) pass, lead200_ps 201 (160 to 240) pass |
-| pump_compliance | ss_cold | pass | 6 | compliance_low_v 0.1795 (<= 0.35) pass, compliance_high_v 0.9116 (>= 0.8) pass, mismatch_pct_max 2.099 (<= 5) pass, code_step_least_ua 1.951 (>= 0) pass, hold_clamp_v 0.5689 (0.3641 to 0.7619) pass |
-| bias_start | ss_cold | pass | 4 | least_output_ua 31.24 (>= 25) pass, start_from_en_ns 173 (<= 1275) pass, start_from_ramp_ns 983 (<= 2275) pass |
-| tspc_slow | ss_cold | pass | 2 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 1 (>= 0.9) pass, held_low_fraction 0.0001127 (<= 0.1) pass |
-| varactor_cv | ss_cold | pass | 2 | c_low_fall_ff 0.6731 (>= 0) pass, c_mid_fall_ff 0.8592 (>= 0) pass, c_high_fall_ff 10.17 (>= 0) pass |
-| coil_q | ss_cold | pass | 2 | coil_l_nh 0.8055 (>= 0) pass, coil_srf_hz 5.503e+10 (>= 7.996e+09) pass |
-| model | ff_hot_low | pass | 1101 | range_low_ghz 7.418 (<= 7.53) pass, range_high_ghz 8.374 (>= 7.83) pass, band_overlap_pct 146.9 (>= 20) pass, bw_min_mhz 2.944 (>= 2.5) pass, bw_max_mhz 6.878 (<= 7.5) pass, pm_min_deg 60.04 (>= 55) pass, jitter_ps 0.2932 (<= 1.5) pass, spur_dbc -65.62 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 3.418 (<= 5) pass, enable_to_fb_ns 47.83 (<= 1275) pass |
-| vco_tuning | ff_hot_low | pass | 251 | range_low_ghz 7.418 (<= 7.53) pass, range_high_ghz 8.374 (>= 7.83) pass, band_overlap_pct 146.9 (>= 20) pass, reach_pct 95.04 (>= 75) pass, kvco_least 379 (>= 0) pass, least_swing_v 0.6269 (>= 0.1) pass |
-| div_iq_range | ff_hot_low | pass | 123 | divides_7680mhz 1 (= 1) pass, fmin_ghz 6.5 (1 to 7.418) pass, fmax_ghz 11 (>= 8.374) pass, least_amp_span_mv 247.5 (<= 438.8) pass |
-| monitor_threshold | ff_hot_low | pass | 74 | threshold_low_fraction 0.3352 (0.301 to 0.369) pass, threshold_high_fraction 0.665 (0.631 to 0.699) pass, threshold_low_v 0.3822 (>= 0.2712) pass, threshold_high_v 0.7581 (<= 0.8845) pass |
-| lock_detector_pulse | ff_hot_low | pass | 48 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 309.4 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
-| cml_div2_range | ff_hot_low | pass | 24 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.709) pass, fmax_ghz 7 (>= 4.187) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 163.1 (<= 298.9) pass |
-| duty_detector_settle | ff_hot_low | pass | 26 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 49.88 (<= 58.33) pass, ripple_mv 0.6875 (<= 1) pass |
-| fb_chain | ff_hot_low | pass | 13 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 7.418) pass, span_high_ghz 8.6 (>= 8.374) pass, duty_low_pct 48.26 (48 to 52) pass, duty_high_pct 49.47 (48 to 52) pass |
-| comparator_offset | ff_hot_low | pass | 3 | found 1 (= 1) pass, offset_magnitude_mv 0.09296 (<= 15.96) pass |
-| pfd_pulse | ff_hot_low | pass | 8 | skew_zero_ps 0.229 (<= 10) pass, lead50_ps 51.72 (40 to 60) pass, lag50_ps 52.01 (40 to 60) pass, lead200_ps 203.5 (160 to 240) pass |
-| pump_compliance | ff_hot_low | pass | 5 | compliance_low_v 0.2712 (<= 0.35) pass, compliance_high_v 0.8845 (>= 0.8) pass, mismatch_pct_max 2.473 (<= 5) pass, code_step_least_ua 4.161 (>= 0) pass, hold_clamp_v 0.5745 (0.3822 to 0.7581) pass |
-| bias_start | ff_hot_low | pass | 4 | least_output_ua 52.24 (>= 25) pass, start_from_en_ns 42.7 (<= 1275) pass, start_from_ramp_ns 982 (<= 2275) pass |
-| tspc_slow | ff_hot_low | pass | 2 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 0.9999 (>= 0.9) pass, held_low_fraction -3.057e-05 (<= 0.1) pass |
-| varactor_cv | ff_hot_low | pass | 2 | c_low_fall_ff 1.198 (>= 0) pass, c_mid_fall_ff 12.26 (>= 0) pass, c_high_fall_ff 4.162 (>= 0) pass |
-| coil_q | ff_hot_low | pass | 1 | coil_l_nh 0.7968 (>= 0) pass, coil_srf_hz 5.661e+10 (>= 8.374e+09) pass |
-| model | ss_bcs | pass | 1006 | range_low_ghz 7.518 (<= 7.53) pass, range_high_ghz 8.52 (>= 7.83) pass, band_overlap_pct 137.5 (>= 20) pass, bw_min_mhz 3.292 (>= 2.5) pass, bw_max_mhz 6.429 (<= 7.5) pass, pm_min_deg 60.33 (>= 55) pass, jitter_ps 0.3676 (<= 1.5) pass, spur_dbc -58.14 (<= -45) pass, cold_start_us 7.129 (<= 8) pass, pump_mismatch_pct 3.213 (<= 5) pass, enable_to_fb_ns 72.58 (<= 1275) pass |
-| vco_tuning | ss_bcs | pass | 260 | range_low_ghz 7.518 (<= 7.53) pass, range_high_ghz 8.52 (>= 7.83) pass, band_overlap_pct 137.5 (>= 20) pass, reach_pct 101.2 (>= 75) pass, kvco_least 448.6 (>= 0) pass, least_swing_v 0.619 (>= 0.1) pass |
-| div_iq_range | ss_bcs | pass | 117 | divides_7680mhz 1 (= 1) pass, fmin_ghz 7 (1 to 7.518) pass, fmax_ghz 10 (>= 8.52) pass, least_amp_span_mv 320.6 (<= 433.3) pass |
-| monitor_threshold | ss_bcs | pass | 74 | threshold_low_fraction 0.3355 (0.301 to 0.369) pass, threshold_high_fraction 0.6668 (0.631 to 0.699) pass, threshold_low_v 0.3824 (>= 0.2672) pass, threshold_high_v 0.7601 (<= 0.8522) pass |
-| lock_detector_pulse | ss_bcs | pass | 50 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 478.1 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
-| cml_div2_range | ss_bcs | pass | 25 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.759) pass, fmax_ghz 7 (>= 4.26) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 168.8 (<= 238.7) pass |
-| duty_detector_settle | ss_bcs | pass | 23 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 49.62 (<= 58.33) pass, ripple_mv 0.6238 (<= 1) pass |
-| fb_chain | ss_bcs | pass | 12 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 7.518) pass, span_high_ghz 8.6 (>= 8.52) pass, duty_low_pct 50.06 (48 to 52) pass, duty_high_pct 50.74 (48 to 52) pass |
-| comparator_offset | ss_bcs | pass | 3 | found 1 (= 1) pass, offset_magnitude_mv 0.6503 (<= 15.59) pass |
-| pfd_pulse | ss_bcs | pass | 8 | skew_zero_ps 0.203 (<= 10) pass, lead50_ps 49.96 (40 to 60) pass, lag50_ps 50.52 (40 to 60) pass, lead200_ps 201.6 (160 to 240) pass |
-| pump_compliance | ss_bcs | pass | 5 | compliance_low_v 0.2672 (<= 0.35) pass, compliance_high_v 0.8522 (>= 0.8) pass, mismatch_pct_max 3.109 (<= 5) pass, code_step_least_ua 3.522 (>= 0) pass, hold_clamp_v 0.5702 (0.3824 to 0.7601) pass |
-| bias_start | ss_bcs | pass | 4 | least_output_ua 51.65 (>= 25) pass, start_from_en_ns 64.8 (<= 1275) pass, start_from_ramp_ns 982.7 (<= 2275) pass |
-| tspc_slow | ss_bcs | pass | 2 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 1 (>= 0.9) pass, held_low_fraction 0.0001504 (<= 0.1) pass |
-| varactor_cv | ss_bcs | pass | 2 | c_low_fall_ff 0.6255 (>= 0) pass, c_mid_fall_ff 5.89 (>= 0) pass, c_high_fall_ff 6.371 (>= 0) pass |
-| coil_q | ss_bcs | pass | 1 | coil_l_nh 0.7968 (>= 0) pass, coil_srf_hz 5.661e+10 (>= 8.52e+09) pass |
-| model | ff_wcs | fail: range_high_ghz | 1045 | range_low_ghz 6.913 (<= 7.53) pass, range_high_ghz 7.816 (>= 7.83) fail, band_overlap_pct 79.42 (>= 20) pass, bw_min_mhz 2.503 (>= 2.5) pass, bw_max_mhz 5.37 (<= 7.5) pass, pm_min_deg 61.82 (>= 55) pass, jitter_ps 0.2249 (<= 1.5) pass, spur_dbc -73.08 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 2.393 (<= 5) pass, enable_to_fb_ns 101.1 (<= 1275) pass |
-| vco_tuning | ff_wcs | fail: range_high_ghz | 313 | range_low_ghz 6.913 (<= 7.53) pass, range_high_ghz 7.816 (>= 7.83) fail, band_overlap_pct 79.42 (>= 20) pass, reach_pct 85.79 (>= 75) pass, kvco_least 285.6 (>= 0) pass, least_swing_v 0.9788 (>= 0.1) pass |
-| div_iq_range | ff_wcs | pass | 123 | divides_7680mhz 1 (= 1) pass, fmin_ghz 4 (1 to 6.913) pass, fmax_ghz 10 (>= 7.816) pass, least_amp_span_mv 90 (<= 685.1) pass |
-| monitor_threshold | ff_wcs | pass | 79 | threshold_low_fraction 0.3358 (0.301 to 0.369) pass, threshold_high_fraction 0.666 (0.631 to 0.699) pass, threshold_low_v 0.4231 (>= 0.1812) pass, threshold_high_v 0.8391 (<= 1.057) pass |
-| lock_detector_pulse | ff_wcs | pass | 51 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 246.9 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
-| cml_div2_range | ff_wcs | pass | 28 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.457) pass, fmax_ghz 7 (>= 3.908) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 78.75 (<= 359.1) pass |
-| duty_detector_settle | ff_wcs | pass | 23 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 49.38 (<= 58.33) pass, ripple_mv 0.3952 (<= 1) pass |
-| fb_chain | ff_wcs | pass | 13 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 6.913) pass, span_high_ghz 8.6 (>= 7.816) pass, duty_low_pct 49.33 (48 to 52) pass, duty_high_pct 50.13 (48 to 52) pass |
-| comparator_offset | ff_wcs | pass | 3 | found 1 (= 1) pass, offset_magnitude_mv 0.09551 (<= 15.93) pass |
-| pfd_pulse | ff_wcs | pass | 8 | skew_zero_ps 0.174 (<= 10) pass, lead50_ps 52.46 (40 to 60) pass, lag50_ps 52.62 (40 to 60) pass, lead200_ps 201.9 (160 to 240) pass |
-| pump_compliance | ff_wcs | pass | 6 | compliance_low_v 0.1812 (<= 0.35) pass, compliance_high_v 1.057 (>= 0.8) pass, mismatch_pct_max 1.123 (<= 5) pass, code_step_least_ua 2.822 (>= 0) pass, hold_clamp_v 0.6315 (0.4231 to 0.8391) pass |
-| bias_start | ff_wcs | pass | 4 | least_output_ua 39.37 (>= 25) pass, start_from_en_ns 95.81 (<= 1275) pass, start_from_ramp_ns 981.9 (<= 2275) pass |
-| tspc_slow | ff_wcs | pass | 2 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 0.9999 (>= 0.9) pass, held_low_fraction -1.214e-05 (<= 0.1) pass |
-| varactor_cv | ff_wcs | pass | 2 | c_low_fall_ff 0.579 (>= 0) pass, c_mid_fall_ff 13.88 (>= 0) pass, c_high_fall_ff 4.24 (>= 0) pass |
-| coil_q | ff_wcs | pass | 1 | coil_l_nh 0.8055 (>= 0) pass, coil_srf_hz 5.503e+10 (>= 7.816e+09) pass |
+| model | ss_cold | pass | 1561 | range_low_ghz 7.048 (<= 7.53) pass, range_high_ghz 8.066 (>= 7.83) pass, band_overlap_pct 95.79 (>= 20) pass, bw_min_mhz 2.857 (>= 2.5) pass, bw_max_mhz 5.171 (<= 7.5) pass, pm_min_deg 60.86 (>= 55) pass, jitter_ps 0.3074 (<= 1.5) pass, spur_dbc -63.49 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 3.015 (<= 5) pass, enable_to_fb_ns 181.7 (<= 1275) pass |
+| vco_tuning | ss_cold | pass | 439 | range_low_ghz 7.048 (<= 7.53) pass, range_high_ghz 8.066 (>= 7.83) pass, band_overlap_pct 95.79 (>= 20) pass, reach_pct 75.83 (>= 75) pass, kvco_least 353 (>= 0) pass, least_swing_v 0.9329 (>= 0.1) pass |
+| div_iq_range | ss_cold | pass | 197 | divides_7680mhz 1 (= 1) pass, fmin_ghz 5 (1 to 7.048) pass, fmax_ghz 9.5 (>= 8.066) pass, least_amp_span_mv 112.5 (<= 653) pass |
+| monitor_threshold | ss_cold | pass | 111 | threshold_low_fraction 0.3194 (0.301 to 0.369) pass, threshold_high_fraction 0.6683 (0.631 to 0.699) pass, threshold_low_v 0.3641 (>= 0.2065) pass, threshold_high_v 0.7619 (<= 0.921) pass |
+| lock_detector_pulse | ss_cold | pass | 69 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 459.4 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
+| cml_div2_range | ss_cold | pass | 35 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.524) pass, fmax_ghz 7 (>= 4.033) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 78.75 (<= 237.6) pass |
+| duty_detector_settle | ss_cold | pass | 30 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 48.87 (<= 58.33) pass, ripple_mv 0.3445 (<= 1) pass |
+| fb_chain | ss_cold | pass | 18 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 7.048) pass, span_high_ghz 8.6 (>= 8.066) pass, duty_low_pct 51.21 (48 to 52) pass, duty_high_pct 51.72 (48 to 52) pass |
+| comparator_offset | ss_cold | pass | 4 | found 1 (= 1) pass, offset_magnitude_mv 0.09381 (<= 15.09) pass |
+| pfd_pulse | ss_cold | pass | 15 | skew_zero_ps 0.135 (<= 10) pass, lead50_ps 49.16 (40 to 60) pass, lag50_ps 49.59 (40 to 60) pass, lead200_ps 201 (160 to 240) pass |
+| pump_compliance | ss_cold | pass | 23 | compliance_low_v 0.2065 (<= 0.35) pass, compliance_high_v 0.921 (>= 0.8) pass, mismatch_pct_max 2.125 (<= 5) pass, code_step_least_ua 5.653 (>= 0) pass, hold_clamp_v 0.5689 (0.3641 to 0.7619) pass |
+| bias_start | ss_cold | pass | 6 | least_output_ua 31.24 (>= 25) pass, start_from_en_ns 173 (<= 1275) pass, start_from_ramp_ns 983 (<= 2275) pass |
+| tspc_slow | ss_cold | pass | 4 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 1 (>= 0.9) pass, held_low_fraction 0.0001127 (<= 0.1) pass |
+| varactor_cv | ss_cold | pass | 3 | c_low_fall_ff 0.6731 (>= 0) pass, c_mid_fall_ff 0.8592 (>= 0) pass, c_high_fall_ff 13.58 (>= 0) pass |
+| coil_q | ss_cold | pass | 2 | coil_l_nh 0.8055 (>= 0) pass, coil_srf_hz 5.503e+10 (>= 8.066e+09) pass |
+| model | ff_hot_low | pass | 1578 | range_low_ghz 7.397 (<= 7.53) pass, range_high_ghz 8.411 (>= 7.83) pass, band_overlap_pct 171.2 (>= 20) pass, bw_min_mhz 3.305 (>= 2.5) pass, bw_max_mhz 7.122 (<= 7.5) pass, pm_min_deg 59.18 (>= 55) pass, jitter_ps 0.2976 (<= 1.5) pass, spur_dbc -64.6 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 3.739 (<= 5) pass, enable_to_fb_ns 47.89 (<= 1275) pass |
+| vco_tuning | ff_hot_low | pass | 344 | range_low_ghz 7.397 (<= 7.53) pass, range_high_ghz 8.411 (>= 7.83) pass, band_overlap_pct 171.2 (>= 20) pass, reach_pct 98.02 (>= 75) pass, kvco_least 394.7 (>= 0) pass, least_swing_v 0.6111 (>= 0.1) pass |
+| div_iq_range | ff_hot_low | pass | 188 | divides_7680mhz 1 (= 1) pass, fmin_ghz 6.5 (1 to 7.397) pass, fmax_ghz 11 (>= 8.411) pass, least_amp_span_mv 247.5 (<= 427.7) pass |
+| monitor_threshold | ff_hot_low | pass | 91 | threshold_low_fraction 0.3352 (0.301 to 0.369) pass, threshold_high_fraction 0.665 (0.631 to 0.699) pass, threshold_low_v 0.3822 (>= 0.2809) pass, threshold_high_v 0.7581 (<= 0.8537) pass |
+| lock_detector_pulse | ff_hot_low | pass | 77 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 309.4 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
+| cml_div2_range | ff_hot_low | pass | 31 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.699) pass, fmax_ghz 7 (>= 4.206) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 163.1 (<= 298.9) pass |
+| duty_detector_settle | ff_hot_low | pass | 29 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 49.88 (<= 58.33) pass, ripple_mv 0.6875 (<= 1) pass |
+| fb_chain | ff_hot_low | pass | 19 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 7.397) pass, span_high_ghz 8.6 (>= 8.411) pass, duty_low_pct 48.26 (48 to 52) pass, duty_high_pct 49.47 (48 to 52) pass |
+| comparator_offset | ff_hot_low | pass | 4 | found 1 (= 1) pass, offset_magnitude_mv 0.09296 (<= 15.96) pass |
+| pfd_pulse | ff_hot_low | pass | 13 | skew_zero_ps 0.229 (<= 10) pass, lead50_ps 51.72 (40 to 60) pass, lag50_ps 52.01 (40 to 60) pass, lead200_ps 203.5 (160 to 240) pass |
+| pump_compliance | ff_hot_low | pass | 14 | compliance_low_v 0.2809 (<= 0.35) pass, compliance_high_v 0.8537 (>= 0.8) pass, mismatch_pct_max 3.284 (<= 5) pass, code_step_least_ua 6.578 (>= 0) pass, hold_clamp_v 0.5745 (0.3822 to 0.7581) pass |
+| bias_start | ff_hot_low | pass | 5 | least_output_ua 52.24 (>= 25) pass, start_from_en_ns 42.7 (<= 1275) pass, start_from_ramp_ns 982 (<= 2275) pass |
+| tspc_slow | ff_hot_low | pass | 4 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 0.9999 (>= 0.9) pass, held_low_fraction -3.057e-05 (<= 0.1) pass |
+| varactor_cv | ff_hot_low | pass | 3 | c_low_fall_ff 1.198 (>= 0) pass, c_mid_fall_ff 12.26 (>= 0) pass, c_high_fall_ff 5.556 (>= 0) pass |
+| coil_q | ff_hot_low | pass | 2 | coil_l_nh 0.7968 (>= 0) pass, coil_srf_hz 5.661e+10 (>= 8.411e+09) pass |
+| model | ss_bcs | pass | 1364 | range_low_ghz 7.501 (<= 7.53) pass, range_high_ghz 8.574 (>= 7.83) pass, band_overlap_pct 167.1 (>= 20) pass, bw_min_mhz 4.087 (>= 2.5) pass, bw_max_mhz 6.904 (<= 7.5) pass, pm_min_deg 59.05 (>= 55) pass, jitter_ps 0.3775 (<= 1.5) pass, spur_dbc -50.99 (<= -45) pass, cold_start_us 7.129 (<= 8) pass, pump_mismatch_pct 4.322 (<= 5) pass, enable_to_fb_ns 72.63 (<= 1275) pass |
+| vco_tuning | ss_bcs | pass | 426 | range_low_ghz 7.501 (<= 7.53) pass, range_high_ghz 8.574 (>= 7.83) pass, band_overlap_pct 167.1 (>= 20) pass, reach_pct 109.6 (>= 75) pass, kvco_least 496.5 (>= 0) pass, least_swing_v 0.6024 (>= 0.1) pass |
+| div_iq_range | ss_bcs | pass | 174 | divides_7680mhz 1 (= 1) pass, fmin_ghz 7 (1 to 7.501) pass, fmax_ghz 10 (>= 8.574) pass, least_amp_span_mv 320.6 (<= 421.7) pass |
+| monitor_threshold | ss_bcs | pass | 107 | threshold_low_fraction 0.3355 (0.301 to 0.369) pass, threshold_high_fraction 0.6668 (0.631 to 0.699) pass, threshold_low_v 0.3824 (>= 0.2775) pass, threshold_high_v 0.7601 (<= 0.8254) pass |
+| lock_detector_pulse | ss_bcs | pass | 64 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 478.1 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
+| cml_div2_range | ss_bcs | pass | 30 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.75) pass, fmax_ghz 7 (>= 4.287) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 168.8 (<= 238.7) pass |
+| duty_detector_settle | ss_bcs | pass | 29 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 49.62 (<= 58.33) pass, ripple_mv 0.6238 (<= 1) pass |
+| fb_chain | ss_bcs | pass | 20 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 7.501) pass, span_high_ghz 8.6 (>= 8.574) pass, duty_low_pct 50.06 (48 to 52) pass, duty_high_pct 50.74 (48 to 52) pass |
+| comparator_offset | ss_bcs | pass | 4 | found 1 (= 1) pass, offset_magnitude_mv 0.6503 (<= 15.59) pass |
+| pfd_pulse | ss_bcs | pass | 14 | skew_zero_ps 0.203 (<= 10) pass, lead50_ps 49.96 (40 to 60) pass, lag50_ps 50.52 (40 to 60) pass, lead200_ps 201.6 (160 to 240) pass |
+| pump_compliance | ss_bcs | pass | 12 | compliance_low_v 0.2775 (<= 0.35) pass, compliance_high_v 0.8254 (>= 0.8) pass, mismatch_pct_max 4.043 (<= 5) pass, code_step_least_ua 6.156 (>= 0) pass, hold_clamp_v 0.5702 (0.3824 to 0.7601) pass |
+| bias_start | ss_bcs | pass | 5 | least_output_ua 51.65 (>= 25) pass, start_from_en_ns 64.8 (<= 1275) pass, start_from_ramp_ns 982.7 (<= 2275) pass |
+| tspc_slow | ss_bcs | pass | 4 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 1 (>= 0.9) pass, held_low_fraction 0.0001504 (<= 0.1) pass |
+| varactor_cv | ss_bcs | pass | 3 | c_low_fall_ff 0.6255 (>= 0) pass, c_mid_fall_ff 5.89 (>= 0) pass, c_high_fall_ff 8.505 (>= 0) pass |
+| coil_q | ss_bcs | pass | 2 | coil_l_nh 0.7968 (>= 0) pass, coil_srf_hz 5.661e+10 (>= 8.574e+09) pass |
+| model | ff_wcs | pass | 1564 | range_low_ghz 6.904 (<= 7.53) pass, range_high_ghz 7.862 (>= 7.83) pass, band_overlap_pct 98.02 (>= 20) pass, bw_min_mhz 2.809 (>= 2.5) pass, bw_max_mhz 5.634 (<= 7.5) pass, pm_min_deg 60.28 (>= 55) pass, jitter_ps 0.2277 (<= 1.5) pass, spur_dbc -70.37 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 2.706 (<= 5) pass, enable_to_fb_ns 101.1 (<= 1275) pass |
+| vco_tuning | ff_wcs | pass | 470 | range_low_ghz 6.904 (<= 7.53) pass, range_high_ghz 7.862 (>= 7.83) pass, band_overlap_pct 98.02 (>= 20) pass, reach_pct 91.63 (>= 75) pass, kvco_least 299 (>= 0) pass, least_swing_v 0.9611 (>= 0.1) pass |
+| div_iq_range | ff_wcs | pass | 190 | divides_7680mhz 1 (= 1) pass, fmin_ghz 4 (1 to 6.904) pass, fmax_ghz 10 (>= 7.862) pass, least_amp_span_mv 90 (<= 672.8) pass |
+| monitor_threshold | ff_wcs | pass | 103 | threshold_low_fraction 0.3358 (0.301 to 0.369) pass, threshold_high_fraction 0.666 (0.631 to 0.699) pass, threshold_low_v 0.4231 (>= 0.2063) pass, threshold_high_v 0.8391 (<= 1.061) pass |
+| lock_detector_pulse | ff_wcs | pass | 76 | wide_pfd_zero_error 0 (= 0) pass, wide_up_150ps 0 (= 0) pass, wide_dn_150ps 0 (= 0) pass, wide_up_450ps 1 (= 1) pass, wide_dn_450ps 1 (= 1) pass, phase_threshold_ps 246.9 (160 to 540) pass, wide_before_clear 1 (= 1) pass, wide_after_clear 0 (= 0) pass |
+| cml_div2_range | ff_wcs | pass | 31 | divides_3840mhz 1 (= 1) pass, fmin_ghz 2.5 (1 to 3.452) pass, fmax_ghz 7 (>= 3.931) pass, next_divides_3500mhz 1 (= 1) pass, next_divides_4200mhz 1 (= 1) pass, least_amp_mv 78.75 (<= 359.1) pass |
+| duty_detector_settle | ff_wcs | pass | 33 | decision_straight 0 (= 0) pass, decision_swapped 1 (= 1) pass, settle_ns 49.38 (<= 58.33) pass, ripple_mv 0.3952 (<= 1) pass |
+| fb_chain | ff_wcs | pass | 21 | division_low 0.25 (0.2495 to 0.2505) pass, division_high 0.25 (0.2495 to 0.2505) pass, span_low_ghz 6.8 (<= 6.904) pass, span_high_ghz 8.6 (>= 7.862) pass, duty_low_pct 49.33 (48 to 52) pass, duty_high_pct 50.13 (48 to 52) pass |
+| comparator_offset | ff_wcs | pass | 4 | found 1 (= 1) pass, offset_magnitude_mv 0.09551 (<= 15.93) pass |
+| pfd_pulse | ff_wcs | pass | 12 | skew_zero_ps 0.174 (<= 10) pass, lead50_ps 52.46 (40 to 60) pass, lag50_ps 52.62 (40 to 60) pass, lead200_ps 201.9 (160 to 240) pass |
+| pump_compliance | ff_wcs | pass | 22 | compliance_low_v 0.2063 (<= 0.35) pass, compliance_high_v 1.061 (>= 0.8) pass, mismatch_pct_max 2.445 (<= 5) pass, code_step_least_ua 6.472 (>= 0) pass, hold_clamp_v 0.6315 (0.4231 to 0.8391) pass |
+| bias_start | ff_wcs | pass | 6 | least_output_ua 39.37 (>= 25) pass, start_from_en_ns 95.81 (<= 1275) pass, start_from_ramp_ns 981.9 (<= 2275) pass |
+| tspc_slow | ff_wcs | pass | 4 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 0.9999 (>= 0.9) pass, held_low_fraction -1.214e-05 (<= 0.1) pass |
+| varactor_cv | ff_wcs | pass | 3 | c_low_fall_ff 0.579 (>= 0) pass, c_mid_fall_ff 13.88 (>= 0) pass, c_high_fall_ff 5.66 (>= 0) pass |
+| coil_q | ff_wcs | pass | 2 | coil_l_nh 0.8055 (>= 0) pass, coil_srf_hz 5.503e+10 (>= 7.862e+09) pass |
 
 ## Criteria
 
