@@ -177,11 +177,12 @@ Crossings of the corners
 Each block's shortest bench and the model bench were run outside CI at the crossings that the supply
 and temperature ranges allow (``make crossings``, schematics with the extracted div_iq): ss at 1.14 V
 and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and the passives against the transistors at
-the slow and fast corners' supply and temperature (ss with bcs passives, ff with wcs passives). Every
-bench ran on the circuits of b609b57, the drawn div_iq of the fourth spacing attempt included
-(``make crossings``, 56 of 60 runs pass, 112 CPU minutes). ``doc/crossings.md`` holds every figure
-with its criterion. The loop at ss_cold and ff_hot_low is also judged in CI by project rows on the
-same bench. The model bench gives these rows there:
+the slow and fast corners' supply and temperature (ss with bcs passives, ff with wcs passives). All 60
+runs pass (162 CPU minutes). The model bench and ``pump_compliance`` ran on 2656b2b and the other
+benches on 0bbfcb5, whose circuits differ only in the pump, which they do not hold.
+``doc/crossings.md`` holds every figure with its criterion. The loop at ss_cold and ff_hot_low is also
+judged in CI by project rows on the same bench, and div_iq's range at ff_hot_low by rows on
+``div_iq_range``. The model bench gives these rows there:
 
 .. list-table::
    :header-rows: 1
@@ -194,40 +195,40 @@ same bench. The model bench gives these rows there:
      - ff, wcs
    * - range over 0.35 to 0.80 V
      - covers 7.53 to 7.83 GHz
-     - 7.051 to 7.996 GHz
-     - 7.418 to 8.374 GHz
-     - 7.518 to 8.520 GHz
-     - 6.913 to 7.816 GHz (missed)
+     - 7.048 to 8.066 GHz
+     - 7.397 to 8.411 GHz
+     - 7.501 to 8.574 GHz
+     - 6.904 to 7.862 GHz
    * - least band overlap
      - at least 20 %
-     - 71.0 %
-     - 146.9 %
-     - 137.5 %
-     - 79.4 %
+     - 95.8 %
+     - 171.2 %
+     - 167.1 %
+     - 98.0 %
    * - least and greatest bandwidth
      - 2.5 to 7.5 MHz
-     - 2.14 (missed) to 4.77 MHz
-     - 2.94 to 6.88 MHz
-     - 3.29 to 6.43 MHz
-     - 2.50 to 5.37 MHz
+     - 2.86 to 5.17 MHz
+     - 3.30 to 7.12 MHz
+     - 4.09 to 6.90 MHz
+     - 2.81 to 5.63 MHz
    * - least phase margin
      - at least 55 degrees
-     - 62.6
-     - 60.0
+     - 60.9
+     - 59.2
+     - 59.1
      - 60.3
-     - 61.8
    * - integrated jitter (estimate)
      - at most 1.5 ps
-     - 0.28 ps
-     - 0.29 ps
-     - 0.37 ps
-     - 0.22 ps
+     - 0.31 ps
+     - 0.30 ps
+     - 0.38 ps
+     - 0.23 ps
    * - reference spur
      - at most -45 dBc
-     - -60.1 dBc
-     - -65.6 dBc
-     - -58.1 dBc
-     - -73.1 dBc
+     - -63.5 dBc
+     - -64.6 dBc
+     - -51.0 dBc
+     - -70.4 dBc
    * - cold start
      - at most 8 us
      - 6.00 us
@@ -235,16 +236,10 @@ same bench. The model bench gives these rows there:
      - 7.13 us (four search windows)
      - 6.00 us
 
-These stand open in ``signoff/pending`` with their figures:
-
-- the least bandwidth at ss_cold, where the MOS varactors' C-V transition moves with their threshold
-  and Kvco falls at one end of the compliance range, and the design targets at three crossings;
-- the VCO's span with wcs passives, which ends 14 MHz short of 7.83 GHz, and its least band reach at
-  ss_cold (65.5 % of a step against 75 % planned).
-
-div_iq of the fourth spacing attempt divides at 125 C with bcs passives, where the first drawing had
-stopped: with 0.36 V at its port from 7.0 GHz at ss with bcs passives and from 6.5 GHz at ff_hot_low
-(``div_iq_range``), so the model bench's cold start now runs there.
+The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) are missed at ff_hot_low and with ss
+devices and bcs passives (pending). With ss devices and bcs passives the pump's up/down mismatch is
+4.3 % against 5 %. div_iq divides at 125 C with bcs passives from 7.0 GHz at ss and from 6.5 GHz at
+ff_hot_low with 0.36 V at its port (``div_iq_range``), so the model bench's cold start runs there.
 
 Jitter by source
 ----------------
@@ -253,7 +248,7 @@ The jitter is estimated from ``.noise`` of every block at the bias points of its
 impulse sensitivity function from 20 charge kicks in one transient, shaped by the model's loop
 transfer functions (``doc/jitter.rst``). ngspice has no periodic noise analysis and its devices are
 silent in transient, so no figure here comes from a noisy transient. The reference is taken as
-noiseless. The figures are from the model bench in the CI run of 6a91a8e.
+noiseless. The figures are from the model bench on c47133f (``make model-record``).
 
 .. list-table::
    :header-rows: 1
@@ -263,29 +258,29 @@ noiseless. The figures are from the model bench in the CI run of 6a91a8e.
      - slow
      - fast
    * - charge pump, gated by the PFD
-     - 0.219
-     - 0.314
+     - 0.231
+     - 0.335
      - 0.159
    * - filter resistor
-     - 0.076
-     - 0.101
+     - 0.083
+     - 0.114
      - 0.059
    * - VCO
-     - 0.102
-     - 0.054
-     - 0.219
+     - 0.076
+     - 0.057
+     - 0.167
    * - divider chain
-     - 0.075
-     - 0.168
-     - 0.047
+     - 0.078
+     - 0.176
+     - 0.046
    * - output buffers
      - 0.011
      - 0.028
      - 0.006
    * - total
-     - 0.265
-     - 0.375
-     - 0.281
+     - 0.269
+     - 0.400
+     - 0.242
 
 .. image:: img/phase_noise_tt.png
 
@@ -628,7 +623,7 @@ controls and reads its flags, and its own ports are in ``doc/logic.rst``.
 Blocks
 ------
 
-The vco, div_iq and charge-pump rows are from the model bench (``signoff sim signoff/sorqclk.toml model``,
+The vco and charge-pump rows are from the model bench (``make model-record`` on c47133f,
 whose figures CI's run repeats); the duty detector rows from ``signoff sim`` of the two benches named,
 after the comparator was sized for offset. The other rows are from their block benches run with
 ``signoff sim`` when the block was last changed, each named in the row.
@@ -648,19 +643,19 @@ after the comparator was sized for offset. The other rows are from their block b
      - 14.3
    * - vco (``vco_tuning`` in ``model``)
      - least reach from mid-rail inside 1/3 to 2/3 vdd
-     - 92 %
-     - 84 %
-     - 102 %
+     - 103 %
+     - 90 %
+     - 111 %
    * - vco (``vco_tuning`` in ``model``)
      - Kvco at 0.35 and 0.80 V, slope of the fitted tuning curves, MHz/V
-     - 342 to 476
-     - 329 to 487
-     - 287 to 520
+     - 357 to 589
+     - 388 to 551
+     - 297 to 628
    * - vco (``vco_tuning`` in ``model``)
      - differential peak swing over 0.35 to 0.80 V, V
-     - 0.82 to 1.02
-     - 0.51 to 0.77
-     - 1.07 to 1.23
+     - 0.80 to 0.99
+     - 0.50 to 0.76
+     - 1.04 to 1.19
    * - div_iq (``div_iq_range`` alone on 16b1a08, extracted)
      - divided range at 0.36 V at its port, 70 % of the least slow swing
      - 5 to 10 GHz

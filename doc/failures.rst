@@ -791,6 +791,9 @@ corner and the commit or worktree state they ran on, all on the schematic.
   so every current stands about 5 % above the level that the study chose, and the model bench gives
   7.12 MHz at ff, 1.14 V, 125 C and 58.8 to 59.2 degrees at tt, slow and there, against the targets
   of 6.75 MHz and 60 degrees (rows held). It stands, with a base about 5 % lower as the next step.
+- The settling deck of the loop bench failed to read its netlist once the pump took the band as a
+  deck parameter: the phase model's ``.model`` was also named ``band``, so ngspice put the band's
+  number in place of the model's name (``loop`` at tt on ae68e65). The model is now ``phase_vco``.
 
 Failures of the loop bench's start and model
 --------------------------------------------

@@ -45,9 +45,9 @@ Every row of the specification is below with its limit, its figure at the worst 
 | monitor_low_ss_cold (project row): vctrl monitor's low threshold at ss, 1.14 V, -40 C | 0.301 to 0.369 of vdd | 0.319 | `monitor_threshold` at slow and -40 C | schematic |
 | divider_low_ff_hot_low, divider_high_ff_hot_low (project rows): div_iq's range with 0.36 V at its port, ff, 1.14 V, 125 C, bcs passives | from at most 7.24 GHz to at least 9.0 GHz | 6.5 to 11 GHz | `div_iq_range` at fast, 125 C, 1.14 V (on 047bd06) | extracted div_iq |
 
-The loop is centred in its window (Cz 22.8 pF, drawn Cp 0.36 pF), and the pump's current has a base for each band, wired from the band code, that falls by 7.25 uA a band from band 0 to band 7, about as 1/Kvco at mid-rail, because Kvco rises about as f³ across the bands. The PUMP code trims around that base (200.0 to 251.0 uA over the bands at code 1 at tt, 243.4 to 265.1 uA over the codes in band 0). The VCO's top varactor section has a fourth instance, the bank 3 % more capacitance and the fixed capacitor 0.21 pF, so the span holds at the crossings of passives against transistors. The model bench prints the loop's design targets beside the rows, over every band, pump code and compliance point from 0.35 to 0.80 V in 50 mV steps. The least bandwidth now holds at every corner and crossing. The phase margin misses its target by up to 1.2 degrees, and the greatest bandwidth at ff, 1.14 V and 125 C by 0.37 MHz (pending `loop_targets`):
+The loop is centred in its window (Cz 22.8 pF, drawn Cp 0.36 pF), and the pump's current has a base for each band, wired from the band code, that falls by 7.25 uA a band from band 0 to band 7, about as 1/Kvco at mid-rail, because Kvco rises about as f³ across the bands. The PUMP code trims around that base (200.0 to 251.0 uA over the bands at code 1 at tt, 243.4 to 265.1 uA over the codes in band 0). The VCO's top varactor section has a fourth instance, the bank 3 % more capacitance and the fixed capacitor 0.21 pF, so the span holds at the crossings of passives against transistors. The model bench prints the loop's design targets beside the rows, over every band, pump code and compliance point from 0.35 to 0.80 V in 50 mV steps. The least bandwidth now meets its target at every corner and crossing. The phase margin misses its target by up to 1.2 degrees, and the greatest bandwidth at ff, 1.14 V and 125 C by 0.37 MHz and with ss devices and bcs passives by 0.15 MHz (pending `loop_targets`):
 
-| Loop (`model` on c47133f; passive crossings from `make crossings` on CROSSRUN) | Least bandwidth | Greatest bandwidth | Least phase margin |
+| Loop (`model` on c47133f; passive crossings from `make crossings` on 0bbfcb5 and 2656b2b) | Least bandwidth | Greatest bandwidth | Least phase margin |
 |---|---|---|---|
 | design target | at least 2.75 MHz | at most 6.75 MHz | at least 60 degrees |
 | tt | 3.54 MHz | 6.41 MHz | 59.0 degrees (missed) |
@@ -55,8 +55,8 @@ The loop is centred in its window (Cz 22.8 pF, drawn Cp 0.36 pF), and the pump's
 | fast | 3.20 MHz | 6.24 MHz | 60.1 degrees |
 | ss, 1.14 V, -40 C | 2.86 MHz | 5.17 MHz | 60.9 degrees |
 | ff, 1.14 V, 125 C | 3.30 MHz | 7.12 MHz (missed) | 59.2 degrees (missed) |
-SSBCSROW
-FFWCSROW
+| ss with bcs passives | 4.09 MHz | 6.90 MHz (missed) | 59.1 degrees (missed) |
+| ff with wcs passives | 2.81 MHz | 5.63 MHz | 60.3 degrees |
 
 Under hold the PFD is now kept in reset, so the pump's currents flow into its dummy node and its mirrors stay biased, and the mirrors' gates sit behind a 10.6 kHz filter that hold bypasses. The VCO tail's filter pole is near 1 MHz. The jitter by source (fs rms, `model` on c47133f) is below. The estimate now folds the pump's noise through the PFD's on-time window, where it had weighted its slow part by the duty rather than its square, and spaces the VCO's kicks round the whole cycle (doc/jitter.rst).
 
@@ -72,7 +72,7 @@ The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which ho
 
 Under hold the PFD is kept in reset, the pump's gate filters are bypassed and a switch shorts the loop filter's resistor, so the pump, the clamp and Cz settle together with the bias block. At ss, 1.14 V and -40 C the PMOS bypass had barely conducted and the up current was half the down current at release; its switch now has its well on the gate line, with an NMOS beside it. The slowest enable-to-valid time is the clamp's 1.05 us at that crossing (1.68 us at slow before the switch), and the sequencer's bias wait is 1.2 times that, 153 clk cycles (`model` and the datasheet's start-up tables).
 
-The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, and prints that offset as the PFD and pump's static phase error. The spur from the balanced run is -59.0 dBc at worst (slow, `model` on c47133f), where the old bench's offset from the pump's DC mismatch gave -46.1 dBc, and it is SPURCROSS at the four crossings (`make crossings` on CROSSRUN). The spur deck takes fb from a kit buffer with a faster edge than the loop's last TSPC stage, so its balance stands about 40 ps from the loop's own (pending `model_spur_fb_edge`). The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A band step never returns to the band just left before lock, each search window settles 4 cycles, and a retry after a wide pulse waits 60 cycles. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry (`logic`). The search counts both edges of fb, each on a counter with its own synchronisers, and keeps the band whose sum is nearer 512, so two bands a count apart no longer tie. The logic bench passes all 210 cases on the model parameters recorded from c47133f, and fails 206 of them under the fb-toggle fault (`logic` on 77edd8f).
+The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, and prints that offset as the PFD and pump's static phase error. The spur from the balanced run is -59.0 dBc at worst (slow, `model` on c47133f), where the old bench's offset from the pump's DC mismatch gave -46.1 dBc, and it is -51.0 to -70.4 dBc at the four crossings, the worst with ss devices and bcs passives (`make crossings` on 0bbfcb5 and 2656b2b). The spur deck takes fb from a kit buffer with a faster edge than the loop's last TSPC stage, so its balance stands about 40 ps from the loop's own (pending `model_spur_fb_edge`). The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A band step never returns to the band just left before lock, each search window settles 4 cycles, and a retry after a wide pulse waits 60 cycles. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry (`logic`). The search counts both edges of fb, each on a counter with its own synchronisers, and keeps the band whose sum is nearer 512, so two bands a count apart no longer tie. The logic bench passes all 210 cases on the model parameters recorded from c47133f, and fails 206 of them under the fb-toggle fault (`logic` on 77edd8f).
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -98,7 +98,7 @@ The sequencer, the APB registers and the fb counter (`rtl/`, 1456 cells once rou
 
 ## Crossing corners
 
-Each block's shortest bench and the model bench were run outside CI at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings`, schematics with the extracted div_iq). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. Every bench ran on the circuits of b609b57, the drawn div_iq of the fourth spacing attempt included: 56 of the 60 runs pass, in 112 CPU minutes (70 in the model bench, 90 before its cut). The loop at ss and -40 C and at ff, 1.14 V and 125 C is also judged in CI by project rows on the model bench. These misses stand in `signoff/pending` with their figures: the least bandwidth at ss and -40 C (2.14 MHz), where the MOS varactors' transition moves with their threshold; the VCO's span with wcs passives, 14 MHz short of 7.83 GHz, and its band reach at ss and -40 C (65.5 % of a step). div_iq now divides at 125 C with bcs passives (from 7.0 GHz at ss, from 6.5 GHz at ff), so the model bench's cold start runs there (7.13 us with four search windows). The reference spur with ss devices and bcs passives is -58.1 dBc, the pump's up/down mismatch at ff, 1.14 V and 125 C is 3.4 %, and the least bandwidth with wcs passives 2.50 MHz.
+Each block's shortest bench and the model bench were run outside CI at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings`, schematics with the extracted div_iq). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. All 60 runs pass, in 162 CPU minutes on a loaded machine (101 in the model bench). The model bench and `pump_compliance` ran on 2656b2b, with the pump's base current per band, and every other bench on 0bbfcb5, whose circuits are the same apart from the pump, which none of them holds. The loop at ss and -40 C and at ff, 1.14 V and 125 C is also judged in CI by project rows on the model bench, and div_iq's range at ff, 1.14 V and 125 C by project rows on `div_iq_range`. The wider span meets range_high with wcs passives (7.862 GHz) and range_low with bcs passives (7.501 GHz), and the bands reach 75.8 % of a step from mid-rail at ss and -40 C. The least bandwidth is 2.86 MHz at ss and -40 C and 2.81 MHz with wcs passives. With ss devices and bcs passives the reference spur is -51.0 dBc, the pump's up/down mismatch 4.3 % and the greatest bandwidth 6.90 MHz, which misses the loop's design target (pending `loop_targets`).
 
 ## Layout of div_iq
 
