@@ -47,7 +47,7 @@ xd_div1 idiv1 idiv1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
-xcp up upb dn dnb icp0 icp1 hold pump_out ipump vdd 0 charge_pump
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold pump_out ipump vdd 0 charge_pump
 vpump pump_out vctrl 0  ; 0 V, so the pump sees vctrl unchanged
 xlf vctrl hold 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um

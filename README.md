@@ -17,7 +17,7 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. The figures come from `signoff run signoff/sorqclk.toml` and `signoff run signoff/div_iq.toml` inside `.ci/run` on a clean clone of commit 6a91a8e (CI below), and the crossings' figures from `make crossings` on b609b57, whose circuits are the same.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `make loop` on LOOPRUN, and the crossings' from `make crossings` (below). The rows of the whole transistor loop, the I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e: div_iq has not changed since, and the whole run's preset was made again on the new circuits (PRESETRUN) but the run itself was not repeated.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
