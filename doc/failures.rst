@@ -794,6 +794,9 @@ corner and the commit or worktree state they ran on, all on the schematic.
 - The settling deck of the loop bench failed to read its netlist once the pump took the band as a
   deck parameter: the phase model's ``.model`` was also named ``band``, so ngspice put the band's
   number in place of the model's name (``loop`` at tt on ae68e65). The model is now ``phase_vco``.
+- The loop bench's balance deck, written beside the pump's change, still instanced the pump without
+  its band inputs, so every corner stopped at the balance search (``loop`` on 42147d8). It now wires
+  the band bits that the deck already drives into the VCO.
 
 Failures of the loop bench's start and model
 --------------------------------------------
