@@ -479,6 +479,9 @@ def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, sta
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
                              tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
                              trtol=whole.STEP_TOLERANCE, refheld=lead, refshift=-step)
+    first = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
+    if first.size == 0 or abs(first[0] - fb_first) > T_REF / 8:
+        raise LoopError(f"{name}: the divider started away from the pre-run's first fb edge")
     return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp, lead=lead), cpu=cpu)
 
 
@@ -774,10 +777,13 @@ def main():
         # TEN CYCLES ON TRANSISTORS
         cp_total = parameters["cp_f"]
         runs = {}
+        # The reference is placed against the first fb edge, as in the pre-runs. Placed against the
+        # settled fb, its first edge led fb by the lag's drop, kicked vctrl before the divider had
+        # started and moved the divider's start by a 480 MHz period at tt.
         for name, sign in (("late", 1), ("early", -1)):
             runs[name] = ten_cycle_run(corner, name, fit["band"], preset["vctrl"], preset["vz"],
                                        preset["fb_first"], settle["ref_path"], settle["final"], sign * TEN_STEP,
-                                       lag_drop, pump["cz_f"], cp_total)
+                                       0.0, pump["cz_f"], cp_total)
         counts = np.concatenate([run["counts"] for run in runs.values()])
         figures.update({
             "lead_cycles": LEAD_CYCLES,

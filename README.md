@@ -17,7 +17,7 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `make loop` on LOOPRUN, and the crossings' from `make crossings` (below). The rows of the whole transistor loop, the I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e: div_iq has not changed since, and the whole run's preset was made again on the new circuits (PRESETRUN) but the run itself was not repeated.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `make loop` on LOOPRUN, and the crossings' from `make crossings` (below). The rows of the whole transistor loop, the I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e: div_iq has not changed since, and the whole run's preset was made again on the new circuits (`make whole-preset` on 2656b2b) but the run itself was not repeated.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ Under hold the PFD is now kept in reset, so the pump's currents flow into its du
 | ss, 1.14 V, -40 C | 275 | 79 | 60 | 94 | 15 | 307 |
 | ff, 1.14 V, 125 C | 227 | 88 | 110 | 130 | 23 | 298 |
 
-The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.894 V differential peak where the VCO bench gives 0.911 V at the same band and vctrl (1.9 % under, interpolated between the bench's points at 0.45 and 0.60 V, `model` at tt in the same CI run). It starts from a preset made by the `whole_settle` bench, the run of `make whole-preset` on b609b57, after div_iq's fourth-attempt drawing, whose larger input moved the lock point from 0.548 to 0.556 V (180 cycles from the preset before it, 0.072 ppm, vctrl 0.5559 V, 3654 CPU seconds). The CI run of b609b57, still on the old preset, measured 17.2 ppm: its run started 7.6 mV of vctrl from the new lock point, which its 75 settle cycles, sized for a phase error, do not remove. In the CI run of 6a91a8e it started 10.6 ps from the preset's locked phase, settled 75 cycles and measured 0.86 ppm over the last 64 in 2642 CPU seconds.
+The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.894 V differential peak where the VCO bench gives 0.911 V at the same band and vctrl (1.9 % under, interpolated between the bench's points at 0.45 and 0.60 V, `model` at tt in the same CI run). It starts from a preset made by the `whole_settle` bench. After the pump's base current per band and the VCO's wider span the preset was made again (`make whole-preset` on 2656b2b, 180 cycles from the preset before it): the loop settled from 0.556 to 0.541 V of vctrl, with 6.5 ppm over the last 64 cycles, tank swing 0.876 V, 25.1 mW, in 5002 CPU seconds, against 3654 for the same run before, so the whole deck's time step now costs about 37 % more. In the CI run of 6a91a8e, on the circuits before, the run started 10.6 ps from the preset's locked phase, settled 75 cycles and measured 0.86 ppm over the last 64 in 2642 CPU seconds. The CI run of b609b57, on a stale preset, had measured 17.2 ppm, because its run started 7.6 mV of vctrl from the new lock point, which its 75 settle cycles, sized for a phase error, do not remove.
 
 Under hold the PFD is kept in reset, the pump's gate filters are bypassed and a switch shorts the loop filter's resistor, so the pump, the clamp and Cz settle together with the bias block. At ss, 1.14 V and -40 C the PMOS bypass had barely conducted and the up current was half the down current at release; its switch now has its well on the gate line, with an NMOS beside it. The slowest enable-to-valid time is the clamp's 1.05 us at that crossing (1.68 us at slow before the switch), and the sequencer's bias wait is 1.2 times that, 153 clk cycles (`model` and the datasheet's start-up tables).
 
