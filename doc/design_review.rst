@@ -318,14 +318,14 @@ crossings' circuits were mended together, each with the run that now covers it.
        static phase error, read the tank over two reference cycles and move vctrl and vz together by
        Kvco, then by the gain that first correction showed, until the VCO is within 20 ppm. Three
        corrections at most, or the bench fails. The ten-cycle runs hold the reference at the static
-       phase error for five lead-in cycles, placed against fb's settled lag, and step every later
+       phase error for five lead-in cycles, placed against the pre-run's first fb edge, and step every later
        edge by 50 ps.
      - ``loop`` prints each pre-run's error, fb's lag settling, the lead-in length and the runs'
        common drift (``ten_common_drift_ps``, aimed under 3 ps); ``tests/test_loop.py`` (known
        correction, the first correction's gain, pre-runs that never lock, a divider that starts a
        period early, the ten cycles counted from the step). ``loop`` on f891ac2 at tt / slow / fast:
        pre-runs within 7.3 / 4.6 / 18.1 ppm, corrections +90.4 and +48.7 / +67.7 and +48.3 / +109.1
-       and +53.1 fC, every row met. Open: the common drift is +13.8 / +9.1 / +14.4 ps, because the
+       and +53.1 fC, every row met. Open: the common drift is +13.8 / +9.1 / +14.4 ps, and the
        late run corrects about a quarter as far per fC as the early run
    * - R27
      - Bands 3 and 4 count 253.8 and 257.25 rising fb edges at tt, so at some phases of the window to

@@ -797,6 +797,12 @@ corner and the commit or worktree state they ran on, all on the schematic.
 - The loop bench's balance deck, written beside the pump's change, still instanced the pump without
   its band inputs, so every corner stopped at the balance search (``loop`` on 42147d8). It now wires
   the band bits that the deck already drives into the VCO.
+- With the pump's base current per band, the loop bench's late run at tt held only ten fb edges
+  (``loop`` on ae6c438). Its reference, placed against fb's settled lag, led the first fb edge by about
+  20 ps, kicked vctrl before the divider had started, and the divider started a 480 MHz period late,
+  so fb ran 2 ns behind the reference. The lead-in is now placed against the pre-run's first fb edge,
+  as the pre-runs are, and a run whose divider starts elsewhere fails with that reason (``loop`` at tt
+  on a24b5cc).
 
 Failures of the loop bench's start and model
 --------------------------------------------

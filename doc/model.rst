@@ -703,12 +703,14 @@ reference edge moves by 50 ps. The ten cycles, and lock_count and lock_correctio
 step. The deck's reference then comes from two pulse sources in series, the first with five pulses
 and the second started 50 ps early or late, which hand over while both are low.
 
-The lead-in edges are placed against fb once it has settled, because against the first edge the
-fall of the lag leaves the loop pumping on about -20 ps through the lead-in. The last pre-run reads
-the lag at its first four fb edges, and the settled lag is the last of them plus the geometric tail
-of their last two steps. The bench prints that prediction (``pre_fb_lag_first_ps``,
-``pre_fb_lag_drop_ps``) and, for each run, the lag at the first fb edge and at the step and the
-number of cycles after which it stays within 1 ps of its value at the step
+The lead-in edges are placed against the last pre-run's first fb edge, as in the pre-runs. Placed
+against fb once settled (f891ac2), the first reference edge led fb by the lag's fall of about 20 ps,
+and at tt on ae6c438 that kicked vctrl before the divider had started, which then started a 480 MHz
+period late, so the run held only ten fb edges. The loop now pumps on the lag's fall through the
+lead-in. A run whose first fb edge lies more than an eighth of a period from the pre-run's fails. The
+last pre-run reads the lag at its first four fb edges, and the bench prints the predicted fall
+(``pre_fb_lag_first_ps``, ``pre_fb_lag_drop_ps``) and, for each run, the lag at the first fb edge and
+at the step and the number of cycles after which it stays within 1 ps of its value at the step
 (``fb_lag_settle_cycles_late``, ``fb_lag_settle_cycles_early``), with ``lead_cycles``.
 
 The mean of the two runs' errors would stay put in lock and the step responses cancel in it, so its
