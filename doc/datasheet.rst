@@ -14,9 +14,11 @@ model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 
 Performance
 -----------
 
-The figures of ``whole`` and ``loop`` come from ``signoff run signoff/sorqclk.toml`` in the CI run on
-a clean clone of CIRUN, and those of ``model`` from ``make model-record`` on c47133f, whose circuits
-are the same. Each is at the corner named in its column.
+The figures of ``whole`` come from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone
+of 6a91a8e, before the pump's base current per band and the VCO's wider span, and have not been
+repeated since. Those of ``loop`` come from ``signoff sim`` on ae6c438 (tt on a24b5cc), and those of
+``model`` from ``make model-record`` on c47133f, whose circuits are the same. Each is at the corner
+named in its column.
 
 .. list-table::
    :header-rows: 1
@@ -41,33 +43,33 @@ are the same. Each is at the corner named in its column.
      - schematic with div_iq extracted, whole loop
    * - frequency error of the settling run (``loop``)
      - at most 10 ppm
-     - 0.24 ppm
-     - 2.14 ppm
-     - 1.26 ppm
+     - 0.69 ppm
+     - 2.38 ppm
+     - 1.20 ppm
      - schematic with the phase model
    * - static phase error of the settling run (``loop``)
      - 
-     - 3.7 ps
-     - 8.5 ps
-     - 5.7 ps
+     - 1.9 ps
+     - 12.2 ps
+     - 2.1 ps
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
      - exactly 32
-     - 32
+     - TTCOUNT
      - 32
      - 32
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 15.8 fC
-     - 35.8 fC
-     - 22.8 fC
+     - TTCORR
+     - 37.3 fC
+     - 40.7 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 10.0 %
-     - 15.1 %
-     - 12.5 %
+     - 7.0 %
+     - 7.7 %
+     - 6.9 %
      - model and schematic
    * - range over 0.35 to 0.80 V (``model``)
      - covers 7.53 to 7.83 GHz
@@ -123,7 +125,8 @@ The least bandwidth falls at pump code 0 in band 0 (0.35 V at every corner, 0.80
 loop's design target (at least 2.75 MHz) at every corner and at both crossings kept as rows. The
 phase margin is 59.0 and 58.8 degrees at tt and slow against the target of 60, and the greatest
 bandwidth at ff, 1.14 V, 125 C is 7.12 MHz against 6.75 (pending). The settling run's model agreement
-is LOOPAGREE. The spur bench places fb where the pump's charge over a period is zero, 41.7 / 70.2 /
+is 7.0 / 7.7 / 6.9 % at tt / slow / fast, within the aim of 10 %, now that the model takes the
+PFD's pulse and the pump's balance. The spur bench places fb where the pump's charge over a period is zero, 41.7 / 70.2 /
 25.3 ps late at tt / slow / fast. Its fb comes from a kit buffer with a faster edge than the loop's
 TSPC stage, so that offset stands about 40 ps from the loop's own balance (pending).
 

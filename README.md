@@ -21,8 +21,8 @@ Every row of the specification is below with its limit, its figure at the worst 
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 0.86 ppm (tt) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
-| power: supply power in lock | at most 50 mW | 25.2 mW (tt; dividers 19.2, VCO 4.9 mW) | `whole` | schematic, extracted div_iq |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 0.86 ppm (tt, CI run of 6a91a8e, on the circuits before the pump's base current per band and the wider VCO span; not run since on the new preset) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
+| power: supply power in lock | at most 50 mW | 25.2 mW (tt; dividers 19.2, VCO 4.9 mW; CI run of 6a91a8e, and 25.1 mW at the end of the new preset's settling run) | `whole` | schematic, extracted div_iq |
 | lock_settling: frequency error of the settling run | at most 10 ppm | 2.38 ppm (slow; tt 0.69, fast 1.20 ppm) | `loop` on ae6c438, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
 | lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles at slow and fast (`loop` on ae6c438); TTCOUNT | `loop`, ten-cycle runs on transistors after pre-runs within 20 ppm and five lead-in cycles, the reference then 50 ps late and early | schematic, extracted div_iq |
 | lock_correction: net filter charge over ten cycles | at least 5 fC | 37.3 fC (slow; fast 40.7 fC, `loop` on ae6c438); TTCORR | `loop`, ten-cycle runs | schematic, extracted div_iq |
