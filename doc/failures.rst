@@ -800,9 +800,12 @@ corner and the commit or worktree state they ran on, all on the schematic.
 - With the pump's base current per band, the loop bench's late run at tt held only ten fb edges
   (``loop`` on ae6c438). Its reference, placed against fb's settled lag, led the first fb edge by about
   20 ps, kicked vctrl before the divider had started, and the divider started a 480 MHz period late,
-  so fb ran 2 ns behind the reference. The lead-in is now placed against the pre-run's first fb edge,
-  as the pre-runs are, and a run whose divider starts elsewhere fails with that reason (``loop`` at tt
-  on a24b5cc).
+  so fb ran 2 ns behind the reference. Placed against the pre-run's first fb edge, as the pre-runs
+  are, the late run at tt still started its divider a period late (``loop`` at tt on a24b5cc), so the
+  placement is not the cause: the same preset starts the divider on either side of that period in
+  runs whose decks differ only in their stop time and reference sources. A run whose divider starts
+  away from the placement is now run again against its own first fb edge, at most three runs in all
+  (``ten_runs_late``, ``ten_runs_early``). That rule has not been run on transistors yet.
 
 Failures of the loop bench's start and model
 --------------------------------------------

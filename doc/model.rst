@@ -707,7 +707,11 @@ The lead-in edges are placed against the last pre-run's first fb edge, as in the
 against fb once settled (f891ac2), the first reference edge led fb by the lag's fall of about 20 ps,
 and at tt on ae6c438 that kicked vctrl before the divider had started, which then started a 480 MHz
 period late, so the run held only ten fb edges. The loop now pumps on the lag's fall through the
-lead-in. A run whose first fb edge lies more than an eighth of a period from the pre-run's fails. The
+lead-in. The same preset can start the divider on either side of a 480 MHz period (it did at tt on
+a24b5cc with the placement of the pre-run), so a run whose first fb edge lies more than an eighth of
+a period from the placement is run again against its own first edge, at most three runs in all
+(``ten_runs_late``, ``ten_runs_early``), and the bench fails after that. This rule has not yet been
+run on transistors. The
 last pre-run reads the lag at its first four fb edges, and the bench prints the predicted fall
 (``pre_fb_lag_first_ps``, ``pre_fb_lag_drop_ps``) and, for each run, the lag at the first fb edge and
 at the step and the number of cycles after which it stays within 1 ps of its value at the step

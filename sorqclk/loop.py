@@ -72,6 +72,7 @@ PRE_RUN = 9e-9
 PRE_CYCLES = 2
 PRE_LAG_CYCLES = 3
 PRE_TOLERANCE_PPM = 20.0
+TEN_ATTEMPTS = 3
 PRE_CORRECTIONS = 3
 # The loop pulls back part of each correction within a pre-run, about 11 % at tt. The later
 # corrections take the gain that the first, large one showed, held within GAIN_RANGE of Kvco. A
@@ -470,19 +471,30 @@ def ten_cycle_figures(t, data, vdd, fb_first, tref0, cz, cp, lead=0):
 
 
 def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_error, step, lag_drop, cz, cp,
-                  lead=LEAD_CYCLES):
-    """Reference at the static phase error against the settled fb for lead cycles, then every edge
-    moved by step (positive makes fb later), and TEN_CYCLES from there."""
-    tref0 = fb_first - lag_drop - static_error - ref_path
-    tstop = fb_first + (lead + TEN_CYCLES) * T_REF + 0.25e-9
-    t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
-                             band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
-                             tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
-                             trtol=whole.STEP_TOLERANCE, refheld=lead, refshift=-step)
-    first = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
-    if first.size == 0 or abs(first[0] - fb_first) > T_REF / 8:
-        raise LoopError(f"{name}: the divider started away from the pre-run's first fb edge")
-    return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp, lead=lead), cpu=cpu)
+                  lead=LEAD_CYCLES, attempts=TEN_ATTEMPTS):
+    """Reference at the static phase error against fb for lead cycles, then every edge moved by step
+    (positive makes fb later), and TEN_CYCLES from there.
+
+    The divider's start can fall a 480 MHz period from the pre-run's, so a run whose first fb edge
+    lies away from fb_first is run again against its own first edge, at most attempts times in all.
+    """
+    cpu = 0.0
+    for attempt in range(attempts):
+        tref0 = fb_first - lag_drop - static_error - ref_path
+        tstop = fb_first + (lead + TEN_CYCLES) * T_REF + 0.25e-9
+        t, data, seconds = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
+                                     band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
+                                     tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
+                                     trtol=whole.STEP_TOLERANCE, refheld=lead, refshift=-step)
+        cpu += seconds
+        first = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
+        if first.size == 0:
+            raise LoopError(f"{name}: fb has no rising edge")
+        if abs(first[0] - fb_first) <= T_REF / 8:
+            return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp, lead=lead), cpu=cpu,
+                        attempts=attempt + 1)
+        fb_first = float(first[0])
+    raise LoopError(f"{name}: the divider started away from the reference's placement in {attempts} runs")
 
 
 def vctrl_step(frequency, kvco, target=F_TARGET):
@@ -787,6 +799,7 @@ def main():
         counts = np.concatenate([run["counts"] for run in runs.values()])
         figures.update({
             "lead_cycles": LEAD_CYCLES,
+            **{f"ten_runs_{name}": run["attempts"] for name, run in runs.items()},
             **{f"fb_lag_settle_cycles_{name}": run["lag_settle"] for name, run in runs.items()},
             **{f"fb_lag_first_{name}_ps": run["lags"][0] * 1e12 for name, run in runs.items()},
             **{f"fb_lag_step_{name}_ps": run["lags"][LEAD_CYCLES] * 1e12 for name, run in runs.items()},
