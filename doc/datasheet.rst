@@ -16,7 +16,8 @@ Performance
 
 The figures of ``whole`` come from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone
 of 6a91a8e, before the pump's base current per band and the VCO's wider span, and have not been
-repeated since. Those of ``loop`` come from ``signoff sim`` on ae6c438 (tt on a24b5cc), and those of
+repeated since. Those of ``loop`` come from ``signoff sim`` on ae6c438, where the ten-cycle runs at tt stopped
+(pending), and those of
 ``model`` from ``make model-record`` on c47133f, whose circuits are the same. Each is at the corner
 named in its column.
 
@@ -55,13 +56,13 @@ named in its column.
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
      - exactly 32
-     - TTCOUNT
+     - not measured
      - 32
      - 32
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - TTCORR
+     - not measured
      - 37.3 fC
      - 40.7 fC
      - schematic, extracted div_iq

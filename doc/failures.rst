@@ -804,8 +804,9 @@ corner and the commit or worktree state they ran on, all on the schematic.
   are, the late run at tt still started its divider a period late (``loop`` at tt on a24b5cc), so the
   placement is not the cause: the same preset starts the divider on either side of that period in
   runs whose decks differ only in their stop time and reference sources. A run whose divider starts
-  away from the placement is now run again against its own first fb edge, at most three runs in all
-  (``ten_runs_late``, ``ten_runs_early``). That rule has not been run on transistors yet.
+  away from the placement is now run again with the whole reference moved by 3 ps, then by -3 ps, and
+  the bench fails after that (``ten_runs_late``, ``ten_nudge_late_ps`` and the same for early). That
+  rule has not been run on transistors yet.
 
 Failures of the loop bench's start and model
 --------------------------------------------

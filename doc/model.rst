@@ -709,9 +709,9 @@ and at tt on ae6c438 that kicked vctrl before the divider had started, which the
 period late, so the run held only ten fb edges. The loop now pumps on the lag's fall through the
 lead-in. The same preset can start the divider on either side of a 480 MHz period (it did at tt on
 a24b5cc with the placement of the pre-run), so a run whose first fb edge lies more than an eighth of
-a period from the placement is run again against its own first edge, at most three runs in all
-(``ten_runs_late``, ``ten_runs_early``), and the bench fails after that. This rule has not yet been
-run on transistors. The
+a period from the placement is run again with the whole reference moved by 3 ps, then by -3 ps
+(``ten_runs_late``, ``ten_nudge_late_ps`` and the same for early), and the bench fails after that.
+This rule has not yet been run on transistors. The
 last pre-run reads the lag at its first four fb edges, and the bench prints the predicted fall
 (``pre_fb_lag_first_ps``, ``pre_fb_lag_drop_ps``) and, for each run, the lag at the first fb edge and
 at the step and the number of cycles after which it stays within 1 ps of its value at the step

@@ -72,7 +72,8 @@ PRE_RUN = 9e-9
 PRE_CYCLES = 2
 PRE_LAG_CYCLES = 3
 PRE_TOLERANCE_PPM = 20.0
-TEN_ATTEMPTS = 3
+# Moves of the whole reference for the runs after a divider start away from the pre-run's
+TEN_NUDGES = (0.0, 3e-12, -3e-12)
 PRE_CORRECTIONS = 3
 # The loop pulls back part of each correction within a pre-run, about 11 % at tt. The later
 # corrections take the gain that the first, large one showed, held within GAIN_RANGE of Kvco. A
@@ -471,16 +472,17 @@ def ten_cycle_figures(t, data, vdd, fb_first, tref0, cz, cp, lead=0):
 
 
 def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_error, step, lag_drop, cz, cp,
-                  lead=LEAD_CYCLES, attempts=TEN_ATTEMPTS):
+                  lead=LEAD_CYCLES, nudges=TEN_NUDGES):
     """Reference at the static phase error against fb for lead cycles, then every edge moved by step
     (positive makes fb later), and TEN_CYCLES from there.
 
-    The divider's start can fall a 480 MHz period from the pre-run's, so a run whose first fb edge
-    lies away from fb_first is run again against its own first edge, at most attempts times in all.
+    The same preset can start the divider a 480 MHz period from the pre-run's in a deck that differs
+    only in its stop time and reference sources, so a run whose first fb edge lies away from fb_first
+    is run again with the whole reference moved by the next nudge, and the bench fails after the last.
     """
     cpu = 0.0
-    for attempt in range(attempts):
-        tref0 = fb_first - lag_drop - static_error - ref_path
+    for attempt, nudge in enumerate(nudges):
+        tref0 = fb_first - lag_drop - static_error - ref_path + nudge
         tstop = fb_first + (lead + TEN_CYCLES) * T_REF + 0.25e-9
         t, data, seconds = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
                                      band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
@@ -488,13 +490,10 @@ def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, sta
                                      trtol=whole.STEP_TOLERANCE, refheld=lead, refshift=-step)
         cpu += seconds
         first = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
-        if first.size == 0:
-            raise LoopError(f"{name}: fb has no rising edge")
-        if abs(first[0] - fb_first) <= T_REF / 8:
+        if first.size and abs(first[0] - fb_first) <= T_REF / 8:
             return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp, lead=lead), cpu=cpu,
-                        attempts=attempt + 1)
-        fb_first = float(first[0])
-    raise LoopError(f"{name}: the divider started away from the reference's placement in {attempts} runs")
+                        attempts=attempt + 1, nudge=nudge)
+    raise LoopError(f"{name}: the divider started away from the pre-run's first fb edge in {len(nudges)} runs")
 
 
 def vctrl_step(frequency, kvco, target=F_TARGET):
@@ -800,6 +799,7 @@ def main():
         figures.update({
             "lead_cycles": LEAD_CYCLES,
             **{f"ten_runs_{name}": run["attempts"] for name, run in runs.items()},
+            **{f"ten_nudge_{name}_ps": run["nudge"] * 1e12 for name, run in runs.items()},
             **{f"fb_lag_settle_cycles_{name}": run["lag_settle"] for name, run in runs.items()},
             **{f"fb_lag_first_{name}_ps": run["lags"][0] * 1e12 for name, run in runs.items()},
             **{f"fb_lag_step_{name}_ps": run["lags"][LEAD_CYCLES] * 1e12 for name, run in runs.items()},

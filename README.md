@@ -17,15 +17,15 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `signoff sim` of `loop` on ae6c438 and, at tt, on a24b5cc, and the crossings' from `make crossings` (below). The rows of the whole transistor loop, the I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e: div_iq has not changed since, and the whole run's preset was made again on the new circuits (`make whole-preset` on 2656b2b) but the run itself was not repeated.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `signoff sim` of `loop` on ae6c438, where the ten-cycle runs at tt stopped (below), and the crossings' from `make crossings` (below). The rows of the whole transistor loop, the I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e: div_iq has not changed since, and the whole run's preset was made again on the new circuits (`make whole-preset` on 2656b2b) but the run itself was not repeated.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
 | lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 0.86 ppm (tt, CI run of 6a91a8e, on the circuits before the pump's base current per band and the wider VCO span; not run since on the new preset) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
 | power: supply power in lock | at most 50 mW | 25.2 mW (tt; dividers 19.2, VCO 4.9 mW; CI run of 6a91a8e, and 25.1 mW at the end of the new preset's settling run) | `whole` | schematic, extracted div_iq |
 | lock_settling: frequency error of the settling run | at most 10 ppm | 2.38 ppm (slow; tt 0.69, fast 1.20 ppm) | `loop` on ae6c438, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
-| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles at slow and fast (`loop` on ae6c438); TTCOUNT | `loop`, ten-cycle runs on transistors after pre-runs within 20 ppm and five lead-in cycles, the reference then 50 ps late and early | schematic, extracted div_iq |
-| lock_correction: net filter charge over ten cycles | at least 5 fC | 37.3 fC (slow; fast 40.7 fC, `loop` on ae6c438); TTCORR | `loop`, ten-cycle runs | schematic, extracted div_iq |
+| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles at slow and fast (`loop` on ae6c438); not measured at tt: the late run's divider started a 480 MHz period after the pre-run's (`loop` on ae6c438 and a24b5cc) | `loop`, ten-cycle runs on transistors after pre-runs within 20 ppm and five lead-in cycles, the reference then 50 ps late and early | schematic, extracted div_iq |
+| lock_correction: net filter charge over ten cycles | at least 5 fC | 37.3 fC (slow; fast 40.7 fC, `loop` on ae6c438); not measured at tt (same runs) | `loop`, ten-cycle runs | schematic, extracted div_iq |
 | model_agreement: model against the settling run | at most 20 % | 7.7 % (slow; tt 7.0, fast 6.9 %) | `loop` on ae6c438, the model with the pump's balance and PFD pulse | model and schematic |
 | range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.361 to 8.105 GHz (low at fast, high at slow) | `model`, transistor VCO bench (on c47133f) | schematic, extracted div_iq |
 | band_overlap: least overlap of adjacent bands | at least 20 % | 121.1 % (slow) | `model`, transistor VCO bench (on c47133f) | schematic, extracted div_iq |
