@@ -14,9 +14,8 @@ model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 
 Performance
 -----------
 
-The figures of ``whole`` come from ``signoff run signoff/sorqclk.toml`` in the CI run on a clean clone
-of 6a91a8e, before the pump's base current per band and the VCO's wider span, and have not been
-repeated since. Those of ``loop`` come from ``signoff sim`` on ae6c438, where the ten-cycle runs at tt stopped
+The figures of ``whole`` come from its run in a clean-clone ``.ci/run`` of 41502af, on the preset
+made again for the pump's base current per band and the VCO's wider span. Those of ``loop`` come from ``signoff sim`` on ae6c438, where the ten-cycle runs at tt stopped
 (pending), and those of
 ``model`` from ``make model-record`` on c47133f, whose circuits are the same. Each is at the corner
 named in its column.
@@ -32,13 +31,13 @@ named in its column.
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 0.86 ppm
+     - 1.62 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop
    * - supply power in lock (``whole``)
      - at most 50 mW
-     - 25.2 mW
+     - 25.1 mW
      - 
      - 
      - schematic with div_iq extracted, whole loop

@@ -17,12 +17,12 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `signoff sim` of `loop` on ae6c438, where the ten-cycle runs at tt stopped (below), and the crossings' from `make crossings` (below). The rows of the whole transistor loop, the I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e: div_iq has not changed since, and the whole run's preset was made again on the new circuits (`make whole-preset` on 2656b2b) but the run itself was not repeated.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `signoff sim` of `loop` on ae6c438, where the ten-cycle runs at tt stopped (below), and the crossings' from `make crossings` (below). The whole transistor loop's rows are from its run in a clean-clone `.ci/run` of 41502af on the preset made again on the new circuits (`make whole-preset` on 2656b2b); that CI run was stopped before its end, and its loop bench failed at tt in the ten-cycle runs (below). The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 0.86 ppm (tt, CI run of 6a91a8e, on the circuits before the pump's base current per band and the wider VCO span; not run since on the new preset) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
-| power: supply power in lock | at most 50 mW | 25.2 mW (tt; dividers 19.2, VCO 4.9 mW; CI run of 6a91a8e, and 25.1 mW at the end of the new preset's settling run) | `whole` | schematic, extracted div_iq |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 1.62 ppm (tt; `whole` in a clean-clone `.ci/run` of 41502af, tank swing 0.876 V, started 10.5 ps from the new preset's locked phase, 3202 CPU s; 0.86 ppm in the CI run of 6a91a8e on the circuits before) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
+| power: supply power in lock | at most 50 mW | 25.1 mW (tt; `whole` in the clean-clone run of 41502af; 25.2 mW in the CI run of 6a91a8e) | `whole` | schematic, extracted div_iq |
 | lock_settling: frequency error of the settling run | at most 10 ppm | 2.38 ppm (slow; tt 0.69, fast 1.20 ppm) | `loop` on ae6c438, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
 | lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles at slow and fast (`loop` on ae6c438); not measured at tt: the late run's divider started a 480 MHz period after the pre-run's (`loop` on ae6c438 and a24b5cc) | `loop`, ten-cycle runs on transistors after pre-runs within 20 ppm and five lead-in cycles, the reference then 50 ps late and early | schematic, extracted div_iq |
 | lock_correction: net filter charge over ten cycles | at least 5 fC | 37.3 fC (slow; fast 40.7 fC, `loop` on ae6c438); not measured at tt (same runs) | `loop`, ten-cycle runs | schematic, extracted div_iq |
