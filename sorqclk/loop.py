@@ -471,7 +471,7 @@ def ten_cycle_figures(t, data, vdd, fb_first, tref0, cz, cp, lead=0):
                 offsets=reference_offsets(tank, ref), lags=lags, lag_settle=lag_settling(lags, lead))
 
 
-def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_error, step, lag_drop, cz, cp,
+def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_error, step, cz, cp,
                   lead=LEAD_CYCLES, nudges=TEN_NUDGES):
     """Reference at the static phase error against fb for lead cycles, then every edge moved by step
     (positive makes fb later), and TEN_CYCLES from there.
@@ -482,7 +482,7 @@ def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, sta
     """
     cpu = 0.0
     for attempt, nudge in enumerate(nudges):
-        tref0 = fb_first - lag_drop - static_error - ref_path + nudge
+        tref0 = fb_first - static_error - ref_path + nudge
         tstop = fb_first + (lead + TEN_CYCLES) * T_REF + 0.25e-9
         t, data, seconds = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
                                      band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
@@ -794,7 +794,7 @@ def main():
         for name, sign in (("late", 1), ("early", -1)):
             runs[name] = ten_cycle_run(corner, name, fit["band"], preset["vctrl"], preset["vz"],
                                        preset["fb_first"], settle["ref_path"], settle["final"], sign * TEN_STEP,
-                                       0.0, pump["cz_f"], cp_total)
+                                       pump["cz_f"], cp_total)
         counts = np.concatenate([run["counts"] for run in runs.values()])
         figures.update({
             "lead_cycles": LEAD_CYCLES,
