@@ -1,7 +1,7 @@
 sorqclk whole loop on transistors
 * cells: bias coil vco div_iq cml_div2 cml_to_cmos tspc_div2 pfd charge_pump loop_filter lock_detector vctrl_monitor duty_detector sg13g2_buf_2
-* sorqclk.whole sets band, vpreset, vzpreset, tref0, tstop, tmax, xmu, trtol, refon, holdon, refheld and
-* refshift ahead of this point.
+* sorqclk.whole sets band, vpreset, vzpreset, tref0, tstop, tmax, xmu, trtol, refon, holdon, refheld,
+* refshift and release ahead of this point.
 
 * SUPPLIES
 vvco vdd_vco 0 {vdd}
@@ -49,6 +49,15 @@ vtq2 trim_q2 0 0
 vtq3 trim_q3 0 0
 vtq4 trim_q4 0 {vdd}
 
+* PRESET HOLD: with release set, a switch holds vctrl at vpreset until then, through the tank's
+* start and the VCO's settling; the loop bench's pre-runs and ten-cycle runs take it. Off by default.
+.if (release > 0)
+vpresetsrc preset_src 0 {vpreset}
+vreleasectl release_ctl 0 pwl(0 1 {release} 1 {release+10p} 0)
+spreset vctrl preset_src release_ctl 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
+.endif
+
 * CORE
 xcore ref fb vctrl en band0 band1 band2 icp0 icp1 hold clear wide
 + mon_clk vctrl_high vctrl_low det_clk det_swap duty_i duty_q
@@ -67,10 +76,14 @@ cl_low vctrl_low 0 5f
 cl_di duty_i 0 5f
 cl_dq duty_q 0 5f
 
-* START: vctrl and the zero's capacitor preset, tank kicked, PFD idle
+* START: vctrl and the zero's capacitor preset, tank kicked, PFD idle, TSPC stages set
+* With its clock static each TSPC stage's output keeper is a latch, and the operating point chose
+* its state by the deck's other sources (the two-source reference once started fb a 480 MHz period
+* later at tt), so both stages start in the state that the one-source deck found at tt.
 .ic v(vctrl)={vpreset} v(xcore.xlf.vz)={vzpreset} v(xcore.tank_p)={vdd+0.02} v(xcore.tank_n)={vdd-0.02}
 + v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 + v(xcore.xpfd.xup.net5)=0 v(xcore.xpfd.xdn.net5)=0
++ v(xcore.xtspc1.q)=0 v(xcore.xtspc2.q)={vdd}
 
 * Damped trapezoidal steps: plain trap rings on the tank's start and stalls the step on vctrl.
 * The damping and the truncation tolerance are parameters. The whole-loop run takes xmu 0.49 with

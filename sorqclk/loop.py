@@ -52,38 +52,38 @@ SETTLE_COLUMNS = ["ref", "fb", "refs", "vctrl", "vz", "up", "c480", "dummy"]
 BALANCE_COLUMNS = ["vctrl", "pump", "ref", "fb", "up", "dn"]
 
 # TEN-CYCLE RUNS
-# The pre-runs and both runs take the whole-loop run's step options, like the VCO fit. fb's lag
-# behind the latest tank edge falls by about 20 ps over the divider's first four cycles (40.6 to
-# 21.4 ps at tt), so the reference runs at the static phase error for LEAD_CYCLES before every later
-# edge moves by TEN_STEP, and the ten cycles count from that step. Its lead-in edges are placed
-# against the settled fb, as the final pre-run's lags predict it, so the divider's start leaves the
-# loop near its balance.
+# The pre-runs and both runs take the whole-loop run's step options, like the VCO fit. The tank's
+# start pushes about 20 mV onto vctrl through the varactors, which drains into the zero's capacitor
+# over about 8 ns, and at a fixed vctrl the VCO then slows by about 370 ppm more while its varactor
+# bias taps settle, most of it within 20 ns (ff, 1.26 V; failure notes). A loop let go at the start
+# carries both into the ten cycles. So every run holds vctrl at its preset through the bench's
+# switch for HOLD_CYCLES reference cycles from fb's first edge, and lets go half a cycle before fb's
+# edge HOLD_CYCLES. The reference runs at the static phase error against that edge for LEAD_CYCLES,
+# then every later edge moves by TEN_STEP, and the ten cycles count from that step.
 TEN_CYCLES = 10
 TEN_STEP = 50e-12
-LEAD_CYCLES = 5
+HOLD_CYCLES = 6
+LEAD_CYCLES = 1
 LAG_SETTLED = 1e-12
-PRE_RUN = 9e-9
+# Latest first fb edge that the first pre-run's length allows for (about 2.3 to 2.7 ns over the corners)
+FIRST_FB_LIMIT = 3.5e-9
+EDGE_MARGIN = 0.25e-9
 
 # PRE-RUNS
-# The phase model locks a few mV away from the transistor loop, which is about 1500 ppm of VCO
-# and drifts both ten-cycle runs by tens of ps. Each pre-run reads the tank over PRE_CYCLES
-# reference cycles with the reference at the static phase error, and vctrl and vz move together
-# until the VCO is within PRE_TOLERANCE_PPM. 100 ppm drifts about 4 ps in ten cycles.
+# The phase model locks a few mV away from the transistor loop, which is hundreds of ppm of VCO
+# and drifts both ten-cycle runs by tens of ps. Each pre-run holds vctrl at its preset for the
+# whole run and reads the tank over the PRE_CYCLES reference cycles before fb's edge HOLD_CYCLES,
+# where the ten-cycle runs let go; vctrl and vz move together until the VCO is within
+# PRE_TOLERANCE_PPM. 100 ppm drifts about 4 ps in ten cycles.
 PRE_CYCLES = 2
-PRE_LAG_CYCLES = 3
 PRE_TOLERANCE_PPM = 20.0
-# Moves of the whole reference for the runs after a divider start away from the pre-run's
-TEN_NUDGES = (0.0, 3e-12, -3e-12)
 PRE_CORRECTIONS = 3
-# The loop pulls back part of each correction within a pre-run, about 11 % at tt. The later
-# corrections take the gain that the first, large one showed, held within GAIN_RANGE of Kvco. A
-# slope between two later pre-runs is never used, because at slow it crossed a change of the
-# divider's start and overshot.
+# With vctrl held, the readings lie on the VCO's own curve, so each later correction takes the
+# slope between the last two readings, held within GAIN_RANGE of Kvco as a check on two nearby points.
 GAIN_RANGE = (0.5, 1.2)
-# At slow a few mV of vctrl can start the last TSPC stage a 480 MHz period earlier, so a pre-run
-# whose first fb edge is further than this from the one its reference was placed against is run
-# once more against its own edge.
-PLACEMENT_LIMIT = T_REF / 8
+# A ten-cycle run whose fb edge HOLD_CYCLES lies further than this from the final pre-run's has a
+# divider that started differently, and fails the bench.
+START_LIMIT = T_REF / 8
 
 
 class LoopError(RuntimeError):
@@ -471,29 +471,39 @@ def ten_cycle_figures(t, data, vdd, fb_first, tref0, cz, cp, lead=0):
                 offsets=reference_offsets(tank, ref), lags=lags, lag_settle=lag_settling(lags, lead))
 
 
-def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_error, step, cz, cp,
-                  lead=LEAD_CYCLES, nudges=TEN_NUDGES):
-    """Reference at the static phase error against fb for lead cycles, then every edge moved by step
-    (positive makes fb later), and TEN_CYCLES from there.
+def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_edges, ref_path, static_error, step, cz, cp):
+    """vctrl held at its preset until half a cycle before fb's edge HOLD_CYCLES, the reference at the
+    static phase error against that edge for LEAD_CYCLES, then every edge moved by step (positive
+    makes fb later), and TEN_CYCLES from there.
 
-    The same preset can start the divider a 480 MHz period from the pre-run's in a deck that differs
-    only in its stop time and reference sources, so a run whose first fb edge lies away from fb_first
-    is run again with the whole reference moved by the next nudge, and the bench fails after the last.
+    fb_edges are the final pre-run's first HOLD_CYCLES + 1 fb edges, which these runs repeat up to
+    the release, as they hold the same preset in the same deck.
     """
-    cpu = 0.0
-    for attempt, nudge in enumerate(nudges):
-        tref0 = fb_first - static_error - ref_path + nudge
-        tstop = fb_first + (lead + TEN_CYCLES) * T_REF + 0.25e-9
-        t, data, seconds = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
-                                     band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
-                                     tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
-                                     trtol=whole.STEP_TOLERANCE, refheld=lead, refshift=-step)
-        cpu += seconds
-        first = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
-        if first.size and abs(first[0] - fb_first) <= T_REF / 8:
-            return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp, lead=lead), cpu=cpu,
-                        attempts=attempt + 1, nudge=nudge)
-    raise LoopError(f"{name}: the divider started away from the pre-run's first fb edge in {len(nudges)} runs")
+    fb_first, fb_hold = fb_edges[0], fb_edges[HOLD_CYCLES]
+    lead = HOLD_CYCLES + LEAD_CYCLES
+    tref0 = fb_hold - HOLD_CYCLES * T_REF - static_error - ref_path
+    tstop = fb_hold + (LEAD_CYCLES + TEN_CYCLES) * T_REF + EDGE_MARGIN
+    t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
+                             band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
+                             tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
+                             trtol=whole.STEP_TOLERANCE, refheld=lead, refshift=-step,
+                             release=fb_hold - T_REF / 2)
+    fb = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
+    match = start_match(fb, fb_hold)
+    return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp, lead=lead), cpu=cpu,
+                fb_match=match)
+
+
+def start_match(fb, fb_hold, limit=START_LIMIT):
+    """Time from the pre-run's fb edge HOLD_CYCLES to this run's nearest fb edge; fails beyond limit."""
+    fb = np.asarray(fb, dtype=float)
+    if fb.size == 0:
+        raise LoopError("ten-cycle run: fb has no rising edge")
+    nearest = float(fb[int(np.argmin(np.abs(fb - fb_hold)))])
+    if abs(nearest - fb_hold) > limit:
+        raise LoopError(f"ten-cycle run: fb's edge at the release lies {(nearest - fb_hold) * 1e12:+.1f} ps from "
+                        f"the pre-run's, so the divider started differently")
+    return nearest - fb_hold
 
 
 def vctrl_step(frequency, kvco, target=F_TARGET):
@@ -504,8 +514,7 @@ def vctrl_step(frequency, kvco, target=F_TARGET):
 
 
 def effective_gain(first, second, kvco, limits=GAIN_RANGE):
-    """Slope (Hz/V) that the first correction showed, from two (vctrl, frequency) readings, held
-    within limits of kvco. kvco itself where the second pre-run's divider started differently."""
+    """Slope (Hz/V) between two (vctrl, frequency) readings, held within limits of kvco."""
     (v_first, f_first), (v_second, f_second) = first, second
     if v_second == v_first:
         return kvco
@@ -516,10 +525,9 @@ def effective_gain(first, second, kvco, limits=GAIN_RANGE):
 def lock_preset(pre_run, vctrl, vz, kvco, tolerance_ppm=PRE_TOLERANCE_PPM, corrections=PRE_CORRECTIONS):
     """Preset that puts the VCO within tolerance_ppm of F_TARGET, from at most corrections steps.
 
-    pre_run(vctrl, vz) returns a dict with the measured frequency, and restarted set where the
-    divider started differently from the placement. The first step takes kvco, the later ones the
-    gain of the first step (effective_gain). Returns the last pre-run's dict with its vctrl and vz,
-    and the frequency error (ppm) of every pre-run in order.
+    pre_run(vctrl, vz) returns a dict with the measured frequency. The first step takes kvco, each
+    later one the slope between the last two readings (effective_gain). Returns the last pre-run's dict with
+    its vctrl and vz, and the frequency error (ppm) of every pre-run in order.
     """
     runs = []
     slope = kvco
@@ -533,59 +541,56 @@ def lock_preset(pre_run, vctrl, vz, kvco, tolerance_ppm=PRE_TOLERANCE_PPM, corre
             errors = ", ".join(f"{error:+.1f}" for _, _, error in runs)
             raise LoopError(f"pre-runs: the VCO is not within {tolerance_ppm:g} ppm after {corrections} "
                             f"corrections ({errors} ppm)")
-        if len(runs) == 2 and not result.get("restarted", False):
-            slope = effective_gain(runs[0][:2], runs[1][:2], kvco)
+        if len(runs) >= 2:
+            slope = effective_gain(runs[-2][:2], runs[-1][:2], kvco)
         step = vctrl_step(result["frequency"], slope)
         vctrl += step
         vz += step
 
 
-def pre_run(corner, name, band, vpreset, vzpreset, fb_first, ref_path, static_error):
-    """Whole loop with the reference at the static phase error; VCO frequency over PRE_CYCLES from fb's first edge.
+def pre_run(corner, name, band, vpreset, vzpreset, fb_hold, ref_path, static_error):
+    """Whole loop with vctrl held at vpreset throughout; the VCO frequency over the PRE_CYCLES
+    reference cycles before fb's edge HOLD_CYCLES.
 
-    With the reference idle, the first fb edge leaves dn asserted and the pump drains vctrl at
-    full current, so the reference runs here and the PFD's balanced pulses leave vctrl in place.
+    The reference runs at the static phase error against fb_hold, the expected time of that edge,
+    as in the ten-cycle runs: the hold's switch lets a misplaced reference's pulses move vctrl by
+    about 0.06 mV a ps.
     """
-    tref0 = fb_first - static_error - ref_path
-    tstop = fb_first + PRE_LAG_CYCLES * T_REF + 0.25e-9
+    tref0 = fb_hold - HOLD_CYCLES * T_REF - static_error - ref_path
+    tstop = fb_hold + EDGE_MARGIN
     t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=3600,
                              band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
                              tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
-                             trtol=whole.STEP_TOLERANCE)
+                             trtol=whole.STEP_TOLERANCE, release=2 * tstop)
     return dict(pre_run_figures(t, data, corner.vdd), cpu=cpu)
 
 
-def shifted_edge(fb_first, step, kvco):
-    """First fb edge after a vctrl step, the VCO having run faster by kvco * step since the start."""
-    return fb_first * (1 - kvco * step / F_TARGET)
+def shifted_edge(edge, step, kvco):
+    """An fb edge after a vctrl step, the VCO having run faster by kvco * step since the start."""
+    return edge * (1 - kvco * step / F_TARGET)
 
 
-def placed(run, fb_first, limit=PLACEMENT_LIMIT):
-    """run(fb_first) with the reference placed against fb_first, or against the run's own first fb
-    edge where that lies further than limit from it."""
-    result = dict(run(fb_first), restarted=False)
-    if abs(result["fb_first"] - fb_first) > limit:
-        again = run(result["fb_first"])
-        if abs(again["fb_first"] - result["fb_first"]) > limit:
-            raise LoopError(f"pre-run: the first fb edge moved from {result['fb_first'] * 1e9:.3f} to "
-                            f"{again['fb_first'] * 1e9:.3f} ns at the same vctrl")
-        result = dict(again, restarted=True)
-    if result["frequency"] is None:
-        raise LoopError(f"pre-run: ends before two reference cycles from its first fb edge at "
-                        f"{result['fb_first'] * 1e9:.3f} ns")
-    return result
+def first_fb_edge(corner, band, vpreset, vzpreset):
+    """fb's first edge with vctrl held and the reference idle."""
+    t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, "pre", timeout=3600,
+                             band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=1e-6, tstop=FIRST_FB_LIMIT,
+                             tmax=whole.MAX_STEP, refon=0, holdon=0, xmu=whole.STEP_DAMPING,
+                             trtol=whole.STEP_TOLERANCE, release=2 * FIRST_FB_LIMIT)
+    edges = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
+    if edges.size == 0:
+        raise LoopError(f"pre: fb has no rising edge in {FIRST_FB_LIMIT * 1e9:.1f} ns")
+    return float(edges[0]), cpu
 
 
-def pre_run_figures(t, data, vdd):
+def pre_run_figures(t, data, vdd, hold=HOLD_CYCLES, cycles=PRE_CYCLES):
+    """First hold + 1 fb edges, fb's lag behind the tank at each, and the tank's frequency over the
+    cycles before fb's edge hold."""
     fb = measure.crossings(t, data["fb"], vdd / 2, "rise")
-    if fb.size == 0:
-        raise LoopError("pre-run: fb has no rising edge")
-    first = float(fb[0])
-    stop = first + PRE_CYCLES * T_REF
-    if t[-1] < stop:
-        # A divider that started a period late; placed() runs it again against this edge
-        return dict(fb_first=first, frequency=None, lags=None)
-    return dict(fb_first=first, frequency=measure.frequency(t, data["tank"], 0.0, first, stop),
+    if fb.size < hold + 1:
+        raise LoopError(f"pre-run: {fb.size} fb edges by {t[-1] * 1e9:.2f} ns where {hold + 1} are needed")
+    fb = fb[:hold + 1]
+    return dict(fb_first=float(fb[0]), fb_edges=fb,
+                frequency=measure.frequency(t, data["tank"], 0.0, fb[hold - cycles], fb[hold]),
                 lags=fb_lags(t, data["tank"], fb))
 
 
@@ -595,17 +600,6 @@ def fb_lags(t, tank, fb):
     fb = np.asarray(fb, dtype=float)
     fb = fb[fb > edges[0]] if edges.size else fb[:0]
     return fb - latest_before(edges, fb)
-
-
-def settled_lag(lags, cycles=PRE_LAG_CYCLES):
-    """fb's settled lag behind the tank, extrapolated from its first cycles + 1 values as a geometric tail."""
-    lags = np.asarray(lags, dtype=float)
-    if lags.size < cycles + 1:
-        raise LoopError(f"pre-run: {lags.size} fb lags where {cycles + 1} are needed to predict the settled lag")
-    steps = np.diff(lags[:cycles + 1])
-    ratio = steps[-1] / steps[-2] if steps[-2] != 0 else 0.0
-    ratio = min(max(ratio, 0.0), 0.8)
-    return float(lags[cycles] + steps[-1] * ratio / (1 - ratio))
 
 
 def lag_settling(lags, step, tolerance=LAG_SETTLED):
@@ -623,17 +617,6 @@ def common_drift(late, early):
         raise ValueError(f"{late.size} late cycles against {early.size} early cycles")
     drift = (late + early) / 2 - (late[0] + early[0]) / 2
     return float(drift[int(np.argmax(np.abs(drift)))])
-
-
-def first_fb_edge(corner, band, vpreset, vzpreset):
-    t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, "pre", timeout=3600,
-                             band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=1e-6, tstop=PRE_RUN,
-                             tmax=whole.MAX_STEP, refon=0, holdon=0, xmu=whole.STEP_DAMPING,
-                             trtol=whole.STEP_TOLERANCE)
-    edges = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
-    if edges.size == 0:
-        raise LoopError(f"pre: fb has no rising edge in {PRE_RUN * 1e9:.1f} ns")
-    return float(edges[0]), cpu
 
 
 # MODEL
@@ -751,58 +734,48 @@ def main():
         (corner.workdir / "loop_summary.json").write_text(json.dumps(summary, indent=1))
 
         # PRE-RUNS
-        fb_first, cpu_pre = first_fb_edge(corner, fit["band"], settle["vctrl_final"], settle["vz_final"])
-        pre_cpu = []
-
-        # Every pre-run's error is printed as it comes, so a failed search still shows them. A
-        # reference placed 2 ps off the first fb edge moved the reading by about 60 ppm at fast, as
-        # the loop pumps on it, so the edge is moved with each vctrl step before the reference is
-        # placed against it.
-        edge = [fb_first, settle["vctrl_final"]]
-        readings = []
+        # Every pre-run's error is printed as it comes, so a failed search still shows them. The
+        # first places its reference against fb's first edge a whole number of cycles on, so it
+        # reads the VCO about 20 ps of fb lag and the preset's frequency error off; each later one
+        # against the previous run's edge, moved by the vctrl step.
+        fb_first, cpu_first = first_fb_edge(corner, fit["band"], settle["vctrl_final"], settle["vz_final"])
+        pre_cpu = [cpu_first]
+        edge = [fb_first + HOLD_CYCLES * T_REF, settle["vctrl_final"]]
 
         def measured(vctrl, vz):
-            def run(first):
-                result = pre_run(corner, f"pre_{len(pre_cpu) + 1}", fit["band"], vctrl, vz, first,
-                                 settle["ref_path"], settle["final"])
-                pre_cpu.append(result["cpu"])
-                return result
-
-            result = placed(run, shifted_edge(edge[0], vctrl - edge[1], fit["kvco_lock"]))
-            edge[:] = [result["fb_first"], vctrl]
-            figures[f"pre_error_{len(readings)}_ppm"] = (result["frequency"] / F_TARGET - 1) * 1e6
-            readings.append(result["frequency"])
+            result = pre_run(corner, f"pre_{len(pre_cpu)}", fit["band"], vctrl, vz,
+                             shifted_edge(edge[0], vctrl - edge[1], fit["kvco_lock"]),
+                             settle["ref_path"], settle["final"])
+            pre_cpu.append(result["cpu"])
+            edge[:] = [result["fb_edges"][HOLD_CYCLES], vctrl]
+            figures[f"pre_error_{len(pre_cpu) - 2}_ppm"] = (result["frequency"] / F_TARGET - 1) * 1e6
             return result
 
         preset, _ = lock_preset(measured, settle["vctrl_final"], settle["vz_final"], fit["kvco_lock"])
-        lag_drop = preset["lags"][0] - settled_lag(preset["lags"])
         figures.update({
-            "pre_runs": len(pre_cpu),
+            "pre_runs": len(pre_cpu) - 1,
             "pre_fb_lag_first_ps": preset["lags"][0] * 1e12,
-            "pre_fb_lag_drop_ps": lag_drop * 1e12,
+            "pre_fb_lag_release_ps": preset["lags"][HOLD_CYCLES] * 1e12,
             "pre_vctrl_v": preset["vctrl"],
             "pre_vctrl_shift_mv": (preset["vctrl"] - settle["vctrl_final"]) * 1e3,
         })
-        cpu_pre += sum(pre_cpu)
+        cpu_pre = sum(pre_cpu)
 
         # TEN CYCLES ON TRANSISTORS
         cp_total = parameters["cp_f"]
         runs = {}
-        # The reference is placed against the first fb edge, as in the pre-runs. Placed against the
-        # settled fb, its first edge led fb by the lag's drop, kicked vctrl before the divider had
-        # started and moved the divider's start by a 480 MHz period at tt.
         for name, sign in (("late", 1), ("early", -1)):
             runs[name] = ten_cycle_run(corner, name, fit["band"], preset["vctrl"], preset["vz"],
-                                       preset["fb_first"], settle["ref_path"], settle["final"], sign * TEN_STEP,
+                                       preset["fb_edges"], settle["ref_path"], settle["final"], sign * TEN_STEP,
                                        pump["cz_f"], cp_total)
         counts = np.concatenate([run["counts"] for run in runs.values()])
         figures.update({
+            "hold_cycles": HOLD_CYCLES,
             "lead_cycles": LEAD_CYCLES,
-            **{f"ten_runs_{name}": run["attempts"] for name, run in runs.items()},
-            **{f"ten_nudge_{name}_ps": run["nudge"] * 1e12 for name, run in runs.items()},
+            **{f"ten_fb_match_{name}_ps": run["fb_match"] * 1e12 for name, run in runs.items()},
             **{f"fb_lag_settle_cycles_{name}": run["lag_settle"] for name, run in runs.items()},
             **{f"fb_lag_first_{name}_ps": run["lags"][0] * 1e12 for name, run in runs.items()},
-            **{f"fb_lag_step_{name}_ps": run["lags"][LEAD_CYCLES] * 1e12 for name, run in runs.items()},
+            **{f"fb_lag_step_{name}_ps": run["lags"][HOLD_CYCLES + LEAD_CYCLES] * 1e12 for name, run in runs.items()},
             "ten_common_drift_ps": common_drift(runs["late"]["errors"], runs["early"]["errors"]) * 1e12,
             "vco_cycles_per_reference": worst_count(counts),
             "correction_fc": min(run["correction"] for run in runs.values()) * 1e15,
@@ -814,7 +787,8 @@ def main():
             "cpu_ten_s": cpu_pre + sum(run["cpu"] for run in runs.values()),
         })
         summary["ten"] = {name: dict(counts=run["counts"].tolist(), errors_ps=(run["errors"] * 1e12).tolist(),
-                                     fb_lag_ps=(run["lags"] * 1e12).tolist(), lead_cycles=LEAD_CYCLES,
+                                     fb_lag_ps=(run["lags"] * 1e12).tolist(), hold_cycles=HOLD_CYCLES,
+                                     lead_cycles=LEAD_CYCLES,
                                      charge_fc=run["charge"] * 1e15) for name, run in runs.items()}
         (corner.workdir / "loop_summary.json").write_text(json.dumps(summary, indent=1))
     except (spice.SimulationError, LoopError, ValueError) as error:

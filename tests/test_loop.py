@@ -148,7 +148,7 @@ def test_ten_cycle_figures_catch_a_wrong_sign(tmp_path):
 # PRE-RUNS
 
 def linear_vco(lock, kvco=450e6, share=1.0, calls=None):
-    """Pre-run stand-in: a straight tuning curve, of which the loop lets share show in the reading."""
+    """Pre-run stand-in: a straight tuning curve whose slope is share of kvco."""
     def run(vctrl, vz):
         if calls is not None:
             calls.append((vctrl, vz))
@@ -174,8 +174,8 @@ def test_one_correction_on_a_straight_curve():
 
 
 def test_second_correction_takes_the_first_correction_gain():
-    # The loop corrects 30 % of the error within a pre-run, so Kvco alone leaves 30 % and the
-    # gain the first correction showed then lands exactly.
+    # The curve's slope is 0.7 of the fitted Kvco, so Kvco alone leaves 30 % and the gain that
+    # the first correction showed then lands exactly.
     preset, errors = loop.lock_preset(linear_vco(0.548, share=0.7), 0.522, 0.522, 450e6)
     assert len(errors) == 3
     assert errors[1] == pytest.approx(0.3 * errors[0], rel=1e-9)
@@ -215,37 +215,6 @@ def test_gain_correction_known_answer():
     assert loop.effective_gain((0.6, f_first), (0.61, f_first * 1.01), kvco) == pytest.approx(1.2 * kvco)
 
 
-def test_later_corrections_keep_the_first_gain_across_a_divider_start():
-    # From the third pre-run on, the divider starts a period early and the readings sit 300 ppm
-    # below the straight curve. The next correction still takes the first gain, where the slope
-    # between the second and third pre-runs would have been a third of it and overshot to +600 ppm.
-    lock, kvco, share = 0.548, 450e6, 0.8
-    calls = []
-
-    def run(vctrl, vz):
-        calls.append(vctrl)
-        offset = -300e-6 * loop.F_TARGET if len(calls) >= 3 else 0.0
-        return dict(frequency=loop.F_TARGET + share * kvco * (vctrl - lock) + offset,
-                    fb_first=2.3e-9, restarted=len(calls) == 3)
-
-    preset, errors = loop.lock_preset(run, 0.5, 0.5, kvco)
-    assert len(errors) == 4
-    assert errors[2] == pytest.approx(-300.0, abs=1e-6)
-    assert abs(errors[3]) < 1e-6
-
-
-def test_divider_start_on_the_second_pre_run_keeps_kvco():
-    steps = []
-
-    def run(vctrl, vz):
-        steps.append(vctrl)
-        error = [1000e-6, 300e-6, 0.0][len(steps) - 1]
-        return dict(frequency=loop.F_TARGET * (1 + error), fb_first=2.3e-9, restarted=len(steps) == 2)
-
-    loop.lock_preset(run, 0.5, 0.5, 450e6)
-    assert steps[2] - steps[1] == pytest.approx(-300e-6 * loop.F_TARGET / 450e6, rel=1e-9)
-
-
 def test_pre_runs_that_stay_outside_the_tolerance_after_three_corrections_fail():
     errors = iter([1200e-6, 200e-6, 45e-6, -25e-6, 0.0])
     calls = []
@@ -259,14 +228,6 @@ def test_pre_runs_that_stay_outside_the_tolerance_after_three_corrections_fail()
     assert len(calls) == 4
 
 
-def test_settled_lag_of_a_geometric_tail():
-    lags = 20e-12 + 20e-12 * 0.5 ** np.arange(4)
-    assert loop.settled_lag(lags) == pytest.approx(20e-12, abs=1e-18)
-    assert loop.settled_lag(np.full(4, 21e-12)) == pytest.approx(21e-12)
-    with pytest.raises(loop.LoopError, match="3 fb lags"):
-        loop.settled_lag(lags[:3])
-
-
 def test_lag_settling_counts_to_the_step():
     lags = np.array([40.6, 30.8, 25.3, 23.0, 22.1, 21.7, 21.6]) * 1e-12
     assert loop.lag_settling(lags, 5) == 4
@@ -274,55 +235,40 @@ def test_lag_settling_counts_to_the_step():
     assert loop.lag_settling(np.full(6, 20e-12), 5) == 0
 
 
-def test_pre_run_frequency_at_the_run_step():
+def test_pre_run_frequency_before_the_release_edge():
+    # The tank runs 15 ppm fast for the first 15 ns, then 40 ppm slow: the reading takes the
+    # PRE_CYCLES before fb's edge HOLD_CYCLES, which lie in the slow part.
     vdd = 1.2
-    t = np.arange(0, 12e-9, whole.MAX_STEP)
-    f = loop.F_TARGET * (1 + 15e-6)
-    data = dict(tank=0.4 * np.sin(2 * np.pi * f * t + 0.3), fb=square(t, loop.T_REF, 2.3e-9, vdd))
+    t = np.arange(0, 2.3e-9 + (loop.HOLD_CYCLES + 0.5) * loop.T_REF, whole.MAX_STEP)
+    f = np.where(t < 15e-9, loop.F_TARGET * (1 + 15e-6), loop.F_TARGET * (1 - 40e-6))
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(f[:-1] * np.diff(t))])
+    data = dict(tank=0.4 * np.sin(phase + 0.3), fb=square(t, loop.T_REF, 2.3e-9, vdd))
     figures = loop.pre_run_figures(t, data, vdd)
     assert figures["fb_first"] == pytest.approx(2.3e-9 + 15e-12, abs=1e-12)
-    assert (figures["frequency"] / loop.F_TARGET - 1) * 1e6 == pytest.approx(15.0, abs=1.0)
+    assert figures["fb_edges"].size == loop.HOLD_CYCLES + 1
+    assert figures["fb_edges"][-1] - figures["fb_edges"][0] == pytest.approx(loop.HOLD_CYCLES * loop.T_REF, abs=1e-12)
+    assert (figures["frequency"] / loop.F_TARGET - 1) * 1e6 == pytest.approx(-40.0, abs=1.0)
 
 
 def test_pre_run_too_short_fails():
     vdd = 1.2
-    t = np.arange(0, 8e-9, whole.MAX_STEP)
+    t = np.arange(0, 2.3e-9 + (loop.HOLD_CYCLES - 0.5) * loop.T_REF, whole.MAX_STEP)
     data = dict(tank=np.sin(2 * np.pi * loop.F_TARGET * t), fb=square(t, loop.T_REF, 2.3e-9, vdd))
-    assert loop.pre_run_figures(t, data, vdd)["frequency"] is None
-    with pytest.raises(loop.LoopError, match="ends before"):
-        loop.placed(lambda first: loop.pre_run_figures(t, data, vdd), 2.3e-9)
+    with pytest.raises(loop.LoopError, match="fb edges by"):
+        loop.pre_run_figures(t, data, vdd)
 
 
-def test_pre_run_after_a_late_divider_start_is_run_again():
-    runs = iter([dict(fb_first=6.65e-9, frequency=None), dict(fb_first=6.65e-9, frequency=loop.F_TARGET)])
-    assert loop.placed(lambda first: next(runs), 4.57e-9)["frequency"] == loop.F_TARGET
+def test_start_match_known_answer():
+    fb = np.array([2.3e-9, 2.3e-9 + loop.T_REF, 2.3e-9 + 2 * loop.T_REF]) + 0.4e-12
+    assert loop.start_match(fb, 2.3e-9 + loop.T_REF) == pytest.approx(0.4e-12, abs=1e-18)
 
 
-def test_pre_run_placed_again_after_the_divider_starts_a_period_early():
-    placements = []
-
-    def run(first):
-        placements.append(first)
-        return dict(fb_first=4.57e-9, frequency=loop.F_TARGET)
-
-    assert loop.placed(run, 6.65e-9)["fb_first"] == 4.57e-9
-    assert placements == [6.65e-9, 4.57e-9]
-    placements.clear()
-    loop.placed(lambda first: placements.append(first) or dict(fb_first=first + 3e-12, frequency=loop.F_TARGET),
-                2.3e-9)
-    assert placements == [2.3e-9]
-
-
-def test_first_edge_follows_the_vctrl_step():
-    # 16.3 mV at 600 MHz/V is 1273 ppm, so an edge at 2.7 ns comes 3.44 ps earlier
-    assert loop.shifted_edge(2.7e-9, 0.0163, 600e6) == pytest.approx(2.7e-9 - 3.438e-12, abs=1e-15)
-    assert loop.shifted_edge(2.7e-9, 0.0, 600e6) == 2.7e-9
-
-
-def test_pre_run_whose_first_edge_keeps_moving_fails():
-    edges = iter([4.57e-9, 6.65e-9])
-    with pytest.raises(loop.LoopError, match="moved"):
-        loop.placed(lambda first: dict(fb_first=next(edges)), 6.65e-9)
+def test_start_a_480_mhz_period_late_fails():
+    fb = 2.3e-9 + 16 / 7.68e9 + np.arange(3) * loop.T_REF
+    with pytest.raises(loop.LoopError, match="started differently"):
+        loop.start_match(fb, 2.3e-9 + loop.T_REF)
+    with pytest.raises(loop.LoopError, match="no rising edge"):
+        loop.start_match([], 2.3e-9)
 
 
 def test_common_drift_known_answer():
