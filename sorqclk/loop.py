@@ -65,8 +65,8 @@ TEN_STEP = 50e-12
 HOLD_CYCLES = 6
 LEAD_CYCLES = 1
 LAG_SETTLED = 1e-12
-# Latest first fb edge that the first pre-run's length allows for (about 2.3 to 2.7 ns over the corners)
-FIRST_FB_LIMIT = 3.5e-9
+# Latest first fb edge that the idle pre-run allows for (2.3 ns at tt to 4.6 ns at slow)
+FIRST_FB_LIMIT = 7e-9
 EDGE_MARGIN = 0.25e-9
 
 # PRE-RUNS
