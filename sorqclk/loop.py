@@ -78,8 +78,10 @@ EDGE_MARGIN = 0.25e-9
 PRE_CYCLES = 2
 PRE_TOLERANCE_PPM = 20.0
 PRE_CORRECTIONS = 3
-# With vctrl held, the readings lie on the VCO's own curve, so each later correction takes the
-# slope between the last two readings, held within GAIN_RANGE of Kvco as a check on two nearby points.
+# With vctrl held, the readings lie on the VCO's own curve. The first one's reference is placed
+# about 20 ps off fb, which moves vctrl through the switch and the reading by about 100 ppm, so the
+# first two corrections take the fit's Kvco and each later one the slope between the last two
+# readings, held within GAIN_RANGE of Kvco as a check on two nearby points.
 GAIN_RANGE = (0.5, 1.2)
 # A ten-cycle run whose fb edge HOLD_CYCLES lies further than this from the final pre-run's has a
 # divider that started differently, and fails the bench.
@@ -525,8 +527,9 @@ def effective_gain(first, second, kvco, limits=GAIN_RANGE):
 def lock_preset(pre_run, vctrl, vz, kvco, tolerance_ppm=PRE_TOLERANCE_PPM, corrections=PRE_CORRECTIONS):
     """Preset that puts the VCO within tolerance_ppm of F_TARGET, from at most corrections steps.
 
-    pre_run(vctrl, vz) returns a dict with the measured frequency. The first step takes kvco, each
-    later one the slope between the last two readings (effective_gain). Returns the last pre-run's dict with
+    pre_run(vctrl, vz) returns a dict with the measured frequency. The first two steps take kvco,
+    each later one the slope between the last two readings (effective_gain), which leaves out the
+    first reading, whose reference is placed before the divider's lag and the VCO's error are known. Returns the last pre-run's dict with
     its vctrl and vz, and the frequency error (ppm) of every pre-run in order.
     """
     runs = []
@@ -541,7 +544,7 @@ def lock_preset(pre_run, vctrl, vz, kvco, tolerance_ppm=PRE_TOLERANCE_PPM, corre
             errors = ", ".join(f"{error:+.1f}" for _, _, error in runs)
             raise LoopError(f"pre-runs: the VCO is not within {tolerance_ppm:g} ppm after {corrections} "
                             f"corrections ({errors} ppm)")
-        if len(runs) >= 2:
+        if len(runs) >= 3:
             slope = effective_gain(runs[-2][:2], runs[-1][:2], kvco)
         step = vctrl_step(result["frequency"], slope)
         vctrl += step

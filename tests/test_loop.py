@@ -173,14 +173,31 @@ def test_one_correction_on_a_straight_curve():
     assert len(calls) == 2
 
 
-def test_second_correction_takes_the_first_correction_gain():
-    # The curve's slope is 0.7 of the fitted Kvco, so Kvco alone leaves 30 % and the gain that
-    # the first correction showed then lands exactly.
+def test_third_correction_takes_the_slope_of_the_last_two_readings():
+    # The curve's slope is 0.7 of the fitted Kvco, so each Kvco step leaves 30 %, and the slope
+    # between the second and third readings then lands exactly.
     preset, errors = loop.lock_preset(linear_vco(0.548, share=0.7), 0.522, 0.522, 450e6)
-    assert len(errors) == 3
+    assert len(errors) == 4
     assert errors[1] == pytest.approx(0.3 * errors[0], rel=1e-9)
-    assert abs(errors[2]) < 1e-6
+    assert errors[2] == pytest.approx(0.09 * errors[0], rel=1e-9)
+    assert abs(errors[3]) < 1e-6
     assert preset["vctrl"] == pytest.approx(0.548, abs=1e-9)
+
+
+def test_a_biased_first_reading_does_not_set_the_slope():
+    # The first reading sits 115 ppm low, as a misplaced reference leaves it; the second
+    # correction still takes Kvco, where the slope from the first reading would overshoot.
+    kvco = 600e6
+    calls = []
+
+    def run(vctrl, vz):
+        calls.append(vctrl)
+        bias = -115e-6 * loop.F_TARGET if len(calls) == 1 else 0.0
+        return dict(frequency=loop.F_TARGET + kvco * (vctrl - 0.541) + bias)
+
+    preset, errors = loop.lock_preset(run, 0.5495, 0.5505, kvco)
+    assert calls[2] - calls[1] == pytest.approx(-errors[1] * 1e-6 * loop.F_TARGET / kvco, rel=1e-9)
+    assert len(errors) == 3 and abs(errors[2]) < 1e-6
 
 
 def test_pre_runs_that_never_lock_fail():
