@@ -15,8 +15,8 @@ Performance
 -----------
 
 The figures of ``whole`` come from its run in a clean-clone ``.ci/run`` of 41502af, on the preset
-made again for the pump's base current per band and the VCO's wider span. Those of ``loop`` come from ``signoff sim`` on ae6c438, where the ten-cycle runs at tt stopped
-(pending), and those of
+made again for the pump's base current per band and the VCO's wider span. Those of ``loop`` come from ``signoff sim`` with vctrl held through the runs' start (tt and fast on
+e78ed77, slow on b7c4210), and those of
 ``model`` from ``make model-record`` on c47133f, whose circuits are the same. Each is at the corner
 named in its column.
 
@@ -55,15 +55,15 @@ named in its column.
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
      - exactly 32
-     - not measured
+     - 32
      - 32
      - 32
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - not measured
-     - 37.3 fC
-     - 40.7 fC
+     - 62.3 fC
+     - 50.2 fC
+     - 75.4 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %

@@ -314,19 +314,21 @@ crossings' circuits were mended together, each with the run that now covers it.
        cycles, and the corrections read +15.8 fC late and -118.9 fC early at tt (CI run of 6a91a8e),
        so the sign that lock_correction judges came from the drift.
      - the row's figure is not the pump's correction
-     - Pre-runs of the whole deck at the ten-cycle runs' step options, with the reference at the
-       static phase error, read the tank over two reference cycles and move vctrl and vz together by
-       Kvco, then by the gain that first correction showed, until the VCO is within 20 ppm. Three
-       corrections at most, or the bench fails. The ten-cycle runs hold the reference at the static
-       phase error for five lead-in cycles, placed against the pre-run's first fb edge, and step every later
-       edge by 50 ps.
-     - ``loop`` prints each pre-run's error, fb's lag settling, the lead-in length and the runs'
-       common drift (``ten_common_drift_ps``, aimed under 3 ps); ``tests/test_loop.py`` (known
-       correction, the first correction's gain, pre-runs that never lock, a divider that starts a
-       period early, the ten cycles counted from the step). ``loop`` on f891ac2 at tt / slow / fast:
-       pre-runs within 7.3 / 4.6 / 18.1 ppm, corrections +90.4 and +48.7 / +67.7 and +48.3 / +109.1
-       and +53.1 fC, every row met. Open: the common drift is +13.8 / +9.1 / +14.4 ps, and the
-       late run corrects about a quarter as far per fC as the early run
+     - Pre-runs of the whole deck at the ten-cycle runs' step options hold vctrl at the preset
+       through a 1 kOhm switch, run the reference at the static phase error, read the tank over the
+       two reference cycles before fb's sixth edge and move vctrl and vz together by Kvco, twice, then
+       by the slope of the last two readings, until the VCO is within 20 ppm. Three corrections at
+       most, or the bench fails. The ten-cycle runs hold vctrl for the same six cycles, which the
+       tank's start and the VCO's settling need, run one cycle at the static phase error and step
+       every later edge by 50 ps. Both TSPC stages start in a set state.
+     - ``loop`` prints each pre-run's error, fb's lag, the held and lead cycles, each run's fb edge
+       at the release against the pre-run's and the runs' common drift (``ten_common_drift_ps``,
+       aimed under 3 ps); ``tests/test_loop.py`` (known correction, the slope of the last two
+       readings, a biased first reading, pre-runs that never lock, the reading before the release, a
+       divider that starts a period late, the ten cycles counted from the step). ``loop`` on e78ed77
+       at tt and fast and b7c4210 at slow: pre-runs within 1.5 / 10.0 / 0.4 ppm, common drift +1.12 /
+       +1.63 / -1.06 ps, corrections +65.1 and +62.3 / +50.2 and +52.1 / +75.4 and +76.7 fC at tt /
+       slow / fast, every row met
    * - R27
      - Bands 3 and 4 count 253.8 and 257.25 rising fb edges at tt, so at some phases of the window to
        fb the search read 254 and 258, a tie that keeps the lower band. After a return to automatic

@@ -804,9 +804,15 @@ corner and the commit or worktree state they ran on, all on the schematic.
   are, the late run at tt still started its divider a period late (``loop`` at tt on a24b5cc), so the
   placement is not the cause: the same preset starts the divider on either side of that period in
   runs whose decks differ only in their stop time and reference sources. A run whose divider starts
-  away from the placement is now run again with the whole reference moved by 3 ps, then by -3 ps, and
-  the bench fails after that (``ten_runs_late``, ``ten_nudge_late_ps`` and the same for early). That
-  rule has not been run on transistors yet.
+  away from the placement was then run again with the whole reference moved by 3 ps, then by -3 ps
+  (0d14908). The clean-clone CI run of 852541f failed at the loop bench after 4898 s with that rule.
+  The cause is the operating point: with its clock static, each TSPC stage's output keeper is a
+  latch, and the operating point of the deck with two reference sources put the last stage's output
+  low where the one-source deck put it high (both decks at tt, an operating point alone, before
+  e78ed77). A moved reference does not change that. Both stages now start in a set state, the one
+  that the one-source deck found at tt, by ``.ic`` on each stage's output node (e78ed77), and the
+  ten-cycle runs repeat the pre-run's fb edges to within 0.3 ps at every corner (``loop`` on e78ed77
+  and b7c4210).
 
 Failures of the loop bench's start and model
 --------------------------------------------
@@ -857,11 +863,35 @@ Ten-cycle runs
   cycles, placed against the settled lag that the last pre-run predicts, and step every later edge.
   Over the last two lead-in cycles the error lies within 0.7 ps of the static phase error at each
   corner (f891ac2).
-- Not mended: after the lead-in the common drift is +13.8 / +9.1 / +14.4 ps at tt / slow / fast
-  (f891ac2). The mean rises by 1 to 2 ps a cycle from the step on. At tt the early run corrects
-  50.7 ps on 48.7 fC of filter charge and the late run 23.0 ps on 90.4 fC, so the loop responds to a
-  late fb about a quarter as strongly per fC as to an early one. The cause lies in the pump or in
-  the VCO's response to vctrl above and below lock, and has not been traced.
+- After the lead-in the common drift was +13.8 / +9.1 / +14.4 ps at tt / slow / fast (f891ac2) and
+  +11.3 / +16.0 ps at slow / fast (ae6c438). At tt the early run corrected 50.7 ps on 48.7 fC of
+  filter charge and the late run 23.0 ps on 90.4 fC (f891ac2), which first looked like the pump.
+  Reading the runs of ae6c438 at fast cycle by cycle found the bench's start instead. The tank's
+  start pushes about 20 mV onto vctrl through the varactors (694 mV over the first half cycle against
+  a preset of 672 mV), which drains into the zero's capacitor over about 8 ns, and at a fixed vctrl
+  the VCO slows by a further 370 ppm within 20 to 30 ns as its varactor bias taps settle (the fast
+  corner's deck of ``benches/loop_vco.sp`` at 0.63 V, run to 80 ns outside the bench). The pre-runs
+  read the VCO over the two cycles after fb's first edge, inside both transients, and set a preset
+  about 9 mV low (0.532 V at tt, where the whole run locks at 0.541 V), so by the step the VCO ran
+  about 670 ppm slow in both runs and their mean drifted late. The pre-runs and the ten-cycle runs now
+  hold vctrl at the preset through a switch for six reference cycles and read or let go after them
+  (e78ed77). The pre-runs end at 0.541147 V at tt, and the common drift is +1.12 / +1.63 / -1.06 ps
+  at tt / slow / fast, with corrections of +65.1 and +62.3 / +50.2 and +52.1 / +75.4 and +76.7 fC
+  (``loop`` on e78ed77 at tt and fast, on b7c4210 at slow).
+- The first hold switch was 1 Ohm. It shorted the vctrl node's ripple at the tank's second harmonic,
+  which the varactors see, and a pre-run at tt read the VCO 1182 ppm slow at the whole run's lock
+  point of 0.541 V, against -41 ppm with the switch at 1 kOhm (both before e78ed77). The switch is
+  1 kOhm.
+- With the switch at 1 kOhm, a reference placed 1.2 ns off fb drove dn pulses through it that moved
+  vctrl by about 80 mV (a pre-run at tt before e78ed77). The first pre-run is placed against fb's
+  first edge from a short idle run, and each later one against the previous pre-run's edge, moved by
+  the vctrl step.
+- At slow fb's first edge comes at 4.6 ns, so the idle run of 3.5 ns found none and the bench stopped
+  (``loop`` at slow on e78ed77). It runs to 7 ns (b7c4210).
+- The first pre-run's reading lies about 100 ppm off, as its reference is placed before fb's lag and
+  the VCO's error are known, and a slope taken through it overshot: 536.9, 159.6, -68.3 and -1.5 ppm
+  at tt (e78ed77). The first two corrections now take the fit's Kvco and only later ones the slope
+  of the last two readings (4c5894d); the runs named here ran before that rule.
 
 Model
 ~~~~~

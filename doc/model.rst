@@ -590,19 +590,19 @@ lock_count, lock_correction and model_agreement. Its runs, in order, are named b
        over a period is zero (below)
      - 151 (3 runs)
    * - ``pre``
-     - whole loop from the settling run's vctrl and vz with the reference idle, 9 ns, for the
-       first fb edge
-     - 69
+     - whole loop from the settling run's vctrl and vz, held, with the reference idle, 7 ns, for
+       the first fb edge
+     - 18 (``loop`` at tt on e78ed77, which ran it to 3.5 ns)
    * - ``pre_N``
-     - whole loop with the reference at the settling run's static phase error, to three reference
-       cycles past the first fb edge, for the VCO's frequency over the first two and fb's lag
-       behind the tank at each fb edge (below)
-     - 337 with ``pre`` (three pre-runs)
+     - whole loop with vctrl held and the reference at the settling run's static phase error, to fb's
+       edge six reference cycles past its first, for the VCO's frequency over the last two and fb's
+       lag behind the tank at each fb edge (below)
+     - 520 with ``pre`` (four pre-runs; ``loop`` at tt on e78ed77)
    * - ``late``, ``early``
-     - whole loop from the last pre-run's vctrl and vz, five lead-in cycles with the reference at
-       the static phase error, then ten reference cycles with every reference edge moved so that fb
-       reaches the PFD 50 ps later or earlier (below)
-     - 961 together
+     - whole loop from the last pre-run's vctrl and vz, held for six reference cycles, one more with
+       the reference at the static phase error, then ten reference cycles with every reference edge
+       moved so that fb reaches the PFD 50 ps later or earlier (below)
+     - 607 together (same run)
 
 The CPU times of ``vco_bB_NNNmv``, ``parts`` and ``settle`` are those of ``signoff sim`` at each
 corner on f95c9d4, and the others those of ``signoff sim`` at tt on f891ac2 beside other jobs. Before
@@ -670,58 +670,56 @@ Pre-runs
 ~~~~~~~~
 
 The phase model locks a few mV away from the transistor loop, and 100 ppm of VCO drifts the
-ten-cycle runs by about 4 ps. The first pre-run, with the reference idle, finds the first fb edge.
-After it dn stays asserted and the pump drains vctrl, so the pre-runs that read the VCO run the
-reference at the settling run's static phase error, where the PFD's balanced pulses leave vctrl in
-place. Each reads the tank's interpolated rising crossings over two reference cycles (64 VCO cycles)
-from the first fb edge.
+ten-cycle runs by about 4 ps. The tank's start disturbs both: it pushes about 20 mV onto vctrl
+through the varactors, which drains into the zero's capacitor over about 8 ns, and with vctrl fixed
+the VCO still slows by about 370 ppm over the next 20 to 30 ns while its varactor bias taps settle
+(the fast corner's deck of ``benches/loop_vco.sp`` at band 2 and 0.63 V, run to 80 ns outside the
+bench and not kept). The deck therefore takes an optional hold: with ``release`` set, a
+switch of 1 kOhm holds vctrl at the preset until then. 1 kOhm is far above the vctrl node's own
+impedance at the tank's second harmonic; a switch of 1 Ohm shorted the varactors' common mode
+there and read the VCO 1182 ppm slow at the whole run's lock point (a pre-run at tt with the switch
+at 1 Ohm, before e78ed77).
 
-The first correction moves vctrl and vz together by the fit's Kvco at lock. The loop pulls back part
-of it within the pre-run (11 % at tt, 20 % at slow), so every later correction takes the gain that
-the first one showed, the change of frequency over the change of vctrl between the first two
-pre-runs, held within 0.5 to 1.2 times Kvco. Where the second pre-run's divider started
-differently from its placement, Kvco is kept. A slope between two later pre-runs is never taken,
-because at slow it crossed a change of the divider's start and overshot (below). A pre-run still
-outside 20 ppm after three corrections fails the bench.
+The first pre-run, with the reference idle and vctrl held, finds fb's first edge (2.3 ns at tt, 4.6 ns
+at slow). Each later pre-run holds vctrl for its whole length, runs the reference at the settling
+run's static phase error against fb's edge six reference cycles on, and reads the tank's
+interpolated rising crossings over the two reference cycles (64 VCO cycles) before that edge, where
+the ten-cycle runs let go. Through the switch a misplaced reference moves vctrl by about 0.06 mV a
+ps, so each pre-run's reference is placed against the previous one's edge, moved by the vctrl step
+at the fit's Kvco. The first one has only fb's first edge, about 20 ps of lag and the preset's
+frequency error away, and reads about 100 ppm off.
 
-Each reference is placed against the last pre-run's first fb edge, moved by the vctrl step at the
-fit's Kvco, because the loop pumps on a misplacement (about 30 ppm a ps at fast). At slow a few mV
-of vctrl start the last TSPC stage a 480 MHz period earlier or later, so a pre-run whose first fb
-edge lies more than an eighth of a reference period from its placement is run once more against its
-own edge, and fails the bench if the edge moves again. Each error is printed (``pre_error_N_ppm``),
-with the vctrl reached (``pre_vctrl_v``) and its shift from the settling run's
-(``pre_vctrl_shift_mv``).
+The first two corrections move vctrl and vz together by the fit's Kvco at lock; each later one takes
+the slope between the last two readings, held within 0.5 to 1.2 times Kvco. A pre-run still outside
+20 ppm after three corrections fails the bench. Each error is printed (``pre_error_N_ppm``), with
+the vctrl reached (``pre_vctrl_v``) and its shift from the settling run's (``pre_vctrl_shift_mv``).
+At tt the pre-runs end at 0.541147 V, where the whole run, which never holds vctrl, locks at
+0.541138 V (``make whole-preset`` on 2656b2b).
+
+Both TSPC stages start in a set state (``.ic`` on each stage's output node). With its clock static
+each stage's output keeper is a latch, and the operating point chose its state by the deck's other
+sources: the ten-cycle runs' two reference sources started fb a 480 MHz period later than the
+pre-runs' one at tt (a24b5cc), which an operating point alone reproduces.
 
 Ten-cycle runs
 ~~~~~~~~~~~~~~
 
-While the divider starts, fb's lag behind the latest tank edge falls by about 20 ps over its first
-four cycles (40.6 to 21.4 ps at tt on 412064c). A step applied at the first fb edge mixes that fall
-into both runs. The ten-cycle runs therefore start from the last pre-run's vctrl, vz and first fb
-edge with five lead-in cycles, in which the reference runs at the static phase error, and every later
-reference edge moves by 50 ps. The ten cycles, and lock_count and lock_correction, count from that
-step. The deck's reference then comes from two pulse sources in series, the first with five pulses
-and the second started 50 ps early or late, which hand over while both are low.
-
-The lead-in edges are placed against the last pre-run's first fb edge, as in the pre-runs. Placed
-against fb once settled (f891ac2), the first reference edge led fb by the lag's fall of about 20 ps,
-and at tt on ae6c438 that kicked vctrl before the divider had started, which then started a 480 MHz
-period late, so the run held only ten fb edges. The loop now pumps on the lag's fall through the
-lead-in. The same preset can start the divider on either side of a 480 MHz period (it did at tt on
-a24b5cc with the placement of the pre-run), so a run whose first fb edge lies more than an eighth of
-a period from the placement is run again with the whole reference moved by 3 ps, then by -3 ps
-(``ten_runs_late``, ``ten_nudge_late_ps`` and the same for early), and the bench fails after that.
-This rule has not yet been run on transistors. The
-last pre-run reads the lag at its first four fb edges, and the bench prints the predicted fall
-(``pre_fb_lag_first_ps``, ``pre_fb_lag_drop_ps``) and, for each run, the lag at the first fb edge and
-at the step and the number of cycles after which it stays within 1 ps of its value at the step
-(``fb_lag_settle_cycles_late``, ``fb_lag_settle_cycles_early``), with ``lead_cycles``.
+Each run holds vctrl at the last pre-run's preset until half a reference cycle before fb's edge six
+cycles on (``hold_cycles``), so the divider's start, the tank's push and most of the VCO's settling
+pass while vctrl stays put. The reference runs at the static phase error against that edge for one
+more cycle (``lead_cycles``), then every later reference edge moves by 50 ps; the ten cycles, and
+lock_count and lock_correction, count from that step. The deck's reference then comes from two pulse
+sources in series, the first with seven pulses and the second started 50 ps early or late, which
+hand over while both are low. Each run repeats the pre-run's fb edges up to the release; its edge
+there must lie within an eighth of a reference period of the pre-run's, or the bench fails
+(``ten_fb_match_late_ps``, ``ten_fb_match_early_ps``). fb's lag behind the latest tank edge at the
+first edge and at the step, and the cycles after which it stays within 1 ps of its value at the
+step, are printed for each run.
 
 The mean of the two runs' errors would stay put in lock and the step responses cancel in it, so its
-largest change from the step's cycle is printed as ``ten_common_drift_ps``, which must stay under
-3 ps.
+largest change from the step's cycle is printed as ``ten_common_drift_ps``, aimed under 3 ps.
 
-.. list-table:: Loop bench with the gain-based corrections and the lead-in (``signoff sim signoff/sorqclk.toml loop --corner C -j 1`` on f891ac2), schematic with the phase model for the settling run and schematic for the balance, pre-runs and ten-cycle runs
+.. list-table:: Loop bench with the held start (``signoff sim signoff/sorqclk.toml loop --corner C -j 1``: tt and fast on e78ed77, slow on b7c4210), schematic with the extracted div_iq, the phase model for the settling run
    :header-rows: 1
 
    * - Figure
@@ -729,76 +727,67 @@ largest change from the step's cycle is printed as ``ten_common_drift_ps``, whic
      - slow
      - fast
    * - static phase error, settling run / pump balance / model (ps)
-     - 3.70 / 4.09 / 3.95
-     - 8.49 / 9.41 / 9.14
-     - 5.72 / 5.64 / 5.59
+     - 1.92 / 2.23 / 2.09
+     - 12.19 / 13.44 / 13.17
+     - 2.11 / 2.04 / 1.97
    * - model against the settling run (%)
-     - 6.4
-     - 9.0
-     - 5.9
+     - 7.0
+     - 7.7
+     - 6.9
    * - pre-run errors (ppm)
-     - 1067, 70.1, 7.3
-     - 640, 128.9, 4.6
-     - 1047, 18.1
+     - 536.9, 159.6, -68.3, -1.5
+     - 572.7, 73.4, -10.0
+     - 421.3, 120.1, -46.3, 0.4
    * - vctrl of the last pre-run, shift from the settling run's (mV)
-     - 0.5467 V, -15.8
-     - 0.6461 V, -10.2
-     - 0.6794 V, -16.3
-   * - fb's lag at the first edge, predicted fall (ps)
-     - 40.6, 20.0
-     - 73.5, 8.3
-     - 38.5, 19.8
-   * - fb's lag at the step, cycles until within 1 ps of it, late and early runs
-     - 21.4 ps, 4 and 4
-     - 65.6 ps, 3 and 3
-     - 19.0 ps, 3 and 3
-   * - error over the lead-in, late run (ps)
-     - 23.1, 11.3, 5.1, 3.0, 3.3
-     - 15.7, 10.7, 8.6, 8.0, 8.5
-     - 24.8, 9.7, 4.5, 4.0, 5.5
+     - 0.5411 V, -8.3
+     - 0.5987 V, -7.2
+     - 0.6850 V, -7.1
+   * - fb's lag at the first edge and at the release (ps)
+     - 40.2, 21.4
+     - 73.0, 65.5
+     - 38.5, 19.3
+   * - fb's edge at the release against the pre-run's (ps)
+     - -0.28
+     - +0.02
+     - -0.02
    * - start error, late and early runs (ps)
-     - +54.5, -45.5
-     - +59.4, -40.6
-     - +57.6, -42.4
+     - +51.0, -49.0
+     - +61.4, -38.6
+     - +51.3, -48.6
    * - final error, late and early runs (ps)
-     - +31.5, +5.1
-     - +34.3, +2.7
-     - +35.1, +8.9
+     - +12.0, -7.7
+     - +24.1, +2.0
+     - +8.6, -7.9
    * - common drift of the ten cycles (ps)
-     - +13.8
-     - +9.1
-     - +14.4
+     - +1.12
+     - +1.63
+     - -1.06
+   * - VCO cycles per reference cycle, all 20
+     - 32
+     - 32
+     - 32
    * - correction, late and early runs (fC)
-     - +90.4, +48.7
-     - +67.7, +48.3
-     - +109.1, +53.1
+     - +65.1, +62.3
+     - +50.2, +52.1
+     - +75.4, +76.7
    * - CPU of the pre-runs with ``pre``, and of the ten-cycle runs (s)
-     - 337, 961
-     - 488, 888
-     - 247, 898
-   * - CPU of the bench (s), in the CI run of 6a91a8e
-     - 2028 (1169)
-     - 2141 (1144)
-     - 1859 (1115)
+     - 520, 607
+     - 360, 593
+     - 486, 577
+   * - CPU of the bench (s)
+     - 1729
+     - 1410
+     - 1645
 
-Every row of the bench holds at every corner. The pre-runs came within 20 ppm after two
-corrections at tt and slow and one at fast. At slow the second pre-run's divider started a 480 MHz
-period early and was run again against its own edge, so the next correction kept Kvco. The lead-in
-removes the dip of the divider's start: over its last two cycles the error lies within 0.7 ps of
-the static phase error at each corner, and fb's lag stays within 1 ps of its value at the step
-after three or four cycles.
-
-The common drift is not under 3 ps. After the step the mean of the two runs rises by 1 to 2 ps a
-cycle from the first stepped cycle on, where over the last lead-in cycles it moved by 0.3 ps, so it
-comes from the step and not from the VCO's frequency. The two runs respond unequally to the
-same 50 ps. At tt the early run corrects 50.7 ps on 48.7 fC and the late run 23.0 ps on 90.4 fC,
-so the late run's up pulses move fb about a quarter as far per fC as the early run's down pulses.
-This lies in the pump or the VCO's response to vctrl above and below lock, not in the bench's
-start, and has not been traced.
-
-The five lead-in cycles cost about 27 CPU s per cycle per run, about 270 s a corner, and the third
-reference cycle of each pre-run about 27 s a pre-run. With the slow corner's four pre-runs the bench
-now takes 1859 to 2141 CPU s.
+Every row of the bench holds at every corner, and the common drift is under 3 ps at each. The two
+runs now correct alike (65.1 against 62.3 fC at tt), where with the loop let go at the tank's start
+the late run corrected 23.0 ps on 90.4 fC and the early run 50.7 ps on 48.7 fC (f891ac2): the
+pre-runs then read the VCO inside the tank's start, at vctrl still falling from the push, and set a
+preset about 9 mV low, so the VCO ran about 650 ppm slow by the step and both runs drifted late. The
+pre-runs in these runs took the first reading's slope for the third correction; the bench now takes
+Kvco for the first two (4c5894d), which these runs did not exercise. Holding vctrl costs six held
+cycles in each run and in every pre-run, about 130 CPU s a pre-run, where the lead-in of five
+cycles cost about 270 s a corner.
 
 .. list-table:: Loop bench before (1f167dd, run from the hold clamp) and after (f95c9d4), schematic with the phase model for the settling run and schematic for the ten-cycle runs
    :header-rows: 1

@@ -17,15 +17,15 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `signoff sim` of `loop` on ae6c438, where the ten-cycle runs at tt stopped (below), and the crossings' from `make crossings` (below). The whole transistor loop's rows are from its run in a clean-clone `.ci/run` of 41502af on the preset made again on the new circuits (`make whole-preset` on 2656b2b); that CI run was stopped before its end, and its loop bench failed at tt in the ten-cycle runs (below). The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `signoff sim` of `loop` with vctrl held through the runs' start (tt and fast on e78ed77, slow on b7c4210), and the crossings' from `make crossings` (below). The whole transistor loop's rows are from its run in a clean-clone `.ci/run` of 41502af on the preset made again on the new circuits (`make whole-preset` on 2656b2b); that CI run was stopped before its end. The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
 | lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 1.62 ppm (tt; `whole` in a clean-clone `.ci/run` of 41502af, tank swing 0.876 V, started 10.5 ps from the new preset's locked phase, 3202 CPU s; 0.86 ppm in the CI run of 6a91a8e on the circuits before) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
 | power: supply power in lock | at most 50 mW | 25.1 mW (tt; `whole` in the clean-clone run of 41502af; 25.2 mW in the CI run of 6a91a8e) | `whole` | schematic, extracted div_iq |
 | lock_settling: frequency error of the settling run | at most 10 ppm | 2.38 ppm (slow; tt 0.69, fast 1.20 ppm) | `loop` on ae6c438, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
-| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles at slow and fast (`loop` on ae6c438); not measured at tt: the late run's divider started a 480 MHz period after the pre-run's (`loop` on ae6c438 and a24b5cc) | `loop`, ten-cycle runs on transistors after pre-runs within 20 ppm and five lead-in cycles, the reference then 50 ps late and early | schematic, extracted div_iq |
-| lock_correction: net filter charge over ten cycles | at least 5 fC | 37.3 fC (slow; fast 40.7 fC, `loop` on ae6c438); not measured at tt (same runs) | `loop`, ten-cycle runs | schematic, extracted div_iq |
+| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles at every corner (`loop` on e78ed77 at tt and fast, b7c4210 at slow) | `loop`, ten-cycle runs on transistors after pre-runs within 20 ppm, vctrl held for six cycles and one more at the static phase error, the reference then 50 ps late and early | schematic, extracted div_iq |
+| lock_correction: net filter charge over ten cycles | at least 5 fC | 50.2 fC (slow; tt 62.3 fC, fast 75.4 fC; same runs) | `loop`, ten-cycle runs | schematic, extracted div_iq |
 | model_agreement: model against the settling run | at most 20 % | 7.7 % (slow; tt 7.0, fast 6.9 %) | `loop` on ae6c438, the model with the pump's balance and PFD pulse | model and schematic |
 | range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.361 to 8.105 GHz (low at fast, high at slow) | `model`, transistor VCO bench (on c47133f) | schematic, extracted div_iq |
 | band_overlap: least overlap of adjacent bands | at least 20 % | 121.1 % (slow) | `model`, transistor VCO bench (on c47133f) | schematic, extracted div_iq |
@@ -70,7 +70,7 @@ Under hold the PFD is now kept in reset, so the pump's currents flow into its du
 
 The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.894 V differential peak where the VCO bench gives 0.911 V at the same band and vctrl (1.9 % under, interpolated between the bench's points at 0.45 and 0.60 V, `model` at tt in the same CI run). It starts from a preset made by the `whole_settle` bench. After the pump's base current per band and the VCO's wider span the preset was made again (`make whole-preset` on 2656b2b, 180 cycles from the preset before it): the loop settled from 0.556 to 0.541 V of vctrl, with 6.5 ppm over the last 64 cycles, tank swing 0.876 V, 25.1 mW, in 5002 CPU seconds, against 3654 for the same run before, so the whole deck's time step now costs about 37 % more. In the CI run of 6a91a8e, on the circuits before, the run started 10.6 ps from the preset's locked phase, settled 75 cycles and measured 0.86 ppm over the last 64 in 2642 CPU seconds. The CI run of b609b57, on a stale preset, had measured 17.2 ppm, because its run started 7.6 mV of vctrl from the new lock point, which its 75 settle cycles, sized for a phase error, do not remove.
 
-The loop bench's ten-cycle runs start in lock. Pre-runs of the whole deck at the runs' step options read the VCO with the reference at the static phase error and move vctrl and vz by Kvco, then by the gain that first correction showed, until the VCO is within 20 ppm (three corrections at most, or the bench fails). Each run then holds five lead-in cycles at the static phase error before the reference steps by 50 ps. The pre-runs end within 2.5 and 19.1 ppm at slow and fast (`loop` on ae6c438), but the mean of the late and early runs' errors still drifts 11.3 and 16.0 ps over the ten cycles against the 3 ps aimed at (pending `loop_common_drift`). The settling run's model now takes the PFD's pulse and the pump's balance, found by the model bench's balance search on a deck with fb from the last TSPC stage, so it settles where the transistors do (13.2 against 12.2 ps at slow) and agrees within 7.7 %.
+The loop bench's ten-cycle runs start in lock. The tank's start pushes about 20 mV onto vctrl and the VCO settles for 20 to 30 ns after it, so the pre-runs and the ten-cycle runs hold vctrl at the preset through a 1 kOhm switch for six reference cycles, and both TSPC stages start in a set state. Pre-runs of the whole deck at the runs' step options read the held VCO over the two cycles before the release and move vctrl and vz by Kvco, twice, then by the slope of the last two readings, until the VCO is within 20 ppm (three corrections at most, or the bench fails). Each run then holds one cycle at the static phase error before the reference steps by 50 ps. The pre-runs end within 1.5 / 10.0 / 0.4 ppm at tt / slow / fast, at 0.541147 V at tt where the whole run locks at 0.541138 V, and the mean of the late and early runs' errors moves by +1.12 / +1.63 / -1.06 ps over the ten cycles, under the 3 ps aimed at (`loop` on e78ed77 at tt and fast, b7c4210 at slow). The settling run's model now takes the PFD's pulse and the pump's balance, found by the model bench's balance search on a deck with fb from the last TSPC stage, so it settles where the transistors do (13.2 against 12.2 ps at slow) and agrees within 7.7 %.
 
 Under hold the PFD is kept in reset, the pump's gate filters are bypassed and a switch shorts the loop filter's resistor, so the pump, the clamp and Cz settle together with the bias block. At ss, 1.14 V and -40 C the PMOS bypass had barely conducted and the up current was half the down current at release; its switch now has its well on the gate line, with an NMOS beside it. The slowest enable-to-valid time is the clamp's 1.05 us at that crossing (1.68 us at slow before the switch), and the sequencer's bias wait is 1.2 times that, 153 clk cycles (`model` and the datasheet's start-up tables).
 
@@ -139,7 +139,7 @@ Where the 268 minutes of `signoff/sorqclk.toml` go: the whole run 44 (the proof 
 | `make whole-preset` (180 cycles at the run's options, on b609b57) | 3654 s | | |
 | `make iq-search` (closed search, two samples, on b609b57) | 1458, 1461 s | 1459, 1414 s | 1462, 1474 s |
 
-This step's changes came after that CI run and were costed on a loaded machine: the loop bench took 1824 / 2275 CPU s at fast / slow on ae6c438 (pre-runs 236 / 652 s, ten-cycle runs with their lead-in 704 / 778 s, balance 135 / 114 s) against 1115 / 1144 s, the model bench 1176 to 1613 s a run on c47133f with five side by side (the pump deck 23 to 41 s with its 64 sweeps), the two new `div_iq_range` rows about 190 s, and the logic bench's new case about 5 s. `make whole-preset` took 5002 CPU s against 3654 s for the same 180 cycles, so the whole deck's time step costs about 37 % more with the new varactor and pump branches, and the whole run is estimated at about 60 CPU minutes.
+This step's changes came after that CI run: the loop bench took 1729 / 1410 / 1645 CPU s at tt / slow / fast with the three corners side by side (`loop` on e78ed77 and b7c4210: pre-runs 520 / 360 / 486 s, ten-cycle runs 607 / 593 / 577 s, balance 97 / 70 / 102 s) against 1169 / 1144 / 1115 s, the model bench 1176 to 1613 s a run on c47133f with five side by side (the pump deck 23 to 41 s with its 64 sweeps), the two new `div_iq_range` rows about 190 s, and the logic bench's new case about 5 s. `make whole-preset` took 5002 CPU s against 3654 s for the same 180 cycles, so the whole deck's time step costs about 37 % more with the new varactor and pump branches, and the whole run is estimated at about 60 CPU minutes.
 
 The specification's 30-minute aim for CI is missed by the whole-loop run alone, and signoff starts the faults once every row has run, so CI's wall time is the rows followed by the faults.
 
