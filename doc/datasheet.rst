@@ -14,7 +14,7 @@ model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 
 Performance
 -----------
 
-The figures of ``whole`` come from its run in a clean-clone ``.ci/run`` of 41502af, on the preset
+The figures of ``whole`` come from its run in the clean-clone ``.ci/run`` of 91f188f, on the preset
 made again for the pump's base current per band and the VCO's wider span. Those of ``loop`` come from ``signoff sim`` with vctrl held through the runs' start (tt and fast on
 e78ed77, slow on b7c4210), and those of
 ``model`` from ``make model-record`` on c47133f, whose circuits are the same. Each is at the corner
@@ -31,7 +31,7 @@ named in its column.
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 1.62 ppm
+     - 0.88 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop

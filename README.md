@@ -17,12 +17,12 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `signoff sim` of `loop` with vctrl held through the runs' start (tt and fast on e78ed77, slow on b7c4210), and the crossings' from `make crossings` (below). The whole transistor loop's rows are from its run in a clean-clone `.ci/run` of 41502af on the preset made again on the new circuits (`make whole-preset` on 2656b2b); that CI run was stopped before its end. The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `signoff sim` of `loop` with vctrl held through the runs' start (tt and fast on e78ed77, slow on b7c4210), and the crossings' from `make crossings` (below). The whole transistor loop's rows are from its run in the clean-clone `.ci/run` of 91f188f (SIGNOFF PASS, 31 of 31 rows, CI below) on the preset made again on the new circuits (`make whole-preset` on 2656b2b). That CI run also ran the loop bench on its final pre-run rule (below). The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 1.62 ppm (tt; `whole` in a clean-clone `.ci/run` of 41502af, tank swing 0.876 V, started 10.5 ps from the new preset's locked phase, 3202 CPU s; 0.86 ppm in the CI run of 6a91a8e on the circuits before) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
-| power: supply power in lock | at most 50 mW | 25.1 mW (tt; `whole` in the clean-clone run of 41502af; 25.2 mW in the CI run of 6a91a8e) | `whole` | schematic, extracted div_iq |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 0.88 ppm (tt; `whole` in the clean-clone `.ci/run` of 91f188f, tank swing 0.876 V, started 10.5 ps from the new preset's locked phase, 3110 CPU s; 1.62 ppm in a clean-clone run of 41502af, before both TSPC stages started in a set state; 0.86 ppm in the CI run of 6a91a8e on the circuits before) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
+| power: supply power in lock | at most 50 mW | 25.1 mW (tt; `whole` in the clean-clone run of 91f188f; 25.2 mW in the CI run of 6a91a8e) | `whole` | schematic, extracted div_iq |
 | lock_settling: frequency error of the settling run | at most 10 ppm | 2.38 ppm (slow; tt 0.69, fast 1.20 ppm) | `loop` on ae6c438, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
 | lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles at every corner (`loop` on e78ed77 at tt and fast, b7c4210 at slow) | `loop`, ten-cycle runs on transistors after pre-runs within 20 ppm, vctrl held for six cycles and one more at the static phase error, the reference then 50 ps late and early | schematic, extracted div_iq |
 | lock_correction: net filter charge over ten cycles | at least 5 fC | 50.2 fC (slow; tt 62.3 fC, fast 75.4 fC; same runs) | `loop`, ten-cycle runs | schematic, extracted div_iq |
@@ -139,7 +139,22 @@ Where the 268 minutes of `signoff/sorqclk.toml` go: the whole run 44 (the proof 
 | `make whole-preset` (180 cycles at the run's options, on b609b57) | 3654 s | | |
 | `make iq-search` (closed search, two samples, on b609b57) | 1458, 1461 s | 1459, 1414 s | 1462, 1474 s |
 
-This step's changes came after that CI run: the loop bench took 1729 / 1410 / 1645 CPU s at tt / slow / fast with the three corners side by side (`loop` on e78ed77 and b7c4210: pre-runs 520 / 360 / 486 s, ten-cycle runs 607 / 593 / 577 s, balance 97 / 70 / 102 s) against 1169 / 1144 / 1115 s, the model bench 1176 to 1613 s a run on c47133f with five side by side (the pump deck 23 to 41 s with its 64 sweeps), the two new `div_iq_range` rows about 190 s, and the logic bench's new case about 5 s. `make whole-preset` took 5002 CPU s against 3654 s for the same 180 cycles, so the whole deck's time step costs about 37 % more with the new varactor and pump branches, and the whole run is estimated at about 60 CPU minutes.
+The clean-clone `.ci/run` of 91f188f, on the same 8-core machine with an empty HOME, carries the pump's base current per band, the VCO's wider span, the band search without ties and the loop bench's held start. It took 71 minutes of wall time: about 4 minutes of install, build and pytest (402 passed), rows 52 minutes (SIGNOFF PASS, 31 of 31 rows), faults 15 minutes.
+
+| Bench | 91f188f (tt / slow / fast) |
+|---|---|
+| `whole` | 3110 s |
+| `loop` (three pre-runs a corner) | 2285 / 2157 / 2052 s |
+| `model` | 1134 / 1099 / 1517 s |
+| `model` at the crossings kept as rows | 1059 / 1010 s |
+| `iq` (20 samples a corner) | 714 / 734 / 733 s (26 to 48 s a sample) |
+| `logic` (210 cases) | 223 s |
+| `reset` | 40 s |
+| `flow` | 525 s |
+| rows, the 72 command runs | 307 CPU minutes |
+| faults (model bench under the band-bit fault at three corners, logic bench under the fb fault) | 832 / 755 / 912 s and 85 s, 43 CPU minutes, 916 s wall |
+
+`scripts/ci_estimate.py` on that run's folder gives 67 minutes on 8 cores, 98 on 4 and 184 on 2 for the rows and faults, so CI on 2 cores stays past its 120 minutes (pending `ci_two_cores`). Against 6a91a8e, the loop bench costs 1.8 to 2.0 times as much (pre-runs and held cycles, the balance search), the whole run 18 % more for the same 140 cycles, and the model bench 3 to 34 % more.
 
 The specification's 30-minute aim for CI is missed by the whole-loop run alone, and signoff starts the faults once every row has run, so CI's wall time is the rows followed by the faults.
 
