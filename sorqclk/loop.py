@@ -473,6 +473,12 @@ def ten_cycle_figures(t, data, vdd, fb_first, tref0, cz, cp, lead=0):
                 offsets=reference_offsets(tank, ref), lags=lags, lag_settle=lag_settling(lags, lead))
 
 
+def held_run(corner, name, release, timeout=3600, **params):
+    """One run of the whole-loop deck at the whole run's step options, vctrl held until release."""
+    return whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=timeout, tmax=whole.MAX_STEP,
+                     holdon=0, xmu=whole.STEP_DAMPING, trtol=whole.STEP_TOLERANCE, release=release, **params)
+
+
 def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_edges, ref_path, static_error, step, cz, cp):
     """vctrl held at its preset until half a cycle before fb's edge HOLD_CYCLES, the reference at the
     static phase error against that edge for LEAD_CYCLES, then every edge moved by step (positive
@@ -485,11 +491,8 @@ def ten_cycle_run(corner, name, band, vpreset, vzpreset, fb_edges, ref_path, sta
     lead = HOLD_CYCLES + LEAD_CYCLES
     tref0 = fb_hold - HOLD_CYCLES * T_REF - static_error - ref_path
     tstop = fb_hold + (LEAD_CYCLES + TEN_CYCLES) * T_REF + EDGE_MARGIN
-    t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=4 * 3600,
-                             band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
-                             tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
-                             trtol=whole.STEP_TOLERANCE, refheld=lead, refshift=-step,
-                             release=fb_hold - T_REF / 2)
+    t, data, cpu = held_run(corner, name, fb_hold - T_REF / 2, timeout=4 * 3600, band=band, vpreset=vpreset,
+                            vzpreset=vzpreset, tref0=tref0, tstop=tstop, refon=1, refheld=lead, refshift=-step)
     fb = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
     match = start_match(fb, fb_hold)
     return dict(ten_cycle_figures(t, data, corner.vdd, fb_first, tref0, cz, cp, lead=lead), cpu=cpu,
@@ -529,8 +532,9 @@ def lock_preset(pre_run, vctrl, vz, kvco, tolerance_ppm=PRE_TOLERANCE_PPM, corre
 
     pre_run(vctrl, vz) returns a dict with the measured frequency. The first two steps take kvco,
     each later one the slope between the last two readings (effective_gain), which leaves out the
-    first reading, whose reference is placed before the divider's lag and the VCO's error are known. Returns the last pre-run's dict with
-    its vctrl and vz, and the frequency error (ppm) of every pre-run in order.
+    first reading, whose reference is placed before the divider's lag and the VCO's error are
+    known. Returns the last pre-run's dict with its vctrl and vz, and the frequency error (ppm) of
+    every pre-run in order.
     """
     runs = []
     slope = kvco
@@ -561,10 +565,8 @@ def pre_run(corner, name, band, vpreset, vzpreset, fb_hold, ref_path, static_err
     """
     tref0 = fb_hold - HOLD_CYCLES * T_REF - static_error - ref_path
     tstop = fb_hold + EDGE_MARGIN
-    t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, name, timeout=3600,
-                             band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0, tstop=tstop,
-                             tmax=whole.MAX_STEP, refon=1, holdon=0, xmu=whole.STEP_DAMPING,
-                             trtol=whole.STEP_TOLERANCE, release=2 * tstop)
+    t, data, cpu = held_run(corner, name, 2 * tstop, band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=tref0,
+                            tstop=tstop, refon=1)
     return dict(pre_run_figures(t, data, corner.vdd), cpu=cpu)
 
 
@@ -575,10 +577,8 @@ def shifted_edge(edge, step, kvco):
 
 def first_fb_edge(corner, band, vpreset, vzpreset):
     """fb's first edge with vctrl held and the reference idle."""
-    t, data, cpu = whole.run(corner.header, corner.netlist, corner.workdir, "pre", timeout=3600,
-                             band=band, vpreset=vpreset, vzpreset=vzpreset, tref0=1e-6, tstop=FIRST_FB_LIMIT,
-                             tmax=whole.MAX_STEP, refon=0, holdon=0, xmu=whole.STEP_DAMPING,
-                             trtol=whole.STEP_TOLERANCE, release=2 * FIRST_FB_LIMIT)
+    t, data, cpu = held_run(corner, "pre", 2 * FIRST_FB_LIMIT, band=band, vpreset=vpreset, vzpreset=vzpreset,
+                            tref0=1e-6, tstop=FIRST_FB_LIMIT, refon=0)
     edges = measure.crossings(t, data["fb"], corner.vdd / 2, "rise")
     if edges.size == 0:
         raise LoopError(f"pre: fb has no rising edge in {FIRST_FB_LIMIT * 1e9:.1f} ns")
@@ -742,27 +742,27 @@ def main():
         # reads the VCO about 20 ps of fb lag and the preset's frequency error off; each later one
         # against the previous run's edge, moved by the vctrl step.
         fb_first, cpu_first = first_fb_edge(corner, fit["band"], settle["vctrl_final"], settle["vz_final"])
-        pre_cpu = [cpu_first]
+        pre_cpu = []
         edge = [fb_first + HOLD_CYCLES * T_REF, settle["vctrl_final"]]
 
         def measured(vctrl, vz):
-            result = pre_run(corner, f"pre_{len(pre_cpu)}", fit["band"], vctrl, vz,
+            result = pre_run(corner, f"pre_{len(pre_cpu) + 1}", fit["band"], vctrl, vz,
                              shifted_edge(edge[0], vctrl - edge[1], fit["kvco_lock"]),
                              settle["ref_path"], settle["final"])
             pre_cpu.append(result["cpu"])
             edge[:] = [result["fb_edges"][HOLD_CYCLES], vctrl]
-            figures[f"pre_error_{len(pre_cpu) - 2}_ppm"] = (result["frequency"] / F_TARGET - 1) * 1e6
+            figures[f"pre_error_{len(pre_cpu) - 1}_ppm"] = (result["frequency"] / F_TARGET - 1) * 1e6
             return result
 
         preset, _ = lock_preset(measured, settle["vctrl_final"], settle["vz_final"], fit["kvco_lock"])
         figures.update({
-            "pre_runs": len(pre_cpu) - 1,
+            "pre_runs": len(pre_cpu),
             "pre_fb_lag_first_ps": preset["lags"][0] * 1e12,
             "pre_fb_lag_release_ps": preset["lags"][HOLD_CYCLES] * 1e12,
             "pre_vctrl_v": preset["vctrl"],
             "pre_vctrl_shift_mv": (preset["vctrl"] - settle["vctrl_final"]) * 1e3,
         })
-        cpu_pre = sum(pre_cpu)
+        cpu_pre = cpu_first + sum(pre_cpu)
 
         # TEN CYCLES ON TRANSISTORS
         cp_total = parameters["cp_f"]

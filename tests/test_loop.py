@@ -275,6 +275,12 @@ def test_pre_run_too_short_fails():
         loop.pre_run_figures(t, data, vdd)
 
 
+def test_first_edge_follows_the_vctrl_step():
+    # 16.3 mV at 600 MHz/V is 1273 ppm, so an edge at 2.7 ns comes 3.44 ps earlier
+    assert loop.shifted_edge(2.7e-9, 0.0163, 600e6) == pytest.approx(2.7e-9 - 3.438e-12, abs=1e-15)
+    assert loop.shifted_edge(2.7e-9, 0.0, 600e6) == 2.7e-9
+
+
 def test_start_match_known_answer():
     fb = np.array([2.3e-9, 2.3e-9 + loop.T_REF, 2.3e-9 + 2 * loop.T_REF]) + 0.4e-12
     assert loop.start_match(fb, 2.3e-9 + loop.T_REF) == pytest.approx(0.4e-12, abs=1e-18)
