@@ -229,7 +229,8 @@ def test_read_noise_rejects_bad_files(name):
 
 
 def test_filter_deck_gives_the_resistor_thermal_noise(tmp_path):
-    # The R and Cz branch is a short at 100 MHz, so its current noise is 4kT/R of the 8.8 kOhm rppd.
+    # The R and Cz branch is a short at 100 MHz, so its current noise is 4kT/R of R's 8.36 kOhm
+    # (rppd and rhigh in series).
     assert shutil.which("ngspice"), "ngspice is needed"
     models = spice.PDK / "libs.tech" / "ngspice" / "models"
     assert models.is_dir(), f"no kit models at {models}"
@@ -239,7 +240,7 @@ def test_filter_deck_gives_the_resistor_thermal_noise(tmp_path):
     folder, _, _ = jitter._run("noise_filter", dict(vtune=0.6), header, netlist, tmp_path, 120)
     f, psd = jitter.read_spectrum(folder / "noise_filter.txt")
     current = float(jitter.interpolate(f, psd, 1e8)) / jitter.FIXTURE_FILTER_OHM ** 2
-    expected = 4 * BOLTZMANN * 300.15 / 8.8e3
+    expected = 4 * BOLTZMANN * 300.15 / 8.36e3
     assert current == pytest.approx(expected, rel=0.1)
 
 

@@ -13,7 +13,7 @@ Each block's shortest bench and the model bench run at the crossings that the sp
 
 ## Results
 
-60 of 60 runs pass every criterion. The runs took 162 CPU minutes, 101 of them in the model bench.
+60 of 60 runs pass every criterion. The runs took 152 CPU minutes, 91 of them in the model bench.
 
 | Bench | Crossing | Result | CPU s | Judged figures (criterion) verdict |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Each block's shortest bench and the model bench run at the crossings that the sp
 | tspc_slow | ff_hot_low | pass | 4 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 0.9999 (>= 0.9) pass, held_low_fraction -3.057e-05 (<= 0.1) pass |
 | varactor_cv | ff_hot_low | pass | 3 | c_low_fall_ff 1.198 (>= 0) pass, c_mid_fall_ff 12.26 (>= 0) pass, c_high_fall_ff 5.556 (>= 0) pass |
 | coil_q | ff_hot_low | pass | 2 | coil_l_nh 0.7968 (>= 0) pass, coil_srf_hz 5.661e+10 (>= 8.411e+09) pass |
-| model | ss_bcs | pass | 1364 | range_low_ghz 7.501 (<= 7.53) pass, range_high_ghz 8.574 (>= 7.83) pass, band_overlap_pct 167.1 (>= 20) pass, bw_min_mhz 4.087 (>= 2.5) pass, bw_max_mhz 6.904 (<= 7.5) pass, pm_min_deg 59.05 (>= 55) pass, jitter_ps 0.3775 (<= 1.5) pass, spur_dbc -50.99 (<= -45) pass, cold_start_us 7.129 (<= 8) pass, pump_mismatch_pct 4.322 (<= 5) pass, enable_to_fb_ns 72.63 (<= 1275) pass |
+| model | ss_bcs | pass | 1159 | range_low_ghz 7.501 (<= 7.53) pass, range_high_ghz 8.574 (>= 7.83) pass, band_overlap_pct 167.1 (>= 20) pass, bw_min_mhz 3.721 (>= 2.5) pass, bw_max_mhz 6.301 (<= 7.5) pass, pm_min_deg 62.68 (>= 55) pass, jitter_ps 0.3633 (<= 1.5) pass, spur_dbc -49.59 (<= -45) pass, cold_start_us 7.129 (<= 8) pass, pump_mismatch_pct 4.322 (<= 5) pass, enable_to_fb_ns 72.63 (<= 1275) pass |
 | vco_tuning | ss_bcs | pass | 426 | range_low_ghz 7.501 (<= 7.53) pass, range_high_ghz 8.574 (>= 7.83) pass, band_overlap_pct 167.1 (>= 20) pass, reach_pct 109.6 (>= 75) pass, kvco_least 496.5 (>= 0) pass, least_swing_v 0.6024 (>= 0.1) pass |
 | div_iq_range | ss_bcs | pass | 174 | divides_7680mhz 1 (= 1) pass, fmin_ghz 7 (1 to 7.501) pass, fmax_ghz 10 (>= 8.574) pass, least_amp_span_mv 320.6 (<= 421.7) pass |
 | monitor_threshold | ss_bcs | pass | 107 | threshold_low_fraction 0.3355 (0.301 to 0.369) pass, threshold_high_fraction 0.6668 (0.631 to 0.699) pass, threshold_low_v 0.3824 (>= 0.2775) pass, threshold_high_v 0.7601 (<= 0.8254) pass |
@@ -62,7 +62,7 @@ Each block's shortest bench and the model bench run at the crossings that the sp
 | tspc_slow | ss_bcs | pass | 4 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 1 (>= 0.9) pass, held_low_fraction 0.0001504 (<= 0.1) pass |
 | varactor_cv | ss_bcs | pass | 3 | c_low_fall_ff 0.6255 (>= 0) pass, c_mid_fall_ff 5.89 (>= 0) pass, c_high_fall_ff 8.505 (>= 0) pass |
 | coil_q | ss_bcs | pass | 2 | coil_l_nh 0.7968 (>= 0) pass, coil_srf_hz 5.661e+10 (>= 8.574e+09) pass |
-| model | ff_wcs | pass | 1564 | range_low_ghz 6.904 (<= 7.53) pass, range_high_ghz 7.862 (>= 7.83) pass, band_overlap_pct 98.02 (>= 20) pass, bw_min_mhz 2.809 (>= 2.5) pass, bw_max_mhz 5.634 (<= 7.5) pass, pm_min_deg 60.28 (>= 55) pass, jitter_ps 0.2277 (<= 1.5) pass, spur_dbc -70.37 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 2.706 (<= 5) pass, enable_to_fb_ns 101.1 (<= 1275) pass |
+| model | ff_wcs | pass | 1150 | range_low_ghz 6.904 (<= 7.53) pass, range_high_ghz 7.862 (>= 7.83) pass, band_overlap_pct 98.02 (>= 20) pass, bw_min_mhz 2.866 (>= 2.5) pass, bw_max_mhz 5.802 (<= 7.5) pass, pm_min_deg 62.72 (>= 55) pass, jitter_ps 0.2268 (<= 1.5) pass, spur_dbc -68.89 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 2.706 (<= 5) pass, enable_to_fb_ns 101.1 (<= 1275) pass |
 | vco_tuning | ff_wcs | pass | 470 | range_low_ghz 6.904 (<= 7.53) pass, range_high_ghz 7.862 (>= 7.83) pass, band_overlap_pct 98.02 (>= 20) pass, reach_pct 91.63 (>= 75) pass, kvco_least 299 (>= 0) pass, least_swing_v 0.9611 (>= 0.1) pass |
 | div_iq_range | ff_wcs | pass | 190 | divides_7680mhz 1 (= 1) pass, fmin_ghz 4 (1 to 6.904) pass, fmax_ghz 10 (>= 7.862) pass, least_amp_span_mv 90 (<= 672.8) pass |
 | monitor_threshold | ff_wcs | pass | 103 | threshold_low_fraction 0.3358 (0.301 to 0.369) pass, threshold_high_fraction 0.666 (0.631 to 0.699) pass, threshold_low_v 0.4231 (>= 0.2063) pass, threshold_high_v 0.8391 (<= 1.061) pass |
