@@ -17,7 +17,8 @@ Performance
 The figures of ``whole`` come from its run in the clean-clone ``.ci/run`` of 91f188f, on the preset
 made again for the pump's base current per band and the VCO's wider span. Those of ``loop`` come from ``signoff sim`` with vctrl held through the runs' start (tt and fast on
 e78ed77, slow on b7c4210), and those of
-``model`` from ``make model-record`` on c47133f, whose circuits are the same. Each is at the corner
+``model`` from the ``make model-record`` recipe on d5c69b8, with the loop filter's R holding a fifth of
+rhigh and 0.2 pF of drawn Cp. Each is at the corner
 named in its column.
 
 .. list-table::
@@ -85,33 +86,33 @@ named in its column.
      - schematic, extracted div_iq
    * - least and greatest bandwidth (``model``)
      - 2.5 to 7.5 MHz
-     - 3.54 to 6.41 MHz
-     - 3.62 to 6.30 MHz
-     - 3.20 to 6.24 MHz
+     - 3.43 to 6.25 MHz
+     - 3.42 to 6.03 MHz
+     - 3.09 to 6.04 MHz
      - model
    * - least phase margin (``model``)
      - at least 55 degrees
-     - 59.0
-     - 58.8
-     - 60.1
+     - 62.4
+     - 63.3
+     - 62.0
      - model
    * - integrated jitter, 10 kHz to 100 MHz at I/Q (``model``)
      - at most 1.5 ps (stretch 1.2)
      - 0.27 ps
-     - 0.40 ps
+     - 0.39 ps
      - 0.24 ps
      - model, estimate
    * - reference spur at 240 MHz (``model``)
      - at most -45 dBc
-     - -70.8 dBc
-     - -59.0 dBc
-     - -87.0 dBc
+     - -69.3 dBc
+     - -57.3 dBc
+     - -85.5 dBc
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
-     - -69.9 dBc
-     - -69.1 dBc
-     - -69.8 dBc
+     - -68.5 dBc
+     - -67.5 dBc
+     - -68.6 dBc
      - schematic with the VCO gain
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
@@ -121,12 +122,12 @@ named in its column.
      - model and RTL
 
 The least bandwidth falls at pump code 0 in band 0 (0.35 V at every corner, 0.80 V at ss, 1.14 V,
--40 C), and the greatest and the least phase margin at code 3 and 0.65 V. The least bandwidth meets the
-loop's design target (at least 2.75 MHz) at every corner and at both crossings kept as rows. The
-phase margin is 59.0 and 58.8 degrees at tt and slow against the target of 60, and the greatest
-bandwidth at ff, 1.14 V, 125 C is 7.12 MHz against 6.75 (pending). The settling run's model agreement
+-40 C), and the greatest at code 3 and 0.65 V (0.50 V at ss, 1.14 V, -40 C). The least phase margin
+falls at the greatest bandwidth at tt, slow and ss, 1.14 V, -40 C, and at the least at fast and ff,
+1.14 V, 125 C. The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold at every corner
+and at all four crossings: 2.87 to 6.50 MHz and at least 61.7 degrees. The settling run's model agreement
 is 7.0 / 7.7 / 6.9 % at tt / slow / fast, within the aim of 10 %, now that the model takes the
-PFD's pulse and the pump's balance. The spur bench places fb where the pump's charge over a period is zero, 41.7 / 70.2 /
+PFD's pulse and the pump's balance. The spur bench places fb where the pump's charge over a period is zero, 41.8 / 70.3 /
 25.3 ps late at tt / slow / fast. Its fb comes from a kit buffer with a faster edge than the loop's
 TSPC stage, so that offset stands about 40 ps from the loop's own balance (pending).
 
@@ -181,8 +182,10 @@ Each block's shortest bench and the model bench were run outside CI at the cross
 and temperature ranges allow (``make crossings``, schematics with the extracted div_iq): ss at 1.14 V
 and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and the passives against the transistors at
 the slow and fast corners' supply and temperature (ss with bcs passives, ff with wcs passives). All 60
-runs pass (162 CPU minutes). The model bench and ``pump_compliance`` ran on 2656b2b and the other
-benches on 0bbfcb5, whose circuits differ only in the pump, which they do not hold.
+runs pass (133 CPU minutes in all, 72 in the model bench). The model bench ran on d5c69b8, with the
+loop filter's rhigh share, ``pump_compliance`` on 2656b2b and the other benches on 0bbfcb5; none of
+those holds the loop filter, and of them only ``pump_compliance`` holds the pump, which changed after
+0bbfcb5.
 ``doc/crossings.md`` holds every figure with its criterion. The loop at ss_cold and ff_hot_low is also
 judged in CI by project rows on the same bench, and div_iq's range at ff_hot_low by rows on
 ``div_iq_range``. The model bench gives these rows there:
@@ -210,28 +213,28 @@ judged in CI by project rows on the same bench, and div_iq's range at ff_hot_low
      - 98.0 %
    * - least and greatest bandwidth
      - 2.5 to 7.5 MHz
-     - 2.86 to 5.17 MHz
-     - 3.30 to 7.12 MHz
-     - 4.09 to 6.90 MHz
-     - 2.81 to 5.63 MHz
+     - 2.92 to 5.32 MHz
+     - 3.02 to 6.50 MHz
+     - 3.72 to 6.30 MHz
+     - 2.87 to 5.80 MHz
    * - least phase margin
      - at least 55 degrees
-     - 60.9
-     - 59.2
-     - 59.1
-     - 60.3
+     - 63.2
+     - 61.7
+     - 62.7
+     - 62.7
    * - integrated jitter (estimate)
      - at most 1.5 ps
      - 0.31 ps
-     - 0.30 ps
-     - 0.38 ps
+     - 0.29 ps
+     - 0.36 ps
      - 0.23 ps
    * - reference spur
      - at most -45 dBc
-     - -63.5 dBc
-     - -64.6 dBc
-     - -51.0 dBc
-     - -70.4 dBc
+     - -61.8 dBc
+     - -63.4 dBc
+     - -49.6 dBc
+     - -68.9 dBc
    * - cold start
      - at most 8 us
      - 6.00 us
@@ -239,8 +242,7 @@ judged in CI by project rows on the same bench, and div_iq's range at ff_hot_low
      - 7.13 us (four search windows)
      - 6.00 us
 
-The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) are missed at ff_hot_low and with ss
-devices and bcs passives (pending). With ss devices and bcs passives the pump's up/down mismatch is
+The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold at all four crossings. With ss devices and bcs passives the pump's up/down mismatch is
 4.3 % against 5 %. div_iq divides at 125 C with bcs passives from 7.0 GHz at ss and from 6.5 GHz at
 ff_hot_low with 0.36 V at its port (``div_iq_range``), so the model bench's cold start runs there.
 
@@ -251,7 +253,7 @@ The jitter is estimated from ``.noise`` of every block at the bias points of its
 impulse sensitivity function from 20 charge kicks in one transient, shaped by the model's loop
 transfer functions (``doc/jitter.rst``). ngspice has no periodic noise analysis and its devices are
 silent in transient, so no figure here comes from a noisy transient. The reference is taken as
-noiseless. The figures are from the model bench on c47133f (``make model-record``).
+noiseless. The figures are from the model bench on d5c69b8 (the ``make model-record`` recipe).
 
 .. list-table::
    :header-rows: 1
@@ -261,29 +263,29 @@ noiseless. The figures are from the model bench on c47133f (``make model-record`
      - slow
      - fast
    * - charge pump, gated by the PFD
-     - 0.231
-     - 0.335
-     - 0.159
+     - 0.227
+     - 0.324
+     - 0.156
    * - filter resistor
      - 0.083
-     - 0.114
+     - 0.113
      - 0.059
    * - VCO
-     - 0.076
-     - 0.057
-     - 0.167
+     - 0.077
+     - 0.056
+     - 0.170
    * - divider chain
-     - 0.078
-     - 0.176
-     - 0.046
+     - 0.076
+     - 0.170
+     - 0.045
    * - output buffers
      - 0.011
      - 0.028
      - 0.006
    * - total
-     - 0.269
-     - 0.400
-     - 0.242
+     - 0.265
+     - 0.388
+     - 0.243
 
 .. image:: img/phase_noise_tt.png
 

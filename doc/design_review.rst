@@ -218,11 +218,14 @@ the cold-start budget and two documents. The CI time (R24) is taken up with the 
        transition moves with their threshold, so the loop spreads about 2.9:1 over corners and
        crossings, wider than the 2.45:1 of the design targets (2.75 to 6.75 MHz, at least 60 degrees).
      - misses bandwidth_low at a crossing
-     - Centre first: Cz 22.8 pF (1.2 times), about 0.36 pF of drawn Cp (0.85 pF in all as fitted),
-       Icp 1.15 times (codes 222 to 243 uA at tt). Then cut the spread with a varactor bias that
-       tracks the threshold. The crossings stay as rows.
-     - ``model`` prints the targets at every corner (met at tt, slow and fast: 2.87 to 5.95 MHz, 60.4
-       degrees); rows at ss -40 C and ff 125 C (ss -40 C pending at 2.15 MHz, with the varactor bias)
+     - Centre first: Cz 22.8 pF (1.2 times), Icp 1.15 times. Two varactor biases that track the
+       threshold still spread the loop 2.6:1 to 3.2:1 and are not built. The pump's base current
+       follows the band (R31). The spread left follows temperature, so the filter's R takes a fifth
+       of rhigh, whose -2300 ppm/K lowers the loop's gain hot and raises it cold against the pump's
+       rppd reference, and the drawn Cp is 0.2 pF. The crossings stay as rows.
+     - ``model`` prints the targets at every corner and at both crossings kept as rows, all met on
+       d5c69b8: 2.92 to 6.50 MHz and at least 61.7 degrees, and 2.87 to 6.30 MHz and 62.7 degrees
+       with the passive crossings (``scripts/crossings.py --bench model``)
    * - R21
      - The whole-loop run used damped trapezoidal steps (xmu 0.3), so its tank swung 62 % of the VCO
        bench's, and its preset predated div_iq's loads.

@@ -903,3 +903,37 @@ Model
   fires the PFD's flop later. The loop bench's own balance deck drives fb from a TSPC stage with the settling run's loads
   and balances at +4.09 ps at tt and +9.41 ps at slow. The model bench's ``static_phase_error_ps``,
   and the spur and the jitter estimate's on-time read at it, still come from the buffered fb.
+
+Failures of the loop's spread
+-----------------------------
+
+These came while the loop was centred on its design targets (2.75 to 6.75 MHz, at least 60 degrees
+at every band, pump code, compliance point, corner and crossing). The studies ran the model bench's
+loop sweep on the parameters recorded from c47133f with the filter and pump scaled, and were not
+built.
+
+- With the pump's base current per band the model bench gave 2.81 to 7.12 MHz and 58.8 degrees at
+  worst over the corners and the four crossings (``model`` on c47133f, ``make crossings`` on
+  2656b2b). Scaling every pump current by 0.97 gave 2.78 MHz at ss, 1.14 V, -40 C but 59.3 degrees
+  at slow, and by 0.93 gave 60.0 degrees but 2.67 MHz there.
+- A grid over the pump level (0.85 to 1.2 times), R (0.8 to 1.3 times), Cz (0.8 to 1.4 times) and
+  the drawn Cp (0 to 0.36 pF) met no case: its best fell 0.9 % short of both bandwidth targets at
+  once over tt, slow, fast and the two crossings kept as rows (2.725 to 6.813 MHz, 59.9 degrees),
+  and 1.7 % short with the passive crossings as well. Cause: Kvco changes 1.7:1 to 2.2:1 over the
+  window within a band, the pump codes add 9 %, and the corners move the whole, so the loop's gain
+  spreads about 2.5:1 where the targets allow 2.45:1. The filter's zero and pole only bend its ends.
+- The spread follows temperature: the hot cases (slow, and ff at 1.14 V and 125 C) hold the
+  greatest gain, the cold ones (fast, and ss at 1.14 V and -40 C) the least. The pump's current is
+  vdd/(2 R) of an rppd, so Icp times the filter's rppd carries no temperature coefficient. Fix: R
+  takes a fifth of rhigh in series (-2300 ppm/K against rppd's +170), which lowers the loop's gain
+  by about 4 % at 125 C and raises it by about 3 % at -40 C, and the drawn Cp falls from 0.36 to
+  0.2 pF for phase margin at the fast end, with R 0.95 times its old value. The study gave 2.87 to
+  6.49 MHz and 61.6 degrees over the corners and four crossings, and the model bench on d5c69b8
+  gives 2.87 to 6.50 MHz and 61.7 degrees (``make model-record`` recipe and ``scripts/crossings.py
+  --bench model``). The slowest closed-loop pole moves from 0.74 to 0.77 MHz on the model, so the
+  settling and whole runs keep their lengths.
+- rhigh's sheet spread (+/-25 % at the passive corners against rppd's +/-10 %) moves R by about 3 %
+  against what the pump's current follows, down with bcs passives and up with wcs. At the fast and
+  slow corners that works against the temperature's share; the study and the runs include it.
+- The smaller Cp raises the 240 MHz ripple: the reference spur at slow is -57.3 dBc against -59.0,
+  and with ss devices and bcs passives -49.6 dBc against -51.0 (limit -45 dBc).

@@ -454,13 +454,90 @@ Every loop row holds, bandwidth_low at ss, 1.14 V and -40 C included. The design
 slow and ff, 1.14 V, 125 C, and the greatest bandwidth there is 7.12 MHz against 6.75. The level was
 chosen from a model study that gave 2.77 to 6.80 MHz at the two crossings, but the up mirrors' 12.8 um
 fingers give about 6 % more than their share, so every current stands about 5 % above the study's. A
-base current about 5 % lower would centre the loop as the study did.
+base current about 5 % lower was the next step, but no pump level meets the targets alone, and the
+filter changed instead (below).
 
 The pump deck now runs twice, the 64 sweeps without the vctrl node's circuit and the vctrl node alone,
 which costs 23 to 41 CPU s a run (``cpu_model_pump_s``), about what its 8 sweeps cost before. In one
 deck the 64 sweeps had cost 193 to 267 s (``model --corner tt`` on db4e48e). The bench took 1312,
 1176, 1613, 1442 and 1418 CPU s at tt, slow, fast and the two crossings in these runs, five side by
 side beside other jobs.
+
+Filter resistor with rhigh
+--------------------------
+
+The pump level alone could not meet the design targets, nor could any level with the filter's zero and
+pole moved (Design failures, Failures of the loop's spread). The filter's R now takes a fifth of
+rhigh in series, whose temperature coefficient lowers the loop's gain at 125 C and raises it at
+-40 C against the pump's rppd reference, and the drawn Cp is 0.2 pF. The model bench on d5c69b8
+(the ``make model-record`` recipe, schematic with div_iq extracted) gives the figures below, and
+``scripts/crossings.py --bench model`` on the same circuits gives the passive crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Least bandwidth (MHz), band, code, vctrl
+     - Greatest bandwidth (MHz), band, code, vctrl
+     - Least phase margin (degrees)
+     - R, Cz, Cp fitted
+     - Spur (dBc)
+     - Jitter (ps rms)
+   * - tt
+     - 3.426, 0, 0, 0.35 V
+     - 6.252, 0, 3, 0.65 V
+     - 62.4
+     - 8.07 kOhm, 23.0 pF, 0.754 pF
+     - -68.5
+     - 0.27
+   * - slow
+     - 3.421, 0, 0, 0.35 V
+     - 6.028, 5, 3, 0.65 V
+     - 63.3
+     - 8.81 kOhm, 25.3 pF, 0.697 pF
+     - -57.3
+     - 0.39
+   * - fast
+     - 3.088, 0, 0, 0.35 V
+     - 6.042, 1, 3, 0.65 V
+     - 62.0
+     - 7.17 kOhm, 20.7 pF, 0.750 pF
+     - -68.6
+     - 0.24
+   * - ss, 1.14 V, -40 C
+     - 2.915, 0, 0, 0.80 V
+     - 5.317, 0, 3, 0.50 V
+     - 63.2
+     - 9.36 kOhm, 25.3 pF, 0.772 pF
+     - -61.8
+     - 0.31
+   * - ff, 1.14 V, 125 C
+     - 3.021, 0, 0, 0.35 V
+     - 6.504, 7, 3, 0.65 V
+     - 61.7
+     - 6.85 kOhm, 20.9 pF, 0.674 pF
+     - -63.4
+     - 0.29
+   * - ss devices, bcs passives, 1.14 V, 125 C
+     - 3.721, 0, 0, 0.35 V
+     - 6.301, 3, 3, 0.65 V
+     - 62.7
+     - 6.87 kOhm, 20.7 pF, 0.661 pF
+     - -49.6
+     - 0.36
+   * - ff devices, wcs passives, 1.26 V, -40 C
+     - 2.866, 0, 0, 0.35 V
+     - 5.802, 0, 3, 0.65 V
+     - 62.7
+     - 9.35 kOhm, 25.3 pF, 0.793 pF
+     - -68.9
+     - 0.23
+
+Every design target holds in every run. The fitted R is 0.95 of its value before at tt (8.07
+against 8.49 kOhm) and 0.88 at ff, 1.14 V, 125 C (6.85 against 7.75 kOhm), where the loop's gain
+had peaked. The fitted Cp fell by 0.15 to 0.18 pF at the three corners, against 0.16 pF less drawn. The bench took
+1167, 1082, 1477, 1238 and 1308 CPU s at tt, slow, fast and the two crossings, five side by side
+beside three other jobs.
 
 Runs and CPU
 ------------

@@ -17,7 +17,7 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from `make model-record` on c47133f, the loop bench's from `signoff sim` of `loop` with vctrl held through the runs' start (tt and fast on e78ed77, slow on b7c4210), and the crossings' from `make crossings` (below). The whole transistor loop's rows are from its run in the clean-clone `.ci/run` of 91f188f (SIGNOFF PASS, 31 of 31 rows, CI below) on the preset made again on the new circuits (`make whole-preset` on 2656b2b). That CI run also ran the loop bench on its final pre-run rule (below). The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from the `make model-record` recipe on d5c69b8 (the loop filter's R with a fifth of rhigh and 0.2 pF of drawn Cp), the loop bench's from `signoff sim` of `loop` with vctrl held through the runs' start (tt and fast on e78ed77, slow on b7c4210), and the crossings' from `make crossings` (below). The whole transistor loop's rows are from its run in the clean-clone `.ci/run` of 91f188f (SIGNOFF PASS, 31 of 31 rows, CI below) on the preset made again on the new circuits (`make whole-preset` on 2656b2b). That CI run also ran the loop bench on its final pre-run rule (below). The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
@@ -29,12 +29,12 @@ Every row of the specification is below with its limit, its figure at the worst 
 | model_agreement: model against the settling run | at most 20 % | 7.7 % (slow; tt 7.0, fast 6.9 %) | `loop` on ae6c438, the model with the pump's balance and PFD pulse | model and schematic |
 | range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.361 to 8.105 GHz (low at fast, high at slow) | `model`, transistor VCO bench (on c47133f) | schematic, extracted div_iq |
 | band_overlap: least overlap of adjacent bands | at least 20 % | 121.1 % (slow) | `model`, transistor VCO bench (on c47133f) | schematic, extracted div_iq |
-| bandwidth_low, bandwidth_high: open-loop unity-gain frequency over every band, code and compliance point | 2.5 to 7.5 MHz | 3.20 MHz (fast, band 0, code 0, 0.35 V) to 6.41 MHz (tt, band 0, code 3, 0.65 V) | `model` (on c47133f) | model |
-| phase_margin | at least 55 degrees | 58.8 degrees (slow, band 5, code 3, 0.65 V) | `model` (on c47133f) | model |
-| bandwidth_low_ss_cold, bandwidth_high_ss_cold, phase_margin_ss_cold (project rows): the loop at ss, 1.14 V, -40 C | 2.5 to 7.5 MHz, at least 55 degrees | 2.86 MHz (band 0, code 0, 0.80 V) to 5.17 MHz, 60.9 degrees | `model` at slow, -40 C, 1.14 V (on c47133f) | model |
-| bandwidth_low_ff_hot_low, bandwidth_high_ff_hot_low, phase_margin_ff_hot_low (project rows): the loop at ff, 1.14 V, 125 C | 2.5 to 7.5 MHz, at least 55 degrees | 3.30 to 7.12 MHz, 59.2 degrees | `model` at fast, 125 C, 1.14 V (on c47133f) | model |
-| jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.40 ps (slow), stretch met | `model`, estimate (on c47133f) | model |
-| reference_spur | at most -45 dBc | -59.0 dBc (slow; tt -69.9, fast -69.8 dBc) | `model`, PFD and pump transient in lock with fb at the offset where the pump's charge over a period is zero (41.7 / 70.2 / 25.3 ps at tt / slow / fast, with fb from a kit buffer, pending `model_spur_fb_edge`) (on c47133f) | schematic with the VCO gain |
+| bandwidth_low, bandwidth_high: open-loop unity-gain frequency over every band, code and compliance point | 2.5 to 7.5 MHz | 3.09 MHz (fast, band 0, code 0, 0.35 V) to 6.25 MHz (tt, band 0, code 3, 0.65 V); design target 2.75 to 6.75 MHz met | `model` (on d5c69b8) | model |
+| phase_margin | at least 55 degrees | 61.96 degrees (fast, band 0, code 0, 0.35 V); design target 60 degrees met | `model` (on d5c69b8) | model |
+| bandwidth_low_ss_cold, bandwidth_high_ss_cold, phase_margin_ss_cold (project rows): the loop at ss, 1.14 V, -40 C | 2.5 to 7.5 MHz, at least 55 degrees | 2.92 MHz (band 0, code 0, 0.80 V) to 5.32 MHz, 63.2 degrees; design targets met | `model` at slow, -40 C, 1.14 V (on d5c69b8) | model |
+| bandwidth_low_ff_hot_low, bandwidth_high_ff_hot_low, phase_margin_ff_hot_low (project rows): the loop at ff, 1.14 V, 125 C | 2.5 to 7.5 MHz, at least 55 degrees | 3.02 to 6.50 MHz, 61.7 degrees; design targets met | `model` at fast, 125 C, 1.14 V (on d5c69b8) | model |
+| jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.39 ps (slow), stretch met | `model`, estimate (on d5c69b8) | model |
+| reference_spur | at most -45 dBc | -57.3 dBc (slow; tt -68.5, fast -68.6 dBc) | `model`, PFD and pump transient in lock with fb at the offset where the pump's charge over a period is zero (41.8 / 70.3 / 25.3 ps at tt / slow / fast, with fb from a kit buffer, pending `model_spur_fb_edge`) (on d5c69b8) | schematic with the VCO gain |
 | cold_start: reset release to lock | at most 8 us | 6.00 us (every corner; 7.13 us with four search windows and 7.91 us with four and a retry, `logic`) | `model`, sequencer RTL in Icarus around the model (on c47133f) | model and RTL |
 | iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | 2.23 ps (fast sample 20); 2.04 ps at tt, 1.93 ps at slow (fourth attempt, `doc/iq.rst`) | `iq`, short transistor runs under mismatch | extracted div_iq |
 | duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.68 % (tt sample 17) to 50.58 % (slow sample 1), stretch missed in that one sample (pending); slow 49.75 to 50.58 %, fast 49.74 to 50.45 % | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
@@ -45,30 +45,32 @@ Every row of the specification is below with its limit, its figure at the worst 
 | monitor_low_ss_cold (project row): vctrl monitor's low threshold at ss, 1.14 V, -40 C | 0.301 to 0.369 of vdd | 0.319 | `monitor_threshold` at slow and -40 C | schematic |
 | divider_low_ff_hot_low, divider_high_ff_hot_low (project rows): div_iq's range with 0.36 V at its port, ff, 1.14 V, 125 C, bcs passives | from at most 7.24 GHz to at least 9.0 GHz | 6.5 to 11 GHz | `div_iq_range` at fast, 125 C, 1.14 V (on 047bd06) | extracted div_iq |
 
-The loop is centred in its window (Cz 22.8 pF, drawn Cp 0.36 pF), and the pump's current has a base for each band, wired from the band code, that falls by 7.25 uA a band from band 0 to band 7, about as 1/Kvco at mid-rail, because Kvco rises about as f³ across the bands. The PUMP code trims around that base (200.0 to 251.0 uA over the bands at code 1 at tt, 243.4 to 265.1 uA over the codes in band 0). The VCO's top varactor section has a fourth instance, the bank 3 % more capacitance and the fixed capacitor 0.21 pF, so the span holds at the crossings of passives against transistors. The model bench prints the loop's design targets beside the rows, over every band, pump code and compliance point from 0.35 to 0.80 V in 50 mV steps. The least bandwidth now meets its target at every corner and crossing. The phase margin misses its target by up to 1.2 degrees, and the greatest bandwidth at ff, 1.14 V and 125 C by 0.37 MHz and with ss devices and bcs passives by 0.15 MHz (pending `loop_targets`):
+The loop filter's R is rppd with a fifth of rhigh in series (8.36 kOhm at tt and 27 C), Cz is 22.8 pF and the drawn Cp 0.2 pF. The pump's current is vdd/(2 R) of an rppd, so Icp R follows rppd's process and temperature, and rhigh's -2300 ppm/K takes about 4 % off the loop's gain at 125 C and adds about 3 % at -40 C, where the tank's gain peaks hot and flattens cold. The pump's current has a base for each band, wired from the band code, that falls by 7.25 uA a band from band 0 to band 7, about as 1/Kvco at mid-rail, because Kvco rises about as f³ across the bands. The PUMP code trims around that base (200.0 to 251.0 uA over the bands at code 1 at tt, 243.4 to 265.1 uA over the codes in band 0). The VCO's top varactor section has a fourth instance, the bank 3 % more capacitance and the fixed capacitor 0.21 pF, so the span holds at the crossings of passives against transistors. The model bench prints the loop's design targets beside the rows, over every band, pump code and compliance point from 0.35 to 0.80 V in 50 mV steps. They are met at every corner and at all four crossings:
 
-| Loop (`model` on c47133f; passive crossings from `make crossings` on 0bbfcb5 and 2656b2b) | Least bandwidth | Greatest bandwidth | Least phase margin |
+| Loop (`model` on d5c69b8; passive crossings from `scripts/crossings.py --bench model` on d5c69b8) | Least bandwidth | Greatest bandwidth | Least phase margin |
 |---|---|---|---|
 | design target | at least 2.75 MHz | at most 6.75 MHz | at least 60 degrees |
-| tt | 3.54 MHz | 6.41 MHz | 59.0 degrees (missed) |
-| slow | 3.62 MHz | 6.30 MHz | 58.8 degrees (missed) |
-| fast | 3.20 MHz | 6.24 MHz | 60.1 degrees |
-| ss, 1.14 V, -40 C | 2.86 MHz | 5.17 MHz | 60.9 degrees |
-| ff, 1.14 V, 125 C | 3.30 MHz | 7.12 MHz (missed) | 59.2 degrees (missed) |
-| ss with bcs passives | 4.09 MHz | 6.90 MHz (missed) | 59.1 degrees (missed) |
-| ff with wcs passives | 2.81 MHz | 5.63 MHz | 60.3 degrees |
+| tt | 3.43 MHz | 6.25 MHz | 62.4 degrees |
+| slow | 3.42 MHz | 6.03 MHz | 63.3 degrees |
+| fast | 3.09 MHz | 6.04 MHz | 62.0 degrees |
+| ss, 1.14 V, -40 C | 2.92 MHz | 5.32 MHz | 63.2 degrees |
+| ff, 1.14 V, 125 C | 3.02 MHz | 6.50 MHz | 61.7 degrees |
+| ss with bcs passives | 3.72 MHz | 6.30 MHz | 62.7 degrees |
+| ff with wcs passives | 2.87 MHz | 5.80 MHz | 62.7 degrees |
 
-Under hold the PFD is now kept in reset, so the pump's currents flow into its dummy node and its mirrors stay biased, and the mirrors' gates sit behind a 10.6 kHz filter that hold bypasses. The VCO tail's filter pole is near 1 MHz. The jitter by source (fs rms, `model` on c47133f) is below. The estimate now folds the pump's noise through the PFD's on-time window, where it had weighted its slow part by the duty rather than its square, and spaces the VCO's kicks round the whole cycle (doc/jitter.rst).
+Before the rhigh share and the smaller Cp (`model` on c47133f) the loop spanned 2.81 to 7.12 MHz with 58.8 degrees at worst. Kvco changes about 2:1 over the window within each band, and with the corners and the pump codes that spread the loop 2.5:1, wider than the targets' 2.45:1, so no choice of pump level, R, Cz and drawn Cp met them on the model: the best of a grid over all four fell about 1 % short of both bandwidth targets at once over tt, slow, fast and the two crossings kept as rows (a study on the parameters recorded from c47133f, not built). The spread follows temperature, wide when hot and narrow when cold, and the rhigh share takes that part out (Design failures, Failures of the loop's spread).
+
+Under hold the PFD is now kept in reset, so the pump's currents flow into its dummy node and its mirrors stay biased, and the mirrors' gates sit behind a 10.6 kHz filter that hold bypasses. The VCO tail's filter pole is near 1 MHz. The jitter by source (fs rms, `model` on d5c69b8) is below. The estimate now folds the pump's noise through the PFD's on-time window, where it had weighted its slow part by the duty rather than its square, and spaces the VCO's kicks round the whole cycle (doc/jitter.rst).
 
 | Corner | Pump | Filter R | VCO | Divider chain | Buffers | Total |
 |---|---|---|---|---|---|---|
-| tt | 231 | 83 | 76 | 78 | 11 | 269 |
-| slow | 335 | 114 | 57 | 176 | 28 | 400 |
-| fast | 159 | 59 | 167 | 46 | 6 | 242 |
-| ss, 1.14 V, -40 C | 275 | 79 | 60 | 94 | 15 | 307 |
-| ff, 1.14 V, 125 C | 227 | 88 | 110 | 130 | 23 | 298 |
+| tt | 227 | 83 | 77 | 76 | 11 | 265 |
+| slow | 324 | 113 | 56 | 170 | 28 | 388 |
+| fast | 156 | 59 | 170 | 45 | 6 | 243 |
+| ss, 1.14 V, -40 C | 276 | 79 | 59 | 94 | 15 | 308 |
+| ff, 1.14 V, 125 C | 217 | 88 | 117 | 124 | 23 | 291 |
 
-The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.894 V differential peak where the VCO bench gives 0.911 V at the same band and vctrl (1.9 % under, interpolated between the bench's points at 0.45 and 0.60 V, `model` at tt in the same CI run). It starts from a preset made by the `whole_settle` bench. After the pump's base current per band and the VCO's wider span the preset was made again (`make whole-preset` on 2656b2b, 180 cycles from the preset before it): the loop settled from 0.556 to 0.541 V of vctrl, with 6.5 ppm over the last 64 cycles, tank swing 0.876 V, 25.1 mW, in 5002 CPU seconds, against 3654 for the same run before, so the whole deck's time step now costs about 37 % more. In the CI run of 6a91a8e, on the circuits before, the run started 10.6 ps from the preset's locked phase, settled 75 cycles and measured 0.86 ppm over the last 64 in 2642 CPU seconds. The CI run of b609b57, on a stale preset, had measured 17.2 ppm, because its run started 7.6 mV of vctrl from the new lock point, which its 75 settle cycles, sized for a phase error, do not remove.
+The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.894 V differential peak where the VCO bench gives 0.911 V at the same band and vctrl (1.9 % under, interpolated between the bench's points at 0.45 and 0.60 V, `model` at tt in the same CI run). It starts from a preset made by the `whole_settle` bench. After the pump's base current per band and the VCO's wider span the preset was made again (`make whole-preset` on 2656b2b, 180 cycles from the preset before it): the loop settled from 0.556 to 0.541 V of vctrl, with 6.5 ppm over the last 64 cycles, tank swing 0.876 V, 25.1 mW, in 5002 CPU seconds, against 3654 for the same run before, so the whole deck's time step now costs about 37 % more. After the loop filter's rhigh share and smaller Cp the preset was made again (`make whole-preset` on d5c69b8, 180 cycles from the preset before it): vctrl moved from 0.5411 to 0.5392 V, with 1.50 ppm over the last 64 cycles, tank swing 0.875 V and 25.1 mW, in 4028 CPU seconds on a machine running seven other jobs. In the CI run of 6a91a8e, on the circuits before, the run started 10.6 ps from the preset's locked phase, settled 75 cycles and measured 0.86 ppm over the last 64 in 2642 CPU seconds. The CI run of b609b57, on a stale preset, had measured 17.2 ppm, because its run started 7.6 mV of vctrl from the new lock point, which its 75 settle cycles, sized for a phase error, do not remove.
 
 The loop bench's ten-cycle runs start in lock. The tank's start pushes about 20 mV onto vctrl and the VCO settles for 20 to 30 ns after it, so the pre-runs and the ten-cycle runs hold vctrl at the preset through a 1 kOhm switch for six reference cycles, and both TSPC stages start in a set state. Pre-runs of the whole deck at the runs' step options read the held VCO over the two cycles before the release and move vctrl and vz by Kvco, twice, then by the slope of the last two readings, until the VCO is within 20 ppm (three corrections at most, or the bench fails). Each run then holds one cycle at the static phase error before the reference steps by 50 ps. The pre-runs end within 1.5 / 10.0 / 0.4 ppm at tt / slow / fast, at 0.541147 V at tt where the whole run locks at 0.541138 V, and the mean of the late and early runs' errors moves by +1.12 / +1.63 / -1.06 ps over the ten cycles, under the 3 ps aimed at (`loop` on e78ed77 at tt and fast, b7c4210 at slow). The settling run's model now takes the PFD's pulse and the pump's balance, found by the model bench's balance search on a deck with fb from the last TSPC stage, so it settles where the transistors do (13.2 against 12.2 ps at slow) and agrees within 7.7 %.
 
@@ -100,7 +102,7 @@ The sequencer, the APB registers and the fb counter (`rtl/`, 1456 cells once rou
 
 ## Crossing corners
 
-Each block's shortest bench and the model bench were run outside CI at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings`, schematics with the extracted div_iq). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. All 60 runs pass, in 162 CPU minutes on a loaded machine (101 in the model bench). The model bench and `pump_compliance` ran on 2656b2b, with the pump's base current per band, and every other bench on 0bbfcb5, whose circuits are the same apart from the pump, which none of them holds. The loop at ss and -40 C and at ff, 1.14 V and 125 C is also judged in CI by project rows on the model bench, and div_iq's range at ff, 1.14 V and 125 C by project rows on `div_iq_range`. The wider span meets range_high with wcs passives (7.862 GHz) and range_low with bcs passives (7.501 GHz), and the bands reach 75.8 % of a step from mid-rail at ss and -40 C. The least bandwidth is 2.86 MHz at ss and -40 C and 2.81 MHz with wcs passives. With ss devices and bcs passives the reference spur is -51.0 dBc, the pump's up/down mismatch 4.3 % and the greatest bandwidth 6.90 MHz, which misses the loop's design target (pending `loop_targets`).
+Each block's shortest bench and the model bench were run outside CI at the crossings that the specification's ranges allow: ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives (`make crossings`, schematics with the extracted div_iq). `scripts/crossings.py` judges each figure against the specification's rows or the block's own working condition and writes the table `doc/crossings.md`. All 60 runs pass, in 133 CPU minutes on a loaded machine (72 in the model bench). The model bench ran on d5c69b8, with the loop filter's rhigh share, `pump_compliance` on 2656b2b, with the pump's base current per band, and every other bench on 0bbfcb5. None of those benches holds the loop filter, and of them only `pump_compliance` holds the pump, which changed after 0bbfcb5. The loop at ss and -40 C and at ff, 1.14 V and 125 C is also judged in CI by project rows on the model bench, and div_iq's range at ff, 1.14 V and 125 C by project rows on `div_iq_range`. The wider span meets range_high with wcs passives (7.862 GHz) and range_low with bcs passives (7.501 GHz), and the bands reach 75.8 % of a step from mid-rail at ss and -40 C. The loop meets its design targets at all four: the least bandwidth is 2.92 MHz at ss and -40 C and 2.87 MHz with wcs passives, the greatest 6.50 MHz at ff, 1.14 V and 125 C, and the least phase margin 61.7 degrees there. With ss devices and bcs passives the reference spur is -49.6 dBc (-51.0 before the smaller Cp) and the pump's up/down mismatch 4.3 %.
 
 ## Layout of div_iq
 

@@ -13,11 +13,11 @@ Each block's shortest bench and the model bench run at the crossings that the sp
 
 ## Results
 
-60 of 60 runs pass every criterion. The runs took 152 CPU minutes, 91 of them in the model bench.
+60 of 60 runs pass every criterion. The runs took 133 CPU minutes, 72 of them in the model bench.
 
 | Bench | Crossing | Result | CPU s | Judged figures (criterion) verdict |
 |---|---|---|---|---|
-| model | ss_cold | pass | 1561 | range_low_ghz 7.048 (<= 7.53) pass, range_high_ghz 8.066 (>= 7.83) pass, band_overlap_pct 95.79 (>= 20) pass, bw_min_mhz 2.857 (>= 2.5) pass, bw_max_mhz 5.171 (<= 7.5) pass, pm_min_deg 60.86 (>= 55) pass, jitter_ps 0.3074 (<= 1.5) pass, spur_dbc -63.49 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 3.015 (<= 5) pass, enable_to_fb_ns 181.7 (<= 1275) pass |
+| model | ss_cold | pass | 1006 | range_low_ghz 7.048 (<= 7.53) pass, range_high_ghz 8.066 (>= 7.83) pass, band_overlap_pct 95.79 (>= 20) pass, bw_min_mhz 2.915 (>= 2.5) pass, bw_max_mhz 5.317 (<= 7.5) pass, pm_min_deg 63.18 (>= 55) pass, jitter_ps 0.308 (<= 1.5) pass, spur_dbc -61.76 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 3.015 (<= 5) pass, enable_to_fb_ns 181.7 (<= 1275) pass |
 | vco_tuning | ss_cold | pass | 439 | range_low_ghz 7.048 (<= 7.53) pass, range_high_ghz 8.066 (>= 7.83) pass, band_overlap_pct 95.79 (>= 20) pass, reach_pct 75.83 (>= 75) pass, kvco_least 353 (>= 0) pass, least_swing_v 0.9329 (>= 0.1) pass |
 | div_iq_range | ss_cold | pass | 197 | divides_7680mhz 1 (= 1) pass, fmin_ghz 5 (1 to 7.048) pass, fmax_ghz 9.5 (>= 8.066) pass, least_amp_span_mv 112.5 (<= 653) pass |
 | monitor_threshold | ss_cold | pass | 111 | threshold_low_fraction 0.3194 (0.301 to 0.369) pass, threshold_high_fraction 0.6683 (0.631 to 0.699) pass, threshold_low_v 0.3641 (>= 0.2065) pass, threshold_high_v 0.7619 (<= 0.921) pass |
@@ -32,7 +32,7 @@ Each block's shortest bench and the model bench run at the crossings that the sp
 | tspc_slow | ss_cold | pass | 4 | division 0.5 (0.499 to 0.501) pass, division_two_stages 0.25 (0.2495 to 0.2505) pass, held_high_fraction 1 (>= 0.9) pass, held_low_fraction 0.0001127 (<= 0.1) pass |
 | varactor_cv | ss_cold | pass | 3 | c_low_fall_ff 0.6731 (>= 0) pass, c_mid_fall_ff 0.8592 (>= 0) pass, c_high_fall_ff 13.58 (>= 0) pass |
 | coil_q | ss_cold | pass | 2 | coil_l_nh 0.8055 (>= 0) pass, coil_srf_hz 5.503e+10 (>= 8.066e+09) pass |
-| model | ff_hot_low | pass | 1578 | range_low_ghz 7.397 (<= 7.53) pass, range_high_ghz 8.411 (>= 7.83) pass, band_overlap_pct 171.2 (>= 20) pass, bw_min_mhz 3.305 (>= 2.5) pass, bw_max_mhz 7.122 (<= 7.5) pass, pm_min_deg 59.18 (>= 55) pass, jitter_ps 0.2976 (<= 1.5) pass, spur_dbc -64.6 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 3.739 (<= 5) pass, enable_to_fb_ns 47.89 (<= 1275) pass |
+| model | ff_hot_low | pass | 1016 | range_low_ghz 7.397 (<= 7.53) pass, range_high_ghz 8.411 (>= 7.83) pass, band_overlap_pct 171.2 (>= 20) pass, bw_min_mhz 3.021 (>= 2.5) pass, bw_max_mhz 6.504 (<= 7.5) pass, pm_min_deg 61.69 (>= 55) pass, jitter_ps 0.2906 (<= 1.5) pass, spur_dbc -63.36 (<= -45) pass, cold_start_us 5.996 (<= 8) pass, pump_mismatch_pct 3.739 (<= 5) pass, enable_to_fb_ns 47.89 (<= 1275) pass |
 | vco_tuning | ff_hot_low | pass | 344 | range_low_ghz 7.397 (<= 7.53) pass, range_high_ghz 8.411 (>= 7.83) pass, band_overlap_pct 171.2 (>= 20) pass, reach_pct 98.02 (>= 75) pass, kvco_least 394.7 (>= 0) pass, least_swing_v 0.6111 (>= 0.1) pass |
 | div_iq_range | ff_hot_low | pass | 188 | divides_7680mhz 1 (= 1) pass, fmin_ghz 6.5 (1 to 7.397) pass, fmax_ghz 11 (>= 8.411) pass, least_amp_span_mv 247.5 (<= 427.7) pass |
 | monitor_threshold | ff_hot_low | pass | 91 | threshold_low_fraction 0.3352 (0.301 to 0.369) pass, threshold_high_fraction 0.665 (0.631 to 0.699) pass, threshold_low_v 0.3822 (>= 0.2809) pass, threshold_high_v 0.7581 (<= 0.8537) pass |
