@@ -14,10 +14,9 @@ model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 
 Performance
 -----------
 
-The figures of ``whole`` come from its run in the clean-clone ``.ci/run`` of 91f188f, on the preset
-made again for the pump's base current per band and the VCO's wider span. Those of ``loop`` come from ``signoff sim`` with vctrl held through the runs' start (tt and fast on
-e78ed77, slow on b7c4210), and those of
-``model`` from the ``make model-record`` recipe on d5c69b8, with the loop filter's R holding a fifth of
+The figures of ``whole`` and ``loop`` come from the clean-clone ``.ci/run`` of 891027a, on the preset
+made again for the loop filter (``make whole-preset`` on d5c69b8), and those of
+``model`` from the ``make model-record`` recipe on d5c69b8, which that CI run repeats, with the loop filter's R holding a fifth of
 rhigh and 0.2 pF of drawn Cp. Each is at the corner
 named in its column.
 
@@ -32,7 +31,7 @@ named in its column.
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 0.88 ppm
+     - 2.01 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop
@@ -44,14 +43,14 @@ named in its column.
      - schematic with div_iq extracted, whole loop
    * - frequency error of the settling run (``loop``)
      - at most 10 ppm
-     - 0.69 ppm
-     - 2.38 ppm
-     - 1.20 ppm
+     - 0.84 ppm
+     - 2.09 ppm
+     - 1.39 ppm
      - schematic with the phase model
    * - static phase error of the settling run (``loop``)
      - 
-     - 1.9 ps
-     - 12.2 ps
+     - 2.0 ps
+     - 12.4 ps
      - 2.1 ps
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
@@ -62,15 +61,15 @@ named in its column.
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 62.3 fC
-     - 50.2 fC
-     - 75.4 fC
+     - 60.6 fC
+     - 49.3 fC
+     - 74.8 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 7.0 %
+     - 6.7 %
      - 7.7 %
-     - 6.9 %
+     - 7.0 %
      - model and schematic
    * - range over 0.35 to 0.80 V (``model``)
      - covers 7.53 to 7.83 GHz
@@ -126,7 +125,7 @@ The least bandwidth falls at pump code 0 in band 0 (0.35 V at every corner, 0.80
 falls at the greatest bandwidth at tt, slow and ss, 1.14 V, -40 C, and at the least at fast and ff,
 1.14 V, 125 C. The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold at every corner
 and at all four crossings: 2.87 to 6.50 MHz and at least 61.7 degrees. The settling run's model agreement
-is 7.0 / 7.7 / 6.9 % at tt / slow / fast, within the aim of 10 %, now that the model takes the
+is 6.7 / 7.7 / 7.0 % at tt / slow / fast, within the aim of 10 %, now that the model takes the
 PFD's pulse and the pump's balance. The spur bench places fb where the pump's charge over a period is zero, 41.8 / 70.3 /
 25.3 ps late at tt / slow / fast. Its fb comes from a kit buffer with a faster edge than the loop's
 TSPC stage, so that offset stands about 40 ps from the loop's own balance (pending).

@@ -17,16 +17,16 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from the `make model-record` recipe on d5c69b8 (the loop filter's R with a fifth of rhigh and 0.2 pF of drawn Cp), the loop bench's from `signoff sim` of `loop` with vctrl held through the runs' start (tt and fast on e78ed77, slow on b7c4210), and the crossings' from `make crossings` (below). The whole transistor loop's rows are from its run in the clean-clone `.ci/run` of 91f188f (SIGNOFF PASS, 31 of 31 rows, CI below) on the preset made again on the new circuits (`make whole-preset` on 2656b2b). That CI run also ran the loop bench on its final pre-run rule (below). The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from the `make model-record` recipe on d5c69b8 (the loop filter's R with a fifth of rhigh and 0.2 pF of drawn Cp), and the crossings' from `make crossings` (below). The whole transistor loop's and the loop bench's rows are from the clean-clone `.ci/run` of 891027a (SIGNOFF PASS, 31 of 31 rows, CI below), on the preset made again for the new loop filter (`make whole-preset` on d5c69b8); its model rows repeat those of the `make model-record` recipe to the last digit. The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 0.88 ppm (tt; `whole` in the clean-clone `.ci/run` of 91f188f, tank swing 0.876 V, started 10.5 ps from the new preset's locked phase, 3110 CPU s; 1.62 ppm in a clean-clone run of 41502af, before both TSPC stages started in a set state; 0.86 ppm in the CI run of 6a91a8e on the circuits before) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
-| power: supply power in lock | at most 50 mW | 25.1 mW (tt; `whole` in the clean-clone run of 91f188f; 25.2 mW in the CI run of 6a91a8e) | `whole` | schematic, extracted div_iq |
-| lock_settling: frequency error of the settling run | at most 10 ppm | 2.38 ppm (slow; tt 0.69, fast 1.20 ppm) | `loop` on ae6c438, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
-| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles at every corner (`loop` on e78ed77 at tt and fast, b7c4210 at slow) | `loop`, ten-cycle runs on transistors after pre-runs within 20 ppm, vctrl held for six cycles and one more at the static phase error, the reference then 50 ps late and early | schematic, extracted div_iq |
-| lock_correction: net filter charge over ten cycles | at least 5 fC | 50.2 fC (slow; tt 62.3 fC, fast 75.4 fC; same runs) | `loop`, ten-cycle runs | schematic, extracted div_iq |
-| model_agreement: model against the settling run | at most 20 % | 7.7 % (slow; tt 7.0, fast 6.9 %) | `loop` on ae6c438, the model with the pump's balance and PFD pulse | model and schematic |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 2.01 ppm (tt; `whole` in the clean-clone `.ci/run` of 891027a on the preset made for the loop filter's rhigh share, tank swing 0.876 V, started 10.5 ps from the preset's locked phase, 3599 CPU s; 0.88 ppm in the clean-clone run of 91f188f on the filter before; 1.62 ppm in a clean-clone run of 41502af, before both TSPC stages started in a set state; 0.86 ppm in the CI run of 6a91a8e on the circuits before) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
+| power: supply power in lock | at most 50 mW | 25.1 mW (tt; `whole` in the clean-clone run of 891027a, as in that of 91f188f; 25.2 mW in the CI run of 6a91a8e) | `whole` | schematic, extracted div_iq |
+| lock_settling: frequency error of the settling run | at most 10 ppm | 2.09 ppm (slow; tt 0.84, fast 1.39 ppm; the clean-clone run of 891027a) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
+| lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles at every corner (`loop` in the clean-clone run of 891027a) | `loop`, ten-cycle runs on transistors after pre-runs within 20 ppm, vctrl held for six cycles and one more at the static phase error, the reference then 50 ps late and early | schematic, extracted div_iq |
+| lock_correction: net filter charge over ten cycles | at least 5 fC | 49.3 fC (slow; tt 60.6 fC, fast 74.8 fC; same run) | `loop`, ten-cycle runs | schematic, extracted div_iq |
+| model_agreement: model against the settling run | at most 20 % | 7.7 % (slow; tt 6.7, fast 7.0 %; the clean-clone run of 891027a) | `loop`, the model with the pump's balance and PFD pulse | model and schematic |
 | range_low, range_high: band coverage over 0.35 to 0.80 V | 7.53 to 7.83 GHz covered | 7.361 to 8.105 GHz (low at fast, high at slow) | `model`, transistor VCO bench (on c47133f) | schematic, extracted div_iq |
 | band_overlap: least overlap of adjacent bands | at least 20 % | 121.1 % (slow) | `model`, transistor VCO bench (on c47133f) | schematic, extracted div_iq |
 | bandwidth_low, bandwidth_high: open-loop unity-gain frequency over every band, code and compliance point | 2.5 to 7.5 MHz | 3.09 MHz (fast, band 0, code 0, 0.35 V) to 6.25 MHz (tt, band 0, code 3, 0.65 V); design target 2.75 to 6.75 MHz met | `model` (on d5c69b8) | model |
@@ -70,15 +70,17 @@ Under hold the PFD is now kept in reset, so the pump's currents flow into its du
 | ss, 1.14 V, -40 C | 276 | 79 | 59 | 94 | 15 | 308 |
 | ff, 1.14 V, 125 C | 217 | 88 | 117 | 124 | 23 | 291 |
 
-The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.894 V differential peak where the VCO bench gives 0.911 V at the same band and vctrl (1.9 % under, interpolated between the bench's points at 0.45 and 0.60 V, `model` at tt in the same CI run). It starts from a preset made by the `whole_settle` bench. After the pump's base current per band and the VCO's wider span the preset was made again (`make whole-preset` on 2656b2b, 180 cycles from the preset before it): the loop settled from 0.556 to 0.541 V of vctrl, with 6.5 ppm over the last 64 cycles, tank swing 0.876 V, 25.1 mW, in 5002 CPU seconds, against 3654 for the same run before, so the whole deck's time step now costs about 37 % more. After the loop filter's rhigh share and smaller Cp the preset was made again (`make whole-preset` on d5c69b8, 180 cycles from the preset before it): vctrl moved from 0.5411 to 0.5392 V, with 1.50 ppm over the last 64 cycles, tank swing 0.875 V and 25.1 mW, in 4028 CPU seconds on a machine running seven other jobs. In the CI run of 6a91a8e, on the circuits before, the run started 10.6 ps from the preset's locked phase, settled 75 cycles and measured 0.86 ppm over the last 64 in 2642 CPU seconds. The CI run of b609b57, on a stale preset, had measured 17.2 ppm, because its run started 7.6 mV of vctrl from the new lock point, which its 75 settle cycles, sized for a phase error, do not remove.
+The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.876 V differential peak where the VCO bench gives 0.892 V at the same band and vctrl (1.9 % under, interpolated between the bench's points at 0.45 and 0.60 V, `model` at tt; both in the clean-clone run of 891027a). It starts from a preset made by the `whole_settle` bench. After the pump's base current per band and the VCO's wider span the preset was made again (`make whole-preset` on 2656b2b, 180 cycles from the preset before it): the loop settled from 0.556 to 0.541 V of vctrl, with 6.5 ppm over the last 64 cycles, tank swing 0.876 V, 25.1 mW, in 5002 CPU seconds, against 3654 for the same run before, so the whole deck's time step now costs about 37 % more. After the loop filter's rhigh share and smaller Cp the preset was made again (`make whole-preset` on d5c69b8, 180 cycles from the preset before it): vctrl moved from 0.5411 to 0.5392 V, with 1.50 ppm over the last 64 cycles, tank swing 0.875 V and 25.1 mW, in 4028 CPU seconds on a machine running seven other jobs. In the CI run of 6a91a8e, on the circuits before, the run started 10.6 ps from the preset's locked phase, settled 75 cycles and measured 0.86 ppm over the last 64 in 2642 CPU seconds. The CI run of b609b57, on a stale preset, had measured 17.2 ppm, because its run started 7.6 mV of vctrl from the new lock point, which its 75 settle cycles, sized for a phase error, do not remove.
 
-The loop bench's ten-cycle runs start in lock. The tank's start pushes about 20 mV onto vctrl and the VCO settles for 20 to 30 ns after it, so the pre-runs and the ten-cycle runs hold vctrl at the preset through a 1 kOhm switch for six reference cycles, and both TSPC stages start in a set state. Pre-runs of the whole deck at the runs' step options read the held VCO over the two cycles before the release and move vctrl and vz by Kvco, twice, then by the slope of the last two readings, until the VCO is within 20 ppm (three corrections at most, or the bench fails). Each run then holds one cycle at the static phase error before the reference steps by 50 ps. The pre-runs end within 1.5 / 10.0 / 0.4 ppm at tt / slow / fast, at 0.541147 V at tt where the whole run locks at 0.541138 V, and the mean of the late and early runs' errors moves by +1.12 / +1.63 / -1.06 ps over the ten cycles, under the 3 ps aimed at (`loop` on e78ed77 at tt and fast, b7c4210 at slow). The settling run's model now takes the PFD's pulse and the pump's balance, found by the model bench's balance search on a deck with fb from the last TSPC stage, so it settles where the transistors do (13.2 against 12.2 ps at slow) and agrees within 7.7 %.
+The loop bench's ten-cycle runs start in lock. The tank's start pushes about 20 mV onto vctrl and the VCO settles for 20 to 30 ns after it, so the pre-runs and the ten-cycle runs hold vctrl at the preset through a 1 kOhm switch for six reference cycles, and both TSPC stages start in a set state. Pre-runs of the whole deck at the runs' step options read the held VCO over the two cycles before the release and move vctrl and vz by Kvco, twice, then by the slope of the last two readings, until the VCO is within 20 ppm (three corrections at most, or the bench fails). Each run then holds one cycle at the static phase error before the reference steps by 50 ps. In the clean-clone run of 891027a the pre-runs end within 4.9 / 4.1 / 12.5 ppm at tt / slow / fast, at 0.539008 V at tt where the preset's settle locks at 0.539153 V, and the mean of the late and early runs' errors moves by +0.31 / +1.22 / -1.09 ps over the ten cycles, under the 3 ps aimed at. The settling run's model now takes the PFD's pulse and the pump's balance, found by the model bench's balance search on a deck with fb from the last TSPC stage, so it settles where the transistors do (13.2 against 12.2 ps at slow) and agrees within 7.7 %.
 
 Under hold the PFD is kept in reset, the pump's gate filters are bypassed and a switch shorts the loop filter's resistor, so the pump, the clamp and Cz settle together with the bias block. At ss, 1.14 V and -40 C the PMOS bypass had barely conducted and the up current was half the down current at release; its switch now has its well on the gate line, with an NMOS beside it. The slowest enable-to-valid time is the clamp's 1.05 us at that crossing (1.68 us at slow before the switch), and the sequencer's bias wait is 1.2 times that, 153 clk cycles (`model` and the datasheet's start-up tables).
 
-The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, and prints that offset as the PFD and pump's static phase error. The spur from the balanced run is -59.0 dBc at worst (slow, `model` on c47133f), where the old bench's offset from the pump's DC mismatch gave -46.1 dBc, and it is -51.0 to -70.4 dBc at the four crossings, the worst with ss devices and bcs passives (`make crossings` on 0bbfcb5 and 2656b2b). The spur deck takes fb from a kit buffer with a faster edge than the loop's last TSPC stage, so its balance stands about 40 ps from the loop's own (pending `model_spur_fb_edge`). The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A band step never returns to the band just left before lock, each search window settles 4 cycles, and a retry after a wide pulse waits 60 cycles. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry (`logic`). The search counts both edges of fb, each on a counter with its own synchronisers, and keeps the band whose sum is nearer 512, so two bands a count apart no longer tie. The logic bench passes all 210 cases on the model parameters recorded from c47133f, and fails 206 of them under the fb-toggle fault (`logic` on 77edd8f).
+The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, and prints that offset as the PFD and pump's static phase error. The spur from the balanced run is -57.3 dBc at worst (slow, `model` on d5c69b8; -59.0 dBc on c47133f, before the drawn Cp fell to 0.2 pF), where the old bench's offset from the pump's DC mismatch gave -46.1 dBc, and it is -49.6 to -68.9 dBc at the four crossings, the worst with ss devices and bcs passives (`scripts/crossings.py --bench model` on d5c69b8). The spur deck takes fb from a kit buffer with a faster edge than the loop's last TSPC stage, so its balance stands about 40 ps from the loop's own (pending `model_spur_fb_edge`). The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A band step never returns to the band just left before lock, each search window settles 4 cycles, and a retry after a wide pulse waits 60 cycles. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry (`logic`). The search counts both edges of fb, each on a counter with its own synchronisers, and keeps the band whose sum is nearer 512, so two bands a count apart no longer tie. The logic bench passes all 210 cases on the model parameters recorded from c47133f, and fails 206 of them under the fb-toggle fault (`logic` on 77edd8f).
 
 ![lock transients](doc/img/lock_corners.png)
+
+The settling runs plotted are the loop bench's at tt, slow and fast on d5c69b8's circuits (`signoff sim signoff/sorqclk.toml loop`, drawn by `scripts/plot_lock.py`).
 
 ![tuning curves](doc/img/tuning_tt.png)
 
@@ -143,20 +145,22 @@ Where the 268 minutes of `signoff/sorqclk.toml` go: the whole run 44 (the proof 
 
 The clean-clone `.ci/run` of 91f188f, on the same 8-core machine with an empty HOME, carries the pump's base current per band, the VCO's wider span, the band search without ties and the loop bench's held start. It took 71 minutes of wall time: about 4 minutes of install, build and pytest (402 passed), rows 52 minutes (SIGNOFF PASS, 31 of 31 rows), faults 15 minutes.
 
-| Bench | 91f188f (tt / slow / fast) |
-|---|---|
-| `whole` | 3110 s |
-| `loop` (three pre-runs a corner) | 2285 / 2157 / 2052 s |
-| `model` | 1134 / 1099 / 1517 s |
-| `model` at the crossings kept as rows | 1059 / 1010 s |
-| `iq` (20 samples a corner) | 714 / 734 / 733 s (26 to 48 s a sample) |
-| `logic` (210 cases) | 223 s |
-| `reset` | 40 s |
-| `flow` | 525 s |
-| rows, the 72 command runs | 307 CPU minutes |
-| faults (model bench under the band-bit fault at three corners, logic bench under the fb fault) | 832 / 755 / 912 s and 85 s, 43 CPU minutes, 916 s wall |
+| Bench | 91f188f (tt / slow / fast) | 891027a (tt / slow / fast) |
+|---|---|---|
+| `whole` | 3110 s | 3599 s |
+| `loop` (three pre-runs a corner) | 2285 / 2157 / 2052 s | 2497 / 2387 / 2300 s |
+| `model` | 1134 / 1099 / 1517 s | 1349 / 1217 / 1736 s |
+| `model` at the crossings kept as rows | 1059 / 1010 s | 1289 / 1327 s |
+| `iq` (20 samples a corner) | 714 / 734 / 733 s (26 to 48 s a sample) | 796 / 767 / 763 s (29 to 49 s a sample) |
+| `logic` (210 cases) | 223 s | 278 s |
+| `reset` | 40 s | 50 s |
+| `flow` | 525 s | 674 s |
+| rows, the 72 command runs | 307 CPU minutes | 350 CPU minutes |
+| faults (model bench under the band-bit fault at three corners, logic bench under the fb fault) | 832 / 755 / 912 s and 85 s, 43 CPU minutes, 916 s wall | 1186 / 1092 / 1319 s and 111 s, 62 CPU minutes, 1323 s wall |
 
-`scripts/ci_estimate.py` on that run's folder gives 67 minutes on 8 cores, 98 on 4 and 184 on 2 for the rows and faults, so CI on 2 cores stays past its 120 minutes (pending `ci_two_cores`). Against 6a91a8e, the loop bench costs 1.8 to 2.0 times as much (pre-runs and held cycles, the balance search), the whole run 18 % more for the same 140 cycles, and the model bench 3 to 34 % more.
+`scripts/ci_estimate.py` on that run's folder gives 67 minutes on 8 cores, 98 on 4 and 184 on 2 for the rows and faults, so CI on 2 cores stays past its 120 minutes (pending `ci_two_cores`).
+
+The clean-clone `.ci/run` of 891027a, on the same machine with an empty HOME, carries the loop filter's rhigh share and 0.2 pF of drawn Cp and the whole loop's preset made again on them. It took 86 minutes of wall time: about 4 minutes of install, build and pytest (403 passed), rows 61 minutes (SIGNOFF PASS, 31 of 31 rows), faults 22 minutes; `signoff/div_iq.toml` passed beside it. Every bench cost more than in the run of 91f188f, those whose circuits and decks did not change as well (`iq` 4 to 11 %, `logic` 25 %, `flow` 28 %), and the loop bench's three corners cost 1863 / 1776 / 1710 s on the same commit's circuits in a `signoff sim` run earlier that day with seven other jobs beside them, against 2497 / 2387 / 2300 s in this CI run. That points to a slower machine during this run, which was not measured, so the two runs' CPU figures are not a like-for-like comparison. `scripts/ci_estimate.py` on this run gives 82 minutes on 8 cores, 117 on 4 and 219 on 2 for the rows and faults. Against 6a91a8e, the loop bench costs 1.8 to 2.0 times as much (pre-runs and held cycles, the balance search), the whole run 18 % more for the same 140 cycles, and the model bench 3 to 34 % more.
 
 The specification's 30-minute aim for CI is missed by the whole-loop run alone, and signoff starts the faults once every row has run, so CI's wall time is the rows followed by the faults.
 
