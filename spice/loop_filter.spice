@@ -1,10 +1,11 @@
 .subckt loop_filter vctrl hold vss
 
 * ZERO
-* R is rppd with a fifth of rhigh in series. The pump's current is vdd/(2 R) of an rppd, so
-* Icp R follows vdd alone with rppd's process and temperature. rhigh's -2300 ppm/K takes about
-* 4 % off R at 125 C and adds about 3 % at -40 C against rppd's, so the loop's gain falls when the
-* tank's gain peaks hot and rises when it flattens cold, which narrows the loop's spread over corners.
+* R is rppd with a fifth of rhigh in series. The pump's current is vdd/(2 R) of an rppd, so with
+* R all rppd, Icp R would depend on vdd alone, not on rppd's process or temperature. rhigh's
+* -2300 ppm/K takes about 4 % off R at 125 C and adds about 3 % at -40 C against rppd's, so the
+* loop's gain falls where the tank's gain peaks (hot) and rises where it flattens (cold), which
+* narrows the loop's spread over corners.
 xr vctrl vr vss rppd w=2u l=51.5u b=0             ; 6.69 kOhm at tt and 27 C, wide for flicker noise and matching
 xrt vr vz vss rhigh w=4u l=4.7u b=0               ; 1.67 kOhm at tt and 27 C, a fifth of R; wide, as no DC flows
 xcz1 vz vss cap_cmim w=61.6u l=61.6u              ; 4 x 5.7 pF = 22.8 pF
