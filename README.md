@@ -17,7 +17,7 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The pump's base current per band and the VCO's wider span came after the last clean-clone CI run (6a91a8e, CI below), so the model bench's rows are from the `make model-record` recipe on d5c69b8 (the loop filter's R with a fifth of rhigh and 0.2 pF of drawn Cp), and the crossings' from `make crossings` (below). The whole transistor loop's and the loop bench's rows are from the clean-clone `.ci/run` of 891027a (SIGNOFF PASS, 31 of 31 rows, CI below), on the preset made again for the new loop filter (`make whole-preset` on d5c69b8); its model rows repeat those of the `make model-record` recipe to the last digit. The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Each row names its run. The model bench's rows are from the `make model-record` recipe on d5c69b8 (the loop filter's R with a fifth of rhigh and 0.2 pF of drawn Cp), and the crossings' from `make crossings` (below). The whole transistor loop's and the loop bench's rows are from the clean-clone `.ci/run` of 891027a (SIGNOFF PASS, 31 of 31 rows, CI below), on the preset made again for the new loop filter (`make whole-preset` on d5c69b8); its model rows repeat those of the `make model-record` recipe to the last digit. The I/Q rows and `iq_spacing_drawn` are still from the CI run of 6a91a8e, since div_iq has not changed.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ Every row of the specification is below with its limit, its figure at the worst 
 | monitor_low_ss_cold (project row): vctrl monitor's low threshold at ss, 1.14 V, -40 C | 0.301 to 0.369 of vdd | 0.319 | `monitor_threshold` at slow and -40 C | schematic |
 | divider_low_ff_hot_low, divider_high_ff_hot_low (project rows): div_iq's range with 0.36 V at its port, ff, 1.14 V, 125 C, bcs passives | from at most 7.24 GHz to at least 9.0 GHz | 6.5 to 11 GHz | `div_iq_range` at fast, 125 C, 1.14 V (on 047bd06) | extracted div_iq |
 
-The loop filter's R is rppd with a fifth of rhigh in series (8.36 kOhm at tt and 27 C), Cz is 22.8 pF and the drawn Cp 0.2 pF. The pump's current is vdd/(2 R) of an rppd, so Icp R follows rppd's process and temperature, and rhigh's -2300 ppm/K takes about 4 % off the loop's gain at 125 C and adds about 3 % at -40 C, where the tank's gain peaks hot and flattens cold. The pump's current has a base for each band, wired from the band code, that falls by 7.25 uA a band from band 0 to band 7, about as 1/Kvco at mid-rail, because Kvco rises about as f³ across the bands. The PUMP code trims around that base (200.0 to 251.0 uA over the bands at code 1 at tt, 243.4 to 265.1 uA over the codes in band 0). The VCO's top varactor section has a fourth instance, the bank 3 % more capacitance and the fixed capacitor 0.21 pF, so the span holds at the crossings of passives against transistors. The model bench prints the loop's design targets beside the rows, over every band, pump code and compliance point from 0.35 to 0.80 V in 50 mV steps. They are met at every corner and at all four crossings:
+The loop filter's R is rppd with a fifth of rhigh in series (8.36 kOhm at tt and 27 C), Cz is 22.8 pF and the drawn Cp 0.2 pF. The pump's current is vdd/(2 R) of an rppd, so with R all rppd, Icp R would depend on vdd alone, not on rppd's process or temperature; rhigh's -2300 ppm/K takes about 4 % off the loop's gain at 125 C and adds about 3 % at -40 C, where the tank's gain peaks hot and flattens cold. The pump's current has a base for each band, wired from the band code, that falls by 7.25 uA a band from band 0 to band 7, about as 1/Kvco at mid-rail, because Kvco rises about as f³ across the bands. The PUMP code trims around that base (200.0 to 251.0 uA over the bands at code 1 at tt, 243.4 to 265.1 uA over the codes in band 0). The VCO's top varactor section has a fourth instance, the bank 3 % more capacitance and the fixed capacitor 0.21 pF, so the span holds at the crossings of passives against transistors. The model bench prints the loop's design targets beside the rows, over every band, pump code and compliance point from 0.35 to 0.80 V in 50 mV steps. They are met at every corner and at all four crossings:
 
 | Loop (`model` on d5c69b8; passive crossings from `scripts/crossings.py --bench model` on d5c69b8) | Least bandwidth | Greatest bandwidth | Least phase margin |
 |---|---|---|---|
@@ -158,9 +158,9 @@ The clean-clone `.ci/run` of 91f188f, on the same 8-core machine with an empty H
 | rows, the 72 command runs | 307 CPU minutes | 350 CPU minutes |
 | faults (model bench under the band-bit fault at three corners, logic bench under the fb fault) | 832 / 755 / 912 s and 85 s, 43 CPU minutes, 916 s wall | 1186 / 1092 / 1319 s and 111 s, 62 CPU minutes, 1323 s wall |
 
-`scripts/ci_estimate.py` on that run's folder gives 67 minutes on 8 cores, 98 on 4 and 184 on 2 for the rows and faults, so CI on 2 cores stays past its 120 minutes (pending `ci_two_cores`).
+`scripts/ci_estimate.py` on that run's folder gives 67 minutes on 8 cores, 98 on 4 and 184 on 2 for the rows and faults, so CI on 2 cores stays past its 120 minutes (pending `ci_two_cores`). Against 6a91a8e, the loop bench costs 1.8 to 2.0 times as much (pre-runs and held cycles, the balance search), the whole run 18 % more for the same 140 cycles, and the model bench 3 to 34 % more.
 
-The clean-clone `.ci/run` of 891027a, on the same machine with an empty HOME, carries the loop filter's rhigh share and 0.2 pF of drawn Cp and the whole loop's preset made again on them. It took 86 minutes of wall time: about 4 minutes of install, build and pytest (403 passed), rows 61 minutes (SIGNOFF PASS, 31 of 31 rows), faults 22 minutes; `signoff/div_iq.toml` passed beside it. Every bench cost more than in the run of 91f188f, those whose circuits and decks did not change as well (`iq` 4 to 11 %, `logic` 25 %, `flow` 28 %), and the loop bench's three corners cost 1863 / 1776 / 1710 s on the same commit's circuits in a `signoff sim` run earlier that day with seven other jobs beside them, against 2497 / 2387 / 2300 s in this CI run. That points to a slower machine during this run, which was not measured, so the two runs' CPU figures are not a like-for-like comparison. `scripts/ci_estimate.py` on this run gives 82 minutes on 8 cores, 117 on 4 and 219 on 2 for the rows and faults. Against 6a91a8e, the loop bench costs 1.8 to 2.0 times as much (pre-runs and held cycles, the balance search), the whole run 18 % more for the same 140 cycles, and the model bench 3 to 34 % more.
+The clean-clone `.ci/run` of 891027a, on the same machine with an empty HOME, carries the loop filter's rhigh share and 0.2 pF of drawn Cp and the whole loop's preset made again on them. It took 86 minutes of wall time: about 4 minutes of install, build and pytest (403 passed), rows 61 minutes (SIGNOFF PASS, 31 of 31 rows), faults 22 minutes; `signoff/div_iq.toml` passed beside it. Every bench cost more than in the run of 91f188f, those whose circuits and decks did not change as well (`iq` 4 to 11 %, `logic` 25 %, `flow` 28 %), and the loop bench's three corners cost 1863 / 1776 / 1710 s on the same commit's circuits in a `signoff sim` run earlier that day with seven other jobs beside them, against 2497 / 2387 / 2300 s in this CI run. That points to a slower machine during this run, which was not measured, so the two runs' CPU figures are not a like-for-like comparison. `scripts/ci_estimate.py` on this run gives 82 minutes on 8 cores, 117 on 4 and 219 on 2 for the rows and faults.
 
 The specification's 30-minute aim for CI is missed by the whole-loop run alone, and signoff starts the faults once every row has run, so CI's wall time is the rows followed by the faults.
 
