@@ -1,5 +1,6 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
+MODEL_VENV := .venv-model
 PY := $(VENV)/bin/python
 CORNER ?= tt
 OSDI := build/va/vco_divider_phase.osdi
@@ -9,7 +10,7 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/sorqclk_logic/base/6_final.gds
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all build layout loop whole whole-preset model-record logic flow iq-search iq-variants crossings test pytest signoff tables benches plots clean
+.PHONY: all build model layout loop whole whole-preset model-record logic flow iq-search iq-variants crossings test pytest signoff tables benches plots clean
 
 all: build
 
@@ -18,8 +19,21 @@ $(VENV)/.stamp: pyproject.toml
 	bash scripts/install_packages.sh
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e .
+	$(PY) -m pip install --quiet -e '.[chip]'
 	touch $@
+
+# MODEL ALONE: the loop model, numpy, scipy and python-control in a venv of its own, then its tests
+# No chip tool or kit is needed, so install_packages.sh is not run.
+MODEL_TESTS := tests/test_model.py tests/test_loopgain.py tests/test_model_examples.py
+
+$(MODEL_VENV)/.stamp: pyproject.toml
+	$(PYTHON) -m venv $(MODEL_VENV)
+	$(MODEL_VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(MODEL_VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+model: $(MODEL_VENV)/.stamp
+	$(MODEL_VENV)/bin/python -m pytest -q -m 'not rtl' $(MODEL_TESTS)
 
 $(OSDI): va/vco_divider_phase.va
 	mkdir -p build/va

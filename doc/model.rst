@@ -11,19 +11,70 @@ logic bench and the tests read.
 Running the model
 -----------------
 
+Each example below runs from the top of the repository on the recorded parameters of one corner,
+named by ``corner`` in its first lines (``tt``, ``slow`` or ``fast``). The bands are those that the
+cold start keeps at each corner (below), and ``code`` is the PUMP code after reset.
+
 .. code-block:: python
 
-   import json
+   import numpy as np
    from sorqclk.model import Loop, load
 
-   loop = Loop(load("tests/cases/model_slow.json"), band=4, code=1)
+   corner = "tt"
+   band = {"tt": 3, "slow": 5, "fast": 2}[corner]  # the band that the cold start keeps
+   loop = Loop(load(f"tests/cases/model_{corner}.json"), band=band, code=1)
    vlock = loop.lock_point()
-   response = loop.transient(200, phase_error_s=20e-12, vctrl_v=vlock, vz_v=vlock)
+   response = loop.transient(480, phase_error_s=20e-12, vctrl_v=vlock, vz_v=vlock)
+   error = response["phase_error_s"]
+   settled = np.flatnonzero(abs(error - error[-1]) > 0.2e-12)[-1] + 1
    bandwidth, margin = loop.crossover(vlock)
+   print(f"{corner} band {band}: lock {vlock:.4f} V, static error {error[-1] * 1e12:+.2f} ps, "
+         f"within 0.2 ps after {settled} cycles, {bandwidth / 1e6:.2f} MHz, {margin:.1f} degrees")
+
+The transient is a 20 ps phase step from the lock point, 480 reference cycles (2 us) long, so it
+ends more than 350 cycles after the error has come within 1 % of the step. It prints:
+
+.. code-block:: text
+
+   tt band 3: lock 0.6827 V, static error +1.03 ps, within 0.2 ps after 119 cycles, 5.65 MHz, 63.4 degrees
+   slow band 5: lock 0.5807 V, static error +6.16 ps, within 0.2 ps after 121 cycles, 5.45 MHz, 64.5 degrees
+   fast band 2: lock 0.6618 V, static error -1.31 ps, within 0.2 ps after 104 cycles, 5.80 MHz, 62.9 degrees
+
+The recorded files carry no ``pump_balance_s``, so the static error here is that of the pump's DC
+mismatch over the PFD's pulse. The loop bench adds the balance that it finds on transistors.
 
 ``band`` and ``code`` are the register values, and both can be changed between cycles, as can
 ``tank_offset`` (a fractional shift of every tuning curve), ``vctrl``, ``vz`` and ``phase_error``.
 ``cycle(hold=True)`` models the pump in hold, with vctrl and vz clamped towards ``hold_vctrl_v``.
+
+Cold start
+~~~~~~~~~~
+
+``sorqclk.logicbench.cold_start`` runs the sequencer RTL in Icarus through cocotb around the model
+from reset release, so it needs Icarus as well as the Python packages (it is left out of
+``make model``). It returns ``cold_start_us`` (reset release to ``locked``, None when the loop never
+locks), ``locked``, ``band`` (the band kept) and ``search_failed``.
+
+.. code-block:: python
+
+   from sorqclk.logicbench import cold_start
+
+   corner = "tt"
+   start = cold_start(f"tests/cases/model_{corner}.json", f"build/cold_start_{corner}")
+   print(f"{corner}: {start['cold_start_us']:.2f} us, locked {start['locked']}, band {start['band']}, "
+         f"search_failed {start['search_failed']}")
+
+It prints:
+
+.. code-block:: text
+
+   tt: 6.00 us, locked True, band 3, search_failed False
+   slow: 6.00 us, locked True, band 5, search_failed False
+   fast: 6.00 us, locked True, band 2, search_failed False
+
+At tt the search keeps band 3 (lock point 0.683 V) rather than band 4 (0.518 V). At the hold
+voltage the two count about 508.4 and 515.5, 3.6 and 3.5 from 512, so the window's quantisation
+decides between them, and a tie keeps the lower band.
 
 Loop in python-control
 ----------------------
@@ -54,44 +105,44 @@ tuning curve.
    import math
 
    import control
+   import numpy as np
    from sorqclk.model import Loop, load
 
-   loop = Loop(load("tests/cases/model_tt.json"), band=4, code=1)
+   corner = "tt"
+   band = {"tt": 3, "slow": 5, "fast": 2}[corner]
+   loop = Loop(load(f"tests/cases/model_{corner}.json"), band=band, code=1)
    vlock = loop.lock_point()
+   time = loop.period * np.arange(481)
    for sampled in (False, True):
-       gain_margin, phase_margin, _, crossing = control.margin(loop.open_system(vlock, sampled))
-       step = control.step_response(loop.closed_system(vlock, sampled))
+       _, phase_margin, _, crossing = control.margin(loop.open_system(vlock, sampled))
+       step = control.step_response(loop.closed_system(vlock, sampled), T=time)
        peak = step.outputs.argmax()
-       print(crossing / (2 * math.pi) / 1e6, phase_margin, 20 * math.log10(gain_margin),
-             step.outputs[peak], step.time[peak] * 1e9)
+       print(f"{corner} {'sampled' if sampled else 'continuous'}: {crossing / (2 * math.pi) / 1e6:.2f} MHz, "
+             f"{phase_margin:.1f} degrees, peak {step.outputs[peak]:.3f} at {step.time[peak] * 1e9:.0f} ns, "
+             f"{step.outputs[-1]:.4f} at 2 us")
 
-We ran it at 560a6fa on the parameters recorded from the model bench at tt
-(``tests/cases/model_tt.json``, from ``make model-record`` on b6d1c10). The figures below come from
-the model, band 4 and code 1 at the lock point of 0.522 V. ``crossover`` gives 5.06 MHz and 62.7
-degrees for the same loop.
+The step responses are given 2 us, on the reference period's grid, because python-control's own
+choice of time ends the continuous one at 144 ns at tt, before it has settled. It prints:
 
-.. list-table::
-   :header-rows: 1
+.. code-block:: text
 
-   * - Figure
-     - Continuous
-     - Sampled
-   * - Unity-gain frequency (MHz)
-     - 5.06
-     - 5.06
-   * - Phase margin (degrees)
-     - 62.7
-     - 66.5
-   * - Gain margin (dB)
-     - 20.5
-     - 32.1
-   * - Step peak of fb over reference phase
-     - 1.130 at 105 ns
-     - 1.120 at 113 ns
+   tt continuous: 5.65 MHz, 63.4 degrees, peak 1.122 at 96 ns, 1.0000 at 2 us
+   tt sampled: 5.65 MHz, 67.7 degrees, peak 1.113 at 104 ns, 1.0000 at 2 us
+   slow continuous: 5.45 MHz, 64.5 degrees, peak 1.108 at 100 ns, 1.0000 at 2 us
+   slow sampled: 5.44 MHz, 68.7 degrees, peak 1.100 at 113 ns, 1.0000 at 2 us
+   fast continuous: 5.80 MHz, 62.9 degrees, peak 1.140 at 92 ns, 1.0000 at 2 us
+   fast sampled: 5.81 MHz, 67.2 degrees, peak 1.129 at 100 ns, 1.0000 at 2 us
 
-On some sampled loops ``control.margin`` warns that it falls back to frequency data, because the
-loop's numerator is small beside its denominator. That method and the polynomial one agree within
-1e-6 degree on every recorded loop (see below).
+The unity-gain frequency and phase margin of the continuous system match ``crossover`` in the first
+example. The gain margin is left out. The loop has two integrators, so its phase is -180 degrees
+near DC as well, and on the sampled loop at fast ``control.margin`` reads that crossing (2e-8 at
+310 Hz) instead of the one above the unity-gain frequency. On some sampled loops ``control.margin``
+warns that it falls back to frequency data, because the loop's numerator is small beside its
+denominator. That method and the polynomial one agree within 1e-6 degree on every recorded loop
+(see below).
+
+``tests/test_model_examples.py`` runs every example here at each corner and compares what it prints
+with the lines above.
 
 Equations
 ---------
