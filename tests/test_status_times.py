@@ -1,0 +1,47 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from sorqclk.logicbench import CASES, sources
+
+pytestmark = pytest.mark.rtl
+
+# clk edges from reset release to each final status, as the datasheet's start-up section gives them
+SCENARIOS = [
+    ("three windows", ["+base_hz=7.30e9"], "locked", 719, 3),
+    ("four windows", ["+base_hz=7.64e9"], "locked", 855, 4),
+    ("four windows and a wide retry", ["+base_hz=7.64e9", "+wide_failures=1"], "locked", 949, 4),
+    ("four windows and seven vctrl retries", ["+base_hz=7.64e9", "+high_failures=7"], "locked", 1933, 4),
+    ("four windows and eight failed detections", ["+base_hz=7.64e9", "+high_failures=8"], "lock_failed", 1932, 4),
+    ("no band reaches 7.68 GHz", ["+base_hz=7.90e9"], "search_failed", 700, 4),
+]
+
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    binary = tmp_path_factory.mktemp("status_times") / "status_times.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary), *map(str, sources()), str(CASES / "status_times_tb.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return binary
+
+
+def status(binary, arguments):
+    result = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"^status locked=(\d) search_failed=(\d) lock_failed=(\d) edges=(\d+) windows=(\d+)",
+                      result.stdout, re.MULTILINE)
+    assert match, f"no status line in {result.stdout!r}"
+    flags = [name for name, value in zip(("locked", "search_failed", "lock_failed"), match.groups()[:3]) if value == "1"]
+    assert len(flags) == 1, flags
+    return flags[0], int(match.group(4)), int(match.group(5))
+
+
+@pytest.mark.parametrize("name, arguments, final, edges, windows", SCENARIOS, ids=[s[0] for s in SCENARIOS])
+def test_time_to_final_status(testbench, name, arguments, final, edges, windows):
+    assert status(testbench, arguments) == (final, edges, windows)
