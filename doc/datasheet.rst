@@ -11,14 +11,443 @@ areas from the kit's model and estimated wire loads. Loop dynamics, jitter and c
 model fitted to the block benches at that corner. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V,
 125 C, passives wcs) and fast (ff, 1.26 V, -40 C, passives bcs).
 
+Ports
+-----
+
+The integrated top is the analog core ``sorqclk_core`` (``spice/sorqclk_core.spice``) and the logic
+``sorqclk_logic`` (``rtl/sorqclk_logic.sv`` with its submodules), wired as in the last column. The
+core has five supply domains, and the logic runs on its standard-cell rows' own ``VDD`` and
+``VSS``. Every domain is 1.2 V within 5 %, so the CMOS controls cross between the logic and the core
+without level shifters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 14 40 20
+
+   * - Port
+     - Direction
+     - Domain
+     - Meaning
+     - Wired to
+   * - ref
+     - in
+     - vdd_dig
+     - 240 MHz reference, CMOS levels, into the PFD
+     - chip
+   * - clk
+     - in
+     - logic
+     - 120 MHz clock from the reference's crystal
+     - chip
+   * - rst_n
+     - in
+     - logic
+     - asynchronous active-low reset, released through two flops
+     - chip
+   * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - in
+     - logic
+     - APB3 request
+     - chip
+   * - prdata[31:0], pready, pslverr
+     - out
+     - logic
+     - APB3 response, pready always high
+     - chip
+   * - locked
+     - out
+     - logic
+     - the loop is locked, and in automatic mode its duty is trimmed (STATUS bit 3)
+     - chip
+   * - clk_i_p, clk_i_n, clk_q_p, clk_q_n
+     - out
+     - vdd_div
+     - 3.84 GHz CML I and Q clocks, into 60 fF a side
+     - serializer
+   * - vctrl
+     - analog
+     - vdd_ana
+     - VCO control voltage, for test only
+     - test pad
+   * - en
+     - logic out, core in
+     - logic to vdd_ana
+     - bias enable, low in IDLE
+     - core en
+   * - band[2:0]
+     - logic out, core in
+     - logic to vdd_vco and vdd_ana
+     - VCO band (frequency rises with the code) and the pump's base current
+     - core band0 to band2
+   * - icp[1:0]
+     - logic out, core in
+     - logic to vdd_ana
+     - pump code from PUMP, trims the band's pump current
+     - core icp0, icp1
+   * - hold
+     - logic out, core in
+     - logic to vdd_dig and vdd_ana
+     - keeps the PFD in reset and clamps vctrl and Cz to mid-rail
+     - core hold
+   * - clear
+     - logic out, core in
+     - logic to vdd_dig
+     - clears the lock detector's latch
+     - core clear
+   * - mon_clk
+     - logic out, core in
+     - logic to vdd_ana
+     - clocks the vctrl monitor's comparators, ``clk`` through the kit's integrated clock gate
+       (sg13g2_lgcp_1 in a wrapper), running from TRIM to LOCKED
+     - core mon_clk
+   * - det_clk, det_swap
+     - logic out, core in
+     - logic to vdd_ana
+     - duty detectors' clock pulse and input swap
+     - core det_clk, det_swap
+   * - trim_i[4:0], trim_q[4:0]
+     - logic out, core in
+     - logic to vdd_div
+     - duty trim of the I and Q buffers, 16 adds no offset
+     - core trim_i0 to trim_i4, trim_q0 to trim_q4
+   * - fb
+     - core out, logic in
+     - vdd_dig to logic
+     - divided clock, 240 MHz in lock, also into the PFD inside the core
+     - logic fb
+   * - wide
+     - core out, logic in
+     - vdd_dig to logic
+     - lock detector's latch, a phase error wider than its threshold since ``clear``
+     - logic wide
+   * - vctrl_high, vctrl_low
+     - core out, logic in
+     - vdd_ana to logic
+     - vctrl above 2/3 or below 1/3 of vdd, latched on ``mon_clk``
+     - logic vctrl_high, vctrl_low
+   * - duty_i, duty_q
+     - core out, logic in
+     - vdd_ana to logic
+     - duty above the detector's threshold, latched on ``det_clk``
+     - logic duty_i, duty_q
+   * - vdd_vco
+     - supply
+     - vdd_vco
+     - coil's centre tap and the VCO
+     - chip
+   * - vdd_div
+     - supply
+     - vdd_div
+     - div_iq with its buffers, both cml_div2 stages and cml_to_cmos
+     - chip
+   * - vdd_ana
+     - supply
+     - vdd_ana
+     - bias block, charge pump, vctrl monitor and duty detectors
+     - chip
+   * - vdd_dig
+     - supply
+     - vdd_dig
+     - PFD, both TSPC stages and the lock detector
+     - chip
+   * - VDD
+     - supply
+     - logic
+     - the logic's standard cells
+     - chip
+   * - vss, VSS
+     - ground
+     - every domain
+     - ground of the core and of the logic
+     - chip
+
+Every input of the logic from the core passes two flops on ``clk`` before the sequencer uses it, and
+fb is counted in its own domain. Every control from the logic to the core comes from a flop, except
+``mon_clk``.
+
+Registers
+---------
+
+The registers sit behind an APB3 slave on ``clk``: 32-bit data, byte addresses of words, no wait
+states. An access to an address not listed, unaligned ones included, completes with ``pslverr``
+high, reads zero and writes nothing. Bits not listed read zero and ignore writes. Writes to STATUS
+and COUNT complete without an error and change nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 9 7 12 14 7 44
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Access
+     - Reset
+     - Effect
+   * - 0x00
+     - CTRL
+     - 0
+     - start
+     - R/W
+     - 1
+     - 1 runs the sequence from reset release with no bus access. Writing 0 stops it in IDLE with
+       ``en`` low, hold high and ``locked`` low. Writing 1 after a 0 starts it again from the bias
+       wait, and writing 1 while it is 1 does nothing.
+   * -
+     -
+     - 1
+     - mode
+     - R/W
+     - 0
+     - 0 automatic, 1 manual band and trims. A change while running restarts the sequence with
+       ``en`` kept high and the error flags cleared: a change to manual goes straight to the lock
+       wait on the register band and trims, and a change to automatic returns to the bias wait and
+       searches and trims again. A change during the bias wait takes effect at its end.
+   * -
+     -
+     - 2
+     - soft_reset
+     - W1 pulse, reads 0
+     - 0
+     - Writing 1 restarts the sequence from the bias wait and clears the state, the retries and the
+       error flags, keeping start and mode as they are. The start and mode bits of that write are
+       ignored. With start at 0 it does nothing. PUMP, BAND, TRIM_I and TRIM_Q keep their values,
+       and in automatic mode the search then writes BAND and the trims again.
+   * - 0x04
+     - PUMP
+     - 1:0
+     - icp
+     - R/W
+     - 1
+     - Pump code, from 243.4 to 265.1 uA in band 0 at tt over codes 0 to 3 (Pump current). The
+       sequencer never writes it. A write takes effect at once in either mode, also while locked.
+       The sequencer does not restart on it and relocks only if the loop then shows a wide pulse or
+       vctrl outside the window, as after any loss of lock. The loop's gain moves by the codes'
+       ratio, and vctrl's lock point, which the VCO sets, stays where it is.
+   * - 0x08
+     - BAND
+     - 2:0
+     - band
+     - R/W in manual mode, RO in automatic
+     - 4
+     - VCO band and the pump's base current. In automatic mode it shows each trial of the search and
+       then the band kept or stepped to, and bus writes are ignored. In manual mode a write goes to
+       the core at once. While locked, the sequencer takes the step as a loss of lock and relocks in
+       the written band, or sets lock_failed where that band cannot reach 7.68 GHz.
+   * - 0x0C
+     - TRIM_I
+     - 4:0
+     - trim
+     - R/W in manual mode, RO in automatic
+     - 16
+     - Duty trim of the I buffer, a higher code lowers the duty. Set by the trim after each search in
+       automatic mode and kept through every relock.
+   * - 0x10
+     - TRIM_Q
+     - 4:0
+     - trim
+     - R/W in manual mode, RO in automatic
+     - 16
+     - Duty trim of the Q buffer, as TRIM_I.
+   * - 0x14
+     - STATUS
+     - 2:0
+     - state
+     - RO
+     - 0
+     - 0 IDLE, 1 BIAS, 2 SEARCH, 3 LOCK_WAIT, 4 DETECT, 5 TRIM, 6 LOCKED, 7 FAILED
+   * -
+     -
+     - 3
+     - locked
+     - RO
+     - 0
+     - as the ``locked`` port
+   * -
+     -
+     - 4, 5, 6
+     - search_failed, lock_failed, trim_failed
+     - RO
+     - 0
+     - Set by the sequencer, cleared by start, soft reset or a change of mode. search_failed and
+       lock_failed stop the sequence in FAILED with hold high. trim_failed is set when a trim search
+       ends at code 0 or 31, and the sequence goes on to lock.
+   * -
+     -
+     - 7
+     - fb_dead
+     - RO
+     - 0
+     - No fb edge for 16 ``clk`` cycles, live, or fb lost after the bias wait, which stops the
+       sequence in FAILED and stays set until start, soft reset or a change of mode.
+   * - 0x18
+     - COUNT
+     - 9:0
+     - count
+     - RO
+     - 0
+     - Rising and falling fb edges in the last search window, 512 at 7.68 GHz. It holds its value
+       after the search.
+
+Start-up and time to a final status
+-----------------------------------
+
+From reset release the sequencer waits 153 ``clk`` cycles for the bias, the VCO tail and the hold
+clamp, then searches the band in three or four windows of 136 cycles with vctrl held at mid-rail.
+It releases hold while it trims the duty of I and Q with the detectors straight and swapped (100
+cycles), waits out the rest of the first 120-cycle lock wait, and declares lock after 64 reference
+cycles (34 ``clk`` cycles) with no wide pulse and vctrl inside the monitor's window. No trim code
+changes while ``locked`` is high, and every relock keeps the trims. ``doc/logic.rst`` gives every
+state and timeout.
+
+A detection that fails goes back to the lock wait, for 60 cycles after a wide pulse with vctrl in
+the window and for 120 cycles when vctrl is outside it, where the band also steps one code toward
+the window. The eighth failed detection in a row sets ``lock_failed``. No pair of bands bracketing
+7.68 GHz sets ``search_failed`` at the end of the search.
+
+The times below are counted in ``clk`` edges from reset release to the edge after which the status
+reads set, with the release just after an edge; the release's phase adds up to one cycle. A start
+write enters the bias wait at the edge after its access, two edges sooner than reset release. The
+simulated figures come from ``tests/logic/status_times_tb.sv`` in Icarus (``tests/test_status_times.py``
+on 5ee0b93), which forces the synchronised flags in the last cycle of each detection. The logic bench (``logic``, cocotb around the model at tt, slow, fast and
+both crossings kept as rows, on 2656b2b) measures the budget's two long paths with the release at
+its own phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 10 10 16
+
+   * - Final status
+     - Path
+     - clk cycles
+     - Time at 120 MHz
+     - Source
+   * - ``locked``
+     - three search windows
+     - 719
+     - 5.99 us
+     - simulated
+   * - ``locked``
+     - four windows, when only band 0 counts under 512
+     - 855
+     - 7.13 us
+     - simulated; ``logic`` 7.129 us
+   * - ``locked``
+     - four windows and one retry after a wide pulse in the last cycle of the first detection,
+       the longest path of the cold-start row's budget
+     - 949
+     - 7.91 us
+     - simulated; ``logic`` 7.912 us
+   * - ``locked``
+     - four windows and seven failed detections, each with vctrl outside the window in its last
+       cycle, the eighth passing
+     - 1933
+     - 16.11 us
+     - simulated
+   * - ``lock_failed``
+     - four windows and eight failed detections, each with vctrl outside the window in its last
+       cycle
+     - 1932
+     - 16.10 us
+     - simulated
+   * - ``search_failed``
+     - four windows with no bracketing pair (every band too fast)
+     - 700
+     - 5.83 us
+     - simulated
+   * - ``fb_dead`` in FAILED
+     - fb never starts, seen at the end of the bias wait; later, within 24 cycles of the last fb
+       edge
+     - 156
+     - 1.30 us
+     - computed
+   * - ``locked``, ``lock_failed`` in manual mode
+     - bias wait, 120-cycle lock wait, seven failed detections with 120-cycle waits, the eighth
+       passing or failing
+     - 1389, 1388
+     - 11.58, 11.57 us
+     - computed
+
+Software that polls for a final status can therefore give up after 1933 cycles (16.2 us) from a
+start or reset release. Only the paths up to 949 cycles fit the specification's 8 us cold-start
+row. A detection that sees vctrl outside the window at once in the first detection of a
+four-window start reaches ``locked`` after 976 cycles (8.13 us, computed). That path needs a band
+kept by count that does not reach 7.68 GHz inside the window. The band kept needs at most half a
+step plus the count's quantisation, about 0.6 of a step, and the bands reach at least 0.758 of a
+step from mid-rail (ss, 1.14 V, -40 C, ``vco_tuning`` in ``make crossings`` on 0bbfcb5), so no
+recorded corner or crossing takes it.
+
+.. list-table:: Cold-start budget, reset release to ``locked``
+   :header-rows: 1
+
+   * - Phase
+     - clk cycles
+   * - reset synchroniser and IDLE
+     - 3
+   * - bias wait, 1.2 times the slowest enable-to-valid time (the clamp at ss, 1.14 V, -40 C)
+     - 153
+   * - band search, three windows of 4 + 128 + 4
+     - 408
+   * - fourth window, when only band 0 counts under 512
+     - 136
+   * - duty trim, 10 decisions of 10, then the rest of the first lock wait
+     - 100 + 20
+   * - lock detection
+     - 34
+   * - ``locked`` flop
+     - 1
+   * - retry in the same band after a wide pulse in detection (lock wait 60, detection 34)
+     - 94
+
+Power by rail
+-------------
+
+The whole-loop run (``whole``) prints the power of each core rail over its last 64 reference cycles
+(``power_vco_mw``, ``power_div_mw``, ``power_ana_mw``, ``power_dig_mw``) and their sum
+(``power_mw``), on the schematics with div_iq extracted. The tt column is from the clean-clone
+``.ci/run`` of 891027a, whose rail figures are not recorded in these notes. The slow and fast
+columns come from the loop bench's ten-cycle runs, which are not recorded yet. The logic's own
+supply is not simulated.
+
+.. list-table:: Supply power in lock (mW)
+   :header-rows: 1
+
+   * - Rail
+     - tt
+     - slow
+     - fast
+   * - vdd_vco
+     -
+     -
+     -
+   * - vdd_div
+     -
+     -
+     -
+   * - vdd_ana
+     -
+     -
+     -
+   * - vdd_dig
+     -
+     -
+     -
+   * - logic VDD
+     - not simulated
+     - not simulated
+     - not simulated
+   * - core, all four rails (limit 50 mW at tt)
+     - 25.1
+     -
+     -
+
 Performance
 -----------
 
 The figures of ``whole`` and ``loop`` come from the clean-clone ``.ci/run`` of 891027a, on the preset
-made again for the loop filter (``make whole-preset`` on d5c69b8), and those of
-``model`` from the ``make model-record`` recipe on d5c69b8, which that CI run repeats, with the loop filter's R holding a fifth of
-rhigh and 0.2 pF of drawn Cp. Each is at the corner
-named in its column.
+of ``make whole-preset`` on d5c69b8, and those of ``model`` from the ``make model-record`` recipe on
+d5c69b8, which that CI run repeats, with the loop filter's R holding a fifth of rhigh and 0.2 pF of
+drawn Cp. Each is at the corner named in its column.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +530,7 @@ named in its column.
      - 0.39 ps
      - 0.24 ps
      - model, estimate
-   * - reference spur at 240 MHz (``model``)
+   * - reference spur at 240 MHz (``model``, the row judges the larger of this and the next)
      - at most -45 dBc
      - -69.3 dBc
      - -57.3 dBc
@@ -125,8 +554,8 @@ The least bandwidth falls at pump code 0 in band 0 (0.35 V at every corner, 0.80
 falls at the greatest bandwidth at tt, slow and ss, 1.14 V, -40 C, and at the least at fast and ff,
 1.14 V, 125 C. The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold at every corner
 and at all four crossings: 2.87 to 6.50 MHz and at least 61.7 degrees. The settling run's model agreement
-is 6.7 / 7.7 / 7.0 % at tt / slow / fast, within the aim of 10 %, now that the model takes the
-PFD's pulse and the pump's balance. The spur bench places fb where the pump's charge over a period is zero, 41.8 / 70.3 /
+is 6.7 / 7.7 / 7.0 % at tt / slow / fast, within the aim of 10 %, with the PFD's pulse and the
+pump's balance in the model. The spur bench places fb where the pump's charge over a period is zero, 41.8 / 70.3 /
 25.3 ps late at tt / slow / fast. Its fb comes from a kit buffer with a faster edge than the loop's
 TSPC stage, so that offset stands about 40 ps from the loop's own balance (pending).
 
@@ -325,8 +754,8 @@ dummy on Q and 60 fF a side. ``doc/iq.rst`` gives the method.
      - 0.96 ps
      - extracted div_iq
 
-Every sample of every corner meets the spacing row with the fourth attempt's sizing (``doc/iq.rst``
-records all four), the worst at fast sample 20, and the RMS over a corner's 20 samples is 1.26 to
+Every sample of every corner meets the spacing row (``doc/iq.rst`` gives the sizing), the worst at
+fast sample 20, and the RMS over a corner's 20 samples is 1.26 to
 1.35 ps. After trim every sample holds the duty row (49.68 to 50.58 %), with no search at a rail; the
 stretch goal misses at slow sample 1 (50.58 %), where the closed transistor search ends one code
 higher on Q at 50.23 % (pending). The duty step is 0.17 to 0.35 % a code. The closed transistor search
@@ -425,102 +854,6 @@ reference) keeps every current within 5 % from 0.22 to 0.97 V at tt, 0.27 to 0.8
 0.22 to 1.06 V at fast, and from 0.28 to 0.83 V at worst over the four crossings (ss with bcs
 passives, 1.14 V, 125 C).
 
-Registers and start-up
-----------------------
-
-The logic runs on a 120 MHz ``clk`` from the reference's crystal behind an APB3 slave (32-bit data,
-word addresses, PREADY always high, PSLVERR on an unmapped address). ``doc/logic.rst`` gives every
-field, state and timeout.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Address
-     - Register
-     - Fields
-     - Reset
-   * - 0x00
-     - CTRL
-     - start, mode (0 automatic, 1 manual band and trim), soft reset
-     - start 1
-   * - 0x04
-     - PUMP
-     - icp[1:0]: about -7 / 0 / +7 / +14 uA on the band's pump current at code 1 (Pump current)
-     - 1
-   * - 0x08
-     - BAND
-     - band[2:0], written in manual mode, read back after search
-     - 4
-   * - 0x0C, 0x10
-     - TRIM_I, TRIM_Q
-     - trim[4:0]
-     - 16 (no offset)
-   * - 0x14
-     - STATUS
-     - state, locked, search_failed, lock_failed, trim_failed, fb_dead
-     - 0
-   * - 0x18
-     - COUNT
-     - count[9:0]: rising and falling fb edges in the last search window, 512 at 7.68 GHz
-     - 0
-
-From reset release the sequencer waits 1.27 us for the bias, the VCO tail and the hold clamp,
-searches the band in three or four windows of 136 ``clk`` cycles with vctrl held at mid-rail, and
-releases hold while it trims the duty of I and Q with the detectors straight and swapped. It then
-declares lock after 64 reference cycles with no wide pulse and vctrl inside the monitor's window,
-and raises ``locked``, so no trim code changes while ``locked`` is high. Every relock keeps the
-trim. If no pair of bands brackets 7.68 GHz, ``search_failed`` is set and the loop is left open.
-
-The budget below is counted from the RTL (``clk`` at 120 MHz, from reset release to ``locked``).
-The logic bench runs the four-window sequence alone and with a wide pulse in the last cycle of the
-first detection at tt, slow, fast, ss_cold and ff_hot_low, and measures 7.129 us and 7.912 us at
-each (the extra cycle is the release's alignment to ``clk``).
-
-.. list-table:: Cold-start budget
-   :header-rows: 1
-
-   * - Phase
-     - clk cycles
-     - Time
-   * - reset synchroniser
-     - 3
-     - 0.025 us
-   * - bias wait (1.2 times the slowest enable-to-valid time, the clamp at ss, 1.14 V, -40 C)
-     - 153
-     - 1.275 us
-   * - band search, three windows of 4 + 128 + 4
-     - 408
-     - 3.400 us
-   * - fourth window, when only band 0 counts under 512
-     - 136
-     - 1.133 us
-   * - duty trim (10 decisions of 10) and the rest of the first lock wait
-     - 120
-     - 1.000 us
-   * - lock detection
-     - 34
-     - 0.283 us
-   * - retry in the same band after a wide pulse in detection (lock wait 60, detection 34)
-     - 94
-     - 0.783 us
-   * - **to locked, three windows**
-     - 718
-     - 5.98 us
-   * - **to locked, four windows**
-     - 854
-     - 7.12 us
-   * - **to locked, four windows and one retry, the wide pulse in the last detection cycle**
-     - 948
-     - 7.90 us
-
-A failed detection that steps the band waits 120 cycles before the next detection instead of 60,
-because the loop may have to cross the whole window. With four windows this reaches ``locked`` after
-about 977 cycles (8.14 us), past the 8 us of the specification's cold-start row, so the budget
-does not carry it. It needs the band nearer 7.68 GHz by count to miss it inside the window. The
-bands reach at least 0.65 of a step from mid-rail (at ss, 1.14 V, -40 C, and 0.84 or more at the
-corners), and the band chosen needs at most half a step plus the count's quantisation, about 0.6 of
-a step at worst, so the margin is thin at that crossing.
-
 Logic implementation
 --------------------
 
@@ -572,64 +905,11 @@ bench at each corner (``tests/cases/model_tt.json``, ``model_slow.json``, ``mode
 
 .. image:: img/tuning_tt.png
 
-Ports
------
-
-The analog core ``sorqclk_core`` has the ports below. The logic ``sorqclk_logic`` drives its
-controls and reads its flags, and its own ports are in ``doc/logic.rst``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Description
-   * - ref
-     - in
-     - 240 MHz reference, CMOS levels
-   * - fb
-     - out
-     - divided clock, 240 MHz in lock
-   * - vctrl
-     - analog
-     - VCO control voltage (for test)
-   * - en
-     - in
-     - bias enable
-   * - band0..band2
-     - in
-     - VCO band code, frequency rises with the code; also sets the pump's base current
-   * - icp0, icp1
-     - in
-     - pump code, trims the band's pump current (Pump current)
-   * - hold
-     - in
-     - holds the PFD in reset and clamps vctrl and Cz to mid-rail for band search
-   * - clear, wide
-     - in, out
-     - lock detector clear and its flag (a phase error wider than the threshold since clear)
-   * - mon_clk, vctrl_high, vctrl_low
-     - in, out
-     - vctrl window monitor clock and its two latched outputs
-   * - det_clk, det_swap, duty_i, duty_q
-     - in, out
-     - duty detector clock, input swap and decisions for I and Q
-   * - trim_i0..4, trim_q0..4
-     - in
-     - duty-trim codes of the I and Q buffers, code 16 gives no offset
-   * - clk_i_p/n, clk_q_p/n
-     - out
-     - 3.84 GHz CML I and Q clocks into 60 fF per side
-   * - vdd_vco, vdd_div, vdd_ana, vdd_dig, vss
-     - supply
-     - VCO, CML dividers, analog (bias, pump, monitor, detectors), digital (PFD, TSPC, lock detector)
-
 Blocks
 ------
 
 The vco and charge-pump rows are from the model bench (``make model-record`` on c47133f,
-whose figures CI's run repeats); the duty detector rows from ``signoff sim`` of the two benches named,
-after the comparator was sized for offset. The other rows are from their block benches run with
+whose figures CI's run repeats); the duty detector rows from ``signoff sim`` of the two benches named. The other rows are from their block benches run with
 ``signoff sim`` when the block was last changed, each named in the row.
 
 .. list-table::
