@@ -937,3 +937,80 @@ built.
   slow corners that works against the temperature's share; the study and the runs include it.
 - The smaller Cp raises the 240 MHz ripple: the reference spur at slow is -57.3 dBc against -59.0,
   and with ss devices and bcs passives -49.6 dBc against -51.0 (limit -45 dBc).
+
+Failures of the model's examples
+--------------------------------
+
+The examples of the model notes were run as written at tt, slow and fast on the parameters recorded
+from d5c69b8.
+
+- The first example locked band 4 at slow, a band that reaches 7.68 GHz but not the one the cold
+  start keeps (band 5 at slow, band 3 at tt, band 2 at fast, ``cold_start`` on each recorded file).
+  The examples now take the corner's band from a table that the cold-start example prints.
+- python-control chose its own time for the continuous step response and ended it at 144 ns at tt,
+  before the loop had settled (1.109 against a peak of 1.126). The examples give both step
+  responses 2 us on the reference period's grid.
+- The gain margin that ``control.margin`` gave on the sampled loop at fast was 2e-8, read at 310 Hz,
+  where the loop's two integrators put the phase at -180 degrees, and not above the unity-gain
+  frequency. The gain margin is not a row, and the example no longer prints it.
+- The table under the python-control example came from parameters recorded on b6d1c10 and named
+  band 4 at 0.522 V. It is now the examples' own printed lines, which
+  ``tests/test_model_examples.py`` compares at each corner.
+
+History of the recorded figures
+-------------------------------
+
+The datasheet and the README's results give each quantity's present figure with its run. The
+figures below are the ones they held before, under the quantity they belong to.
+
+Frequency error of the whole run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- 0.86 ppm in the CI run of 6a91a8e, on the circuits before the pump's base current per band.
+- 1.62 ppm in a clean-clone run of 41502af, before both TSPC stages started in a set state.
+- 0.88 ppm in the clean-clone run of 91f188f, on the loop filter before its rhigh share.
+- 2.01 ppm in the clean-clone run of 891027a, the present figure.
+
+Supply power in lock
+~~~~~~~~~~~~~~~~~~~~
+
+- 25.2 mW in the CI run of 6a91a8e, and 25.1 mW in the clean-clone runs of 91f188f and 891027a.
+
+I/Q spacing before trim
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- The results named the fourth sizing attempt. ``doc/iq.rst`` records all four.
+
+Cold start
+~~~~~~~~~~
+
+- The datasheet's budget gave 7.90 us (948 cycles) for four windows and a retry, where the README
+  and the logic bench gave 7.91 us (7.912 us measured). The budget counted to the LOCKED state and
+  left out the flop behind ``locked``. Counted to ``locked`` it is 949 cycles, 7.91 us, which the
+  Icarus testbench of the datasheet's start-up section also gives.
+- The datasheet put the path with a band step in the first detection at about 977 cycles (8.14 us).
+  Counted from the RTL, with the flag in the detection's first cycle, it is 976 cycles (8.13 us).
+- The datasheet gave no bound on the time to ``lock_failed``. The RTL allows eight detections, so it
+  is 1932 cycles (16.10 us), and ``locked`` after seven failed ones 1933 cycles (16.11 us).
+
+Reach of the bands
+~~~~~~~~~~~~~~~~~~
+
+- The datasheet's start-up section gave at least 0.65 of a step from mid-rail at ss, 1.14 V, -40 C
+  and 0.84 or more at the corners, figures from before the VCO's wider span. ``make crossings``
+  on 0bbfcb5 gives 0.758 at ss, 1.14 V, -40 C, and the model bench on c47133f at least 0.90 at the
+  corners (slow).
+
+Pump currents of the PUMP codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The datasheet's register table gave about -7 / 0 / +7 / +14 uA on the band's current at code 1,
+  and the logic notes 222 / 230 / 235 / 243 uA at tt, from before the pump's base current per band.
+  The model bench on c47133f gives 243.4 / 251.0 / 257.5 / 265.1 uA in band 0 at tt (the
+  datasheet's Pump current section).
+
+Least bandwidth at ss, 1.14 V, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The model notes gave 2.14 MHz there as pending, from the run before the pump's base current per
+  band. The model bench gives 2.92 MHz on d5c69b8.

@@ -436,8 +436,8 @@ schematic with div_iq's extraction, and the loop figures from the model fitted t
 Every loop row holds at every corner, and so do the design targets. The least bandwidth falls where
 Icp and Kvco are at their least (band 0, code 0, at the end of the window where the varactors'
 transition leaves it), and the greatest at band 7, code 3, near the middle. The model bench at ss,
-1.14 V and -40 C, a crossing kept as rows, gives 2.14 MHz there (pending), because the varactors'
-transition moves with their threshold.
+1.14 V and -40 C, a crossing kept as rows, gave 2.14 MHz there in that run, because the varactors'
+transition moved with their threshold. It gives 2.92 MHz on d5c69b8 (Filter resistor with rhigh).
 
 Balanced, the 240 MHz tone is 15 to 21 dB lower than the bench gave with fb offset by the pump's
 DC mismatch (-48.6 / -46.1 / -48.9 dBc at tt / slow / fast in the CI run of 076a04e), and the spur

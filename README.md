@@ -21,8 +21,8 @@ Every row of the specification is below with its limit, its figure at the worst 
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
-| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 2.01 ppm (tt; `whole` in the clean-clone `.ci/run` of 891027a on the preset made for the loop filter's rhigh share, tank swing 0.876 V, started 10.5 ps from the preset's locked phase, 3599 CPU s; 0.88 ppm in the clean-clone run of 91f188f on the filter before; 1.62 ppm in a clean-clone run of 41502af, before both TSPC stages started in a set state; 0.86 ppm in the CI run of 6a91a8e on the circuits before) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
-| power: supply power in lock | at most 50 mW | 25.1 mW (tt; `whole` in the clean-clone run of 891027a, as in that of 91f188f; 25.2 mW in the CI run of 6a91a8e) | `whole` | schematic, extracted div_iq |
+| lock_typical: frequency error, last 64 reference cycles | at most 10 ppm | 2.01 ppm (tt; `whole` in the clean-clone `.ci/run` of 891027a on the preset made for the loop filter's rhigh share, tank swing 0.876 V, started 10.5 ps from the preset's locked phase, 3599 CPU s) | `whole`, whole loop on transistors from 10.6 ps off the preset's locked phase, tank at 98 % of the VCO bench's swing | schematic, extracted div_iq |
+| power: supply power in lock | at most 50 mW | 25.1 mW (tt; `whole` in the clean-clone run of 891027a) | `whole` | schematic, extracted div_iq |
 | lock_settling: frequency error of the settling run | at most 10 ppm | 2.09 ppm (slow; tt 0.84, fast 1.39 ppm; the clean-clone run of 891027a) | `loop`, transistor bias, PFD, pump and filter with the fitted phase model | schematic and phase model |
 | lock_count: VCO cycles in each of ten reference cycles | exactly 32 | 32 in all 20 cycles at every corner (`loop` in the clean-clone run of 891027a) | `loop`, ten-cycle runs on transistors after pre-runs within 20 ppm, vctrl held for six cycles and one more at the static phase error, the reference then 50 ps late and early | schematic, extracted div_iq |
 | lock_correction: net filter charge over ten cycles | at least 5 fC | 49.3 fC (slow; tt 60.6 fC, fast 74.8 fC; same run) | `loop`, ten-cycle runs | schematic, extracted div_iq |
@@ -36,7 +36,7 @@ Every row of the specification is below with its limit, its figure at the worst 
 | jitter: 10 kHz to 100 MHz at I/Q | at most 1.5 ps rms (stretch 1.2) | 0.39 ps (slow), stretch met | `model`, estimate (on d5c69b8) | model |
 | reference_spur | at most -45 dBc | -57.3 dBc (slow; tt -68.5, fast -68.6 dBc) | `model`, PFD and pump transient in lock with fb at the offset where the pump's charge over a period is zero (41.8 / 70.3 / 25.3 ps at tt / slow / fast, with fb from a kit buffer, pending `model_spur_fb_edge`) (on d5c69b8) | schematic with the VCO gain |
 | cold_start: reset release to lock | at most 8 us | 6.00 us (every corner; 7.13 us with four search windows and 7.91 us with four and a retry, `logic`) | `model`, sequencer RTL in Icarus around the model (on c47133f) | model and RTL |
-| iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | 2.23 ps (fast sample 20); 2.04 ps at tt, 1.93 ps at slow (fourth attempt, `doc/iq.rst`) | `iq`, short transistor runs under mismatch | extracted div_iq |
+| iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | 2.23 ps (fast sample 20); 2.04 ps at tt, 1.93 ps at slow (`doc/iq.rst`) | `iq`, short transistor runs under mismatch | extracted div_iq |
 | duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.68 % (tt sample 17) to 50.58 % (slow sample 1), stretch missed in that one sample (pending); slow 49.75 to 50.58 %, fast 49.74 to 50.45 % | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
 | iq_spacing_drawn: I-to-Q spacing at 7.53 and 7.83 GHz, no mismatch | at most 3 ps | 0.96 ps (fast) | `divider` in `signoff/div_iq.toml` | extracted div_iq |
 | logic_bench: failed cases | 0 | 0 of 210 | `logic`, cocotb on Icarus around the model parameters recorded from c47133f (run on 2656b2b) | RTL |
@@ -172,6 +172,8 @@ Two commands do all the set-up on a fresh machine with the chip tools (ngspice, 
 |---|---|
 | `make whole` | builds the Python environment and the phase model, runs the whole loop on transistors at tt through signoff (about an hour on one core, with a progress line of simulated time against the run's end every 4 %, about every 2.5 minutes), and prints its results table |
 | `make test` | builds everything, runs pytest, then `signoff run` on each configuration in `signoff/` |
+
+On a machine without the chip tools or the kit, `make model` installs the loop model alone, with numpy, scipy and python-control, into `.venv-model` and runs the model's tests there, the examples of `doc/model.rst` among them (all but the cold start, which needs Icarus).
 
 `make layout` draws div_iq and extracts it (part of every build). Longer work is in make targets whose results are recorded: `make iq-search` (the closed transistor trim search, two samples a corner, recorded in `doc/iq_search.rst`), `make iq-variants` (the iq bench at slow, then the sizing study of the I/Q spacing on chosen samples, recorded in `doc/iq_variants.rst`), `make loop` (lock at every corner), `make model-record` (the model bench at every corner, copied into `tests/cases` for the logic bench), `make whole-preset` (the whole loop's preset, made again whenever a block of the loop changes), `make logic`, `make flow` (the logic through the stock OpenROAD flow, about 10 CPU minutes), `make crossings` (each block's shortest bench and the model bench at the four crossings, about two CPU hours, table in `doc/crossings.md`), `make benches CORNER=slow` (every block bench at one corner through `signoff sim`, with their table in `doc/benches_CORNER.md`; the table in `doc/benches_tt.md` was recorded before div_iq was drawn), `make tables` (gm/ID and delay tables) and `make plots`. CI runs `.ci/run`, which installs the Debian and Python packages and then calls `make test`. After a `make test`, `.venv/bin/python scripts/ci_estimate.py build/signoff/sorqclk` estimates from its runs the wall time of the rows and faults on 8, 4 and 2 cores.
 
