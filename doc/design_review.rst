@@ -402,6 +402,134 @@ crossings' circuits were mended together, each with the run that now covers it.
      - The cut of R24, with CPU compared on one machine and CI's wall time estimated for 4 and 2 cores.
      - README's CPU table and wall-time estimates
 
+Review of the integration and the second rate
+---------------------------------------------
+
+The documents were read as a chip team would integrate from them, the loop filter's devices against
+the specification's list, and the second rate's plan against today's coverage and CI time. R33 to
+R39 and R46 are mended in this step. R40 to R45 belong to the second rate and are mended with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - The loop filter's R has a fifth of rhigh in series, but the specification builds the filter
+       from rppd and cap_cmim and names sg13_lv MOS, rsil, rppd and cap_cmim as the kit's devices.
+     - the design departs from its specification
+     - The filter returns to rppd and cap_cmim. The temperature slope that rhigh gave moves into an
+       rsil share of the pump's own V/R reference (+3100 ppm/K, so Icp falls hot), sized so that
+       the design targets hold at the corners and crossings.
+     - the netlists; ``gain`` at tt, slow, fast and both crossing rows; ``make crossings``
+   * - R34
+     - A resistor share of another implant moves with rppd in the kit's corner libraries, but
+       nothing ties the two. With rppd at wcs and the share at bcs at ff, 1.26 V, -40 C, R against
+       the pump's rppd reference falls 8.9 % and the least bandwidth from 2.87 to about 2.61 MHz,
+       under the 2.75 MHz design target.
+     - margin only
+     - The share is kept small enough that its own +/-25 % leaves the targets met, and that split
+       runs once as a crossing case.
+     - ``make crossings``, the case with the share at its opposite corner
+   * - R35
+     - The ten-cycle runs accept a divider that starts up to T/8 (521 ps) from the pre-run's first fb
+       edge, so a start one VCO cycle (130 ps) off passes and swamps the +/-50 ps step whose
+       correction is judged.
+     - a proof can pass on a misplaced start
+     - At most 40 ps is accepted.
+     - pytest: a start 130 ps off fails; ``loop`` at every corner
+   * - R36
+     - A CTRL write carries start and mode with soft reset, and a clear start wins, so writing soft
+       reset alone (0x4) stops the PLL (STATUS 0x02, then 0x00 with ``en`` low).
+     - a register write that the documents describe stops the clock
+     - Soft reset restarts the sequence and keeps start and mode as they are. The start and mode
+       bits of that write are ignored.
+     - cocotb case in ``logic``: soft reset alone while locked relocks; the datasheet's register
+       table
+   * - R37
+     - The datasheet gave no ports of the integrated top, no bit positions or access types, no bound
+       on the time to a final status, no power by rail or corner, and several figures disagreed
+       with the README or were stale (the bands' reach, the cold start with a retry, the pump
+       codes' currents, the least bandwidth at ss, -40 C in the model notes). Register side effects
+       were not stated.
+     - the chip team cannot integrate from the documents
+     - One ports table for the integrated top and one register table with bits, access, reset and
+       side effects, ahead of the performance; the worst time to each final status from the RTL;
+       power by rail at every corner; one figure per quantity with its run, the history in the
+       failure notes.
+     - ``tests/test_status_times.py`` (Icarus, every final status on its worst path);
+       ``tests/test_model_examples.py`` (the model notes' examples at tt, slow and fast); a
+       testbench written from the datasheet alone
+   * - R38
+     - The monitor's clock gate was a latch written in RTL and an AND, glitch-free only while
+       synthesis and clock-tree synthesis keep the two together. The latch had no reset, so
+       ``mon_clk`` was unknown until ``clk`` first fell.
+     - a glitch on the comparators' clock
+     - The kit's integrated clock gate (sg13g2_lgcp_1) in a wrapper.
+     - ``reset``; ``flow``
+   * - R39
+     - The model could not be installed without the chip tools, because the environment's recipe
+       checks ngspice, OpenVAF, signoff, Icarus, KLayout and the kit first.
+     - the chip team's model has no set-up of its own
+     - ``make model`` installs the model with numpy, scipy and python-control alone into a venv of
+       its own and runs the model's tests there. The README names it.
+     - ``make model`` (pytest of the model, its examples included, in that venv)
+   * - R40
+     - A second rate at 7.50 GHz needs 7.354 to 7.646 GHz at every corner and crossing. One band set
+       would need about 115 MHz more span, about 15 % more bank step, which cuts the bands' reach
+       at ss and -40 C from 0.76 to about 0.66 of a step, and restoring reach by Kvco puts the
+       greatest bandwidth near 7.42 MHz at ff, 1.14 V, 125 C.
+     - the second rate would break the search's margin or the loop rows
+     - A rate capacitor switched by RATE moves every band by the rates' ratio (2.34 %), so the second
+       rate keeps the first rate's bands, reach, Kvco profile and coverage margins.
+     - next step
+   * - R41
+     - The drawn VCO's swing row cannot pass at slow: band 0 at 0.35 V swings 0.504 V on today's
+       schematic, and the second rate's band 0 about 0.47 V, under the locked 0.50 V.
+     - the drawn block's row fails
+     - The tail is raised (about 10 %, 0.5 mW) until the schematic shows at least 0.55 V at slow at
+       both rates, before drawing.
+     - next step
+   * - R42
+     - A reference switched before a one-write rate change runs under the locked loop, and at tt in
+       band 4 the sequencer locks after about 3.3 us with band 2 stored as the first rate's code.
+     - stored codes are corrupted by an ordinary sequence
+     - Two writes, hold set before the reference moves and hold clear to relock; codes are stored
+       only when a count window at lock reads the rate's target within two.
+     - next step
+   * - R43
+     - A cold start at the second rate depends on when RATE is written, and a write after the bias
+       wait reaches 1084 cycles (9.0 us).
+     - a legal cold start misses 8 us
+     - A RATE write with start low or during the bias wait only sets the target and the rate
+       capacitor.
+     - next step
+   * - R44
+     - A write of the current rate, as in a register restore, would start a relock and drop
+       ``locked`` for 1.62 us.
+     - the serializer's clock moves on a harmless write
+     - A write that leaves rate and hold unchanged does nothing.
+     - next step
+   * - R45
+     - Detection's 34 clk cycles span 64 reference cycles at 240 MHz but only 62.5 at 234.375 MHz.
+     - the lock criterion is weaker at the second rate
+     - 35 cycles at the second rate.
+     - next step
+   * - R46
+     - CI took 86 minutes on the submitting machine, 22 of them the faults' stage after the rows,
+       nearly all the model bench run again at every corner under the band-bit fault. A second
+       rate's rows and runs would push it past the 120-minute limit on a slower machine.
+     - the next landings on a slower machine fail
+     - Bench ``gain`` (tuning with and without the rate capacitor, pump, PFD pulse, divider delay,
+       loop gain) carries the range, overlap and loop rows and the circuit fault, and ``model``
+       keeps jitter, spur, cold start and relock and reads only the tuning points it needs. CI aims
+       at 80 minutes on the submitting machine.
+     - CPU of every bench and CI's wall time in the README
+
 Open points of the first cut
 ----------------------------
 

@@ -966,7 +966,7 @@ figures below are the ones they held before, under the quantity they belong to.
 Frequency error of the whole run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- 0.86 ppm in the CI run of 6a91a8e, on the circuits before the pump's base current per band.
+- 0.86 ppm in the CI run of 6a91a8e, on the circuits before.
 - 1.62 ppm in a clean-clone run of 41502af, before both TSPC stages started in a set state.
 - 0.88 ppm in the clean-clone run of 91f188f, on the loop filter before its rhigh share.
 - 2.01 ppm in the clean-clone run of 891027a, the present figure.
