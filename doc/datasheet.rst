@@ -899,7 +899,8 @@ Model
 
 The chip team runs the loop as ``sorqclk.model.Loop`` with the parameters recorded from the model
 bench at each corner (``tests/cases/model_tt.json``, ``model_slow.json``, ``model_fast.json``).
-``doc/model.rst`` gives its equations and an example.
+``doc/model.rst`` gives its equations and examples that run at every corner, and ``make model``
+installs it with its Python packages alone, without the chip tools.
 
 .. image:: img/lock_corners.png
 
@@ -1030,5 +1031,5 @@ Notes
 - The reference is taken as noiseless. Its noise is the chip's budget.
 - Jitter and phase noise are estimates from simulated sensitivities and device noise.
 - div_iq and the logic are drawn. div_iq is 15018 um² (196.1 by 76.6 um) and the logic's block is
-  67600 um² (260 by 260 um, about 45 % of its core in cells). The other analog blocks are not drawn,
+  67600 um² (260 by 260 um, about 47 % of its core in cells, ``flow`` on 104a156). The other analog blocks are not drawn,
   so no total area is given.
