@@ -278,8 +278,9 @@ and COUNT complete without an error and change nothing.
      - fb_dead
      - RO
      - 0
-     - No fb edge for 16 ``clk`` cycles, live, or fb lost after the bias wait, which stops the
-       sequence in FAILED and stays set until start, soft reset or a change of mode.
+     - fb's activity toggle (one flip every 8 fb edges) unchanged for 16 ``clk`` cycles, read live.
+       After the bias wait a lost fb also stops the sequence in FAILED, and the bit then stays set
+       until start, soft reset or a change of mode.
    * - 0x18
      - COUNT
      - 9:0
@@ -301,17 +302,18 @@ changes while ``locked`` is high, and every relock keeps the trims. ``doc/logic.
 state and timeout.
 
 A detection that fails goes back to the lock wait, for 60 cycles after a wide pulse with vctrl in
-the window and for 120 cycles when vctrl is outside it, where the band also steps one code toward
-the window. The eighth failed detection in a row sets ``lock_failed``. No pair of bands bracketing
+the window and for 120 cycles when vctrl is outside it. In automatic mode the band then also steps
+one code toward the window, never back to the band just left. The eighth failed detection in a row sets ``lock_failed``. No pair of bands bracketing
 7.68 GHz sets ``search_failed`` at the end of the search.
 
 The times below are counted in ``clk`` edges from reset release to the edge after which the status
 reads set, with the release just after an edge; the release's phase adds up to one cycle. A start
 write enters the bias wait at the edge after its access, two edges sooner than reset release. The
-simulated figures come from ``tests/logic/status_times_tb.sv`` in Icarus (``tests/test_status_times.py``
-on 5ee0b93), which forces the synchronised flags in the last cycle of each detection. The logic bench (``logic``, cocotb around the model at tt, slow, fast and
-both crossings kept as rows, on 2656b2b) measures the budget's two long paths with the release at
-its own phase.
+simulated figures come from ``tests/logic/status_times_tb.sv`` in Icarus
+(``tests/test_status_times.py`` on 5ee0b93), which forces the synchronised flags in the last cycle
+of each detection. The logic bench (``logic`` on 2656b2b, cocotb around the model at tt, slow, fast
+and both crossings kept as rows) measures the budget's two long paths with the release at its own
+phase.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +362,7 @@ its own phase.
        edge
      - 156
      - 1.30 us
-     - computed
+     - simulated (fb never starts)
    * - ``locked``, ``lock_failed`` in manual mode
      - bias wait, 120-cycle lock wait, seven failed detections with 120-cycle waits, the eighth
        passing or failing

@@ -16,6 +16,7 @@ SCENARIOS = [
     ("four windows and seven vctrl retries", ["+base_hz=7.64e9", "+high_failures=7"], "locked", 1933, 4),
     ("four windows and eight failed detections", ["+base_hz=7.64e9", "+high_failures=8"], "lock_failed", 1932, 4),
     ("no band reaches 7.68 GHz", ["+base_hz=7.90e9"], "search_failed", 700, 4),
+    ("fb never starts", ["+no_fb=1"], "fb_lost", 156, 0),
 ]
 
 
@@ -34,12 +35,13 @@ def testbench(tmp_path_factory):
 def status(binary, arguments):
     result = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
-    match = re.search(r"^status locked=(\d) search_failed=(\d) lock_failed=(\d) edges=(\d+) windows=(\d+)",
+    match = re.search(r"^status locked=(\d) search_failed=(\d) lock_failed=(\d) fb_lost=(\d) edges=(\d+) windows=(\d+)",
                       result.stdout, re.MULTILINE)
     assert match, f"no status line in {result.stdout!r}"
-    flags = [name for name, value in zip(("locked", "search_failed", "lock_failed"), match.groups()[:3]) if value == "1"]
+    names = ("locked", "search_failed", "lock_failed", "fb_lost")
+    flags = [name for name, value in zip(names, match.groups()[:4]) if value == "1"]
     assert len(flags) == 1, flags
-    return flags[0], int(match.group(4)), int(match.group(5))
+    return flags[0], int(match.group(5)), int(match.group(6))
 
 
 @pytest.mark.parametrize("name, arguments, final, edges, windows", SCENARIOS, ids=[s[0] for s in SCENARIOS])

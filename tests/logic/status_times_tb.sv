@@ -9,6 +9,7 @@ module status_times_tb;
   integer high_failures = 0;  // vctrl_high in the last cycle of the first detections
   integer wide_failures = 0;  // then wide alone in the last cycle of the next ones
   integer limit = 3000;
+  integer no_fb = 0;          // fb never starts
 
   logic clk = 1'b0, rst_n = 1'b0, fb = 1'b0;
   logic psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
@@ -34,7 +35,7 @@ module status_times_tb;
   always #4167 clk = ~clk;  // 120 MHz to 0.1 ps
 
   always begin
-    #(16.0e12 / (base_hz + step_hz * band)) fb = ~fb;
+    #(16.0e12 / (base_hz + step_hz * band)) fb = no_fb ? 1'b0 : ~fb;
   end
 
   // FORCED FLAGS
@@ -67,6 +68,7 @@ module status_times_tb;
     void'($value$plusargs("base_hz=%f", base_hz));
     void'($value$plusargs("high_failures=%d", high_failures));
     void'($value$plusargs("wide_failures=%d", wide_failures));
+    void'($value$plusargs("no_fb=%d", no_fb));
     repeat (4) @(posedge clk);
     #1000 rst_n = 1'b1;
     while (edges < limit) begin
@@ -75,9 +77,10 @@ module status_times_tb;
       #1;
       if (dut.sequencer.state == 3'd2 && dut.sequencer.timer == 10'd0)
         windows = windows + 1;
-      if (locked || dut.sequencer.search_failed || dut.sequencer.lock_failed) begin
-        $display("status locked=%0d search_failed=%0d lock_failed=%0d edges=%0d windows=%0d failures=%0d band=%0d",
-                 locked, dut.sequencer.search_failed, dut.sequencer.lock_failed, edges, windows, failures, band);
+      if (locked || dut.sequencer.search_failed || dut.sequencer.lock_failed || dut.sequencer.fb_lost) begin
+        $display("status locked=%0d search_failed=%0d lock_failed=%0d fb_lost=%0d edges=%0d windows=%0d failures=%0d band=%0d",
+                 locked, dut.sequencer.search_failed, dut.sequencer.lock_failed, dut.sequencer.fb_lost,
+                 edges, windows, failures, band);
         $finish;
       end
     end
