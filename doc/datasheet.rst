@@ -310,7 +310,7 @@ The times below are counted in ``clk`` edges from reset release to the edge afte
 reads set, with the release just after an edge; the release's phase adds up to one cycle. A start
 write enters the bias wait at the edge after its access, two edges sooner than reset release. The
 simulated figures come from ``tests/logic/status_times_tb.sv`` in Icarus
-(``tests/test_status_times.py`` on 5ee0b93), which forces the synchronised flags in the last cycle
+(``tests/test_status_times.py`` on 9329f4e), which forces the synchronised flags in the last cycle
 of each detection. The logic bench (``logic`` on 2656b2b, cocotb around the model at tt, slow, fast
 and both crossings kept as rows) measures the budget's two long paths with the release at its own
 phase.
