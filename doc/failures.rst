@@ -947,8 +947,8 @@ from d5c69b8.
 - The first example locked band 4 at slow, a band that reaches 7.68 GHz but not the one the cold
   start keeps (band 5 at slow, band 3 at tt, band 2 at fast, ``cold_start`` on each recorded file).
   The examples now take the corner's band from a table that the cold-start example prints.
-- python-control chose its own time for the continuous step response and ended it at 144 ns at tt,
-  before the loop had settled (1.109 against a peak of 1.126). The examples give both step
+- python-control chose its own time for the continuous step response and ended it at 144 ns at tt
+  in band 4, before the loop had settled (1.109 against a peak of 1.126). The examples give both step
   responses 2 us on the reference period's grid.
 - The gain margin that ``control.margin`` gave on the sampled loop at fast was 2e-8, read at 310 Hz,
   where the loop's two integrators put the phase at -180 degrees, and not above the unity-gain

@@ -122,7 +122,8 @@ tuning curve.
              f"{step.outputs[-1]:.4f} at 2 us")
 
 The step responses are given 2 us, on the reference period's grid, because python-control's own
-choice of time ends the continuous one at 144 ns at tt, before it has settled. It prints:
+choice of time ends the continuous one at 110 ns at tt, at 1.119 and before it has settled. It
+prints:
 
 .. code-block:: text
 
