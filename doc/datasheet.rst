@@ -313,7 +313,8 @@ simulated figures come from ``tests/logic/status_times_tb.sv`` in Icarus
 (``tests/test_status_times.py`` on 9329f4e), which forces the synchronised flags in the last cycle
 of each detection. The logic bench (``logic`` on 2656b2b, cocotb around the model at tt, slow, fast
 and both crossings kept as rows) measures the budget's two long paths with the release at its own
-phase.
+phase. The model bench's cold start (6.00 us under Performance) is the three-window path with its
+own release between two edges.
 
 .. list-table::
    :header-rows: 1
@@ -911,8 +912,9 @@ installs it with its Python packages alone, without the chip tools.
 Blocks
 ------
 
-The vco and charge-pump rows are from the model bench (``make model-record`` on c47133f,
-whose figures CI's run repeats); the duty detector rows from ``signoff sim`` of the two benches named. The other rows are from their block benches run with
+The vco rows are from the model bench (``make model-record`` on c47133f, whose figures CI's run
+repeats), and the pump's currents are under Pump current. The duty detector rows are from
+``signoff sim`` of the two benches named, and the other rows from their block benches run with
 ``signoff sim`` when the block was last changed, each named in the row.
 
 .. list-table::
@@ -968,11 +970,6 @@ whose figures CI's run repeats); the duty detector rows from ``signoff sim`` of 
      - 13.04 mW
      - 10.66 mW
      - 15.81 mW
-   * - charge_pump with its bias block (``model`` on c47133f)
-     - Icp at code 1 in band 0 / band 7, uA
-     - 251.0 / 200.0
-     - 212.3 / 170.4
-     - 297.3 / 236.0
    * - charge_pump (``pump_compliance`` on c47133f, ideal 50 uA reference, band 0 and code 3)
      - compliance (5 %), V
      - 0.22 to 0.97
