@@ -43,7 +43,7 @@ module sorqclk_logic (
   logic       toggle_sync, toggle_last, fb_dead, fb_lost;
   logic [4:0] idle_cycles;
   logic       wide_sync, high_sync, low_sync, duty_i_sync, duty_q_sync;
-  logic       monitor_enable, monitor_gate;
+  logic       monitor_enable;
   logic       band_write, trim_write;
   logic [2:0] band_value, state;
   logic [4:0] trim_i_value, trim_q_value;
@@ -163,12 +163,10 @@ module sorqclk_logic (
   );
 
   // MONITOR CLOCK GATE
-  // Latch-based gate, so mon_clk runs at the full 120 MHz without glitches.
-  always_latch begin
-    if (!clk)
-      monitor_gate = monitor_enable;
-  end
-
-  assign mon_clk = clk && monitor_gate;
+  sorqclk_clock_gate monitor_gate (
+    .clk    (clk),
+    .enable (monitor_enable),
+    .gated  (mon_clk)
+  );
 
 endmodule

@@ -76,10 +76,15 @@ module sorqclk_registers (
     end else begin
       soft_reset <= 1'b0;
 
+      // A soft reset restarts the sequence on the mode already set, so its write
+      // leaves start and mode alone whatever bits 0 and 1 carry.
       if (write && paddr == CTRL) begin
-        start      <= pwdata[0];
-        manual     <= pwdata[1];
-        soft_reset <= pwdata[2];
+        if (pwdata[2]) begin
+          soft_reset <= 1'b1;
+        end else begin
+          start  <= pwdata[0];
+          manual <= pwdata[1];
+        end
       end
       if (write && paddr == PUMP)
         icp <= pwdata[1:0];

@@ -16,11 +16,29 @@ class BenchError(RuntimeError):
     pass
 
 
-def sources():
+KIT_MODELS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "verilog"
+
+
+def kit_models(pdk_root=None):
+    """The kit's Verilog models of its standard cells, which the RTL instantiates by name."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's cell models can't be found")
+    folder = Path(root) / KIT_MODELS
+    files = [folder / "sg13g2_udp.v", folder / "sg13g2_stdcell.v"]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"{path}: no cell model in the kit")
+    return files
+
+
+def sources(pdk_root=None):
     files = sorted((ROOT / "rtl").glob("*.sv"))
     if not files:
         raise BenchError("no RTL in rtl/")
-    return files
+    # The models come last, because their timescale would otherwise carry into the RTL's files
+    # and coarsen the simulator's precision to 10 ps.
+    return files + kit_models(pdk_root)
 
 
 def workdir_default(name):
@@ -103,7 +121,8 @@ def summary(cases, cpu):
     margins = []
     budgets = []
     retried = 0
-    shown = ("cold_start_us_", "bias_wait_ns_", "bias_margin_", "clamp_count_error_", "budget_us_")
+    shown = ("cold_start_us_", "bias_wait_ns_", "bias_margin_", "clamp_count_error_", "budget_us_",
+             "soft_reset_relock_us_")
     for case in cases:
         if not isinstance(case.get("passed"), bool) or "case" not in case:
             raise BenchError(f"garbled case result {case!r}")

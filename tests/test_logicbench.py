@@ -219,6 +219,24 @@ def test_cold_start_needs_a_file(tmp_path):
         logicbench.cold_start(tmp_path / "missing.json", tmp_path)
 
 
+# KIT MODELS
+
+def test_kit_models_follow_the_rtl():
+    files = logicbench.sources()
+    rtl = [path for path in files if path.suffix == ".sv"]
+    assert rtl and files[:len(rtl)] == rtl
+    assert [path.name for path in files[len(rtl):]] == ["sg13g2_udp.v", "sg13g2_stdcell.v"]
+    assert "module sg13g2_lgcp_1 " in files[-1].read_text()
+
+
+def test_kit_models_need_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(logicbench.BenchError, match="PDK_ROOT"):
+        logicbench.kit_models()
+    with pytest.raises(logicbench.BenchError, match="no cell model"):
+        logicbench.kit_models(tmp_path / "nokit")
+
+
 # RESET TEST
 
 def test_output_ports_of_the_top():

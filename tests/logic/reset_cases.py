@@ -5,10 +5,11 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import harness
 
+RESET_CYCLES = 4
 AFTER_RELEASE_CYCLES = 200
 FB_HALF_PERIOD_FS = 2_083_333
 
@@ -40,18 +41,24 @@ async def scenario(dut, ports, fb_running):
         getattr(dut, name).value = 0
     dut.rst_n.value = 0
     fb = cocotb.start_soon(run_fb(dut)) if fb_running else None
-    for _ in range(4):
-        await RisingEdge(dut.clk)
 
-    unknown = {}
-    await FallingEdge(dut.clk)
-    for name in ports:
-        unknown[name] = unknown_bits(getattr(dut, name))
-    dut.rst_n.value = 1
-    for _ in range(AFTER_RELEASE_CYCLES):
-        await FallingEdge(dut.clk)
+    # Outputs are read settled in both phases of clk, so mon_clk is seen while clk is high. The
+    # clock gate's latch takes its reset enable while clk is low, so reading starts at the first fall.
+    unknown = dict.fromkeys(ports, 0)
+
+    async def settled():
+        await ReadOnly()
         for name in ports:
             unknown[name] = max(unknown[name], unknown_bits(getattr(dut, name)))
+
+    await FallingEdge(dut.clk)
+    for cycle in range(RESET_CYCLES + AFTER_RELEASE_CYCLES):
+        if cycle == RESET_CYCLES:
+            dut.rst_n.value = 1
+        await settled()
+        await RisingEdge(dut.clk)
+        await settled()
+        await FallingEdge(dut.clk)
     if fb is not None:
         fb.cancel()
     return unknown

@@ -542,6 +542,54 @@ async def case_soft_reset(dut, parameters):
     return case
 
 
+async def case_soft_reset_locked(dut, parameters, manual):
+    """Locked, then a CTRL write of the soft-reset bit alone: the same mode relocks with start kept."""
+    mode = "manual" if manual else "automatic"
+    case = Case(f"soft_reset_alone_locked_{mode}")
+    bench = Harness(dut, parameters)
+    control = 0b011 if manual else 0b001
+    if manual:
+        band, _ = nearest_band(bench.plant)
+        await start_manual(bench, band, 12, 20)
+        locked = await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT_CYCLES)
+    else:
+        locked = await cold_start(bench, case)
+    if not case.check(locked is not None and int(dut.locked.value), "never locked before the soft reset"):
+        bench.stop()
+        return case
+    await bench.cycles(100)
+    band, codes = int(dut.band.value), bench.trims()
+
+    await bench.write(CTRL, 0b100)
+    back = await bench.wait_for(lambda: bench.state() == BIAS, 5)
+    case.check(back is not None, f"soft reset left state {bench.state()}, not the bias wait")
+    value, _ = await bench.read(CTRL)
+    case.check(value == control, f"CTRL reads {value:#x} after the soft reset, {control:#x} before")
+
+    disabled = [0]
+
+    def relocked():
+        disabled[0] += not int(dut.en.value)
+        return int(dut.locked.value)
+
+    cycles = await bench.wait_for(relocked, LOCK_LIMIT_CYCLES)
+    case.check(cycles is not None, "no lock after the soft reset")
+    case.check(disabled[0] == 0, f"en low for {disabled[0]} cycles after the soft reset")
+    if cycles is not None:
+        case.figures[f"soft_reset_relock_us_{mode}"] = cycles * CLK_S * 1e6
+    await bench.cycles(100)
+    status = await bench.status()
+    case.check(status["state"] == LOCKED and not (status["search_failed"] or status["lock_failed"]
+                                                  or status["fb_dead"]), f"status {status}")
+    value, _ = await bench.read(CTRL)
+    case.check(value == control, f"CTRL reads {value:#x} after the relock")
+    case.check(int(dut.band.value) == band, f"band {int(dut.band.value)} after the relock, {band} before")
+    if manual:
+        case.check(bench.trims() == codes, f"trim codes {bench.trims()} after the relock, {codes} before")
+    bench.stop()
+    return case
+
+
 def four_window_offset(plant, share=0.4):
     """Tank offset that puts 7.68 GHz a share of the way from band 0 to band 1 at the hold voltage.
 
@@ -724,6 +772,8 @@ def plan(all_parameters, selected):
         ("manual", lambda dut: case_manual(dut, tt)),
         ("mode_change", lambda dut: case_mode_change(dut, tt)),
         ("soft_reset", lambda dut: case_soft_reset(dut, tt)),
+        ("soft_reset_manual", lambda dut: case_soft_reset_locked(dut, tt, True)),
+        ("soft_reset_automatic", lambda dut: case_soft_reset_locked(dut, tt, False)),
     ]
     if selected != "all":
         wanted = set(selected.split(","))
