@@ -28,7 +28,7 @@ set_output_delay {*}$outside -max 2.8 $clk_outputs
 set_output_delay {*}$outside -min 0.0 $clk_outputs
 
 # MONITOR CLOCK
-# mon_clk is clk through the latch gate and clocks the vctrl monitor, so it is a clock, not data.
+# mon_clk is clk through the kit's clock gate and clocks the vctrl monitor, so it is a clock, not data.
 create_generated_clock -name mon_clk -source [get_ports clk] -combinational [get_ports mon_clk]
 
 # ASYNCHRONOUS INPUTS

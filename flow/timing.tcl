@@ -34,3 +34,9 @@ puts "cells_$corner = $cells"
 puts "cell_area_${corner}_um2 = [format %.1f [expr {$area / $micron / $micron}]]"
 puts "setup_slack_${corner}_ns = [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "hold_slack_${corner}_ns = [sta::format_time [sta::worst_slack_cmd min] 4]"
+
+# CLOCK GATE
+# The kit's gate is timed by the library's clock-gating check on GATE against the rise of CLK.
+set gate [get_pins monitor_gate.integrated_gate/GATE]
+puts "gate_setup_slack_${corner}_ns = [format %.4f [get_property $gate slack_max]]"
+puts "gate_hold_slack_${corner}_ns = [format %.4f [get_property $gate slack_min]]"

@@ -10,11 +10,14 @@ CORNERS = ("slow", "fast")
 VARIANT = Path("ihp-sg13g2") / "sorqclk_logic" / "base"
 ROUTE_LOG = "logs" / VARIANT / "5_2_route.log"
 ROUTE_REPORT = "reports" / VARIANT / "5_route_drc.rpt"
+FINAL_NETLIST = "results" / VARIANT / "6_final.v"
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 
-# mon_clk is the latch-gated clk that clocks the vctrl monitor: a clock output with no data timing.
+# mon_clk is the gated clk that clocks the vctrl monitor: a clock output with no data timing.
 CLOCK_OUTPUTS = ("mon_clk",)
+CLOCK_GATE_CELL = "sg13g2_lgcp_1"
+CLOCK_GATE_INSTANCE = "monitor_gate.integrated_gate"
 
 
 class FlowError(RuntimeError):
@@ -46,7 +49,8 @@ def timing(text, corner):
     stray = [name for name in unconstrained if name not in CLOCK_OUTPUTS]
     if stray:
         raise FlowError(f"{corner}: unconstrained endpoints {', '.join(stray)}")
-    wanted = [f"cells_{corner}", f"cell_area_{corner}_um2", f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns"]
+    wanted = [f"cells_{corner}", f"cell_area_{corner}_um2", f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns",
+              f"gate_setup_slack_{corner}_ns", f"gate_hold_slack_{corner}_ns"]
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise FlowError(f"{corner}: no {', '.join(missing)} in the timing log")
@@ -62,6 +66,15 @@ def route_violations(log_text, report_text):
     if listed != int(counts[-1]):
         raise FlowError(f"the router's last count is {counts[-1]}, its DRC report lists {listed}")
     return int(counts[-1])
+
+
+def clock_gates(netlist_text):
+    """The monitor's gate must reach the routed netlist as the kit's one cell, not rebuilt from gates."""
+    names = re.findall(rf"^\s*{CLOCK_GATE_CELL}\s+\\?(\S+)\s*\(", netlist_text, flags=re.MULTILINE)
+    if names != [CLOCK_GATE_INSTANCE]:
+        raise FlowError(f"the final netlist holds {CLOCK_GATE_CELL} as {names or 'nothing'}, "
+                        f"not as {CLOCK_GATE_INSTANCE} alone")
+    return len(names)
 
 
 def worst(figures):
@@ -96,6 +109,7 @@ def main():
         for corner in CORNERS:
             figures.update(timing(read(work / f"timing_{corner}.log"), corner))
         violations = route_violations(read(work / ROUTE_LOG), read(work / ROUTE_REPORT))
+        gates = clock_gates(read(work / FINAL_NETLIST))
     except FlowError as error:
         print(f"flow bench cannot run: {error}", file=sys.stderr)
         return 1
@@ -108,6 +122,7 @@ def main():
     for kind, slack in worst(figures).items():
         print(f"{kind}_slack_ns = {slack:.4f}")
     print(f"route_violations = {violations}")
+    print(f"clock_gate_cells = {gates}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {wall:.1f}")
     return 0

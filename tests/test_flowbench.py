@@ -12,6 +12,8 @@ cells_slow = 1448
 cell_area_slow_um2 = 21138.0
 setup_slack_slow_ns = 0.6077
 hold_slack_slow_ns = -0.0250
+gate_setup_slack_slow_ns = 7.3179
+gate_hold_slack_slow_ns = 0.5701
 """
 
 ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
@@ -32,7 +34,8 @@ violation type: Metal Spacing
 def test_timing_reads_known_figures():
     figures = flowbench.timing(TIMING, "slow")
     assert figures == {"cells_slow": 1448, "cell_area_slow_um2": 21138.0,
-                       "setup_slack_slow_ns": 0.6077, "hold_slack_slow_ns": -0.025}
+                       "setup_slack_slow_ns": 0.6077, "hold_slack_slow_ns": -0.025,
+                       "gate_setup_slack_slow_ns": 7.3179, "gate_hold_slack_slow_ns": 0.5701}
 
 
 def test_timing_figures_of_the_other_corner_are_missing():
@@ -43,6 +46,7 @@ def test_timing_figures_of_the_other_corner_are_missing():
 @pytest.mark.parametrize("old, new, name", [
     ("hold_slack_slow_ns = -0.0250\n", "", "hold_slack_slow_ns"),
     ("setup_slack_slow_ns = 0.6077", "setup_slack_slow_ns = INF", "setup_slack_slow_ns"),
+    ("gate_hold_slack_slow_ns = 0.5701\n", "", "gate_hold_slack_slow_ns"),
 ])
 def test_missing_or_garbled_slack_fails(old, new, name):
     with pytest.raises(flowbench.FlowError, match=name):
@@ -95,3 +99,29 @@ def test_route_log_without_a_count_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flowbench.FlowError, match="missing"):
         flowbench.read(tmp_path / "5_route_drc.rpt")
+
+
+# CLOCK GATE
+
+NETLIST = """module sorqclk_logic (clk, mon_clk);
+ sg13g2_buf_2 clkbuf_0_clk (.A(clk), .X(clknet_0_clk));
+ sg13g2_lgcp_1 \\monitor_gate.integrated_gate  (.CLK(clknet_0_clk),
+    .GATE(monitor_enable),
+    .GCLK(mon_clk));
+endmodule
+"""
+
+
+def test_clock_gate_is_the_kit_cell():
+    assert flowbench.clock_gates(NETLIST) == 1
+
+
+@pytest.mark.parametrize("netlist", [
+    NETLIST.replace("sg13g2_lgcp_1", "sg13g2_dlhq_1"),
+    NETLIST.replace("monitor_gate.integrated_gate", "clock_gate_7"),
+    NETLIST.replace(" sg13g2_lgcp_1", " sg13g2_lgcp_1 \\spare  (.CLK(clk));\n sg13g2_lgcp_1"),
+    "",
+])
+def test_clock_gate_missing_renamed_or_doubled_fails(netlist):
+    with pytest.raises(flowbench.FlowError, match="sg13g2_lgcp_1"):
+        flowbench.clock_gates(netlist)
