@@ -560,6 +560,7 @@ async def case_soft_reset_locked(dut, parameters, manual):
     await bench.cycles(100)
     band, codes = int(dut.band.value), bench.trims()
 
+    written_s = now_s()
     await bench.write(CTRL, 0b100)
     back = await bench.wait_for(lambda: bench.state() == BIAS, 5)
     case.check(back is not None, f"soft reset left state {bench.state()}, not the bias wait")
@@ -576,7 +577,7 @@ async def case_soft_reset_locked(dut, parameters, manual):
     case.check(cycles is not None, "no lock after the soft reset")
     case.check(disabled[0] == 0, f"en low for {disabled[0]} cycles after the soft reset")
     if cycles is not None:
-        case.figures[f"soft_reset_relock_us_{mode}"] = cycles * CLK_S * 1e6
+        case.figures[f"soft_reset_relock_us_{mode}"] = (now_s() - written_s) * 1e6
     await bench.cycles(100)
     status = await bench.status()
     case.check(status["state"] == LOCKED and not (status["search_failed"] or status["lock_failed"]
