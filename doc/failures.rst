@@ -937,3 +937,19 @@ built.
   slow corners that works against the temperature's share; the study and the runs include it.
 - The smaller Cp raises the 240 MHz ripple: the reference spur at slow is -57.3 dBc against -59.0,
   and with ss devices and bcs passives -49.6 dBc against -51.0 (limit -45 dBc).
+
+Failures of the register writes and the monitor clock gate
+----------------------------------------------------------
+
+- A CTRL write of the soft-reset bit alone (0x4) stopped the PLL. The write also loaded start and
+  mode from bits 0 and 1, so it cleared start, and a clear start wins over the soft reset in the
+  sequencer (STATUS 0x02, then 0x00 with ``en`` low). A write with the soft-reset bit set now leaves
+  start and mode as they are. The logic bench's two cases of a soft reset alone while locked, in
+  manual and automatic mode, fail on the registers of e79df66 (``logic`` on those two cases, a
+  scratch copy of the tree) and pass on 704a114.
+- The monitor clock gate was a latch and an AND written in RTL (``mon_clk = clk && monitor_gate``).
+  It was glitch-free only while synthesis and the clock tree kept the two cells together and added
+  nothing between them. It is now the kit's integrated clock gate ``sg13g2_lgcp_1`` in a wrapper.
+- The wrapper's first instance was named ``cell``, a keyword of Verilog's configurations, and Icarus
+  stopped with a syntax error (``reset``, before 63ee57a). The instance is now
+  ``integrated_gate``.

@@ -13,7 +13,9 @@ released on a ``clk`` edge through two flops.
    * - File
      - Contents
    * - ``sorqclk_logic.sv``
-     - top: reset release, synchronisers, fb activity flag, monitor clock gate
+     - top: reset release, synchronisers, fb activity flag
+   * - ``sorqclk_clock_gate.sv``
+     - monitor clock gate, the kit's integrated clock gate ``sg13g2_lgcp_1``
    * - ``sorqclk_registers.sv``
      - APB3 slave and register map
    * - ``sorqclk_sequencer.sv``
@@ -78,8 +80,9 @@ Ports
      - out
      - the loop is locked, and in automatic mode its duty is trimmed
 
-Every output to the analog core comes from a flop, except ``mon_clk``, which is ``clk`` through a
-latch-based gate. All inputs from the analog core pass two flops before the sequencer sees them.
+Every output to the analog core comes from a flop, except ``mon_clk``, which is ``clk`` through the
+kit's integrated clock gate. All inputs from the analog core pass two flops before the sequencer sees
+them.
 
 Registers
 ---------
@@ -99,10 +102,11 @@ unaligned one, completes with ``pslverr`` high, reads zero and writes nothing. U
    * - 0x00
      - CTRL
      - 0 start, 1 mode, 2 soft_reset
-     - rw, rw, w
+     - rw, rw, w (reads 0)
      - 1, 0, 0
      - start runs the sequence and 0 stops it with the core disabled; mode 1 is manual band and
-       trim; writing 1 to soft_reset restarts the sequence
+       trim; writing 1 to soft_reset restarts the sequence, and bits 0 and 1 of that write are
+       ignored
    * - 0x04
      - PUMP
      - 1:0 icp
@@ -147,6 +151,46 @@ they can be read, changed and locked on again. PUMP is never changed by the sequ
 
 The error flags stay set until the next start, soft reset or change of mode. ``fb_dead`` reads the
 live activity flag, and also stays set after the sequencer has stopped on a lost fb.
+
+A register takes a write at the ``clk`` edge of the APB access phase. The side effects of each write
+are below. No write changes PUMP, BAND, TRIM_I or TRIM_Q except a write to that register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Write
+     - Effect
+   * - CTRL with soft_reset 1, start 1
+     - start and mode keep their values, whatever bits 0 and 1 carry. The sequencer returns to BIAS
+       from any state one cycle after the access and clears the four error flags. ``en`` stays high,
+       and ``hold``, ``clear`` and ``locked`` follow the state one cycle later, so the loop is
+       clamped to mid-rail again. Automatic mode then searches and trims as after reset release,
+       and manual mode locks on the register band and trims.
+   * - CTRL with soft_reset 1, start 0
+     - nothing; the sequencer stays in IDLE with ``en`` low
+   * - CTRL with soft_reset 0, start 0
+     - IDLE from any state, ``en`` low one cycle later
+   * - CTRL with soft_reset 0, start from 0 to 1
+     - BIAS, then the whole sequence of the mode written, with the error flags cleared
+   * - CTRL with soft_reset 0, start 1, mode changed
+     - manual mode goes to LOCK_WAIT on the register codes, automatic mode to BIAS and a new
+       search and trim (see Manual mode and mode changes)
+   * - CTRL with soft_reset 0, start and mode unchanged
+     - nothing
+   * - PUMP
+     - ``icp`` follows one cycle later, in every state and mode. The sequence is not restarted, so a
+       change in lock steps the loop's gain while it stays locked.
+   * - BAND, TRIM_I, TRIM_Q in manual mode
+     - the output follows one cycle later and the sequence is not restarted. A band step in lock
+       reaches the sequencer only through the lock detector and the monitor, as any loss of lock.
+   * - BAND, TRIM_I, TRIM_Q in automatic mode, STATUS, COUNT
+     - ignored, without ``pslverr``
+   * - any other address
+     - ignored, with ``pslverr``
+
+After a soft reset alone in lock, the loop was locked again 2.608 us after the write in manual mode
+and 6.008 us after it in automatic mode, which searches and trims again (``logic`` on 704a114,
+model parameters recorded at tt, RTL).
 
 .. list-table::
    :header-rows: 1
@@ -466,7 +510,33 @@ The flow's constraints (``flow/constraints.sdc``) bound every crossing by one pe
 that captures it and drop its hold check, and bound the asynchronous inputs to their first flop by
 2 ns.
 
-``mon_clk`` is a clock generated from ``clk`` by the gate in the top.
+``mon_clk`` is a clock generated from ``clk`` by the monitor clock gate.
+
+Monitor clock gate
+------------------
+
+``mon_clk`` clocks the vctrl monitor's comparators from TRIM to LOCKED. It comes from the kit's
+integrated clock gate ``sg13g2_lgcp_1`` in the wrapper ``sorqclk_clock_gate``, whose latch takes
+``monitor_enable`` while ``clk`` is low and whose AND passes ``clk`` while the latch holds 1. The
+latch and the AND are one cell, so neither synthesis nor the clock tree can part them or add a path
+between them, and the timer checks ``monitor_enable`` against the rise of ``clk`` at the cell as a
+clock-gating check. A gate written as a latch and an AND in RTL was glitch-free only as long as the
+tools kept the two together.
+
+The cell has no reset. ``monitor_enable`` is cleared asynchronously with ``rst_n``, and the latch
+takes it in the first low phase of ``clk``, so ``mon_clk`` is low from the first fall of ``clk``
+after ``rst_n`` is asserted until TRIM. Before that fall the latch holds its power-up state, as
+every flop does before reset, and can let through one high phase of ``clk``. A pulse in reset is
+never seen, because the synchronisers of the monitor's flags are held in reset. ``rst_n`` must
+therefore be asserted for at least one ``clk`` cycle with ``clk`` running, which the reset
+synchroniser needs anyway.
+
+Icarus simulates the kit's own model of the cell (``sg13g2_stdcell.v`` and ``sg13g2_udp.v`` under
+``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog``), which the benches add after the RTL. The
+flow reads no model of it: the cell comes from the kit's Liberty as a black box, so synthesis keeps
+the instance as written. The platform lists ``sg13g2_lgcp_1`` as don't-use, which stops the tools from
+inserting or resizing to it, not from keeping an instance of it. Bench ``flow`` fails unless the
+routed netlist holds exactly one ``sg13g2_lgcp_1``, the wrapper's.
 
 Implementation
 --------------
@@ -479,12 +549,12 @@ setup and 0.05 ns of hold uncertainty, and a hold margin of 0.1 ns. Bench ``flow
 slack of the two corners and the detailed router's violations, and fails on a flow error, a
 missing figure, a warning of the timer or an unconstrained endpoint other than ``mon_clk``.
 
-With both window counters (``flow`` at tt on 104a156, the RTL of 77edd8f) the routed block has 1456
-cells and 22136 um² of cell area. The worst setup slack is 0.500 ns at slow and 1.704 ns at fast, on
-the APB read from ``paddr`` to ``prdata``, and the worst hold slack is 0.319 ns at slow and 0.096 ns
-at fast, with no routing violation. The falling-edge flops are mapped to the kit's rising-edge flop
-behind a clock inverter and timed on the inverted ``fb``, and every bounded crossing keeps at least
-1.635 ns of its bound.
+With the kit's clock gate (``flow`` on b117574, routed logic) the block has 1492 cells and 22206 um²
+of cell area. The worst setup slack is 0.848 ns at slow and 1.845 ns at fast, on the APB read from
+``paddr`` to ``prdata``, and the worst hold slack is 0.304 ns at slow and 0.096 ns at fast, from
+``pwdata`` into TRIM_Q, with no routing violation. The clock gate's own check keeps 7.318 ns of setup
+and 0.570 ns of hold at slow, and 7.780 ns and 0.216 ns at fast. The falling-edge flops are mapped
+to the kit's rising-edge flop behind a clock inverter and timed on the inverted ``fb``.
 
 The constraints (``flow/constraints.sdc``) give ``clk`` 8.333 ns and ``fb`` 4.167 ns. The APB
 inputs and the analog controls leave 2.8 ns outside the block on either side, counted from the
@@ -500,15 +570,17 @@ LOCK_WAIT and DETECT, declares lock and keeps monitoring it, but never steps the
 A change of mode while running restarts the sequence without disabling the core: manual mode goes to
 LOCK_WAIT with the register band, and automatic mode returns to BIAS and searches again, so that the
 clamp has brought vctrl back to mid-rail before the first count. A change during BIAS takes effect
-at its end. A soft reset returns to BIAS and clears the status, keeping the register values.
+at its end. A soft reset returns to BIAS and clears the status, keeping start, mode and every
+register value, so it restarts the mode that is set.
 Clearing ``start`` goes to IDLE with ``en`` low.
 
 Verification
 ------------
 
-The bench ``logic`` (``sorqclk.logicbench``) runs the RTL in Icarus through cocotb around the loop
-model (``sorqclk.model.Loop``) with the parameters recorded from the model bench at tt, slow and fast
-and at the crossings ss, 1.14 V, -40 C (ss_cold) and ff, 1.14 V, 125 C (ff_hot_low).
+The bench ``logic`` (``sorqclk.logicbench``) runs the RTL, with the kit's model of the clock gate, in
+Icarus through cocotb around the loop model (``sorqclk.model.Loop``) with the parameters recorded
+from the model bench at tt, slow and fast and at the crossings ss, 1.14 V, -40 C (ss_cold) and ff,
+1.14 V, 125 C (ff_hot_low).
 ``sorqclk.plant`` turns the model into the analog core as the logic sees it: fb edges from the model's
 fb period, the lock detector latch from the phase error against ``wide_threshold_s``, the monitor
 through its 50 ns isolation filter against ``window_v``, no fb until ``enable_to_fb_s`` after ``en``,
@@ -573,7 +645,12 @@ starts and tank cases that needed more than one detection.
        disables the core
    * - manual mode, change of mode, soft reset in the band search
      - locked with the register codes; restarted and locked again; restarted in BIAS and locked
+   * - locked in manual and in automatic mode, then a CTRL write of 0x4 (soft reset alone)
+     - BIAS within 5 cycles, ``en`` never low, CTRL reads 0x3 and 0x1 as before, locked again in the
+       same band with a clean STATUS, and in manual mode with the same trim codes
 
-The bench ``reset`` (``sorqclk.resetbench``) resets the RTL in Icarus with fb static and with fb
-running, and counts every output bit of the top that is X or Z during reset and in the 200 cycles
-after release.
+The bench ``reset`` (``sorqclk.resetbench``) resets the RTL with the kit's model of the clock gate
+in Icarus, with fb static and with fb running. From the first fall of ``clk`` with ``rst_n`` low, it
+reads every output bit of the top settled after each edge of ``clk``, so ``mon_clk`` is read while
+``clk`` is high, through 4 cycles of reset and 200 after release, and counts the bits that are X or
+Z.
