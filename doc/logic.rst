@@ -162,14 +162,15 @@ are below. No write changes PUMP, BAND, TRIM_I or TRIM_Q except a write to that 
      - Effect
    * - CTRL with soft_reset 1, start 1
      - start and mode keep their values, whatever bits 0 and 1 carry. The sequencer returns to BIAS
-       from any state one cycle after the access and clears the four error flags. ``en`` stays high,
-       and ``hold``, ``clear`` and ``locked`` follow the state one cycle later, so the loop is
-       clamped to mid-rail again. Automatic mode then searches and trims as after reset release,
+       from any state one cycle after the access and clears search_failed, lock_failed, trim_failed
+       and the lost-fb flag (``fb_dead`` still shows the live activity flag). ``en`` stays high, and
+       ``hold``, ``clear``, ``locked`` and the monitor gate's enable follow the state one cycle
+       later, so the loop is clamped to mid-rail again. Automatic mode then searches and trims as after reset release,
        and manual mode locks on the register band and trims.
    * - CTRL with soft_reset 1, start 0
      - nothing; the sequencer stays in IDLE with ``en`` low
    * - CTRL with soft_reset 0, start 0
-     - IDLE from any state, ``en`` low one cycle later
+     - IDLE from any state one cycle after the access, ``en`` low one cycle after that
    * - CTRL with soft_reset 0, start from 0 to 1
      - BIAS, then the whole sequence of the mode written, with the error flags cleared
    * - CTRL with soft_reset 0, start 1, mode changed
@@ -179,7 +180,8 @@ are below. No write changes PUMP, BAND, TRIM_I or TRIM_Q except a write to that 
      - nothing
    * - PUMP
      - ``icp`` follows one cycle later, in every state and mode. The sequence is not restarted, so a
-       change in lock steps the loop's gain while it stays locked.
+       change in lock steps the loop's gain without a relock, and the lock detector and the monitor
+       judge the loop as before.
    * - BAND, TRIM_I, TRIM_Q in manual mode
      - the output follows one cycle later and the sequence is not restarted. A band step in lock
        reaches the sequencer only through the lock detector and the monitor, as any loss of lock.
@@ -555,6 +557,12 @@ of cell area. The worst setup slack is 0.848 ns at slow and 1.845 ns at fast, on
 ``pwdata`` into TRIM_Q, with no routing violation. The clock gate's own check keeps 7.318 ns of setup
 and 0.570 ns of hold at slow, and 7.780 ns and 0.216 ns at fast. The falling-edge flops are mapped
 to the kit's rising-edge flop behind a clock inverter and timed on the inverted ``fb``.
+
+The same flow on the RTL before the kit's gate and the soft-reset change (e79df66, outside signoff)
+gave 1456 cells, 22136 um², 0.500 ns of setup slack at slow and 0.096 ns of hold slack at fast, as
+on 104a156. The old gate's latch (``sg13g2_dllrq_1``) is gone and ``sg13g2_lgcp_1`` has come in. The
+other 36 cells are abc's mapping, which moved the counts of most gate types with the changed CTRL
+logic.
 
 The constraints (``flow/constraints.sdc``) give ``clk`` 8.333 ns and ``fb`` 4.167 ns. The APB
 inputs and the analog controls leave 2.8 ns outside the block on either side, counted from the
