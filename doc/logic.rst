@@ -657,8 +657,11 @@ starts and tank cases that needed more than one detection.
      - BIAS within 5 cycles, ``en`` never low, CTRL reads 0x3 and 0x1 as before, locked again in the
        same band with a clean STATUS, and in manual mode with the same trim codes
 
+All 212 cases pass (``logic`` on 704a114, 109 CPU s). With the planted fb-toggle fault applied to a
+scratch copy of the same tree, 208 of them fail.
+
 The bench ``reset`` (``sorqclk.resetbench``) resets the RTL with the kit's model of the clock gate
 in Icarus, with fb static and with fb running. From the first fall of ``clk`` with ``rst_n`` low, it
 reads every output bit of the top settled after each edge of ``clk``, so ``mon_clk`` is read while
 ``clk`` is high, through 4 cycles of reset and 200 after release, and counts the bits that are X or
-Z.
+Z. No output bit is unknown with fb static or running (``reset`` on 704a114).
