@@ -84,8 +84,14 @@ PRE_CORRECTIONS = 3
 # readings, held within GAIN_RANGE of Kvco as a check on two nearby points.
 GAIN_RANGE = (0.5, 1.2)
 # A ten-cycle run whose fb edge HOLD_CYCLES lies further than this from the final pre-run's has a
-# divider that started differently, and fails the bench.
-START_LIMIT = T_REF / 8
+# divider that started differently, and fails the bench. A start one VCO cycle (130 ps) off would
+# swamp the 50 ps step whose correction is judged, and the held starts match within 0.3 ps.
+START_LIMIT = 40e-12
+
+# SUPPLY POWER
+# Each rail's mean power over the ten cycles, read from the deck's supply sources as the whole run
+# reads them.
+RAILS = tuple(column[2:] for column in whole.COLUMNS if column.startswith("i_"))
 
 
 class LoopError(RuntimeError):
@@ -470,7 +476,20 @@ def ten_cycle_figures(t, data, vdd, fb_first, tref0, cz, cp, lead=0):
                            half=2 / F_TARGET)
     lags = fb_lags(t, data["tank"], fb_all[fb_all >= fb_first - T_REF / 2])
     return dict(counts=counts, errors=errors, charge=charge, correction=correction(charge, errors[0]),
-                offsets=reference_offsets(tank, ref), lags=lags, lag_settle=lag_settling(lags, lead))
+                offsets=reference_offsets(tank, ref), lags=lags, lag_settle=lag_settling(lags, lead),
+                power=rail_power(t, data, vdd, ref[0], TEN_CYCLES))
+
+
+def rail_power(t, data, vdd, start, cycles):
+    """Mean power of each supply rail and their sum (total) over whole reference cycles from start (W)."""
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"power needs a whole number of reference cycles, not {cycles!r}")
+    missing = [rail for rail in RAILS if f"i_{rail}" not in data]
+    if missing:
+        raise LoopError("no supply current for " + ", ".join(missing))
+    stop = start + cycles * T_REF
+    powers = {rail: measure.supply_power(t, data[f"i_{rail}"], vdd, start, stop) for rail in RAILS}
+    return dict(powers, total=sum(powers.values()))
 
 
 def held_run(corner, name, release, timeout=3600, **params):
@@ -775,6 +794,7 @@ def main():
         figures.update({
             "hold_cycles": HOLD_CYCLES,
             "lead_cycles": LEAD_CYCLES,
+            "ten_fb_match_limit_ps": START_LIMIT * 1e12,
             **{f"ten_fb_match_{name}_ps": run["fb_match"] * 1e12 for name, run in runs.items()},
             **{f"fb_lag_settle_cycles_{name}": run["lag_settle"] for name, run in runs.items()},
             **{f"fb_lag_first_{name}_ps": run["lags"][0] * 1e12 for name, run in runs.items()},
@@ -786,6 +806,10 @@ def main():
             **{f"ten_start_error_{name}_ps": run["errors"][0] * 1e12 for name, run in runs.items()},
             **{f"ten_final_error_{name}_ps": run["errors"][-1] * 1e12 for name, run in runs.items()},
             **{f"vco_reference_offset_{name}_ps": run["offsets"][0] * 1e12 for name, run in runs.items()},
+            **{f"ten_cycle_power_{rail}_mw": np.mean([run["power"][rail] for run in runs.values()]) * 1e3
+               for rail in RAILS},
+            "ten_cycle_power_mw": np.mean([run["power"]["total"] for run in runs.values()]) * 1e3,
+            **{f"ten_cycle_power_{name}_mw": run["power"]["total"] * 1e3 for name, run in runs.items()},
             "cpu_pre_s": cpu_pre,
             "cpu_ten_s": cpu_pre + sum(run["cpu"] for run in runs.values()),
         })

@@ -105,7 +105,8 @@ def ten_cycle_record(path, late, charge_sign):
     fb = square(t, loop.T_REF, 2.0e-9, vdd)
     ref = square(t, loop.T_REF, 2.0e-9 - late, vdd)
     vz = 0.6 + charge_sign * 1e-3 * np.clip((t - 2e-9) / 40e-9, 0, 1)
-    columns = np.column_stack([t, fb, t, ref, t, vz, t, vz, t, tank] + [t, 0 * t] * 4)
+    rails = [column for rail in range(4) for column in (t, -1e-3 * (rail + 1) + 0 * t)]  # 1 to 4 mA
+    columns = np.column_stack([t, fb, t, ref, t, vz, t, vz, t, tank] + rails)
     np.savetxt(path, columns)
     return vdd
 
@@ -118,6 +119,9 @@ def test_ten_cycle_figures_known_answer(tmp_path):
     assert figures["counts"].tolist() == [32] * 10
     assert figures["errors"][0] == pytest.approx(50e-12, abs=0.5e-12)
     assert figures["correction"] > 15e-15
+    power = figures["power"]
+    assert [power[rail] for rail in ("vco", "div", "ana", "dig")] == pytest.approx([1.2e-3, 2.4e-3, 3.6e-3, 4.8e-3])
+    assert power["total"] == pytest.approx(12e-3)
 
 
 def test_ten_cycle_figures_count_from_the_step():
@@ -128,7 +132,7 @@ def test_ten_cycle_figures_count_from_the_step():
     ref = np.where(t < step_at, square(t, loop.T_REF, 2.0e-9, vdd), square(t, loop.T_REF, 2.0e-9 - 50e-12, vdd))
     ref *= t > 1.9e-9
     data = dict(tank=np.sin(2 * np.pi * loop.F_TARGET * (t - 1e-12)), fb=fb, ref=ref, vctrl=0.6 + 0 * t,
-                vz=0.6 + 1e-3 * t / 70e-9)
+                vz=0.6 + 1e-3 * t / 70e-9, **{f"i_{rail}": -1e-3 + 0 * t for rail in loop.RAILS})
     figures = loop.ten_cycle_figures(t, data, vdd, 2.0e-9, 1.9e-9, 19e-12, 1e-12, lead=5)
     assert figures["counts"].tolist() == [32] * 10
     assert figures["errors"] == pytest.approx(np.full(10, 50e-12), abs=0.5e-12)
@@ -292,6 +296,83 @@ def test_start_a_480_mhz_period_late_fails():
         loop.start_match(fb, 2.3e-9 + loop.T_REF)
     with pytest.raises(loop.LoopError, match="no rising edge"):
         loop.start_match([], 2.3e-9)
+
+
+def test_start_one_vco_cycle_off_fails():
+    fb_hold = 2.3e-9 + loop.HOLD_CYCLES * loop.T_REF
+    for offset in (+130e-12, -130e-12, +41e-12):
+        fb = fb_hold + offset + np.arange(-2, 3) * loop.T_REF
+        with pytest.raises(loop.LoopError, match="started differently"):
+            loop.start_match(fb, fb_hold)
+
+
+def test_start_just_inside_the_limit_passes():
+    fb_hold = 2.3e-9 + loop.HOLD_CYCLES * loop.T_REF
+    assert loop.START_LIMIT == pytest.approx(40e-12)
+    for offset in (+39e-12, -39e-12):
+        fb = fb_hold + offset + np.arange(-2, 3) * loop.T_REF
+        assert loop.start_match(fb, fb_hold) == pytest.approx(offset, abs=1e-18)
+
+
+# SUPPLY POWER BY RAIL
+
+def rail_currents(t, amps):
+    return {f"i_{rail}": -current + 0 * t for rail, current in zip(loop.RAILS, amps)}
+
+
+def test_rails_are_the_whole_runs():
+    assert loop.RAILS == ("vco", "div", "ana", "dig")
+
+
+def test_rail_power_known_answer():
+    t = np.linspace(0, 4 * loop.T_REF, 4001)
+    data = rail_currents(t, [8e-3, 6e-3, 2e-3, 1e-3])
+    # vdd_dig rippling at the reference rate averages to its DC over whole cycles only
+    data["i_dig"] = -1e-3 * (1 + 0.8 * np.sin(2 * np.pi * loop.F_REF * (t - 0.1e-9)))
+    power = loop.rail_power(t, data, 1.2, 0.3e-9, 3)
+    assert power["vco"] == pytest.approx(9.6e-3, rel=1e-6)
+    assert power["div"] == pytest.approx(7.2e-3, rel=1e-6)
+    assert power["ana"] == pytest.approx(2.4e-3, rel=1e-6)
+    assert power["dig"] == pytest.approx(1.2e-3, rel=1e-4)
+    assert power["total"] == pytest.approx(20.4e-3, rel=1e-5)
+
+
+def test_rail_power_sign_follows_the_source_current():
+    t = np.linspace(0, 2 * loop.T_REF, 2001)
+    data = rail_currents(t, [-1e-3, 1e-3, 1e-3, 1e-3])
+    power = loop.rail_power(t, data, 1.2, 0.0, 1)
+    assert power["vco"] == pytest.approx(-1.2e-3)
+    assert power["total"] == pytest.approx(2.4e-3)
+
+
+def test_rail_power_missing_rail_fails():
+    t = np.linspace(0, 2 * loop.T_REF, 201)
+    data = rail_currents(t, [1e-3] * 4)
+    del data["i_ana"]
+    with pytest.raises(loop.LoopError, match="ana"):
+        loop.rail_power(t, data, 1.2, 0.0, 1)
+
+
+def test_rail_power_needs_whole_cycles_inside_the_data():
+    t = np.linspace(0, 2 * loop.T_REF, 201)
+    data = rail_currents(t, [1e-3] * 4)
+    for cycles in (0, 1.5, -1, True):
+        with pytest.raises(ValueError, match="whole number"):
+            loop.rail_power(t, data, 1.2, 0.0, cycles)
+    with pytest.raises(ValueError, match="outside the data"):
+        loop.rail_power(t, data, 1.2, 0.5 * loop.T_REF, 2)
+
+
+def test_rail_power_garbled_current_fails():
+    t = np.linspace(0, 2 * loop.T_REF, 201)
+    data = rail_currents(t, [1e-3] * 4)
+    data["i_vco"][50] = np.nan
+    with pytest.raises(ValueError):
+        loop.rail_power(t, data, 1.2, 0.0, 1)
+    data = rail_currents(t, [1e-3] * 4)
+    data["i_div"] = data["i_div"][:100]
+    with pytest.raises(ValueError):
+        loop.rail_power(t, data, 1.2, 0.0, 1)
 
 
 def test_common_drift_known_answer():
