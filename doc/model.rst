@@ -788,10 +788,19 @@ more cycle (``lead_cycles``), then every later reference edge moves by 50 ps; th
 lock_count and lock_correction, count from that step. The deck's reference then comes from two pulse
 sources in series, the first with seven pulses and the second started 50 ps early or late, which
 hand over while both are low. Each run repeats the pre-run's fb edges up to the release; its edge
-there must lie within an eighth of a reference period of the pre-run's, or the bench fails
-(``ten_fb_match_late_ps``, ``ten_fb_match_early_ps``). fb's lag behind the latest tank edge at the
-first edge and at the step, and the cycles after which it stays within 1 ps of its value at the
-step, are printed for each run.
+there must lie within 40 ps of the pre-run's, or the bench fails (``ten_fb_match_late_ps``,
+``ten_fb_match_early_ps``, with the bound as ``ten_fb_match_limit_ps``). A divider that starts one
+VCO cycle (130 ps) away would shift the phase error by more than the 50 ps step, so the eighth of a
+reference period (521 ps) allowed before is too wide. A run is not repeated, so a start outside
+40 ps fails the bench. fb's lag behind the latest tank edge at the first edge and at the step, and
+the cycles after which it stays within 1 ps of its value at the step, are printed for each run.
+
+Each run also reads the power of every supply rail over its ten reference cycles, from the first
+stepped reference edge, with the whole run's measurement (``measure.supply_power`` on the deck's
+vvco, vdiv, vana and vdig sources). The bench prints the mean of the two runs by rail
+(``ten_cycle_power_vco_mw``, ``ten_cycle_power_div_mw``, ``ten_cycle_power_ana_mw``,
+``ten_cycle_power_dig_mw``), their sum (``ten_cycle_power_mw``) and each run's sum. As in the whole
+run, vdd_dig also feeds the deck's reference and logic-clock buffers.
 
 The mean of the two runs' errors would stay put in lock and the step responses cancel in it, so its
 largest change from the step's cycle is printed as ``ten_common_drift_ps``, aimed under 3 ps.
@@ -865,6 +874,71 @@ pre-runs in these runs took the first reading's slope for the third correction; 
 Kvco for the first two (4c5894d), which these runs did not exercise. Holding vctrl costs six held
 cycles in each run and in every pre-run, about 130 CPU s a pre-run, where the lead-in of five
 cycles cost about 270 s a corner.
+
+With the 40 ps bound on the divider's start and the power by rail, the bench was run once at each
+corner on 46353d9 (table below). The rows, the pre-runs' final errors and the common drift repeat
+those of the clean-clone CI run of 891027a to the digits given for it, as no circuit changed.
+Each run's divider started within 0.1 ps
+of the pre-run's, far inside the bound. At tt the ten cycles draw 25.16 mW, against 25.1 mW over
+the last 64 cycles of the whole run (``whole`` in the clean-clone CI run of 891027a), and the late
+and early runs differ by under 0.01 mW at every corner. The divider chain's rail follows the supply
+and the devices (13.86 mW at ss, 1.14 V, 125 C against 25.55 mW at ff, 1.26 V, -40 C).
+
+.. list-table:: Ten-cycle runs' start and supply power (``signoff sim signoff/sorqclk.toml loop --corner C -j 1`` on 46353d9), schematic with the extracted div_iq
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - fb's edge at the release against the pre-run's, late and early runs (ps, bound 40)
+     - +0.011, +0.011
+     - -0.090, -0.090
+     - +0.003, +0.003
+   * - vdd_vco (mW)
+     - 4.91
+     - 4.87
+     - 5.31
+   * - vdd_div (mW)
+     - 19.22
+     - 13.86
+     - 25.55
+   * - vdd_ana (mW)
+     - 0.89
+     - 0.75
+     - 1.10
+   * - vdd_dig (mW)
+     - 0.14
+     - 0.12
+     - 0.17
+   * - total, mean of the late and early runs (mW)
+     - 25.16
+     - 19.60
+     - 32.13
+   * - lock_count, all 20 cycles
+     - 32
+     - 32
+     - 32
+   * - lock_correction, the lesser run (fC)
+     - 60.59
+     - 49.28
+     - 74.82
+   * - settling run's frequency error (ppm)
+     - 0.84
+     - 2.09
+     - 1.39
+   * - model against the settling run (%)
+     - 6.72
+     - 7.74
+     - 6.96
+   * - common drift of the ten cycles (ps)
+     - +0.31
+     - +1.22
+     - -1.09
+   * - CPU of the bench (s)
+     - 1064
+     - 986
+     - 990
 
 .. list-table:: Loop bench before (1f167dd, run from the hold clamp) and after (f95c9d4), schematic with the phase model for the settling run and schematic for the ten-cycle runs
    :header-rows: 1
