@@ -50,11 +50,24 @@ whole-preset: build
 loop: build
 	signoff sim signoff/sorqclk.toml loop --corner tt,slow,fast -j 3 | tee build/loop.txt
 
-# MODEL PARAMETERS of the logic bench: the model bench at every corner and at the two crossings kept as rows
-# (each row's own corner and conditions, so five runs), copied into tests/cases
+# MODEL PARAMETERS of the logic bench: the gain bench at every row's corner and conditions (the three corners
+# and the two crossings kept as rows), the model bench at the same five, merged into tests/cases
+# The model bench reads the tuning of the lock band alone, so every band's curve comes from gain.
 # A missed row still leaves its run's parameters, so they are recorded before the target fails.
+RECORD = build/signoff/record
 model-record: build
-	signoff sim signoff/sorqclk.toml model -j 5 | tee build/model.txt; status=$$?; \
+	status=0; \
+	signoff sim signoff/sorqclk.toml gain -j 5 --out $(RECORD)/gain > build/gain.txt 2>&1 || status=1; \
+	cat build/gain.txt; \
+	signoff sim signoff/sorqclk.toml model --corner tt,slow,fast -j 3 --out $(RECORD)/model > build/model.txt 2>&1 \
+	  || status=1; \
+	cat build/model.txt; \
+	signoff sim signoff/sorqclk.toml model --corner slow --at temp=-40 --at vdd=1.14 --out $(RECORD)/model_ss_cold \
+	  > build/model_ss_cold.txt 2>&1 || status=1; \
+	cat build/model_ss_cold.txt; \
+	signoff sim signoff/sorqclk.toml model --corner fast --at temp=125 --at vdd=1.14 --out $(RECORD)/model_ff_hot_low \
+	  > build/model_ff_hot_low.txt 2>&1 || status=1; \
+	cat build/model_ff_hot_low.txt; \
 	$(PY) scripts/record_model.py && exit $$status
 
 # LOGIC: the cocotb bench around the model and the reset test
@@ -76,7 +89,7 @@ iq-variants: build
 	signoff sim signoff/sorqclk.toml iq --corner slow --samples 20 | tee build/iq_slow.txt
 	$(PY) scripts/iq_variants.py --samples $$(seq 1 20) -j 3
 
-# CROSSINGS: each block's shortest bench and the model bench at the crossings of the corners, outside CI
+# CROSSINGS: each block's shortest bench and the gain and model benches at the crossings of the corners, outside CI
 crossings: build
 	$(PY) scripts/crossings.py
 

@@ -1,6 +1,8 @@
 Divider chain from a running tank to the first valid fb, with the bias block
 * cells: bias vco coil div_iq cml_div2 cml_to_cmos tspc_div2 sg13g2_inv_1
 .param band=4
+.param tstop=22e-9
+.csparam tstop={tstop}
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -55,7 +57,7 @@ xfb_pin fb_b fb vdd_load 0 sg13g2_inv_1
 + v(fb)
 
 .control
-tran 1p 22n 0 2.4p
+tran 1p $&tstop 0 2.4p
 let tank = v(tank_p) - v(tank_n)
 let d1 = v(d1_p) - v(d1_n)
 let d2 = v(d2_p) - v(d2_n)

@@ -1,6 +1,6 @@
 PFD, pump and filter in lock with the bias block and a clocked vctrl monitor, for the reference spur
-* cells: bias pfd charge_pump loop_filter vco coil vctrl_monitor lock_detector sg13g2_buf_2 sg13g2_inv_1
-* sorqclk.modelbench sets vlock, offset and tstop ahead of this point, and band to the lock band.
+* cells: bias pfd charge_pump loop_filter vco coil vctrl_monitor lock_detector tspc_div2 sg13g2_buf_2 sg13g2_inv_1
+* sorqclk.modelbench sets vlock, offset, tfb and tstop ahead of this point, and band to the lock band.
 .param band=4
 
 * SUPPLIES
@@ -12,15 +12,24 @@ vicp1 icp1 0 0
 vhold hold 0 0
 vclear clear 0 0
 
-* REFERENCE AND FB: 240 MHz with 50 ps edges through 200 Ohm into kit buffers
-* fb lags by the static phase error at which the pump leaves no charge over a period. The model
-* bench searches for it on short runs of this deck, and the ammeter vpump counts that charge.
+* REFERENCE: 240 MHz with 50 ps edges through 200 Ohm into a kit buffer
 vrefsrc refs 0 pulse(0 {vdd} 1n 50p 50p {0.5/240e6-50p} {1/240e6})
 rrefs refs refd 200
 xrefbuf ref refd vdd_dig 0 sg13g2_buf_2
-vfbsrc fbs 0 pulse(0 {vdd} {1n+offset} 50p 50p {0.5/240e6-50p} {1/240e6})
-rfbs fbs fbd 200
-xfbbuf fb fbd vdd_dig 0 sg13g2_buf_2
+
+* FB
+* fb lags by the static phase error at which the pump leaves no charge over a period. The model
+* bench searches for it on short runs of this deck, and the ammeter vpump counts that charge.
+* The last TSPC stage drives fb with the loop's own slow edge, which moves that balance by tens of
+* ps from a buffered fb. Its 480 MHz clock comes through a kit buffer, placed tfb (the stage's delay
+* in the chain run) ahead, so fb lags ref at the PFD by about offset.
+vc480src c480s 0 pulse(0 {vdd} {1n+offset-tfb} 50p 50p {0.5/480e6-50p} {1/480e6})
+rc480s c480s c480d 200
+xc480buf c480 c480d vdd_dig 0 sg13g2_buf_2
+xtspc c480 fb vdd_dig 0 tspc_div2
+cw_fb fb 0 10f  ; wire estimate, fb to PFD and counter, 100 um
+cl_fb fb 0 5f   ; counter input
+.ic v(fb)=0 v(xtspc.q)={vdd} v(xtspc.b)={vdd} v(xtspc.a)=0
 
 * LOGIC CLOCK: 120 MHz through a kit buffer, rising 2 ns after every second reference edge
 vmonsrc mons 0 pulse(0 {vdd} 3n 50p 50p {1/240e6-50p} {1/120e6})
@@ -60,7 +69,7 @@ xvco tank_p tank_n vctrl band0 band1 band2 0 vdd 0 vco
 
 .control
 run
-wrdata spur.txt v(vctrl) i(vpump) v(ref)
+wrdata spur.txt v(vctrl) i(vpump) v(ref) v(fb)
 rusage all
 .endc
 .end

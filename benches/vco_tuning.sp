@@ -3,6 +3,16 @@ VCO tuning curves, Kvco and swing for every band, loaded by div_iq
 .csparam vsupply={vdd}
 .param vtune=0.6 band=0
 
+* READ
+* The model bench reads the bands first_band to last_band only, and with hold above 0 each of them
+* at that one vctrl (the clamp's mid-rail); the figures below need all eight bands at every point.
+.param hold=0
+.param first_band=0
+.param last_band=7
+.csparam hold={hold}
+.csparam first_band={first_band}
+.csparam last_band={last_band}
+
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 ibias_vco vdd ibias_vco 50u
@@ -93,12 +103,16 @@ end
 let freq = vector(8*npoint)
 let swing = vector(8*npoint)
 echo "band vctrl_v freq_ghz swing_v" > tuning.txt
+let full = (hold eq 0) & (first_band eq 0) & (last_band eq 7)
+if hold > 0
+  let points = vector(npoint)*0 + hold
+end
 
 * RUNS
 * Every point starts from reset, since a second transient in one session starts
 * from the state the first left behind and reads up to 30 MHz off.
-let band = 0
-while band < 8
+let band = first_band
+while band le last_band
   let k = 0
   while k < npoint
     let slot = band*npoint + k
@@ -134,6 +148,8 @@ while band < 8
   end
   let band = band + 1
 end
+
+if full
 
 * PER-BAND FIGURES
 * Kvco at each end comes from the fixed pairs 0.35/0.45 V and 0.70/0.80 V, which
@@ -235,6 +251,8 @@ foreach band 3 4
   end
   let vlock = points[first] + (target - freq[base + first])*(points[second] - points[first])/(freq[base + second] - freq[base + first])
   echo "vlock_b$band = $&vlock"
+end
+
 end
 .endc
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from sorqclk import model  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff" / "sorqclk.sim.model" / "spec" / "model"
+RUNS = ROOT / "build" / "signoff" / "record"
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "slow", "fast")
 
@@ -21,6 +21,8 @@ CROSSINGS = {
 NEEDED = ("f_ref_hz", "divide", "bands", "pump", "r_ohm", "cz_f", "cp_f", "loop_delay_s",
           "hold_vctrl_v", "window_v", "wide_threshold_s", "enable_to_fb_s", "clamp_settle_s",
           "pump_valid_s", "tail_valid_s")
+# Both benches run the same pump deck at the same corner, so these must agree to the last digit.
+SHARED = ("f_ref_hz", "divide", "pump", "r_ohm", "cz_f", "cp_f", "hold_vctrl_v")
 
 
 def crossing_folder(source, corner, temp, vdd):
@@ -38,37 +40,78 @@ def crossing_folder(source, corner, temp, vdd):
     return found[0]
 
 
-def record(source, corner, crossing=None):
+def run_folders(source, corner, crossing=None):
+    """The gain and model benches' run folders of a corner or crossing under source, and the sim arguments.
+
+    make model-record runs gain once over every row's corner and crossing, the model bench at the
+    three corners, and the model bench again at each crossing in a folder of its own.
+    """
+    source = Path(source)
+    gain = source / "gain" / "spec" / "gain"
     if crossing:
         corner, temp, vdd = CROSSINGS[crossing]
-        folder = crossing_folder(source, corner, temp, vdd)
         arguments = f"--corner {corner} --at temp={temp:g} --at vdd={vdd:g}"
-    else:
-        folder, arguments = Path(source) / corner, f"--corner {corner}"
-    path = folder / "model_parameters.json"
+        return (crossing_folder(gain, corner, temp, vdd),
+                crossing_folder(source / f"model_{crossing}" / "spec" / "model", corner, temp, vdd), arguments)
+    return gain / corner, source / "model" / "spec" / "model" / corner, f"--corner {corner}"
+
+
+def read_parameters(path, corner, bench, arguments):
     if not path.is_file():
-        raise SystemExit(f"{path}: no parameter file; run the model bench with {arguments} first")
-    parameters = json.loads(path.read_text())
-    if parameters.get("corner") != corner:
-        raise SystemExit(f"{path}: written at corner {parameters.get('corner')!r}, not {corner}")
+        raise SystemExit(f"{path}: no parameter file; run the {bench} bench with {arguments} first")
+    try:
+        parameters = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"{path}: not JSON ({error})") from None
+    if not isinstance(parameters, dict) or parameters.get("corner") != corner:
+        raise SystemExit(f"{path}: not written at corner {corner}")
+    return parameters
+
+
+def merge(gain, model_run, gain_path="gain", model_path="model"):
+    """The model bench's parameters with every band's tuning curve from the gain bench's."""
+    for key in SHARED:
+        if key not in gain or key not in model_run:
+            raise SystemExit(f"{gain_path if key not in gain else model_path}: lacks {key}")
+        if gain[key] != model_run[key]:
+            raise SystemExit(f"{gain_path} and {model_path} disagree in {key}, so they come from different circuits")
+    merged = dict(model_run, bands=gain["bands"])
+    codes = sorted(int(entry["code"]) for entry in merged["bands"])
+    if codes != list(range(8)):
+        raise SystemExit(f"{gain_path}: bands {codes}, needs 0 to 7")
+    for entry in merged["bands"]:
+        if len(entry.get("vctrl_v", [])) < 3:
+            raise SystemExit(f"{gain_path}: band {entry.get('code')} has no whole tuning curve")
+    return merged
+
+
+def record(source, corner, crossing=None):
+    if crossing:
+        corner = CROSSINGS[crossing][0]
+    gain_folder, model_folder, arguments = run_folders(source, corner, crossing)
+    gain_path = gain_folder / "gain_parameters.json"
+    model_path = model_folder / "model_parameters.json"
+    parameters = merge(read_parameters(gain_path, corner, "gain", arguments),
+                       read_parameters(model_path, corner, "model", arguments), gain_path, model_path)
     missing = [key for key in NEEDED if key not in parameters]
     if missing:
-        raise SystemExit(f"{path}: lacks {', '.join(missing)}")
+        raise SystemExit(f"{model_path}: lacks {', '.join(missing)}")
     try:
         model.pump_table(parameters, [int(entry["code"]) for entry in parameters["bands"]])
     except (ValueError, KeyError, TypeError) as error:
-        raise SystemExit(f"{path}: {error}") from None
-    parameters["generated_by"] = "scripts/record_model.py from the model bench's parameter file"
-    parameters["run"] = (f"bench model at {corner}, div_iq from its extracted layout and the other blocks from their "
-                         f"schematics (signoff sim signoff/sorqclk.toml model {arguments})")
+        raise SystemExit(f"{model_path}: {error}") from None
+    parameters["generated_by"] = ("scripts/record_model.py from the model bench's parameter file, with the tuning "
+                                  "curves of the gain bench's")
+    parameters["run"] = (f"benches model and gain at {corner}, div_iq from its extracted layout and the other blocks "
+                         f"from their schematics (signoff sim signoff/sorqclk.toml model {arguments}, and gain)")
     target = CASES / f"model_{crossing or corner}.json"
     target.write_text(json.dumps(parameters, indent=1) + "\n")
     return target
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Copy the model bench's parameter files into tests/cases.")
-    parser.add_argument("source", nargs="?", default=RUNS, help="folder holding one folder a run")
+    parser = argparse.ArgumentParser(description="Merge the model and gain benches' parameter files into tests/cases.")
+    parser.add_argument("source", nargs="?", default=RUNS, help="folder of make model-record's runs")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="only these corners")
     parser.add_argument("--crossing", action="append", choices=list(CROSSINGS), help="only these crossings")
     args = parser.parse_args(argv)

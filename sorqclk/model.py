@@ -46,13 +46,13 @@ def _positive(parameters, key):
     return value
 
 
-def _curve(name, values, length=None):
+def _curve(name, values, length=None, least=2):
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
         raise ValueError(f"{name} is not numeric") from None
-    if array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} must be a list of at least two finite numbers")
+    if array.ndim != 1 or array.size < least or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} must be a list of at least {'two' if least == 2 else least} finite numbers")
     if length is not None and array.size != length:
         raise ValueError(f"{name} has {array.size} values where {length} were expected")
     return array
@@ -126,19 +126,27 @@ def pump_table(parameters, bands):
 
 
 class TuningCurve:
-    """VCO frequency of one band against vctrl, monotone cubic through the measured points."""
+    """VCO frequency of one band against vctrl, monotone cubic through the measured points.
+
+    A band read at one vctrl alone, as the model bench reads every band but the lock band for the
+    search, holds that frequency everywhere and has no Kvco, so no loop can lock in it.
+    """
 
     def __init__(self, vctrl_v, f_hz):
-        vctrl = _curve("vctrl_v", vctrl_v)
-        frequency = _curve("f_hz", f_hz, vctrl.size)
+        vctrl = _curve("vctrl_v", vctrl_v, least=1)
+        frequency = _curve("f_hz", f_hz, vctrl.size, least=1)
         if np.any(np.diff(vctrl) <= 0):
             raise ValueError("vctrl_v must be strictly ascending")
         if np.any(frequency <= 0):
             raise ValueError("f_hz must be positive")
         self.low = float(vctrl[0])
         self.high = float(vctrl[-1])
-        self.curve = PchipInterpolator(vctrl, frequency, extrapolate=False)
-        self.slope = self.curve.derivative()
+        if vctrl.size == 1:
+            self.curve = lambda v: np.full(np.shape(v), frequency[0])
+            self.slope = lambda v: np.zeros(np.shape(v))
+        else:
+            self.curve = PchipInterpolator(vctrl, frequency, extrapolate=False)
+            self.slope = self.curve.derivative()
 
     def clip(self, vctrl):
         return np.clip(vctrl, self.low, self.high)

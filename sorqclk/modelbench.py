@@ -16,14 +16,9 @@ F_TARGET = F_REF * DIVIDE
 BENCHES = spice.ROOT / "benches"
 
 # COMPLIANCE POINTS
-# The pump's mismatch is judged at the ends and the middle; the loop rows and targets on a 50 mV grid,
-# because Kvco can peak between the ends and the middle.
+# The pump's mismatch is judged at the ends and the middle.
 COMPLIANCE = (0.35, 0.575, 0.80)
 MIDDLE = 0.575
-LOOP_POINTS = tuple(sorted({round(0.35 + 0.05 * step, 3) for step in range(10)} | {MIDDLE}))
-
-# DESIGN TARGETS OF THE LOOP, printed beside the rows and never gating
-TARGETS = dict(bw_min_mhz=("min", 2.75), bw_max_mhz=("max", 6.75), pm_min_deg=("min", 60.0))
 
 # DESIGN VALUES, START OF THE FILTER FIT
 FILTER_GUESS = dict(r=8.8e3, cz=19e-12, cp=0.95e-12)
@@ -42,7 +37,7 @@ SPUR_HARMONICS = 32
 FIRST_EDGE = 1e-9
 QUIET = 0.2e-9
 BALANCE_BRACKET = (-100e-12, 200e-12)
-BALANCE_GUESS = 50e-12      # the balanced offsets lie from 34 to 66 ps at the three corners
+BALANCE_GUESS = 5e-12       # fb from the TSPC stage balances near +4 ps at tt (loop bench)
 BALANCE_OVERSHOOT = 0.25    # of the predicted step, plus 1 ps, to land past the root
 BALANCE_LONG_WITHIN = 2.5e-12  # a step this close to an earlier run is run as the long spur run
 BALANCE_SETTLE = 4
@@ -141,6 +136,16 @@ def spur_dbc(kvco, amplitude, frequency):
     if not beta > 0:
         raise ValueError(f"no sideband from Kvco {kvco} and amplitude {amplitude}")
     return 20 * math.log10(beta / 2)
+
+
+def fb_lag(t, ref, fb, level, t_start, t_stop):
+    """Mean lag of fb's rising edges behind the reference's inside a window (positive = fb late)."""
+    ref_edges = measure.crossings(t, ref, level, "rise")
+    fb_edges = measure.crossings(t, fb, level, "rise")
+    ref_edges = ref_edges[(ref_edges >= t_start) & (ref_edges <= t_stop)]
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise ValueError(f"{ref_edges.size} reference and {fb_edges.size} fb edges in the read window")
+    return float(np.mean(measure.phase_error(ref_edges, fb_edges)))
 
 
 def charge_per_period(t, current, t_start, t_stop, period=1 / F_REF):
@@ -278,67 +283,39 @@ def fit_filter(f, impedance, guess=FILTER_GUESS):
     return dict(r_ohm=float(r), cz_f=float(cz), cp_f=float(cp), fit_error=worst_error)
 
 
-# LOOP SWEEP AND WORST CASES
+# LOCK BAND
 
-def loop_sweep(parameters, points=LOOP_POINTS):
-    """Bandwidth and phase margin for every band, pump code and compliance point."""
-    rows = []
-    for entry in parameters["bands"]:
-        for code in range(4):
-            loop = Loop(parameters, band=entry["code"], code=code)
-            for vctrl in points:
-                bandwidth, margin = loop.crossover(vctrl)
-                rows.append(dict(band=int(entry["code"]), code=code, vctrl=vctrl,
-                                 bw_mhz=bandwidth / 1e6, pm_deg=margin))
-    return rows
+def search_band(bands, target=F_TARGET):
+    """Band that the sequencer's search keeps: the one whose frequency at the clamp lies nearest target.
 
-
-def worst_rows(rows):
-    """The rows with the least and greatest bandwidth and the least phase margin."""
-    rows = list(rows)
-    if not rows:
-        raise ValueError("no loop rows")
-    for row in rows:
-        for key in ("bw_mhz", "pm_deg"):
-            if not math.isfinite(row[key]):
-                raise ValueError(f"row {row} has no finite {key}")
-    return dict(bw_min=min(rows, key=lambda row: row["bw_mhz"]),
-                bw_max=max(rows, key=lambda row: row["bw_mhz"]),
-                pm_min=min(rows, key=lambda row: row["pm_deg"]))
+    bands holds (code, GHz at the clamp's mid-rail); a tie keeps the lower code, as the search's
+    count keeps the first band it finds nearer.
+    """
+    bands = list(bands)
+    if not bands:
+        raise ValueError("no band read at the clamp")
+    for code, frequency in bands:
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"band {code} reads {frequency!r} GHz at the clamp")
+    return int(min(sorted(bands), key=lambda entry: abs(entry[1] * 1e9 - target))[0])
 
 
-def target_figures(figures):
-    """Each design target, and whether the loop's worst case meets it (1 or 0)."""
-    result = {}
-    for name, (sense, bound) in TARGETS.items():
-        value = figures[name]
-        met = value >= bound if sense == "min" else value <= bound
-        result[f"target_{name}"] = bound
-        result[f"target_{name}_met"] = int(met)
-    result["targets_met"] = int(all(result[f"target_{name}_met"] for name in TARGETS))
-    return result
+def bracketing_bands(bands, target=F_TARGET):
+    """The two adjacent codes whose frequencies at the clamp lie either side of target.
 
-
-def lock_band(parameters, target=F_TARGET, middle=MIDDLE):
-    """Band whose lock point lies nearest the middle of compliance, and that point."""
-    best = None
-    for entry in parameters["bands"]:
-        loop = Loop(parameters, band=entry["code"], code=1)
-        try:
-            vctrl = loop.lock_point()
-        except ValueError:
-            continue
-        if best is None or abs(vctrl - middle) < abs(best[1] - middle):
-            best = (int(entry["code"]), vctrl)
-    if best is None:
-        raise ValueError(f"no band reaches {target / 1e9:.3f} GHz")
-    return best
+    The search decides between these two by its count, and about 3.5 counts a band can read as a tie.
+    """
+    table = dict(bands)
+    for code in sorted(table):
+        if code + 1 in table and table[code] * 1e9 <= target <= table[code + 1] * 1e9:
+            return code, code + 1
+    raise ValueError(f"no two adjacent bands bracket {target / 1e9:.3f} GHz at the clamp: {table}")
 
 
 # PARAMETER READERS
 
-def read_tuning(path):
-    """Bands from the tuning bench's table (band, vctrl, GHz, swing)."""
+def read_tuning(path, bands=range(8), least=3):
+    """Bands from the tuning bench's table (band, vctrl, GHz, swing), each with at least `least` vctrl points."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no tuning table")
@@ -348,17 +325,24 @@ def read_tuning(path):
         if len(fields) != 4:
             raise BenchError(f"{path}:{number}: expected 4 columns: {line!r}")
         rows.append([float(field) for field in fields])
-    data = np.array(rows)
-    bands = []
-    for band in range(8):
+    data = np.array(rows).reshape(-1, 4)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not finite")
+    extra = sorted(set(data[:, 0].astype(int).tolist()) - set(bands))
+    if extra:
+        raise BenchError(f"{path}: band {extra[0]} was not asked for")
+    result = []
+    for band in bands:
         chosen = data[data[:, 0] == band]
-        if chosen.shape[0] < 3:
-            raise BenchError(f"{path}: band {band} has {chosen.shape[0]} points")
-        vctrl, index = np.unique(chosen[:, 1], return_index=True)
-        bands.append(dict(code=band, vctrl_v=[round(float(v), 6) for v in vctrl],
-                          f_hz=[float(f) * 1e9 for f in chosen[index, 2]],
-                          swing_v=[float(s) for s in chosen[index, 3]]))
-    return bands
+        vctrl, index = np.unique(np.round(chosen[:, 1], 6), return_index=True)
+        if vctrl.size < least:
+            raise BenchError(f"{path}: band {band} has {vctrl.size} points, needs {least}")
+        if np.any(chosen[index, 2] <= 0):
+            raise BenchError(f"{path}: band {band} does not oscillate at every point")
+        result.append(dict(code=band, vctrl_v=[float(v) for v in vctrl],
+                           f_hz=[float(f) * 1e9 for f in chosen[index, 2]],
+                           swing_v=[float(s) for s in chosen[index, 3]]))
+    return result
 
 
 def read_pump(folder, bands=8, codes=4):
@@ -406,6 +390,8 @@ class Bench:
         self.figures = {}
         self.chain_run = None
         self.long_run = None
+        self.tspc_delay = None
+        self.read_bands = ()
 
     def deck(self, name, prefix="", folder=None, account=None, values=None):
         """Run one deck from benches/ in its own folder; returns (log, folder).
@@ -428,19 +414,31 @@ class Bench:
             raise BenchError(f"{name}: measures failed: {', '.join(failed)}")
         return log, folder
 
+    def report(self, cpu=False):
+        """Print every figure, with the CPU of each part and the total when cpu is set."""
+        if cpu:
+            own = os.times()
+            self.cpu["python"] = own.user + own.system
+            for name, seconds in self.cpu.items():
+                self.figures[f"cpu_{name}_s"] = seconds
+            self.figures["cpu_s"] = sum(self.cpu.values())
+        for name, value in self.figures.items():
+            print(f"{name} = {value:.6g}")
+
     def need(self, values, *names, deck=""):
         missing = [name for name in names if name not in values]
         if missing:
             raise BenchError(f"{deck}: no {', '.join(missing)} in the log")
         return [values[name] for name in names]
 
-    def vco(self):
-        log, folder = self.deck("vco_tuning")
-        values = spice.figures(log)
-        low, high, overlap, reach = self.need(values, "range_low_ghz", "range_high_ghz", "band_overlap_pct",
-                                              "reach_pct", deck="vco_tuning")
-        self.figures.update(range_low_ghz=low, range_high_ghz=high, band_overlap_pct=overlap, reach_pct=reach)
-        return read_tuning(folder / "tuning.txt")
+    def tuning(self, folder="vco_tuning", bands=range(8), hold=0.0, least=3):
+        """Tuning curves of the given bands, or with hold each band at that vctrl alone; returns (log, bands)."""
+        bands = list(bands)
+        values = dict(first_band=bands[0], last_band=bands[-1], hold=hold)
+        if bands != list(range(bands[0], bands[-1] + 1)):
+            raise ValueError(f"bands {bands} are not a run of codes")
+        log, path = self.deck("vco_tuning", folder=folder, account="vco_tuning", values=values)
+        return log, read_tuning(path / "tuning.txt", bands, least=1 if hold else least)
 
     def pump(self):
         _, folder = self.deck("model_pump", values=dict(part=0))
@@ -492,8 +490,9 @@ class Bench:
         self.figures.update(vco_start_ns=start * 1e9, vco_start_swing_v=swing)
         return start
 
-    def chain(self):
-        _, folder = self.deck("model_chain")
+    def chain(self, stop=None):
+        values = None if stop is None else dict(tstop=stop)
+        _, folder = self.deck("model_chain", values=values)
         names = ["tank", "d1", "d2", "d3", "c960", "c480", "fb"]
         t, data = measure.read_wrdata(folder / "chain.txt", names + ["clk_i"])
         self.chain_run = (t, data)
@@ -511,8 +510,12 @@ class Bench:
         for source, target in zip(names[:-1], names[1:]):
             later = edges[target][edges[target] > first - 4e-9]
             delay += stage_delay(edges[source], later)
+
+        # fb's rising edge alone places the spur deck's clock
+        c480_rises = measure.crossings(t, data["c480"], half, "rise")
+        self.tspc_delay = stage_delay(c480_rises, fb_rises[fb_rises > first - 4e-9])
         self.figures.update(first_valid_fb_ns=first * 1e9, divider_delay_ps=delay * 1e12,
-                            chain_tank_ghz=f_tank / 1e9)
+                            chain_tank_ghz=f_tank / 1e9, tspc_rise_delay_ps=self.tspc_delay * 1e12)
         return first, delay
 
     def named(self, deck, *names, values=None):
@@ -521,10 +524,13 @@ class Bench:
 
     def spur_run(self, band, vlock, offset, periods, folder, account):
         """The spur deck in band from the operating point to QUIET ahead of reference edge periods + 1."""
+        if self.tspc_delay is None:
+            raise BenchError("the spur deck needs the TSPC stage's delay from the chain run")
         stop = FIRST_EDGE + periods / F_REF - QUIET
-        prefix = f".param vlock={vlock:.6f} offset={offset:.6e} tstop={stop:.9e}\n"
+        prefix = (f".param vlock={vlock:.6f} offset={offset:.6e} tfb={self.tspc_delay:.6e} "
+                  f"tstop={stop:.9e}\n")
         _, path = self.deck("model_spur", prefix, folder, account, values=dict(band=band))
-        return measure.read_wrdata(path / "spur.txt", ["vctrl", "pump", "ref"])
+        return measure.read_wrdata(path / "spur.txt", ["vctrl", "pump", "ref", "fb"])
 
     def balance(self, parameters, band, vlock):
         """fb offset at which the pump's net charge over a period is zero, from short runs of the spur deck.
@@ -566,13 +572,13 @@ class Bench:
             runs = first + found[2:]
         (self.workdir / "spur_balance.json").write_text(json.dumps(dict(
             tolerance_v=BALANCE_TOLERANCE, settle_periods=BALANCE_SETTLE, periods=BALANCE_PERIODS,
-            guess_s=BALANCE_GUESS, slope_v_per_s=slope,
+            guess_s=BALANCE_GUESS, slope_v_per_s=slope, tfb_s=self.tspc_delay,
             runs=[dict(offset_s=point, ramp_v=value) for point, value in runs]), indent=1))
-        self.figures.update(static_phase_error_ps=offset * 1e12, spur_balance_runs=len(runs))
+        self.figures.update(spur_fb_offset_ps=offset * 1e12, spur_balance_runs=len(runs))
         return offset
 
     def spur(self, parameters, band, vlock):
-        """Reference spur from a run at the balancing offset; returns that offset."""
+        """Reference spur from a run at the balancing offset; returns fb's lag behind ref at the PFD there."""
         offset = self.balance(parameters, band, vlock)
         if self.long_run is not None and self.long_run[0] == offset:
             _, t, data = self.long_run
@@ -586,7 +592,9 @@ class Bench:
         if abs(ramp) > RESIDUAL_LIMIT:
             raise BenchError(f"the spur run at {offset * 1e12:.2f} ps ramps {ramp * 1e6:.2f} uV a period over "
                              f"its read window, past {RESIDUAL_LIMIT * 1e6:g} uV")
-        kvco = max(float(Loop(parameters, band=entry["code"], code=1).kvco(vlock)) for entry in parameters["bands"])
+        lag = fb_lag(t, data["ref"], data["fb"], self.vdd / 2, *window)
+        self.figures["static_phase_error_ps"] = lag * 1e12
+        kvco = float(Loop(parameters, band=band, code=1).kvco(vlock))
         amplitudes = tone_amplitudes(t, data["vctrl"], F_REF / 2, SPUR_HARMONICS, *window)
         tones = {}
         for name, frequency, amplitude in (("240", F_REF, amplitudes[1]), ("120", F_REF / 2, amplitudes[0])):
@@ -595,7 +603,7 @@ class Bench:
             self.figures[f"spur_{name}_dbc"] = tones[name]
         self.figures["spur_dbc"] = max(tones.values())
         self.figures["spur_kvco_mhz_per_v"] = kvco / 1e6
-        return offset
+        return lag
 
 
 def environment():
@@ -606,6 +614,24 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def search_tuning(bench, hold):
+    """Every band at the clamp's mid-rail, as the search counts them, and the whole curves of the two
+    bands that bracket the target, between which the search decides.
+
+    Returns the bands for the model's table and the band nearest the target.
+    """
+    _, at_clamp = bench.tuning("vco_tuning_clamp", hold=hold)
+    readings = [(entry["code"], entry["f_hz"][0] / 1e9) for entry in at_clamp]
+    band = search_band(readings)
+    pair = bracketing_bands(readings)
+    _, curves = bench.tuning("vco_tuning_lock", bands=pair)
+    curves = {entry["code"]: entry for entry in curves}
+    for code, frequency in readings:
+        bench.figures[f"f{code}_clamp_ghz"] = frequency
+    bench.figures["search_band"] = band
+    return [curves.get(entry["code"], entry) for entry in at_clamp], pair
+
+
 def measure_blocks(bench):
     """Block benches at the corner, into the model's parameter table."""
     pump = bench.pump()
@@ -614,7 +640,8 @@ def measure_blocks(bench):
     clamp = bench.clamp(pump["hold_vctrl_v"])
     bias = bench.bias_start()
     vco_start = bench.vco_start()
-    bands = bench.vco()
+    bands, pair = search_tuning(bench, pump["hold_vctrl_v"])
+    bench.read_bands = pair
     low, high = bench.named("monitor_threshold", "threshold_low_v", "threshold_high_v")
     wide, = bench.named("lock_detector_pulse", "threshold_ps", values=dict(full=0))
     duty_i, duty_q, step_i, step_q = bench.named("div_iq_range", "duty_i_pct", "duty_q_pct",
@@ -661,21 +688,11 @@ def main():
         parameters = measure_blocks(bench)
         path = bench.workdir / "model_parameters.json"
         path.write_text(json.dumps(parameters, indent=1))
-
-        # LOOP ROWS
-        worst = worst_rows(loop_sweep(parameters))
-        for name, row in worst.items():
-            value = row["pm_deg"] if name == "pm_min" else row["bw_mhz"]
-            unit = "deg" if name == "pm_min" else "mhz"
-            bench.figures[f"{name}_{unit}"] = value
-            bench.figures[f"{name}_band"] = row["band"]
-            bench.figures[f"{name}_code"] = row["code"]
-            bench.figures[f"{name}_vctrl_v"] = row["vctrl"]
-        bench.figures.update(target_figures(bench.figures))
         bench.figures["loop_delay_ps"] = parameters["loop_delay_s"] * 1e12
 
         # SPUR AND JITTER AT THE LOCK POINT
-        band, vlock = lock_band(parameters)
+        band = int(bench.figures["search_band"])
+        vlock = Loop(parameters, band=band, code=1).lock_point()
         bench.figures.update(lock_band=band, lock_vctrl_v=vlock)
         offset = bench.spur(parameters, band, vlock)
         loop = Loop(parameters, band=band, code=1)
@@ -703,21 +720,19 @@ def main():
             if start["cold_start_us"] is None:
                 raise BenchError("the cold start locked but gave no time")
             bench.figures.update(cold_start_us=start["cold_start_us"], cold_start_band=start["band"])
+            # Only the two bands either side of 7.68 GHz are read whole, so a start that kept another band
+            # has no model behind it.
+            if start["band"] not in bench.read_bands:
+                raise BenchError(f"the cold start locked in band {start['band']}, outside the bands read whole, "
+                                 f"{bench.read_bands}")
         else:
             print(f"model bench at {bench.corner}: cold start did not lock: {start}", file=sys.stderr)
     except (RuntimeError, ValueError, KeyError, OSError, ImportError) as error:
         print(f"model bench at {bench.corner}: {error}", file=sys.stderr)
-        for name, value in bench.figures.items():
-            print(f"{name} = {value:.6g}")
+        bench.report()
         return 1
 
-    own = os.times()
-    bench.cpu["python"] = own.user + own.system
-    for name, seconds in bench.cpu.items():
-        bench.figures[f"cpu_{name}_s"] = seconds
-    bench.figures["cpu_s"] = sum(bench.cpu.values())
-    for name, value in bench.figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.report(cpu=True)
     return 0
 
 

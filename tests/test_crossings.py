@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import crossings  # noqa: E402
 
-BAND = ("model", "bw_min_mhz", 2.5, 7.5, "both ends")
+BAND = ("gain", "bw_min_mhz", 2.5, 7.5, "both ends")
 FOLLOWS = ("div_iq_range", "fmin_ghz", None, crossings.Ref("vco_tuning", "range_low_ghz"), "span")
 
 
@@ -20,12 +20,12 @@ def write_log(folder, bench, text):
 
 @pytest.mark.parametrize("value", [2.5, 4.0, 7.5])
 def test_figure_inside_passes_at_both_ends(value):
-    assert crossings.judge(BAND, {"model": {"bw_min_mhz": value}}) == (value, "pass")
+    assert crossings.judge(BAND, {"gain": {"bw_min_mhz": value}}) == (value, "pass")
 
 
 @pytest.mark.parametrize("value", [2.49, 7.51, -4.0])
 def test_figure_outside_fails_at_either_end(value):
-    assert crossings.judge(BAND, {"model": {"bw_min_mhz": value}})[1] == "fail"
+    assert crossings.judge(BAND, {"gain": {"bw_min_mhz": value}})[1] == "fail"
 
 
 def test_limit_from_another_bench():
@@ -41,15 +41,16 @@ def test_missing_reference_fails():
 
 
 def test_missing_figure_fails():
-    assert crossings.judge(BAND, {"model": {"bw_max_mhz": 5.0}}) == (None, "missing")
+    assert crossings.judge(BAND, {"gain": {"bw_max_mhz": 5.0}}) == (None, "missing")
+    assert crossings.judge(BAND, {"model": {"bw_min_mhz": 3.0}}) == (None, "missing")
     assert crossings.judge(BAND, {}) == (None, "missing")
-    result, judged = crossings.verdicts("model", {"exit": 0}, {"model": {"bw_min_mhz": 3.0}})
+    result, judged = crossings.verdicts("gain", {"exit": 0}, {"gain": {"bw_min_mhz": 3.0}})
     assert result.startswith("fail") and "range_low_ghz" in result
     assert ("bw_min_mhz", 3.0, ">= 2.5", "pass") in judged
 
 
 def test_not_a_number_fails():
-    assert crossings.judge(BAND, {"model": {"bw_min_mhz": float("nan")}})[1] == "missing"
+    assert crossings.judge(BAND, {"gain": {"bw_min_mhz": float("nan")}})[1] == "missing"
 
 
 def test_failed_run_fails_with_passing_figures():
@@ -127,3 +128,14 @@ def test_every_criterion_names_a_run_bench():
         assert bench in crossings.BENCHES and basis
         for limit in (least, most):
             assert not isinstance(limit, crossings.Ref) or limit.bench in crossings.BENCHES
+
+
+def test_loop_rows_judged_on_gain_and_jitter_on_model():
+    judged = {(bench, name) for bench, name, *_ in crossings.CRITERIA}
+    for name in ("range_low_ghz", "range_high_ghz", "band_overlap_pct", "bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
+        assert ("gain", name) in judged and ("model", name) not in judged
+    for name in ("jitter_ps", "spur_dbc", "cold_start_us"):
+        assert ("model", name) in judged and ("gain", name) not in judged
+    result, _ = crossings.verdicts("model", {"exit": 0}, {"model": dict(jitter_ps=0.3, spur_dbc=-60.0,
+                                                                          cold_start_us=6.0, enable_to_fb_ns=90.0)})
+    assert result == "pass"

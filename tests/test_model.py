@@ -322,7 +322,7 @@ def test_bad_pump_table_fails(change):
 
 # BENCH MEASUREMENTS
 
-from sorqclk import modelbench  # noqa: E402
+from sorqclk import gainbench, modelbench  # noqa: E402
 
 
 def test_stage_delay_takes_the_latest_input_edge():
@@ -417,7 +417,7 @@ ROWS = [dict(band=0, code=0, vctrl=0.35, bw_mhz=2.9, pm_deg=61.0),
 
 @pytest.mark.parametrize("rows", [ROWS, ROWS[::-1]])
 def test_worst_rows_in_both_orders(rows):
-    worst = modelbench.worst_rows(rows)
+    worst = gainbench.worst_rows(rows)
     assert (worst["bw_min"]["band"], worst["bw_min"]["code"]) == (0, 0)
     assert (worst["bw_max"]["band"], worst["bw_max"]["code"]) == (7, 3)
     assert worst["pm_min"]["pm_deg"] == 56.5
@@ -425,19 +425,19 @@ def test_worst_rows_in_both_orders(rows):
 
 def test_worst_rows_refuse_nan_and_empty():
     with pytest.raises(ValueError):
-        modelbench.worst_rows([])
+        gainbench.worst_rows([])
     with pytest.raises(ValueError):
-        modelbench.worst_rows([dict(band=0, code=0, vctrl=0.35, bw_mhz=float("nan"), pm_deg=60.0)])
+        gainbench.worst_rows([dict(band=0, code=0, vctrl=0.35, bw_mhz=float("nan"), pm_deg=60.0)])
 
 
 def test_sweep_covers_every_band_code_and_point():
-    rows = modelbench.loop_sweep(linear_parameters(cp=0.95e-12))
+    rows = gainbench.loop_sweep(linear_parameters(cp=0.95e-12))
     assert len(rows) == 2 * 4 * 11
     assert {row["vctrl"] for row in rows} == {0.35, 0.4, 0.45, 0.5, 0.55, 0.575, 0.6, 0.65, 0.7, 0.75, 0.8}
 
 
 def test_sweep_takes_each_band_its_own_pump_current():
-    rows = modelbench.loop_sweep(per_band(linear_parameters(cp=0.95e-12), [250e-6, 200e-6]))
+    rows = gainbench.loop_sweep(per_band(linear_parameters(cp=0.95e-12), [250e-6, 200e-6]))
     middle = {row["band"]: row["bw_mhz"] for row in rows if row["code"] == 1 and row["vctrl"] == 0.575}
     assert middle[0] > 1.1 * middle[1]
 
@@ -478,7 +478,7 @@ def test_pump_table_missing_sweep_fails(tmp_path):
     (dict(bw_min_mhz=2.8, bw_max_mhz=6.8, pm_min_deg=59.9), dict(bw_min_mhz=1, bw_max_mhz=0, pm_min_deg=0)),
 ])
 def test_targets_judged_on_each_side(figures, met):
-    result = modelbench.target_figures(figures)
+    result = gainbench.target_figures(figures)
     for name, value in met.items():
         assert result[f"target_{name}_met"] == value
     assert result["targets_met"] == int(all(met.values()))
@@ -494,8 +494,11 @@ def test_recorded_corner_locks_in_some_band(case, corner):
     parameters = model.load(Path(__file__).parent / "cases" / f"model_{case}.json")
     assert parameters["corner"] == corner
     assert len(parameters["bands"]) == 8
-    band, vlock = modelbench.lock_band(parameters)
+    at_clamp = [(entry["code"], float(Loop(parameters, band=entry["code"], code=1).frequency(parameters["hold_vctrl_v"]))
+                 / 1e9) for entry in parameters["bands"]]
+    band = modelbench.search_band(at_clamp)
     loop = Loop(parameters, band=band, code=1)
+    vlock = loop.lock_point()
     assert loop.frequency(vlock) == pytest.approx(7.68e9, rel=1e-6)
     # The static error that balances the pump mismatch stays; the loop must have settled on it
     result = loop.transient(300, 10e-12, vlock, vlock)

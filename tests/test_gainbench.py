@@ -1,0 +1,184 @@
+import math
+
+import numpy as np
+import pytest
+
+from sorqclk import gainbench, modelbench
+from sorqclk.model import Loop, TuningCurve
+
+ROWS = [dict(band=0, code=0, vctrl=0.35, bw_mhz=3.1, pm_deg=62.0),
+        dict(band=7, code=3, vctrl=0.65, bw_mhz=6.2, pm_deg=61.5),
+        dict(band=2, code=1, vctrl=0.8, bw_mhz=4.0, pm_deg=64.0)]
+
+
+# WORST CASES AND TARGETS
+
+@pytest.mark.parametrize("rows", [ROWS, ROWS[::-1]])
+def test_worst_cases_name_band_code_and_vctrl(rows):
+    figures = gainbench.loop_figures(rows)
+    assert figures["bw_min_mhz"] == 3.1
+    assert (figures["bw_min_band"], figures["bw_min_code"], figures["bw_min_vctrl_v"]) == (0, 0, 0.35)
+    assert figures["bw_max_mhz"] == 6.2
+    assert (figures["bw_max_band"], figures["bw_max_code"], figures["bw_max_vctrl_v"]) == (7, 3, 0.65)
+    assert figures["pm_min_deg"] == 61.5
+    assert figures["pm_min_band"] == 7
+
+
+def test_second_read_keeps_its_own_names():
+    figures = gainbench.loop_figures(ROWS, suffix="_rate2")
+    assert figures["bw_min_rate2_mhz"] == 3.1
+    assert figures["pm_min_rate2_deg"] == 61.5
+    targets = gainbench.target_figures(figures, suffix="_rate2")
+    assert targets["target_bw_min_rate2_mhz"] == 2.75
+    assert targets["targets_rate2_met"] == 1
+    assert "bw_min_mhz" not in figures
+
+
+@pytest.mark.parametrize("low, high, margin, met", [
+    (2.76, 6.74, 60.1, 1), (2.74, 6.74, 60.1, 0), (2.76, 6.76, 60.1, 0), (2.76, 6.74, 59.9, 0)])
+def test_targets_on_each_side(low, high, margin, met):
+    figures = dict(bw_min_mhz=low, bw_max_mhz=high, pm_min_deg=margin)
+    assert gainbench.target_figures(figures)["targets_met"] == met
+
+
+def test_target_of_a_missing_or_nan_figure_fails():
+    with pytest.raises(KeyError):
+        gainbench.target_figures(dict(bw_min_mhz=3.0, pm_min_deg=61.0))
+    with pytest.raises(ValueError):
+        gainbench.target_figures(dict(bw_min_mhz=float("nan"), bw_max_mhz=6.0, pm_min_deg=61.0))
+
+
+def test_sweep_bandwidth_follows_the_loop_gain():
+    # fc = Icp R Kvco / (2 pi N) well above the zero and under the pole: 200 uA, 8.8 kOhm, 500 MHz/V
+    parameters = dict(f_ref_hz=240e6, divide=32, r_ohm=8.8e3, cz_f=19e-12, cp_f=1e-15, loop_delay_s=0.0,
+                      bands=[dict(code=0, vctrl_v=[-1.4, 0.6, 2.6], f_hz=[6.68e9, 7.68e9, 8.68e9])],
+                      icp_a=[100e-6, 200e-6, 300e-6, 400e-6])
+    rows = gainbench.loop_sweep(parameters, points=(0.6,), codes=(1, 3))
+    expected = 200e-6 * 8.8e3 * 500e6 / (2 * math.pi * 32) / 1e6
+    assert rows[0]["bw_mhz"] == pytest.approx(expected, rel=0.05)
+    assert rows[1]["bw_mhz"] == pytest.approx(2 * expected, rel=0.05)
+
+
+# RANGE FIGURES
+
+class Printed:
+    def need(self, values, *names, deck=""):
+        return modelbench.Bench.need(self, values, *names, deck=deck)
+
+
+def test_range_figures_from_the_deck_log():
+    log = "range_low_ghz = 7.217\nrange_high_ghz = 8.172\nband_overlap_pct = 108.6\nreach_pct = 88.0\n"
+    figures = gainbench.range_figures(Printed(), log)
+    assert figures == dict(range_low_ghz=7.217, range_high_ghz=8.172, band_overlap_pct=108.6, reach_pct=88.0)
+    assert gainbench.range_figures(Printed(), log, "_rate2")["band_overlap_rate2_pct"] == 108.6
+
+
+def test_range_figure_missing_fails():
+    with pytest.raises(modelbench.BenchError, match="band_overlap_pct"):
+        gainbench.range_figures(Printed(), "range_low_ghz = 7.2\nrange_high_ghz = 8.1\nreach_pct = 88\n")
+
+
+# TUNING TABLES
+
+def write_table(path, rows):
+    path.write_text("band vctrl_v freq_ghz swing_v\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_tuning_of_one_band(tmp_path):
+    path = write_table(tmp_path / "tuning.txt", ["3 0.35 7.5 0.9", "3 0.6 7.68 0.92", "3 0.6 7.68 0.92",
+                                                 "3 0.8 7.8 0.9"])
+    (band,) = modelbench.read_tuning(path, [3])
+    assert band["code"] == 3
+    assert band["vctrl_v"] == [0.35, 0.6, 0.8]
+    assert band["f_hz"] == pytest.approx([7.5e9, 7.68e9, 7.8e9])
+
+
+def test_tuning_at_the_clamp_alone(tmp_path):
+    path = write_table(tmp_path / "tuning.txt", [f"{band} 0.599808 {7.2 + 0.12 * band} 0.9" for band in range(8)
+                                                 for _ in range(9)])
+    bands = modelbench.read_tuning(path, least=1)
+    assert [band["vctrl_v"] for band in bands] == [[0.599808]] * 8
+    assert bands[4]["f_hz"] == pytest.approx([7.68e9])
+    with pytest.raises(modelbench.BenchError, match="needs 3"):
+        modelbench.read_tuning(path)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["3 0.35 7.5", "3 0.6 7.68 0.9", "3 0.8 7.8 0.9"], "4 columns"),
+    (["3 0.35 7.5 0.9", "3 0.6 nan 0.9", "3 0.8 7.8 0.9"], "not finite"),
+    (["3 0.35 7.5 0.9", "3 0.6 0 0.9", "3 0.8 7.8 0.9"], "oscillate"),
+    (["4 0.35 7.5 0.9", "4 0.6 7.68 0.9", "4 0.8 7.8 0.9"], "not asked"),
+    (["3 0.35 7.5 0.9", "3 0.6 7.6a 0.9", "3 0.8 7.8 0.9"], "convert"),
+])
+def test_garbled_tuning_fails(tmp_path, rows, message):
+    path = write_table(tmp_path / "tuning.txt", rows)
+    with pytest.raises((modelbench.BenchError, ValueError), match=message):
+        modelbench.read_tuning(path, [3])
+
+
+def test_missing_tuning_table_fails(tmp_path):
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_tuning(tmp_path / "tuning.txt", [3])
+
+
+# SEARCH BAND
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_band_nearest_the_target(order):
+    bands = [(code, 7.2 + 0.105 * code) for code in range(8)][::order]
+    # band 4 reads 7.62 GHz and band 5 7.725 GHz, 60 against 45 MHz from 7.68 GHz
+    assert modelbench.search_band(bands) == 5
+    assert modelbench.search_band([(2, 7.70), (6, 7.64)][::order]) == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracketing_bands_either_side_of_the_target(order):
+    bands = [(code, 7.2 + 0.105 * code) for code in range(8)][::order]
+    assert modelbench.bracketing_bands(bands) == (4, 5)
+    with pytest.raises(ValueError):
+        modelbench.bracketing_bands([(0, 7.3), (1, 7.4)][::order])
+    with pytest.raises(ValueError):
+        modelbench.bracketing_bands([(2, 7.6), (4, 7.8)][::order])
+
+
+def test_search_band_refuses_nan_and_nothing():
+    with pytest.raises(ValueError):
+        modelbench.search_band([])
+    with pytest.raises(ValueError):
+        modelbench.search_band([(0, 7.6), (1, float("nan"))])
+
+
+def test_band_read_at_one_point_holds_its_frequency():
+    curve = TuningCurve([0.6], [7.7e9])
+    assert curve.frequency(np.array([0.3, 0.6, 0.9])) == pytest.approx([7.7e9] * 3)
+    assert curve.kvco(0.6) == 0
+    parameters = dict(f_ref_hz=240e6, divide=32, r_ohm=8.8e3, cz_f=19e-12, cp_f=1e-12, loop_delay_s=0.0,
+                      bands=[dict(code=0, vctrl_v=[0.6], f_hz=[7.7e9])], icp_a=[200e-6] * 4)
+    loop = Loop(parameters, band=0, code=1)
+    with pytest.raises(ValueError):
+        loop.lock_point()
+    with pytest.raises(ValueError, match="Kvco"):
+        loop.crossover(0.6)
+
+
+# FB LAG AT THE PFD
+
+def square(t, period, delay, edge=50e-12):
+    phase = np.mod(t - delay, period) / period
+    return np.where(phase < 0.5, 1.2, 0.0) * 1.0
+
+
+@pytest.mark.parametrize("lag", [4e-12, -12e-12])
+def test_fb_lag_keeps_its_sign(lag):
+    t = np.arange(0, 40e-9, 0.5e-12)
+    period = 1 / 240e6
+    ref = square(t, period, 1e-9)
+    fb = square(t, period, 1e-9 + lag)
+    assert modelbench.fb_lag(t, ref, fb, 0.6, 10e-9, 30e-9) == pytest.approx(lag, abs=1e-12)
+
+
+def test_fb_lag_without_fb_fails():
+    t = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(ValueError):
+        modelbench.fb_lag(t, square(t, 1 / 240e6, 1e-9), np.zeros_like(t), 0.6, 5e-9, 15e-9)
