@@ -16,8 +16,8 @@ CODES = range(4)
 TARGETS = dict(bw_min_mhz=("min", 2.75), bw_max_mhz=("max", 6.75), pm_min_deg=("min", 60.0))
 
 # DIVIDER CHAIN
-# The divider delay is read from a 16 ns run of the chain deck, which gives the 22 ns run's delay
-# (model notes, Runs and CPU).
+# A 16 ns run of the chain deck holds the first valid fb edge and two good periods after it at every
+# corner, and with each stage's rising and falling delays weighed alike it gives the 22 ns run's delay.
 CHAIN_STOP = 16e-9
 
 RANGE_FIGURES = ("range_low_ghz", "range_high_ghz", "band_overlap_pct", "reach_pct")

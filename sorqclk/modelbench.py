@@ -69,6 +69,15 @@ def stage_delay(input_edges, output_edges):
     return float(np.median(outputs[keep] - inputs[index[keep]]))
 
 
+def edge_delay(input_edges, rising, falling):
+    """Mean of a stage's delays to its rising and to its falling output edges, each a median.
+
+    The two differ by 60 to 75 ps in the TSPC stages, so a median over both edges together
+    follows whichever edge the run happens to end on.
+    """
+    return 0.5 * (stage_delay(input_edges, rising) + stage_delay(input_edges, falling))
+
+
 def first_valid_edge(edges, period, tolerance=VALID_PERIOD, following=2):
     """First edge after which every period is within tolerance of period."""
     edges = measure._increasing("edges", measure._array("edges", edges, minimum=following + 1))
@@ -497,23 +506,22 @@ class Bench:
         t, data = measure.read_wrdata(folder / "chain.txt", names + ["clk_i"])
         self.chain_run = (t, data)
         half = self.vdd / 2
-        edges = {}
+        rises, falls, edges = {}, {}, {}
         for name in names:
             level = half if name in ("c960", "c480", "fb") else 0.0
-            edges[name] = np.sort(np.concatenate([measure.crossings(t, data[name], level, "rise"),
-                                                  measure.crossings(t, data[name], level, "fall")]))
-        fb_rises = measure.crossings(t, data["fb"], half, "rise")
-        tank_rises = measure.crossings(t, data["tank"], 0.0, "rise")
+            rises[name] = measure.crossings(t, data[name], level, "rise")
+            falls[name] = measure.crossings(t, data[name], level, "fall")
+            edges[name] = np.sort(np.concatenate([rises[name], falls[name]]))
+        tank_rises = rises["tank"]
         f_tank = (tank_rises.size - 1) / (tank_rises[-1] - tank_rises[0])
-        first = first_valid_edge(fb_rises, DIVIDE / f_tank)
+        first = first_valid_edge(rises["fb"], DIVIDE / f_tank)
         delay = 0.0
         for source, target in zip(names[:-1], names[1:]):
-            later = edges[target][edges[target] > first - 4e-9]
-            delay += stage_delay(edges[source], later)
+            delay += edge_delay(edges[source], rises[target][rises[target] > first - 4e-9],
+                                falls[target][falls[target] > first - 4e-9])
 
         # fb's rising edge alone places the spur deck's clock
-        c480_rises = measure.crossings(t, data["c480"], half, "rise")
-        self.tspc_delay = stage_delay(c480_rises, fb_rises[fb_rises > first - 4e-9])
+        self.tspc_delay = stage_delay(rises["c480"], rises["fb"][rises["fb"] > first - 4e-9])
         self.figures.update(first_valid_fb_ns=first * 1e9, divider_delay_ps=delay * 1e12,
                             chain_tank_ghz=f_tank / 1e9, tspc_rise_delay_ps=self.tspc_delay * 1e12)
         return first, delay

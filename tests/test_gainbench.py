@@ -182,3 +182,22 @@ def test_fb_lag_without_fb_fails():
     t = np.arange(0, 20e-9, 1e-12)
     with pytest.raises(ValueError):
         modelbench.fb_lag(t, square(t, 1 / 240e6, 1e-9), np.zeros_like(t), 0.6, 5e-9, 15e-9)
+
+
+# DIVIDER DELAY
+
+@pytest.mark.parametrize("count", [7, 8])
+def test_edge_delay_weighs_rise_and_fall_alike(count):
+    clock = np.arange(2 * count) * 1e-9
+    rising = clock[0::2] + 120e-12
+    falling = clock[1::2] + 180e-12
+    # an odd count of output edges would tip a median over both to one of them
+    outputs = np.sort(np.concatenate([rising, falling]))[:count]
+    assert modelbench.edge_delay(clock, outputs[outputs % 2e-9 < 1e-9], outputs[outputs % 2e-9 >= 1e-9]) == \
+        pytest.approx(150e-12)
+    assert modelbench.edge_delay(clock, rising, falling) == pytest.approx(150e-12)
+
+
+def test_edge_delay_without_one_polarity_fails():
+    with pytest.raises(ValueError):
+        modelbench.edge_delay(np.arange(8) * 1e-9, np.arange(4) * 2e-9 + 0.1e-9, [])
