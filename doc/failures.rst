@@ -937,3 +937,25 @@ built.
   slow corners that works against the temperature's share; the study and the runs include it.
 - The smaller Cp raises the 240 MHz ripple: the reference spur at slow is -57.3 dBc against -59.0,
   and with ss devices and bcs passives -49.6 dBc against -51.0 (limit -45 dBc).
+
+Failures of the gain and model benches' split
+---------------------------------------------
+
+These came while the range, overlap and loop rows moved from the model bench to the gain bench, and
+the model bench was cut to the tuning that jitter, spur and cold start need.
+
+- Divider delay from a shorter chain run. The gain bench's first run read the chain for 16 ns and
+  gave 784.4 ps at tt, where the model bench's 22 ns run gives 723.8 ps on the same circuits, and
+  the least phase margin fell from 62.4 to 62.2 degrees (``gain`` and ``model`` on 4de3ddc). The
+  stage delays were medians over rising and falling output edges together, and in the two TSPC
+  stages the falling edge comes 60 to 65 ps later than the rising one. The 22 ns run holds an even
+  count of edges there (20 and 10), so its median falls between the two, and the 16 ns run an odd
+  count (15 and 7), so its median is the falling delay. Fix: each stage's delay is the mean of the
+  medians to its rising and to its falling edges, which gives 725.4 ps from 16 ns and 724.7 ps from
+  22 ns at tt (the same two runs, read again).
+- Cold start with one band read whole. The first cut of the model bench read every band at the
+  clamp's mid-rail and the whole curve of the band nearest 7.68 GHz there, band 4 at 7.732 GHz,
+  while band 3 read 7.626 GHz, 2 MHz further off (``model`` at tt on 4de3ddc). The search's count
+  kept band 3, a band with one frequency and no Kvco in that table, and the cold start did not lock.
+  Fix: the bench reads whole the two bands either side of 7.68 GHz at the clamp, between which the
+  search decides, and fails when a cold start locks in any other.

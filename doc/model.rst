@@ -2,11 +2,16 @@ Loop model
 ==========
 
 The loop model is a sampled charge-pump PLL that advances one reference period at a time. Every
-constant in it is measured on the schematic at the corner being modelled, by the model bench
-(``signoff sim signoff/sorqclk.toml model --corner tt|slow|fast``). The bench writes
-``model_parameters.json`` in its run folder, and ``scripts/record_model.py`` copies the three
-corners into ``tests/cases/model_tt.json``, ``model_slow.json`` and ``model_fast.json``, which the
-logic bench and the tests read.
+constant in it is measured on the schematic at the corner being modelled, by two benches. The gain
+bench (``signoff sim signoff/sorqclk.toml gain``) reads every band's tuning curve, the pump, the
+filter and the loop delay, and judges the range, overlap and loop rows. The model bench
+(``signoff sim signoff/sorqclk.toml model``) reads what jitter, spur and cold start need, with the
+tuning of every band at the clamp's mid-rail and of the two bands either side of 7.68 GHz there.
+Each bench writes its parameters in its run folder (``gain_parameters.json``,
+``model_parameters.json``), and ``make model-record`` runs both at the three corners and the two
+crossings kept as rows and merges them with ``scripts/record_model.py`` into
+``tests/cases/model_*.json``, the model bench's file with every band's curve from gain. The logic
+bench and the tests read these.
 
 Running the model
 -----------------
@@ -176,9 +181,12 @@ and every CML tail.
      - Measured by
    * - ``bands``
      - VCO tuning bench, every band at 0.30 V to 0.85 V and 1/3, 1/2 and 2/3 of vdd, with div_iq as
-       load. The points outside 0.35 V to 0.80 V give the slope at the ends of compliance. Each point
-       is a run of 2.4 ns from a kicked tank, read over 8 periods from 1 ns, and a point that meets
-       another (2/3 of vdd and 0.80 V at 1.2 V) is copied
+       load (gain bench). The points outside 0.35 V to 0.80 V give the slope at the ends of
+       compliance. Each point is a run of 2.4 ns from a kicked tank, read over 8 periods from 1 ns,
+       and a point that meets another (2/3 of vdd and 0.80 V at 1.2 V) is copied. The model bench
+       runs the same deck for every band at ``hold_vctrl_v`` alone (``hold``), which is what the
+       search counts, and then over the whole grid for the two bands either side of 7.68 GHz there
+       (``first_band``, ``last_band``). Its other bands hold one frequency and no Kvco
    * - ``pump``
      - pump with the bias block, DC sweep of vctrl from 0.30 V to 0.85 V per band, code and direction
        (64 sweeps). One entry per band holds ``band``, ``icp_a`` (the mean of up and down at 0.575 V
@@ -190,7 +198,8 @@ and every CML tail.
        estimate, fitted from 100 kHz to 300 MHz. ``cp_f`` includes every parasitic on vctrl
    * - ``loop_delay_s``
      - PFD delay (reference pin to up) plus the divider delay (tank to fb), each stage timed from
-       its latest input edge in the running chain
+       its latest input edge in the running chain, as the mean of the medians to its rising and to
+       its falling output edges. The gain bench runs the chain for 16 ns, the model bench for 22 ns
    * - ``pfd_pulse_s``
      - mean up and down pulse width at zero phase error
    * - ``hold_vctrl_v``, ``clamp_settle_s``
@@ -216,22 +225,29 @@ Start-up is measured as three short runs in series because one run from enable t
 about 25 CPU minutes at every corner. The VCO run is seeded with a charge of 0.1 fC, about 0.2 mV on
 the tank, which is close to its kT/C noise, so that its growth time stands for a real start. It ends
 at 12 ns, where the swing has settled, and its check of the last 4 ns fails the bench where the
-swing still moves. The chain run keeps its 22 ns, because its stage delays are medians over rising
-and falling edges whose counts change with the run's length (see Runs and CPU).
+swing still moves. The model bench's chain run keeps its 22 ns, whose waves the jitter estimate
+takes its slews from.
 
 Bench figures
 -------------
 
-The bench evaluates bandwidth and phase margin for every band and pump code from 0.35 V to 0.80 V
-in 50 mV steps and at 0.575 V, each with the pump current that the bias block gives there, because
-Kvco can peak between the ends and the middle of the window. It prints the worst cases with the band,
-code and vctrl where they fall (for example ``bw_min_band``), and beside them the loop's design
-targets, which never gate: unity-gain frequency from 2.75 to 6.75 MHz and at least 60 degrees of
-margin (``target_bw_min_mhz_met`` and so on, and ``targets_met``). The targets leave room for the
-extracted vctrl wiring and for the crossings of the corners, which the rows at ss, 1.14 V, -40 C and
-ff, 1.14 V, 125 C judge on the same figures.
+The gain bench prints the range, overlap and reach of the bands from the tuning deck, and evaluates
+bandwidth and phase margin for every band and pump code from 0.35 V to 0.80 V in 50 mV steps and at
+0.575 V, each with the pump current that the bias block gives there, because Kvco can peak between
+the ends and the middle of the window. It prints the worst cases with the band, code and vctrl where
+they fall (for example ``bw_min_band``), and beside them the loop's design targets, which never gate:
+unity-gain frequency from 2.75 to 6.75 MHz and at least 60 degrees of margin
+(``target_bw_min_mhz_met`` and so on, and ``targets_met``). The targets leave room for the extracted
+vctrl wiring and for the crossings of the corners, which the rows at ss, 1.14 V, -40 C and ff,
+1.14 V, 125 C judge on the same figures. A second tuning read (the second rate) prints the same
+figures with ``_rate2`` before the unit. The bench fails when a deck fails or a figure is missing,
+and prints its CPU by deck (``cpu_vco_tuning_s`` and so on, ``cpu_python_s`` for the sweep) and in
+total (``cpu_s``).
 
-The bench also runs ``hold_release``: the pump and the VCO tail on one bias block from its enable,
+The model bench prints each band's frequency at the clamp (``f0_clamp_ghz`` and so on) and the
+band nearest 7.68 GHz there (``search_band``). Of the two bands read whole, the one whose lock point
+lies nearest 0.575 V is the lock band for the spur and jitter (``lock_band``, ``lock_vctrl_v``), as
+before the split. A cold start that locks in a band outside the two fails the bench. It also runs ``hold_release``: the pump and the VCO tail on one bias block from its enable,
 under hold, and then hold released into the filter at zero phase error. It prints the times after
 which the pump's current and the tail's gate stay within 1 % (``pump_valid_ns``, ``tail_valid_ns``),
 which the sequencer's bias wait must cover, and the largest move of vctrl in the 100 ns after
@@ -245,9 +261,12 @@ Reference spur
 ~~~~~~~~~~~~~~
 
 The reference spur comes from ``model_spur``, a transient of the PFD, the pump, the filter, the
-bias block, the lock detector and the vctrl monitor clocked at 120 MHz through a kit buffer. The
-VCO's varactors load vctrl with the tail off. A 0 V source in the pump's output counts the charge
-that the pump leaves on vctrl in each reference period.
+bias block, the lock detector and the vctrl monitor clocked at 120 MHz through a kit buffer. fb
+comes from the last TSPC stage, as in the loop, with its 480 MHz clock through a kit buffer placed
+ahead by the stage's rising delay in the chain run (``tspc_rise_delay_ps``). The stage's slow edge
+(about 170 ps at tt against a buffer's 30 ps) moves the balance by tens of ps. The VCO's varactors
+load vctrl with the tail off. A 0 V source in the pump's output counts the charge that the pump
+leaves on vctrl in each reference period.
 
 In lock, fb sits where that charge is zero. The pump's DC mismatch does not set this point, because
 the charge comes from switching (dn rises and falls ahead of up), so the bench searches for it as a
@@ -256,8 +275,8 @@ loop would:
 - Each run starts from the operating point with vctrl and vz at the lock point. It counts the
   pump's charge over periods 5 and 6, from 0.2 ns ahead of a reference edge, where the PFD and
   pump are at rest. The first four periods are left out while the pump's dummy node settles.
-- The first run puts fb 50 ps late (positive is fb late), near the middle of the balanced offsets
-  at the three corners. Its charge and the slope Icp/(Cz + Cp), which is what the up current adds
+- The first run puts fb 5 ps late (positive is fb late), near the balance that the loop bench
+  finds with fb from the same stage. Its charge and the slope Icp/(Cz + Cp), which is what the up current adds
   per picosecond of offset, predict the root, and the second run lands 25 % of that step and 1 ps
   past it. When that run keeps the sign, the end of the -100 to +200 ps bracket beyond it is run,
   and then the other end. The charge must change sign inside that bracket.
@@ -270,14 +289,16 @@ loop would:
   (Q/(Cz + Cp)), is within 0.5 µV a period, about 12 aF or 0.06 ps of offset at tt. A bracket
   without a sign change, or a search that does not get there, fails the bench.
 
-The offset found is printed as ``static_phase_error_ps``, the PFD and pump's static phase error
-with fb lagging ref. The runs are written to ``spur_balance.json``, and their number, the long run
+The offset found is printed as ``spur_fb_offset_ps``, and the mean lag of fb's rising edges behind
+the reference's at the PFD over the long run's read window as ``static_phase_error_ps``, the PFD
+and pump's static phase error with fb lagging ref. The jitter estimate measures the PFD's on-time at
+that lag. The runs are written to ``spur_balance.json``, and their number, the long run
 among them, is ``spur_balance_runs``. The CPU of the short runs is ``cpu_spur_balance_s`` and that
 of the long run ``cpu_model_spur_s``.
 
 The tones come from one run of 19 periods at that offset. The vctrl tones at 120 MHz and 240 MHz
 are fitted with a linear drift over the last four periods of 120 MHz, and each gives a sideband of
-Kvco·A/(2·fm) with the largest Kvco of any band at the lock point. The worst of the two is
+Kvco·A/(2·fm) with the lock band's Kvco at the lock point (``spur_kvco_mhz_per_v``). The worst of the two is
 ``spur_dbc``. The pump's charge over the same window is printed as the vctrl ramp that it makes
 over the whole window (``spur_residual_ramp_mv``), and the bench fails when it exceeds 1 µV a
 period. vctrl itself still moves in the window (``spur_vctrl_drift_mv``), because the monitor's

@@ -309,6 +309,21 @@ def search_band(bands, target=F_TARGET):
     return int(min(sorted(bands), key=lambda entry: abs(entry[1] * 1e9 - target))[0])
 
 
+def lock_band(parameters, bands, middle=MIDDLE):
+    """Of the given bands, the one whose lock point lies nearest the middle of compliance, and that point."""
+    best = None
+    for band in bands:
+        try:
+            vctrl = Loop(parameters, band=band, code=1).lock_point()
+        except ValueError:
+            continue
+        if best is None or abs(vctrl - middle) < abs(best[1] - middle):
+            best = (int(band), vctrl)
+    if best is None:
+        raise ValueError(f"no band of {list(bands)} reaches {F_TARGET / 1e9:.3f} GHz")
+    return best
+
+
 def bracketing_bands(bands, target=F_TARGET):
     """The two adjacent codes whose frequencies at the clamp lie either side of target.
 
@@ -699,8 +714,7 @@ def main():
         bench.figures["loop_delay_ps"] = parameters["loop_delay_s"] * 1e12
 
         # SPUR AND JITTER AT THE LOCK POINT
-        band = int(bench.figures["search_band"])
-        vlock = Loop(parameters, band=band, code=1).lock_point()
+        band, vlock = lock_band(parameters, bench.read_bands)
         bench.figures.update(lock_band=band, lock_vctrl_v=vlock)
         offset = bench.spur(parameters, band, vlock)
         loop = Loop(parameters, band=band, code=1)

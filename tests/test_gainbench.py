@@ -149,6 +149,20 @@ def test_search_band_refuses_nan_and_nothing():
         modelbench.search_band([(0, 7.6), (1, float("nan"))])
 
 
+@pytest.mark.parametrize("bands", [(0, 1), (1, 0)])
+def test_lock_band_nearest_the_middle_of_compliance(bands):
+    # band 0 locks at 0.6 V and band 1 at 0.5 V, 25 and 75 mV from 0.575 V
+    parameters = dict(f_ref_hz=240e6, divide=32, r_ohm=8.8e3, cz_f=19e-12, cp_f=1e-12, loop_delay_s=0.0,
+                      bands=[dict(code=0, vctrl_v=[0.3, 0.9], f_hz=[7.38e9, 7.98e9]),
+                             dict(code=1, vctrl_v=[0.3, 0.9], f_hz=[7.48e9, 8.08e9]),
+                             dict(code=2, vctrl_v=[0.6], f_hz=[7.68e9])], icp_a=[200e-6] * 4)
+    band, vlock = modelbench.lock_band(parameters, bands)
+    assert band == 0 and vlock == pytest.approx(0.6)
+    assert modelbench.lock_band(parameters, [1])[0] == 1
+    with pytest.raises(ValueError):
+        modelbench.lock_band(parameters, [2])
+
+
 def test_band_read_at_one_point_holds_its_frequency():
     curve = TuningCurve([0.6], [7.7e9])
     assert curve.frequency(np.array([0.3, 0.6, 0.9])) == pytest.approx([7.7e9] * 3)
