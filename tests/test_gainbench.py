@@ -155,7 +155,7 @@ def test_lock_band_nearest_the_middle_of_compliance(bands):
     parameters = dict(f_ref_hz=240e6, divide=32, r_ohm=8.8e3, cz_f=19e-12, cp_f=1e-12, loop_delay_s=0.0,
                       bands=[dict(code=0, vctrl_v=[0.3, 0.9], f_hz=[7.38e9, 7.98e9]),
                              dict(code=1, vctrl_v=[0.3, 0.9], f_hz=[7.48e9, 8.08e9]),
-                             dict(code=2, vctrl_v=[0.6], f_hz=[7.68e9])], icp_a=[200e-6] * 4)
+                             dict(code=2, vctrl_v=[0.6], f_hz=[7.7e9])], icp_a=[200e-6] * 4)
     band, vlock = modelbench.lock_band(parameters, bands)
     assert band == 0 and vlock == pytest.approx(0.6)
     assert modelbench.lock_band(parameters, [1])[0] == 1
