@@ -560,8 +560,123 @@ had peaked. The fitted Cp fell by 0.15 to 0.18 pF at the three corners, against 
 1167, 1082, 1477, 1238 and 1308 CPU s at tt, slow, fast and the two crossings, five side by side
 beside three other jobs.
 
+Gain and model benches
+----------------------
+
+The range, overlap and loop rows moved to the gain bench, which runs the tuning, pump, PFD and chain
+decks and the loop sweep, and nothing else. The model bench keeps jitter, spur and cold start. The
+gain bench's figures below are from ``signoff sim signoff/sorqclk.toml gain`` on 2c207c6 at each
+corner with its own temperature and supply (``--at``), schematic with div_iq extracted. They repeat
+the model bench's on d5c69b8 (Filter resistor with rhigh) to the digits printed there. The divider
+delay is now the mean of each stage's rising and falling delays, which moves the loop delay by up to
+22 ps (Runs and CPU) and the phase margin by under 0.05 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Range over 0.35 to 0.80 V (GHz)
+     - Least overlap, reach (%)
+     - Least bandwidth (MHz), band, code, vctrl
+     - Greatest bandwidth (MHz), band, code, vctrl
+     - Least phase margin (degrees), band, code, vctrl
+     - Loop delay (ps)
+     - CPU (s)
+   * - tt
+     - 7.204 to 8.223
+     - 132.5, 103.3
+     - 3.426, 0, 0, 0.35 V
+     - 6.252, 0, 3, 0.65 V
+     - 62.37, 0, 3, 0.65 V
+     - 942
+     - 231
+   * - slow
+     - 6.999 to 8.105
+     - 121.1, 89.8
+     - 3.421, 0, 0, 0.35 V
+     - 6.028, 5, 3, 0.65 V
+     - 63.32, 5, 3, 0.65 V
+     - 1219
+     - 207
+   * - fast
+     - 7.361 to 8.285
+     - 137.6, 110.7
+     - 3.088, 0, 0, 0.35 V
+     - 6.042, 1, 3, 0.65 V
+     - 61.98, 0, 0, 0.35 V
+     - 732
+     - 283
+   * - ss, 1.14 V, -40 C
+     - 7.048 to 8.066
+     - 95.8, 75.8
+     - 2.915, 0, 0, 0.80 V
+     - 5.317, 0, 3, 0.50 V
+     - 63.15, 0, 3, 0.50 V
+     - 1290
+     - 267
+   * - ff, 1.14 V, 125 C
+     - 7.397 to 8.411
+     - 171.2, 98.0
+     - 3.021, 0, 0, 0.35 V
+     - 6.504, 7, 3, 0.65 V
+     - 61.72, 0, 0, 0.35 V
+     - 852
+     - 211
+
+Every row and every design target holds in every run. The circuit fault (the MIM capacitors of band
+bits 1 and 2 exchanged) applied to a copy of 4de3ddc gives a least overlap of -162.5 % at tt, so
+band_overlap fails under it as the fault entry expects, in 229 CPU s (``signoff sim
+signoff/sorqclk.toml gain --corner tt --at temp=27 --at vdd=1.2`` in the copy). The loop rows still
+pass there (3.23 to 6.64 MHz, 61.6 degrees).
+
 Runs and CPU
 ------------
+
+Since the split the gain bench costs 207 to 283 CPU s a run and the model bench 457 to 547 s
+(2c207c6 and 73b9a7d, runs three side by side on the eight-core machine beside other jobs), where
+the model bench alone took 1082 to 1477 s on d5c69b8. The table gives the parts at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Gain bench (s)
+     - Model bench (s)
+   * - ``vco_tuning``: gain, 64 points of 8 bands; model, 8 bands at the clamp and 16 points of the
+       two bands either side of 7.68 GHz
+     - 178
+     - 65
+   * - ``model_chain``: gain 16 ns, model 22 ns
+     - 31
+     - 43
+   * - ``model_pump`` and ``pfd_pulse``
+     - 20
+     - 22
+   * - ``jitter``
+     -
+     - 84
+   * - ``spur_balance``, ``model_spur`` (fb from the TSPC stage, three runs each)
+     -
+     - 38, 56
+   * - ``monitor_threshold``, ``div_iq_range``, ``hold_release``, ``lock_detector_pulse``
+     -
+     - 52, 28, 28, 11
+   * - the rest (clamp, bias, VCO start, cold start, Python)
+     - 2
+     - 31
+   * - total (``cpu_s``)
+     - 231
+     - 457
+
+The divider delay is read from a 16 ns chain run in the gain bench. Each stage's delay is the mean
+of its median delays to rising and to falling output edges, and that mean moves by at most 2.9 ps
+from the 16 ns to the 22 ns run of the same deck (725.4 against 724.7 ps at tt, 919.4 against
+922.3 ps at slow, 576.9 ps at both lengths at fast, the model bench's 22 ns runs read at 16 ns).
+Read as a median over both edges together, as before, the 22 ns runs give 723.8, 927.5 and
+598.5 ps, and the 16 ns ones 784.4, 971.9 and 579.0 ps, because a median over an odd count of TSPC
+edges is the slower falling edge's delay.
+
+The figures below this paragraph predate the split.
 
 The bench runs its decks one after another on one core. The table gives each part's CPU at tt
 (``cpu_PART_s``) from two runs of the bench made at the same time on the same eight-core machine,
