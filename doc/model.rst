@@ -629,6 +629,74 @@ band_overlap fails under it as the fault entry expects, in 229 CPU s (``signoff 
 signoff/sorqclk.toml gain --corner tt --at temp=27 --at vdd=1.2`` in the copy). The loop rows still
 pass there (3.23 to 6.64 MHz, 61.6 degrees).
 
+The model bench on 2c207c6 (tt, slow) and 73b9a7d (fast and the two crossing rows), with fb from
+the TSPC stage and the lock band's Kvco, gives the figures below beside those on d5c69b8, with fb from
+a kit buffer and the largest Kvco of any band (``signoff sim signoff/sorqclk.toml model``, schematic
+with div_iq extracted). The two commits differ only in how the lock band is chosen, and both choose
+the same band at tt and slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock band, vctrl
+     - Static phase error (ps), before
+     - 240 MHz and 120 MHz tones (dBc)
+     - Spur (dBc), before
+     - Kvco (MHz/V), lock band and largest
+     - Jitter (fs rms), before
+     - CPU (s)
+   * - tt
+     - 4, 0.518 V
+     - 0.4, 41.8
+     - -70.4, -69.6
+     - -69.6, -68.5
+     - 618, 698
+     - 266, 265
+     - 457
+   * - slow
+     - 5, 0.581 V
+     - 12.2, 70.3
+     - -57.9, -68.2
+     - -57.9, -57.3
+     - 708, 765
+     - 387, 388
+     - 457
+   * - fast
+     - 3, 0.491 V
+     - -2.9, 25.3
+     - -86.8, -69.9
+     - -69.9, -68.6
+     - 498, 576
+     - 243, 243
+     - 547
+   * - ss, 1.14 V, -40 C
+     - 5, 0.537 V
+     - -14.3
+     - -62.2, -73.0
+     - -62.2, -61.8
+     - 586, 618
+     - 311, 308
+     - 494
+   * - ff, 1.14 V, 125 C
+     - 2, 0.558 V
+     - 10.8
+     - -79.4, -64.9
+     - -64.9, -63.4
+     - 600, 718
+     - 290, 291
+     - 463
+
+The spur moved by -1.1, -0.6, -1.3, -0.4 and -1.5 dB. The lock band's Kvco in place of the largest
+accounts for -1.05, -0.68, -1.27, -0.46 and -1.56 dB of that (from the gain bench's curves at the
+same lock point), so fb from the TSPC stage moves the worse tone by under 0.1 dB. At tt, fast and
+ff, 1.14 V, 125 C the worse tone is the 120 MHz one of the monitor's clock, which fb does not touch.
+The static phase error falls by 28 to 58 ps at the three corners, and at slow it is 12.2 ps, where
+the loop bench's transistor settling run settles at 12.2 ps and its model at 13.2 ps (the
+clean-clone run of 891027a). The jitter moves by at most 3 fs, because the PFD's on-time at the new lag differs
+little. Every cold start locks at 6.00 us, in the band nearest 7.68 GHz at the clamp (3, 5, 2, 5 and
+2), one of the two read whole.
+
 Runs and CPU
 ------------
 
