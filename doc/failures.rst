@@ -959,3 +959,8 @@ the model bench was cut to the tuning that jitter, spur and cold start need.
   kept band 3, a band with one frequency and no Kvco in that table, and the cold start did not lock.
   Fix: the bench reads whole the two bands either side of 7.68 GHz at the clamp, between which the
   search decides, and fails when a cold start locks in any other.
+- The spur deck's fb from a kit buffer (Failures of the loop bench's start and model). Fix: fb comes
+  from the last TSPC stage as in the loop bench's balance deck, and the static phase error is read
+  as fb's lag at the PFD. It is 0.4 / 12.2 / -2.9 ps at tt / slow / fast against 41.8 / 70.3 /
+  25.3 ps before, and the spur's worse tone moved by under 0.1 dB from this change (``model`` on
+  2c207c6 and 73b9a7d, Loop model, Gain and model benches).
