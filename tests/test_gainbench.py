@@ -215,3 +215,27 @@ def test_edge_delay_weighs_rise_and_fall_alike(count):
 def test_edge_delay_without_one_polarity_fails():
     with pytest.raises(ValueError):
         modelbench.edge_delay(np.arange(8) * 1e-9, np.arange(4) * 2e-9 + 0.1e-9, [])
+
+
+# EXIT STATUS
+
+def test_outside_signoff_exits_non_zero(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert gainbench.main() != 0
+
+
+def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+
+    def failed(self):
+        raise modelbench.spice.SimulationError("model_pump: ngspice failed (exit 1)")
+
+    monkeypatch.setattr(modelbench.Bench, "pump", failed)
+    assert gainbench.main() == 1
+    assert "ngspice failed" in capsys.readouterr().err
+    assert not (tmp_path / "gain_parameters.json").exists()
