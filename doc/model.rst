@@ -629,11 +629,11 @@ band_overlap fails under it as the fault entry expects, in 229 CPU s (``signoff 
 signoff/sorqclk.toml gain --corner tt --at temp=27 --at vdd=1.2`` in the copy). The loop rows still
 pass there (3.23 to 6.64 MHz, 61.6 degrees).
 
-The model bench on 2c207c6 (tt, slow) and 73b9a7d (fast and the two crossing rows), with fb from
-the TSPC stage and the lock band's Kvco, gives the figures below beside those on d5c69b8, with fb from
-a kit buffer and the largest Kvco of any band (``signoff sim signoff/sorqclk.toml model``, schematic
-with div_iq extracted). The two commits differ only in how the lock band is chosen, and both choose
-the same band at tt and slow.
+The model bench on 73b9a7d, with fb from the TSPC stage and the lock band's Kvco, gives the figures
+below beside those on d5c69b8, with fb from a kit buffer and the largest Kvco of any band
+(``signoff sim signoff/sorqclk.toml model``, schematic with div_iq extracted). Runs at tt and slow
+on 2c207c6, which chose the lock band by the search's rule, gave the same figures to the last digit
+in 457 CPU s each.
 
 .. list-table::
    :header-rows: 1
@@ -653,7 +653,7 @@ the same band at tt and slow.
      - -69.6, -68.5
      - 618, 698
      - 266, 265
-     - 457
+     - 415
    * - slow
      - 5, 0.581 V
      - 12.2, 70.3
@@ -661,7 +661,7 @@ the same band at tt and slow.
      - -57.9, -57.3
      - 708, 765
      - 387, 388
-     - 457
+     - 411
    * - fast
      - 3, 0.491 V
      - -2.9, 25.3
@@ -700,9 +700,10 @@ little. Every cold start locks at 6.00 us, in the band nearest 7.68 GHz at the c
 Runs and CPU
 ------------
 
-Since the split the gain bench costs 207 to 283 CPU s a run and the model bench 457 to 547 s
+Since the split the gain bench costs 207 to 283 CPU s a run and the model bench 411 to 547 s
 (2c207c6 and 73b9a7d, runs three side by side on the eight-core machine beside other jobs), where
-the model bench alone took 1082 to 1477 s on d5c69b8. The table gives the parts at tt.
+the model bench alone took 1082 to 1477 s on d5c69b8. The table gives the parts at tt (gain and
+model on 2c207c6).
 
 .. list-table::
    :header-rows: 1
