@@ -1030,3 +1030,30 @@ Failures of the register writes and the monitor clock gate
 - The wrapper's first instance was named ``cell``, a keyword of Verilog's configurations, and Icarus
   stopped with a syntax error (``reset``, before 63ee57a). The instance is now
   ``integrated_gate``.
+
+Failures of the gain and model benches' split
+---------------------------------------------
+
+These came while the range, overlap and loop rows moved from the model bench to the gain bench, and
+the model bench was cut to the tuning that jitter, spur and cold start need.
+
+- Divider delay from a shorter chain run. The gain bench's first run read the chain for 16 ns and
+  gave 784.4 ps at tt, where the model bench's 22 ns run gives 723.8 ps on the same circuits, and
+  the least phase margin fell from 62.4 to 62.2 degrees (``gain`` and ``model`` on 4de3ddc). The
+  stage delays were medians over rising and falling output edges together, and in the two TSPC
+  stages the falling edge comes 60 to 65 ps later than the rising one. The 22 ns run holds an even
+  count of edges there (20 and 10), so its median falls between the two, and the 16 ns run an odd
+  count (15 and 7), so its median is the falling delay. Fix: each stage's delay is the mean of the
+  medians to its rising and to its falling edges, which gives 725.4 ps from 16 ns and 724.7 ps from
+  22 ns at tt (the same two runs, read again).
+- Cold start with one band read whole. The first cut of the model bench read every band at the
+  clamp's mid-rail and the whole curve of the band nearest 7.68 GHz there, band 4 at 7.732 GHz,
+  while band 3 read 7.626 GHz, 2 MHz further off (``model`` at tt on 4de3ddc). The search's count
+  kept band 3, a band with one frequency and no Kvco in that table, and the cold start did not lock.
+  Fix: the bench reads whole the two bands either side of 7.68 GHz at the clamp, between which the
+  search decides, and fails when a cold start locks in any other.
+- The spur deck's fb from a kit buffer (Failures of the loop bench's start and model). Fix: fb comes
+  from the last TSPC stage as in the loop bench's balance deck, and the static phase error is read
+  as fb's lag at the PFD. It is 0.4 / 12.2 / -2.9 ps at tt / slow / fast against 41.8 / 70.3 /
+  25.3 ps before, and the spur's worse tone moved by under 0.1 dB from this change (``model`` on
+  2c207c6 and 73b9a7d, Loop model, Gain and model benches).

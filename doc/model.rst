@@ -2,11 +2,16 @@ Loop model
 ==========
 
 The loop model is a sampled charge-pump PLL that advances one reference period at a time. Every
-constant in it is measured on the schematic at the corner being modelled, by the model bench
-(``signoff sim signoff/sorqclk.toml model --corner tt|slow|fast``). The bench writes
-``model_parameters.json`` in its run folder, and ``scripts/record_model.py`` copies the three
-corners into ``tests/cases/model_tt.json``, ``model_slow.json`` and ``model_fast.json``, which the
-logic bench and the tests read.
+constant in it is measured on the schematic at the corner being modelled, by two benches. The gain
+bench (``signoff sim signoff/sorqclk.toml gain``) reads every band's tuning curve, the pump, the
+filter and the loop delay, and judges the range, overlap and loop rows. The model bench
+(``signoff sim signoff/sorqclk.toml model``) reads what jitter, spur and cold start need, with the
+tuning of every band at the clamp's mid-rail and of the two bands either side of 7.68 GHz there.
+Each bench writes its parameters in its run folder (``gain_parameters.json``,
+``model_parameters.json``), and ``make model-record`` runs both at the three corners and the two
+crossings kept as rows and merges them with ``scripts/record_model.py`` into
+``tests/cases/model_*.json``, the model bench's file with every band's curve from gain. The logic
+bench and the tests read these.
 
 Running the model
 -----------------
@@ -228,9 +233,12 @@ and every CML tail.
      - Measured by
    * - ``bands``
      - VCO tuning bench, every band at 0.30 V to 0.85 V and 1/3, 1/2 and 2/3 of vdd, with div_iq as
-       load. The points outside 0.35 V to 0.80 V give the slope at the ends of compliance. Each point
-       is a run of 2.4 ns from a kicked tank, read over 8 periods from 1 ns, and a point that meets
-       another (2/3 of vdd and 0.80 V at 1.2 V) is copied
+       load (gain bench). The points outside 0.35 V to 0.80 V give the slope at the ends of
+       compliance. Each point is a run of 2.4 ns from a kicked tank, read over 8 periods from 1 ns,
+       and a point that meets another (2/3 of vdd and 0.80 V at 1.2 V) is copied. The model bench
+       runs the same deck for every band at ``hold_vctrl_v`` alone (``hold``), which is what the
+       search counts, and then over the whole grid for the two bands either side of 7.68 GHz there
+       (``first_band``, ``last_band``). Its other bands hold one frequency and no Kvco
    * - ``pump``
      - pump with the bias block, DC sweep of vctrl from 0.30 V to 0.85 V per band, code and direction
        (64 sweeps). One entry per band holds ``band``, ``icp_a`` (the mean of up and down at 0.575 V
@@ -242,7 +250,8 @@ and every CML tail.
        estimate, fitted from 100 kHz to 300 MHz. ``cp_f`` includes every parasitic on vctrl
    * - ``loop_delay_s``
      - PFD delay (reference pin to up) plus the divider delay (tank to fb), each stage timed from
-       its latest input edge in the running chain
+       its latest input edge in the running chain, as the mean of the medians to its rising and to
+       its falling output edges. The gain bench runs the chain for 16 ns, the model bench for 22 ns
    * - ``pfd_pulse_s``
      - mean up and down pulse width at zero phase error
    * - ``hold_vctrl_v``, ``clamp_settle_s``
@@ -268,22 +277,29 @@ Start-up is measured as three short runs in series because one run from enable t
 about 25 CPU minutes at every corner. The VCO run is seeded with a charge of 0.1 fC, about 0.2 mV on
 the tank, which is close to its kT/C noise, so that its growth time stands for a real start. It ends
 at 12 ns, where the swing has settled, and its check of the last 4 ns fails the bench where the
-swing still moves. The chain run keeps its 22 ns, because its stage delays are medians over rising
-and falling edges whose counts change with the run's length (see Runs and CPU).
+swing still moves. The model bench's chain run keeps its 22 ns, whose waves the jitter estimate
+takes its slews from.
 
 Bench figures
 -------------
 
-The bench evaluates bandwidth and phase margin for every band and pump code from 0.35 V to 0.80 V
-in 50 mV steps and at 0.575 V, each with the pump current that the bias block gives there, because
-Kvco can peak between the ends and the middle of the window. It prints the worst cases with the band,
-code and vctrl where they fall (for example ``bw_min_band``), and beside them the loop's design
-targets, which never gate: unity-gain frequency from 2.75 to 6.75 MHz and at least 60 degrees of
-margin (``target_bw_min_mhz_met`` and so on, and ``targets_met``). The targets leave room for the
-extracted vctrl wiring and for the crossings of the corners, which the rows at ss, 1.14 V, -40 C and
-ff, 1.14 V, 125 C judge on the same figures.
+The gain bench prints the range, overlap and reach of the bands from the tuning deck, and evaluates
+bandwidth and phase margin for every band and pump code from 0.35 V to 0.80 V in 50 mV steps and at
+0.575 V, each with the pump current that the bias block gives there, because Kvco can peak between
+the ends and the middle of the window. It prints the worst cases with the band, code and vctrl where
+they fall (for example ``bw_min_band``), and beside them the loop's design targets, which never gate:
+unity-gain frequency from 2.75 to 6.75 MHz and at least 60 degrees of margin
+(``target_bw_min_mhz_met`` and so on, and ``targets_met``). The targets leave room for the extracted
+vctrl wiring and for the crossings of the corners, which the rows at ss, 1.14 V, -40 C and ff,
+1.14 V, 125 C judge on the same figures. A second tuning read (the second rate) prints the same
+figures with ``_rate2`` before the unit. The bench fails when a deck fails or a figure is missing,
+and prints its CPU by deck (``cpu_vco_tuning_s`` and so on, ``cpu_python_s`` for the sweep) and in
+total (``cpu_s``).
 
-The bench also runs ``hold_release``: the pump and the VCO tail on one bias block from its enable,
+The model bench prints each band's frequency at the clamp (``f0_clamp_ghz`` and so on) and the
+band nearest 7.68 GHz there (``search_band``). Of the two bands read whole, the one whose lock point
+lies nearest 0.575 V is the lock band for the spur and jitter (``lock_band``, ``lock_vctrl_v``), as
+before the split. A cold start that locks in a band outside the two fails the bench. It also runs ``hold_release``: the pump and the VCO tail on one bias block from its enable,
 under hold, and then hold released into the filter at zero phase error. It prints the times after
 which the pump's current and the tail's gate stay within 1 % (``pump_valid_ns``, ``tail_valid_ns``),
 which the sequencer's bias wait must cover, and the largest move of vctrl in the 100 ns after
@@ -297,9 +313,12 @@ Reference spur
 ~~~~~~~~~~~~~~
 
 The reference spur comes from ``model_spur``, a transient of the PFD, the pump, the filter, the
-bias block, the lock detector and the vctrl monitor clocked at 120 MHz through a kit buffer. The
-VCO's varactors load vctrl with the tail off. A 0 V source in the pump's output counts the charge
-that the pump leaves on vctrl in each reference period.
+bias block, the lock detector and the vctrl monitor clocked at 120 MHz through a kit buffer. fb
+comes from the last TSPC stage, as in the loop, with its 480 MHz clock through a kit buffer placed
+ahead by the stage's rising delay in the chain run (``tspc_rise_delay_ps``). The stage's slow edge
+(about 170 ps at tt against a buffer's 30 ps) moves the balance by tens of ps. The VCO's varactors
+load vctrl with the tail off. A 0 V source in the pump's output counts the charge that the pump
+leaves on vctrl in each reference period.
 
 In lock, fb sits where that charge is zero. The pump's DC mismatch does not set this point, because
 the charge comes from switching (dn rises and falls ahead of up), so the bench searches for it as a
@@ -308,8 +327,8 @@ loop would:
 - Each run starts from the operating point with vctrl and vz at the lock point. It counts the
   pump's charge over periods 5 and 6, from 0.2 ns ahead of a reference edge, where the PFD and
   pump are at rest. The first four periods are left out while the pump's dummy node settles.
-- The first run puts fb 50 ps late (positive is fb late), near the middle of the balanced offsets
-  at the three corners. Its charge and the slope Icp/(Cz + Cp), which is what the up current adds
+- The first run puts fb 5 ps late (positive is fb late), near the balance that the loop bench
+  finds with fb from the same stage. Its charge and the slope Icp/(Cz + Cp), which is what the up current adds
   per picosecond of offset, predict the root, and the second run lands 25 % of that step and 1 ps
   past it. When that run keeps the sign, the end of the -100 to +200 ps bracket beyond it is run,
   and then the other end. The charge must change sign inside that bracket.
@@ -322,14 +341,16 @@ loop would:
   (Q/(Cz + Cp)), is within 0.5 µV a period, about 12 aF or 0.06 ps of offset at tt. A bracket
   without a sign change, or a search that does not get there, fails the bench.
 
-The offset found is printed as ``static_phase_error_ps``, the PFD and pump's static phase error
-with fb lagging ref. The runs are written to ``spur_balance.json``, and their number, the long run
+The offset found is printed as ``spur_fb_offset_ps``, and the mean lag of fb's rising edges behind
+the reference's at the PFD over the long run's read window as ``static_phase_error_ps``, the PFD
+and pump's static phase error with fb lagging ref. The jitter estimate measures the PFD's on-time at
+that lag. The runs are written to ``spur_balance.json``, and their number, the long run
 among them, is ``spur_balance_runs``. The CPU of the short runs is ``cpu_spur_balance_s`` and that
 of the long run ``cpu_model_spur_s``.
 
 The tones come from one run of 19 periods at that offset. The vctrl tones at 120 MHz and 240 MHz
 are fitted with a linear drift over the last four periods of 120 MHz, and each gives a sideband of
-Kvco·A/(2·fm) with the largest Kvco of any band at the lock point. The worst of the two is
+Kvco·A/(2·fm) with the lock band's Kvco at the lock point (``spur_kvco_mhz_per_v``). The worst of the two is
 ``spur_dbc``. The pump's charge over the same window is printed as the vctrl ramp that it makes
 over the whole window (``spur_residual_ramp_mv``), and the bench fails when it exceeds 1 µV a
 period. vctrl itself still moves in the window (``spur_vctrl_drift_mv``), because the monitor's
@@ -591,8 +612,192 @@ had peaked. The fitted Cp fell by 0.15 to 0.18 pF at the three corners, against 
 1167, 1082, 1477, 1238 and 1308 CPU s at tt, slow, fast and the two crossings, five side by side
 beside three other jobs.
 
+Gain and model benches
+----------------------
+
+The range, overlap and loop rows moved to the gain bench, which runs the tuning, pump, PFD and chain
+decks and the loop sweep, and nothing else. The model bench keeps jitter, spur and cold start. The
+gain bench's figures below are from ``signoff sim signoff/sorqclk.toml gain`` on 2c207c6 at each
+corner with its own temperature and supply (``--at``), schematic with div_iq extracted. They repeat
+the model bench's on d5c69b8 (Filter resistor with rhigh) to the digits printed there. The divider
+delay is now the mean of each stage's rising and falling delays, which moves the loop delay by up to
+22 ps (Runs and CPU) and the phase margin by under 0.05 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Range over 0.35 to 0.80 V (GHz)
+     - Least overlap, reach (%)
+     - Least bandwidth (MHz), band, code, vctrl
+     - Greatest bandwidth (MHz), band, code, vctrl
+     - Least phase margin (degrees), band, code, vctrl
+     - Loop delay (ps)
+     - CPU (s)
+   * - tt
+     - 7.204 to 8.223
+     - 132.5, 103.3
+     - 3.426, 0, 0, 0.35 V
+     - 6.252, 0, 3, 0.65 V
+     - 62.37, 0, 3, 0.65 V
+     - 942
+     - 231
+   * - slow
+     - 6.999 to 8.105
+     - 121.1, 89.8
+     - 3.421, 0, 0, 0.35 V
+     - 6.028, 5, 3, 0.65 V
+     - 63.32, 5, 3, 0.65 V
+     - 1219
+     - 207
+   * - fast
+     - 7.361 to 8.285
+     - 137.6, 110.7
+     - 3.088, 0, 0, 0.35 V
+     - 6.042, 1, 3, 0.65 V
+     - 61.98, 0, 0, 0.35 V
+     - 732
+     - 283
+   * - ss, 1.14 V, -40 C
+     - 7.048 to 8.066
+     - 95.8, 75.8
+     - 2.915, 0, 0, 0.80 V
+     - 5.317, 0, 3, 0.50 V
+     - 63.15, 0, 3, 0.50 V
+     - 1290
+     - 267
+   * - ff, 1.14 V, 125 C
+     - 7.397 to 8.411
+     - 171.2, 98.0
+     - 3.021, 0, 0, 0.35 V
+     - 6.504, 7, 3, 0.65 V
+     - 61.72, 0, 0, 0.35 V
+     - 852
+     - 211
+
+Every row and every design target holds in every run. The circuit fault (the MIM capacitors of band
+bits 1 and 2 exchanged) applied to a copy of 4de3ddc gives a least overlap of -162.5 % at tt, so
+band_overlap fails under it as the fault entry expects, in 229 CPU s (``signoff sim
+signoff/sorqclk.toml gain --corner tt --at temp=27 --at vdd=1.2`` in the copy). The loop rows still
+pass there (3.23 to 6.64 MHz, 61.6 degrees).
+
+The model bench on 73b9a7d, with fb from the TSPC stage and the lock band's Kvco, gives the figures
+below beside those on d5c69b8, with fb from a kit buffer and the largest Kvco of any band
+(``signoff sim signoff/sorqclk.toml model``, schematic with div_iq extracted). Runs at tt and slow
+on 2c207c6, which chose the lock band by the search's rule, gave the same figures to the last digit
+in 457 CPU s each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock band, vctrl
+     - Static phase error (ps), before
+     - 240 MHz and 120 MHz tones (dBc)
+     - Spur (dBc), before
+     - Kvco (MHz/V), lock band and largest
+     - Jitter (fs rms), before
+     - CPU (s)
+   * - tt
+     - 4, 0.518 V
+     - 0.4, 41.8
+     - -70.4, -69.6
+     - -69.6, -68.5
+     - 618, 698
+     - 266, 265
+     - 415
+   * - slow
+     - 5, 0.581 V
+     - 12.2, 70.3
+     - -57.9, -68.2
+     - -57.9, -57.3
+     - 708, 765
+     - 387, 388
+     - 411
+   * - fast
+     - 3, 0.491 V
+     - -2.9, 25.3
+     - -86.8, -69.9
+     - -69.9, -68.6
+     - 498, 576
+     - 243, 243
+     - 547
+   * - ss, 1.14 V, -40 C
+     - 5, 0.537 V
+     - -14.3
+     - -62.2, -73.0
+     - -62.2, -61.8
+     - 586, 618
+     - 311, 308
+     - 494
+   * - ff, 1.14 V, 125 C
+     - 2, 0.558 V
+     - 10.8
+     - -79.4, -64.9
+     - -64.9, -63.4
+     - 600, 718
+     - 290, 291
+     - 463
+
+The spur moved by -1.1, -0.6, -1.3, -0.4 and -1.5 dB. The lock band's Kvco in place of the largest
+accounts for -1.05, -0.68, -1.27, -0.46 and -1.56 dB of that (from the gain bench's curves at the
+same lock point), so fb from the TSPC stage moves the worse tone by under 0.1 dB. At tt, fast and
+ff, 1.14 V, 125 C the worse tone is the 120 MHz one of the monitor's clock, which fb does not touch.
+The static phase error falls by 28 to 58 ps at the three corners, and at slow it is 12.2 ps, where
+the loop bench's transistor settling run settles at 12.2 ps and its model at 13.2 ps (the
+clean-clone run of 891027a). The jitter moves by at most 3 fs, because the PFD's on-time at the new lag differs
+little. Every cold start locks at 6.00 us, in the band nearest 7.68 GHz at the clamp (3, 5, 2, 5 and
+2), one of the two read whole.
+
 Runs and CPU
 ------------
+
+Since the split the gain bench costs 207 to 283 CPU s a run and the model bench 411 to 547 s
+(2c207c6 and 73b9a7d, runs three side by side on the eight-core machine beside other jobs), where
+the model bench alone took 1082 to 1477 s on d5c69b8. The table gives the parts at tt (gain and
+model on 2c207c6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Gain bench (s)
+     - Model bench (s)
+   * - ``vco_tuning``: gain, 64 points of 8 bands; model, 8 bands at the clamp and 16 points of the
+       two bands either side of 7.68 GHz
+     - 178
+     - 65
+   * - ``model_chain``: gain 16 ns, model 22 ns
+     - 31
+     - 43
+   * - ``model_pump`` and ``pfd_pulse``
+     - 20
+     - 22
+   * - ``jitter``
+     -
+     - 84
+   * - ``spur_balance``, ``model_spur`` (fb from the TSPC stage, three runs each)
+     -
+     - 38, 56
+   * - ``monitor_threshold``, ``div_iq_range``, ``hold_release``, ``lock_detector_pulse``
+     -
+     - 52, 28, 28, 11
+   * - the rest (clamp, bias, VCO start, cold start, Python)
+     - 2
+     - 31
+   * - total (``cpu_s``)
+     - 231
+     - 457
+
+The divider delay is read from a 16 ns chain run in the gain bench. Each stage's delay is the mean
+of its median delays to rising and to falling output edges, and that mean moves by at most 2.9 ps
+from the 16 ns to the 22 ns run of the same deck (725.4 against 724.7 ps at tt, 919.4 against
+922.3 ps at slow, 576.9 ps at both lengths at fast, the model bench's 22 ns runs read at 16 ns).
+Read as a median over both edges together, as before, the 22 ns runs give 723.8, 927.5 and
+598.5 ps, and the 16 ns ones 784.4, 971.9 and 579.0 ps, because a median over an odd count of TSPC
+edges is the slower falling edge's delay.
+
+The figures below this paragraph predate the split.
 
 The bench runs its decks one after another on one core. The table gives each part's CPU at tt
 (``cpu_PART_s``) from two runs of the bench made at the same time on the same eight-core machine,
