@@ -47,9 +47,9 @@ xd_div1 idiv1 idiv1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
-xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold pump_out ipump vdd 0 charge_pump
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold pump_out vz ipump vdd 0 charge_pump
 vpump pump_out vctrl 0  ; 0 V, so the pump sees vctrl unchanged
-xlf vctrl hold 0 loop_filter
+xlf vctrl vz 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 xlock up dn clear wide vdd_dig 0 lock_detector
 xmon vctrl mon_clk vctrl_high vctrl_low vdd 0 vctrl_monitor
@@ -64,7 +64,7 @@ vband2 band2 0 {vdd*floor(band/4)}
 xcoil tank_p tank_n vdd coil
 xvco tank_p tank_n vctrl band0 band1 band2 0 vdd 0 vco
 
-.ic v(vctrl)={vlock} v(xlf.vz)={vlock}
+.ic v(vctrl)={vlock} v(vz)={vlock}
 .ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(xpfd.xup.net5)=0 v(xpfd.xdn.net5)=0
 
 * The settling run's reltol and damping, because the pump's charge over a period sets the balance.

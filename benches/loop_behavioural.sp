@@ -48,8 +48,8 @@ xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd_ana 0 bias
 
 * LOOP
 xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
-xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl ipump vdd_ana 0 charge_pump
-xlf vctrl hold 0 loop_filter
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vz ipump vdd_ana 0 charge_pump
+xlf vctrl vz 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 
 * DETECTORS
@@ -70,7 +70,7 @@ cw_fb fb 0 10f  ; wire estimate, fb to PFD and counter, 100 um
 cl_fb fb 0 5f   ; counter input
 
 * START: vctrl and the zero's capacitor at the lock point
-.ic v(vctrl)={vstart} v(xlf.vz)={vzstart}
+.ic v(vctrl)={vstart} v(vz)={vzstart}
 
 * c480 is held low until tstart, and the TSPC stage starts with fb low, so the first rising
 * edge of c480 makes the first rising edge of fb. Every node of the state is set, because a
@@ -90,7 +90,7 @@ cl_fb fb 0 5f   ; counter input
 .control
 run
 option numdgt=12
-wrdata settle.txt v(ref) v(fb) v(refs) v(vctrl) v(xlf.vz) v(up) v(c480) v(xcp.dummy)
+wrdata settle.txt v(ref) v(fb) v(refs) v(vctrl) v(vz) v(up) v(c480) v(xcp.dummy)
 let points = length(time)
 echo "time_points = $&points"
 rusage all

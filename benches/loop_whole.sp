@@ -80,7 +80,7 @@ cl_dq duty_q 0 5f
 * With its clock static each TSPC stage's output keeper is a latch, and the operating point chose
 * its state by the deck's other sources (the two-source reference once started fb a 480 MHz period
 * later at tt), so both stages start in the state that the one-source deck found at tt.
-.ic v(vctrl)={vpreset} v(xcore.xlf.vz)={vzpreset} v(xcore.tank_p)={vdd+0.02} v(xcore.tank_n)={vdd-0.02}
+.ic v(vctrl)={vpreset} v(xcore.vz)={vzpreset} v(xcore.tank_p)={vdd+0.02} v(xcore.tank_n)={vdd-0.02}
 + v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={vdd} v(xcore.dnb)={vdd}
 + v(xcore.xpfd.xup.net5)=0 v(xcore.xpfd.xdn.net5)=0
 + v(xcore.xtspc1.q)=0 v(xcore.xtspc2.q)={vdd}
@@ -100,7 +100,7 @@ option xmu=$&step_damping
 option trtol=$&step_tolerance
 run
 option numdgt=12
-wrdata loop.txt v(fb) v(ref) v(vctrl) v(xcore.xlf.vz) v(xcore.tank_p,xcore.tank_n) i(vvco) i(vdiv) i(vana) i(vdig)
+wrdata loop.txt v(fb) v(ref) v(vctrl) v(xcore.vz) v(xcore.tank_p,xcore.tank_n) i(vvco) i(vdiv) i(vana) i(vdig)
 rusage all
 .endc
 .end

@@ -31,7 +31,7 @@ vband1 band1 0 0
 vband2 band2 0 0
 vhold hold 0 0
 vset vctrl 0 0.6
-xpump up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl ipump vdd 0 charge_pump
+xpump up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vctrl ipump vdd 0 charge_pump
 
 .else
 
@@ -44,8 +44,8 @@ xd_div1_l idiv1_l idiv1_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2_l idiv2_l idiv2_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c_l ic2c_l ic2c_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 vhold_l hold_l 0 0
-xpump_l 0 vdd 0 vdd icp0 icp1 0 0 vdd hold_l vctrl_l ipump_l vdd 0 charge_pump
-xfilter vctrl_l hold_l 0 loop_filter
+xpump_l 0 vdd 0 vdd icp0 icp1 0 0 vdd hold_l vctrl_l vz_l ipump_l vdd 0 charge_pump
+xfilter vctrl_l vz_l 0 loop_filter
 xcoil tank_p tank_n vdd coil
 xvco tank_p tank_n vctrl_l 0 0 vdd ivco_l vdd 0 vco
 xmon vctrl_l 0 mon_high mon_low vdd 0 vctrl_monitor

@@ -4,7 +4,7 @@ Loop filter noise, short-circuit current of the resistor and Cz branch at vctrl
 
 * FILTER
 * vctrl is held through a noiseless 1 Ohm fixture, so the output is the branch's noise current.
-xlf vctrl 0 0 loop_filter           ; hold low, the resistor bypass open as in lock
+xlf vctrl vz 0 loop_filter
 vfix fix 0 dc {vtune} ac 1
 rfix fix vctrl 1 noisy=0
 

@@ -36,7 +36,7 @@ vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
 vhold hold 0 0
-xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl ipump vdd_ana 0 charge_pump
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vctrl ipump vdd_ana 0 charge_pump
 vfix fix 0 {vtune}
 rfix fix vctrl 10
 

@@ -30,7 +30,7 @@ vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
 vhold hold 0 0
-xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl ipump vdd_ana 0 charge_pump
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vctrl ipump vdd_ana 0 charge_pump
 
 * VCTRL FIXTURE
 * vctrl is held at the lock voltage through a noiseless 10 Ohm resistor, far below the pump's

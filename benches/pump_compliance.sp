@@ -20,13 +20,13 @@ vup_in up_in 0 {(1-hold_on)*vdd}
 vupb_in upb_in 0 {hold_on*vdd}
 ibias_up vdd ibias_up 50u
 vctrl_up vctrl_up 0 0.6
-xup up_in upb_in off on icp0 icp1 band0 band1 band2 hold vctrl_up ibias_up vdd 0 charge_pump
+xup up_in upb_in off on icp0 icp1 band0 band1 band2 hold vctrl_up vctrl_up ibias_up vdd 0 charge_pump
 
 * PUMP WITH DOWN ON
 ibias_dn vdd ibias_dn 50u
 edn_follow dn_sense 0 vctrl_up 0 1
 vmeas_dn dn_sense vctrl_dn 0
-xdn off on on off icp0 icp1 band0 band1 band2 hold vctrl_dn ibias_dn vdd 0 charge_pump
+xdn off on on off icp0 icp1 band0 band1 band2 hold vctrl_dn vctrl_dn ibias_dn vdd 0 charge_pump
 
 .control
 * Vectors that must outlive an analysis are made in the const plot.

@@ -25,7 +25,7 @@ xpvco ivco core vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3             ; 2.5 x core,
 
 * V/R REFERENCE
 * The OTA forces vdd/2 across xrv through xpr, so the mirrored current is
-* vdd/(2 R) and the I R products of the pump and the CML loads follow vdd.
+* vdd/(2 R) and the I R products of the CML loads follow vdd.
 xrd1 vdd vref vss rppd w=0.5u l=115u b=0                           ; 60 kOhm, 10 uA divider
 xrd2 vref divide_off vss rppd w=0.5u l=115u b=0                    ; same as xrd1, vref = vdd/2
 xdoff divide_off en vss vss sg13_lv_nmos w=2u l=0.13u ng=1         ; divider off while disabled
@@ -39,11 +39,31 @@ xrv sense vss vss rppd w=1u l=47.2u b=0                            ; 12 kOhm, 50
 xcg vdd vr_gate cap_cmim w=40u l=40u                               ; 2.4 pF, dominant pole and gate filter
 xvroff vr_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; gate line to vdd while disabled
 
-* CML AND PUMP OUTPUTS
+* CML OUTPUTS
 xpdiq idiq vr_gate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3          ; 1:1, 50 uA
 xpdiv1 idiv1 vr_gate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3        ; 1:1, 50 uA
 xpdiv2 idiv2 vr_gate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3        ; 1:1, 50 uA
 xpc2c ic2c vr_gate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3          ; 1:1, 50 uA
-xppump ipump vr_gate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3        ; 1:1, 50 uA
+
+* PUMP REFERENCE
+* The pump has a V/R reference of its own, a copy of the one above on the same vdd/2, whose
+* resistor has an rsil share. rsil's +3100 ppm/K against rppd's +170 makes Icp fall about 5 % at
+* 125 C and rise about 4 % at -40 C against the filter's all-rppd R, so the loop's gain falls
+* where the tank's gain peaks (hot) and rises where it flattens (cold). The share is 0.24 of the
+* resistor: with rsil at the opposite process corner to rppd it moves Icp by about 5 %, which
+* the loop's design targets still allow. The CML tails keep the rppd-only reference above.
+xqt pump_tail nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1          ; 20 uA tail, copy of xot
+xqa pump_mirror pump_sense pump_tail vss sg13_lv_nmos w=8u l=0.5u ng=1   ; same as xoa
+xqb pump_gate vref pump_tail vss sg13_lv_nmos w=8u l=0.5u ng=1     ; same as xob
+xqpa pump_mirror pump_mirror vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; same as xopa
+xqpb pump_gate pump_mirror vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1   ; same as xopb
+xqr pump_sense pump_gate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3    ; 50 uA, same as xpr
+xqv pump_sense pump_share vss rppd w=1u l=35.8u b=0                ; 9.27 kOhm, 0.76 of the reference
+xqs pump_share vss vss rsil w=1u l=425.2u b=0                      ; 2.93 kOhm, 0.24 of the reference
+xqc vdd pump_gate cap_cmim w=40u l=40u                             ; 2.4 pF, same as xcg
+xqoff pump_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; gate line to vdd while disabled
+
+* PUMP OUTPUT
+xppump ipump pump_gate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3      ; 1:1, 50 uA at tt and 27 C
 
 .ends

@@ -1,4 +1,4 @@
-.subckt charge_pump up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl ibias vdd vss
+.subckt charge_pump up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vz ibias vdd vss
 
 * NMOS REFERENCE
 * ibias enters at the cascode gate line and the resistor drop sets the Vds of
@@ -92,12 +92,19 @@ xbt tail_b gate_n vss vss sg13_lv_nmos w=8u l=0.5u ng=2           ; 1.6 units, 4
 xcd dummy vss cap_cmim w=36u l=36u                                ; 2 pF holds the dummy node through short pulses
 
 * HOLD
-* hold only closes the filter bypass and connects the mid-rail divider. The PFD holds up and dn
-* low meanwhile, so both currents flow through the dummy branch and the mirrors stay biased.
+* hold closes the gate filter bypasses and the filter bypass and connects the mid-rail divider. The
+* PFD holds up and dn low meanwhile, so both currents flow through the dummy branch and the mirrors
+* stay biased.
 xih hold_b hold vdd vss sg13g2_inv_1
 xpc clamp_top hold_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1       ; 3x xnc for equal on-resistance
 xrc1 clamp_top vctrl vss rppd w=1u l=30u b=0                      ; 8 kOhm, 4 kOhm Thevenin to mid-rail
 xrc2 vctrl clamp_bottom vss rppd w=1u l=30u b=0                   ; 8 kOhm, same as xrc1
 xnc clamp_bottom hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; under 2 % of xrc2
+
+* FILTER BYPASS
+* Under hold Cz would charge through the filter's R as well as through the clamp's 4 kOhm. The
+* switch shorts R, so Cz follows the clamp. In lock its gate is at ground and vctrl and vz lie
+* within millivolts of each other.
+xsr vctrl hold vz vss sg13_lv_nmos w=8u l=0.13u ng=1              ; clamp settles from 0.80 V in 0.77 us at slow (1.68 us without, 0.95 us at 4 um)
 
 .ends

@@ -26,8 +26,8 @@ cw_fb fb vss 10f  ; wire estimate, fb to PFD and counter, 100 um
 
 * LOOP
 xpfd ref fb hold up upb dn dnb vdd_dig vss pfd
-xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl ipump vdd_ana vss charge_pump
-xlf vctrl hold vss loop_filter
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vz ipump vdd_ana vss charge_pump
+xlf vctrl vz vss loop_filter
 cw_vctrl vctrl vss 15f  ; wire estimate, pump to filter and varactors, 150 um
 
 * DETECTORS AND MONITORS

@@ -229,8 +229,7 @@ def test_read_noise_rejects_bad_files(name):
 
 
 def test_filter_deck_gives_the_resistor_thermal_noise(tmp_path):
-    # The R and Cz branch is a short at 100 MHz, so its current noise is 4kT/R of R's 8.36 kOhm
-    # (rppd and rhigh in series).
+    # The R and Cz branch is a short at 100 MHz, so its current noise is 4kT/R of R's 8.36 kOhm.
     assert shutil.which("ngspice"), "ngspice is needed"
     models = spice.PDK / "libs.tech" / "ngspice" / "models"
     assert models.is_dir(), f"no kit models at {models}"
