@@ -127,3 +127,50 @@ def test_every_criterion_names_a_run_bench():
         assert bench in crossings.BENCHES and basis
         for limit in (least, most):
             assert not isinstance(limit, crossings.Ref) or limit.bench in crossings.BENCHES
+
+
+# RSIL SPLITS
+
+def kit_rsil_sheet(corner):
+    import os
+    import re
+    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib"
+    section = re.search(rf"\.LIB res_{corner}\n(.*?)\.ENDL", library.read_text(), re.S).group(1)
+    return float(re.search(r"rsh_rsil\s*=\s*([0-9.]+)", section).group(1))
+
+
+def test_rsil_splits_put_rsil_at_the_other_corner():
+    import tomllib
+    corners = {corner["name"]: corner for corner in tomllib.loads((ROOT / crossings.CONFIG).read_text())["corner"]}
+    other = {"bcs": "wcs", "wcs": "bcs"}
+    for name in crossings.ONLY:
+        corner = corners[name]
+        assert corner["params"]["rsh_rsil"] == kit_rsil_sheet(other[corner["res"]])
+        assert corner["params"]["rsh_rsil"] != kit_rsil_sheet(corner["res"])
+    assert kit_rsil_sheet("bcs") < kit_rsil_sheet("wcs")
+
+
+def test_rsil_splits_run_only_the_pump_reference_benches():
+    assert crossings.benches_at("slow_rsil_bcs") == ["model", "bias_start"]
+    assert crossings.benches_at("ff_hot_low_rsil_wcs") == ["model", "bias_start"]
+    assert crossings.benches_at("ss_cold") == crossings.BENCHES
+
+
+def test_split_collects_its_own_benches_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    crossing = tmp_path / "slow_rsil_bcs"
+    run = crossing / "bias_start" / "spec" / "bias_start" / "slow_rsil_bcs"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("ipump_ua = 42.3\nstart_from_en_ns = 83\n")
+    (crossing / "bias_start.json").write_text('{"exit": 0, "cpu_s": 3}')
+    (crossing / "bias_start.txt").write_text("bias_start slow_rsil_bcs: ipump_ua=42.3\n")
+    statuses, figures = crossings.collect("slow_rsil_bcs")
+    assert sorted(statuses) == ["bias_start", "model"]
+    assert statuses["model"]["error"] == "not run"
+    assert figures["bias_start"]["ipump_ua"] == pytest.approx(42.3)
+
+
+@pytest.mark.parametrize("met, verdict", [(1, "pass"), (0, "fail")])
+def test_design_targets_are_judged(met, verdict):
+    criterion = next(entry for entry in crossings.CRITERIA if entry[1] == "targets_met")
+    assert crossings.judge(criterion, {"model": {"targets_met": met}})[1] == verdict
