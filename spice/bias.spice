@@ -47,11 +47,12 @@ xpc2c ic2c vr_gate vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3          ; 1:1, 50 uA
 
 * PUMP REFERENCE
 * The pump has a V/R reference of its own, a copy of the one above on the same vdd/2, whose
-* resistor has an rsil share. rsil's +3100 ppm/K against rppd's +170 makes Icp fall about 5 % at
-* 125 C and rise about 4 % at -40 C against the filter's all-rppd R, so the loop's gain falls
-* where the tank's gain peaks (hot) and rises where it flattens (cold). The share is 0.24 of the
-* resistor: with rsil at the opposite process corner to rppd it moves Icp by about 5 %, which
-* the loop's design targets still allow. The CML tails keep the rppd-only reference above.
+* resistor has an rsil share. rsil's +3100 ppm/K against rppd's +170 makes Icp fall 5 to 7 % at
+* 125 C and rise 4 to 6 % at -40 C against the filter's all-rppd R, so the loop's gain falls
+* where the tank's gain peaks (hot) and rises where it flattens (cold). A share of 0.24 centres
+* the loop's spread in its design targets. With rsil at the other process corner to rppd, Icp
+* moves about 8 % more, which the targets still allow. The CML tails keep the rppd-only
+* reference above.
 xqt pump_tail nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1          ; 20 uA tail, copy of xot
 xqa pump_mirror pump_sense pump_tail vss sg13_lv_nmos w=8u l=0.5u ng=1   ; same as xoa
 xqb pump_gate vref pump_tail vss sg13_lv_nmos w=8u l=0.5u ng=1     ; same as xob
