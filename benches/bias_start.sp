@@ -24,7 +24,7 @@ xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_pump ipump ipump 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 
-.option method=trap
+.option method=trap rshunt=1e12
 .control
 * Vectors that must outlive an analysis are made in the const plot.
 let start_ns = vector(2)

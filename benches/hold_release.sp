@@ -70,7 +70,7 @@ xd_c2c_d ic2c_d ic2c_d 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xcp_d 0 vdd vdd 0 icp0 icp1 0 0 0 hold vctrl_d vctrl_d ipump_d vdd 0 charge_pump
 vset_d vctrl_d 0 {vdd/2}  ; as vset_u
 
-.option method=trap
+.option method=trap rshunt=1e12
 * Steps up to 5 ns under hold, where everything settles over hundreds of ns; the clock edges keep
 * them short after release. 500 ps steps gave valid times within 0.3 ns of these.
 .control

@@ -68,7 +68,7 @@ xvco tank_p tank_n vctrl band0 band1 band2 0 vdd 0 vco
 .ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(xpfd.xup.net5)=0 v(xpfd.xdn.net5)=0
 
 * The settling run's reltol and damping, because the pump's charge over a period sets the balance.
-.option method=trap reltol=1e-4 xmu=0.45
+.option method=trap reltol=1e-4 xmu=0.45 rshunt=1e12
 .tran 1p {tstop} 0 10p
 
 .control

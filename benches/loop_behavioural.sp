@@ -84,7 +84,7 @@ cl_fb fb 0 5f   ; counter input
 * integrated only to about 1 %, which moves the locked phase error by 4 ps with the step size.
 * Undamped trap (xmu 0.5) rings on the stiff clock nodes and kicks vz by about 1 fC now and
 * then, which shows as 1 ps steps in the phase error long after lock.
-.option method=trap reltol=1e-4 xmu=0.45
+.option method=trap reltol=1e-4 xmu=0.45 rshunt=1e12
 .tran 10p {tstop} 0 80p
 
 .control

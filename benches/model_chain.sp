@@ -50,7 +50,7 @@ xfb_pin fb_b fb vdd_load 0 sg13g2_inv_1
 .ic v(tank_p)={vdd+0.03} v(tank_n)={vdd-0.03} v(xdiq.q_p)=1.0 v(xdiq.q_n)=0.9
 .nodeset v(xdiq.dummy_p)=0.6 v(xdiq.dummy_n)=0.6 v(idiq)=0.6
 
-.option method=trap xmu=0.49
+.option method=trap xmu=0.49 rshunt=1e12
 .save v(tank_p) v(tank_n) v(clk_i_p) v(clk_i_n) v(d1_p) v(d1_n) v(d2_p) v(d2_n) v(d3_p) v(d3_n) v(c960) v(c480)
 + v(fb)
 

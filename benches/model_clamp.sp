@@ -35,7 +35,7 @@ cw_b vctrl_b 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 * releases them at t = 0.
 .ic v(vctrl_a)=0.35 v(vz_a)=0.35 v(vctrl_b)=0.80 v(vz_b)=0.80
 
-.option method=trap
+.option method=trap rshunt=1e12
 .control
 tran 2n 3u 0 10n
 wrdata clamp.txt v(vctrl_a) v(vz_a) v(vctrl_b) v(vz_b)

@@ -55,6 +55,11 @@ vset_l vset_l 0 0.6
 iprobe 0 vctrl_l dc 0 ac 1
 .endif
 
+* The pump reference's rppd and rsil meet at a node that only resistors reach, and the first
+* Newton step of a sweep could find it singular (ss, 1.14 V, -40 C). 1 TOhm from every node to
+* ground changes nothing else.
+.option rshunt=1e12
+
 .control
 * Vectors that must outlive an analysis are made in the const plot.
 op

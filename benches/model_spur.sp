@@ -55,7 +55,7 @@ xvco tank_p tank_n vctrl band0 band1 band2 0 vdd 0 vco
 
 .ic v(vctrl)={vlock} v(vz)={vlock}
 
-.option method=trap
+.option method=trap rshunt=1e12
 .tran 1p {tstop} 0 10p
 
 .control

@@ -44,7 +44,7 @@ ikick tank_p tank_n pulse(0 10u 0.1n 1p 1p 10p 1)
 .nodeset v(xdiv.dummy_p)=0.6 v(xdiv.dummy_n)=0.6 v(idiq)=0.6
 
 * xmu = 0.49 damps the ringing of the varactors' NQS nodes, as in the tuning bench.
-.option method=trap xmu=0.49
+.option method=trap xmu=0.49 rshunt=1e12
 .save v(tank_p) v(tank_n)
 
 * The swing settles within 5 ns of the kick. The run ends at 12 ns, and the growth time's check of

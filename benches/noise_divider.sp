@@ -56,7 +56,7 @@ rtspc_fix tspc_fix tspc_out 1 noisy=0
 * .noise needs an input source; this one drives nothing.
 vnoise_in noise_in 0 dc 0 ac 1
 rnoise_in noise_in 0 1k noisy=0
-.option itl1=500
+.option itl1=500 rshunt=1e12
 
 .control
 set wr_singlescale

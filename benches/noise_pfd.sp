@@ -40,7 +40,7 @@ xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vctrl ipump vdd_ana 0 c
 vfix fix 0 {vtune}
 rfix fix vctrl 10
 
-.option method=trap
+.option method=trap rshunt=1e12
 .tran 1p {1n+2.6*period} 0 5p
 
 .control

@@ -37,6 +37,7 @@ xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vctrl ipump vdd_ana 0 c
 * output resistance, so the output noise over 10 Ohm is the pump's short-circuit noise current.
 vfix fix 0 dc {vtune} ac 1
 rfix fix vctrl 10 noisy=0
+.option rshunt=1e12
 
 .control
 set wr_singlescale

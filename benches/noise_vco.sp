@@ -56,7 +56,7 @@ rcoil_p coil_fix_p coil_p 0.1 noisy=0
 rcoil_n coil_fix_n coil_n 0.1 noisy=0
 
 .nodeset v(xdiq.dummy_p)=0.6 v(xdiq.dummy_n)=0.6
-.option itl1=500
+.option itl1=500 rshunt=1e12
 
 .control
 set wr_singlescale

@@ -381,6 +381,26 @@ def void_reason(console, bench, folder):
     return ""
 
 
+def pending_rows(path=ROOT / "signoff" / "pending"):
+    """Rows of the specification that the pending list holds, by name."""
+    rows = set()
+    for line in path.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() and not line.startswith("#") else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            rows.add(parts[2])
+    return rows
+
+
+def only_pending_unmeasured(console, pending=None):
+    """True where the console reports unmeasured rows and every one of them is pending."""
+    unmeasured = re.findall(r"^row (\S+), not measured", console, re.M)
+    if not unmeasured:
+        return False
+    pending = pending_rows() if pending is None else pending
+    return all(row in pending for row in unmeasured)
+
+
 # RUNNING
 
 def run(bench, crossing):
@@ -415,8 +435,10 @@ def collect(crossing):
         console = OUT / crossing / f"{bench}.txt"
         text = console.read_text() if console.is_file() else ""
         status["void"] = void_reason(text, bench, OUT / crossing / bench) if text else "no console output"
-        # signoff sim also exits 1 when the model bench ran and missed a row of the specification.
-        finished = status.get("exit") == 0 or (not status["void"] and " missed on " in text)
+        # signoff sim also exits 1 when the model bench ran and missed a row of the specification, or
+        # left a pending row unmeasured.
+        finished = status.get("exit") == 0 or (not status["void"] and (" missed on " in text
+                                                                        or only_pending_unmeasured(text)))
         try:
             values = read_run(OUT / crossing / bench, bench, vdd)
             if finished:

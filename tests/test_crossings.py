@@ -174,3 +174,31 @@ def test_split_collects_its_own_benches_alone(tmp_path, monkeypatch):
 def test_design_targets_are_judged(met, verdict):
     criterion = next(entry for entry in crossings.CRITERIA if entry[1] == "targets_met")
     assert crossings.judge(criterion, {"model": {"targets_met": met}})[1] == verdict
+
+
+# PENDING ROWS
+
+PENDING_CONSOLE = ("row jitter, met on the schematic: 0.297 ps (at most 1.5) at fast\n"
+                   "row relock, not measured: 1 of 1 runs gave no value: at fast\n")
+
+
+def test_unmeasured_pending_row_leaves_the_run_finished():
+    assert crossings.only_pending_unmeasured(PENDING_CONSOLE, {"relock", "cold_start_rate2"})
+
+
+def test_unmeasured_row_not_pending_fails_the_run():
+    console = PENDING_CONSOLE + "row jitter_stretch, not measured: 1 of 1 runs gave no value\n"
+    assert not crossings.only_pending_unmeasured(console, {"relock"})
+    assert not crossings.only_pending_unmeasured(PENDING_CONSOLE, set())
+
+
+def test_console_without_unmeasured_rows_is_not_taken_as_finished():
+    assert not crossings.only_pending_unmeasured("row jitter, met on the schematic: 0.3 ps\n", {"relock"})
+    assert not crossings.only_pending_unmeasured("", {"relock"})
+
+
+def test_pending_rows_are_read_by_name(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\nsorqclk:spec:relock  not built\nsorqclk:goals:area  other key\n\n"
+                    "sorqclk:spec:cold_start_rate2  not built\n")
+    assert crossings.pending_rows(path) == {"relock", "cold_start_rate2"}
