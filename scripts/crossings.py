@@ -30,9 +30,10 @@ CROSSINGS = {
                    "ff, 1.14 V, 125 C, passives bcs"),
     "ss_bcs": (["--corner", "ss_bcs", "--at", "temp=125", "--at", "vdd=1.14"], 1.14, "ss, 1.14 V, 125 C, passives bcs"),
     "ff_wcs": (["--corner", "ff_wcs", "--at", "temp=-40", "--at", "vdd=1.26"], 1.26, "ff, 1.26 V, -40 C, passives wcs"),
-    "ff_hot_low_rsil_wcs": (["--corner", "ff_hot_low_rsil_wcs"], 1.14,
+    "ff_hot_low_rsil_wcs": (["--corner", "ff_hot_low_rsil_wcs", "--at", "temp=125", "--at", "vdd=1.14"], 1.14,
                             "ff, 1.14 V, 125 C, passives bcs but rsil wcs"),
-    "slow_rsil_bcs": (["--corner", "slow_rsil_bcs"], 1.14, "ss, 1.14 V, 125 C, passives wcs but rsil bcs"),
+    "slow_rsil_bcs": (["--corner", "slow_rsil_bcs", "--at", "temp=125", "--at", "vdd=1.14"], 1.14,
+                      "ss, 1.14 V, 125 C, passives wcs but rsil bcs"),
 }
 
 # The rsil splits move only rsil, which only the pump's reference in the bias block holds, so they run
@@ -363,7 +364,7 @@ def verdicts(bench, status, figures):
     missed = [name for name, _, _, verdict in judged if verdict != "pass"]
     if missed:
         return "fail: " + ", ".join(missed), judged
-    if status.get("exit") != 0:
+    if status.get("exit") != 0 and not status.get("finished"):
         return f"fail: exit {status.get('exit')}", judged
     return "pass", judged
 
@@ -439,6 +440,7 @@ def collect(crossing):
         # left a pending row unmeasured.
         finished = status.get("exit") == 0 or (not status["void"] and (" missed on " in text
                                                                         or only_pending_unmeasured(text)))
+        status["finished"] = bool(finished)
         try:
             values = read_run(OUT / crossing / bench, bench, vdd)
             if finished:

@@ -202,3 +202,17 @@ def test_pending_rows_are_read_by_name(tmp_path):
     path.write_text("# comment\nsorqclk:spec:relock  not built\nsorqclk:goals:area  other key\n\n"
                     "sorqclk:spec:cold_start_rate2  not built\n")
     assert crossings.pending_rows(path) == {"relock", "cold_start_rate2"}
+
+
+def test_every_crossing_sets_supply_and_temperature():
+    # Without both, signoff runs the rows' own conditions as runs of their own.
+    for arguments, vdd, _ in crossings.CROSSINGS.values():
+        assert arguments.count("--at") == 2 and f"vdd={vdd}" in arguments
+        assert any(argument.startswith("temp=") for argument in arguments)
+
+
+def test_finished_run_with_pending_rows_unmeasured_passes():
+    figures = {"tspc_slow": dict(division=0.5, division_two_stages=0.25, held_high_fraction=1.0,
+                                 held_low_fraction=0.0)}
+    assert crossings.verdicts("tspc_slow", {"exit": 1, "finished": True}, figures)[0] == "pass"
+    assert crossings.verdicts("tspc_slow", {"exit": 1, "finished": False}, figures)[0] == "fail: exit 1"
