@@ -937,3 +937,26 @@ built.
   slow corners that works against the temperature's share; the study and the runs include it.
 - The smaller Cp raises the 240 MHz ripple: the reference spur at slow is -57.3 dBc against -59.0,
   and with ss devices and bcs passives -49.6 dBc against -51.0 (limit -45 dBc).
+
+Failures of the filter on rppd
+------------------------------
+
+These came while the filter's rhigh share was replaced by an rsil share in the pump's own V/R
+reference. The studies ran the model bench's loop sweep on the parameters recorded from d5c69b8,
+with the pump's currents scaled by the two references' ratio and R by its own, and were not built.
+
+- A share of 0.165, which gives the pump the temperature slope that rhigh gave R, left only 0.8 %
+  to the greatest bandwidth target (6.69 MHz at ff, 1.14 V, 125 C) and 1.3 % to the least (2.79
+  MHz with ff devices and wcs passives). Cause: rhigh's sheet spread had moved R against the
+  temperature's share at the passive corners, and rsil's spread (+/-14 %) follows rppd's (+/-10 %)
+  closely, so the hot corners with bcs passives keep more gain and the cold ones with wcs passives
+  less. Fix: a share of 0.24, which the study put 2.4 % inside both bandwidth targets over the
+  corners, the crossings and both rsil splits, with R unchanged at 8.36 kOhm.
+- The pump deck of the model bench stopped at ss, 1.14 V, -40 C on a singular matrix at the
+  internal node of the reference's rppd next to the rsil (the first point of one current sweep).
+  The node between the two is reached only through resistors, as in the earlier rppd failure, and
+  swapping the two or turning them round only moved the warning to another corner or node. Fix:
+  every deck with the bias block sets ``rshunt=1e12``, as the loop decks do.
+- ``scripts/crossings.py`` read every model run as failed once the second rate's rows were copied
+  into the limits: signoff exits 1 while a pending row is unmeasured. A run whose only unmeasured
+  rows stand in ``signoff/pending`` is now read as finished, and its figures are judged as before.

@@ -466,6 +466,8 @@ side beside other jobs.
 Filter resistor with rhigh
 --------------------------
 
+This filter was replaced by the one of the next section, which keeps to rppd and cap_cmim.
+
 The pump level alone could not meet the design targets, nor could any level with the filter's zero and
 pole moved (Design failures, Failures of the loop's spread). The filter's R now takes a fifth of
 rhigh in series, whose temperature coefficient lowers the loop's gain at 125 C and raises it at
@@ -538,6 +540,194 @@ against 8.49 kOhm) and 0.88 at ff, 1.14 V, 125 C (6.85 against 7.75 kOhm), where
 had peaked. The fitted Cp fell by 0.15 to 0.18 pF at the three corners, against 0.16 pF less drawn. The bench took
 1167, 1082, 1477, 1238 and 1308 CPU s at tt, slow, fast and the two crossings, five side by side
 beside three other jobs.
+
+Filter on rppd with an rsil share in the pump's reference
+----------------------------------------------------------
+
+The specification builds the loop filter from rppd and cap_cmim, so R is all rppd again (8.36
+kOhm at tt and 27 C), with Cz and the drawn Cp unchanged. The switch that shorts R under hold now
+sits in the charge pump beside the clamp, and vz is a port of both cells. The temperature slope
+that rhigh gave R now comes from the pump's current. The bias block gives the pump a V/R reference
+of its own, a copy of the CML tails' OTA on the same vdd/2, whose resistor is 0.76 rppd (9.27
+kOhm) and 0.24 rsil (2.93 kOhm) at tt and 27 C. rsil's +3100 ppm/K against rppd's +170 makes Icp
+fall hot and rise cold against R, and the CML tails keep the rppd-only reference. The copy draws 69
+uA more from the supply (``bias_start`` at tt: 489 against 420 uA).
+
+``bias_start`` (``signoff sim`` on 3d23398, schematic) gives the pump's reference against the CML
+tails' below. With rppd alone both were equal at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ipump (uA)
+     - ic2c (uA)
+     - ipump / ic2c
+   * - tt
+     - 50.09
+     - 50.08
+     - 1.000
+   * - slow
+     - 39.35
+     - 42.36
+     - 0.929
+   * - fast
+     - 62.75
+     - 59.29
+     - 1.058
+   * - ss, 1.14 V, -40 C
+     - 45.06
+     - 43.26
+     - 1.042
+   * - ff, 1.14 V, 125 C
+     - 49.64
+     - 52.24
+     - 0.950
+   * - ff, 1.14 V, 125 C, rsil wcs
+     - 45.61
+     - 52.24
+     - 0.873
+   * - slow, rsil bcs
+     - 42.35
+     - 42.36
+     - 1.000
+
+The share was sized on the model before it was built. The model bench's loop sweep ran on the
+parameters recorded from d5c69b8, with every pump current scaled by the ratio of the new reference
+to the old one and R by its own ratio, each taken from the kit's resistors at that corner and
+temperature in ngspice. The passive crossings, which have no recorded parameters, took the change
+that the sweep gave at the crossing row of the same temperature and passives. These studies were
+not built.
+
+- A share of 0.165 gives the pump the temperature slope that rhigh gave R. It left 0.8 % to the
+  greatest bandwidth target (6.69 MHz at ff, 1.14 V, 125 C), because the process share that rhigh
+  had carried is gone (Design failures, Failures of the filter on rppd).
+- A grid over the share (0.2 to 0.3) and R (0.98 to 1.02 times) put its best at a share of 0.24
+  with R unchanged: 2.82 to 6.59 MHz and at least 61.95 degrees over the corners, the four crossings
+  and both rsil splits, 2.4 % inside both bandwidth targets.
+
+The kit's corner libraries set every resistor's sheet in one section (``res_typ``, ``res_bcs``,
+``res_wcs`` of cornerRES.lib: rppd 260 / 234 / 286 and rsil 7.0 / 6.02 / 7.98 Ohm a square), so at
+every corner that signoff runs rsil follows rppd. A corner's ``params`` are written after its
+libraries and override one sheet (checked in ngspice: a ``.param rsh_rsil=6.02`` after ``res_wcs``
+takes a 100 um rsil from 87.2 to 68.0 Ohm and leaves rppd). The crossings' configuration uses that
+for two cases of rsil at the other corner to rppd, each where the split pushes the loop toward its
+nearer target: ff, 1.14 V, 125 C with bcs passives and rsil wcs (Icp low where the least bandwidth
+is least), and slow with rsil bcs (Icp high at the corner whose reference is lowest).
+
+The model bench gives the figures below (``signoff sim signoff/sorqclk.toml model`` at tt, slow and
+fast with their own supply and temperature on 28b5c50, and ``scripts/crossings.py --bench model``
+at the crossings and the splits on 28b5c50 and 6f1935d, whose circuits and decks are the same;
+schematic with div_iq extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Least bandwidth (MHz), band, code, vctrl
+     - Greatest bandwidth (MHz), band, code, vctrl
+     - Least phase margin (degrees)
+     - R, Cz, Cp fitted
+     - Spur (dBc)
+     - Jitter (ps rms)
+     - Pump mismatch (%)
+     - CPU (s)
+   * - tt
+     - 3.423, 0, 0, 0.35 V
+     - 6.246, 0, 3, 0.65 V
+     - 62.3
+     - 8.06 kOhm, 23.0 pF, 0.758 pF
+     - -68.5
+     - 0.27
+     - 1.80
+     - 575
+   * - slow
+     - 3.267, 0, 0, 0.35 V
+     - 5.768, 5, 3, 0.65 V
+     - 63.9
+     - 9.02 kOhm, 25.3 pF, 0.696 pF
+     - -58.9
+     - 0.39
+     - 2.55
+     - 512
+   * - fast
+     - 3.249, 0, 0, 0.35 V
+     - 6.369, 1, 3, 0.65 V
+     - 62.2
+     - 7.18 kOhm, 20.7 pF, 0.753 pF
+     - -68.6
+     - 0.24
+     - 1.78
+     - 642
+   * - ss, 1.14 V, -40 C
+     - 2.864, 0, 0, 0.80 V
+     - 5.222, 0, 3, 0.50 V
+     - 63.6
+     - 8.79 kOhm, 25.3 pF, 0.779 pF
+     - -60.8
+     - 0.30
+     - 2.87
+     - 627
+   * - ff, 1.14 V, 125 C
+     - 3.058, 0, 0, 0.35 V
+     - 6.622, 7, 3, 0.65 V
+     - 62.7
+     - 7.35 kOhm, 20.9 pF, 0.675 pF
+     - -63.3
+     - 0.30
+     - 3.53
+     - 582
+   * - ss devices, bcs passives, 1.14 V, 125 C
+     - 3.772, 0, 0, 0.35 V
+     - 6.405, 3, 3, 0.65 V
+     - 62.5
+     - 7.37 kOhm, 20.7 pF, 0.661 pF
+     - -50.3
+     - 0.37
+     - 4.05
+     - 534
+   * - ff devices, wcs passives, 1.26 V, -40 C
+     - 2.816, 0, 0, 0.35 V
+     - 5.702, 0, 3, 0.65 V
+     - 63.3
+     - 8.78 kOhm, 25.3 pF, 0.796 pF
+     - -69.7
+     - 0.22
+     - 2.52
+     - 584
+   * - ff, 1.14 V, 125 C, bcs passives, rsil wcs
+     - 2.848, 0, 0, 0.35 V
+     - 6.163, 7, 3, 0.65 V
+     - 62.0
+     - 7.35 kOhm, 20.9 pF, 0.674 pF
+     - -63.3
+     - 0.30
+     - 3.24
+     - 569
+   * - slow, rsil bcs
+     - 3.493, 0, 0, 0.35 V
+     - 6.152, 5, 3, 0.65 V
+     - 63.0
+     - 9.02 kOhm, 25.3 pF, 0.698 pF
+     - -57.3
+     - 0.39
+     - 2.79
+     - 512
+
+Every design target holds in every run, the two rsil splits included. The least bandwidth is 2.82
+MHz with ff devices and wcs passives and the greatest 6.62 MHz at ff, 1.14 V, 125 C, 2.4 % and 1.9
+% inside the targets, and the least phase margin is 62.0 degrees, with rsil at wcs at ff, 1.14 V, 125 C. The study had
+predicted every worst case within 1.4 % (2.82 and 6.59 MHz). Against the filter with rhigh, the
+hot corners lose gain and the cold ones keep it: the greatest bandwidth at ff, 1.14 V, 125 C is
+6.62 against 6.50 MHz and the least with wcs passives 2.82 against 2.87 MHz, since rsil's process
+spread follows rppd's where rhigh's had worked against the temperature at the passive corners. The
+rsil splits move the loop by about 7 %, within the targets (2.85 MHz least, 6.16 MHz greatest).
+At tt the loop is the one before (3.42 to 6.25 MHz, 62.3 degrees, fitted R 8.06 kOhm against
+8.07). The jitter is 0.27 / 0.39 / 0.24 ps at tt / slow / fast (0.27 / 0.39 / 0.24 before), the
+reference spur -68.5 / -58.9 / -68.6 dBc (-68.5 / -57.3 / -68.6 before) and the pump mismatch
+1.80 / 2.55 / 1.78 %. The worst spur is -50.3 dBc with ss devices and bcs passives (-49.6 before).
+The bench took the CPU seconds in the last column, two or three runs side by side beside the
+whole-loop preset and other jobs on the same machine.
 
 Runs and CPU
 ------------

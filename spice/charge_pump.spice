@@ -105,6 +105,6 @@ xnc clamp_bottom hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; under 2 % of
 * Under hold Cz would charge through the filter's R as well as through the clamp's 4 kOhm. The
 * switch shorts R, so Cz follows the clamp. In lock its gate is at ground and vctrl and vz lie
 * within millivolts of each other.
-xsr vctrl hold vz vss sg13_lv_nmos w=8u l=0.13u ng=1              ; clamp settles from 0.80 V in 0.77 us at slow (1.68 us without, 0.95 us at 4 um)
+xsr vctrl hold vz vss sg13_lv_nmos w=8u l=0.13u ng=1              ; clamp settles from 0.80 V in 0.76 us at slow (1.68 us without, 0.95 us at 4 um)
 
 .ends
