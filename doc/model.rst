@@ -729,6 +729,46 @@ reference spur -68.5 / -58.9 / -68.6 dBc (-68.5 / -57.3 / -68.6 before) and the 
 The bench took the CPU seconds in the last column, two or three runs side by side beside the
 whole-loop preset and other jobs on the same machine.
 
+The blocks that changed were run on their own benches at tt, slow and fast on 15adefd (``signoff
+sim``, schematic). The bypass switch works from the pump as it did from the filter, and only the
+pump's current moves with the new reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - tt
+     - slow
+     - fast
+   * - ``bias_start``, ipump (uA)
+     - 50.09
+     - 39.35
+     - 62.75
+   * - ``bias_start``, start from enable (ns)
+     - 78.9
+     - 82.9
+     - 68.6
+   * - ``hold_release``, up and down current at release (uA)
+     - 251.7, 251.2
+     - 197.4, 198.5
+     - 316.8, 313.4
+   * - ``hold_release``, up current valid after release (ns)
+     - 471
+     - 635
+     - 312
+   * - ``model_clamp``, vctrl and vz settled to 1 % from both ends (ns)
+     - 564
+     - 760
+     - 410
+   * - ``pump_compliance``, compliance (V), mismatch (%)
+     - 0.22 to 0.97, 1.74
+     - 0.27 to 0.84, 3.56
+     - 0.22 to 1.06, 2.82
+
+On the filter with rhigh (e79df66) ``hold_release`` gave 211.5 and 300.2 uA up at release at slow
+and fast, and ``pump_compliance`` gave the same figures at tt, since its bench feeds the pump from
+an ideal 50 uA.
+
 Runs and CPU
 ------------
 
