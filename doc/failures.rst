@@ -1057,3 +1057,26 @@ the model bench was cut to the tuning that jitter, spur and cold start need.
   as fb's lag at the PFD. It is 0.4 / 12.2 / -2.9 ps at tt / slow / fast against 41.8 / 70.3 /
   25.3 ps before, and the spur's worse tone moved by under 0.1 dB from this change (``model`` on
   2c207c6 and 73b9a7d, Loop model, Gain and model benches).
+
+Failures of the filter on rppd
+------------------------------
+
+These came while the filter's rhigh share was replaced by an rsil share in the pump's own V/R
+reference. The studies ran the model bench's loop sweep on the parameters recorded from d5c69b8,
+with the pump's currents scaled by the two references' ratio and R by its own, and were not built.
+
+- A share of 0.165, which gives the pump the temperature slope that rhigh gave R, left only 0.8 %
+  to the greatest bandwidth target (6.69 MHz at ff, 1.14 V, 125 C) and 1.3 % to the least (2.79
+  MHz with ff devices and wcs passives). Cause: rhigh's sheet spread had moved R against the
+  temperature's share at the passive corners, and rsil's spread (+/-14 %) follows rppd's (+/-10 %)
+  closely, so the hot corners with bcs passives keep more gain and the cold ones with wcs passives
+  less. Fix: a share of 0.24, which the study put 2.4 % inside both bandwidth targets over the
+  corners, the crossings and both rsil splits, with R unchanged at 8.36 kOhm.
+- The pump deck of the model bench stopped at ss, 1.14 V, -40 C on a singular matrix at the
+  internal node of the reference's rppd next to the rsil (the first point of one current sweep).
+  The node between the two is reached only through resistors, as in the earlier rppd failure, and
+  swapping the two or turning them round only moved the warning to another corner or node. Fix:
+  every deck with the bias block sets ``rshunt=1e12``, as the loop decks do.
+- ``scripts/crossings.py`` read every model run as failed once the second rate's rows were copied
+  into the limits: signoff exits 1 while a pending row is unmeasured. A run whose only unmeasured
+  rows stand in ``signoff/pending`` is now read as finished, and its figures are judged as before.

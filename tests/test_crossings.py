@@ -139,3 +139,92 @@ def test_loop_rows_judged_on_gain_and_jitter_on_model():
     result, _ = crossings.verdicts("model", {"exit": 0}, {"model": dict(jitter_ps=0.3, spur_dbc=-60.0,
                                                                           cold_start_us=6.0, enable_to_fb_ns=90.0)})
     assert result == "pass"
+
+
+# RSIL SPLITS
+
+def kit_rsil_sheet(corner):
+    import os
+    import re
+    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib"
+    section = re.search(rf"\.LIB res_{corner}\n(.*?)\.ENDL", library.read_text(), re.S).group(1)
+    return float(re.search(r"rsh_rsil\s*=\s*([0-9.]+)", section).group(1))
+
+
+def test_rsil_splits_put_rsil_at_the_other_corner():
+    import tomllib
+    corners = {corner["name"]: corner for corner in tomllib.loads((ROOT / crossings.CONFIG).read_text())["corner"]}
+    other = {"bcs": "wcs", "wcs": "bcs"}
+    for name in crossings.ONLY:
+        corner = corners[name]
+        assert corner["params"]["rsh_rsil"] == kit_rsil_sheet(other[corner["res"]])
+        assert corner["params"]["rsh_rsil"] != kit_rsil_sheet(corner["res"])
+    assert kit_rsil_sheet("bcs") < kit_rsil_sheet("wcs")
+
+
+def test_rsil_splits_run_only_the_pump_reference_benches():
+    assert crossings.benches_at("slow_rsil_bcs") == ["model", "gain", "bias_start"]
+    assert crossings.benches_at("ff_hot_low_rsil_wcs") == ["model", "gain", "bias_start"]
+    assert crossings.benches_at("ss_cold") == crossings.BENCHES
+
+
+def test_split_collects_its_own_benches_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    crossing = tmp_path / "slow_rsil_bcs"
+    run = crossing / "bias_start" / "spec" / "bias_start" / "slow_rsil_bcs"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("ipump_ua = 42.3\nstart_from_en_ns = 83\n")
+    (crossing / "bias_start.json").write_text('{"exit": 0, "cpu_s": 3}')
+    (crossing / "bias_start.txt").write_text("bias_start slow_rsil_bcs: ipump_ua=42.3\n")
+    statuses, figures = crossings.collect("slow_rsil_bcs")
+    assert sorted(statuses) == ["bias_start", "gain", "model"]
+    assert statuses["model"]["error"] == "not run"
+    assert figures["bias_start"]["ipump_ua"] == pytest.approx(42.3)
+
+
+@pytest.mark.parametrize("met, verdict", [(1, "pass"), (0, "fail")])
+def test_design_targets_are_judged(met, verdict):
+    criterion = next(entry for entry in crossings.CRITERIA if entry[1] == "targets_met")
+    assert crossings.judge(criterion, {"gain": {"targets_met": met}})[1] == verdict
+
+
+# PENDING ROWS
+
+PENDING_CONSOLE = ("row jitter, met on the schematic: 0.297 ps (at most 1.5) at fast\n"
+                   "row relock, not measured: 1 of 1 runs gave no value: at fast\n")
+
+
+def test_unmeasured_pending_row_leaves_the_run_finished():
+    assert crossings.only_pending_unmeasured(PENDING_CONSOLE, {"relock", "cold_start_rate2"})
+
+
+def test_unmeasured_row_not_pending_fails_the_run():
+    console = PENDING_CONSOLE + "row jitter_stretch, not measured: 1 of 1 runs gave no value\n"
+    assert not crossings.only_pending_unmeasured(console, {"relock"})
+    assert not crossings.only_pending_unmeasured(PENDING_CONSOLE, set())
+
+
+def test_console_without_unmeasured_rows_is_not_taken_as_finished():
+    assert not crossings.only_pending_unmeasured("row jitter, met on the schematic: 0.3 ps\n", {"relock"})
+    assert not crossings.only_pending_unmeasured("", {"relock"})
+
+
+def test_pending_rows_are_read_by_name(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\nsorqclk:spec:relock  not built\nsorqclk:goals:area  other key\n\n"
+                    "sorqclk:spec:cold_start_rate2  not built\n")
+    assert crossings.pending_rows(path) == {"relock", "cold_start_rate2"}
+
+
+def test_every_crossing_sets_supply_and_temperature():
+    # Without both, signoff runs the rows' own conditions as runs of their own.
+    for arguments, vdd, _ in crossings.CROSSINGS.values():
+        assert arguments.count("--at") == 2 and f"vdd={vdd}" in arguments
+        assert any(argument.startswith("temp=") for argument in arguments)
+
+
+def test_finished_run_with_pending_rows_unmeasured_passes():
+    figures = {"tspc_slow": dict(division=0.5, division_two_stages=0.25, held_high_fraction=1.0,
+                                 held_low_fraction=0.0)}
+    assert crossings.verdicts("tspc_slow", {"exit": 1, "finished": True}, figures)[0] == "pass"
+    assert crossings.verdicts("tspc_slow", {"exit": 1, "finished": False}, figures)[0] == "fail: exit 1"
