@@ -462,8 +462,8 @@ R39 and R46 are mended in this step. R40 to R45 belong to the second rate and ar
        power by rail at every corner; one figure per quantity with its run, the history in the
        failure notes.
      - ``tests/test_status_times.py`` (Icarus, every final status on its worst path);
-       ``tests/test_model_examples.py`` (the model notes' examples at tt, slow and fast); a
-       testbench written from the datasheet alone
+       ``tests/test_model_examples.py`` (the model notes' examples at tt, slow and fast). No
+       testbench written from the datasheet alone was run in this step.
    * - R38
      - The monitor's clock gate was a latch written in RTL and an AND, glitch-free only while
        synthesis and clock-tree synthesis keep the two together. The latch had no reset, so

@@ -4,7 +4,7 @@ import sys
 
 from . import spice
 from .model import Loop
-from .modelbench import DIVIDE, F_REF, MIDDLE, Bench, BenchError, environment
+from .modelbench import MIDDLE, Bench, BenchError, environment, loop_parameters
 
 # LOOP POINTS
 # Every band and pump code on a 50 mV grid over the compliance range and at its middle, because
@@ -104,21 +104,7 @@ def measure_loop(bench):
     for entry in bands:
         bench.figures[f"swing{entry['code']}_least_v"] = min(
             swing for vctrl, swing in zip(entry["vctrl_v"], entry["swing_v"]) if 0.35 - 1e-6 <= vctrl <= 0.80 + 1e-6)
-    return dict(
-        generated_by="sorqclk.gainbench",
-        run=f"bench gain at {bench.corner}, schematic",
-        corner=bench.corner,
-        f_ref_hz=F_REF,
-        divide=DIVIDE,
-        bands=bands,
-        pump=pump["pump"],
-        r_ohm=pump["r_ohm"],
-        cz_f=pump["cz_f"],
-        cp_f=pump["cp_f"],
-        loop_delay_s=pfd_delay + divider_delay,
-        pfd_pulse_s=pulse,
-        hold_vctrl_v=pump["hold_vctrl_v"],
-    )
+    return loop_parameters("gain", bench.corner, bands, pump, pulse, pfd_delay + divider_delay)
 
 
 def main():

@@ -655,6 +655,25 @@ def search_tuning(bench, hold):
     return [curves.get(entry["code"], entry) for entry in at_clamp], pair
 
 
+def loop_parameters(bench_name, corner, bands, pump, pulse, delay):
+    """The entries of a parameter table that the loop model needs, as the gain and model benches write them."""
+    return dict(
+        generated_by=f"sorqclk.{bench_name}bench",
+        run=f"bench {bench_name} at {corner}, schematic",
+        corner=corner,
+        f_ref_hz=F_REF,
+        divide=DIVIDE,
+        bands=bands,
+        pump=pump["pump"],
+        r_ohm=pump["r_ohm"],
+        cz_f=pump["cz_f"],
+        cp_f=pump["cp_f"],
+        loop_delay_s=delay,
+        pfd_pulse_s=pulse,
+        hold_vctrl_v=pump["hold_vctrl_v"],
+    )
+
+
 def measure_blocks(bench):
     """Block benches at the corner, into the model's parameter table."""
     pump = bench.pump()
@@ -676,19 +695,7 @@ def measure_blocks(bench):
     enable_to_fb = bias + vco_start + first_fb
     bench.figures["enable_to_fb_ns"] = enable_to_fb * 1e9
     return dict(
-        generated_by="sorqclk.modelbench",
-        run=f"bench model at {bench.corner}, schematic",
-        corner=bench.corner,
-        f_ref_hz=F_REF,
-        divide=DIVIDE,
-        bands=bands,
-        pump=pump["pump"],
-        r_ohm=pump["r_ohm"],
-        cz_f=pump["cz_f"],
-        cp_f=pump["cp_f"],
-        loop_delay_s=pfd_delay + divider_delay,
-        pfd_pulse_s=pulse,
-        hold_vctrl_v=pump["hold_vctrl_v"],
+        **loop_parameters("model", bench.corner, bands, pump, pulse, pfd_delay + divider_delay),
         window_v=[low, high],
         wide_threshold_s=wide * 1e-12,
         enable_to_fb_s=enable_to_fb,
