@@ -5,7 +5,7 @@ from sorqclk import measure, spice
 
 DECK = spice.ROOT / "benches" / "divider.sp"
 NEXT_STAGE = spice.ROOT / "spice" / "cml_div2.spice"
-FREQUENCIES = (7.53e9, 7.83e9)
+FREQUENCIES = (7.354e9, 7.53e9, 7.646e9, 7.83e9)   # ends of both rates' windows
 CODE = 16
 PERIODS = 4          # whole output periods measured at the end of each run
 STOP = 9e-9
