@@ -371,13 +371,13 @@ own release between two edges.
      - 11.58, 11.57 us
      - computed
 
-Software that polls for a final status can therefore give up after 1933 cycles (16.2 us) from a
+Software that polls for a final status can therefore give up after 1933 cycles (16.11 us) from a
 start or reset release. Only the paths up to 949 cycles fit the specification's 8 us cold-start
 row. A detection that sees vctrl outside the window at once in the first detection of a
 four-window start reaches ``locked`` after 976 cycles (8.13 us, computed). That path needs a band
 kept by count that does not reach 7.68 GHz inside the window. The band kept needs at most half a
 step plus the count's quantisation, about 0.6 of a step, and the bands reach at least 0.758 of a
-step from mid-rail (ss, 1.14 V, -40 C, ``vco_tuning`` in ``make crossings`` on 0bbfcb5), so no
+step from mid-rail (ss, 1.14 V, -40 C, ``gain`` in ``make crossings`` on a4c1c7b), so no
 recorded corner or crossing takes it.
 
 .. list-table:: Cold-start budget, reset release to ``locked``
@@ -407,50 +407,56 @@ Power by rail
 
 The whole-loop run (``whole``) prints the power of each core rail over its last 64 reference cycles
 (``power_vco_mw``, ``power_div_mw``, ``power_ana_mw``, ``power_dig_mw``) and their sum
-(``power_mw``), on the schematics with div_iq extracted. The tt column is from the clean-clone
-``.ci/run`` of 891027a, whose rail figures are not recorded in these notes. The slow and fast
-columns come from the loop bench's ten-cycle runs, which are not recorded yet. The logic's own
-supply is not simulated.
+(``power_mw``), and the loop bench's ten-cycle runs print the same over their ten cycles at every
+corner, the mean of the late and early runs (``ten_cycle_power_vco_mw`` and so on). All are from the
+clean-clone ``.ci/run`` of 467bc85, on the schematics with div_iq extracted. The vdd_dig figures
+include the decks' reference and logic-clock buffers. The logic's own supply is not simulated.
 
 .. list-table:: Supply power in lock (mW)
    :header-rows: 1
 
    * - Rail
-     - tt
-     - slow
-     - fast
+     - tt, ``whole``
+     - tt, ``loop``
+     - slow, ``loop``
+     - fast, ``loop``
    * - vdd_vco
-     -
-     -
-     -
+     - 4.88
+     - 4.91
+     - 4.87
+     - 5.31
    * - vdd_div
-     -
-     -
-     -
+     - 19.23
+     - 19.22
+     - 13.86
+     - 25.55
    * - vdd_ana
-     -
-     -
-     -
+     - 0.97
+     - 0.97
+     - 0.79
+     - 1.24
    * - vdd_dig
-     -
-     -
-     -
+     - 0.14
+     - 0.14
+     - 0.12
+     - 0.17
    * - logic VDD
      - not simulated
      - not simulated
      - not simulated
+     - not simulated
    * - core, all four rails (limit 50 mW at tt)
-     - 25.1
-     -
-     -
+     - 25.23
+     - 25.25
+     - 19.65
+     - 32.27
 
 Performance
 -----------
 
-The figures of ``whole`` and ``loop`` come from the clean-clone ``.ci/run`` of 891027a, on the preset
-of ``make whole-preset`` on d5c69b8, and those of ``model`` from the ``make model-record`` recipe on
-d5c69b8, which that CI run repeats, with the loop filter's R holding a fifth of rhigh and 0.2 pF of
-drawn Cp. Each is at the corner named in its column.
+The figures are from the clean-clone ``.ci/run`` of 467bc85, on the preset of ``make whole-preset``
+on 3d23398, with the loop filter on rppd and cap_cmim and the pump's own V/R reference with an rsil
+share. Each is at the corner named in its column.
 
 .. list-table::
    :header-rows: 1
@@ -463,27 +469,21 @@ drawn Cp. Each is at the corner named in its column.
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 2.01 ppm
+     - 1.75 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop
    * - supply power in lock (``whole``)
      - at most 50 mW
-     - 25.1 mW
+     - 25.2 mW
      - 
      - 
      - schematic with div_iq extracted, whole loop
    * - frequency error of the settling run (``loop``)
      - at most 10 ppm
-     - 0.84 ppm
-     - 2.09 ppm
-     - 1.39 ppm
-     - schematic with the phase model
-   * - static phase error of the settling run (``loop``)
-     - 
-     - 2.0 ps
-     - 12.4 ps
-     - 2.1 ps
+     - 0.82 ppm
+     - 2.12 ppm
+     - 1.09 ppm
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
      - exactly 32
@@ -493,39 +493,39 @@ drawn Cp. Each is at the corner named in its column.
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 60.6 fC
-     - 49.3 fC
-     - 74.8 fC
+     - 61.0 fC
+     - 46.9 fC
+     - 75.9 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 6.7 %
-     - 7.7 %
-     - 7.0 %
+     - 6.9 %
+     - 8.5 %
+     - 6.6 %
      - model and schematic
-   * - range over 0.35 to 0.80 V (``model``)
+   * - range over 0.35 to 0.80 V (``gain``)
      - covers 7.53 to 7.83 GHz
      - 7.204 to 8.223 GHz
      - 6.999 to 8.105 GHz
      - 7.361 to 8.285 GHz
      - schematic, extracted div_iq
-   * - least band overlap (``model``)
+   * - least band overlap (``gain``)
      - at least 20 %
      - 132.5 %
      - 121.1 %
      - 137.6 %
      - schematic, extracted div_iq
-   * - least and greatest bandwidth (``model``)
+   * - least and greatest bandwidth (``gain``)
      - 2.5 to 7.5 MHz
-     - 3.43 to 6.25 MHz
-     - 3.42 to 6.03 MHz
-     - 3.09 to 6.04 MHz
+     - 3.42 to 6.25 MHz
+     - 3.27 to 5.77 MHz
+     - 3.25 to 6.37 MHz
      - model
-   * - least phase margin (``model``)
+   * - least phase margin (``gain``)
      - at least 55 degrees
-     - 62.4
-     - 63.3
-     - 62.0
+     - 62.3
+     - 63.8
+     - 62.2
      - model
    * - integrated jitter, 10 kHz to 100 MHz at I/Q (``model``)
      - at most 1.5 ps (stretch 1.2)
@@ -535,16 +535,22 @@ drawn Cp. Each is at the corner named in its column.
      - model, estimate
    * - reference spur at 240 MHz (``model``, the row judges the larger of this and the next)
      - at most -45 dBc
-     - -69.3 dBc
-     - -57.3 dBc
-     - -85.5 dBc
+     - -70.4 dBc
+     - -59.5 dBc
+     - -87.3 dBc
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
-     - -68.5 dBc
-     - -67.5 dBc
-     - -68.6 dBc
+     - -69.6 dBc
+     - -68.2 dBc
+     - -69.9 dBc
      - schematic with the VCO gain
+   * - PFD and pump's static phase error, fb late (``model``)
+     - 
+     - 0.35 ps
+     - 12.05 ps
+     - -1.48 ps
+     - schematic
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
      - 6.00 us
@@ -553,16 +559,15 @@ drawn Cp. Each is at the corner named in its column.
      - model and RTL
 
 The least bandwidth falls at pump code 0 in band 0 (0.35 V at every corner, 0.80 V at ss, 1.14 V,
--40 C), and the greatest at code 3 and 0.65 V (0.50 V at ss, 1.14 V, -40 C). The least phase margin
-falls at the greatest bandwidth at tt, slow and ss, 1.14 V, -40 C, and at the least at fast and ff,
-1.14 V, 125 C. The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold at every corner
-and at all four crossings: 2.87 to 6.50 MHz and at least 61.7 degrees. The settling run's model agreement
-is 6.7 / 7.7 / 7.0 % at tt / slow / fast, within the aim of 10 %, with the PFD's pulse and the
-pump's balance in the model. The spur bench places fb where the pump's charge over a period is zero, 41.8 / 70.3 /
-25.3 ps late at tt / slow / fast. Its fb comes from a kit buffer with a faster edge than the loop's
-TSPC stage, so that offset stands about 40 ps from the loop's own balance (pending).
+-40 C), and the greatest at code 3 and 0.65 V (0.50 V at ss, 1.14 V, -40 C). The loop's design
+targets (2.75 to 6.75 MHz, at least 60 degrees) hold at every corner, at all four crossings and with
+rsil at the other process corner to rppd: 2.82 to 6.62 MHz and at least 62.1 degrees. The settling
+run's model agreement is 6.9 / 8.5 / 6.6 % at tt / slow / fast, within the aim of 10 %, with the
+PFD's pulse and the pump's balance in the model. The spur bench places fb, taken from the last TSPC
+stage as in the loop, where the pump's charge over a period is zero, and each tone's sideband takes
+the lock band's Kvco at the lock point.
 
-.. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, make model-record on c47133f, schematic)
+.. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, the clean-clone CI run of 467bc85 at the corners and ``make crossings`` on a4c1c7b at the crossings, schematic)
    :header-rows: 1
 
    * - Figure
@@ -572,110 +577,134 @@ TSPC stage, so that offset stands about 40 ps from the loop's own balance (pendi
      - ss, 1.14 V, -40 C
      - ff, 1.14 V, 125 C
    * - bias enable to Icp within 1 %
-     - 478 ns
-     - 619 ns
-     - 327 ns
-     - 816 ns
-     - 351 ns
+     - 471 ns
+     - 635 ns
+     - 312 ns
+     - 794 ns
+     - 357 ns
    * - bias enable to VCO tail gate within 1 %
      - 820 ns
      - 1006 ns
-     - 652 ns
+     - 651 ns
      - 946 ns
      - 700 ns
    * - hold clamp, vctrl and Cz within 1 % from 0.35 or 0.80 V
-     - 568 ns
-     - 766 ns
-     - 412 ns
-     - 1051 ns
-     - 434 ns
+     - 564 ns
+     - 760 ns
+     - 410 ns
+     - 1034 ns
+     - 431 ns
    * - bias enable to the first valid fb edge
-     - 88 ns
-     - 94 ns
-     - 75 ns
-     - 182 ns
-     - 48 ns
+     - 85 ns
+     - 93 ns
+     - 74 ns
+     - 178 ns
+     - 47 ns
    * - largest move of vctrl within 100 ns of release
-     - 16 mV
-     - 25 mV
-     - 12 mV
+     - 21 mV
      - 24 mV
-     - 13 mV
+     - 17 mV
+     - 33 mV
+     - 16 mV
 
 Under hold the PFD is in reset, the pump's gate filters are bypassed and a switch shorts the loop
 filter's resistor, so the pump, the clamp and Cz settle together with the bias block. The sequencer's
-bias wait covers the largest of these times at every corner and crossing.
+bias wait (153 clk cycles, 1275 ns) covers the largest of these times at every corner and crossing.
 
 Crossings of the corners
 ------------------------
 
-Each block's shortest bench and the model bench were run outside CI at the crossings that the supply
-and temperature ranges allow (``make crossings``, schematics with the extracted div_iq): ss at 1.14 V
-and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and the passives against the transistors at
-the slow and fast corners' supply and temperature (ss with bcs passives, ff with wcs passives). All 60
-runs pass (133 CPU minutes in all, 72 in the model bench). The model bench ran on d5c69b8, with the
-loop filter's rhigh share, ``pump_compliance`` on 2656b2b and the other benches on 0bbfcb5; none of
-those holds the loop filter, and of them only ``pump_compliance`` holds the pump, which changed after
-0bbfcb5.
-``doc/crossings.md`` holds every figure with its criterion. The loop at ss_cold and ff_hot_low is also
-judged in CI by project rows on the same bench, and div_iq's range at ff_hot_low by rows on
-``div_iq_range``. The model bench gives these rows there:
+Each block's shortest bench and the gain and model benches were run outside CI at the crossings that
+the supply and temperature ranges allow (``make crossings``, schematics with the extracted div_iq):
+ss at 1.14 V and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and the passives against the
+transistors at the slow and fast corners' supply and temperature (ss with bcs passives, ff with wcs
+passives). Two more cases put rsil, which only the pump's own V/R reference holds, at the other
+process corner to rppd, each where that pushes the loop toward its nearer design target. The kit's
+corner libraries set every resistor's sheet together, so these override rsil's sheet alone with the
+kit's value at the other corner. All 70 runs pass. The gain and model benches ran on a4c1c7b and the
+other benches on 28b5c50 and 6f1935d, whose circuits are those of a4c1c7b. ``doc/crossings.md``
+holds every figure with its criterion. The loop at ss_cold and ff_hot_low is also judged in CI by
+project rows on ``gain``, and div_iq's range at ff_hot_low by rows on ``div_iq_range``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``model``)
+   * - Figure
      - Limit
      - ss_cold
      - ff_hot_low
      - ss, bcs
      - ff, wcs
-   * - range over 0.35 to 0.80 V
+     - ff_hot_low, rsil wcs
+     - slow, rsil bcs
+   * - range over 0.35 to 0.80 V (``gain``)
      - covers 7.53 to 7.83 GHz
      - 7.048 to 8.066 GHz
      - 7.397 to 8.411 GHz
      - 7.501 to 8.574 GHz
      - 6.904 to 7.862 GHz
-   * - least band overlap
+     - 7.397 to 8.411 GHz
+     - 6.999 to 8.105 GHz
+   * - least band overlap (``gain``)
      - at least 20 %
      - 95.8 %
      - 171.2 %
      - 167.1 %
      - 98.0 %
-   * - least and greatest bandwidth
+     - 171.2 %
+     - 121.1 %
+   * - least and greatest bandwidth (``gain``)
      - 2.5 to 7.5 MHz
-     - 2.92 to 5.32 MHz
-     - 3.02 to 6.50 MHz
-     - 3.72 to 6.30 MHz
-     - 2.87 to 5.80 MHz
-   * - least phase margin
+     - 2.86 to 5.22 MHz
+     - 3.06 to 6.62 MHz
+     - 3.77 to 6.41 MHz
+     - 2.82 to 5.70 MHz
+     - 2.85 to 6.16 MHz
+     - 3.49 to 6.15 MHz
+   * - least phase margin (``gain``)
      - at least 55 degrees
-     - 63.2
-     - 61.7
+     - 63.6
      - 62.7
-     - 62.7
-   * - integrated jitter (estimate)
+     - 62.5
+     - 63.3
+     - 62.1
+     - 62.9
+   * - pump up/down mismatch (``gain``)
+     - 
+     - 2.9 %
+     - 3.5 %
+     - 4.1 %
+     - 2.5 %
+     - 3.2 %
+     - 2.8 %
+   * - integrated jitter, estimate (``model``)
      - at most 1.5 ps
-     - 0.31 ps
-     - 0.29 ps
-     - 0.36 ps
-     - 0.23 ps
-   * - reference spur
+     - 0.30 ps
+     - 0.30 ps
+     - 0.37 ps
+     - 0.22 ps
+     - 0.30 ps
+     - 0.39 ps
+   * - reference spur (``model``)
      - at most -45 dBc
-     - -61.8 dBc
-     - -63.4 dBc
-     - -49.6 dBc
-     - -68.9 dBc
-   * - cold start
+     - -61.2 dBc
+     - -64.9 dBc
+     - -52.4 dBc
+     - -69.7 dBc
+     - -64.9 dBc
+     - -58.0 dBc
+   * - cold start (``model``)
      - at most 8 us
      - 6.00 us
      - 6.00 us
      - 7.13 us (four search windows)
      - 6.00 us
+     - 6.00 us
+     - 6.00 us
 
-The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold at all four crossings. With ss devices and bcs passives the pump's up/down mismatch is
-4.3 % against 5 %. div_iq divides at 125 C with bcs passives from 7.0 GHz at ss and from 6.5 GHz at
-ff_hot_low with 0.36 V at its port (``div_iq_range``), so the model bench's cold start runs there.
+The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold in every case. div_iq divides
+at 125 C with bcs passives from 7.0 GHz at ss and from 6.5 GHz at ff_hot_low with 0.36 V at its port
+(``div_iq_range``), so the model bench's cold start runs there.
 
 Jitter by source
 ----------------
@@ -684,7 +713,8 @@ The jitter is estimated from ``.noise`` of every block at the bias points of its
 impulse sensitivity function from 20 charge kicks in one transient, shaped by the model's loop
 transfer functions (``doc/jitter.rst``). ngspice has no periodic noise analysis and its devices are
 silent in transient, so no figure here comes from a noisy transient. The reference is taken as
-noiseless. The figures are from the model bench on d5c69b8 (the ``make model-record`` recipe).
+noiseless. The figures are from the model bench in the clean-clone CI run of 467bc85, and the plot
+below is its phase noise at tt.
 
 .. list-table::
    :header-rows: 1
@@ -694,29 +724,29 @@ noiseless. The figures are from the model bench on d5c69b8 (the ``make model-rec
      - slow
      - fast
    * - charge pump, gated by the PFD
-     - 0.227
-     - 0.324
-     - 0.156
+     - 0.228
+     - 0.331
+     - 0.155
    * - filter resistor
      - 0.083
-     - 0.113
-     - 0.059
+     - 0.117
+     - 0.057
    * - VCO
      - 0.077
-     - 0.056
-     - 0.170
+     - 0.058
+     - 0.161
    * - divider chain
-     - 0.076
-     - 0.170
-     - 0.045
+     - 0.077
+     - 0.166
+     - 0.046
    * - output buffers
      - 0.011
      - 0.028
      - 0.006
    * - total
-     - 0.265
-     - 0.388
-     - 0.243
+     - 0.266
+     - 0.394
+     - 0.236
 
 .. image:: img/phase_noise_tt.png
 
@@ -740,31 +770,31 @@ dummy on Q and 60 fF a side. ``doc/iq.rst`` gives the method.
      - Source
    * - worst I-to-Q spacing error before trim, 20 samples (``iq``)
      - at most 3 ps
-     - 2.04 ps
-     - 1.93 ps
-     - 2.23 ps
+     - 2.36 ps
+     - 2.67 ps
+     - 2.37 ps
      - extracted div_iq, mismatch
    * - duty of I and Q after trim, furthest from 50 % of 20 samples (``iq``)
      - 49 to 51 % (stretch 49.5 to 50.5 %)
-     - 50.48 %
-     - 50.58 % (stretch missed, pending)
-     - 50.45 %
+     - 50.44 %
+     - 50.42 %
+     - 50.38 %
      - extracted div_iq, mismatch
-   * - I-to-Q spacing error at 7.53 and 7.83 GHz, no mismatch (``divider``)
+   * - I-to-Q spacing error at 7.354, 7.53, 7.646 and 7.83 GHz, no mismatch (``divider``)
      - at most 3 ps
-     - 0.73 ps
-     - 0.64 ps
-     - 0.96 ps
+     - 0.77 ps
+     - 0.67 ps
+     - 0.98 ps
      - extracted div_iq
 
 Every sample of every corner meets the spacing row (``doc/iq.rst`` gives the sizing), the worst at
-fast sample 20, and the RMS over a corner's 20 samples is 1.26 to
-1.35 ps. After trim every sample holds the duty row (49.68 to 50.58 %), with no search at a rail; the
-stretch goal misses at slow sample 1 (50.58 %), where the closed transistor search ends one code
-higher on Q at 50.23 % (pending). The duty step is 0.17 to 0.35 % a code. The closed transistor search
-(``make iq-search`` on b609b57, two samples a corner) is compared with the codes computed from the
-short runs in ``doc/iq_search.rst``. The figures are from the CI run of 6a91a8e (``iq`` in
-``signoff/sorqclk.toml``, ``divider`` in ``signoff/div_iq.toml``).
+slow sample 4, and the RMS over a corner's 20 samples is 1.43 to 1.56 ps. After trim every sample
+holds the duty row and its stretch goal (49.60 to 50.44 % over I and Q), with no search at a rail.
+The duty step is 0.17 to 0.36 % a code. The closed transistor search (``make iq-search`` on b609b57,
+two samples a corner) is compared with the codes computed from the short runs in
+``doc/iq_search.rst``. The ``iq`` figures are from the clean-clone CI run of 467bc85, and the
+``divider`` figures from ``signoff run signoff/div_iq.toml`` on the working tree of 93768e7, which
+measures at the ends of both rates' windows.
 
 The layout is 196.1 by 76.6 um (15018 um²) with 956 fF of wiring. DRC with the kit's deck finds no
 error, and LVS matches the schematic device for device.
@@ -779,9 +809,11 @@ The band bits set the pump's base current and the PUMP code trims it, so the loo
 1/Kvco over the bands. The base falls by one step a band from band 0 to band 7 (drawn as 210.75 to
 160 uA in 7.25 uA steps), and the codes add 22.8 / 30 / 37.2 / 44.4 uA. The up mirrors' 12.8 um
 fingers give about 6 % more than their share, and the down mirrors are matched to them, so every
-current stands about 5 % above its drawn value. The table gives the mean of up and down at 0.575 V
-with the bias block, from the model bench at each corner (the recipe of ``make model-record`` on
-c47133f, schematic).
+current stands about 5 % above its drawn value. The pump takes its current from a V/R reference of
+its own in the bias block, whose resistor has a 0.24 rsil share, so Icp falls about 7 % at slow and
+rises about 6 % at fast against the CML tails' reference. The table gives the mean of up and down at
+0.575 V with the bias block, from the gain bench at each corner in the clean-clone CI run of 467bc85
+(schematic).
 
 .. list-table:: Pump current in uA
    :header-rows: 1
@@ -795,67 +827,67 @@ c47133f, schematic).
      - code 1, fast
    * - 0
      - 243.4
-     - 251.0
-     - 257.5
-     - 265.1
-     - 212.3
-     - 297.3
+     - 251.1
+     - 257.6
+     - 265.2
+     - 197.8
+     - 314.0
    * - 1
      - 236.0
      - 243.7
      - 250.2
      - 257.9
-     - 206.3
-     - 288.4
+     - 192.3
+     - 304.6
    * - 2
-     - 228.9
+     - 229.0
      - 236.7
-     - 243.2
+     - 243.3
      - 250.9
-     - 200.6
-     - 280.0
+     - 187.1
+     - 295.7
    * - 3
      - 221.5
      - 229.3
-     - 235.8
+     - 235.9
      - 243.6
-     - 194.5
-     - 271.0
+     - 181.5
+     - 286.2
    * - 4
      - 214.4
      - 222.2
      - 228.8
      - 236.6
-     - 188.7
-     - 262.6
+     - 176.1
+     - 277.2
    * - 5
      - 206.9
      - 214.7
      - 221.4
-     - 229.1
-     - 182.5
-     - 253.6
+     - 229.2
+     - 170.5
+     - 267.7
    * - 6
      - 199.7
      - 207.6
-     - 214.2
+     - 214.3
      - 222.1
-     - 176.7
-     - 245.1
+     - 165.0
+     - 258.7
    * - 7
      - 192.1
-     - 200.0
-     - 206.7
+     - 200.1
+     - 206.8
      - 214.6
-     - 170.4
-     - 236.0
+     - 159.2
+     - 249.1
 
-Up and down differ by at most 1.8 / 2.8 / 2.0 % at tt / slow / fast over every band, code and the
-points 0.35, 0.575 and 0.80 V (same runs), and by 3.0 and 3.7 % at ss, 1.14 V, -40 C and ff, 1.14 V,
-125 C. At band 0 and code 3, the largest current, ``pump_compliance`` on c47133f (ideal 50 uA
-reference) keeps every current within 5 % from 0.22 to 0.97 V at tt, 0.27 to 0.84 V at slow and
-0.22 to 1.06 V at fast, and from 0.28 to 0.83 V at worst over the four crossings (ss with bcs
-passives, 1.14 V, 125 C).
+Up and down differ by at most 1.8 / 2.6 / 1.8 % at tt / slow / fast over every band, code and the
+points 0.35, 0.575 and 0.80 V (same runs), and by 2.9 and 3.5 % at ss, 1.14 V, -40 C and ff, 1.14 V,
+125 C, and 4.1 % with ss devices and bcs passives (``make crossings`` on a4c1c7b). At band 0 and code
+3, the largest current, ``pump_compliance`` on 15adefd (ideal 50 uA reference) keeps every current
+within 5 % from 0.22 to 0.97 V at tt, 0.27 to 0.84 V at slow and 0.22 to 1.06 V at fast, and from
+0.28 to 0.83 V at worst over the four crossings (ss with bcs passives, 1.14 V, 125 C, on 28b5c50).
 
 Logic implementation
 --------------------
@@ -864,7 +896,9 @@ The sequencer and registers go through the kit's stock OpenROAD flow (``flow/run
 them at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, and
 are then timed at each corner on its own with the extracted wiring (bench ``flow``). ``clk`` is
 constrained at 120 MHz and ``fb`` at 240 MHz, asynchronous to each other, and every crossing keeps a
-bound of one period of the clock that captures it. ``doc/logic.rst`` gives the constraints.
+bound of one period of the clock that captures it. ``mon_clk`` comes from the kit's integrated clock
+gate sg13g2_lgcp_1, which the routed netlist keeps as one instance. ``doc/logic.rst`` gives the
+constraints. The figures are from the clean-clone CI run of 467bc85.
 
 .. list-table::
    :header-rows: 1
@@ -875,23 +909,27 @@ bound of one period of the clock that captures it. ``doc/logic.rst`` gives the c
      - fast
    * - worst setup slack
      - at least 0 ns
-     - 0.500 ns
-     - 1.704 ns
+     - 0.848 ns
+     - 1.845 ns
    * - worst hold slack
      - at least 0 ns
-     - 0.319 ns
+     - 0.304 ns
      - 0.096 ns
+   * - clock gate's own setup and hold check
+     -
+     - 7.318 ns, 0.570 ns
+     - 7.780 ns, 0.216 ns
    * - detailed-routing violations
      - 0
      - 0
      -
    * - standard cells, filler cells left out
      -
-     - 1456
+     - 1492 (``flow`` on b117574, the same RTL)
      -
    * - cell area, block
      -
-     - 22136 um², 260 by 260 um
+     - 22206 um², 260 by 260 um
      -
 
 .. image:: img/layout_logic.png
@@ -900,8 +938,11 @@ bound of one period of the clock that captures it. ``doc/logic.rst`` gives the c
 Model
 -----
 
-The chip team runs the loop as ``sorqclk.model.Loop`` with the parameters recorded from the model
-bench at each corner (``tests/cases/model_tt.json``, ``model_slow.json``, ``model_fast.json``).
+The chip team runs the loop as ``sorqclk.model.Loop`` with the parameters recorded at each corner
+(``tests/cases/model_tt.json``, ``model_slow.json``, ``model_fast.json``; ``make model-record`` now
+merges the gain and model benches' tables). These were recorded from the model bench on d5c69b8, before the filter went to rppd alone and the
+pump took its own V/R reference, so their pump currents at slow and fast stand about 7 % over and 6 %
+under those of the present circuits (Pump current).
 ``doc/model.rst`` gives its equations and examples that run at every corner, and ``make model``
 installs it with its Python packages alone, without the chip tools.
 
@@ -912,8 +953,8 @@ installs it with its Python packages alone, without the chip tools.
 Blocks
 ------
 
-The vco rows are from the model bench (``make model-record`` on c47133f, whose figures CI's run
-repeats), and the pump's currents are under Pump current. The duty detector rows are from
+The vco rows are from the gain bench in the clean-clone CI run of 467bc85, and the pump's currents
+are under Pump current. The duty detector rows are from
 ``signoff sim`` of the two benches named, and the other rows from their block benches run with
 ``signoff sim`` when the block was last changed, each named in the row.
 
@@ -930,17 +971,17 @@ repeats), and the pump's currents are under Pump current. The duty detector rows
      - 11.0, 0.80 nH
      - 8.5
      - 14.3
-   * - vco (``vco_tuning`` in ``model``)
+   * - vco (``vco_tuning`` in ``gain``)
      - least reach from mid-rail inside 1/3 to 2/3 vdd
      - 103 %
      - 90 %
      - 111 %
-   * - vco (``vco_tuning`` in ``model``)
+   * - vco (``vco_tuning`` in ``gain``)
      - Kvco at 0.35 and 0.80 V, slope of the fitted tuning curves, MHz/V
      - 357 to 589
      - 388 to 551
      - 297 to 628
-   * - vco (``vco_tuning`` in ``model``)
+   * - vco (``vco_tuning`` in ``gain``)
      - differential peak swing over 0.35 to 0.80 V, V
      - 0.80 to 0.99
      - 0.50 to 0.76
@@ -970,12 +1011,12 @@ repeats), and the pump's currents are under Pump current. The duty detector rows
      - 13.04 mW
      - 10.66 mW
      - 15.81 mW
-   * - charge_pump (``pump_compliance`` on c47133f, ideal 50 uA reference, band 0 and code 3)
+   * - charge_pump (``pump_compliance`` on 15adefd, ideal 50 uA reference, band 0 and code 3)
      - compliance (5 %), V
      - 0.22 to 0.97
      - 0.27 to 0.84
      - 0.22 to 1.06
-   * - charge_pump (``pump_compliance`` on c47133f, ideal 50 uA reference, band 0 and code 3)
+   * - charge_pump (``pump_compliance`` on 15adefd, ideal 50 uA reference, band 0 and code 3)
      - worst up/dn mismatch in 0.35 to 0.80 V
      - 1.7 %
      - 3.6 %
@@ -1005,17 +1046,19 @@ repeats), and the pump's currents are under Pump current. The duty detector rows
      - 2.9 mV
      - 3.0 mV
      - 2.9 mV
-   * - bias (``bias_start``)
-     - ivco / V/R outputs, uA
-     - 50.1 / 50.1
-     - 55.6 / 42.4
-     - 49.4 / 59.3
+   * - bias (``bias_start`` on 93768e7)
+     - ivco / CML V/R outputs / pump's V/R output, uA
+     - 50.1 / 50.1 / 50.1
+     - 55.6 / 42.4 / 39.4
+     - 49.4 / 59.3 / 62.8
 
 With 0.36 V at its port the drawn div_iq divides from 6.5 GHz at slow, below the VCO's lowest
 frequency there (7.00 GHz), so band search counts every band through a dividing divider.
 
-The V/R outputs follow vdd over the rppd by design, so the pump's Icp R product and the CML swings
-track the supply rather than the sheet resistance.
+The CML V/R outputs follow vdd over the rppd by design, so the CML swings track the supply rather
+than the sheet resistance. The pump's own V/R output has a 0.24 rsil share in its resistor, so the
+pump's Icp R product against the filter's all-rppd R falls hot and rises cold, against the tank's
+gain, which peaks hot.
 
 Notes
 -----
@@ -1030,5 +1073,5 @@ Notes
 - The reference is taken as noiseless. Its noise is the chip's budget.
 - Jitter and phase noise are estimates from simulated sensitivities and device noise.
 - div_iq and the logic are drawn. div_iq is 15018 um² (196.1 by 76.6 um) and the logic's block is
-  67600 um² (260 by 260 um, about 47 % of its core in cells, ``flow`` on 104a156). The other analog blocks are not drawn,
+  67600 um² (260 by 260 um, about 47 % of its core in cells, ``flow`` in the CI run of 467bc85). The other analog blocks are not drawn,
   so no total area is given.

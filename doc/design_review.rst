@@ -425,7 +425,10 @@ R39 and R46 are mended in this step. R40 to R45 belong to the second rate and ar
      - The filter returns to rppd and cap_cmim. The temperature slope that rhigh gave moves into an
        rsil share of the pump's own V/R reference (+3100 ppm/K, so Icp falls hot), sized so that
        the design targets hold at the corners and crossings.
-     - the netlists; ``gain`` at tt, slow, fast and both crossing rows; ``make crossings``
+     - the netlists; ``gain`` at tt, slow, fast and both crossing rows (clean-clone CI run of
+       467bc85: 3.25 to 6.37 MHz and at least 62.2 degrees at the corners, 2.86 to 6.62 MHz and at
+       least 62.7 degrees at the crossing rows); ``make crossings`` on a4c1c7b (2.82 to 6.62 MHz and
+       at least 62.1 degrees over every crossing and split)
    * - R34
      - A resistor share of another implant moves with rppd in the kit's corner libraries, but
        nothing ties the two. With rppd at wcs and the share at bcs at ff, 1.26 V, -40 C, R against
@@ -434,22 +437,26 @@ R39 and R46 are mended in this step. R40 to R45 belong to the second rate and ar
      - margin only
      - The share is kept small enough that its own +/-25 % leaves the targets met, and that split
        runs once as a crossing case.
-     - ``make crossings``, the case with the share at its opposite corner
+     - ``make crossings`` on a4c1c7b, two cases with rsil at the other corner to rppd: 2.85 to 6.16
+       MHz and 62.1 degrees at ff, 1.14 V, 125 C with rsil wcs, and 3.49 to 6.15 MHz and 62.9
+       degrees at slow with rsil bcs
    * - R35
      - The ten-cycle runs accept a divider that starts up to T/8 (521 ps) from the pre-run's first fb
        edge, so a start one VCO cycle (130 ps) off passes and swamps the +/-50 ps step whose
        correction is judged.
      - a proof can pass on a misplaced start
      - At most 40 ps is accepted.
-     - pytest: a start 130 ps off fails; ``loop`` at every corner
+     - pytest: a start 130 ps or 41 ps off fails, 39 ps passes; ``loop`` at every corner (every start
+       within 0.12 ps in the clean-clone CI run of 467bc85)
    * - R36
      - A CTRL write carries start and mode with soft reset, and a clear start wins, so writing soft
        reset alone (0x4) stops the PLL (STATUS 0x02, then 0x00 with ``en`` low).
      - a register write that the documents describe stops the clock
      - Soft reset restarts the sequence and keeps start and mode as they are. The start and mode
        bits of that write are ignored.
-     - cocotb case in ``logic``: soft reset alone while locked relocks; the datasheet's register
-       table
+     - two cocotb cases in ``logic``, soft reset alone while locked in manual and automatic mode,
+       which relock (0 of 212 cases failed in the clean-clone CI run of 467bc85) and fail on the
+       registers before; the datasheet's register table
    * - R37
      - The datasheet gave no ports of the integrated top, no bit positions or access types, no bound
        on the time to a final status, no power by rail or corner, and several figures disagreed
@@ -470,14 +477,18 @@ R39 and R46 are mended in this step. R40 to R45 belong to the second rate and ar
        ``mon_clk`` was unknown until ``clk`` first fell.
      - a glitch on the comparators' clock
      - The kit's integrated clock gate (sg13g2_lgcp_1) in a wrapper.
-     - ``reset``; ``flow``
+     - ``reset`` (0 unknown outputs) and ``flow`` (0.848 ns setup and 0.096 ns hold slack at
+       worst, 0 violations, exactly one sg13g2_lgcp_1 in the routed netlist), both in the clean-clone
+       CI run of 467bc85. Before clk's first fall the kit's cell holds its power-up state, as the old
+       latch did, so the reset test reads from that fall on.
    * - R39
      - The model could not be installed without the chip tools, because the environment's recipe
        checks ngspice, OpenVAF, signoff, Icarus, KLayout and the kit first.
      - the chip team's model has no set-up of its own
      - ``make model`` installs the model with numpy, scipy and python-control alone into a venv of
        its own and runs the model's tests there. The README names it.
-     - ``make model`` (pytest of the model, its examples included, in that venv)
+     - ``make model`` (pytest of the model, its examples included, in that venv): 103 passed in a
+       clone with no chip tool on PATH and no kit, the three cases that need Icarus left out
    * - R40
      - A second rate at 7.50 GHz needs 7.354 to 7.646 GHz at every corner and crossing. One band set
        would need about 115 MHz more span, about 15 % more bank step, which cuts the bands' reach
@@ -528,7 +539,8 @@ R39 and R46 are mended in this step. R40 to R45 belong to the second rate and ar
        loop gain) carries the range, overlap and loop rows and the circuit fault, and ``model``
        keeps jitter, spur, cold start and relock and reads only the tuning points it needs. CI aims
        at 80 minutes on the submitting machine.
-     - CPU of every bench and CI's wall time in the README
+     - CPU of every bench and CI's wall time in the README: the clean-clone CI run of 467bc85 took
+       34 minutes, 4.4 of them the faults after the rows, and 155 CPU minutes
 
 Open points of the first cut
 ----------------------------

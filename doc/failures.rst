@@ -969,12 +969,15 @@ Frequency error of the whole run
 - 0.86 ppm in the CI run of 6a91a8e, on the circuits before.
 - 1.62 ppm in a clean-clone run of 41502af, before both TSPC stages started in a set state.
 - 0.88 ppm in the clean-clone run of 91f188f, on the loop filter before its rhigh share.
-- 2.01 ppm in the clean-clone run of 891027a, the present figure.
+- 2.01 ppm in the clean-clone run of 891027a, on the filter with rhigh.
+- 1.75 ppm in the clean-clone run of 467bc85, on the filter on rppd and the pump's rsil share, the
+  present figure.
 
 Supply power in lock
 ~~~~~~~~~~~~~~~~~~~~
 
 - 25.2 mW in the CI run of 6a91a8e, and 25.1 mW in the clean-clone runs of 91f188f and 891027a.
+  25.2 mW in the clean-clone run of 467bc85, with the pump's own V/R reference (69 uA more).
 
 I/Q spacing before trim
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1014,6 +1017,71 @@ Least bandwidth at ss, 1.14 V, -40 C
 
 - The model notes gave 2.14 MHz there as pending, from the run before the pump's base current per
   band. The model bench gives 2.92 MHz on d5c69b8.
+
+Lock at every corner
+~~~~~~~~~~~~~~~~~~~~
+
+- The clean-clone run of 891027a, on the filter with rhigh, gave settling errors of 0.84 / 2.09 /
+  1.39 ppm, corrections of 60.6 / 49.3 / 74.8 fC and model agreement of 6.7 / 7.7 / 7.0 % at tt /
+  slow / fast, with 32 VCO cycles in all 20 cycles.
+
+Loop rows and design targets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- On the filter with rhigh (``model`` on d5c69b8, the ``make model-record`` recipe) the loop spanned
+  3.43 to 6.25 / 3.42 to 6.03 / 3.09 to 6.04 MHz with at least 62.4 / 63.3 / 62.0 degrees at tt /
+  slow / fast, 2.92 to 5.32 MHz at ss, 1.14 V, -40 C and 3.02 to 6.50 MHz at ff, 1.14 V, 125 C
+  (61.7 degrees), and 3.72 to 6.30 and 2.87 to 5.80 MHz at the passive crossings. The model bench
+  judged these rows then.
+
+Reference spur, static phase error and jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- With fb from a kit buffer and the largest Kvco of any band at the lock point (``model`` on
+  d5c69b8) the spur was -68.5 / -57.3 / -68.6 dBc at tt / slow / fast and -49.6 dBc at worst over
+  the crossings (ss devices, bcs passives), and the pump balanced with fb 41.8 / 70.3 / 25.3 ps
+  late. With fb from the last TSPC stage and the lock band's Kvco the clean-clone run of 467bc85
+  gives -69.6 / -59.5 / -69.9 dBc and 0.35 / 12.05 / -1.48 ps, and ``make crossings`` on a4c1c7b
+  -52.4 dBc at worst. The Kvco alone moved the spur by -0.5 to -1.6 dB (``model`` on 73b9a7d, the
+  old circuits), and the TSPC stage the worse tone by under 0.1 dB.
+- The jitter was 0.265 / 0.388 / 0.243 ps at tt / slow / fast (``model`` on d5c69b8), and is 0.266
+  / 0.394 / 0.236 ps in the run of 467bc85.
+
+I/Q spacing and duty under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The CI run of 6a91a8e gave a spacing of 2.23 ps at worst (fast sample 20) and duties of 49.68 to
+  50.58 %, with the stretch missed in slow sample 1 (50.58 %). div_iq has not changed since, yet
+  every sample's figures moved in the clean-clone run of 467bc85 (2.67 ps at worst, slow sample 4,
+  and 49.60 to 50.44 %, the stretch met in all 60 samples). The bias block gained the pump's
+  reference and every deck that holds it sets rshunt, either of which can change the draws of a
+  fixed seed; which one moved the samples was not run apart.
+- ``iq_spacing_drawn`` measured 0.96 ps at worst at 7.53 and 7.83 GHz (fast). At the ends of both
+  rates' windows it is 0.98 ps (fast, 7.354 GHz).
+
+Logic and flow
+~~~~~~~~~~~~~~
+
+- The logic bench had 210 cases and failed 206 under the fb-toggle fault (``logic`` on 77edd8f).
+  It has 212 with the two soft-reset cases, and fails 208 under the fault.
+- The routed logic had 1456 cells and 22136 um², with 0.500 / 1.704 ns of setup slack and 0.319 /
+  0.096 ns of hold slack at slow / fast (``flow`` on 104a156, the latch-and-AND clock gate).
+
+Whole run's preset
+~~~~~~~~~~~~~~~~~~
+
+- ``make whole-preset`` on 2656b2b settled vctrl from 0.556 to 0.541 V (6.5 ppm, 5002 CPU s), and on
+  d5c69b8 from 0.5411 to 0.5392 V (1.50 ppm, 4028 CPU s). On 3d23398 it moved from 0.53915 to
+  0.53917 V (0.217 ppm, 2204 CPU s).
+
+CPU and wall time of CI
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- Clean-clone runs of ``.ci/run`` on the 8-core development machine: d05de0e 103 minutes (about 440
+  CPU minutes), 6a91a8e 62 minutes (269), 91f188f 71 minutes (350 with the faults), 891027a 86
+  minutes (412, of which 62 in the faults, 22 minutes of wall time after the rows), and 467bc85 34
+  minutes (155, of which 11.5 in the faults, 4.4 minutes after the rows). The runs' CPU figures
+  differ with the machine's speed as well as with the benches (CPU and CI time in the README).
 
 Failures of the register writes and the monitor clock gate
 ----------------------------------------------------------

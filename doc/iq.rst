@@ -151,8 +151,11 @@ seconds a search while other jobs shared the machine). Of the twelve kept codes 
 runs, four equal the closed ones, four are one code above and four one code below, so the record's
 one-code check holds. In sample 1 of every corner the computed straight and swapped codes of Q are
 each one below the closed ones (16 and 18 against 17 and 19), which keeps Q one code low; at slow that
-gives 50.58 % where the closed codes give 50.23 %, the one sample that misses the duty's stretch goal
-(pending). The duty at the
+gave 50.58 % where the closed codes give 50.23 %, the one sample that missed the duty's stretch goal
+in the CI run of 6a91a8e. In the clean-clone CI run of 467bc85, on the same drawing, every sample's
+figures moved (the bias block gained the pump's own reference, and every deck that holds it sets
+rshunt), and all 60 samples meet the stretch goal, 49.60 to 50.44 % over I and Q, with a spacing of
+2.67 ps at worst (slow sample 4). The closed search has not been run again on them. The duty at the
 closed codes is 49.85 to 50.30 % and at the computed ones 49.85 to 50.58 %. On the first drawing, with
 the short runs of 48c0dff, nine of the twelve kept codes equalled the closed ones, two were one above
 and one one below (1572 to 1761 CPU seconds a search). With the earlier short runs (12 ns at code 16,

@@ -143,8 +143,8 @@ Results
 -------
 
 Each row comes from the ``model`` bench on the schematic (junction areas and estimated wire loads) with
-div_iq extracted, in the CI run that the README names, at the
-lock point that the bench chooses with pump code 1. Figures are fs rms over 10 kHz to 100 MHz at I/Q.
+div_iq extracted, in the clean-clone CI run of 467bc85, at the lock point that the bench chooses with
+pump code 1. Figures are fs rms over 10 kHz to 100 MHz at I/Q.
 
 .. list-table::
    :header-rows: 1
@@ -159,34 +159,34 @@ lock point that the bench chooses with pump code 1. Figures are fs rms over 10 k
      - Total
      - CPU s
    * - tt
-     - band 4, 0.522 V
-     - 219
-     - 76
-     - 104
-     - 75
-     - 12
-     - 265
-     - 295
+     - band 4, 0.518 V
+     - 228
+     - 83
+     - 77
+     - 77
+     - 11
+     - 266
+     - 86
    * - slow
-     - band 5, 0.619 V
-     - 315
-     - 102
-     - 54
-     - 172
-     - 32
-     - 378
-     - 261
+     - band 5, 0.581 V
+     - 331
+     - 117
+     - 58
+     - 166
+     - 28
+     - 394
+     - 87
    * - fast
-     - band 2, 0.656 V
-     - 160
-     - 59
-     - 221
+     - band 3, 0.491 V
+     - 155
+     - 57
+     - 161
      - 46
      - 6
-     - 283
-     - 303
+     - 236
+     - 92
 
-The specification allows 1.5 ps (stretch 1.2 ps), and the worst corner (slow) is at 0.38 ps, under the
+The specification allows 1.5 ps (stretch 1.2 ps), and the worst corner (slow) is at 0.39 ps, under the
 0.5 ps that the loop's design aims at. The pump is the largest term at tt and slow. Its mirrors' gates
 sit behind a 10.6 kHz filter, so the bias block's noise reaches up and dn alike and cancels while both
 are on, and what remains is the output devices' own noise gated by the PFD's on-time (560 ps at slow,

@@ -112,7 +112,7 @@ unaligned one, completes with ``pslverr`` high, reads zero and writes nothing. U
      - 1:0 icp
      - rw
      - 1
-     - pump code, 222 / 230 / 235 / 243 uA at tt
+     - pump code; 243.4 / 251.1 / 257.6 / 265.2 uA in band 0 at tt, and the band sets a base under it (datasheet, Pump current)
    * - 0x08
      - BAND
      - 2:0 band
