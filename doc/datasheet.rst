@@ -939,10 +939,9 @@ Model
 -----
 
 The chip team runs the loop as ``sorqclk.model.Loop`` with the parameters recorded at each corner
-(``tests/cases/model_tt.json``, ``model_slow.json``, ``model_fast.json``; ``make model-record`` now
-merges the gain and model benches' tables). These were recorded from the model bench on d5c69b8, before the filter went to rppd alone and the
-pump took its own V/R reference, so their pump currents at slow and fast stand about 7 % over and 6 %
-under those of the present circuits (Pump current).
+(``tests/cases/model_tt.json``, ``model_slow.json``, ``model_fast.json``), which
+``make model-record`` merges from the gain and model benches' tables. They were recorded on
+7ab35c0, whose circuits are those of these figures.
 ``doc/model.rst`` gives its equations and examples that run at every corner, and ``make model``
 installs it with its Python packages alone, without the chip tools.
 

@@ -11,7 +11,8 @@ Each bench writes its parameters in its run folder (``gain_parameters.json``,
 ``model_parameters.json``), and ``make model-record`` runs both at the three corners and the two
 crossings kept as rows and merges them with ``scripts/record_model.py`` into
 ``tests/cases/model_*.json``, the model bench's file with every band's curve from gain. The logic
-bench and the tests read these.
+bench and the tests read these. The files now in the repository were recorded on 7ab35c0, with the
+filter on rppd and the pump's own V/R reference.
 
 Running the model
 -----------------
@@ -41,9 +42,9 @@ ends more than 350 cycles after the error has come within 1 % of the step. It pr
 
 .. code-block:: text
 
-   tt band 3: lock 0.6827 V, static error +1.03 ps, within 0.2 ps after 119 cycles, 5.65 MHz, 63.4 degrees
-   slow band 5: lock 0.5807 V, static error +6.16 ps, within 0.2 ps after 121 cycles, 5.45 MHz, 64.5 degrees
-   fast band 2: lock 0.6618 V, static error -1.31 ps, within 0.2 ps after 104 cycles, 5.80 MHz, 62.9 degrees
+   tt band 3: lock 0.6827 V, static error +1.00 ps, within 0.2 ps after 119 cycles, 5.64 MHz, 63.4 degrees
+   slow band 5: lock 0.5807 V, static error +5.52 ps, within 0.2 ps after 127 cycles, 5.21 MHz, 64.9 degrees
+   fast band 2: lock 0.6618 V, static error -0.88 ps, within 0.2 ps after 102 cycles, 6.12 MHz, 62.5 degrees
 
 The recorded files carry no ``pump_balance_s``, so the static error here is that of the pump's DC
 mismatch over the PFD's pulse. The loop bench adds the balance that it finds on transistors.
@@ -132,12 +133,12 @@ prints:
 
 .. code-block:: text
 
-   tt continuous: 5.65 MHz, 63.4 degrees, peak 1.122 at 96 ns, 1.0000 at 2 us
-   tt sampled: 5.65 MHz, 67.7 degrees, peak 1.113 at 104 ns, 1.0000 at 2 us
-   slow continuous: 5.45 MHz, 64.5 degrees, peak 1.108 at 100 ns, 1.0000 at 2 us
-   slow sampled: 5.44 MHz, 68.7 degrees, peak 1.100 at 113 ns, 1.0000 at 2 us
-   fast continuous: 5.80 MHz, 62.9 degrees, peak 1.140 at 92 ns, 1.0000 at 2 us
-   fast sampled: 5.81 MHz, 67.2 degrees, peak 1.129 at 100 ns, 1.0000 at 2 us
+   tt continuous: 5.64 MHz, 63.4 degrees, peak 1.123 at 96 ns, 1.0000 at 2 us
+   tt sampled: 5.64 MHz, 67.6 degrees, peak 1.113 at 104 ns, 1.0000 at 2 us
+   slow continuous: 5.21 MHz, 64.9 degrees, peak 1.108 at 108 ns, 1.0000 at 2 us
+   slow sampled: 5.21 MHz, 68.9 degrees, peak 1.101 at 117 ns, 1.0000 at 2 us
+   fast continuous: 6.12 MHz, 62.5 degrees, peak 1.137 at 88 ns, 1.0000 at 2 us
+   fast sampled: 6.12 MHz, 67.0 degrees, peak 1.125 at 96 ns, 1.0000 at 2 us
 
 The unity-gain frequency and phase margin of the continuous system match ``crossover`` in the first
 example. The gain margin is left out. The loop has two integrators, so its phase is -180 degrees

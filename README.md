@@ -39,7 +39,7 @@ Every row of the specification is below with its limit, its figure at the worst 
 | iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | 2.67 ps (slow sample 4; tt 2.36, fast 2.37 ps) | `iq`, short transistor runs under mismatch | extracted div_iq |
 | duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.60 % (slow sample 15, I) to 50.44 % (tt sample 8, Q), stretch met in all 60 samples | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
 | iq_spacing_drawn: I-to-Q spacing at the ends of both rates' windows (7.354, 7.53, 7.646 and 7.83 GHz), no mismatch | at most 3 ps | 0.98 ps (fast, 7.354 GHz) | `divider` in `signoff run signoff/div_iq.toml` on the working tree of 93768e7 (SIGNOFF PASS) | extracted div_iq |
-| logic_bench: failed cases | 0 | 0 of 212 | `logic`, cocotb on Icarus around the model parameters recorded from d5c69b8 | RTL |
+| logic_bench: failed cases | 0 | 0 of 212 | `logic`, cocotb on Icarus around the model parameters recorded on 7ab35c0 (`make model-record`'s runs) | RTL |
 | reset_test: unknown outputs after reset | 0 | 0 | `reset`, Icarus | RTL |
 | setup_slack, hold_slack, routing: the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.848 ns (slow), 0.096 ns (fast), 0 violations | `flow`, stock OpenROAD flow | routed logic |
 | monitor_low_ss_cold (project row): vctrl monitor's low threshold at ss, 1.14 V, -40 C | 0.301 to 0.369 of vdd | 0.319 | `monitor_threshold` at slow and -40 C | schematic |
@@ -89,7 +89,7 @@ The loop bench's ten-cycle runs start in lock. Pre-runs of the whole deck at the
 
 The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, with fb from the last TSPC stage as in the loop bench's balance deck. It prints that offset as the PFD and pump's static phase error: 0.35 / 12.05 / -1.48 ps at tt / slow / fast. Each tone gives a sideband of Kvco·A/(2·fm) with the lock band's Kvco at the lock point. With ss devices and bcs passives the spur is -52.4 dBc, the worst of the crossings (`scripts/crossings.py --bench model` on a4c1c7b).
 
-The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry, and the worst times to each final status are in the datasheet. A soft reset restarts the sequence and keeps start and mode. The logic bench passes all 212 cases on the model parameters recorded from d5c69b8, and fails 208 of them under the fb-toggle fault (`logic` on 07f65ec, in a copy with the fault applied). The parameters were not recorded again on this step's circuits (the pump's current moved by -7 % at slow and +6 % at fast), so the logic bench's corners stand on d5c69b8's pump.
+The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry, and the worst times to each final status are in the datasheet. A soft reset restarts the sequence and keeps start and mode. The model parameters of the logic bench were recorded again on this step's circuits (the runs of `make model-record` on 7ab35c0, gain and model at the three corners and the two crossings kept as rows, merged by `scripts/record_model.py`). The logic bench passes all 212 cases on them (`signoff sim` of `logic` on the working tree of 7ab35c0 with the new cases), and failed 208 of 212 under the fb-toggle fault on the parameters before (the clean-clone CI run of 467bc85).
 
 ![lock transients](doc/img/lock_corners.png)
 
