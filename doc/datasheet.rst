@@ -793,8 +793,7 @@ holds the duty row and its stretch goal (49.60 to 50.44 % over I and Q), with no
 The duty step is 0.17 to 0.36 % a code. The closed transistor search (``make iq-search`` on b609b57,
 two samples a corner) is compared with the codes computed from the short runs in
 ``doc/iq_search.rst``. The ``iq`` figures are from the clean-clone CI run of 467bc85, and the
-``divider`` figures from ``signoff run signoff/div_iq.toml`` on the working tree of 93768e7, which
-measures at the ends of both rates' windows.
+``divider`` figures, at the ends of both rates' windows, from that of 34c931b.
 
 The layout is 196.1 by 76.6 um (15018 um²) with 956 fF of wiring. DRC with the kit's deck finds no
 error, and LVS matches the schematic device for device.

@@ -455,8 +455,8 @@ R39 and R46 are mended in this step. R40 to R45 belong to the second rate and ar
      - Soft reset restarts the sequence and keeps start and mode as they are. The start and mode
        bits of that write are ignored.
      - two cocotb cases in ``logic``, soft reset alone while locked in manual and automatic mode,
-       which relock (0 of 212 cases failed in the clean-clone CI run of 467bc85) and fail on the
-       registers before; the datasheet's register table
+       which relock (0 of 212 cases failed in the clean-clone CI runs of 467bc85 and 34c931b) and
+       fail on the registers before; the datasheet's register table
    * - R37
      - The datasheet gave no ports of the integrated top, no bit positions or access types, no bound
        on the time to a final status, no power by rail or corner, and several figures disagreed
@@ -539,8 +539,9 @@ R39 and R46 are mended in this step. R40 to R45 belong to the second rate and ar
        loop gain) carries the range, overlap and loop rows and the circuit fault, and ``model``
        keeps jitter, spur, cold start and relock and reads only the tuning points it needs. CI aims
        at 80 minutes on the submitting machine.
-     - CPU of every bench and CI's wall time in the README: the clean-clone CI run of 467bc85 took
-       34 minutes, 4.4 of them the faults after the rows, and 155 CPU minutes
+     - CPU of every bench and CI's wall time in the README: the clean-clone CI runs of 467bc85 and
+       34c931b took 34 and 37.6 minutes, 4.4 and 4.6 of them the faults after the rows, and 155 and
+       168 CPU minutes
 
 Open points of the first cut
 ----------------------------

@@ -1063,7 +1063,8 @@ Logic and flow
 ~~~~~~~~~~~~~~
 
 - The logic bench had 210 cases and failed 206 under the fb-toggle fault (``logic`` on 77edd8f).
-  It has 212 with the two soft-reset cases, and fails 208 under the fault.
+  It has 212 with the two soft-reset cases, and failed 208 under the fault on the parameters recorded
+  on d5c69b8 and 207 on those recorded on 7ab35c0.
 - The routed logic had 1456 cells and 22136 um², with 0.500 / 1.704 ns of setup slack and 0.319 /
   0.096 ns of hold slack at slow / fast (``flow`` on 104a156, the latch-and-AND clock gate).
 
@@ -1080,7 +1081,8 @@ CPU and wall time of CI
 - Clean-clone runs of ``.ci/run`` on the 8-core development machine: d05de0e 103 minutes (about 440
   CPU minutes), 6a91a8e 62 minutes (269), 91f188f 71 minutes (350 with the faults), 891027a 86
   minutes (412, of which 62 in the faults, 22 minutes of wall time after the rows), and 467bc85 34
-  minutes (155, of which 11.5 in the faults, 4.4 minutes after the rows). The runs' CPU figures
+  minutes (155, of which 11.5 in the faults, 4.4 minutes after the rows), and 34c931b 37.6 minutes
+  (168, of which 12.3 in the faults). The runs' CPU figures
   differ with the machine's speed as well as with the benches (CPU and CI time in the README).
 
 Failures of the register writes and the monitor clock gate

@@ -17,7 +17,7 @@ sorqclk is a 7.68 GHz LC charge-pump PLL for the transmitter of a quarter-rate 1
 
 ## Results
 
-Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Unless a row names another run, its figure is from the clean-clone `.ci/run` of 467bc85 (CI below), on the whole loop's preset of `make whole-preset` on 3d23398. That run ended `SIGNOFF OPEN` for `signoff/sorqclk.toml`, with 31 of 40 rows met and the nine rows of the second rate open and pending, and `SIGNOFF PASS` for `signoff/div_iq.toml`. The second rate's rows and the drawn VCO's row are not built yet and stand in `signoff/pending`.
+Every row of the specification is below with its limit, its figure at the worst corner, the run that made it and its source. div_iq is drawn, and every bench that holds it simulates the extraction of its layout (capacitance only, in the table "extracted div_iq"). The other blocks are schematics with junction areas and estimated wire loads. The loop rows and the jitter are from the model fitted to the block benches at that corner, and jitter and phase noise are estimates from `.noise` and the VCO's impulse sensitivity function, since ngspice has no periodic noise analysis. Unless a row names another run, its figure is from the clean-clone `.ci/run` of 467bc85 (CI below), on the whole loop's preset of `make whole-preset` on 3d23398. The clean-clone run of 34c931b, with the divider bench at both rates' window ends and the model parameters recorded again, repeated every figure of the transistor benches to the last digit printed. That run ended `SIGNOFF OPEN` for `signoff/sorqclk.toml`, with 31 of 40 rows met and the nine rows of the second rate open and pending, and `SIGNOFF PASS` for `signoff/div_iq.toml`. The second rate's rows and the drawn VCO's row are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Worst figure (corner) | Run | Source |
 |---|---|---|---|---|
@@ -38,8 +38,8 @@ Every row of the specification is below with its limit, its figure at the worst 
 | cold_start: reset release to lock | at most 8 us | 6.00 us (every corner) | `model`, sequencer RTL in Icarus around the model | model and RTL |
 | iq_spacing: I-to-Q spacing before trim, 20 samples a corner | at most 3 ps | 2.67 ps (slow sample 4; tt 2.36, fast 2.37 ps) | `iq`, short transistor runs under mismatch | extracted div_iq |
 | duty: duty of I and Q after trim, 20 samples a corner | 49 to 51 % (stretch 49.5 to 50.5 %) | 49.60 % (slow sample 15, I) to 50.44 % (tt sample 8, Q), stretch met in all 60 samples | `iq`, codes of the sequencer's search computed from short runs | extracted div_iq |
-| iq_spacing_drawn: I-to-Q spacing at the ends of both rates' windows (7.354, 7.53, 7.646 and 7.83 GHz), no mismatch | at most 3 ps | 0.98 ps (fast, 7.354 GHz) | `divider` in `signoff run signoff/div_iq.toml` on the working tree of 93768e7 (SIGNOFF PASS) | extracted div_iq |
-| logic_bench: failed cases | 0 | 0 of 212 | `logic`, cocotb on Icarus around the model parameters recorded on 7ab35c0 (`make model-record`'s runs) | RTL |
+| iq_spacing_drawn: I-to-Q spacing at the ends of both rates' windows (7.354, 7.53, 7.646 and 7.83 GHz), no mismatch | at most 3 ps | 0.98 ps (fast, 7.354 GHz) | `divider` in `signoff/div_iq.toml`, the clean-clone run of 34c931b (SIGNOFF PASS) | extracted div_iq |
+| logic_bench: failed cases | 0 | 0 of 212 | `logic`, cocotb on Icarus around the model parameters recorded on 7ab35c0 (`make model-record`'s runs), the clean-clone run of 34c931b | RTL |
 | reset_test: unknown outputs after reset | 0 | 0 | `reset`, Icarus | RTL |
 | setup_slack, hold_slack, routing: the routed logic at the slow and fast Liberty corners, 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.848 ns (slow), 0.096 ns (fast), 0 violations | `flow`, stock OpenROAD flow | routed logic |
 | monitor_low_ss_cold (project row): vctrl monitor's low threshold at ss, 1.14 V, -40 C | 0.301 to 0.369 of vdd | 0.319 | `monitor_threshold` at slow and -40 C | schematic |
@@ -89,7 +89,7 @@ The loop bench's ten-cycle runs start in lock. Pre-runs of the whole deck at the
 
 The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, with fb from the last TSPC stage as in the loop bench's balance deck. It prints that offset as the PFD and pump's static phase error: 0.35 / 12.05 / -1.48 ps at tt / slow / fast. Each tone gives a sideband of Kvco·A/(2·fm) with the lock band's Kvco at the lock point. With ss devices and bcs passives the spur is -52.4 dBc, the worst of the crossings (`scripts/crossings.py --bench model` on a4c1c7b).
 
-The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry, and the worst times to each final status are in the datasheet. A soft reset restarts the sequence and keeps start and mode. The model parameters of the logic bench were recorded again on this step's circuits (the runs of `make model-record` on 7ab35c0, gain and model at the three corners and the two crossings kept as rows, merged by `scripts/record_model.py`). The logic bench passes all 212 cases on them (`signoff sim` of `logic` on the working tree of 7ab35c0 with the new cases), and failed 208 of 212 under the fb-toggle fault on the parameters before (the clean-clone CI run of 467bc85).
+The sequencer trims the duty once after the search, as the first part of the first lock wait, so a relock never runs the trim again and `locked` is high only when lock is declared. A cold start takes 6.00 us with three search windows, 7.13 us with four and 7.91 us with four and a retry, and the worst times to each final status are in the datasheet. A soft reset restarts the sequence and keeps start and mode. The model parameters of the logic bench were recorded again on this step's circuits (the runs of `make model-record` on 7ab35c0, gain and model at the three corners and the two crossings kept as rows, merged by `scripts/record_model.py`). The logic bench passes all 212 cases on them and fails 207 of them under the fb-toggle fault (the clean-clone CI run of 34c931b; 208 on the parameters before, in the run of 467bc85).
 
 ![lock transients](doc/img/lock_corners.png)
 
@@ -153,7 +153,7 @@ Each bench's CPU time at each corner (`cpu_s` as the bench prints it) in two cle
 
 The two runs are not a like-for-like comparison of CPU. Benches whose circuits and decks did not change cost 2.3 to 2.6 times less in the run of 467bc85 (`iq`, `logic`, `reset`, `flow`), and so did the whole run for the same 140 cycles, so the machine ran faster during that run, by a factor that was not measured apart. The loop bench had cost 1863 / 1776 / 1710 s on 891027a's circuits in a `signoff sim` run beside seven other jobs on the day of that CI run, and 986 to 1064 s on the same circuits in `signoff sim` runs of 46353d9 (the ten-cycle runs' 40 ps bound and power by rail) beside other jobs on the day of this one. Within one run the split's effect is plain: the model bench now costs 432 to 458 s a corner and runs three times, and `gain` 198 to 285 s and runs eight times (three corners, two crossing rows, three corners under the circuit fault), where the model bench ran eight times at 1092 to 1736 s. The faults' stage now takes 4.4 minutes after the rows, where it took 22.
 
-`scripts/ci_estimate.py` places the measured runs of 467bc85, in the order in which signoff started them, each on the first core to fall free, with the faults once every row has ended: the rows and faults take 31 minutes on 8 cores (the run took 31.5), 41 on 4 and 79 on 2. With about 3 minutes before them CI would take about 82 minutes on 2 cores, under its 120, at this run's speed. At the speed of the run of 891027a, 2.3 to 2.6 times slower, it would pass 120 on 2 cores (pending `ci_two_cores`). The whole run is the critical path on 8 cores.
+`scripts/ci_estimate.py` places the measured runs of 467bc85, in the order in which signoff started them, each on the first core to fall free, with the faults once every row has ended: the rows and faults take 31 minutes on 8 cores (the run took 31.5), 41 on 4 and 79 on 2. With about 3 minutes before them CI would take about 82 minutes on 2 cores, under its 120, at this run's speed. The clean-clone run of 34c931b, on the same machine an hour later with the same benches, took 37.6 minutes (2255 s: rows 29.6 minutes, faults 4.6 minutes, 168 CPU minutes), and `scripts/ci_estimate.py` puts it at 34 minutes on 8 cores, 44 on 4 and 85 on 2, about 89 minutes of CI on 2 cores. At the speed of the run of 891027a, 2.3 to 2.6 times slower, it would pass 120 on 2 cores (pending `ci_two_cores`). The whole run is the critical path on 8 cores.
 
 | Outside CI | tt | slow | fast |
 |---|---|---|---|
