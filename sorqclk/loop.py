@@ -89,9 +89,8 @@ GAIN_RANGE = (0.5, 1.2)
 START_LIMIT = 40e-12
 
 # SUPPLY POWER
-# Each rail's mean power over the ten cycles, read from the deck's supply sources as the whole run
-# reads them.
-RAILS = tuple(column[2:] for column in whole.COLUMNS if column.startswith("i_"))
+# Each rail's mean power over the ten cycles, read by the whole run's own measurement.
+RAILS = whole.RAILS
 
 
 class LoopError(RuntimeError):
@@ -487,8 +486,7 @@ def rail_power(t, data, vdd, start, cycles):
     missing = [rail for rail in RAILS if f"i_{rail}" not in data]
     if missing:
         raise LoopError("no supply current for " + ", ".join(missing))
-    stop = start + cycles * T_REF
-    powers = {rail: measure.supply_power(t, data[f"i_{rail}"], vdd, start, stop) for rail in RAILS}
+    powers = whole.rail_powers(t, data, vdd, start, start + cycles * T_REF)
     return dict(powers, total=sum(powers.values()))
 
 

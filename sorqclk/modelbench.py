@@ -641,7 +641,7 @@ def search_tuning(bench, hold):
     """Every band at the clamp's mid-rail, as the search counts them, and the whole curves of the two
     bands that bracket the target, between which the search decides.
 
-    Returns the bands for the model's table and the band nearest the target.
+    Returns the bands for the model's table and the bracketing pair of codes.
     """
     _, at_clamp = bench.tuning("vco_tuning_clamp", hold=hold)
     readings = [(entry["code"], entry["f_hz"][0] / 1e9) for entry in at_clamp]

@@ -38,6 +38,7 @@ MAX_STEP = 1 / F_TARGET / 30
 STEP_DAMPING = 0.49  # xmu; the tank keeps 98 % of the VCO bench's swing, where 0.3 kept 62 %
 STEP_TOLERANCE = 100  # trtol; holds nearly every step at MAX_STEP, half the CPU of the default 7
 COLUMNS = ["fb", "ref", "vctrl", "vz", "tank", "i_vco", "i_div", "i_ana", "i_dig"]
+RAILS = tuple(column[2:] for column in COLUMNS if column.startswith("i_"))
 PROGRESS_STEPS = 25  # a line each 4 % of the simulated time, about every 2.5 minutes of the main run
 
 
@@ -138,6 +139,11 @@ def tank_swing(t, tank, t_start, t_stop):
     return float(np.mean([np.ptp(tank[start:stop]) / 2 for start, stop in zip(bounds[:-1], bounds[1:])]))
 
 
+def rail_powers(t, data, vdd, t_start, t_stop):
+    """Mean power of each supply rail over a window (W), from the deck's supply-source currents."""
+    return {rail: measure.supply_power(t, data[f"i_{rail}"], vdd, t_start, t_stop) for rail in RAILS}
+
+
 def lock_figures(t, data, vdd, preset, cycles):
     """Figures over the last WINDOW_CYCLES of a run of the given length from the first reference edge."""
     ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")
@@ -148,8 +154,7 @@ def lock_figures(t, data, vdd, preset, cycles):
     window = (ref_edges[cycles - WINDOW_CYCLES - 1], ref_edges[cycles - 1])
     inside = (t >= window[0]) & (t <= window[1])
     f_vco = measure.frequency(t, data["tank"], 0.0, *window)
-    powers = {name: measure.supply_power(t, data[f"i_{name}"], vdd, *window) * 1e3
-              for name in ("vco", "div", "ana", "dig")}
+    powers = {name: value * 1e3 for name, value in rail_powers(t, data, vdd, *window).items()}
     return {
         "frequency_error_ppm": abs(f_vco / F_TARGET - 1) * 1e6,
         "swing_v": tank_swing(t, data["tank"], *window),
