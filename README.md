@@ -85,7 +85,7 @@ The power of each core rail in lock is below, from `whole` at tt over its last 6
 
 The whole-loop run takes trapezoidal steps with xmu 0.49 and trtol 100, which hold nearly every step at its 4.3 ps maximum. Its tank swings 0.876 V differential peak where the VCO bench gives 0.892 V at the same band and vctrl (1.9 % under, interpolated between `gain`'s points at 0.45 and 0.60 V in band 4 at tt). It starts from a preset made by the `whole_settle` bench, made again for the filter on rppd and the pump's rsil share (`make whole-preset` on 3d23398, 180 cycles from the preset before it): vctrl 0.53917 V, 0.217 ppm over the last 64 cycles, tank swing 0.875 V, 25.2 mW, 2204 CPU s. The run starts 10.5 ps from the preset's locked phase, settles 75 cycles and measures the last 64.
 
-The loop bench's ten-cycle runs start in lock. Pre-runs of the whole deck at the runs' step options hold vctrl at the preset through a 1 kOhm switch for six reference cycles, with both TSPC stages started in a set state, read the held VCO and move vctrl and vz until the VCO is within 20 ppm (three corrections at most, or the bench fails). A ten-cycle run whose divider starts more than 40 ps from the pre-run's first fb edge fails the bench; in this run every start lay within 0.12 ps. The mean of the late and early runs' errors moves by +0.35 / +1.11 / -0.98 ps over the ten cycles at tt / slow / fast, under the 3 ps aimed at. The settling run's model takes the PFD's pulse and the pump's balance from a deck with fb from the last TSPC stage, so it settles where the transistors do.
+The loop bench's ten-cycle runs start in lock. Pre-runs of the whole deck at the runs' step options hold vctrl at the preset through a 1 kOhm switch for six reference cycles, with both TSPC stages started in a set state, read the held VCO and move vctrl and vz until the VCO is within 20 ppm (three corrections at most, or the bench fails). In this run the pre-runs ended within 1.3 / 6.8 / 13.3 ppm at tt / slow / fast. A ten-cycle run whose divider starts more than 40 ps from the pre-run's first fb edge fails the bench; in this run every start lay within 0.12 ps. The mean of the late and early runs' errors moves by +0.35 / +1.11 / -0.98 ps over the ten cycles at tt / slow / fast, under the 3 ps aimed at. The settling run's model takes the PFD's pulse and the pump's balance from a deck with fb from the last TSPC stage, so it settles where the transistors do.
 
 The spur bench places fb where the pump's own charge over a period is zero, found by a short search of its transient, with fb from the last TSPC stage as in the loop bench's balance deck. It prints that offset as the PFD and pump's static phase error: 0.35 / 12.05 / -1.48 ps at tt / slow / fast. Each tone gives a sideband of Kvco·A/(2·fm) with the lock band's Kvco at the lock point. With ss devices and bcs passives the spur is -52.4 dBc, the worst of the crossings (`scripts/crossings.py --bench model` on a4c1c7b).
 
