@@ -153,7 +153,7 @@ Each bench's CPU time at each corner (`cpu_s` as the bench prints it) in two cle
 
 The two runs are not a like-for-like comparison of CPU. Benches whose circuits and decks did not change cost 2.3 to 2.6 times less in the run of 467bc85 (`iq`, `logic`, `reset`, `flow`), and so did the whole run for the same 140 cycles, so the machine ran faster during that run, by a factor that was not measured apart. The loop bench had cost 1863 / 1776 / 1710 s on 891027a's circuits in a `signoff sim` run beside seven other jobs on the day of that CI run, and 986 to 1064 s on the same circuits in `signoff sim` runs of 46353d9 (the ten-cycle runs' 40 ps bound and power by rail) beside other jobs on the day of this one. Within one run the split's effect is plain: the model bench now costs 432 to 458 s a corner and runs three times, and `gain` 198 to 285 s and runs eight times (three corners, two crossing rows, three corners under the circuit fault), where the model bench ran eight times at 1092 to 1736 s. The faults' stage now takes 4.4 minutes after the rows, where it took 22.
 
-`scripts/ci_estimate.py` places the measured runs of 467bc85, in the order in which signoff started them, each on the first core to fall free, with the faults once every row has ended: the rows and faults take 31 minutes on 8 cores (the run took 31.5), 41 on 4 and 79 on 2. With about 3 minutes before them CI would take about 82 minutes on 2 cores, under its 120, at this run's speed. The clean-clone run of 34c931b, on the same machine an hour later with the same benches, took 37.6 minutes (2255 s: rows 29.6 minutes, faults 4.6 minutes, 168 CPU minutes), and `scripts/ci_estimate.py` puts it at 34 minutes on 8 cores, 44 on 4 and 85 on 2, about 89 minutes of CI on 2 cores. At the speed of the run of 891027a, 2.3 to 2.6 times slower, it would pass 120 on 2 cores (pending `ci_two_cores`). The whole run is the critical path on 8 cores.
+`scripts/ci_estimate.py` places the measured runs of 467bc85, in the order in which signoff started them, each on the first core to fall free, with the faults once every row has ended: the rows and faults take 31 minutes on 8 cores (the run took 31.5), 41 on 4 and 79 on 2. With about 3 minutes before them CI would take about 82 minutes on 2 cores, under its 120, at this run's speed. The clean-clone run of 34c931b, on the same machine an hour later with the same benches, took 37.6 minutes (2255 s: rows 29.6 minutes, faults 4.6 minutes, 168 CPU minutes), and `scripts/ci_estimate.py` puts it at 34 minutes on 8 cores, 44 on 4 and 85 on 2, about 89 minutes of CI on 2 cores. A clean clone of 7d6325a in a fresh temporary folder (the rails' power read through one function) took 36.8 minutes (2255 s for 34c931b, 2210 s here: rows 29.7 minutes, faults 4.8 minutes) and repeated every figure. At the speed of the run of 891027a, 2.3 to 2.6 times slower, it would pass 120 on 2 cores (pending `ci_two_cores`). The whole run is the critical path on 8 cores.
 
 | Outside CI | tt | slow | fast |
 |---|---|---|---|
