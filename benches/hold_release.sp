@@ -37,7 +37,7 @@ xd_div1 idiv1 idiv1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
-xcp up upb dn dnb icp0 icp1 0 0 0 hold vctrl vz ipump vdd 0 charge_pump
+xcp up upb dn dnb icp0 icp1 0 0 0 0 hold vctrl vz ipump vdd 0 charge_pump
 xlf vctrl vz 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 cl_up up 0 5f   ; lock detector input
@@ -48,7 +48,7 @@ cl_dn dn 0 5f   ; lock detector input
 * current without oscillating and the run keeps its long steps.
 vtank tank 0 {vdd}
 vtune tune 0 0.575
-xvco tank tank tune 0 0 0 ivco vdd 0 vco
+xvco tank tank tune 0 0 0 0 ivco vdd 0 vco
 
 * PUMP WITH UP ON, OWN BIAS BLOCK
 xbias_u en ivco_u idiq_u idiv1_u idiv2_u ic2c_u ipump_u vdd 0 bias
@@ -57,7 +57,7 @@ xd_diq_u idiq_u idiq_u 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div1_u idiv1_u idiv1_u 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2_u idiv2_u idiv2_u 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c_u ic2c_u ic2c_u 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-xcp_u vdd 0 0 vdd icp0 icp1 0 0 0 hold vctrl_u vctrl_u ipump_u vdd 0 charge_pump
+xcp_u vdd 0 0 vdd icp0 icp1 0 0 0 0 hold vctrl_u vctrl_u ipump_u vdd 0 charge_pump
 vset_u vctrl_u 0 {vdd/2}  ; at the clamp voltage, so the clamp adds no current under hold
 
 * PUMP WITH DOWN ON, OWN BIAS BLOCK
@@ -67,7 +67,7 @@ xd_diq_d idiq_d idiq_d 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div1_d idiv1_d idiv1_d 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2_d idiv2_d idiv2_d 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c_d ic2c_d ic2c_d 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-xcp_d 0 vdd vdd 0 icp0 icp1 0 0 0 hold vctrl_d vctrl_d ipump_d vdd 0 charge_pump
+xcp_d 0 vdd vdd 0 icp0 icp1 0 0 0 0 hold vctrl_d vctrl_d ipump_d vdd 0 charge_pump
 vset_d vctrl_d 0 {vdd/2}  ; as vset_u
 
 .option method=trap rshunt=1e12

@@ -1,6 +1,7 @@
 VCO impulse sensitivity from charge kicks on the tank, loaded by div_iq and the first cml_div2
 * sorqclk.jitter sets these parameters ahead of this point.
 .param band=4
+.param rate=0
 .param vtune=0.58
 .param kick_charge=8f
 .param kick_width=3p
@@ -25,6 +26,7 @@ vtune vctrl 0 {vtune}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 vtrim_off trim_off 0 0
 vtrim_on trim_on 0 {vdd}
 
@@ -40,7 +42,7 @@ ipush vdd_ana ivco {pushed}
 
 * OSCILLATOR
 xcoil tank_p tank_n vdd_vco coil
-xvco tank_p tank_n vctrl band0 band1 band2 ivco vdd_vco 0 vco
+xvco tank_p tank_n vctrl band0 band1 band2 rate ivco vdd_vco 0 vco
 cw_tank_p tank_p 0 8f  ; wire estimate, as in the core
 cw_tank_n tank_n 0 8f
 

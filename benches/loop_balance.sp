@@ -5,6 +5,7 @@ loop bench's pump balance, PFD and pump in lock with fb from the last TSPC stage
 * PARAMETERS
 .param vlock=0.55
 .param band=4
+.param rate=0
 .param offset=5e-12
 .param tfb=150e-12
 .param tstop=25.8e-9
@@ -47,7 +48,7 @@ xd_div1 idiv1 idiv1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
-xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold pump_out vz ipump vdd 0 charge_pump
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 rate hold pump_out vz ipump vdd 0 charge_pump
 vpump pump_out vctrl 0  ; 0 V, so the pump sees vctrl unchanged
 xlf vctrl vz 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
@@ -61,8 +62,9 @@ cl_low vctrl_low 0 5f
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 xcoil tank_p tank_n vdd coil
-xvco tank_p tank_n vctrl band0 band1 band2 0 vdd 0 vco
+xvco tank_p tank_n vctrl band0 band1 band2 rate 0 vdd 0 vco
 
 .ic v(vctrl)={vlock} v(vz)={vlock}
 .ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(xpfd.xup.net5)=0 v(xpfd.xdn.net5)=0

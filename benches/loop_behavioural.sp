@@ -5,6 +5,7 @@ loop settling run, transistor bias, PFD, pump and filter around the VCO and divi
 * PARAMETERS
 * sorqclk.loop replaces these with the fit and the start of each corner.
 .param band=4
+.param rate=0
 .param f0=7.68e9
 .param vctrl0=0.6
 .param kvco=450e6
@@ -40,6 +41,7 @@ vicp1 icp1 0 0
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 vhold hold 0 0
 vclear clear 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
@@ -48,7 +50,7 @@ xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd_ana 0 bias
 
 * LOOP
 xpfd ref fb hold up upb dn dnb vdd_dig 0 pfd
-xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vz ipump vdd_ana 0 charge_pump
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 rate hold vctrl vz ipump vdd_ana 0 charge_pump
 xlf vctrl vz 0 loop_filter
 cw_vctrl vctrl 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 

@@ -4,6 +4,7 @@ pump currents with the bias block, hold clamp, loop filter and vctrl loads at on
 * PARAMETERS
 * sorqclk.loop sets the band and the control voltage near lock.
 .param band=4
+.param rate=0
 .param vtune=0.6
 .param code=1
 .csparam vsupply={vdd}
@@ -18,6 +19,7 @@ vicp1 icp1 0 {floor(code/2)*vdd}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 
 * The bias blocks' unused outputs have no load, and at fast the operating point met a singular
 * matrix on one of them. 1 TOhm from every node to ground changes nothing else.
@@ -26,16 +28,16 @@ vband2 band2 0 {vdd*floor(band/4)}
 * PUMP WITH UP ON, FED BY ITS OWN BIAS BLOCK
 xbias_up en ivco_up idiq_up idiv1_up idiv2_up ic2c_up ipump_up vdd_ana 0 bias
 vup vctrl_up 0 {vtune}
-xup on off off on icp0 icp1 band0 band1 band2 off vctrl_up vctrl_up ipump_up vdd_ana 0 charge_pump
+xup on off off on icp0 icp1 band0 band1 band2 rate off vctrl_up vctrl_up ipump_up vdd_ana 0 charge_pump
 
 * PUMP WITH DOWN ON
 xbias_dn en ivco_dn idiq_dn idiv1_dn idiv2_dn ic2c_dn ipump_dn vdd_ana 0 bias
 vdn vctrl_dn 0 {vtune}
-xdn off on on off icp0 icp1 band0 band1 band2 off vctrl_dn vctrl_dn ipump_dn vdd_ana 0 charge_pump
+xdn off on on off icp0 icp1 band0 band1 band2 rate off vctrl_dn vctrl_dn ipump_dn vdd_ana 0 charge_pump
 
 * PUMP IN HOLD ON THE FILTER
 xbias_hold en ivco_hold idiq_hold idiv1_hold idiv2_hold ic2c_hold ipump_hold vdd_ana 0 bias
-xhold off on off on icp0 icp1 band0 band1 band2 on vctrl_hold vz_hold ipump_hold vdd_ana 0 charge_pump
+xhold off on off on icp0 icp1 band0 band1 band2 rate on vctrl_hold vz_hold ipump_hold vdd_ana 0 charge_pump
 xlf_hold vctrl_hold vz_hold 0 loop_filter
 
 * FILTER ALONE
@@ -46,12 +48,12 @@ xlf vctrl_filter vz_filter 0 loop_filter
 * Its varactors at the operating point, without the tank's swing.
 vvco vctrl_vco 0 dc {vtune} ac 1
 xcoil tank_p tank_n vdd_ana coil
-xvco tank_p tank_n vctrl_vco band0 band1 band2 ivco_up vdd_ana 0 vco
+xvco tank_p tank_n vctrl_vco band0 band1 band2 rate ivco_up vdd_ana 0 vco
 
 * IDLE PUMP, MONITOR AND WIRE ON VCTRL
 xbias_idle en ivco_idle idiq_idle idiv1_idle idiv2_idle ic2c_idle ipump_idle vdd_ana 0 bias
 vrest vctrl_rest 0 dc {vtune} ac 1
-xidle off on off on icp0 icp1 band0 band1 band2 off vctrl_rest vctrl_rest ipump_idle vdd_ana 0 charge_pump
+xidle off on off on icp0 icp1 band0 band1 band2 rate off vctrl_rest vctrl_rest ipump_idle vdd_ana 0 charge_pump
 xmon vctrl_rest off high low vdd_ana 0 vctrl_monitor
 cw_vctrl vctrl_rest 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 

@@ -4,6 +4,7 @@ VCO and divider chain at a fixed control voltage, with the step options of the w
 * PARAMETERS
 * sorqclk.loop sets the band and control voltage of each run.
 .param band=4
+.param rate=0
 .param vtune=0.6
 .param tstop=3.5n
 .param tmax={1/7.68e9/30}
@@ -23,12 +24,13 @@ vtune vctrl 0 {vtune}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 vtrim_off trim_off 0 0
 vtrim_on trim_on 0 {vdd}
 
 * OSCILLATOR
 xcoil tank_p tank_n vdd_vco coil
-xvco tank_p tank_n vctrl band0 band1 band2 ivco vdd_vco 0 vco
+xvco tank_p tank_n vctrl band0 band1 band2 rate ivco vdd_vco 0 vco
 cw_tank_p tank_p 0 8f  ; wire estimate, tank to div_iq, 60 um
 cw_tank_n tank_n 0 8f  ; wire estimate, tank to div_iq, 60 um
 

@@ -1,6 +1,6 @@
 sorqclk whole loop on transistors
 * cells: bias coil vco div_iq cml_div2 cml_to_cmos tspc_div2 pfd charge_pump loop_filter lock_detector vctrl_monitor duty_detector sg13g2_buf_2
-* sorqclk.whole sets band, vpreset, vzpreset, tref0, tstop, tmax, xmu, trtol, refon, holdon, refheld,
+* sorqclk.whole sets band, rate, vpreset, vzpreset, tref0, tstop, tmax, xmu, trtol, refon, holdon, refheld,
 * refshift and release ahead of this point.
 
 * SUPPLIES
@@ -32,6 +32,7 @@ ven en 0 {vdd}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
 vhold hold 0 {vdd*holdon}
@@ -59,7 +60,7 @@ spreset vctrl preset_src release_ctl 0 preset_switch
 .endif
 
 * CORE
-xcore ref fb vctrl en band0 band1 band2 icp0 icp1 hold clear wide
+xcore ref fb vctrl en band0 band1 band2 rate icp0 icp1 hold clear wide
 + mon_clk vctrl_high vctrl_low det_clk det_swap duty_i duty_q
 + trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4
 + clk_i_p clk_i_n clk_q_p clk_q_n vdd_vco vdd_div vdd_ana vdd_dig 0 sorqclk_core

@@ -1,6 +1,7 @@
 Divider chain from a running tank to the first valid fb, with the bias block
 * cells: bias vco coil div_iq cml_div2 cml_to_cmos tspc_div2 sg13g2_inv_1
 .param band=4
+.param rate=0
 .param tstop=22e-9
 .csparam tstop={tstop}
 
@@ -17,12 +18,13 @@ vtune vctrl 0 0.575
 vband0 band0 0 {vdd*(band - 2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 vtrim_off trim_off 0 0
 vtrim_on trim_on 0 {vdd}
 
 * TANK
 xcoil tank_p tank_n vdd coil
-xvco tank_p tank_n vctrl band0 band1 band2 ivco vdd 0 vco
+xvco tank_p tank_n vctrl band0 band1 band2 rate ivco vdd 0 vco
 cw_tank_p tank_p 0 8f  ; wire estimate, tank to div_iq, 60 um
 cw_tank_n tank_n 0 8f  ; wire estimate, tank to div_iq, 60 um
 

@@ -16,7 +16,7 @@ xd_diq_a idiq_a idiq_a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div1_a idiv1_a idiv1_a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2_a idiv2_a idiv2_a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c_a ic2c_a ic2c_a 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-xpump_a 0 vdd 0 vdd icp0 icp1 0 0 0 hold vctrl_a vz_a ipump_a vdd 0 charge_pump
+xpump_a 0 vdd 0 vdd icp0 icp1 0 0 0 0 hold vctrl_a vz_a ipump_a vdd 0 charge_pump
 xfilter_a vctrl_a vz_a 0 loop_filter
 cw_a vctrl_a 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 
@@ -27,7 +27,7 @@ xd_diq_b idiq_b idiq_b 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div1_b idiv1_b idiv1_b 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2_b idiv2_b idiv2_b 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c_b ic2c_b ic2c_b 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-xpump_b 0 vdd 0 vdd icp0 icp1 0 0 0 hold vctrl_b vz_b ipump_b vdd 0 charge_pump
+xpump_b 0 vdd 0 vdd icp0 icp1 0 0 0 0 hold vctrl_b vz_b ipump_b vdd 0 charge_pump
 xfilter_b vctrl_b vz_b 0 loop_filter
 cw_b vctrl_b 0 15f  ; wire estimate, pump to filter and varactors, 150 um
 

@@ -2,6 +2,7 @@ Pump current per band and code against vctrl with the bias block, hold clamp vol
 * cells: bias charge_pump loop_filter vco coil vctrl_monitor sg13g2_inv_1
 * sorqclk.modelbench runs the sweeps with part=0 and the vctrl node with part=1.
 .param part=0
+.param rate=0
 .csparam part={part}
 
 * SUPPLY AND CODE
@@ -29,9 +30,10 @@ vdnb dnb 0 {vdd}
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
+vrate rate 0 {vdd*rate}
 vhold hold 0 0
 vset vctrl 0 0.6
-xpump up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vctrl ipump vdd 0 charge_pump
+xpump up upb dn dnb icp0 icp1 band0 band1 band2 rate hold vctrl vctrl ipump vdd 0 charge_pump
 
 .else
 
@@ -44,10 +46,10 @@ xd_div1_l idiv1_l idiv1_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_div2_l idiv2_l idiv2_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xd_c2c_l ic2c_l ic2c_l 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 vhold_l hold_l 0 0
-xpump_l 0 vdd 0 vdd icp0 icp1 0 0 vdd hold_l vctrl_l vz_l ipump_l vdd 0 charge_pump
+xpump_l 0 vdd 0 vdd icp0 icp1 0 0 vdd 0 hold_l vctrl_l vz_l ipump_l vdd 0 charge_pump
 xfilter vctrl_l vz_l 0 loop_filter
 xcoil tank_p tank_n vdd coil
-xvco tank_p tank_n vctrl_l 0 0 vdd ivco_l vdd 0 vco
+xvco tank_p tank_n vctrl_l 0 0 vdd 0 ivco_l vdd 0 vco
 xmon vctrl_l 0 mon_high mon_low vdd 0 vctrl_monitor
 cw_vctrl vctrl_l 0 20f  ; wire estimate, pump to VCO and monitor, 150 um
 rfix vset_l vctrl_l 1g

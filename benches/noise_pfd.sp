@@ -2,6 +2,7 @@ PFD on-time in lock, loaded by the pump, for the pump noise's duty
 * sorqclk.jitter sets vtune, band, code and offset ahead of this point.
 .param vtune=0.58
 .param band=4
+.param rate=0
 .param code=1
 .param offset=0
 .param period={1/240e6}
@@ -35,8 +36,9 @@ vicp1 icp1 0 {floor(code/2)*vdd}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 vhold hold 0 0
-xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vctrl ipump vdd_ana 0 charge_pump
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 rate hold vctrl vctrl ipump vdd_ana 0 charge_pump
 vfix fix 0 {vtune}
 rfix fix vctrl 10
 

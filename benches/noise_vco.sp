@@ -1,6 +1,7 @@
 VCO device noise at bias points through its cycle, and coil noise
 * sorqclk.jitter sets band, vtune, amplitude and fvco ahead of this point.
 .param band=4
+.param rate=0
 .param vtune=0.58
 .param amplitude=0.9
 .csparam amplitude_level={amplitude}
@@ -20,6 +21,7 @@ vtune vctrl 0 {vtune}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 vtrim_off trim_off 0 0
 vtrim_on trim_on 0 {vdd}
 
@@ -33,7 +35,7 @@ xc2c_load ic2c ic2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1       ; as the cml_to_cmos
 * VCO AND ITS DIVIDER LOAD
 * The coil is left out here. Noiseless 0.1 Ohm fixtures hold the tank at vdd plus and minus half
 * of vdiff, so the output across them is the short-circuit noise current into the tank.
-xvco tank_p tank_n vctrl band0 band1 band2 ivco vdd_vco 0 vco
+xvco tank_p tank_n vctrl band0 band1 band2 rate ivco vdd_vco 0 vco
 xdiq tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n d1_p d1_n
 + trim_off trim_off trim_off trim_off trim_on trim_off trim_off trim_off trim_off trim_on idiq vdd_div 0 div_iq
 cser_ip clk_i_p 0 60f  ; serializer inputs

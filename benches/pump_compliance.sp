@@ -2,6 +2,7 @@ Charge pump output current against vctrl, bands, codes and hold clamp
 * cells: charge_pump sg13g2_inv_1
 
 .param code=3 band=0 hold_on=0
+.param rate=0
 
 * SUPPLY AND CONTROLS
 vsupply vdd 0 {vdd}
@@ -13,6 +14,7 @@ vhold hold 0 {hold_on*vdd}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 
 * PUMP WITH UP ON
 * Under hold the PFD keeps up low, so up follows hold here.
@@ -20,13 +22,13 @@ vup_in up_in 0 {(1-hold_on)*vdd}
 vupb_in upb_in 0 {hold_on*vdd}
 ibias_up vdd ibias_up 50u
 vctrl_up vctrl_up 0 0.6
-xup up_in upb_in off on icp0 icp1 band0 band1 band2 hold vctrl_up vctrl_up ibias_up vdd 0 charge_pump
+xup up_in upb_in off on icp0 icp1 band0 band1 band2 rate hold vctrl_up vctrl_up ibias_up vdd 0 charge_pump
 
 * PUMP WITH DOWN ON
 ibias_dn vdd ibias_dn 50u
 edn_follow dn_sense 0 vctrl_up 0 1
 vmeas_dn dn_sense vctrl_dn 0
-xdn off on on off icp0 icp1 band0 band1 band2 hold vctrl_dn vctrl_dn ibias_dn vdd 0 charge_pump
+xdn off on on off icp0 icp1 band0 band1 band2 rate hold vctrl_dn vctrl_dn ibias_dn vdd 0 charge_pump
 
 .control
 * Vectors that must outlive an analysis are made in the const plot.

@@ -2,6 +2,7 @@ VCO tuning curves, Kvco and swing for every band, loaded by div_iq
 * cells: vco coil div_iq
 .csparam vsupply={vdd}
 .param vtune=0.6 band=0
+.param rate=0
 
 * READ
 * The model bench reads the bands first_band to last_band only, and with hold above 0 each of them
@@ -23,10 +24,11 @@ vtune vctrl 0 {vtune}
 vband0 band0 0 {vdd*(band - 2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vrate rate 0 {vdd*rate}
 
 * TANK
 xcoil tank_p tank_n vdd coil
-xdut tank_p tank_n vctrl band0 band1 band2 ibias_vco vdd 0 vco
+xdut tank_p tank_n vctrl band0 band1 band2 rate ibias_vco vdd 0 vco
 cw_tank_p tank_p 0 8f  ; wire estimate, tank to div_iq, 60 um
 cw_tank_n tank_n 0 8f  ; wire estimate, tank to div_iq, 60 um
 

@@ -455,18 +455,22 @@ class Bench:
             raise BenchError(f"{deck}: no {', '.join(missing)} in the log")
         return [values[name] for name in names]
 
-    def tuning(self, folder="vco_tuning", bands=range(8), hold=0.0, least=3):
-        """Tuning curves of the given bands, or with hold each band at that vctrl alone; returns (log, bands)."""
+    def tuning(self, folder="vco_tuning", bands=range(8), hold=0.0, least=3, rate=0):
+        """Tuning curves of the given bands, or with hold each band at that vctrl alone; returns (log, bands).
+
+        rate 1 reads them with the rate capacitor switched in.
+        """
         bands = list(bands)
-        values = dict(first_band=bands[0], last_band=bands[-1], hold=hold)
+        values = dict(first_band=bands[0], last_band=bands[-1], hold=hold, rate=rate)
         if bands != list(range(bands[0], bands[-1] + 1)):
             raise ValueError(f"bands {bands} are not a run of codes")
         log, path = self.deck("vco_tuning", folder=folder, account="vco_tuning", values=values)
         return log, read_tuning(path / "tuning.txt", bands, least=1 if hold else least)
 
-    def pump(self):
-        _, folder = self.deck("model_pump", values=dict(part=0))
-        log, node = self.deck("model_pump", folder="model_pump_node", values=dict(part=1))
+    def pump(self, rate=0):
+        suffix = "_rate2" if rate else ""
+        _, folder = self.deck("model_pump", folder=f"model_pump{suffix}", values=dict(part=0, rate=rate))
+        log, node = self.deck("model_pump", folder=f"model_pump_node{suffix}", values=dict(part=1, rate=rate))
         hold, = self.need(spice.figures(log), "hold_vctrl_v", deck="model_pump")
         table = read_pump(folder)
         mismatch = pump_mismatch(table)

@@ -109,6 +109,7 @@ def run(header, netlist, workdir, name, timeout=5 * 3600, progress=None, **param
     params.setdefault("refheld", 0)
     params.setdefault("refshift", 0)
     params.setdefault("release", 0)
+    params.setdefault("rate", 0)
     _, cpu = spice.run_deck(DECK, header, netlist + f"\n.include {CORE}\n", folder, params=params, timeout=timeout,
                             progress=progress)
     t, columns = measure.read_wrdata(folder / "loop.txt", COLUMNS)

@@ -1,4 +1,4 @@
-.subckt charge_pump up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vz ibias vdd vss
+.subckt charge_pump up upb dn dnb icp0 icp1 band0 band1 band2 rate hold vctrl vz ibias vdd vss
 
 * NMOS REFERENCE
 * ibias enters at the cascode gate line and the resistor drop sets the Vds of

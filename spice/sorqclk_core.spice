@@ -1,4 +1,4 @@
-.subckt sorqclk_core ref fb vctrl en band0 band1 band2 icp0 icp1 hold clear wide
+.subckt sorqclk_core ref fb vctrl en band0 band1 band2 rate icp0 icp1 hold clear wide
 + mon_clk vctrl_high vctrl_low det_clk det_swap duty_i duty_q
 + trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4
 + clk_i_p clk_i_n clk_q_p clk_q_n vdd_vco vdd_div vdd_ana vdd_dig vss
@@ -8,7 +8,7 @@ xbias en ivco idiq idiv1 idiv2 ic2c ipump vdd_ana vss bias
 
 * OSCILLATOR
 xcoil tank_p tank_n vdd_vco coil
-xvco tank_p tank_n vctrl band0 band1 band2 ivco vdd_vco vss vco
+xvco tank_p tank_n vctrl band0 band1 band2 rate ivco vdd_vco vss vco
 cw_tank_p tank_p vss 8f  ; wire estimate, tank to div_iq, 60 um
 cw_tank_n tank_n vss 8f  ; wire estimate, tank to div_iq, 60 um
 
@@ -26,7 +26,7 @@ cw_fb fb vss 10f  ; wire estimate, fb to PFD and counter, 100 um
 
 * LOOP
 xpfd ref fb hold up upb dn dnb vdd_dig vss pfd
-xcp up upb dn dnb icp0 icp1 band0 band1 band2 hold vctrl vz ipump vdd_ana vss charge_pump
+xcp up upb dn dnb icp0 icp1 band0 band1 band2 rate hold vctrl vz ipump vdd_ana vss charge_pump
 xlf vctrl vz vss loop_filter
 cw_vctrl vctrl vss 15f  ; wire estimate, pump to filter and varactors, 150 um
 

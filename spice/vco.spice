@@ -1,4 +1,4 @@
-.subckt vco tank_p tank_n vctrl band0 band1 band2 ibias vdd vss
+.subckt vco tank_p tank_n vctrl band0 band1 band2 rate ibias vdd vss
 
 * TAIL
 xdiode ibias ibias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1              ; 50 uA at 20 uA/um, gm/ID 7.5, node 0.53 V at tt
@@ -82,8 +82,19 @@ xcbank2_n tank_n plate2_n cap_cmim w=10.49u l=10.49u                    ; as xcb
 xrpull2_n plate2_n band2 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
 xswitch2 plate2_p switch2 plate2_n vss sg13_lv_nmos w=98.9u l=0.13u ng=41 ; Q 35 when closed, 2.4 um fingers
 
+* RATE CAPACITOR
+* rate high closes the switch and moves every band down by about the rates' ratio. An open
+* switch's plates are pulled up through the inverted rate line, as the bank's are.
+xinv_pr rate_b rate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1             ; static driver
+xinv_nr rate_b rate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1           ; static driver
+xcrate_p tank_p plate_r_p cap_cmim w=7.2u l=7.2u                        ; 1.75x bit 0, 4.7 % of the tank's capacitance switched
+xrpull_r_p plate_r_p rate_b vss rppd w=0.5u l=150u b=0                  ; 77 kOhm, open-plate Q over 60
+xcrate_n tank_n plate_r_n cap_cmim w=7.2u l=7.2u                        ; as xcrate_p
+xrpull_r_n plate_r_n rate_b vss rppd w=0.5u l=150u b=0                  ; 77 kOhm, open-plate Q over 60
+xswitch_r plate_r_p rate plate_r_n vss sg13_lv_nmos w=44.5u l=0.13u ng=19 ; Q 35 when closed, 2.3 um fingers
+
 * FIXED CAPACITANCE
 * The MIM spread (+/-10 %) moves the fixed capacitor's share of the tank with it, so the
 * capacitor is kept small and the bank and varactors carry the rest.
-xcfix tank_p tank_n cap_cmim w=11.93u l=11.93u                          ; 0.21 pF, puts 7.68 GHz between bands 3 and 4 with the drawn div_iq
+xcfix tank_p tank_n cap_cmim w=11.58u l=11.58u                          ; 0.20 pF, puts 7.68 GHz between bands 3 and 4 with the drawn div_iq and the open rate switch
 .ends vco
