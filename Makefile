@@ -3,6 +3,7 @@ VENV := .venv
 MODEL_VENV := .venv-model
 PY := $(VENV)/bin/python
 CORNER ?= tt
+JOBS ?= 2
 OSDI := build/va/vco_divider_phase.osdi
 FLOW_GDS := build/flow/results/ihp-sg13g2/sorqclk_logic/base/6_final.gds
 
@@ -10,7 +11,7 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/sorqclk_logic/base/6_final.gds
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all build model layout loop whole whole-preset model-record logic flow iq-search iq-variants crossings test pytest signoff tables benches plots clean
+.PHONY: all build model layout loop loop-rate2 whole whole-preset model-record logic flow iq-search iq-variants iq-rate2 crossings test pytest signoff tables benches plots clean
 
 all: build
 
@@ -97,6 +98,11 @@ flow: $(VENV)/.stamp
 iq-search: build
 	signoff sim signoff/sorqclk.toml iq_search --corner tt,slow,fast --samples 2 -j 3 | tee build/iq_search.txt
 	$(PY) scripts/record_iq_search.py
+
+# I/Q AT THE SECOND RATE: the iq bench's 20 samples at tt with div_iq driven at 7.50 GHz
+iq-rate2: build
+	signoff sim signoff/sorqclk.toml iq_rate2 --corner tt --samples 20 -j $(JOBS) --out build/signoff/iq_rate2 \
+	  | tee build/iq_rate2.txt
 
 # SPACING SIZING STUDY: the iq bench at slow, then chosen samples with div_iq's sizes edited
 iq-variants: build

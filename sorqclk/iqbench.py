@@ -15,6 +15,7 @@ BENCHES = spice.ROOT / "benches"
 SEQUENCER = spice.ROOT / "rtl" / "sorqclk_sequencer.sv"
 
 F_IN = 7.68e9
+F_IN_RATE2 = 7.50e9               # second rate, 3.75 GHz I/Q
 PERIOD = 2 / F_IN                 # output period
 SEQUENCER_CLOCK = 120e6
 CODE_RAILS = (0, 31)
@@ -23,7 +24,8 @@ CODE_LOW = 8
 CODE_HIGH = 24
 LINEARITY_LIMIT = 1.5             # codes, code 16 off the line through codes 8 and 24
 MISMATCH_TOLERANCE = 1e-9         # V, operating-point nodes of two runs of one sample
-WINDOW = 3 * PERIOD               # measured at the end of each code's segment
+WINDOW_PERIODS = 3                # measured at the end of each code's segment
+WINDOW = WINDOW_PERIODS * PERIOD
 STEPS_PER_PERIOD = 30             # time points a tank period at most
 RESAMPLE = 2000                   # points an output period for the crossings
 # Segment ends: code 16, 8 and 24 in the first run, the kept codes alone in the second
@@ -46,9 +48,14 @@ class Corner:
     workdir: Path
     header: str
     netlist: str
+    f_in: float = F_IN
+
+    @property
+    def period(self):
+        return 2 / self.f_in
 
 
-def environment():
+def environment(f_in=F_IN):
     env = spice.signoff_inputs(["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"],
                                IqError)
     try:
@@ -57,7 +64,7 @@ def environment():
     except ValueError as error:
         raise IqError(f"signoff environment unreadable: {error}") from None
     return Corner(env["SIGNOFF_CORNER"], vdd, seed, Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"],
-                  env["SIGNOFF_NETLIST"])
+                  env["SIGNOFF_NETLIST"], f_in)
 
 
 # SEQUENCER TRIM SEARCH
@@ -114,7 +121,7 @@ def outputs(folder):
     return t, data["v(clk_i_p)"] - data["v(clk_i_n)"], data["v(clk_q_p)"] - data["v(clk_q_n)"]
 
 
-def resampled(t, signals, window, points_per_period=RESAMPLE):
+def resampled(t, signals, window, points_per_period=RESAMPLE, period=PERIOD):
     """The signals through a cubic spline on a fine uniform grid over the window.
 
     At 30 points a tank period, linear interpolation between the simulator's time points put the
@@ -130,7 +137,7 @@ def resampled(t, signals, window, points_per_period=RESAMPLE):
     start, stop = max(start, t[0]), min(stop, t[-1])
     first = max(int(np.searchsorted(t, start)) - 3, 0)
     last = min(int(np.searchsorted(t, stop, side="right")) + 3, t.size)
-    grid = np.linspace(start, stop, int(np.ceil((stop - start) / PERIOD * points_per_period)) + 1)
+    grid = np.linspace(start, stop, int(np.ceil((stop - start) / period * points_per_period)) + 1)
     out = []
     for v in signals:
         v = np.asarray(v, dtype=float)
@@ -140,12 +147,12 @@ def resampled(t, signals, window, points_per_period=RESAMPLE):
     return grid, out
 
 
-def code_figures(t, v_i, v_q, t_stop, spacing=False):
+def code_figures(t, v_i, v_q, t_stop, spacing=False, period=PERIOD):
     """Duty and mean differential output of I and Q over the last whole periods before t_stop."""
-    window = (t_stop - WINDOW - PERIOD / 8, t_stop)
-    t, (v_i, v_q) = resampled(t, (v_i, v_q), window)
-    measure.check_division(t, v_i, PERIOD, window, "I")
-    measure.check_division(t, v_q, PERIOD, window, "Q")
+    window = (t_stop - WINDOW_PERIODS * period - period / 8, t_stop)
+    t, (v_i, v_q) = resampled(t, (v_i, v_q), window, period=period)
+    measure.check_division(t, v_i, period, window, "I")
+    measure.check_division(t, v_q, period, window, "Q")
     values = {
         "duty_i": 100 * measure.duty(t, v_i, 0.0, window),
         "duty_q": 100 * measure.duty(t, v_q, 0.0, window),
@@ -153,7 +160,7 @@ def code_figures(t, v_i, v_q, t_stop, spacing=False):
         "level_q": measure.period_mean(t, v_q, window),
     }
     if spacing:
-        values["spacing_rise"], values["spacing_fall"] = measure.iq_spacing(t, v_i, v_q, PERIOD, window)
+        values["spacing_rise"], values["spacing_fall"] = measure.iq_spacing(t, v_i, v_q, period, window)
     return values
 
 
@@ -198,13 +205,13 @@ def thresholds(values):
 def characterise(corner):
     folder = corner.workdir / "characterise"
     log, cpu = spice.run_deck(BENCHES / "iq_sample.sp", corner.header, corner.netlist, folder,
-                              values=SEGMENTS, timeout=1200)
+                              values=dict(SEGMENTS, f_in=corner.f_in), timeout=1200)
     values = spice.figures(log)
     t, v_i, v_q = outputs(folder)
     codes = {
-        CODE_MIDDLE: code_figures(t, v_i, v_q, SEGMENTS["t_first"], spacing=True),
-        CODE_LOW: code_figures(t, v_i, v_q, SEGMENTS["t_second"]),
-        CODE_HIGH: code_figures(t, v_i, v_q, SEGMENTS["tstop"]),
+        CODE_MIDDLE: code_figures(t, v_i, v_q, SEGMENTS["t_first"], spacing=True, period=corner.period),
+        CODE_LOW: code_figures(t, v_i, v_q, SEGMENTS["t_second"], period=corner.period),
+        CODE_HIGH: code_figures(t, v_i, v_q, SEGMENTS["tstop"], period=corner.period),
     }
     return dict(codes=codes, flips=thresholds(values), check=mismatch_check(log), cpu=cpu)
 
@@ -232,14 +239,14 @@ def computed_codes(result):
 def trimmed(corner, name, code_i, code_q):
     """Duty of I and Q with both codes held from the start; returns (duty_i, duty_q, check, cpu)."""
     folder = corner.workdir / name
-    values = dict(TRIMMED, bisections=0)
+    values = dict(TRIMMED, bisections=0, f_in=corner.f_in)
     for segment in ("first", "second", "third"):
         values[f"code_{segment}_i"] = code_i
         values[f"code_{segment}_q"] = code_q
     log, cpu = spice.run_deck(BENCHES / "iq_sample.sp", corner.header, corner.netlist, folder,
                               values=values, timeout=1200)
     t, v_i, v_q = outputs(folder)
-    figures = code_figures(t, v_i, v_q, TRIMMED["t_first"])
+    figures = code_figures(t, v_i, v_q, TRIMMED["t_first"], period=corner.period)
     return figures["duty_i"], figures["duty_q"], mismatch_check(log), cpu
 
 
@@ -295,7 +302,7 @@ def closed_search(corner):
     folder = corner.workdir / "search"
     cycle = 1 / SEQUENCER_CLOCK
     log, cpu = spice.run_deck(BENCHES / "iq_search.sp", corner.header, corner.netlist, folder,
-                              values=dict(cycle=cycle, settle=settle_cycles()), timeout=6 * 3600)
+                              values=dict(cycle=cycle, settle=settle_cycles(), f_in=corner.f_in), timeout=6 * 3600)
     values = spice.figures(log)
     names = ["search_code_i_straight", "search_code_q_straight", "search_code_i_swapped", "search_code_q_swapped",
              "search_code_i", "search_code_q"]
@@ -330,9 +337,11 @@ def search(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sorqclk.iqbench")
     parser.add_argument("--search", action="store_true", help="also run the closed trim search on transistors")
+    parser.add_argument("--rate2", action="store_true",
+                        help=f"drive div_iq at the second rate's {F_IN_RATE2 / 1e9:.2f} GHz instead of {F_IN / 1e9:.2f} GHz")
     arguments = parser.parse_args(argv)
     try:
-        corner = environment()
+        corner = environment(F_IN_RATE2 if arguments.rate2 else F_IN)
     except IqError as error:
         print(error, file=sys.stderr)
         return 2
@@ -341,6 +350,7 @@ def main(argv=None):
     except (spice.SimulationError, IqError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
+    figures["f_in_ghz"] = corner.f_in / 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
