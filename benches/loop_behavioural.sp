@@ -6,6 +6,7 @@ loop settling run, transistor bias, PFD, pump and filter around the VCO and divi
 * sorqclk.loop replaces these with the fit and the start of each corner.
 .param band=4
 .param rate=0
+.param fref=240e6
 .param f0=7.68e9
 .param vctrl0=0.6
 .param kvco=450e6
@@ -17,14 +18,15 @@ loop settling run, transistor bias, PFD, pump and filter around the VCO and divi
 .param cycles=170
 .param vstart=0.6
 .param vzstart=0.6
-.param tstop={tref0 + (cycles + 0.5)/240e6}
+.param tstop={tref0 + (cycles + 0.5)/fref}
 
 * SUPPLIES
 vana vdd_ana 0 {vdd}
 vdig vdd_dig 0 {vdd}
 
-* REFERENCE: 240 MHz with 50 ps edges through 200 Ohm into a kit buffer, as in the whole loop
-vrefsrc refs 0 pulse(0 {vdd} {tref0} 50p 50p {0.5/240e6-50p} {1/240e6})
+* REFERENCE: 240 MHz (234.375 MHz at the second rate) with 50 ps edges through 200 Ohm into a kit buffer,
+* as in the whole loop
+vrefsrc refs 0 pulse(0 {vdd} {tref0} 50p 50p {0.5/fref-50p} {1/fref})
 rrefs refs refd 200
 xrefbuf ref refd vdd_dig 0 sg13g2_buf_2
 

@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import sys
@@ -9,9 +10,12 @@ import numpy as np
 from . import measure, modelbench, phase_model, spice, whole
 
 F_REF = 240e6
+F_REF_RATE2 = 234.375e6
 DIVIDE = 32
 F_TARGET = F_REF * DIVIDE
 T_REF = 1 / F_REF
+# Reference of each value of the rate input (1 switches the VCO's rate capacitor in)
+REFERENCE = {0: F_REF, 1: F_REF_RATE2}
 BENCHES = spice.ROOT / "benches"
 PUMP_CODE = 1
 
@@ -192,16 +196,20 @@ def next_after(edges, times):
 
 
 class Fit:
-    """VCO and divider chain runs at one corner."""
+    """VCO and divider chain runs at one corner, at either rate."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, rate=0):
+        if rate not in REFERENCE:
+            raise LoopError(f"rate {rate!r} is neither 0 nor 1")
         self.corner = corner
+        self.rate = rate
+        self.target = DIVIDE * REFERENCE[rate]
         self.points = {}
         self.cpu = 0.0
 
     def vco_run(self, name, band, vtune, tstop):
-        _, cpu, t, data = run_deck(self.corner, "loop_vco.sp", name, dict(band=band, vtune=vtune, tstop=tstop),
-                                   data="vco.txt", columns=VCO_COLUMNS)
+        values = dict(band=band, vtune=vtune, tstop=tstop, rate=self.rate)
+        _, cpu, t, data = run_deck(self.corner, "loop_vco.sp", name, values, data="vco.txt", columns=VCO_COLUMNS)
         self.cpu += cpu
         return t, data
 
@@ -212,17 +220,27 @@ class Fit:
             self.points[key] = measure.frequency(t, data["tank"], 0.0, VCO_START, VCO_RUN - 20e-12)
         return self.points[key]
 
-    def run(self):
-        mid = self.corner.vdd / 2
-        low, high = bracket(lambda band: self.frequency(band, mid))
-        reach_low = mid + FIT_SPAN * (F_TARGET - self.frequency(low, mid)) / (
-            self.frequency(low, mid + FIT_SPAN) - self.frequency(low, mid))
-        reach_high = mid - FIT_SPAN * (self.frequency(high, mid) - F_TARGET) / (
-            self.frequency(high, mid) - self.frequency(high, mid - FIT_SPAN))
-        band = low if abs(reach_low - mid) <= abs(reach_high - mid) else high
+    def run(self, centre=None, search=False):
+        """Parabola through centre (mid-rail unless given) and FIT_SPAN either side.
+
+        The band is, of the two that bracket the target at centre, the one that reaches it nearest
+        centre, or with search the one whose frequency at centre lies nearer, as the sequencer's
+        count keeps it from the clamp.
+        """
+        mid = self.corner.vdd / 2 if centre is None else centre
+        target = self.target
+        low, high = bracket(lambda band: self.frequency(band, mid), target)
+        if search:
+            band = modelbench.search_band([(code, self.frequency(code, mid) / 1e9) for code in (low, high)], target)
+        else:
+            reach_low = mid + FIT_SPAN * (target - self.frequency(low, mid)) / (
+                self.frequency(low, mid + FIT_SPAN) - self.frequency(low, mid))
+            reach_high = mid - FIT_SPAN * (self.frequency(high, mid) - target) / (
+                self.frequency(high, mid) - self.frequency(high, mid - FIT_SPAN))
+            band = low if abs(reach_low - mid) <= abs(reach_high - mid) else high
         points = [(v, self.frequency(band, v)) for v in (mid - FIT_SPAN, mid, mid + FIT_SPAN)]
         f0, kvco, kvco2 = parabola(points)
-        vlock = mid + parabola_root(f0, kvco, kvco2, F_TARGET)
+        vlock = mid + parabola_root(f0, kvco, kvco2, target)
         return dict(band=band, vctrl0=mid, f0=f0, kvco=kvco, kvco2=kvco2, vlock=vlock,
                     kvco_lock=kvco + 2 * kvco2 * (vlock - mid), runs=len(self.points))
 
@@ -234,8 +252,8 @@ def tuning(fit, v):
 
 # PUMP, CLAMP AND FILTER
 
-def parts(corner, band, vtune):
-    log, cpu, _, _ = run_deck(corner, "loop_parts.sp", "parts", dict(band=band, vtune=vtune))
+def parts(corner, band, vtune, rate=0, name="parts"):
+    log, cpu, _, _ = run_deck(corner, "loop_parts.sp", name, dict(band=band, vtune=vtune, rate=rate))
     return dict(parts_figures(spice.figures(log)), cpu=cpu)
 
 
@@ -261,18 +279,19 @@ def parts_figures(values):
 
 # SETTLING RUN
 
-def cycle_errors(t, data, vdd, start):
+def cycle_errors(t, data, vdd, start, period=T_REF):
     """Phase error (fb minus ref) at every reference edge at the PFD from time start on."""
     ref = measure.crossings(t, data["ref"], vdd / 2, "rise")
     fb = measure.crossings(t, data["fb"], vdd / 2, "rise")
     ref = ref[ref >= start]
-    fb = fb[fb >= start - T_REF / 2]
+    fb = fb[fb >= start - period / 2]
     if ref.size < 2 or fb.size < 2:
         raise LoopError(f"{ref.size} reference and {fb.size} fb edges after {start * 1e9:.2f} ns")
     return ref, measure.phase_error(ref, fb)
 
 
-def settling_figures(errors, window=WINDOW_CYCLES, final_cycles=FINAL_CYCLES, settled=SETTLED_PS * 1e-12):
+def settling_figures(errors, window=WINDOW_CYCLES, final_cycles=FINAL_CYCLES, settled=SETTLED_PS * 1e-12,
+                     period=T_REF):
     """Start, final and settling figures of a per-cycle phase error record (seconds)."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < window + 1:
@@ -281,7 +300,7 @@ def settling_figures(errors, window=WINDOW_CYCLES, final_cycles=FINAL_CYCLES, se
     drift = float(errors[-1] - errors[-window - 1])
     outside = np.nonzero(np.abs(errors - final) > settled)[0]
     return dict(start=float(errors[0]), final=final,
-                frequency_error_ppm=abs(drift) / (window * T_REF) * 1e6,
+                frequency_error_ppm=abs(drift) / (window * period) * 1e6,
                 settle_cycles=int(outside[-1] + 1) if outside.size else 0)
 
 
@@ -299,6 +318,8 @@ def settle_length(constants, step=STEP_LIMIT, window=WINDOW_CYCLES, share=DRIFT_
         value = constants.get(name)
         if value is None or not math.isfinite(value) or value <= 0:
             raise LoopError(f"settling run: loop constant {name} = {value!r} is not a positive number")
+    # The length is counted in 240 MHz cycles, which at the second rate are 2.3 % longer and leave the
+    # loop a little more time to settle.
     return whole.settle_needed(start_error=step, share=share, **constants) + window
 
 
@@ -311,28 +332,40 @@ def check_step(start, final, floor=STEP_FLOOR, limit=STEP_LIMIT):
     return step
 
 
-def settling_run(corner, fit, constants, cvar, osdi):
+def settling_run(corner, fit, constants, cvar, osdi, rate=0):
     vlock = fit["vlock"]
-    f_lock = float(tuning(fit, vlock))
+    result = behavioural_run(corner, "settle", fit, cvar, osdi, settle_length(constants), START_STEP, vlock, vlock,
+                             rate=rate)
+    result["step"] = check_step(result["start"], result["final"])
+    return result
+
+
+def behavioural_run(corner, name, fit, cvar, osdi, cycles, lead, vstart, vzstart, rate=0):
+    """Transistor bias, PFD, pump and filter around the phase model of the fitted band, from vctrl and vz
+    at vstart and vzstart, for cycles reference cycles after the first, whose edge is placed about lead
+    ahead of fb's first edge.
+    """
+    reference = REFERENCE[rate]
+    period = 1 / reference
+    f_start = float(tuning(fit, vstart))
     # The clock starts a quarter cycle before its first rising edge, in the middle of a low half.
-    cycles_480 = f_lock / (DIVIDE / 2) * CLOCK_START
+    cycles_480 = f_start / (DIVIDE / 2) * CLOCK_START
     phase0 = -2 * math.pi * (cycles_480 - math.floor(cycles_480) + 0.25)
-    first_fb = CLOCK_START + 0.25 * (DIVIDE / 2) / f_lock + TSPC_DELAY_GUESS
-    tref0 = first_fb - START_STEP - REF_PATH_GUESS
-    cycles = settle_length(constants)
-    values = dict(band=fit["band"], f0=fit["f0"], vctrl0=fit["vctrl0"], kvco=fit["kvco"], kvco2=fit["kvco2"],
-                  cvar=cvar, phase0=phase0, tstart=CLOCK_START, tref0=tref0, cycles=cycles, vstart=vlock, vzstart=vlock)
-    _, cpu, t, data = run_deck(corner, "loop_behavioural.sp", "settle", values, data="settle.txt",
+    first_fb = CLOCK_START + 0.25 * (DIVIDE / 2) / f_start + TSPC_DELAY_GUESS
+    tref0 = first_fb - lead - REF_PATH_GUESS
+    values = dict(band=fit["band"], rate=rate, fref=reference, f0=fit["f0"], vctrl0=fit["vctrl0"], kvco=fit["kvco"],
+                  kvco2=fit["kvco2"], cvar=cvar, phase0=phase0, tstart=CLOCK_START, tref0=tref0, cycles=cycles,
+                  vstart=vstart, vzstart=vzstart)
+    _, cpu, t, data = run_deck(corner, "loop_behavioural.sp", name, values, data="settle.txt",
                                columns=SETTLE_COLUMNS, osdi=osdi, timeout=4 * 3600)
     vdd = corner.vdd
-    ref, errors = cycle_errors(t, data, vdd, tref0)
+    ref, errors = cycle_errors(t, data, vdd, tref0, period)
     if errors.size != cycles + 1:
-        raise LoopError(f"settling run: {errors.size} reference edges where {cycles + 1} were expected")
-    figures = settling_figures(errors)
-    step = check_step(figures["start"], figures["final"])
+        raise LoopError(f"{name} run: {errors.size} reference edges where {cycles + 1} were expected")
+    figures = settling_figures(errors, period=period)
 
     # REFERENCE PATH, PFD AND TSPC DELAYS
-    sources = tref0 + np.arange(ref.size) * T_REF
+    sources = tref0 + np.arange(ref.size) * period
     up = measure.crossings(t, data["up"], vdd / 2, "rise")
     fb = measure.crossings(t, data["fb"], vdd / 2, "rise")[-WINDOW_CYCLES:]
     c480 = measure.crossings(t, data["c480"], vdd / 2, "rise")
@@ -343,8 +376,9 @@ def settling_run(corner, fit, constants, cvar, osdi):
     return dict(
         figures,
         errors=errors,
-        step=step,
         cycles=cycles,
+        reference=reference,
+        points=int(t.size),
         ref_path=float(np.mean(ref - sources)),
         pfd_delay=float(np.mean(next_after(up, locked) - locked)),
         tspc_delay=float(np.mean(fb - latest_before(c480, fb))),
@@ -641,13 +675,16 @@ def common_drift(late, early):
 
 # MODEL
 
-def model_parameters(corner, fit, pump, settle, balance):
+def model_parameters(corner, fit, pump, settle, balance, generated_by="sorqclk.loop"):
+    """The model of the fitted band at the settling run's reference; without balance the pump's up and
+    down currents are equal and the PFD's pulse is left out."""
     grid = np.linspace(fit["vctrl0"] - 1.5 * FIT_SPAN, fit["vctrl0"] + 1.5 * FIT_SPAN, 31)
-    return {
-        "generated_by": "sorqclk.loop",
-        "run": f"loop bench, {corner.name}: VCO fit, pump, filter, settling run and pump balance, schematic",
+    parts_run = "settling run and pump balance" if balance is not None else "and settling run"
+    parameters = {
+        "generated_by": generated_by,
+        "run": f"{generated_by}, {corner.name}: VCO fit, pump, filter, {parts_run}, schematic",
         "corner": corner.name,
-        "f_ref_hz": F_REF,
+        "f_ref_hz": settle["reference"],
         "divide": DIVIDE,
         "bands": [{"code": fit["band"], "vctrl_v": grid.tolist(), "f_hz": tuning(fit, grid).tolist()}],
         "pump": [{"band": fit["band"],
@@ -656,10 +693,11 @@ def model_parameters(corner, fit, pump, settle, balance):
         "cz_f": pump["cz_f"],
         "cp_f": pump["cp_drawn_f"] + pump["c_vco_f"] + pump["c_rest_f"],
         "loop_delay_s": settle["pfd_delay"] + settle["tspc_delay"],
-        "pfd_pulse_s": balance["pulse"],
-        "pump_balance_s": balance["lag"],
         "hold_vctrl_v": pump["hold_vctrl_v"],
     }
+    if balance is not None:
+        parameters.update(pfd_pulse_s=balance["pulse"], pump_balance_s=balance["lag"])
+    return parameters
 
 
 def model_error(model_errors, transistor_errors):
@@ -682,7 +720,16 @@ def model_response(parameters, band, errors, vctrl_start, vz_start):
 
 # BENCH
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sorqclk.loop")
+    parser.add_argument("--rate2", action="store_true",
+                        help=f"fit with the rate capacitor in and run at {F_REF_RATE2 / 1e6:g} MHz (needs --settle-only)")
+    parser.add_argument("--settle-only", action="store_true", help="stop after the settling run")
+    arguments = parser.parse_args(argv)
+    # The pre-runs and ten-cycle runs take the whole loop's deck, which runs at 240 MHz alone.
+    if arguments.rate2 and not arguments.settle_only:
+        parser.error("--rate2 runs the settling run alone, so it needs --settle-only")
+    rate = 1 if arguments.rate2 else 0
     try:
         corner = environment()
         osdi = [phase_model.compile_model()]
@@ -693,10 +740,12 @@ def main():
     figures = {}
     try:
         # PHASE MODEL FIT
-        fitter = Fit(corner)
+        fitter = Fit(corner, rate)
         fit = fitter.run()
-        pump = parts(corner, fit["band"], fit["vlock"])
+        pump = parts(corner, fit["band"], fit["vlock"], rate)
         figures.update({
+            "rate": rate,
+            "reference_mhz": REFERENCE[rate] / 1e6,
             "band": fit["band"],
             "fit_f0_ghz": fit["f0"] / 1e9,
             "fit_vctrl0_v": fit["vctrl0"],
@@ -716,7 +765,7 @@ def main():
         })
 
         # SETTLING RUN
-        settle = settling_run(corner, fit, loop_constants(fit, pump), pump["c_vco_f"], osdi)
+        settle = settling_run(corner, fit, loop_constants(fit, pump), pump["c_vco_f"], osdi, rate)
         figures.update({
             "settle_frequency_error_ppm": settle["frequency_error_ppm"],
             "settle_run_cycles": settle["cycles"],
@@ -728,8 +777,14 @@ def main():
             "settle_vctrl_v": settle["vctrl_final"],
             "ref_path_delay_ps": settle["ref_path"] * 1e12,
             "pfd_delay_ps": settle["pfd_delay"] * 1e12,
+            "settle_time_points": settle["points"],
             "cpu_settle_s": settle["cpu"],
         })
+        if arguments.settle_only:
+            figures["cpu_s"] = figures["cpu_fit_s"] + figures["cpu_settle_s"]
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
 
         # PUMP BALANCE
         constants = loop_constants(fit, pump)
