@@ -11,8 +11,10 @@ from . import measure, spice
 from .model import Loop
 
 F_REF = 240e6
+F_REF_RATE2 = 234.375e6
 DIVIDE = 32
 F_TARGET = F_REF * DIVIDE
+F_TARGET_RATE2 = F_REF_RATE2 * DIVIDE
 BENCHES = spice.ROOT / "benches"
 
 # COMPLIANCE POINTS
@@ -416,6 +418,7 @@ class Bench:
         self.long_run = None
         self.tspc_delay = None
         self.read_bands = ()
+        self.read_bands_rate2 = ()
 
     def deck(self, name, prefix="", folder=None, account=None, values=None):
         """Run one deck from benches/ in its own folder; returns (log, folder).
@@ -641,22 +644,79 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def search_tuning(bench, hold):
+def search_tuning(bench, hold, rate=0):
     """Every band at the clamp's mid-rail, as the search counts them, and the whole curves of the two
     bands that bracket the target, between which the search decides.
 
-    Returns the bands for the model's table and the bracketing pair of codes.
+    rate 1 reads them with the rate capacitor in, against the second rate's target. Returns the bands
+    for the model's table and the bracketing pair of codes.
     """
-    _, at_clamp = bench.tuning("vco_tuning_clamp", hold=hold)
+    target = F_TARGET_RATE2 if rate else F_TARGET
+    suffix = "_rate2" if rate else ""
+    _, at_clamp = bench.tuning(f"vco_tuning_clamp{suffix}", hold=hold, rate=rate)
     readings = [(entry["code"], entry["f_hz"][0] / 1e9) for entry in at_clamp]
-    band = search_band(readings)
-    pair = bracketing_bands(readings)
-    _, curves = bench.tuning("vco_tuning_lock", bands=pair)
+    band = search_band(readings, target)
+    pair = bracketing_bands(readings, target)
+    _, curves = bench.tuning(f"vco_tuning_lock{suffix}", bands=pair, rate=rate)
     curves = {entry["code"]: entry for entry in curves}
     for code, frequency in readings:
-        bench.figures[f"f{code}_clamp_ghz"] = frequency
-    bench.figures["search_band"] = band
+        bench.figures[f"f{code}_clamp{suffix}_ghz"] = frequency
+    bench.figures[f"search_band{suffix}"] = band
     return [curves.get(entry["code"], entry) for entry in at_clamp], pair
+
+
+def subcircuit_uses(netlist, name, net):
+    """Whether an element inside subcircuit name connects to net, its port list aside."""
+    lines, inside, found = [], False, False
+    for raw in netlist.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise ValueError(f"subcircuit line without a name: {line!r}")
+            inside = words[1] == name.lower()
+            found = found or inside
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if inside and not words[0].startswith(".") and net.lower() in (word for word in words[1:] if "=" not in word):
+            return True
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return False
+
+
+def renamed_rate2(name):
+    """A figure's name with rate2 put before its unit (icp_band0_ua reads icp_band0_rate2_ua)."""
+    head, _, unit = name.rpartition("_")
+    return f"{head}_rate2_{unit}" if head else f"{name}_rate2"
+
+
+def pump_rate2(bench, pump):
+    """The pump with the rate input high, or the first read where the pump's netlist leaves rate unused.
+
+    The rate read's figures are kept under their _rate2 names, beside the first read's.
+    """
+    if not subcircuit_uses(bench.netlist, "charge_pump", "rate"):
+        bench.figures["pump_rate2_read"] = 0
+        return pump
+    first = dict(bench.figures)
+    second = bench.pump(rate=1)
+    written = {name: value for name, value in bench.figures.items() if name not in first or first[name] != value}
+    bench.figures.clear()
+    bench.figures.update(first)
+    for name, value in written.items():
+        bench.figures[renamed_rate2(name)] = value
+    bench.figures["pump_rate2_read"] = 1
+    return second
 
 
 def loop_parameters(bench_name, corner, bands, pump, pulse, delay):
@@ -688,6 +748,11 @@ def measure_blocks(bench):
     vco_start = bench.vco_start()
     bands, pair = search_tuning(bench, pump["hold_vctrl_v"])
     bench.read_bands = pair
+
+    # SECOND RATE: every band at the clamp and the bracketing pair's curves with the rate capacitor in
+    pump2 = pump_rate2(bench, pump)
+    bands2, pair2 = search_tuning(bench, pump2["hold_vctrl_v"], rate=1)
+    bench.read_bands_rate2 = pair2
     low, high = bench.named("monitor_threshold", "threshold_low_v", "threshold_high_v")
     wide, = bench.named("lock_detector_pulse", "threshold_ps", values=dict(full=0))
     duty_i, duty_q, step_i, step_q = bench.named("div_iq_range", "duty_i_pct", "duty_q_pct",
@@ -700,6 +765,9 @@ def measure_blocks(bench):
     bench.figures["enable_to_fb_ns"] = enable_to_fb * 1e9
     return dict(
         **loop_parameters("model", bench.corner, bands, pump, pulse, pfd_delay + divider_delay),
+        f_ref_rate2_hz=F_REF_RATE2,
+        bands_rate2=bands2,
+        pump_rate2=pump2["pump"],
         window_v=[low, high],
         wide_threshold_s=wide * 1e-12,
         enable_to_fb_s=enable_to_fb,
@@ -709,6 +777,29 @@ def measure_blocks(bench):
         duty_step_pct=0.5 * (step_i + step_q),
         duty_offset_pct=[duty_i, duty_q],
     )
+
+
+def sequencer_run(bench, name, function, *arguments, **options):
+    """One run of the sequencer RTL around the model, its CPU booked under name."""
+    before = os.times()
+    result = function(*arguments, **options)
+    after = os.times()
+    bench.cpu[name] = after.children_user - before.children_user + after.children_system - before.children_system
+    return result
+
+
+def timed(bench, name, result, key, rate):
+    """The time of a locked sequencer run as figure name_us, with its band.
+
+    Only the two bands either side of the rate's target are read whole, so a run that locked in
+    another band has no model behind it and fails.
+    """
+    if result.get(key) is None:
+        raise BenchError(f"{name} locked but gave no time")
+    pair = bench.read_bands_rate2 if rate else bench.read_bands
+    bench.figures.update({f"{name}_us": result[key], f"{name}_band": result["band"]})
+    if result["band"] not in pair:
+        raise BenchError(f"{name} locked in band {result['band']}, outside the bands read whole, {pair}")
 
 
 def main():
@@ -740,27 +831,26 @@ def main():
         for source, value in noise["by_source"].items():
             bench.figures[f"jitter_{source}_ps"] = value
 
-        # COLD START WITH THE SEQUENCER
+        # COLD START AND RELOCK WITH THE SEQUENCER
+        # A sequencer that never locks has no time, so the row is left without its figure.
         from . import logicbench
-        before = os.times()
-        start = logicbench.cold_start(str(path), str(bench.workdir / "cold_start"))
-        after = os.times()
-        bench.cpu["cold_start"] = after.children_user - before.children_user + after.children_system - before.children_system
-        locked = bool(start["locked"]) and not start["search_failed"]
-        bench.figures.update(cold_start_locked=int(locked), cold_start_search_failed=int(bool(start["search_failed"])))
-        # A sequencer that never locks has no start-up time, so the row is left without its figure.
-        if locked:
-            if start["cold_start_us"] is None:
-                raise BenchError("the cold start locked but gave no time")
-            bench.figures.update(cold_start_us=start["cold_start_us"], cold_start_band=start["band"])
-            # Only the two bands either side of 7.68 GHz are read whole, so a start that kept another band
-            # has no model behind it.
-            if start["band"] not in bench.read_bands:
-                raise BenchError(f"the cold start locked in band {start['band']}, outside the bands read whole, "
-                                 f"{bench.read_bands}")
+        for rate, name in ((0, "cold_start"), (1, "cold_start_rate2")):
+            options = dict(rate=rate) if rate else {}
+            start = sequencer_run(bench, name, logicbench.cold_start, str(path), str(bench.workdir / name), **options)
+            locked = bool(start["locked"]) and not start["search_failed"]
+            bench.figures.update({f"{name}_locked": int(locked),
+                                  f"{name}_search_failed": int(bool(start["search_failed"]))})
+            if locked:
+                timed(bench, name, start, "cold_start_us", rate)
+            else:
+                print(f"model bench at {bench.corner}: {name} did not lock: {start}", file=sys.stderr)
+        relocked = sequencer_run(bench, "relock", logicbench.relock, str(path), str(bench.workdir / "relock"))
+        bench.figures.update(relock_locked=int(bool(relocked["locked"])), relock_searched=int(bool(relocked["searched"])))
+        if relocked["locked"]:
+            timed(bench, "relock", relocked, "relock_us", 1)
         else:
-            print(f"model bench at {bench.corner}: cold start did not lock: {start}", file=sys.stderr)
-    except (RuntimeError, ValueError, KeyError, OSError, ImportError) as error:
+            print(f"model bench at {bench.corner}: relock did not lock: {relocked}", file=sys.stderr)
+    except (RuntimeError, ValueError, KeyError, OSError, ImportError, TypeError, AttributeError) as error:
         print(f"model bench at {bench.corner}: {error}", file=sys.stderr)
         bench.report()
         return 1
