@@ -24,6 +24,7 @@ module sorqclk_logic (
   // TO THE ANALOG CORE
   output logic        en,
   output logic [2:0]  band,
+  output logic        rate,      // rate capacitor and the pump's rate step
   output logic [1:0]  icp,
   output logic        hold,
   output logic        clear,
@@ -48,6 +49,8 @@ module sorqclk_logic (
   logic [2:0] band_value, state;
   logic [4:0] trim_i_value, trim_q_value;
   logic       search_failed, lock_failed, trim_failed;
+  logic        rate_hold, rate_change, codes_write;
+  logic [13:0] codes, codes_value;
 
   // RESET
   // Asserted asynchronously, released on a clk edge.
@@ -112,11 +115,17 @@ module sorqclk_logic (
     .band          (band),
     .trim_i        (trim_i),
     .trim_q        (trim_q),
+    .rate          (rate),
+    .rate_hold     (rate_hold),
+    .rate_change   (rate_change),
+    .codes         (codes),
     .band_write    (band_write),
     .band_value    (band_value),
     .trim_write    (trim_write),
     .trim_i_value  (trim_i_value),
     .trim_q_value  (trim_q_value),
+    .codes_write   (codes_write),
+    .codes_value   (codes_value),
     .state         (state),
     .locked        (locked),
     .search_failed (search_failed),
@@ -133,6 +142,14 @@ module sorqclk_logic (
     .start          (start),
     .manual         (manual),
     .band           (band),
+    .trim_i         (trim_i),
+    .trim_q         (trim_q),
+    .rate           (rate),
+    .rate_hold      (rate_hold),
+    .rate_change    (rate_change),
+    .codes          (codes),
+    .codes_write    (codes_write),
+    .codes_value    (codes_value),
     .count_clear    (count_clear),
     .count_enable   (count_enable),
     .count          (count),

@@ -21,6 +21,10 @@ module sorqclk_registers (
   output logic [2:0]  band,
   output logic [4:0]  trim_i,
   output logic [4:0]  trim_q,
+  output logic        rate,
+  output logic        rate_hold,
+  output logic        rate_change,  // one clk cycle, a RATE write that moved rate or hold
+  output logic [13:0] codes,        // CODES of the present rate
 
   // SEQUENCER WRITES, automatic mode only
   input  logic        band_write,
@@ -28,6 +32,8 @@ module sorqclk_registers (
   input  logic        trim_write,
   input  logic [4:0]  trim_i_value,
   input  logic [4:0]  trim_q_value,
+  input  logic        codes_write,  // to CODES of the present rate
+  input  logic [13:0] codes_value,
 
   // STATUS
   input  logic [2:0]  state,
@@ -46,15 +52,21 @@ module sorqclk_registers (
   localparam logic [7:0] TRIM_Q  = 8'h10;
   localparam logic [7:0] STATUS  = 8'h14;
   localparam logic [7:0] COUNT   = 8'h18;
+  localparam logic [7:0] RATE    = 8'h1C;
+  localparam logic [7:0] CODES0  = 8'h20;
+  localparam logic [7:0] CODES1  = 8'h24;
 
-  logic access, mapped, write;
+  logic        access, mapped, write;
+  logic [13:0] codes0, codes1;  // valid, band[3:1], trim_i[8:4], trim_q[13:9]
 
   always_comb begin
     case (paddr)
-      CTRL, PUMP, BAND, TRIM_I, TRIM_Q, STATUS, COUNT: mapped = 1'b1;
-      default:                                         mapped = 1'b0;
+      CTRL, PUMP, BAND, TRIM_I, TRIM_Q, STATUS, COUNT, RATE, CODES0, CODES1: mapped = 1'b1;
+      default:                                                           mapped = 1'b0;
     endcase
   end
+
+  assign codes = rate ? codes1 : codes0;
 
   assign access  = psel && penable;
   assign write   = access && pwrite && mapped;
@@ -106,6 +118,39 @@ module sorqclk_registers (
     end
   end
 
+  // RATE AND STORED CODES
+  // RATE keeps its value through a soft reset, which clears CODES.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rate        <= 1'b0;
+      rate_hold   <= 1'b0;
+      rate_change <= 1'b0;
+      codes0      <= '0;
+      codes1      <= '0;
+    end else begin
+      rate_change <= 1'b0;
+      if (write && paddr == RATE) begin
+        rate        <= pwdata[0];
+        rate_hold   <= pwdata[1];
+        rate_change <= pwdata[1:0] != {rate_hold, rate};
+      end
+
+      if (write && paddr == CTRL && pwdata[2]) begin
+        codes0 <= '0;
+        codes1 <= '0;
+      end else if (codes_write) begin
+        if (rate)
+          codes1 <= codes_value;
+        else
+          codes0 <= codes_value;
+      end else if (write && paddr == CODES0) begin
+        codes0 <= pwdata[13:0];
+      end else if (write && paddr == CODES1) begin
+        codes1 <= pwdata[13:0];
+      end
+    end
+  end
+
   // READ BACK
   always_comb begin
     prdata = '0;
@@ -118,6 +163,9 @@ module sorqclk_registers (
         TRIM_Q:  prdata[4:0] = trim_q;
         STATUS:  prdata[7:0] = {fb_dead, trim_failed, lock_failed, search_failed, locked, state};
         COUNT:   prdata[9:0] = count;
+        RATE:    prdata[1:0] = {rate_hold, rate};
+        CODES0:  prdata[13:0] = codes0;
+        CODES1:  prdata[13:0] = codes1;
         default: prdata = '0;
       endcase
     end

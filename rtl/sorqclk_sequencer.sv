@@ -8,9 +8,13 @@ module sorqclk_sequencer #(
   parameter int LOCK_WAIT_CYCLES   = 120,  // from hold release, the trim included
   parameter int RETRY_WAIT_CYCLES  = 60,   // after a wide pulse in detection
   parameter int DETECT_CYCLES      = 34,   // 64 reference cycles and the synchroniser
+  parameter int DETECT_CYCLES_RATE2 = 35,  // the same at 234.375 MHz
+  parameter int CLAMP_CYCLES       = 40,   // before a relock from stored codes
   parameter int RETRIES            = 8,
   parameter int TARGET             = 512,  // rising and falling fb edges in a window
-  parameter int RAIL_TOLERANCE     = 2     // one fb period
+  parameter int TARGET_RATE2       = 500,
+  parameter int RAIL_TOLERANCE     = 2,    // one fb period
+  parameter int STORE_TOLERANCE    = 2     // lock count against the target before codes are stored
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,6 +22,16 @@ module sorqclk_sequencer #(
   input  logic       start,
   input  logic       manual,
   input  logic [2:0] band,
+  input  logic [4:0] trim_i,
+  input  logic [4:0] trim_q,
+
+  // RATE AND STORED CODES
+  input  logic        rate,
+  input  logic        rate_hold,
+  input  logic        rate_change,
+  input  logic [13:0] codes,
+  output logic        codes_write,
+  output logic [13:0] codes_value,
 
   // FB COUNTER
   output logic       count_clear,
@@ -76,6 +90,32 @@ module sorqclk_sequencer #(
   logic [9:0] wait_end;
   logic       stepped_up, stepped_down;  // band steps since lock was last declared
 
+  // rate change and relock
+  logic       parked;        // stopped by RATE.hold
+  logic       restore;       // BIAS is the short clamp of a relock
+  logic       restored;      // this lock attempt runs on stored codes
+  logic       fresh;         // search after the bias wait even with valid codes
+  logic       store_pending; // lock window still to count
+  logic [9:0] target, bias_end, detect_end;
+  logic       running, relock;
+  logic       codes_valid;
+  logic [2:0] codes_band;
+  logic [4:0] codes_trim_i, codes_trim_q;
+
+  assign target       = rate ? 10'(TARGET_RATE2) : 10'(TARGET);
+  assign detect_end   = rate ? 10'(DETECT_CYCLES_RATE2 - 1) : 10'(DETECT_CYCLES - 1);
+  assign bias_end     = restore ? 10'(CLAMP_CYCLES - 1) : 10'(BIAS_CYCLES - 1);
+  assign codes_valid  = codes[0];
+  assign codes_band   = codes[3:1];
+  assign codes_trim_i = codes[8:4];
+  assign codes_trim_q = codes[13:9];
+
+  // A RATE write acts on a running loop. In the bias wait and with start low it only
+  // moves the target and the rate capacitor, because the bias wait must cover the
+  // clamp's settling after power-up.
+  assign running = state != IDLE && !(state == BIAS && !restore);
+  assign relock  = parked ? !rate_hold : running && !rate_hold && rate_change;
+
   // search
   logic [1:0] step;
   logic [2:0] trial, kept;
@@ -98,7 +138,7 @@ module sorqclk_sequencer #(
   logic       choice_ok;
   logic [2:0] choice;
 
-  assign count_kept      = count <= 10'(TARGET);
+  assign count_kept      = count <= target;
   assign kept_next       = count_kept ? trial : kept;
   assign low_next        = count_kept ? count : low_count;
   assign low_valid_next  = low_valid || count_kept;
@@ -125,11 +165,11 @@ module sorqclk_sequencer #(
 
     choice_ok = 1'b0;
     choice    = low_band;
-    if (low <= 10'(TARGET) && high_ok && high >= 10'(TARGET)) begin
+    if (low <= target && high_ok && high >= target) begin
       choice_ok = 1'b1;
-      if (10'(TARGET) - low > high - 10'(TARGET))
+      if (target - low > high - target)
         choice = low_band + 3'd1;
-    end else if (low + 10'(RAIL_TOLERANCE) >= 10'(TARGET) && low <= 10'(TARGET + RAIL_TOLERANCE)) begin
+    end else if (low + 10'(RAIL_TOLERANCE) >= target && low <= target + 10'(RAIL_TOLERANCE)) begin
       choice_ok = 1'b1;
     end
   end
@@ -174,6 +214,13 @@ module sorqclk_sequencer #(
       wait_end      <= '0;
       stepped_up    <= 1'b0;
       stepped_down  <= 1'b0;
+      parked        <= 1'b0;
+      restore       <= 1'b0;
+      restored      <= 1'b0;
+      fresh         <= 1'b0;
+      store_pending <= 1'b0;
+      codes_write   <= 1'b0;
+      codes_value   <= '0;
       step          <= '0;
       trial         <= '0;
       kept          <= '0;
@@ -201,6 +248,7 @@ module sorqclk_sequencer #(
     end else begin
       band_write   <= 1'b0;
       trim_write   <= 1'b0;
+      codes_write  <= 1'b0;
       timer        <= timer + 1'b1;
       manual_last  <= manual;
 
@@ -213,6 +261,11 @@ module sorqclk_sequencer #(
         wait_end      <= 10'(LOCK_WAIT_CYCLES - 1);
         stepped_up    <= 1'b0;
         stepped_down  <= 1'b0;
+        parked        <= 1'b0;
+        restore       <= 1'b0;
+        restored      <= 1'b0;
+        fresh         <= 1'b0;
+        store_pending <= 1'b0;
         run           <= 1'b0;
         det_swap      <= 1'b0;
         search_failed <= 1'b0;
@@ -230,6 +283,10 @@ module sorqclk_sequencer #(
         wait_end      <= 10'(LOCK_WAIT_CYCLES - 1);
         stepped_up    <= 1'b0;
         stepped_down  <= 1'b0;
+        restore       <= 1'b0;
+        restored      <= 1'b0;
+        fresh         <= !manual;
+        store_pending <= 1'b0;
         run           <= 1'b0;
         det_swap      <= 1'b0;
         search_failed <= 1'b0;
@@ -239,19 +296,74 @@ module sorqclk_sequencer #(
       end else if (fb_dead && state != BIAS && state != FAILED) begin
         state   <= FAILED;
         fb_lost <= 1'b1;
+      end else if (running && rate_hold && !parked) begin
+        // RATE HOLD
+        // The loop is held at mid-rail while the chip switches its reference.
+        state         <= BIAS;
+        timer         <= '0;
+        parked        <= 1'b1;
+        restore       <= 1'b0;
+        restored      <= 1'b0;
+        store_pending <= 1'b0;
+        run           <= 1'b0;
+        det_swap      <= 1'b0;
+      end else if (relock) begin
+        // RELOCK AFTER A RATE CHANGE
+        // Stored codes take a short clamp and the lock wait. Without them the full bias
+        // wait clamps vctrl for the search's first count, however briefly the loop was held.
+        state         <= BIAS;
+        timer         <= '0;
+        retries       <= '0;
+        stepped_up    <= 1'b0;
+        stepped_down  <= 1'b0;
+        parked        <= 1'b0;
+        fresh         <= 1'b0;
+        store_pending <= 1'b0;
+        run           <= 1'b0;
+        det_swap      <= 1'b0;
+        search_failed <= 1'b0;
+        lock_failed   <= 1'b0;
+        fb_lost       <= 1'b0;
+        restore       <= manual || codes_valid;
+        restored      <= !manual && codes_valid;
+        if (!manual && codes_valid) begin
+          band_write   <= 1'b1;
+          band_value   <= codes_band;
+          trim_write   <= 1'b1;
+          trim_i_value <= codes_trim_i;
+          trim_q_value <= codes_trim_q;
+        end
       end else begin
         case (state)
 
+          // BIAS WAIT, RELOCK CLAMP AND RATE HOLD
           BIAS: begin
-            if (timer == 10'(BIAS_CYCLES - 1)) begin
+            if (!parked && timer == bias_end) begin
               timer <= '0;
               if (fb_dead) begin
                 state   <= FAILED;
                 fb_lost <= 1'b1;
+              end else if (restore) begin
+                state    <= LOCK_WAIT;
+                restore  <= 1'b0;
+                wait_end <= 10'(LOCK_WAIT_CYCLES - 1);
+              end else if (rate_hold) begin
+                parked <= 1'b1;
               end else if (manual) begin
-                state <= LOCK_WAIT;
+                state    <= LOCK_WAIT;
+                wait_end <= 10'(LOCK_WAIT_CYCLES - 1);
+              end else if (codes_valid && !fresh) begin
+                restore      <= 1'b1;
+                restored     <= 1'b1;
+                band_write   <= 1'b1;
+                band_value   <= codes_band;
+                trim_write   <= 1'b1;
+                trim_i_value <= codes_trim_i;
+                trim_q_value <= codes_trim_q;
               end else begin
                 state      <= SEARCH;
+                fresh      <= 1'b0;
+                restored   <= 1'b0;
                 step       <= '0;
                 trial      <= 3'd4;
                 kept       <= '0;
@@ -353,7 +465,17 @@ module sorqclk_sequencer #(
           DETECT, LOCKED: begin
             if (wide || vctrl_high || vctrl_low) begin
               timer <= '0;
-              if (state == DETECT && retries == 4'(RETRIES - 1)) begin
+              if (state == DETECT && retries == 4'(RETRIES - 1) && restored) begin
+                // Stored codes that fail are dropped, and the search runs once.
+                state        <= BIAS;
+                retries      <= '0;
+                stepped_up   <= 1'b0;
+                stepped_down <= 1'b0;
+                restored     <= 1'b0;
+                fresh        <= 1'b1;
+                codes_write  <= 1'b1;
+                codes_value  <= {codes[13:1], 1'b0};
+              end else if (state == DETECT && retries == 4'(RETRIES - 1)) begin
                 state       <= FAILED;
                 lock_failed <= 1'b1;
               end else begin
@@ -371,16 +493,27 @@ module sorqclk_sequencer #(
                   stepped_down <= 1'b1;
                 end
               end
-            end else if (state == DETECT && timer == 10'(DETECT_CYCLES - 1)) begin
-              state        <= LOCKED;
-              timer        <= '0;
-              retries      <= '0;
-              stepped_up   <= 1'b0;
-              stepped_down <= 1'b0;
+            end else if (state == DETECT && timer == detect_end) begin
+              state         <= LOCKED;
+              timer         <= '0;
+              retries       <= '0;
+              stepped_up    <= 1'b0;
+              stepped_down  <= 1'b0;
+              restored      <= 1'b0;
+              store_pending <= !manual;
+            end else if (state == LOCKED && store_pending && timer == 10'(WINDOW_END - 1)) begin
+              // One more window at lock. A count off the target means that the reference
+              // moved without the hold step, and those codes belong to no rate.
+              store_pending <= 1'b0;
+              last_count    <= count;
+              if (count + 10'(STORE_TOLERANCE) >= target && count <= target + 10'(STORE_TOLERANCE)) begin
+                codes_write <= 1'b1;
+                codes_value <= {trim_q, trim_i, band, 1'b1};
+              end
             end
           end
 
-          default: ;  // FAILED waits for start, soft reset or a mode change
+          default: ;  // FAILED waits for start, soft reset, a mode change or a RATE write
         endcase
       end
     end
@@ -389,6 +522,10 @@ module sorqclk_sequencer #(
   // ANALOG CONTROLS
   // Each is assigned once a cycle. The counter's clear is an asynchronous
   // input and det_clk clocks the comparators, so neither may glitch.
+  logic counting;
+
+  assign counting = state == SEARCH || (state == LOCKED && store_pending);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count_clear    <= 1'b1;
@@ -400,8 +537,8 @@ module sorqclk_sequencer #(
       monitor_enable <= 1'b0;
       locked         <= 1'b0;
     end else begin
-      count_clear    <= !(state == SEARCH && timer + 1'b1 >= 10'(SETTLE_CYCLES));
-      count_enable   <= state == SEARCH && timer + 1'b1 >= 10'(SETTLE_CYCLES)
+      count_clear    <= !(counting && timer + 1'b1 >= 10'(SETTLE_CYCLES));
+      count_enable   <= counting && timer + 1'b1 >= 10'(SETTLE_CYCLES)
                         && timer + 1'b1 < 10'(SETTLE_CYCLES + WINDOW_CYCLES);
       det_clk        <= state == TRIM && timer + 1'b1 == 10'(TRIM_SETTLE_CYCLES);
       en             <= state != IDLE;

@@ -12,6 +12,11 @@ from . import loopgain
 
 REQUIRED = ("f_ref_hz", "divide", "bands", "r_ohm", "cz_f", "cp_f", "loop_delay_s")
 
+# Keys of the second rate (15.0 Gb/s), read with the rate capacitor in
+RATE_KEYS = {0: dict(bands="bands", pump="pump", icp_a="icp_a", icp_compliance="icp_compliance", f_ref="f_ref_hz"),
+             1: dict(bands="bands_rate2", pump="pump_rate2", icp_a="icp_a_rate2",
+                     icp_compliance="icp_compliance_rate2", f_ref="f_ref_rate2_hz")}
+
 # Hold clamp settling is read as the time to come within 1 % of the clamp voltage.
 SETTLE_FRACTION = 0.01
 
@@ -96,20 +101,33 @@ def _compliance(entries, name):
     return table
 
 
-def pump_table(parameters, bands):
+def rate_keys(rate):
+    if rate not in RATE_KEYS:
+        raise ValueError(f"rate {rate!r} is neither 0 nor 1")
+    return RATE_KEYS[rate]
+
+
+def reference_hz(parameters, rate=0):
+    """The reference frequency that the chip runs at the given rate."""
+    return _positive(parameters, rate_keys(rate)["f_ref"])
+
+
+def pump_table(parameters, bands, rate=0):
     """Mid-rail currents by code and compliance sweeps, for each of the given bands.
 
     A recorded file gives pump, one entry per band. A hand-made table may give icp_a alone,
-    four currents by code that every band shares.
+    four currents by code that every band shares. The second rate reads pump_rate2 (or icp_a_rate2).
     """
-    if ("pump" in parameters) == ("icp_a" in parameters):
-        raise ValueError("model parameters need either pump (per band) or icp_a (every band)")
-    if "icp_a" in parameters:
-        shared = (_codes("icp_a", parameters["icp_a"]),
-                  _compliance(parameters.get("icp_compliance", []), "icp_compliance"))
+    keys = rate_keys(rate)
+    pump, icp_a = keys["pump"], keys["icp_a"]
+    if (pump in parameters) == (icp_a in parameters):
+        raise ValueError(f"model parameters need either {pump} (per band) or {icp_a} (every band)")
+    if icp_a in parameters:
+        shared = (_codes(icp_a, parameters[icp_a]),
+                  _compliance(parameters.get(keys["icp_compliance"], []), keys["icp_compliance"]))
         return {band: shared for band in bands}
     entries = {}
-    for entry in parameters["pump"]:
+    for entry in parameters[pump]:
         try:
             band = int(entry["band"])
             currents = entry["icp_a"]
@@ -117,7 +135,7 @@ def pump_table(parameters, bands):
             raise ValueError(f"pump entry {entry!r} lacks band or icp_a") from None
         if band in entries:
             raise ValueError(f"band {band} has two pump entries")
-        name = f"pump band {band}"
+        name = f"{pump} band {band}"
         entries[band] = (_codes(f"{name} icp_a", currents), _compliance(entry.get("compliance", []), name))
     missing = sorted(set(bands) - set(entries))
     if missing:
@@ -163,9 +181,11 @@ class Loop:
 
     vctrl is the pump node (Cp), vz the voltage on Cz behind R. The phase error is
     the time of the fb edge minus that of the reference edge, positive when fb is late.
+    rate selects the tuning curves and pump currents (0, or 1 with the rate capacitor in),
+    and the reference is the chip's, set apart from the rate.
     """
 
-    def __init__(self, parameters, band, code):
+    def __init__(self, parameters, band, code, rate=0):
         if not isinstance(parameters, dict):
             raise ValueError("model parameters must be a table")
         self.parameters = parameters
@@ -185,20 +205,10 @@ class Loop:
             if not self.pulse > 0 or not math.isfinite(self.balance) or abs(self.balance) >= self.pulse:
                 raise ValueError(f"pump_balance_s {self.balance!r} needs a pfd_pulse_s longer than itself")
 
-        # Bands by code
-        if "bands" not in parameters:
-            raise ValueError("model parameters lack bands")
-        self.curves = {}
-        for entry in parameters["bands"]:
-            try:
-                self.curves[int(entry["code"])] = TuningCurve(entry["vctrl_v"], entry["f_hz"])
-            except (KeyError, TypeError) as error:
-                raise ValueError(f"band entry {entry!r} is incomplete") from error
-        if not self.curves:
-            raise ValueError("model parameters hold no band")
-
-        # Pump currents per band and code
-        self.pumps = pump_table(parameters, self.curves)
+        # Bands and pump currents of each rate, read when the rate is first used
+        self._tables = {}
+        self._rate = 0
+        self.rate = rate
 
         self.band = int(band)
         self.code = int(code)
@@ -209,6 +219,53 @@ class Loop:
             self.curve.low + self.curve.high)
         self.vz = self.vctrl
         self.phase_error = 0.0
+
+    # RATE AND REFERENCE
+
+    @property
+    def rate(self):
+        return self._rate
+
+    @rate.setter
+    def rate(self, value):
+        if value not in (0, 1):
+            raise ValueError(f"rate {value!r} is neither 0 nor 1")
+        value = int(value)
+        if value not in self._tables:
+            self._tables[value] = self._read_rate(value)
+        self._rate = value
+
+    def _read_rate(self, rate):
+        key = rate_keys(rate)["bands"]
+        if key not in self.parameters:
+            raise ValueError(f"model parameters lack {key}")
+        curves = {}
+        for entry in self.parameters[key]:
+            try:
+                curves[int(entry["code"])] = TuningCurve(entry["vctrl_v"], entry["f_hz"])
+            except (KeyError, TypeError) as error:
+                raise ValueError(f"{key} entry {entry!r} is incomplete") from error
+        if not curves:
+            raise ValueError(f"model parameters hold no band in {key}")
+        return curves, pump_table(self.parameters, curves, rate)
+
+    @property
+    def curves(self):
+        return self._tables[self._rate][0]
+
+    @property
+    def pumps(self):
+        return self._tables[self._rate][1]
+
+    def set_reference(self, f_hz):
+        """Run the loop at another reference frequency from the next cycle on."""
+        f_hz = float(f_hz)
+        if not math.isfinite(f_hz) or f_hz <= 0:
+            raise ValueError(f"reference frequency must be positive, got {f_hz!r}")
+        if not self.delay < 1 / f_hz:
+            raise ValueError(f"loop_delay_s {self.delay} is not under the reference period at {f_hz} Hz")
+        self.f_ref = f_hz
+        self.period = 1 / f_hz
 
     # VCO
 

@@ -5,6 +5,10 @@ from . import model
 # The vctrl monitor sees vctrl through 200 kOhm and 0.25 pF (its netlist), a 50 ns lag.
 MONITOR_LAG_S = 50e-9
 
+# The logic's clk, 120 MHz at both rates
+CLK_HZ = 120e6
+WINDOW_CYCLES = 128
+
 
 def _pair(parameters, key):
     if key not in parameters:
@@ -61,8 +65,13 @@ class Plant:
 
     # LOOP
 
-    def advance(self, band, code, hold, clear, fb_running=True):
+    def set_reference(self, f_hz):
+        self.loop.set_reference(f_hz)
+
+    def advance(self, band, code, hold, clear, rate=0, fb_running=True):
         """One reference cycle; returns the fb period that follows."""
+        if rate != self.loop.rate:
+            self.loop.rate = rate
         self.loop.band = int(band)
         self.loop.code = int(code)
         state = self.loop.cycle(hold=bool(hold))
@@ -86,8 +95,11 @@ class Plant:
         return self.sense > self.window[1], self.sense < self.window[0]
 
     def count(self):
-        """fb edges in 128 clk cycles at the present vctrl and band."""
-        return 256 * self.loop.frequency(self.loop.vctrl) / (self.loop.divide * self.loop.f_ref)
+        """Rising fb edges in a window of 128 clk cycles at the present vctrl, band and rate.
+
+        The sequencer counts both edges, twice this (512 at 7.68 GHz, 500 at 7.50 GHz).
+        """
+        return WINDOW_CYCLES * self.loop.frequency(self.loop.vctrl) / (self.loop.divide * CLK_HZ)
 
     # DUTY
 

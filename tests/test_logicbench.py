@@ -242,7 +242,8 @@ def test_kit_models_need_the_kit(tmp_path, monkeypatch):
 def test_output_ports_of_the_top():
     ports = reset_cases.output_ports(ROOT / "rtl" / "sorqclk_logic.sv")
     assert ports[0] == "prdata" and ports[-1] == "locked"
-    assert len(ports) == 14 and "mon_clk" in ports and "fb" not in ports
+    assert len(ports) == 15 and "mon_clk" in ports and "fb" not in ports
+    assert ports[ports.index("band") + 1] == "rate"
 
 
 def test_output_ports_refuse_a_file_without_outputs(tmp_path):

@@ -13,6 +13,16 @@ IDLE, BIAS, SEARCH, LOCK_WAIT, DETECT, TRIM, LOCKED, FAILED = range(8)
 
 # Register addresses
 CTRL, PUMP, BAND, TRIM_I, TRIM_Q, STATUS, COUNT = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
+RATE, CODES0, CODES1 = 0x1C, 0x20, 0x24
+
+
+def codes_word(band, trim_i, trim_q, valid=1):
+    """CODES register value: valid[0], band[3:1], trim_i[8:4], trim_q[13:9]."""
+    return valid | band << 1 | trim_i << 4 | trim_q << 9
+
+
+def codes_fields(word):
+    return dict(valid=word & 1, band=(word >> 1) & 7, trim_i=(word >> 4) & 31, trim_q=(word >> 9) & 31)
 
 
 ACTIVE = []
@@ -65,6 +75,7 @@ class Harness:
     def __init__(self, dut, parameters):
         self.dut = dut
         self.plant = Plant(parameters)
+        self.reference_s = REFERENCE_S
         self.fb_mode = "run"        # run, low or high
         self.reference_phase_s = None  # fb locked to this phase of the reference grid
         self.tasks = []
@@ -89,6 +100,11 @@ class Harness:
         dut.rst_n.value = 1
         self.released_s = now_s()
 
+    def set_reference(self, f_hz):
+        """Switch the chip's reference, as its clock source would."""
+        self.plant.set_reference(f_hz)
+        self.reference_s = 1 / f_hz
+
     def stop(self):
         for task in self.tasks:
             task.cancel()
@@ -96,7 +112,8 @@ class Harness:
 
     def _controls(self):
         dut = self.dut
-        return int(dut.band.value), int(dut.icp.value), int(dut.hold.value), int(dut.clear.value)
+        return (int(dut.band.value), int(dut.icp.value), int(dut.hold.value), int(dut.clear.value),
+                int(dut.rate.value))
 
     async def _fb(self):
         dut, plant = self.dut, self.plant
@@ -111,14 +128,14 @@ class Harness:
 
             if self.fb_mode != "run":
                 dut.fb.value = 1 if self.fb_mode == "high" else 0
-                band, code, hold, clear = self._controls()
-                plant.advance(band, code, hold, clear, fb_running=False)
+                band, code, hold, clear, rate = self._controls()
+                plant.advance(band, code, hold, clear, rate, fb_running=False)
                 dut.wide.value = int(plant.wide)
-                await Timer(femtoseconds(REFERENCE_S), "fs")
+                await Timer(femtoseconds(self.reference_s), "fs")
                 continue
 
-            band, code, hold, clear = self._controls()
-            period = plant.advance(band, code, hold, clear)
+            band, code, hold, clear, rate = self._controls()
+            period = plant.advance(band, code, hold, clear, rate)
             dut.fb.value = 1
             await Timer(femtoseconds(period / 2), "fs")
             dut.fb.value = 0
@@ -131,11 +148,11 @@ class Harness:
         start = now_s()
         while now_s() - start < plant.enable_to_fb:
             plant.idle(int(dut.hold.value))
-            await Timer(femtoseconds(REFERENCE_S), "fs")
+            await Timer(femtoseconds(self.reference_s), "fs")
         if self.reference_phase_s is not None:
             # First edge on the reference grid, so fb sits at a chosen phase to clk in lock.
             grid = self.reference_phase_s + plant.loop.phase_error
-            wait = (grid - now_s()) % REFERENCE_S
+            wait = (grid - now_s()) % self.reference_s
             await Timer(femtoseconds(wait), "fs")
 
     async def _monitor(self):
@@ -202,6 +219,9 @@ class Harness:
 
     def state(self):
         return int(self.dut.sequencer.state.value)
+
+    def codes(self, rate):
+        return codes_fields(int(getattr(self.dut.registers, f"codes{rate}").value))
 
     def parameter(self, name):
         return int(getattr(self.dut.sequencer, name).value)

@@ -427,7 +427,7 @@ async def case_registers(dut, parameters):
     case.check(int(dut.icp.value) == 1, "icp output not 1 after reset")
 
     # Unmapped and unaligned addresses
-    for address in (0x1C, 0x20, 0x40, 0xFC, 0x02, 0x05):
+    for address in (0x28, 0x40, 0xFC, 0x02, 0x05, 0x1E):
         value, error = await bench.read(address)
         case.check(error == 1 and value == 0, f"read of {address:#04x} gave error {error}, data {value:#x}")
         error, ready = await bench.write(address, 0xFFFFFFFF)
