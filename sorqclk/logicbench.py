@@ -103,15 +103,34 @@ def simulate(parameters, workdir, cases="all", module="sequencer_cases", environ
     return report["cases"], cpu
 
 
-def cold_start(parameters_path, workdir):
-    """Reset release to locked, with the sequencer RTL around the model at one corner."""
+def _one_case(parameters_path, workdir, key):
     path = Path(parameters_path).resolve()
     if not path.is_file():
         raise BenchError(f"{path}: no parameter file")
-    cases, _ = simulate({"model": path}, Path(workdir) / "cold_start", cases="cold_start")
-    figures = cases[0]["figures"]
-    return dict(cold_start_us=figures.get("cold_start_us_model"), locked=bool(figures["locked"]),
+    cases, _ = simulate({"model": path}, Path(workdir) / key, cases=key)
+    if len(cases) != 1:
+        raise BenchError(f"{key} ran {len(cases)} cases, not one")
+    return cases[0]["figures"]
+
+
+def cold_start(parameters_path, workdir, rate=0):
+    """Reset release to locked, with the sequencer RTL around the model at one corner.
+
+    At rate 1 the reference is 234.375 MHz from power-up and RATE is written in the bias wait.
+    """
+    if rate not in (0, 1):
+        raise BenchError(f"rate {rate!r} is neither 0 nor 1")
+    key = ("cold_start", "cold_start_rate2")[rate]
+    figures = _one_case(parameters_path, workdir, key)
+    return dict(cold_start_us=figures.get(f"{key}_us_model"), locked=bool(figures["locked"]),
                 band=int(figures["band"]), search_failed=bool(figures["search_failed"]))
+
+
+def relock(parameters_path, workdir):
+    """Both rates' codes stored, then the change from rate 0's lock to rate 1, timed from the hold-clear write."""
+    figures = _one_case(parameters_path, workdir, "relock")
+    return dict(relock_us=figures.get("relock_us_model"), locked=bool(figures["locked"]),
+                band=int(figures["band"]), searched=bool(figures["searched"]))
 
 
 def summary(cases, cpu):
@@ -121,8 +140,9 @@ def summary(cases, cpu):
     margins = []
     budgets = []
     retried = 0
+    relocks = []
     shown = ("cold_start_us_", "bias_wait_ns_", "bias_margin_", "clamp_count_error_", "budget_us_",
-             "soft_reset_relock_us_")
+             "soft_reset_relock_us_", "cold_start_rate2_us_", "relock_us_")
     for case in cases:
         if not isinstance(case.get("passed"), bool) or "case" not in case:
             raise BenchError(f"garbled case result {case!r}")
@@ -140,10 +160,14 @@ def summary(cases, cpu):
                 margins.append(value)
             if name.startswith("budget_us_"):
                 budgets.append(value)
+            if name.startswith("relock_us_"):
+                relocks.append(value)
     if margins:
         lines.append(f"bias_margin = {min(margins):.4g}")
     if budgets:
         lines.append(f"budget_us = {max(budgets):.4g}")
+    if relocks:
+        lines.append(f"relock_us = {max(relocks):.4g}")
     lines.append(f"cold_starts_retried = {retried}")
     lines.append(f"cases = {len(cases)}")
     lines.append(f"cpu_s = {cpu:.1f}")

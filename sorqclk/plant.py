@@ -99,7 +99,10 @@ class Plant:
 
         The sequencer counts both edges, twice this (512 at 7.68 GHz, 500 at 7.50 GHz).
         """
-        return WINDOW_CYCLES * self.loop.frequency(self.loop.vctrl) / (self.loop.divide * CLK_HZ)
+        return self.count_of(self.loop.frequency(self.loop.vctrl))
+
+    def count_of(self, f_vco_hz):
+        return WINDOW_CYCLES * f_vco_hz / (self.loop.divide * CLK_HZ)
 
     # DUTY
 

@@ -5,12 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from sorqclk import logicbench, plant
+from sorqclk import logicbench, model, plant
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
+import harness  # noqa: E402
 import reset_cases  # noqa: E402
 import sequencer_cases  # noqa: E402
 
@@ -69,6 +70,100 @@ def test_synthetic_band_counts():
     assert core.count() == pytest.approx(255, rel=1e-9)
     core.loop.vctrl = 0.7
     assert core.count() == pytest.approx(255 * 1.005, rel=1e-9)
+
+
+# SECOND RATE
+
+def two_rates(**changes):
+    table = parameters(**changes)
+    table["f_ref_rate2_hz"] = 234375000.0
+    table["bands_rate2"] = [dict(entry, f_hz=[f * 7.50 / 7.68 for f in entry["f_hz"]]) for entry in table["bands"]]
+    table["icp_a_rate2"] = table["icp_a"]
+    return table
+
+
+def test_count_follows_the_vco_not_the_reference():
+    core = plant.Plant(two_rates(), band=3)
+    core.loop.vctrl = 0.6
+    core.advance(3, 1, hold=True, clear=True, rate=1)
+    core.loop.vctrl = 0.6
+    assert core.count() == pytest.approx(256 * 7.50 / 7.68 * (1 - 0.0075), rel=1e-9)
+    core.set_reference(234375000.0)
+    assert core.count() == pytest.approx(250 * (1 - 0.0075), rel=1e-9)
+    assert core.count_of(7.50e9) == pytest.approx(250)
+    assert core.count_of(7.68e9) == pytest.approx(256)
+
+
+def test_advance_switches_the_rate_both_ways():
+    core = plant.Plant(two_rates(), band=3)
+    core.advance(3, 1, hold=True, clear=True, rate=1)
+    assert core.loop.rate == 1
+    core.advance(3, 1, hold=True, clear=True)
+    assert core.loop.rate == 0
+
+
+def test_advance_at_rate_1_needs_the_second_tuning():
+    table = parameters()
+    core = plant.Plant(table, band=3)
+    with pytest.raises(ValueError, match="bands_rate2"):
+        core.advance(3, 1, hold=True, clear=True, rate=1)
+
+
+def test_nearest_band_follows_the_reference():
+    core = plant.Plant(two_rates())
+    core.loop.rate = 1
+    core.set_reference(234375000.0)
+    band, counts = sequencer_cases.nearest_band(core)
+    assert band in (3, 4) and counts[3] < 250 < counts[4]
+    core.loop.rate = 0
+    assert sequencer_cases.nearest_band(core)[0] in (0, 1, 2)
+
+
+def test_codes_layout():
+    word = harness.codes_word(5, 3, 28)
+    assert word == 0b11100_00011_101_1
+    assert harness.codes_fields(word) == dict(valid=1, band=5, trim_i=3, trim_q=28)
+    assert harness.codes_fields(harness.codes_word(2, 28, 3, valid=0)) == dict(valid=0, band=2, trim_i=28, trim_q=3)
+
+
+def test_written_codes_centre_the_duty():
+    band, trims = sequencer_cases.written_codes(plant.Plant(parameters()))
+    assert band in (3, 4)
+    assert trims == [21, 11]
+
+
+@pytest.mark.parametrize("direction, band, window, expected", [(-1, 4, [0.4, 0.7], 0.8), (1, 3, [0.5, 0.8], 0.4)])
+def test_miss_offset_puts_the_lock_point_past_the_window(direction, band, window, expected):
+    # Bands 3 and 4 lock at 0.7875 and 0.4125 V
+    table = parameters()
+    offset = sequencer_cases.miss_offset(table, band, 0, window, direction)
+    assert offset * direction > 0
+    loop = model.Loop(table, band, 1)
+    loop.tank_offset = offset
+    assert loop.lock_point() == pytest.approx(expected, abs=0.01)
+
+
+def test_summary_keeps_the_longest_relock():
+    short = result("relock_tt", True, relock_us_tt=1.62)
+    long = result("relock_slow", False, relock_us_slow=1.98)
+    for order in ([short, long], [long, short]):
+        lines = logicbench.summary(order, 1.0)
+        assert "relock_us = 1.98" in lines
+        assert "relock_us_tt = 1.62" in lines
+
+
+def test_summary_prints_the_second_rate_cold_start():
+    lines = logicbench.summary([result("cold_start_rate2_ff_hot_low", True, cold_start_rate2_us_ff_hot_low=6.004)], 1.0)
+    assert "cold_start_rate2_us_ff_hot_low = 6.004" in lines
+
+
+def test_relock_and_rate_2_cold_start_need_a_file(tmp_path):
+    with pytest.raises(logicbench.BenchError):
+        logicbench.relock(tmp_path / "missing.json", tmp_path)
+    with pytest.raises(logicbench.BenchError):
+        logicbench.cold_start(tmp_path / "missing.json", tmp_path, rate=1)
+    with pytest.raises(logicbench.BenchError):
+        logicbench.cold_start(tmp_path / "missing.json", tmp_path, rate=2)
 
 
 # LOCK DETECTOR AND MONITOR

@@ -520,3 +520,82 @@ def test_recorded_loop_margins_in_python_control(case):
     sampled_bandwidth, sampled_margin = margins(loop.open_system(0.65, sampled=True))
     assert sampled_bandwidth == pytest.approx(bandwidth, rel=0.01)
     assert sampled_margin == pytest.approx(margin + 180 * bandwidth / loop.f_ref, abs=0.5)
+
+
+# SECOND RATE
+
+def two_rate_parameters():
+    # Rate 1 tunes 2.34 % lower with the same gain, and its pump gives 150 uA
+    parameters = linear_parameters()
+    parameters["f_ref_rate2_hz"] = 234375000.0
+    parameters["bands_rate2"] = [dict(entry, f_hz=[f * 7.50 / 7.68 for f in entry["f_hz"]])
+                                 for entry in parameters["bands"]]
+    parameters["icp_a_rate2"] = [150e-6] * 4
+    return parameters
+
+
+def test_rate_selects_the_tuning_and_pump():
+    loop = Loop(two_rate_parameters(), band=0, code=1)
+    assert loop.rate == 0
+    assert float(loop.frequency(0.6)) == pytest.approx(7.68e9)
+    assert loop.icp(0.6) == pytest.approx(200e-6)
+    loop.rate = 1
+    assert float(loop.frequency(0.6)) == pytest.approx(7.50e9)
+    assert loop.icp(0.6) == pytest.approx(150e-6)
+    assert Loop(two_rate_parameters(), band=0, code=1, rate=1).lock_point() == pytest.approx(
+        0.6 + (7.68e9 - 7.50e9) / (500e6 * 7.50 / 7.68))
+    loop.rate = 0
+    assert float(loop.frequency(0.6)) == pytest.approx(7.68e9)
+
+
+def test_reference_is_set_apart_from_the_rate():
+    parameters = two_rate_parameters()
+    loop = Loop(parameters, band=0, code=1, rate=1)
+    assert loop.f_ref == 240e6
+    loop.set_reference(model.reference_hz(parameters, 1))
+    assert loop.period == pytest.approx(1 / 234.375e6)
+    assert loop.lock_point() == pytest.approx(0.6)
+    loop.rate = 0
+    assert loop.lock_point() == pytest.approx(0.6 - 0.18e9 / 500e6)
+    assert model.reference_hz(parameters, 0) == 240e6
+
+
+def test_second_rate_settles_at_its_reference():
+    loop = Loop(two_rate_parameters(), band=0, code=1, rate=1)
+    loop.set_reference(234.375e6)
+    result = loop.transient(600, 20e-12, 0.7, 0.7)
+    assert result["vctrl_v"][-1] == pytest.approx(0.6, abs=2e-3)
+    assert abs(result["phase_error_s"][-1]) < 1e-12
+
+
+@pytest.mark.parametrize("key", ["bands_rate2", "icp_a_rate2"])
+def test_second_rate_needs_its_keys(key):
+    parameters = two_rate_parameters()
+    del parameters[key]
+    loop = Loop(parameters, band=0, code=1)
+    with pytest.raises(ValueError, match="rate2"):
+        loop.rate = 1
+    assert loop.rate == 0
+    with pytest.raises(ValueError):
+        Loop(parameters, band=0, code=1, rate=1)
+
+
+def test_second_rate_reference_must_be_there():
+    parameters = two_rate_parameters()
+    del parameters["f_ref_rate2_hz"]
+    with pytest.raises(ValueError, match="f_ref_rate2_hz"):
+        model.reference_hz(parameters, 1)
+
+
+@pytest.mark.parametrize("rate", [2, -1, "1"])
+def test_rate_must_be_0_or_1(rate):
+    with pytest.raises(ValueError):
+        Loop(two_rate_parameters(), band=0, code=1, rate=rate)
+
+
+@pytest.mark.parametrize("f_hz", [0.0, -234e6, float("nan"), 2e9])
+def test_reference_refuses_a_bad_frequency(f_hz):
+    loop = Loop(linear_parameters(delay=1e-9), band=0, code=1)
+    with pytest.raises(ValueError):
+        loop.set_reference(f_hz)
+    assert loop.f_ref == 240e6

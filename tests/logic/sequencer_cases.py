@@ -8,11 +8,14 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge
 
 import harness
-from harness import (BAND, BIAS, COUNT, CTRL, DETECT, FAILED, IDLE, LOCK_WAIT, LOCKED, PUMP, SEARCH, STATUS, TRIM,
-                     TRIM_I, TRIM_Q, Harness, now_s)
+from harness import (BAND, BIAS, CODES0, CODES1, COUNT, CTRL, DETECT, FAILED, IDLE, LOCK_WAIT, LOCKED, PUMP, RATE,
+                     SEARCH, STATUS, TRIM, TRIM_I, TRIM_Q, Harness, codes_word, now_s)
+from sorqclk import model
 
 LOCK_LIMIT_CYCLES = 3000      # 25 us, far past the 8 us cold-start limit
 COLD_START_LIMIT_US = 8.0     # the specification's cold-start row
+RELOCK_LIMIT_US = 2.0         # the project's relock row
+REFERENCE_SWITCH_CYCLES = 12  # the chip's reference switch between the two RATE writes
 FB_DEAD_LIMIT_CYCLES = 40     # 16 cycles without a flip, synchronisers and the toggle period
 BIAS_MARGIN = 1.2             # bias wait against the slowest enable-to-valid time
 CLAMP_COUNT_ERROR = 0.25      # counts, against a quantisation of one count
@@ -37,9 +40,19 @@ class Case:
 
 # COMMON SEQUENCES
 
-async def cold_start(bench, case, limit=LOCK_LIMIT_CYCLES):
-    """Reset release to locked; returns the time in microseconds and counts the failed detections."""
+async def cold_start(bench, case, limit=LOCK_LIMIT_CYCLES, rate=0):
+    """Reset release to locked; returns the time in microseconds and counts the failed detections.
+
+    At the second rate the reference runs at its frequency from power-up, and RATE is written
+    in the bias wait.
+    """
+    if rate:
+        bench.set_reference(model.reference_hz(bench.plant.parameters, rate))
     await bench.reset()
+    if rate:
+        await bench.wait_for(lambda: bench.state() == BIAS, 20)
+        await bench.write(RATE, rate)
+        case.check(bench.state() == BIAS, f"RATE written in state {bench.state()}, not the bias wait")
     bench.failed_detections = 0
     last = [None]
 
@@ -62,8 +75,9 @@ async def settle_trim(bench, limit=400):
 
 
 def nearest_band(plant):
-    """Band whose count at the hold voltage lies nearest 256, with the counts."""
+    """Band whose count at the hold voltage lies nearest the reference's (256 at 240 MHz), with the counts."""
     loop = plant.loop
+    target = plant.count_of(loop.divide * loop.f_ref)
     saved = loop.band, loop.vctrl
     counts = []
     for band in range(8):
@@ -71,7 +85,7 @@ def nearest_band(plant):
         loop.vctrl = plant.hold_vctrl
         counts.append(plant.count())
     loop.band, loop.vctrl = saved
-    return min(range(8), key=lambda band: abs(counts[band] - 256)), counts
+    return min(range(8), key=lambda band: abs(counts[band] - target)), counts
 
 
 def lockable(plant):
@@ -719,15 +733,492 @@ async def case_trim_after_band_step(dut, parameters):
     return case
 
 
+# RATE CHANGE
+
+class Watch:
+    """States seen while waiting for lock: search cycles, failed detections and the runs of each state."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.searched = 0
+        self.failed = 0
+        self.runs = []
+
+    def __call__(self):
+        state = self.bench.state()
+        if self.runs and self.runs[-1][0] == DETECT and state != DETECT and state != LOCKED:
+            self.failed += 1
+        if self.runs and self.runs[-1][0] == state:
+            self.runs[-1][1] += 1
+        else:
+            self.runs.append([state, 1])
+        self.searched += state == SEARCH
+        return int(self.bench.dut.locked.value) or state == FAILED
+
+
+async def wait_locked(bench, limit=LOCK_LIMIT_CYCLES):
+    """Cycles to the lock flag (None on FAILED or the limit), with the watch of the states seen."""
+    watch = Watch(bench)
+    cycles = await bench.wait_for(watch, limit)
+    if cycles is None or not int(bench.dut.locked.value):
+        return None, watch
+    return cycles, watch
+
+
+async def change_rate(bench, case, rate, while_held=None):
+    """Two RATE writes around the chip's reference switch; returns the time of the hold-clear write."""
+    dut = bench.dut
+    await bench.write(RATE, rate | 0b10)
+    await bench.cycles(3)
+    case.check(not int(dut.locked.value) and int(dut.hold.value) and int(dut.rate.value) == rate,
+               f"hold write left locked {int(dut.locked.value)}, hold {int(dut.hold.value)}, rate {int(dut.rate.value)}")
+    bench.set_reference(model.reference_hz(bench.plant.parameters, rate))
+    if while_held is not None:
+        while_held()
+    await bench.cycles(REFERENCE_SWITCH_CYCLES)
+    written_s = now_s()
+    await bench.write(RATE, rate)
+    return written_s
+
+
+def stored(bench, case, rate, label):
+    """The rate's CODES hold the present band and trims, valid."""
+    codes = bench.codes(rate)
+    expected = dict(valid=1, band=int(bench.dut.band.value), trim_i=bench.trims()[0], trim_q=bench.trims()[1])
+    case.check(codes == expected, f"{label}: CODES{rate} {codes}, expected {expected}")
+    return codes
+
+
+async def stored_after_lock(bench, case, rate, label):
+    """Waits out the count window at lock, then checks the stored codes."""
+    await bench.cycles(bench.parameter("SETTLE_CYCLES") + bench.parameter("WINDOW_CYCLES")
+                       + bench.parameter("READ_CYCLES") + 4)
+    case.check(int(bench.dut.locked.value), f"{label}: lock dropped in the count window")
+    return stored(bench, case, rate, label)
+
+
+async def visit(bench, case, rate, label, limit=LOCK_LIMIT_CYCLES):
+    """Rate change to a rate without codes: it searches, locks and stores. Returns the microseconds to lock."""
+    written_s = await change_rate(bench, case, rate)
+    cycles, watch = await wait_locked(bench, limit)
+    if not case.check(cycles is not None, f"{label}: never locked"):
+        return None
+    case.check(watch.searched > 0, f"{label}: no search on the first use of rate {rate}")
+    case.check(bench.in_window(), f"{label}: vctrl {bench.plant.loop.vctrl:.3f} V outside the window")
+    await stored_after_lock(bench, case, rate, label)
+    return (now_s() - written_s) * 1e6
+
+
+async def relock_from_codes(bench, case, rate, label, while_held=None):
+    """Rate change to a rate with stored codes; returns the microseconds to lock and the watch, or None."""
+    codes = bench.codes(rate)
+    case.check(codes["valid"] == 1, f"{label}: no valid codes for rate {rate}")
+    written_s = await change_rate(bench, case, rate, while_held)
+    cycles, watch = await wait_locked(bench)
+    if not case.check(cycles is not None, f"{label}: never locked"):
+        return None, watch
+    time_us = (now_s() - written_s) * 1e6
+    case.check(watch.searched == 0, f"{label}: a search ran for {watch.searched} cycles")
+    case.check(bench.in_window(), f"{label}: vctrl {bench.plant.loop.vctrl:.3f} V outside the window")
+    return time_us, watch
+
+
+async def both_rates_stored(bench, case):
+    """Cold start at rate 0, the first visit of rate 1 and the return to rate 0: both rates' codes stored."""
+    if not case.check(await cold_start(bench, case) is not None, "never locked at rate 0"):
+        return False
+    await stored_after_lock(bench, case, 0, "cold start")
+    if await visit(bench, case, 1, "first visit of rate 1") is None:
+        return False
+    time_us, _ = await relock_from_codes(bench, case, 0, "return to rate 0")
+    if time_us is None:
+        return False
+    case.figures["relock_back_us"] = time_us
+    case.check(time_us <= RELOCK_LIMIT_US, f"return to rate 0 took {time_us:.3f} us")
+    return case.passed
+
+
+async def case_relock(dut, parameters, corner):
+    """Both rates stored, then the change to rate 1 from rate 0's lock, timed from the hold-clear write."""
+    case = Case(f"relock_{corner}")
+    bench = Harness(dut, parameters)
+    if await both_rates_stored(bench, case):
+        await stored_after_lock(bench, case, 0, "after the return to rate 0")
+        time_us, watch = await relock_from_codes(bench, case, 1, "measured relock")
+        case.figures.update(locked=int(dut.locked.value), band=int(dut.band.value), searched=int(watch.searched > 0),
+                            failed_detections=watch.failed)
+        if time_us is not None:
+            case.figures[f"relock_us_{corner}"] = time_us
+            case.check(time_us <= RELOCK_LIMIT_US, f"relock took {time_us:.3f} us")
+            case.check(watch.failed == 0, f"{watch.failed} failed detections in the relock")
+            case.check(int(dut.band.value) == bench.codes(1)["band"], "relock left the stored band")
+            runs = [run for run in watch.runs if run[0] != LOCKED]
+            case.figures["relock_states"] = runs
+            clamp, wait, detect = (bench.parameter(name) for name in ("CLAMP_CYCLES", "LOCK_WAIT_CYCLES",
+                                                                      "DETECT_CYCLES_RATE2"))
+            case.check([run[0] for run in runs[-3:]] == [BIAS, LOCK_WAIT, DETECT]
+                       and [run[1] for run in runs[-2:]] == [wait, detect] and runs[-3][1] >= clamp,
+                       f"relock states {runs}, not {clamp} clamp, {wait} wait and {detect} detection cycles")
+    else:
+        case.figures.update(locked=int(dut.locked.value), band=int(dut.band.value), searched=1)
+    bench.stop()
+    return case
+
+
+async def case_cold_start_rate2(dut, parameters, corner):
+    """Cold start at 234.375 MHz with RATE written in the bias wait: one bias wait, the search at 500, stored."""
+    case = Case(f"cold_start_rate2_{corner}")
+    bench = Harness(dut, parameters)
+    bench.plant.loop.rate = 1
+    bench.set_reference(model.reference_hz(parameters, 1))
+    expected, _ = nearest_band(bench.plant)
+    time_us = await cold_start(bench, case, rate=1)
+    status = await bench.status()
+    case.figures.update(locked=status["locked"], search_failed=status["search_failed"], band=int(dut.band.value))
+    if case.check(time_us is not None, "never locked"):
+        case.figures[f"cold_start_rate2_us_{corner}"] = time_us
+        case.check(time_us <= COLD_START_LIMIT_US, f"locked after {time_us:.2f} us")
+        band = int(dut.band.value)
+        case.check(abs(band - expected) <= 1, f"band {band}, nearest by count {expected}")
+        case.check(bench.in_window(), f"vctrl {bench.plant.loop.vctrl:.3f} V outside the window")
+        await stored_after_lock(bench, case, 1, "cold start at rate 1")
+        case.check(bench.codes(0)["valid"] == 0, "rate 0 codes stored at rate 1")
+        count, _ = await bench.read(COUNT)
+        case.figures["lock_count"] = count
+        case.check(abs(count - 500) <= 2, f"lock window counted {count}")
+    bench.stop()
+    return case
+
+
+async def case_rewrite(dut, parameters, corner):
+    """A RATE write that moves neither rate nor hold keeps the loop locked."""
+    case = Case(f"rate_rewrite_{corner}")
+    bench = Harness(dut, parameters)
+    if case.check(await cold_start(bench, case) is not None, "never locked"):
+        await stored_after_lock(bench, case, 0, "cold start")
+        drops = 0
+        for value in (0, 0xFFFFFFFC):
+            await bench.write(RATE, value)
+            for _ in range(250):
+                await RisingEdge(dut.clk)
+                drops += not int(dut.locked.value) or bench.state() != LOCKED
+        case.check(drops == 0, f"locked low or state left LOCKED for {drops} cycles after the rewrites")
+        case.check(int(dut.rate.value) == 0 and not int(dut.hold.value), "rate or hold output moved")
+    bench.stop()
+    return case
+
+
+async def case_moved_reference(dut, parameters, corner):
+    """The reference moves to 234.375 MHz with rate 0 locked and no RATE write: no codes are stored.
+
+    The next two-write changes still relock from the codes stored before, within 2 us.
+    """
+    case = Case(f"moved_reference_{corner}")
+    bench = Harness(dut, parameters)
+    if await both_rates_stored(bench, case):
+        await stored_after_lock(bench, case, 0, "before the move")
+        before = bench.codes(0), bench.codes(1)
+        bench.set_reference(model.reference_hz(parameters, 1))
+        left = await bench.wait_for(lambda: not int(dut.locked.value), 400)
+        case.check(left is not None, "lock kept with the reference moved")
+        cycles, _ = await wait_locked(bench, 2500)
+        case.figures["relocked_at_rate_0"] = int(cycles is not None)
+        case.figures["band_after_move"] = int(dut.band.value)
+        if cycles is not None:
+            await bench.cycles(bench.parameter("SETTLE_CYCLES") + bench.parameter("WINDOW_CYCLES")
+                               + bench.parameter("READ_CYCLES") + 4)
+        case.check((bench.codes(0), bench.codes(1)) == before,
+                   f"codes {bench.codes(0)}, {bench.codes(1)} after the move, {before[0]}, {before[1]} before")
+        for rate in (1, 0):
+            time_us, _ = await relock_from_codes(bench, case, rate, f"relock to rate {rate} after the move")
+            if time_us is None:
+                break
+            case.figures[f"relock_after_move_us_rate{rate}"] = time_us
+            case.check(time_us <= RELOCK_LIMIT_US, f"relock to rate {rate} after the move took {time_us:.3f} us")
+            case.check(int(dut.band.value) == before[rate]["band"], f"rate {rate} relocked in band {int(dut.band.value)}")
+    bench.stop()
+    return case
+
+
+async def case_rate_before_start(dut, parameters, corner):
+    """RATE written with start low only sets the target and the capacitor; start then runs a cold start at 500."""
+    case = Case(f"rate_before_start_{corner}")
+    bench = Harness(dut, parameters)
+    await bench.reset()
+    await bench.write(CTRL, 0b000)
+    await bench.cycles(3)
+    await bench.write(RATE, 0b01)
+    await bench.cycles(3)
+    case.check(bench.state() == IDLE and int(dut.rate.value) == 1 and not int(dut.en.value),
+               f"state {bench.state()}, rate {int(dut.rate.value)}, en {int(dut.en.value)} after RATE with start low")
+    bench.set_reference(model.reference_hz(parameters, 1))
+    started_s = now_s()
+    await bench.write(CTRL, 0b001)
+    cycles, watch = await wait_locked(bench)
+    if case.check(cycles is not None, "never locked"):
+        time_us = (now_s() - started_s) * 1e6
+        case.figures["start_to_lock_us"] = time_us
+        case.check(time_us <= COLD_START_LIMIT_US, f"locked after {time_us:.2f} us")
+        bias = [run[1] for run in watch.runs if run[0] == BIAS]
+        case.check(bias == [bench.parameter("BIAS_CYCLES")], f"bias runs {bias}")
+        case.check(bench.in_window(), f"vctrl {bench.plant.loop.vctrl:.3f} V outside the window")
+        await stored_after_lock(bench, case, 1, "start at rate 1")
+    bench.stop()
+    return case
+
+
+async def case_rate_write_in(dut, parameters, corner, when):
+    """A rate change during the search, the trim, or a relock from codes."""
+    case = Case(f"rate_write_in_{when}_{corner}")
+    bench = Harness(dut, parameters)
+    if when == "relock":
+        if not await both_rates_stored(bench, case):
+            bench.stop()
+            return case
+        await stored_after_lock(bench, case, 0, "before the relock")
+        before = bench.codes(0)
+        await change_rate(bench, case, 1)
+        reached = await bench.wait_for(lambda: bench.state() == LOCK_WAIT, 100)
+        case.check(reached is not None, "relock never reached the lock wait")
+        await bench.cycles(30)
+        time_us, _ = await relock_from_codes(bench, case, 0, "rate 0 during the relock to rate 1")
+        if time_us is not None:
+            case.figures["relock_us"] = time_us
+            case.check(time_us <= RELOCK_LIMIT_US, f"relock took {time_us:.3f} us")
+            case.check(int(dut.band.value) == before["band"], f"band {int(dut.band.value)}, stored {before['band']}")
+            await stored_after_lock(bench, case, 0, "after the relock")
+    else:
+        target = SEARCH if when == "search" else TRIM
+        await bench.reset()
+        reached = await bench.wait_for(lambda: bench.state() == target, 1000)
+        if case.check(reached is not None, f"state {target} never reached"):
+            await bench.cycles(150 if when == "search" else 40)
+            case.check(bench.state() == target, f"state {bench.state()} when RATE is written")
+            time_us = await visit(bench, case, 1, f"rate 1 during the {when}")
+            if time_us is not None:
+                case.figures["lock_us"] = time_us
+                case.check(bench.codes(0)["valid"] == 0, "rate 0 codes stored without a lock at rate 0")
+                status = await bench.status()
+                case.check(not status["trim_failed"], "trim failed")
+                for channel in (0, 1):
+                    duty = bench.plant.duty(channel, bench.trims()[channel])
+                    case.check(abs(duty - 50) <= MEAN_TRIM_ERROR_PCT, f"duty {duty:.2f} % after the trim")
+    bench.stop()
+    return case
+
+
+def miss_offset(parameters, band, rate, window, direction):
+    """Tank offset that puts a band's lock point 0.1 V past the window, above it for a slower tank (-1)."""
+    loop = model.Loop(parameters, band, 1, rate=rate)
+    loop.set_reference(model.reference_hz(parameters, rate))
+    vlock = loop.lock_point()
+    distance = window[1] - vlock if direction < 0 else vlock - window[0]
+    return direction * float(loop.kvco(vlock)) * (distance + 0.1) / float(loop.frequency(vlock))
+
+
+async def case_stored_band_misses(dut, parameters, corner):
+    """Rate 0's stored band no longer reaches 7.68 GHz inside the window: the relock steps it and stores the new one."""
+    case = Case(f"stored_band_misses_{corner}")
+    bench = Harness(dut, parameters)
+    if await both_rates_stored(bench, case):
+        await stored_after_lock(bench, case, 0, "rate 0 stored")
+        band = bench.codes(0)["band"]
+        direction = -1 if band < 7 else 1
+        offset = miss_offset(parameters, band, 0, bench.plant.window, direction)
+        case.figures["drift_pct"] = 100 * offset
+        time_us, _ = await relock_from_codes(bench, case, 1, "relock to rate 1")
+
+        def drift():
+            bench.plant.loop.tank_offset = offset
+
+        if time_us is not None:
+            written_s = await change_rate(bench, case, 0, drift)
+            cycles, watch = await wait_locked(bench)
+            if case.check(cycles is not None, "never locked after the drift"):
+                case.figures["relock_stepped_us"] = (now_s() - written_s) * 1e6
+                case.check(watch.searched == 0, "a search ran")
+                case.check(watch.failed >= 1, "detection never saw vctrl outside the window")
+                case.check(int(dut.band.value) == band - direction, f"band {int(dut.band.value)}, stored {band}")
+                case.check(bench.in_window(), f"vctrl {bench.plant.loop.vctrl:.3f} V outside the window")
+                await stored_after_lock(bench, case, 0, "after the step")
+    bench.stop()
+    return case
+
+
+def written_codes(plant):
+    """Band nearest by count and the trims nearest 50 % duty, as a chip would restore them."""
+    band, _ = nearest_band(plant)
+    step = model.number(plant.parameters, "duty_step_pct")
+    trims = [min(31, max(0, round(16 + (50 - plant.duty(channel, 16)) / step))) for channel in (0, 1)]
+    return band, trims
+
+
+async def case_restored_at_power_up(dut, parameters, corner, rate):
+    """CODES written with valid set in the bias wait: no search, the codes as written."""
+    case = Case(f"restored_at_power_up_rate{rate}_{corner}")
+    bench = Harness(dut, parameters)
+    bench.plant.loop.rate = rate
+    bench.set_reference(model.reference_hz(parameters, rate))
+    band, trims = written_codes(bench.plant)
+    await bench.reset()
+    await bench.wait_for(lambda: bench.state() == BIAS, 20)
+    if rate:
+        await bench.write(RATE, rate)
+    await bench.write(CODES1 if rate else CODES0, codes_word(band, *trims))
+    cycles, watch = await wait_locked(bench)
+    if case.check(cycles is not None, "never locked"):
+        time_us = (now_s() - bench.released_s) * 1e6
+        case.figures[f"restored_lock_us_rate{rate}"] = time_us
+        case.check(watch.searched == 0, "a search ran")
+        case.check(int(dut.band.value) == band and list(bench.trims()) == trims,
+                   f"band {int(dut.band.value)} and trims {bench.trims()}, written {band} and {trims}")
+        names = ("BIAS_CYCLES", "CLAMP_CYCLES", "LOCK_WAIT_CYCLES", ("DETECT_CYCLES", "DETECT_CYCLES_RATE2")[rate])
+        expected = sum(bench.parameter(name) for name in names)
+        cycles_seen = time_us * 1e-6 / CLK_S
+        case.figures["restored_lock_cycles"] = cycles_seen
+        # The reset synchroniser, the first IDLE cycle and the locked flop add about five
+        case.check(expected <= cycles_seen <= expected + 6, f"locked {cycles_seen:.1f} cycles after reset, "
+                   f"{expected} for the bias wait, clamp, lock wait and detection")
+        case.check(bench.in_window(), f"vctrl {bench.plant.loop.vctrl:.3f} V outside the window")
+    bench.stop()
+    return case
+
+
+async def case_search_fails_rate2(dut, parameters, corner, offset):
+    """No band reaches 7.50 GHz: the search at 500 raises search_failed and leaves the loop open."""
+    case = Case(f"search_fails_rate2_{'fast' if offset > 0 else 'slow'}_{corner}")
+    bench = Harness(dut, parameters)
+    bench.plant.loop.rate = 1
+    bench.set_reference(model.reference_hz(parameters, 1))
+    bench.plant.loop.tank_offset = offset
+    case.check(not lockable(bench.plant), "a band still reaches 7.50 GHz, so the case is void")
+    await cold_start(bench, case, rate=1)
+    await bench.cycles(100)
+    status = await bench.status()
+    case.check(status["search_failed"] and status["state"] == FAILED and not status["locked"], f"status {status}")
+    case.check(int(dut.hold.value) == 1 and not int(dut.locked.value), "loop not left open")
+    case.check(bench.codes(1)["valid"] == 0, "codes stored")
+    bench.stop()
+    return case
+
+
+async def case_failed_restore(dut, parameters, corner, persistent):
+    """Restored codes whose detections all fail: the valid bit is cleared and the search runs once.
+
+    Wide pulses are injected in the last cycles of the first eight detections, or of every one.
+    """
+    case = Case(f"failed_restore_{'twice' if persistent else 'once'}_{corner}")
+    bench = Harness(dut, parameters)
+    band, trims = written_codes(bench.plant)
+    await bench.reset()
+    await bench.wait_for(lambda: bench.state() == BIAS, 20)
+    await bench.write(CODES0, codes_word(band, *trims))
+    detect_end = bench.parameter("DETECT_CYCLES") - 4
+    retries = bench.parameter("RETRIES")
+    injected, searched, cleared_at = 0, 0, None
+    for _ in range(2 * LOCK_LIMIT_CYCLES):
+        await RisingEdge(dut.clk)
+        state = bench.state()
+        if int(dut.locked.value) or state == FAILED:
+            break
+        searched += state == SEARCH
+        if cleared_at is None and bench.codes(0)["valid"] == 0:
+            cleared_at = injected
+        if state == DETECT and int(dut.sequencer.timer.value) == detect_end and (persistent or injected < retries):
+            bench.plant.wide = True
+            injected += 1
+    status = await bench.status()
+    case.figures.update(injected=injected, cleared_after=cleared_at if cleared_at is not None else -1)
+    case.check(cleared_at == retries, f"valid bit cleared after {cleared_at} failed detections, not {retries}")
+    case.check(searched > 0, "no search after the stored codes failed")
+    if persistent:
+        case.check(status["lock_failed"] and status["state"] == FAILED and not status["locked"], f"status {status}")
+        case.check(injected == 2 * retries, f"{injected} failed detections before lock_failed")
+    elif case.check(status["locked"] and not status["lock_failed"], f"status {status}"):
+        case.check(abs(int(dut.band.value) - band) <= 1, f"band {int(dut.band.value)}, nearest by count {band}")
+        await stored_after_lock(bench, case, 0, "after the search")
+    bench.stop()
+    return case
+
+
+async def case_detect_cycles(dut, parameters, rate):
+    """Detection lasts 34 clk cycles at rate 0 and 35 at rate 1 (64 reference cycles and the synchroniser)."""
+    case = Case(f"detect_cycles_rate{rate}")
+    bench = Harness(dut, parameters)
+    expected = (34, 35)[rate]
+    watch = Watch(bench)
+    if rate:
+        bench.set_reference(model.reference_hz(parameters, 1))
+    await bench.reset()
+    if rate:
+        await bench.wait_for(lambda: bench.state() == BIAS, 20)
+        await bench.write(RATE, rate)
+    cycles = await bench.wait_for(watch, LOCK_LIMIT_CYCLES)
+    if case.check(cycles is not None and int(dut.locked.value), "never locked"):
+        detect = [run[1] for run in watch.runs if run[0] == DETECT]
+        case.figures["detect_cycles"] = detect[-1] if detect else 0
+        case.check(detect[-1:] == [expected], f"detection runs {detect}, {expected} expected")
+        # Two of the cycles are the flags' synchroniser
+        reference_cycles = (detect[-1] - 2) * CLK_S / bench.reference_s
+        case.figures["reference_cycles"] = reference_cycles
+        case.check(reference_cycles >= 64 - 1e-3, f"detection spans {reference_cycles:.2f} reference cycles")
+    bench.stop()
+    return case
+
+
+async def case_registers_rate(dut, parameters):
+    """RATE and CODES read and write, soft reset clears CODES and keeps RATE, unmapped addresses still err."""
+    case = Case("registers_rate")
+    bench = Harness(dut, parameters)
+    bench.fb_mode = "low"
+    await bench.reset()
+    await bench.write(CTRL, 0b000)
+    for address in (RATE, CODES0, CODES1):
+        value, error = await bench.read(address)
+        case.check(value == 0 and not error, f"reset value {value:#x} at {address:#04x}")
+    case.check(int(dut.rate.value) == 0, "rate output not 0 after reset")
+
+    for written, expected in ((0xFFFFFFFD, 0b01), (0b10, 0b10), (0b11, 0b11), (0, 0)):
+        await bench.write(RATE, written)
+        value, _ = await bench.read(RATE)
+        case.check(value == expected and int(dut.rate.value) == expected & 1, f"RATE {written:#x} reads {value:#x}")
+    for address, word in ((CODES0, 0x2A5B), (CODES1, 0x15A4), (CODES0, 0xFFFFFFFF), (CODES1, codes_word(5, 3, 28))):
+        await bench.write(address, word)
+        value, error = await bench.read(address)
+        case.check(value == word & 0x3FFF and not error, f"CODES at {address:#04x} wrote {word:#x}, reads {value:#x}")
+    fields = bench.codes(1)
+    case.check(fields == dict(valid=1, band=5, trim_i=3, trim_q=28), f"CODES1 fields {fields}")
+
+    await bench.write(RATE, 0b01)
+    await bench.write(CTRL, 0b100)
+    await bench.cycles(2)
+    for address, expected in ((CODES0, 0), (CODES1, 0), (RATE, 0b01)):
+        value, _ = await bench.read(address)
+        case.check(value == expected, f"{address:#04x} reads {value:#x} after a soft reset")
+
+    for address in (0x28, 0x2C, 0x22, 0x1D):
+        value, error = await bench.read(address)
+        case.check(error == 1 and value == 0, f"read of {address:#04x} gave error {error}, data {value:#x}")
+        error, _ = await bench.write(address, 0xFFFFFFFF)
+        case.check(error == 1, f"write of {address:#04x} gave no error")
+    bench.stop()
+    return case
+
+
 # DRIVER
 
 def plan(all_parameters, selected):
     tt = all_parameters.get("tt") or next(iter(all_parameters.values()))
-    cases = []
+    groups = dict(cold_start=[], cold_start_rate2=[], relock=[])
     for corner, parameters in all_parameters.items():
-        cases.append((f"cold_start_{corner}", lambda dut, p=parameters, c=corner: case_cold_start(dut, p, c)))
-    if selected == "cold_start":
-        return cases
+        groups["cold_start"].append((f"cold_start_{corner}",
+                                     lambda dut, p=parameters, c=corner: case_cold_start(dut, p, c)))
+        groups["cold_start_rate2"].append((f"cold_start_rate2_{corner}",
+                                           lambda dut, p=parameters, c=corner: case_cold_start_rate2(dut, p, c)))
+        groups["relock"].append((f"relock_{corner}", lambda dut, p=parameters, c=corner: case_relock(dut, p, c)))
+    if selected in groups:
+        return groups[selected]
+    cases = list(groups["cold_start"])
     for corner, parameters in all_parameters.items():
         cases.append((f"bias_wait_{corner}", lambda dut, p=parameters, c=corner: case_bias_wait(dut, p, c)))
     for corner, parameters in all_parameters.items():
@@ -775,6 +1266,33 @@ def plan(all_parameters, selected):
         ("soft_reset", lambda dut: case_soft_reset(dut, tt)),
         ("soft_reset_manual", lambda dut: case_soft_reset_locked(dut, tt, True)),
         ("soft_reset_automatic", lambda dut: case_soft_reset_locked(dut, tt, False)),
+    ]
+
+    # Second rate
+    cases += groups["cold_start_rate2"] + groups["relock"]
+    for corner, parameters in all_parameters.items():
+        cases += [
+            (f"rate_rewrite_{corner}", lambda dut, p=parameters, c=corner: case_rewrite(dut, p, c)),
+            (f"moved_reference_{corner}", lambda dut, p=parameters, c=corner: case_moved_reference(dut, p, c)),
+            (f"rate_before_start_{corner}", lambda dut, p=parameters, c=corner: case_rate_before_start(dut, p, c)),
+            (f"stored_band_misses_{corner}", lambda dut, p=parameters, c=corner: case_stored_band_misses(dut, p, c)),
+        ]
+        for when in ("search", "trim", "relock"):
+            cases.append((f"rate_write_in_{when}_{corner}",
+                          lambda dut, p=parameters, c=corner, w=when: case_rate_write_in(dut, p, c, w)))
+        for rate in (0, 1):
+            cases.append((f"restored_at_power_up_rate{rate}_{corner}",
+                          lambda dut, p=parameters, c=corner, r=rate: case_restored_at_power_up(dut, p, c, r)))
+        for offset in (0.10, -0.10):
+            cases.append((f"search_fails_rate2_{'fast' if offset > 0 else 'slow'}_{corner}",
+                          lambda dut, p=parameters, c=corner, o=offset: case_search_fails_rate2(dut, p, c, o)))
+        for persistent in (False, True):
+            cases.append((f"failed_restore_{'twice' if persistent else 'once'}_{corner}",
+                          lambda dut, p=parameters, c=corner, t=persistent: case_failed_restore(dut, p, c, t)))
+    cases += [
+        ("detect_cycles_rate0", lambda dut: case_detect_cycles(dut, tt, 0)),
+        ("detect_cycles_rate1", lambda dut: case_detect_cycles(dut, tt, 1)),
+        ("registers_rate", lambda dut: case_registers_rate(dut, tt)),
     ]
     if selected != "all":
         wanted = set(selected.split(","))
