@@ -1150,3 +1150,23 @@ with the pump's currents scaled by the two references' ratio and R by its own, a
 - ``scripts/crossings.py`` read every model run as failed once the second rate's rows were copied
   into the limits: signoff exits 1 while a pending row is unmeasured. A run whose only unmeasured
   rows stand in ``signoff/pending`` is now read as finished, and its figures are judged as before.
+
+Failures of the second rate's logic
+-----------------------------------
+
+These came while the RATE and CODES registers and the relock from stored codes were added. The
+cocotb cases ran on stand-in parameters (the recorded files with each band scaled by 7.50/7.68 and
+the pump copied), because the recorded files do not hold the second rate's keys yet.
+
+- The status-time testbench read ``search_failed`` after three windows where it had locked. Cause:
+  the edit that added RATE and CODES left the register block without its flops, so ``rate`` and the
+  search target were unknown (X) and every comparison with the count failed. Fix: the flops went in,
+  and the seven scenarios of the first rate gave their earlier edge counts again.
+- The first relock case failed its own check that ``locked`` falls after the hold write. Cause: the
+  case looked one cycle after the write, and ``locked`` falls two cycles after it (the RATE flop,
+  then the sequencer's state, then the ``locked`` flop). Fix: the case looks three cycles after it.
+- The detection case at rate 0 read 63.99999 reference cycles against 64. Cause: the harness's clk
+  period is rounded to the femtosecond. Fix: a tolerance of 0.001 cycle.
+- The power-up restore case expected the lock 347 cycles after reset release and saw 351.5. Cause:
+  the reset synchroniser, the first IDLE cycle, the ``locked`` flop and the half cycle at which the
+  harness releases reset were left out. Fix: the case allows six cycles over the sum of the states.

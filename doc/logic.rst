@@ -61,6 +61,9 @@ Ports
    * - band[2:0], icp[1:0]
      - out
      - VCO band and pump current code
+   * - rate
+     - out
+     - RATE.rate: switches the VCO's rate capacitor and the pump's rate step
    * - hold
      - out
      - gates the pump and clamps vctrl to mid-rail
@@ -142,14 +145,30 @@ unaligned one, completes with ``pslverr`` high, reads zero and writes nothing. U
      - 9:0 count
      - r
      - 0
-     - rising and falling fb edges in the last search window, 512 at 7.68 GHz
+     - rising and falling fb edges in the last count window (search, or the window at lock), 512 at
+       7.68 GHz and 500 at 7.50 GHz
+   * - 0x1C
+     - RATE
+     - 0 rate, 1 hold
+     - rw
+     - 0, 0
+     - rate 0 is 15.36 Gb/s (240 MHz reference, target 512), rate 1 is 15.0 Gb/s (234.375 MHz,
+       target 500); hold stops the loop for a rate change (see Rate change and stored codes)
+   * - 0x20, 0x24
+     - CODES0, CODES1
+     - 0 valid, 3:1 band, 8:4 trim_i, 13:9 trim_q
+     - rw
+     - 0
+     - stored codes of rate 0 and rate 1, written by the sequencer at lock and by the chip; a soft
+       reset clears both
 
 Because ``start`` resets to 1, the sequence runs from reset release without a bus access. In
 automatic mode the sequencer owns BAND, TRIM_I and TRIM_Q, and bus writes to them are ignored, so
 a locked loop cannot be disturbed by software. Switching to manual mode keeps the codes found, so
 they can be read, changed and locked on again. PUMP is never changed by the sequencer.
 
-The error flags stay set until the next start, soft reset or change of mode. ``fb_dead`` reads the
+The error flags stay set until the next start, soft reset, change of mode or RATE write that
+holds or relocks the loop. ``fb_dead`` reads the
 live activity flag, and also stays set after the sequencer has stopped on a lost fb.
 
 A register takes a write at the ``clk`` edge of the APB access phase. The side effects of each write
@@ -187,6 +206,12 @@ are below. No write changes PUMP, BAND, TRIM_I or TRIM_Q except a write to that 
        reaches the sequencer only through the lock detector and the monitor, as any loss of lock.
    * - BAND, TRIM_I, TRIM_Q in automatic mode, STATUS, COUNT
      - ignored, without ``pslverr``
+   * - RATE
+     - ``rate`` follows one cycle later in every state. The sequencer acts as in Rate change and
+       stored codes, and a write that leaves rate and hold as they are does nothing.
+   * - CODES0, CODES1
+     - the stored codes change, and the sequencer reads them at its next restore. A soft reset
+       clears them, and RATE keeps its value through it.
    * - any other address
      - ignored, with ``pslverr``
 
@@ -260,6 +285,9 @@ model parameters recorded at tt, RTL).
      - 0
      - off
      - 0
+
+BIAS also serves as the clamp of a relock from stored codes and as the hold of a rate change, both
+with ``en`` high, so STATUS shows state 1 in them.
 
 Start-up sequence
 -----------------
@@ -581,6 +609,86 @@ clamp has brought vctrl back to mid-rail before the first count. A change during
 at its end. A soft reset returns to BIAS and clears the status, keeping start, mode and every
 register value, so it restarts the mode that is set.
 Clearing ``start`` goes to IDLE with ``en`` low.
+
+Rate change and stored codes
+----------------------------
+
+The second rate, 15.0 Gb/s, runs the loop from a 234.375 MHz reference with the same N of 32, so the
+VCO runs at 7.50 GHz. RATE.rate drives the ``rate`` output, which switches the VCO's rate capacitor
+and the pump's rate step, and sets the search target (512 or 500) and the length of DETECT (34
+cycles at rate 0, 35 at rate 1, so that it spans 64 reference cycles at 234.375 MHz after the
+synchroniser). ``clk`` stays at 120 MHz at both rates.
+
+The reference must not move under a running loop, so a rate change takes two RATE writes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - clk cycles
+     - Time
+     - What happens
+   * - RATE with hold 1 and the new rate
+     - 2
+     - 17 ns
+     - BIAS with ``en`` high: ``locked`` low, ``hold`` high (PFD idle, vctrl clamped to mid-rail),
+       ``rate`` switched
+   * - the chip switches its reference
+     - any
+     -
+     - the sequencer stays in BIAS as long as hold is 1
+   * - RATE with hold 0
+     - 1
+     - 8 ns
+     - with valid codes for the new rate, band and trims loaded from its CODES
+   * - BIAS (clamp)
+     - 40
+     - 333 ns
+     - vctrl clamped to mid-rail in the stored band
+   * - LOCK_WAIT
+     - 120
+     - 1.000 us
+     - hold released, lock detector cleared, no trim
+   * - DETECT
+     - 35 (34 at rate 0)
+     - 292 ns
+     - as in Lock, a band step where vctrl is outside the window
+
+From the hold-clear write to ``locked`` this is 197 cycles (1.642 us) at rate 1 and 196 at rate 0,
+with one cycle for the write to reach the sequencer and one for the ``locked`` flop, against the
+project's 2 us relock row. Without valid codes for the new rate, the hold-clear write starts a full
+bias wait of 153 cycles in BIAS and then the search, trim, lock wait and detection of a cold start.
+The bias wait is kept there because the search's first count needs vctrl settled at mid-rail, and
+the chip may have held the loop for a few cycles only.
+
+The sequencer acts on RATE as follows:
+
+- A write that changes neither rate nor hold does nothing, so a register restore never drops lock.
+- With ``start`` low, or in the bias wait after start, reset or a soft reset, a RATE write only sets
+  the target and the capacitor. This is how a cold start at the second rate begins. If hold is still
+  1 when the bias wait ends, the sequencer stays in BIAS until it is cleared.
+- In any other state (search, trim, lock wait, detection, lock, FAILED or a relock's clamp), hold 1
+  stops the loop as above. A write that changes the rate with hold 0 relocks at once, as the
+  hold-clear write does.
+- A relock clears search_failed, lock_failed and the lost-fb flag, and keeps trim_failed.
+
+At lock the sequencer counts one more window of 128 cycles, with the loop running, and stores band,
+trim_i and trim_q with valid set in the CODES of the present rate only if that count is within two
+of the rate's target. A reference that moved without the hold step makes the loop relock through
+loss of lock and band steps at the wrong rate, and its count then misses the target by about 12, so
+no other rate's codes are stored. Every lock declared in automatic mode stores again, so a band
+stepped after a drift of the tank is kept. Manual mode never stores.
+
+A relock from stored codes that fails 8 detections clears the valid bit of that rate and runs the
+bias wait and the search once, and ``lock_failed`` is set only if that attempt fails as well. A
+stored band that no longer reaches its rate after the die has warmed or cooled is found by
+detection (vctrl outside the window) and stepped as any band is, which costs one more lock wait and
+detection (about 2.7 us from the hold-clear write).
+
+Codes written with valid set are used as written. At the end of the bias wait after start, reset or
+a soft reset, valid codes for the present rate are loaded instead of a search, followed by the
+40-cycle clamp, the lock wait and detection (347 cycles from reset release at rate 0, 2.9 us). A
+change of mode to automatic still searches.
 
 Verification
 ------------

@@ -17,6 +17,13 @@ SCENARIOS = [
     ("four windows and eight failed detections", ["+base_hz=7.64e9", "+high_failures=8"], "lock_failed", 1932, 4),
     ("no band reaches 7.68 GHz", ["+base_hz=7.90e9"], "search_failed", 700, 4),
     ("fb never starts", ["+no_fb=1"], "fb_lost", 156, 0),
+    ("rate 1, three windows", ["+base_hz=7.12e9", "+rate=1"], "locked", 720, 3),
+    ("rate 1, four windows", ["+base_hz=7.46e9", "+rate=1"], "locked", 856, 4),
+    ("rate 1, four windows and a wide retry", ["+base_hz=7.46e9", "+rate=1", "+wide_failures=1"], "locked", 951, 4),
+    ("no band reaches 7.50 GHz", ["+base_hz=7.72e9", "+rate=1"], "search_failed", 700, 4),
+    # From the hold-clear write: clamp 40, lock wait 120, detection 35, and a cycle each for the
+    # RATE write to reach the sequencer and for the locked flop
+    ("relock from stored codes", ["+base_hz=7.30e9", "+relock=1"], "locked", 197, 0),
 ]
 
 
