@@ -835,8 +835,7 @@ def main():
         # A sequencer that never locks has no time, so the row is left without its figure.
         from . import logicbench
         for rate, name in ((0, "cold_start"), (1, "cold_start_rate2")):
-            options = dict(rate=rate) if rate else {}
-            start = sequencer_run(bench, name, logicbench.cold_start, str(path), str(bench.workdir / name), **options)
+            start = sequencer_run(bench, name, logicbench.cold_start, str(path), str(bench.workdir / name), rate=rate)
             locked = bool(start["locked"]) and not start["search_failed"]
             bench.figures.update({f"{name}_locked": int(locked),
                                   f"{name}_search_failed": int(bool(start["search_failed"]))})
