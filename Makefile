@@ -65,6 +65,11 @@ whole-preset: build
 loop: build
 	signoff sim signoff/sorqclk.toml loop --corner tt,slow,fast -j 3 | tee build/loop.txt
 
+# LOCK AT THE SECOND RATE: the loop bench's settling run at 234.375 MHz with the rate capacitor in, every corner
+loop-rate2: build
+	signoff sim signoff/sorqclk.toml loop_rate2 --corner tt,slow,fast -j $(JOBS) --out build/signoff/loop_rate2 \
+	  | tee build/loop_rate2.txt
+
 # MODEL PARAMETERS of the logic bench: the gain bench at every row's corner and conditions (the three corners
 # and the two crossings kept as rows), the model bench at the same five, merged into tests/cases
 # The model bench reads the tuning of the lock band alone, so every band's curve comes from gain.

@@ -340,6 +340,17 @@ def settling_run(corner, fit, constants, cvar, osdi, rate=0):
     return result
 
 
+def pulse_start(reference_edge, error):
+    """Time at which the pump's first pulse begins: the reference edge, or fb's edge where fb comes first.
+
+    The model places the pulse of each cycle's error after that cycle's reference edge, so where fb
+    leads, its start state must be read before the pulse rather than at the edge that ends it.
+    """
+    if not math.isfinite(reference_edge) or not math.isfinite(error):
+        raise ValueError(f"reference edge {reference_edge!r} and error {error!r} must be finite")
+    return reference_edge + min(error, 0.0)
+
+
 def behavioural_run(corner, name, fit, cvar, osdi, cycles, lead, vstart, vzstart, rate=0):
     """Transistor bias, PFD, pump and filter around the phase model of the fitted band, from vctrl and vz
     at vstart and vzstart, for cycles reference cycles after the first, whose edge is placed about lead
@@ -372,7 +383,7 @@ def behavioural_run(corner, name, fit, cvar, osdi, cycles, lead, vstart, vzstart
     locked = ref[-WINDOW_CYCLES - 1:-1]
     window = (ref[-WINDOW_CYCLES - 1], ref[-1])
     inside = (t >= window[0]) & (t <= window[1])
-    start = np.searchsorted(t, ref[0])
+    start = np.searchsorted(t, pulse_start(ref[0], errors[0]))
     return dict(
         figures,
         errors=errors,

@@ -181,3 +181,18 @@ def test_fit_lock_point_at_the_second_rate():
     # band 4 reads 7.47 GHz at 0.6 V and reaches 7.50 GHz 75 mV up
     assert result["band"] == 4
     assert result["vlock"] == pytest.approx(0.675, abs=1e-9)
+
+
+# START STATE
+
+def test_pulse_start_at_the_reference_edge_when_fb_is_late():
+    assert loop.pulse_start(10e-9, 100e-12) == 10e-9
+
+
+def test_pulse_start_at_fb_when_fb_leads():
+    assert loop.pulse_start(10e-9, -1.7e-9) == pytest.approx(8.3e-9, abs=1e-18)
+
+
+def test_pulse_start_refuses_nan():
+    with pytest.raises(ValueError):
+        loop.pulse_start(10e-9, float("nan"))
