@@ -686,10 +686,12 @@ def common_drift(late, early):
 
 # MODEL
 
-def model_parameters(corner, fit, pump, settle, balance, generated_by="sorqclk.loop"):
-    """The model of the fitted band at the settling run's reference; without balance the pump's up and
-    down currents are equal and the PFD's pulse is left out."""
-    grid = np.linspace(fit["vctrl0"] - 1.5 * FIT_SPAN, fit["vctrl0"] + 1.5 * FIT_SPAN, 31)
+def model_parameters(corner, fit, pump, settle, balance, generated_by="sorqclk.loop", span=1.5 * FIT_SPAN):
+    """The model of the fitted band at the settling run's reference, its curve span either side of the
+    fit's centre; without balance the pump's up and down currents are equal and the PFD's pulse is left out."""
+    if not span > 0:
+        raise ValueError(f"the model's curve needs a positive span, not {span!r}")
+    grid = np.linspace(fit["vctrl0"] - span, fit["vctrl0"] + span, 31)
     parts_run = "settling run and pump balance" if balance is not None else "and settling run"
     parameters = {
         "generated_by": generated_by,

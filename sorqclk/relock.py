@@ -27,6 +27,12 @@ DETECTION_CYCLES = 35
 # from and still reads one nearest fb edge for the model's start.
 START_FRACTION = 0.4
 
+# MODEL CURVE
+# The relock's first pulses swing vctrl far from lock, where the phase model keeps its parabola. The
+# model has no pump compliance and stops vctrl at its curve's ends, so the curve ends where the pump's
+# current falls away, about 0.2 V from either rail (0.21 to 0.92 V at ss and -40 C).
+RAIL_MARGIN = 0.2
+
 
 class RelockError(RuntimeError):
     pass
@@ -52,6 +58,14 @@ def start_lead(f_clamp, target, period=T_REF, fraction=START_FRACTION):
     if not 0 < fraction < 0.5:
         raise ValueError(f"start fraction {fraction!r} must lie between 0 and one half")
     return math.copysign(fraction * period, target - f_clamp)
+
+
+def model_span(centre, vdd, margin=RAIL_MARGIN):
+    """Half-width of the model's curve about centre that keeps it margin inside both rails."""
+    span = min(centre - margin, vdd - margin - centre)
+    if not span > 0:
+        raise ValueError(f"centre {centre!r} V leaves no curve {margin} V inside a {vdd!r} V supply")
+    return span
 
 
 def drift_ppm(errors, period=T_REF, window=WINDOW_CYCLES):
@@ -116,7 +130,8 @@ def main():
         })
 
         # MODEL FROM THE SAME STATE
-        parameters = loop.model_parameters(corner, fit, pump, run, None, generated_by="sorqclk.relock")
+        parameters = loop.model_parameters(corner, fit, pump, run, None, generated_by="sorqclk.relock",
+                                           span=model_span(fit["vctrl0"], corner.vdd))
         (corner.workdir / "relock_parameters.json").write_text(json.dumps(parameters, indent=1))
         model = loop.model_response(parameters, fit["band"], run["errors"], run["vctrl_start"], run["vz_start"])
         predicted = drift_ppm(model)

@@ -196,3 +196,36 @@ def test_pulse_start_at_fb_when_fb_leads():
 def test_pulse_start_refuses_nan():
     with pytest.raises(ValueError):
         loop.pulse_start(10e-9, float("nan"))
+
+
+# MODEL CURVE
+
+def test_model_span_from_the_nearer_rail():
+    assert relock.model_span(0.6, 1.2) == pytest.approx(0.4)
+    assert relock.model_span(0.55, 1.2) == pytest.approx(0.35)
+    assert relock.model_span(0.65, 1.2) == pytest.approx(0.35)
+    assert relock.model_span(0.57, 1.14, margin=0.1) == pytest.approx(0.47)
+
+
+def test_model_span_outside_the_rails_fails():
+    with pytest.raises(ValueError):
+        relock.model_span(0.15, 1.2)
+    with pytest.raises(ValueError):
+        relock.model_span(1.1, 1.2)
+
+
+def test_model_parameters_span_the_curve():
+    corner = loop.Corner("tt", 1.2, None, "", "")
+    fit = dict(band=4, vctrl0=0.6, f0=7.53e9, kvco=617e6, kvco2=141e6)
+    pump = {f"{side}_code{code}": 222e-6 for code in range(4) for side in ("iup", "idn")}
+    pump.update(r_ohm=8.35e3, cz_f=22.8e-12, cp_drawn_f=0.2e-12, c_vco_f=0.52e-12, c_rest_f=0.15e-12,
+                hold_vctrl_v=0.6)
+    settle = dict(reference=234.375e6, pfd_delay=0.25e-9, tspc_delay=0.17e-9)
+    wide = loop.model_parameters(corner, fit, pump, settle, None, span=0.4)["bands"][0]
+    narrow = loop.model_parameters(corner, fit, pump, settle, None)["bands"][0]
+    assert (wide["vctrl_v"][0], wide["vctrl_v"][-1]) == pytest.approx((0.2, 1.0))
+    assert (narrow["vctrl_v"][0], narrow["vctrl_v"][-1]) == pytest.approx((0.45, 0.75))
+    # the parabola at 0.2 V: 7.53 GHz - 0.4 * 617 MHz + 0.16 * 141 MHz
+    assert wide["f_hz"][0] == pytest.approx(7.53e9 - 246.8e6 + 22.56e6)
+    with pytest.raises(ValueError):
+        loop.model_parameters(corner, fit, pump, settle, None, span=0.0)
