@@ -23,6 +23,8 @@ NEEDED = ("f_ref_hz", "divide", "bands", "pump", "r_ohm", "cz_f", "cp_f", "loop_
           "pump_valid_s", "tail_valid_s")
 # Both benches run the same pump deck at the same corner, so these must agree to the last digit.
 SHARED = ("f_ref_hz", "divide", "pump", "r_ohm", "cz_f", "cp_f", "hold_vctrl_v")
+# The second rate's reference, tuning and pump, which only the gain bench reads
+RATE2 = ("f_ref_rate2_hz", "bands_rate2", "pump_rate2")
 
 
 def crossing_folder(source, corner, temp, vdd):
@@ -68,20 +70,28 @@ def read_parameters(path, corner, bench, arguments):
     return parameters
 
 
+def whole_curves(bands, path, key="bands"):
+    codes = sorted(int(entry["code"]) for entry in bands)
+    if codes != list(range(8)):
+        raise SystemExit(f"{path}: {key} {codes}, needs 0 to 7")
+    for entry in bands:
+        if len(entry.get("vctrl_v", [])) < 3:
+            raise SystemExit(f"{path}: band {entry.get('code')} of {key} has no whole tuning curve")
+
+
 def merge(gain, model_run, gain_path="gain", model_path="model"):
-    """The model bench's parameters with every band's tuning curve from the gain bench's."""
+    """The model bench's parameters with every band's tuning curve and the second rate from the gain bench's."""
     for key in SHARED:
         if key not in gain or key not in model_run:
             raise SystemExit(f"{gain_path if key not in gain else model_path}: lacks {key}")
         if gain[key] != model_run[key]:
             raise SystemExit(f"{gain_path} and {model_path} disagree in {key}, so they come from different circuits")
-    merged = dict(model_run, bands=gain["bands"])
-    codes = sorted(int(entry["code"]) for entry in merged["bands"])
-    if codes != list(range(8)):
-        raise SystemExit(f"{gain_path}: bands {codes}, needs 0 to 7")
-    for entry in merged["bands"]:
-        if len(entry.get("vctrl_v", [])) < 3:
-            raise SystemExit(f"{gain_path}: band {entry.get('code')} has no whole tuning curve")
+    missing = [key for key in RATE2 if key not in gain]
+    if missing:
+        raise SystemExit(f"{gain_path}: lacks {', '.join(missing)}")
+    merged = dict(model_run, bands=gain["bands"], **{key: gain[key] for key in RATE2})
+    whole_curves(merged["bands"], gain_path)
+    whole_curves(merged["bands_rate2"], gain_path, "bands_rate2")
     return merged
 
 
@@ -100,8 +110,15 @@ def record(source, corner, crossing=None):
         model.pump_table(parameters, [int(entry["code"]) for entry in parameters["bands"]])
     except (ValueError, KeyError, TypeError) as error:
         raise SystemExit(f"{model_path}: {error}") from None
+    try:
+        rate2 = dict(parameters, f_ref_hz=parameters["f_ref_rate2_hz"], pump=parameters["pump_rate2"])
+        model.pump_table(rate2, [int(entry["code"]) for entry in parameters["bands_rate2"]])
+        if not model.number(rate2, "f_ref_hz") > 0:
+            raise ValueError("f_ref_rate2_hz is not positive")
+    except (ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"{gain_path}: second rate: {error}") from None
     parameters["generated_by"] = ("scripts/record_model.py from the model bench's parameter file, with the tuning "
-                                  "curves of the gain bench's")
+                                  "curves and the second rate's reference, tuning and pump of the gain bench's")
     parameters["run"] = (f"benches model and gain at {corner}, div_iq from its extracted layout and the other blocks "
                          f"from their schematics (signoff sim signoff/sorqclk.toml model {arguments}, and gain)")
     target = CASES / f"model_{crossing or corner}.json"

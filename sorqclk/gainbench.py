@@ -22,6 +22,11 @@ CHAIN_STOP = 16e-9
 
 RANGE_FIGURES = ("range_low_ghz", "range_high_ghz", "band_overlap_pct", "reach_pct")
 
+# SECOND RATE
+# 15.0 Gb/s: the reference at 234.375 MHz and the same N, with the rate capacitor in.
+F_REF_RATE2 = 234.375e6
+RATE2 = "_rate2"
+
 
 # LOOP SWEEP AND WORST CASES
 
@@ -94,17 +99,43 @@ def range_figures(bench, log, suffix=""):
     return figures
 
 
+def swing_figures(bands, suffix=""):
+    """Each band's least swing over the compliance range."""
+    figures = {}
+    for entry in bands:
+        inside = [swing for vctrl, swing in zip(entry["vctrl_v"], entry["swing_v"])
+                  if 0.35 - 1e-6 <= vctrl <= 0.80 + 1e-6]
+        if not inside:
+            raise BenchError(f"band {entry['code']} has no point in the compliance range")
+        figures[f"swing{entry['code']}_least{suffix}_v"] = min(inside)
+    return figures
+
+
+def rate2_parameters(parameters, bands, pump):
+    """The second rate's table: the first rate's with its bands, pump and reference replaced."""
+    codes = sorted(int(entry["code"]) for entry in bands)
+    if codes != sorted(int(entry["code"]) for entry in parameters["bands"]):
+        raise ValueError(f"second rate's bands {codes} differ from the first rate's")
+    if len(pump["pump"]) != len(parameters["pump"]):
+        raise ValueError("second rate's pump table has another number of bands")
+    return dict(parameters, bands=bands, pump=pump["pump"], f_ref_hz=F_REF_RATE2,
+                run=f"{parameters['run']}, second rate")
+
+
 def measure_loop(bench):
-    """Pump, filter, PFD, divider delay and the tuning of every band, into the loop's parameter table."""
+    """Pump, filter, PFD, divider delay and the tuning of every band at both rates, into two parameter tables."""
     pump = bench.pump()
+    pump_rate2 = bench.pump(rate=1)
     pulse, pfd_delay = bench.pfd()
     _, divider_delay = bench.chain(stop=CHAIN_STOP)
     log, bands = bench.tuning()
     bench.figures.update(range_figures(bench, log))
-    for entry in bands:
-        bench.figures[f"swing{entry['code']}_least_v"] = min(
-            swing for vctrl, swing in zip(entry["vctrl_v"], entry["swing_v"]) if 0.35 - 1e-6 <= vctrl <= 0.80 + 1e-6)
-    return loop_parameters("gain", bench.corner, bands, pump, pulse, pfd_delay + divider_delay)
+    bench.figures.update(swing_figures(bands))
+    log, bands_rate2 = bench.tuning(folder="vco_tuning_rate2", rate=1)
+    bench.figures.update(range_figures(bench, log, RATE2))
+    bench.figures.update(swing_figures(bands_rate2, RATE2))
+    parameters = loop_parameters("gain", bench.corner, bands, pump, pulse, pfd_delay + divider_delay)
+    return parameters, rate2_parameters(parameters, bands_rate2, pump_rate2)
 
 
 def main():
@@ -115,11 +146,15 @@ def main():
         return 2
 
     try:
-        parameters = measure_loop(bench)
-        (bench.workdir / "gain_parameters.json").write_text(json.dumps(parameters, indent=1))
+        parameters, parameters_rate2 = measure_loop(bench)
+        recorded = dict(parameters, f_ref_rate2_hz=parameters_rate2["f_ref_hz"],
+                        bands_rate2=parameters_rate2["bands"], pump_rate2=parameters_rate2["pump"])
+        (bench.workdir / "gain_parameters.json").write_text(json.dumps(recorded, indent=1))
         bench.figures["loop_delay_ps"] = parameters["loop_delay_s"] * 1e12
         bench.figures.update(loop_figures(loop_sweep(parameters)))
         bench.figures.update(target_figures(bench.figures))
+        bench.figures.update(loop_figures(loop_sweep(parameters_rate2), RATE2))
+        bench.figures.update(target_figures(bench.figures, RATE2))
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"gain bench at {bench.corner}: {error}", file=sys.stderr)
         bench.report()

@@ -458,19 +458,23 @@ class Bench:
     def tuning(self, folder="vco_tuning", bands=range(8), hold=0.0, least=3, rate=0):
         """Tuning curves of the given bands, or with hold each band at that vctrl alone; returns (log, bands).
 
-        rate 1 reads them with the rate capacitor switched in.
+        rate 1 reads them with the rate capacitor switched in, and its CPU is counted apart.
         """
         bands = list(bands)
         values = dict(first_band=bands[0], last_band=bands[-1], hold=hold, rate=rate)
         if bands != list(range(bands[0], bands[-1] + 1)):
             raise ValueError(f"bands {bands} are not a run of codes")
-        log, path = self.deck("vco_tuning", folder=folder, account="vco_tuning", values=values)
+        account = "vco_tuning_rate2" if rate else "vco_tuning"
+        log, path = self.deck("vco_tuning", folder=folder, account=account, values=values)
         return log, read_tuning(path / "tuning.txt", bands, least=1 if hold else least)
 
     def pump(self, rate=0):
+        """Pump table, hold voltage and filter; rate 1 reads them with rate high, under figure names of its own."""
         suffix = "_rate2" if rate else ""
-        _, folder = self.deck("model_pump", folder=f"model_pump{suffix}", values=dict(part=0, rate=rate))
-        log, node = self.deck("model_pump", folder=f"model_pump_node{suffix}", values=dict(part=1, rate=rate))
+        _, folder = self.deck("model_pump", folder=f"model_pump{suffix}", account=f"model_pump{suffix}",
+                              values=dict(part=0, rate=rate))
+        log, node = self.deck("model_pump", folder=f"model_pump_node{suffix}", account=f"model_pump{suffix}",
+                              values=dict(part=1, rate=rate))
         hold, = self.need(spice.figures(log), "hold_vctrl_v", deck="model_pump")
         table = read_pump(folder)
         mismatch = pump_mismatch(table)
@@ -483,12 +487,13 @@ class Bench:
         if fit["fit_error"] > 0.1:
             raise BenchError(f"vctrl impedance does not fit R, Cz and Cp: worst error {fit['fit_error']:.1%}")
         for entry in table:
-            self.figures[f"icp_band{entry['band']}_ua"] = entry["icp_a"][1] * 1e6
+            self.figures[f"icp_band{entry['band']}{suffix}_ua"] = entry["icp_a"][1] * 1e6
         for code, current in enumerate(table[0]["icp_a"]):
-            self.figures[f"icp_band0_code{code}_ua"] = current * 1e6
-        self.figures.update(pump_mismatch_pct=100 * mismatch, hold_vctrl_v=hold, r_kohm=fit["r_ohm"] / 1e3,
-                            cz_pf=fit["cz_f"] * 1e12, cp_pf=fit["cp_f"] * 1e12,
-                            filter_fit_error_pct=100 * fit["fit_error"])
+            self.figures[f"icp_band0_code{code}{suffix}_ua"] = current * 1e6
+        self.figures.update({f"pump_mismatch{suffix}_pct": 100 * mismatch, f"hold_vctrl{suffix}_v": hold,
+                             f"r{suffix}_kohm": fit["r_ohm"] / 1e3, f"cz{suffix}_pf": fit["cz_f"] * 1e12,
+                             f"cp{suffix}_pf": fit["cp_f"] * 1e12,
+                             f"filter_fit_error{suffix}_pct": 100 * fit["fit_error"]})
         return dict(pump=table, hold_vctrl_v=hold, r_ohm=fit["r_ohm"],
                     cz_f=fit["cz_f"], cp_f=fit["cp_f"], pump_mismatch=mismatch)
 

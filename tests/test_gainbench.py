@@ -78,6 +78,59 @@ def test_range_figure_missing_fails():
         gainbench.range_figures(Printed(), "range_low_ghz = 7.2\nrange_high_ghz = 8.1\nreach_pct = 88\n")
 
 
+# SECOND RATE
+
+TABLE = dict(run="bench gain at tt, schematic", f_ref_hz=240e6, divide=32, r_ohm=8.8e3, cz_f=19e-12,
+             cp_f=1e-15, loop_delay_s=0.0, hold_vctrl_v=0.6,
+             bands=[dict(code=0, vctrl_v=[-1.4, 0.6, 2.6], f_hz=[6.68e9, 7.68e9, 8.68e9])],
+             pump=[dict(band=0, icp_a=[100e-6, 200e-6, 300e-6, 400e-6])])
+BANDS_RATE2 = [dict(code=0, vctrl_v=[-1.4, 0.6, 2.6], f_hz=[6.5e9, 7.5e9, 8.5e9])]
+PUMP_RATE2 = dict(pump=[dict(band=0, icp_a=[110e-6, 220e-6, 330e-6, 440e-6])], r_ohm=1.0)
+
+
+def test_second_rate_table_replaces_bands_pump_and_reference():
+    table = gainbench.rate2_parameters(TABLE, BANDS_RATE2, PUMP_RATE2)
+    assert table["f_ref_hz"] == 234.375e6
+    assert table["bands"] is BANDS_RATE2
+    assert table["pump"][0]["icp_a"][1] == 220e-6
+    # the filter stays the first rate's, since only the pump table is read again
+    assert (table["r_ohm"], table["divide"]) == (8.8e3, 32)
+    assert TABLE["f_ref_hz"] == 240e6 and TABLE["pump"][0]["icp_a"][1] == 200e-6
+
+
+def test_second_rate_bandwidth_follows_its_pump():
+    # 1.1 times the current at the same Kvco: 1.1 times the bandwidth well above the zero
+    first = gainbench.loop_sweep(TABLE, points=(0.6,), codes=(1,))[0]["bw_mhz"]
+    second = gainbench.loop_sweep(gainbench.rate2_parameters(TABLE, BANDS_RATE2, PUMP_RATE2),
+                                  points=(0.6,), codes=(1,))[0]["bw_mhz"]
+    assert second / first == pytest.approx(1.1, rel=0.02)
+
+
+@pytest.mark.parametrize("bands, pump", [
+    ([dict(code=1, vctrl_v=[0.35, 0.6, 0.8], f_hz=[7.4e9, 7.5e9, 7.6e9])], PUMP_RATE2),
+    (BANDS_RATE2, dict(pump=[])),
+])
+def test_second_rate_of_other_bands_fails(bands, pump):
+    with pytest.raises(ValueError):
+        gainbench.rate2_parameters(TABLE, bands, pump)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_swing_over_compliance(order):
+    points = [0.3, 0.35, 0.6, 0.8, 0.85]
+    swings = [0.40, 0.61, 0.70, 0.66, 0.45]
+    bands = [dict(code=0, vctrl_v=points[::order], swing_v=swings[::order]),
+             dict(code=5, vctrl_v=points[::order], swing_v=[0.9, 0.95, 0.8, 1.0, 0.5][::order])]
+    figures = gainbench.swing_figures(bands, "_rate2")
+    assert figures == dict(swing0_least_rate2_v=0.61, swing5_least_rate2_v=0.8)
+    assert gainbench.swing_figures(bands)["swing0_least_v"] == 0.61
+
+
+def test_swing_without_a_compliance_point_fails():
+    with pytest.raises(modelbench.BenchError):
+        gainbench.swing_figures([dict(code=2, vctrl_v=[0.3, 0.85], swing_v=[0.5, 0.5])])
+
+
 # TUNING TABLES
 
 def write_table(path, rows):

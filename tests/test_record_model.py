@@ -34,7 +34,12 @@ def recorded_run(folder, bands=8, pump_bands=8, folder_name="tt", model_name="mo
     gain = {key: parameters[key] for key in record_model.SHARED}
     gain.update(corner="tt", loop_delay_s=0.91e-9,
                 bands=[dict(code=band, vctrl_v=[0.35, 0.6, 0.8], f_hz=[7.1e9 + 0.1e9 * band, 7.2e9 + 0.1e9 * band,
-                                                                     7.3e9 + 0.1e9 * band]) for band in range(bands)])
+                                                                     7.3e9 + 0.1e9 * band]) for band in range(bands)],
+                f_ref_rate2_hz=234.375e6,
+                bands_rate2=[dict(code=band, vctrl_v=[0.35, 0.6, 0.8],
+                                  f_hz=[6.9e9 + 0.1e9 * band, 7.0e9 + 0.1e9 * band, 7.1e9 + 0.1e9 * band])
+                             for band in range(8)],
+                pump_rate2=[dict(band=band, icp_a=[247e-6] * 4) for band in range(8)])
     gain.update(gain_changes or {})
     model_folder = folder / model_name / "spec" / "model" / folder_name
     gain_folder = folder / "gain" / "spec" / "gain" / folder_name
@@ -110,4 +115,46 @@ def test_garbled_parameter_file_fails(tmp_path, monkeypatch):
     recorded_run(tmp_path)
     (tmp_path / "model" / "spec" / "model" / "tt" / "model_parameters.json").write_text('{"corner": "tt", ')
     with pytest.raises(SystemExit, match="not JSON"):
+        record_model.record(tmp_path, "tt")
+
+
+# SECOND RATE
+
+def test_record_carries_the_second_rate_from_the_gain_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(record_model, "CASES", tmp_path)
+    recorded_run(tmp_path)
+    recorded = json.loads(record_model.record(tmp_path, "tt").read_text())
+    assert recorded["f_ref_rate2_hz"] == 234.375e6
+    assert recorded["f_ref_hz"] == 240e6
+    assert recorded["bands_rate2"][4]["f_hz"][1] == 7.4e9
+    assert recorded["bands"][4]["f_hz"][1] == 7.6e9
+    assert recorded["pump_rate2"][7]["icp_a"][0] == 247e-6
+    assert recorded["pump"][7]["icp_a"][0] == 230e-6
+
+
+@pytest.mark.parametrize("key", ["f_ref_rate2_hz", "bands_rate2", "pump_rate2"])
+def test_record_without_the_second_rate_fails(tmp_path, monkeypatch, key):
+    monkeypatch.setattr(record_model, "CASES", tmp_path)
+    path = tmp_path / "gain" / "spec" / "gain" / "tt" / "gain_parameters.json"
+    recorded_run(tmp_path)
+    gain = json.loads(path.read_text())
+    del gain[key]
+    path.write_text(json.dumps(gain))
+    with pytest.raises(SystemExit, match=key):
+        record_model.record(tmp_path, "tt")
+    assert not (tmp_path / "model_tt.json").exists()
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(bands_rate2=[dict(code=band, vctrl_v=[0.6], f_hz=[7.0e9]) for band in range(8)]), "whole tuning curve"),
+    (dict(bands_rate2=[dict(code=band, vctrl_v=[0.35, 0.6, 0.8], f_hz=[6.9e9, 7.0e9, 7.1e9])
+                       for band in range(7)]), "needs 0 to 7"),
+    (dict(pump_rate2=[dict(band=band, icp_a=[247e-6] * 4) for band in range(7)]), "no pump entry"),
+    (dict(f_ref_rate2_hz="fast"), "not a number"),
+    (dict(f_ref_rate2_hz=-234.375e6), "not positive"),
+])
+def test_record_refuses_a_garbled_second_rate(tmp_path, monkeypatch, changes, message):
+    monkeypatch.setattr(record_model, "CASES", tmp_path)
+    recorded_run(tmp_path, gain_changes=changes)
+    with pytest.raises(SystemExit, match=message):
         record_model.record(tmp_path, "tt")
