@@ -699,29 +699,11 @@ def subcircuit_uses(netlist, name, net):
     return False
 
 
-def renamed_rate2(name):
-    """A figure's name with rate2 put before its unit (icp_band0_ua reads icp_band0_rate2_ua)."""
-    head, _, unit = name.rpartition("_")
-    return f"{head}_rate2_{unit}" if head else f"{name}_rate2"
-
-
 def pump_rate2(bench, pump):
-    """The pump with the rate input high, or the first read where the pump's netlist leaves rate unused.
-
-    The rate read's figures are kept under their _rate2 names, beside the first read's.
-    """
-    if not subcircuit_uses(bench.netlist, "charge_pump", "rate"):
-        bench.figures["pump_rate2_read"] = 0
-        return pump
-    first = dict(bench.figures)
-    second = bench.pump(rate=1)
-    written = {name: value for name, value in bench.figures.items() if name not in first or first[name] != value}
-    bench.figures.clear()
-    bench.figures.update(first)
-    for name, value in written.items():
-        bench.figures[renamed_rate2(name)] = value
-    bench.figures["pump_rate2_read"] = 1
-    return second
+    """The pump with the rate input high, or the first read where the pump's netlist leaves rate unused."""
+    used = subcircuit_uses(bench.netlist, "charge_pump", "rate")
+    bench.figures["pump_rate2_read"] = int(used)
+    return bench.pump(rate=1) if used else pump
 
 
 def loop_parameters(bench_name, corner, bands, pump, pulse, delay):

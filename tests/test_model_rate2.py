@@ -35,23 +35,16 @@ def test_missing_subcircuit_fails():
         modelbench.subcircuit_uses("", "charge_pump", "rate")
 
 
-def test_renamed_rate2():
-    assert modelbench.renamed_rate2("icp_band0_ua") == "icp_band0_rate2_ua"
-    assert modelbench.renamed_rate2("hold_vctrl_v") == "hold_vctrl_rate2_v"
-    assert modelbench.renamed_rate2("mismatch") == "mismatch_rate2"
-
-
 # FAKE BENCH
 
 class Bench:
     """Stands for modelbench.Bench: tuning and pump reads from tables, counting each read."""
 
-    def __init__(self, netlist, clamp, pump_figure=230.0):
+    def __init__(self, netlist, clamp):
         self.netlist = netlist
         self.clamp = clamp
         self.figures = {}
         self.reads = []
-        self.pump_figure = pump_figure
         self.read_bands = (3, 4)
         self.read_bands_rate2 = (2, 3)
 
@@ -66,8 +59,6 @@ class Bench:
 
     def pump(self, rate=0):
         self.reads.append(("pump", rate))
-        self.figures["icp_band0_ua"] = self.pump_figure * (1.1 if rate else 1.0)
-        self.figures["hold_vctrl_v"] = 0.6
         return dict(pump=[dict(band=0, icp_a=[rate])], hold_vctrl_v=0.6)
 
 
@@ -115,8 +106,6 @@ def test_pump_with_a_rate_step_is_read_with_rate_high():
     second = modelbench.pump_rate2(bench, first)
     assert second["pump"][0]["icp_a"] == [1]
     assert bench.reads == [("pump", 0), ("pump", 1)]
-    assert bench.figures["icp_band0_ua"] == pytest.approx(230.0)
-    assert bench.figures["icp_band0_rate2_ua"] == pytest.approx(253.0)
     assert bench.figures["pump_rate2_read"] == 1
 
 
