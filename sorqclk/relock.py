@@ -138,6 +138,7 @@ def main():
         figures.update({
             "model_frequency_error_ppm": abs(predicted),
             "model_difference_ppm": abs(predicted - transistor),
+            "model_error_pct": loop.model_error(model, run["errors"]),
             "model_static_phase_error_ps": float(np.mean(model[-loop.FINAL_CYCLES:])) * 1e12,
         })
         summary = dict(corner=corner.name, band=fit["band"], reference_hz=F_REF, relock_ps=(run["errors"] * 1e12).tolist(),
