@@ -1170,3 +1170,22 @@ the pump copied), because the recorded files do not hold the second rate's keys 
 - The power-up restore case expected the lock 347 cycles after reset release and saw 351.5. Cause:
   the reset synchroniser, the first IDLE cycle, the ``locked`` flop and the half cycle at which the
   harness releases reset were left out. Fix: the case allows six cycles over the sum of the states.
+
+Failures of the second rate's benches
+-------------------------------------
+
+These came while the relock bench and the second rate's reads of the loop, model and iq benches
+were built, on the VCO's first estimate of its rate capacitor.
+
+- The relock run's model started from vctrl 0.277 V where the run had started at the clamp's
+  0.600 V (``relock`` at tt on 322e105). fb led the reference by 1.7 ns, so the pump's first down
+  pulse ended at the first reference edge, where the start state was read, and the model, which
+  places each cycle's pulse after its reference edge, took that pulse a second time. Fix: the
+  start state is read where the first pulse begins, at fb's edge where fb leads (``pulse_start``).
+  The settling runs start with fb late and read the same state as before.
+- The relock's model then lagged the transistors' pull-in by up to 56 % of the start error
+  (0.92 ppm against 1.16 ppm over the window, ``relock`` at tt on 4170919). Its tuning curve, the
+  loop bench's, ended 0.15 V either side of the fit's centre, where the model stops vctrl, while
+  the first pulses swing vctrl to about 0.28 V and the phase model keeps its parabola there. Fix:
+  the relock's model takes the parabola out to 0.2 V from either rail, which brought the largest
+  per-cycle difference to about 8.5 % of the start error (recomputed on the same run's record).

@@ -802,24 +802,9 @@ def main():
         path.write_text(json.dumps(parameters, indent=1))
         bench.figures["loop_delay_ps"] = parameters["loop_delay_s"] * 1e12
 
-        # SPUR AND JITTER AT THE LOCK POINT
-        band, vlock = lock_band(parameters, bench.read_bands)
-        bench.figures.update(lock_band=band, lock_vctrl_v=vlock)
-        offset = bench.spur(parameters, band, vlock)
-        loop = Loop(parameters, band=band, code=1)
-        loop.vctrl = loop.vz = vlock
-        from . import jitter
-        before = os.times()
-        noise = jitter.estimate(bench.header, bench.netlist, bench.workdir / "jitter", bench.vdd, loop,
-                                bench.chain_run, offset=offset)
-        after = os.times()
-        bench.cpu["jitter"] = after.children_user - before.children_user + after.children_system - before.children_system
-        bench.figures["jitter_ps"] = noise["jitter_ps"]
-        for source, value in noise["by_source"].items():
-            bench.figures[f"jitter_{source}_ps"] = value
-
         # COLD START AND RELOCK WITH THE SEQUENCER
-        # A sequencer that never locks has no time, so the row is left without its figure.
+        # A sequencer that never locks has no time, so the row is left without its figure. These need the
+        # parameter file alone, so they run ahead of the spur search, whose failure would leave them out.
         from . import logicbench
         for rate, name in ((0, "cold_start"), (1, "cold_start_rate2")):
             start = sequencer_run(bench, name, logicbench.cold_start, str(path), str(bench.workdir / name), rate=rate)
@@ -836,6 +821,22 @@ def main():
             timed(bench, "relock", relocked, "relock_us", 1)
         else:
             print(f"model bench at {bench.corner}: relock did not lock: {relocked}", file=sys.stderr)
+
+        # SPUR AND JITTER AT THE LOCK POINT
+        band, vlock = lock_band(parameters, bench.read_bands)
+        bench.figures.update(lock_band=band, lock_vctrl_v=vlock)
+        offset = bench.spur(parameters, band, vlock)
+        loop = Loop(parameters, band=band, code=1)
+        loop.vctrl = loop.vz = vlock
+        from . import jitter
+        before = os.times()
+        noise = jitter.estimate(bench.header, bench.netlist, bench.workdir / "jitter", bench.vdd, loop,
+                                bench.chain_run, offset=offset)
+        after = os.times()
+        bench.cpu["jitter"] = after.children_user - before.children_user + after.children_system - before.children_system
+        bench.figures["jitter_ps"] = noise["jitter_ps"]
+        for source, value in noise["by_source"].items():
+            bench.figures[f"jitter_{source}_ps"] = value
     except (RuntimeError, ValueError, KeyError, OSError, ImportError, TypeError, AttributeError) as error:
         print(f"model bench at {bench.corner}: {error}", file=sys.stderr)
         bench.report()
