@@ -34,7 +34,8 @@ xsfq gate_p hold filter_p vss sg13_lv_nmos w=4u l=0.13u ng=1      ; bypass besid
 * DOWN CURRENT
 * Kvco rises from band 0 to band 7, so the base falls by a 7.25 uA step a band from 210.75 uA in
 * band 0 to 160 uA in band 7, close to 1/Kvco at mid-rail. The codes add 22.8 / 30 / 37.2 / 44.4 uA
-* on top and only trim the loop; code 1 uses bit 0 alone.
+* on top and only trim the loop; code 1 uses bit 0 alone. rate high adds 17.5 uA to the base, because
+* the rate capacitor lowers Kvco by about 7 % in every band.
 * The kit's model gives fingers narrower than the 5 um unit less current per um, and the cascode
 * carries more current than its reference copy, so every NMOS branch but the 30 uA one is drawn
 * wider than its share, each set to match the up current at tt.
@@ -51,6 +52,8 @@ xsd3 bit2_n icp0_b tail_n vss sg13_lv_nmos w=3.65u l=0.13u ng=1   ; drain-side s
 xsd4 band0_n band0_b tail_n vss sg13_lv_nmos w=1.16u l=0.13u ng=1 ; drain-side switch, density of xsd1
 xsd5 band1_n band1_b tail_n vss sg13_lv_nmos w=2.32u l=0.13u ng=1 ; drain-side switch, density of xsd1
 xsd6 band2_n band2_b tail_n vss sg13_lv_nmos w=4.64u l=0.13u ng=1 ; drain-side switch, density of xsd1
+xmd7 rate_n filter_n vss vss sg13_lv_nmos w=3.95u l=0.5u ng=1    ; 0.7 unit, 17.5 uA rate step while rate is high
+xsd7 rate_n rate tail_n vss sg13_lv_nmos w=2.8u l=0.13u ng=1      ; drain-side switch, density of xsd1
 xmdc steer_n ibias tail_n vss sg13_lv_nmos w=46u l=0.2u ng=4      ; cascode, gm/ID 16 at 230 uA
 xmdn vctrl dn steer_n vss sg13_lv_nmos w=9.2u l=0.13u ng=2        ; steering, under 60 mV at 244 uA, vctrl 0.35 V, 125 C
 xmdd dummy dnb steer_n vss sg13_lv_nmos w=9.2u l=0.13u ng=2       ; steering, same as xmdn
@@ -69,6 +72,8 @@ xsu3 bit2_p icp0 tail_p vdd sg13_lv_pmos w=7.3u l=0.13u ng=1      ; drain-side s
 xsu4 band0_p band0 tail_p vdd sg13_lv_pmos w=2.32u l=0.13u ng=1   ; drain-side switch, density of xsu1
 xsu5 band1_p band1 tail_p vdd sg13_lv_pmos w=4.64u l=0.13u ng=1   ; drain-side switch, density of xsu1
 xsu6 band2_p band2 tail_p vdd sg13_lv_pmos w=9.28u l=0.13u ng=2   ; drain-side switch, density of xsu1
+xmu7 rate_p filter_p vdd vdd sg13_lv_pmos w=11.2u l=0.5u ng=1     ; 0.7 unit, 17.5 uA rate step while rate is high
+xsu7 rate_p rate_b tail_p vdd sg13_lv_pmos w=5.6u l=0.13u ng=1    ; drain-side switch, density of xsu1
 xmuc steer_p cas_p tail_p vdd sg13_lv_pmos w=128u l=0.2u ng=8     ; cascode, gm/ID 16 at 230 uA
 xmup vctrl upb steer_p vdd sg13_lv_pmos w=18.4u l=0.13u ng=4      ; steering, under 80 mV at 244 uA, vctrl 0.8 V, 125 C
 xmud dummy up steer_p vdd sg13_lv_pmos w=18.4u l=0.13u ng=4       ; steering, same as xmup
@@ -79,6 +84,7 @@ xic1 icp1_b icp1 vdd vss sg13g2_inv_1
 xib0 band0_b band0 vdd vss sg13g2_inv_1
 xib1 band1_b band1 vdd vss sg13g2_inv_1
 xib2 band2_b band2 vdd vss sg13g2_inv_1
+xir rate_b rate vdd vss sg13g2_inv_1
 
 * DUMMY NODE FOLLOWER
 * The off branch dumps into the dummy node, which this follower holds at vctrl.

@@ -4,7 +4,7 @@
 xdiode ibias ibias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1              ; 50 uA at 20 uA/um, gm/ID 7.5, node 0.53 V at tt
 xrfilter ibias tail_gate vss rppd w=0.5u l=40u b=0                      ; 21 kOhm, more R would add its own white noise
 xcfilter tail_gate vss cap_cmim w=68u l=68u                             ; 6.9 pF, pole near 1.1 MHz below the loop bandwidth, 1 % in 0.7 us
-xtail tail tail_gate vss vss sg13_lv_nmos w=200u l=0.5u ng=80           ; 80 diode units, 3.9 mA at tt, Vdsat 0.23 V
+xtail tail tail_gate vss vss sg13_lv_nmos w=250u l=0.5u ng=100          ; 100 diode units, band 0 swings 0.55 V at slow at both rates
 
 * CROSS-COUPLED PAIR
 xpair_p tank_p tank_n tail vss sg13_lv_nmos w=40u l=0.13u ng=10         ; gm/ID 7, 14.5 mS at 2 mA, 2.5x the tank loss
@@ -62,39 +62,62 @@ xvar_high_n3 vctrl gate_high_n vctrl vss sg13_lv_nmos w=7.8u l=0.3u ng=4 rfmode=
 * keep the drain junctions reverse biased under the full tank swing.
 xinv_p0 switch0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; static driver
 xinv_n0 switch0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; static driver
-xcbank0_p tank_p plate0_p cap_cmim w=5.45u l=5.45u                      ; 45 fF per side, 31 fF switched, about 106 MHz at mid-band
+xcbank0_p tank_p plate0_p cap_cmim w=5.52u l=5.52u                      ; 45 fF per side, 31 fF switched, about 106 MHz at mid-band
 xrpull0_p plate0_p band0 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
-xcbank0_n tank_n plate0_n cap_cmim w=5.45u l=5.45u                      ; as xcbank0_p
+xcbank0_n tank_n plate0_n cap_cmim w=5.52u l=5.52u                      ; as xcbank0_p
 xrpull0_n plate0_n band0 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
 xswitch0 plate0_p switch0 plate0_n vss sg13_lv_nmos w=25.4u l=0.13u ng=11 ; Q 35 when closed, 2.3 um fingers
 xinv_p1 switch1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; static driver
 xinv_n1 switch1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; static driver
-xcbank1_p tank_p plate1_p cap_cmim w=7.52u l=7.52u                      ; 2x bit 0 in switched capacitance
+xcbank1_p tank_p plate1_p cap_cmim w=7.61u l=7.61u                      ; 2x bit 0 in switched capacitance
 xrpull1_p plate1_p band1 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
-xcbank1_n tank_n plate1_n cap_cmim w=7.52u l=7.52u                      ; as xcbank1_p
+xcbank1_n tank_n plate1_n cap_cmim w=7.61u l=7.61u                      ; as xcbank1_p
 xrpull1_n plate1_n band1 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
 xswitch1 plate1_p switch1 plate1_n vss sg13_lv_nmos w=49.5u l=0.13u ng=21 ; Q 35 when closed, 2.4 um fingers
 xinv_p2 switch2 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; static driver
 xinv_n2 switch2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; static driver
-xcbank2_p tank_p plate2_p cap_cmim w=10.49u l=10.49u                    ; 4x bit 0 in switched capacitance
+xcbank2_p tank_p plate2_p cap_cmim w=10.61u l=10.61u                    ; 4x bit 0 in switched capacitance
 xrpull2_p plate2_p band2 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
-xcbank2_n tank_n plate2_n cap_cmim w=10.49u l=10.49u                    ; as xcbank2_p
+xcbank2_n tank_n plate2_n cap_cmim w=10.61u l=10.61u                    ; as xcbank2_p
 xrpull2_n plate2_n band2 vss rppd w=0.5u l=150u b=0                     ; 77 kOhm, open-plate Q over 60
 xswitch2 plate2_p switch2 plate2_n vss sg13_lv_nmos w=98.9u l=0.13u ng=41 ; Q 35 when closed, 2.4 um fingers
 
 * RATE CAPACITOR
-* rate high closes the switch and moves every band down by about the rates' ratio. An open
-* switch's plates are pulled up through the inverted rate line, as the bank's are.
+* rate high moves every band down by about the rates' ratio, 2.34 %, so the capacitance it adds must
+* be a share of the tank's in every band: a base part for band 7, and beside each bank capacitor a
+* part switched in series with that bit's own switch, so it counts only where the bit is closed.
+* The shift is about 4.5 % of itself smaller at ss with bcs passives and larger at ff with wcs
+* passives than at tt, so band 0 is set to 2.44 % and band 7 to 2.20 % at tt, which keeps the first
+* rate's coverage margins at both passive crossings. The base plates are pulled up through the
+* inverted rate line. Each bit part's inner node follows that bit's code line, as its plates do.
 xinv_pr rate_b rate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1             ; static driver
 xinv_nr rate_b rate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1           ; static driver
-xcrate_p tank_p plate_r_p cap_cmim w=7.2u l=7.2u                        ; 1.75x bit 0, 4.7 % of the tank's capacitance switched
+xcrate_p tank_p plate_r_p cap_cmim w=6.51u l=6.51u                      ; 64 fF per side
 xrpull_r_p plate_r_p rate_b vss rppd w=0.5u l=150u b=0                  ; 77 kOhm, open-plate Q over 60
-xcrate_n tank_n plate_r_n cap_cmim w=7.2u l=7.2u                        ; as xcrate_p
+xcrate_n tank_n plate_r_n cap_cmim w=6.51u l=6.51u                      ; as xcrate_p
 xrpull_r_n plate_r_n rate_b vss rppd w=0.5u l=150u b=0                  ; 77 kOhm, open-plate Q over 60
-xswitch_r plate_r_p rate plate_r_n vss sg13_lv_nmos w=44.5u l=0.13u ng=19 ; Q 35 when closed, 2.3 um fingers
+xswitch_r plate_r_p rate plate_r_n vss sg13_lv_nmos w=37.7u l=0.13u ng=16 ; Q 35 when closed, 2.4 um fingers
+xcrate0_p tank_p rate0_p cap_cmim w=2.13u l=2.13u                       ; bit 0 part, 15 % of xcbank0_p, since the switches' own capacitance is in series
+xsrate0_p rate0_p rate plate0_p vss sg13_lv_nmos w=1u l=0.13u ng=1      ; in series with xswitch0
+xrpull_r0_p rate0_p band0 vss rppd w=0.5u l=150u b=0                    ; 77 kOhm to the code line
+xcrate0_n tank_n rate0_n cap_cmim w=2.13u l=2.13u                       ; as xcrate0_p
+xsrate0_n rate0_n rate plate0_n vss sg13_lv_nmos w=1u l=0.13u ng=1      ; as xsrate0_p
+xrpull_r0_n rate0_n band0 vss rppd w=0.5u l=150u b=0                    ; as xrpull_r0_p
+xcrate1_p tank_p rate1_p cap_cmim w=2.57u l=2.57u                       ; bit 1 part
+xsrate1_p rate1_p rate plate1_p vss sg13_lv_nmos w=2u l=0.13u ng=1      ; in series with xswitch1
+xrpull_r1_p rate1_p band1 vss rppd w=0.5u l=150u b=0                    ; 77 kOhm to the code line
+xcrate1_n tank_n rate1_n cap_cmim w=2.57u l=2.57u                       ; as xcrate1_p
+xsrate1_n rate1_n rate plate1_n vss sg13_lv_nmos w=2u l=0.13u ng=1      ; as xsrate1_p
+xrpull_r1_n rate1_n band1 vss rppd w=0.5u l=150u b=0                    ; as xrpull_r1_p
+xcrate2_p tank_p rate2_p cap_cmim w=3.22u l=3.22u                       ; bit 2 part
+xsrate2_p rate2_p rate plate2_p vss sg13_lv_nmos w=4u l=0.13u ng=2      ; in series with xswitch2
+xrpull_r2_p rate2_p band2 vss rppd w=0.5u l=150u b=0                    ; 77 kOhm to the code line
+xcrate2_n tank_n rate2_n cap_cmim w=3.22u l=3.22u                       ; as xcrate2_p
+xsrate2_n rate2_n rate plate2_n vss sg13_lv_nmos w=4u l=0.13u ng=2      ; as xsrate2_p
+xrpull_r2_n rate2_n band2 vss rppd w=0.5u l=150u b=0                    ; as xrpull_r2_p
 
 * FIXED CAPACITANCE
 * The MIM spread (+/-10 %) moves the fixed capacitor's share of the tank with it, so the
 * capacitor is kept small and the bank and varactors carry the rest.
-xcfix tank_p tank_n cap_cmim w=11.58u l=11.58u                          ; 0.20 pF, puts 7.68 GHz between bands 3 and 4 with the drawn div_iq and the open rate switch
+xcfix tank_p tank_n cap_cmim w=11.33u l=11.33u                          ; 0.19 pF, puts 7.68 GHz between bands 3 and 4 with the drawn div_iq and the open rate switches
 .ends vco
