@@ -158,3 +158,27 @@ def test_record_refuses_a_garbled_second_rate(tmp_path, monkeypatch, changes, me
     recorded_run(tmp_path, gain_changes=changes)
     with pytest.raises(SystemExit, match=message):
         record_model.record(tmp_path, "tt")
+
+
+def test_record_of_the_gain_bench_own_output(tmp_path, monkeypatch):
+    # tests/cases/gain_parameters_tt.json is the gain bench's file from its tt run on 11d8a1f, which
+    # printed bw_min_rate2_mhz = 3.3347 and pm_min_rate2_deg = 63.1549
+    from sorqclk import gainbench
+
+    cases = Path(__file__).resolve().parent / "cases"
+    gain = json.loads((cases / "gain_parameters_tt.json").read_text())
+    model_run = json.loads((cases / "model_tt.json").read_text())
+    model_run.update({key: gain[key] for key in record_model.SHARED}, corner="tt")
+    monkeypatch.setattr(record_model, "CASES", tmp_path)
+    for bench, name, parameters in (("model", "model", model_run), ("gain", "gain", gain)):
+        folder = tmp_path / bench / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / f"{name}_parameters.json").write_text(json.dumps(parameters))
+    recorded = json.loads(record_model.record(tmp_path, "tt").read_text())
+    assert recorded["f_ref_rate2_hz"] == 234375000.0
+    assert recorded["bands_rate2"] == gain["bands_rate2"] and recorded["pump_rate2"] == gain["pump_rate2"]
+    rate2 = dict(recorded, f_ref_hz=recorded["f_ref_rate2_hz"], bands=recorded["bands_rate2"],
+                 pump=recorded["pump_rate2"], loop_delay_s=gain["loop_delay_s"])
+    worst = gainbench.worst_rows(gainbench.loop_sweep(rate2))
+    assert worst["bw_min"]["bw_mhz"] == pytest.approx(3.3347, abs=1e-3)
+    assert worst["pm_min"]["pm_deg"] == pytest.approx(63.1549, abs=1e-3)
