@@ -1189,3 +1189,13 @@ were built, on the VCO's first estimate of its rate capacitor.
   the first pulses swing vctrl to about 0.28 V and the phase model keeps its parabola there. Fix:
   the relock's model takes the parabola out to 0.2 V from either rail, which brought the largest
   per-cycle difference to about 8.5 % of the start error (recomputed on the same run's record).
+- The model bench stopped at fast on the first estimate of the rate capacitor: the spur's balance
+  search ended 6 steps at 14.14 ps with -1.02 uV a period left against 0.5 uV (``model`` at fast on
+  5ad1432's parent and on 7f671f5 alike, so not caused by the second rate's reads), and the cold
+  starts and relock, which ran after it, printed nothing. Fix: the sequencer runs come before the
+  spur search, since they need the parameter file alone. On the sized circuit (1491823) the search
+  balances in three runs at fast.
+- The settling run at the second rate reads 3.65 ppm at tt and 2.56 ppm at slow on 1491823, over the
+  2.5 ppm (a quarter of lock_settling's limit) that its length is sized for, and under the limit.
+  At tt the phase error steps by about 0.4 ps from cycle to cycle in the window, and at slow the run
+  ends before its tail has settled. Not mended: no row uses this run.

@@ -7,6 +7,9 @@ bench (``signoff sim signoff/sorqclk.toml gain``) reads every band's tuning curv
 filter and the loop delay, and judges the range, overlap and loop rows. The model bench
 (``signoff sim signoff/sorqclk.toml model``) reads what jitter, spur and cold start need, with the
 tuning of every band at the clamp's mid-rail and of the two bands either side of 7.68 GHz there.
+It reads the same again with the rate capacitor in, against 7.50 GHz, and the pump with rate high
+where the pump's netlist uses the rate input, for ``bands_rate2``, ``pump_rate2`` and
+``f_ref_rate2_hz``, then runs the cold start at both rates and the relock from stored codes.
 Each bench writes its parameters in its run folder (``gain_parameters.json``,
 ``model_parameters.json``), and ``make model-record`` runs both at the three corners and the two
 crossings kept as rows and merges them with ``scripts/record_model.py`` into
