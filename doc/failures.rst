@@ -1191,7 +1191,7 @@ were built, on the VCO's first estimate of its rate capacitor.
   per-cycle difference to about 8.5 % of the start error (recomputed on the same run's record).
 - The model bench stopped at fast on the first estimate of the rate capacitor: the spur's balance
   search ended 6 steps at 14.14 ps with -1.02 uV a period left against 0.5 uV (``model`` at fast on
-  5ad1432's parent and on 7f671f5 alike, so not caused by the second rate's reads), and the cold
+  306ff36 and on 7f671f5 alike, so not caused by the second rate's reads), and the cold
   starts and relock, which ran after it, printed nothing. Fix: the sequencer runs come before the
   spur search, since they need the parameter file alone. On the sized circuit (1491823) the search
   balances in three runs at fast.
