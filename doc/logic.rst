@@ -765,6 +765,62 @@ starts and tank cases that needed more than one detection.
      - BIAS within 5 cycles, ``en`` never low, CTRL reads 0x3 and 0x1 as before, locked again in the
        same band with a clean STATUS, and in manual mode with the same trim codes
 
+The cases of the second rate run at each corner and crossing, with the reference of the rate the
+case sets (``f_ref_rate2_hz``) and the plant's tuning and pump switched by the ``rate`` output
+(``bands_rate2``, ``pump_rate2``). A rate change is the two RATE writes with 12 cycles between them
+for the reference switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Pass when
+   * - cold start at 234.375 MHz with RATE written in the bias wait
+     - one bias wait, locked within 8 us with vctrl inside the window in the band nearest by count,
+       CODES1 stored, CODES0 still invalid, the lock window counts 500 within two
+   * - cold start at rate 0, the first visit of rate 1 and the return to rate 0, then the change to
+       rate 1 timed from the hold-clear write
+     - each first visit searches and stores the band and trims in the rate's CODES; each return
+       runs no search, has no failed detection, locks within 2 us in the stored band, and spends
+       the clamp, 120 lock-wait and 35 detection cycles
+   * - rate 0 locked, a RATE write of the present rate and hold (0, then 0xFFFFFFFC)
+     - ``locked`` high and LOCKED for 500 cycles, ``rate`` and ``hold`` unchanged
+   * - both rates stored, the reference moved to 234.375 MHz with no RATE write
+     - lock lost, CODES0 and CODES1 unchanged after the loop relocks at the wrong rate, then the two
+       changes to rate 1 and back to rate 0 each relock within 2 us in the stored band
+   * - RATE written with start low, then start
+     - IDLE with ``en`` low and ``rate`` high until start, then one bias wait, the search at 500,
+       locked within 8 us, CODES1 stored
+   * - a rate change in the search, in the trim, and in a relock from codes
+     - the first two search again at rate 1 and store CODES1 with CODES0 invalid and the duty trimmed
+       within 0.5 %; the third relocks from CODES0 within 2 us of its own hold-clear write
+   * - both rates stored, the tank slowed while held so that rate 0's stored band locks 0.1 V over
+       the window
+     - no search, at least one failed detection, locked one band up inside the window, the new band
+       stored
+   * - CODES written valid in the bias wait, at rate 0 and at rate 1
+     - no search, the band and trims as written, locked within six cycles over the bias wait, clamp,
+       lock wait and detection
+   * - tank 10 % fast and 10 % slow at rate 1
+     - search_failed, FAILED, hold high, never locked, CODES1 invalid
+   * - CODES0 written valid, then wide pulses in the last cycles of the first eight detections, or
+       of every one
+     - the valid bit cleared after exactly eight failed detections and a search run; then locked and
+       stored, or lock_failed after sixteen
+   * - lock at rate 0 and at rate 1 (tt)
+     - the last detection lasts 34 and 35 cycles, at least 64 reference cycles after the synchroniser
+   * - RATE and CODES registers
+     - reset values, every bit written and read back, the fields of CODES in place, a soft reset
+       clears CODES and keeps RATE, pslverr at 0x28, 0x2C and unaligned addresses
+
+The 290 cases passed on stand-in parameters, the recorded files of each corner and crossing with
+every band's frequencies scaled by 7.50/7.68 and the pump copied to ``pump_rate2`` (``logic`` on
+9842cb2 with ``--parameters`` on those files, 160 CPU s). Every relock took 1.675 us from the
+hold-clear write (201 cycles from the first cycle of that write's bus access), every cold start at
+the second rate 6.004 us, and a relock that steps a drifted band 2.675 us. The recorded files do
+not hold the second rate's keys yet, so on them the 78 cases of the second rate fail until the
+rate capacitor's tuning is recorded.
+
 All 212 cases pass (``logic`` on 704a114, 109 CPU s). With the planted fb-toggle fault applied to a
 scratch copy of the same tree, 208 of them fail.
 
