@@ -664,8 +664,8 @@ the chip may have held the loop for a few cycles only.
 The sequencer acts on RATE as follows:
 
 - A write that changes neither rate nor hold does nothing, so a register restore never drops lock.
-- With ``start`` low, or in the bias wait after start, reset or a soft reset, a RATE write only sets
-  the target and the capacitor. This is how a cold start at the second rate begins. If hold is still
+- With ``start`` low, or in a bias wait (after start, reset, a soft reset, or a relock without
+  codes), a RATE write only sets the target and the capacitor. This is how a cold start at the second rate begins. If hold is still
   1 when the bias wait ends, the sequencer stays in BIAS until it is cleared.
 - In any other state (search, trim, lock wait, detection, lock, FAILED or a relock's clamp), hold 1
   stops the loop as above. A write that changes the rate with hold 0 relocks at once, as the

@@ -53,8 +53,13 @@ class TrimWatch:
 
 
 def stop_all():
+    """Stops every harness; returns the errors their background tasks met."""
+    errors = []
     while ACTIVE:
-        ACTIVE.pop().stop()
+        bench = ACTIVE.pop()
+        errors += bench.errors
+        bench.stop()
+    return errors
 
 
 def now_s():
@@ -81,6 +86,7 @@ class Harness:
         self.tasks = []
         self.released_s = None
         self.detector_clocks = 0
+        self.errors = []
         ACTIVE.append(self)
 
     # RESET AND PROCESSES
@@ -116,6 +122,15 @@ class Harness:
                 int(dut.rate.value))
 
     async def _fb(self):
+        # A plant that cannot run (a parameter file without the second rate's keys) stops fb and
+        # fails the case, not the whole bench.
+        try:
+            await self._fb_edges()
+        except ValueError as error:
+            self.errors.append(str(error))
+            self.dut.fb.value = 0
+
+    async def _fb_edges(self):
         dut, plant = self.dut, self.plant
         while True:
             if not int(dut.en.value):

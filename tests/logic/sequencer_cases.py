@@ -768,11 +768,12 @@ async def wait_locked(bench, limit=LOCK_LIMIT_CYCLES):
 async def change_rate(bench, case, rate, while_held=None):
     """Two RATE writes around the chip's reference switch; returns the time of the hold-clear write."""
     dut = bench.dut
+    reference = model.reference_hz(bench.plant.parameters, rate)
     await bench.write(RATE, rate | 0b10)
     await bench.cycles(3)
     case.check(not int(dut.locked.value) and int(dut.hold.value) and int(dut.rate.value) == rate,
                f"hold write left locked {int(dut.locked.value)}, hold {int(dut.hold.value)}, rate {int(dut.rate.value)}")
-    bench.set_reference(model.reference_hz(bench.plant.parameters, rate))
+    bench.set_reference(reference)
     if while_held is not None:
         while_held()
     await bench.cycles(REFERENCE_SWITCH_CYCLES)
@@ -1317,7 +1318,8 @@ async def logic_bench(dut):
         except Exception:
             case = Case(name)
             case.check(False, traceback.format_exc(limit=3).replace("\n", " | "))
-        harness.stop_all()
+        errors = harness.stop_all()
+        case.check(not errors, f"the plant stopped: {'; '.join(errors)}")
         moves = watch.moves - moves
         case.check(moves == 0, f"trim codes moved at {moves} clk edges while locked")
         results.append(dict(case=case.name, passed=case.passed, notes=case.notes, figures=case.figures,
