@@ -16,10 +16,11 @@ export CORNERS        = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# About 45 % of the core is cells, so the router finds room at the crowded Metal2 pin access.
+# About 45 % of the core is cells (43 % with the RATE and CODES registers), so the router finds room
+# at the crowded Metal2 pin access.
 # The stock power ring needs a core of 100 um or more, 20 um inside the die.
-export DIE_AREA  = 0 0 260 260
-export CORE_AREA = 20 20 240 240
+export DIE_AREA  = 0 0 300 300
+export CORE_AREA = 20 20 280 280
 export PLACE_DENSITY = 0.5
 
 # CLOCK TREE
