@@ -579,11 +579,14 @@ setup and 0.05 ns of hold uncertainty, and a hold margin of 0.1 ns. Bench ``flow
 slack of the two corners and the detailed router's violations, and fails on a flow error, a
 missing figure, a warning of the timer or an unconstrained endpoint other than ``mon_clk``.
 
-With the kit's clock gate (``flow`` on b117574, routed logic) the block has 1492 cells and 22206 um²
-of cell area. The worst setup slack is 0.848 ns at slow and 1.845 ns at fast, on the APB read from
-``paddr`` to ``prdata``, and the worst hold slack is 0.304 ns at slow and 0.096 ns at fast, from
-``pwdata`` into TRIM_Q, with no routing violation. The clock gate's own check keeps 7.318 ns of setup
-and 0.570 ns of hold at slow, and 7.780 ns and 0.216 ns at fast. The falling-edge flops are mapped
+With the RATE and CODES registers (``flow`` on b7ce460, routed logic) the block has 2104 cells and
+31266 um² of cell area on a 300 um die, 43 % of its core. The worst setup slack is 0.317 ns at slow
+and 1.623 ns at fast, on the APB read from ``paddr`` to ``prdata`` through the wider read mux, and
+the worst hold slack is 0.301 ns at slow and 0.098 ns at fast, from ``penable`` to ``pslverr``, with
+no routing violation. The clock gate's own check keeps 7.215 ns of setup and 0.658 ns of hold at
+slow, and 7.741 ns and 0.248 ns at fast. The same RTL on the 260 um die (258cc6d) placed at a density
+of 0.69 and gave 0.361 ns and 0.100 ns. Before the second rate (b117574) the block had 1492 cells
+and 22206 um², with 0.848 ns of setup slack at slow and 0.096 ns of hold slack at fast. The falling-edge flops are mapped
 to the kit's rising-edge flop behind a clock inverter and timed on the inverted ``fb``.
 
 The same flow on the RTL before the kit's gate and the soft-reset change (e79df66, outside signoff)
@@ -665,16 +668,18 @@ The sequencer acts on RATE as follows:
 
 - A write that changes neither rate nor hold does nothing, so a register restore never drops lock.
 - With ``start`` low, or in a bias wait (after start, reset, a soft reset, or a relock without
-  codes), a RATE write only sets the target and the capacitor. This is how a cold start at the second rate begins. If hold is still
-  1 when the bias wait ends, the sequencer stays in BIAS until it is cleared.
+  codes), a RATE write only sets the target and the capacitor. This is how a cold start at the
+  second rate begins. If hold is still 1 when the bias wait ends, the sequencer stays in BIAS until
+  it is cleared.
 - In any other state (search, trim, lock wait, detection, lock, FAILED or a relock's clamp), hold 1
   stops the loop as above. A write that changes the rate with hold 0 relocks at once, as the
   hold-clear write does.
+- In manual mode the hold-clear write clamps for 40 cycles and locks on the register band and trims.
 - A relock clears search_failed, lock_failed and the lost-fb flag, and keeps trim_failed.
 
 At lock the sequencer counts one more window of 128 cycles, with the loop running, and stores band,
 trim_i and trim_q with valid set in the CODES of the present rate only if that count is within two
-of the rate's target. A reference that moved without the hold step makes the loop relock through
+of the rate's target. COUNT then shows that window's count. A reference that moved without the hold step makes the loop relock through
 loss of lock and band steps at the wrong rate, and its count then misses the target by about 12, so
 no other rate's codes are stored. Every lock declared in automatic mode stores again, so a band
 stepped after a drift of the tank is kept. Manual mode never stores.
@@ -687,8 +692,8 @@ detection (about 2.7 us from the hold-clear write).
 
 Codes written with valid set are used as written. At the end of the bias wait after start, reset or
 a soft reset, valid codes for the present rate are loaded instead of a search, followed by the
-40-cycle clamp, the lock wait and detection (347 cycles from reset release at rate 0, 2.9 us). A
-change of mode to automatic still searches.
+40-cycle clamp, the lock wait and detection (2.929 us from reset release at rate 0 and 2.938 us at
+rate 1 in the logic bench). A change of mode to automatic still searches.
 
 Verification
 ------------
