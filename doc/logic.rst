@@ -825,6 +825,9 @@ hold-clear write (201 cycles from the first cycle of that write's bus access), e
 the second rate 6.004 us, and a relock that steps a drifted band 2.675 us. The recorded files do
 not hold the second rate's keys yet, so on them the 78 cases of the second rate fail until the
 rate capacitor's tuning is recorded.
+With the planted fb-toggle fault applied to a scratch copy of 83df773, 277 of the 290 cases fail on
+the same stand-in parameters. The 13 that pass end before lock: the search failures at both rates,
+fb static from reset and in the search, and the two register cases.
 
 All 212 cases pass (``logic`` on 704a114, 109 CPU s). With the planted fb-toggle fault applied to a
 scratch copy of the same tree, 208 of them fail.
