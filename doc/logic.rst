@@ -826,8 +826,8 @@ the second rate 6.004 us, and a relock that steps a drifted band 2.675 us. The r
 not hold the second rate's keys yet, so on them the 78 cases of the second rate fail until the
 rate capacitor's tuning is recorded.
 With the planted fb-toggle fault applied to a scratch copy of 83df773, 277 of the 290 cases fail on
-the same stand-in parameters. The 13 that pass end before lock: the search failures at both rates,
-fb static from reset and in the search, and the two register cases.
+the same stand-in parameters. The 13 that pass end before lock: the two search failures at rate 0 and 7
+of the 10 at rate 1, fb static from reset and in the search, and the two register cases.
 
 All 212 cases pass (``logic`` on 704a114, 109 CPU s). With the planted fb-toggle fault applied to a
 scratch copy of the same tree, 208 of them fail.
