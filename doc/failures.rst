@@ -1170,3 +1170,10 @@ the pump copied), because the recorded files do not hold the second rate's keys 
 - The power-up restore case expected the lock 347 cycles after reset release and saw 351.5. Cause:
   the reset synchroniser, the first IDLE cycle, the ``locked`` flop and the half cycle at which the
   harness releases reset were left out. Fix: the case allows six cycles over the sum of the states.
+- The logic bench on the recorded files stopped after 1.6 ms of simulated time with no case
+  reported. Cause: the plant's fb task raised on the missing ``bands_rate2`` when the RTL switched
+  ``rate``, and cocotb ends the whole test on an error in a background task. Fix: the fb task keeps
+  the error and stops fb, and the case that ran fails with it, so the other cases still report.
+- The flow on the 260 um die placed the registers at a density of 0.69 where 0.5 was asked
+  (GPL-0302), with 61 % of the core in cells. It still routed clean with 0.361 ns of setup slack.
+  Fix: a 300 um die puts the cells at 43 % of the core again (``flow`` on b7ce460, 0.317 ns).
