@@ -24,6 +24,9 @@ SCENARIOS = [
     # From the hold-clear write: clamp 40, lock wait 120, detection 35, and a cycle each for the
     # RATE write to reach the sequencer and for the locked flop
     ("relock from stored codes", ["+base_hz=7.30e9", "+relock=1"], "locked", 197, 0),
+    # Reset release 3, bias wait 153, clamp 40, lock wait 120, detection 34 or 35, the locked flop 1
+    ("codes restored at power-up", ["+base_hz=7.30e9", "+restore=1"], "locked", 351, 0),
+    ("codes restored at power-up, rate 1", ["+base_hz=7.12e9", "+rate=1", "+restore=1"], "locked", 352, 0),
 ]
 
 

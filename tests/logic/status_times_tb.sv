@@ -12,6 +12,7 @@ module status_times_tb;
   integer no_fb = 0;          // fb never starts
   integer rate = 0;           // RATE written in the bias wait
   integer relock = 0;         // after lock, CODES1 written and the two-write change to rate 1
+  integer restore = 0;        // CODES of the rate written valid in the bias wait, band 4
   logic   measuring = 1'b0;   // counting from the hold-clear write
 
   logic clk = 1'b0, rst_n = 1'b0, fb = 1'b0;
@@ -85,11 +86,14 @@ module status_times_tb;
   initial begin
     void'($value$plusargs("rate=%d", rate));
     void'($value$plusargs("relock=%d", relock));
+    void'($value$plusargs("restore=%d", restore));
     wait (rst_n);
     if (rate) begin
       repeat (10) @(posedge clk);
       write(8'h1C, rate);
     end
+    if (restore)
+      write(rate ? 8'h24 : 8'h20, 32'h1 | 32'd4 << 1 | 32'd16 << 4 | 32'd16 << 9);
     if (relock) begin
       wait (locked);
       write(8'h24, 32'h1 | 32'(band) << 1 | 32'd16 << 4 | 32'd16 << 9);
