@@ -61,6 +61,9 @@ Ports
    * - band[2:0], icp[1:0]
      - out
      - VCO band and pump current code
+   * - rate
+     - out
+     - RATE.rate: switches the VCO's rate capacitor and the pump's rate step
    * - hold
      - out
      - gates the pump and clamps vctrl to mid-rail
@@ -142,14 +145,30 @@ unaligned one, completes with ``pslverr`` high, reads zero and writes nothing. U
      - 9:0 count
      - r
      - 0
-     - rising and falling fb edges in the last search window, 512 at 7.68 GHz
+     - rising and falling fb edges in the last count window (search, or the window at lock), 512 at
+       7.68 GHz and 500 at 7.50 GHz
+   * - 0x1C
+     - RATE
+     - 0 rate, 1 hold
+     - rw
+     - 0, 0
+     - rate 0 is 15.36 Gb/s (240 MHz reference, target 512), rate 1 is 15.0 Gb/s (234.375 MHz,
+       target 500); hold stops the loop for a rate change (see Rate change and stored codes)
+   * - 0x20, 0x24
+     - CODES0, CODES1
+     - 0 valid, 3:1 band, 8:4 trim_i, 13:9 trim_q
+     - rw
+     - 0
+     - stored codes of rate 0 and rate 1, written by the sequencer at lock and by the chip; a soft
+       reset clears both
 
 Because ``start`` resets to 1, the sequence runs from reset release without a bus access. In
 automatic mode the sequencer owns BAND, TRIM_I and TRIM_Q, and bus writes to them are ignored, so
 a locked loop cannot be disturbed by software. Switching to manual mode keeps the codes found, so
 they can be read, changed and locked on again. PUMP is never changed by the sequencer.
 
-The error flags stay set until the next start, soft reset or change of mode. ``fb_dead`` reads the
+The error flags stay set until the next start, soft reset, change of mode or RATE write that
+holds or relocks the loop. ``fb_dead`` reads the
 live activity flag, and also stays set after the sequencer has stopped on a lost fb.
 
 A register takes a write at the ``clk`` edge of the APB access phase. The side effects of each write
@@ -187,6 +206,12 @@ are below. No write changes PUMP, BAND, TRIM_I or TRIM_Q except a write to that 
        reaches the sequencer only through the lock detector and the monitor, as any loss of lock.
    * - BAND, TRIM_I, TRIM_Q in automatic mode, STATUS, COUNT
      - ignored, without ``pslverr``
+   * - RATE
+     - ``rate`` follows one cycle later in every state. The sequencer acts as in Rate change and
+       stored codes, and a write that leaves rate and hold as they are does nothing.
+   * - CODES0, CODES1
+     - the stored codes change, and the sequencer reads them at its next restore. A soft reset
+       clears them, and RATE keeps its value through it.
    * - any other address
      - ignored, with ``pslverr``
 
@@ -260,6 +285,9 @@ model parameters recorded at tt, RTL).
      - 0
      - off
      - 0
+
+BIAS also serves as the clamp of a relock from stored codes and as the hold of a rate change, both
+with ``en`` high, so STATUS shows state 1 in them.
 
 Start-up sequence
 -----------------
@@ -551,11 +579,14 @@ setup and 0.05 ns of hold uncertainty, and a hold margin of 0.1 ns. Bench ``flow
 slack of the two corners and the detailed router's violations, and fails on a flow error, a
 missing figure, a warning of the timer or an unconstrained endpoint other than ``mon_clk``.
 
-With the kit's clock gate (``flow`` on b117574, routed logic) the block has 1492 cells and 22206 um²
-of cell area. The worst setup slack is 0.848 ns at slow and 1.845 ns at fast, on the APB read from
-``paddr`` to ``prdata``, and the worst hold slack is 0.304 ns at slow and 0.096 ns at fast, from
-``pwdata`` into TRIM_Q, with no routing violation. The clock gate's own check keeps 7.318 ns of setup
-and 0.570 ns of hold at slow, and 7.780 ns and 0.216 ns at fast. The falling-edge flops are mapped
+With the RATE and CODES registers (``flow`` on b7ce460, routed logic) the block has 2104 cells and
+31266 um² of cell area on a 300 um die, 43 % of its core. The worst setup slack is 0.317 ns at slow
+and 1.623 ns at fast, on the APB read from ``paddr`` to ``prdata`` through the wider read mux, and
+the worst hold slack is 0.301 ns at slow and 0.098 ns at fast, from ``penable`` to ``pslverr``, with
+no routing violation. The clock gate's own check keeps 7.215 ns of setup and 0.658 ns of hold at
+slow, and 7.741 ns and 0.248 ns at fast. The same RTL on the 260 um die (258cc6d) placed at a density
+of 0.69 and gave 0.361 ns and 0.100 ns. Before the second rate (b117574) the block had 1492 cells
+and 22206 um², with 0.848 ns of setup slack at slow and 0.096 ns of hold slack at fast. The falling-edge flops are mapped
 to the kit's rising-edge flop behind a clock inverter and timed on the inverted ``fb``.
 
 The same flow on the RTL before the kit's gate and the soft-reset change (e79df66, outside signoff)
@@ -581,6 +612,88 @@ clamp has brought vctrl back to mid-rail before the first count. A change during
 at its end. A soft reset returns to BIAS and clears the status, keeping start, mode and every
 register value, so it restarts the mode that is set.
 Clearing ``start`` goes to IDLE with ``en`` low.
+
+Rate change and stored codes
+----------------------------
+
+The second rate, 15.0 Gb/s, runs the loop from a 234.375 MHz reference with the same N of 32, so the
+VCO runs at 7.50 GHz. RATE.rate drives the ``rate`` output, which switches the VCO's rate capacitor
+and the pump's rate step, and sets the search target (512 or 500) and the length of DETECT (34
+cycles at rate 0, 35 at rate 1, so that it spans 64 reference cycles at 234.375 MHz after the
+synchroniser). ``clk`` stays at 120 MHz at both rates.
+
+The reference must not move under a running loop, so a rate change takes two RATE writes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - clk cycles
+     - Time
+     - What happens
+   * - RATE with hold 1 and the new rate
+     - 2
+     - 17 ns
+     - BIAS with ``en`` high: ``locked`` low, ``hold`` high (PFD idle, vctrl clamped to mid-rail),
+       ``rate`` switched
+   * - the chip switches its reference
+     - any
+     -
+     - the sequencer stays in BIAS as long as hold is 1
+   * - RATE with hold 0
+     - 1
+     - 8 ns
+     - with valid codes for the new rate, band and trims loaded from its CODES
+   * - BIAS (clamp)
+     - 40
+     - 333 ns
+     - vctrl clamped to mid-rail in the stored band
+   * - LOCK_WAIT
+     - 120
+     - 1.000 us
+     - hold released, lock detector cleared, no trim
+   * - DETECT
+     - 35 (34 at rate 0)
+     - 292 ns
+     - as in Lock, a band step where vctrl is outside the window
+
+From the hold-clear write to ``locked`` this is 197 cycles (1.642 us) at rate 1 and 196 at rate 0,
+with one cycle for the write to reach the sequencer and one for the ``locked`` flop, against the
+project's 2 us relock row. Without valid codes for the new rate, the hold-clear write starts a full
+bias wait of 153 cycles in BIAS and then the search, trim, lock wait and detection of a cold start.
+The bias wait is kept there because the search's first count needs vctrl settled at mid-rail, and
+the chip may have held the loop for a few cycles only.
+
+The sequencer acts on RATE as follows:
+
+- A write that changes neither rate nor hold does nothing, so a register restore never drops lock.
+- With ``start`` low, or in a bias wait (after start, reset, a soft reset, or a relock without
+  codes), a RATE write only sets the target and the capacitor. This is how a cold start at the
+  second rate begins. If hold is still 1 when the bias wait ends, the sequencer stays in BIAS until
+  it is cleared.
+- In any other state (search, trim, lock wait, detection, lock, FAILED or a relock's clamp), hold 1
+  stops the loop as above. A write that changes the rate with hold 0 relocks at once, as the
+  hold-clear write does.
+- In manual mode the hold-clear write clamps for 40 cycles and locks on the register band and trims.
+- A relock clears search_failed, lock_failed and the lost-fb flag, and keeps trim_failed.
+
+At lock the sequencer counts one more window of 128 cycles, with the loop running, and stores band,
+trim_i and trim_q with valid set in the CODES of the present rate only if that count is within two
+of the rate's target. COUNT then shows that window's count. A reference that moved without the hold step makes the loop relock through
+loss of lock and band steps at the wrong rate, and its count then misses the target by about 12, so
+no other rate's codes are stored. Every lock declared in automatic mode stores again, so a band
+stepped after a drift of the tank is kept. Manual mode never stores.
+
+A relock from stored codes that fails 8 detections clears the valid bit of that rate and runs the
+bias wait and the search once, and ``lock_failed`` is set only if that attempt fails as well. A
+stored band that no longer reaches its rate after the die has warmed or cooled is found by
+detection (vctrl outside the window) and stepped as any band is, which costs one more lock wait and
+detection (about 2.7 us from the hold-clear write).
+
+Codes written with valid set are used as written. At the end of the bias wait after start, reset or
+a soft reset, valid codes for the present rate are loaded instead of a search, followed by the
+40-cycle clamp, the lock wait and detection (2.929 us from reset release at rate 0 and 2.938 us at
+rate 1 in the logic bench). A change of mode to automatic still searches.
 
 Verification
 ------------
@@ -656,6 +769,65 @@ starts and tank cases that needed more than one detection.
    * - locked in manual and in automatic mode, then a CTRL write of 0x4 (soft reset alone)
      - BIAS within 5 cycles, ``en`` never low, CTRL reads 0x3 and 0x1 as before, locked again in the
        same band with a clean STATUS, and in manual mode with the same trim codes
+
+The cases of the second rate run at each corner and crossing, with the reference of the rate the
+case sets (``f_ref_rate2_hz``) and the plant's tuning and pump switched by the ``rate`` output
+(``bands_rate2``, ``pump_rate2``). A rate change is the two RATE writes with 12 cycles between them
+for the reference switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Pass when
+   * - cold start at 234.375 MHz with RATE written in the bias wait
+     - one bias wait, locked within 8 us with vctrl inside the window in the band nearest by count,
+       CODES1 stored, CODES0 still invalid, the lock window counts 500 within two
+   * - cold start at rate 0, the first visit of rate 1 and the return to rate 0, then the change to
+       rate 1 timed from the hold-clear write
+     - each first visit searches and stores the band and trims in the rate's CODES; each return
+       runs no search, has no failed detection, locks within 2 us in the stored band, and spends
+       the clamp, 120 lock-wait and 35 detection cycles
+   * - rate 0 locked, a RATE write of the present rate and hold (0, then 0xFFFFFFFC)
+     - ``locked`` high and LOCKED for 500 cycles, ``rate`` and ``hold`` unchanged
+   * - both rates stored, the reference moved to 234.375 MHz with no RATE write
+     - lock lost, CODES0 and CODES1 unchanged after the loop relocks at the wrong rate, then the two
+       changes to rate 1 and back to rate 0 each relock within 2 us in the stored band
+   * - RATE written with start low, then start
+     - IDLE with ``en`` low and ``rate`` high until start, then one bias wait, the search at 500,
+       locked within 8 us, CODES1 stored
+   * - a rate change in the search, in the trim, and in a relock from codes
+     - the first two search again at rate 1 and store CODES1 with CODES0 invalid and the duty trimmed
+       within 0.5 %; the third relocks from CODES0 within 2 us of its own hold-clear write
+   * - both rates stored, the tank slowed while held so that rate 0's stored band locks 0.1 V over
+       the window
+     - no search, at least one failed detection, locked one band up inside the window, the new band
+       stored
+   * - CODES written valid in the bias wait, at rate 0 and at rate 1
+     - no search, the band and trims as written, locked within six cycles over the bias wait, clamp,
+       lock wait and detection
+   * - tank 10 % fast and 10 % slow at rate 1
+     - search_failed, FAILED, hold high, never locked, CODES1 invalid
+   * - CODES0 written valid, then wide pulses in the last cycles of the first eight detections, or
+       of every one
+     - the valid bit cleared after exactly eight failed detections and a search run; then locked and
+       stored, or lock_failed after sixteen
+   * - lock at rate 0 and at rate 1 (tt)
+     - the last detection lasts 34 and 35 cycles, at least 64 reference cycles after the synchroniser
+   * - RATE and CODES registers
+     - reset values, every bit written and read back, the fields of CODES in place, a soft reset
+       clears CODES and keeps RATE, pslverr at 0x28, 0x2C and unaligned addresses
+
+The 290 cases passed on stand-in parameters, the recorded files of each corner and crossing with
+every band's frequencies scaled by 7.50/7.68 and the pump copied to ``pump_rate2`` (``logic`` on
+9842cb2 with ``--parameters`` on those files, 160 CPU s). Every relock took 1.675 us from the
+hold-clear write (201 cycles from the first cycle of that write's bus access), every cold start at
+the second rate 6.004 us, and a relock that steps a drifted band 2.675 us. The recorded files do
+not hold the second rate's keys yet, so on them the 78 cases of the second rate fail until the
+rate capacitor's tuning is recorded.
+With the planted fb-toggle fault applied to a scratch copy of 83df773, 277 of the 290 cases fail on
+the same stand-in parameters. The 13 that pass end before lock: the two search failures at rate 0 and 7
+of the 10 at rate 1, fb static from reset and in the search, and the two register cases.
 
 All 212 cases pass (``logic`` on 704a114, 109 CPU s). With the planted fb-toggle fault applied to a
 scratch copy of the same tree, 208 of them fail.
