@@ -1150,3 +1150,44 @@ with the pump's currents scaled by the two references' ratio and R by its own, a
 - ``scripts/crossings.py`` read every model run as failed once the second rate's rows were copied
   into the limits: signoff exits 1 while a pending row is unmeasured. A run whose only unmeasured
   rows stand in ``signoff/pending`` is now read as finished, and its figures are judged as before.
+
+Failures of the rate capacitor, the raised tail and the pump's rate step
+------------------------------------------------------------------------
+
+These came while the VCO got its rate capacitor and a larger tail, and the pump a rate step. The
+studies ran the ``vco_tuning`` deck in scratch copies of the tree, every band at mid-rail alone
+(``hold``) or whole, at rate 0 and 1, against the VCO of a0e1ea4.
+
+- One switched capacitor of 7.2 um behind a 44.5 um switch moved band 0 by 2.31 % and band 7 by
+  2.75 % at tt (33 MHz under the rates' ratio in band 7). Cause: a fixed capacitance is a larger
+  share of the tank in the upper bands, where more bank bits are open. Fix: a base part for band
+  7, and beside each bank capacitor a part switched in series with that bit's own switch.
+- The bit parts needed 1.5 to 2.8 times the area that their share of the bank gives (bit 0 most),
+  and with them the first rate's bands sat 26 to 51 MHz low at tt. Cause: the small switches' own
+  capacitance sits in series with the parts, and the open switches leave a residual capacitance
+  (the base switch's plates and the bit parts' inner nodes) that also narrows the bank's step by
+  about 2 %. Fix: the bit parts sized from two measured points each, the bank capacitors 2.3 to
+  2.6 % larger in area, and the fixed capacitor cut from 11.58 to 11.33 um.
+- The shift moves with the corner. With every band at the ratio at tt (band 0 2.33 % at mid-rail),
+  band 0 at 0.35 V shifted 2.24 % at ss with bcs passives and band 7 at 0.80 V 2.48 % at ff with
+  wcs passives, which left the second rate 11 and 17 MHz of coverage margin there. Cause: the parts
+  are cap_cmim and the open switches' residual is junction capacitance, so neither moves as the
+  whole tank does (band 0 at mid-rail shifts 2.75 % at slow and 2.18 % at fast on the final
+  circuit). Fix: band 0's shift is set 4.5 % above the ratio and band 7's 6 % under it at tt (2.44 %
+  and 2.20 %), so each end of the coverage meets the ratio at the passive crossing that bounds it,
+  and the first rate's bands are centred about 6.5 MHz lower at tt than on a0e1ea4. The second
+  rate's margins are then 25.9 MHz (ss, bcs passives) and 22.5 MHz (ff, wcs passives) against the
+  first rate's 26.2 and 20.7 MHz (``gain`` through ``scripts/crossings.py`` on 11d8a1f's circuit).
+- The raised tail (80 to 100 units) alone moved band 0 at 0.35 V up 10.5 MHz at slow and cut the
+  least overlap at slow from 121.1 % to 108.5 % (104.4 % with the rate parts). Cause: the larger
+  swing averages the varactors' C-V curve, so each band's span shrinks, most at its low end.
+- The same tail cut the bands' reach at ss, 1.14 V, -40 C from 75.8 % to 67.9 % of a step (reach
+  up 0.68 to 0.73, reach down 0.79 to 0.88), under the 75 % that the crossings judge, and the least
+  bandwidth there from 2.86 to 2.78 MHz. Cause: the swing at -40 C is 1.13 V in band 0 against 0.67
+  V at slow, and the top varactor section, which carries the reach up there, averages out most.
+  Not fixed: a tail that rises with temperature, or the varactor bias moved up so that reach up and
+  down are equal, would restore it.
+- ``signoff sim signoff/sorqclk.toml gain --corner tt`` ran the gain bench for every row that uses
+  it, each row's own temperature and supply kept under the given corner, so three runs of each
+  corner started at once. Fix: runs that must be one run give ``-j 1`` and the crossing's own
+  ``--at`` values, or go through ``scripts/crossings.py``.

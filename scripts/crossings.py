@@ -469,12 +469,13 @@ def collect(crossing):
 # TABLE
 
 def source_commit():
-    """The commit that the runs were made on, and whether the tree held changes beside it."""
+    """The commit that the table is written on, and whether the tree held changes beside it outside doc/."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
+        # The documents do not bear on the runs, and the table itself is one of them.
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  ":(exclude)doc"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
     return f"{commit} with uncommitted changes" if changed else commit

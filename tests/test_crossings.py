@@ -263,3 +263,26 @@ def test_table_of_some_benches_holds_only_their_rows(tmp_path, monkeypatch):
 def test_table_of_an_unknown_bench_fails():
     with pytest.raises(ValueError, match="nokit_bench"):
         crossings.document(["gain", "nokit_bench"])
+
+
+def test_table_names_its_commit_and_changes_outside_doc(tmp_path, monkeypatch):
+    import subprocess
+
+    def git(*arguments):
+        return subprocess.run(["git", "-c", "user.name=bench", "-c", "user.email=bench@localhost", *arguments],
+                              cwd=tmp_path, check=True, capture_output=True, text=True).stdout.strip()
+
+    git("init", "-q")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "crossings.md").write_text("old\n")
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    git("add", ".")
+    git("commit", "-q", "-m", "first")
+    commit = git("rev-parse", "--short", "HEAD")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "doc" / "crossings.md").write_text("new\n")
+    assert crossings.source_commit() == commit
+    (tmp_path / "deck.sp").write_text("* changed deck\n")
+    assert crossings.source_commit() == f"{commit} with uncommitted changes"
+    monkeypatch.setattr(crossings, "ROOT", tmp_path / "nokit")
+    assert crossings.source_commit() == "an unknown commit"
