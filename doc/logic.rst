@@ -579,11 +579,14 @@ setup and 0.05 ns of hold uncertainty, and a hold margin of 0.1 ns. Bench ``flow
 slack of the two corners and the detailed router's violations, and fails on a flow error, a
 missing figure, a warning of the timer or an unconstrained endpoint other than ``mon_clk``.
 
-With the kit's clock gate (``flow`` on b117574, routed logic) the block has 1492 cells and 22206 um²
-of cell area. The worst setup slack is 0.848 ns at slow and 1.845 ns at fast, on the APB read from
-``paddr`` to ``prdata``, and the worst hold slack is 0.304 ns at slow and 0.096 ns at fast, from
-``pwdata`` into TRIM_Q, with no routing violation. The clock gate's own check keeps 7.318 ns of setup
-and 0.570 ns of hold at slow, and 7.780 ns and 0.216 ns at fast. The falling-edge flops are mapped
+With the RATE and CODES registers (``flow`` on b7ce460, routed logic) the block has 2104 cells and
+31266 um² of cell area on a 300 um die, 43 % of its core. The worst setup slack is 0.317 ns at slow
+and 1.623 ns at fast, on the APB read from ``paddr`` to ``prdata`` through the wider read mux, and
+the worst hold slack is 0.301 ns at slow and 0.098 ns at fast, from ``penable`` to ``pslverr``, with
+no routing violation. The clock gate's own check keeps 7.215 ns of setup and 0.658 ns of hold at
+slow, and 7.741 ns and 0.248 ns at fast. The same RTL on the 260 um die (258cc6d) placed at a density
+of 0.69 and gave 0.361 ns and 0.100 ns. Before the second rate (b117574) the block had 1492 cells
+and 22206 um², with 0.848 ns of setup slack at slow and 0.096 ns of hold slack at fast. The falling-edge flops are mapped
 to the kit's rising-edge flop behind a clock inverter and timed on the inverted ``fb``.
 
 The same flow on the RTL before the kit's gate and the soft-reset change (e79df66, outside signoff)
@@ -664,17 +667,19 @@ the chip may have held the loop for a few cycles only.
 The sequencer acts on RATE as follows:
 
 - A write that changes neither rate nor hold does nothing, so a register restore never drops lock.
-- With ``start`` low, or in the bias wait after start, reset or a soft reset, a RATE write only sets
-  the target and the capacitor. This is how a cold start at the second rate begins. If hold is still
-  1 when the bias wait ends, the sequencer stays in BIAS until it is cleared.
+- With ``start`` low, or in a bias wait (after start, reset, a soft reset, or a relock without
+  codes), a RATE write only sets the target and the capacitor. This is how a cold start at the
+  second rate begins. If hold is still 1 when the bias wait ends, the sequencer stays in BIAS until
+  it is cleared.
 - In any other state (search, trim, lock wait, detection, lock, FAILED or a relock's clamp), hold 1
   stops the loop as above. A write that changes the rate with hold 0 relocks at once, as the
   hold-clear write does.
+- In manual mode the hold-clear write clamps for 40 cycles and locks on the register band and trims.
 - A relock clears search_failed, lock_failed and the lost-fb flag, and keeps trim_failed.
 
 At lock the sequencer counts one more window of 128 cycles, with the loop running, and stores band,
 trim_i and trim_q with valid set in the CODES of the present rate only if that count is within two
-of the rate's target. A reference that moved without the hold step makes the loop relock through
+of the rate's target. COUNT then shows that window's count. A reference that moved without the hold step makes the loop relock through
 loss of lock and band steps at the wrong rate, and its count then misses the target by about 12, so
 no other rate's codes are stored. Every lock declared in automatic mode stores again, so a band
 stepped after a drift of the tank is kept. Manual mode never stores.
@@ -687,8 +692,8 @@ detection (about 2.7 us from the hold-clear write).
 
 Codes written with valid set are used as written. At the end of the bias wait after start, reset or
 a soft reset, valid codes for the present rate are loaded instead of a search, followed by the
-40-cycle clamp, the lock wait and detection (347 cycles from reset release at rate 0, 2.9 us). A
-change of mode to automatic still searches.
+40-cycle clamp, the lock wait and detection (2.929 us from reset release at rate 0 and 2.938 us at
+rate 1 in the logic bench). A change of mode to automatic still searches.
 
 Verification
 ------------
@@ -764,6 +769,65 @@ starts and tank cases that needed more than one detection.
    * - locked in manual and in automatic mode, then a CTRL write of 0x4 (soft reset alone)
      - BIAS within 5 cycles, ``en`` never low, CTRL reads 0x3 and 0x1 as before, locked again in the
        same band with a clean STATUS, and in manual mode with the same trim codes
+
+The cases of the second rate run at each corner and crossing, with the reference of the rate the
+case sets (``f_ref_rate2_hz``) and the plant's tuning and pump switched by the ``rate`` output
+(``bands_rate2``, ``pump_rate2``). A rate change is the two RATE writes with 12 cycles between them
+for the reference switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Pass when
+   * - cold start at 234.375 MHz with RATE written in the bias wait
+     - one bias wait, locked within 8 us with vctrl inside the window in the band nearest by count,
+       CODES1 stored, CODES0 still invalid, the lock window counts 500 within two
+   * - cold start at rate 0, the first visit of rate 1 and the return to rate 0, then the change to
+       rate 1 timed from the hold-clear write
+     - each first visit searches and stores the band and trims in the rate's CODES; each return
+       runs no search, has no failed detection, locks within 2 us in the stored band, and spends
+       the clamp, 120 lock-wait and 35 detection cycles
+   * - rate 0 locked, a RATE write of the present rate and hold (0, then 0xFFFFFFFC)
+     - ``locked`` high and LOCKED for 500 cycles, ``rate`` and ``hold`` unchanged
+   * - both rates stored, the reference moved to 234.375 MHz with no RATE write
+     - lock lost, CODES0 and CODES1 unchanged after the loop relocks at the wrong rate, then the two
+       changes to rate 1 and back to rate 0 each relock within 2 us in the stored band
+   * - RATE written with start low, then start
+     - IDLE with ``en`` low and ``rate`` high until start, then one bias wait, the search at 500,
+       locked within 8 us, CODES1 stored
+   * - a rate change in the search, in the trim, and in a relock from codes
+     - the first two search again at rate 1 and store CODES1 with CODES0 invalid and the duty trimmed
+       within 0.5 %; the third relocks from CODES0 within 2 us of its own hold-clear write
+   * - both rates stored, the tank slowed while held so that rate 0's stored band locks 0.1 V over
+       the window
+     - no search, at least one failed detection, locked one band up inside the window, the new band
+       stored
+   * - CODES written valid in the bias wait, at rate 0 and at rate 1
+     - no search, the band and trims as written, locked within six cycles over the bias wait, clamp,
+       lock wait and detection
+   * - tank 10 % fast and 10 % slow at rate 1
+     - search_failed, FAILED, hold high, never locked, CODES1 invalid
+   * - CODES0 written valid, then wide pulses in the last cycles of the first eight detections, or
+       of every one
+     - the valid bit cleared after exactly eight failed detections and a search run; then locked and
+       stored, or lock_failed after sixteen
+   * - lock at rate 0 and at rate 1 (tt)
+     - the last detection lasts 34 and 35 cycles, at least 64 reference cycles after the synchroniser
+   * - RATE and CODES registers
+     - reset values, every bit written and read back, the fields of CODES in place, a soft reset
+       clears CODES and keeps RATE, pslverr at 0x28, 0x2C and unaligned addresses
+
+The 290 cases passed on stand-in parameters, the recorded files of each corner and crossing with
+every band's frequencies scaled by 7.50/7.68 and the pump copied to ``pump_rate2`` (``logic`` on
+9842cb2 with ``--parameters`` on those files, 160 CPU s). Every relock took 1.675 us from the
+hold-clear write (201 cycles from the first cycle of that write's bus access), every cold start at
+the second rate 6.004 us, and a relock that steps a drifted band 2.675 us. The recorded files do
+not hold the second rate's keys yet, so on them the 78 cases of the second rate fail until the
+rate capacitor's tuning is recorded.
+With the planted fb-toggle fault applied to a scratch copy of 83df773, 277 of the 290 cases fail on
+the same stand-in parameters. The 13 that pass end before lock: the two search failures at rate 0 and 7
+of the 10 at rate 1, fb static from reset and in the search, and the two register cases.
 
 All 212 cases pass (``logic`` on 704a114, 109 CPU s). With the planted fb-toggle fault applied to a
 scratch copy of the same tree, 208 of them fail.
