@@ -14,8 +14,8 @@ Each bench writes its parameters in its run folder (``gain_parameters.json``,
 ``model_parameters.json``), and ``make model-record`` runs both at the three corners and the two
 crossings kept as rows and merges them with ``scripts/record_model.py`` into
 ``tests/cases/model_*.json``, the model bench's file with every band's curve from gain. The logic
-bench and the tests read these. The files now in the repository were recorded on 7ab35c0, with the
-filter on rppd and the pump's own V/R reference.
+bench and the tests read these. The files now in the repository were recorded on the circuit of 11d8a1f, with the VCO's rate
+capacitor and raised tail and the pump's rate step, and hold the second rate's bands and pump.
 
 Running the model
 -----------------
@@ -30,7 +30,7 @@ cold start keeps at each corner (below), and ``code`` is the PUMP code after res
    from sorqclk.model import Loop, load
 
    corner = "tt"
-   band = {"tt": 3, "slow": 5, "fast": 2}[corner]  # the band that the cold start keeps
+   band = {"tt": 4, "slow": 5, "fast": 2}[corner]  # the band that the cold start keeps
    loop = Loop(load(f"tests/cases/model_{corner}.json"), band=band, code=1)
    vlock = loop.lock_point()
    response = loop.transient(480, phase_error_s=20e-12, vctrl_v=vlock, vz_v=vlock)
@@ -45,9 +45,9 @@ ends more than 350 cycles after the error has come within 1 % of the step. It pr
 
 .. code-block:: text
 
-   tt band 3: lock 0.6827 V, static error +1.00 ps, within 0.2 ps after 119 cycles, 5.64 MHz, 63.4 degrees
-   slow band 5: lock 0.5807 V, static error +5.52 ps, within 0.2 ps after 127 cycles, 5.21 MHz, 64.9 degrees
-   fast band 2: lock 0.6618 V, static error -0.88 ps, within 0.2 ps after 102 cycles, 6.12 MHz, 62.5 degrees
+   tt band 4: lock 0.5234 V, static error -1.24 ps, within 0.2 ps after 127 cycles, 5.07 MHz, 64.2 degrees
+   slow band 5: lock 0.5385 V, static error +4.15 ps, within 0.2 ps after 135 cycles, 4.91 MHz, 65.4 degrees
+   fast band 2: lock 0.7192 V, static error -0.33 ps, within 0.2 ps after 106 cycles, 5.13 MHz, 63.5 degrees
 
 The recorded files carry no ``pump_balance_s``, so the static error here is that of the pump's DC
 mismatch over the PFD's pulse. The loop bench adds the balance that it finds on transistors.
@@ -77,13 +77,12 @@ It prints:
 
 .. code-block:: text
 
-   tt: 6.00 us, locked True, band 3, search_failed False
+   tt: 6.00 us, locked True, band 4, search_failed False
    slow: 6.00 us, locked True, band 5, search_failed False
    fast: 6.00 us, locked True, band 2, search_failed False
 
-At tt the search keeps band 3 (lock point 0.683 V) rather than band 4 (0.518 V). At the hold
-voltage the two count about 508.4 and 515.5, 3.6 and 3.5 from 512, so the window's quantisation
-decides between them, and a tie keeps the lower band.
+At tt the search keeps band 4 (lock point 0.523 V) rather than band 3 (0.707 V). At the hold
+voltage the two count about 515.0 and 508.0, 3.0 and 4.0 from 512, so band 4 is the nearer.
 
 Loop in python-control
 ----------------------
@@ -118,7 +117,7 @@ tuning curve.
    from sorqclk.model import Loop, load
 
    corner = "tt"
-   band = {"tt": 3, "slow": 5, "fast": 2}[corner]
+   band = {"tt": 4, "slow": 5, "fast": 2}[corner]
    loop = Loop(load(f"tests/cases/model_{corner}.json"), band=band, code=1)
    vlock = loop.lock_point()
    time = loop.period * np.arange(481)
@@ -136,12 +135,12 @@ prints:
 
 .. code-block:: text
 
-   tt continuous: 5.64 MHz, 63.4 degrees, peak 1.123 at 96 ns, 1.0000 at 2 us
-   tt sampled: 5.64 MHz, 67.6 degrees, peak 1.113 at 104 ns, 1.0000 at 2 us
-   slow continuous: 5.21 MHz, 64.9 degrees, peak 1.108 at 108 ns, 1.0000 at 2 us
-   slow sampled: 5.21 MHz, 68.9 degrees, peak 1.101 at 117 ns, 1.0000 at 2 us
-   fast continuous: 6.12 MHz, 62.5 degrees, peak 1.137 at 88 ns, 1.0000 at 2 us
-   fast sampled: 6.12 MHz, 67.0 degrees, peak 1.125 at 96 ns, 1.0000 at 2 us
+   tt continuous: 5.07 MHz, 64.2 degrees, peak 1.129 at 108 ns, 1.0000 at 2 us
+   tt sampled: 5.07 MHz, 68.0 degrees, peak 1.121 at 117 ns, 1.0000 at 2 us
+   slow continuous: 4.91 MHz, 65.4 degrees, peak 1.111 at 117 ns, 1.0000 at 2 us
+   slow sampled: 4.91 MHz, 69.2 degrees, peak 1.105 at 125 ns, 1.0000 at 2 us
+   fast continuous: 5.13 MHz, 63.5 degrees, peak 1.149 at 108 ns, 1.0000 at 2 us
+   fast sampled: 5.14 MHz, 67.2 degrees, peak 1.139 at 113 ns, 1.0000 at 2 us
 
 The unity-gain frequency and phase margin of the continuous system match ``crossover`` in the first
 example. The gain margin is left out. The loop has two integrators, so its phase is -180 degrees
