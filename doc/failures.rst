@@ -1246,3 +1246,38 @@ were built, on the VCO's first estimate of its rate capacitor.
   2.5 ppm (a quarter of lock_settling's limit) that its length is sized for, and under the limit.
   At tt the phase error steps by about 0.4 ps from cycle to cycle in the window, and at slow the run
   ends before its tail has settled. Not mended: no row uses this run.
+
+Failures of the bands' reach at ss, 1.14 V, -40 C
+-------------------------------------------------
+
+The raised tail had left the bands' reach at ss, 1.14 V, -40 C at 67.9 % of a step (rate 0). The
+studies ran ``vco_tuning`` at that crossing in scratch copies of the tree on the VCO of 0875787,
+with ``.param rate=1`` in a scratch copy of the deck for the second rate. Reach up is the short side
+in every band, and bands 5 to 7 are the worst.
+
+- The mid tap of the varactor bias raised from 0.85 to 0.90 and 0.94 of vdd (ladder of 10, 24 and
+  66 um, then 6, 28 and 66 um) gave 68.8 % and 69.5 %. Cause: a higher tap adds capacitance on both
+  sides of mid-rail, so reach up and down both grow by about 0.01 of a step, and the sum of the two
+  is under 1.53 of a step in bands 5 to 7 with the cold swing of 1.13 V, so no tap setting puts
+  both over 0.75. It also lowered the top of band 7 by 6 and 11 MHz, which the coverage margin at ff
+  with wcs passives (21 MHz) cannot spare. Not kept.
+- A tail current that falls in the cold was built by degenerating the tail with rppd while the
+  diode stays plain, so that the mirror's ratio falls as gm/ID rises. With 16 Ohm and 180 units the
+  reach came to 74.2 % (band 0 swinging 1.04 V), with 200 units 73.0 %. With 23 Ohm and 230 units it
+  was 77.2 % at rate 0 but 74.8 % at rate 1 (band 6 up), since the second rate's reach is about 2.4
+  points lower. 30 Ohm (w 40 um, l 4 um) and 300 units give 76.5 % at rate 1. Band 0
+  at slow then swings 0.659 V at rate 0 and 0.568 V at rate 1 (``gain`` at slow, 125 C, 1.14 V),
+  against 0.678 and 0.588 V with 23 Ohm. The degenerated tail holds its current against the tail
+  node's swing better than the DC mirror suggests, so the hot swing lost far less than the
+  mirror's 8 % lower current at 125 C.
+- With the 30 Ohm tail (a study on 340c295, outside the design), ``gain`` (schematic) met range, overlap and the loop's design
+  targets at both rates at slow, tt, fast, ss with 1.14 V and -40 C, and ff with 1.14 V and 125 C, and
+  through ``scripts/crossings.py`` at ss with bcs passives and ff with wcs passives. The coverage
+  margins at those two crossings grew to 46 MHz (range_low 7.484 GHz, 7.313 GHz at rate 2) and 48
+  MHz (range_high 7.878 GHz, 7.693 GHz at rate 2). The least bandwidth at ff with wcs passives fell
+  from 2.79 to 2.76 MHz (2.755 MHz at rate 2, band 0 at 0.35 V), which leaves 0.2 % to its 2.75 MHz
+  target. At ss, 1.14 V, -40 C the least bandwidth rose from 2.78 to 3.00 MHz.
+- Not taken into the design yet. The study's least bandwidth at ff with wcs passives sits at the
+  edge of its target, and taking the tail means making the whole loop's preset and the recorded
+  model parameters again. The VCO keeps the 100-unit tail without degeneration, and the reach at
+  ss, 1.14 V, -40 C stays open in ``signoff/pending`` (``vco_reach_ss_cold``).
