@@ -1281,3 +1281,10 @@ in every band, and bands 5 to 7 are the worst.
   edge of its target, and taking the tail means making the whole loop's preset and the recorded
   model parameters again. The VCO keeps the 100-unit tail without degeneration, and the reach at
   ss, 1.14 V, -40 C stays open in ``signoff/pending`` (``vco_reach_ss_cold``).
+
+- The model bench stopped at ff, 1.14 V, 125 C on the VCO with the rate capacitor and raised tail
+  (``make model-record``'s run): the ISF's kicks left a gap of 1.06 rad in the cycle after both of
+  their runs. The second run spaced them from the period read over 2 to 3 ns, before the first kick,
+  and the tank still drifted by about 0.06 % over the 25 ns of kicks. Fix: a later run takes the
+  period read over the kicks' own span, and a third run is allowed. The same crossing then gave
+  0.304 ps (``signoff sim signoff/sorqclk.toml model`` at fast, 125 C, 1.14 V).

@@ -17,6 +17,7 @@ KICK_CYCLES = 10
 KICK_CHARGE = 8e-15
 KICK_WIDTH = 3e-12
 KICK_FIRST = 3e-9
+KICK_RUNS = 3
 KICK_PRE = 0.45e-9
 KICK_GUARD = 0.01e-9
 KICK_SETTLE = 0.55e-9
@@ -351,12 +352,12 @@ def estimate(header, netlist, workdir, vdd, loop, chain, offset=0.0):
     # KICKS ON THE TANK
     # The kicks are spaced from the deck's own free-running period, which can sit a few tenths of a
     # percent off the lock frequency. Spaced from the lock frequency they then step only part of the
-    # way round the cycle, and the ISF's fit is an extrapolation, so a second run takes the period
-    # that the first one measured.
+    # way round the cycle, and the ISF's fit is an extrapolation, so a later run takes the period
+    # that the run before it measured over the kicks' own span, where the tank still drifts.
     tank_names = ["v(tank_p)", "v(tank_n)", "i(vvco)"]
     period = 1 / f_vco
     cpu["isf"] = 0.0
-    for attempt in range(2):
+    for attempt in range(KICK_RUNS):
         gap = (KICK_CYCLES + 1 / KICK_COUNT) * period
         stop = KICK_FIRST + KICK_COUNT * gap
         folder, _, seconds = _run("isf_vco", dict(
@@ -370,7 +371,7 @@ def estimate(header, netlist, workdir, vdd, loop, chain, offset=0.0):
         theta, step = kick_response(t, differential, kicks)
         if cycle_covered(theta):
             break
-        period = 1 / measure.frequency(t, differential, 0.0, *PUSH_WINDOW)
+        period = 1 / measure.frequency(t, differential, 0.0, KICK_FIRST, stop)
     else:
         raise ValueError(f"the kicks cover the cycle with a gap of {largest_gap(theta):.2f} rad; "
                          "the ISF would be extrapolated")
