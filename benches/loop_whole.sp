@@ -92,7 +92,9 @@ cl_dq duty_q 0 5f
 * 0.3 it kept 62 %). The loop bench's VCO fit and ten-cycle runs take the same options at every
 * corner, so the fitted phase model locks where these runs do.
 .options method=trap xmu=0.49 rshunt=1e12
-.tran 1p {tstop} 0 {tmax}
+* The first step is 5 fs, a tenth of the print step. From the 0.1 ps that a 1 ps print step gives,
+* the run held at 0.57 V in band 3 at ff, 1.26 V, -40 C stopped at 30 ps on a step too small at vctrl.
+.tran 0.05p {tstop} 0 {tmax}
 .csparam step_damping={xmu}
 .csparam step_tolerance={trtol}
 

@@ -1288,3 +1288,12 @@ in every band, and bands 5 to 7 are the worst.
   and the tank still drifted by about 0.06 % over the 25 ns of kicks. Fix: a later run takes the
   period read over the kicks' own span, and a third run is allowed. The same crossing then gave
   0.304 ps (``signoff sim signoff/sorqclk.toml model`` at fast, 125 C, 1.14 V).
+
+- The loop bench's pre-run at fast stopped 30 ps into its run on a time step too small at vctrl
+  (clean-clone ``.ci/run`` of f901c4f), after the second rate's re-centring moved the fast corner's
+  lock from band 2 at 0.69 V to band 3 at 0.57 V. The deck of the run before, held at 0.57 V in band
+  3, stopped the same way, so the operating point and not the new devices caused it. Cause: the
+  whole-loop deck's first step, a tenth of its 1 ps print step, was too long for the start from the
+  preset's ``.ic``. Fix: a 0.05 ps print step, so the first step is 5 fs. The pre-run then ran at
+  0.565, 0.570 and 0.580 V in bands 2 and 3 at that corner. The step options that set the tank's
+  frequency (tmax, xmu, trtol) are unchanged.
