@@ -138,6 +138,8 @@ signoff: build
 	  code=$$(cat build/signoff_$$name.status 2>/dev/null || echo 1); \
 	  [ "$$code" = 0 ] || { echo "signoff run signoff/$$name.toml exited $$code"; status=1; }; \
 	done; \
+	echo "Open items (signoff/pending):"; \
+	if [ -r signoff/pending ]; then grep -v '^#' signoff/pending || true; else echo "signoff/pending is missing"; status=1; fi; \
 	exit $$status
 
 # LONGER WORK, recorded by hand
