@@ -2,7 +2,8 @@ sorqclk datasheet
 =================
 
 sorqclk multiplies a 240 MHz reference by 32 to 7.68 GHz and hands 3.84 GHz CML I/Q clocks to a
-quarter-rate 15.36 Gb/s serializer. It is built on IHP SG13G2 with 1.2 V sg13_lv devices, rppd, rsil
+quarter-rate 15.36 Gb/s serializer. At its second rate it multiplies 234.375 MHz by the same 32 to
+7.50 GHz for 15.0 Gb/s, and it relocks from the stored codes of either rate. It is built on IHP SG13G2 with 1.2 V sg13_lv devices, rppd, rsil
 and cap_cmim, for a 1.2 V supply within 5 % and a junction range of -40 to 125 C.
 
 Every transistor figure below names its bench and corner. div_iq is drawn, and every bench that
@@ -79,6 +80,11 @@ without level shifters.
      - logic to vdd_vco and vdd_ana
      - VCO band (frequency rises with the code) and the pump's base current
      - core band0 to band2
+   * - rate
+     - logic out, core in
+     - logic to vdd_vco and vdd_ana
+     - RATE.rate: switches the VCO's rate capacitor in (1) and adds the pump's rate step
+     - core rate
    * - icp[1:0]
      - logic out, core in
      - logic to vdd_ana
@@ -211,8 +217,9 @@ and COUNT complete without an error and change nothing.
      - 0
      - Writing 1 restarts the sequence from the bias wait and clears the state, the retries and the
        error flags, keeping start and mode as they are. The start and mode bits of that write are
-       ignored. With start at 0 it does nothing. PUMP, BAND, TRIM_I and TRIM_Q keep their values,
-       and in automatic mode the search then writes BAND and the trims again.
+       ignored. With start at 0 it does nothing. PUMP, BAND, TRIM_I, TRIM_Q and RATE keep their
+       values, CODES0 and CODES1 are cleared, and in automatic mode the search then writes BAND and
+       the trims again.
    * - 0x04
      - PUMP
      - 1:0
@@ -287,8 +294,52 @@ and COUNT complete without an error and change nothing.
      - count
      - RO
      - 0
-     - Rising and falling fb edges in the last search window, 512 at 7.68 GHz. It holds its value
-       after the search.
+     - Rising and falling fb edges in the last count window, 512 at 7.68 GHz and 500 at 7.50 GHz.
+       The search's windows and the one window counted at each lock in automatic mode write it, and
+       it holds its value between them.
+   * - 0x1C
+     - RATE
+     - 0
+     - rate
+     - R/W
+     - 0
+     - 0 for 15.36 Gb/s (240 MHz reference, search target 512), 1 for 15.0 Gb/s (234.375 MHz,
+       target 500). Drives the ``rate`` port, which switches the VCO's rate capacitor and the pump's
+       rate step, one ``clk`` cycle after the write. The sequencer's response is given under Rates
+       and the rate change.
+   * -
+     -
+     - 1
+     - hold
+     - R/W
+     - 0
+     - 1 stops a running loop for a rate change (``locked`` low, ``hold`` high), and the write that
+       clears it starts the relock. A write that leaves rate and hold as they are does nothing.
+       Soft reset keeps RATE.
+   * - 0x20, 0x24
+     - CODES0, CODES1
+     - 0
+     - valid
+     - R/W
+     - 0
+     - The stored codes of rate 0 (CODES0) and rate 1 (CODES1). Set by the sequencer when it stores
+       at lock, cleared by the sequencer when a relock from these codes fails. A chip that writes
+       the register with valid set restores codes from its own memory, and they are used as
+       written. Soft reset clears both registers.
+   * -
+     -
+     - 3:1
+     - band
+     - R/W
+     - 0
+     - band kept at the last stored lock of that rate
+   * -
+     -
+     - 8:4, 13:9
+     - trim_i, trim_q
+     - R/W
+     - 0
+     - duty trims of I and Q at the last stored lock of that rate
 
 Start-up and time to a final status
 -----------------------------------
@@ -376,9 +427,10 @@ start or reset release. Only the paths up to 949 cycles fit the specification's 
 row. A detection that sees vctrl outside the window at once in the first detection of a
 four-window start reaches ``locked`` after 976 cycles (8.13 us, computed). That path needs a band
 kept by count that does not reach 7.68 GHz inside the window. The band kept needs at most half a
-step plus the count's quantisation, about 0.6 of a step, and the bands reach at least 0.758 of a
-step from mid-rail (ss, 1.14 V, -40 C, ``gain`` in ``make crossings`` on a4c1c7b), so no
-recorded corner or crossing takes it.
+step plus the count's quantisation, about 0.6 of a step, and the bands reach at least 0.679 of a
+step from mid-rail at the first rate and 0.672 at the second (ss, 1.14 V, -40 C, ``gain`` on the
+circuit of 11d8a1f), so no recorded corner or crossing takes it. That reach is under the 0.75 the
+design asks for (pending ``vco_reach_ss_cold``).
 
 .. list-table:: Cold-start budget, reset release to ``locked``
    :header-rows: 1
@@ -402,6 +454,143 @@ recorded corner or crossing takes it.
    * - retry in the same band after a wide pulse in detection (lock wait 60, detection 34)
      - 94
 
+Rates and the rate change
+-------------------------
+
+Two rates share N = 32 and the 120 MHz ``clk``. RATE.rate switches the VCO's rate capacitor, which
+moves every band down by about the rates' ratio, and adds a 17.5 uA step to the pump's base, which
+makes up the lower Kvco with the capacitor in. The search target and the length of lock detection
+follow RATE.rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RATE.rate
+     - Serial rate
+     - Reference
+     - VCO
+     - I/Q
+     - Search target
+     - Detection
+     - Window to cover at every corner
+   * - 0
+     - 15.36 Gb/s
+     - 240 MHz
+     - 7.68 GHz
+     - 3.84 GHz
+     - 512
+     - 34 cycles
+     - 7.53 to 7.83 GHz
+   * - 1
+     - 15.0 Gb/s
+     - 234.375 MHz
+     - 7.50 GHz
+     - 3.75 GHz
+     - 500
+     - 35 cycles
+     - 7.354 to 7.646 GHz
+
+Detection spans 64 reference cycles and the synchroniser at either rate. The reference is the
+chip's, and it must not move under a running loop, so a rate change takes two RATE writes with the
+reference switched between them. The sequencer keeps the band and trims of each rate in CODES0 and
+CODES1, and a change to a rate with valid codes relocks from them with no search or trim.
+
+.. list-table:: Rate change from lock, with valid codes for the new rate
+   :header-rows: 1
+
+   * - Step
+     - clk cycles
+     - Time
+     - State and outputs
+   * - write RATE, hold 1 and the new rate
+     - 2
+     - 17 ns
+     - BIAS with ``en`` high, ``locked`` low, ``hold`` high (PFD idle, vctrl clamped to mid-rail),
+       ``rate`` switched
+   * - switch the reference
+     - any
+     -
+     - BIAS as long as hold is 1
+   * - write RATE, hold 0
+     - 1
+     - 8 ns
+     - band and trims loaded from the new rate's CODES
+   * - clamp
+     - 40
+     - 333 ns
+     - BIAS, vctrl at mid-rail in the stored band
+   * - lock wait
+     - 120
+     - 1.000 us
+     - LOCK_WAIT, hold released, no trim
+   * - detection
+     - 35 (34 at rate 0)
+     - 292 ns
+     - DETECT, then LOCKED with ``locked`` high
+
+From the hold-clear write to ``locked`` this takes 197 ``clk`` edges at rate 1 and 196 at rate 0
+(``tests/logic/status_times_tb.sv``). The model bench's relock from the first rate's lock at the
+same write reads 1.675 us at every corner, with no search and no failed detection (Performance).
+
+The sequencer acts on RATE as follows:
+
+- A write that leaves rate and hold as they are does nothing, so a register restore never drops
+  lock.
+- With ``start`` low, or during a bias wait, a write only sets the target and the capacitor. A cold
+  start at the second rate writes RATE with rate 1 before start or during the first 153 cycles. If
+  hold is still 1 when the bias wait ends, the sequencer stays in BIAS until it is cleared.
+- In any other state a write with hold 1 stops the loop as above. A write that changes the rate
+  with hold 0 relocks at once, as the hold-clear write does.
+- Without valid codes for the new rate, the hold-clear write starts the 153-cycle bias wait, then
+  the search at the new target, the trim, the lock wait and detection, as a cold start does. The
+  bias wait stays because the search's first count needs vctrl settled at mid-rail, however short
+  the hold was.
+- In manual mode the hold-clear write clamps for 40 cycles and locks on the register band and
+  trims. Manual mode never stores codes.
+- A relock clears search_failed, lock_failed and the lost-fb flag, and keeps trim_failed.
+
+At each lock in automatic mode the sequencer counts one more 128-cycle window with the loop running
+and stores band, trim_i and trim_q with valid set in the present rate's CODES only if that count is
+within two of the rate's target. A reference that moved without the hold step relocks at the wrong
+rate through loss of lock and band steps, and its count misses the target by about 12, so no codes
+are stored for it. A relock from stored codes that fails eight detections clears that rate's valid
+bit and runs the bias wait and the search once; ``lock_failed`` is set only if that attempt fails
+too. A stored band that no longer reaches its rate after the die has warmed or cooled is stepped by
+detection as any band is (about 2.7 us from the hold-clear write). Codes written with valid set are
+used as written, also at power-up, where the end of the bias wait loads them instead of a search.
+
+.. list-table:: Time to a final status at the second rate, from reset release
+   :header-rows: 1
+
+   * - Final status
+     - Path
+     - clk cycles
+     - Time at 120 MHz
+   * - ``locked``
+     - RATE written in the bias wait, three search windows
+     - 720
+     - 6.00 us
+   * - ``locked``
+     - four windows
+     - 856
+     - 7.13 us
+   * - ``locked``
+     - four windows and one retry after a wide pulse in the last cycle of the first detection
+     - 951
+     - 7.93 us
+   * - ``search_failed``
+     - four windows, no band reaches 7.50 GHz
+     - 700
+     - 5.83 us
+   * - ``locked``
+     - valid codes written before reset release, at rate 0 and at rate 1 (bias wait, clamp, lock
+       wait, detection)
+     - 351, 352
+     - 2.93 us
+
+The edges come from ``tests/logic/status_times_tb.sv`` in Icarus, counted as in the table of the
+first rate.
+
 Power by rail
 -------------
 
@@ -409,7 +598,8 @@ The whole-loop run (``whole``) prints the power of each core rail over its last 
 (``power_vco_mw``, ``power_div_mw``, ``power_ana_mw``, ``power_dig_mw``) and their sum
 (``power_mw``), and the loop bench's ten-cycle runs print the same over their ten cycles at every
 corner, the mean of the late and early runs (``ten_cycle_power_vco_mw`` and so on). All are from the
-clean-clone ``.ci/run`` of 467bc85, on the schematics with div_iq extracted. The vdd_dig figures
+clean-clone ``.ci/run`` of f6c4939, on the schematics with div_iq extracted, at the first rate. The
+raised VCO tail added about 1.2 mW to vdd_vco against the tail before the second rate. The vdd_dig figures
 include the decks' reference and logic-clock buffers. The logic's own supply is not simulated.
 
 .. list-table:: Supply power in lock (mW)
@@ -421,20 +611,20 @@ include the decks' reference and logic-clock buffers. The logic's own supply is 
      - slow, ``loop``
      - fast, ``loop``
    * - vdd_vco
-     - 4.88
-     - 4.91
-     - 4.87
-     - 5.31
+     - 6.04
+     - 6.08
+     - 6.05
+     - 6.52
    * - vdd_div
-     - 19.23
-     - 19.22
-     - 13.86
-     - 25.55
+     - 19.30
+     - 19.29
+     - 13.91
+     - 25.63
    * - vdd_ana
      - 0.97
      - 0.97
      - 0.79
-     - 1.24
+     - 1.22
    * - vdd_dig
      - 0.14
      - 0.14
@@ -446,17 +636,18 @@ include the decks' reference and logic-clock buffers. The logic's own supply is 
      - not simulated
      - not simulated
    * - core, all four rails (limit 50 mW at tt)
-     - 25.23
-     - 25.25
-     - 19.65
-     - 32.27
+     - 26.46
+     - 26.49
+     - 20.87
+     - 33.55
 
 Performance
 -----------
 
-The figures are from the clean-clone ``.ci/run`` of 467bc85, on the preset of ``make whole-preset``
-on 3d23398, with the loop filter on rppd and cap_cmim and the pump's own V/R reference with an rsil
-share. Each is at the corner named in its column.
+The figures are from the clean-clone ``.ci/run`` of f6c4939, on the circuit of 11d8a1f (the VCO's
+rate capacitor and raised tail, the pump's rate step) and the preset of ``make whole-preset`` on that
+circuit. Each is at the corner named in its column. The second rate's rows are judged with the rate
+capacitor in, the pump's rate step on and the reference at 234.375 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -469,21 +660,21 @@ share. Each is at the corner named in its column.
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 1.75 ppm
+     - 1.01 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop
    * - supply power in lock (``whole``)
      - at most 50 mW
-     - 25.2 mW
+     - 26.5 mW
      - 
      - 
      - schematic with div_iq extracted, whole loop
    * - frequency error of the settling run (``loop``)
      - at most 10 ppm
-     - 0.82 ppm
-     - 2.12 ppm
-     - 1.09 ppm
+     - 2.98 ppm
+     - 2.85 ppm
+     - 1.11 ppm
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
      - exactly 32
@@ -493,63 +684,87 @@ share. Each is at the corner named in its column.
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 61.0 fC
-     - 46.9 fC
-     - 75.9 fC
+     - 63.9 fC
+     - 49.5 fC
+     - 77.5 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 6.9 %
-     - 8.5 %
      - 6.6 %
+     - 7.3 %
+     - 6.0 %
      - model and schematic
    * - range over 0.35 to 0.80 V (``gain``)
      - covers 7.53 to 7.83 GHz
-     - 7.204 to 8.223 GHz
-     - 6.999 to 8.105 GHz
-     - 7.361 to 8.285 GHz
+     - 7.203 to 8.200 GHz
+     - 7.018 to 8.116 GHz
+     - 7.338 to 8.246 GHz
      - schematic, extracted div_iq
    * - least band overlap (``gain``)
      - at least 20 %
-     - 132.5 %
-     - 121.1 %
-     - 137.6 %
+     - 112.6 %
+     - 104.5 %
+     - 116.6 %
      - schematic, extracted div_iq
    * - least and greatest bandwidth (``gain``)
      - 2.5 to 7.5 MHz
-     - 3.42 to 6.25 MHz
-     - 3.27 to 5.77 MHz
-     - 3.25 to 6.37 MHz
+     - 3.29 to 5.48 MHz
+     - 3.21 to 5.24 MHz
+     - 3.22 to 5.60 MHz
      - model
    * - least phase margin (``gain``)
      - at least 55 degrees
+     - 63.6
+     - 64.8
      - 62.3
-     - 63.8
-     - 62.2
+     - model
+   * - range at the second rate (``gain``, rate capacitor in)
+     - covers 7.354 to 7.646 GHz
+     - 7.031 to 8.017 GHz
+     - 6.829 to 7.912 GHz
+     - 7.182 to 8.081 GHz
+     - schematic, extracted div_iq
+   * - least band overlap at the second rate (``gain``)
+     - at least 20 %
+     - 104.2 %
+     - 97.0 %
+     - 106.8 %
+     - schematic, extracted div_iq
+   * - least and greatest bandwidth at the second rate (``gain``, sampled at 234.375 MHz)
+     - 2.5 to 7.5 MHz
+     - 3.33 to 5.71 MHz
+     - 3.21 to 5.41 MHz
+     - 3.23 to 5.84 MHz
+     - model
+   * - least phase margin at the second rate (``gain``)
+     - at least 55 degrees
+     - 63.2
+     - 64.4
+     - 62.3
      - model
    * - integrated jitter, 10 kHz to 100 MHz at I/Q (``model``)
      - at most 1.5 ps (stretch 1.2)
-     - 0.27 ps
+     - 0.29 ps
      - 0.39 ps
-     - 0.24 ps
+     - 0.25 ps
      - model, estimate
    * - reference spur at 240 MHz (``model``, the row judges the larger of this and the next)
      - at most -45 dBc
-     - -70.4 dBc
-     - -59.5 dBc
-     - -87.3 dBc
+     - -70.6 dBc
+     - -59.1 dBc
+     - -92.8 dBc
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
-     - -69.6 dBc
-     - -68.2 dBc
+     - -69.8 dBc
      - -69.9 dBc
+     - -68.4 dBc
      - schematic with the VCO gain
    * - PFD and pump's static phase error, fb late (``model``)
      - 
-     - 0.35 ps
-     - 12.05 ps
-     - -1.48 ps
+     - 1.22 ps
+     - 9.45 ps
+     - 0.78 ps
      - schematic
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
@@ -557,17 +772,38 @@ share. Each is at the corner named in its column.
      - 6.00 us
      - 6.00 us
      - model and RTL
+   * - cold start at the second rate, RATE written in the bias wait (``model``)
+     - at most 8 us
+     - 6.00 us
+     - 6.00 us
+     - 6.00 us
+     - model and RTL
+   * - relock from stored codes, hold-clear write to ``locked`` at the second rate (``model``)
+     - at most 2 us
+     - 1.675 us
+     - 1.675 us
+     - 1.675 us
+     - model and RTL
+   * - frequency error of the relock at 234.375 MHz, last 64 reference cycles (``relock``)
+     - at most 10 ppm
+     - 1.18 ppm
+     - 
+     - 
+     - schematic with the phase model
 
-The least bandwidth falls at pump code 0 in band 0 (0.35 V at every corner, 0.80 V at ss, 1.14 V,
--40 C), and the greatest at code 3 and 0.65 V (0.50 V at ss, 1.14 V, -40 C). The loop's design
-targets (2.75 to 6.75 MHz, at least 60 degrees) hold at every corner, at all four crossings and with
-rsil at the other process corner to rppd: 2.82 to 6.62 MHz and at least 62.1 degrees. The settling
-run's model agreement is 6.9 / 8.5 / 6.6 % at tt / slow / fast, within the aim of 10 %, with the
-PFD's pulse and the pump's balance in the model. The spur bench places fb, taken from the last TSPC
-stage as in the loop, where the pump's charge over a period is zero, and each tone's sideband takes
-the lock band's Kvco at the lock point.
+The least bandwidth falls at pump code 0 in band 0 at both rates (0.35 V at every corner, 0.80 V at
+ss, 1.14 V, -40 C), and the greatest at code 3 and 0.60 to 0.65 V (0.50 V at ss, 1.14 V, -40 C). The
+loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold at both rates at every corner, at
+all four crossings and with rsil at the other process corner to rppd: 2.78 to 6.34 MHz and at least
+61.8 degrees (``scripts/crossings.py --bench gain`` on the circuit of 11d8a1f). The settling run's
+model agreement is 6.6 / 7.3 / 6.0 % at tt / slow / fast, within the aim of 10 %, with the PFD's
+pulse and the pump's balance in the model. The spur bench places fb, taken from the last TSPC stage
+as in the loop, where the pump's charge over a period is zero, and each tone's sideband takes the
+lock band's Kvco at the lock point. The relock run starts at the clamp's 0.600 V in band 4, 3978
+ppm fast of 7.50 GHz, and the model on the bench's own fit reads 0.26 ppm over the same cycles.
+``doc/rate2.rst`` gives the second rate's settling runs at every corner and its I/Q figures.
 
-.. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, the clean-clone CI run of 467bc85 at the corners and ``make crossings`` on a4c1c7b at the crossings, schematic)
+.. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, the clean-clone CI run of f6c4939 at the corners and ``make model-record``'s runs on the same circuit at the crossings, schematic)
    :header-rows: 1
 
    * - Figure
@@ -577,17 +813,17 @@ the lock band's Kvco at the lock point.
      - ss, 1.14 V, -40 C
      - ff, 1.14 V, 125 C
    * - bias enable to Icp within 1 %
-     - 471 ns
-     - 635 ns
-     - 312 ns
-     - 794 ns
-     - 357 ns
+     - 472 ns
+     - 637 ns
+     - 313 ns
+     - 795 ns
+     - 358 ns
    * - bias enable to VCO tail gate within 1 %
-     - 820 ns
-     - 1006 ns
-     - 651 ns
-     - 946 ns
-     - 700 ns
+     - 840 ns
+     - 1029 ns
+     - 670 ns
+     - 965 ns
+     - 723 ns
    * - hold clamp, vctrl and Cz within 1 % from 0.35 or 0.80 V
      - 564 ns
      - 760 ns
@@ -595,14 +831,14 @@ the lock band's Kvco at the lock point.
      - 1034 ns
      - 431 ns
    * - bias enable to the first valid fb edge
-     - 85 ns
-     - 93 ns
-     - 74 ns
-     - 178 ns
-     - 47 ns
+     - 84 ns
+     - 92 ns
+     - 73 ns
+     - 177 ns
+     - 46 ns
    * - largest move of vctrl within 100 ns of release
      - 21 mV
-     - 24 mV
+     - 25 mV
      - 17 mV
      - 33 mV
      - 16 mV
@@ -614,17 +850,20 @@ bias wait (153 clk cycles, 1275 ns) covers the largest of these times at every c
 Crossings of the corners
 ------------------------
 
-Each block's shortest bench and the gain and model benches were run outside CI at the crossings that
-the supply and temperature ranges allow (``make crossings``, schematics with the extracted div_iq):
-ss at 1.14 V and -40 C (ss_cold), ff at 1.14 V and 125 C (ff_hot_low), and the passives against the
-transistors at the slow and fast corners' supply and temperature (ss with bcs passives, ff with wcs
-passives). Two more cases put rsil, which only the pump's own V/R reference holds, at the other
-process corner to rppd, each where that pushes the loop toward its nearer design target. The kit's
-corner libraries set every resistor's sheet together, so these override rsil's sheet alone with the
-kit's value at the other corner. All 70 runs pass. The gain and model benches ran on a4c1c7b and the
-other benches on 28b5c50 and 6f1935d, whose circuits are those of a4c1c7b. ``doc/crossings.md``
-holds every figure with its criterion. The loop at ss_cold and ff_hot_low is also judged in CI by
-project rows on ``gain``, and div_iq's range at ff_hot_low by rows on ``div_iq_range``.
+The gain and VCO tuning benches were run outside CI at the crossings that the supply and
+temperature ranges allow, on the circuit of 11d8a1f (``scripts/crossings.py --bench gain --bench
+vco_tuning``, schematics with the extracted div_iq): ss at 1.14 V and -40 C (ss_cold), ff at 1.14 V
+and 125 C (ff_hot_low), and the passives against the transistors at the slow and fast corners'
+supply and temperature (ss with bcs passives, ff with wcs passives). Two more cases put rsil, which
+only the pump's own V/R reference holds, at the other process corner to rppd, each where that pushes
+the loop toward its nearer design target. The kit's corner libraries set every resistor's sheet
+together, so these override rsil's sheet alone with the kit's value at the other corner. The model
+bench ran at ss_cold and ff_hot_low in ``make model-record`` on the same circuit. The model bench at
+the passive crossings and the other blocks' benches were not run again for the second rate's
+circuit. They last ran on a4c1c7b, 28b5c50 and 6f1935d, where all 70 runs passed, with the worst
+spur -52.4 dBc at ss with bcs passives. ``doc/crossings.md`` holds every figure of the gain and VCO
+tuning runs with its criterion. The loop at ss_cold and ff_hot_low is also judged in CI by project
+rows on ``gain``, and div_iq's range at ff_hot_low by rows on ``div_iq_range``.
 
 .. list-table::
    :header-rows: 1
@@ -639,72 +878,100 @@ project rows on ``gain``, and div_iq's range at ff_hot_low by rows on ``div_iq_r
      - slow, rsil bcs
    * - range over 0.35 to 0.80 V (``gain``)
      - covers 7.53 to 7.83 GHz
-     - 7.048 to 8.066 GHz
-     - 7.397 to 8.411 GHz
-     - 7.501 to 8.574 GHz
-     - 6.904 to 7.862 GHz
-     - 7.397 to 8.411 GHz
-     - 6.999 to 8.105 GHz
-   * - least band overlap (``gain``)
+     - 7.051 to 8.046 GHz
+     - 7.391 to 8.385 GHz
+     - 7.504 to 8.549 GHz
+     - 6.900 to 7.851 GHz
+     - 7.391 to 8.385 GHz
+     - 7.018 to 8.116 GHz
+   * - range at the second rate (``gain``)
+     - covers 7.354 to 7.646 GHz
+     - 6.874 to 7.856 GHz
+     - 7.226 to 8.211 GHz
+     - 7.328 to 8.367 GHz
+     - 6.731 to 7.668 GHz
+     - 7.226 to 8.211 GHz
+     - 6.829 to 7.912 GHz
+   * - least band overlap, first and second rate (``gain``)
      - at least 20 %
-     - 95.8 %
-     - 171.2 %
-     - 167.1 %
-     - 98.0 %
-     - 171.2 %
-     - 121.1 %
+     - 72.0 %, 69.9 %
+     - 153.4 %, 142.5 %
+     - 146.6 %, 136.9 %
+     - 80.0 %, 72.4 %
+     - 153.4 %, 142.5 %
+     - 104.5 %, 97.0 %
+   * - least reach from mid-rail, first rate (``vco_tuning``)
+     - at least 75 % (design rule)
+     - 67.9 %
+     - 94.7 %
+     - 106.2 %
+     - 86.0 %
+     - not run
+     - not run
    * - least and greatest bandwidth (``gain``)
      - 2.5 to 7.5 MHz
-     - 2.86 to 5.22 MHz
-     - 3.06 to 6.62 MHz
-     - 3.77 to 6.41 MHz
-     - 2.82 to 5.70 MHz
-     - 2.85 to 6.16 MHz
-     - 3.49 to 6.15 MHz
-   * - least phase margin (``gain``)
+     - 2.78 to 4.48 MHz
+     - 2.99 to 6.16 MHz
+     - 3.69 to 5.78 MHz
+     - 2.79 to 5.03 MHz
+     - 2.79 to 5.72 MHz
+     - 3.43 to 5.59 MHz
+   * - least and greatest bandwidth at the second rate (``gain``)
+     - 2.5 to 7.5 MHz
+     - 2.80 to 4.75 MHz
+     - 3.01 to 6.34 MHz
+     - 3.70 to 5.96 MHz
+     - 2.79 to 5.22 MHz
+     - 2.80 to 5.89 MHz
+     - 3.43 to 5.78 MHz
+   * - least phase margin, first and second rate (``gain``)
      - at least 55 degrees
-     - 63.6
-     - 62.7
-     - 62.5
-     - 63.3
-     - 62.1
-     - 62.9
-   * - pump up/down mismatch (``gain``)
+     - 64.9, 64.4
+     - 62.5, 62.5
+     - 63.3, 63.0
+     - 64.6, 64.2
+     - 61.8, 61.8
+     - 64.1, 63.6
+   * - pump up/down mismatch, first and second rate (``gain``)
      - 
-     - 2.9 %
-     - 3.5 %
-     - 4.1 %
-     - 2.5 %
-     - 3.2 %
-     - 2.8 %
+     - 2.9 %, 2.9 %
+     - 3.6 %, 3.4 %
+     - 4.1 %, 4.1 %
+     - 2.5 %, 2.6 %
+     - 3.3 %, 3.2 %
+     - 2.8 %, 2.7 %
    * - integrated jitter, estimate (``model``)
      - at most 1.5 ps
+     - 0.31 ps
      - 0.30 ps
-     - 0.30 ps
-     - 0.37 ps
-     - 0.22 ps
-     - 0.30 ps
-     - 0.39 ps
+     - not run
+     - not run
+     - not run
+     - not run
    * - reference spur (``model``)
      - at most -45 dBc
-     - -61.2 dBc
-     - -64.9 dBc
-     - -52.4 dBc
-     - -69.7 dBc
-     - -64.9 dBc
-     - -58.0 dBc
+     - -62.7 dBc
+     - -64.6 dBc
+     - not run
+     - not run
+     - not run
+     - not run
    * - cold start (``model``)
      - at most 8 us
      - 6.00 us
      - 6.00 us
-     - 7.13 us (four search windows)
-     - 6.00 us
-     - 6.00 us
-     - 6.00 us
+     - not run
+     - not run
+     - not run
+     - not run
 
-The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold in every case. div_iq divides
-at 125 C with bcs passives from 7.0 GHz at ss and from 6.5 GHz at ff_hot_low with 0.36 V at its port
-(``div_iq_range``), so the model bench's cold start runs there.
+The loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold at both rates in every case.
+The second rate keeps the first rate's coverage margins at the passive crossings, about 26 MHz under
+the window at ss with bcs passives and 21 to 22 MHz over it at ff with wcs passives. The bands reach
+only 67.9 % of a step from mid-rail at ss_cold (67.2 % at the second rate), under the VCO's design
+rule of 75 %, because the raised tail swings 1.13 V there (pending ``vco_reach_ss_cold``). div_iq
+divides at 125 C with bcs passives from 7.0 GHz at ss and from 6.5 GHz at ff_hot_low with 0.36 V at
+its port (``div_iq_range``), below the second rate's lowest bands there.
 
 Jitter by source
 ----------------
@@ -713,8 +980,9 @@ The jitter is estimated from ``.noise`` of every block at the bias points of its
 impulse sensitivity function from 20 charge kicks in one transient, shaped by the model's loop
 transfer functions (``doc/jitter.rst``). ngspice has no periodic noise analysis and its devices are
 silent in transient, so no figure here comes from a noisy transient. The reference is taken as
-noiseless. The figures are from the model bench in the clean-clone CI run of 467bc85, and the plot
-below is its phase noise at tt.
+noiseless. The figures are from the model bench in the clean-clone CI run of f6c4939. The plot below
+is the phase noise at tt of the CI run of 467bc85, before the second rate's circuit, and was not
+drawn again. The raised VCO tail moved the VCO's share from 77 to 143 fs at tt.
 
 .. list-table::
    :header-rows: 1
@@ -724,29 +992,29 @@ below is its phase noise at tt.
      - slow
      - fast
    * - charge pump, gated by the PFD
-     - 0.228
-     - 0.331
-     - 0.155
+     - 0.224
+     - 0.324
+     - 0.157
    * - filter resistor
-     - 0.083
-     - 0.117
-     - 0.057
-   * - VCO
-     - 0.077
+     - 0.081
+     - 0.113
      - 0.058
-     - 0.161
+   * - VCO
+     - 0.143
+     - 0.071
+     - 0.185
    * - divider chain
-     - 0.077
-     - 0.166
-     - 0.046
+     - 0.075
+     - 0.159
+     - 0.047
    * - output buffers
      - 0.011
-     - 0.028
+     - 0.027
      - 0.006
    * - total
-     - 0.266
-     - 0.394
-     - 0.236
+     - 0.288
+     - 0.385
+     - 0.254
 
 .. image:: img/phase_noise_tt.png
 
@@ -792,8 +1060,10 @@ slow sample 4, and the RMS over a corner's 20 samples is 1.43 to 1.56 ps. After 
 holds the duty row and its stretch goal (49.60 to 50.44 % over I and Q), with no search at a rail.
 The duty step is 0.17 to 0.36 % a code. The closed transistor search (``make iq-search`` on b609b57,
 two samples a corner) is compared with the codes computed from the short runs in
-``doc/iq_search.rst``. The ``iq`` figures are from the clean-clone CI run of 467bc85, and the
-``divider`` figures, at the ends of both rates' windows, from that of 34c931b.
+``doc/iq_search.rst``. The ``iq`` and ``divider`` figures are from the clean-clone CI run of
+f6c4939, and they repeat those of 467bc85 to the last digit printed, since div_iq did not change. At
+the second rate (``make iq-rate2``, 20 samples at 7.50 GHz at tt, ``doc/rate2.rst``) the worst
+spacing is 2.41 ps and the duty after trim 49.67 to 50.43 %.
 
 The layout is 196.1 by 76.6 um (15018 um²) with 956 fF of wiring. DRC with the kit's deck finds no
 error, and LVS matches the schematic device for device.
@@ -806,13 +1076,14 @@ Pump current
 
 The band bits set the pump's base current and the PUMP code trims it, so the loop gain follows
 1/Kvco over the bands. The base falls by one step a band from band 0 to band 7 (drawn as 210.75 to
-160 uA in 7.25 uA steps), and the codes add 22.8 / 30 / 37.2 / 44.4 uA. The up mirrors' 12.8 um
-fingers give about 6 % more than their share, and the down mirrors are matched to them, so every
-current stands about 5 % above its drawn value. The pump takes its current from a V/R reference of
-its own in the bias block, whose resistor has a 0.24 rsil share, so Icp falls about 7 % at slow and
-rises about 6 % at fast against the CML tails' reference. The table gives the mean of up and down at
-0.575 V with the bias block, from the gain bench at each corner in the clean-clone CI run of 467bc85
-(schematic).
+160 uA in 7.25 uA steps), and the codes add 22.8 / 30 / 37.2 / 44.4 uA. At the second rate ``rate``
+adds a 17.5 uA step to the base, because the rate capacitor lowers Kvco by 3.5 to 6.4 % at mid-rail.
+The up mirrors' 12.8 um fingers give about 6 % more than their share, and the down mirrors are
+matched to them, so every current stands about 5 % above its drawn value. The pump takes its current
+from a V/R reference of its own in the bias block, whose resistor has a 0.24 rsil share, so Icp falls
+about 7 % at slow and rises about 6 % at fast against the CML tails' reference. The table gives the
+mean of up and down at 0.575 V with the bias block, from the gain bench at each corner in the
+clean-clone CI run of f6c4939 (schematic).
 
 .. list-table:: Pump current in uA
    :header-rows: 1
@@ -822,71 +1093,83 @@ rises about 6 % at fast against the CML tails' reference. The table gives the me
      - code 1, tt
      - code 2, tt
      - code 3, tt
+     - code 1, tt, second rate
      - code 1, slow
      - code 1, fast
    * - 0
      - 243.4
-     - 251.1
-     - 257.6
-     - 265.2
+     - 251.0
+     - 257.5
+     - 265.1
+     - 268.0
      - 197.8
-     - 314.0
+     - 313.9
    * - 1
      - 236.0
      - 243.7
      - 250.2
      - 257.9
+     - 260.7
      - 192.3
-     - 304.6
+     - 304.5
    * - 2
-     - 229.0
+     - 228.9
      - 236.7
-     - 243.3
+     - 243.2
      - 250.9
+     - 253.8
      - 187.1
-     - 295.7
+     - 295.6
    * - 3
      - 221.5
      - 229.3
-     - 235.9
+     - 235.8
      - 243.6
+     - 246.5
      - 181.5
-     - 286.2
+     - 286.1
    * - 4
      - 214.4
      - 222.2
      - 228.8
      - 236.6
+     - 239.5
      - 176.1
      - 277.2
    * - 5
      - 206.9
      - 214.7
      - 221.4
-     - 229.2
+     - 229.1
+     - 232.1
      - 170.5
-     - 267.7
+     - 267.6
    * - 6
      - 199.7
      - 207.6
-     - 214.3
+     - 214.2
      - 222.1
+     - 225.0
      - 165.0
      - 258.7
    * - 7
      - 192.1
-     - 200.1
-     - 206.8
+     - 200.0
+     - 206.7
      - 214.6
+     - 217.5
      - 159.2
      - 249.1
 
-Up and down differ by at most 1.8 / 2.6 / 1.8 % at tt / slow / fast over every band, code and the
-points 0.35, 0.575 and 0.80 V (same runs), and by 2.9 and 3.5 % at ss, 1.14 V, -40 C and ff, 1.14 V,
-125 C, and 4.1 % with ss devices and bcs passives (``make crossings`` on a4c1c7b). At band 0 and code
-3, the largest current, ``pump_compliance`` on 15adefd (ideal 50 uA reference) keeps every current
+Up and down differ by at most 1.8 / 2.6 / 1.7 % at tt / slow / fast over every band, code and the
+points 0.35, 0.575 and 0.80 V (same runs), 2.0 / 2.5 / 1.8 % at the second rate, and by 2.9 and
+3.6 % at ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, and 4.1 % with ss devices and bcs passives at
+either rate (``scripts/crossings.py --bench gain`` on the circuit of 11d8a1f). At band 0 and code 3,
+the largest current, ``pump_compliance`` on 15adefd (ideal 50 uA reference) keeps every current
 within 5 % from 0.22 to 0.97 V at tt, 0.27 to 0.84 V at slow and 0.22 to 1.06 V at fast, and from
 0.28 to 0.83 V at worst over the four crossings (ss with bcs passives, 1.14 V, 125 C, on 28b5c50).
+With rate high the same bench gave 0.229 to 0.961 V at tt, 0.272 to 0.832 V at slow and 0.225 to
+1.056 V at fast on the circuit of 11d8a1f.
 
 Logic implementation
 --------------------
@@ -897,7 +1180,8 @@ are then timed at each corner on its own with the extracted wiring (bench ``flow
 constrained at 120 MHz and ``fb`` at 240 MHz, asynchronous to each other, and every crossing keeps a
 bound of one period of the clock that captures it. ``mon_clk`` comes from the kit's integrated clock
 gate sg13g2_lgcp_1, which the routed netlist keeps as one instance. ``doc/logic.rst`` gives the
-constraints. The figures are from the clean-clone CI run of 467bc85.
+constraints. The figures are from the clean-clone CI run of f6c4939, with the RATE and CODES
+registers, and the plot is of the block before them.
 
 .. list-table::
    :header-rows: 1
@@ -908,27 +1192,27 @@ constraints. The figures are from the clean-clone CI run of 467bc85.
      - fast
    * - worst setup slack
      - at least 0 ns
-     - 0.848 ns
-     - 1.845 ns
+     - 0.317 ns
+     - 1.623 ns
    * - worst hold slack
      - at least 0 ns
-     - 0.304 ns
-     - 0.096 ns
+     - 0.301 ns
+     - 0.098 ns
    * - clock gate's own setup and hold check
      -
-     - 7.318 ns, 0.570 ns
-     - 7.780 ns, 0.216 ns
+     - 7.215 ns, 0.658 ns
+     - 7.741 ns, 0.248 ns
    * - detailed-routing violations
      - 0
      - 0
      -
    * - standard cells, filler cells left out
      -
-     - 1492 (``flow`` on b117574, the same RTL)
+     - 2104 (``flow`` on b7ce460, the same RTL)
      -
    * - cell area, block
      -
-     - 22206 um², 260 by 260 um
+     - 31266 um², 300 by 300 um
      -
 
 .. image:: img/layout_logic.png
@@ -939,10 +1223,13 @@ Model
 
 The chip team runs the loop as ``sorqclk.model.Loop`` with the parameters recorded at each corner
 (``tests/cases/model_tt.json``, ``model_slow.json``, ``model_fast.json``), which
-``make model-record`` merges from the gain and model benches' tables. They were recorded on
-7ab35c0, whose circuits are those of these figures.
+``make model-record`` merges from the gain and model benches' tables. They were recorded on the
+circuit of 11d8a1f, that of these figures, and hold each rate's bands and pump
+(``bands_rate2``, ``pump_rate2``, ``f_ref_rate2_hz``).
 ``doc/model.rst`` gives its equations and examples that run at every corner, and ``make model``
-installs it with its Python packages alone, without the chip tools.
+installs it with its Python packages alone, without the chip tools. The settling runs and tuning
+curves plotted below are of the first rate in the CI run of 467bc85, before the second rate's
+circuit, and were not drawn again.
 
 .. image:: img/lock_corners.png
 
@@ -951,7 +1238,7 @@ installs it with its Python packages alone, without the chip tools.
 Blocks
 ------
 
-The vco rows are from the gain bench in the clean-clone CI run of 467bc85, and the pump's currents
+The vco rows are from the gain bench in the clean-clone CI run of f6c4939 (first rate, then second), and the pump's currents
 are under Pump current. The duty detector rows are from
 ``signoff sim`` of the two benches named, and the other rows from their block benches run with
 ``signoff sim`` when the block was last changed, each named in the row.
@@ -971,19 +1258,19 @@ are under Pump current. The duty detector rows are from
      - 14.3
    * - vco (``vco_tuning`` in ``gain``)
      - least reach from mid-rail inside 1/3 to 2/3 vdd
-     - 103 %
-     - 90 %
-     - 111 %
+     - 94 %, 92 %
+     - 88 %, 82 %
+     - 104 %, 100 %
    * - vco (``vco_tuning`` in ``gain``)
      - Kvco at 0.35 and 0.80 V, slope of the fitted tuning curves, MHz/V
-     - 357 to 589
-     - 388 to 551
-     - 297 to 628
+     - 342 to 543, 324 to 514
+     - 380 to 510, 357 to 485
+     - 294 to 554, 276 to 530
    * - vco (``vco_tuning`` in ``gain``)
      - differential peak swing over 0.35 to 0.80 V, V
-     - 0.80 to 0.99
-     - 0.50 to 0.76
-     - 1.04 to 1.19
+     - 0.99 to 1.19, 0.92 to 1.16
+     - 0.67 to 0.95, 0.59 to 0.90
+     - 1.24 to 1.41, 1.18 to 1.39
    * - div_iq (``div_iq_range`` alone on 16b1a08, extracted)
      - divided range at 0.36 V at its port, 70 % of the least slow swing
      - 5 to 10 GHz
@@ -1051,7 +1338,16 @@ are under Pump current. The duty detector rows are from
      - 49.4 / 59.3 / 62.8
 
 With 0.36 V at its port the drawn div_iq divides from 6.5 GHz at slow, below the VCO's lowest
-frequency there (7.00 GHz), so band search counts every band through a dividing divider.
+frequency there (7.02 GHz, and 6.83 GHz with the rate capacitor in), so band search counts every band
+through a dividing divider at either rate.
+
+The VCO's tail is 100 diode units, 4.86 mA at tt, so band 0 swings at least 0.671 V at slow at the
+first rate and 0.586 V at the second, over the 0.55 V set before the VCO is drawn. The rate capacitor
+is a base part for band 7 behind its own switch and, beside each bank capacitor, a part in series
+with that bit's switch, so it adds a share of the tank in every band: band 0 moves 2.44 % and band 7
+2.20 % at tt, set so that the second rate keeps the first rate's coverage margins at the passive
+crossings. At mid-rail each band at the second rate lies within -6.8 to +11.7 MHz of 7.50/7.68 of
+the same band at the first rate at tt, -29.2 to -10.6 MHz at slow and +12.3 to +30.1 MHz at fast.
 
 The CML V/R outputs follow vdd over the rppd by design, so the CML swings track the supply rather
 than the sheet resistance. The pump's own V/R output has a 0.24 rsil share in its resistor, so the
@@ -1071,5 +1367,5 @@ Notes
 - The reference is taken as noiseless. Its noise is the chip's budget.
 - Jitter and phase noise are estimates from simulated sensitivities and device noise.
 - div_iq and the logic are drawn. div_iq is 15018 um² (196.1 by 76.6 um) and the logic's block is
-  67600 um² (260 by 260 um, about 47 % of its core in cells, ``flow`` in the CI run of 467bc85). The other analog blocks are not drawn,
+  90000 um² (300 by 300 um, about 43 % of its core in cells, ``flow`` on b7ce460). The other analog blocks are not drawn,
   so no total area is given.

@@ -1297,3 +1297,6 @@ in every band, and bands 5 to 7 are the worst.
   preset's ``.ic``. Fix: a 0.05 ps print step, so the first step is 5 fs. The pre-run then ran at
   0.565, 0.570 and 0.580 V in bands 2 and 3 at that corner. The step options that set the tank's
   frequency (tmax, xmu, trtol) are unchanged.
+  The whole run on the same preset then read 1.01 ppm where the run before the change read 1.65 ppm,
+  and the ten-cycle runs' net charges moved by under 1 fC, so the first step moves the figures by
+  these amounts only.

@@ -818,19 +818,13 @@ for the reference switch.
      - reset values, every bit written and read back, the fields of CODES in place, a soft reset
        clears CODES and keeps RATE, pslverr at 0x28, 0x2C and unaligned addresses
 
-The 290 cases passed on stand-in parameters, the recorded files of each corner and crossing with
-every band's frequencies scaled by 7.50/7.68 and the pump copied to ``pump_rate2`` (``logic`` on
-9842cb2 with ``--parameters`` on those files, 160 CPU s). Every relock took 1.675 us from the
-hold-clear write (201 cycles from the first cycle of that write's bus access), every cold start at
-the second rate 6.004 us, and a relock that steps a drifted band 2.675 us. The recorded files do
-not hold the second rate's keys yet, so on them the 78 cases of the second rate fail until the
-rate capacitor's tuning is recorded.
-With the planted fb-toggle fault applied to a scratch copy of 83df773, 277 of the 290 cases fail on
-the same stand-in parameters. The 13 that pass end before lock: the two search failures at rate 0 and 7
-of the 10 at rate 1, fb static from reset and in the search, and the two register cases.
-
-All 212 cases pass (``logic`` on 704a114, 109 CPU s). With the planted fb-toggle fault applied to a
-scratch copy of the same tree, 208 of them fail.
+All 290 cases pass on the parameters recorded on the second rate's circuit (``logic`` in the
+clean-clone CI run of f6c4939, 197 CPU s). Every relock takes 1.675 us from the hold-clear write
+(201 cycles from the first cycle of that write's bus access), every cold start at the second rate
+6.004 us, and a relock that steps a drifted band 2.675 us. With the planted fb-toggle fault, 278
+of the 290 cases fail (the faults of the same run). Before the recording the cases ran on
+parameters made for the purpose, each band's frequencies scaled by 7.50/7.68 and the pump copied to
+``pump_rate2`` (``logic`` on 9842cb2, 290 passed), and 277 failed under the fault there.
 
 The bench ``reset`` (``sorqclk.resetbench``) resets the RTL with the kit's model of the clock gate
 in Icarus, with fb static and with fb running. From the first fall of ``clk`` with ``rst_n`` low, it
