@@ -28,9 +28,13 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
+ACTIV = (1, 0)
+PSD = (14, 0)
+NSD_BLOCK = (7, 21)
 
 # RULES AND PITCHES
 VIA = 0.19
+TIE_REACH = 20.0   # LU.b, from every part of N+ Activ in the substrate to a pSD tie
 WIRE = 0.3         # stubs, tracks and jumpers
 PITCH = 0.6        # stubs in a row, jumpers
 GAP = 0.9          # between device slots
@@ -266,12 +270,16 @@ def schematic():
         half = 40.5
         tails = [n(f"{prefix}ct_a", track, clk, "vss", half, 30), n(f"{prefix}ch_a", hold, other, "vss", half, 30),
                  n(f"{prefix}ch_b", hold, other, "vss", half, 30), n(f"{prefix}ct_b", track, clk, "vss", half, 30)]
-        return pairs + tails + [Tap(f"ptap_{prefix}", "vss", "ptap1")]
+        # Ties between the pairs and the tails and between the tail halves keep every part of each
+        # device within 20 um of a tie (LU.b), which the kit's deck checks only for each active area as a whole.
+        return (pairs + [Tap(f"ptap_{prefix}1", "vss", "ptap1")] + tails[:2]
+                + [Tap(f"ptap_{prefix}2", "vss", "ptap1")] + tails[2:] + [Tap(f"ptap_{prefix}", "vss", "ptap1")])
 
     def buffer(side):
         b, d = ("i", "bi") if side == "i" else ("q", "bq")
         return [n(f"x{d}2", f"clk_{b}_p", f"buf_{b}_n", f"tail_{b}", 24, 12),
                 n(f"x{d}1", f"clk_{b}_n", f"buf_{b}_p", f"tail_{b}", 24, 12),
+                Tap(f"ptap_b{side}1", "vss", "ptap1"),
                 n(f"x{d}t", f"tail_{b}", "ibias", "vss", 97.2, 72),
                 Tap(f"ptap_b{side}", "vss", "ptap1")]
 
@@ -295,6 +303,7 @@ def schematic():
              Tap("ptap_a2", "vss", "ptap1")], latch(True), latch(False)),
         Row([], loads("i"), loads("q") + [r("xdbp", "dummy_p", "ibias", 0.5, 10),
                                           r("xdbn", "dummy_n", "ibias", 0.5, 10),
+                                          Tap("ptap_d1", "vss", "ptap1"),
                                           n("xdgp", "vss", "dummy_p", "vss", 25.65, 19),
                                           n("xdgn", "vss", "dummy_n", "vss", 25.65, 19),
                                           Tap("ptap_d", "vss", "ptap1")]),
@@ -303,6 +312,32 @@ def schematic():
             [m("xbcq_p", "buf_q_p", "q_p", 10), m("xbcq_n", "buf_q_n", "q_n", 10),
              m("xcn", "clk_n", "tank_n", 16), m("xdcp", "dummy_p", "q_p", 14), m("xdcn", "dummy_n", "q_n", 14)]),
     ]
+
+
+# LATCH-UP
+def far_from_ties(polygons, reach=TIE_REACH):
+    """Parts of N+ Activ outside NWell farther than reach from every pSD substrate tie."""
+    def layer(key):
+        return [p for p in polygons if (p.layer, p.datatype) == key]
+
+    activ, psd, nwell = layer(ACTIV), layer(PSD), layer(NWELL)
+    nplus = gdstk.boolean(gdstk.boolean(activ, psd + layer(NSD_BLOCK), "not"), nwell, "not")
+    ties = gdstk.boolean(gdstk.boolean(activ, psd, "and"), nwell, "not")
+    if not ties:
+        return nplus
+    reached = gdstk.offset(ties, reach, join="round", tolerance=1e-3)
+    return gdstk.boolean(nplus, reached, "not")
+
+
+def tie_reach(polygons, step=0.05):
+    """Least distance, to within step, that puts every part of N+ Activ outside NWell near a tie."""
+    low, high = 0.0, 2 * TIE_REACH
+    if far_from_ties(polygons, high):
+        return math.inf
+    while high - low > step:
+        middle = (low + high) / 2
+        low, high = (middle, high) if far_from_ties(polygons, middle) else (low, middle)
+    return high
 
 
 # PCELLS
@@ -595,6 +630,10 @@ def build(path):
         box(top, NWELL, x0 - 0.45, row_y[0] - 1.0, x1 + 0.45, row_y[0] + 2.0)
 
     top.flatten()
+    far = far_from_ties(top.polygons)
+    if far:
+        places = ", ".join(f"({p.bounding_box()[0][0]:.2f}, {p.bounding_box()[0][1]:.2f})" for p in far[:4])
+        raise SystemExit(f"{len(far)} parts of N+ Activ more than {TIE_REACH:g} um from a substrate tie at {places}")
     library = gdstk.Library("div_iq", unit=1e-6, precision=1e-9)
     library.add(top)
     library.write_gds(path)
@@ -606,4 +645,5 @@ if __name__ == "__main__":
         raise SystemExit("usage: div_iq.py OUT.gds")
     cell = build(sys.argv[1])
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"div_iq {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    print(f"div_iq {x1 - x0:.1f} x {y1 - y0:.1f} um, N+ Activ within {tie_reach(cell.polygons):.2f} um "
+          f"of a substrate tie (LU.b {TIE_REACH:g} um)")

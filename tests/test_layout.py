@@ -37,6 +37,37 @@ def test_every_port_is_labelled_on_metal(gds):
     assert all(found.values()), [name for name, on_metal in found.items() if not on_metal]
 
 
+def test_every_nplus_part_is_near_a_substrate_tie(gds):
+    polygons = gdstk.read_gds(str(gds)).cells[0].polygons
+    far = div_iq.far_from_ties(polygons)
+    assert not far, [p.bounding_box() for p in far]
+    assert div_iq.tie_reach(polygons) <= div_iq.TIE_REACH
+
+
+def rectangle(layer, x0, y0, x1, y1):
+    return gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1])
+
+
+def test_far_part_of_a_long_device_is_found():
+    # One active area runs from 5 to 30 um beside a 1 um tie, so only its far end breaks the reach.
+    tie = [rectangle(div_iq.ACTIV, 0, 0, 1, 1), rectangle(div_iq.PSD, -0.1, -0.1, 1.1, 1.1)]
+    device = [rectangle(div_iq.ACTIV, 5, 0, 30, 1)]
+    far = div_iq.far_from_ties(tie + device)
+    assert len(far) == 1
+    (x0, _), (x1, _) = far[0].bounding_box()
+    assert abs(x0 - 21) < 0.01 and abs(x1 - 30) < 1e-6
+    assert abs(div_iq.tie_reach(tie + device) - 29) < 0.05
+
+
+def test_pmos_in_nwell_and_missing_ties():
+    pmos = [rectangle(div_iq.ACTIV, 40, 0, 42, 1), rectangle(div_iq.PSD, 39.9, -0.1, 42.1, 1.1),
+            rectangle(div_iq.NWELL, 39, -1, 43, 2)]
+    nmos = [rectangle(div_iq.ACTIV, 0, 0, 2, 1)]
+    assert not div_iq.far_from_ties(pmos)
+    assert len(div_iq.far_from_ties(pmos + nmos)) == 1
+    assert div_iq.tie_reach(pmos + nmos) == float("inf")
+
+
 def test_rows_are_mirrored_about_the_axis():
     rows = div_iq.schematic()
     for row in rows:
