@@ -259,7 +259,13 @@ Layout
 - Single-finger gates failed the Metal1 minimum area. Their gate Metal1 is longer.
 - The NWell was first drawn around the wrong devices, and then 0.30 um from an NMOS (NW.d). It is
   now found from each PMOS with a 0.45 um margin.
-- Latch devices stood more than 20 um from a substrate tie (LU.b). Taps sit beside the bias diode.
+- Parts of the latch pairs, the outer tail halves, the buffer tails and the dummy's gate devices
+  stood up to 23.1 um from a substrate tie on 0924eac, over LU.b's 20 um. The kit's deck passed
+  them, because it drops every active area that comes within 20 um of a tie anywhere. Ties sit beside
+  the bias diode, between each latch's pairs and tails, between its tail halves, between each
+  buffer's pair and tail and beside the dummy's gate devices, and the layout script refuses a GDS
+  with any part of N+ Activ beyond 20 um. The farthest part is 16.52 um from a tie (``make layout``
+  on 31444b1).
 - Via4 on the 1 um supply tracks lacked its Metal4 end cap (V4.c1). The track ends run further.
 - A clean-clone CI run failed div_iq's layout fault because its build stopped in the kit's PCell
   library: it writes preprocessed modules to fixed names in the temp folder and deletes them after
