@@ -428,9 +428,9 @@ row. A detection that sees vctrl outside the window at once in the first detecti
 four-window start reaches ``locked`` after 976 cycles (8.13 us, computed). That path needs a band
 kept by count that does not reach 7.68 GHz inside the window. The band kept needs at most half a
 step plus the count's quantisation, about 0.6 of a step, and the bands reach at least 0.679 of a
-step from mid-rail at the first rate and 0.672 at the second (ss, 1.14 V, -40 C, ``gain`` on the
-circuit of 11d8a1f), so no recorded corner or crossing takes it. That reach is under the 0.75 the
-design asks for (pending ``vco_reach_ss_cold``).
+step from mid-rail at the first rate and 0.672 at the second (ss, 1.14 V, -40 C, ``gain`` in the
+clean-clone CI run of be55cc8), so no recorded corner or crossing takes it. That reach is under the
+0.75 the design asks for (pending ``vco_reach_ss_cold``).
 
 .. list-table:: Cold-start budget, reset release to ``locked``
    :header-rows: 1
@@ -598,7 +598,7 @@ The whole-loop run (``whole``) prints the power of each core rail over its last 
 (``power_vco_mw``, ``power_div_mw``, ``power_ana_mw``, ``power_dig_mw``) and their sum
 (``power_mw``), and the loop bench's ten-cycle runs print the same over their ten cycles at every
 corner, the mean of the late and early runs (``ten_cycle_power_vco_mw`` and so on). All are from the
-clean-clone ``.ci/run`` of f6c4939, on the schematics with div_iq extracted, at the first rate. The
+clean-clone ``.ci/run`` of be55cc8, on the schematics with div_iq extracted, at the first rate. The
 raised VCO tail added about 1.2 mW to vdd_vco against the tail before the second rate. The vdd_dig figures
 include the decks' reference and logic-clock buffers. The logic's own supply is not simulated.
 
@@ -616,7 +616,7 @@ include the decks' reference and logic-clock buffers. The logic's own supply is 
      - 6.05
      - 6.52
    * - vdd_div
-     - 19.30
+     - 19.29
      - 19.29
      - 13.91
      - 25.63
@@ -636,7 +636,7 @@ include the decks' reference and logic-clock buffers. The logic's own supply is 
      - not simulated
      - not simulated
    * - core, all four rails (limit 50 mW at tt)
-     - 26.46
+     - 26.45
      - 26.49
      - 20.87
      - 33.55
@@ -644,10 +644,10 @@ include the decks' reference and logic-clock buffers. The logic's own supply is 
 Performance
 -----------
 
-The figures are from the clean-clone ``.ci/run`` of f6c4939, on the circuit of 11d8a1f (the VCO's
-rate capacitor and raised tail, the pump's rate step) and the preset of ``make whole-preset`` on that
-circuit. Each is at the corner named in its column. The second rate's rows are judged with the rate
-capacitor in, the pump's rate step on and the reference at 234.375 MHz.
+The figures are from the clean-clone ``.ci/run`` of be55cc8, on the circuit of 11d8a1f (the VCO's
+rate capacitor and raised tail, the pump's rate step) with div_iq's substrate ties (31444b1), and the
+preset of ``make whole-preset``. Each is at the corner named in its column. The second rate's rows
+are judged with the rate capacitor in, the pump's rate step on and the reference at 234.375 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -660,7 +660,7 @@ capacitor in, the pump's rate step on and the reference at 234.375 MHz.
      - Source
    * - frequency error, last 64 reference cycles (``whole``)
      - at most 10 ppm
-     - 1.01 ppm
+     - 2.43 ppm
      - 
      - 
      - schematic with div_iq extracted, whole loop
@@ -672,9 +672,9 @@ capacitor in, the pump's rate step on and the reference at 234.375 MHz.
      - schematic with div_iq extracted, whole loop
    * - frequency error of the settling run (``loop``)
      - at most 10 ppm
-     - 2.98 ppm
-     - 2.85 ppm
-     - 1.11 ppm
+     - 1.73 ppm
+     - 2.78 ppm
+     - 1.12 ppm
      - schematic with the phase model
    * - VCO cycles in each of ten reference cycles (``loop``)
      - exactly 32
@@ -684,33 +684,33 @@ capacitor in, the pump's rate step on and the reference at 234.375 MHz.
      - schematic, extracted div_iq
    * - net filter charge over ten cycles, lesser run (``loop``)
      - at least 5 fC
-     - 63.9 fC
-     - 49.5 fC
-     - 77.5 fC
+     - 62.9 fC
+     - 49.8 fC
+     - 75.6 fC
      - schematic, extracted div_iq
    * - model against the settling run (``loop``)
      - at most 20 %
-     - 6.6 %
+     - 6.5 %
      - 7.3 %
-     - 6.0 %
+     - 5.9 %
      - model and schematic
    * - range over 0.35 to 0.80 V (``gain``)
      - covers 7.53 to 7.83 GHz
-     - 7.203 to 8.200 GHz
-     - 7.018 to 8.116 GHz
-     - 7.338 to 8.246 GHz
+     - 7.201 to 8.198 GHz
+     - 7.016 to 8.113 GHz
+     - 7.336 to 8.244 GHz
      - schematic, extracted div_iq
    * - least band overlap (``gain``)
      - at least 20 %
-     - 112.6 %
-     - 104.5 %
+     - 112.7 %
+     - 104.3 %
      - 116.6 %
      - schematic, extracted div_iq
    * - least and greatest bandwidth (``gain``)
      - 2.5 to 7.5 MHz
-     - 3.29 to 5.48 MHz
-     - 3.21 to 5.24 MHz
-     - 3.22 to 5.60 MHz
+     - 3.29 to 5.47 MHz
+     - 3.20 to 5.24 MHz
+     - 3.22 to 5.59 MHz
      - model
    * - least phase margin (``gain``)
      - at least 55 degrees
@@ -720,21 +720,21 @@ capacitor in, the pump's rate step on and the reference at 234.375 MHz.
      - model
    * - range at the second rate (``gain``, rate capacitor in)
      - covers 7.354 to 7.646 GHz
-     - 7.031 to 8.017 GHz
-     - 6.829 to 7.912 GHz
-     - 7.182 to 8.081 GHz
+     - 7.029 to 8.015 GHz
+     - 6.828 to 7.910 GHz
+     - 7.180 to 8.079 GHz
      - schematic, extracted div_iq
    * - least band overlap at the second rate (``gain``)
      - at least 20 %
-     - 104.2 %
+     - 104.1 %
      - 97.0 %
      - 106.8 %
      - schematic, extracted div_iq
    * - least and greatest bandwidth at the second rate (``gain``, sampled at 234.375 MHz)
      - 2.5 to 7.5 MHz
-     - 3.33 to 5.71 MHz
-     - 3.21 to 5.41 MHz
-     - 3.23 to 5.84 MHz
+     - 3.33 to 5.70 MHz
+     - 3.21 to 5.40 MHz
+     - 3.23 to 5.82 MHz
      - model
    * - least phase margin at the second rate (``gain``)
      - at least 55 degrees
@@ -750,21 +750,21 @@ capacitor in, the pump's rate step on and the reference at 234.375 MHz.
      - model, estimate
    * - reference spur at 240 MHz (``model``, the row judges the larger of this and the next)
      - at most -45 dBc
-     - -70.6 dBc
+     - -70.7 dBc
      - -59.1 dBc
-     - -92.8 dBc
+     - -91.1 dBc
      - schematic with the VCO gain
    * - spur of the 120 MHz monitor clock (``model``)
      - 
+     - -69.7 dBc
      - -69.8 dBc
-     - -69.9 dBc
-     - -68.4 dBc
+     - -68.3 dBc
      - schematic with the VCO gain
    * - PFD and pump's static phase error, fb late (``model``)
      - 
-     - 1.22 ps
-     - 9.45 ps
-     - 0.78 ps
+     - 1.43 ps
+     - 9.73 ps
+     - 0.91 ps
      - schematic
    * - cold start, reset release to ``locked`` (``model``)
      - at most 8 us
@@ -786,24 +786,28 @@ capacitor in, the pump's rate step on and the reference at 234.375 MHz.
      - model and RTL
    * - frequency error of the relock at 234.375 MHz, last 64 reference cycles (``relock``)
      - at most 10 ppm
-     - 1.18 ppm
+     - 0.0018 ppm
      - 
      - 
      - schematic with the phase model
 
 The least bandwidth falls at pump code 0 in band 0 at both rates (0.35 V at every corner, 0.80 V at
-ss, 1.14 V, -40 C), and the greatest at code 3 and 0.60 to 0.65 V (0.50 V at ss, 1.14 V, -40 C). The
-loop's design targets (2.75 to 6.75 MHz, at least 60 degrees) hold at both rates at every corner, at
-all four crossings and with rsil at the other process corner to rppd: 2.78 to 6.34 MHz and at least
-61.8 degrees (``scripts/crossings.py --bench gain`` on the circuit of 11d8a1f). The settling run's
-model agreement is 6.6 / 7.3 / 6.0 % at tt / slow / fast, within the aim of 10 %, with the PFD's
-pulse and the pump's balance in the model. The spur bench places fb, taken from the last TSPC stage
-as in the loop, where the pump's charge over a period is zero, and each tone's sideband takes the
-lock band's Kvco at the lock point. The relock run starts at the clamp's 0.600 V in band 4, 3978
-ppm fast of 7.50 GHz, and the model on the bench's own fit reads 0.26 ppm over the same cycles.
-``doc/rate2.rst`` gives the second rate's settling runs at every corner and its I/Q figures.
+ss, 1.14 V, -40 C), and the greatest at code 3 and 0.60 to 0.65 V (0.40 V at the first rate and 0.50
+V at the second at ss, 1.14 V, -40 C). The loop's design targets (2.75 to 6.75 MHz, at least 60
+degrees) hold at both rates at every corner, at all four crossings and with rsil at the other
+process corner to rppd: 2.78 to 6.34 MHz and at least 61.8 degrees (``scripts/crossings.py --bench
+gain`` on the circuit of 11d8a1f), and 2.77 MHz at ss, 1.14 V, -40 C in ``gain`` of this run. The
+settling run's model agreement is 6.5 / 7.3 / 5.9 % at tt / slow / fast, within the aim of 10 %,
+with the PFD's pulse and the pump's balance in the model. The spur bench places fb, taken from the
+last TSPC stage as in the loop, where the pump's charge over a period is zero, and each tone's
+sideband takes the lock band's Kvco at the lock point. The relock run starts at the clamp's 0.600 V
+in band 4, 3758 ppm fast of 7.50 GHz, and settles to 0.0018 ppm with 2.32 ps of static phase error.
+The model on the bench's own fit reads 0.26 ppm and 0.02 ps over the same cycles. ``doc/rate2.rst``
+gives the second rate's settling runs at every corner and its I/Q figures. The runs of
+``scripts/crossings.py`` and ``make model-record`` named in this section, and the second rate's runs
+in ``doc/rate2.rst``, were made before div_iq's substrate ties (31444b1) and were not repeated.
 
-.. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, the clean-clone CI run of f6c4939 at the corners and ``make model-record``'s runs on the same circuit at the crossings, schematic)
+.. list-table:: Enable-to-valid times and hold release (``hold_release`` and ``model_clamp`` inside ``model``, the clean-clone CI run of be55cc8 at the corners and ``make model-record``'s runs on the circuit of 11d8a1f at the crossings, schematic)
    :header-rows: 1
 
    * - Figure
@@ -858,7 +862,8 @@ supply and temperature (ss with bcs passives, ff with wcs passives). Two more ca
 only the pump's own V/R reference holds, at the other process corner to rppd, each where that pushes
 the loop toward its nearer design target. The kit's corner libraries set every resistor's sheet
 together, so these override rsil's sheet alone with the kit's value at the other corner. The model
-bench ran at ss_cold and ff_hot_low in ``make model-record`` on the same circuit. The model bench at
+bench ran at ss_cold and ff_hot_low in ``make model-record`` on the same circuit. These runs were made
+before div_iq's substrate ties (31444b1) and were not repeated. The model bench at
 the passive crossings and the other blocks' benches were not run again for the second rate's
 circuit. They last ran on a4c1c7b, 28b5c50 and 6f1935d, where all 70 runs passed, with the worst
 spur -52.4 dBc at ss with bcs passives. ``doc/crossings.md`` holds every figure of the gain and VCO
@@ -980,9 +985,9 @@ The jitter is estimated from ``.noise`` of every block at the bias points of its
 impulse sensitivity function from 20 charge kicks in one transient, shaped by the model's loop
 transfer functions (``doc/jitter.rst``). ngspice has no periodic noise analysis and its devices are
 silent in transient, so no figure here comes from a noisy transient. The reference is taken as
-noiseless. The figures are from the model bench in the clean-clone CI run of f6c4939. The plot below
+noiseless. The figures are from the model bench in the clean-clone CI run of be55cc8. The plot below
 is the phase noise at tt of the CI run of 467bc85, before the second rate's circuit, and was not
-drawn again. The raised VCO tail moved the VCO's share from 77 to 143 fs at tt.
+drawn again. In that run the VCO's share at tt was 77 fs, before the VCO's tail was raised.
 
 .. list-table::
    :header-rows: 1
@@ -993,16 +998,16 @@ drawn again. The raised VCO tail moved the VCO's share from 77 to 143 fs at tt.
      - fast
    * - charge pump, gated by the PFD
      - 0.224
-     - 0.324
+     - 0.323
      - 0.157
    * - filter resistor
      - 0.081
      - 0.113
      - 0.058
    * - VCO
-     - 0.143
-     - 0.071
-     - 0.185
+     - 0.145
+     - 0.072
+     - 0.186
    * - divider chain
      - 0.075
      - 0.159
@@ -1012,7 +1017,7 @@ drawn again. The raised VCO tail moved the VCO's share from 77 to 143 fs at tt.
      - 0.027
      - 0.006
    * - total
-     - 0.288
+     - 0.289
      - 0.385
      - 0.254
 
@@ -1038,35 +1043,43 @@ dummy on Q and 60 fF a side. ``doc/iq.rst`` gives the method.
      - Source
    * - worst I-to-Q spacing error before trim, 20 samples (``iq``)
      - at most 3 ps
-     - 2.36 ps
-     - 2.67 ps
-     - 2.37 ps
+     - 2.02 ps
+     - 2.40 ps
+     - 2.17 ps
      - extracted div_iq, mismatch
    * - duty of I and Q after trim, furthest from 50 % of 20 samples (``iq``)
      - 49 to 51 % (stretch 49.5 to 50.5 %)
-     - 50.44 %
-     - 50.42 %
+     - 50.47 %
+     - 50.54 %
      - 50.38 %
      - extracted div_iq, mismatch
    * - I-to-Q spacing error at 7.354, 7.53, 7.646 and 7.83 GHz, no mismatch (``divider``)
      - at most 3 ps
-     - 0.77 ps
      - 0.67 ps
-     - 0.98 ps
+     - 0.56 ps
+     - 0.89 ps
      - extracted div_iq
 
 Every sample of every corner meets the spacing row (``doc/iq.rst`` gives the sizing), the worst at
-slow sample 4, and the RMS over a corner's 20 samples is 1.43 to 1.56 ps. After trim every sample
-holds the duty row and its stretch goal (49.60 to 50.44 % over I and Q), with no search at a rail.
-The duty step is 0.17 to 0.36 % a code. The closed transistor search (``make iq-search`` on b609b57,
-two samples a corner) is compared with the codes computed from the short runs in
-``doc/iq_search.rst``. The ``iq`` and ``divider`` figures are from the clean-clone CI run of
-f6c4939, and they repeat those of 467bc85 to the last digit printed, since div_iq did not change. At
-the second rate (``make iq-rate2``, 20 samples at 7.50 GHz at tt, ``doc/rate2.rst``) the worst
-spacing is 2.41 ps and the duty after trim 49.67 to 50.43 %.
+slow sample 14, and the RMS over a corner's 20 samples is 1.35 to 1.44 ps. After trim the duty spans
+49.59 % (slow sample 20, I) to 50.54 % (slow sample 2, Q), with no search at a rail. Every sample
+holds the duty row of 49 to 51 %. The stretch goal of 49.5 to 50.5 % is missed in 3 of the 60
+samples, slow samples 2, 14 and 19, all on Q. The duty step is 0.17 to 0.35 % a code.
 
-The layout is 196.1 by 76.6 um (15018 um²) with 956 fF of wiring. DRC with the kit's deck finds no
-error, and LVS matches the schematic device for device.
+The ``iq`` and ``divider`` figures are from the clean-clone CI run of be55cc8, on div_iq with its
+substrate ties (31444b1). The ties changed the order of the extracted devices, so the mismatch
+samples are new draws and do not compare sample by sample with those of earlier runs. The closed
+transistor search (``make iq-search`` on b609b57, two samples a corner) is compared with the codes
+computed from the short runs in ``doc/iq_search.rst``. At the second rate (``make iq-rate2`` on
+f1f8336, 20 samples at 7.50 GHz at tt, ``doc/rate2.rst``) the worst spacing is 2.41 ps and the duty
+after trim 49.67 to 50.43 %. These two runs were made before div_iq's substrate ties and were not
+repeated.
+
+The layout is 203.7 by 76.6 um (15600 um²) with 963 fF of wiring (div_iq's signoff in the same CI
+run). DRC with the kit's deck finds no error, and LVS matches the schematic device for device. Every
+part of N+ Activ lies within 16.52 um of a substrate tie, where LU.b asks 20 um (``layout/div_iq.py``,
+printed by ``make layout``). The kit's deck judges each active area only as a whole, so the layout
+script measures every part itself and refuses to write a GDS with a part beyond 20 um.
 
 .. image:: img/layout_div_iq.png
    :width: 600
@@ -1083,7 +1096,7 @@ matched to them, so every current stands about 5 % above its drawn value. The pu
 from a V/R reference of its own in the bias block, whose resistor has a 0.24 rsil share, so Icp falls
 about 7 % at slow and rises about 6 % at fast against the CML tails' reference. The table gives the
 mean of up and down at 0.575 V with the bias block, from the gain bench at each corner in the
-clean-clone CI run of f6c4939 (schematic).
+clean-clone CI run of be55cc8 (schematic).
 
 .. list-table:: Pump current in uA
    :header-rows: 1
@@ -1169,7 +1182,8 @@ the largest current, ``pump_compliance`` on 15adefd (ideal 50 uA reference) keep
 within 5 % from 0.22 to 0.97 V at tt, 0.27 to 0.84 V at slow and 0.22 to 1.06 V at fast, and from
 0.28 to 0.83 V at worst over the four crossings (ss with bcs passives, 1.14 V, 125 C, on 28b5c50).
 With rate high the same bench gave 0.229 to 0.961 V at tt, 0.272 to 0.832 V at slow and 0.225 to
-1.056 V at fast on the circuit of 11d8a1f.
+1.056 V at fast on the circuit of 11d8a1f. The runs on 11d8a1f were made before div_iq's substrate
+ties (31444b1) and were not repeated.
 
 Logic implementation
 --------------------
@@ -1180,7 +1194,7 @@ are then timed at each corner on its own with the extracted wiring (bench ``flow
 constrained at 120 MHz and ``fb`` at 240 MHz, asynchronous to each other, and every crossing keeps a
 bound of one period of the clock that captures it. ``mon_clk`` comes from the kit's integrated clock
 gate sg13g2_lgcp_1, which the routed netlist keeps as one instance. ``doc/logic.rst`` gives the
-constraints. The figures are from the clean-clone CI run of f6c4939, with the RATE and CODES
+constraints. The figures are from the clean-clone CI run of be55cc8, with the RATE and CODES
 registers, and the plot is of the block before them.
 
 .. list-table::
@@ -1223,9 +1237,9 @@ Model
 
 The chip team runs the loop as ``sorqclk.model.Loop`` with the parameters recorded at each corner
 (``tests/cases/model_tt.json``, ``model_slow.json``, ``model_fast.json``), which
-``make model-record`` merges from the gain and model benches' tables. They were recorded on the
-circuit of 11d8a1f, that of these figures, and hold each rate's bands and pump
-(``bands_rate2``, ``pump_rate2``, ``f_ref_rate2_hz``).
+``make model-record`` merges from the gain and model benches' tables. They hold each rate's bands
+and pump (``bands_rate2``, ``pump_rate2``, ``f_ref_rate2_hz``). They were recorded on the circuit of
+11d8a1f before div_iq's substrate ties (31444b1) and were not recorded again.
 ``doc/model.rst`` gives its equations and examples that run at every corner, and ``make model``
 installs it with its Python packages alone, without the chip tools. The settling runs and tuning
 curves plotted below are of the first rate in the CI run of 467bc85, before the second rate's
@@ -1238,10 +1252,11 @@ circuit, and were not drawn again.
 Blocks
 ------
 
-The vco rows are from the gain bench in the clean-clone CI run of f6c4939 (first rate, then second), and the pump's currents
+The vco rows are from the gain bench in the clean-clone CI run of be55cc8 (first rate, then second), and the pump's currents
 are under Pump current. The duty detector rows are from
 ``signoff sim`` of the two benches named, and the other rows from their block benches run with
-``signoff sim`` when the block was last changed, each named in the row.
+``signoff sim`` when the block was last changed, each named in the row. The div_iq rows were run
+before div_iq's substrate ties (31444b1) and were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -1258,14 +1273,14 @@ are under Pump current. The duty detector rows are from
      - 14.3
    * - vco (``vco_tuning`` in ``gain``)
      - least reach from mid-rail inside 1/3 to 2/3 vdd
-     - 94 %, 92 %
+     - 95 %, 92 %
      - 88 %, 82 %
      - 104 %, 100 %
    * - vco (``vco_tuning`` in ``gain``)
      - Kvco at 0.35 and 0.80 V, slope of the fitted tuning curves, MHz/V
-     - 342 to 543, 324 to 514
-     - 380 to 510, 357 to 485
-     - 294 to 554, 276 to 530
+     - 342 to 541, 324 to 514
+     - 380 to 509, 357 to 484
+     - 294 to 553, 276 to 529
    * - vco (``vco_tuning`` in ``gain``)
      - differential peak swing over 0.35 to 0.80 V, V
      - 0.99 to 1.19, 0.92 to 1.16
@@ -1346,8 +1361,9 @@ first rate and 0.586 V at the second, over the 0.55 V set before the VCO is draw
 is a base part for band 7 behind its own switch and, beside each bank capacitor, a part in series
 with that bit's switch, so it adds a share of the tank in every band: band 0 moves 2.44 % and band 7
 2.20 % at tt, set so that the second rate keeps the first rate's coverage margins at the passive
-crossings. At mid-rail each band at the second rate lies within -6.8 to +11.7 MHz of 7.50/7.68 of
-the same band at the first rate at tt, -29.2 to -10.6 MHz at slow and +12.3 to +30.1 MHz at fast.
+crossings. At mid-rail each band at the second rate lies within -6.7 to +11.9 MHz of 7.50/7.68 of
+the same band at the first rate at tt, -29.1 to -10.6 MHz at slow and +12.3 to +30.2 MHz at fast
+(``gain`` in the CI run of be55cc8).
 
 The CML V/R outputs follow vdd over the rppd by design, so the CML swings track the supply rather
 than the sheet resistance. The pump's own V/R output has a 0.24 rsil share in its resistor, so the
@@ -1366,6 +1382,6 @@ Notes
   is 8.5 at 125 C.
 - The reference is taken as noiseless. Its noise is the chip's budget.
 - Jitter and phase noise are estimates from simulated sensitivities and device noise.
-- div_iq and the logic are drawn. div_iq is 15018 um² (196.1 by 76.6 um) and the logic's block is
+- div_iq and the logic are drawn. div_iq is 15600 um² (203.7 by 76.6 um) and the logic's block is
   90000 um² (300 by 300 um, about 43 % of its core in cells, ``flow`` on b7ce460). The other analog blocks are not drawn,
   so no total area is given.

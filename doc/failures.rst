@@ -1306,3 +1306,26 @@ in every band, and bands 5 to 7 are the worst.
   The whole run on the same preset then read 1.01 ppm where the run before the change read 1.65 ppm,
   and the ten-cycle runs' net charges moved by under 1 fC, so the first step moves the figures by
   these amounts only.
+
+Failures of div_iq's substrate ties
+-----------------------------------
+
+These came with the ties that keep every part of div_iq's N+ Activ within 20 um of a substrate tie
+(31444b1). Figures name their run.
+
+- The whole loop read 5.60 ppm at tt from the preset made before the ties (clean-clone ``.ci/run``
+  of 31444b1). The ties add about 1 fF to each clock net, which loads the tank through the coupling
+  capacitors, and vctrl moved from the preset's 0.54307 V to 0.54643 V within the run. Fix: the
+  preset was made again on 31444b1 (0.54626 V, 0.665 ppm over its last 64 cycles), and the run then
+  reads 2.43 ppm (clean-clone ``.ci/run`` of be55cc8).
+- In the same run signoff failed lock_relock, because the relock settled to 0.0018 ppm and signoff
+  took a figure that small for one printed without its unit's prefix. Fix: the relock bench lists
+  ``frequency_error_ppm`` in ``as_printed``.
+- The duty after trim reached 50.54 % on Q at slow sample 2, over the stretch goal's 50.5 %, in 3 of
+  the 60 samples (``iq`` in the same run). The ties changed the order of the extraction's devices,
+  which re-draws every sample's mismatch, so the samples are new draws. The circuit before the
+  ties with its extraction's device lines in reverse order gave 49.75 to 50.50 % at slow with one
+  sample outside, where the order as extracted gave 49.67 to 50.42 % (``signoff sim`` of ``iq`` at
+  slow). Q trims to a mean of 50.14 to 50.20 % over the corners against 50.00 to 50.05 % on I, so
+  the worst of 20 samples at slow sits near 50.5 % in any draw. Not mended: the stretch stays open
+  in ``signoff/pending`` (``duty_stretch``).
