@@ -159,7 +159,7 @@ Each bench's CPU time at each corner (`cpu_s` as the bench prints it) in three c
 | `signoff/div_iq.toml` beside them | 44 s of faults (wall), SIGNOFF PASS | 32 s of rows, 42 s of faults (wall), SIGNOFF PASS | 40 s of rows, 47 s of faults (wall), SIGNOFF PASS |
 | CI, wall time of `bash .ci/run` | 45.5 minutes (2729 s): about 3.5 of install, build and pytest (601 passed), 32 of rows (the whole run the longest), 10.2 of faults | 49.9 minutes (2993 s), exit 2: about 2.4 of install, build and pytest (604 passed), 34.7 of rows, 12.8 of faults | 71.5 minutes (4291 s), exit 0: about 2.9 of install, build and pytest (604 passed), 54.0 of rows, 14.6 of faults |
 
-The second rate added about 66 CPU minutes to the rows and 15 to the faults: the second tuning and pump read in `gain` (about 250 s a run, eight runs with the faults), the model bench's second-rate reads and its two sequencer runs (about 130 s a corner), bench `relock` (662 s), 78 cocotb cases (about 70 s) and the larger flow (130 s). The loop and whole runs cost 15 to 25 % more on the VCO's larger tail and rate capacitor with the same cycles. The faults' stage grew from 4.4 to 10.2 minutes, under the 12 aimed at, since the circuit fault now reruns both tuning reads of `gain`. `scripts/ci_estimate.py` places the measured runs of f6c4939, in the order in which signoff started them, each on the first core to fall free, with the faults once every row has ended: the rows and faults take 42 minutes on 8 cores (the run took 42), 65 on 4 and 123 on 2. With about 3 minutes before them CI would take about 126 minutes on 2 cores, over its 120 (pending `ci_two_cores`). On the run of 31444b1 the estimate is 47 minutes on 8 cores, 70 on 4 and 130 on 2, the faults' stage longer by the circuit fault's `gain` runs, and on the slower run of be55cc8 68, 100 and 185. The whole run is the critical path on 8 cores.
+The second rate added about 66 CPU minutes to the rows and 15 to the faults: the second tuning and pump read in `gain` (about 250 s a run, eight runs with the faults), the model bench's second-rate reads and its two sequencer runs (about 130 s a corner), bench `relock` (662 s), 78 cocotb cases (about 70 s) and the larger flow (130 s). The loop and whole runs cost 15 to 25 % more on the VCO's larger tail and rate capacitor with the same cycles. The faults' stage grew from 4.4 to 10.2 minutes, under the 12 aimed at, since the circuit fault now reruns both tuning reads of `gain`. `scripts/ci_estimate.py` places the measured runs of f6c4939, in the order in which signoff started them, each on the first core to fall free, with the faults once every row has ended: the rows and faults take 42 minutes on 8 cores (the run took 42), 65 on 4 and 123 on 2. With about 3 minutes before them CI would take about 126 minutes on 2 cores, over its 120 (pending `ci_two_cores`). A last clean-clone run of bb4db08, which changes only documents and the wording of pending rows after be55cc8, printed the same figures, took 78.5 minutes (4712 s, exit 0, rows 62.1 and faults 13.4 minutes of wall time, 343 and 35 CPU minutes, `whole` 3684 CPU s) on the host still running slow, and ran in a folder with no ../shared beside it, so its lock check was not applicable; `signoff lock` passes in the work tree. On the run of 31444b1 the estimate is 47 minutes on 8 cores, 70 on 4 and 130 on 2, the faults' stage longer by the circuit fault's `gain` runs, and on the slower run of be55cc8 68, 100 and 185. The whole run is the critical path on 8 cores.
 
 | Outside CI | tt | slow | fast |
 |---|---|---|---|
